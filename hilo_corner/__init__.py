@@ -1,0 +1,1 @@
+"""hilo-corner: standard-cell characterisation across supply and temperature."""

@@ -1,0 +1,27 @@
+* hilo-corner arc characterisation: every arc of the sample side by side, one input ramp each
+* point: T={{ temperature_c }} C; {{ analysis }}
+.lib "{{ model_library }}" tt
+{% for netlist in netlists -%}
+.include "{{ netlist }}"
+{% endfor -%}
+.option {{ options }}
+.option temp={{ temperature_c }}
+.param {% for name, value in params.items() %}{{ name }}={{ value }} {% endfor %}
+
+vpwr vpwr 0 {vdd}
+{% for arc in arcs %}
+* {{ arc.label }}: {{ arc.cell }} {{ arc.related_pin }} -> {{ arc.output_pin }} ({{ arc.timing_sense }})
+vin_{{ arc.label }} in_{{ arc.label }} 0 pwl(0 0 {t_edge1} 0 {t_edge1+t_ramp} {vdd} {t_edge2} {vdd} {t_edge2+t_ramp} 0)
+x_{{ arc.label }} {{ arc.nodes | join(' ') }} {{ arc.subckt }}
+c_{{ arc.label }} out_{{ arc.label }} 0 {{ '{' }}{{ arc.load_param }}{{ '}' }}
+{%- set first_out = 'fall' if arc.timing_sense == 'negative_unate' else 'rise' %}
+{%- set second_out = 'rise' if first_out == 'fall' else 'fall' %}
+.meas tran cell_{{ first_out }}_{{ arc.label }} trig v(in_{{ arc.label }}) val={vdd*{{ input_rise }}} rise=1 targ v(out_{{ arc.label }}) val={vdd*{{ output[first_out] }}} {{ first_out }}=1
+.meas tran cell_{{ second_out }}_{{ arc.label }} trig v(in_{{ arc.label }}) val={vdd*{{ input_fall }}} fall=1 targ v(out_{{ arc.label }}) val={vdd*{{ output[second_out] }}} {{ second_out }}=1
+.meas tran rise_transition_{{ arc.label }} trig v(out_{{ arc.label }}) val={vdd*{{ slew_lower }}} rise=1 targ v(out_{{ arc.label }}) val={vdd*{{ slew_upper }}} rise=1
+.meas tran fall_transition_{{ arc.label }} trig v(out_{{ arc.label }}) val={vdd*{{ slew_upper }}} fall=1 targ v(out_{{ arc.label }}) val={vdd*{{ slew_lower }}} fall=1
+.meas tran charge_rise_{{ arc.label }} integ i(vin_{{ arc.label }}) from=0 to={t_edge2}
+.meas tran charge_fall_{{ arc.label }} integ i(vin_{{ arc.label }}) from={t_edge2} to={t_stop}
+{% endfor %}
+.tran {{ analysis.split()[1] }} {{ analysis.split()[2] }}
+.end

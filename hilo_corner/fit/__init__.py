@@ -1,0 +1,1 @@
+"""Unified logical-effort fits (thesis chapter 3), strong-inversion region."""

@@ -1,0 +1,1 @@
+"""Measurements from ngspice runs: device thresholds and arc timing tables."""

@@ -1,0 +1,117 @@
+"""kit -> decks -> measurements -> fits -> model: the characterisation run behind `make lib`."""
+from __future__ import annotations
+
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from hilo_corner.extract.magic import extract_with_parasitics
+from hilo_corner.kit import find_kit, read_liberty_header
+from hilo_corner.measure.arcs import ArcMeasurement, arc_specs, measure_arcs
+from hilo_corner.measure.devices import measure_thresholds
+from hilo_corner.model import CellModel, LibraryModel, fit_pin_capacitance, fit_arc, reference_tau
+from hilo_corner.sample import Condition, Sample
+from hilo_corner.spice.runner import RunSettings, RunStats
+
+EXTRACTED_SUFFIX = "_extracted"
+
+
+@dataclass(frozen=True)
+class BuildPaths:
+    root: Path
+
+    @property
+    def model(self) -> Path:
+        return self.root / "model.json"
+
+    @property
+    def measurements(self) -> Path:
+        return self.root / "measurements.json"
+
+    @property
+    def simulations(self) -> Path:
+        return self.root / "simulations.json"
+
+    @property
+    def extraction(self) -> Path:
+        return self.root / "extraction"
+
+
+def short_name(cell: str, library: str) -> str:
+    return cell.removeprefix(f"{library}__")
+
+
+def save_measurements(path: Path, measurements: list[ArcMeasurement]) -> None:
+    rows = [
+        {
+            "label": m.label,
+            "vdd": m.condition.vdd,
+            "temperature": m.condition.temperature,
+            "tables": {k: v.tolist() for k, v in m.tables.items()},
+            "rise_capacitance": m.rise_capacitance,
+            "fall_capacitance": m.fall_capacitance,
+        }
+        for m in measurements
+    ]
+    path.write_text(json.dumps(rows))
+
+
+def load_measurements(path: Path) -> list[ArcMeasurement]:
+    return [
+        ArcMeasurement(
+            r["label"], Condition(r["vdd"], r["temperature"]), {k: np.array(v) for k, v in r["tables"].items()},
+            r["rise_capacitance"], r["fall_capacitance"],
+        )
+        for r in json.loads(path.read_text())
+    ]
+
+
+def characterise(sample: Sample, build: BuildPaths, workers: int) -> tuple[LibraryModel, RunStats]:
+    kit = find_kit(sample.kit)  # refuses an unknown kit before anything is written
+    header = read_liberty_header(kit.liberty(library=sample.library), sample.cells)
+    build.root.mkdir(parents=True, exist_ok=True)
+    settings = RunSettings(build.root.resolve(), kit.spinit, workers)
+    stats = RunStats()
+    thresholds = measure_thresholds(kit, sample.device_temperatures, settings, stats)
+
+    kit_netlist = kit.cell_netlist(sample.library)
+    netlists = {short_name(c, sample.library): (kit_netlist, c) for c in sample.cells}
+    extra_netlists = []
+    for cell in sample.extracted_cells:
+        extracted = extract_with_parasitics(kit.root.parent, kit.name, cell, sample.library, build.extraction.resolve())
+        netlists[short_name(cell, sample.library) + EXTRACTED_SUFFIX] = (extracted.netlist, f"{cell}__extracted")
+        extra_netlists.append(extracted.netlist)
+    specs = arc_specs(header, sample.cells, netlists)
+    measurements = measure_arcs(
+        kit, header, specs, [kit_netlist, *extra_netlists], sample.all_conditions, thresholds, settings, stats
+    )
+    save_measurements(build.measurements, measurements)
+
+    reference_label = next(s.label for s in specs if s.cell == sample.cells[0] and EXTRACTED_SUFFIX not in s.label)
+    tau = reference_tau(measurements, reference_label, sample.reference)
+    training = set(sample.training)
+    cells = {}
+    for cell in sample.cells:
+        cell_specs = [s for s in specs if s.subckt == cell]
+        rows = {s.label: [m for m in measurements if m.label == s.label and m.condition in training] for s in cell_specs}
+        shipped = header.cells[cell]
+        cells[cell] = CellModel(
+            name=cell,
+            function=shipped.functions,
+            area=kit.cell_area(cell, sample.library),
+            pins={s.related_pin: fit_pin_capacitance(rows[s.label]) for s in cell_specs},
+            arcs=tuple(fit_arc(s, rows[s.label], tau, thresholds) for s in cell_specs),
+        )
+    model = LibraryModel(
+        kit=kit.name,
+        reference=sample.reference,
+        tau=tau,
+        thresholds=thresholds,
+        vdd_range=(min(c.vdd for c in sample.training), max(c.vdd for c in sample.training)),
+        cells=cells,
+    )
+    model.save(build.model)
+    build.simulations.write_text(json.dumps({"simulated": stats.simulated, "cached": stats.cached}))
+    return model, stats

@@ -1,0 +1,1 @@
+"""Writers: SI values in, Liberty/Verilog/SDF units out (converted here and nowhere else)."""
