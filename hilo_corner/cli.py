@@ -1,4 +1,4 @@
-"""hilo-corner command line: characterise, then write Liberty/Verilog/SDF and the report."""
+"""hilo-corner command line: characterise, then write Liberty, Verilog and SDF from the fits."""
 from __future__ import annotations
 
 import argparse
@@ -17,46 +17,90 @@ def _condition(args):
     return Condition(float(args.vdd), float(args.temp))
 
 
-def cmd_characterise(args) -> None:
-    from hilo_corner.pipeline import BuildPaths, characterise
+def _corner_model(args):
+    """The model and the asked corner; outside the fit only with --extrapolate (returned as a flag)."""
+    from hilo_corner.model import LibraryModel
+    from hilo_corner.pipeline import BuildPaths
+
+    model = LibraryModel.load(BuildPaths(args.build).model)
+    corner = _condition(args)
+    return model, corner, model.check_range(corner, args.extrapolate)
+
+
+def _sample(args):
     from hilo_corner.sample import load_sample
 
     sample = load_sample(args.sample)
-    if args.kit:
-        sample = sample.__class__(**{**sample.__dict__, "kit": args.kit})
-    _, stats = characterise(sample, BuildPaths(args.build), args.jobs)
+    return sample.__class__(**{**sample.__dict__, "kit": args.kit}) if getattr(args, "kit", None) else sample
+
+
+def cmd_characterise(args) -> None:
+    from hilo_corner.pipeline import BuildPaths, characterise, write_make_fragment
+
+    sample = _sample(args)
+    build = BuildPaths(args.build)
+    _, stats = characterise(sample, build, args.jobs)
+    write_make_fragment(sample, build)
     print(f"simulations: {stats.simulated} run, {stats.cached} from cache")
 
 
 def cmd_liberty(args) -> None:
     from hilo_corner.kit import find_kit, read_liberty_header
-    from hilo_corner.model import LibraryModel
-    from hilo_corner.pipeline import BuildPaths
-    from hilo_corner.sample import load_sample
     from hilo_corner.writers.liberty import render_liberty
 
-    sample = load_sample(args.sample)
-    model = LibraryModel.load(BuildPaths(args.build).model)
-    corner = _condition(args)
-    extrapolated = model.check_range(corner, args.extrapolate)
+    model, corner, extrapolated = _corner_model(args)
     if args.cell not in model.cells:
-        raise SystemExit(f"hilo-corner: cell {args.cell} was not characterised (have {', '.join(model.cells)})")
-    header = read_liberty_header(find_kit(model.kit).liberty(library=sample.library), ())
-    text = render_liberty(model, header, sample.library, [args.cell], corner, extrapolated)
-    args.output.parent.mkdir(parents=True, exist_ok=True)
-    args.output.write_text(text)
+        raise ValueError(f"cell {args.cell} was not characterised (have {', '.join(model.cells)})")
+    library = _sample(args).library
+    header = read_liberty_header(find_kit(model.kit).liberty(library=library), ())
+    _write(args.output, render_liberty(model, header, library, [args.cell], corner, extrapolated))
 
 
 def cmd_merge(args) -> None:
-    from hilo_corner.sample import load_sample
     from hilo_corner.writers.liberty import merge_liberty
 
-    sample = load_sample(args.sample)
-    text = merge_liberty([p.read_text() for p in args.inputs], sample.library, _condition(args))
-    args.output.write_text(text)
+    _write(args.output, merge_liberty([p.read_text() for p in args.inputs], _condition(args)))
 
 
-def main(argv: list[str] | None = None) -> int:
+def cmd_verilog(args) -> None:
+    from hilo_corner.writers.verilog import render_verilog
+
+    model, corner, extrapolated = _corner_model(args)
+    _write(args.output, render_verilog(model, corner, extrapolated=extrapolated))
+
+
+def cmd_map(args) -> None:
+    from hilo_corner.verify.yosys import map_design
+
+    map_design(args.design, args.liberty, args.top, args.output)
+
+
+def cmd_sdf(args) -> None:
+    from hilo_corner.netlist import parse_netlist
+    from hilo_corner.writers.sdf import Boundary, write_sdf
+
+    model, corner, _ = _corner_model(args)
+    overrides = {}
+    if args.input_transition is not None:
+        overrides["input_transition"] = args.input_transition * 1e-12
+    if args.output_load is not None:
+        overrides["output_load"] = args.output_load * 1e-15
+    args.output.parent.mkdir(parents=True, exist_ok=True)
+    write_sdf(parse_netlist(args.netlist, args.top), model, corner, args.output, Boundary(**overrides))
+
+
+def cmd_report(args) -> None:
+    from hilo_corner.report import write_report
+
+    write_report(_sample(args), args.build, args.output)
+
+
+def _write(path: Path, text: str) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+
+
+def build_parser() -> argparse.ArgumentParser:
     from hilo_corner.sample import DEFAULT_SAMPLE
 
     parser = argparse.ArgumentParser(prog="hilo-corner", description=__doc__)
@@ -69,27 +113,49 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice worker processes")
     p.set_defaults(func=cmd_characterise)
 
-    corner_args = argparse.ArgumentParser(add_help=False)
-    corner_args.add_argument("--vdd", required=True, help="supply, volts")
-    corner_args.add_argument("--temp", required=True, help="temperature, Celsius")
-    corner_args.add_argument("-o", "--output", type=Path, required=True)
+    corner = argparse.ArgumentParser(add_help=False)
+    corner.add_argument("--vdd", required=True, help="supply, volts")
+    corner.add_argument("--temp", required=True, help="temperature, Celsius")
+    corner.add_argument("-o", "--output", type=Path, required=True)
+    fitted = argparse.ArgumentParser(add_help=False)
+    fitted.add_argument("--extrapolate", action="store_true", help="allow a corner outside the fit, marked as such")
 
-    p = sub.add_parser("liberty", parents=[corner_args], help="one Liberty per (V, T) corner and cell")
+    p = sub.add_parser("liberty", parents=[corner, fitted], help="one Liberty per (V, T) corner and cell")
     p.add_argument("--cell", required=True)
-    p.add_argument("--extrapolate", action="store_true", help="allow a corner outside the fit, marked as such")
     p.set_defaults(func=cmd_liberty)
 
-    p = sub.add_parser("merge", parents=[corner_args], help="merge per-cell Liberty files of one corner")
+    p = sub.add_parser("merge", parents=[corner], help="merge per-cell Liberty files of one corner")
     p.add_argument("inputs", type=Path, nargs="+")
     p.set_defaults(func=cmd_merge)
 
-    args = parser.parse_args(argv)
+    p = sub.add_parser("verilog", parents=[corner, fitted], help="Verilog cell models with specify delays")
+    p.set_defaults(func=cmd_verilog)
+
+    p = sub.add_parser("sdf", parents=[corner, fitted], help="SDF for a mapped netlist at a corner")
+    p.add_argument("--netlist", type=Path, required=True, help="structural Verilog as Yosys writes it")
+    p.add_argument("--top", required=True)
+    p.add_argument("--input-transition", type=float, help="ps, on every primary input (default: writers/sdf.py's)")
+    p.add_argument("--output-load", type=float, help="fF, on every primary output (default: writers/sdf.py's)")
+    p.set_defaults(func=cmd_sdf)
+
+    p = sub.add_parser("map", help="map a design onto a written library with Yosys (abc -liberty)")
+    p.add_argument("--design", type=Path, required=True)
+    p.add_argument("--liberty", type=Path, required=True)
+    p.add_argument("--top", required=True)
+    p.add_argument("-o", "--output", type=Path, required=True)
+    p.set_defaults(func=cmd_map)
+
+    p = sub.add_parser("report", help="measure every check's figure and write the report")
+    p.add_argument("-o", "--output", type=Path, default=Path("reports/spine.md"))
+    p.set_defaults(func=cmd_report)
+    return parser
+
+
+def main(argv: list[str] | None = None) -> int:
+    args = build_parser().parse_args(argv)
     try:
         args.func(args)
-    except KitError as error:
-        print(f"hilo-corner: {error}", file=sys.stderr)
-        return 2
-    except ValueError as error:
+    except (KitError, ValueError, RuntimeError) as error:
         print(f"hilo-corner: {error}", file=sys.stderr)
         return 2
     return 0

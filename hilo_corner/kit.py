@@ -122,14 +122,14 @@ THRESHOLD_ATTRIBUTES = tuple(
     for kind in ("input_threshold", "output_threshold", "slew_lower_threshold", "slew_upper_threshold")
     for edge in ("rise", "fall")
 )
-_UNIT_SCALE = {"ns": 1e-9, "ps": 1e-12, "us": 1e-6, "pf": 1e-12, "ff": 1e-15, "nf": 1e-9}
+UNIT_SCALE = {"ns": 1e-9, "ps": 1e-12, "us": 1e-6, "pf": 1e-12, "ff": 1e-15, "nf": 1e-9}
 
 
-def _unit_seconds(text: str) -> float:
+def unit_seconds(text: str) -> float:
     match = re.fullmatch(r'"?(\d+(?:\.\d*)?)\s*(\w+)"?', text.strip())
     if not match:
         raise KitError(f"cannot read Liberty unit {text!r}")
-    return float(match.group(1)) * _UNIT_SCALE[match.group(2).lower()]
+    return float(match.group(1)) * UNIT_SCALE[match.group(2).lower()]
 
 
 def group_text(text: str, start: int) -> str:
@@ -154,7 +154,7 @@ def _slice_library(text: str, cells: tuple[str, ...]) -> str:
     return "\n".join(parts) + "\n}\n"
 
 
-def _table(group, time_unit: float, cap_unit: float) -> TimingTable:
+def read_table(group, time_unit: float, cap_unit: float) -> TimingTable:
     return TimingTable(
         index_1=tuple(float(v) * time_unit for v in group.get_array("index_1")[0]),
         index_2=tuple(float(v) * cap_unit for v in group.get_array("index_2")[0]),
@@ -162,41 +162,45 @@ def _table(group, time_unit: float, cap_unit: float) -> TimingTable:
     )
 
 
-def _unquote(value) -> str:
+def unquote(value) -> str:
     return str(value).strip('"')
 
 
 def _shipped_cell(group, time_unit: float, cap_unit: float) -> ShippedCell:
     caps, functions, arcs = {}, {}, []
     for pin in group.get_groups("pin"):
-        name = _unquote(pin.args[0])
-        direction = _unquote(pin["direction"])
+        name = unquote(pin.args[0])
+        direction = unquote(pin["direction"])
         if direction == "input":
             caps[name] = float(pin["capacitance"]) * cap_unit
             continue
-        functions[name] = _unquote(pin["function"])
+        functions[name] = unquote(pin["function"])
         for timing in pin.get_groups("timing"):
             tables = {
-                kind: _table(timing.get_group(kind), time_unit, cap_unit)
+                kind: read_table(timing.get_group(kind), time_unit, cap_unit)
                 for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
             }
-            arcs.append(ShippedArc(_unquote(timing["related_pin"]), name, _unquote(timing["timing_sense"]), tables))
-    return ShippedCell(_unquote(group.args[0]), float(group["area"]), caps, functions, tuple(arcs))
+            arcs.append(ShippedArc(unquote(timing["related_pin"]), name, unquote(timing["timing_sense"]), tables))
+    return ShippedCell(unquote(group.args[0]), float(group["area"]), caps, functions, tuple(arcs))
+
+
+def library_units(library) -> tuple[float, float]:
+    """(seconds per time unit, farads per capacitance unit) of a parsed Liberty library."""
+    cap_value, cap_name = library.get_attributes("capacitive_load_unit")[0]
+    return unit_seconds(str(library["time_unit"])), float(cap_value) * UNIT_SCALE[unquote(cap_name).lower()]
 
 
 def read_liberty_header(path: Path, cells: tuple[str, ...]) -> LibertyHeader:
     library = parse_liberty(_slice_library(path.read_text(), cells))
-    time_unit = _unit_seconds(str(library["time_unit"]))
-    cap_value, cap_name = library.get_attributes("capacitive_load_unit")[0]
-    cap_unit = float(cap_value) * _UNIT_SCALE[_unquote(cap_name).lower()]
+    time_unit, cap_unit = library_units(library)
     return LibertyHeader(
-        library_name=_unquote(library.args[0]),
+        library_name=unquote(library.args[0]),
         time_unit=time_unit,
         capacitance_unit=cap_unit,
-        voltage_unit=_unquote(library["voltage_unit"]),
-        current_unit=_unquote(library["current_unit"]),
-        leakage_power_unit=_unquote(library["leakage_power_unit"]),
-        pulling_resistance_unit=_unquote(library["pulling_resistance_unit"]),
+        voltage_unit=unquote(library["voltage_unit"]),
+        current_unit=unquote(library["current_unit"]),
+        leakage_power_unit=unquote(library["leakage_power_unit"]),
+        pulling_resistance_unit=unquote(library["pulling_resistance_unit"]),
         thresholds={name: float(library[name]) for name in THRESHOLD_ATTRIBUTES},
         slew_derate_from_library=float(library["slew_derate_from_library"]),
         nom_voltage=float(library["nom_voltage"]),

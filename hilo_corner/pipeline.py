@@ -115,3 +115,11 @@ def characterise(sample: Sample, build: BuildPaths, workers: int) -> tuple[Libra
     model.save(build.model)
     build.simulations.write_text(json.dumps({"simulated": stats.simulated, "cached": stats.cached}))
     return model, stats
+
+
+def write_make_fragment(sample: Sample, build: BuildPaths) -> None:
+    """build/corners.mk: the corners and cells the Makefile writes models for."""
+    lines = [f"CELLS := {' '.join(sample.cells)}", f"CORNERS := {' '.join(c.name for c in sample.corners)}"]
+    for corner in sample.corners:
+        lines += [f"VDD_{corner.name} := {corner.vdd}", f"TEMP_{corner.name} := {corner.temperature}"]
+    (build.root / "corners.mk").write_text("\n".join(lines) + "\n")

@@ -1,5 +1,4 @@
 import os
-import shutil
 from pathlib import Path
 
 import pytest
@@ -9,11 +8,6 @@ from hilo_corner.extract.magic import extract_with_parasitics, kit_ports
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 LIB = "sky130_fd_sc_hd"
 CELL = "sky130_fd_sc_hd__inv_1"
-
-pytestmark = pytest.mark.skipif(
-    shutil.which("magic") is None or not (PDK_ROOT / "sky130A").is_dir(),
-    reason="needs magic and the sky130A kit",
-)
 
 
 def test_inv_1_extraction(tmp_path: Path) -> None:

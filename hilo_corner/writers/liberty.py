@@ -112,15 +112,17 @@ def render_liberty(
     ) + "\n"
 
 
-def merge_liberty(texts: list[str], library: str, corner: Condition) -> str:
-    """One library per corner from per-cell files: the first file's header, every file's cells."""
-    headers, cells = [], []
+def merge_liberty(texts: list[str], corner: Condition) -> str:
+    """One library per corner from per-cell files: the first file's header, every file's cells once."""
+    headers, cells = [], {}
     for text in texts:
-        first = text.index("\n    cell (")
-        headers.append(text[:first])
-        for match in re.finditer(r"\n    cell \(", text):
-            cells.append(group_text(text, match.start() + 1))
+        headers.append(text[: text.index("\n    cell (")])
+        for match in re.finditer(r'\n    cell \("([^"]+)"\)', text):
+            if match.group(1) in cells:
+                raise ValueError(f"cell {match.group(1)} given twice to the merge of {corner.name}")
+            cells[match.group(1)] = group_text(text, match.start() + 1)
     if any(h.split("\n", 1)[1] != headers[0].split("\n", 1)[1] for h in headers):
         raise ValueError("per-cell Liberty files of one corner disagree in their headers")
-    comment = f"/* hilo-corner: merged library for corner {corner.name} ({len(cells)} cells). */"
-    return "\n".join([comment, headers[0].split("\n", 1)[1], *cells, "}"]) + "\n"
+    marked = " EXTRAPOLATION: this corner lies outside the fitted range." if any("EXTRAPOLATION" in h for h in headers) else ""
+    comment = f"/* hilo-corner: merged library for corner {corner.name} ({len(cells)} cells).{marked} */"
+    return "\n".join([comment, headers[0].split("\n", 1)[1], *cells.values(), "}"]) + "\n"

@@ -1,0 +1,52 @@
+# hilo-corner. Two commands on a fresh machine:
+#   make lib   - venv, install, characterise the default sample, write every model under build/
+#   make test  - the same if needed, then the pytest suite that is the CI check
+PYTHON ?= python3
+VENV := .venv
+BIN := $(VENV)/bin
+HC := $(BIN)/hilo-corner
+BUILD := build
+JOBS ?= $(shell nproc)
+DECODER := tests/cases/decoder2to4.v
+
+.PHONY: lib models test report clean
+
+lib: $(BUILD)/model.json
+	$(MAKE) models
+
+test: lib
+	HILO_BUILD=$(BUILD) $(BIN)/python -m pytest -q
+
+report: lib
+	$(HC) --build $(BUILD) report -o reports/spine.md
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install -q -e .
+	touch $@
+
+SOURCES := $(wildcard hilo_corner/*.py hilo_corner/*/*.py hilo_corner/decks/*.j2) config/spine.toml
+$(BUILD)/model.json: $(VENV)/.installed $(SOURCES)
+	$(HC) --build $(BUILD) characterise --jobs $(JOBS)
+
+# Corners and cells come from the sample, through the fragment `characterise` writes.
+-include $(BUILD)/corners.mk
+
+define corner_rules
+$(BUILD)/lib/$(1)/%.lib: $(BUILD)/model.json
+	$(HC) --build $(BUILD) liberty --cell $$* --vdd $(VDD_$(1)) --temp $(TEMP_$(1)) -o $$@
+$(BUILD)/lib/$(1).lib: $(foreach cell,$(CELLS),$(BUILD)/lib/$(1)/$(cell).lib)
+	$(HC) --build $(BUILD) merge --vdd $(VDD_$(1)) --temp $(TEMP_$(1)) -o $$@ $$^
+$(BUILD)/verilog/$(1).v: $(BUILD)/model.json
+	$(HC) --build $(BUILD) verilog --vdd $(VDD_$(1)) --temp $(TEMP_$(1)) -o $$@
+$(BUILD)/decoder/$(1).v: $(BUILD)/lib/$(1).lib $(DECODER)
+	$(HC) --build $(BUILD) map --design $(DECODER) --liberty $$< --top decoder2to4 -o $$@
+$(BUILD)/decoder/$(1).sdf: $(BUILD)/decoder/$(1).v
+	$(HC) --build $(BUILD) sdf --netlist $$< --top decoder2to4 --vdd $(VDD_$(1)) --temp $(TEMP_$(1)) -o $$@
+endef
+$(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
+
+models: $(foreach c,$(CORNERS),$(BUILD)/lib/$(c).lib $(BUILD)/verilog/$(c).v $(BUILD)/decoder/$(c).sdf)
+
+clean:
+	rm -rf $(BUILD)

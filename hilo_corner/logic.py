@@ -1,0 +1,126 @@
+"""Liberty boolean functions, parsed once so the Verilog model and the Yosys gate map agree on them."""
+from __future__ import annotations
+
+import itertools
+import re
+from dataclasses import dataclass
+
+# Liberty precedence, loosest first: OR (+ |), XOR (^), AND (* & or a space), NOT (! prefix, ' postfix).
+_TOKEN = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_\[\]]*|[01]|[()!'^*&|+])")
+
+
+@dataclass(frozen=True)
+class Expr:
+    op: str  # "pin", "const", "not", "and", "or", "xor"
+    args: tuple = ()
+    name: str = ""
+
+    def evaluate(self, values: dict[str, bool]) -> bool:
+        if self.op == "pin":
+            return values[self.name]
+        if self.op == "const":
+            return self.name == "1"
+        results = [a.evaluate(values) for a in self.args]
+        if self.op == "not":
+            return not results[0]
+        if self.op == "and":
+            return all(results)
+        if self.op == "or":
+            return any(results)
+        return bool(sum(results) % 2)
+
+    def verilog(self) -> str:
+        """Fully parenthesised, so Verilog's own precedence never matters."""
+        if self.op == "pin":
+            return self.name
+        if self.op == "const":
+            return f"1'b{self.name}"
+        if self.op == "not":
+            return f"~{self.args[0].verilog()}"
+        joiner = {"and": " & ", "or": " | ", "xor": " ^ "}[self.op]
+        return "(" + joiner.join(a.verilog() for a in self.args) + ")"
+
+    def pins(self) -> tuple[str, ...]:
+        if self.op == "pin":
+            return (self.name,)
+        return tuple(dict.fromkeys(p for a in self.args for p in a.pins()))
+
+
+class _Parser:
+    def __init__(self, text: str):
+        self.text = text
+        self.tokens = []
+        position = 0
+        while position < len(text.rstrip()):
+            match = _TOKEN.match(text, position)
+            if not match:
+                raise ValueError(f"cannot read Liberty function {text!r} at {text[position:]!r}")
+            self.tokens.append(match.group(1))
+            position = match.end()
+        self.at = 0
+
+    def peek(self) -> str | None:
+        return self.tokens[self.at] if self.at < len(self.tokens) else None
+
+    def take(self) -> str:
+        self.at += 1
+        return self.tokens[self.at - 1]
+
+    def binary(self, op: str, symbols: set[str], lower) -> Expr:
+        args = [lower()]
+        while self.peek() in symbols:
+            self.take()
+            args.append(lower())
+        return args[0] if len(args) == 1 else Expr(op, tuple(args))
+
+    def orexpr(self) -> Expr:
+        return self.binary("or", {"+", "|"}, self.xorexpr)
+
+    def xorexpr(self) -> Expr:
+        return self.binary("xor", {"^"}, self.andexpr)
+
+    def andexpr(self) -> Expr:
+        args = [self.unary()]
+        # A space between two operands is an AND in Liberty, so an operand start continues the product.
+        while self.peek() in {"*", "&"} or self._starts_operand():
+            if self.peek() in {"*", "&"}:
+                self.take()
+            args.append(self.unary())
+        return args[0] if len(args) == 1 else Expr("and", tuple(args))
+
+    def _starts_operand(self) -> bool:
+        token = self.peek()
+        return token is not None and (token in {"(", "!"} or token[0].isalnum() or token[0] == "_")
+
+    def unary(self) -> Expr:
+        token = self.take() if self.peek() is not None else None
+        if token == "!":
+            result = Expr("not", (self.unary(),))
+        elif token == "(":
+            result = self.orexpr()
+            if self.peek() != ")":
+                raise ValueError(f"unbalanced parentheses in Liberty function {self.text!r}")
+            self.take()
+        elif token in {"0", "1"}:
+            result = Expr("const", name=token)
+        elif token is not None and (token[0].isalpha() or token[0] == "_"):
+            result = Expr("pin", name=token)
+        else:
+            raise ValueError(f"unexpected {token!r} in Liberty function {self.text!r}")
+        while self.peek() == "'":
+            self.take()
+            result = Expr("not", (result,))
+        return result
+
+
+def parse_function(text: str) -> Expr:
+    parser = _Parser(text)
+    expr = parser.orexpr()
+    if parser.peek() is not None:
+        raise ValueError(f"trailing {parser.peek()!r} in Liberty function {text!r}")
+    return expr
+
+
+def truth_table(expr: Expr, pins: tuple[str, ...]) -> tuple[bool, ...]:
+    """Outputs for every input combination, pins[0] the most significant; compares functions by value."""
+    return tuple(expr.evaluate(dict(zip(pins, bits))) for bits in itertools.product((False, True), repeat=len(pins)))

@@ -1,0 +1,202 @@
+"""Whole-path check: one structural chain timed by OpenSTA with a written library and simulated in ngspice."""
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from hilo_corner.kit import Kit, LibertyHeader
+from hilo_corner.measure.arcs import SUPPLY_PINS, input_ramp, subckt_ports
+from hilo_corner.measure.devices import SPICE_OPTIONS
+from hilo_corner.sample import Condition
+from hilo_corner.spice.decks import Circuit, Point
+from hilo_corner.spice.runner import RunSettings, RunStats, run_points
+
+STA_SCRIPT = Path(__file__).resolve().parent.parent.parent / "tcl" / "path_delay.tcl"
+# Each edge gets this long to cross the whole chain and settle; the run checks that it did.
+SETTLE_TIME = 4e-9
+TIME_STEP = 1e-12
+SETTLED_FRACTION = 0.05  # output within 5 % of a rail at the end of each half
+
+_MODULE = re.compile(r"\bmodule\s+(\w+)\s*\((.*?)\)\s*;(.*?)\bendmodule", re.DOTALL)
+_DECLARATION = re.compile(r"\b(input|output|wire)\s+([^;]+);")
+_INSTANCE = re.compile(r"\b(\w+)\s+(\w+)\s*\(\s*(\.\w+\s*\([^()]*\)\s*(?:,\s*\.\w+\s*\([^()]*\)\s*)*)\)\s*;")
+_CONNECTION = re.compile(r"\.(\w+)\s*\(\s*([^()\s]*)\s*\)")
+_CORNER = re.compile(r"^\w+?_(n?)(\d+)C_(\d+)v(\d+)$")
+
+
+@dataclass(frozen=True)
+class Instance:
+    cell: str
+    name: str
+    pins: dict[str, str]  # cell pin -> net
+
+
+@dataclass(frozen=True)
+class Netlist:
+    top: str
+    inputs: tuple[str, ...]
+    outputs: tuple[str, ...]
+    instances: tuple[Instance, ...]
+
+
+@dataclass(frozen=True)
+class PathCase:
+    """What is timed: the netlist, the path ends, tied inputs and the boundary conditions (SI units)."""
+    verilog: Path
+    driven: str
+    output: str
+    tied_high: tuple[str, ...]
+    input_transition: float  # seconds, Liberty 20-80 % slew with slew_derate 1
+    load: float  # farads
+
+
+@dataclass(frozen=True)
+class PathResult:
+    """Path delays keyed by the input edge, in seconds, and STA's error relative to ngspice."""
+    corner: str
+    condition: Condition
+    sta_rise: float
+    sta_fall: float
+    spice_rise: float
+    spice_fall: float
+    sta_report: str
+
+    @property
+    def error_rise(self) -> float:
+        return (self.sta_rise - self.spice_rise) / self.spice_rise
+
+    @property
+    def error_fall(self) -> float:
+        return (self.sta_fall - self.spice_fall) / self.spice_fall
+
+
+def parse_verilog(path: Path) -> Netlist:
+    """A flat structural module: port declarations and named-connection instances only."""
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", "", path.read_text(), flags=re.DOTALL)
+    match = _MODULE.search(text)
+    if not match:
+        raise ValueError(f"no module in {path}")
+    top, _, body = match.groups()
+    declared: dict[str, list[str]] = {"input": [], "output": [], "wire": []}
+    for kind, names in _DECLARATION.findall(body):
+        declared[kind].extend(n.strip() for n in names.split(","))
+    rest = _DECLARATION.sub("", body)
+    instances = []
+    for cell, name, connections in _INSTANCE.findall(rest):
+        instances.append(Instance(cell, name, dict(_CONNECTION.findall(connections))))
+    leftover = _INSTANCE.sub("", rest).strip()
+    if leftover:
+        raise ValueError(f"{path}: cannot read {leftover[:60]!r}")
+    return Netlist(top, tuple(declared["input"]), tuple(declared["output"]), tuple(instances))
+
+
+def condition_of(corner: str) -> Condition:
+    """tt_055C_1v60 -> Condition(1.6, 55.0)."""
+    match = _CORNER.match(corner)
+    if not match:
+        raise ValueError(f"not a corner name: {corner}")
+    sign, temp, volts, hundredths = match.groups()
+    return Condition(float(f"{volts}.{hundredths}"), (-1.0 if sign else 1.0) * float(temp))
+
+
+def chain_circuit(kit: Kit, header: LibertyHeader, netlist: Netlist, case: PathCase) -> Circuit:
+    cell_netlist = kit.cell_netlist()
+    instances = []
+    for inst in netlist.instances:
+        nodes = []
+        for port in subckt_ports(cell_netlist, inst.cell):
+            if port in inst.pins:
+                nodes.append(inst.pins[port])
+            elif port in SUPPLY_PINS:
+                nodes.append(SUPPLY_PINS[port])
+            else:
+                raise ValueError(f"{inst.name}: pin {port} of {inst.cell} is not connected")
+        instances.append({"name": inst.name, "cell": inst.cell, "nodes": nodes})
+    th = header.thresholds
+    if th["output_threshold_pct_rise"] != th["output_threshold_pct_fall"]:
+        raise ValueError("the chain deck assumes one output threshold for both edges")
+    context = {
+        "top": netlist.top,
+        "netlists": [str(cell_netlist)],
+        "options": SPICE_OPTIONS,
+        "instances": instances,
+        "driven": case.driven,
+        "output": case.output,
+        "tied_high": list(case.tied_high),
+        "input_rise": th["input_threshold_pct_rise"] / 100,
+        "input_fall": th["input_threshold_pct_fall"] / 100,
+        "output_threshold": th["output_threshold_pct_rise"] / 100,
+    }
+    measures = ("path_rise", "path_fall", "out_at_edge2", "out_at_stop")
+    return Circuit("chain_transient.sp.j2", context, measures, kit.model_library)
+
+
+def chain_point(condition: Condition, case: PathCase, header: LibertyHeader) -> Point:
+    ramp = input_ramp(case.input_transition, header)
+    edge1 = 0.1 * ramp + 1e-12
+    edge2 = edge1 + ramp + SETTLE_TIME
+    stop = edge2 + ramp + SETTLE_TIME
+    params = {"vdd": condition.vdd, "t_ramp": ramp, "t_edge1": edge1, "t_edge2": edge2, "t_stop": stop, "cl": case.load}
+    return Point(params, condition.temperature, f"tran {TIME_STEP:.4g} {stop:.6g}")
+
+
+def simulate_path(
+    kit: Kit, header: LibertyHeader, case: PathCase, conditions: list[Condition], settings: RunSettings, stats: RunStats
+) -> list[dict[str, float]]:
+    netlist = parse_verilog(case.verilog)
+    circuit = chain_circuit(kit, header, netlist, case)
+    results = run_points(settings, circuit, [chain_point(c, case, header) for c in conditions], stats)
+    for condition, values in zip(conditions, results):
+        ends = sorted((values["out_at_edge2"], values["out_at_stop"]))
+        tolerance = SETTLED_FRACTION * condition.vdd
+        if abs(ends[0]) > tolerance or abs(ends[1] - condition.vdd) > tolerance:
+            raise RuntimeError(f"chain output did not settle at {condition.name}: {ends}")
+    return results
+
+
+_ARRIVAL = re.compile(r"^\s*([-+0-9.eE]+)\s+data arrival time", re.MULTILINE)
+
+
+def sta_path_delays(liberty: Path, case: PathCase, header: LibertyHeader, sta: str = "sta") -> tuple[float, float, str]:
+    """(rise, fall) path delays in seconds from OpenSTA, plus its report text."""
+    netlist = parse_verilog(case.verilog)
+    env = {
+        **os.environ,
+        "HILO_LIB": str(liberty),
+        "HILO_VERILOG": str(case.verilog),
+        "HILO_TOP": netlist.top,
+        "HILO_FROM": case.driven,
+        "HILO_TO": case.output,
+        "HILO_TIED_HIGH": " ".join(case.tied_high),
+        "HILO_SLEW": repr(case.input_transition / header.time_unit),
+        "HILO_LOAD": repr(case.load / header.capacitance_unit),
+    }
+    done = subprocess.run([sta, "-no_init", "-exit", str(STA_SCRIPT)], env=env, capture_output=True, text=True, check=True)
+    report = done.stdout
+    delays = {}
+    for edge in ("rise", "fall"):
+        section = report.split(f"HILO_PATH {edge}\n", 1)[1].split("HILO_PATH", 1)[0]
+        match = _ARRIVAL.search(section)
+        if not match:
+            raise RuntimeError(f"sta reported no {edge} path from {case.driven} to {case.output}:\n{report}\n{done.stderr}")
+        delays[edge] = float(match.group(1)) * header.time_unit
+    return delays["rise"], delays["fall"], report
+
+
+def check_paths(
+    kit: Kit, header: LibertyHeader, case: PathCase, libraries: dict[str, Path], settings: RunSettings, stats: RunStats
+) -> list[PathResult]:
+    """One PathResult per corner; `libraries` maps corner name to its merged Liberty file."""
+    corners = list(libraries)
+    conditions = [condition_of(c) for c in corners]
+    spice = simulate_path(kit, header, case, conditions, settings, stats)
+    results = []
+    for corner, condition, values in zip(corners, conditions, spice):
+        sta_rise, sta_fall, report = sta_path_delays(libraries[corner], case, header)
+        results.append(
+            PathResult(corner, condition, sta_rise, sta_fall, values["path_rise"], values["path_fall"], report)
+        )
+    return results
