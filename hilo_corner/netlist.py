@@ -57,11 +57,13 @@ def _bits(names: str, msb: str | None, lsb: str | None) -> list[str]:
     return out
 
 
-def parse_netlist(path: Path, top: str) -> Netlist:
+def parse_netlist(path: Path, top: str | None = None) -> Netlist:
+    """Module `top`, or the first module in the file when top is None."""
     text = re.sub(r"/\*.*?\*/|//[^\n]*", "", path.read_text(), flags=re.S)
-    body = next((m.group(3) for m in _MODULE.finditer(text) if clean(m.group(1)) == top), None)
-    if body is None:
-        raise ValueError(f"{path}: no module {top}")
+    found = next((m for m in _MODULE.finditer(text) if top is None or clean(m.group(1)) == top), None)
+    if found is None:
+        raise ValueError(f"{path}: no module {top or ''}".rstrip())
+    top, body = clean(found.group(1)), found.group(3)
     ports: dict[str, list[str]] = {"input": [], "output": [], "inout": []}
     widths: dict[str, list[str]] = {}
     for kind, msb, lsb, names in _DECL.findall(body):

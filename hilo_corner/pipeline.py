@@ -1,6 +1,7 @@
 """kit -> decks -> measurements -> fits -> model: the characterisation run behind `make lib`."""
 from __future__ import annotations
 
+import hashlib
 import json
 from dataclasses import dataclass
 from pathlib import Path
@@ -16,6 +17,8 @@ from hilo_corner.sample import Condition, Sample
 from hilo_corner.spice.runner import RunSettings, RunStats
 
 EXTRACTED_SUFFIX = "_extracted"
+PACKAGE = Path(__file__).resolve().parent
+FIT_SOURCES = (PACKAGE / "model.py", *(PACKAGE / "fit").glob("*.py"))
 
 
 @dataclass(frozen=True)
@@ -33,6 +36,10 @@ class BuildPaths:
     @property
     def simulations(self) -> Path:
         return self.root / "simulations.json"
+
+    @property
+    def fit_digest(self) -> Path:
+        return self.root / "model.digest"
 
     @property
     def extraction(self) -> Path:
@@ -88,6 +95,10 @@ def characterise(sample: Sample, build: BuildPaths, workers: int) -> tuple[Libra
         kit, header, specs, [kit_netlist, *extra_netlists], sample.all_conditions, thresholds, settings, stats
     )
     save_measurements(build.measurements, measurements)
+    build.simulations.write_text(json.dumps({"simulated": stats.simulated, "cached": stats.cached}))
+    digest = _fit_digest(build.measurements)
+    if build.model.is_file() and build.fit_digest.is_file() and build.fit_digest.read_text() == digest:
+        return LibraryModel.load(build.model), stats  # same runs, same fitting code: same model
 
     reference_label = next(s.label for s in specs if s.cell == sample.cells[0] and EXTRACTED_SUFFIX not in s.label)
     tau = reference_tau(measurements, reference_label, sample.reference)
@@ -113,8 +124,16 @@ def characterise(sample: Sample, build: BuildPaths, workers: int) -> tuple[Libra
         cells=cells,
     )
     model.save(build.model)
-    build.simulations.write_text(json.dumps({"simulated": stats.simulated, "cached": stats.cached}))
+    build.fit_digest.write_text(digest)
     return model, stats
+
+
+def _fit_digest(measurements: Path) -> str:
+    """The fit depends on the measurements and on the fitting code alone."""
+    digest = hashlib.sha256(measurements.read_bytes())
+    for source in sorted(FIT_SOURCES):
+        digest.update(source.read_bytes())
+    return digest.hexdigest()
 
 
 def write_make_fragment(sample: Sample, build: BuildPaths) -> None:

@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from hilo_corner.kit import find_kit, read_liberty_header
+from hilo_corner.sample import load_sample
 from hilo_corner.spice.runner import RunSettings, RunStats
 from hilo_corner.verify.path import PathCase, check_paths
 
@@ -20,6 +21,7 @@ CASE = PathCase(
 CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1")
 BOUND = 0.10
 LIBRARIES = {p.stem: p for p in sorted((BUILD / "lib").glob("*.lib"))}
+CORNERS = {c.name: c for c in load_sample().corners}
 
 
 @pytest.fixture(scope="module")
@@ -27,7 +29,7 @@ def results():
     kit = find_kit("sky130A")
     header = read_liberty_header(kit.liberty(), CELLS)
     settings = RunSettings(build_dir=BUILD.resolve(), spinit=kit.spinit, workers=os.cpu_count() or 1)
-    return {r.corner: r for r in check_paths(kit, header, CASE, LIBRARIES, settings, RunStats())}
+    return {r.corner: r for r in check_paths(kit, header, CASE, {CORNERS[n]: p for n, p in LIBRARIES.items()}, settings, RunStats())}
 
 
 @pytest.mark.parametrize("corner", sorted(LIBRARIES))

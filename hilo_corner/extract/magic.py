@@ -107,7 +107,6 @@ def extract_with_parasitics(
         proc = subprocess.run(
             ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)],
             cwd=workdir, stdin=subprocess.DEVNULL, stdout=fh, stderr=subprocess.STDOUT,
-            timeout=300,
         )
     if proc.returncode != 0 or not raw.is_file():
         raise RuntimeError(f"Magic extraction of {cell} failed (rc={proc.returncode}); see {log}")

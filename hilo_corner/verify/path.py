@@ -1,46 +1,24 @@
 """Whole-path check: one structural chain timed by OpenSTA with a written library and simulated in ngspice."""
 from __future__ import annotations
 
-import os
 import re
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 from hilo_corner.kit import Kit, LibertyHeader
 from hilo_corner.measure.arcs import SUPPLY_PINS, input_ramp, subckt_ports
 from hilo_corner.measure.devices import SPICE_OPTIONS
+from hilo_corner.netlist import Netlist, parse_netlist
 from hilo_corner.sample import Condition
 from hilo_corner.spice.decks import Circuit, Point
 from hilo_corner.spice.runner import RunSettings, RunStats, run_points
+from hilo_corner.verify.sta import TCL_DIR, run_sta
 
-STA_SCRIPT = Path(__file__).resolve().parent.parent.parent / "tcl" / "path_delay.tcl"
+STA_SCRIPT = TCL_DIR / "path_delay.tcl"
 # Each edge gets this long to cross the whole chain and settle; the run checks that it did.
 SETTLE_TIME = 4e-9
 TIME_STEP = 1e-12
 SETTLED_FRACTION = 0.05  # output within 5 % of a rail at the end of each half
-
-_MODULE = re.compile(r"\bmodule\s+(\w+)\s*\((.*?)\)\s*;(.*?)\bendmodule", re.DOTALL)
-_DECLARATION = re.compile(r"\b(input|output|wire)\s+([^;]+);")
-_INSTANCE = re.compile(r"\b(\w+)\s+(\w+)\s*\(\s*(\.\w+\s*\([^()]*\)\s*(?:,\s*\.\w+\s*\([^()]*\)\s*)*)\)\s*;")
-_CONNECTION = re.compile(r"\.(\w+)\s*\(\s*([^()\s]*)\s*\)")
-_CORNER = re.compile(r"^\w+?_(n?)(\d+)C_(\d+)v(\d+)$")
-
-
-@dataclass(frozen=True)
-class Instance:
-    cell: str
-    name: str
-    pins: dict[str, str]  # cell pin -> net
-
-
-@dataclass(frozen=True)
-class Netlist:
-    top: str
-    inputs: tuple[str, ...]
-    outputs: tuple[str, ...]
-    instances: tuple[Instance, ...]
-
 
 @dataclass(frozen=True)
 class PathCase:
@@ -73,43 +51,14 @@ class PathResult:
         return (self.sta_fall - self.spice_fall) / self.spice_fall
 
 
-def parse_verilog(path: Path) -> Netlist:
-    """A flat structural module: port declarations and named-connection instances only."""
-    text = re.sub(r"//[^\n]*|/\*.*?\*/", "", path.read_text(), flags=re.DOTALL)
-    match = _MODULE.search(text)
-    if not match:
-        raise ValueError(f"no module in {path}")
-    top, _, body = match.groups()
-    declared: dict[str, list[str]] = {"input": [], "output": [], "wire": []}
-    for kind, names in _DECLARATION.findall(body):
-        declared[kind].extend(n.strip() for n in names.split(","))
-    rest = _DECLARATION.sub("", body)
-    instances = []
-    for cell, name, connections in _INSTANCE.findall(rest):
-        instances.append(Instance(cell, name, dict(_CONNECTION.findall(connections))))
-    leftover = _INSTANCE.sub("", rest).strip()
-    if leftover:
-        raise ValueError(f"{path}: cannot read {leftover[:60]!r}")
-    return Netlist(top, tuple(declared["input"]), tuple(declared["output"]), tuple(instances))
-
-
-def condition_of(corner: str) -> Condition:
-    """tt_055C_1v60 -> Condition(1.6, 55.0)."""
-    match = _CORNER.match(corner)
-    if not match:
-        raise ValueError(f"not a corner name: {corner}")
-    sign, temp, volts, hundredths = match.groups()
-    return Condition(float(f"{volts}.{hundredths}"), (-1.0 if sign else 1.0) * float(temp))
-
-
 def chain_circuit(kit: Kit, header: LibertyHeader, netlist: Netlist, case: PathCase) -> Circuit:
     cell_netlist = kit.cell_netlist()
     instances = []
     for inst in netlist.instances:
         nodes = []
         for port in subckt_ports(cell_netlist, inst.cell):
-            if port in inst.pins:
-                nodes.append(inst.pins[port])
+            if port in inst.connections:
+                nodes.append(inst.connections[port])
             elif port in SUPPLY_PINS:
                 nodes.append(SUPPLY_PINS[port])
             else:
@@ -146,7 +95,7 @@ def chain_point(condition: Condition, case: PathCase, header: LibertyHeader) -> 
 def simulate_path(
     kit: Kit, header: LibertyHeader, case: PathCase, conditions: list[Condition], settings: RunSettings, stats: RunStats
 ) -> list[dict[str, float]]:
-    netlist = parse_verilog(case.verilog)
+    netlist = parse_netlist(case.verilog)
     circuit = chain_circuit(kit, header, netlist, case)
     results = run_points(settings, circuit, [chain_point(c, case, header) for c in conditions], stats)
     for condition, values in zip(conditions, results):
@@ -162,9 +111,8 @@ _ARRIVAL = re.compile(r"^\s*([-+0-9.eE]+)\s+data arrival time", re.MULTILINE)
 
 def sta_path_delays(liberty: Path, case: PathCase, header: LibertyHeader, sta: str = "sta") -> tuple[float, float, str]:
     """(rise, fall) path delays in seconds from OpenSTA, plus its report text."""
-    netlist = parse_verilog(case.verilog)
+    netlist = parse_netlist(case.verilog)
     env = {
-        **os.environ,
         "HILO_LIB": str(liberty),
         "HILO_VERILOG": str(case.verilog),
         "HILO_TOP": netlist.top,
@@ -174,29 +122,31 @@ def sta_path_delays(liberty: Path, case: PathCase, header: LibertyHeader, sta: s
         "HILO_SLEW": repr(case.input_transition / header.time_unit),
         "HILO_LOAD": repr(case.load / header.capacitance_unit),
     }
-    done = subprocess.run([sta, "-no_init", "-exit", str(STA_SCRIPT)], env=env, capture_output=True, text=True, check=True)
-    report = done.stdout
+    done = run_sta(STA_SCRIPT, env, sta)
+    if done.errors:
+        raise RuntimeError(f"sta failed on {liberty}:\n" + "\n".join(done.errors))
+    report = done.output
     delays = {}
     for edge in ("rise", "fall"):
         section = report.split(f"HILO_PATH {edge}\n", 1)[1].split("HILO_PATH", 1)[0]
         match = _ARRIVAL.search(section)
         if not match:
-            raise RuntimeError(f"sta reported no {edge} path from {case.driven} to {case.output}:\n{report}\n{done.stderr}")
+            raise RuntimeError(f"sta reported no {edge} path from {case.driven} to {case.output}:\n{report}")
         delays[edge] = float(match.group(1)) * header.time_unit
     return delays["rise"], delays["fall"], report
 
 
 def check_paths(
-    kit: Kit, header: LibertyHeader, case: PathCase, libraries: dict[str, Path], settings: RunSettings, stats: RunStats
+    kit: Kit, header: LibertyHeader, case: PathCase, libraries: dict[Condition, Path], settings: RunSettings,
+    stats: RunStats,
 ) -> list[PathResult]:
-    """One PathResult per corner; `libraries` maps corner name to its merged Liberty file."""
-    corners = list(libraries)
-    conditions = [condition_of(c) for c in corners]
+    """One PathResult per corner; `libraries` maps each corner's Condition to its merged Liberty file."""
+    conditions = list(libraries)
     spice = simulate_path(kit, header, case, conditions, settings, stats)
     results = []
-    for corner, condition, values in zip(corners, conditions, spice):
-        sta_rise, sta_fall, report = sta_path_delays(libraries[corner], case, header)
+    for condition, values in zip(conditions, spice):
+        sta_rise, sta_fall, report = sta_path_delays(libraries[condition], case, header)
         results.append(
-            PathResult(corner, condition, sta_rise, sta_fall, values["path_rise"], values["path_fall"], report)
+            PathResult(condition.name, condition, sta_rise, sta_fall, values["path_rise"], values["path_fall"], report)
         )
     return results

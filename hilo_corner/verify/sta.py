@@ -6,8 +6,9 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-READ_CHECK = Path(__file__).resolve().parent.parent.parent / "tcl" / "read_check.tcl"
-STA_TIMEOUT = 300  # seconds
+# Tcl scripts live in the source tree (editable install); one place for every caller.
+TCL_DIR = Path(__file__).resolve().parent.parent.parent / "tcl"
+READ_CHECK = TCL_DIR / "read_check.tcl"
 
 
 @dataclass(frozen=True)
@@ -30,7 +31,7 @@ def run_sta(script: Path, env: dict[str, str], sta: str = "sta") -> StaResult:
     """env is added to the current environment; both streams are searched, as sta uses either."""
     done = subprocess.run(
         [sta, "-no_init", "-exit", str(script)],
-        env={**os.environ, **env}, capture_output=True, text=True, timeout=STA_TIMEOUT,
+        env={**os.environ, **env}, capture_output=True, text=True,
     )
     output = done.stdout + done.stderr
     lines = output.splitlines()

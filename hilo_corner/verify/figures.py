@@ -1,0 +1,136 @@
+"""Every check's figure, measured from a build folder: the report prints them, the tests bound them."""
+from __future__ import annotations
+
+import tempfile
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from hilo_corner.kit import find_kit, read_liberty_header
+from hilo_corner.model import LibraryModel
+from hilo_corner.pipeline import EXTRACTED_SUFFIX, BuildPaths, load_measurements
+from hilo_corner.sample import Condition, Sample
+from hilo_corner.verify.compare import (
+    CAPACITANCE_BOUND,
+    CapacitanceError,
+    EntryError,
+    capacitance_errors,
+    entry_errors,
+    histogram,
+    measured_at,
+    shipped_errors,
+)
+from hilo_corner.verify.faults import plant_faults
+from hilo_corner.verify.written import as_array, read_written
+
+SHIPPED_BOUND_PLAIN = 0.25
+SHIPPED_BOUND_EXTRACTED = 0.10
+
+
+@dataclass(frozen=True)
+class UnseenFigure:
+    """Written Liberty at a (V, T) the fit never saw, entry by entry against direct ngspice runs."""
+    corner: Condition
+    errors: list[EntryError]
+    capacitance: list[CapacitanceError]
+
+    @property
+    def worst(self) -> EntryError:
+        return max(self.errors, key=lambda e: e.bound_ratio)
+
+    @property
+    def failing(self) -> list[EntryError]:
+        return [e for e in self.errors if e.bound_ratio > 1]
+
+    @property
+    def worst_capacitance(self) -> CapacitanceError:
+        return max(self.capacitance, key=lambda e: e.relative)
+
+
+@dataclass(frozen=True)
+class ShippedFigure:
+    what: str
+    errors: list[EntryError]
+    bound: float
+
+    @property
+    def median(self) -> float:
+        return float(np.median([e.relative for e in self.errors]))
+
+    def histogram(self) -> list[tuple[str, int]]:
+        return histogram([e.relative for e in self.errors])
+
+
+@dataclass(frozen=True)
+class FaultFigure:
+    name: str
+    cell: str
+    pin: str
+    baseline: float  # worst error over allowance on that arc/pin before the fault
+    planted: float  # the same after it; above 1 means caught by value
+
+
+class Build:
+    """A build folder's model, measurements and written files, read once."""
+
+    def __init__(self, root: Path, sample: Sample):
+        self.paths = BuildPaths(root)
+        self.sample = sample
+        self.model = LibraryModel.load(self.paths.model)
+        self.measurements = load_measurements(self.paths.measurements)
+
+    def merged_liberty(self, corner: Condition) -> Path:
+        return self.paths.root / "lib" / f"{corner.name}.lib"
+
+    def runs_at(self, corner: Condition, suffix: str = ""):
+        return measured_at(self.model, self.measurements, corner, suffix)
+
+
+def unseen_figures(build: Build) -> list[UnseenFigure]:
+    figures = []
+    for corner in build.sample.unseen:
+        written = read_written(build.merged_liberty(corner))
+        runs = build.runs_at(corner)
+        figures.append(UnseenFigure(corner, entry_errors(written, runs), capacitance_errors(written, runs)))
+    return figures
+
+
+def shipped_figures(build: Build) -> tuple[ShippedFigure, ShippedFigure]:
+    """Plain netlist: our written reference-corner Liberty. Extracted: direct runs of the extracted cells."""
+    kit = find_kit(build.sample.kit)
+    header = read_liberty_header(kit.liberty(library=build.sample.library), build.sample.cells)
+    reference = build.sample.reference
+    written = read_written(build.merged_liberty(reference))
+    ours = {key: {k: as_array(t) for k, t in arc.tables.items()} for key, arc in written.arcs.items()}
+    extracted = {key: run.tables for key, run in build.runs_at(reference, EXTRACTED_SUFFIX).items()}
+    return (
+        ShippedFigure(f"written {reference.name} Liberty (kit netlists)", shipped_errors(ours, header.cells), SHIPPED_BOUND_PLAIN),
+        ShippedFigure(
+            f"extracted {', '.join(build.sample.extracted_cells)} (direct runs at {reference.name})",
+            shipped_errors(extracted, header.cells),
+            SHIPPED_BOUND_EXTRACTED,
+        ),
+    )
+
+
+def fault_figures(build: Build) -> list[FaultFigure]:
+    """Faults planted in the first unseen corner's Liberty, judged by the unseen-point value checks."""
+    corner = build.sample.unseen[0]
+    path = build.merged_liberty(corner)
+    written = read_written(path)
+    runs = build.runs_at(corner)
+    figures = []
+    with tempfile.TemporaryDirectory() as scratch:
+        for fault in plant_faults(path.read_text(), written):
+            faulty_path = Path(scratch) / "faulty.lib"
+            faulty_path.write_text(fault.text)
+            faulty = read_written(faulty_path)
+            if "capacitance" in fault.name:
+                def score(lib):
+                    return max(e.relative for e in capacitance_errors(lib, runs) if (e.cell, e.pin) == (fault.cell, fault.pin)) / CAPACITANCE_BOUND
+            else:
+                def score(lib):
+                    return max(e.bound_ratio for e in entry_errors(lib, runs) if (e.cell, e.related_pin) == (fault.cell, fault.pin))
+            figures.append(FaultFigure(fault.name, fault.cell, fault.pin, score(written), score(faulty)))
+    return figures
