@@ -21,11 +21,19 @@ from hilo_corner.verify.compare import (
     measured_at,
     shipped_errors,
 )
+from hilo_corner.spice.runner import RunSettings, RunStats
 from hilo_corner.verify.faults import plant_faults
+from hilo_corner.verify.path import PathCase, PathResult, check_paths
 from hilo_corner.verify.written import as_array, read_written
 
 SHIPPED_BOUND_PLAIN = 0.25
 SHIPPED_BOUND_EXTRACTED = 0.10
+PATH_BOUND = 0.10
+CASES = Path(__file__).resolve().parent.parent.parent / "tests" / "cases"
+# Six stages of inv_1 and nand2_1 (B pins held high by `en`), one fan-out of two; 50 ps in, 10 fF out.
+CHAIN = PathCase(
+    verilog=CASES / "chain.v", driven="in", output="out", tied_high=("en",), input_transition=50e-12, load=10e-15
+)
 
 
 @dataclass(frozen=True)
@@ -134,3 +142,12 @@ def fault_figures(build: Build) -> list[FaultFigure]:
                     return max(e.bound_ratio for e in entry_errors(lib, runs) if (e.cell, e.related_pin) == (fault.cell, fault.pin))
             figures.append(FaultFigure(fault.name, fault.cell, fault.pin, score(written), score(faulty)))
     return figures
+
+
+def path_figures(build: Build, workers: int) -> list[PathResult]:
+    """The chain timed by OpenSTA with each corner's merged library against ngspice at that corner."""
+    kit = find_kit(build.sample.kit)
+    header = read_liberty_header(kit.liberty(library=build.sample.library), ())
+    settings = RunSettings(build.paths.root.resolve(), kit.spinit, workers)
+    libraries = {corner: build.merged_liberty(corner) for corner in build.sample.corners}
+    return check_paths(kit, header, CHAIN, libraries, settings, RunStats())

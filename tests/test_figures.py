@@ -1,0 +1,109 @@
+"""The mission's figures on the build: unseen points, shipped tables, lint, planted faults, fits."""
+from __future__ import annotations
+
+import subprocess
+import sys
+
+import pytest
+
+from hilo_corner.kit import THRESHOLD_ATTRIBUTES
+from hilo_corner.sample import load_sample
+from hilo_corner.verify.figures import fault_figures, shipped_figures, unseen_figures
+from hilo_corner.verify.lint import lint_liberty
+from hilo_corner.verify.compare import CAPACITANCE_BOUND
+from gaps import gap
+
+UNSEEN = [c.name for c in load_sample().unseen]
+# Slow-input, light-load entries at 1.75 V, 0 C still miss the bound (GAPS.md G1).
+UNSEEN_TABLES = [pytest.param(n, marks=gap("G1")) if n == "tt_000C_1v75" else n for n in UNSEEN]
+
+
+@pytest.fixture(scope="module")
+def unseen(build):
+    return {f.corner.name: f for f in unseen_figures(build)}
+
+
+@pytest.mark.parametrize("corner", UNSEEN_TABLES)
+def test_unseen_point_tables_within_5_percent_or_2_ps(unseen, corner):
+    figure = unseen[corner]
+    assert len(figure.errors) == 4 * 49 * 4  # four arcs, four tables, 7x7
+    assert figure.worst.bound_ratio <= 1.0, (figure.worst, len(figure.failing))
+
+
+@pytest.mark.parametrize("corner", UNSEEN)
+def test_unseen_point_pin_capacitance_within_5_percent(unseen, corner):
+    assert unseen[corner].worst_capacitance.relative <= CAPACITANCE_BOUND
+
+
+@pytest.fixture(scope="module")
+def shipped(build):
+    return shipped_figures(build)
+
+
+def test_plain_netlist_median_error_against_shipped_tables(shipped):
+    plain, _ = shipped
+    assert len(plain.errors) == 49 * 4 * 4  # inv A, nand2 A and B, buf A; four tables each
+    assert plain.median <= 0.25
+
+
+def test_extracted_inv_median_error_against_shipped_tables(shipped):
+    _, extracted = shipped
+    assert len(extracted.errors) == 49 * 4
+    assert extracted.median <= 0.10
+
+
+def test_every_written_liberty_is_lint_clean(build):
+    files = sorted((build.paths.root / "lib").rglob("*.lib"))
+    assert len(files) == len(build.sample.corners) * (1 + len(build.sample.cells))
+    assert {str(f): lint_liberty(f) for f in files} == {str(f): [] for f in files}
+
+
+def test_lint_finds_a_pg_pin_without_voltage_name(build, tmp_path):
+    text = (build.paths.root / "lib" / f"{build.sample.reference.name}.lib").read_text()
+    broken = tmp_path / "broken.lib"
+    broken.write_text(text.replace('voltage_name : "VPB";', "", 1))
+    assert any("pg_pin VPB: voltage_name" in p for p in lint_liberty(broken))
+
+
+def test_planted_faults_are_caught_by_value(build):
+    figures = fault_figures(build)
+    assert [f.name.split()[0] for f in figures] == ["cell_rise", "capacitance"]
+    for figure in figures:
+        assert figure.planted > 1.0 >= figure.baseline, figure
+
+
+def test_device_thresholds_are_linear_in_temperature(build):
+    for fit in build.model.thresholds.values():
+        assert fit.worst_residual < 0.005  # volts
+        assert fit.a > 0  # VT falls as the device heats
+    assert 0.5 < build.model.thresholds["nfet"].vt0 < 0.75
+    assert 0.6 < build.model.thresholds["pfet"].vt0 < 1.0  # hvt PFET
+
+
+def test_unified_logical_effort_fits_each_arc(build):
+    # The thesis's strong-inversion fits average 3.05..8.01 % absolute error; we hold 5 % mean, 10 % worst
+    # (buf_1 is two stages, each pulled by the other device, so one VT(T) fits it least well).
+    for cell in build.model.cells.values():
+        for arc in cell.arcs:
+            for g in (arc.g_rise, arc.g_fall):
+                assert g.worst_error <= 0.10 and g.mean_error <= 0.05, (arc.label, g)
+
+
+def test_reference_header_matches_shipped(build):
+    from hilo_corner.kit import find_kit, read_liberty_header
+    from liberty.parser import parse_liberty
+
+    shipped = read_liberty_header(find_kit(build.sample.kit).liberty(), ())
+    ours = parse_liberty((build.paths.root / "lib" / f"{build.sample.reference.name}.lib").read_text())
+    assert {a: float(ours[a]) for a in THRESHOLD_ATTRIBUTES} == shipped.thresholds
+    assert float(ours["slew_derate_from_library"]) == shipped.slew_derate_from_library
+    assert str(ours["time_unit"]).strip('"') == "1ns"
+
+
+def test_out_of_range_corner_is_refused_unless_extrapolating(build, tmp_path):
+    command = [sys.executable, "-m", "hilo_corner.cli", "--build", str(build.paths.root), "liberty",
+               "--cell", build.sample.cells[0], "--vdd", "1.2", "--temp", "25", "-o", str(tmp_path / "x.lib")]
+    refused = subprocess.run(command, capture_output=True, text=True)
+    assert refused.returncode == 2 and "--extrapolate" in refused.stderr and not (tmp_path / "x.lib").exists()
+    subprocess.run([*command, "--extrapolate"], check=True)
+    assert "EXTRAPOLATION" in (tmp_path / "x.lib").read_text()

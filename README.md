@@ -1,0 +1,68 @@
+# hilo-corner
+
+Characterises sky130 standard cells across supply and temperature with libngspice, fits the unified
+logical-effort model (strong inversion so far) to our own runs, and writes Liberty per (V, T) corner,
+a Verilog specify model and SDF — each checked against direct ngspice, OpenSTA, Yosys and the kit's
+shipped tables.
+
+## Quick start
+
+On a fresh machine with the kit in `$PDK_ROOT` (sky130A), ngspice 45's libngspice, OpenSTA (`sta`),
+Yosys, Magic and Icarus Verilog on the path:
+
+    make lib
+    make test
+
+`make lib` creates `.venv`, installs the project and its dependencies, characterises the default
+sample (`config/spine.toml`) and writes every model under `build/`. `make test` does the same if
+needed and runs the pytest suite that is the CI check (`.ci/run`, which also prints `GAPS.md`).
+`make report` regenerates `reports/spine.md` from the build.
+
+## What is written (build/)
+
+| file | what |
+|---|---|
+| `model.json` | device thresholds, per-arc fits, pin capacitances (SI units) |
+| `lib/<corner>/<cell>.lib` | one Liberty per corner and cell (`hilo-corner liberty`) |
+| `lib/<corner>.lib` | the corner's cells merged by make (`hilo-corner merge`) |
+| `verilog/<corner>.v` | Verilog cell models with `specify` path delays |
+| `decoder/<corner>.v`, `.sdf` | `tests/cases/decoder2to4.v` mapped by Yosys `abc -liberty`, and its SDF |
+| `cache/` | measurements keyed by SHA-256 of the rendered deck, model file and ngspice version |
+
+Corners are named as the kit names them (`tt_025C_1v80`). A corner outside the fitted range
+(1.5..1.95 V, -40..125 °C) is refused unless `--extrapolate` is given, and is then marked
+`EXTRAPOLATION` in the Liberty comment.
+
+    hilo-corner liberty --cell sky130_fd_sc_hd__inv_1 --vdd 1.7 --temp 100 -o inv_1.lib
+
+## Layout (data flows one way)
+
+| package | role |
+|---|---|
+| `hilo_corner/kit.py` | finds the kit; reads the shipped Liberty header (units, thresholds, derate, grids) |
+| `hilo_corner/spice/` | libngspice session (ctypes), deck rendering and hashing, cached worker pool |
+| `hilo_corner/decks/*.sp.j2` | SPICE deck templates (jinja2) |
+| `hilo_corner/measure/` | device threshold sweeps, arc tables and pin capacitance |
+| `hilo_corner/extract/` | Magic extraction of the layout with parasitics |
+| `hilo_corner/fit/`, `model.py` | unified logical-effort fits and the model they make |
+| `hilo_corner/writers/` | Liberty, Verilog, SDF |
+| `hilo_corner/verify/`, `tcl/` | lint, OpenSTA and Yosys runners, comparisons, planted faults, figures |
+
+## Choices
+
+- **libngspice through plain ctypes**, not InSpice: the few calls we need (`ngSpice_Init`,
+  `ngSpice_Command`, the print callback) are thin, and InSpice >= 1.6 does not import on Python 3.11.
+  One circuit is loaded per worker process and varied with `alterparam` + `reset` + `option temp`;
+  each worker sets `OMP_NUM_THREADS=1` and `OMP_WAIT_POLICY=passive` before loading the library
+  (libngspice links OpenMP, whose spinning idle threads made eight workers eight times slower).
+- **Measurements are `.meas` statements**; a run or a `.meas` that fails raises an error naming the
+  deck, which is kept in the worker's run folder for replay with batch ngspice. Nothing is defaulted.
+- **buf_1 is in the sample** because Yosys's `abc -liberty` refuses a library of inv_1 and nand2_1
+  alone ("Library with only 2 cell classes cannot be used") and aborts without a buffer.
+- **Strong-inversion training supplies 1.5..1.95 V**: at 1.2 V the hvt PFET at -40 °C has under 0.3 V
+  of overdrive and the alpha-power form missed our runs by up to 43 %; those supplies belong to the
+  moderate-inversion region, which comes next.
+- All named packages (numpy, scipy, lmfit, matplotlib, liberty-parser, jinja2, pytest) are served
+  by PyPI here.
+
+Figures not yet met are listed in `GAPS.md`.
