@@ -9,7 +9,7 @@ BUILD := build
 JOBS ?= $(shell nproc)
 DECODER := tests/cases/decoder2to4.v
 
-.PHONY: lib models test report clean
+.PHONY: lib models test report samples clean
 
 lib: $(BUILD)/model.json
 	$(MAKE) models
@@ -20,14 +20,22 @@ test: lib
 report: lib
 	$(HC) --build $(BUILD) report -o reports/spine.md
 
+# Two committed Liberty samples, named <corner>__<cell>.lib; tests/test_samples.py keeps them current.
+SAMPLE_FILES := tt_025C_1v80/sky130_fd_sc_hd__inv_1 tt_055C_1v60/sky130_fd_sc_hd__nand2_1
+samples: lib
+	mkdir -p samples
+	$(foreach f,$(SAMPLE_FILES),cp $(BUILD)/lib/$(f).lib samples/$(subst /,__,$(f)).lib;)
+
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(BIN)/pip install -q -e .
 	touch $@
 
 SOURCES := $(wildcard hilo_corner/*.py hilo_corner/*/*.py hilo_corner/decks/*.j2) config/spine.toml
+# characterise leaves model.json as it was when runs and fitting code are unchanged: touch it for make
 $(BUILD)/model.json: $(VENV)/.installed $(SOURCES)
 	$(HC) --build $(BUILD) characterise --jobs $(JOBS)
+	touch $@
 
 # Corners and cells come from the sample, through the fragment `characterise` writes.
 -include $(BUILD)/corners.mk

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from hilo_corner.fit.logical_effort import PULLING_DEVICE, EntryFit, GFit, fit_entry, fit_g
+from hilo_corner.fit.logical_effort import PULLING_DEVICE, GFit, fit_g
+from hilo_corner.fit.tables import TableFit, TrainingGrid, fit_table
 from hilo_corner.measure.arcs import TABLE_KINDS, ArcMeasurement, ArcSpec
 from hilo_corner.measure.devices import ThresholdFit
 from hilo_corner.sample import Condition
@@ -44,16 +45,15 @@ class ArcModel:
     loads: tuple[float, ...]
     g_rise: GFit
     g_fall: GFit
-    entries: dict[str, list[list[EntryFit]]]  # kind -> [index_1][index_2]
+    tables: dict[str, TableFit]  # Liberty table kind -> fit
 
-    def table(self, kind: str, condition: Condition, tau: float, thresholds: dict[str, ThresholdFit]) -> np.ndarray:
-        vt = thresholds[PULLING_DEVICE[kind]]
-        return np.array(
-            [
-                [entry.value(condition.vdd, condition.temperature, tau, slew, vt) for entry in row]
-                for slew, row in zip(self.input_transitions, self.entries[kind])
-            ]
-        )
+    def g_fit(self, kind: str) -> GFit:
+        return carrying_fit(kind, self.g_rise, self.g_fall)
+
+
+def carrying_fit(kind: str, g_rise: GFit, g_fall: GFit) -> GFit:
+    """The logical effort that carries a table: the pull-up's for rising outputs, the pull-down's for falling."""
+    return g_rise if PULLING_DEVICE[kind] == "pfet" else g_fall
 
 
 @dataclass(frozen=True)
@@ -72,9 +72,19 @@ class LibraryModel:
     reference: Condition
     tau: float  # seconds: inv_1 mean of cell_rise and cell_fall at NOMINAL_ENTRY and the reference
     thresholds: dict[str, ThresholdFit]
-    vdd_range: tuple[float, float]
+    grid: TrainingGrid
     temperature_range: tuple[float, float] = FIT_TEMPERATURE_RANGE
     cells: dict[str, CellModel] = field(default_factory=dict)
+
+    @property
+    def vdd_range(self) -> tuple[float, float]:
+        return self.grid.vdd[0], self.grid.vdd[-1]
+
+    def table(self, arc: ArcModel, kind: str, condition: Condition) -> np.ndarray:
+        """The arc's `kind` table (seconds, [index_1][index_2]) at any (V, T)."""
+        vt = self.thresholds[PULLING_DEVICE[kind]]
+        tau_g = self.tau * float(arc.g_fit(kind).g(condition.vdd, condition.temperature, vt))
+        return arc.tables[kind].at(self.grid, condition.vdd, condition.temperature, tau_g)
 
     def check_range(self, condition: Condition, extrapolate: bool) -> bool:
         """True when the corner is an extrapolation; refuses it unless allowed."""
@@ -102,15 +112,12 @@ class LibraryModel:
         for name, cell in raw["cells"].items():
             arcs = tuple(
                 ArcModel(
-                    **{k: v for k, v in arc.items() if k not in ("g_rise", "g_fall", "entries", "input_transitions", "loads")},
+                    **{k: v for k, v in arc.items() if k not in ("g_rise", "g_fall", "tables", "input_transitions", "loads")},
                     input_transitions=tuple(arc["input_transitions"]),
                     loads=tuple(arc["loads"]),
                     g_rise=GFit(**{**arc["g_rise"], "a": tuple(arc["g_rise"]["a"])}),
                     g_fall=GFit(**{**arc["g_fall"], "a": tuple(arc["g_fall"]["a"])}),
-                    entries={
-                        kind: [[EntryFit(tuple(e["a"]), tuple(e["beta"])) for e in row] for row in rows]
-                        for kind, rows in arc["entries"].items()
-                    },
+                    tables={kind: TableFit(**fit) for kind, fit in arc["tables"].items()},
                 )
                 for arc in cell["arcs"]
             )
@@ -121,7 +128,7 @@ class LibraryModel:
             reference=cond(raw["reference"]),
             tau=raw["tau"],
             thresholds={k: ThresholdFit(**{**v, "temperatures": tuple(v["temperatures"]), "measured": tuple(v["measured"])}) for k, v in raw["thresholds"].items()},
-            vdd_range=tuple(raw["vdd_range"]),
+            grid=TrainingGrid(tuple(raw["grid"]["vdd"]), tuple(raw["grid"]["temperature"])),
             temperature_range=tuple(raw["temperature_range"]),
             cells=cells,
         )
@@ -142,22 +149,23 @@ def fit_pin_capacitance(rows: list[ArcMeasurement]) -> PinCapacitance:
     return PinCapacitance(fits[0], fits[1], worst)
 
 
-def fit_arc(spec: ArcSpec, rows: list[ArcMeasurement], tau: float, thresholds: dict[str, ThresholdFit]) -> ArcModel:
-    vdd = np.array([m.condition.vdd for m in rows])
-    temperature = np.array([m.condition.temperature for m in rows])
-    entries = {}
+def fit_arc(spec: ArcSpec, rows: list[ArcMeasurement], grid: TrainingGrid, tau: float, thresholds: dict[str, ThresholdFit]) -> ArcModel:
+    """rows: the arc's measurements at every grid node."""
+    at_node = {m.condition: m for m in rows}
+    nodes = [[at_node[Condition(v, t)] for t in grid.temperature] for v in grid.vdd]
+    flat = [m for row in nodes for m in row]
+    vdd = np.array([m.condition.vdd for m in flat])
+    temperature = np.array([m.condition.temperature for m in flat])
+    g = {kind: np.array([m.tables[kind][NOMINAL_ENTRY] for m in flat]) / tau for kind in ("cell_rise", "cell_fall")}
+    g_rise = fit_g(vdd, temperature, g["cell_rise"], thresholds["pfet"])
+    g_fall = fit_g(vdd, temperature, g["cell_fall"], thresholds["nfet"])
+    v_mesh, t_mesh = grid.mesh()
+    tables = {}
     for kind in TABLE_KINDS:
-        vt = thresholds[PULLING_DEVICE[kind]]
-        stack = np.array([m.tables[kind] for m in rows])
-        entries[kind] = [
-            [fit_entry(vdd, temperature, stack[:, i, j], tau, slew, vt) for j in range(stack.shape[2])]
-            for i, slew in enumerate(spec.input_transitions)
-        ]
-    g = {kind: np.array([m.tables[kind][NOMINAL_ENTRY] for m in rows]) / tau for kind in ("cell_rise", "cell_fall")}
+        tau_g = tau * carrying_fit(kind, g_rise, g_fall).g(v_mesh, t_mesh, thresholds[PULLING_DEVICE[kind]])
+        measured = np.array([[m.tables[kind] for m in row] for row in nodes])
+        tables[kind] = fit_table(measured, tau_g)
     return ArcModel(
         spec.label, spec.cell, spec.related_pin, spec.output_pin, spec.timing_sense,
-        spec.input_transitions, spec.loads,
-        fit_g(vdd, temperature, g["cell_rise"], thresholds["pfet"]),
-        fit_g(vdd, temperature, g["cell_fall"], thresholds["nfet"]),
-        entries,
+        spec.input_transitions, spec.loads, g_rise, g_fall, tables,
     )

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from hilo_corner.extract.magic import extract_with_parasitics
+from hilo_corner.fit.tables import TrainingGrid
 from hilo_corner.kit import find_kit, read_liberty_header
 from hilo_corner.measure.arcs import ArcMeasurement, arc_specs, measure_arcs
 from hilo_corner.measure.devices import measure_thresholds
@@ -96,12 +97,13 @@ def characterise(sample: Sample, build: BuildPaths, workers: int) -> tuple[Libra
     )
     save_measurements(build.measurements, measurements)
     build.simulations.write_text(json.dumps({"simulated": stats.simulated, "cached": stats.cached}))
-    digest = _fit_digest(build.measurements)
+    digest = _fit_digest(build.measurements, sample)
     if build.model.is_file() and build.fit_digest.is_file() and build.fit_digest.read_text() == digest:
         return LibraryModel.load(build.model), stats  # same runs, same fitting code: same model
 
     reference_label = next(s.label for s in specs if s.cell == sample.cells[0] and EXTRACTED_SUFFIX not in s.label)
     tau = reference_tau(measurements, reference_label, sample.reference)
+    grid = TrainingGrid(sample.training_vdd, sample.training_temperature)
     training = set(sample.training)
     cells = {}
     for cell in sample.cells:
@@ -113,14 +115,14 @@ def characterise(sample: Sample, build: BuildPaths, workers: int) -> tuple[Libra
             function=shipped.functions,
             area=kit.cell_area(cell, sample.library),
             pins={s.related_pin: fit_pin_capacitance(rows[s.label]) for s in cell_specs},
-            arcs=tuple(fit_arc(s, rows[s.label], tau, thresholds) for s in cell_specs),
+            arcs=tuple(fit_arc(s, rows[s.label], grid, tau, thresholds) for s in cell_specs),
         )
     model = LibraryModel(
         kit=kit.name,
         reference=sample.reference,
         tau=tau,
         thresholds=thresholds,
-        vdd_range=(min(c.vdd for c in sample.training), max(c.vdd for c in sample.training)),
+        grid=grid,
         cells=cells,
     )
     model.save(build.model)
@@ -128,9 +130,10 @@ def characterise(sample: Sample, build: BuildPaths, workers: int) -> tuple[Libra
     return model, stats
 
 
-def _fit_digest(measurements: Path) -> str:
-    """The fit depends on the measurements and on the fitting code alone."""
+def _fit_digest(measurements: Path, sample: Sample) -> str:
+    """The fit depends on the measurements, on which of them train it and on the fitting code alone."""
     digest = hashlib.sha256(measurements.read_bytes())
+    digest.update(repr((sample.training_vdd, sample.training_temperature, sample.reference)).encode())
     for source in sorted(FIT_SOURCES):
         digest.update(source.read_bytes())
     return digest.hexdigest()

@@ -16,6 +16,7 @@ from hilo_corner.verify.figures import (
     CHAIN,
     PATH_BOUND,
     Build,
+    effort_figures,
     fault_figures,
     path_figures,
     shipped_figures,
@@ -60,22 +61,27 @@ def _fits(build: Build) -> list[str]:
         f"1/g = A(T)·(VDD − VT0 + a·T)^{ALPHA} / VDD, A(T) quadratic in T (°C); rise uses the PFET's VT0 and a, fall the NFET's. "
         f"g is normalised to inv_1 at {model.reference.vdd} V, {model.reference.temperature:g} °C: τ = {_ps(model.tau)}, the mean of inv_1's "
         f"cell_rise and cell_fall at index ({NOMINAL_ENTRY[0] + 1}, {NOMINAL_ENTRY[1] + 1}) (fastest input, about a fan-out of four). "
-        f"Training: VDD {sorted({c.vdd for c in build.sample.training})} V × T {sorted({c.temperature for c in build.sample.training})} °C; "
+        f"Training, a full grid: VDD {list(model.grid.vdd)} V × T {list(model.grid.temperature)} °C; "
         f"fitted range {model.vdd_range[0]}..{model.vdd_range[1]} V, {model.temperature_range[0]:g}..{model.temperature_range[1]:g} °C "
-        "(outside it the tool refuses unless --extrapolate, and then marks the Liberty).",
+        "(outside it the tool refuses unless --extrapolate, and then marks the Liberty). "
+        f"Unseen: {', '.join(f'{c.vdd} V/{c.temperature:g} °C' for c in build.sample.unseen)}.",
         "",
-        "| arc | edge | A(T) | worst / mean error of 1/g on training points |",
-        "|---|---|---|---|",
+        "| arc | edge | A(T) | 1/g error, training worst / mean | 1/g error, unseen worst | table spread left to the residual |",
+        "|---|---|---|---|---|---|",
     ]
-    for cell in model.cells.values():
-        for arc in cell.arcs:
-            for edge, g in (("rise", arc.g_rise), ("fall", arc.g_fall)):
-                lines.append(f"| {arc.label} | {edge} | {_polynomial(g.a)} | {g.worst_error:.1%} / {g.mean_error:.1%} |")
+    for f in effort_figures(build):
+        lines.append(
+            f"| {f.label} | {f.edge} | {_polynomial(f.fit.a)} | {f.fit.worst_error:.1%} / {f.fit.mean_error:.1%} | "
+            f"{f.unseen_worst_error:.1%} | {f.residual_share:.0%} |"
+        )
     lines += [
         "",
-        "Tables: every entry (input transition s, load C) has its own fit, delay = τ·g(V, T) + s·β(V, T) with "
-        "β = b0 + b1/V + b2·T/V + b3·T (the share of a slow input ramp before the gate switches), seven coefficients "
-        "per entry, all from our runs; no shipped table enters a fit.",
+        "Tables: each entry (input transition, load) = scale·τ·g(V, T) + residual(V, T). g is the arc's fit above "
+        "(the pull-up's for rise tables, the pull-down's for fall); the scale is one number per entry, least squares "
+        "over the grid; the residual, what the model leaves out (mostly slow inputs that switch the gate mid-ramp), "
+        "is kept at every grid node and joined by a not-a-knot cubic spline in V and T, held at the grid's edge "
+        "outside it. The last column is the median over an edge's delay entries of the residual's spread over the "
+        "grid against the measured spread. Every number is from our runs; no shipped table enters a fit.",
     ]
     return lines
 

@@ -28,10 +28,15 @@ class Sample:
     cells: tuple[str, ...]
     extracted_cells: tuple[str, ...]
     reference: Condition
-    training: tuple[Condition, ...]
+    training_vdd: tuple[float, ...]  # the training points are the full grid of these two
+    training_temperature: tuple[float, ...]
     unseen: tuple[Condition, ...]
     device_temperatures: tuple[float, ...]
     corners: tuple[Condition, ...]
+
+    @property
+    def training(self) -> tuple[Condition, ...]:
+        return tuple(Condition(v, t) for v in self.training_vdd for t in self.training_temperature)
 
     @property
     def all_conditions(self) -> tuple[Condition, ...]:
@@ -47,7 +52,8 @@ def load_sample(path: Path = DEFAULT_SAMPLE) -> Sample:
         cells=tuple(raw["cells"]),
         extracted_cells=tuple(raw.get("extracted_cells", ())),
         reference=Condition(raw["reference"]["vdd"], raw["reference"]["temperature"]),
-        training=tuple(Condition(v, t) for v in raw["training_vdd"] for t in raw["training_temperature"]),
+        training_vdd=tuple(float(v) for v in raw["training_vdd"]),
+        training_temperature=tuple(float(t) for t in raw["training_temperature"]),
         unseen=pairs(raw["unseen"]),
         device_temperatures=tuple(raw["device_temperature"]),
         corners=pairs(raw["corners"]),

@@ -11,11 +11,8 @@ from hilo_corner.sample import load_sample
 from hilo_corner.verify.figures import fault_figures, shipped_figures, unseen_figures
 from hilo_corner.verify.lint import lint_liberty
 from hilo_corner.verify.compare import CAPACITANCE_BOUND
-from gaps import gap
 
 UNSEEN = [c.name for c in load_sample().unseen]
-# Slow-input, light-load entries at 1.75 V, 0 C still miss the bound (GAPS.md G1).
-UNSEEN_TABLES = [pytest.param(n, marks=gap("G1")) if n == "tt_000C_1v75" else n for n in UNSEEN]
 
 
 @pytest.fixture(scope="module")
@@ -23,7 +20,7 @@ def unseen(build):
     return {f.corner.name: f for f in unseen_figures(build)}
 
 
-@pytest.mark.parametrize("corner", UNSEEN_TABLES)
+@pytest.mark.parametrize("corner", UNSEEN)
 def test_unseen_point_tables_within_5_percent_or_2_ps(unseen, corner):
     figure = unseen[corner]
     assert len(figure.errors) == 4 * 49 * 4  # four arcs, four tables, 7x7

@@ -10,9 +10,10 @@ from pathlib import Path
 import numpy as np
 
 from hilo_corner.kit import Kit, LibertyHeader
-from hilo_corner.measure.devices import SPICE_OPTIONS, ThresholdFit
+from hilo_corner.measure.devices import ThresholdFit
 from hilo_corner.sample import Condition
 from hilo_corner.spice.decks import Circuit, Point
+from hilo_corner.spice.options import solver_options
 from hilo_corner.spice.runner import RunSettings, RunStats, run_points
 
 TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -105,7 +106,6 @@ def arc_circuit(kit: Kit, header: LibertyHeader, specs: list[ArcSpec], netlists:
     th = header.thresholds
     context = {
         "netlists": [str(n) for n in netlists],
-        "options": SPICE_OPTIONS,
         "arcs": [{**spec.__dict__, "load_param": spec.load_param} for spec in specs],
         "input_rise": th["input_threshold_pct_rise"] / 100,
         "input_fall": th["input_threshold_pct_fall"] / 100,
@@ -152,7 +152,8 @@ def arc_points(specs: list[ArcSpec], condition: Condition, header: LibertyHeader
         stop = edge2 + settle
         params = {"vdd": condition.vdd, "t_ramp": ramp, "t_edge1": edge1, "t_edge2": edge2, "t_stop": stop}
         params.update({s.load_param: s.loads[j] for s in specs})
-        points.append(Point(params, condition.temperature, f"tran {stop / POINTS_PER_WINDOW:.4g} {stop:.6g}"))
+        analysis = f"tran {stop / POINTS_PER_WINDOW:.4g} {stop:.6g}"
+        points.append(Point(params, condition.temperature, analysis, solver_options(condition.vdd)))
     return points
 
 

@@ -7,12 +7,12 @@ import numpy as np
 
 from hilo_corner.kit import Kit
 from hilo_corner.spice.decks import Circuit, Point
+from hilo_corner.spice.options import solver_options
 from hilo_corner.spice.runner import RunSettings, RunStats, run_points
 
 # Device sizes of the sky130_fd_sc_hd inverter, so VT is the one the cells see.
 CRITERION_CURRENT_PER_SQUARE = 100e-9  # amperes x W/L, the usual constant-current criterion
 DRAIN_BIAS = 1.8  # volts |VDS|: saturation, as in a switching gate
-SPICE_OPTIONS = "gmin=1e-15 abstol=1e-16 chgtol=1e-20"
 
 
 @dataclass(frozen=True)
@@ -68,14 +68,14 @@ def threshold_circuit(kit: Kit) -> Circuit:
     ]
     return Circuit(
         template="device_threshold.sp.j2",
-        context={"devices": devices, "options": SPICE_OPTIONS},
+        context={"devices": devices},
         expected_measures=tuple(f"vth_{d.label}" for d in DEVICES),
         model_library=kit.model_library,
     )
 
 
 def measure_thresholds(kit: Kit, temperatures: tuple[float, ...], settings: RunSettings, stats: RunStats) -> dict[str, ThresholdFit]:
-    points = [Point({"vds": DRAIN_BIAS}, t, "dc vgate 0 1.8 0.002") for t in temperatures]
+    points = [Point({"vds": DRAIN_BIAS}, t, "dc vgate 0 1.8 0.002", solver_options(DRAIN_BIAS)) for t in temperatures]
     results = run_points(settings, threshold_circuit(kit), points, stats)
     fits = {}
     for device in DEVICES:

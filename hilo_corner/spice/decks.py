@@ -33,6 +33,7 @@ class Point:
     params: dict = field(hash=False)
     temperature_c: float
     analysis: str  # the ngspice analysis command, e.g. "tran 1e-12 5e-09"
+    options: dict = field(default_factory=dict, hash=False)  # solver options, re-applied after each reset
 
 
 def render(circuit: Circuit, point: Point) -> str:
@@ -41,6 +42,7 @@ def render(circuit: Circuit, point: Point) -> str:
         params=point.params,
         temperature_c=point.temperature_c,
         analysis=point.analysis,
+        options=" ".join(f"{name}={value!r}" for name, value in point.options.items()),
         model_library=circuit.model_library,
     )
 

@@ -63,7 +63,7 @@ def _run_one(job: tuple[RunSettings, Circuit, Point, str]) -> tuple[str, dict[st
     session = _session or _start_worker(settings, circuit, point)
     deck = session.run_dir / f"{key[:16]}.sp"
     deck.write_text(render(circuit, point))  # the exact deck, kept for replay with batch ngspice
-    values = session.run(deck, point.params, point.temperature_c, point.analysis)
+    values = session.run(deck, point.params, point.temperature_c, point.analysis, point.options)
     missing = [m for m in circuit.expected_measures if m not in values]
     if missing:
         raise SimulationError(f"deck {deck}: .meas {', '.join(missing)} gave no value")

@@ -53,12 +53,16 @@ class NgspiceSession:
         self.loaded_deck = deck
         self._raise_on_failure(lines, deck, "loading")
 
-    def run(self, deck: Path, params: dict[str, float], temperature_c: float, analysis: str) -> dict[str, float]:
+    def run(
+        self, deck: Path, params: dict[str, float], temperature_c: float, analysis: str, options: dict[str, float]
+    ) -> dict[str, float]:
         """Run one point of the loaded circuit; `deck` is the concrete deck written for this point."""
         for name, value in params.items():
             self.command(f"alterparam {name}={value!r}")
         self.command("reset")
-        self.command(f"option temp={temperature_c!r}")  # reset drops it: set after
+        # reset restores the loaded deck's options and drops temp: set both after it
+        for name, value in {**options, "temp": temperature_c}.items():
+            self.command(f"option {name}={value!r}")
         lines = self.command(analysis)
         try:
             self._raise_on_failure(lines, deck, analysis)

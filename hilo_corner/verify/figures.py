@@ -7,8 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
+from hilo_corner.fit.logical_effort import PULLING_DEVICE, GFit
+from hilo_corner.fit.tables import residual_share
 from hilo_corner.kit import find_kit, read_liberty_header
-from hilo_corner.model import LibraryModel
+from hilo_corner.model import NOMINAL_ENTRY, LibraryModel
 from hilo_corner.pipeline import EXTRACTED_SUFFIX, BuildPaths, load_measurements
 from hilo_corner.sample import Condition, Sample
 from hilo_corner.verify.compare import (
@@ -93,6 +95,37 @@ class Build:
 
     def runs_at(self, corner: Condition, suffix: str = ""):
         return measured_at(self.model, self.measurements, corner, suffix)
+
+
+@dataclass(frozen=True)
+class EffortFigure:
+    """One arc edge's unified logical-effort fit: its error on training and unseen points, and what it explains."""
+    label: str
+    edge: str
+    fit: GFit
+    unseen_worst_error: float  # |1/g fitted / 1/g measured - 1| over the unseen points
+    residual_share: float  # median over the edge's delay entries of the residual's spread / the measured spread
+
+
+def effort_figures(build: Build) -> list[EffortFigure]:
+    model, sample = build.model, build.sample
+    figures = []
+    for cell in model.cells.values():
+        for arc in cell.arcs:
+            runs = {m.condition: m for m in build.measurements if m.label == arc.label}
+            for edge, kind in (("rise", "cell_rise"), ("fall", "cell_fall")):
+                measured = np.array(
+                    [[runs[Condition(v, t)].tables[kind] for t in model.grid.temperature] for v in model.grid.vdd]
+                )
+                fit = arc.g_fit(kind)
+                vt = model.thresholds[PULLING_DEVICE[kind]]
+                errors = [
+                    abs(runs[c].tables[kind][NOMINAL_ENTRY] / (model.tau * fit.g(c.vdd, c.temperature, vt)) - 1)
+                    for c in sample.unseen
+                ]
+                share = residual_share(arc.tables[kind], measured)
+                figures.append(EffortFigure(arc.label, edge, fit, max(errors), share))
+    return figures
 
 
 def unseen_figures(build: Build) -> list[UnseenFigure]:

@@ -7,10 +7,10 @@ from pathlib import Path
 
 from hilo_corner.kit import Kit, LibertyHeader
 from hilo_corner.measure.arcs import SUPPLY_PINS, input_ramp, subckt_ports
-from hilo_corner.measure.devices import SPICE_OPTIONS
 from hilo_corner.netlist import Netlist, parse_netlist
 from hilo_corner.sample import Condition
 from hilo_corner.spice.decks import Circuit, Point
+from hilo_corner.spice.options import solver_options
 from hilo_corner.spice.runner import RunSettings, RunStats, run_points
 from hilo_corner.verify.sta import TCL_DIR, run_sta
 
@@ -70,7 +70,6 @@ def chain_circuit(kit: Kit, header: LibertyHeader, netlist: Netlist, case: PathC
     context = {
         "top": netlist.top,
         "netlists": [str(cell_netlist)],
-        "options": SPICE_OPTIONS,
         "instances": instances,
         "driven": case.driven,
         "output": case.output,
@@ -89,7 +88,7 @@ def chain_point(condition: Condition, case: PathCase, header: LibertyHeader) -> 
     edge2 = edge1 + ramp + SETTLE_TIME
     stop = edge2 + ramp + SETTLE_TIME
     params = {"vdd": condition.vdd, "t_ramp": ramp, "t_edge1": edge1, "t_edge2": edge2, "t_stop": stop, "cl": case.load}
-    return Point(params, condition.temperature, f"tran {TIME_STEP:.4g} {stop:.6g}")
+    return Point(params, condition.temperature, f"tran {TIME_STEP:.4g} {stop:.6g}", solver_options(condition.vdd))
 
 
 def simulate_path(

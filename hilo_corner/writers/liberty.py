@@ -79,7 +79,7 @@ def render_liberty(
                                 "kind": kind,
                                 "index_1": _numbers(arc.input_transitions, units.time),
                                 "index_2": _numbers(arc.loads, units.capacitance),
-                                "rows": [_numbers(row, units.time) for row in arc.table(kind, corner, model.tau, model.thresholds)],
+                                "rows": [_numbers(row, units.time) for row in model.table(arc, kind, corner)],
                             }
                             for kind in TABLE_KINDS
                         ],
@@ -90,7 +90,8 @@ def render_liberty(
         cell_views.append({"name": name, "area": f"{cell.area / SQUARE_MICRONS:.6g}", "inputs": inputs, "outputs": outputs})
     comment = (
         f"hilo-corner: {', '.join(cells)} at {corner.vdd} V, {corner.temperature} C (corner {corner.name}); "
-        f"tables from strong-inversion unified logical-effort fits of our own ngspice runs on {model.kit}, "
+        f"tables: strong-inversion unified logical effort times a per-entry scale, plus the residual measured at "
+        f"each training node, all from our own ngspice runs on {model.kit}, "
         f"fitted {model.vdd_range[0]}..{model.vdd_range[1]} V, {model.temperature_range[0]}..{model.temperature_range[1]} C."
     )
     if extrapolated:

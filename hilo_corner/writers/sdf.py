@@ -100,7 +100,7 @@ def iopaths(netlist: Netlist, model: LibraryModel, corner: Condition, boundary: 
     def table(arc: ArcModel, kind: str) -> np.ndarray:
         cached = tables.setdefault(id(arc), {})
         if kind not in cached:
-            cached[kind] = arc.table(kind, corner, model.tau, model.thresholds)
+            cached[kind] = model.table(arc, kind, corner)
         return cached[kind]
 
     paths = []

@@ -46,8 +46,8 @@ def render_verilog(
         ]
         for arc in cell.arcs:
             i, j = nominal_index(len(arc.input_transitions)), nominal_index(len(arc.loads))
-            rise = arc.table("cell_rise", corner, model.tau, model.thresholds)[i, j]
-            fall = arc.table("cell_fall", corner, model.tau, model.thresholds)[i, j]
+            rise = model.table(arc, "cell_rise", corner)[i, j]
+            fall = model.table(arc, "cell_fall", corner)[i, j]
             lines.append(
                 f"    ({arc.related_pin} {_POLARITY[arc.timing_sense]} {arc.output_pin}) = "
                 f"({rise / NANOSECOND:.4f}, {fall / NANOSECOND:.4f});"

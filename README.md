@@ -16,7 +16,8 @@ Yosys, Magic and Icarus Verilog on the path:
 `make lib` creates `.venv`, installs the project and its dependencies, characterises the default
 sample (`config/spine.toml`) and writes every model under `build/`. `make test` does the same if
 needed and runs the pytest suite that is the CI check (`.ci/run`, which also prints `GAPS.md`).
-`make report` regenerates `reports/spine.md` from the build.
+`make report` regenerates `reports/spine.md` from the build; `make samples` refreshes the two committed
+Liberty samples under `samples/` (`<corner>__<cell>.lib`), which a test keeps equal to what the build writes.
 
 ## What is written (build/)
 
@@ -40,11 +41,11 @@ Corners are named as the kit names them (`tt_025C_1v80`). A corner outside the f
 | package | role |
 |---|---|
 | `hilo_corner/kit.py` | finds the kit; reads the shipped Liberty header (units, thresholds, derate, grids) |
-| `hilo_corner/spice/` | libngspice session (ctypes), deck rendering and hashing, cached worker pool |
+| `hilo_corner/spice/` | libngspice session (ctypes), deck rendering and hashing, solver options, cached worker pool |
 | `hilo_corner/decks/*.sp.j2` | SPICE deck templates (jinja2) |
 | `hilo_corner/measure/` | device threshold sweeps, arc tables and pin capacitance |
 | `hilo_corner/extract/` | Magic extraction of the layout with parasitics |
-| `hilo_corner/fit/`, `model.py` | unified logical-effort fits and the model they make |
+| `hilo_corner/fit/`, `model.py` | unified logical-effort fits (`logical_effort.py`), the tables they carry (`tables.py`), the model |
 | `hilo_corner/writers/` | Liberty, Verilog, SDF |
 | `hilo_corner/verify/`, `tcl/` | lint, OpenSTA and Yosys runners, comparisons, planted faults, figures |
 
@@ -57,6 +58,16 @@ Corners are named as the kit names them (`tt_025C_1v80`). A corner outside the f
   (libngspice links OpenMP, whose spinning idle threads made eight workers eight times slower).
 - **Measurements are `.meas` statements**; a run or a `.meas` that fails raises an error naming the
   deck, which is kept in the worker's run folder for replay with batch ngspice. Nothing is defaulted.
+- **Solver options follow the supply** (`spice/options.py`): gmin 1e-15 always; abstol 1e-16 and chgtol 1e-20
+  only below 1.0 V, where currents are leakage-sized. In strong inversion those tolerances change no delay
+  (1e-5 at 1.725 V, 70 °C) but stopped that very run with "timestep too small"; they are applied after each
+  `reset`, which restores the loaded deck's options.
+- **Tables: logical effort plus a measured residual.** Each entry = scale·τ·g(V, T) + residual(V, T), where
+  g is the arc's unified logical-effort fit and the scale one number per entry. The thesis model carries
+  supply and temperature; what it leaves out (mostly slow inputs that switch the gate mid-ramp, whose delay
+  changes sign between 1.5 and 1.95 V) is kept at every training node and joined by a cubic spline in V and T,
+  held at the grid's edge when extrapolating. Seven-coefficient fits per entry missed slow-input entries by up
+  to 2.2× the allowance on their own training points; the training set is therefore a full 7 × 7 grid.
 - **buf_1 is in the sample** because Yosys's `abc -liberty` refuses a library of inv_1 and nand2_1
   alone ("Library with only 2 cell classes cannot be used") and aborts without a buffer.
 - **Strong-inversion training supplies 1.5..1.95 V**: at 1.2 V the hvt PFET at -40 °C has under 0.3 V
