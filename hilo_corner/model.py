@@ -82,8 +82,7 @@ class LibraryModel:
 
     def table(self, arc: ArcModel, kind: str, condition: Condition) -> np.ndarray:
         """The arc's `kind` table (seconds, [index_1][index_2]) at any (V, T)."""
-        vt = self.thresholds[PULLING_DEVICE[kind]]
-        tau_g = self.tau * float(arc.g_fit(kind).g(condition.vdd, condition.temperature, vt))
+        tau_g = self.tau * float(arc.g_fit(kind).g(condition.vdd, condition.temperature, self.thresholds))
         return arc.tables[kind].at(self.grid, condition.vdd, condition.temperature, tau_g)
 
     def check_range(self, condition: Condition, extrapolate: bool) -> bool:
@@ -162,7 +161,7 @@ def fit_arc(spec: ArcSpec, rows: list[ArcMeasurement], grid: TrainingGrid, tau: 
     v_mesh, t_mesh = grid.mesh()
     tables = {}
     for kind in TABLE_KINDS:
-        tau_g = tau * carrying_fit(kind, g_rise, g_fall).g(v_mesh, t_mesh, thresholds[PULLING_DEVICE[kind]])
+        tau_g = tau * carrying_fit(kind, g_rise, g_fall).g(v_mesh, t_mesh, thresholds)
         measured = np.array([[m.tables[kind] for m in row] for row in nodes])
         tables[kind] = fit_table(measured, tau_g)
     return ArcModel(

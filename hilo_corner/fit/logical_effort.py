@@ -53,8 +53,9 @@ class GFit:
     worst_error: float
     mean_error: float
 
-    def g(self, vdd, temperature, vt: ThresholdFit):
-        return 1.0 / inverse_g(self.a, vdd, temperature, vt)
+    def g(self, vdd, temperature, thresholds: dict[str, ThresholdFit]):
+        """g at (V, T), with the threshold of the device this fit was made with."""
+        return 1.0 / inverse_g(self.a, vdd, temperature, thresholds[self.device])
 
 
 def fit_g(vdd, temperature, g_measured, vt: ThresholdFit) -> GFit:

@@ -33,10 +33,6 @@ class TrainingGrid:
             if len(axis) < 2 or any(b <= a for a, b in zip(axis, axis[1:])):
                 raise ValueError(f"training {name} must be at least two, ascending: {axis}")
 
-    @property
-    def shape(self) -> tuple[int, int]:
-        return len(self.vdd), len(self.temperature)
-
     def mesh(self) -> tuple[np.ndarray, np.ndarray]:
         return np.meshgrid(np.array(self.vdd), np.array(self.temperature), indexing="ij")
 

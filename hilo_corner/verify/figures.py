@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hilo_corner.fit.logical_effort import PULLING_DEVICE, GFit
+from hilo_corner.fit.logical_effort import GFit
 from hilo_corner.fit.tables import residual_share
 from hilo_corner.kit import find_kit, read_liberty_header
 from hilo_corner.model import NOMINAL_ENTRY, LibraryModel
@@ -118,9 +118,8 @@ def effort_figures(build: Build) -> list[EffortFigure]:
                     [[runs[Condition(v, t)].tables[kind] for t in model.grid.temperature] for v in model.grid.vdd]
                 )
                 fit = arc.g_fit(kind)
-                vt = model.thresholds[PULLING_DEVICE[kind]]
                 errors = [
-                    abs(runs[c].tables[kind][NOMINAL_ENTRY] / (model.tau * fit.g(c.vdd, c.temperature, vt)) - 1)
+                    abs(runs[c].tables[kind][NOMINAL_ENTRY] / (model.tau * fit.g(c.vdd, c.temperature, model.thresholds)) - 1)
                     for c in sample.unseen
                 ]
                 share = residual_share(arc.tables[kind], measured)
