@@ -1,0 +1,60 @@
+"""Files the tool writes: a temp file in the same folder, renamed into place, so nothing is ever half-written."""
+from __future__ import annotations
+
+import os
+import tempfile
+from collections.abc import Iterator
+from contextlib import contextmanager
+from pathlib import Path
+
+
+class OutputError(RuntimeError):
+    """An output path that cannot be written; the message names it."""
+
+
+def check_output_path(path: Path) -> None:
+    """Refuse before any work an output that is a folder or lies where nothing can be written."""
+    path = Path(path)
+    if path.is_dir():
+        raise OutputError(f"output {path} is a directory, not a file")
+    parent = path.parent
+    while not parent.exists():
+        parent = parent.parent
+    if not parent.is_dir():
+        raise OutputError(f"output {path}: {parent} is not a directory")
+    if not os.access(parent, os.W_OK | os.X_OK):
+        raise OutputError(f"output {path}: {parent} is not writable")
+    if path.exists() and not os.access(path.parent, os.W_OK):
+        raise OutputError(f"output {path}: its folder is not writable")
+
+
+@contextmanager
+def atomic_output(path: Path) -> Iterator[Path]:
+    """A temp path beside `path` to write (by us or by a tool); renamed onto `path` only if the block succeeds."""
+    path = Path(path)
+    check_output_path(path)
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        handle, name = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=path.parent)
+        os.close(handle)
+    except OSError as error:
+        raise OutputError(f"cannot write {path}: {error.strerror or error}") from error
+    temporary = Path(name)
+    try:
+        yield temporary
+        os.chmod(temporary, 0o644)
+        os.replace(temporary, path)
+    except OSError as error:
+        raise OutputError(f"cannot write {path}: {error.strerror or error}") from error
+    finally:
+        temporary.unlink(missing_ok=True)
+
+
+def write_atomic(path: Path, data: str | bytes) -> Path:
+    """Write text or bytes to `path` through a temp file in its folder; a failed write leaves the old file."""
+    with atomic_output(path) as temporary:
+        with open(temporary, "wb") as handle:
+            handle.write(data.encode() if isinstance(data, str) else data)
+            handle.flush()
+            os.fsync(handle.fileno())
+    return Path(path)
