@@ -9,10 +9,16 @@ BUILD := build
 JOBS ?= $(shell nproc)
 DECODER := tests/cases/decoder2to4.v
 
-.PHONY: lib models test report samples clean
+.PHONY: lib tools models test report samples clean
+# A recipe that fails leaves no target behind (the tool writes through temp files; this covers the rest).
+.DELETE_ON_ERROR:
 
-lib: $(BUILD)/model.json
+lib: tools $(BUILD)/model.json
 	$(MAKE) models
+
+# libngspice, magic, yosys, sta, iverilog and PDK_ROOT, each missing one named before any work.
+tools: $(VENV)/.installed
+	$(HC) tools
 
 test: lib
 	HILO_BUILD=$(BUILD) $(BIN)/python -m pytest -q
@@ -26,9 +32,9 @@ samples: lib
 	mkdir -p samples
 	$(foreach f,$(SAMPLE_FILES),cp $(BUILD)/lib/$(f).lib samples/$(subst /,__,$(f)).lib;)
 
-$(VENV)/.installed: pyproject.toml
+$(VENV)/.installed: pyproject.toml constraints.txt
 	$(PYTHON) -m venv $(VENV)
-	$(BIN)/pip install -q -e .
+	$(BIN)/pip install -q -c constraints.txt -e .
 	touch $@
 
 SOURCES := $(wildcard hilo_corner/*.py hilo_corner/*/*.py hilo_corner/decks/*.j2) config/spine.toml

@@ -89,6 +89,13 @@ def cmd_sdf(args) -> None:
     write_sdf(parse_netlist(args.netlist, args.top), model, corner, args.output, Boundary(**overrides))
 
 
+def cmd_tools(args) -> None:
+    from hilo_corner.tools import check_tools
+
+    for found in check_tools():
+        print(f"{found.name:16} {found.version[:40]:40} {found.where}".rstrip())
+
+
 def cmd_report(args) -> None:
     from hilo_corner.report import write_report
 
@@ -96,8 +103,9 @@ def cmd_report(args) -> None:
 
 
 def _write(path: Path, text: str) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
+    from hilo_corner.files import write_atomic
+
+    write_atomic(path, text)
 
 
 def build_parser() -> argparse.ArgumentParser:
@@ -144,6 +152,9 @@ def build_parser() -> argparse.ArgumentParser:
     p.add_argument("--top", required=True)
     p.add_argument("-o", "--output", type=Path, required=True)
     p.set_defaults(func=cmd_map)
+
+    p = sub.add_parser("tools", help="check libngspice, magic, yosys, sta, iverilog and PDK_ROOT before any work")
+    p.set_defaults(func=cmd_tools)
 
     p = sub.add_parser("report", help="measure every check's figure and write the report")
     p.add_argument("-o", "--output", type=Path, default=Path("reports/spine.md"))

@@ -1,11 +1,14 @@
 """Files the tool writes: a temp file in the same folder, renamed into place, so nothing is ever half-written."""
 from __future__ import annotations
 
+import fcntl
 import os
 import tempfile
 from collections.abc import Iterator
 from contextlib import contextmanager
 from pathlib import Path
+
+from hilo_corner.progress import say
 
 
 class OutputError(RuntimeError):
@@ -53,8 +56,23 @@ def atomic_output(path: Path) -> Iterator[Path]:
 def write_atomic(path: Path, data: str | bytes) -> Path:
     """Write text or bytes to `path` through a temp file in its folder; a failed write leaves the old file."""
     with atomic_output(path) as temporary:
-        with open(temporary, "wb") as handle:
-            handle.write(data.encode() if isinstance(data, str) else data)
-            handle.flush()
-            os.fsync(handle.fileno())
+        # No fsync: a kill or a full disk fails the write before the rename; readers validate what they read.
+        temporary.write_bytes(data.encode() if isinstance(data, str) else data)
     return Path(path)
+
+
+@contextmanager
+def exclusive(lock: Path, what: str) -> Iterator[None]:
+    """Hold `lock` alone; a second holder waits, told so. flock ends with its process, even a killed one."""
+    lock.parent.mkdir(parents=True, exist_ok=True)
+    with open(lock, "a+") as handle:
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.seek(0)
+            say(f"{what} is in use by {handle.read().strip() or 'another process'}; waiting for it to finish")
+            fcntl.flock(handle, fcntl.LOCK_EX)
+        handle.truncate(0)
+        handle.write(f"characterise, pid {os.getpid()}")
+        handle.flush()
+        yield

@@ -53,10 +53,12 @@ class Kit:
 
 
 def find_kit(name: str, pdk_root: Path | None = None) -> Kit:
-    """Locate a kit by name; anything but a complete known kit is refused before any file is written."""
-    root_dir = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
+    """Locate a kit by name under pdk_root or $PDK_ROOT (no default: a guessed folder hides a wrong setting)."""
     if name not in KNOWN_KITS:
-        raise KitError(f"unknown kit '{name}': hilo-corner knows {', '.join(KNOWN_KITS)} (looked in {root_dir})")
+        raise KitError(f"unknown kit '{name}': hilo-corner knows {', '.join(KNOWN_KITS)}")
+    if pdk_root is None and not os.environ.get("PDK_ROOT"):
+        raise KitError(f"PDK_ROOT is not set: set it to the folder that holds {name}")
+    root_dir = Path(pdk_root or os.environ["PDK_ROOT"])
     kit = Kit(name=name, root=root_dir / name)
     for needed in (kit.model_library, kit.spinit, kit.cell_netlist(), kit.liberty()):
         if not needed.is_file():

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from hilo_corner.files import write_atomic
 from hilo_corner.fit.logical_effort import PULLING_DEVICE, GFit, fit_g
 from hilo_corner.fit.tables import TableFit, TrainingGrid, fit_table
 from hilo_corner.measure.arcs import TABLE_KINDS, ArcMeasurement, ArcSpec
@@ -16,6 +17,10 @@ from hilo_corner.sample import Condition
 # g is measured at the fastest input and a fan-out-of-about-four load (index_2 entry 4).
 NOMINAL_ENTRY = (0, 3)
 FIT_TEMPERATURE_RANGE = (-40.0, 125.0)  # Celsius: the thesis range and our device sweeps
+
+
+class ModelError(ValueError):
+    """A model file that does not read back whole; the message names it."""
 
 
 class OutOfRangeError(ValueError):
@@ -100,12 +105,19 @@ class LibraryModel:
         return outside
 
     def save(self, path: Path) -> None:
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps(asdict(self), indent=1))
+        write_atomic(path, json.dumps(asdict(self), indent=1))
 
     @staticmethod
     def load(path: Path) -> LibraryModel:
-        raw = json.loads(path.read_text())
+        try:
+            return LibraryModel._parse(json.loads(path.read_text()))
+        except FileNotFoundError:
+            raise ModelError(f"{path} does not exist: run `hilo-corner characterise` (make lib) first") from None
+        except (OSError, UnicodeDecodeError, ValueError, KeyError, TypeError, AttributeError, IndexError) as error:
+            raise ModelError(f"{path} does not read back ({type(error).__name__}: {error})") from None
+
+    @staticmethod
+    def _parse(raw: dict) -> LibraryModel:
         cond = lambda d: Condition(**d)  # noqa: E731
         cells = {}
         for name, cell in raw["cells"].items():

@@ -9,13 +9,16 @@ from pathlib import Path
 import numpy as np
 
 from hilo_corner.extract.magic import extract_with_parasitics
+from hilo_corner.files import exclusive, write_atomic
 from hilo_corner.fit.tables import TrainingGrid
-from hilo_corner.kit import find_kit, read_liberty_header
-from hilo_corner.measure.arcs import ArcMeasurement, arc_specs, measure_arcs
-from hilo_corner.measure.devices import measure_thresholds
-from hilo_corner.model import CellModel, LibraryModel, fit_pin_capacitance, fit_arc, reference_tau
+from hilo_corner.kit import Kit, LibertyHeader, find_kit, read_liberty_header
+from hilo_corner.measure.arcs import ArcMeasurement, ArcSpec, arc_specs, measure_arcs
+from hilo_corner.measure.devices import ThresholdFit, measure_thresholds
+from hilo_corner.model import CellModel, LibraryModel, ModelError, fit_pin_capacitance, fit_arc, reference_tau
+from hilo_corner.progress import say
 from hilo_corner.sample import Condition, Sample
 from hilo_corner.spice.runner import RunSettings, RunStats
+from hilo_corner.tools import check_tools
 
 EXTRACTED_SUFFIX = "_extracted"
 PACKAGE = Path(__file__).resolve().parent
@@ -46,6 +49,10 @@ class BuildPaths:
     def extraction(self) -> Path:
         return self.root / "extraction"
 
+    @property
+    def lock(self) -> Path:
+        return self.root / "characterise.lock"
+
 
 def short_name(cell: str, library: str) -> str:
     return cell.removeprefix(f"{library}__")
@@ -63,7 +70,7 @@ def save_measurements(path: Path, measurements: list[ArcMeasurement]) -> None:
         }
         for m in measurements
     ]
-    path.write_text(json.dumps(rows))
+    write_atomic(path, json.dumps(rows))
 
 
 def load_measurements(path: Path) -> list[ArcMeasurement]:
@@ -77,9 +84,16 @@ def load_measurements(path: Path) -> list[ArcMeasurement]:
 
 
 def characterise(sample: Sample, build: BuildPaths, workers: int) -> tuple[LibraryModel, RunStats]:
+    """Everything checked first (kit, tools), then one characterise at a time per build folder."""
     kit = find_kit(sample.kit)  # refuses an unknown kit before anything is written
+    check_tools(("magic",) if sample.extracted_cells else ())
     header = read_liberty_header(kit.liberty(library=sample.library), sample.cells)
     build.root.mkdir(parents=True, exist_ok=True)
+    with exclusive(build.lock, f"build folder {build.root}"):
+        return _characterise(sample, kit, header, build, workers)
+
+
+def _characterise(sample: Sample, kit: Kit, header: LibertyHeader, build: BuildPaths, workers: int) -> tuple[LibraryModel, RunStats]:
     settings = RunSettings(build.root.resolve(), kit.spinit, workers)
     stats = RunStats()
     thresholds = measure_thresholds(kit, sample.device_temperatures, settings, stats)
@@ -88,6 +102,7 @@ def characterise(sample: Sample, build: BuildPaths, workers: int) -> tuple[Libra
     netlists = {short_name(c, sample.library): (kit_netlist, c) for c in sample.cells}
     extra_netlists = []
     for cell in sample.extracted_cells:
+        say(f"extraction: {cell} (Magic, with parasitics)")
         extracted = extract_with_parasitics(kit.root.parent, kit.name, cell, sample.library, build.extraction.resolve())
         netlists[short_name(cell, sample.library) + EXTRACTED_SUFFIX] = (extracted.netlist, f"{cell}__extracted")
         extra_netlists.append(extracted.netlist)
@@ -96,11 +111,34 @@ def characterise(sample: Sample, build: BuildPaths, workers: int) -> tuple[Libra
         kit, header, specs, [kit_netlist, *extra_netlists], sample.all_conditions, thresholds, settings, stats
     )
     save_measurements(build.measurements, measurements)
-    build.simulations.write_text(json.dumps({"simulated": stats.simulated, "cached": stats.cached}))
+    write_atomic(build.simulations, json.dumps(stats.__dict__))
     digest = _fit_digest(build.measurements, sample)
-    if build.model.is_file() and build.fit_digest.is_file() and build.fit_digest.read_text() == digest:
-        return LibraryModel.load(build.model), stats  # same runs, same fitting code: same model
+    reused = _reusable_model(build, digest)
+    if reused is not None:
+        return reused, stats
 
+    say(f"fitting: {len(sample.cells)} cells, {len(specs)} arcs")
+    model = fit_model(sample, kit, header, specs, measurements, thresholds)
+    model.save(build.model)
+    write_atomic(build.fit_digest, digest)
+    return model, stats
+
+
+def _reusable_model(build: BuildPaths, digest: str) -> LibraryModel | None:
+    """The model already fitted from the same runs by the same code, if it reads back whole."""
+    if not (build.model.is_file() and build.fit_digest.is_file() and build.fit_digest.read_text() == digest):
+        return None
+    try:
+        return LibraryModel.load(build.model)
+    except ModelError as error:
+        say(f"{error}: refitting it from the measurements")
+        return None
+
+
+def fit_model(
+    sample: Sample, kit: Kit, header: LibertyHeader, specs: list[ArcSpec], measurements: list[ArcMeasurement],
+    thresholds: dict[str, ThresholdFit],
+) -> LibraryModel:
     reference_label = next(s.label for s in specs if s.cell == sample.cells[0] and EXTRACTED_SUFFIX not in s.label)
     tau = reference_tau(measurements, reference_label, sample.reference)
     grid = TrainingGrid(sample.training_vdd, sample.training_temperature)
@@ -109,25 +147,14 @@ def characterise(sample: Sample, build: BuildPaths, workers: int) -> tuple[Libra
     for cell in sample.cells:
         cell_specs = [s for s in specs if s.subckt == cell]
         rows = {s.label: [m for m in measurements if m.label == s.label and m.condition in training] for s in cell_specs}
-        shipped = header.cells[cell]
         cells[cell] = CellModel(
             name=cell,
-            function=shipped.functions,
+            function=header.cells[cell].functions,
             area=kit.cell_area(cell, sample.library),
             pins={s.related_pin: fit_pin_capacitance(rows[s.label]) for s in cell_specs},
             arcs=tuple(fit_arc(s, rows[s.label], grid, tau, thresholds) for s in cell_specs),
         )
-    model = LibraryModel(
-        kit=kit.name,
-        reference=sample.reference,
-        tau=tau,
-        thresholds=thresholds,
-        grid=grid,
-        cells=cells,
-    )
-    model.save(build.model)
-    build.fit_digest.write_text(digest)
-    return model, stats
+    return LibraryModel(kit=kit.name, reference=sample.reference, tau=tau, thresholds=thresholds, grid=grid, cells=cells)
 
 
 def _fit_digest(measurements: Path, sample: Sample) -> str:
@@ -144,4 +171,4 @@ def write_make_fragment(sample: Sample, build: BuildPaths) -> None:
     lines = [f"CELLS := {' '.join(sample.cells)}", f"CORNERS := {' '.join(c.name for c in sample.corners)}"]
     for corner in sample.corners:
         lines += [f"VDD_{corner.name} := {corner.vdd}", f"TEMP_{corner.name} := {corner.temperature}"]
-    (build.root / "corners.mk").write_text("\n".join(lines) + "\n")
+    write_atomic(build.root / "corners.mk", "\n".join(lines) + "\n")

@@ -25,6 +25,8 @@ PARASITIC_ALLOWANCE = 10e-15  # farads added to the load for sizing only
 SETTLE_TIME_CONSTANTS = 10
 POINTS_PER_WINDOW = 4000
 THERMAL_VOLTAGE_27C = 0.0259
+# An arc run takes 0.1-0.5 s against 5-7 s to load the models: a worker pays off from about this many.
+RUNS_PER_WORKER = 16
 
 
 @dataclass(frozen=True)
@@ -116,7 +118,7 @@ def arc_circuit(kit: Kit, header: LibertyHeader, specs: list[ArcSpec], netlists:
     measures = tuple(
         f"{name}_{spec.label}" for spec in specs for name in (*TABLE_KINDS, "charge_rise", "charge_fall")
     )
-    return Circuit("arc_transient.sp.j2", context, measures, kit.model_library)
+    return Circuit("arc_transient.sp.j2", context, measures, kit.model_library, RUNS_PER_WORKER)
 
 
 def pull_resistance(condition: Condition, thresholds: dict[str, ThresholdFit]) -> float:
@@ -170,7 +172,7 @@ def measure_arcs(
     circuit = arc_circuit(kit, header, specs, netlists)
     shape = (len(specs[0].input_transitions), len(specs[0].loads))
     per_condition = [arc_points(specs, c, header, thresholds) for c in conditions]
-    flat = run_points(settings, circuit, [p for pts in per_condition for p in pts], stats)
+    flat = run_points(settings, circuit, [p for pts in per_condition for p in pts], stats, "arcs")
     measurements = []
     for k, condition in enumerate(conditions):
         rows = flat[k * len(per_condition[0]) : (k + 1) * len(per_condition[0])]

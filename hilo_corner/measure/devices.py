@@ -13,6 +13,8 @@ from hilo_corner.spice.runner import RunSettings, RunStats, run_points
 # Device sizes of the sky130_fd_sc_hd inverter, so VT is the one the cells see.
 CRITERION_CURRENT_PER_SQUARE = 100e-9  # amperes x W/L, the usual constant-current criterion
 DRAIN_BIAS = 1.8  # volts |VDS|: saturation, as in a switching gate
+# A sweep takes 50-90 ms against 5-7 s to load the models: one session serves up to this many.
+SWEEPS_PER_WORKER = 64
 
 
 @dataclass(frozen=True)
@@ -71,12 +73,13 @@ def threshold_circuit(kit: Kit) -> Circuit:
         context={"devices": devices},
         expected_measures=tuple(f"vth_{d.label}" for d in DEVICES),
         model_library=kit.model_library,
+        runs_per_worker=SWEEPS_PER_WORKER,
     )
 
 
 def measure_thresholds(kit: Kit, temperatures: tuple[float, ...], settings: RunSettings, stats: RunStats) -> dict[str, ThresholdFit]:
     points = [Point({"vds": DRAIN_BIAS}, t, "dc vgate 0 1.8 0.002", solver_options(DRAIN_BIAS)) for t in temperatures]
-    results = run_points(settings, threshold_circuit(kit), points, stats)
+    results = run_points(settings, threshold_circuit(kit), points, stats, "device sweeps")
     fits = {}
     for device in DEVICES:
         measured = np.array([r[f"vth_{device.label}"] for r in results])

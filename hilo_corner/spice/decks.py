@@ -25,6 +25,9 @@ class Circuit:
     context: dict = field(hash=False)
     expected_measures: tuple[str, ...] = ()
     model_library: Path = Path()
+    # Fewest pending runs worth a worker of its own: a worker spends 5-7 CPU-seconds loading the models,
+    # so short runs (a 50-90 ms device sweep) go faster in one session than spread over many.
+    runs_per_worker: int = 1
 
 
 @dataclass(frozen=True)

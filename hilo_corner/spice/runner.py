@@ -1,22 +1,29 @@
-"""Job control kept thin: cache look-up, then one worker process per core, each with its own run folder."""
+"""Job control kept thin: cache look-up, then as few worker processes as the work needs, each with its own run folder."""
 from __future__ import annotations
 
 import json
+import math
 import multiprocessing
 import os
 from dataclasses import dataclass
 from pathlib import Path
 
+from hilo_corner.files import write_atomic
+from hilo_corner.progress import Progress, say
 from hilo_corner.spice.decks import Circuit, Point, deck_key, render
 from hilo_corner.spice.session import NgspiceSession, SimulationError
 
 NGSPICE_VERSION = "45"  # checked against the session's own banner in each worker
+# Runs that may fail before the rest are abandoned: a fault in every deck need not fail two thousand times.
+MAX_FAILURES = 20
 
 
 @dataclass
 class RunStats:
     simulated: int = 0
     cached: int = 0
+    failed: int = 0
+    repaired: int = 0  # cache entries that did not parse or lacked a measure: deleted and run again
 
 
 @dataclass(frozen=True)
@@ -34,14 +41,45 @@ def _cache_file(settings: RunSettings, key: str) -> Path:
     return settings.cache_dir / key[:2] / f"{key}.json"
 
 
+def _entry_problem(values, expected: tuple[str, ...]) -> str | None:
+    if not isinstance(values, dict):
+        return "is not a table of measures"
+    missing = [m for m in expected if m not in values]
+    if missing:
+        return f"lacks .meas {', '.join(missing[:3])}"
+    wrong = [k for k, v in values.items() if not isinstance(v, (int, float)) or not math.isfinite(v)]
+    return f"holds no number for {wrong[0]}" if wrong else None
+
+
+def read_cache_entry(path: Path, expected: tuple[str, ...]) -> dict[str, float] | None:
+    """A cached result, or None to run it: an entry that does not parse or lacks a measure is named and deleted."""
+    if not path.is_file():
+        return None
+    try:
+        values = json.loads(path.read_text())
+        problem = _entry_problem(values, expected)
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        problem = f"does not parse ({error})"
+    if problem is None:
+        return values
+    say(f"cache entry {path} {problem}: deleted, its run is repeated")
+    path.unlink(missing_ok=True)
+    return None
+
+
+def worker_count(settings: RunSettings, circuit: Circuit, runs: int) -> int:
+    """A worker per `circuit.runs_per_worker` runs, at most settings.workers: each one loads the models once."""
+    return max(1, min(settings.workers, math.ceil(runs / circuit.runs_per_worker)))
+
+
 # Worker-process state: libngspice is process-global, so the session lives as long as the process.
 _session: NgspiceSession | None = None
 
 
 def _start_worker(settings: RunSettings, circuit: Circuit, first: Point) -> NgspiceSession:
     global _session
-    # One thread per ngspice run. libngspice links OpenMP, whose idle threads spin by default:
-    # eight spinning workers ran eight times slower than one. Set before the library loads.
+    # libngspice links OpenMP, whose idle threads spin by default: eight spinning workers ran eight
+    # times slower than one. Set before the library loads; the thread count itself is set in the session.
     os.environ["OMP_NUM_THREADS"] = "1"
     os.environ["OMP_WAIT_POLICY"] = "passive"
     run_dir = settings.build_dir / "runs" / f"worker-{os.getpid()}"
@@ -57,42 +95,71 @@ def _start_worker(settings: RunSettings, circuit: Circuit, first: Point) -> Ngsp
     return _session
 
 
-def _run_one(job: tuple[RunSettings, Circuit, Point, str]) -> tuple[str, dict[str, float]]:
+def _run_one(job: tuple[RunSettings, Circuit, Point, str]) -> tuple[str, dict[str, float] | None, str | None]:
+    """(key, measures, None), or (key, None, why) when the run failed; its deck stays for replay."""
     settings, circuit, point, key = job
     # Started here, not in a Pool initializer: a failing initializer makes Pool respawn forever.
     session = _session or _start_worker(settings, circuit, point)
     deck = session.run_dir / f"{key[:16]}.sp"
     deck.write_text(render(circuit, point))  # the exact deck, kept for replay with batch ngspice
-    values = session.run(deck, point.params, point.temperature_c, point.analysis, point.options)
-    missing = [m for m in circuit.expected_measures if m not in values]
-    if missing:
-        raise SimulationError(f"deck {deck}: .meas {', '.join(missing)} gave no value")
+    try:
+        values = session.run(deck, point.params, point.temperature_c, point.analysis, point.options)
+        missing = [m for m in circuit.expected_measures if m not in values]
+        if missing:
+            raise SimulationError(f"deck {deck}: .meas {', '.join(missing)} gave no value")
+    except SimulationError as error:
+        return key, None, str(error)
     deck.unlink()  # passed: the cache holds the result, the deck text is reproducible
-    return key, values
+    return key, values, None
 
 
-def run_points(settings: RunSettings, circuit: Circuit, points: list[Point], stats: RunStats) -> list[dict[str, float]]:
+def _simulate(
+    settings: RunSettings, circuit: Circuit, pending: dict[str, Point], results: dict, progress: Progress
+) -> list[str]:
+    """Run the pending points, caching each result as it arrives; the failures' messages."""
+    todo = [(settings, circuit, point, key) for key, point in pending.items()]
+    failures: list[str] = []
+    context = multiprocessing.get_context("spawn")
+    with context.Pool(worker_count(settings, circuit, len(todo))) as pool:
+        # one run per task: runs take 50 ms or more, so the queue costs nothing and progress stays smooth
+        for key, values, failure in pool.imap_unordered(_run_one, todo):
+            progress.advance(failed=failure is not None)
+            if failure is not None:
+                failures.append(failure)
+                if len(failures) >= MAX_FAILURES:
+                    break
+                continue
+            write_atomic(_cache_file(settings, key), json.dumps(values))
+            results[key] = values
+    return failures
+
+
+def run_points(
+    settings: RunSettings, circuit: Circuit, points: list[Point], stats: RunStats, phase: str = "runs"
+) -> list[dict[str, float]]:
     """Measurements for each point, from the cache where the same deck ran before."""
     keys = [deck_key(render(circuit, p), circuit.model_library, NGSPICE_VERSION) for p in points]
     results: dict[str, dict[str, float]] = {}
     pending: dict[str, Point] = {}
     for key, point in zip(keys, points):
-        cached = _cache_file(settings, key)
-        if cached.is_file():
-            results[key] = json.loads(cached.read_text())
-        else:
+        if key in results or key in pending:
+            continue
+        path = _cache_file(settings, key)
+        present = path.is_file()
+        values = read_cache_entry(path, circuit.expected_measures)
+        if values is None:
+            stats.repaired += present
             pending[key] = point
+        else:
+            results[key] = values
+    progress = Progress(phase, len(results) + len(pending), cached=len(results))
+    failures = _simulate(settings, circuit, pending, results, progress) if pending else []
+    progress.close()
     stats.cached += len(points) - len(pending)
-    todo = [(settings, circuit, point, key) for key, point in pending.items()]
-    if todo:
-        workers = max(1, min(settings.workers, len(todo)))
-        context = multiprocessing.get_context("spawn")
-        with context.Pool(workers) as pool:
-            chunk = max(1, len(todo) // (workers * 4))
-            for key, values in pool.imap_unordered(_run_one, todo, chunksize=chunk):
-                path = _cache_file(settings, key)
-                path.parent.mkdir(parents=True, exist_ok=True)
-                path.write_text(json.dumps(values))
-                results[key] = values
-        stats.simulated += len(todo)
+    stats.simulated += progress.done - progress.failed
+    stats.failed += len(failures)
+    if failures:
+        more = f" (and {len(failures) - 1} more failed runs)" if len(failures) > 1 else ""
+        stopped = f"; stopped after {MAX_FAILURES} failures" if len(failures) >= MAX_FAILURES else ""
+        raise SimulationError(f"{phase}: {failures[0]}{more}{stopped}")
     return [results[k] for k in keys]

@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import ctypes
+import multiprocessing
 import re
 import shutil
 from pathlib import Path
@@ -11,6 +12,10 @@ MEASURE_LINE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)")
 FAILURE_MARKS = ("error", "failed", "aborted", "too small", "singular", "no convergence")
 
 
+THREADS_PER_RUN = 1
+LIBRARY_NAME = "libngspice.so.0"
+
+
 class SimulationError(RuntimeError):
     """An ngspice run or one of its .meas statements failed; the message names the deck."""
 
@@ -18,19 +23,40 @@ class SimulationError(RuntimeError):
 _PrintCallback = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
 
 
+def _load_library(library: str) -> ctypes.CDLL:
+    try:
+        return ctypes.CDLL(library)
+    except OSError as error:
+        raise SimulationError(f"cannot load {library} ({error})") from None
+
+
+def _version_here(library: str) -> str:
+    return NgspiceSession(Path.cwd(), library=library).version()
+
+
+def library_version(library: str = LIBRARY_NAME) -> str:
+    """ngspice's version as its shared library reports it, asked in a child: the library's state is process-wide."""
+    with multiprocessing.get_context("spawn").Pool(1) as pool:
+        return pool.apply(_version_here, (library,))
+
+
 class NgspiceSession:
     """Thin ctypes binding: libngspice keeps global state, so one session per process."""
 
-    def __init__(self, run_dir: Path, spinit: Path):
+    def __init__(self, run_dir: Path, spinit: Path | None = None, library: str = LIBRARY_NAME):
         self.run_dir = run_dir
-        run_dir.mkdir(parents=True, exist_ok=True)
-        # ngspice reads .spiceinit from the working directory at init; the caller has chdir'd here.
-        shutil.copyfile(spinit, run_dir / ".spiceinit")
+        if spinit is not None:
+            run_dir.mkdir(parents=True, exist_ok=True)
+            # ngspice reads .spiceinit from the working directory at init; the caller has chdir'd here.
+            shutil.copyfile(spinit, run_dir / ".spiceinit")
         self._lines: list[str] = []
-        self._lib = ctypes.CDLL("libngspice.so.0")
+        self._lib = _load_library(library)
         self._callback = _PrintCallback(self._collect)  # keep a reference: ctypes does not
         self._lib.ngSpice_Init(self._callback, None, None, None, None, None, None)
         self.loaded_deck: Path | None = None
+        # One thread per run: circuit setup calls omp_set_num_threads(num_threads), whose default of 2
+        # overrides OMP_NUM_THREADS; with 1 the results were bit-identical at 0.79x the CPU time.
+        self.command(f"set num_threads={THREADS_PER_RUN}")
 
     def _collect(self, text: bytes, _ident: int, _user: ctypes.c_void_p) -> int:
         self._lines.append(text.decode(errors="replace"))
@@ -42,6 +68,10 @@ class NgspiceSession:
         if status != 0:
             raise SimulationError(f"ngspice refused '{line}' (status {status}); deck {self.loaded_deck}")
         return self._lines
+
+    def threads(self) -> int:
+        """ngspice's own thread setting, as its circuit setup will apply it."""
+        return int(" ".join(self.command("echo $num_threads")).split()[-1])
 
     def version(self) -> str:
         banner = " ".join(self.command("version -s"))

@@ -19,6 +19,8 @@ STA_SCRIPT = TCL_DIR / "path_delay.tcl"
 SETTLE_TIME = 4e-9
 TIME_STEP = 1e-12
 SETTLED_FRACTION = 0.05  # output within 5 % of a rail at the end of each half
+# A chain run takes about a second against 5-7 s to load the models: a worker pays off from this many.
+RUNS_PER_WORKER = 8
 
 @dataclass(frozen=True)
 class PathCase:
@@ -79,7 +81,7 @@ def chain_circuit(kit: Kit, header: LibertyHeader, netlist: Netlist, case: PathC
         "output_threshold": th["output_threshold_pct_rise"] / 100,
     }
     measures = ("path_rise", "path_fall", "out_at_edge2", "out_at_stop")
-    return Circuit("chain_transient.sp.j2", context, measures, kit.model_library)
+    return Circuit("chain_transient.sp.j2", context, measures, kit.model_library, RUNS_PER_WORKER)
 
 
 def chain_point(condition: Condition, case: PathCase, header: LibertyHeader) -> Point:
@@ -96,7 +98,7 @@ def simulate_path(
 ) -> list[dict[str, float]]:
     netlist = parse_netlist(case.verilog)
     circuit = chain_circuit(kit, header, netlist, case)
-    results = run_points(settings, circuit, [chain_point(c, case, header) for c in conditions], stats)
+    results = run_points(settings, circuit, [chain_point(c, case, header) for c in conditions], stats, "whole paths")
     for condition, values in zip(conditions, results):
         ends = sorted((values["out_at_edge2"], values["out_at_stop"]))
         tolerance = SETTLED_FRACTION * condition.vdd
