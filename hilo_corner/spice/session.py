@@ -4,8 +4,12 @@ from __future__ import annotations
 import ctypes
 import re
 import shutil
+from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures.process import BrokenProcessPool
+from multiprocessing import get_context
 from pathlib import Path
 
+LIBRARY = "libngspice.so.0"
 MEASURE_LINE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)")
 # ngspice reports trouble on stderr in several wordings; any of them voids the run.
 FAILURE_MARKS = ("error", "failed", "aborted", "too small", "singular", "no convergence")
@@ -15,7 +19,50 @@ class SimulationError(RuntimeError):
     """An ngspice run or one of its .meas statements failed; the message names the deck."""
 
 
+class LibraryError(RuntimeError):
+    """libngspice cannot be loaded or does not say which version it is; the message names the library."""
+
+
 _PrintCallback = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+
+
+def _open_library(library: str, callback: _PrintCallback) -> ctypes.CDLL:
+    try:
+        lib = ctypes.CDLL(library)
+    except OSError as error:
+        raise LibraryError(f"cannot load {library}: {error}") from error
+    lib.ngSpice_Init(callback, None, None, None, None, None, None)
+    return lib
+
+
+def _version(lines: list[str]) -> str:
+    banner = " ".join(lines)
+    match = re.search(r"ngspice-(\S+)", banner)
+    return match.group(1) if match else banner.strip()
+
+
+def _child_version(library: str) -> str:
+    lines: list[str] = []
+
+    def collect(text: bytes, _ident: int, _user: ctypes.c_void_p) -> int:
+        lines.append(text.decode(errors="replace"))
+        return 0
+
+    callback = _PrintCallback(collect)  # referenced until the command has printed
+    _open_library(library, callback).ngSpice_Command(b"version -s")
+    if not lines:
+        raise LibraryError(f"{library} printed nothing for 'version -s'")
+    return _version(lines)
+
+
+def library_version(library: str = LIBRARY) -> str:
+    """The version libngspice reports of itself, asked in a short-lived child process: the library's state is
+    process-global and loading it here would pin it (and its OpenMP threads) to the caller. Memoise per run."""
+    with ProcessPoolExecutor(1, mp_context=get_context("spawn")) as child:
+        try:
+            return child.submit(_child_version, library).result()
+        except BrokenProcessPool as error:
+            raise LibraryError(f"the process asking {library} for its version died before answering") from error
 
 
 class NgspiceSession:
@@ -27,9 +74,8 @@ class NgspiceSession:
         # ngspice reads .spiceinit from the working directory at init; the caller has chdir'd here.
         shutil.copyfile(spinit, run_dir / ".spiceinit")
         self._lines: list[str] = []
-        self._lib = ctypes.CDLL("libngspice.so.0")
         self._callback = _PrintCallback(self._collect)  # keep a reference: ctypes does not
-        self._lib.ngSpice_Init(self._callback, None, None, None, None, None, None)
+        self._lib = _open_library(LIBRARY, self._callback)
         self.loaded_deck: Path | None = None
 
     def _collect(self, text: bytes, _ident: int, _user: ctypes.c_void_p) -> int:
@@ -44,9 +90,7 @@ class NgspiceSession:
         return self._lines
 
     def version(self) -> str:
-        banner = " ".join(self.command("version -s"))
-        match = re.search(r"ngspice-(\S+)", banner)
-        return match.group(1) if match else banner.strip()
+        return _version(self.command("version -s"))
 
     def load(self, deck: Path) -> None:
         lines = self.command(f"source {deck}")
