@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import hashlib
+import re
 from dataclasses import dataclass, field
 from functools import cache
 from pathlib import Path
@@ -47,15 +48,66 @@ def render(circuit: Circuit, point: Point) -> str:
     )
 
 
-@cache
-def _file_digest(path: Path) -> str:
-    return hashlib.sha256(path.read_bytes()).hexdigest()
+# `.include FILE`, `.inc FILE` and `.lib FILE SECTION`, the file quoted or bare; a `.lib SECTION` alone
+# opens a section of a library file and names no file.
+_REFERENCE = re.compile(
+    rb"""^(?P<lead>[ \t]*\.(?P<keyword>include|inc|lib)[ \t]+)(?P<file>"[^"\n]*"|'[^'\n]*'|[^\s"']+)"""
+    rb"""(?P<section>[ \t]+[^\s*]+)?""",
+    re.IGNORECASE | re.MULTILINE,
+)
 
 
-def deck_key(text: str, model_library: Path, ngspice_version: str) -> str:
-    """Cache key: the rendered deck, the model file it loads and the simulator that runs it."""
-    digest = hashlib.sha256()
-    for part in (text, _file_digest(model_library), ngspice_version):
-        digest.update(part.encode())
-        digest.update(b"\0")
-    return digest.hexdigest()
+def _section(text: bytes, section: str, library: Path) -> bytes:
+    """The lines of `.lib SECTION` ... `.endl` in a library file."""
+    lines = text.splitlines(keepends=True)
+    words = [line.lower().split()[:2] for line in lines]
+    try:
+        start = words.index([b".lib", section.lower().encode()])
+        end = next(i for i in range(start + 1, len(lines)) if words[i][:1] == [b".endl"])
+    except (ValueError, StopIteration):
+        raise ValueError(f"{library} has no complete section '.lib {section}' ... '.endl'") from None
+    return b"".join(lines[start : end + 1])
+
+
+@dataclass
+class DeckKeys:
+    """Cache keys of one run's decks. Every file a deck reads enters the key by its content, never by its path,
+    so a build folder copied elsewhere keeps its cache; thousands of decks share the same includes, so each
+    file is digested once per run (a file changed during the run is not seen)."""
+    spinit: Path  # copied into each run folder as .spiceinit
+    ngspice_version: str
+    _digests: dict[tuple[Path, str], str] = field(default_factory=dict, init=False, repr=False, compare=False)
+
+    def key(self, text: str, options: dict[str, float]) -> str:
+        """SHA-256 of the deck with its files' digests in place of their paths, the spinit file, the simulator
+        and the solver options it runs with."""
+        digest = hashlib.sha256(self._substituted(text.encode(), None))
+        for part in (self.file_digest(self.spinit), self.ngspice_version, repr(sorted(options.items()))):
+            digest.update(b"\0" + part.encode())
+        return digest.hexdigest()
+
+    def file_digest(self, path: Path, section: str = "") -> str:
+        """Digest of a file with the files it includes; of a library file, of `section` and its files only."""
+        if (path, section) not in self._digests:
+            text = path.read_bytes()
+            if section:
+                text = _section(text, section, path)
+            self._digests[path, section] = hashlib.sha256(self._substituted(text, path.parent)).hexdigest()
+        return self._digests[path, section]
+
+    def _substituted(self, text: bytes, folder: Path | None) -> bytes:
+        """`text` with every file it names replaced by that file's digest; relative names are found from
+        `folder`, the including file's, as ngspice does (a deck itself must name absolute paths)."""
+        def replace(match: re.Match[bytes]) -> bytes:
+            is_library = match["keyword"].lower() == b"lib"
+            if is_library and not match["section"]:
+                return match[0]
+            name = Path(match["file"].strip(b"\"'").decode())
+            if not name.is_absolute():
+                if folder is None:
+                    raise ValueError(f"deck names the relative path {name}; its runs start in another folder")
+                name = folder / name
+            section = match["section"].strip().decode() if is_library else ""
+            return match["lead"] + b"sha256:" + self.file_digest(name, section).encode() + (match["section"] or b"")
+
+        return _REFERENCE.sub(replace, text)

@@ -5,10 +5,11 @@ import json
 import multiprocessing
 import os
 from dataclasses import dataclass
+from functools import cached_property
 from pathlib import Path
 
-from hilo_corner.spice.decks import Circuit, Point, deck_key, render
-from hilo_corner.spice.session import NgspiceSession, SimulationError
+from hilo_corner.spice.decks import Circuit, DeckKeys, Point, render
+from hilo_corner.spice.session import NgspiceSession, SimulationError, library_version
 
 NGSPICE_VERSION = "45"  # checked against the session's own banner in each worker
 
@@ -28,6 +29,11 @@ class RunSettings:
     @property
     def cache_dir(self) -> Path:
         return self.build_dir / "cache"
+
+    @cached_property
+    def deck_keys(self) -> DeckKeys:
+        # one per run: the library is asked its version once and each included file is read once
+        return DeckKeys(self.spinit, library_version())
 
 
 def _cache_file(settings: RunSettings, key: str) -> Path:
@@ -73,7 +79,7 @@ def _run_one(job: tuple[RunSettings, Circuit, Point, str]) -> tuple[str, dict[st
 
 def run_points(settings: RunSettings, circuit: Circuit, points: list[Point], stats: RunStats) -> list[dict[str, float]]:
     """Measurements for each point, from the cache where the same deck ran before."""
-    keys = [deck_key(render(circuit, p), circuit.model_library, NGSPICE_VERSION) for p in points]
+    keys = [settings.deck_keys.key(render(circuit, p), p.options) for p in points]
     results: dict[str, dict[str, float]] = {}
     pending: dict[str, Point] = {}
     for key, point in zip(keys, points):

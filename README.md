@@ -28,7 +28,7 @@ Liberty samples under `samples/` (`<corner>__<cell>.lib`), which a test keeps eq
 | `lib/<corner>.lib` | the corner's cells merged by make (`hilo-corner merge`) |
 | `verilog/<corner>.v` | Verilog cell models with `specify` path delays |
 | `decoder/<corner>.v`, `.sdf` | `tests/cases/decoder2to4.v` mapped by Yosys `abc -liberty`, and its SDF |
-| `cache/` | measurements keyed by SHA-256 of the rendered deck, model file and ngspice version |
+| `cache/` | measurements keyed by SHA-256 of the rendered deck with every file it includes (netlists; the model library's section and its includes) by content instead of path, the spinit file, the library's own ngspice version and the solver options: a build folder copied elsewhere keeps its cache |
 
 Corners are named as the kit names them (`tt_025C_1v80`). A corner outside the fitted range
 (1.5..1.95 V, -40..125 °C) is refused unless `--extrapolate` is given, and is then marked
