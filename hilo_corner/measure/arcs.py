@@ -5,6 +5,7 @@ import itertools
 import math
 import re
 from dataclasses import dataclass
+from decimal import ROUND_CEILING, ROUND_FLOOR, Decimal
 from pathlib import Path
 
 import numpy as np
@@ -24,6 +25,9 @@ PULL_RESISTANCE_AT_OVERDRIVE = 30e3  # ohms, series-stack worst case at 1 V over
 PARASITIC_ALLOWANCE = 10e-15  # farads added to the load for sizing only
 SETTLE_TIME_CONSTANTS = 10
 POINTS_PER_WINDOW = 4000
+# Window times and the time step are rounded to this many significant digits, so that the last bit of a
+# threshold fit (numpy/scipy builds differ there) cannot change a deck and miss the cache.
+DECK_DIGITS = 3
 THERMAL_VOLTAGE_27C = 0.0259
 
 
@@ -137,6 +141,13 @@ def input_ramp(transition: float, header: LibertyHeader) -> float:
     return transition / header.slew_derate_from_library / header.slew_fraction()
 
 
+def round_significant(value: float, rounding: str, digits: int = DECK_DIGITS) -> float:
+    """`value` (> 0) to `digits` significant digits in the direction `rounding` (a decimal rounding mode).
+    Decimal sees the float's exact binary value, so ROUND_CEILING never gives less than `value`."""
+    exact = Decimal(value)
+    return float(exact.quantize(Decimal(1).scaleb(exact.adjusted() - digits + 1), rounding=rounding))
+
+
 def arc_points(specs: list[ArcSpec], condition: Condition, header: LibertyHeader, thresholds: dict[str, ThresholdFit]) -> list[Point]:
     slews = specs[0].input_transitions
     if any(s.input_transitions != slews for s in specs):
@@ -147,12 +158,15 @@ def arc_points(specs: list[ArcSpec], condition: Condition, header: LibertyHeader
         ramp = input_ramp(slews[i], header)
         worst_load = max(s.loads[j] for s in specs) + PARASITIC_ALLOWANCE
         settle = ramp + SETTLE_TIME_CONSTANTS * resistance * worst_load
-        edge1 = 0.1 * ramp + 1e-12
-        edge2 = edge1 + settle
-        stop = edge2 + settle
+        # windows rounded up, so none is shorter than computed, and the step down, so none has fewer points;
+        # the ramp is the index grid's own and stays exact
+        edge1 = round_significant(0.1 * ramp + 1e-12, ROUND_CEILING)
+        edge2 = round_significant(edge1 + settle, ROUND_CEILING)
+        stop = round_significant(edge2 + settle, ROUND_CEILING)
+        step = round_significant(stop / POINTS_PER_WINDOW, ROUND_FLOOR)
         params = {"vdd": condition.vdd, "t_ramp": ramp, "t_edge1": edge1, "t_edge2": edge2, "t_stop": stop}
         params.update({s.load_param: s.loads[j] for s in specs})
-        analysis = f"tran {stop / POINTS_PER_WINDOW:.4g} {stop:.6g}"
+        analysis = f"tran {step!r} {stop!r}"
         points.append(Point(params, condition.temperature, analysis, solver_options(condition.vdd)))
     return points
 
