@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import itertools
 import re
 import subprocess
 from dataclasses import dataclass
@@ -50,8 +51,20 @@ def kit_ports(kit_spice: Path, cell: str) -> list[str]:
     raise ValueError(f"{cell} not found in {kit_spice}")
 
 
+def _canonical_elements(elements: list[str]) -> list[str]:
+    """Elements sorted by kind and what they connect, renumbered per kind. Magic writes the coupling caps in
+    a different order on each run and numbers them as written (C0 A VPB ... one run, C0 Y VPB ... the next),
+    which changed the netlist's bytes and so the cache key of every deck including it."""
+    kind = lambda tokens: tokens[0][0].lower()  # noqa: E731
+    ordered = sorted((line.split() for line in elements), key=lambda tokens: (kind(tokens), tokens[1:]))
+    renamed = []
+    for _, group in itertools.groupby(ordered, key=kind):
+        renamed += [" ".join([f"{tokens[0][0]}{i}", *tokens[1:]]) for i, tokens in enumerate(group)]
+    return renamed
+
+
 def _rewrite(raw: str, cell: str, ports: list[str]) -> tuple[str, int, int]:
-    """Rename the top subckt, put its ports in kit order, count devices and caps.
+    """Rename the top subckt, put its ports in kit order, order its elements canonically, count devices and caps.
 
     W/L/AD/PD are left as Magic writes them (w=0.65 l=0.15, microns as bare
     numbers): under the kit's `.option scale=1.0u` that is the same size as the
@@ -60,23 +73,29 @@ def _rewrite(raw: str, cell: str, ports: list[str]) -> tuple[str, int, int]:
     suffix; `scale` does not apply to C elements.
     """
     out: list[str] = []
+    elements: list[str] = []  # of the subckt being read
+    inside = is_top = False
     devices = caps = 0
-    in_top = False
     for line in _spice_lines(raw):
         tok = line.split()
         head = tok[0].lower() if tok else ""
-        if head == ".subckt" and tok[1] == cell:
-            if sorted(tok[2:]) != sorted(ports):
-                raise RuntimeError(f"{cell}: extracted ports {tok[2:]} != kit ports {ports}")
-            line = " ".join([".subckt", f"{cell}__extracted", *ports])
-            in_top = True
-        elif head == ".ends":
-            in_top = False
-        elif in_top and head[:1] in ("x", "m"):
-            devices += 1
-        elif in_top and head[:1] == "c":
-            caps += 1
-        out.append(line)
+        if head == ".subckt":
+            inside, is_top = True, tok[1] == cell
+            if is_top:
+                if sorted(tok[2:]) != sorted(ports):
+                    raise RuntimeError(f"{cell}: extracted ports {tok[2:]} != kit ports {ports}")
+                line = " ".join([".subckt", f"{cell}__extracted", *ports])
+            out.append(line)
+        elif head == ".ends" and inside:
+            if is_top:
+                devices = sum(e[0].lower() in ("x", "m") for e in elements)
+                caps = sum(e[0].lower() == "c" for e in elements)
+            out += [*_canonical_elements(elements), line]
+            elements, inside = [], False
+        elif inside and head[:1].isalpha():
+            elements.append(line)
+        else:
+            out.append(line)
     if not any(l.startswith(f".subckt {cell}__extracted ") for l in out):
         raise RuntimeError(f"{cell}: no .subckt {cell} in Magic output")
     return "\n".join(out) + "\n", devices, caps
