@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from hilo_corner.spice.runner import NGSPICE_VERSION
-from hilo_corner.spice.session import LIBRARY_NAME, SimulationError, library_version
+from hilo_corner.spice.session import LIBRARY, LibraryError, library_version
 
 
 class ToolError(RuntimeError):
@@ -57,11 +57,11 @@ def pdk_root() -> Found:
 def ngspice_library() -> Found:
     try:
         version = library_version()
-    except SimulationError as error:
+    except LibraryError as error:
         raise ToolError(f"{error}: install ngspice {NGSPICE_VERSION} built as a shared library (--with-ngshared)") from error
     if not version.startswith(NGSPICE_VERSION):
-        raise ToolError(f"{LIBRARY_NAME} is ngspice {version}; hilo-corner needs ngspice {NGSPICE_VERSION}")
-    return Found(LIBRARY_NAME, version, "")
+        raise ToolError(f"{LIBRARY} is ngspice {version}; hilo-corner needs ngspice {NGSPICE_VERSION}")
+    return Found(LIBRARY, version, "")
 
 
 def program(name: str) -> Found:

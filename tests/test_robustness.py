@@ -21,7 +21,7 @@ from hilo_corner.progress import Progress
 from hilo_corner.spice.decks import Point, render
 from hilo_corner.spice.options import solver_options
 from hilo_corner.spice.runner import RunSettings, RunStats, run_points, worker_count
-from hilo_corner.spice.session import SimulationError, library_version
+from hilo_corner.spice.session import LibraryError, SimulationError, library_version
 from hilo_corner.tools import PROGRAMS
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -118,7 +118,7 @@ print(session.threads(), len(os.listdir("/proc/self/task")), sorted(values))
 
 
 def test_missing_ngspice_library_is_named():
-    with pytest.raises(SimulationError, match="cannot load libnokit_ngspice.so.0"):
+    with pytest.raises(LibraryError, match="cannot load libnokit_ngspice.so.0"):
         library_version("libnokit_ngspice.so.0")
 
 
