@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+# The range the fits are made for is the charter's temperature range.
+from hilo_corner.charter import TEMPERATURE_RANGE as FIT_TEMPERATURE_RANGE
 from hilo_corner.fit.logical_effort import PULLING_DEVICE, GFit, fit_g
 from hilo_corner.fit.tables import TableFit, TrainingGrid, fit_table
 from hilo_corner.measure.arcs import TABLE_KINDS, ArcMeasurement, ArcSpec
@@ -15,7 +17,6 @@ from hilo_corner.sample import Condition
 
 # g is measured at the fastest input and a fan-out-of-about-four load (index_2 entry 4).
 NOMINAL_ENTRY = (0, 3)
-FIT_TEMPERATURE_RANGE = (-40.0, 125.0)  # Celsius: the thesis range and our device sweeps
 
 
 class OutOfRangeError(ValueError):

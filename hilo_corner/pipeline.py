@@ -19,7 +19,7 @@ from hilo_corner.spice.runner import RunSettings, RunStats
 
 EXTRACTED_SUFFIX = "_extracted"
 PACKAGE = Path(__file__).resolve().parent
-FIT_SOURCES = (PACKAGE / "model.py", *(PACKAGE / "fit").glob("*.py"))
+FIT_SOURCES = (PACKAGE / "model.py", PACKAGE / "charter.py", *(PACKAGE / "fit").glob("*.py"))
 
 
 @dataclass(frozen=True)

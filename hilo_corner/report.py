@@ -6,15 +6,14 @@ import os
 import re
 from pathlib import Path
 
+from hilo_corner.charter import CAPACITANCE_RELATIVE, ENTRY_ABSOLUTE, ENTRY_RELATIVE, PATH_RELATIVE
 from hilo_corner.fit.logical_effort import ALPHA, TEMPERATURE_SCALE
 from hilo_corner.measure.devices import CRITERION_CURRENT_PER_SQUARE, DEVICES, DRAIN_BIAS
 from hilo_corner.model import NOMINAL_ENTRY
 from hilo_corner.netlist import parse_netlist
 from hilo_corner.sample import Sample
-from hilo_corner.verify.compare import ABSOLUTE_BOUND, CAPACITANCE_BOUND, RELATIVE_BOUND
 from hilo_corner.verify.figures import (
     CHAIN,
-    PATH_BOUND,
     Build,
     effort_figures,
     fault_figures,
@@ -90,8 +89,8 @@ def _unseen(build: Build) -> list[str]:
     lines = [
         "## (d) Unseen points: written Liberty against direct ngspice",
         f"Every entry of every table of the merged Liberty at points no fit saw, against the same deck run directly; "
-        f"bound: |error| ≤ max({RELATIVE_BOUND:.0%} of the value, {_ps(ABSOLUTE_BOUND)}); ratio = error / allowance. "
-        f"Pin capacitance bound {CAPACITANCE_BOUND:.0%}.",
+        f"bound: |error| ≤ max({ENTRY_RELATIVE:.0%} of the value, {_ps(ENTRY_ABSOLUTE)}); ratio = error / allowance. "
+        f"Pin capacitance bound {CAPACITANCE_RELATIVE:.0%}.",
         "",
         "| point | entries | failing | worst ratio | worst entry | worst pin capacitance error |",
         "|---|---|---|---|---|---|",
@@ -161,7 +160,7 @@ def _paths(build: Build) -> list[str]:
     lines = [
         "## (e) Whole path: OpenSTA with our Liberty against ngspice",
         f"{CHAIN.verilog.name}: six stages of inv_1/nand2_1 with one fan-out of two, input transition {_ps(CHAIN.input_transition)}, "
-        f"load {CHAIN.load * 1e15:g} fF; the same netlist simulated at transistor level. Bound {PATH_BOUND:.0%}.",
+        f"load {CHAIN.load * 1e15:g} fF; the same netlist simulated at transistor level. Bound {PATH_RELATIVE:.0%}.",
         "",
         "| corner | input rise: STA / ngspice | error | input fall: STA / ngspice | error |",
         "|---|---|---|---|---|",

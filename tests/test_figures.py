@@ -6,11 +6,9 @@ import sys
 
 import pytest
 
-from hilo_corner.kit import THRESHOLD_ATTRIBUTES
 from hilo_corner.sample import load_sample
 from hilo_corner.verify.figures import fault_figures, shipped_figures, unseen_figures
 from hilo_corner.verify.lint import lint_liberty
-from hilo_corner.verify.compare import CAPACITANCE_BOUND
 
 UNSEEN = [c.name for c in load_sample().unseen]
 
@@ -24,12 +22,12 @@ def unseen(build):
 def test_unseen_point_tables_within_5_percent_or_2_ps(unseen, corner):
     figure = unseen[corner]
     assert len(figure.errors) == 4 * 49 * 4  # four arcs, four tables, 7x7
-    assert figure.worst.bound_ratio <= 1.0, (figure.worst, len(figure.failing))
+    assert figure.failing == [], (figure.worst, len(figure.failing))
 
 
 @pytest.mark.parametrize("corner", UNSEEN)
 def test_unseen_point_pin_capacitance_within_5_percent(unseen, corner):
-    assert unseen[corner].worst_capacitance.relative <= CAPACITANCE_BOUND
+    assert all(e.passes for e in unseen[corner].capacitance), unseen[corner].worst_capacitance
 
 
 @pytest.fixture(scope="module")
@@ -40,13 +38,13 @@ def shipped(build):
 def test_plain_netlist_median_error_against_shipped_tables(shipped):
     plain, _ = shipped
     assert len(plain.errors) == 49 * 4 * 4  # inv A, nand2 A and B, buf A; four tables each
-    assert plain.median <= 0.25
+    assert plain.passes, (plain.median, plain.bound)
 
 
 def test_extracted_inv_median_error_against_shipped_tables(shipped):
     _, extracted = shipped
     assert len(extracted.errors) == 49 * 4
-    assert extracted.median <= 0.10
+    assert extracted.passes, (extracted.median, extracted.bound)
 
 
 def test_every_written_liberty_is_lint_clean(build):
@@ -87,14 +85,13 @@ def test_unified_logical_effort_fits_each_arc(build):
 
 
 def test_reference_header_matches_shipped(build):
-    from hilo_corner.kit import find_kit, read_liberty_header
+    """Units here; thresholds and slew derate of every corner in tests/test_spec.py."""
+    from hilo_corner.kit import find_kit, library_units, read_liberty_header
     from liberty.parser import parse_liberty
 
     shipped = read_liberty_header(find_kit(build.sample.kit).liberty(), ())
     ours = parse_liberty((build.paths.root / "lib" / f"{build.sample.reference.name}.lib").read_text())
-    assert {a: float(ours[a]) for a in THRESHOLD_ATTRIBUTES} == shipped.thresholds
-    assert float(ours["slew_derate_from_library"]) == shipped.slew_derate_from_library
-    assert str(ours["time_unit"]).strip('"') == "1ns"
+    assert library_units(ours) == (shipped.time_unit, shipped.capacitance_unit)
 
 
 def test_out_of_range_corner_is_refused_unless_extrapolating(build, tmp_path):

@@ -4,7 +4,7 @@ import os
 import pytest
 
 from hilo_corner.sample import load_sample
-from hilo_corner.verify.figures import PATH_BOUND, path_figures
+from hilo_corner.verify.figures import path_figures
 
 CORNERS = [c.name for c in load_sample().corners]
 
@@ -21,5 +21,4 @@ def test_path_delay_within_bound(results, corner):
         f"{corner}: rise sta {r.sta_rise * 1e12:.1f} ps / spice {r.spice_rise * 1e12:.1f} ps ({r.error_rise:+.1%}); "
         f"fall sta {r.sta_fall * 1e12:.1f} ps / spice {r.spice_fall * 1e12:.1f} ps ({r.error_fall:+.1%})"
     )
-    assert abs(r.error_rise) <= PATH_BOUND, detail
-    assert abs(r.error_fall) <= PATH_BOUND, detail
+    assert r.passes, detail

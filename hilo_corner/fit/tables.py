@@ -16,10 +16,9 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.interpolate import make_interp_spline
 
+from hilo_corner.charter import entry_allowance
+
 SPLINE_DEGREE = 3
-# The scale is weighted like the unseen-point check: error relative to max(|value|, floor / bound).
-ABSOLUTE_FLOOR = 2e-12  # seconds
-RELATIVE_BOUND = 0.05
 
 
 @dataclass(frozen=True)
@@ -63,9 +62,9 @@ class TableFit:
 def fit_table(measured: np.ndarray, tau_g: np.ndarray) -> TableFit:
     """measured: [vdd][temperature][index_1][index_2] on the grid; tau_g: tau * g on the grid nodes.
 
-    The scale is a least-squares fit relative to max(|value|, floor/bound), the check's own yardstick.
+    The scale is a least-squares fit of errors over the unseen-point check's allowance, its own yardstick.
     """
-    weight = 1.0 / np.maximum(np.abs(measured), ABSOLUTE_FLOOR / RELATIVE_BOUND) ** 2
+    weight = 1.0 / entry_allowance(measured) ** 2
     base = tau_g[:, :, None, None]
     scale = np.sum(weight * base * measured, axis=(0, 1)) / np.sum(weight * base * base, axis=(0, 1))
     residual = measured - scale[None, None] * base

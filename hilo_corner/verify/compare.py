@@ -5,14 +5,11 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from hilo_corner.charter import capacitance_passes, capacitance_score, entry_passes, entry_score
 from hilo_corner.kit import ShippedCell
 from hilo_corner.measure.arcs import TABLE_KINDS, ArcMeasurement
 from hilo_corner.model import LibraryModel
 from hilo_corner.verify.written import WrittenLibrary, as_array
-
-RELATIVE_BOUND = 0.05  # the mission's bound on unseen points: 5 % ...
-ABSOLUTE_BOUND = 2e-12  # ... or 2 ps, whichever is larger
-CAPACITANCE_BOUND = 0.05
 
 
 @dataclass(frozen=True)
@@ -35,7 +32,11 @@ class EntryError:
     @property
     def bound_ratio(self) -> float:
         """Error over its allowance; above 1 fails."""
-        return self.absolute / max(RELATIVE_BOUND * abs(self.reference), ABSOLUTE_BOUND)
+        return float(entry_score(self.written, self.reference))
+
+    @property
+    def passes(self) -> bool:
+        return bool(entry_passes(self.written, self.reference))
 
 
 @dataclass(frozen=True)
@@ -49,6 +50,15 @@ class CapacitanceError:
     @property
     def relative(self) -> float:
         return abs(self.written / self.reference - 1)
+
+    @property
+    def bound_ratio(self) -> float:
+        """Error over its allowance; above 1 fails."""
+        return float(capacitance_score(self.written, self.reference))
+
+    @property
+    def passes(self) -> bool:
+        return bool(capacitance_passes(self.written, self.reference))
 
 
 def arc_labels(model: LibraryModel) -> dict[tuple[str, str], str]:

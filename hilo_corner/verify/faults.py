@@ -6,8 +6,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from hilo_corner.charter import entry_passes
 from hilo_corner.kit import group_text
-from hilo_corner.verify.compare import ABSOLUTE_BOUND, RELATIVE_BOUND
 from hilo_corner.verify.written import WrittenLibrary, as_array
 
 CAPACITANCE_FACTOR = 1000.0
@@ -53,7 +53,7 @@ def most_asymmetric_arc(written: WrittenLibrary) -> tuple[str, str]:
     """The arc whose cell_rise and cell_fall differ beyond the check's allowance on the most entries."""
     def count(arc) -> int:
         rise, fall = as_array(arc.tables["cell_rise"]), as_array(arc.tables["cell_fall"])
-        return int(np.sum(np.abs(rise - fall) > np.maximum(RELATIVE_BOUND * np.abs(fall), ABSOLUTE_BOUND)))
+        return int(np.sum(~entry_passes(rise, fall)))
 
     key, _ = max(written.arcs.items(), key=lambda item: count(item[1]))
     return key

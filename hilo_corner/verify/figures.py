@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from hilo_corner.charter import shipped_median_bound, shipped_median_passes
 from hilo_corner.fit.logical_effort import GFit
 from hilo_corner.fit.tables import residual_share
 from hilo_corner.kit import find_kit, read_liberty_header
@@ -14,7 +15,6 @@ from hilo_corner.model import NOMINAL_ENTRY, LibraryModel
 from hilo_corner.pipeline import EXTRACTED_SUFFIX, BuildPaths, load_measurements
 from hilo_corner.sample import Condition, Sample
 from hilo_corner.verify.compare import (
-    CAPACITANCE_BOUND,
     CapacitanceError,
     EntryError,
     capacitance_errors,
@@ -28,9 +28,6 @@ from hilo_corner.verify.faults import plant_faults
 from hilo_corner.verify.path import PathCase, PathResult, check_paths
 from hilo_corner.verify.written import as_array, read_written
 
-SHIPPED_BOUND_PLAIN = 0.25
-SHIPPED_BOUND_EXTRACTED = 0.10
-PATH_BOUND = 0.10
 CASES = Path(__file__).resolve().parent.parent.parent / "tests" / "cases"
 # Six stages of inv_1 and nand2_1 (B pins held high by `en`), one fan-out of two; 50 ps in, 10 fF out.
 CHAIN = PathCase(
@@ -51,7 +48,7 @@ class UnseenFigure:
 
     @property
     def failing(self) -> list[EntryError]:
-        return [e for e in self.errors if e.bound_ratio > 1]
+        return [e for e in self.errors if not e.passes]
 
     @property
     def worst_capacitance(self) -> CapacitanceError:
@@ -62,11 +59,19 @@ class UnseenFigure:
 class ShippedFigure:
     what: str
     errors: list[EntryError]
-    bound: float
+    extracted: bool  # layout-extracted netlists, held to the tighter median
 
     @property
     def median(self) -> float:
         return float(np.median([e.relative for e in self.errors]))
+
+    @property
+    def bound(self) -> float:
+        return shipped_median_bound(self.extracted)
+
+    @property
+    def passes(self) -> bool:
+        return shipped_median_passes(self.median, self.extracted)
 
     def histogram(self) -> list[tuple[str, int]]:
         return histogram([e.relative for e in self.errors])
@@ -145,11 +150,11 @@ def shipped_figures(build: Build) -> tuple[ShippedFigure, ShippedFigure]:
     ours = {key: {k: as_array(t) for k, t in arc.tables.items()} for key, arc in written.arcs.items()}
     extracted = {key: run.tables for key, run in build.runs_at(reference, EXTRACTED_SUFFIX).items()}
     return (
-        ShippedFigure(f"written {reference.name} Liberty (kit netlists)", shipped_errors(ours, header.cells), SHIPPED_BOUND_PLAIN),
+        ShippedFigure(f"written {reference.name} Liberty (kit netlists)", shipped_errors(ours, header.cells), extracted=False),
         ShippedFigure(
             f"extracted {', '.join(build.sample.extracted_cells)} (direct runs at {reference.name})",
             shipped_errors(extracted, header.cells),
-            SHIPPED_BOUND_EXTRACTED,
+            extracted=True,
         ),
     )
 
@@ -168,7 +173,7 @@ def fault_figures(build: Build) -> list[FaultFigure]:
             faulty = read_written(faulty_path)
             if "capacitance" in fault.name:
                 def score(lib):
-                    return max(e.relative for e in capacitance_errors(lib, runs) if (e.cell, e.pin) == (fault.cell, fault.pin)) / CAPACITANCE_BOUND
+                    return max(e.bound_ratio for e in capacitance_errors(lib, runs) if (e.cell, e.pin) == (fault.cell, fault.pin))
             else:
                 def score(lib):
                     return max(e.bound_ratio for e in entry_errors(lib, runs) if (e.cell, e.related_pin) == (fault.cell, fault.pin))

@@ -5,6 +5,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from hilo_corner.charter import path_passes
 from hilo_corner.kit import Kit, LibertyHeader
 from hilo_corner.measure.arcs import SUPPLY_PINS, input_ramp, subckt_ports
 from hilo_corner.netlist import Netlist, parse_netlist
@@ -49,6 +50,10 @@ class PathResult:
     @property
     def error_fall(self) -> float:
         return (self.sta_fall - self.spice_fall) / self.spice_fall
+
+    @property
+    def passes(self) -> bool:
+        return bool(path_passes(self.sta_rise, self.spice_rise) and path_passes(self.sta_fall, self.spice_fall))
 
 
 def chain_circuit(kit: Kit, header: LibertyHeader, netlist: Netlist, case: PathCase) -> Circuit:

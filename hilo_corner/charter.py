@@ -1,0 +1,67 @@
+"""The charter's figures and the gates every check decides pass or fail with.
+
+tests/cases/spec.toml states the same figures in words; tests/test_spec.py keeps the two equal. Each gate
+has a score (error over its allowance) that reports print, and passes while the score is at most 1,
+so a printed score and a verdict can never disagree. Scores take numpy arrays as well as floats.
+"""
+from __future__ import annotations
+
+import numpy as np
+from numpy.typing import ArrayLike
+
+# Unseen points: every table entry within max(5 % of the direct ngspice value, 2 ps).
+ENTRY_RELATIVE = 0.05
+ENTRY_ABSOLUTE = 2e-12  # seconds
+CAPACITANCE_RELATIVE = 0.05  # input pin capacitance at unseen points
+PATH_RELATIVE = 0.10  # whole path, OpenSTA with our Liberty against ngspice
+# Median relative error against the shipped tables at their corner: kit netlists, extracted layout.
+SHIPPED_MEDIAN_PLAIN = 0.25
+SHIPPED_MEDIAN_EXTRACTED = 0.10
+TEMPERATURE_RANGE = (-40.0, 125.0)  # Celsius, inclusive: the thesis range and our device sweeps
+
+
+def _passes(score: ArrayLike) -> np.bool_ | np.ndarray:
+    return np.asarray(score) <= 1.0
+
+
+def entry_allowance(reference: ArrayLike) -> np.ndarray | np.floating:
+    """The error an entry may have; the table fits weight by it too, so they aim at the check's yardstick."""
+    return np.maximum(ENTRY_RELATIVE * np.abs(reference), ENTRY_ABSOLUTE)
+
+
+def entry_score(written: ArrayLike, reference: ArrayLike) -> np.ndarray | np.floating:
+    return np.abs(np.subtract(written, reference)) / entry_allowance(reference)
+
+
+def entry_passes(written: ArrayLike, reference: ArrayLike) -> np.bool_ | np.ndarray:
+    return _passes(entry_score(written, reference))
+
+
+def capacitance_score(written: ArrayLike, reference: ArrayLike) -> np.ndarray | np.floating:
+    return np.abs(np.divide(written, reference) - 1) / CAPACITANCE_RELATIVE
+
+
+def capacitance_passes(written: ArrayLike, reference: ArrayLike) -> np.bool_ | np.ndarray:
+    return _passes(capacitance_score(written, reference))
+
+
+def path_score(timed: ArrayLike, simulated: ArrayLike) -> np.ndarray | np.floating:
+    """STA's path delay against the transistor-level one."""
+    return np.abs(np.divide(timed, simulated) - 1) / PATH_RELATIVE
+
+
+def path_passes(timed: ArrayLike, simulated: ArrayLike) -> np.bool_ | np.ndarray:
+    return _passes(path_score(timed, simulated))
+
+
+def shipped_median_bound(extracted: bool) -> float:
+    return SHIPPED_MEDIAN_EXTRACTED if extracted else SHIPPED_MEDIAN_PLAIN
+
+
+def shipped_median_passes(median: float, extracted: bool) -> bool:
+    return median <= shipped_median_bound(extracted)
+
+
+def temperature_in_range(temperature: float) -> bool:
+    """Inside the charter's range; a corner outside it is written only marked as extrapolation."""
+    return TEMPERATURE_RANGE[0] <= temperature <= TEMPERATURE_RANGE[1]

@@ -1,0 +1,247 @@
+"""The charter (tests/cases/spec.toml) against the code: the same bounds, gates that flip exactly at them,
+and the build's Liberty files true to the kit's header and to the temperature range."""
+from __future__ import annotations
+
+import ast
+import re
+import tomllib
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+from liberty.parser import parse_liberty
+
+from hilo_corner import charter
+from hilo_corner.charter import (
+    capacitance_passes,
+    entry_allowance,
+    entry_passes,
+    path_passes,
+    shipped_median_passes,
+    temperature_in_range,
+)
+from hilo_corner.kit import THRESHOLD_ATTRIBUTES, find_kit, read_liberty_header
+from hilo_corner.model import OutOfRangeError
+from hilo_corner.sample import Condition, load_sample
+from hilo_corner.verify.compare import EntryError, entry_errors
+from hilo_corner.verify.figures import UnseenFigure
+from hilo_corner.verify.written import WrittenLibrary, read_written
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = tomllib.loads((ROOT / "tests" / "cases" / "spec.toml").read_text())
+# spec figure -> the charter constant that carries it in code
+CODE_FIGURES = {
+    "unseen_entry.relative": "ENTRY_RELATIVE",
+    "unseen_entry.absolute": "ENTRY_ABSOLUTE",
+    "pin_capacitance.relative": "CAPACITANCE_RELATIVE",
+    "path.relative": "PATH_RELATIVE",
+    "shipped_median.plain": "SHIPPED_MEDIAN_PLAIN",
+    "shipped_median.extracted": "SHIPPED_MEDIAN_EXTRACTED",
+    "temperature.range": "TEMPERATURE_RANGE",
+}
+# No code uses these; the README states them.
+README_FIGURES = ("ci.minutes", "ci.cores")
+# Module-level names that would be a bound kept outside the charter.
+BOUND_NAME = re.compile(r"BOUND|FLOOR|TOLERANCE|RANGE|MEDIAN|RELATIVE|ABSOLUTE")
+
+
+def spec_figure(key: str):
+    section, name = key.split(".")
+    return SPEC[section][name]
+
+
+def test_every_spec_figure_is_carried_by_code_or_stated_in_the_readme():
+    in_spec = {f"{section}.{name}" for section, figures in SPEC.items() for name in figures}
+    assert in_spec == set(CODE_FIGURES) | set(README_FIGURES)
+
+
+def test_every_charter_constant_is_a_spec_figure():
+    constants = {name for name in vars(charter) if name.isupper()}
+    assert constants == set(CODE_FIGURES.values())
+
+
+@pytest.mark.parametrize("key", CODE_FIGURES)
+def test_code_bound_equals_the_spec(key):
+    value = getattr(charter, CODE_FIGURES[key])
+    expected = spec_figure(key)
+    assert (list(value) if isinstance(value, tuple) else value) == expected
+
+
+def module_level_names(path: Path) -> set[str]:
+    names = set()
+    for node in ast.parse(path.read_text()).body:
+        targets = node.targets if isinstance(node, ast.Assign) else [node.target] if isinstance(node, ast.AnnAssign) else []
+        names |= {t.id for t in targets if isinstance(t, ast.Name)}
+    return names
+
+
+def test_no_bound_is_defined_outside_the_charter():
+    package = ROOT / "hilo_corner"
+    found = {
+        f"{path.relative_to(ROOT)}: {name}"
+        for path in package.rglob("*.py")
+        if path.name != "charter.py"
+        for name in module_level_names(path)
+        if BOUND_NAME.search(name)
+    }
+    assert found == set()
+
+
+def test_readme_states_the_ci_budget():
+    minutes, cores = (spec_figure(k) for k in README_FIGURES)
+    assert f"within {minutes} minutes on {cores} cores" in " ".join((ROOT / "README.md").read_text().split())
+
+
+# Each gate just inside (passes) and just outside (fails) its limit, on each side. Times in seconds.
+@pytest.mark.parametrize(
+    "written, reference, passes",
+    [
+        # relative part: 5 % of 100 ps is 5 ps
+        pytest.param(104.999e-12, 100e-12, True, id="relative-above-inside"),
+        pytest.param(105.001e-12, 100e-12, False, id="relative-above-outside"),
+        pytest.param(95.001e-12, 100e-12, True, id="relative-below-inside"),
+        pytest.param(94.999e-12, 100e-12, False, id="relative-below-outside"),
+        # a negative delay (slow input, the output moves first) is allowed 5 % of its size
+        pytest.param(-104.999e-12, -100e-12, True, id="negative-reference-inside"),
+        pytest.param(-105.001e-12, -100e-12, False, id="negative-reference-outside"),
+        # absolute part: 5 % of 10 ps is 0.5 ps, the floor allows 2 ps
+        pytest.param(11.999e-12, 10e-12, True, id="absolute-above-inside"),
+        pytest.param(12.001e-12, 10e-12, False, id="absolute-above-outside"),
+        pytest.param(8.001e-12, 10e-12, True, id="absolute-below-inside"),
+        pytest.param(7.999e-12, 10e-12, False, id="absolute-below-outside"),
+        pytest.param(1.999e-12, 0.0, True, id="zero-reference-inside"),
+        pytest.param(-2.001e-12, 0.0, False, id="zero-reference-outside"),
+        # crossover at 40 ps, where both parts allow 2 ps
+        pytest.param(41.999e-12, 40e-12, True, id="crossover-above-inside"),
+        pytest.param(42.001e-12, 40e-12, False, id="crossover-above-outside"),
+        pytest.param(38.001e-12, 40e-12, True, id="crossover-below-inside"),
+        pytest.param(37.999e-12, 40e-12, False, id="crossover-below-outside"),
+        # either side of it the larger part rules: 2.5 ps at 50 ps (not 2), 2 ps at 30 ps (not 1.5)
+        pytest.param(52.499e-12, 50e-12, True, id="past-crossover-relative-rules-inside"),
+        pytest.param(52.501e-12, 50e-12, False, id="past-crossover-relative-rules-outside"),
+        pytest.param(31.999e-12, 30e-12, True, id="before-crossover-absolute-rules-inside"),
+        pytest.param(32.001e-12, 30e-12, False, id="before-crossover-absolute-rules-outside"),
+    ],
+)
+def test_entry_gate(written, reference, passes):
+    assert entry_passes(written, reference) == passes
+
+
+@pytest.mark.parametrize(
+    "written, reference, passes",
+    [
+        pytest.param(2.0999e-15, 2e-15, True, id="above-inside"),
+        pytest.param(2.1001e-15, 2e-15, False, id="above-outside"),
+        pytest.param(1.9001e-15, 2e-15, True, id="below-inside"),
+        pytest.param(1.8999e-15, 2e-15, False, id="below-outside"),
+    ],
+)
+def test_capacitance_gate(written, reference, passes):
+    assert capacitance_passes(written, reference) == passes
+
+
+@pytest.mark.parametrize(
+    "timed, simulated, passes",
+    [
+        pytest.param(329.99e-12, 300e-12, True, id="above-inside"),
+        pytest.param(330.01e-12, 300e-12, False, id="above-outside"),
+        pytest.param(270.01e-12, 300e-12, True, id="below-inside"),
+        pytest.param(269.99e-12, 300e-12, False, id="below-outside"),
+    ],
+)
+def test_path_gate(timed, simulated, passes):
+    assert path_passes(timed, simulated) == passes
+
+
+@pytest.mark.parametrize(
+    "median, extracted, passes",
+    [
+        pytest.param(0.2499, False, True, id="plain-inside"),
+        pytest.param(0.2501, False, False, id="plain-outside"),
+        pytest.param(0.0999, True, True, id="extracted-inside"),
+        pytest.param(0.1001, True, False, id="extracted-outside"),
+        pytest.param(0.1001, False, True, id="plain-is-not-held-to-the-extracted-bound"),
+    ],
+)
+def test_shipped_median_gate(median, extracted, passes):
+    assert shipped_median_passes(median, extracted) == passes
+
+
+@pytest.mark.parametrize(
+    "temperature, inside",
+    [
+        pytest.param(-40.0, True, id="cold-end"),
+        pytest.param(-39.99, True, id="cold-inside"),
+        pytest.param(-40.01, False, id="cold-outside"),
+        pytest.param(125.0, True, id="hot-end"),
+        pytest.param(124.99, True, id="hot-inside"),
+        pytest.param(125.01, False, id="hot-outside"),
+    ],
+)
+def test_temperature_range_gate(temperature, inside):
+    assert temperature_in_range(temperature) == inside
+
+
+@pytest.mark.parametrize("temperature", [-40.01, -40.0, 125.0, 125.01])
+def test_model_refuses_exactly_the_temperatures_outside_the_range(build, temperature):
+    corner = Condition(build.model.reference.vdd, temperature)
+    if temperature_in_range(temperature):
+        assert build.model.check_range(corner, extrapolate=False) is False
+    else:
+        with pytest.raises(OutOfRangeError):
+            build.model.check_range(corner, extrapolate=False)
+
+
+def written_files(build) -> list[Path]:
+    return sorted((build.paths.root / "lib").rglob("*.lib"))
+
+
+def test_every_written_corner_has_the_kits_thresholds_and_slew_derate(build):
+    sample = build.sample
+    header = read_liberty_header(find_kit(sample.kit).liberty(library=sample.library), ())
+    expected = {**header.thresholds, "slew_derate_from_library": header.slew_derate_from_library}
+    files = written_files(build)
+    assert len(files) == len(sample.corners) * (1 + len(sample.cells))
+    written = {}
+    for path in files:
+        library = parse_liberty(path.read_text())
+        written[str(path)] = {name: float(library[name]) for name in (*THRESHOLD_ATTRIBUTES, "slew_derate_from_library")}
+    assert written == {str(path): expected for path in files}
+
+
+@pytest.mark.parametrize("corner", load_sample().corners, ids=lambda c: c.name)
+def test_written_corner_is_inside_the_temperature_range_or_marked(build, corner):
+    lib = build.paths.root / "lib"
+    files = [lib / f"{corner.name}.lib", *sorted((lib / corner.name).glob("*.lib"))]
+    assert len(files) == 1 + len(build.sample.cells)
+    for path in files:
+        assert temperature_in_range(corner.temperature) or "EXTRAPOLATION" in path.read_text(), path
+
+
+def with_entry(written: WrittenLibrary, entry: EntryError, value: float) -> WrittenLibrary:
+    """The written library with one table entry set to value (seconds)."""
+    key = (entry.cell, entry.related_pin)
+    arc = written.arcs[key]
+    rows = [list(row) for row in arc.tables[entry.kind].values]
+    rows[entry.index[0]][entry.index[1]] = value
+    table = replace(arc.tables[entry.kind], values=tuple(tuple(row) for row in rows))
+    return replace(written, arcs={**written.arcs, key: replace(arc, tables={**arc.tables, entry.kind: table})})
+
+
+def test_a_real_entry_moved_across_its_bound_flips_the_unseen_check(build):
+    """The worst entry at the first unseen corner, moved on the side it already errs to just inside its
+    allowance and then just outside: the unseen-point check passes, then fails on that entry alone."""
+    corner = build.sample.unseen[0]
+    written = read_written(build.merged_liberty(corner))
+    runs = build.runs_at(corner)
+    entry = UnseenFigure(corner, entry_errors(written, runs), []).worst
+    side = 1.0 if entry.written >= entry.reference else -1.0
+    allowance = float(entry_allowance(entry.reference))
+
+    def failing(factor: float) -> list[tuple]:
+        moved = with_entry(written, entry, entry.reference + side * factor * allowance)
+        figure = UnseenFigure(corner, entry_errors(moved, runs), [])
+        return [(e.cell, e.related_pin, e.kind, e.index) for e in figure.failing]
+
+    assert failing(0.999) == []
+    assert failing(1.001) == [(entry.cell, entry.related_pin, entry.kind, entry.index)]

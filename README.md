@@ -19,6 +19,10 @@ needed and runs the pytest suite that is the CI check (`.ci/run`, which also pri
 `make report` regenerates `reports/spine.md` from the build; `make samples` refreshes the two committed
 Liberty samples under `samples/` (`<corner>__<cell>.lib`), which a test keeps equal to what the build writes.
 
+The charter's figures (every check's bound, the temperature range) are in `tests/cases/spec.toml`, each
+with a comment; `hilo_corner/charter.py` holds them in code and `tests/test_spec.py` keeps the two equal.
+The CI check must finish within 60 minutes on 2 cores, characterisation included; no test times it.
+
 ## What is written (build/)
 
 | file | what |
@@ -40,6 +44,7 @@ Corners are named as the kit names them (`tt_025C_1v80`). A corner outside the f
 
 | package | role |
 |---|---|
+| `hilo_corner/charter.py` | the charter's bounds and the pass/fail gates every fit and check uses (`tests/cases/spec.toml` in code) |
 | `hilo_corner/kit.py` | finds the kit; reads the shipped Liberty header (units, thresholds, derate, grids) |
 | `hilo_corner/spice/` | libngspice session (ctypes), deck rendering and hashing, solver options, cached worker pool |
 | `hilo_corner/decks/*.sp.j2` | SPICE deck templates (jinja2) |
