@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import itertools
+import os
 import re
 import subprocess
 from dataclasses import dataclass
@@ -126,6 +127,8 @@ def extract_with_parasitics(
         proc = subprocess.run(
             ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)],
             cwd=workdir, stdin=subprocess.DEVNULL, stdout=fh, stderr=subprocess.STDOUT,
+            # the kit's magicrc reads PDK_ROOT; unset, Magic falls back to a folder under HOME
+            env={**os.environ, "PDK_ROOT": str(pdk_root)},
         )
     if proc.returncode != 0 or not raw.is_file():
         raise RuntimeError(f"Magic extraction of {cell} failed (rc={proc.returncode}); see {log}")
