@@ -7,17 +7,46 @@ shipped tables.
 
 ## Quick start
 
-On a fresh machine with the kit in `$PDK_ROOT` (sky130A), ngspice 45's libngspice, OpenSTA (`sta`),
-Yosys, Magic and Icarus Verilog on the path:
+On a fresh machine of this project's kind (see below), two commands:
 
     make lib
     make test
 
-`make lib` creates `.venv`, installs the project and its dependencies, characterises the default
-sample (`config/spine.toml`) and writes every model under `build/`. `make test` does the same if
-needed and runs the pytest suite that is the CI check (`.ci/run`, which also prints `GAPS.md`).
+`make lib` creates `.venv`, installs the project with every Python package pinned (`constraints.txt`),
+checks the tools (`hilo-corner tools`: each missing one is named with what to install, before any work),
+characterises the default sample (`config/spine.toml`) and writes every model under `build/`. `make test`
+does the same if needed and runs the pytest suite that is the CI check (`.ci/run`, which first installs
+missing system packages with `.ci/install-system` and afterwards prints `GAPS.md`).
 `make report` regenerates `reports/spine.md` from the build; `make samples` refreshes the two committed
 Liberty samples under `samples/` (`<corner>__<cell>.lib`), which a test keeps equal to what the build writes.
+
+### What the machine needs
+
+| what | why | where it comes from |
+|---|---|---|
+| `PDK_ROOT` set, holding `sky130A` with `sky130_fd_sc_hd` | models, cell netlists, layouts, shipped header | the machine image; never guessed: unset, every command stops and says so |
+| ngspice 45 built as a shared library (`libngspice.so.0`) | every simulation (one session per worker) | the image (`/usr/local/lib`); Debian's `libngspice0` is 44 and is refused by name |
+| Magic 8.3 | layout extraction with parasitics | the image; no Debian package here |
+| OpenSTA (`sta`) | reading and timing the written Liberty, SDF and netlists | the image; Debian's `opensta` is from 2019 |
+| Yosys, Icarus Verilog (`iverilog`) | mapping with `abc -liberty`; gate-level simulation in the tests | the image, else Debian's `yosys`, `iverilog` |
+| Python >= 3.11 with `venv`, `make` | the tool and its build | the image, else Debian's `python3-venv`, `make` |
+
+`.ci/run` installs from Debian whatever of these is missing and has a Debian package, then runs
+`make test`; it needs nothing in `HOME`.
+
+### Running
+
+Every command is `.venv/bin/hilo-corner` (or a `make` target). Runs show progress on stderr per phase
+(device sweeps, extraction, arcs, fitting, whole paths): done/total, from cache, failed, rate and time left,
+a live line on a terminal and a line every 5 s in a log. One `characterise` runs per build folder at a time
+(`build/characterise.lock`; a second one waits and says for whom). A run killed part-way resumes with
+every finished point from the cache; a cache entry that does not read back is named, deleted and run again;
+a `model.json` that does not read back is refitted. Every file is written to a temp file beside it and
+renamed into place, and make deletes a target whose recipe failed (`.DELETE_ON_ERROR`).
+
+    .venv/bin/hilo-corner tools
+    .venv/bin/hilo-corner --build build characterise --jobs 2
+    .venv/bin/hilo-corner --build build liberty --cell sky130_fd_sc_hd__inv_1 --vdd 1.7 --temp 100 -o inv_1.lib
 
 The charter's figures (every check's bound, the temperature range) are in `tests/cases/spec.toml`, each
 with a comment; `hilo_corner/charter.py` holds them in code and `tests/test_spec.py` keeps the two equal.
@@ -38,14 +67,14 @@ Corners are named as the kit names them (`tt_025C_1v80`). A corner outside the f
 (1.5..1.95 V, -40..125 °C) is refused unless `--extrapolate` is given, and is then marked
 `EXTRAPOLATION` in the Liberty comment.
 
-    hilo-corner liberty --cell sky130_fd_sc_hd__inv_1 --vdd 1.7 --temp 100 -o inv_1.lib
-
 ## Layout (data flows one way)
 
 | package | role |
 |---|---|
 | `hilo_corner/charter.py` | the charter's bounds and the pass/fail gates every fit and check uses (`tests/cases/spec.toml` in code) |
 | `hilo_corner/kit.py` | finds the kit; reads the shipped Liberty header (units, thresholds, derate, grids) |
+| `hilo_corner/tools.py` | the programs and library the flow calls, checked before any work |
+| `hilo_corner/files.py`, `progress.py` | atomic writes and the build lock; progress lines on stderr |
 | `hilo_corner/spice/` | libngspice session (ctypes), deck rendering and hashing, solver options, cached worker pool |
 | `hilo_corner/decks/*.sp.j2` | SPICE deck templates (jinja2) |
 | `hilo_corner/measure/` | device threshold sweeps, arc tables and pin capacitance |
