@@ -15,11 +15,17 @@ from hilo_corner.sample import Condition
 
 # g is measured at the fastest input and a fan-out-of-about-four load (index_2 entry 4).
 NOMINAL_ENTRY = (0, 3)
-FIT_TEMPERATURE_RANGE = (-40.0, 125.0)  # Celsius: the thesis range and our device sweeps
+# How far past the fitted range --extrapolate may go: two thirds of a supply step (0.075 V) and under half
+# a temperature step (27.5 C). Outside the grid the residual is held at the edge and errors grow at once:
+# direct ngspice runs at the four corners of this margin kept the median table entry within the
+# unseen-point allowance (5 % or 2 ps; median 0.13..0.58 of it, worst 8.6x on slow-input entries) and pin
+# capacitance within 2 %. At 0.1 V and 25 C past (1.4 V, -65 C) the median was 1.3x, 56 % of entries over.
+EXTRAPOLATION_MARGIN_VDD = 0.05  # volts
+EXTRAPOLATION_MARGIN_TEMPERATURE = 12.5  # Celsius
 
 
 class OutOfRangeError(ValueError):
-    """A corner outside the fitted supply or temperature range, asked for without --extrapolate."""
+    """A corner outside the fitted range without --extrapolate, or past the extrapolation margin at all."""
 
 
 @dataclass(frozen=True)
@@ -73,12 +79,23 @@ class LibraryModel:
     tau: float  # seconds: inv_1 mean of cell_rise and cell_fall at NOMINAL_ENTRY and the reference
     thresholds: dict[str, ThresholdFit]
     grid: TrainingGrid
-    temperature_range: tuple[float, float] = FIT_TEMPERATURE_RANGE
     cells: dict[str, CellModel] = field(default_factory=dict)
 
     @property
     def vdd_range(self) -> tuple[float, float]:
         return self.grid.vdd[0], self.grid.vdd[-1]
+
+    @property
+    def temperature_range(self) -> tuple[float, float]:
+        return self.grid.temperature[0], self.grid.temperature[-1]
+
+    @property
+    def extrapolation_limits(self) -> tuple[tuple[float, float], tuple[float, float]]:
+        """(supply, temperature) bounds --extrapolate may reach: the fitted range widened by the margins."""
+        return (
+            (self.vdd_range[0] - EXTRAPOLATION_MARGIN_VDD, self.vdd_range[1] + EXTRAPOLATION_MARGIN_VDD),
+            (self.temperature_range[0] - EXTRAPOLATION_MARGIN_TEMPERATURE, self.temperature_range[1] + EXTRAPOLATION_MARGIN_TEMPERATURE),
+        )
 
     def table(self, arc: ArcModel, kind: str, condition: Condition) -> np.ndarray:
         """The arc's `kind` table (seconds, [index_1][index_2]) at any (V, T)."""
@@ -86,16 +103,24 @@ class LibraryModel:
         return arc.tables[kind].at(self.grid, condition.vdd, condition.temperature, tau_g)
 
     def check_range(self, condition: Condition, extrapolate: bool) -> bool:
-        """True when the corner is an extrapolation; refuses it unless allowed."""
+        """True when the corner is an extrapolation; refuses it unless allowed, and past the margins always."""
+        (v_low, v_high), (t_low, t_high) = self.extrapolation_limits
+        fitted = (
+            f"{self.vdd_range[0]}..{self.vdd_range[1]} V, {self.temperature_range[0]}..{self.temperature_range[1]} C"
+        )
+        asked = f"{condition.vdd} V, {condition.temperature} C"
+        if not (v_low <= condition.vdd <= v_high and t_low <= condition.temperature <= t_high):
+            raise OutOfRangeError(
+                f"{asked} is beyond what may be extrapolated from the fit ({fitted}): "
+                f"at most {v_low:.4g}..{v_high:.4g} V, {t_low:.4g}..{t_high:.4g} C, even with --extrapolate"
+            )
         outside = not (
             self.vdd_range[0] <= condition.vdd <= self.vdd_range[1]
             and self.temperature_range[0] <= condition.temperature <= self.temperature_range[1]
         )
         if outside and not extrapolate:
             raise OutOfRangeError(
-                f"{condition.vdd} V, {condition.temperature} C is outside the fit "
-                f"({self.vdd_range[0]}..{self.vdd_range[1]} V, {self.temperature_range[0]}..{self.temperature_range[1]} C); "
-                "pass --extrapolate to write it marked as extrapolation"
+                f"{asked} is outside the fit ({fitted}); pass --extrapolate to write it marked as extrapolation"
             )
         return outside
 
@@ -128,7 +153,6 @@ class LibraryModel:
             tau=raw["tau"],
             thresholds={k: ThresholdFit(**{**v, "temperatures": tuple(v["temperatures"]), "measured": tuple(v["measured"])}) for k, v in raw["thresholds"].items()},
             grid=TrainingGrid(tuple(raw["grid"]["vdd"]), tuple(raw["grid"]["temperature"])),
-            temperature_range=tuple(raw["temperature_range"]),
             cells=cells,
         )
 

@@ -6,9 +6,10 @@ import os
 import re
 from pathlib import Path
 
+from hilo_corner.files import write_atomic
 from hilo_corner.fit.logical_effort import ALPHA, TEMPERATURE_SCALE
 from hilo_corner.measure.devices import CRITERION_CURRENT_PER_SQUARE, DEVICES, DRAIN_BIAS
-from hilo_corner.model import NOMINAL_ENTRY
+from hilo_corner.model import EXTRAPOLATION_MARGIN_TEMPERATURE, EXTRAPOLATION_MARGIN_VDD, NOMINAL_ENTRY
 from hilo_corner.netlist import parse_netlist
 from hilo_corner.sample import Sample
 from hilo_corner.verify.compare import ABSOLUTE_BOUND, CAPACITANCE_BOUND, RELATIVE_BOUND
@@ -63,7 +64,8 @@ def _fits(build: Build) -> list[str]:
         f"cell_rise and cell_fall at index ({NOMINAL_ENTRY[0] + 1}, {NOMINAL_ENTRY[1] + 1}) (fastest input, about a fan-out of four). "
         f"Training, a full grid: VDD {list(model.grid.vdd)} V × T {list(model.grid.temperature)} °C; "
         f"fitted range {model.vdd_range[0]}..{model.vdd_range[1]} V, {model.temperature_range[0]:g}..{model.temperature_range[1]:g} °C "
-        "(outside it the tool refuses unless --extrapolate, and then marks the Liberty). "
+        f"(outside it the tool refuses unless --extrapolate, and then marks what it writes; past "
+        f"{EXTRAPOLATION_MARGIN_VDD:g} V and {EXTRAPOLATION_MARGIN_TEMPERATURE:g} °C beyond it always). "
         f"Unseen: {', '.join(f'{c.vdd} V/{c.temperature:g} °C' for c in build.sample.unseen)}.",
         "",
         "| arc | edge | A(T) | 1/g error, training worst / mean | 1/g error, unseen worst | table spread left to the residual |",
@@ -206,5 +208,4 @@ def write_report(sample: Sample, build_root: Path, output: Path) -> None:
         *_signoff(build), "",
         *_faults(build), "",
     ]
-    output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text("\n".join(lines))
+    write_atomic(output, "\n".join(lines))

@@ -7,6 +7,7 @@ import sys
 import pytest
 
 from hilo_corner.kit import THRESHOLD_ATTRIBUTES
+from hilo_corner.model import EXTRAPOLATION_MARGIN_VDD
 from hilo_corner.sample import load_sample
 from hilo_corner.verify.figures import fault_figures, shipped_figures, unseen_figures
 from hilo_corner.verify.lint import lint_liberty
@@ -98,8 +99,9 @@ def test_reference_header_matches_shipped(build):
 
 
 def test_out_of_range_corner_is_refused_unless_extrapolating(build, tmp_path):
+    vdd = build.model.vdd_range[0] - EXTRAPOLATION_MARGIN_VDD / 2  # outside the fit, within the margin
     command = [sys.executable, "-m", "hilo_corner.cli", "--build", str(build.paths.root), "liberty",
-               "--cell", build.sample.cells[0], "--vdd", "1.2", "--temp", "25", "-o", str(tmp_path / "x.lib")]
+               "--cell", build.sample.cells[0], "--vdd", f"{vdd:.4f}", "--temp", "25", "-o", str(tmp_path / "x.lib")]
     refused = subprocess.run(command, capture_output=True, text=True)
     assert refused.returncode == 2 and "--extrapolate" in refused.stderr and not (tmp_path / "x.lib").exists()
     subprocess.run([*command, "--extrapolate"], check=True)
