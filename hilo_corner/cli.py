@@ -2,19 +2,70 @@
 from __future__ import annotations
 
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
 
+from hilo_corner.files import OutputError, check_output_path, write_atomic
 from hilo_corner.kit import KitError
+from hilo_corner.sample import DEFAULT_SAMPLE, Condition, check_supply, check_temperature, load_sample
 
 DEFAULT_BUILD = Path("build")
 
 
-def _condition(args):
-    from hilo_corner.sample import Condition
+# argparse types: a failure reads "argument --vdd: <message>", so each option is named.
+def finite(text: str) -> float:
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"expected a number, got {text!r}") from None
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"expected a finite number, got {text!r}")
+    return value
 
-    return Condition(float(args.vdd), float(args.temp))
+
+def supply(text: str) -> float:
+    try:
+        return check_supply(finite(text))
+    except ValueError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
+
+
+def temperature(text: str) -> float:
+    try:
+        return check_temperature(finite(text))
+    except ValueError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
+
+
+def positive(text: str) -> float:
+    value = finite(text)
+    if value <= 0:
+        raise argparse.ArgumentTypeError(f"expected a number above 0, got {text!r}")
+    return value
+
+
+def not_negative(text: str) -> float:
+    value = finite(text)
+    if value < 0:
+        raise argparse.ArgumentTypeError(f"expected a number of at least 0, got {text!r}")
+    return value
+
+
+def jobs(text: str) -> int:
+    cores = os.cpu_count() or 1
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"expected a whole number of worker processes, got {text!r}") from None
+    if not 1 <= value <= cores:
+        raise argparse.ArgumentTypeError(f"expected 1..{cores} worker processes (this machine's cores), got {value}")
+    return value
+
+
+def _condition(args) -> Condition:
+    return Condition(args.vdd, args.temp)
 
 
 def _corner_model(args):
@@ -22,14 +73,15 @@ def _corner_model(args):
     from hilo_corner.model import LibraryModel
     from hilo_corner.pipeline import BuildPaths
 
-    model = LibraryModel.load(BuildPaths(args.build).model)
+    path = BuildPaths(args.build).model
+    if not path.is_file():
+        raise ValueError(f"no model at {path}: run `hilo-corner --build {args.build} characterise` first")
+    model = LibraryModel.load(path)
     corner = _condition(args)
     return model, corner, model.check_range(corner, args.extrapolate)
 
 
 def _sample(args):
-    from hilo_corner.sample import load_sample
-
     sample = load_sample(args.sample)
     return sample.__class__(**{**sample.__dict__, "kit": args.kit}) if getattr(args, "kit", None) else sample
 
@@ -53,20 +105,20 @@ def cmd_liberty(args) -> None:
         raise ValueError(f"cell {args.cell} was not characterised (have {', '.join(model.cells)})")
     library = _sample(args).library
     header = read_liberty_header(find_kit(model.kit).liberty(library=library), ())
-    _write(args.output, render_liberty(model, header, library, [args.cell], corner, extrapolated))
+    write_atomic(args.output, render_liberty(model, header, library, [args.cell], corner, extrapolated))
 
 
 def cmd_merge(args) -> None:
     from hilo_corner.writers.liberty import merge_liberty
 
-    _write(args.output, merge_liberty([p.read_text() for p in args.inputs], _condition(args)))
+    write_atomic(args.output, merge_liberty(args.inputs, _condition(args)))
 
 
 def cmd_verilog(args) -> None:
     from hilo_corner.writers.verilog import render_verilog
 
     model, corner, extrapolated = _corner_model(args)
-    _write(args.output, render_verilog(model, corner, extrapolated=extrapolated))
+    write_atomic(args.output, render_verilog(model, corner, extrapolated=extrapolated))
 
 
 def cmd_map(args) -> None:
@@ -79,14 +131,13 @@ def cmd_sdf(args) -> None:
     from hilo_corner.netlist import parse_netlist
     from hilo_corner.writers.sdf import Boundary, write_sdf
 
-    model, corner, _ = _corner_model(args)
+    model, corner, extrapolated = _corner_model(args)
     overrides = {}
     if args.input_transition is not None:
         overrides["input_transition"] = args.input_transition * 1e-12
     if args.output_load is not None:
         overrides["output_load"] = args.output_load * 1e-15
-    args.output.parent.mkdir(parents=True, exist_ok=True)
-    write_sdf(parse_netlist(args.netlist, args.top), model, corner, args.output, Boundary(**overrides))
+    write_sdf(parse_netlist(args.netlist, args.top), model, corner, args.output, Boundary(**overrides), extrapolated)
 
 
 def cmd_report(args) -> None:
@@ -95,14 +146,7 @@ def cmd_report(args) -> None:
     write_report(_sample(args), args.build, args.output)
 
 
-def _write(path: Path, text: str) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
-
-
 def build_parser() -> argparse.ArgumentParser:
-    from hilo_corner.sample import DEFAULT_SAMPLE
-
     parser = argparse.ArgumentParser(prog="hilo-corner", description=__doc__)
     parser.add_argument("--build", type=Path, default=DEFAULT_BUILD, help="build folder (cache, runs, model)")
     parser.add_argument("--sample", type=Path, default=DEFAULT_SAMPLE, help="sample TOML (cells and points)")
@@ -110,12 +154,12 @@ def build_parser() -> argparse.ArgumentParser:
 
     p = sub.add_parser("characterise", help="device sweeps, arc runs and fits into BUILD/model.json")
     p.add_argument("--kit", help="kit name under $PDK_ROOT (default: the sample's)")
-    p.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice worker processes")
+    p.add_argument("--jobs", type=jobs, default=os.cpu_count() or 1, help="ngspice worker processes")
     p.set_defaults(func=cmd_characterise)
 
     corner = argparse.ArgumentParser(add_help=False)
-    corner.add_argument("--vdd", required=True, help="supply, volts")
-    corner.add_argument("--temp", required=True, help="temperature, Celsius")
+    corner.add_argument("--vdd", type=supply, required=True, help="supply, volts")
+    corner.add_argument("--temp", type=temperature, required=True, help="temperature, Celsius")
     corner.add_argument("-o", "--output", type=Path, required=True)
     fitted = argparse.ArgumentParser(add_help=False)
     fitted.add_argument("--extrapolate", action="store_true", help="allow a corner outside the fit, marked as such")
@@ -134,8 +178,8 @@ def build_parser() -> argparse.ArgumentParser:
     p = sub.add_parser("sdf", parents=[corner, fitted], help="SDF for a mapped netlist at a corner")
     p.add_argument("--netlist", type=Path, required=True, help="structural Verilog as Yosys writes it")
     p.add_argument("--top", required=True)
-    p.add_argument("--input-transition", type=float, help="ps, on every primary input (default: writers/sdf.py's)")
-    p.add_argument("--output-load", type=float, help="fF, on every primary output (default: writers/sdf.py's)")
+    p.add_argument("--input-transition", type=positive, help="ps, on every primary input (default: writers/sdf.py's)")
+    p.add_argument("--output-load", type=not_negative, help="fF, on every primary output (default: writers/sdf.py's)")
     p.set_defaults(func=cmd_sdf)
 
     p = sub.add_parser("map", help="map a design onto a written library with Yosys (abc -liberty)")
@@ -151,12 +195,20 @@ def build_parser() -> argparse.ArgumentParser:
     return parser
 
 
+def _message(error: Exception) -> str:
+    if isinstance(error, OSError) and error.filename:
+        return f"{error.filename}: {error.strerror or error}"
+    return str(error)
+
+
 def main(argv: list[str] | None = None) -> int:
     args = build_parser().parse_args(argv)
     try:
+        if getattr(args, "output", None) is not None:
+            check_output_path(args.output)  # before any work: a run is not lost to an unwritable output
         args.func(args)
-    except (KitError, ValueError, RuntimeError) as error:
-        print(f"hilo-corner: {error}", file=sys.stderr)
+    except (KitError, OutputError, ValueError, RuntimeError, OSError) as error:
+        print(f"hilo-corner: {_message(error)}", file=sys.stderr)
         return 2
     return 0
 

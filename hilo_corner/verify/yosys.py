@@ -12,6 +12,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
+from hilo_corner.files import atomic_output
 from hilo_corner.kit import unquote
 from hilo_corner.netlist import parse_netlist
 
@@ -36,20 +37,21 @@ def yosys_env() -> dict[str, str]:
 
 
 def map_design(verilog: Path, liberty: Path, top: str, out: Path, yosys: str = "yosys") -> Path:
+    """Yosys writes a temp file beside `out`, renamed onto it only once the netlist is checked."""
     cells = library_cell_names(liberty)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    script = "; ".join([
-        f"read_liberty -lib {liberty}",
-        f"read_verilog {verilog}",
-        f"synth -top {top}",
-        f"abc -liberty {liberty}",
-        "opt_clean",
-        f"write_verilog -noattr -noexpr {out}",
-    ])
-    done = subprocess.run([yosys, "-q", "-p", script], env=yosys_env(), capture_output=True, text=True)
-    if done.returncode != 0:
-        raise MappingError(f"yosys failed on {verilog}:\n{done.stdout}{done.stderr}")
-    foreign = sorted(set(parse_netlist(out, top).cells) - cells)
-    if foreign:
-        raise MappingError(f"{out}: uses {', '.join(foreign)}, not in {liberty}")
+    with atomic_output(out) as netlist:
+        script = "; ".join([
+            f"read_liberty -lib {liberty}",
+            f"read_verilog {verilog}",
+            f"synth -top {top}",
+            f"abc -liberty {liberty}",
+            "opt_clean",
+            f"write_verilog -noattr -noexpr {netlist}",
+        ])
+        done = subprocess.run([yosys, "-q", "-p", script], env=yosys_env(), capture_output=True, text=True)
+        if done.returncode != 0:
+            raise MappingError(f"yosys failed on {verilog}:\n{done.stdout}{done.stderr}")
+        foreign = sorted(set(parse_netlist(netlist, top).cells) - cells)
+        if foreign:
+            raise MappingError(f"{out}: uses {', '.join(foreign)}, not in {liberty}")
     return out

@@ -1,1 +1,47 @@
-"""Writers: SI values in, Liberty/Verilog/SDF units out (converted here and nowhere else)."""
+"""Writers: SI values in, Liberty/Verilog/SDF units out (converted here and nowhere else).
+
+Every value a writer takes from the model passes the guards below first: a model evaluated where it
+should not be (or a damaged model.json) gives nan, negative transitions or capacitances, and a file
+carrying them reads clean in some tools and times nonsense in all of them.
+"""
+from __future__ import annotations
+
+import math
+
+import numpy as np
+
+from hilo_corner.model import ArcModel, CellModel, LibraryModel
+from hilo_corner.sample import Condition
+
+TRANSITION_KINDS = ("rise_transition", "fall_transition")
+EXTRAPOLATION_NOTE = "EXTRAPOLATION: this corner lies outside the fitted range"
+
+
+class UnwritableValueError(ValueError):
+    """A value about to be written that no timer can use; the message names the cell, pin and table."""
+
+
+def checked_table(model: LibraryModel, cell: str, arc: ArcModel, kind: str, corner: Condition) -> np.ndarray:
+    """The arc's `kind` table at the corner; refuses nan/inf anywhere, and a transition that is not positive.
+
+    Delays may be negative: a slow input switches the gate mid-ramp, before its own 50 % point.
+    """
+    values = model.table(arc, kind, corner)
+    where = f"{cell} pin {arc.output_pin} (related pin {arc.related_pin}) {kind} at {corner.name}"
+    bad = np.argwhere(~np.isfinite(values))
+    if bad.size:
+        raise UnwritableValueError(f"{where}: non-finite value {values[tuple(bad[0])]} at entry {tuple(int(i) for i in bad[0])}")
+    if kind in TRANSITION_KINDS:
+        bad = np.argwhere(values <= 0)
+        if bad.size:
+            raise UnwritableValueError(f"{where}: non-positive transition {values[tuple(bad[0])]:.4g} s at entry {tuple(int(i) for i in bad[0])}")
+    return values
+
+
+def checked_capacitance(cell: CellModel, pin: str, corner: Condition) -> tuple[float, float]:
+    """The pin's (rise, fall) capacitance in farads at the corner; each must be finite and positive."""
+    values = cell.pins[pin].at(corner)
+    for edge, value in zip(("rise_capacitance", "fall_capacitance"), values):
+        if not math.isfinite(value) or value <= 0:
+            raise UnwritableValueError(f"{cell.name} pin {pin} {edge} at {corner.name}: {value!r} F is not a positive finite capacitance")
+    return values

@@ -27,6 +27,9 @@ library ("{{ library_name }}") {
     voltage_map ("VGND", 0.0);
     voltage_map ("VNB", 0.0);
     operating_conditions ("{{ corner.name }}") {
+{%- if extrapolation_note %}
+        /* {{ extrapolation_note }}. */
+{%- endif %}
         process : 1.0;
         temperature : {{ corner.temperature }};
         voltage : {{ corner.vdd }};

@@ -12,8 +12,11 @@ from hilo_corner.kit import LibertyHeader, group_text
 from hilo_corner.measure.arcs import TABLE_KINDS
 from hilo_corner.model import LibraryModel
 from hilo_corner.sample import Condition
+from hilo_corner.writers import EXTRAPOLATION_NOTE, checked_capacitance, checked_table
 
 TEMPLATE_NAME = "del_1_7_7"
+# In the library name too: a timer's report shows the name, never the file's comments.
+EXTRAPOLATED_SUFFIX = "_extrapolated"
 SQUARE_MICRONS = 1e-12
 
 
@@ -38,8 +41,8 @@ def _numbers(values, unit: float) -> str:
     return ", ".join(f"{v / unit:.7g}" for v in values)
 
 
-def library_name(library: str, corner: Condition) -> str:
-    return f"hilo_{library}__{corner.name}"
+def library_name(library: str, corner: Condition, extrapolated: bool = False) -> str:
+    return f"hilo_{library}__{corner.name}" + (EXTRAPOLATED_SUFFIX if extrapolated else "")
 
 
 def liberty_function(function: str) -> str:
@@ -54,8 +57,8 @@ def render_liberty(
     for name in cells:
         cell = model.cells[name]
         inputs = []
-        for pin, cap in cell.pins.items():
-            rise, fall = cap.at(corner)
+        for pin in cell.pins:
+            rise, fall = checked_capacitance(cell, pin, corner)
             inputs.append({
                 "name": pin,
                 "capacitance": f"{0.5 * (rise + fall) / units.capacitance:.7g}",
@@ -79,7 +82,7 @@ def render_liberty(
                                 "kind": kind,
                                 "index_1": _numbers(arc.input_transitions, units.time),
                                 "index_2": _numbers(arc.loads, units.capacitance),
-                                "rows": [_numbers(row, units.time) for row in model.table(arc, kind, corner)],
+                                "rows": [_numbers(row, units.time) for row in checked_table(model, name, arc, kind, corner)],
                             }
                             for kind in TABLE_KINDS
                         ],
@@ -95,7 +98,7 @@ def render_liberty(
         f"fitted {model.vdd_range[0]}..{model.vdd_range[1]} V, {model.temperature_range[0]}..{model.temperature_range[1]} C."
     )
     if extrapolated:
-        comment += " EXTRAPOLATION: this corner lies outside the fitted range."
+        comment += f" {EXTRAPOLATION_NOTE}."
     header_view = {
         **header.__dict__,
         "time_unit_text": {1e-9: "1ns", 1e-12: "1ps"}[header.time_unit],
@@ -103,7 +106,8 @@ def render_liberty(
     }
     return _template().render(
         comment=comment,
-        library_name=library_name(library, corner),
+        library_name=library_name(library, corner, extrapolated),
+        extrapolation_note=EXTRAPOLATION_NOTE if extrapolated else "",
         header=header_view,
         default_max_transition=f"{header.default_max_transition / units.time:.7g}",
         corner=corner,
@@ -113,17 +117,24 @@ def render_liberty(
     ) + "\n"
 
 
-def merge_liberty(texts: list[str], corner: Condition) -> str:
-    """One library per corner from per-cell files: the first file's header, every file's cells once."""
+def merge_liberty(files: list[Path], corner: Condition) -> str:
+    """One library per corner from per-cell files: the first file's header, every file's cells once.
+
+    The header carries the extrapolation marks (library name, operating_conditions), so they are kept.
+    """
     headers, cells = [], {}
-    for text in texts:
-        headers.append(text[: text.index("\n    cell (")])
+    for path in files:
+        text = path.read_text()
+        start = text.find("\n    cell (")
+        if start < 0 or f'operating_conditions ("{corner.name}")' not in text[:start]:
+            raise ValueError(f"{path} is not a per-cell Liberty file of corner {corner.name} written by hilo-corner")
+        headers.append(text[:start])
         for match in re.finditer(r'\n    cell \("([^"]+)"\)', text):
             if match.group(1) in cells:
-                raise ValueError(f"cell {match.group(1)} given twice to the merge of {corner.name}")
+                raise ValueError(f"cell {match.group(1)} given twice to the merge of {corner.name} (again in {path})")
             cells[match.group(1)] = group_text(text, match.start() + 1)
     if any(h.split("\n", 1)[1] != headers[0].split("\n", 1)[1] for h in headers):
-        raise ValueError("per-cell Liberty files of one corner disagree in their headers")
-    marked = " EXTRAPOLATION: this corner lies outside the fitted range." if any("EXTRAPOLATION" in h for h in headers) else ""
+        raise ValueError(f"per-cell Liberty files of {corner.name} disagree in their headers (one extrapolated, one not?)")
+    marked = f" {EXTRAPOLATION_NOTE}." if EXTRAPOLATION_NOTE in headers[0] else ""
     comment = f"/* hilo-corner: merged library for corner {corner.name} ({len(cells)} cells).{marked} */"
     return "\n".join([comment, headers[0].split("\n", 1)[1], *cells.values(), "}"]) + "\n"

@@ -18,7 +18,9 @@ import numpy as np
 
 from hilo_corner.model import ArcModel, LibraryModel
 from hilo_corner.netlist import Netlist
+from hilo_corner.files import write_atomic
 from hilo_corner.sample import Condition
+from hilo_corner.writers import EXTRAPOLATION_NOTE, checked_capacitance, checked_table
 
 # Defaults: a sharp but realistic edge inside the 10 ps..1.5 ns table range, and about four inv_1 inputs.
 DEFAULT_INPUT_TRANSITION = 50e-12
@@ -89,18 +91,18 @@ def iopaths(netlist: Netlist, model: LibraryModel, corner: Condition, boundary: 
     # load[net] = (rise, fall) farads
     load: dict[str, list[float]] = {net: [boundary.output_load] * 2 for net in netlist.outputs}
     for inst in netlist.instances:
-        for pin, cap in model.cells[inst.cell].pins.items():
+        for pin in model.cells[inst.cell].pins:
             if pin in inst.connections:
                 net_load = load.setdefault(inst.connections[pin], [0.0, 0.0])
-                for k, c in enumerate(cap.at(corner)):
+                for k, c in enumerate(checked_capacitance(model.cells[inst.cell], pin, corner)):
                     net_load[k] += c
     slew: dict[str, dict[str, float]] = {n: {"rise": boundary.input_transition, "fall": boundary.input_transition} for n in netlist.inputs}
     tables: dict[int, dict[str, np.ndarray]] = {}
 
-    def table(arc: ArcModel, kind: str) -> np.ndarray:
+    def table(cell: str, arc: ArcModel, kind: str) -> np.ndarray:
         cached = tables.setdefault(id(arc), {})
         if kind not in cached:
-            cached[kind] = model.table(arc, kind, corner)
+            cached[kind] = checked_table(model, cell, arc, kind, corner)
         return cached[kind]
 
     paths = []
@@ -111,8 +113,8 @@ def iopaths(netlist: Netlist, model: LibraryModel, corner: Condition, boundary: 
             source, sink = inst.connections[arc.related_pin], inst.connections[arc.output_pin]
             delays = []
             for out_edge, causes, cap in zip(("rise", "fall"), _CAUSES[arc.timing_sense], load.get(sink, [0.0, 0.0])):
-                delay = max(interpolate(arc.input_transitions, arc.loads, table(arc, f"cell_{out_edge}"), slew[source][e], cap) for e in causes)
-                out_slew = max(interpolate(arc.input_transitions, arc.loads, table(arc, f"{out_edge}_transition"), slew[source][e], cap) for e in causes)
+                delay = max(interpolate(arc.input_transitions, arc.loads, table(inst.cell, arc, f"cell_{out_edge}"), slew[source][e], cap) for e in causes)
+                out_slew = max(interpolate(arc.input_transitions, arc.loads, table(inst.cell, arc, f"{out_edge}_transition"), slew[source][e], cap) for e in causes)
                 slew.setdefault(sink, {"rise": 0.0, "fall": 0.0})
                 slew[sink][out_edge] = max(slew[sink][out_edge], out_slew)
                 delays.append(delay)
@@ -125,12 +127,13 @@ def sdf_name(name: str) -> str:
     return "".join(c if c.isalnum() or c == "_" else "\\" + c for c in name)
 
 
-def render_sdf(netlist: Netlist, paths: list[IoPath], corner: Condition, boundary: Boundary) -> str:
+def render_sdf(netlist: Netlist, paths: list[IoPath], corner: Condition, boundary: Boundary, extrapolated: bool = False) -> str:
     value = lambda seconds: f"({seconds / NANOSECOND:.6f})"  # noqa: E731
     lines = [
         "(DELAYFILE",
         f"  // corner {corner.name}; primary inputs {boundary.input_transition / NANOSECOND:g} ns transition, "
         f"primary outputs {boundary.output_load * 1e12:g} pF load; no wire capacitance",
+        *([f"  // {EXTRAPOLATION_NOTE}."] if extrapolated else []),
         '  (SDFVERSION "3.0")',
         f'  (DESIGN "{netlist.top}")',
         '  (VENDOR "hilo-corner")',
@@ -159,8 +162,10 @@ def render_sdf(netlist: Netlist, paths: list[IoPath], corner: Condition, boundar
     return "\n".join(lines + [")"]) + "\n"
 
 
-def write_sdf(netlist: Netlist, model: LibraryModel, corner: Condition, output: Path, boundary: Boundary = Boundary()) -> list[IoPath]:
+def write_sdf(
+    netlist: Netlist, model: LibraryModel, corner: Condition, output: Path, boundary: Boundary = Boundary(),
+    extrapolated: bool = False,
+) -> list[IoPath]:
     paths = iopaths(netlist, model, corner, boundary)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text(render_sdf(netlist, paths, corner, boundary))
+    write_atomic(output, render_sdf(netlist, paths, corner, boundary, extrapolated))
     return paths

@@ -8,10 +8,10 @@ real loads and transitions use the SDF writer, which overrides these numbers.
 """
 from __future__ import annotations
 
-
 from hilo_corner.logic import parse_function
 from hilo_corner.model import LibraryModel
 from hilo_corner.sample import Condition
+from hilo_corner.writers import EXTRAPOLATION_NOTE, checked_table
 
 NANOSECOND = 1e-9
 # Verilog polarity of each Liberty timing sense: -=> inverting, +=> following, => either.
@@ -28,7 +28,7 @@ def render_verilog(
     lines = [
         f"// hilo-corner: cell timing models at {corner.vdd} V, {corner.temperature} C (corner {corner.name}).",
         "// Path delays are table entries at the middle input transition and middle load of each arc.",
-        *(["// EXTRAPOLATION: this corner lies outside the fitted range."] if extrapolated else []),
+        *([f"// {EXTRAPOLATION_NOTE}."] if extrapolated else []),
         "`timescale 1ns / 1ps",
         "",
     ]
@@ -46,8 +46,8 @@ def render_verilog(
         ]
         for arc in cell.arcs:
             i, j = nominal_index(len(arc.input_transitions)), nominal_index(len(arc.loads))
-            rise = model.table(arc, "cell_rise", corner)[i, j]
-            fall = model.table(arc, "cell_fall", corner)[i, j]
+            rise = checked_table(model, name, arc, "cell_rise", corner)[i, j]
+            fall = checked_table(model, name, arc, "cell_fall", corner)[i, j]
             lines.append(
                 f"    ({arc.related_pin} {_POLARITY[arc.timing_sense]} {arc.output_pin}) = "
                 f"({rise / NANOSECOND:.4f}, {fall / NANOSECOND:.4f});"
