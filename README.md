@@ -30,9 +30,17 @@ Liberty samples under `samples/` (`<corner>__<cell>.lib`), which a test keeps eq
 | `decoder/<corner>.v`, `.sdf` | `tests/cases/decoder2to4.v` mapped by Yosys `abc -liberty`, and its SDF |
 | `cache/` | measurements keyed by SHA-256 of the rendered deck, model file and ngspice version |
 
-Corners are named as the kit names them (`tt_025C_1v80`). A corner outside the fitted range
-(1.5..1.95 V, -40..125 °C) is refused unless `--extrapolate` is given, and is then marked
-`EXTRAPOLATION` in the Liberty comment.
+Corners are named as the kit names them (`tt_025C_1v80`). A corner outside the fitted range (the
+training grid, 1.5..1.95 V, -40..125 °C) is refused unless `--extrapolate` is given, and past a margin of
+0.05 V and 12.5 °C beyond it always (`model.py`, where the margin's measured errors are given). An
+extrapolated corner is marked `EXTRAPOLATION` in the Liberty's first comment and inside its
+`operating_conditions`, by the suffix `_extrapolated` on the library name (kept by `merge`), and in
+the header of the Verilog and the SDF.
+
+Every input is checked before any work: the sample TOML whole (file and key named), each numeric
+option (finite; supply above 0 V, temperature above -273.15 °C, `--jobs` 1..cores) and each output
+path. A refusal prints `hilo-corner: <message>` and exits 2; outputs are written to a temp file beside
+the target and renamed into place, so nothing is left half-written.
 
     hilo-corner liberty --cell sky130_fd_sc_hd__inv_1 --vdd 1.7 --temp 100 -o inv_1.lib
 
