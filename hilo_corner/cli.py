@@ -5,6 +5,7 @@ import argparse
 import math
 import os
 import sys
+from collections.abc import Callable
 from pathlib import Path
 
 from hilo_corner.files import OutputError, check_output_path, write_atomic
@@ -25,32 +26,30 @@ def finite(text: str) -> float:
     return value
 
 
-def supply(text: str) -> float:
-    try:
-        return check_supply(finite(text))
-    except ValueError as error:
-        raise argparse.ArgumentTypeError(str(error)) from None
-
-
-def temperature(text: str) -> float:
-    try:
-        return check_temperature(finite(text))
-    except ValueError as error:
-        raise argparse.ArgumentTypeError(str(error)) from None
-
-
-def positive(text: str) -> float:
-    value = finite(text)
+def _above_zero(value: float) -> float:
     if value <= 0:
-        raise argparse.ArgumentTypeError(f"expected a number above 0, got {text!r}")
+        raise ValueError(f"expected a number above 0, got {value!r}")
     return value
 
 
-def not_negative(text: str) -> float:
-    value = finite(text)
+def _at_least_zero(value: float) -> float:
     if value < 0:
-        raise argparse.ArgumentTypeError(f"expected a number of at least 0, got {text!r}")
+        raise ValueError(f"expected a number of at least 0, got {value!r}")
     return value
+
+
+def finite_and(check: Callable[[float], float]) -> Callable[[str], float]:
+    """An argparse type: a finite number that `check` accepts; its ValueError becomes the message."""
+    def parse(text: str) -> float:
+        try:
+            return check(finite(text))
+        except ValueError as error:
+            raise argparse.ArgumentTypeError(str(error)) from None
+    return parse
+
+
+supply, temperature = finite_and(check_supply), finite_and(check_temperature)
+positive, not_negative = finite_and(_above_zero), finite_and(_at_least_zero)
 
 
 def jobs(text: str) -> int:
