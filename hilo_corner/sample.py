@@ -11,7 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 DEFAULT_SAMPLE = Path(__file__).resolve().parent.parent / "config" / "spine.toml"
-ABSOLUTE_ZERO = -273.15  # Celsius
+ZERO_KELVIN = -273.15  # Celsius
 
 REQUIRED_KEYS = (
     "kit", "library", "cells", "reference", "training_vdd", "training_temperature",
@@ -67,8 +67,8 @@ def check_supply(vdd: float) -> float:
 
 
 def check_temperature(temperature: float) -> float:
-    if not math.isfinite(temperature) or temperature <= ABSOLUTE_ZERO:
-        raise ValueError(f"a temperature must be a finite number of degrees Celsius above {ABSOLUTE_ZERO}, got {temperature!r}")
+    if not math.isfinite(temperature) or temperature <= ZERO_KELVIN:
+        raise ValueError(f"a temperature must be a finite number of degrees Celsius above {ZERO_KELVIN}, got {temperature!r}")
     return temperature
 
 
