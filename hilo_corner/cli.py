@@ -53,13 +53,13 @@ positive, not_negative = finite_and(_above_zero), finite_and(_at_least_zero)
 
 
 def jobs(text: str) -> int:
-    cores = os.cpu_count() or 1
+    cores = len(os.sched_getaffinity(0))  # the cores this process may use: taskset and CI limits count
     try:
         value = int(text)
     except ValueError:
         raise argparse.ArgumentTypeError(f"expected a whole number of worker processes, got {text!r}") from None
     if not 1 <= value <= cores:
-        raise argparse.ArgumentTypeError(f"expected 1..{cores} worker processes (this machine's cores), got {value}")
+        raise argparse.ArgumentTypeError(f"expected 1..{cores} worker processes (the cores this run may use), got {value}")
     return value
 
 
@@ -121,8 +121,10 @@ def cmd_verilog(args) -> None:
 
 
 def cmd_map(args) -> None:
+    from hilo_corner.tools import check_tools
     from hilo_corner.verify.yosys import map_design
 
+    check_tools(("yosys",), ngspice=False)
     map_design(args.design, args.liberty, args.top, args.output)
 
 
@@ -148,7 +150,9 @@ def cmd_tools(args) -> None:
 
 def cmd_report(args) -> None:
     from hilo_corner.report import write_report
+    from hilo_corner.tools import check_tools
 
+    check_tools(("sta",))
     write_report(_sample(args), args.build, args.output)
 
 
@@ -160,7 +164,7 @@ def build_parser() -> argparse.ArgumentParser:
 
     p = sub.add_parser("characterise", help="device sweeps, arc runs and fits into BUILD/model.json")
     p.add_argument("--kit", help="kit name under $PDK_ROOT (default: the sample's)")
-    p.add_argument("--jobs", type=jobs, default=os.cpu_count() or 1, help="ngspice worker processes")
+    p.add_argument("--jobs", type=jobs, default=len(os.sched_getaffinity(0)), help="ngspice worker processes")
     p.set_defaults(func=cmd_characterise)
 
     corner = argparse.ArgumentParser(add_help=False)

@@ -156,13 +156,13 @@ def test_bad_number_is_refused_naming_the_option(case, tmp_path):
     assert not build.exists()
 
 
-CORES = os.cpu_count()
+CORES = len(os.sched_getaffinity(0))
 
 
 @pytest.mark.parametrize("jobs, named", [
-    ("0", f"expected 1..{CORES} worker processes (this machine's cores), got 0"),
-    ("-3", f"expected 1..{CORES} worker processes (this machine's cores), got -3"),
-    ("1000", f"expected 1..{CORES} worker processes (this machine's cores), got 1000"),
+    ("0", f"expected 1..{CORES} worker processes (the cores this run may use), got 0"),
+    ("-3", f"expected 1..{CORES} worker processes (the cores this run may use), got -3"),
+    ("1000", f"expected 1..{CORES} worker processes (the cores this run may use), got 1000"),
     ("two", "expected a whole number of worker processes, got 'two'"),
 ])
 def test_bad_job_count_is_refused_naming_jobs(jobs, named, tmp_path):

@@ -9,6 +9,8 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from hilo_corner.files import write_atomic
+
 
 @dataclass(frozen=True)
 class ExtractedCell:
@@ -135,5 +137,5 @@ def extract_with_parasitics(
 
     text, devices, caps = _rewrite(raw.read_text(), cell, kit_ports(kit_spice, cell))
     netlist = workdir / f"{cell}__extracted.spice"
-    netlist.write_text(text)
+    write_atomic(netlist, text)
     return ExtractedCell(cell, netlist, devices, caps)
