@@ -68,9 +68,9 @@ library ("hilo_sky130_fd_sc_hd__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.00205158;
-            rise_capacitance : 0.002057171;
-            fall_capacitance : 0.00204599;
+            capacitance : 0.00205168;
+            rise_capacitance : 0.002057227;
+            fall_capacitance : 0.002046132;
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -89,46 +89,46 @@ library ("hilo_sky130_fd_sc_hd__tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-                    values ("0.0172227, 0.02425358, 0.04176083, 0.08635504, 0.2035613, 0.5157181, 1.350508", \
-                        "0.02295786, 0.02965567, 0.04701981, 0.09189697, 0.2095472, 0.521855, 1.355481", \
-                        "0.03495598, 0.04337745, 0.06039101, 0.1051535, 0.223148, 0.5360522, 1.369448", \
-                        "0.05410032, 0.06749332, 0.09163437, 0.136957, 0.254852, 0.5681617, 1.402538", \
-                        "0.08541968, 0.1069574, 0.1457496, 0.2098961, 0.3291879, 0.6423722, 1.477353", \
-                        "0.1401412, 0.1730151, 0.234517, 0.3373879, 0.5004602, 0.8147405, 1.649484", \
-                        "0.2448074, 0.2921892, 0.3845322, 0.5468142, 0.8077331, 1.214517, 2.047745");
+                    values ("0.01722313, 0.02425409, 0.04176187, 0.08635434, 0.2035608, 0.515669, 1.350473", \
+                        "0.02295775, 0.02965324, 0.0470198, 0.09189682, 0.2095473, 0.5218574, 1.355485", \
+                        "0.03495462, 0.04337686, 0.06039096, 0.1051523, 0.2231483, 0.5360527, 1.369366", \
+                        "0.05409804, 0.06749226, 0.0916354, 0.1369572, 0.2548522, 0.568162, 1.40253", \
+                        "0.08541775, 0.1069571, 0.1457496, 0.2098956, 0.3291871, 0.6423709, 1.477354", \
+                        "0.1401412, 0.173013, 0.2345153, 0.3373877, 0.5004598, 0.8147392, 1.649478", \
+                        "0.2448069, 0.2921907, 0.3845337, 0.5468135, 0.8077357, 1.214514, 2.047754");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-                    values ("0.01026625, 0.01333264, 0.02084827, 0.04013212, 0.09106987, 0.227426, 0.59158", \
-                        "0.01386133, 0.01786188, 0.02560615, 0.04502832, 0.09617343, 0.2322777, 0.5962509", \
-                        "0.01802509, 0.02434474, 0.03585132, 0.05636951, 0.1076183, 0.243911, 0.6073822", \
-                        "0.0214903, 0.03151324, 0.04976895, 0.08041652, 0.1340968, 0.2704481, 0.6341241", \
-                        "0.01977974, 0.03578745, 0.06487228, 0.1134489, 0.1916734, 0.3317396, 0.6954657", \
-                        "0.001114556, 0.02647562, 0.07276292, 0.1501313, 0.2737356, 0.4695375, 0.8369091", \
-                        "-0.06286035, -0.02369965, 0.04889243, 0.1716415, 0.3682561, 0.6766342, 1.16285");
+                    values ("0.01026599, 0.01333276, 0.0208484, 0.04013135, 0.09106879, 0.2274277, 0.5915783", \
+                        "0.01386087, 0.01786048, 0.02560626, 0.04502838, 0.09617354, 0.2322757, 0.5962501", \
+                        "0.01802471, 0.02434549, 0.03585082, 0.05636938, 0.1076174, 0.2439119, 0.6073824", \
+                        "0.0214944, 0.03151176, 0.04976908, 0.08041085, 0.1340965, 0.2704475, 0.6341203", \
+                        "0.01977942, 0.03578514, 0.06487147, 0.11345, 0.191673, 0.3317396, 0.6954662", \
+                        "0.001114099, 0.02647283, 0.07276363, 0.1501314, 0.2737351, 0.4695603, 0.8369013", \
+                        "-0.06286015, -0.02369904, 0.04889041, 0.1716415, 0.3682599, 0.6766288, 1.162849");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-                    values ("0.01132602, 0.02006946, 0.04348988, 0.1059553, 0.2727569, 0.7181616, 1.907507", \
-                        "0.01166836, 0.02008208, 0.04348048, 0.1059555, 0.2727558, 0.7181587, 1.907517", \
-                        "0.01793464, 0.02366221, 0.04390856, 0.1059496, 0.2727452, 0.7181571, 1.907506", \
-                        "0.02874835, 0.03750956, 0.05430829, 0.1074247, 0.272759, 0.7181421, 1.907521", \
-                        "0.04792172, 0.06176368, 0.08625521, 0.1311349, 0.2752109, 0.7181598, 1.907524", \
-                        "0.0790354, 0.1016915, 0.1417585, 0.2061968, 0.3251025, 0.7206429, 1.907497", \
-                        "0.1340354, 0.1672718, 0.2316703, 0.3376606, 0.5008255, 0.8199429, 1.908326");
+                    values ("0.01132619, 0.02006942, 0.04348705, 0.1059519, 0.2727533, 0.7181361, 1.907508", \
+                        "0.01166761, 0.02008408, 0.04347889, 0.1059554, 0.2727513, 0.718161, 1.907522", \
+                        "0.01792505, 0.02366033, 0.0439078, 0.1059543, 0.2727566, 0.7181559, 1.907521", \
+                        "0.02876383, 0.03750388, 0.05431306, 0.107431, 0.2727504, 0.7181376, 1.907531", \
+                        "0.04792506, 0.06175421, 0.08625199, 0.1311309, 0.2752085, 0.7181585, 1.9075", \
+                        "0.07903604, 0.1016907, 0.1417601, 0.2061973, 0.3250948, 0.7206449, 1.907524", \
+                        "0.134037, 0.1672769, 0.2316733, 0.3376637, 0.5008374, 0.8199562, 1.908267");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-                    values ("0.004592077, 0.008042501, 0.01744937, 0.04259634, 0.109787, 0.2892229, 0.7683411", \
-                        "0.006986004, 0.009576104, 0.01770369, 0.04260826, 0.1098025, 0.289223, 0.7683656", \
-                        "0.01160211, 0.01553702, 0.02305134, 0.04375304, 0.1097869, 0.2892263, 0.76822", \
-                        "0.02010198, 0.02620548, 0.03732682, 0.05710175, 0.1123358, 0.2892417, 0.7682388", \
-                        "0.03555745, 0.04526863, 0.06244687, 0.09154553, 0.1420195, 0.2932586, 0.7683624", \
-                        "0.06407503, 0.07945617, 0.1066463, 0.1515126, 0.2251915, 0.3553911, 0.7728021", \
-                        "0.1185783, 0.1423705, 0.1854357, 0.2563159, 0.3695494, 0.5538284, 0.89715");
+                    values ("0.004590459, 0.008041408, 0.01745215, 0.04260383, 0.1097978, 0.2892295, 0.7683308", \
+                        "0.006979846, 0.009588593, 0.01770705, 0.04260756, 0.1098081, 0.2891842, 0.7683636", \
+                        "0.01159509, 0.01553933, 0.02305143, 0.04375673, 0.1097887, 0.2892213, 0.768253", \
+                        "0.02012248, 0.0262082, 0.03732628, 0.05709897, 0.1123481, 0.289231, 0.7683335", \
+                        "0.03555928, 0.04526485, 0.06244849, 0.09154809, 0.1420169, 0.2932599, 0.7683505", \
+                        "0.06407774, 0.07945917, 0.106643, 0.1515104, 0.2251802, 0.3553705, 0.772768", \
+                        "0.1185735, 0.1423742, 0.1854306, 0.2563132, 0.3695469, 0.5538251, 0.8971555");
                 }
             }
         }

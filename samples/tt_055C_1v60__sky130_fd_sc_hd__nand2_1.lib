@@ -68,18 +68,18 @@ library ("hilo_sky130_fd_sc_hd__tt_055C_1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.002018892;
-            rise_capacitance : 0.002024478;
-            fall_capacitance : 0.002013305;
+            capacitance : 0.002019074;
+            rise_capacitance : 0.002024472;
+            fall_capacitance : 0.002013677;
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.001977885;
-            rise_capacitance : 0.001996256;
-            fall_capacitance : 0.001959513;
+            capacitance : 0.001978131;
+            rise_capacitance : 0.001996361;
+            fall_capacitance : 0.001959902;
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -98,46 +98,46 @@ library ("hilo_sky130_fd_sc_hd__tt_055C_1v60") {
                 cell_rise ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
-                    values ("0.02340935, 0.03181522, 0.05199454, 0.1025941, 0.2340668, 0.580058, 1.491173", \
-                        "0.02894226, 0.03716091, 0.05756921, 0.1086706, 0.2405839, 0.5860519, 1.496943", \
-                        "0.04320583, 0.05112787, 0.07123833, 0.1226638, 0.2551316, 0.601289, 1.510462", \
-                        "0.06818446, 0.08108949, 0.1047457, 0.1557765, 0.2886316, 0.6354546, 1.545812", \
-                        "0.1088518, 0.1305062, 0.1697407, 0.2342322, 0.3666922, 0.7139278, 1.625301", \
-                        "0.174645, 0.2108229, 0.2767328, 0.3838201, 0.5491121, 0.8955933, 1.807393", \
-                        "0.2852855, 0.342947, 0.4512798, 0.6305116, 0.9042558, 1.317426, 2.227796");
+                    values ("0.02340941, 0.03181468, 0.0519944, 0.1025933, 0.2340874, 0.5800499, 1.491167", \
+                        "0.02894195, 0.03716107, 0.05757021, 0.1086712, 0.2405825, 0.5860546, 1.496964", \
+                        "0.04320559, 0.05112758, 0.07123907, 0.1226635, 0.2551285, 0.6012901, 1.510457", \
+                        "0.0681841, 0.08108889, 0.1047462, 0.1557791, 0.288632, 0.6354602, 1.545825", \
+                        "0.1088512, 0.130507, 0.1697377, 0.2342315, 0.3666923, 0.7139306, 1.625289", \
+                        "0.1746463, 0.2108211, 0.2767308, 0.383818, 0.5491117, 0.8955946, 1.807397", \
+                        "0.2852857, 0.3429471, 0.4512786, 0.6305129, 0.9042559, 1.317421, 2.227801");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
-                    values ("0.01984019, 0.0260218, 0.04120943, 0.07999524, 0.1813516, 0.4484992, 1.15177", \
-                        "0.02402789, 0.03031804, 0.04578921, 0.08485515, 0.1864399, 0.4532721, 1.15643", \
-                        "0.03323603, 0.04099491, 0.0568037, 0.09616488, 0.1980418, 0.4650798, 1.167244", \
-                        "0.04568642, 0.05773409, 0.08077491, 0.1226962, 0.2247824, 0.492135, 1.1948", \
-                        "0.05983978, 0.07904493, 0.1153428, 0.1780496, 0.2870016, 0.5543479, 1.257494", \
-                        "0.06840942, 0.09954671, 0.157931, 0.257141, 0.4184957, 0.6986554, 1.401405", \
-                        "0.05075592, 0.1007653, 0.1950335, 0.3546296, 0.6095877, 1.013418, 1.734656");
+                    values ("0.01984057, 0.0260218, 0.04120889, 0.07999533, 0.1813515, 0.4484997, 1.151771", \
+                        "0.02402744, 0.03031803, 0.04578891, 0.08485476, 0.1864398, 0.4532736, 1.156433", \
+                        "0.033238, 0.0409946, 0.05680358, 0.0961644, 0.1980409, 0.4650791, 1.167239", \
+                        "0.04568809, 0.05772831, 0.08077475, 0.1226974, 0.2247819, 0.4921336, 1.194796", \
+                        "0.05983943, 0.07904314, 0.1153424, 0.1780483, 0.2870015, 0.5543493, 1.257499", \
+                        "0.06841145, 0.09954577, 0.1579298, 0.2571417, 0.4184915, 0.6986566, 1.401408", \
+                        "0.05075778, 0.1007659, 0.1950345, 0.354626, 0.6095853, 1.013415, 1.734657");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
-                    values ("0.01684666, 0.02707429, 0.05402669, 0.1250107, 0.3118934, 0.8039883, 2.099692", \
-                        "0.01681789, 0.02707355, 0.05402342, 0.1250052, 0.3118997, 0.8039814, 2.099725", \
-                        "0.02012084, 0.0282889, 0.05401486, 0.1250089, 0.3118941, 0.8039901, 2.0997", \
-                        "0.03401418, 0.0418512, 0.06040294, 0.1250961, 0.3118971, 0.8039956, 2.099753", \
-                        "0.0591064, 0.07114044, 0.09380444, 0.1424008, 0.3121446, 0.8040063, 2.099753", \
-                        "0.1034877, 0.1239121, 0.1601027, 0.2204874, 0.3498353, 0.8040345, 2.09972", \
-                        "0.1785943, 0.2137991, 0.276618, 0.37499, 0.5287271, 0.8778809, 2.099672");
+                    values ("0.01684637, 0.02707435, 0.05402618, 0.1250087, 0.3118888, 0.8039815, 2.099711", \
+                        "0.01681649, 0.02707106, 0.05402912, 0.1250023, 0.3118961, 0.803991, 2.099735", \
+                        "0.02012155, 0.02828811, 0.054021, 0.1250015, 0.3118976, 0.8039947, 2.099704", \
+                        "0.03400898, 0.04184885, 0.0604131, 0.1250961, 0.311901, 0.8039826, 2.099751", \
+                        "0.0591096, 0.071142, 0.09380034, 0.1424082, 0.3121523, 0.8040152, 2.099749", \
+                        "0.1034851, 0.1239118, 0.1601044, 0.2204785, 0.3498376, 0.8040358, 2.09974", \
+                        "0.178591, 0.2138015, 0.2766192, 0.3749926, 0.528721, 0.877896, 2.099638");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
-                    values ("0.01316693, 0.02062346, 0.04018457, 0.09163192, 0.2270488, 0.5836559, 1.522547", \
-                        "0.01325369, 0.02060798, 0.04017891, 0.09163175, 0.227043, 0.5836491, 1.522548", \
-                        "0.01847488, 0.02395398, 0.04087355, 0.09162715, 0.227056, 0.5836598, 1.52256", \
-                        "0.02861425, 0.03659321, 0.05297618, 0.09486556, 0.2270538, 0.5836563, 1.522574", \
-                        "0.04892191, 0.06051975, 0.08290182, 0.1253279, 0.2348436, 0.583673, 1.522595", \
-                        "0.08636695, 0.1047363, 0.1383607, 0.1972328, 0.304448, 0.5978818, 1.522589", \
-                        "0.1546512, 0.1845969, 0.238488, 0.3277995, 0.47711, 0.7484543, 1.543793");
+                    values ("0.01316631, 0.02062175, 0.04018605, 0.09162643, 0.2270553, 0.5836506, 1.522578", \
+                        "0.01325176, 0.02060449, 0.04017823, 0.09162243, 0.2270539, 0.5836535, 1.522576", \
+                        "0.0184734, 0.02395181, 0.0408778, 0.0916288, 0.2270664, 0.5836473, 1.522555", \
+                        "0.02862304, 0.0365942, 0.05298558, 0.09486521, 0.2270435, 0.58363, 1.522555", \
+                        "0.04891771, 0.06052179, 0.08290255, 0.1253183, 0.2348499, 0.5836647, 1.522601", \
+                        "0.0863671, 0.1047335, 0.1383604, 0.1972335, 0.3044392, 0.5978892, 1.522592", \
+                        "0.1546444, 0.1845966, 0.2384862, 0.3278005, 0.4771207, 0.7484392, 1.543783");
                 }
             }
             timing () {
@@ -147,46 +147,46 @@ library ("hilo_sky130_fd_sc_hd__tt_055C_1v60") {
                 cell_rise ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
-                    values ("0.03304659, 0.04080268, 0.06041953, 0.1108236, 0.242303, 0.5884227, 1.499432", \
-                        "0.03870632, 0.04655956, 0.06637648, 0.117044, 0.2488023, 0.5942646, 1.505132", \
-                        "0.05288672, 0.06069668, 0.08057347, 0.1314727, 0.2635575, 0.609564, 1.518741", \
-                        "0.08424239, 0.09395174, 0.1143637, 0.1651995, 0.2975103, 0.643954, 1.554113", \
-                        "0.1368971, 0.1528611, 0.1853464, 0.244184, 0.3762156, 0.7228593, 1.633828", \
-                        "0.222791, 0.2494621, 0.3037165, 0.4005984, 0.5591728, 0.9051708, 1.816329", \
-                        "0.36376, 0.4073031, 0.4972742, 0.6593951, 0.9210108, 1.32757, 2.237366");
+                    values ("0.0330467, 0.04080277, 0.06041979, 0.110823, 0.2423092, 0.5883944, 1.499434", \
+                        "0.0387065, 0.04656004, 0.06637637, 0.1170447, 0.2488024, 0.5942694, 1.505165", \
+                        "0.05288618, 0.0606967, 0.08057367, 0.1314725, 0.2635573, 0.6095646, 1.518729", \
+                        "0.08424586, 0.0939551, 0.1143637, 0.1651993, 0.2975103, 0.643956, 1.554115", \
+                        "0.1368976, 0.1528649, 0.1853453, 0.2441827, 0.3762157, 0.7228562, 1.633822", \
+                        "0.2227927, 0.2494546, 0.3037211, 0.4005996, 0.559172, 0.9051691, 1.816323", \
+                        "0.3637593, 0.4073019, 0.4972732, 0.6593936, 0.9210118, 1.327569, 2.237357");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
-                    values ("0.02422523, 0.03022451, 0.04524519, 0.08395478, 0.185264, 0.4523958, 1.155656", \
-                        "0.0287864, 0.03492566, 0.05018768, 0.08912583, 0.1906945, 0.4574807, 1.160175", \
-                        "0.03802601, 0.04484919, 0.06037313, 0.09957886, 0.2013899, 0.4686869, 1.170375", \
-                        "0.05294339, 0.06226979, 0.08179978, 0.123023, 0.2252272, 0.4926708, 1.195776", \
-                        "0.07290686, 0.08795565, 0.1173978, 0.1715917, 0.2796733, 0.5477938, 1.251434", \
-                        "0.09134152, 0.1172416, 0.1663812, 0.2506054, 0.3933576, 0.6739146, 1.378773", \
-                        "0.08616878, 0.1317862, 0.2167635, 0.3577332, 0.5794656, 0.9432556, 1.670369");
+                    values ("0.02422619, 0.03022462, 0.04524728, 0.08395721, 0.1852632, 0.452394, 1.155658", \
+                        "0.02878647, 0.03492555, 0.05018823, 0.08912586, 0.1907005, 0.4574769, 1.160182", \
+                        "0.03802714, 0.04484926, 0.0603736, 0.09957868, 0.2013929, 0.4686826, 1.170334", \
+                        "0.05294342, 0.06226598, 0.08180002, 0.1230229, 0.2252274, 0.4926722, 1.195774", \
+                        "0.07290678, 0.08795456, 0.1173941, 0.171592, 0.2796732, 0.5477934, 1.251426", \
+                        "0.09134288, 0.1172431, 0.1663771, 0.2506073, 0.3933554, 0.6739135, 1.378772", \
+                        "0.08617136, 0.1317863, 0.2167631, 0.3577342, 0.5794667, 0.9432556, 1.670368");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
-                    values ("0.02403375, 0.03435707, 0.06145755, 0.132635, 0.3197833, 0.812176, 2.108199", \
-                        "0.02403223, 0.03435715, 0.06144988, 0.1326215, 0.3197767, 0.812151, 2.108145", \
-                        "0.0246927, 0.03444781, 0.06145046, 0.1326268, 0.3197785, 0.8121524, 2.108194", \
-                        "0.03601169, 0.04346308, 0.0653089, 0.1326268, 0.319785, 0.8121482, 2.108165", \
-                        "0.06103681, 0.07256762, 0.0951364, 0.1469486, 0.3198968, 0.8121546, 2.108141", \
-                        "0.1068405, 0.1257886, 0.1611162, 0.2216648, 0.3547362, 0.8121624, 2.108195", \
-                        "0.1850987, 0.2180621, 0.2785108, 0.3759828, 0.5300599, 0.8835278, 2.108075");
+                    values ("0.02403597, 0.03435524, 0.06145568, 0.1326304, 0.3197894, 0.8121588, 2.108168", \
+                        "0.02402909, 0.03435991, 0.0614524, 0.132636, 0.3197781, 0.81217, 2.108167", \
+                        "0.02469111, 0.03444477, 0.06144379, 0.1326295, 0.3197752, 0.8121431, 2.108176", \
+                        "0.03602384, 0.04346086, 0.06529895, 0.1326302, 0.3197868, 0.8121496, 2.108183", \
+                        "0.06102226, 0.07256904, 0.0951321, 0.1469501, 0.3198861, 0.8121583, 2.108205", \
+                        "0.1068376, 0.1257873, 0.161112, 0.2216621, 0.3547287, 0.8121723, 2.108148", \
+                        "0.1850998, 0.2180674, 0.2785114, 0.3759812, 0.5300743, 0.8834853, 2.108118");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636");
-                    values ("0.01318375, 0.0206294, 0.04016213, 0.09163256, 0.2270617, 0.5836404, 1.522559", \
-                        "0.01320283, 0.02061955, 0.04018453, 0.09162868, 0.2270632, 0.5836534, 1.522545", \
-                        "0.01557269, 0.02204629, 0.04047464, 0.09163189, 0.2270598, 0.5836312, 1.522558", \
-                        "0.02309523, 0.03012962, 0.04711826, 0.09355549, 0.2270573, 0.583663, 1.52258", \
-                        "0.03973961, 0.04863811, 0.06805901, 0.111989, 0.2321494, 0.583615, 1.522583", \
-                        "0.07371179, 0.08639834, 0.1123717, 0.1636104, 0.2760792, 0.5936184, 1.522563", \
-                        "0.1431129, 0.1616452, 0.199432, 0.2689994, 0.399956, 0.6899405, 1.538858");
+                    values ("0.01318323, 0.02062848, 0.04016347, 0.09163081, 0.2270608, 0.5836401, 1.522577", \
+                        "0.01320332, 0.02062291, 0.04018179, 0.09161883, 0.2270627, 0.5836508, 1.522582", \
+                        "0.01557531, 0.02204885, 0.04046713, 0.09163261, 0.2270597, 0.5836229, 1.522541", \
+                        "0.02308708, 0.03012919, 0.04712238, 0.09356794, 0.2270545, 0.5836421, 1.52255", \
+                        "0.03973904, 0.04863634, 0.06806317, 0.1119873, 0.2321549, 0.5836272, 1.522581", \
+                        "0.07371561, 0.08639541, 0.1123793, 0.1636135, 0.2760849, 0.5936106, 1.522545", \
+                        "0.1431098, 0.1616428, 0.1994355, 0.2689955, 0.3999663, 0.6899233, 1.538872");
                 }
             }
         }

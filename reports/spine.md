@@ -11,18 +11,18 @@ Constant-current criterion: |ID| = 100 nA × W/L at |VDS| = 1.8 V, tt models; |V
 | sky130_fd_pr__pfet_01v8_hvt | 1.0/0.15 | 0.8276 | 2.264 | 2.46 |
 
 ## Unified logical-effort fits (strong inversion)
-1/g = A(T)·(VDD − VT0 + a·T)^1.5 / VDD, A(T) quadratic in T (°C); rise uses the PFET's VT0 and a, fall the NFET's. g is normalised to inv_1 at 1.8 V, 25 °C: τ = 63.2 ps, the mean of inv_1's cell_rise and cell_fall at index (1, 4) (fastest input, about a fan-out of four). Training, a full grid: VDD [1.5, 1.575, 1.65, 1.725, 1.8, 1.875, 1.95] V × T [-40.0, -12.5, 15.0, 42.5, 70.0, 97.5, 125.0] °C; fitted range 1.5..1.95 V, -40..125 °C (outside it the tool refuses unless --extrapolate, and then marks the Liberty). Unseen: 1.6 V/55 °C, 1.75 V/0 °C, 1.54 V/-27 °C, 1.91 V/111 °C.
+1/g = A(T)·(VDD − VT0 + a·T)^1.5 / VDD, A(T) quadratic in T (°C); rise uses the PFET's VT0 and a, fall the NFET's. g is normalised to inv_1 at 1.8 V, 25 °C: τ = 63.2 ps, the mean of inv_1's cell_rise and cell_fall at index (1, 4) (fastest input, about a fan-out of four). Training, a full grid: VDD [1.5, 1.575, 1.65, 1.725, 1.8, 1.875, 1.95] V × T [-40.0, -12.5, 15.0, 42.5, 70.0, 97.5, 125.0] °C; fitted range 1.5..1.95 V, -40..125 °C (outside it the tool refuses unless --extrapolate, and then marks what it writes; past 0.05 V and 12.5 °C beyond it always). Unseen: 1.6 V/55 °C, 1.75 V/0 °C, 1.54 V/-27 °C, 1.91 V/111 °C.
 
 | arc | edge | A(T) | 1/g error, training worst / mean | 1/g error, unseen worst | table spread left to the residual |
 |---|---|---|---|---|---|
-| inv_1_a | rise | 1.314 -0.2856·(T/100) +0.04318·(T/100)² | 4.4% / 1.5% | 2.2% | 14% |
-| inv_1_a | fall | 2.307 -0.5892·(T/100) +0.09101·(T/100)² | 3.0% / 1.0% | 2.3% | 38% |
-| nand2_1_a | rise | 1.315 -0.2862·(T/100) +0.04322·(T/100)² | 4.2% / 1.5% | 2.0% | 15% |
-| nand2_1_a | fall | 1.453 -0.4478·(T/100) +0.08542·(T/100)² | 4.2% / 1.6% | 2.4% | 30% |
-| nand2_1_b | rise | 1.217 -0.2643·(T/100) +0.04011·(T/100)² | 4.2% / 1.4% | 2.0% | 15% |
-| nand2_1_b | fall | 1.382 -0.4247·(T/100) +0.08179·(T/100)² | 4.0% / 1.5% | 2.3% | 35% |
+| inv_1_a | rise | 1.314 -0.2858·(T/100) +0.04328·(T/100)² | 4.4% / 1.5% | 2.2% | 14% |
+| inv_1_a | fall | 2.307 -0.5894·(T/100) +0.09108·(T/100)² | 3.0% / 1.0% | 2.3% | 38% |
+| nand2_1_a | rise | 1.315 -0.2862·(T/100) +0.04317·(T/100)² | 4.2% / 1.5% | 2.0% | 15% |
+| nand2_1_a | fall | 1.453 -0.4478·(T/100) +0.08545·(T/100)² | 4.2% / 1.6% | 2.4% | 30% |
+| nand2_1_b | rise | 1.217 -0.2645·(T/100) +0.04023·(T/100)² | 4.2% / 1.4% | 2.0% | 15% |
+| nand2_1_b | fall | 1.382 -0.4248·(T/100) +0.08183·(T/100)² | 4.0% / 1.5% | 2.3% | 35% |
 | buf_1_a | rise | 1.068 -0.2919·(T/100) +0.04694·(T/100)² | 3.9% / 1.2% | 1.9% | 25% |
-| buf_1_a | fall | 1.065 -0.1328·(T/100) +0.002193·(T/100)² | 7.0% / 2.2% | 4.6% | 45% |
+| buf_1_a | fall | 1.065 -0.1328·(T/100) +0.00219·(T/100)² | 7.0% / 2.2% | 4.6% | 45% |
 
 Tables: each entry (input transition, load) = scale·τ·g(V, T) + residual(V, T). g is the arc's fit above (the pull-up's for rise tables, the pull-down's for fall); the scale is one number per entry, least squares over the grid; the residual, what the model leaves out (mostly slow inputs that switch the gate mid-ramp), is kept at every grid node and joined by a not-a-knot cubic spline in V and T, held at the grid's edge outside it. The last column is the median over an edge's delay entries of the residual's spread over the grid against the measured spread. Every number is from our runs; no shipped table enters a fit.
 
@@ -31,10 +31,10 @@ Every entry of every table of the merged Liberty at points no fit saw, against t
 
 | point | entries | failing | worst ratio | worst entry | worst pin capacitance error |
 |---|---|---|---|---|---|
-| 1.6 V, 55 °C | 784 | 0 | 0.04 | sky130_fd_sc_hd__buf_1 A cell_fall (4,7): 760.7 ps vs 762.3 ps | 0.15% |
-| 1.75 V, 0 °C | 784 | 0 | 0.06 | sky130_fd_sc_hd__inv_1 A fall_transition (1,1): 4.6 ps vs 4.5 ps | 0.32% |
-| 1.54 V, -27 °C | 784 | 0 | 0.08 | sky130_fd_sc_hd__nand2_1 B rise_transition (3,1): 30.0 ps vs 29.8 ps | 0.55% |
-| 1.91 V, 111 °C | 784 | 0 | 0.02 | sky130_fd_sc_hd__nand2_1 A rise_transition (3,1): 20.3 ps vs 20.3 ps | 0.49% |
+| 1.6 V, 55 °C | 784 | 0 | 0.04 | sky130_fd_sc_hd__nand2_1 A rise_transition (4,2): 41.8 ps vs 41.9 ps | 0.31% |
+| 1.75 V, 0 °C | 784 | 0 | 0.05 | sky130_fd_sc_hd__inv_1 A fall_transition (2,1): 6.9 ps vs 6.8 ps | 0.22% |
+| 1.54 V, -27 °C | 784 | 0 | 0.08 | sky130_fd_sc_hd__nand2_1 B rise_transition (3,1): 30.0 ps vs 29.8 ps | 0.53% |
+| 1.91 V, 111 °C | 784 | 0 | 0.02 | sky130_fd_sc_hd__nand2_1 A rise_transition (3,1): 20.3 ps vs 20.4 ps | 0.54% |
 
 ## (e) Whole path: OpenSTA with our Liberty against ngspice
 chain.v: six stages of inv_1/nand2_1 with one fan-out of two, input transition 50.0 ps, load 10 fF; the same netlist simulated at transistor level. Bound 10%.
@@ -44,8 +44,8 @@ chain.v: six stages of inv_1/nand2_1 with one fan-out of two, input transition 5
 | tt_025C_1v80 | 262.8 ps / 258.9 ps | +1.5% | 272.3 ps / 275.2 ps | -1.1% |
 | tt_055C_1v60 | 318.7 ps / 316.6 ps | +0.7% | 335.2 ps / 343.3 ps | -2.4% |
 | tt_000C_1v75 | 280.6 ps / 276.8 ps | +1.4% | 281.0 ps / 285.4 ps | -1.5% |
-| tt_n27C_1v54 | 391.8 ps / 386.8 ps | +1.3% | 363.5 ps / 372.7 ps | -2.5% |
-| tt_111C_1v91 | 236.1 ps / 230.8 ps | +2.3% | 266.0 ps / 265.5 ps | +0.2% |
+| tt_n27C_1v54 | 391.9 ps / 386.8 ps | +1.3% | 363.5 ps / 372.7 ps | -2.5% |
+| tt_111C_1v91 | 236.0 ps / 230.8 ps | +2.2% | 266.0 ps / 265.5 ps | +0.2% |
 
 ## (f) Against the shipped sky130_fd_sc_hd__tt_025C_1v80 tables
 Relative error of every entry on the shipped index grids (shipped tables used only as the reference).
@@ -55,8 +55,8 @@ Relative error of every entry on the shipped index grids (shipped tables used on
 | relative error | entries |
 |---|---|
 | 0%-5% | ########### 222 |
-| 5%-10% | ######### 171 |
-| 10%-15% | ####### 132 |
+| 5%-10% | ######### 172 |
+| 10%-15% | ####### 131 |
 | 15%-20% | ###### 127 |
 | 20%-25% | ## 48 |
 | 25%-50% | #### 72 |
@@ -95,4 +95,4 @@ Planted in the written Liberty of tt_055C_1v60 and judged by the unseen-point va
 | fault | where | score before | score after |
 |---|---|---|---|
 | cell_rise and cell_fall swapped | sky130_fd_sc_hd__inv_1 A | 0.03 | 127.2 |
-| capacitance x1000 | sky130_fd_sc_hd__buf_1 A | 0.03 | 19969.6 |
+| capacitance x1000 | sky130_fd_sc_hd__buf_1 A | 0.06 | 19961.7 |
