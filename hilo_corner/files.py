@@ -27,8 +27,6 @@ def check_output_path(path: Path) -> None:
         raise OutputError(f"output {path}: {parent} is not a directory")
     if not os.access(parent, os.W_OK | os.X_OK):
         raise OutputError(f"output {path}: {parent} is not writable")
-    if path.exists() and not os.access(path.parent, os.W_OK):
-        raise OutputError(f"output {path}: its folder is not writable")
 
 
 @contextmanager

@@ -138,8 +138,6 @@ class LibraryModel:
     def load(path: Path) -> LibraryModel:
         try:
             return LibraryModel._parse(json.loads(path.read_text()))
-        except FileNotFoundError:
-            raise ModelError(f"{path} does not exist: run `hilo-corner characterise` (make lib) first") from None
         except (OSError, UnicodeDecodeError, ValueError, KeyError, TypeError, AttributeError, IndexError) as error:
             raise ModelError(f"{path} does not read back ({type(error).__name__}: {error})") from None
 

@@ -49,9 +49,12 @@ class Progress:
         self.failed += failed
         self.show()
 
+    def _counts(self) -> str:
+        return f"{self.phase}: {self.cached + self.done}/{self.total} ({self.cached} from cache, {self.failed} failed)"
+
     def line(self) -> str:
         to_run = self.total - self.cached
-        text = f"{self.phase}: {self.cached + self.done}/{self.total} ({self.cached} from cache, {self.failed} failed)"
+        text = self._counts()
         if self.done > 1 and self._first_done is not None:
             rate = (self.done - 1) / max(time.monotonic() - self._first_done, 1e-9)
             text += f", {rate:.3g} runs/s, about {duration((to_run - self.done) / rate)} left"
@@ -71,6 +74,6 @@ class Progress:
     def close(self) -> None:
         """The phase's last line, always shown, then a new line on a terminal."""
         elapsed = time.monotonic() - self._started
-        final = f"{self.phase}: {self.cached + self.done}/{self.total} ({self.cached} from cache, {self.failed} failed) in {duration(elapsed)}"
+        final = f"{self._counts()} in {duration(elapsed)}"
         self.stream.write(f"\r\033[K{final}\n" if self._live else f"{final}\n")
         self.stream.flush()

@@ -82,16 +82,16 @@ def worker_count(settings: RunSettings, circuit: Circuit, runs: int) -> int:
 _session: NgspiceSession | None = None
 
 
-def _start_worker(settings: RunSettings, circuit: Circuit, first: Point) -> NgspiceSession:
+def _start_worker(build_dir: Path, spinit: Path, circuit: Circuit, first: Point) -> NgspiceSession:
     global _session
     # libngspice links OpenMP, whose idle threads spin by default: eight spinning workers ran eight
     # times slower than one. Set before the library loads; the thread count itself is set in the session.
     os.environ["OMP_NUM_THREADS"] = "1"
     os.environ["OMP_WAIT_POLICY"] = "passive"
-    run_dir = settings.build_dir / "runs" / f"worker-{os.getpid()}"
+    run_dir = build_dir / "runs" / f"worker-{os.getpid()}"
     run_dir.mkdir(parents=True, exist_ok=True)
     os.chdir(run_dir)
-    _session = NgspiceSession(run_dir, settings.spinit)
+    _session = NgspiceSession(run_dir, spinit)
     version = _session.version()
     if not version.startswith(NGSPICE_VERSION):
         raise SimulationError(f"expected ngspice {NGSPICE_VERSION}, found {version}")
@@ -101,11 +101,11 @@ def _start_worker(settings: RunSettings, circuit: Circuit, first: Point) -> Ngsp
     return _session
 
 
-def _run_one(job: tuple[RunSettings, Circuit, Point, str]) -> tuple[str, dict[str, float] | None, str | None]:
+def _run_one(job: tuple[Path, Path, Circuit, Point, str]) -> tuple[str, dict[str, float] | None, str | None]:
     """(key, measures, None), or (key, None, why) when the run failed; its deck stays for replay."""
-    settings, circuit, point, key = job
+    build_dir, spinit, circuit, point, key = job
     # Started here, not in a Pool initializer: a failing initializer makes Pool respawn forever.
-    session = _session or _start_worker(settings, circuit, point)
+    session = _session or _start_worker(build_dir, spinit, circuit, point)
     deck = session.run_dir / f"{key[:16]}.sp"
     deck.write_text(render(circuit, point))  # the exact deck, kept for replay with batch ngspice
     try:
@@ -123,7 +123,8 @@ def _simulate(
     settings: RunSettings, circuit: Circuit, pending: dict[str, Point], results: dict, progress: Progress
 ) -> list[str]:
     """Run the pending points, caching each result as it arrives; the failures' messages."""
-    todo = [(settings, circuit, point, key) for key, point in pending.items()]
+    # the folder and spinit, not the settings: those carry the run's file digests, 19 kB to pickle per task
+    todo = [(settings.build_dir, settings.spinit, circuit, point, key) for key, point in pending.items()]
     failures: list[str] = []
     context = multiprocessing.get_context("spawn")
     with context.Pool(worker_count(settings, circuit, len(todo))) as pool:
