@@ -19,6 +19,13 @@ class KitError(RuntimeError):
 
 
 @dataclass(frozen=True)
+class ModelCorner:
+    """The kit's model library and the process section a deck loads from it (the sample names it)."""
+    library: Path
+    process: str
+
+
+@dataclass(frozen=True)
 class Kit:
     name: str
     root: Path  # $PDK_ROOT/<name>
@@ -26,6 +33,9 @@ class Kit:
     @property
     def model_library(self) -> Path:
         return self.root / "libs.tech/combined/sky130.lib.spice"
+
+    def models(self, process: str) -> ModelCorner:
+        return ModelCorner(self.model_library, process)
 
     @property
     def spinit(self) -> Path:

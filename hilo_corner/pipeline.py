@@ -96,7 +96,8 @@ def characterise(sample: Sample, build: BuildPaths, workers: int) -> tuple[Libra
 def _characterise(sample: Sample, kit: Kit, header: LibertyHeader, build: BuildPaths, workers: int) -> tuple[LibraryModel, RunStats]:
     settings = RunSettings(build.root.resolve(), kit.spinit, workers)
     stats = RunStats()
-    thresholds = measure_thresholds(kit, sample.device_temperatures, settings, stats)
+    models = kit.models(sample.process)
+    thresholds = measure_thresholds(models, sample.device_temperatures, settings, stats)
 
     kit_netlist = kit.cell_netlist(sample.library)
     netlists = {short_name(c, sample.library): (kit_netlist, c) for c in sample.cells}
@@ -108,7 +109,7 @@ def _characterise(sample: Sample, kit: Kit, header: LibertyHeader, build: BuildP
         extra_netlists.append(extracted.netlist)
     specs = arc_specs(header, sample.cells, netlists)
     measurements = measure_arcs(
-        kit, header, specs, [kit_netlist, *extra_netlists], sample.all_conditions, thresholds, settings, stats
+        models, header, specs, [kit_netlist, *extra_netlists], sample.all_conditions, thresholds, settings, stats
     )
     save_measurements(build.measurements, measurements)
     write_atomic(build.simulations, json.dumps(stats.__dict__))

@@ -14,7 +14,7 @@ DEFAULT_SAMPLE = Path(__file__).resolve().parent.parent / "config" / "spine.toml
 ZERO_KELVIN = -273.15  # Celsius
 
 REQUIRED_KEYS = (
-    "kit", "library", "cells", "reference", "training_vdd", "training_temperature",
+    "kit", "process", "library", "cells", "reference", "training_vdd", "training_temperature",
     "unseen", "device_temperature", "corners",
 )
 OPTIONAL_KEYS = ("extracted_cells",)
@@ -41,6 +41,7 @@ class Condition:
 @dataclass(frozen=True)
 class Sample:
     kit: str
+    process: str  # the model library's section (tt, ss, ff...) every deck loads
     library: str
     cells: tuple[str, ...]
     extracted_cells: tuple[str, ...]
@@ -86,6 +87,7 @@ def load_sample(path: Path = DEFAULT_SAMPLE) -> Sample:
     _check_corner_names(corners, at("corners"))
     return Sample(
         kit=_text(raw["kit"], at("kit")),
+        process=_text(raw["process"], at("process")),
         library=_text(raw["library"], at("library")),
         cells=cells,
         extracted_cells=extracted,

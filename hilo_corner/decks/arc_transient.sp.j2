@@ -1,6 +1,6 @@
 * hilo-corner arc characterisation: every arc of the sample side by side, one input ramp each
 * point: T={{ temperature_c }} C; {{ analysis }}
-.lib "{{ model_library }}" tt
+.lib "{{ model_library }}" {{ process }}
 {% for netlist in netlists -%}
 .include "{{ netlist }}"
 {% endfor -%}

@@ -1,6 +1,6 @@
 * hilo-corner whole-path check: {{ top }} ({{ instances | length }} instances), {{ driven }} -> {{ output }}
 * point: T={{ temperature_c }} C; {{ analysis }}
-.lib "{{ model_library }}" tt
+.lib "{{ model_library }}" {{ process }}
 {% for netlist in netlists -%}
 .include "{{ netlist }}"
 {% endfor -%}

@@ -1,6 +1,6 @@
 * hilo-corner constant-current threshold: each device's gate swept at fixed |VDS|
 * point: T={{ temperature_c }} C; {{ analysis }}
-.lib "{{ model_library }}" tt
+.lib "{{ model_library }}" {{ process }}
 .option {{ options }}
 .option temp={{ temperature_c }}
 .param {% for name, value in params.items() %}{{ name }}={{ value }} {% endfor %}

@@ -2,33 +2,26 @@
 from __future__ import annotations
 
 import itertools
-import math
 import re
 from dataclasses import dataclass
-from decimal import ROUND_CEILING, ROUND_FLOOR, Decimal
+from typing import Callable
 from pathlib import Path
 
 import numpy as np
 
-from hilo_corner.kit import Kit, LibertyHeader
-from hilo_corner.measure.devices import ThresholdFit
+from hilo_corner.kit import LibertyHeader, ModelCorner
+from hilo_corner.grids import ShippedCorner, training_loads, training_slews
+from hilo_corner.measure.devices import OnCurrents
+from hilo_corner.measure.windows import Window, two_edge_window
 from hilo_corner.sample import Condition
 from hilo_corner.spice.decks import Circuit, Point
 from hilo_corner.spice.options import solver_options
 from hilo_corner.spice.runner import RunSettings, RunStats, run_points
+from hilo_corner.spice.session import SimulationError
 
 TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 SUPPLY_PINS = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
-# Window sizing: a deliberately pessimistic pull resistance, so every output settles
-# long before the next edge; a run that still fails is an error, never retried.
-PULL_RESISTANCE_AT_OVERDRIVE = 30e3  # ohms, series-stack worst case at 1 V overdrive
-PARASITIC_ALLOWANCE = 10e-15  # farads added to the load for sizing only
-SETTLE_TIME_CONSTANTS = 10
-POINTS_PER_WINDOW = 4000
-# Window times and the time step are rounded to this many significant digits, so that the last bit of a
-# threshold fit (numpy/scipy builds differ there) cannot change a deck and miss the cache.
-DECK_DIGITS = 3
-THERMAL_VOLTAGE_27C = 0.0259
+PARASITIC_ALLOWANCE = 10e-15  # farads added to the load for window sizing only
 # An arc run takes 0.1-0.5 s against 5-7 s to load the models: a worker pays off from about this many.
 RUNS_PER_WORKER = 16
 
@@ -87,8 +80,12 @@ def sensitizing_side_inputs(function: str, inputs: list[str], related_pin: str) 
     raise ValueError(f"{related_pin} never controls {function}")
 
 
-def arc_specs(header: LibertyHeader, cells: tuple[str, ...], netlists: dict[str, tuple[Path, str]]) -> list[ArcSpec]:
-    """Arcs as the shipped library lists them; `netlists` maps a label prefix to (netlist, subckt) per cell."""
+def arc_specs(
+    header: LibertyHeader, cells: tuple[str, ...], netlists: dict[str, tuple[Path, str]], corners: tuple[ShippedCorner, ...]
+) -> list[ArcSpec]:
+    """Arcs as the shipped library lists them, on the training grids; `netlists` maps a label prefix to
+    (netlist, subckt) per cell."""
+    slews = training_slews(corners)
     specs = []
     for prefix, (netlist, subckt) in netlists.items():
         cell = next(c for c in cells if subckt.startswith(c))
@@ -100,15 +97,14 @@ def arc_specs(header: LibertyHeader, cells: tuple[str, ...], netlists: dict[str,
             side = sensitizing_side_inputs(shipped.functions[arc.output_pin], inputs, arc.related_pin)
             wiring = {**SUPPLY_PINS, arc.related_pin: f"in_{label}", arc.output_pin: f"out_{label}"}
             wiring.update({pin: "vpwr" if high else "0" for pin, high in side.items()})
-            table = arc.tables["cell_rise"]
             specs.append(
                 ArcSpec(label, cell, subckt, arc.related_pin, arc.output_pin, arc.timing_sense,
-                        tuple(wiring[p] for p in ports), table.index_1, table.index_2)
+                        tuple(wiring[p] for p in ports), slews, training_loads(corners, cell))
             )
     return specs
 
 
-def arc_circuit(kit: Kit, header: LibertyHeader, specs: list[ArcSpec], netlists: list[Path]) -> Circuit:
+def arc_circuit(models: ModelCorner, header: LibertyHeader, specs: list[ArcSpec], netlists: list[Path]) -> Circuit:
     th = header.thresholds
     context = {
         "netlists": [str(n) for n in netlists],
@@ -122,20 +118,7 @@ def arc_circuit(kit: Kit, header: LibertyHeader, specs: list[ArcSpec], netlists:
     measures = tuple(
         f"{name}_{spec.label}" for spec in specs for name in (*TABLE_KINDS, "charge_rise", "charge_fall")
     )
-    return Circuit("arc_transient.sp.j2", context, measures, kit.model_library, RUNS_PER_WORKER)
-
-
-def pull_resistance(condition: Condition, thresholds: dict[str, ThresholdFit]) -> float:
-    """Pessimistic on-resistance for window sizing: alpha-power above threshold, exponential below."""
-    vt = max(fit.vt(condition.temperature) for fit in thresholds.values())
-    overdrive = condition.vdd - vt
-    kelvin = condition.temperature + 273.15
-    thermal = THERMAL_VOLTAGE_27C * kelvin / 300.15
-    floor = 4 * thermal
-    if overdrive >= floor:
-        return PULL_RESISTANCE_AT_OVERDRIVE / overdrive**1.5
-    # below threshold: current falls by e per n*kT/q (n = 1.5) of lost overdrive
-    return PULL_RESISTANCE_AT_OVERDRIVE / floor**1.5 * math.exp((floor - overdrive) / (1.5 * thermal))
+    return Circuit("arc_transient.sp.j2", context, measures, models, RUNS_PER_WORKER)
 
 
 def input_ramp(transition: float, header: LibertyHeader) -> float:
@@ -143,54 +126,66 @@ def input_ramp(transition: float, header: LibertyHeader) -> float:
     return transition / header.slew_derate_from_library / header.slew_fraction()
 
 
-def round_significant(value: float, rounding: str, digits: int = DECK_DIGITS) -> float:
-    """`value` (> 0) to `digits` significant digits in the direction `rounding` (a decimal rounding mode).
-    Decimal sees the float's exact binary value, so ROUND_CEILING never gives less than `value`."""
-    exact = Decimal(value)
-    return float(exact.quantize(Decimal(1).scaleb(exact.adjusted() - digits + 1), rounding=rounding))
-
-
-def arc_points(specs: list[ArcSpec], condition: Condition, header: LibertyHeader, thresholds: dict[str, ThresholdFit]) -> list[Point]:
+def arc_windows(
+    specs: list[ArcSpec], condition: Condition, header: LibertyHeader, on_currents: OnCurrents, stretch: float
+) -> list[Window]:
+    """One window per table entry, [index_1][index_2] flattened, for the slowest arc at that entry."""
     slews = specs[0].input_transitions
     if any(s.input_transitions != slews for s in specs):
         raise ValueError("arcs in one bench must share index_1")
-    resistance = pull_resistance(condition, thresholds)
-    points = []
+    windows = []
     for i, j in itertools.product(range(len(slews)), range(len(specs[0].loads))):
-        ramp = input_ramp(slews[i], header)
         worst_load = max(s.loads[j] for s in specs) + PARASITIC_ALLOWANCE
-        settle = ramp + SETTLE_TIME_CONSTANTS * resistance * worst_load
-        # windows rounded up, so none is shorter than computed, and the step down, so none has fewer points;
-        # the ramp is the index grid's own and stays exact
-        edge1 = round_significant(0.1 * ramp + 1e-12, ROUND_CEILING)
-        edge2 = round_significant(edge1 + settle, ROUND_CEILING)
-        stop = round_significant(edge2 + settle, ROUND_CEILING)
-        step = round_significant(stop / POINTS_PER_WINDOW, ROUND_FLOOR)
-        params = {"vdd": condition.vdd, "t_ramp": ramp, "t_edge1": edge1, "t_edge2": edge2, "t_stop": stop}
-        params.update({s.load_param: s.loads[j] for s in specs})
-        analysis = f"tran {step!r} {stop!r}"
-        points.append(Point(params, condition.temperature, analysis, solver_options(condition.vdd)))
+        output_time = on_currents.switching_time(condition.vdd, condition.temperature, worst_load)
+        windows.append(two_edge_window(input_ramp(slews[i] * stretch, header), output_time))
+    return windows
+
+
+def arc_points(
+    specs: list[ArcSpec], condition: Condition, header: LibertyHeader, on_currents: OnCurrents, stretch: float
+) -> list[Point]:
+    points = []
+    loads = len(specs[0].loads)  # every cell's training grid has as many loads
+    for k, window in enumerate(arc_windows(specs, condition, header, on_currents, stretch)):
+        params = {"vdd": condition.vdd, **window.params}
+        params.update({s.load_param: s.loads[k % loads] for s in specs})
+        points.append(Point(params, condition.temperature, window.analysis, solver_options(condition.vdd)))
     return points
 
 
+def check_settled(spec: ArcSpec, condition: Condition, windows: list[Window], rows: list[dict[str, float]], deck: str) -> None:
+    """Every output edge, as measured, ended well inside the window it was given, or the run is an error."""
+    for k, (window, row) in enumerate(zip(windows, rows)):
+        for edge in ("rise", "fall"):
+            delay, transition = row[f"cell_{edge}_{spec.label}"], row[f"{edge}_transition_{spec.label}"]
+            if not window.settled(delay, transition):
+                raise SimulationError(
+                    f"deck {deck}: {spec.label} {edge} at {condition.vdd} V, {condition.temperature} C, entry {k}: "
+                    f"delay {delay:.3g} s + transition {transition:.3g} s exceed half its {window.settle:.3g} s window"
+                )
+
+
 def measure_arcs(
-    kit: Kit,
+    models: ModelCorner,
     header: LibertyHeader,
     specs: list[ArcSpec],
     netlists: list[Path],
     conditions: tuple[Condition, ...],
-    thresholds: dict[str, ThresholdFit],
+    on_currents: OnCurrents,
+    stretch: Callable[[Condition], float],
     settings: RunSettings,
     stats: RunStats,
 ) -> list[ArcMeasurement]:
-    circuit = arc_circuit(kit, header, specs, netlists)
+    circuit = arc_circuit(models, header, specs, netlists)
     shape = (len(specs[0].input_transitions), len(specs[0].loads))
-    per_condition = [arc_points(specs, c, header, thresholds) for c in conditions]
+    per_condition = [arc_points(specs, c, header, on_currents, stretch(c)) for c in conditions]
     flat = run_points(settings, circuit, [p for pts in per_condition for p in pts], stats, "arcs")
     measurements = []
     for k, condition in enumerate(conditions):
         rows = flat[k * len(per_condition[0]) : (k + 1) * len(per_condition[0])]
+        windows = arc_windows(specs, condition, header, on_currents, stretch(condition))
         for spec in specs:
+            check_settled(spec, condition, windows, rows, f"{circuit.template} at {condition.vdd} V, {condition.temperature} C")
             tables = {kind: np.array([r[f"{kind}_{spec.label}"] for r in rows]).reshape(shape) for kind in TABLE_KINDS}
             charge_rise = np.mean([abs(r[f"charge_rise_{spec.label}"]) for r in rows])
             charge_fall = np.mean([abs(r[f"charge_fall_{spec.label}"]) for r in rows])

@@ -1,11 +1,13 @@
-"""Constant-current threshold extraction: VT(T) = VT0 - a*T (T in Celsius) per device, from our own sweeps."""
+"""Our own device sweeps: constant-current thresholds VT(T) = VT0 - a*T (T in Celsius) per device, and
+on-currents at |VGS| = |VDS| = V, which size transient windows and place the inversion regions."""
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 
 import numpy as np
 
-from hilo_corner.kit import Kit
+from hilo_corner.kit import ModelCorner
 from hilo_corner.spice.decks import Circuit, Point
 from hilo_corner.spice.options import solver_options
 from hilo_corner.spice.runner import RunSettings, RunStats, run_points
@@ -54,7 +56,7 @@ class ThresholdFit:
         return max(abs(self.vt(t) - v) for t, v in zip(self.temperatures, self.measured))
 
 
-def threshold_circuit(kit: Kit) -> Circuit:
+def threshold_circuit(models: ModelCorner) -> Circuit:
     devices = [
         {
             "label": d.label,
@@ -72,14 +74,14 @@ def threshold_circuit(kit: Kit) -> Circuit:
         template="device_threshold.sp.j2",
         context={"devices": devices},
         expected_measures=tuple(f"vth_{d.label}" for d in DEVICES),
-        model_library=kit.model_library,
+        models=models,
         runs_per_worker=SWEEPS_PER_WORKER,
     )
 
 
-def measure_thresholds(kit: Kit, temperatures: tuple[float, ...], settings: RunSettings, stats: RunStats) -> dict[str, ThresholdFit]:
+def measure_thresholds(models: ModelCorner, temperatures: tuple[float, ...], settings: RunSettings, stats: RunStats) -> dict[str, ThresholdFit]:
     points = [Point({"vds": DRAIN_BIAS}, t, "dc vgate 0 1.8 0.002", solver_options(DRAIN_BIAS)) for t in temperatures]
-    results = run_points(settings, threshold_circuit(kit), points, stats, "device sweeps")
+    results = run_points(settings, threshold_circuit(models), points, stats, "device sweeps")
     fits = {}
     for device in DEVICES:
         measured = np.array([r[f"vth_{device.label}"] for r in results])
@@ -88,3 +90,62 @@ def measure_thresholds(kit: Kit, temperatures: tuple[float, ...], settings: RunS
             device.label, device.model, float(intercept), float(-slope), tuple(temperatures), tuple(map(float, measured))
         )
     return fits
+
+
+# On-current sweep: supplies from well under the lowest training supply to above the highest, every 10 mV so
+# that gm/ID (d ln I / dV) is a clean central difference.
+ON_CURRENT_SUPPLIES = tuple(round(0.1 + 0.01 * k, 3) for k in range(191))  # 0.10 .. 2.00 V
+
+
+def _supply_name(volts: float) -> str:
+    return f"{round(volts * 1000):04d}mv"
+
+
+@dataclass(frozen=True)
+class OnCurrents:
+    """|ID| at |VGS| = |VDS| = V per device label: amperes on a [temperature][supply] grid of our sweeps."""
+    supplies: tuple[float, ...]
+    temperatures: tuple[float, ...]
+    current: dict[str, tuple[tuple[float, ...], ...]]
+
+    def at(self, label: str, vdd: float, temperature: float) -> float:
+        """Interpolated linearly in V and T on ln I (currents span eight decades), held at the sweep's edges."""
+        table = np.log(np.array(self.current[label]))
+        v = float(np.clip(vdd, self.supplies[0], self.supplies[-1]))
+        t = float(np.clip(temperature, self.temperatures[0], self.temperatures[-1]))
+        by_temperature = np.array([np.interp(v, self.supplies, row) for row in table])
+        return float(np.exp(np.interp(t, self.temperatures, by_temperature)))
+
+    def weakest(self, vdd: float, temperature: float) -> float:
+        return min(self.at(d.label, vdd, temperature) for d in DEVICES)
+
+    def switching_time(self, vdd: float, temperature: float, capacitance: float) -> float:
+        """C*V/I of the inverter's devices: the time scale of a gate's output edge, rise and fall averaged."""
+        return capacitance * vdd * 0.5 * sum(1.0 / self.at(d.label, vdd, temperature) for d in DEVICES)
+
+
+def on_current_circuit(models: ModelCorner) -> Circuit:
+    supplies = [(_supply_name(v), v) for v in ON_CURRENT_SUPPLIES]
+    devices = [
+        {"label": d.label, "model": d.model, "width_um": d.width_um, "length_um": d.length_um, "polarity": d.polarity}
+        for d in DEVICES
+    ]
+    measures = tuple(f"ion_{d.label}_{name}" for d in DEVICES for name, _ in supplies)
+    return Circuit("device_on_current.sp.j2", {"devices": devices, "supplies": supplies}, measures, models, SWEEPS_PER_WORKER)
+
+
+def measure_on_currents(models: ModelCorner, temperatures: tuple[float, ...], settings: RunSettings, stats: RunStats) -> OnCurrents:
+    top = ON_CURRENT_SUPPLIES[-1]
+    analysis = f"dc vsupply 0 {top + 0.01!r} 0.005"  # past the last measure: find ... at= fails on the end point
+    points = [Point({}, t, analysis, solver_options(ON_CURRENT_SUPPLIES[0])) for t in temperatures]
+    results = run_points(settings, on_current_circuit(models), points, stats, "device on-currents")
+    current = {}
+    for device in DEVICES:
+        rows = tuple(
+            tuple(abs(r[f"ion_{device.label}_{_supply_name(v)}"]) for v in ON_CURRENT_SUPPLIES) for r in results
+        )
+        bad = [(t, v) for t, row in zip(temperatures, rows) for v, i in zip(ON_CURRENT_SUPPLIES, row) if not i > 0 or not math.isfinite(i)]
+        if bad:
+            raise ValueError(f"{device.model}: no on-current at {bad[0][1]} V, {bad[0][0]} C (deck device_on_current.sp.j2)")
+        current[device.label] = rows
+    return OnCurrents(ON_CURRENT_SUPPLIES, tuple(temperatures), current)

@@ -9,6 +9,8 @@ from pathlib import Path
 
 import jinja2
 
+from hilo_corner.kit import ModelCorner
+
 TEMPLATE_DIR = Path(__file__).resolve().parent.parent / "decks"
 
 
@@ -24,8 +26,8 @@ class Circuit:
     """A template plus everything fixed while a session runs (netlists, instances, measurements)."""
     template: str
     context: dict = field(hash=False)
-    expected_measures: tuple[str, ...] = ()
-    model_library: Path = Path()
+    expected_measures: tuple[str, ...]
+    models: ModelCorner
     # Fewest pending runs worth a worker of its own: a worker spends 5-7 CPU-seconds loading the models,
     # so short runs (a 50-90 ms device sweep) go faster in one session than spread over many.
     runs_per_worker: int = 1
@@ -47,7 +49,8 @@ def render(circuit: Circuit, point: Point) -> str:
         temperature_c=point.temperature_c,
         analysis=point.analysis,
         options=" ".join(f"{name}={value!r}" for name, value in point.options.items()),
-        model_library=circuit.model_library,
+        model_library=circuit.models.library,
+        process=circuit.models.process,
     )
 
 

@@ -187,4 +187,4 @@ def path_figures(build: Build, workers: int) -> list[PathResult]:
     header = read_liberty_header(kit.liberty(library=build.sample.library), ())
     settings = RunSettings(build.paths.root.resolve(), kit.spinit, workers)
     libraries = {corner: build.merged_liberty(corner) for corner in build.sample.corners}
-    return check_paths(kit, header, CHAIN, libraries, settings, RunStats())
+    return check_paths(kit, build.sample.process, header, CHAIN, libraries, settings, RunStats())

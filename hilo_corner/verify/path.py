@@ -58,7 +58,7 @@ class PathResult:
         return bool(path_passes(self.sta_rise, self.spice_rise) and path_passes(self.sta_fall, self.spice_fall))
 
 
-def chain_circuit(kit: Kit, header: LibertyHeader, netlist: Netlist, case: PathCase) -> Circuit:
+def chain_circuit(kit: Kit, process: str, header: LibertyHeader, netlist: Netlist, case: PathCase) -> Circuit:
     cell_netlist = kit.cell_netlist()
     instances = []
     for inst in netlist.instances:
@@ -86,7 +86,7 @@ def chain_circuit(kit: Kit, header: LibertyHeader, netlist: Netlist, case: PathC
         "output_threshold": th["output_threshold_pct_rise"] / 100,
     }
     measures = ("path_rise", "path_fall", "out_at_edge2", "out_at_stop")
-    return Circuit("chain_transient.sp.j2", context, measures, kit.model_library, RUNS_PER_WORKER)
+    return Circuit("chain_transient.sp.j2", context, measures, kit.models(process), RUNS_PER_WORKER)
 
 
 def chain_point(condition: Condition, case: PathCase, header: LibertyHeader) -> Point:
@@ -99,10 +99,10 @@ def chain_point(condition: Condition, case: PathCase, header: LibertyHeader) -> 
 
 
 def simulate_path(
-    kit: Kit, header: LibertyHeader, case: PathCase, conditions: list[Condition], settings: RunSettings, stats: RunStats
+    kit: Kit, process: str, header: LibertyHeader, case: PathCase, conditions: list[Condition], settings: RunSettings, stats: RunStats
 ) -> list[dict[str, float]]:
     netlist = parse_netlist(case.verilog)
-    circuit = chain_circuit(kit, header, netlist, case)
+    circuit = chain_circuit(kit, process, header, netlist, case)
     results = run_points(settings, circuit, [chain_point(c, case, header) for c in conditions], stats, "whole paths")
     for condition, values in zip(conditions, results):
         ends = sorted((values["out_at_edge2"], values["out_at_stop"]))
@@ -143,12 +143,12 @@ def sta_path_delays(liberty: Path, case: PathCase, header: LibertyHeader, sta: s
 
 
 def check_paths(
-    kit: Kit, header: LibertyHeader, case: PathCase, libraries: dict[Condition, Path], settings: RunSettings,
+    kit: Kit, process: str, header: LibertyHeader, case: PathCase, libraries: dict[Condition, Path], settings: RunSettings,
     stats: RunStats,
 ) -> list[PathResult]:
     """One PathResult per corner; `libraries` maps each corner's Condition to its merged Liberty file."""
     conditions = list(libraries)
-    spice = simulate_path(kit, header, case, conditions, settings, stats)
+    spice = simulate_path(kit, process, header, case, conditions, settings, stats)
     results = []
     for condition, values in zip(conditions, spice):
         sta_rise, sta_fall, report = sta_path_delays(libraries[condition], case, header)

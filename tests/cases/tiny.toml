@@ -1,6 +1,7 @@
 # A sample small enough to characterise inside a test: inv_1 alone, a 2 x 2 training grid.
 # Used to kill, poison, lock and resume characterise runs; its figures are not the mission's.
 kit = "sky130A"
+process = "tt"
 library = "sky130_fd_sc_hd"
 cells = ["sky130_fd_sc_hd__inv_1"]
 extracted_cells = []

@@ -1,0 +1,119 @@
+"""Index grids: the shipped corner files' own grids where the shipped corners reach, stretched below them.
+
+Rule for a written corner (stated in every Liberty header and in the report):
+- inside the shipped corners' supply range, the grids of the nearest shipped corner file: nearest in supply,
+  then in temperature (supply moves delay far more than temperature does there);
+- below it, the lowest shipped supply's file (nearest in temperature), index_2 (loads) kept, and index_1,
+  max_transition and default_max_transition stretched by the corner's own delay ratio to that file's corner,
+  so that the table spans the slews the cells produce there.
+
+The delay ratio comes from our own on-current sweeps: C*V/I of the inverter's devices (OnCurrents).
+Training runs use one grid per cell for every (V, T): index_1 from the fastest to the slowest shipped input
+transition, in the same stretched (normalised) time, and index_2 over every shipped load of the cell.
+"""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from hilo_corner.kit import Kit, read_liberty_header
+from hilo_corner.measure.devices import OnCurrents
+from hilo_corner.sample import Condition
+
+TRAINING_SLEWS = 8  # geometric from the fastest to the slowest shipped index_1: ratio 2.7 between points
+TRAINING_LOADS = 7  # geometric over every shipped load of the cell
+# The delay ratio is taken at one load for every corner: any fixed load gives the same C*V/I ratio.
+RATIO_LOAD = 10e-15  # farads
+_CORNER_FILE = re.compile(r"__(?P<process>[a-z]+)_(?P<temperature>n?\d+)C_(?P<vdd>\d+v\d+)\.lib$")
+
+
+@dataclass(frozen=True)
+class CellGrid:
+    """One cell's index grids in one shipped corner file (seconds, farads)."""
+    index_1: tuple[float, ...]
+    index_2: dict[str, tuple[float, ...]]  # output pin -> loads
+
+
+@dataclass(frozen=True)
+class ShippedCorner:
+    """A shipped corner file's grids: what a corner written near it takes over."""
+    file: str
+    vdd: float
+    temperature: float
+    default_max_transition: float  # seconds
+    cells: dict[str, CellGrid]
+
+
+@dataclass(frozen=True)
+class CornerGrid:
+    """The grids a written corner uses, and where they came from."""
+    source: str  # the shipped file, and the stretch when below the shipped supplies
+    stretch: float  # 1 inside the shipped range
+    default_max_transition: float
+    cells: dict[str, CellGrid]
+
+
+def shipped_corner_files(kit: Kit, library: str) -> list[Path]:
+    """Every shipped corner file of the library (the ccsnoise copies repeat a corner's grids)."""
+    folder = kit.liberty(library=library).parent
+    return sorted(p for p in folder.glob(f"{library}__*.lib") if _CORNER_FILE.search(p.name))
+
+
+def read_shipped_corners(kit: Kit, library: str, cells: tuple[str, ...]) -> tuple[ShippedCorner, ...]:
+    corners = []
+    for path in shipped_corner_files(kit, library):
+        header = read_liberty_header(path, cells)
+        grids = {}
+        for name, cell in header.cells.items():
+            first = cell.arcs[0].tables["cell_rise"]
+            loads = {arc.output_pin: arc.tables["cell_rise"].index_2 for arc in cell.arcs}
+            grids[name] = CellGrid(first.index_1, loads)
+        corners.append(ShippedCorner(path.name, header.nom_voltage, header.nom_temperature, header.default_max_transition, grids))
+    return tuple(corners)
+
+
+def lowest_supply(shipped: tuple[ShippedCorner, ...]) -> float:
+    return min(c.vdd for c in shipped)
+
+
+def delay_ratio(on_currents: OnCurrents, condition: Condition, reference: Condition) -> float:
+    return on_currents.switching_time(condition.vdd, condition.temperature, RATIO_LOAD) / on_currents.switching_time(
+        reference.vdd, reference.temperature, RATIO_LOAD
+    )
+
+
+def slew_stretch(on_currents: OnCurrents, shipped: tuple[ShippedCorner, ...], condition: Condition) -> float:
+    """1 inside the shipped supplies; below them, the delay ratio to the lowest shipped supply at this T."""
+    floor = lowest_supply(shipped)
+    if condition.vdd >= floor:
+        return 1.0
+    return max(1.0, delay_ratio(on_currents, condition, Condition(floor, condition.temperature)))
+
+
+def nearest_shipped(shipped: tuple[ShippedCorner, ...], condition: Condition) -> ShippedCorner:
+    vdd = max(condition.vdd, lowest_supply(shipped))
+    return min(shipped, key=lambda c: (round(abs(c.vdd - vdd), 6), abs(c.temperature - condition.temperature), c.file))
+
+
+def corner_grid(on_currents: OnCurrents, shipped: tuple[ShippedCorner, ...], condition: Condition) -> CornerGrid:
+    source = nearest_shipped(shipped, condition)
+    stretch = slew_stretch(on_currents, shipped, condition)
+    cells = {
+        name: CellGrid(tuple(s * stretch for s in grid.index_1), grid.index_2) for name, grid in source.cells.items()
+    }
+    described = source.file if stretch == 1.0 else f"{source.file}, index_1 stretched x{stretch:.4g}"
+    return CornerGrid(described, stretch, source.default_max_transition * stretch, cells)
+
+
+def training_slews(shipped: tuple[ShippedCorner, ...]) -> tuple[float, ...]:
+    """Normalised input transitions: actual ones at a corner are these times the corner's stretch."""
+    every = [s for c in shipped for g in c.cells.values() for s in g.index_1]
+    return tuple(float(s) for s in np.geomspace(min(every), max(every), TRAINING_SLEWS))
+
+
+def training_loads(shipped: tuple[ShippedCorner, ...], cell: str) -> tuple[float, ...]:
+    every = [x for c in shipped for loads in c.cells[cell].index_2.values() for x in loads]
+    return tuple(float(x) for x in np.geomspace(min(every), max(every), TRAINING_LOADS))

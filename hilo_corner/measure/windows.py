@@ -1,0 +1,74 @@
+"""Transient windows sized from a predicted output time, so a run costs about the same at any supply.
+
+Delays span eight decades over 0.40..1.95 V and -40..125 C. A window sized from a pessimistic bound was
+6,500-33,000 times the delay at 0.4 V, and since ngspice's smallest step is 1e-11 of its largest, that step
+outgrew the input ramp ("timestep too small"). Here the window is the ramp plus a multiple of the predicted
+output time, and the largest step is bounded by the ramp and the output time as well as by the window.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from decimal import ROUND_CEILING, ROUND_FLOOR, Decimal
+
+# Window times and the step are rounded to this many significant digits, so that the last bit of a predicted
+# time (numpy/scipy builds differ there) cannot change a deck and miss the cache.
+DECK_DIGITS = 3
+POINTS_PER_WINDOW = 4000
+# Output times per settling window: the prediction is C*V/I of the inverter's devices at |VGS| = |VDS| = VDD,
+# about three times inv_1's delay; twenty covers a stack of four and the tail of a slow subthreshold edge.
+SETTLE_MULTIPLE = 20
+# ngspice's smallest step is 1e-11 of its largest: keeping the largest under 1e6 input ramps and output times
+# keeps the smallest under 1e-5 of either. A tighter bound buys nothing: ngspice already cuts its step at each
+# corner of the input ramp, and bounding the step by the ramp itself cost up to 2 million steps a run where the
+# load is slow to charge and the ramp fast.
+STEP_LIMIT_PER_EDGE = 1e6
+# An output edge must be over (delay plus transition measured) within this fraction of its settling window.
+SETTLED_FRACTION = 0.5
+
+
+def round_significant(value: float, rounding: str, digits: int = DECK_DIGITS) -> float:
+    """`value` (> 0) to `digits` significant digits in the direction `rounding` (a decimal rounding mode).
+    Decimal sees the float's exact binary value, so ROUND_CEILING never gives less than `value`."""
+    exact = Decimal(value)
+    return float(exact.quantize(Decimal(1).scaleb(exact.adjusted() - digits + 1), rounding=rounding))
+
+
+@dataclass(frozen=True)
+class Window:
+    """Input edges at edge1 and edge2, each a full-swing ramp of `ramp` seconds; the run stops at `stop`."""
+    ramp: float
+    edge1: float
+    edge2: float
+    stop: float
+    step: float
+
+    @property
+    def settle(self) -> float:
+        """Time each output edge has to finish after its input edge starts."""
+        return self.edge2 - self.edge1
+
+    @property
+    def analysis(self) -> str:
+        return f"tran {self.step!r} {self.stop!r}"
+
+    @property
+    def params(self) -> dict[str, float]:
+        return {"t_ramp": self.ramp, "t_edge1": self.edge1, "t_edge2": self.edge2, "t_stop": self.stop}
+
+    def settled(self, delay: float, transition: float) -> bool:
+        """The check after a run: the output edge, as measured, ended well inside its window."""
+        return abs(delay) + abs(transition) <= SETTLED_FRACTION * self.settle
+
+
+def two_edge_window(ramp: float, output_time: float, multiple: float = SETTLE_MULTIPLE) -> Window:
+    """A window for two input edges, each followed by `multiple` predicted output times after its ramp.
+
+    Windows round up, so none is shorter than computed, and the step down, so none has fewer points; the
+    ramp is the index grid's own and stays exact.
+    """
+    settle = ramp + multiple * output_time
+    edge1 = round_significant(0.1 * ramp, ROUND_CEILING)
+    edge2 = round_significant(edge1 + settle, ROUND_CEILING)
+    stop = round_significant(edge2 + settle, ROUND_CEILING)
+    step = round_significant(min(stop / POINTS_PER_WINDOW, STEP_LIMIT_PER_EDGE * min(ramp, output_time)), ROUND_FLOOR)
+    return Window(ramp, edge1, edge2, stop, step)
