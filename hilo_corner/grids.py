@@ -23,6 +23,12 @@ from hilo_corner.kit import Kit, read_liberty_header
 from hilo_corner.measure.devices import OnCurrents
 from hilo_corner.sample import Condition
 
+GRID_RULE = (
+    "inside the shipped corners' supply range, those of the nearest shipped corner file (nearest in supply, then "
+    "in temperature); below it, the lowest-supply file's, index_2 kept and index_1, max_transition and "
+    "default_max_transition stretched by this corner's delay ratio to that file's supply at this temperature "
+    "(C*V/I of the inverter's devices from our on-current sweeps)."
+)
 TRAINING_SLEWS = 8  # geometric from the fastest to the slowest shipped index_1: ratio 2.7 between points
 TRAINING_LOADS = 7  # geometric over every shipped load of the cell
 # The delay ratio is taken at one load for every corner: any fixed load gives the same C*V/I ratio.

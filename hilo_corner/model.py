@@ -2,19 +2,22 @@
 from __future__ import annotations
 
 import json
+import math
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 from hilo_corner.files import write_atomic
-from hilo_corner.fit.logical_effort import PULLING_DEVICE, GFit, fit_g
-from hilo_corner.fit.tables import TableFit, TrainingGrid, fit_table
-from hilo_corner.measure.arcs import TABLE_KINDS, ArcMeasurement, ArcSpec
-from hilo_corner.measure.devices import ThresholdFit
+from hilo_corner.fit.logical_effort import BLEND_HALF_WIDTH, PULLING_DEVICE, REGIONS, RegionFit
+from hilo_corner.fit.regions import RegionBoundaries
+from hilo_corner.fit.tables import TableFit, TrainingGrid, resample
+from hilo_corner.grids import CornerGrid, ShippedCorner, corner_grid, slew_stretch
+from hilo_corner.measure.devices import OnCurrents, ThresholdFit
 from hilo_corner.sample import Condition
+from hilo_corner.serial import from_plain
 
-# g is measured at the fastest input and a fan-out-of-about-four load (index_2 entry 4).
+# g is measured at the fastest input and the fourth load of the training grid (index_2 entry 4).
 NOMINAL_ENTRY = (0, 3)
 
 
@@ -22,11 +25,9 @@ class ModelError(ValueError):
     """A model file that does not read back whole; the message names it."""
 
 
-# How far past the fitted range --extrapolate may go: two thirds of a supply step (0.075 V) and under half
-# a temperature step (27.5 C). Outside the grid the residual is held at the edge and errors grow at once:
-# direct ngspice runs at the four corners of this margin kept the median table entry within the
-# unseen-point allowance (5 % or 2 ps; median 0.13..0.58 of it, worst 8.6x on slow-input entries) and pin
-# capacitance within 2 %. At 0.1 V and 25 C past (1.4 V, -65 C) the median was 1.3x, 56 % of entries over.
+# How far past the fitted range --extrapolate may go. Outside the grid what the model leaves out is held
+# at the edge and errors grow at once: at 1.5..1.95 V, direct ngspice runs at 0.05 V and 12.5 C past the
+# grid kept the median table entry within the unseen-point allowance; at 0.1 V and 25 C past, 1.3x it.
 EXTRAPOLATION_MARGIN_VDD = 0.05  # volts
 EXTRAPOLATION_MARGIN_TEMPERATURE = 12.5  # Celsius
 
@@ -37,14 +38,40 @@ class OutOfRangeError(ValueError):
 
 @dataclass(frozen=True)
 class PinCapacitance:
-    """Input pin capacitance (farads), linear in V and T: c0 + c1*V + c2*T, rise and fall apart."""
-    rise: tuple[float, float, float]
-    fall: tuple[float, float, float]
-    worst_fit_error: float
+    """Input pin capacitance (farads) at each training node, rise and fall apart, joined by the grid's splines."""
+    rise: tuple  # [vdd][temperature]
+    fall: tuple
+    worst_spread: float  # largest over smallest node value, for the report
 
-    def at(self, condition: Condition) -> tuple[float, float]:
-        basis = np.array([1.0, condition.vdd, condition.temperature])
-        return float(np.dot(self.rise, basis)), float(np.dot(self.fall, basis))
+    def at(self, grid: TrainingGrid, condition: Condition) -> tuple[float, float]:
+        return (
+            float(grid.at(np.array(self.rise), condition.vdd, condition.temperature)),
+            float(grid.at(np.array(self.fall), condition.vdd, condition.temperature)),
+        )
+
+
+def _smoothstep(x):
+    x = np.clip(x, 0.0, 1.0)
+    return x * x * (3 - 2 * x)
+
+
+@dataclass(frozen=True)
+class EdgeModel:
+    """One arc edge's logical effort region by region, with the pulling device whose regions it follows."""
+    device: str
+    fits: dict[str, RegionFit]
+
+    def delay(self, vdd: float, temperature: float, thresholds: dict[str, ThresholdFit], boundaries: RegionBoundaries) -> float:
+        """tau_r * g_r in the region (V, T) lies in; across a boundary the two regions' delays blend in log."""
+        vt = thresholds[self.device]
+        limits = boundaries.supplies(self.device, temperature)
+        log_delay = math.log(float(self.fits[REGIONS[0]].delay(vdd, temperature, vt)))
+        for upper, limit in zip(REGIONS[1:], limits):
+            weight = float(_smoothstep((vdd - limit + BLEND_HALF_WIDTH) / (2 * BLEND_HALF_WIDTH)))
+            if weight > 0:
+                above = math.log(float(self.fits[upper].delay(vdd, temperature, vt)))
+                log_delay = (1 - weight) * log_delay + weight * above
+        return math.exp(log_delay)
 
 
 @dataclass(frozen=True)
@@ -54,19 +81,15 @@ class ArcModel:
     related_pin: str
     output_pin: str
     timing_sense: str
-    input_transitions: tuple[float, ...]
-    loads: tuple[float, ...]
-    g_rise: GFit
-    g_fall: GFit
+    input_transitions: tuple[float, ...]  # training index_1, normalised: times the corner's stretch in seconds
+    loads: tuple[float, ...]  # training index_2, farads
+    rise: EdgeModel
+    fall: EdgeModel
     tables: dict[str, TableFit]  # Liberty table kind -> fit
 
-    def g_fit(self, kind: str) -> GFit:
-        return carrying_fit(kind, self.g_rise, self.g_fall)
-
-
-def carrying_fit(kind: str, g_rise: GFit, g_fall: GFit) -> GFit:
-    """The logical effort that carries a table: the pull-up's for rising outputs, the pull-down's for falling."""
-    return g_rise if PULLING_DEVICE[kind] == "pfet" else g_fall
+    def edge(self, kind: str) -> EdgeModel:
+        """The logical effort that carries a table: the pull-up's for rising outputs, the pull-down's for falling."""
+        return self.rise if PULLING_DEVICE[kind] == "pfet" else self.fall
 
 
 @dataclass(frozen=True)
@@ -82,9 +105,12 @@ class CellModel:
 class LibraryModel:
     """Everything the writers need; every number traces to our own runs."""
     kit: str
-    reference: Condition
-    tau: float  # seconds: inv_1 mean of cell_rise and cell_fall at NOMINAL_ENTRY and the reference
+    process: str
+    references: dict[str, Condition]  # region -> where g is 1 for inv_1
     thresholds: dict[str, ThresholdFit]
+    on_currents: OnCurrents
+    boundaries: RegionBoundaries
+    shipped: tuple[ShippedCorner, ...]  # the shipped corner files' grids, which written corners take over
     grid: TrainingGrid
     cells: dict[str, CellModel] = field(default_factory=dict)
 
@@ -104,10 +130,34 @@ class LibraryModel:
             (self.temperature_range[0] - EXTRAPOLATION_MARGIN_TEMPERATURE, self.temperature_range[1] + EXTRAPOLATION_MARGIN_TEMPERATURE),
         )
 
-    def table(self, arc: ArcModel, kind: str, condition: Condition) -> np.ndarray:
-        """The arc's `kind` table (seconds, [index_1][index_2]) at any (V, T)."""
-        tau_g = self.tau * float(arc.g_fit(kind).g(condition.vdd, condition.temperature, self.thresholds))
-        return arc.tables[kind].at(self.grid, condition.vdd, condition.temperature, tau_g)
+    def stretch(self, condition: Condition) -> float:
+        return slew_stretch(self.on_currents, self.shipped, condition)
+
+    def corner_grid(self, condition: Condition) -> CornerGrid:
+        return corner_grid(self.on_currents, self.shipped, condition)
+
+    def delay(self, arc: ArcModel, kind: str, condition: Condition) -> float:
+        """The arc edge's modelled delay D at (V, T): what its tables are carried relative to."""
+        return arc.edge(kind).delay(condition.vdd, condition.temperature, self.thresholds, self.boundaries)
+
+    def training_table(self, arc: ArcModel, kind: str, condition: Condition) -> tuple[tuple[float, ...], tuple[float, ...], np.ndarray]:
+        """(index_1 s, index_2 F, values s) of the arc's `kind` table at (V, T) on its training grid."""
+        values = arc.tables[kind].at(self.grid, condition.vdd, condition.temperature, self.delay(arc, kind, condition))
+        stretch = self.stretch(condition)
+        return tuple(s * stretch for s in arc.input_transitions), arc.loads, values
+
+    def table(self, arc: ArcModel, kind: str, condition: Condition, index_1, index_2) -> np.ndarray:
+        """The arc's `kind` table at (V, T) on any index grid inside the training one ([index_1][index_2])."""
+        slews, loads, values = self.training_table(arc, kind, condition)
+        return resample(values, slews, loads, np.asarray(index_1), np.asarray(index_2))
+
+    def written_indices(self, arc: ArcModel, condition: Condition) -> tuple[tuple[float, ...], tuple[float, ...]]:
+        """The index grids a written corner uses for this arc (grids.py states the rule)."""
+        grid = self.corner_grid(condition).cells[arc.cell]
+        return grid.index_1, grid.index_2[arc.output_pin]
+
+    def capacitance(self, cell: str, pin: str, condition: Condition) -> tuple[float, float]:
+        return self.cells[cell].pins[pin].at(self.grid, condition)
 
     def check_range(self, condition: Condition, extrapolate: bool) -> bool:
         """True when the corner is an extrapolation; refuses it unless allowed, and past the margins always."""
@@ -137,70 +187,6 @@ class LibraryModel:
     @staticmethod
     def load(path: Path) -> LibraryModel:
         try:
-            return LibraryModel._parse(json.loads(path.read_text()))
+            return from_plain(LibraryModel, json.loads(path.read_text()))
         except (OSError, UnicodeDecodeError, ValueError, KeyError, TypeError, AttributeError, IndexError) as error:
             raise ModelError(f"{path} does not read back ({type(error).__name__}: {error})") from None
-
-    @staticmethod
-    def _parse(raw: dict) -> LibraryModel:
-        cond = lambda d: Condition(**d)  # noqa: E731
-        cells = {}
-        for name, cell in raw["cells"].items():
-            arcs = tuple(
-                ArcModel(
-                    **{k: v for k, v in arc.items() if k not in ("g_rise", "g_fall", "tables", "input_transitions", "loads")},
-                    input_transitions=tuple(arc["input_transitions"]),
-                    loads=tuple(arc["loads"]),
-                    g_rise=GFit(**{**arc["g_rise"], "a": tuple(arc["g_rise"]["a"])}),
-                    g_fall=GFit(**{**arc["g_fall"], "a": tuple(arc["g_fall"]["a"])}),
-                    tables={kind: TableFit(**fit) for kind, fit in arc["tables"].items()},
-                )
-                for arc in cell["arcs"]
-            )
-            pins = {p: PinCapacitance(tuple(c["rise"]), tuple(c["fall"]), c["worst_fit_error"]) for p, c in cell["pins"].items()}
-            cells[name] = CellModel(name, cell["function"], cell["area"], pins, arcs)
-        return LibraryModel(
-            kit=raw["kit"],
-            reference=cond(raw["reference"]),
-            tau=raw["tau"],
-            thresholds={k: ThresholdFit(**{**v, "temperatures": tuple(v["temperatures"]), "measured": tuple(v["measured"])}) for k, v in raw["thresholds"].items()},
-            grid=TrainingGrid(tuple(raw["grid"]["vdd"]), tuple(raw["grid"]["temperature"])),
-            cells=cells,
-        )
-
-
-def reference_tau(measurements: list[ArcMeasurement], reference_label: str, reference: Condition) -> float:
-    ref = next(m for m in measurements if m.label == reference_label and m.condition == reference)
-    return 0.5 * float(ref.tables["cell_rise"][NOMINAL_ENTRY] + ref.tables["cell_fall"][NOMINAL_ENTRY])
-
-
-def fit_pin_capacitance(rows: list[ArcMeasurement]) -> PinCapacitance:
-    basis = np.array([[1.0, m.condition.vdd, m.condition.temperature] for m in rows])
-    fits, worst = [], 0.0
-    for values in (np.array([m.rise_capacitance for m in rows]), np.array([m.fall_capacitance for m in rows])):
-        coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
-        worst = max(worst, float(np.max(np.abs(basis @ coefficients / values - 1))))
-        fits.append(tuple(float(c) for c in coefficients))
-    return PinCapacitance(fits[0], fits[1], worst)
-
-
-def fit_arc(spec: ArcSpec, rows: list[ArcMeasurement], grid: TrainingGrid, tau: float, thresholds: dict[str, ThresholdFit]) -> ArcModel:
-    """rows: the arc's measurements at every grid node."""
-    at_node = {m.condition: m for m in rows}
-    nodes = [[at_node[Condition(v, t)] for t in grid.temperature] for v in grid.vdd]
-    flat = [m for row in nodes for m in row]
-    vdd = np.array([m.condition.vdd for m in flat])
-    temperature = np.array([m.condition.temperature for m in flat])
-    g = {kind: np.array([m.tables[kind][NOMINAL_ENTRY] for m in flat]) / tau for kind in ("cell_rise", "cell_fall")}
-    g_rise = fit_g(vdd, temperature, g["cell_rise"], thresholds["pfet"])
-    g_fall = fit_g(vdd, temperature, g["cell_fall"], thresholds["nfet"])
-    v_mesh, t_mesh = grid.mesh()
-    tables = {}
-    for kind in TABLE_KINDS:
-        tau_g = tau * carrying_fit(kind, g_rise, g_fall).g(v_mesh, t_mesh, thresholds)
-        measured = np.array([[m.tables[kind] for m in row] for row in nodes])
-        tables[kind] = fit_table(measured, tau_g)
-    return ArcModel(
-        spec.label, spec.cell, spec.related_pin, spec.output_pin, spec.timing_sense,
-        spec.input_transitions, spec.loads, g_rise, g_fall, tables,
-    )

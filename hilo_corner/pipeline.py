@@ -10,11 +10,14 @@ import numpy as np
 
 from hilo_corner.extract.magic import extract_with_parasitics
 from hilo_corner.files import exclusive, write_atomic
+from hilo_corner.fit.cells import fit_arc, reference_taus
+from hilo_corner.fit.regions import region_boundaries
 from hilo_corner.fit.tables import TrainingGrid
+from hilo_corner.grids import ShippedCorner, read_shipped_corners, slew_stretch
 from hilo_corner.kit import Kit, LibertyHeader, find_kit, read_liberty_header
 from hilo_corner.measure.arcs import ArcMeasurement, ArcSpec, arc_specs, measure_arcs
-from hilo_corner.measure.devices import ThresholdFit, measure_thresholds
-from hilo_corner.model import CellModel, LibraryModel, ModelError, fit_pin_capacitance, fit_arc, reference_tau
+from hilo_corner.measure.devices import OnCurrents, ThresholdFit, measure_on_currents, measure_thresholds
+from hilo_corner.model import CellModel, LibraryModel, ModelError
 from hilo_corner.progress import say
 from hilo_corner.sample import Condition, Sample
 from hilo_corner.spice.runner import RunSettings, RunStats
@@ -22,7 +25,7 @@ from hilo_corner.tools import check_tools
 
 EXTRACTED_SUFFIX = "_extracted"
 PACKAGE = Path(__file__).resolve().parent
-FIT_SOURCES = (PACKAGE / "model.py", PACKAGE / "charter.py", *(PACKAGE / "fit").glob("*.py"))
+FIT_SOURCES = (PACKAGE / "model.py", PACKAGE / "charter.py", PACKAGE / "grids.py", PACKAGE / "serial.py", *(PACKAGE / "fit").glob("*.py"))
 
 
 @dataclass(frozen=True)
@@ -98,6 +101,8 @@ def _characterise(sample: Sample, kit: Kit, header: LibertyHeader, build: BuildP
     stats = RunStats()
     models = kit.models(sample.process)
     thresholds = measure_thresholds(models, sample.device_temperatures, settings, stats)
+    on_currents = measure_on_currents(models, sample.device_temperatures, settings, stats)
+    shipped = read_shipped_corners(kit, sample.library, sample.cells)
 
     kit_netlist = kit.cell_netlist(sample.library)
     netlists = {short_name(c, sample.library): (kit_netlist, c) for c in sample.cells}
@@ -107,9 +112,10 @@ def _characterise(sample: Sample, kit: Kit, header: LibertyHeader, build: BuildP
         extracted = extract_with_parasitics(kit.root.parent, kit.name, cell, sample.library, build.extraction.resolve())
         netlists[short_name(cell, sample.library) + EXTRACTED_SUFFIX] = (extracted.netlist, f"{cell}__extracted")
         extra_netlists.append(extracted.netlist)
-    specs = arc_specs(header, sample.cells, netlists)
+    specs = arc_specs(header, sample.cells, netlists, shipped)
     measurements = measure_arcs(
-        models, header, specs, [kit_netlist, *extra_netlists], sample.all_conditions, thresholds, settings, stats
+        models, header, specs, [kit_netlist, *extra_netlists], sample.all_conditions, on_currents,
+        lambda condition: slew_stretch(on_currents, shipped, condition), settings, stats,
     )
     save_measurements(build.measurements, measurements)
     write_atomic(build.simulations, json.dumps(stats.__dict__))
@@ -119,7 +125,7 @@ def _characterise(sample: Sample, kit: Kit, header: LibertyHeader, build: BuildP
         return reused, stats
 
     say(f"fitting: {len(sample.cells)} cells, {len(specs)} arcs")
-    model = fit_model(sample, kit, header, specs, measurements, thresholds)
+    model = fit_model(sample, kit, header, specs, measurements, thresholds, on_currents, shipped)
     model.save(build.model)
     write_atomic(build.fit_digest, digest)
     return model, stats
@@ -138,30 +144,36 @@ def _reusable_model(build: BuildPaths, digest: str) -> LibraryModel | None:
 
 def fit_model(
     sample: Sample, kit: Kit, header: LibertyHeader, specs: list[ArcSpec], measurements: list[ArcMeasurement],
-    thresholds: dict[str, ThresholdFit],
+    thresholds: dict[str, ThresholdFit], on_currents: OnCurrents, shipped: tuple[ShippedCorner, ...],
 ) -> LibraryModel:
     reference_label = next(s.label for s in specs if s.cell == sample.cells[0] and EXTRACTED_SUFFIX not in s.label)
-    tau = reference_tau(measurements, reference_label, sample.reference)
+    taus = reference_taus(measurements, reference_label, sample.references)
+    boundaries = region_boundaries(on_currents)
     grid = TrainingGrid(sample.training_vdd, sample.training_temperature)
     training = set(sample.training)
     cells = {}
     for cell in sample.cells:
-        cell_specs = [s for s in specs if s.subckt == cell]
-        rows = {s.label: [m for m in measurements if m.label == s.label and m.condition in training] for s in cell_specs}
+        fitted = [
+            fit_arc(s, [m for m in measurements if m.label == s.label and m.condition in training], grid, taus, thresholds, boundaries)
+            for s in specs if s.subckt == cell
+        ]
         cells[cell] = CellModel(
             name=cell,
             function=header.cells[cell].functions,
             area=kit.cell_area(cell, sample.library),
-            pins={s.related_pin: fit_pin_capacitance(rows[s.label]) for s in cell_specs},
-            arcs=tuple(fit_arc(s, rows[s.label], grid, tau, thresholds) for s in cell_specs),
+            pins={arc.related_pin: pins for arc, pins in fitted},
+            arcs=tuple(arc for arc, _ in fitted),
         )
-    return LibraryModel(kit=kit.name, reference=sample.reference, tau=tau, thresholds=thresholds, grid=grid, cells=cells)
+    return LibraryModel(
+        kit=kit.name, process=sample.process, references=sample.references, thresholds=thresholds,
+        on_currents=on_currents, boundaries=boundaries, shipped=shipped, grid=grid, cells=cells,
+    )
 
 
 def _fit_digest(measurements: Path, sample: Sample) -> str:
     """The fit depends on the measurements, on which of them train it and on the fitting code alone."""
     digest = hashlib.sha256(measurements.read_bytes())
-    digest.update(repr((sample.training_vdd, sample.training_temperature, sample.reference)).encode())
+    digest.update(repr((sample.training_vdd, sample.training_temperature, sample.references)).encode())
     for source in sorted(FIT_SOURCES):
         digest.update(source.read_bytes())
     return digest.hexdigest()

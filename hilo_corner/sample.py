@@ -14,11 +14,12 @@ DEFAULT_SAMPLE = Path(__file__).resolve().parent.parent / "config" / "spine.toml
 ZERO_KELVIN = -273.15  # Celsius
 
 REQUIRED_KEYS = (
-    "kit", "process", "library", "cells", "reference", "training_vdd", "training_temperature",
+    "kit", "process", "library", "cells", "references", "training_vdd", "training_temperature",
     "unseen", "device_temperature", "corners",
 )
 OPTIONAL_KEYS = ("extracted_cells",)
 REFERENCE_KEYS = ("vdd", "temperature")
+REGIONS = ("weak", "moderate", "strong")
 
 
 class SampleError(ValueError):
@@ -45,7 +46,7 @@ class Sample:
     library: str
     cells: tuple[str, ...]
     extracted_cells: tuple[str, ...]
-    reference: Condition
+    references: dict[str, Condition]  # region -> where g is 1 for inv_1
     training_vdd: tuple[float, ...]  # the training points are the full grid of these two
     training_temperature: tuple[float, ...]
     unseen: tuple[Condition, ...]
@@ -58,7 +59,12 @@ class Sample:
 
     @property
     def all_conditions(self) -> tuple[Condition, ...]:
-        return tuple(dict.fromkeys(self.training + self.unseen + (self.reference,)))
+        return tuple(dict.fromkeys(self.training + self.unseen + tuple(self.references.values())))
+
+    @property
+    def reference(self) -> Condition:
+        """The strong-inversion reference: the shipped typical corner, where shipped tables are compared."""
+        return self.references["strong"]
 
 
 def check_supply(vdd: float) -> float:
@@ -91,7 +97,7 @@ def load_sample(path: Path = DEFAULT_SAMPLE) -> Sample:
         library=_text(raw["library"], at("library")),
         cells=cells,
         extracted_cells=extracted,
-        reference=_reference(raw["reference"], at("reference")),
+        references=_references(raw["references"], at("references")),
         training_vdd=_axis(raw["training_vdd"], at("training_vdd"), check_supply),
         training_temperature=_axis(raw["training_temperature"], at("training_temperature"), check_temperature),
         unseen=_conditions(raw["unseen"], at("unseen")),
@@ -179,6 +185,13 @@ def _reference(value, where: str) -> Condition:
         raise SampleError(f"{where}: expected a table {{ vdd = ..., temperature = ... }}, got {_kind(value)}")
     _check_keys(value, REFERENCE_KEYS, (), where)
     return _condition(value["vdd"], value["temperature"], where)
+
+
+def _references(value, where: str) -> dict[str, Condition]:
+    if not isinstance(value, dict):
+        raise SampleError(f"{where}: expected a table with {', '.join(REGIONS)}, got {_kind(value)}")
+    _check_keys(value, REGIONS, (), where)
+    return {region: _reference(value[region], f"{where}.{region}") for region in REGIONS}
 
 
 def _conditions(value, where: str) -> tuple[Condition, ...]:

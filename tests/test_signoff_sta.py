@@ -115,10 +115,10 @@ def test_sdf_agrees_with_opensta(corner: str, boundary: Boundary, model, mapped,
 def test_interpolation_is_exact_on_the_grid_and_linear_outside():
     index_1, index_2 = (1.0, 2.0, 4.0), (10.0, 20.0)
     table = np.array([[a + 0.1 * b for b in index_2] for a in index_1])  # a plane: bilinear is exact
-    assert interpolate(index_1, index_2, table, 2.0, 20.0) == pytest.approx(4.0)
-    assert interpolate(index_1, index_2, table, 3.0, 15.0) == pytest.approx(4.5)
-    assert interpolate(index_1, index_2, table, 0.0, 40.0) == pytest.approx(4.0)
-    assert interpolate(index_1, index_2, table, 8.0, 5.0) == pytest.approx(8.5)
+    assert interpolate(WrittenTable(index_1, index_2, table), 2.0, 20.0) == pytest.approx(4.0)
+    assert interpolate(WrittenTable(index_1, index_2, table), 3.0, 15.0) == pytest.approx(4.5)
+    assert interpolate(WrittenTable(index_1, index_2, table), 0.0, 40.0) == pytest.approx(4.0)
+    assert interpolate(WrittenTable(index_1, index_2, table), 8.0, 5.0) == pytest.approx(8.5)
 
 
 def test_liberty_functions():

@@ -1,7 +1,14 @@
-"""Strong-inversion unified logical effort (thesis eq. 3.18): 1/g = A(T) (VDD - VT0 + aT)^1.5 / VDD.
+"""Unified logical effort in three regions (thesis chapter 3, eqs. 3.18, 3.20 and 3.22), fitted per arc and edge.
 
-A(T) is a 2nd-degree polynomial in T (Celsius); VT0 and a come from our own device sweeps, the
-pull-up's for rising outputs and the pull-down's for falling ones.
+    strong:   1/g = A(T) (VDD - VT0 + aT)^1.5 / VDD
+    moderate: 1/g = B(T) VDD^2 + C(T) VDD + D(T)
+    weak:     1/g = E(T) exp{F(T) [VDD - VT0]}
+
+Every coefficient is a 2nd-degree polynomial in T (Celsius / 100, so coefficients stay comparable); VT0 and a
+are the pulling device's, from our own threshold sweeps (pull-up for rising outputs, pull-down for falling).
+g is normalised to inv_1 at each region's reference point (tau_r), so the modelled delay is tau_r * g_r.
+Each form is fitted with lmfit on the training nodes its region holds; between regions the modelled delays
+are blended in log over a narrow band, so that the tables built on them have no step at a boundary.
 """
 from __future__ import annotations
 
@@ -13,59 +20,90 @@ import numpy as np
 from hilo_corner.measure.devices import ThresholdFit
 
 ALPHA = 1.5  # velocity-saturated strong inversion (thesis eq. 3.17)
+REGIONS = ("weak", "moderate", "strong")  # ascending supply
+TEMPERATURE_SCALE = 100.0  # Celsius per unit in the polynomial basis
 # Which device pulls the output for each Liberty table (rise: PMOS up, fall: NMOS down).
 PULLING_DEVICE = {"cell_rise": "pfet", "rise_transition": "pfet", "cell_fall": "nfet", "fall_transition": "nfet"}
-TEMPERATURE_SCALE = 100.0  # Celsius per unit in the polynomial basis, to keep coefficients comparable
+# Half-width of the band over which adjacent regions' delays are blended (volts): under a training step.
+BLEND_HALF_WIDTH = 0.025
 
 
-def overdrive_term(vdd, temperature, vt: ThresholdFit):
-    """(VDD - VT0 + aT)^1.5 / VDD; refuses supplies at or below threshold (that is not strong inversion)."""
-    overdrive = np.asarray(vdd) - vt.vt0 + vt.a * np.asarray(temperature)
-    if np.any(overdrive <= 0):
-        raise ValueError(f"VDD below the {vt.label} threshold: strong-inversion fit does not apply")
-    return overdrive**ALPHA / np.asarray(vdd)
-
-
-def a_of_t(coefficients, temperature):
+def _poly(c, temperature):
     t = np.asarray(temperature) / TEMPERATURE_SCALE
-    return coefficients[0] + coefficients[1] * t + coefficients[2] * t * t
+    return c[0] + c[1] * t + c[2] * t * t
 
 
-def inverse_g(coefficients, vdd, temperature, vt):
-    return a_of_t(coefficients, temperature) * overdrive_term(vdd, temperature, vt)
+def strong_inverse_g(c, vdd, temperature, vt: ThresholdFit):
+    overdrive = np.maximum(np.asarray(vdd) - vt.vt0 + vt.a * np.asarray(temperature), 1e-6)
+    return _poly(c[0:3], temperature) * overdrive**ALPHA / np.asarray(vdd)
 
 
-def _parameters(names: list[str], initial: list[float]) -> lmfit.Parameters:
-    params = lmfit.Parameters()
-    for name, value in zip(names, initial):
-        params.add(name, value=value)
-    return params
+def moderate_inverse_g(c, vdd, temperature, vt: ThresholdFit):
+    v = np.asarray(vdd)
+    return _poly(c[0:3], temperature) * v * v + _poly(c[3:6], temperature) * v + _poly(c[6:9], temperature)
 
 
-A_NAMES = ["a0", "a1", "a2"]
+def weak_inverse_g(c, vdd, temperature, vt: ThresholdFit):
+    return _poly(c[0:3], temperature) * np.exp(_poly(c[3:6], temperature) * (np.asarray(vdd) - vt.vt0))
 
 
 @dataclass(frozen=True)
-class GFit:
-    """The arc's logical effort at its nominal entry: A(T) and the training points' worst relative error."""
-    a: tuple[float, float, float]
-    device: str
-    worst_error: float
+class RegionForm:
+    name: str
+    coefficients: tuple[str, ...]  # polynomial names, three coefficients each
+    inverse_g: object  # (coefficients, vdd, temperature, vt) -> 1/g
+
+
+FORMS = {
+    "strong": RegionForm("strong", ("A",), strong_inverse_g),
+    "moderate": RegionForm("moderate", ("B", "C", "D"), moderate_inverse_g),
+    "weak": RegionForm("weak", ("E", "F"), weak_inverse_g),
+}
+
+
+def _start(form: RegionForm, vdd, temperature, inverse_g, vt: ThresholdFit) -> list[float]:
+    """A starting point from a fit with T-independent coefficients (linear least squares in a transform)."""
+    if form.name == "strong":
+        level = np.median(inverse_g / strong_inverse_g([1, 0, 0], vdd, temperature, vt))
+        return [level, 0, 0]
+    if form.name == "moderate":
+        b, c, d = np.polyfit(vdd, inverse_g, 2)
+        return [b, 0, 0, c, 0, 0, d, 0, 0]
+    slope, intercept = np.polyfit(np.asarray(vdd) - vt.vt0, np.log(inverse_g), 1)
+    return [float(np.exp(intercept)), 0, 0, slope, 0, 0]
+
+
+@dataclass(frozen=True)
+class RegionFit:
+    """One region's form for one arc edge: coefficients in the form's order, errors on its training nodes."""
+    region: str
+    tau: float  # seconds: inv_1's nominal delay at the region's reference point, g's unit
+    coefficients: tuple[float, ...]
+    nodes: int
+    worst_error: float  # |1/g fitted / 1/g measured - 1|
     mean_error: float
 
-    def g(self, vdd, temperature, thresholds: dict[str, ThresholdFit]):
-        """g at (V, T), with the threshold of the device this fit was made with."""
-        return 1.0 / inverse_g(self.a, vdd, temperature, thresholds[self.device])
+    def inverse_g(self, vdd, temperature, vt: ThresholdFit):
+        return FORMS[self.region].inverse_g(self.coefficients, vdd, temperature, vt)
+
+    def delay(self, vdd, temperature, vt: ThresholdFit):
+        return self.tau / self.inverse_g(vdd, temperature, vt)
 
 
-def fit_g(vdd, temperature, g_measured, vt: ThresholdFit) -> GFit:
-    def residual(params):
-        p = params.valuesdict()
-        return inverse_g([p[n] for n in A_NAMES], vdd, temperature, vt) * g_measured - 1.0
+def fit_region(region: str, tau: float, vdd, temperature, delay, vt: ThresholdFit) -> RegionFit:
+    """Least squares on the relative error of 1/g over the region's nodes."""
+    form = FORMS[region]
+    inverse_g = tau / np.asarray(delay)
+    names = [f"{p}{k}" for p in form.coefficients for k in range(3)]
+    params = lmfit.Parameters()
+    for name, value in zip(names, _start(form, vdd, temperature, inverse_g, vt)):
+        params.add(name, value=float(value))
 
-    start = float(np.median(1.0 / (g_measured * overdrive_term(vdd, temperature, vt))))
-    with np.errstate(invalid="ignore"):
-        result = lmfit.minimize(residual, _parameters(A_NAMES, [start, 0, 0]), method="least_squares")
-    a = tuple(float(result.params[n].value) for n in A_NAMES)
-    error = np.abs(1.0 / inverse_g(a, vdd, temperature, vt) / g_measured - 1.0)
-    return GFit(a, vt.label, float(error.max()), float(error.mean()))
+    def residual(p):
+        return form.inverse_g([p[n].value for n in names], vdd, temperature, vt) / inverse_g - 1.0
+
+    with np.errstate(invalid="ignore", over="ignore"):
+        result = lmfit.minimize(residual, params, method="least_squares")
+    coefficients = tuple(float(result.params[n].value) for n in names)
+    error = np.abs(form.inverse_g(coefficients, vdd, temperature, vt) / inverse_g - 1.0)
+    return RegionFit(region, tau, coefficients, len(error), float(error.max()), float(error.mean()))

@@ -1,13 +1,18 @@
-"""NLDM tables at any (V, T): each entry follows the arc's unified logical effort, plus a measured residual.
+"""NLDM tables at any (V, T): the arc's modelled delay times what the model leaves out, carried relatively.
 
-entry(V, T) = scale * tau * g(V, T) + residual(V, T)
+entry(V, T) = D(V, T) * exp(r(V, T))     (r = ln(measured / D); entries positive at every node)
+entry(V, T) = D(V, T) * q(V, T)          (q = measured / D; an entry that is zero or negative somewhere)
 
-g is the arc's own strong-inversion fit (rise tables: the pull-up's, fall tables: the pull-down's), so
-the supply and temperature dependence comes from the thesis model. What the model leaves out (slow
-inputs that switch the gate mid-ramp, where the delay even changes sign across the range) is the
-residual: its values at the training grid nodes, all from our runs, joined by a not-a-knot cubic spline
-in V and in T. Between nodes the spline interpolates; outside the grid the residual is held at the
-grid's edge and only the logical-effort term extrapolates.
+D is the arc edge's three-region logical-effort delay (rise tables: the pull-up's, fall tables: the
+pull-down's). Delays span eight decades over 0.40..1.95 V, so what the model leaves out is carried as a
+ratio, not added in seconds: r (or q) is measured at each training node, all from our runs, and joined by
+not-a-knot cubic splines in V and in T. Outside the grid r is held at its edge and only D extrapolates.
+Slow-input delays change sign across the grid at high supply: those entries cannot take a logarithm and
+carry the plain ratio q instead.
+
+A corner's own index grids differ from the training grids (grids.py), so the table at (V, T) on the training
+grid is resampled by not-a-knot cubic splines in input transition and load, both in linear measure: delay
+and transition are close to affine in either, which a cubic reproduces almost exactly.
 """
 from __future__ import annotations
 
@@ -16,9 +21,9 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.interpolate import make_interp_spline
 
-from hilo_corner.charter import entry_allowance
-
 SPLINE_DEGREE = 3
+# A requested index may overshoot the training grid by rounding only (stretched slews are products of floats).
+INDEX_ROUNDING = 1e-9
 
 
 @dataclass(frozen=True)
@@ -37,10 +42,15 @@ class TrainingGrid:
 
     def weights(self, vdd: float, temperature: float) -> tuple[np.ndarray, np.ndarray]:
         """Spline weights of the grid nodes at (V, T), clipped to the grid: value = w_v @ nodes @ w_t."""
-        return _axis_weights(self.vdd, vdd), _axis_weights(self.temperature, temperature)
+        return axis_weights(self.vdd, vdd), axis_weights(self.temperature, temperature)
+
+    def at(self, nodes: np.ndarray, vdd: float, temperature: float) -> np.ndarray:
+        """Values stored per node ([..., vdd, temperature]) joined by the splines at (V, T)."""
+        w_v, w_t = self.weights(vdd, temperature)
+        return np.einsum("v,...vt,t->...", w_v, np.asarray(nodes), w_t)
 
 
-def _axis_weights(axis: tuple[float, ...], x: float) -> np.ndarray:
+def axis_weights(axis: tuple[float, ...], x: float) -> np.ndarray:
     nodes = np.array(axis)
     degree = min(SPLINE_DEGREE, len(nodes) - 1)
     # the spline through each unit vector: its value at x is that node's weight
@@ -49,34 +59,42 @@ def _axis_weights(axis: tuple[float, ...], x: float) -> np.ndarray:
 
 @dataclass(frozen=True)
 class TableFit:
-    """One Liberty table of one arc: scale per entry, residual per entry and grid node (seconds)."""
-    scale: tuple[tuple[float, ...], ...]  # [index_1][index_2]
-    residual: tuple  # [index_1][index_2][vdd][temperature]
+    """One Liberty table of one arc on the training index grid: per entry, how it is carried and its
+    residual at each training node ([index_1][index_2][vdd][temperature])."""
+    logarithmic: tuple[tuple[bool, ...], ...]
+    residual: tuple
 
-    def at(self, grid: TrainingGrid, vdd: float, temperature: float, tau_g: float) -> np.ndarray:
-        w_v, w_t = grid.weights(vdd, temperature)
-        residual = np.einsum("v,ijvt,t->ij", w_v, np.array(self.residual), w_t)
-        return np.array(self.scale) * tau_g + residual
+    def at(self, grid: TrainingGrid, vdd: float, temperature: float, delay: float) -> np.ndarray:
+        carried = grid.at(np.array(self.residual), vdd, temperature)
+        return delay * np.where(np.array(self.logarithmic), np.exp(carried), carried)
 
 
-def fit_table(measured: np.ndarray, tau_g: np.ndarray) -> TableFit:
-    """measured: [vdd][temperature][index_1][index_2] on the grid; tau_g: tau * g on the grid nodes.
-
-    The scale is a least-squares fit of errors over the unseen-point check's allowance, its own yardstick.
-    """
-    weight = 1.0 / entry_allowance(measured) ** 2
-    base = tau_g[:, :, None, None]
-    scale = np.sum(weight * base * measured, axis=(0, 1)) / np.sum(weight * base * base, axis=(0, 1))
-    residual = measured - scale[None, None] * base
-    return TableFit(_nested(scale), _nested(np.moveaxis(residual, (0, 1), (2, 3))))
+def fit_table(measured: np.ndarray, delay: np.ndarray) -> TableFit:
+    """measured: [vdd][temperature][index_1][index_2] on the grid; delay: the modelled D on the grid nodes."""
+    ratio = measured / delay[:, :, None, None]
+    logarithmic = np.all(ratio > 0, axis=(0, 1))
+    with np.errstate(invalid="ignore", divide="ignore"):
+        residual = np.where(logarithmic, np.log(np.abs(ratio)), ratio)
+    return TableFit(_nested(logarithmic), _nested(np.moveaxis(residual, (0, 1), (2, 3))))
 
 
 def _nested(array: np.ndarray):
-    return tuple(_nested(a) for a in array) if array.ndim else float(array)
+    return tuple(_nested(a) for a in array) if array.ndim else array.item()
 
 
-def residual_share(fit: TableFit, measured: np.ndarray) -> float:
-    """How much of the measured spread over the grid the residual carries (0: the model explains all)."""
-    spread = np.ptp(measured, axis=(0, 1))
-    carried = np.ptp(np.moveaxis(np.array(fit.residual), (2, 3), (0, 1)), axis=(0, 1))
-    return float(np.median(carried / spread))
+def resample(values: np.ndarray, slews: tuple[float, ...], loads: tuple[float, ...], new_slews, new_loads) -> np.ndarray:
+    """A table on (slews, loads) at other indices inside them, by cubic splines along each axis."""
+    for name, axis, wanted in (("input transition", slews, new_slews), ("load", loads, new_loads)):
+        low, high = axis[0] * (1 - INDEX_ROUNDING), axis[-1] * (1 + INDEX_ROUNDING)
+        outside = [x for x in wanted if not low <= x <= high]
+        if outside:
+            raise ValueError(f"{name} {outside[0]:.4g} outside the training grid {axis[0]:.4g}..{axis[-1]:.4g}")
+    along_slew = make_interp_spline(np.array(slews), values, k=SPLINE_DEGREE)(np.clip(new_slews, slews[0], slews[-1]))
+    along_load = make_interp_spline(np.array(loads), along_slew.T, k=SPLINE_DEGREE)(np.clip(new_loads, loads[0], loads[-1]))
+    return along_load.T
+
+
+def residual_share(fit: TableFit) -> float:
+    """How far what the model leaves out moves over the grid: median over entries of the spread of r (or q)."""
+    residual = np.array(fit.residual)
+    return float(np.median(np.ptp(residual, axis=(2, 3))))

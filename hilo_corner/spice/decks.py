@@ -10,6 +10,7 @@ from pathlib import Path
 import jinja2
 
 from hilo_corner.kit import ModelCorner
+from hilo_corner.spice.options import option_text
 
 TEMPLATE_DIR = Path(__file__).resolve().parent.parent / "decks"
 
@@ -48,7 +49,7 @@ def render(circuit: Circuit, point: Point) -> str:
         params=point.params,
         temperature_c=point.temperature_c,
         analysis=point.analysis,
-        options=" ".join(f"{name}={value!r}" for name, value in point.options.items()),
+        options=option_text(point.options),
         model_library=circuit.models.library,
         process=circuit.models.process,
     )

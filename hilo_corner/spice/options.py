@@ -9,7 +9,17 @@ GMIN = 1e-15
 LEAKAGE_LIMITED_SUPPLY = 1.0  # volts
 TIGHT = {"abstol": 1e-16, "chgtol": 1e-20}
 DEFAULT = {"abstol": 1e-12, "chgtol": 1e-14}
+# One run holds edges 50-230x apart in speed at 0.4 V, -40 C (the hvt pull-up against the pull-down), and
+# .meas reads between time points: with ngspice's loose truncation control (trtol 7, reltol 1e-3) a 17 ms edge
+# in a 149 s window came out 3-10 % off; gear, trtol 1 and reltol 1e-4 put it within 0.3 % of a run with a
+# tenth of the step, for 6 % more time points.
+TRUNCATION = {"method": "gear", "trtol": 1, "reltol": 1e-4}
 
 
-def solver_options(vdd: float) -> dict[str, float]:
-    return {"gmin": GMIN, **(TIGHT if vdd < LEAKAGE_LIMITED_SUPPLY else DEFAULT)}
+def solver_options(vdd: float) -> dict[str, float | str]:
+    return {"gmin": GMIN, **(TIGHT if vdd < LEAKAGE_LIMITED_SUPPLY else DEFAULT), **TRUNCATION}
+
+
+def option_text(options: dict[str, float | str]) -> str:
+    """name=value pairs as ngspice reads them: numbers exact (repr), words bare."""
+    return " ".join(f"{name}={value if isinstance(value, str) else repr(value)}" for name, value in options.items())

@@ -9,6 +9,8 @@ from concurrent.futures.process import BrokenProcessPool
 from multiprocessing import get_context
 from pathlib import Path
 
+from hilo_corner.spice.options import option_text
+
 LIBRARY = "libngspice.so.0"
 THREADS_PER_RUN = 1
 MEASURE_LINE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)")
@@ -106,15 +108,14 @@ class NgspiceSession:
         self._raise_on_failure(lines, deck, "loading")
 
     def run(
-        self, deck: Path, params: dict[str, float], temperature_c: float, analysis: str, options: dict[str, float]
+        self, deck: Path, params: dict[str, float], temperature_c: float, analysis: str, options: dict[str, float | str]
     ) -> dict[str, float]:
         """Run one point of the loaded circuit; `deck` is the concrete deck written for this point."""
         for name, value in params.items():
             self.command(f"alterparam {name}={value!r}")
         self.command("reset")
         # reset restores the loaded deck's options and drops temp: set both after it
-        for name, value in {**options, "temp": temperature_c}.items():
-            self.command(f"option {name}={value!r}")
+        self.command(f"option {option_text({**options, 'temp': temperature_c})}")
         lines = self.command(analysis)
         try:
             self._raise_on_failure(lines, deck, analysis)

@@ -8,8 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from hilo_corner.charter import shipped_median_bound, shipped_median_passes
-from hilo_corner.fit.logical_effort import GFit
-from hilo_corner.fit.tables import residual_share
+from hilo_corner.fit.logical_effort import REGIONS, RegionFit
 from hilo_corner.kit import find_kit, read_liberty_header
 from hilo_corner.model import NOMINAL_ENTRY, LibraryModel
 from hilo_corner.pipeline import EXTRACTED_SUFFIX, BuildPaths, load_measurements
@@ -104,31 +103,108 @@ class Build:
 
 @dataclass(frozen=True)
 class EffortFigure:
-    """One arc edge's unified logical-effort fit: its error on training and unseen points, and what it explains."""
+    """One arc edge's fit in one region: its error on training nodes, and on the unseen points in that region."""
     label: str
     edge: str
-    fit: GFit
-    unseen_worst_error: float  # |1/g fitted / 1/g measured - 1| over the unseen points
-    residual_share: float  # median over the edge's delay entries of the residual's spread / the measured spread
+    device: str
+    fit: RegionFit
+    unseen_worst_error: float | None  # |D fitted / D measured - 1| at the nominal entry; None: no unseen point there
+
+
+@dataclass(frozen=True)
+class JumpFigure:
+    """The step between two regions' delays at their boundary: D_above / D_below - 1."""
+    label: str
+    edge: str
+    boundary: str
+    temperature: float
+    supply: float
+    jump: float
+
+
+@dataclass(frozen=True)
+class BoundarySideFigure:
+    """Near a boundary, each adjacent form's worst 1/g error on the nodes below and above it (all arcs)."""
+    device: str
+    boundary: str
+    lower_form: tuple[float, float]  # worst error below, above
+    upper_form: tuple[float, float]
+    nodes: tuple[int, int]
+
+
+EDGES = (("rise", "cell_rise"), ("fall", "cell_fall"))
+JUMP_TEMPERATURES = (-40.0, 25.0, 125.0)
+BOUNDARY_NAMES = ("weak/moderate", "moderate/strong")
+# Nodes within this distance of a boundary count as its sides when the adjacent forms are compared there.
+BOUNDARY_SIDE = 0.1  # volts
+
+
+def _nominal(build: Build, label: str, condition: Condition, kind: str) -> float:
+    run = next(m for m in build.measurements if m.label == label and m.condition == condition)
+    return float(run.tables[kind][NOMINAL_ENTRY])
 
 
 def effort_figures(build: Build) -> list[EffortFigure]:
-    model, sample = build.model, build.sample
+    model = build.model
     figures = []
     for cell in model.cells.values():
         for arc in cell.arcs:
-            runs = {m.condition: m for m in build.measurements if m.label == arc.label}
-            for edge, kind in (("rise", "cell_rise"), ("fall", "cell_fall")):
-                measured = np.array(
-                    [[runs[Condition(v, t)].tables[kind] for t in model.grid.temperature] for v in model.grid.vdd]
-                )
-                fit = arc.g_fit(kind)
-                errors = [
-                    abs(runs[c].tables[kind][NOMINAL_ENTRY] / (model.tau * fit.g(c.vdd, c.temperature, model.thresholds)) - 1)
-                    for c in sample.unseen
-                ]
-                share = residual_share(arc.tables[kind], measured)
-                figures.append(EffortFigure(arc.label, edge, fit, max(errors), share))
+            for edge, kind in EDGES:
+                model_edge = arc.edge(kind)
+                for region, fit in model_edge.fits.items():
+                    errors = [
+                        abs(model.delay(arc, kind, c) / _nominal(build, arc.label, c, kind) - 1)
+                        for c in build.sample.unseen
+                        if model.boundaries.region(model_edge.device, c.vdd, c.temperature) == region
+                    ]
+                    figures.append(EffortFigure(arc.label, edge, model_edge.device, fit, max(errors) if errors else None))
+    return figures
+
+
+def jump_figures(build: Build) -> list[JumpFigure]:
+    model = build.model
+    figures = []
+    for cell in model.cells.values():
+        for arc in cell.arcs:
+            for edge, kind in EDGES:
+                model_edge = arc.edge(kind)
+                vt = model.thresholds[model_edge.device]
+                for temperature in JUMP_TEMPERATURES:
+                    supplies = model.boundaries.supplies(model_edge.device, temperature)
+                    for name, supply, (below, above) in zip(BOUNDARY_NAMES, supplies, zip(REGIONS, REGIONS[1:])):
+                        ratio = model_edge.fits[above].delay(supply, temperature, vt) / model_edge.fits[below].delay(supply, temperature, vt)
+                        figures.append(JumpFigure(arc.label, edge, name, temperature, supply, float(ratio - 1)))
+    return figures
+
+
+def boundary_side_figures(build: Build) -> list[BoundarySideFigure]:
+    model = build.model
+    figures = []
+    for device in model.thresholds:
+        vt = model.thresholds[device]
+        for name, (below, above) in zip(BOUNDARY_NAMES, zip(REGIONS, REGIONS[1:])):
+            worst = {(form, side): 0.0 for form in (below, above) for side in ("below", "above")}
+            counts = {"below": 0, "above": 0}
+            for cell in model.cells.values():
+                for arc in cell.arcs:
+                    for _, kind in EDGES:
+                        edge = arc.edge(kind)
+                        if edge.device != device:
+                            continue
+                        for c in build.sample.training:
+                            supply = model.boundaries.supplies(device, c.temperature)[BOUNDARY_NAMES.index(name)]
+                            if abs(c.vdd - supply) > BOUNDARY_SIDE:
+                                continue
+                            side = "below" if c.vdd < supply else "above"
+                            counts[side] += 1
+                            measured = _nominal(build, arc.label, c, kind)
+                            for form in (below, above):
+                                error = abs(edge.fits[form].delay(c.vdd, c.temperature, vt) / measured - 1)
+                                worst[form, side] = max(worst[form, side], float(error))
+            figures.append(BoundarySideFigure(
+                device, name, (worst[below, "below"], worst[below, "above"]), (worst[above, "below"], worst[above, "above"]),
+                (counts["below"], counts["above"]),
+            ))
     return figures
 
 

@@ -7,10 +7,11 @@ carrying them reads clean in some tools and times nonsense in all of them.
 from __future__ import annotations
 
 import math
+from dataclasses import dataclass
 
 import numpy as np
 
-from hilo_corner.model import ArcModel, CellModel, LibraryModel
+from hilo_corner.model import ArcModel, LibraryModel
 from hilo_corner.sample import Condition
 
 TRANSITION_KINDS = ("rise_transition", "fall_transition")
@@ -21,12 +22,22 @@ class UnwritableValueError(ValueError):
     """A value about to be written that no timer can use; the message names the cell, pin and table."""
 
 
-def checked_table(model: LibraryModel, cell: str, arc: ArcModel, kind: str, corner: Condition) -> np.ndarray:
-    """The arc's `kind` table at the corner; refuses nan/inf anywhere, and a transition that is not positive.
+@dataclass(frozen=True)
+class WrittenTable:
+    """A table as a corner's files carry it: index_1 seconds, index_2 farads, values seconds."""
+    index_1: tuple[float, ...]
+    index_2: tuple[float, ...]
+    values: np.ndarray
+
+
+def checked_table(model: LibraryModel, cell: str, arc: ArcModel, kind: str, corner: Condition) -> WrittenTable:
+    """The arc's `kind` table at the corner on the corner's own index grids (grids.py); refuses nan/inf
+    anywhere, and a transition that is not positive.
 
     Delays may be negative: a slow input switches the gate mid-ramp, before its own 50 % point.
     """
-    values = model.table(arc, kind, corner)
+    index_1, index_2 = model.written_indices(arc, corner)
+    values = model.table(arc, kind, corner, index_1, index_2)
     where = f"{cell} pin {arc.output_pin} (related pin {arc.related_pin}) {kind} at {corner.name}"
     bad = np.argwhere(~np.isfinite(values))
     if bad.size:
@@ -35,13 +46,13 @@ def checked_table(model: LibraryModel, cell: str, arc: ArcModel, kind: str, corn
         bad = np.argwhere(values <= 0)
         if bad.size:
             raise UnwritableValueError(f"{where}: non-positive transition {values[tuple(bad[0])]:.4g} s at entry {tuple(int(i) for i in bad[0])}")
-    return values
+    return WrittenTable(index_1, index_2, values)
 
 
-def checked_capacitance(cell: CellModel, pin: str, corner: Condition) -> tuple[float, float]:
+def checked_capacitance(model: LibraryModel, cell: str, pin: str, corner: Condition) -> tuple[float, float]:
     """The pin's (rise, fall) capacitance in farads at the corner; each must be finite and positive."""
-    values = cell.pins[pin].at(corner)
+    values = model.capacitance(cell, pin, corner)
     for edge, value in zip(("rise_capacitance", "fall_capacitance"), values):
         if not math.isfinite(value) or value <= 0:
-            raise UnwritableValueError(f"{cell.name} pin {pin} {edge} at {corner.name}: {value!r} F is not a positive finite capacitance")
+            raise UnwritableValueError(f"{cell} pin {pin} {edge} at {corner.name}: {value!r} F is not a positive finite capacitance")
     return values

@@ -7,17 +7,24 @@ from functools import cache
 from pathlib import Path
 
 import jinja2
+import numpy as np
 
+from hilo_corner.grids import GRID_RULE
 from hilo_corner.kit import LibertyHeader, group_text
 from hilo_corner.measure.arcs import TABLE_KINDS
-from hilo_corner.model import LibraryModel
+from hilo_corner.model import ArcModel, LibraryModel
 from hilo_corner.sample import Condition
-from hilo_corner.writers import EXTRAPOLATION_NOTE, checked_capacitance, checked_table
+from hilo_corner.writers import EXTRAPOLATION_NOTE, TRANSITION_KINDS, WrittenTable, checked_capacitance, checked_table
 
 TEMPLATE_NAME = "del_1_7_7"
 # In the library name too: a timer's report shows the name, never the file's comments.
 EXTRAPOLATED_SUFFIX = "_extrapolated"
 SQUARE_MICRONS = 1e-12
+MAX_CAPACITANCE_RULE = (
+    "per output pin, the load at which the output transition first reaches this corner's max_transition, over "
+    "every arc, edge and input transition of the pin; the largest characterised load if it never does."
+)
+MAX_CAPACITANCE_POINTS = 200  # loads sampled, geometric over the training loads, to find where max_transition is reached
 
 
 @cache
@@ -49,6 +56,35 @@ def liberty_function(function: str) -> str:
     return function if function.startswith("(") else f"({function})"
 
 
+def _table_view(kind: str, table: WrittenTable, units: Units) -> dict:
+    return {
+        "kind": kind,
+        "index_1": _numbers(table.index_1, units.time),
+        "index_2": _numbers(table.index_2, units.capacitance),
+        "rows": [_numbers(row, units.time) for row in table.values],
+    }
+
+
+def max_capacitance(model: LibraryModel, arcs: list[ArcModel], corner: Condition) -> float:
+    """The load at which the output transition first reaches the corner's max_transition (the last index_1),
+    over every arc, edge and written input transition of the pin; the largest training load if it never does."""
+    loads = np.geomspace(arcs[0].loads[0], arcs[0].loads[-1], MAX_CAPACITANCE_POINTS)
+    limit = loads[-1]
+    for arc in arcs:
+        index_1, _ = model.written_indices(arc, corner)
+        for kind in TRANSITION_KINDS:
+            values = model.table(arc, kind, corner, index_1, loads)
+            for row in values:
+                over = np.flatnonzero(row >= index_1[-1])
+                if over.size and over[0] > 0:
+                    k = over[0]
+                    # transition is close to affine in load: interpolate the crossing linearly
+                    limit = min(limit, float(np.interp(index_1[-1], row[k - 1 : k + 1], loads[k - 1 : k + 1])))
+                elif over.size:
+                    limit = min(limit, float(loads[0]))
+    return limit
+
+
 def render_liberty(
     model: LibraryModel, header: LibertyHeader, library: str, cells: list[str], corner: Condition, extrapolated: bool
 ) -> str:
@@ -56,15 +92,16 @@ def render_liberty(
     cell_views = []
     for name in cells:
         cell = model.cells[name]
+        grid = model.corner_grid(corner).cells[name]
         inputs = []
         for pin in cell.pins:
-            rise, fall = checked_capacitance(cell, pin, corner)
+            rise, fall = checked_capacitance(model, name, pin, corner)
             inputs.append({
                 "name": pin,
                 "capacitance": f"{0.5 * (rise + fall) / units.capacitance:.7g}",
                 "rise_capacitance": f"{rise / units.capacitance:.7g}",
                 "fall_capacitance": f"{fall / units.capacitance:.7g}",
-                "max_transition": f"{max(cell.arcs[0].input_transitions) / units.time:.7g}",
+                "max_transition": f"{grid.index_1[-1] / units.time:.7g}",
             })
         outputs = []
         for out_pin, function in cell.function.items():
@@ -72,30 +109,25 @@ def render_liberty(
             outputs.append({
                 "name": out_pin,
                 "function": liberty_function(function),
-                "max_capacitance": f"{max(arcs[0].loads) / units.capacitance:.7g}",
+                "max_capacitance": f"{max_capacitance(model, arcs, corner) / units.capacitance:.7g}",
                 "arcs": [
                     {
                         "related_pin": arc.related_pin,
                         "timing_sense": arc.timing_sense,
-                        "tables": [
-                            {
-                                "kind": kind,
-                                "index_1": _numbers(arc.input_transitions, units.time),
-                                "index_2": _numbers(arc.loads, units.capacitance),
-                                "rows": [_numbers(row, units.time) for row in checked_table(model, name, arc, kind, corner)],
-                            }
-                            for kind in TABLE_KINDS
-                        ],
+                        "tables": [_table_view(kind, checked_table(model, name, arc, kind, corner), units) for kind in TABLE_KINDS],
                     }
                     for arc in arcs
                 ],
             })
         cell_views.append({"name": name, "area": f"{cell.area / SQUARE_MICRONS:.6g}", "inputs": inputs, "outputs": outputs})
+    grids = model.corner_grid(corner)
     comment = (
-        f"hilo-corner: {', '.join(cells)} at {corner.vdd} V, {corner.temperature} C (corner {corner.name}); "
-        f"tables: strong-inversion unified logical effort times a per-entry scale, plus the residual measured at "
-        f"each training node, all from our own ngspice runs on {model.kit}, "
-        f"fitted {model.vdd_range[0]}..{model.vdd_range[1]} V, {model.temperature_range[0]}..{model.temperature_range[1]} C."
+        f"hilo-corner: {', '.join(cells)} at {corner.vdd} V, {corner.temperature} C (corner {corner.name}). "
+        f"Tables: the arc's three-region unified logical-effort delay times the ratio measured at each training node, "
+        f"carried in log and joined by cubic splines, all from our own ngspice runs on {model.kit} {model.process}, "
+        f"fitted {model.vdd_range[0]}..{model.vdd_range[1]} V, {model.temperature_range[0]}..{model.temperature_range[1]} C. "
+        f"Index grids: {GRID_RULE} Here: {grids.source}. "
+        f"max_capacitance: {MAX_CAPACITANCE_RULE}"
     )
     if extrapolated:
         comment += f" {EXTRAPOLATION_NOTE}."
@@ -109,7 +141,7 @@ def render_liberty(
         library_name=library_name(library, corner, extrapolated),
         extrapolation_note=EXTRAPOLATION_NOTE if extrapolated else "",
         header=header_view,
-        default_max_transition=f"{header.default_max_transition / units.time:.7g}",
+        default_max_transition=f"{grids.default_max_transition / units.time:.7g}",
         corner=corner,
         template_name=TEMPLATE_NAME,
         placeholder_index=", ".join(str(i + 1) for i in range(7)),

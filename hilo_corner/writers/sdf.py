@@ -20,7 +20,7 @@ from hilo_corner.model import ArcModel, LibraryModel
 from hilo_corner.netlist import Netlist
 from hilo_corner.files import write_atomic
 from hilo_corner.sample import Condition
-from hilo_corner.writers import EXTRAPOLATION_NOTE, checked_capacitance, checked_table
+from hilo_corner.writers import EXTRAPOLATION_NOTE, WrittenTable, checked_capacitance, checked_table
 
 # Defaults: a sharp but realistic edge inside the 10 ps..1.5 ns table range, and about four inv_1 inputs.
 DEFAULT_INPUT_TRANSITION = 50e-12
@@ -51,14 +51,15 @@ class IoPath:
     fall: float  # seconds, output falling
 
 
-def interpolate(index_1, index_2, table: np.ndarray, x: float, y: float) -> float:
+def interpolate(written: WrittenTable, x: float, y: float) -> float:
     """Bilinear in the bracketing cell; past an edge the outermost cell's planes continue linearly."""
     def bracket(index, value):
         i = int(np.clip(np.searchsorted(index, value) - 1, 0, len(index) - 2))
         return i, (value - index[i]) / (index[i + 1] - index[i])
 
-    i, u = bracket(index_1, x)
-    j, v = bracket(index_2, y)
+    table = written.values
+    i, u = bracket(written.index_1, x)
+    j, v = bracket(written.index_2, y)
     return float(
         (1 - u) * (1 - v) * table[i, j] + (1 - u) * v * table[i, j + 1]
         + u * (1 - v) * table[i + 1, j] + u * v * table[i + 1, j + 1]
@@ -94,12 +95,12 @@ def iopaths(netlist: Netlist, model: LibraryModel, corner: Condition, boundary: 
         for pin in model.cells[inst.cell].pins:
             if pin in inst.connections:
                 net_load = load.setdefault(inst.connections[pin], [0.0, 0.0])
-                for k, c in enumerate(checked_capacitance(model.cells[inst.cell], pin, corner)):
+                for k, c in enumerate(checked_capacitance(model, inst.cell, pin, corner)):
                     net_load[k] += c
     slew: dict[str, dict[str, float]] = {n: {"rise": boundary.input_transition, "fall": boundary.input_transition} for n in netlist.inputs}
-    tables: dict[int, dict[str, np.ndarray]] = {}
+    tables: dict[int, dict[str, WrittenTable]] = {}
 
-    def table(cell: str, arc: ArcModel, kind: str) -> np.ndarray:
+    def table(cell: str, arc: ArcModel, kind: str) -> WrittenTable:
         cached = tables.setdefault(id(arc), {})
         if kind not in cached:
             cached[kind] = checked_table(model, cell, arc, kind, corner)
@@ -113,8 +114,8 @@ def iopaths(netlist: Netlist, model: LibraryModel, corner: Condition, boundary: 
             source, sink = inst.connections[arc.related_pin], inst.connections[arc.output_pin]
             delays = []
             for out_edge, causes, cap in zip(("rise", "fall"), _CAUSES[arc.timing_sense], load.get(sink, [0.0, 0.0])):
-                delay = max(interpolate(arc.input_transitions, arc.loads, table(inst.cell, arc, f"cell_{out_edge}"), slew[source][e], cap) for e in causes)
-                out_slew = max(interpolate(arc.input_transitions, arc.loads, table(inst.cell, arc, f"{out_edge}_transition"), slew[source][e], cap) for e in causes)
+                delay = max(interpolate(table(inst.cell, arc, f"cell_{out_edge}"), slew[source][e], cap) for e in causes)
+                out_slew = max(interpolate(table(inst.cell, arc, f"{out_edge}_transition"), slew[source][e], cap) for e in causes)
                 slew.setdefault(sink, {"rise": 0.0, "fall": 0.0})
                 slew[sink][out_edge] = max(slew[sink][out_edge], out_slew)
                 delays.append(delay)

@@ -45,13 +45,14 @@ def render_verilog(
             "  specify",
         ]
         for arc in cell.arcs:
-            i, j = nominal_index(len(arc.input_transitions)), nominal_index(len(arc.loads))
-            rise = checked_table(model, name, arc, "cell_rise", corner)[i, j]
-            fall = checked_table(model, name, arc, "cell_fall", corner)[i, j]
+            rise_table = checked_table(model, name, arc, "cell_rise", corner)
+            i, j = nominal_index(len(rise_table.index_1)), nominal_index(len(rise_table.index_2))
+            rise = rise_table.values[i, j]
+            fall = checked_table(model, name, arc, "cell_fall", corner).values[i, j]
             lines.append(
                 f"    ({arc.related_pin} {_POLARITY[arc.timing_sense]} {arc.output_pin}) = "
                 f"({rise / NANOSECOND:.4f}, {fall / NANOSECOND:.4f});"
-                f"  // at {arc.input_transitions[i] / NANOSECOND:.4g} ns, {arc.loads[j] * 1e15:.4g} fF"
+                f"  // at {rise_table.index_1[i] / NANOSECOND:.4g} ns, {rise_table.index_2[j] * 1e15:.4g} fF"
             )
         lines += ["  endspecify", "endmodule", "`endcelldefine", ""]
     return "\n".join(lines)

@@ -5,7 +5,7 @@ process = "tt"
 library = "sky130_fd_sc_hd"
 cells = ["sky130_fd_sc_hd__inv_1"]
 extracted_cells = []
-reference = { vdd = 1.8, temperature = 25.0 }
+references = { strong = { vdd = 1.8, temperature = 25.0 }, moderate = { vdd = 1.8, temperature = 25.0 }, weak = { vdd = 1.8, temperature = 25.0 } }
 training_vdd = [1.8, 1.95]
 training_temperature = [25.0, 125.0]
 unseen = []

@@ -1,0 +1,89 @@
+"""Measurements -> fits: each arc edge's logical effort region by region, its tables, its pins' capacitance."""
+from __future__ import annotations
+
+import numpy as np
+
+from hilo_corner.fit.logical_effort import FORMS, PULLING_DEVICE, REGIONS, fit_region
+from hilo_corner.fit.regions import RegionBoundaries
+from hilo_corner.fit.tables import TrainingGrid, fit_table
+from hilo_corner.measure.arcs import TABLE_KINDS, ArcMeasurement, ArcSpec
+from hilo_corner.measure.devices import ThresholdFit
+from hilo_corner.model import NOMINAL_ENTRY, ArcModel, EdgeModel, PinCapacitance
+from hilo_corner.sample import Condition
+
+# Fewest training nodes per fitted coefficient in a region: fewer and the fit only interpolates its nodes.
+NODES_PER_COEFFICIENT = 2
+
+
+class FitError(ValueError):
+    """A region that the training grid does not cover well enough to fit; the message names arc and region."""
+
+
+def nominal_delay(measurement: ArcMeasurement, kind: str) -> float:
+    return float(measurement.tables[kind][NOMINAL_ENTRY])
+
+
+def reference_taus(measurements: list[ArcMeasurement], reference_label: str, references: dict[str, Condition]) -> dict[str, float]:
+    """Per region, inv_1's mean rise and fall delay at the nominal entry at the region's reference point."""
+    taus = {}
+    for region, condition in references.items():
+        run = next(m for m in measurements if m.label == reference_label and m.condition == condition)
+        taus[region] = 0.5 * (nominal_delay(run, "cell_rise") + nominal_delay(run, "cell_fall"))
+    return taus
+
+
+def region_of_nodes(boundaries: RegionBoundaries, device: str, vdd: np.ndarray, temperature: np.ndarray) -> np.ndarray:
+    return np.array([boundaries.region(device, float(v), float(t)) for v, t in zip(vdd, temperature)])
+
+
+def fit_edge(label: str, kind: str, flat: list[ArcMeasurement], taus: dict[str, float], thresholds: dict[str, ThresholdFit], boundaries: RegionBoundaries) -> EdgeModel:
+    device = PULLING_DEVICE[kind]
+    vdd = np.array([m.condition.vdd for m in flat])
+    temperature = np.array([m.condition.temperature for m in flat])
+    delay = np.array([nominal_delay(m, kind) for m in flat])
+    regions = region_of_nodes(boundaries, device, vdd, temperature)
+    fits = {}
+    for region in REGIONS:
+        inside = regions == region
+        needed = NODES_PER_COEFFICIENT * 3 * len(FORMS[region].coefficients)
+        if inside.sum() < needed:
+            raise FitError(
+                f"{label} {kind}: {int(inside.sum())} training nodes in {device} {region} inversion, "
+                f"at least {needed} needed: add training supplies there"
+            )
+        fits[region] = fit_region(region, taus[region], vdd[inside], temperature[inside], delay[inside], thresholds[device])
+    return EdgeModel(device, fits)
+
+
+def fit_pin_capacitance(nodes: list[list[ArcMeasurement]]) -> PinCapacitance:
+    rise = np.array([[m.rise_capacitance for m in row] for row in nodes])
+    fall = np.array([[m.fall_capacitance for m in row] for row in nodes])
+    both = np.concatenate([rise.ravel(), fall.ravel()])
+    return PinCapacitance(_nested(rise), _nested(fall), float(both.max() / both.min()))
+
+
+def _nested(array: np.ndarray):
+    return tuple(_nested(a) for a in array) if array.ndim else float(array)
+
+
+def fit_arc(
+    spec: ArcSpec, rows: list[ArcMeasurement], grid: TrainingGrid, taus: dict[str, float],
+    thresholds: dict[str, ThresholdFit], boundaries: RegionBoundaries,
+) -> tuple[ArcModel, PinCapacitance]:
+    """rows: the arc's measurements at every grid node."""
+    at_node = {m.condition: m for m in rows}
+    nodes = [[at_node[Condition(v, t)] for t in grid.temperature] for v in grid.vdd]
+    flat = [m for row in nodes for m in row]
+    rise = fit_edge(spec.label, "cell_rise", flat, taus, thresholds, boundaries)
+    fall = fit_edge(spec.label, "cell_fall", flat, taus, thresholds, boundaries)
+    tables = {}
+    for kind in TABLE_KINDS:
+        edge = rise if PULLING_DEVICE[kind] == "pfet" else fall
+        delay = np.array([[edge.delay(v, t, thresholds, boundaries) for t in grid.temperature] for v in grid.vdd])
+        measured = np.array([[m.tables[kind] for m in row] for row in nodes])
+        tables[kind] = fit_table(measured, delay)
+    arc = ArcModel(
+        spec.label, spec.cell, spec.related_pin, spec.output_pin, spec.timing_sense,
+        spec.input_transitions, spec.loads, rise, fall, tables,
+    )
+    return arc, fit_pin_capacitance(nodes)
