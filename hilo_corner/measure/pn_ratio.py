@@ -16,7 +16,7 @@ as well, so a fast fall next to a slow rise still gets POINTS_PER_FAST_EDGE poin
 
 Measured (tt, 25 C, reference points of fit.regions.reference_conditions): balanced Wp/Wn 5.29 at 1.8 V
 (strong), 41.9 at 0.70 V (moderate), 35.7 at 0.40 V (weak); inv_1's own 1.54 leaves rise/fall at 1.98, 1.90
-and 1.85. Below strong inversion the hvt pfet carries 6 to 30 times less current per micrometre than the
+and 1.85. Below strong inversion the hvt pfet carries 6 to 36 times less current per micrometre than the
 nfet at the same |VGS| = |VDS| (0.40 and 0.70 V), and per micrometre less the wider it is (at 0.40 V a
 3.9 um pfet carries 1.7 times the current of a 0.455 um one), so widening it buys little: rise/fall falls
 from about 2 at Wp/Wn 1 to 1.6 at 6 and reaches 1 only past 30.

@@ -85,9 +85,9 @@ the target and renamed into place, so nothing is left half-written.
 | `hilo_corner/files.py`, `progress.py` | atomic writes and the build lock; progress lines on stderr |
 | `hilo_corner/spice/` | libngspice session (ctypes), deck rendering and hashing, solver options, cached worker pool |
 | `hilo_corner/decks/*.sp.j2` | SPICE deck templates (jinja2) |
-| `hilo_corner/measure/` | device threshold sweeps, arc tables and pin capacitance |
+| `hilo_corner/measure/` | device threshold and on-current sweeps, arc tables and pin capacitance, the inverter P/N ratio that balances rise and fall per region (`pn_ratio.py`) |
 | `hilo_corner/extract/` | Magic extraction of the layout with parasitics |
-| `hilo_corner/fit/`, `model.py` | unified logical-effort fits (`logical_effort.py`), the tables they carry (`tables.py`), the model |
+| `hilo_corner/fit/`, `model.py` | unified logical-effort fits (`logical_effort.py`), the tables they carry (`tables.py`), inversion-region boundaries in supply per device and temperature (`regions.py`), the model |
 | `hilo_corner/writers/` | Liberty, Verilog, SDF |
 | `hilo_corner/verify/`, `tcl/` | lint, OpenSTA and Yosys runners, comparisons, planted faults, figures |
 
