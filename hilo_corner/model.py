@@ -64,7 +64,7 @@ class EdgeModel:
     def delay(self, vdd: float, temperature: float, thresholds: dict[str, ThresholdFit], boundaries: RegionBoundaries) -> float:
         """tau_r * g_r in the region (V, T) lies in; across a boundary the two regions' delays blend in log."""
         vt = thresholds[self.device]
-        limits = boundaries.supplies(self.device, temperature)
+        limits = boundaries.boundaries(self.device, temperature)
         log_delay = math.log(float(self.fits[REGIONS[0]].delay(vdd, temperature, vt)))
         for upper, limit in zip(REGIONS[1:], limits):
             weight = float(_smoothstep((vdd - limit + BLEND_HALF_WIDTH) / (2 * BLEND_HALF_WIDTH)))

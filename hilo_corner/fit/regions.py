@@ -101,8 +101,8 @@ class DeviceRegions:
     moderate_strong_fit: tuple[float, ...]
 
     def boundaries(self, temperature: float) -> tuple[float, float]:
-        """(weak/moderate, moderate/strong) in volts at `temperature` Celsius, from the quadratic fits."""
-        _check_temperature(temperature)
+        """(weak/moderate, moderate/strong) in volts at `temperature` Celsius, from the quadratic fits (which an
+        extrapolated corner, at most EXTRAPOLATION_MARGIN_TEMPERATURE past the sweeps, continues)."""
         return _poly(self.weak_moderate_fit, temperature), _poly(self.moderate_strong_fit, temperature)
 
     @property
@@ -150,12 +150,6 @@ class RegionBoundaries:
 
 def _poly(coefficients: tuple[float, ...], temperature: float) -> float:
     return float(sum(c * temperature**k for k, c in enumerate(coefficients)))
-
-
-def _check_temperature(temperature: float) -> None:
-    low, high = TEMPERATURE_RANGE
-    if not low <= temperature <= high:
-        raise ValueError(f"region boundaries hold for {low}..{high} C, not {temperature} C")
 
 
 def _crossing(supplies: np.ndarray, ic: np.ndarray, start: int, target: float) -> float:

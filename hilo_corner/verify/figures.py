@@ -170,7 +170,7 @@ def jump_figures(build: Build) -> list[JumpFigure]:
                 model_edge = arc.edge(kind)
                 vt = model.thresholds[model_edge.device]
                 for temperature in JUMP_TEMPERATURES:
-                    supplies = model.boundaries.supplies(model_edge.device, temperature)
+                    supplies = model.boundaries.boundaries(model_edge.device, temperature)
                     for name, supply, (below, above) in zip(BOUNDARY_NAMES, supplies, zip(REGIONS, REGIONS[1:])):
                         ratio = model_edge.fits[above].delay(supply, temperature, vt) / model_edge.fits[below].delay(supply, temperature, vt)
                         figures.append(JumpFigure(arc.label, edge, name, temperature, supply, float(ratio - 1)))
@@ -192,7 +192,7 @@ def boundary_side_figures(build: Build) -> list[BoundarySideFigure]:
                         if edge.device != device:
                             continue
                         for c in build.sample.training:
-                            supply = model.boundaries.supplies(device, c.temperature)[BOUNDARY_NAMES.index(name)]
+                            supply = model.boundaries.boundaries(device, c.temperature)[BOUNDARY_NAMES.index(name)]
                             if abs(c.vdd - supply) > BOUNDARY_SIDE:
                                 continue
                             side = "below" if c.vdd < supply else "above"
