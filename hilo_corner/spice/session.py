@@ -14,6 +14,10 @@ THREADS_PER_RUN = 1
 MEASURE_LINE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)")
 # ngspice reports trouble on stderr in several wordings; any of them voids the run.
 FAILURE_MARKS = ("error", "failed", "aborted", "too small", "singular", "no convergence")
+# A .meas that finds no crossing reports "<its line> failed!": the simulation itself is sound. The run answers
+# without that measure; the runner names each missing one its circuit expects, and the verification bench
+# retries a window too short for the crossings it measures.
+MEASURE_FAILED = re.compile(r"^stderr\s*\.meas\b.*failed!\s*$", re.IGNORECASE)
 
 
 class SimulationError(RuntimeError):
@@ -124,7 +128,10 @@ class NgspiceSession:
 
     @staticmethod
     def _raise_on_failure(lines: list[str], deck: Path, what: str) -> None:
-        bad = [l for l in lines if l.startswith("stderr") and any(m in l.lower() for m in FAILURE_MARKS)]
+        bad = [
+            l for l in lines
+            if l.startswith("stderr") and any(m in l.lower() for m in FAILURE_MARKS) and not MEASURE_FAILED.match(l)
+        ]
         if bad:
             raise SimulationError(f"{what} failed for deck {deck}: " + " | ".join(b[7:] for b in bad[:4]))
 
@@ -137,5 +144,6 @@ class NgspiceSession:
                 if match:
                     values[match.group(1)] = float(match.group(2))
         if not values:
-            raise SimulationError(f"deck {deck} produced no .meas results")
+            failed = [l[7:] for l in lines if MEASURE_FAILED.match(l)]
+            raise SimulationError(f"deck {deck}: no .meas gave a value" + (": " + " | ".join(failed[:4]) if failed else ""))
         return values
