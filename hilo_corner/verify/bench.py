@@ -1,0 +1,405 @@
+"""Independent verification bench: a written Liberty file measured back by ngspice from what the file says.
+
+Every stimulus comes from the file alone: its supply and temperature, each cell's pins and pg_pins, each timing
+group's related_pin, timing_sense and timing_type, the output's function (to hold the side inputs), the
+thresholds and slew derate, the units and each table's own index_1 and index_2. The deck
+(decks/verify_arc.sp.j2) is not the characterisation's, and nothing here comes from measure/arcs.py, so a
+swapped table, a wrong timing_sense or a unit slip in the file shows as a wrong value, not as agreement.
+
+Liberty semantics of the slew attributes (Liberty Reference Manual, library-level attributes):
+- slew_lower_threshold_pct_{rise,fall} and slew_upper_threshold_pct_{rise,fall} are the trip points, in percent
+  of the swing, between which an edge of that direction is timed;
+- slew_derate_from_library "specifies how the transition times found in the library need to be derated to
+  match the transition times between the characterization trip points": a table's transition (index_1 of the
+  input, the *_transition values of the output) times the derate is the time between the two trip points.
+  (With 30-70 % and a derate of 0.5, tables hold the 10-90 %-equivalent time.)
+So a linear full-swing ramp of T seconds, whose trip points are (upper - lower) * T apart, stands for
+index_1 = (upper - lower) * T / derate, i.e. T = index_1 * derate / (upper - lower); a measured trip-point time
+t is the table value t / derate. Delays run from the input's input_threshold_pct of its edge to the output's
+output_threshold_pct of its edge.
+"""
+from __future__ import annotations
+
+import re
+from collections import defaultdict
+from dataclasses import dataclass, replace
+from decimal import ROUND_CEILING, ROUND_FLOOR
+from pathlib import Path
+
+import numpy as np
+from liberty.parser import parse_liberty
+
+from hilo_corner.files import write_atomic
+from hilo_corner.kit import STANDARD_CELL_LIBRARY, Kit, TimingTable, library_units, read_table, unquote
+from hilo_corner.measure.windows import POINTS_PER_WINDOW, STEP_LIMIT_PER_EDGE, round_significant
+from hilo_corner.spice.decks import Circuit, Point, render
+from hilo_corner.spice.options import solver_options
+from hilo_corner.spice.runner import RunSettings, RunStats, run_points
+from hilo_corner.verify.function import sensitising_inputs
+
+TEMPLATE = "verify_arc.sp.j2"
+EDGES = ("rise", "fall")
+TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+SUPPORTED_TIMING_TYPES = ("combinational",)  # Liberty's default when a timing group names none
+SENSES = {"positive_unate": True, "negative_unate": False}
+# Liberty's defaults for a file that leaves a threshold or the derate out.
+THRESHOLD_DEFAULTS = {"input_threshold_pct": 50.0, "output_threshold_pct": 50.0,
+                      "slew_lower_threshold_pct": 20.0, "slew_upper_threshold_pct": 80.0}
+VOLTAGE_UNITS = {"v": 1.0, "mv": 1e-3}
+# Each run's window: the input ramp plus this many of the file's |delay| + transition for that entry. The
+# output's last trip point comes within one of them after the ramp when the file is right; the rest lets the
+# edge settle, so the input's charge is complete, and absorbs a file that is somewhat too fast.
+SETTLE_MULTIPLE = 5
+EDGE_START = 0.1  # the input edge starts after this many ramps of DC, so every trip point is inside the run
+# A run whose .meas found no crossing gets a window ten times longer, at most this many times: three cover a
+# file whose times are a thousand times too small (1 ps for 1 ns), the largest slip the check must survive.
+MAX_RETRIES = 3
+RETRY_FACTOR = 10
+# A bench run takes 0.1-0.5 s against 5-7 s to load the models: a worker pays off from about this many.
+RUNS_PER_WORKER = 16
+
+
+class BenchError(ValueError):
+    """A file the bench cannot stimulate, or a run that never gave its measures; the message names the file."""
+
+
+@dataclass(frozen=True)
+class Thresholds:
+    """The file's trip points as fractions of the supply, keyed by edge ('rise', 'fall'), and its slew derate."""
+    input: dict[str, float]
+    output: dict[str, float]
+    slew_lower: dict[str, float]
+    slew_upper: dict[str, float]
+    derate: float
+
+    def ramp(self, transition: float, edge: str) -> float:
+        """Full-swing linear ramp whose trip-point time is `transition` as the file defines it (module doc)."""
+        return transition * self.derate / (self.slew_upper[edge] - self.slew_lower[edge])
+
+    def slew_points(self, edge: str) -> tuple[float, float]:
+        """The trip points an output edge crosses first and second."""
+        low, high = self.slew_lower[edge], self.slew_upper[edge]
+        return (low, high) if edge == "rise" else (high, low)
+
+
+@dataclass(frozen=True)
+class BenchArc:
+    """One timing group of the file, wired for the bench: tables in SI units as the file states them."""
+    label: str
+    cell: str
+    related_pin: str
+    output_pin: str
+    positive: bool  # the file's timing_sense: the output moves the way the related pin does
+    nodes: tuple[str, ...]  # the subckt's ports, in order, as wired
+    tables: dict[str, TimingTable]
+
+    @property
+    def key(self) -> tuple[str, str]:
+        return self.cell, self.related_pin
+
+    @property
+    def shape(self) -> tuple[int, int]:
+        return np.shape(self.tables["cell_rise"].values)
+
+    def input_edge(self, output_edge: str) -> str:
+        return output_edge if self.positive else _other(output_edge)
+
+    def tables_for(self, output_edge: str) -> tuple[TimingTable, TimingTable]:
+        return self.tables[f"cell_{output_edge}"], self.tables[f"{output_edge}_transition"]
+
+
+@dataclass(frozen=True)
+class BenchLibrary:
+    """What the bench takes from a written file: the operating point, the trip points and the arcs."""
+    path: Path
+    name: str
+    vdd: float  # volts
+    temperature: float  # Celsius
+    thresholds: Thresholds
+    arcs: tuple[BenchArc, ...]
+
+
+@dataclass(frozen=True)
+class BenchResult:
+    """Measured tables and pin capacitances keyed like verify/written.py's WrittenLibrary, in SI units."""
+    path: Path
+    vdd: float
+    temperature: float
+    tables: dict[tuple[str, str], dict[str, np.ndarray]]  # (cell, related pin) -> kind -> seconds; NaN: not run
+    capacitance: dict[tuple[str, str], tuple[float, float]]  # (cell, pin) -> (rise, fall) farads
+
+
+@dataclass(frozen=True)
+class Run:
+    """One transient: every arc's output moves `edge`-wards at table entry `entry`; the window is stretched
+    RETRY_FACTOR ** retry times over the file's."""
+    edge: str
+    entry: tuple[int, int]
+    retry: int = 0
+
+
+def _other(edge: str) -> str:
+    return "fall" if edge == "rise" else "rise"
+
+
+# ---- reading the file ------------------------------------------------------------------------------------
+
+def _fraction(library, kind: str, edge: str) -> float:
+    value = library.get(f"{kind}_{edge}")
+    return (THRESHOLD_DEFAULTS[kind] if value is None else float(value)) / 100.0
+
+
+def read_thresholds(library) -> Thresholds:
+    per_edge = {
+        kind: {edge: _fraction(library, kind, edge) for edge in EDGES} for kind in THRESHOLD_DEFAULTS
+    }
+    derate = library.get("slew_derate_from_library")
+    return Thresholds(
+        per_edge["input_threshold_pct"], per_edge["output_threshold_pct"],
+        per_edge["slew_lower_threshold_pct"], per_edge["slew_upper_threshold_pct"],
+        1.0 if derate is None else float(derate),
+    )
+
+
+def _volts(library, path: Path) -> float:
+    """Volts per the file's voltage unit."""
+    text = unquote(library.get("voltage_unit") or "1V").strip()
+    match = re.fullmatch(r"(\d+(?:\.\d*)?)\s*([a-zA-Z]+)", text)
+    if not match or match.group(2).lower() not in VOLTAGE_UNITS:
+        raise BenchError(f"{path}: cannot read voltage_unit {text!r}")
+    return float(match.group(1)) * VOLTAGE_UNITS[match.group(2).lower()]
+
+
+def operating_point(library, path: Path) -> tuple[float, float]:
+    """(supply volts, Celsius): the default operating_conditions, which must agree with nom_voltage and
+    nom_temperature; a file that contradicts itself has no point to check at."""
+    volts = _volts(library, path)
+    nominal = (float(library["nom_voltage"]) * volts, float(library["nom_temperature"]))
+    default = library.get("default_operating_conditions")
+    conditions = library.get_groups("operating_conditions", unquote(default) if default is not None else None)
+    if not conditions:
+        return nominal
+    named = (float(conditions[0]["voltage"]) * volts, float(conditions[0]["temperature"]))
+    if not np.allclose(named, nominal, rtol=1e-9, atol=1e-12):
+        raise BenchError(
+            f"{path}: operating_conditions {unquote(conditions[0].args[0])} say {named[0]} V, {named[1]} C "
+            f"but nom_voltage and nom_temperature say {nominal[0]} V, {nominal[1]} C"
+        )
+    return nominal
+
+
+def subckt_ports(netlist: Path, cell: str) -> list[str]:
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", netlist.read_text(), re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise BenchError(f"cell {cell} has no subckt in {netlist}")
+    return match.group(1).split()
+
+
+def _supply_nodes(library, cell, vdd: float, path: Path) -> dict[str, str]:
+    """pg_pin -> deck node, by the voltage its voltage_name is mapped to."""
+    volts = _volts(library, path)
+    levels = {unquote(name): float(value) * volts for name, value in library.get_attributes("voltage_map")}
+    nodes = {}
+    for pg in cell.get_groups("pg_pin"):
+        pin, name = unquote(pg.args[0]), unquote(pg["voltage_name"])
+        level = levels.get(name)
+        if level is None or not (np.isclose(level, vdd) or np.isclose(level, 0.0)):
+            raise BenchError(f"{path}: cell {unquote(cell.args[0])} pg_pin {pin}: voltage {name} is neither 0 nor the {vdd} V supply")
+        nodes[pin] = "0" if np.isclose(level, 0.0) else "vpwr"
+    return nodes
+
+
+def _label(cell: str, related_pin: str) -> str:
+    return re.sub(r"\W", "_", f"{cell.split('__')[-1]}_{related_pin}").lower()
+
+
+def _timing_sense(timing, where: str) -> bool:
+    kind = unquote(timing.get("timing_type") or "combinational")
+    if kind not in SUPPORTED_TIMING_TYPES:
+        raise BenchError(f"{where}: timing_type {kind} is not supported by the bench (only {', '.join(SUPPORTED_TIMING_TYPES)})")
+    sense = unquote(timing.get("timing_sense") or "")
+    if sense not in SENSES:
+        raise BenchError(f"{where}: timing_sense {sense or '(none)'} is not supported by the bench (only {', '.join(SENSES)})")
+    return SENSES[sense]
+
+
+def _checked_tables(timing, units: tuple[float, float], where: str) -> dict[str, TimingTable]:
+    """The four tables; a run sets one ramp and one load per arc, so each edge's delay and transition
+    tables must share their indices, and every table its size."""
+    missing = [k for k in TABLE_KINDS if not timing.get_groups(k)]
+    if missing:
+        raise BenchError(f"{where}: no {', '.join(missing)} table")
+    tables = {k: read_table(timing.get_group(k), *units) for k in TABLE_KINDS}
+    for edge in EDGES:
+        delay, transition = tables[f"cell_{edge}"], tables[f"{edge}_transition"]
+        if (delay.index_1, delay.index_2) != (transition.index_1, transition.index_2):
+            raise BenchError(f"{where}: cell_{edge} and {edge}_transition have different indices")
+    if len({np.shape(t.values) for t in tables.values()}) != 1:
+        raise BenchError(f"{where}: the tables differ in size")
+    for table in tables.values():
+        if min(table.index_1) <= 0 or min(table.index_2) < 0:
+            raise BenchError(f"{where}: an input transition of zero or less, or a negative load, cannot be run")
+    return tables
+
+
+def _cell_arcs(library, cell, netlist: Path, vdd: float, units, path: Path) -> list[BenchArc]:
+    name = unquote(cell.args[0])
+    pins = {unquote(p.args[0]): p for p in cell.get_groups("pin")}
+    inputs = tuple(p for p, g in pins.items() if unquote(g["direction"]) == "input")
+    supply = _supply_nodes(library, cell, vdd, path)
+    ports = subckt_ports(netlist, name)
+    stray = [p for p in ports if p not in pins and p not in supply]
+    if stray:
+        raise BenchError(f"{path}: cell {name}: subckt ports {', '.join(stray)} are neither pins nor pg_pins in the file")
+    arcs = []
+    for output, group in pins.items():
+        for timing in group.get_groups("timing"):
+            related = unquote(timing["related_pin"])
+            where = f"{path}: cell {name} pin {output} timing related to {related}"
+            positive = _timing_sense(timing, where)
+            side = sensitising_inputs(unquote(group["function"]), inputs, related)
+            label = _label(name, related)
+            wiring = {**supply, related: f"in_{label}", output: f"out_{label}"}
+            wiring.update({pin: "vpwr" if high else "0" for pin, high in side.items()})
+            # other outputs of a multi-output cell float: no load is asked of them
+            nodes = tuple(wiring.get(p, f"{p}_{label}".lower()) for p in ports)
+            arcs.append(BenchArc(label, name, related, output, positive, nodes, _checked_tables(timing, units, where)))
+    return arcs
+
+
+def read_bench_library(path: Path, netlist: Path) -> BenchLibrary:
+    library = parse_liberty(path.read_text())
+    vdd, temperature = operating_point(library, path)
+    units = library_units(library)
+    arcs = [a for cell in library.get_groups("cell") for a in _cell_arcs(library, cell, netlist, vdd, units, path)]
+    keys = [a.key for a in arcs]
+    twice = sorted({k for k in keys if keys.count(k) > 1})
+    if twice:
+        raise BenchError(f"{path}: cell {twice[0][0]} has more than one timing group related to {twice[0][1]}")
+    return BenchLibrary(path, unquote(library.args[0]), vdd, temperature, read_thresholds(library), tuple(arcs))
+
+
+# ---- stimulus and windows --------------------------------------------------------------------------------
+
+def run_params(bench: BenchLibrary, arcs: list[BenchArc], run: Run) -> tuple[dict[str, float], str]:
+    """The run's parameters and its analysis: each arc's ramp, load, levels and trip points at the entry, and a
+    window sized from the file's own delay and transition there."""
+    i, j = run.entry
+    vdd, th = bench.vdd, bench.thresholds
+    params: dict[str, float] = {"vdd": vdd}
+    ramps, needs = [], []
+    for arc in arcs:
+        delay, transition = arc.tables_for(run.edge)
+        in_edge = arc.input_edge(run.edge)
+        ramp = th.ramp(delay.index_1[i], in_edge)
+        first, second = th.slew_points(run.edge)
+        rising = in_edge == "rise"
+        params.update({
+            f"ramp_{arc.label}": ramp,
+            f"cl_{arc.label}": delay.index_2[j],
+            f"vin0_{arc.label}": 0.0 if rising else vdd,
+            f"vin1_{arc.label}": vdd if rising else 0.0,
+            f"vtrig_{arc.label}": vdd * th.input[in_edge],
+            f"vtarg_{arc.label}": vdd * th.output[run.edge],
+            f"vslew1_{arc.label}": vdd * first,
+            f"vslew2_{arc.label}": vdd * second,
+        })
+        ramps.append(ramp)
+        needs.append(ramp + SETTLE_MULTIPLE * (abs(delay.values[i][j]) + abs(transition.values[i][j])))
+    start = round_significant(EDGE_START * max(ramps), ROUND_CEILING)
+    stop = round_significant(start + RETRY_FACTOR**run.retry * max(needs), ROUND_CEILING)
+    # ngspice's smallest step is 1e-11 of its largest: a largest step under 1e6 ramps keeps the ramps resolved
+    step = round_significant(min(stop / POINTS_PER_WINDOW, STEP_LIMIT_PER_EDGE * min(ramps)), ROUND_FLOOR)
+    params.update({"t_edge": start, "t_stop": stop})
+    return params, f"tran {step!r} {stop!r}"
+
+
+def bench_circuit(bench: BenchLibrary, arcs: list[BenchArc], kit: Kit, process: str, library: str) -> Circuit:
+    context = {"source": bench.name, "netlist": str(kit.cell_netlist(library)), "arcs": [a.__dict__ for a in arcs]}
+    # the charge is always measured: a run whose every crossing is missing still answers and can be retried
+    measures = tuple(f"charge_{a.label}" for a in arcs)
+    return Circuit(TEMPLATE, context, measures, kit.models(process), RUNS_PER_WORKER)
+
+
+def _point(bench: BenchLibrary, arcs: list[BenchArc], run: Run) -> Point:
+    params, analysis = run_params(bench, arcs, run)
+    return Point(params, bench.temperature, analysis, solver_options(bench.vdd))
+
+
+def _complete(row: dict[str, float], arcs: list[BenchArc]) -> bool:
+    return all(f"{m}_{a.label}" in row for a in arcs for m in ("delay", "slew"))
+
+
+def _incomplete_error(bench: BenchLibrary, circuit: Circuit, arcs: list[BenchArc], run: Run, row, settings: RunSettings) -> BenchError:
+    point = _point(bench, arcs, run)
+    deck = settings.build_dir / "runs" / f"verify-{bench.path.stem}-{run.edge}-{run.entry[0]}-{run.entry[1]}.sp"
+    write_atomic(deck, render(circuit, point))  # kept for replay with batch ngspice
+    missing = [f"{m}_{a.label}" for a in arcs for m in ("delay", "slew") if f"{m}_{a.label}" not in row]
+    return BenchError(
+        f"{bench.path}: deck {deck} ({TEMPLATE}, outputs {run.edge}, entry {run.entry}) still lacks .meas "
+        f"{', '.join(missing)} with a window {RETRY_FACTOR}**{run.retry} times the file's ({point.analysis}) "
+        f"after {MAX_RETRIES} retries"
+    )
+
+
+def run_bench(
+    bench: BenchLibrary, arcs: list[BenchArc], circuit: Circuit, entries: list[tuple[int, int]],
+    settings: RunSettings, stats: RunStats,
+) -> dict[tuple[str, tuple[int, int]], dict[str, float]]:
+    """Measures of every (output edge, entry); a run that missed a crossing is run again with a longer window."""
+    pending = [Run(edge, entry) for edge in EDGES for entry in entries]
+    done = {}
+    while pending:
+        rows = run_points(settings, circuit, [_point(bench, arcs, r) for r in pending], stats, f"verify {bench.path.name}")
+        short = []
+        for run, row in zip(pending, rows):
+            if _complete(row, arcs):
+                done[run.edge, run.entry] = row
+            elif run.retry == MAX_RETRIES:
+                raise _incomplete_error(bench, circuit, arcs, run, row, settings)
+            else:
+                short.append(replace(run, retry=run.retry + 1))
+        pending = short
+    return done
+
+
+# ---- results ---------------------------------------------------------------------------------------------
+
+def _tables(bench: BenchLibrary, arc: BenchArc, rows: dict) -> dict[str, np.ndarray]:
+    tables = {kind: np.full(arc.shape, np.nan) for kind in TABLE_KINDS}
+    for (edge, (i, j)), row in rows.items():
+        tables[f"cell_{edge}"][i, j] = row[f"delay_{arc.label}"]
+        tables[f"{edge}_transition"][i, j] = row[f"slew_{arc.label}"] / bench.thresholds.derate
+    return tables
+
+
+def _capacitance(bench: BenchLibrary, arc: BenchArc, rows: dict) -> tuple[float, float]:
+    """(rise, fall): the charge the related pin's source delivers over its edge and the settling after it,
+    over the supply, averaged over the runs with an input edge of that direction (as measure/arcs.py does)."""
+    charges = defaultdict(list)
+    for (edge, _), row in rows.items():
+        charges[arc.input_edge(edge)].append(abs(row[f"charge_{arc.label}"]))
+    return float(np.mean(charges["rise"])) / bench.vdd, float(np.mean(charges["fall"])) / bench.vdd
+
+
+def bench_liberty(
+    path: Path, kit: Kit, process: str, settings: RunSettings, stats: RunStats,
+    entries: list[tuple[int, int]] | None = None, library: str = STANDARD_CELL_LIBRARY,
+) -> BenchResult:
+    """Every arc of the written file at the file's own (V, T), at every table entry or only at `entries`
+    ((index_1 position, index_2 position) pairs): arcs whose tables have one size share each run."""
+    bench = read_bench_library(path, kit.cell_netlist(library))
+    by_shape = defaultdict(list)
+    for arc in bench.arcs:
+        by_shape[arc.shape].append(arc)
+    tables, capacitance = {}, {}
+    for shape, arcs in by_shape.items():
+        wanted = entries if entries is not None else [(i, j) for i in range(shape[0]) for j in range(shape[1])]
+        outside = [e for e in wanted if not (0 <= e[0] < shape[0] and 0 <= e[1] < shape[1])]
+        if outside:
+            raise BenchError(f"{path}: entries {outside} outside the {shape[0]}x{shape[1]} tables of {arcs[0].cell}")
+        rows = run_bench(bench, arcs, bench_circuit(bench, arcs, kit, process, library), wanted, settings, stats)
+        for arc in arcs:
+            tables[arc.key] = _tables(bench, arc, rows)
+            capacitance[arc.key] = _capacitance(bench, arc, rows)
+    return BenchResult(path, bench.vdd, bench.temperature, tables, capacitance)
