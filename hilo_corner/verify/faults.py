@@ -19,6 +19,7 @@ class Fault:
     cell: str
     pin: str  # related pin of the arc, or the input pin
     text: str  # the faulty Liberty
+    on_pin: bool = False  # judged by the pin capacitance check, else by the table entries of the arc
 
 
 def _cell_span(text: str, cell: str) -> tuple[int, int]:
@@ -26,15 +27,43 @@ def _cell_span(text: str, cell: str) -> tuple[int, int]:
     return start, start + len(group_text(text, start))
 
 
+def _timing_span(text: str, cell: str, related_pin: str) -> tuple[int, int]:
+    start, end = _cell_span(text, cell)
+    timing = re.search(rf'timing \(\) \{{\s*related_pin : "{related_pin}";', text[start:end])
+    t0 = start + timing.start()
+    return t0, t0 + len(group_text(text, t0))
+
+
 def swap_rise_fall(text: str, cell: str, related_pin: str) -> str:
     """cell_rise and cell_fall exchanged in the one timing group of the arc."""
-    start, end = _cell_span(text, cell)
-    body = text[start:end]
-    timing = re.search(rf'timing \(\) \{{\s*related_pin : "{related_pin}";', body)
-    t0 = timing.start()
-    t1 = t0 + len(group_text(body, t0))
-    group = body[t0:t1].replace("cell_rise (", "@@").replace("cell_fall (", "cell_rise (").replace("@@", "cell_fall (")
-    return text[:start] + body[:t0] + group + body[t1:] + text[end:]
+    t0, t1 = _timing_span(text, cell, related_pin)
+    group = text[t0:t1].replace("cell_rise (", "@@").replace("cell_fall (", "cell_rise (").replace("@@", "cell_fall (")
+    return text[:t0] + group + text[t1:]
+
+
+def flip_timing_sense(text: str, cell: str, related_pin: str) -> str:
+    """negative_unate and positive_unate exchanged in the one timing group of the arc."""
+    t0, t1 = _timing_span(text, cell, related_pin)
+    flipped = {"negative_unate": "positive_unate", "positive_unate": "negative_unate"}
+    group = re.sub(r"(negative|positive)_unate", lambda m: flipped[m.group(0)], text[t0:t1], count=1)
+    return text[:t0] + group + text[t1:]
+
+
+def _replace_once(text: str, pattern: str, statement: str) -> str:
+    changed = re.sub(pattern, statement, text, count=1)
+    if changed == text:
+        raise ValueError(f"no statement matching {pattern!r} that differs from {statement!r}")
+    return changed
+
+
+def set_time_unit(text: str, unit: str) -> str:
+    """time_unit restated (1ns -> 1ps), every number left as it was: every time in the file is off by the ratio."""
+    return _replace_once(text, r'time_unit : "[^"]*";', f'time_unit : "{unit}";')
+
+
+def set_capacitance_unit(text: str, unit: str) -> str:
+    """capacitive_load_unit restated (pf -> ff), every number left as it was: every load and pin capacitance is off."""
+    return _replace_once(text, r"capacitive_load_unit \([^)]*\);", f'capacitive_load_unit (1.0, "{unit}");')
 
 
 def scale_capacitance(text: str, cell: str, pin: str, factor: float = CAPACITANCE_FACTOR) -> str:
@@ -62,7 +91,12 @@ def most_asymmetric_arc(written: WrittenLibrary) -> tuple[str, str]:
 def plant_faults(text: str, written: WrittenLibrary) -> list[Fault]:
     cell, related = most_asymmetric_arc(written)
     cap_cell, cap_pin = sorted(written.capacitance)[0]
+    first_cell, first_pin = sorted(written.arcs)[0]
     return [
         Fault("cell_rise and cell_fall swapped", cell, related, swap_rise_fall(text, cell, related)),
-        Fault(f"capacitance x{CAPACITANCE_FACTOR:g}", cap_cell, cap_pin, scale_capacitance(text, cap_cell, cap_pin)),
+        Fault(f"capacitance x{CAPACITANCE_FACTOR:g}", cap_cell, cap_pin, scale_capacitance(text, cap_cell, cap_pin), on_pin=True),
+        Fault("timing_sense flipped", first_cell, first_pin, flip_timing_sense(text, first_cell, first_pin)),
+        # library-wide slips, judged on one arc: every arc is off alike
+        Fault("time_unit 1ps for 1ns", first_cell, first_pin, set_time_unit(text, "1ps")),
+        Fault("capacitive_load_unit ff for pf", first_cell, first_pin, set_capacitance_unit(text, "ff")),
     ]
