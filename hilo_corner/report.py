@@ -29,6 +29,11 @@ from hilo_corner.writers.sdf import Boundary
 DECODER_TOP = "decoder2to4"
 
 
+def _workers() -> int:
+    """ngspice worker processes: the cores this run may use (taskset and CI limits count)."""
+    return len(os.sched_getaffinity(0))
+
+
 def _ps(seconds: float) -> str:
     return f"{seconds * 1e12:.1f} ps"
 
@@ -89,15 +94,16 @@ def _fits(build: Build) -> list[str]:
 
 def _unseen(build: Build) -> list[str]:
     lines = [
-        "## (d) Unseen points: written Liberty against direct ngspice",
-        f"Every entry of every table of the merged Liberty at points no fit saw, against the same deck run directly; "
+        "## (d) Unseen points: written Liberty against the verification bench",
+        f"Every entry of every table of the merged Liberty at points no fit saw, measured back by ngspice with a bench "
+        f"of its own (verify/bench.py) whose every stimulus comes from the file; "
         f"bound: |error| ≤ max({ENTRY_RELATIVE:.0%} of the value, {_ps(ENTRY_ABSOLUTE)}); ratio = error / allowance. "
         f"Pin capacitance bound {CAPACITANCE_RELATIVE:.0%}.",
         "",
         "| point | entries | failing | worst ratio | worst entry | worst pin capacitance error |",
         "|---|---|---|---|---|---|",
     ]
-    for figure in unseen_figures(build):
+    for figure in unseen_figures(build, _workers()):
         w = figure.worst
         lines.append(
             f"| {figure.corner.vdd} V, {figure.corner.temperature:g} °C | {len(figure.errors)} | {len(figure.failing)} | "
@@ -167,7 +173,7 @@ def _paths(build: Build) -> list[str]:
         "| corner | input rise: STA / ngspice | error | input fall: STA / ngspice | error |",
         "|---|---|---|---|---|",
     ]
-    for r in path_figures(build, os.cpu_count() or 1):
+    for r in path_figures(build, _workers()):
         lines.append(
             f"| {r.corner} | {_ps(r.sta_rise)} / {_ps(r.spice_rise)} | {r.error_rise:+.1%} | "
             f"{_ps(r.sta_fall)} / {_ps(r.spice_fall)} | {r.error_fall:+.1%} |"
@@ -178,13 +184,14 @@ def _paths(build: Build) -> list[str]:
 def _faults(build: Build) -> list[str]:
     lines = [
         "## (g) Planted faults",
-        f"Planted in the written Liberty of {build.sample.unseen[0].name} and judged by the unseen-point value checks "
-        "on that arc or pin (score = error / allowance; above 1 is caught):",
+        f"Planted in the written Liberty of {build.sample.unseen[0].name}, each faulty file measured back by the "
+        "verification bench and judged by the unseen-point value checks on that arc or pin "
+        "(score = error / allowance; above 1 is caught):",
         "",
         "| fault | where | score before | score after |",
         "|---|---|---|---|",
     ]
-    for f in fault_figures(build):
+    for f in fault_figures(build, _workers()):
         lines.append(f"| {f.name} | {f.cell} {f.pin} | {f.baseline:.2f} | {f.planted:.1f} |")
     return lines
 

@@ -1,6 +1,7 @@
 """The mission's figures on the build: unseen points, shipped tables, lint, planted faults, fits."""
 from __future__ import annotations
 
+import os
 import subprocess
 import sys
 
@@ -16,7 +17,7 @@ UNSEEN = [c.name for c in load_sample().unseen]
 
 @pytest.fixture(scope="module")
 def unseen(build):
-    return {f.corner.name: f for f in unseen_figures(build)}
+    return {f.corner.name: f for f in unseen_figures(build, len(os.sched_getaffinity(0)))}
 
 
 @pytest.mark.parametrize("corner", UNSEEN)
@@ -62,8 +63,8 @@ def test_lint_finds_a_pg_pin_without_voltage_name(build, tmp_path):
 
 
 def test_planted_faults_are_caught_by_value(build):
-    figures = fault_figures(build)
-    assert [f.name.split()[0] for f in figures] == ["cell_rise", "capacitance"]
+    figures = fault_figures(build, len(os.sched_getaffinity(0)))
+    assert [f.name.split()[0] for f in figures] == ["cell_rise", "capacitance", "timing_sense", "time_unit", "capacitive_load_unit"]
     for figure in figures:
         assert figure.planted > 1.0 >= figure.baseline, figure
 

@@ -3,6 +3,7 @@ and the build's Liberty files true to the kit's header and to the temperature ra
 from __future__ import annotations
 
 import ast
+import os
 import re
 import tomllib
 from dataclasses import replace
@@ -232,15 +233,16 @@ def test_a_real_entry_moved_across_its_bound_flips_the_unseen_check(build):
     """The worst entry at the first unseen corner, moved on the side it already errs to just inside its
     allowance and then just outside: the unseen-point check passes, then fails on that entry alone."""
     corner = build.sample.unseen[0]
-    written = read_written(build.merged_liberty(corner))
-    runs = build.runs_at(corner)
-    entry = UnseenFigure(corner, entry_errors(written, runs), []).worst
+    path = build.merged_liberty(corner)
+    written = read_written(path)
+    measured = build.bench(path, len(os.sched_getaffinity(0)))
+    entry = UnseenFigure(corner, entry_errors(written, measured), []).worst
     side = 1.0 if entry.written >= entry.reference else -1.0
     allowance = float(entry_allowance(entry.reference))
 
     def failing(factor: float) -> list[tuple]:
         moved = with_entry(written, entry, entry.reference + side * factor * allowance)
-        figure = UnseenFigure(corner, entry_errors(moved, runs), [])
+        figure = UnseenFigure(corner, entry_errors(moved, measured), [])
         return [(e.cell, e.related_pin, e.kind, e.index) for e in figure.failing]
 
     assert failing(0.999) == []

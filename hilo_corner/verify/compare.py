@@ -1,4 +1,4 @@
-"""Entry-by-entry comparison of written tables with direct ngspice runs and with the shipped library."""
+"""Entry-by-entry comparison of written tables with the verification bench's runs and with the shipped library."""
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -9,6 +9,7 @@ from hilo_corner.charter import capacitance_passes, capacitance_score, entry_pas
 from hilo_corner.kit import ShippedCell
 from hilo_corner.measure.arcs import TABLE_KINDS, ArcMeasurement
 from hilo_corner.model import LibraryModel
+from hilo_corner.verify.bench import BenchResult
 from hilo_corner.verify.written import WrittenLibrary, as_array
 
 
@@ -65,25 +66,25 @@ def arc_labels(model: LibraryModel) -> dict[tuple[str, str], str]:
     return {(arc.cell, arc.related_pin): arc.label for cell in model.cells.values() for arc in cell.arcs}
 
 
-def entry_errors(written: WrittenLibrary, measured: dict[tuple[str, str], ArcMeasurement]) -> list[EntryError]:
+def entry_errors(written: WrittenLibrary, measured: BenchResult) -> list[EntryError]:
+    """Every entry the bench ran (it leaves the others NaN), written against measured."""
     errors = []
     for key, arc in sorted(written.arcs.items()):
         for kind in TABLE_KINDS:
-            ours, theirs = as_array(arc.tables[kind]), measured[key].tables[kind]
+            ours, theirs = as_array(arc.tables[kind]), measured.tables[key][kind]
             errors.extend(
-                EntryError(key[0], key[1], kind, (i, j), float(ours[i, j]), float(theirs[i, j]))
-                for i in range(ours.shape[0])
-                for j in range(ours.shape[1])
+                EntryError(key[0], key[1], kind, (int(i), int(j)), float(ours[i, j]), float(theirs[i, j]))
+                for i, j in zip(*np.nonzero(np.isfinite(theirs)))
             )
     return errors
 
 
-def capacitance_errors(written: WrittenLibrary, measured: dict[tuple[str, str], ArcMeasurement]) -> list[CapacitanceError]:
+def capacitance_errors(written: WrittenLibrary, measured: BenchResult) -> list[CapacitanceError]:
     errors = []
     for (cell, pin), (rise, fall) in sorted(written.capacitance.items()):
-        run = measured[(cell, pin)]
-        errors.append(CapacitanceError(cell, pin, "rise", rise, run.rise_capacitance))
-        errors.append(CapacitanceError(cell, pin, "fall", fall, run.fall_capacitance))
+        measured_rise, measured_fall = measured.capacitance[(cell, pin)]
+        errors.append(CapacitanceError(cell, pin, "rise", rise, measured_rise))
+        errors.append(CapacitanceError(cell, pin, "fall", fall, measured_fall))
     return errors
 
 

@@ -24,7 +24,8 @@ from hilo_corner.verify.compare import (
     shipped_errors,
 )
 from hilo_corner.spice.runner import RunSettings, RunStats
-from hilo_corner.verify.faults import plant_faults
+from hilo_corner.verify.bench import BenchResult, bench_liberty
+from hilo_corner.verify.faults import Fault, plant_faults
 from hilo_corner.verify.path import PathCase, PathResult, check_paths
 from hilo_corner.verify.written import as_array, read_written
 
@@ -37,7 +38,7 @@ CHAIN = PathCase(
 
 @dataclass(frozen=True)
 class UnseenFigure:
-    """Written Liberty at a (V, T) the fit never saw, entry by entry against direct ngspice runs."""
+    """Written Liberty at a (V, T) the fit never saw, entry by entry against the verification bench's runs."""
     corner: Condition
     errors: list[EntryError]
     capacitance: list[CapacitanceError]
@@ -101,6 +102,12 @@ class Build:
     def runs_at(self, corner: Condition, suffix: str = ""):
         return measured_at(self.model, self.measurements, corner, suffix)
 
+    def bench(self, path: Path, workers: int) -> BenchResult:
+        """A written file measured back by the independent bench; its runs are cached in this build folder."""
+        kit = find_kit(self.sample.kit)
+        settings = RunSettings(self.paths.root.resolve(), kit.spinit, workers)
+        return bench_liberty(path, kit, self.sample.process, settings, RunStats(), library=self.sample.library)
+
 
 @dataclass(frozen=True)
 class EffortFigure:
@@ -132,12 +139,16 @@ def effort_figures(build: Build) -> list[EffortFigure]:
     return figures
 
 
-def unseen_figures(build: Build) -> list[UnseenFigure]:
+def unseen_figures(build: Build, workers: int) -> list[UnseenFigure]:
     figures = []
     for corner in build.sample.unseen:
-        written = read_written(build.merged_liberty(corner))
-        runs = build.runs_at(corner)
-        figures.append(UnseenFigure(corner, entry_errors(written, runs), capacitance_errors(written, runs)))
+        path = build.merged_liberty(corner)
+        measured = build.bench(path, workers)
+        # the bench runs at the point the file states: a file filed under another corner would pass unseen
+        if not np.allclose((measured.vdd, measured.temperature), (corner.vdd, corner.temperature)):
+            raise ValueError(f"{path} states {measured.vdd} V, {measured.temperature} C, not its corner {corner.name}")
+        written = read_written(path)
+        figures.append(UnseenFigure(corner, entry_errors(written, measured), capacitance_errors(written, measured)))
     return figures
 
 
@@ -159,25 +170,29 @@ def shipped_figures(build: Build) -> tuple[ShippedFigure, ShippedFigure]:
     )
 
 
-def fault_figures(build: Build) -> list[FaultFigure]:
-    """Faults planted in the first unseen corner's Liberty, judged by the unseen-point value checks."""
+def _fault_score(fault: Fault, written, measured: BenchResult) -> float:
+    """The worst error over allowance on the fault's pin or arc; above 1 is caught."""
+    if fault.on_pin:
+        errors = [e for e in capacitance_errors(written, measured) if (e.cell, e.pin) == (fault.cell, fault.pin)]
+    else:
+        errors = [e for e in entry_errors(written, measured) if (e.cell, e.related_pin) == (fault.cell, fault.pin)]
+    return max(e.bound_ratio for e in errors)
+
+
+def fault_figures(build: Build, workers: int) -> list[FaultFigure]:
+    """Faults planted in the first unseen corner's Liberty, each faulty file measured back by the bench like any
+    written file (its stimulus follows the fault) and judged by the unseen-point value checks."""
     corner = build.sample.unseen[0]
     path = build.merged_liberty(corner)
     written = read_written(path)
-    runs = build.runs_at(corner)
+    baseline = build.bench(path, workers)
     figures = []
     with tempfile.TemporaryDirectory() as scratch:
         for fault in plant_faults(path.read_text(), written):
-            faulty_path = Path(scratch) / "faulty.lib"
+            faulty_path = Path(scratch) / path.name
             faulty_path.write_text(fault.text)
-            faulty = read_written(faulty_path)
-            if "capacitance" in fault.name:
-                def score(lib):
-                    return max(e.bound_ratio for e in capacitance_errors(lib, runs) if (e.cell, e.pin) == (fault.cell, fault.pin))
-            else:
-                def score(lib):
-                    return max(e.bound_ratio for e in entry_errors(lib, runs) if (e.cell, e.related_pin) == (fault.cell, fault.pin))
-            figures.append(FaultFigure(fault.name, fault.cell, fault.pin, score(written), score(faulty)))
+            planted = _fault_score(fault, read_written(faulty_path), build.bench(faulty_path, workers))
+            figures.append(FaultFigure(fault.name, fault.cell, fault.pin, _fault_score(fault, written, baseline), planted))
     return figures
 
 
