@@ -1,0 +1,193 @@
+"""The independent verification bench: it agrees with a right file and catches planted faults by value.
+
+The files checked are the committed samples (written by the tool) and faults planted in them; a few table
+entries per file keep each bench to eight or so short runs.
+"""
+from __future__ import annotations
+
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from hilo_corner.kit import find_kit
+from hilo_corner.spice.runner import RunSettings, RunStats
+from hilo_corner.verify import bench as bench_module
+from hilo_corner.verify.bench import (
+    BenchError,
+    Run,
+    Thresholds,
+    bench_liberty,
+    read_bench_library,
+    run_params,
+)
+from hilo_corner.verify.compare import capacitance_errors, entry_errors
+from hilo_corner.verify.faults import flip_timing_sense, set_capacitance_unit, set_time_unit, swap_rise_fall
+from hilo_corner.verify.function import FunctionError, evaluator, sensitising_inputs
+from hilo_corner.verify.written import read_written
+
+SAMPLES = Path(__file__).resolve().parent.parent / "samples"
+INV = SAMPLES / "tt_025C_1v80__sky130_fd_sc_hd__inv_1.lib"
+NAND = SAMPLES / "tt_055C_1v60__sky130_fd_sc_hd__nand2_1.lib"
+INV_CELL = "sky130_fd_sc_hd__inv_1"
+# Fastest entry, fast input into the largest load, slow input into the smallest (its cell_fall is negative)
+# and the middle of the table.
+ENTRIES = [(0, 0), (0, 6), (6, 0), (3, 3)]
+WORKERS = min(2, len(os.sched_getaffinity(0)))
+
+
+# ---- no simulation -----------------------------------------------------------------------------------------
+
+@pytest.mark.parametrize(
+    "function, values, expected",
+    [
+        ("(!A) | (!B)", {"A": True, "B": True}, False),
+        ("A B", {"A": True, "B": False}, False),  # a space is an AND
+        ("A'", {"A": True}, False),
+        ("A ^ B & C", {"A": True, "B": False, "C": False}, False),  # XOR binds tighter than AND: (A^B)&C
+        ("A | B ^ C", {"A": False, "B": True, "C": True}, False),  # and AND/XOR tighter than OR
+        ("!(A + B) * C", {"A": False, "B": False, "C": True}, True),
+    ],
+)
+def test_function_evaluator_follows_liberty_precedence(function, values, expected):
+    assert evaluator(function)(values) is expected
+
+
+def test_side_inputs_sensitise_the_arc():
+    assert sensitising_inputs("(!A) | (!B)", ("A", "B"), "A") == {"B": True}
+    assert sensitising_inputs("(A & B) | C", ("A", "B", "C"), "A") == {"B": True, "C": False}
+    with pytest.raises(FunctionError, match="never changes"):
+        sensitising_inputs("A | !A", ("A",), "A")
+
+
+def test_input_ramp_follows_the_liberty_slew_derate():
+    """30-70 % with a derate of 0.5: a 1 ns index_1 is a 0.5 ns trip-point time, a 1.25 ns full ramp."""
+    edges = {"rise": 0.0, "fall": 0.0}
+    th = Thresholds(edges, edges, {"rise": 0.3, "fall": 0.3}, {"rise": 0.7, "fall": 0.7}, 0.5)
+    ramp = th.ramp(1e-9, "rise")
+    assert ramp == pytest.approx(1.25e-9)
+    assert (0.7 - 0.3) * ramp == pytest.approx(0.5 * 1e-9)
+
+
+def test_window_comes_from_the_files_own_entry():
+    kit = find_kit("sky130A")
+    bench = read_bench_library(INV, kit.cell_netlist())
+    arc = bench.arcs[0]
+    delay, transition = arc.tables_for("rise")
+    params, analysis = run_params(bench, [arc], Run("rise", (6, 0)))
+    _, step, stop = analysis.split()
+    ramp = delay.index_1[6] / 0.6  # the sample's 20-80 % thresholds, derate 1
+    assert params[f"ramp_{arc.label}"] == pytest.approx(ramp)
+    assert float(stop) >= ramp + 5 * (abs(delay.values[6][0]) + transition.values[6][0])
+    assert float(stop) / float(step) == pytest.approx(4000, rel=0.01)
+    assert params[f"vin0_{arc.label}"] == bench.vdd  # negative_unate: the output rises on a falling input
+    _, longer = run_params(bench, [arc], Run("rise", (6, 0), retry=2))
+    assert float(longer.split()[2]) - params["t_edge"] == pytest.approx(100 * (float(stop) - params["t_edge"]), rel=0.01)
+
+
+def test_an_unsupported_timing_type_is_named_with_file_and_cell(tmp_path):
+    path = tmp_path / "enable.lib"
+    path.write_text(INV.read_text().replace('timing_type : "combinational";', 'timing_type : "three_state_enable";'))
+    with pytest.raises(BenchError, match=rf"{re.escape(str(path))}: cell {INV_CELL} .*timing_type three_state_enable is not supported"):
+        read_bench_library(path, find_kit("sky130A").cell_netlist())
+
+
+def test_a_file_whose_operating_conditions_contradict_it_is_refused(tmp_path):
+    path = tmp_path / "contradicts.lib"
+    path.write_text(INV.read_text().replace("nom_voltage : 1.8;", "nom_voltage : 1.6;"))
+    with pytest.raises(BenchError, match="operating_conditions tt_025C_1v80 say 1.8 V"):
+        read_bench_library(path, find_kit("sky130A").cell_netlist())
+
+
+# ---- ngspice runs ------------------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def run_bench(tmp_path_factory):
+    """Bench a file in one build folder for the module (its cache shared), returning result and stats."""
+    kit = find_kit("sky130A")
+    settings = RunSettings(tmp_path_factory.mktemp("bench-build"), kit.spinit, WORKERS)
+
+    def run(path: Path):
+        stats = RunStats()
+        return bench_liberty(path, kit, "tt", settings, stats, ENTRIES), stats
+
+    return run
+
+
+def arc_scores(path: Path, measured) -> dict[str, float]:
+    """Worst error over allowance per table kind on inv_1 A."""
+    scores: dict[str, float] = {}
+    for e in entry_errors(read_written(path), measured):
+        scores[e.kind] = max(scores.get(e.kind, 0.0), e.bound_ratio)
+    return scores
+
+
+@pytest.mark.parametrize("sample", [INV, NAND], ids=lambda p: p.stem)
+def test_bench_agrees_with_a_written_sample(run_bench, sample):
+    measured, stats = run_bench(sample)
+    written = read_written(sample)
+    errors = entry_errors(written, measured)
+    assert len(errors) == len(written.arcs) * 4 * len(ENTRIES)
+    assert [e for e in errors if not e.passes] == []
+    caps = capacitance_errors(written, measured)
+    assert len(caps) == 2 * len(written.capacitance) and all(e.passes for e in caps)
+    assert stats.failed == 0
+    assert (measured.vdd, measured.temperature) == ((1.8, 25.0) if sample == INV else (1.6, 55.0))
+
+
+def plant(tmp_path: Path, text: str) -> Path:
+    path = tmp_path / INV.name
+    path.write_text(text)
+    return path
+
+
+def test_swapped_cell_rise_and_fall_are_caught_by_value(run_bench, tmp_path):
+    path = plant(tmp_path, swap_rise_fall(INV.read_text(), INV_CELL, "A"))
+    measured, stats = run_bench(path)
+    scores = arc_scores(path, measured)
+    assert scores["cell_rise"] > 1 and scores["cell_fall"] > 1
+    assert scores["rise_transition"] <= 1 and scores["fall_transition"] <= 1  # the swap alone is flagged
+    assert stats.failed == 0
+
+
+def test_a_flipped_timing_sense_is_caught_by_value(run_bench, tmp_path):
+    """positive_unate on an inverter: the bench drives the edge the file implies, the output moves the other
+    way, and its delays and (negative) transitions are wrong by value."""
+    text = INV.read_text()
+    path = plant(tmp_path, flip_timing_sense(text, INV_CELL, "A"))
+    assert 'timing_sense : "positive_unate"' in path.read_text()
+    measured, stats = run_bench(path)
+    assert min(arc_scores(path, measured).values()) > 1
+    rise = measured.tables[(INV_CELL, "A")]["rise_transition"]
+    assert np.all(rise[np.isfinite(rise)] < 0)
+    assert stats.failed == 0
+
+
+def test_a_time_unit_slip_is_caught_by_value_after_longer_windows(run_bench, tmp_path):
+    """1ps for 1ns: every time a thousand times too small. The windows sized from the file miss the edges,
+    so the runs are repeated with longer windows, and the values then fail by far."""
+    path = plant(tmp_path, set_time_unit(INV.read_text(), "1ps"))
+    measured, stats = run_bench(path)
+    scores = arc_scores(path, measured)
+    assert min(scores.values()) > 10
+    assert stats.simulated > 2 * len(ENTRIES) and stats.failed == 0  # some runs were repeated
+
+
+def test_a_capacitance_unit_slip_is_caught_by_value(run_bench, tmp_path):
+    path = plant(tmp_path, set_capacitance_unit(INV.read_text(), "ff"))
+    measured, stats = run_bench(path)
+    assert max(arc_scores(path, measured).values()) > 1
+    assert not any(e.passes for e in capacitance_errors(read_written(path), measured))
+    assert stats.failed == 0
+
+
+def test_a_run_still_short_after_its_retries_names_its_deck(run_bench, tmp_path, monkeypatch):
+    monkeypatch.setattr(bench_module, "MAX_RETRIES", 0)
+    path = plant(tmp_path, set_time_unit(INV.read_text(), "1ps"))
+    with pytest.raises(BenchError, match=rf"{re.escape(str(path))}: deck (\S+\.sp) \(verify_arc.sp.j2, outputs \w+, entry") as caught:
+        run_bench(path)
+    deck = Path(str(caught.value).split("deck ")[1].split()[0])
+    assert deck.is_file() and ".meas tran delay_inv_1_a" in deck.read_text()
+
