@@ -77,14 +77,15 @@ def test_window_comes_from_the_files_own_entry():
     arc = bench.arcs[0]
     delay, transition = arc.tables_for("rise")
     params, analysis = run_params(bench, [arc], Run("rise", (6, 0)))
-    _, step, stop = analysis.split()
+    step, end = (float(word) for word in analysis.split()[1:])
+    stop = params["t_stop"]
     ramp = delay.index_1[6] / 0.6  # the sample's 20-80 % thresholds, derate 1
     assert params[f"ramp_{arc.label}"] == pytest.approx(ramp)
-    assert float(stop) >= ramp + 5 * (abs(delay.values[6][0]) + transition.values[6][0])
-    assert float(stop) / float(step) == pytest.approx(4000, rel=0.01)
+    assert stop >= params["t_edge"] + ramp + 5 * (abs(delay.values[6][0]) + transition.values[6][0])
+    assert stop / step == pytest.approx(4000, rel=0.01) and stop < end  # the charge is read inside the run
     assert params[f"vin0_{arc.label}"] == bench.vdd  # negative_unate: the output rises on a falling input
-    _, longer = run_params(bench, [arc], Run("rise", (6, 0), retry=2))
-    assert float(longer.split()[2]) - params["t_edge"] == pytest.approx(100 * (float(stop) - params["t_edge"]), rel=0.01)
+    longer, _ = run_params(bench, [arc], Run("rise", (6, 0), retry=2))
+    assert longer["t_stop"] - longer["t_edge"] == pytest.approx(100 * (stop - params["t_edge"]), rel=0.01)
 
 
 def test_an_unsupported_timing_type_is_named_with_file_and_cell(tmp_path):

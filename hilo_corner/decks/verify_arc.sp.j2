@@ -16,7 +16,13 @@ c_{{ arc.label }} out_{{ arc.label }} 0 {cl_{{ arc.label }}}
     still gives numbers (the other edge's delay, a negative transition), so a wrong sense is caught by value. #}
 .meas tran delay_{{ arc.label }} trig v(in_{{ arc.label }}) val={vtrig_{{ arc.label }}} cross=1 targ v(out_{{ arc.label }}) val={vtarg_{{ arc.label }}} cross=1
 .meas tran slew_{{ arc.label }} trig v(out_{{ arc.label }}) val={vslew1_{{ arc.label }}} cross=1 targ v(out_{{ arc.label }}) val={vslew2_{{ arc.label }}} cross=1
-.meas tran charge_{{ arc.label }} integ i(vin_{{ arc.label }}) from=0 to={t_stop}
+{#- The input's charge integrated by ngspice in step with the circuit's own charges (a current-controlled source
+    into a capacitor; the resistor only gives the DC operating point a path). `.meas integ` over the saved points
+    was 100-1000 times off at 0.4 V, -40 C, where a window is a million ramps long. #}
+f_q_{{ arc.label }} q_{{ arc.label }} 0 vin_{{ arc.label }} 1
+c_q_{{ arc.label }} q_{{ arc.label }} 0 {{ charge_meter }}
+r_q_{{ arc.label }} q_{{ arc.label }} 0 1e30
+.meas tran charge_{{ arc.label }} find v(q_{{ arc.label }}) at={t_stop}
 {% endfor %}
 .tran {{ analysis.split()[1] }} {{ analysis.split()[2] }}
 .end

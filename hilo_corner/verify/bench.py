@@ -46,6 +46,8 @@ SENSES = {"positive_unate": True, "negative_unate": False}
 THRESHOLD_DEFAULTS = {"input_threshold_pct": 50.0, "output_threshold_pct": 50.0,
                       "slew_lower_threshold_pct": 20.0, "slew_upper_threshold_pct": 80.0}
 VOLTAGE_UNITS = {"v": 1.0, "mv": 1e-3}
+# The charge meter's capacitor: a femtocoulomb reads as a volt, well above ngspice's voltage tolerances.
+CHARGE_METER = 1e-15  # farads
 # Each run's window: the input ramp plus this many of the file's |delay| + transition for that entry. The
 # output's last trip point comes within one of them after the ramp when the file is right; the rest lets the
 # edge settle, so the input's charge is complete, and absorbs a file that is somewhat too fast.
@@ -310,12 +312,17 @@ def run_params(bench: BenchLibrary, arcs: list[BenchArc], run: Run) -> tuple[dic
     stop = round_significant(start + RETRY_FACTOR**run.retry * max(needs), ROUND_CEILING)
     # ngspice's smallest step is 1e-11 of its largest: a largest step under 1e6 ramps keeps the ramps resolved
     step = round_significant(min(stop / POINTS_PER_WINDOW, STEP_LIMIT_PER_EDGE * min(ramps)), ROUND_FLOOR)
+    # the charge is read at t_stop, a step before the run ends: ngspice's `find ... at=` misses the last point
+    end = round_significant(stop + step, ROUND_CEILING)
     params.update({"t_edge": start, "t_stop": stop})
-    return params, f"tran {step!r} {stop!r}"
+    return params, f"tran {step!r} {end!r}"
 
 
 def bench_circuit(bench: BenchLibrary, arcs: list[BenchArc], kit: Kit, process: str, library: str) -> Circuit:
-    context = {"source": bench.name, "netlist": str(kit.cell_netlist(library)), "arcs": [a.__dict__ for a in arcs]}
+    context = {
+        "source": bench.name, "netlist": str(kit.cell_netlist(library)), "arcs": [a.__dict__ for a in arcs],
+        "charge_meter": CHARGE_METER,
+    }
     # the charge is always measured: a run whose every crossing is missing still answers and can be retried
     measures = tuple(f"charge_{a.label}" for a in arcs)
     return Circuit(TEMPLATE, context, measures, kit.models(process), RUNS_PER_WORKER)
@@ -378,7 +385,7 @@ def _capacitance(bench: BenchLibrary, arc: BenchArc, rows: dict) -> tuple[float,
     over the supply, averaged over the runs with an input edge of that direction (as measure/arcs.py does)."""
     charges = defaultdict(list)
     for (edge, _), row in rows.items():
-        charges[arc.input_edge(edge)].append(abs(row[f"charge_{arc.label}"]))
+        charges[arc.input_edge(edge)].append(abs(row[f"charge_{arc.label}"]) * CHARGE_METER)
     return float(np.mean(charges["rise"])) / bench.vdd, float(np.mean(charges["fall"])) / bench.vdd
 
 
