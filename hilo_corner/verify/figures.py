@@ -27,7 +27,7 @@ from hilo_corner.spice.runner import RunSettings, RunStats
 from hilo_corner.verify.bench import BenchResult, bench_liberty
 from hilo_corner.verify.faults import Fault, plant_faults
 from hilo_corner.verify.path import PathCase, PathResult, check_paths
-from hilo_corner.verify.written import as_array, read_written
+from hilo_corner.verify.written import WrittenLibrary, as_array, read_written
 
 CASES = Path(__file__).resolve().parent.parent.parent / "tests" / "cases"
 # Six stages of inv_1 and nand2_1 (B pins held high by `en`), one fan-out of two; 50 ps in, 10 fF out.
@@ -170,7 +170,7 @@ def shipped_figures(build: Build) -> tuple[ShippedFigure, ShippedFigure]:
     )
 
 
-def _fault_score(fault: Fault, written, measured: BenchResult) -> float:
+def _fault_score(fault: Fault, written: WrittenLibrary, measured: BenchResult) -> float:
     """The worst error over allowance on the fault's pin or arc; above 1 is caught."""
     if fault.on_pin:
         errors = [e for e in capacitance_errors(written, measured) if (e.cell, e.pin) == (fault.cell, fault.pin)]
