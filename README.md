@@ -100,6 +100,14 @@ the target and renamed into place, so nothing is left half-written.
   (libngspice links OpenMP, whose spinning idle threads made eight workers eight times slower).
 - **Measurements are `.meas` statements**; a run or a `.meas` that fails raises an error naming the
   deck, which is kept in the worker's run folder for replay with batch ngspice. Nothing is defaulted.
+  (The verification bench alone retries a run whose crossing fell outside its window, with a window ten
+  times longer, at most three times, then raises naming the deck.)
+- **Written Liberty is checked by a bench of its own** (`verify/bench.py`, `decks/verify_arc.sp.j2`): every
+  stimulus comes from the file (supply and temperature, pins and pg_pins, related_pin, timing_sense and
+  timing_type, the function for the side inputs, thresholds and slew derate, units, each table's index_1 and
+  index_2), nothing from the characterisation, so a swapped table, a wrong sense or a unit slip fails by value.
+  One run per output direction and table entry, every arc of the file side by side, each run's window sized
+  from the file's own delay and transition there; the input charge is integrated in-circuit.
 - **Solver options follow the supply** (`spice/options.py`): gmin 1e-15 always; abstol 1e-16 and chgtol 1e-20
   only below 1.0 V, where currents are leakage-sized. In strong inversion those tolerances change no delay
   (1e-5 at 1.725 V, 70 °C) but stopped that very run with "timestep too small"; they are applied after each
