@@ -24,7 +24,7 @@ test: lib
 	HILO_BUILD=$(BUILD) $(BIN)/python -m pytest -q
 
 report: lib
-	$(HC) --build $(BUILD) report -o reports/spine.md
+	$(HC) --build $(BUILD) report -o reports/regions.md
 
 # Two committed Liberty samples, named <corner>__<cell>.lib; tests/test_samples.py keeps them current.
 SAMPLE_FILES := tt_025C_1v80/sky130_fd_sc_hd__inv_1 tt_055C_1v60/sky130_fd_sc_hd__nand2_1

@@ -8,22 +8,31 @@ from pathlib import Path
 
 from hilo_corner.charter import CAPACITANCE_RELATIVE, ENTRY_ABSOLUTE, ENTRY_RELATIVE, PATH_RELATIVE
 from hilo_corner.files import write_atomic
-from hilo_corner.fit.logical_effort import ALPHA, TEMPERATURE_SCALE
+from hilo_corner.fit.logical_effort import BLEND_HALF_WIDTH, FORMS
+from hilo_corner.grids import GRID_RULE
+from hilo_corner.kit import find_kit
 from hilo_corner.measure.devices import CRITERION_CURRENT_PER_SQUARE, DEVICES, DRAIN_BIAS
-from hilo_corner.model import EXTRAPOLATION_MARGIN_TEMPERATURE, EXTRAPOLATION_MARGIN_VDD, NOMINAL_ENTRY
+from hilo_corner.measure.pn_ratio import measure_pn_ratio
 from hilo_corner.netlist import parse_netlist
 from hilo_corner.sample import Sample
+from hilo_corner.spice.runner import RunSettings, RunStats
 from hilo_corner.verify.figures import (
+    BOUNDARY_SIDE,
     CHAIN,
+    JUMP_TEMPERATURES,
     Build,
+    boundary_side_figures,
     effort_figures,
     fault_figures,
+    jump_figures,
+    mission_fault_figures,
     path_figures,
     shipped_figures,
     unseen_figures,
 )
 from hilo_corner.verify.lint import lint_liberty
 from hilo_corner.verify.sta import read_check
+from hilo_corner.writers.liberty import MAX_CAPACITANCE_RULE
 from hilo_corner.writers.sdf import Boundary
 
 DECODER_TOP = "decoder2to4"
@@ -35,18 +44,18 @@ def _workers() -> int:
 
 
 def _ps(seconds: float) -> str:
-    return f"{seconds * 1e12:.1f} ps"
-
-
-def _polynomial(a) -> str:
-    return f"{a[0]:.4g} {a[1]:+.4g}·(T/{TEMPERATURE_SCALE:g}) {a[2]:+.4g}·(T/{TEMPERATURE_SCALE:g})²"
+    """A time in the unit that suits it: delays here run from picoseconds to a second."""
+    for unit, scale in (("ps", 1e-12), ("ns", 1e-9), ("µs", 1e-6), ("ms", 1e-3)):
+        if abs(seconds) < 1000 * scale:
+            return f"{seconds / scale:.1f} {unit}"
+    return f"{seconds:.3g} s"
 
 
 def _devices(build: Build) -> list[str]:
     lines = [
         "## Device thresholds (our sweeps)",
         f"Constant-current criterion: |ID| = {CRITERION_CURRENT_PER_SQUARE * 1e9:g} nA × W/L at |VDS| = {DRAIN_BIAS} V, "
-        f"tt models; |VT|(T) = VT0 − a·T fitted by least squares over {', '.join(f'{t:g}' for t in build.sample.device_temperatures)} °C.",
+        f"{build.model.process} models; |VT|(T) = VT0 − a·T fitted by least squares over {', '.join(f'{t:g}' for t in build.sample.device_temperatures)} °C.",
         "",
         "| device | W/L (µm) | VT0 at 0 °C (V) | a (mV/°C) | worst fit residual (mV) |",
         "|---|---|---|---|---|",
@@ -59,37 +68,133 @@ def _devices(build: Build) -> list[str]:
     return lines
 
 
-def _fits(build: Build) -> list[str]:
+THESIS_TABLE_3_4 = (  # average absolute 1/g error per region, quoted for comparison only (not used anywhere)
+    ("UMC 90nm", "3.89%", "1.52%", "6.01%"),
+    ("UMC 65nm", "3.05%", "2.57%", "8.40%"),
+    ("PTM 65nm", "4.12%", "1.20%", "3.03%"),
+    ("PTM 45nm", "8.01%", "1.44%", "2.97%"),
+    ("PTM 32nm", "6.55%", "5.04%", "5.14%"),
+)
+
+
+def _boundaries(build: Build) -> list[str]:
     model = build.model
     lines = [
-        "## Unified logical-effort fits (strong inversion)",
-        f"1/g = A(T)·(VDD − VT0 + a·T)^{ALPHA} / VDD, A(T) quadratic in T (°C); rise uses the PFET's VT0 and a, fall the NFET's. "
-        f"g is normalised to inv_1 at {model.reference.vdd} V, {model.reference.temperature:g} °C: τ = {_ps(model.tau)}, the mean of inv_1's "
-        f"cell_rise and cell_fall at index ({NOMINAL_ENTRY[0] + 1}, {NOMINAL_ENTRY[1] + 1}) (fastest input, about a fan-out of four). "
-        f"Training, a full grid: VDD {list(model.grid.vdd)} V × T {list(model.grid.temperature)} °C; "
-        f"fitted range {model.vdd_range[0]}..{model.vdd_range[1]} V, {model.temperature_range[0]:g}..{model.temperature_range[1]:g} °C "
-        f"(outside it the tool refuses unless --extrapolate, and then marks what it writes; past "
-        f"{EXTRAPOLATION_MARGIN_VDD:g} V and {EXTRAPOLATION_MARGIN_TEMPERATURE:g} °C beyond it always). "
+        "## 1. Region boundaries (our on-current sweeps)",
+        f"Criterion: gm/ID = d ln|ID|/dV of each device with gate and drain tied (|VGS| = |VDS| = VDD, a switching "
+        f"gate's first instant), divided by its weak-inversion maximum (1/(n·UT)), converted to an inversion "
+        f"coefficient with the EKV form gm·n·UT/ID = 1/(0.5 + √(0.25 + IC)); weak/moderate at IC = {model.boundaries.weak_moderate_ic:g}, "
+        f"moderate/strong at IC = {model.boundaries.moderate_strong_ic:g}, each a quadratic in T through the sweep temperatures. "
+        "Rising outputs follow the pull-up's (pfet_01v8_hvt) regions, falling ones the pull-down's (nfet_01v8).",
+        "",
+        "| device | T (°C) | weak/moderate (V) | moderate/strong (V) |",
+        "|---|---|---|---|",
+    ]
+    for device in model.thresholds:
+        for t in JUMP_TEMPERATURES:
+            low, high = model.boundaries.boundaries(device, t)
+            lines.append(f"| {device} | {t:g} | {low:.3f} | {high:.3f} |")
+    lines += [
+        "",
+        f"Fit error on both sides of each boundary: the two adjacent forms' worst |1/g error| over every arc edge the "
+        f"device pulls, on training nodes within {BOUNDARY_SIDE:g} V below and above it (nodes below / above).",
+        "",
+        "| device | boundary | lower form: below / above | upper form: below / above | nodes |",
+        "|---|---|---|---|---|",
+    ]
+    for f in boundary_side_figures(build):
+        lines.append(
+            f"| {f.device} | {f.boundary} | {f.lower_form[0]:.1%} / {f.lower_form[1]:.1%} | "
+            f"{f.upper_form[0]:.1%} / {f.upper_form[1]:.1%} | {f.nodes[0]} / {f.nodes[1]} |"
+        )
+    return lines
+
+
+def _pn_ratio(build: Build) -> list[str]:
+    kit = find_kit(build.sample.kit)
+    settings = RunSettings(build.paths.root.resolve(), kit.spinit, os.cpu_count() or 1)
+    study = measure_pn_ratio(
+        kit.models(build.sample.process), kit.cell_netlist(build.sample.library), build.model.on_currents,
+        build.sample.references, settings, RunStats(),
+    )
+    lines = [
+        "## 2. Inverter P/N ratio for balanced rise and fall",
+        f"Template inverter of nfet_01v8 and pfet_01v8_hvt, L = {study.length_um:g} µm, Wn = {study.wn_um:g} µm, "
+        f"Wp = ratio × Wn, driven by a copy of itself and loaded by {study.fanout} copies (decks/pn_ratio.sp.j2); "
+        f"balanced where ln(rise/fall) crosses 0, then re-run there. inv_1's own Wp/Wn: {study.cell_ratio:.3f}.",
+        "",
+        "| region | reference point | balanced Wp/Wn | rise/fall re-run at it | rise/fall at inv_1's ratio |",
+        "|---|---|---|---|---|",
+    ]
+    for region, result in study.regions.items():
+        c = build.sample.references[region]
+        lines.append(
+            f"| {region} | {c.vdd} V, {c.temperature:g} °C | {result.balanced_ratio:.2f} | "
+            f"{result.balanced_rise / result.balanced_fall:.4f} | {result.cell_skew:.2f} |"
+        )
+    return lines
+
+
+def _coefficients(fit) -> str:
+    names = [f"{p}{k}" for p in FORMS[fit.region].coefficients for k in range(3)]
+    return ", ".join(f"{n} {c:.4g}" for n, c in zip(names, fit.coefficients))
+
+
+def _fits(build: Build) -> list[str]:
+    model = build.model
+    refs = ", ".join(f"{r} {c.vdd} V/{c.temperature:g} °C" for r, c in model.references.items())
+    lines = [
+        "## 3. Unified logical-effort fits, region by region",
+        "strong 1/g = A(T)·(VDD − VT0 + a·T)^1.5/VDD; moderate 1/g = B(T)·VDD² + C(T)·VDD + D(T); weak "
+        "1/g = E(T)·exp{F(T)·(VDD − VT0)}; each coefficient c0 + c1·(T/100) + c2·(T/100)², fitted with lmfit on the "
+        "training nodes in that region (the pulling device's). g is 1 for inv_1 (mean of rise and fall at the "
+        f"nominal entry, fastest input and fourth load) at each region's reference point: {refs} — inside that region "
+        "for both devices, so that g compares a cell with inv_1 in the same physics. "
+        f"Training: VDD {list(model.grid.vdd)} V × T {list(model.grid.temperature)} °C. "
         f"Unseen: {', '.join(f'{c.vdd} V/{c.temperature:g} °C' for c in build.sample.unseen)}.",
         "",
-        "| arc | edge | A(T) | 1/g error, training worst / mean | 1/g error, unseen worst | table spread left to the residual |",
-        "|---|---|---|---|---|---|",
+        "| arc | edge | region | nodes | coefficients | 1/g training worst / mean | unseen worst |",
+        "|---|---|---|---|---|---|---|",
     ]
     for f in effort_figures(build):
+        unseen = "—" if f.unseen_worst_error is None else f"{f.unseen_worst_error:.1%}"
         lines.append(
-            f"| {f.label} | {f.edge} | {_polynomial(f.fit.a)} | {f.fit.worst_error:.1%} / {f.fit.mean_error:.1%} | "
-            f"{f.unseen_worst_error:.1%} | {f.residual_share:.0%} |"
+            f"| {f.label} | {f.edge} | {f.fit.region} | {f.fit.nodes} | {_coefficients(f.fit)} | "
+            f"{f.fit.worst_error:.1%} / {f.fit.mean_error:.1%} | {unseen} |"
         )
     lines += [
         "",
-        "Tables: each entry (input transition, load) = scale·τ·g(V, T) + residual(V, T). g is the arc's fit above "
-        "(the pull-up's for rise tables, the pull-down's for fall); the scale is one number per entry, least squares "
-        "over the grid; the residual, what the model leaves out (mostly slow inputs that switch the gate mid-ramp), "
-        "is kept at every grid node and joined by a not-a-knot cubic spline in V and T, held at the grid's edge "
-        "outside it. The last column is the median over an edge's delay entries of the residual's spread over the "
-        "grid against the measured spread. Every number is from our runs; no shipped table enters a fit.",
+        "The thesis's Table 3.4, average absolute 1/g error (other processes; quoted for comparison only):",
+        "",
+        "| process | strong | moderate | weak |",
+        "|---|---|---|---|",
+        *(f"| {' | '.join(row)} |" for row in THESIS_TABLE_3_4),
+        "",
+        "Jump in the modelled delay across each boundary, D(upper form)/D(lower form) − 1 at the boundary "
+        f"(the tables blend the two in log over ±{BLEND_HALF_WIDTH * 1e3:g} mV, so they have no step):",
+        "",
+        "| arc | edge | boundary | −40 °C | 25 °C | 125 °C |",
+        "|---|---|---|---|---|---|",
     ]
+    jumps: dict = {}
+    for j in jump_figures(build):
+        jumps.setdefault((j.label, j.edge, j.boundary), {})[j.temperature] = j.jump
+    for (label, edge, boundary), by_t in jumps.items():
+        lines.append(f"| {label} | {edge} | {boundary} | " + " | ".join(f"{by_t[t]:+.1%}" for t in JUMP_TEMPERATURES) + " |")
     return lines
+
+
+def _tables() -> list[str]:
+    return [
+        "## 4. Tables at any (V, T)",
+        "Each entry = D(V, T)·exp(r(V, T)): D is the arc edge's modelled delay above, r = ln(measured/D) at every "
+        "training node, joined by not-a-knot cubic splines in V and T (held at the grid's edge outside it); an "
+        "entry that is zero or negative at some node (slow inputs at high supply) carries measured/D instead. "
+        "The training table at (V, T) is then carried to the corner's own indices by cubic splines in input "
+        "transition and load.",
+        f"Index grids: {GRID_RULE}",
+        f"max_capacitance: {MAX_CAPACITANCE_RULE}",
+    ]
 
 
 def _unseen(build: Build) -> list[str]:
@@ -181,6 +286,18 @@ def _paths(build: Build) -> list[str]:
     return lines
 
 
+def _mission_faults(build: Build) -> list[str]:
+    lines = [
+        "Mission faults, planted in the model and written out at the corner where they matter:",
+        "",
+        "| fault | corner | arc | score before | score after |",
+        "|---|---|---|---|---|",
+    ]
+    for f in mission_fault_figures(build, os.cpu_count() or 1):
+        lines.append(f"| {f.name} | {f.corner.vdd} V, {f.corner.temperature:g} °C | {f.arc[0]} {f.arc[1]} | {f.baseline:.2f} | {f.planted:.1f} |")
+    return lines
+
+
 def _faults(build: Build) -> list[str]:
     lines = [
         "## (g) Planted faults",
@@ -200,18 +317,22 @@ def write_report(sample: Sample, build_root: Path, output: Path) -> None:
     build = Build(build_root, sample)
     counts = json.loads(build.paths.simulations.read_text())
     lines = [
-        "# Spine report: inv_1, nand2_1 (and buf_1) from netlist and layout to Liberty, SDF and Verilog",
+        "# Regions report: 0.40..1.95 V × −40..125 °C in three inversion regions",
         "",
-        f"Generated by `hilo-corner report` from {build_root}/ (kit {build.model.kit}, ngspice 45, tt models). "
-        f"Last characterisation: {counts['simulated']} simulations run, {counts['cached']} from the deck-hash cache. "
-        "Every number below comes from our own ngspice runs.",
+        f"Generated by `hilo-corner report` from {build_root}/ (kit {build.model.kit}, {build.model.process} models, ngspice 45), "
+        f"cells {', '.join(sample.cells)}. Last characterisation: {counts['simulated']} simulations run, "
+        f"{counts['cached']} from the deck-hash cache. Every number below comes from our own ngspice runs.",
         "",
         *_devices(build), "",
+        *_boundaries(build), "",
+        *_pn_ratio(build), "",
         *_fits(build), "",
+        *_tables(), "",
         *_unseen(build), "",
         *_paths(build), "",
         *_shipped(build),
         *_signoff(build), "",
         *_faults(build), "",
+        *_mission_faults(build), "",
     ]
     write_atomic(output, "\n".join(lines))

@@ -20,8 +20,14 @@ c_{{ arc.label }} out_{{ arc.label }} 0 {{ '{' }}{{ arc.load_param }}{{ '}' }}
 .meas tran cell_{{ second_out }}_{{ arc.label }} trig v(in_{{ arc.label }}) val={vdd*{{ input_fall }}} fall=1 targ v(out_{{ arc.label }}) val={vdd*{{ output[second_out] }}} {{ second_out }}=1
 .meas tran rise_transition_{{ arc.label }} trig v(out_{{ arc.label }}) val={vdd*{{ slew_lower }}} rise=1 targ v(out_{{ arc.label }}) val={vdd*{{ slew_upper }}} rise=1
 .meas tran fall_transition_{{ arc.label }} trig v(out_{{ arc.label }}) val={vdd*{{ slew_upper }}} fall=1 targ v(out_{{ arc.label }}) val={vdd*{{ slew_lower }}} fall=1
-.meas tran charge_rise_{{ arc.label }} integ i(vin_{{ arc.label }}) from=0 to={t_edge2}
-.meas tran charge_fall_{{ arc.label }} integ i(vin_{{ arc.label }}) from={t_edge2} to={t_stop}
+{#- The input's charge integrated in step with the circuit (a current-controlled source into a capacitor; the
+    resistor only gives the operating point a path): `.meas integ` over the saved points was 100-1000 times off
+    at 0.4 V, -40 C. A find at the very end of a run fails: the charge is read once the edge has long settled. #}
+f_q_{{ arc.label }} q_{{ arc.label }} 0 vin_{{ arc.label }} 1
+c_q_{{ arc.label }} q_{{ arc.label }} 0 {{ charge_meter }}
+r_q_{{ arc.label }} q_{{ arc.label }} 0 1e30
+.meas tran charge_rise_{{ arc.label }} find v(q_{{ arc.label }}) at={t_edge2}
+.meas tran charge_end_{{ arc.label }} find v(q_{{ arc.label }}) at={t_edge2 + 0.99*(t_stop - t_edge2)}
 {% endfor %}
 .tran {{ analysis.split()[1] }} {{ analysis.split()[2] }}
 .end

@@ -11,8 +11,9 @@ from hilo_corner.measure.devices import ThresholdFit
 from hilo_corner.model import NOMINAL_ENTRY, ArcModel, EdgeModel, PinCapacitance
 from hilo_corner.sample import Condition
 
-# Fewest training nodes per fitted coefficient in a region: fewer and the fit only interpolates its nodes.
-NODES_PER_COEFFICIENT = 2
+# A region's form is fitted only where the grid over-determines it: more nodes than coefficients, and as many
+# temperatures as each coefficient's polynomial in T has terms.
+TEMPERATURE_TERMS = 3
 
 
 class FitError(ValueError):
@@ -45,11 +46,12 @@ def fit_edge(label: str, kind: str, flat: list[ArcMeasurement], taus: dict[str, 
     fits = {}
     for region in REGIONS:
         inside = regions == region
-        needed = NODES_PER_COEFFICIENT * 3 * len(FORMS[region].coefficients)
-        if inside.sum() < needed:
+        needed = TEMPERATURE_TERMS * len(FORMS[region].coefficients) + 1
+        temperatures = len(set(temperature[inside]))
+        if inside.sum() < needed or temperatures < TEMPERATURE_TERMS:
             raise FitError(
-                f"{label} {kind}: {int(inside.sum())} training nodes in {device} {region} inversion, "
-                f"at least {needed} needed: add training supplies there"
+                f"{label} {kind}: {int(inside.sum())} training nodes at {temperatures} temperatures in {device} {region} "
+                f"inversion; at least {needed} at {TEMPERATURE_TERMS} needed: add training points there"
             )
         fits[region] = fit_region(region, taus[region], vdd[inside], temperature[inside], delay[inside], thresholds[device])
     return EdgeModel(device, fits)

@@ -21,6 +21,7 @@ from hilo_corner.spice.session import SimulationError
 
 TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 SUPPLY_PINS = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
+CHARGE_METER = 1e-15  # farads: the input's charge reads as volts on it
 PARASITIC_ALLOWANCE = 10e-15  # farads added to the load for window sizing only
 # An arc run takes 0.1-0.5 s against 5-7 s to load the models: a worker pays off from about this many.
 RUNS_PER_WORKER = 16
@@ -114,9 +115,10 @@ def arc_circuit(models: ModelCorner, header: LibertyHeader, specs: list[ArcSpec]
         "output": {"rise": th["output_threshold_pct_rise"] / 100, "fall": th["output_threshold_pct_fall"] / 100},
         "slew_lower": th["slew_lower_threshold_pct_rise"] / 100,
         "slew_upper": th["slew_upper_threshold_pct_rise"] / 100,
+        "charge_meter": CHARGE_METER,
     }
     measures = tuple(
-        f"{name}_{spec.label}" for spec in specs for name in (*TABLE_KINDS, "charge_rise", "charge_fall")
+        f"{name}_{spec.label}" for spec in specs for name in (*TABLE_KINDS, "charge_rise", "charge_end")
     )
     return Circuit("arc_transient.sp.j2", context, measures, models, RUNS_PER_WORKER)
 
@@ -187,8 +189,8 @@ def measure_arcs(
         for spec in specs:
             check_settled(spec, condition, windows, rows, f"{circuit.template} at {condition.vdd} V, {condition.temperature} C")
             tables = {kind: np.array([r[f"{kind}_{spec.label}"] for r in rows]).reshape(shape) for kind in TABLE_KINDS}
-            charge_rise = np.mean([abs(r[f"charge_rise_{spec.label}"]) for r in rows])
-            charge_fall = np.mean([abs(r[f"charge_fall_{spec.label}"]) for r in rows])
+            charge_rise = CHARGE_METER * np.mean([abs(r[f"charge_rise_{spec.label}"]) for r in rows])
+            charge_fall = CHARGE_METER * np.mean([abs(r[f"charge_end_{spec.label}"] - r[f"charge_rise_{spec.label}"]) for r in rows])
             measurements.append(
                 ArcMeasurement(spec.label, condition, tables, charge_rise / condition.vdd, charge_fall / condition.vdd)
             )

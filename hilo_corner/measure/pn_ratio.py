@@ -9,14 +9,11 @@ ln(ratio) between the two sweep ratios around it, and the bench is run once more
 
 Windows come from predicted edges, C*V/I per edge with the FO4 load and the DUT's widths (OnCurrents scaled
 by width: the same C*V/I as OnCurrents.switching_time, which averages the two edges of the characterised
-widths). The window is two_edge_window's for the slower edge, and the step is bounded by the faster edge
-as well, so a fast fall next to a slow rise still gets POINTS_PER_FAST_EDGE points per predicted edge time:
-.meas interpolates linearly between time points. Halving the step moved no delay by more than 1e-4 (0.40,
-0.70 and 1.8 V at 25 C, Wp/Wn 0.7) or 1e-6 (0.40 V, -40 C at inv_1's Wp/Wn, predicted rise 230 times the fall).
+widths). The window is two_edge_window's for the slower edge; a fast fall next to a slow rise is resolved by
+the solver's truncation options (spice/options.py), and tests/test_regions.py halves the step to check it.
 
-Measured (tt, 25 C, reference points of fit.regions.reference_conditions): balanced Wp/Wn 5.29 at 1.8 V
-(strong), 41.9 at 0.70 V (moderate), 35.7 at 0.40 V (weak); inv_1's own 1.54 leaves rise/fall at 1.98, 1.90
-and 1.85. Below strong inversion the hvt pfet carries 6 to 36 times less current per micrometre than the
+Measured in a first pass (tt, 25 C): balanced Wp/Wn 5.29 at 1.8 V (strong), 41.9 at 0.70 V (moderate), 35.7
+at 0.40 V (weak); inv_1's own 1.54 leaves rise/fall at 1.98, 1.90 and 1.85 (reports/regions.md: this build's). Below strong inversion the hvt pfet carries 6 to 36 times less current per micrometre than the
 nfet at the same |VGS| = |VDS| (0.40 and 0.70 V), and per micrometre less the wider it is (at 0.40 V a
 3.9 um pfet carries 1.7 times the current of a 0.455 um one), so widening it buys little: rise/fall falls
 from about 2 at Wp/Wn 1 to 1.6 at 6 and reaches 1 only past 30.
@@ -53,8 +50,6 @@ SLEW_THRESHOLDS = (0.1, 0.9)  # output transition, for the settled check only
 RATIO_RANGE = (0.7, 64.0)
 RATIO_COUNT = 25
 RATIO_DIGITS = 4
-# Print points per predicted edge time (C*V/I, about three delays) on the faster edge.
-POINTS_PER_FAST_EDGE = 100
 # Gate capacitance per micrometre of gate width (nfet plus pfet), farads: for window sizing only. Our runs
 # measured the four loads' charge per edge over VDD at 0.73..1.34 fF per um (0.40 V to 1.8 V at 25 C, the
 # most at 1.8 V and Wp/Wn 0.7); this is rounded up, and the DUT's own output adds one copy's worth.
@@ -149,11 +144,12 @@ def predicted_edges(on_currents: OnCurrents, sizes: InverterSizes, condition: Co
 
 
 def bench_window(on_currents: OnCurrents, sizes: InverterSizes, condition: Condition, ratio: float, step_divisor: float = 1.0) -> Window:
-    """Two edges, each settling for the slower edge; the step resolves the faster one (divided further
-    by `step_divisor` for a convergence check)."""
+    """Two edges, each settling for the slower edge (the step divided by `step_divisor` for a convergence
+    check). The faster edge needs no step bound of its own: the solver's truncation options (spice/options.py)
+    resolve it."""
     slow, fast = sorted(predicted_edges(on_currents, sizes, condition, ratio), reverse=True)
     window = two_edge_window(fast, slow)
-    step = round_significant(min(window.step, fast / POINTS_PER_FAST_EDGE) / step_divisor, ROUND_FLOOR)
+    step = round_significant(window.step / step_divisor, ROUND_FLOOR)
     return replace(window, step=step)
 
 

@@ -1,6 +1,7 @@
 """Planted faults: a written Liberty made wrong on purpose must fail the value checks on that arc or pin."""
 from __future__ import annotations
 
+import dataclasses
 import re
 from dataclasses import dataclass
 
@@ -8,6 +9,7 @@ import numpy as np
 
 from hilo_corner.charter import entry_passes
 from hilo_corner.kit import group_text
+from hilo_corner.model import EdgeModel, LibraryModel
 from hilo_corner.verify.written import WrittenLibrary, as_array
 
 CAPACITANCE_FACTOR = 1000.0
@@ -100,3 +102,31 @@ def plant_faults(text: str, written: WrittenLibrary) -> list[Fault]:
         Fault("time_unit 1ps for 1ns", first_cell, first_pin, set_time_unit(text, "1ps")),
         Fault("capacitive_load_unit ff for pf", first_cell, first_pin, set_capacitance_unit(text, "ff")),
     ]
+
+
+# Mission faults: planted in the model, not the file, so the Liberty written from it is wrong the way a wrong
+# fit would make it. The value checks must catch them on the arcs they touch.
+
+
+def flip_threshold_slope(model: LibraryModel) -> LibraryModel:
+    """Every device's VT(T) = VT0 - a*T with the sign of a flipped: VT rising with temperature."""
+    thresholds = {k: dataclasses.replace(v, a=-v.a) for k, v in model.thresholds.items()}
+    return dataclasses.replace(model, thresholds=thresholds)
+
+
+def strong_everywhere(model: LibraryModel) -> LibraryModel:
+    """The strong-inversion fit applied below its boundary: every region of every arc edge takes the strong form."""
+    def edge(e: EdgeModel) -> EdgeModel:
+        return dataclasses.replace(e, fits={region: e.fits["strong"] for region in e.fits})
+
+    cells = {
+        name: dataclasses.replace(cell, arcs=tuple(dataclasses.replace(a, rise=edge(a.rise), fall=edge(a.fall)) for a in cell.arcs))
+        for name, cell in model.cells.items()
+    }
+    return dataclasses.replace(model, cells=cells)
+
+
+MODEL_FAULTS = {
+    "VT slope sign flipped (VT rises with T)": flip_threshold_slope,
+    "strong-inversion fit below its boundary": strong_everywhere,
+}

@@ -1,6 +1,7 @@
 """Every check's figure, measured from a build folder: the report prints them, the tests bound them."""
 from __future__ import annotations
 
+import dataclasses
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
@@ -9,6 +10,7 @@ import numpy as np
 
 from hilo_corner.charter import shipped_median_bound, shipped_median_passes
 from hilo_corner.fit.logical_effort import REGIONS, RegionFit
+from hilo_corner.fit.tables import resample
 from hilo_corner.kit import find_kit, read_liberty_header
 from hilo_corner.model import NOMINAL_ENTRY, LibraryModel
 from hilo_corner.pipeline import EXTRACTED_SUFFIX, BuildPaths, load_measurements
@@ -24,7 +26,9 @@ from hilo_corner.verify.compare import (
 )
 from hilo_corner.spice.runner import RunSettings, RunStats
 from hilo_corner.verify.bench import BenchResult, bench_liberty
-from hilo_corner.verify.faults import Fault, plant_faults
+from hilo_corner.files import write_atomic
+from hilo_corner.writers.liberty import render_liberty
+from hilo_corner.verify.faults import MODEL_FAULTS, Fault, plant_faults
 from hilo_corner.verify.path import PathCase, PathResult, check_paths
 from hilo_corner.verify.written import WrittenLibrary, as_array, read_written
 
@@ -235,7 +239,17 @@ def shipped_figures(build: Build) -> tuple[ShippedFigure, ShippedFigure]:
     reference = build.sample.reference
     written = read_written(build.merged_liberty(reference))
     ours = {key: {k: as_array(t) for k, t in arc.tables.items()} for key, arc in written.arcs.items()}
-    extracted = {key: run.tables for key, run in build.runs_at(reference, EXTRACTED_SUFFIX).items()}
+    # direct runs sit on the training grid: each table is carried to the shipped indices by the same cubic
+    # splines in input transition and load the model uses
+    stretch = build.model.stretch(reference)
+    extracted = {}
+    for key, run in build.runs_at(reference, EXTRACTED_SUFFIX).items():
+        arc = next(a for a in build.model.cells[key[0]].arcs if a.related_pin == key[1])
+        shipped = header.cells[key[0]].arc(key[1]).tables
+        extracted[key] = {
+            kind: resample(table, tuple(s * stretch for s in arc.input_transitions), arc.loads, shipped[kind].index_1, shipped[kind].index_2)
+            for kind, table in run.tables.items()
+        }
     return (
         ShippedFigure(f"written {reference.name} Liberty (kit netlists)", shipped_errors(ours, header.cells), extracted=False),
         ShippedFigure(
@@ -272,10 +286,53 @@ def fault_figures(build: Build, workers: int) -> list[FaultFigure]:
     return figures
 
 
+@dataclass(frozen=True)
+class MissionFaultFigure:
+    """A model fault, written out at a corner where it matters, against the same corner written right."""
+    name: str
+    corner: Condition
+    arc: tuple[str, str]  # (cell, related pin) where the fault scores highest
+    baseline: float
+    planted: float
+
+
+def mission_fault_corners(build: Build) -> dict[str, Condition]:
+    """Where each model fault is judged: the flipped slope at the hottest strong-inversion unseen point (the
+    error grows with |T|), the strong fit at the lowest unseen point above every weak/moderate boundary."""
+    model, unseen = build.model, build.sample.unseen
+    strong = [c for c in unseen if all(model.boundaries.region(d, c.vdd, c.temperature) == "strong" for d in model.thresholds)]
+    moderate = [
+        c for c in unseen if all(model.boundaries.region(d, c.vdd, c.temperature) != "weak" for d in model.thresholds)
+    ]
+    names = list(MODEL_FAULTS)
+    return {names[0]: max(strong, key=lambda c: abs(c.temperature)), names[1]: min(moderate, key=lambda c: c.vdd)}
+
+
+def mission_fault_figures(build: Build, workers: int) -> list[MissionFaultFigure]:
+    kit = find_kit(build.sample.kit)
+    header = read_liberty_header(kit.liberty(library=build.sample.library), ())
+    figures = []
+    with tempfile.TemporaryDirectory() as scratch:
+        for name, corner in mission_fault_corners(build).items():
+            right = build.merged_liberty(corner)
+            faulty = Path(scratch) / right.name
+            planted_model = MODEL_FAULTS[name](build.model)
+            write_atomic(faulty, render_liberty(planted_model, header, build.sample.library, list(build.model.cells), corner, False))
+            before = entry_errors(read_written(right), build.bench(right, workers))
+            after = entry_errors(read_written(faulty), build.bench(faulty, workers))
+            worst = max(after, key=lambda e: e.bound_ratio)
+            arc = (worst.cell, worst.related_pin)
+            baseline = max(e.bound_ratio for e in before if (e.cell, e.related_pin) == arc)
+            figures.append(MissionFaultFigure(name, corner, arc, baseline, worst.bound_ratio))
+    return figures
+
+
 def path_figures(build: Build, workers: int) -> list[PathResult]:
     """The chain timed by OpenSTA with each corner's merged library against ngspice at that corner."""
     kit = find_kit(build.sample.kit)
     header = read_liberty_header(kit.liberty(library=build.sample.library), ())
     settings = RunSettings(build.paths.root.resolve(), kit.spinit, workers)
     libraries = {corner: build.merged_liberty(corner) for corner in build.sample.corners}
-    return check_paths(kit, build.sample.process, header, CHAIN, libraries, settings, RunStats())
+    # the input edge keeps its place in each corner's index grid: 50 ps where the grid is the shipped one
+    cases = {c: dataclasses.replace(CHAIN, input_transition=CHAIN.input_transition * build.model.stretch(c)) for c in libraries}
+    return check_paths(kit, build.sample.process, header, cases, libraries, build.model.on_currents, settings, RunStats())

@@ -8,6 +8,8 @@ from pathlib import Path
 from hilo_corner.charter import path_passes
 from hilo_corner.kit import Kit, LibertyHeader
 from hilo_corner.measure.arcs import SUPPLY_PINS, input_ramp, subckt_ports
+from hilo_corner.measure.devices import OnCurrents
+from hilo_corner.measure.windows import two_edge_window
 from hilo_corner.netlist import Netlist, parse_netlist
 from hilo_corner.sample import Condition
 from hilo_corner.spice.decks import Circuit, Point
@@ -16,9 +18,9 @@ from hilo_corner.spice.runner import RunSettings, RunStats, run_points
 from hilo_corner.verify.sta import TCL_DIR, run_sta
 
 STA_SCRIPT = TCL_DIR / "path_delay.tcl"
-# Each edge gets this long to cross the whole chain and settle; the run checks that it did.
-SETTLE_TIME = 4e-9
-TIME_STEP = 1e-12
+# Window sizing: each stage's output time predicted as C*V/I of the inverter's devices at this load; the run
+# checks that the chain's output settled.
+STAGE_LOAD = 10e-15  # farads
 SETTLED_FRACTION = 0.05  # output within 5 % of a rail at the end of each half
 # A chain run takes about a second against 5-7 s to load the models: a worker pays off from this many.
 RUNS_PER_WORKER = 8
@@ -89,21 +91,24 @@ def chain_circuit(kit: Kit, process: str, header: LibertyHeader, netlist: Netlis
     return Circuit("chain_transient.sp.j2", context, measures, kit.models(process), RUNS_PER_WORKER)
 
 
-def chain_point(condition: Condition, case: PathCase, header: LibertyHeader) -> Point:
-    ramp = input_ramp(case.input_transition, header)
-    edge1 = 0.1 * ramp + 1e-12
-    edge2 = edge1 + ramp + SETTLE_TIME
-    stop = edge2 + ramp + SETTLE_TIME
-    params = {"vdd": condition.vdd, "t_ramp": ramp, "t_edge1": edge1, "t_edge2": edge2, "t_stop": stop, "cl": case.load}
-    return Point(params, condition.temperature, f"tran {TIME_STEP:.4g} {stop:.6g}", solver_options(condition.vdd))
+def chain_point(condition: Condition, case: PathCase, header: LibertyHeader, stages: int, on_currents: OnCurrents) -> Point:
+    """The chain at one corner; `case` carries that corner's input transition."""
+    output_time = stages * on_currents.switching_time(condition.vdd, condition.temperature, STAGE_LOAD + case.load / stages)
+    window = two_edge_window(input_ramp(case.input_transition, header), output_time)
+    params = {"vdd": condition.vdd, **window.params, "cl": case.load}
+    return Point(params, condition.temperature, window.analysis, solver_options(condition.vdd))
 
 
 def simulate_path(
-    kit: Kit, process: str, header: LibertyHeader, case: PathCase, conditions: list[Condition], settings: RunSettings, stats: RunStats
+    kit: Kit, process: str, header: LibertyHeader, cases: dict[Condition, PathCase], on_currents: OnCurrents,
+    settings: RunSettings, stats: RunStats,
 ) -> list[dict[str, float]]:
-    netlist = parse_netlist(case.verilog)
-    circuit = chain_circuit(kit, process, header, netlist, case)
-    results = run_points(settings, circuit, [chain_point(c, case, header) for c in conditions], stats, "whole paths")
+    conditions = list(cases)
+    netlist = parse_netlist(next(iter(cases.values())).verilog)
+    circuit = chain_circuit(kit, process, header, netlist, cases[conditions[0]])
+    stages = len(netlist.instances)
+    points = [chain_point(c, cases[c], header, stages, on_currents) for c in conditions]
+    results = run_points(settings, circuit, points, stats, "whole paths")
     for condition, values in zip(conditions, results):
         ends = sorted((values["out_at_edge2"], values["out_at_stop"]))
         tolerance = SETTLED_FRACTION * condition.vdd
@@ -143,15 +148,16 @@ def sta_path_delays(liberty: Path, case: PathCase, header: LibertyHeader, sta: s
 
 
 def check_paths(
-    kit: Kit, process: str, header: LibertyHeader, case: PathCase, libraries: dict[Condition, Path], settings: RunSettings,
-    stats: RunStats,
+    kit: Kit, process: str, header: LibertyHeader, cases: dict[Condition, PathCase], libraries: dict[Condition, Path],
+    on_currents: OnCurrents, settings: RunSettings, stats: RunStats,
 ) -> list[PathResult]:
-    """One PathResult per corner; `libraries` maps each corner's Condition to its merged Liberty file."""
+    """One PathResult per corner; `libraries` maps each corner's Condition to its merged Liberty file and `cases`
+    to its case (the input transition scales with the corner's index grid)."""
     conditions = list(libraries)
-    spice = simulate_path(kit, process, header, case, conditions, settings, stats)
+    spice = simulate_path(kit, process, header, cases, on_currents, settings, stats)
     results = []
     for condition, values in zip(conditions, spice):
-        sta_rise, sta_fall, report = sta_path_delays(libraries[condition], case, header)
+        sta_rise, sta_fall, report = sta_path_delays(libraries[condition], cases[condition], header)
         results.append(
             PathResult(condition.name, condition, sta_rise, sta_fall, values["path_rise"], values["path_fall"], report)
         )
