@@ -4,8 +4,10 @@
 PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
-HC := $(BIN)/hilo-corner
-BUILD := build
+# The sample characterised: .ci/run passes config/ci.toml, small enough for 2 cores within the hour.
+SAMPLE ?= config/spine.toml
+BUILD ?= build
+HC := $(BIN)/hilo-corner --sample $(SAMPLE)
 JOBS ?= $(shell nproc)
 DECODER := tests/cases/decoder2to4.v
 
@@ -21,13 +23,13 @@ tools: $(VENV)/.installed
 	$(HC) tools
 
 test: lib
-	HILO_BUILD=$(BUILD) $(BIN)/python -m pytest -q
+	HILO_BUILD=$(BUILD) HILO_SAMPLE=$(SAMPLE) $(BIN)/python -m pytest -q
 
 report: lib
 	$(HC) --build $(BUILD) report -o reports/regions.md
 
 # Two committed Liberty samples, named <corner>__<cell>.lib; tests/test_samples.py keeps them current.
-SAMPLE_FILES := tt_025C_1v80/sky130_fd_sc_hd__inv_1 tt_055C_1v60/sky130_fd_sc_hd__nand2_1
+SAMPLE_FILES := tt_025C_1v80/sky130_fd_sc_hd__inv_1 tt_n30C_0v43/sky130_fd_sc_hd__nand2_1
 samples: lib
 	mkdir -p samples
 	$(foreach f,$(SAMPLE_FILES),cp $(BUILD)/lib/$(f).lib samples/$(subst /,__,$(f)).lib;)
@@ -37,7 +39,7 @@ $(VENV)/.installed: pyproject.toml constraints.txt
 	$(BIN)/pip install -q -c constraints.txt -e .
 	touch $@
 
-SOURCES := $(wildcard hilo_corner/*.py hilo_corner/*/*.py hilo_corner/decks/*.j2) config/spine.toml
+SOURCES := $(wildcard hilo_corner/*.py hilo_corner/*/*.py hilo_corner/decks/*.j2) $(SAMPLE)
 # characterise leaves model.json as it was when runs and fitting code are unchanged: touch it for make
 $(BUILD)/model.json: $(VENV)/.installed $(SOURCES)
 	$(HC) --build $(BUILD) characterise --jobs $(JOBS)

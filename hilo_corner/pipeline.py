@@ -10,7 +10,7 @@ import numpy as np
 
 from hilo_corner.extract.magic import extract_with_parasitics
 from hilo_corner.files import exclusive, write_atomic
-from hilo_corner.fit.cells import fit_arc, reference_taus
+from hilo_corner.fit.cells import check_references, fit_arc, reference_taus
 from hilo_corner.fit.regions import region_boundaries
 from hilo_corner.fit.tables import TrainingGrid
 from hilo_corner.grids import ShippedCorner, read_shipped_corners, slew_stretch
@@ -149,6 +149,7 @@ def fit_model(
     reference_label = next(s.label for s in specs if s.cell == sample.cells[0] and EXTRACTED_SUFFIX not in s.label)
     taus = reference_taus(measurements, reference_label, sample.references)
     boundaries = region_boundaries(on_currents)
+    check_references(boundaries, sample.references, thresholds)
     grid = TrainingGrid(sample.training_vdd, sample.training_temperature)
     training = set(sample.training)
     cells = {}

@@ -17,7 +17,7 @@ from hilo_corner.netlist import parse_netlist
 from hilo_corner.sample import Sample
 from hilo_corner.spice.runner import RunSettings, RunStats
 from hilo_corner.verify.figures import (
-    BOUNDARY_SIDE,
+    NEAR_REGION_EDGE,
     CHAIN,
     JUMP_TEMPERATURES,
     Build,
@@ -97,7 +97,7 @@ def _boundaries(build: Build) -> list[str]:
     lines += [
         "",
         f"Fit error on both sides of each boundary: the two adjacent forms' worst |1/g error| over every arc edge the "
-        f"device pulls, on training nodes within {BOUNDARY_SIDE:g} V below and above it (nodes below / above).",
+        f"device pulls, on training nodes within {NEAR_REGION_EDGE:g} V below and above it (nodes below / above).",
         "",
         "| device | boundary | lower form: below / above | upper form: below / above | nodes |",
         "|---|---|---|---|---|",

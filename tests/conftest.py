@@ -1,15 +1,12 @@
 """Shared fixtures: the build folder `make lib` filled (HILO_BUILD, default build) and its figures."""
 from __future__ import annotations
 
-import os
 from pathlib import Path
 
 import pytest
+from under_test import BUILD_DIR, SAMPLE
 
-from hilo_corner.sample import load_sample
 from hilo_corner.verify.figures import Build
-
-BUILD_DIR = Path(os.environ.get("HILO_BUILD", "build"))
 
 
 @pytest.fixture(scope="session")
@@ -19,7 +16,7 @@ def build_dir() -> Path:
 
 @pytest.fixture(scope="session")
 def sample():
-    return load_sample()
+    return SAMPLE
 
 
 @pytest.fixture(scope="session")

@@ -1,16 +1,20 @@
 """The cache key: every file a deck reads by content, no path; decks that do not move with a fit's last bit."""
 import os
+import re
 import shutil
+from dataclasses import replace
 from decimal import ROUND_CEILING, ROUND_FLOOR
 from pathlib import Path
 
 import pytest
 
 from hilo_corner.extract.magic import _rewrite, extract_with_parasitics, kit_ports
+from hilo_corner.grids import read_shipped_corners
 from hilo_corner.kit import Kit, find_kit, read_liberty_header
-from hilo_corner.measure.arcs import arc_circuit, arc_points, arc_specs, input_ramp, round_significant
-from hilo_corner.measure.devices import DEVICES, ThresholdFit, threshold_circuit
-from hilo_corner.sample import Condition
+from hilo_corner.measure.arcs import arc_circuit, arc_points, arc_specs, input_ramp
+from hilo_corner.measure.devices import OnCurrents, measure_on_currents, threshold_circuit
+from hilo_corner.measure.windows import round_significant
+from hilo_corner.sample import Condition, load_sample
 from hilo_corner.spice.decks import Circuit, DeckKeys, Point, render
 from hilo_corner.spice.runner import RunSettings, RunStats, run_points
 from hilo_corner.spice.session import LibraryError, library_version
@@ -18,8 +22,7 @@ from hilo_corner.spice.session import LibraryError, library_version
 LIBRARY = "sky130_fd_sc_hd"
 INV = "sky130_fd_sc_hd__inv_1"
 NFET_WIDTH = f".subckt {INV} A VGND VNB VPB VPWR Y\nX0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=650000u"
-# Window sizing only (the device sweep's fit at 1.8 V drain bias); the measured values come from the runs.
-VT0 = {"nfet": (0.62, 8.3e-4), "pfet": (0.83, 2.3e-3)}
+PROCESS = load_sample().process
 
 
 @pytest.fixture(scope="module")
@@ -33,19 +36,27 @@ def header(kit):
 
 
 @pytest.fixture(scope="module")
+def corners(kit):
+    return read_shipped_corners(kit, LIBRARY, (INV,))
+
+
+@pytest.fixture(scope="module")
 def version() -> str:
     return library_version()
 
 
-def thresholds(shift: float = 0.0) -> dict[str, ThresholdFit]:
-    return {d.label: ThresholdFit(d.label, d.model, VT0[d.label][0] + shift, VT0[d.label][1], (), ()) for d in DEVICES}
+@pytest.fixture(scope="module")
+def on_currents(kit, build_dir) -> OnCurrents:
+    """Our device sweeps (window sizing only; the measured values come from the runs), cached in the build folder."""
+    settings = RunSettings(build_dir.resolve(), kit.spinit, 2)
+    return measure_on_currents(kit.models(PROCESS), load_sample().device_temperatures, settings, RunStats())
 
 
-def inv_bench(kit: Kit, header, netlist: Path) -> tuple[Circuit, list[Point]]:
-    """inv_1's arc bench on `netlist`, with two of its 49 points at 1.8 V, 25 C (fast and slow input)."""
-    specs = arc_specs(header, (INV,), {"inv_1": (netlist, INV)})
-    points = arc_points(specs, Condition(1.8, 25.0), header, thresholds())
-    return arc_circuit(kit, header, specs, [netlist]), [points[0], points[len(points) // 2]]
+def inv_bench(kit: Kit, header, corners, on_currents, netlist: Path) -> tuple[Circuit, list[Point]]:
+    """inv_1's arc bench on `netlist`, with two of its 56 points at 1.8 V, 25 C (fast and slow input)."""
+    specs = arc_specs(header, (INV,), {"inv_1": (netlist, INV)}, corners)
+    points = arc_points(specs, Condition(1.8, 25.0), header, on_currents, 1.0)
+    return arc_circuit(kit.models(PROCESS), header, specs, [netlist]), [points[0], points[len(points) // 2]]
 
 
 def copy_kit(kit: Kit, root: Path) -> Kit:
@@ -75,13 +86,13 @@ def test_library_version_is_asked_of_the_library(version):
         library_version("libngspice-missing.so.0")
 
 
-def test_widened_transistor_changes_only_the_decks_that_include_it(kit, header, version, tmp_path):
+def test_widened_transistor_changes_only_the_decks_that_include_it(kit, header, corners, on_currents, version, tmp_path):
     netlist = tmp_path / "cells" / f"{LIBRARY}.spice"
     netlist.parent.mkdir()
     shutil.copyfile(kit.cell_netlist(LIBRARY), netlist)
-    copied, points = inv_bench(kit, header, netlist)
-    shipped, _ = inv_bench(kit, header, kit.cell_netlist(LIBRARY))
-    devices = threshold_circuit(kit)
+    copied, points = inv_bench(kit, header, corners, on_currents, netlist)
+    shipped, _ = inv_bench(kit, header, corners, on_currents, kit.cell_netlist(LIBRARY))
+    devices = threshold_circuit(kit.models(PROCESS))
     device_point = Point({"vds": 1.8}, 25.0, "dc vgate 0 1.8 0.002", points[0].options)
 
     before = DeckKeys(kit.spinit, version)
@@ -94,11 +105,11 @@ def test_widened_transistor_changes_only_the_decks_that_include_it(kit, header, 
     assert keys_of(after, devices, [device_point]) == keys[2]
 
 
-def test_widened_transistor_reruns_and_moves_the_delay(kit, header, tmp_path):
+def test_widened_transistor_reruns_and_moves_the_delay(kit, header, corners, on_currents, tmp_path):
     netlist = tmp_path / "cells" / f"{LIBRARY}.spice"
     netlist.parent.mkdir()
     shutil.copyfile(kit.cell_netlist(LIBRARY), netlist)
-    circuit, points = inv_bench(kit, header, netlist)
+    circuit, points = inv_bench(kit, header, corners, on_currents, netlist)
     first = RunStats()
     original = run_points(RunSettings(tmp_path / "build", kit.spinit, 1), circuit, points, first)
     assert (first.simulated, first.cached) == (2, 0)
@@ -112,8 +123,8 @@ def test_widened_transistor_reruns_and_moves_the_delay(kit, header, tmp_path):
         assert after["cell_fall_inv_1_a"] < 0.9 * before["cell_fall_inv_1_a"]
 
 
-def test_copied_build_and_kit_hit_the_cache(kit, header, tmp_path):
-    circuit, points = inv_bench(kit, header, kit.cell_netlist(LIBRARY))
+def test_copied_build_and_kit_hit_the_cache(kit, header, corners, on_currents, tmp_path):
+    circuit, points = inv_bench(kit, header, corners, on_currents, kit.cell_netlist(LIBRARY))
     first = RunStats()
     values = run_points(RunSettings(tmp_path / "build", kit.spinit, 1), circuit, points, first)
     assert first.simulated == 2
@@ -121,7 +132,7 @@ def test_copied_build_and_kit_hit_the_cache(kit, header, tmp_path):
     moved = copy_kit(kit, tmp_path / "pdk")
     shutil.copytree(tmp_path / "build", tmp_path / "moved" / "build")
     shutil.rmtree(tmp_path / "build")
-    moved_circuit, moved_points = inv_bench(moved, header, moved.cell_netlist(LIBRARY))
+    moved_circuit, moved_points = inv_bench(moved, header, corners, on_currents, moved.cell_netlist(LIBRARY))
     assert render(moved_circuit, moved_points[0]) != render(circuit, points[0])  # the paths differ
     again = RunStats()
     assert run_points(RunSettings(tmp_path / "moved" / "build", moved.spinit, 1), moved_circuit, moved_points, again) == values
@@ -130,9 +141,12 @@ def test_copied_build_and_kit_hit_the_cache(kit, header, tmp_path):
 
 def test_model_library_key_follows_its_section_only(kit, version, tmp_path):
     moved = copy_kit(kit, tmp_path)
-    circuit = threshold_circuit(moved)
+    circuit = threshold_circuit(moved.models(PROCESS))
     point = Point({"vds": 1.8}, 25.0, "dc vgate 0 1.8 0.002", {"gmin": 1e-15})
     combined = moved.root / "libs.tech/combined"
+    # another process section of the same library, with its own corner folder
+    sections = re.findall(r"^\.lib\s+(\w+)\s*$", moved.model_library.read_text(), re.M)
+    other = next(s for s in sections if s != PROCESS and (combined / "corners" / s / "nonfet.spice").is_file())
 
     def key() -> str:
         return DeckKeys(moved.spinit, version).key(render(circuit, point), point.options)
@@ -142,21 +156,24 @@ def test_model_library_key_follows_its_section_only(kit, version, tmp_path):
         assert before in text
         path.write_text(text.replace(before, after, 1))
 
-    shipped = DeckKeys(kit.spinit, version).key(render(threshold_circuit(kit), point), point.options)
+    shipped = DeckKeys(kit.spinit, version).key(render(threshold_circuit(kit.models(PROCESS)), point), point.options)
     assert key() == shipped
-    # only the ff section pulls these in: its own lines and a file two includes deep (corners/ff.spice's)
-    edit(moved.model_library, ".endl ff", "* changed\n.endl ff")
-    edit(combined / "corners/ff/nonfet.spice", "* SKY130 Spice File.", "* changed")
+    # only the other section pulls these in: its own lines and a file two includes deep (corners/<other>.spice's)
+    edit(moved.model_library, f".endl {other}", f"* changed\n.endl {other}")
+    edit(combined / f"corners/{other}/nonfet.spice", "* SKY130 Spice File.", "* changed")
     assert key() == shipped
-    edit(moved.model_library, ".endl tt", "* changed\n.endl tt")
-    tt_lines = key()
-    assert tt_lines != shipped
-    edit(combined / "corners/tt/nonfet.spice", "* SKY130 Spice File.", "* changed")
-    assert key() != tt_lines
+    edit(moved.model_library, f".endl {PROCESS}", f"* changed\n.endl {PROCESS}")
+    own_lines = key()
+    assert own_lines != shipped
+    edit(combined / f"corners/{PROCESS}/nonfet.spice", "* SKY130 Spice File.", "* changed")
+    assert key() != own_lines
+    # a deck of the other section reads the files changed above: its key moved too
+    assert DeckKeys(moved.spinit, version).key(render(threshold_circuit(moved.models(other)), point), point.options) != \
+        DeckKeys(kit.spinit, version).key(render(threshold_circuit(kit.models(other)), point), point.options)
 
 
 def test_spinit_and_solver_options_enter_the_key(kit, version, tmp_path):
-    circuit = threshold_circuit(kit)
+    circuit = threshold_circuit(kit.models(PROCESS))
     point = Point({"vds": 1.8}, 25.0, "dc vgate 0 1.8 0.002", {"gmin": 1e-15})
     key = DeckKeys(kit.spinit, version).key(render(circuit, point), point.options)
     spinit = tmp_path / "spinit"
@@ -171,17 +188,32 @@ def test_relative_include_in_a_deck_is_refused(kit, version):
         DeckKeys(kit.spinit, version).key('.include "cells.spice"\n.end\n', {})
 
 
-def test_fit_last_bit_leaves_decks_unchanged(kit, header):
-    specs = arc_specs(header, (INV,), {"inv_1": (kit.cell_netlist(LIBRARY), INV)})
-    circuit = arc_circuit(kit, header, specs, [kit.cell_netlist(LIBRARY)])
-    condition = Condition(1.8, 25.0)
-    points = arc_points(specs, condition, header, thresholds())
-    shifted = arc_points(specs, condition, header, thresholds(shift=1e-15))
+def last_bit(on_currents: OnCurrents) -> OnCurrents:
+    """The same sweeps with the last digits of every current moved, more than another numpy build would."""
+    nudge = {"nfet": 1 + 3e-13, "pfet": 1 - 2e-13}
+    current = {k: tuple(tuple(i * nudge[k] for i in row) for row in rows) for k, rows in on_currents.current.items()}
+    return replace(on_currents, current=current)
+
+
+@pytest.mark.parametrize("condition, stretch", [(Condition(1.8, 25.0), 1.0), (Condition(0.455, -37.0), 21.7)])
+def test_fit_last_bit_leaves_decks_unchanged(kit, header, corners, on_currents, condition, stretch):
+    """The on-currents size the windows: their last bits must not reach a deck (the stretch is held equal here)."""
+    specs = arc_specs(header, (INV,), {"inv_1": (kit.cell_netlist(LIBRARY), INV)}, corners)
+    circuit = arc_circuit(kit.models(PROCESS), header, specs, [kit.cell_netlist(LIBRARY)])
+    points = arc_points(specs, condition, header, on_currents, stretch)
+    shifted = arc_points(specs, condition, header, last_bit(on_currents), stretch)
+    # the predicted output times did move ...
+    assert on_currents.switching_time(condition.vdd, condition.temperature, 1e-14) != \
+        last_bit(on_currents).switching_time(condition.vdd, condition.temperature, 1e-14)
+    # ... and no deck did
     assert [render(circuit, p) for p in points] == [render(circuit, p) for p in shifted]
     slews = specs[0].input_transitions
     loads = specs[0].loads
+    assert len(points) == len(slews) * len(loads)
     for k, point in enumerate(points):
-        assert point.params["t_ramp"] == input_ramp(slews[k // len(loads)], header)  # the grid's ramp, exact
+        assert point.params["t_ramp"] == input_ramp(slews[k // len(loads)] * stretch, header)  # the grid's ramp, exact
+        assert point.params["cl_inv_1_a"] == loads[k % len(loads)]
+        assert point.params["vdd"] == condition.vdd and point.temperature_c == condition.temperature
         step, stop = map(float, point.analysis.split()[1:])
         assert stop == point.params["t_stop"]
         for value in (point.params["t_edge1"], point.params["t_edge2"], stop, step):

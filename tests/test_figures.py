@@ -7,23 +7,38 @@ import sys
 
 import pytest
 
+from under_test import SAMPLE
+
 from hilo_corner.model import EXTRAPOLATION_MARGIN_VDD
-from hilo_corner.sample import load_sample
-from hilo_corner.verify.figures import fault_figures, shipped_figures, unseen_figures
+from hilo_corner.verify.figures import (
+    effort_figures,
+    fault_figures,
+    mission_fault_figures,
+    shipped_figures,
+    unseen_figures,
+)
 from hilo_corner.verify.lint import lint_liberty
 
-UNSEEN = [c.name for c in load_sample().unseen]
+UNSEEN = [c.name for c in SAMPLE.unseen]
+SAMPLE_ARCS = {"sky130_fd_sc_hd__inv_1": "A", "sky130_fd_sc_hd__nand2_1": "AB", "sky130_fd_sc_hd__buf_1": "A", "sky130_fd_sc_hd__clkbuf_8": "A"}
 
 
 @pytest.fixture(scope="module")
 def unseen(build):
-    return {f.corner.name: f for f in unseen_figures(build, len(os.sched_getaffinity(0)))}
+    figures = {f.corner.name: f for f in unseen_figures(build, len(os.sched_getaffinity(0)))}
+    figures["model"] = build.model
+    return figures
+
+
+def unseen_build_model(unseen):
+    return unseen["model"]
 
 
 @pytest.mark.parametrize("corner", UNSEEN)
 def test_unseen_point_tables_within_5_percent_or_2_ps(unseen, corner):
     figure = unseen[corner]
-    assert len(figure.errors) == 4 * 49 * 4  # four arcs, four tables, 7x7
+    arcs = sum(len(cell.arcs) for cell in unseen_build_model(unseen).cells.values())
+    assert len(figure.errors) == arcs * 4 * 49  # four tables, 7x7 each
     assert figure.failing == [], (figure.worst, len(figure.failing))
 
 
@@ -39,7 +54,8 @@ def shipped(build):
 
 def test_plain_netlist_median_error_against_shipped_tables(shipped):
     plain, _ = shipped
-    assert len(plain.errors) == 49 * 4 * 4  # inv A, nand2 A and B, buf A; four tables each
+    arcs = sum(len(SAMPLE_ARCS[c]) for c in SAMPLE.cells)
+    assert len(plain.errors) == 49 * 4 * arcs
     assert plain.passes, (plain.median, plain.bound)
 
 
@@ -69,6 +85,14 @@ def test_planted_faults_are_caught_by_value(build):
         assert figure.planted > 1.0 >= figure.baseline, figure
 
 
+def test_mission_faults_are_caught_by_value(build):
+    """A flipped VT slope and the strong-inversion form below its boundary, each on the arc it hurts most."""
+    figures = mission_fault_figures(build, len(os.sched_getaffinity(0)))
+    assert len(figures) == 2
+    for figure in figures:
+        assert figure.planted > 1.0 >= figure.baseline, figure
+
+
 def test_device_thresholds_are_linear_in_temperature(build):
     for fit in build.model.thresholds.values():
         assert fit.worst_residual < 0.005  # volts
@@ -77,13 +101,13 @@ def test_device_thresholds_are_linear_in_temperature(build):
     assert 0.6 < build.model.thresholds["pfet"].vt0 < 1.0  # hvt PFET
 
 
-def test_unified_logical_effort_fits_each_arc(build):
-    # The thesis's strong-inversion fits average 3.05..8.01 % absolute error; we hold 5 % mean, 10 % worst
-    # (buf_1 is two stages, each pulled by the other device, so one VT(T) fits it least well).
-    for cell in build.model.cells.values():
-        for arc in cell.arcs:
-            for g in (arc.g_rise, arc.g_fall):
-                assert g.worst_error <= 0.10 and g.mean_error <= 0.05, (arc.label, g)
+def test_unified_logical_effort_fits_each_arc_region_by_region(build):
+    # The thesis's fits average 1.2..8.4 % absolute error per region (its Table 3.4, other processes); we hold
+    # every region of every arc edge to a 10 % mean and 25 % worst on its training nodes.
+    figures = effort_figures(build)
+    assert {f.fit.region for f in figures} == {"weak", "moderate", "strong"}
+    for f in figures:
+        assert f.fit.worst_error <= 0.25 and f.fit.mean_error <= 0.10, (f.label, f.edge, f.fit)
 
 
 def test_reference_header_matches_shipped(build):

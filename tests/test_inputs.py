@@ -1,7 +1,7 @@
 """A clear error for every bad input: named, exit code 2, no traceback, nothing (half-)written.
 
-Config and option cases need no build; the extrapolation and writer-guard cases read the HILO_BUILD
-model (never written to) and write into tmp_path.
+Config and option cases need no build; the extrapolation and writer-guard cases read the model of the tiny
+sample (tests/tiny.py characterises it once, under HILO_BUILD), never written to, and write into tmp_path.
 """
 from __future__ import annotations
 
@@ -12,11 +12,13 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from hilo_corner.fit.tables import TrainingGrid
+from hilo_corner.fit.tables import TableFit, TrainingGrid
 from hilo_corner.kit import find_kit, read_liberty_header
 from hilo_corner.model import (
     EXTRAPOLATION_MARGIN_TEMPERATURE,
@@ -25,18 +27,48 @@ from hilo_corner.model import (
     OutOfRangeError,
     PinCapacitance,
 )
-from hilo_corner.sample import DEFAULT_SAMPLE, Condition, SampleError, load_sample
+from hilo_corner.sample import DEFAULT_SAMPLE, REGIONS, Condition, SampleError, load_sample
 from hilo_corner.verify.sta import read_check
 from hilo_corner.writers import EXTRAPOLATION_NOTE, UnwritableValueError
 from hilo_corner.writers.liberty import render_liberty
+from tiny import tiny_build, tiny_sample
 
-BUILD = Path(os.environ.get("HILO_BUILD", "build"))
-CASES = Path(__file__).resolve().parent / "cases"
 INV = "sky130_fd_sc_hd__inv_1"
 NAND = "sky130_fd_sc_hd__nand2_1"
 LIBRARY = "sky130_fd_sc_hd"
-# 1.47 V lies 0.03 V below the fitted supplies: outside the fit, inside the extrapolation margin.
-EXTRAPOLATED = ("--vdd", "1.47", "--temp", "25")
+TINY = tiny_sample()
+# The tiny model's fitted range and how far --extrapolate may go past it.
+V_LOW, V_HIGH = TINY.training_vdd[0], TINY.training_vdd[-1]
+T_LOW, T_HIGH = TINY.training_temperature[0], TINY.training_temperature[-1]
+# A corner 0.03 V above the fitted supplies at its warmest temperature: outside the fit, inside the margin.
+OUTSIDE = Condition(round(V_HIGH + 0.03, 3), T_HIGH)
+EXTRAPOLATED = ("--vdd", str(OUTSIDE.vdd), "--temp", str(OUTSIDE.temperature))
+CORNER = TINY.corners[0]  # inside the fit
+# A netlist as Yosys writes it, of the one cell the tiny model holds: n1 drives two inputs, y the boundary load.
+INV_CHAIN = """module inv_chain(a, y);
+  input a;
+  output y;
+  wire n1;
+  wire n2;
+  wire side;
+  sky130_fd_sc_hd__inv_1 u1 (.A(a), .Y(n1));
+  sky130_fd_sc_hd__inv_1 u2 (.A(n1), .Y(n2));
+  sky130_fd_sc_hd__inv_1 u2s (.A(n1), .Y(side));
+  sky130_fd_sc_hd__inv_1 u3 (.A(n2), .Y(y));
+endmodule
+"""
+
+
+@pytest.fixture(scope="module")
+def build() -> Path:
+    return tiny_build()
+
+
+@pytest.fixture()
+def inv_chain(tmp_path) -> Path:
+    path = tmp_path / "inv_chain.v"
+    path.write_text(INV_CHAIN)
+    return path
 
 
 def hilo(*args: str) -> subprocess.CompletedProcess:
@@ -69,10 +101,25 @@ def sample_text(replace: dict[str, str] | None = None, drop: str | None = None, 
     return "\n".join(lines + [add]) + "\n"
 
 
+def default_line(key: str) -> int:
+    """The line of `key = ...` in the default sample (tomllib names it in a parse error)."""
+    return next(n for n, line in enumerate(DEFAULT_SAMPLE.read_text().splitlines(), 1) if line.startswith(f"{key} ="))
+
+
+def references(**regions: str) -> str:
+    """The default sample's references table with some regions' tables replaced (or dropped, given None)."""
+    raw = tomllib.loads(DEFAULT_SAMPLE.read_text())["references"]
+    tables = {r: f"{{ vdd = {raw[r]['vdd']}, temperature = {raw[r]['temperature']} }}" for r in raw}
+    tables.update(regions)
+    return "{ " + ", ".join(f"{r} = {t}" for r, t in tables.items() if t is not None) + " }"
+
+
 BAD_SAMPLES = {
-    "malformed": (sample_text(replace={"training_vdd": "[1.5,, 1.95]"}), "not valid TOML", "(at line 13, column"),
+    "malformed": (sample_text(replace={"training_vdd": "[1.5,, 1.95]"}), "not valid TOML", f"(at line {default_line('training_vdd')}, column"),
     "missing key": (sample_text(drop="corners"), "missing key corners"),
+    "missing process": (sample_text(drop="process"), "missing key process"),
     "unknown key": (sample_text(add='colour = "red"'), "unknown key colour"),
+    "one reference as before": (sample_text(drop="references", add="reference = { vdd = 1.8, temperature = 25.0 }"), "missing key references"),
     "string for list": (sample_text(replace={"training_vdd": '"1.5, 1.95"'}), "training_vdd: expected a list of numbers, got str"),
     "string in list": (sample_text(replace={"training_temperature": '[-40.0, "hot"]'}), "training_temperature[1]: expected a number, got str"),
     "boolean for number": (sample_text(replace={"training_vdd": "[true, 1.95]"}), "training_vdd[0]: expected a number, got bool"),
@@ -81,7 +128,7 @@ BAD_SAMPLES = {
     "only one": (sample_text(replace={"training_vdd": "[1.8]"}), "training_vdd: expected at least two numbers, strictly ascending"),
     "device sweep descending": (sample_text(replace={"device_temperature": "[125.0, -40.0]"}), "device_temperature: expected at least two"),
     "infinite": (sample_text(replace={"training_vdd": "[1.5, inf]"}), "training_vdd[1]: expected a finite number, got inf"),
-    "nan": (sample_text(replace={"reference": "{ vdd = nan, temperature = 25.0 }"}), "reference vdd: expected a finite number, got nan"),
+    "nan": (sample_text(replace={"references": references(moderate="{ vdd = nan, temperature = 25.0 }")}), "references.moderate vdd: expected a finite number, got nan"),
     "zero supply": (sample_text(replace={"unseen": "[[0.0, 25.0]]"}), "unseen[0] vdd: a supply must be a finite number of volts above 0"),
     "negative supply": (sample_text(replace={"training_vdd": "[-1.8, 1.8]"}), "training_vdd[0]: a supply must be"),
     "below absolute zero": (sample_text(replace={"corners": "[[1.8, -300.0]]"}), "corners[0] temperature: a temperature must be a finite number of degrees Celsius above -273.15"),
@@ -89,8 +136,15 @@ BAD_SAMPLES = {
     "single number pair": (sample_text(replace={"unseen": "[[1.6]]"}), "unseen[0]: expected a [vdd, temperature] pair"),
     "flat corners": (sample_text(replace={"corners": "[1.8, 25.0]"}), "corners[0]: expected a [vdd, temperature] pair, got float 1.8"),
     "table for list": (sample_text(replace={"unseen": "{ vdd = 1.6 }"}), "unseen: expected a list of [vdd, temperature] pairs, got dict"),
-    "reference key missing": (sample_text(replace={"reference": "{ vdd = 1.8 }"}), "reference: missing key temperature"),
-    "reference key unknown": (sample_text(replace={"reference": "{ vdd = 1.8, temperature = 25.0, process = 1 }"}), "reference: unknown key process"),
+    "list for references": (sample_text(replace={"references": "[1.8, 25.0]"}), "references: expected a table with weak, moderate, strong, got list"),
+    "region missing": (sample_text(replace={"references": references(weak=None)}), "references: missing key weak"),
+    "region unknown": (sample_text(replace={"references": references(deep="{ vdd = 0.3, temperature = 25.0 }")}), "references: unknown key deep (known: weak, moderate, strong)"),
+    "reference not a table": (sample_text(replace={"references": references(strong="1.8")}), "references.strong: expected a table { vdd = ..., temperature = ... }, got float 1.8"),
+    "reference key missing": (sample_text(replace={"references": references(strong="{ vdd = 1.8 }")}), "references.strong: missing key temperature"),
+    "reference key unknown": (sample_text(replace={"references": references(weak="{ vdd = 0.45, temperature = -40.0, process = 1 }")}), "references.weak: unknown key process (known: vdd, temperature)"),
+    "reference below absolute zero": (sample_text(replace={"references": references(weak="{ vdd = 0.45, temperature = -300.0 }")}), "references.weak temperature: a temperature must be"),
+    "process not text": (sample_text(replace={"process": "1"}), "process: expected a non-empty string, got int 1"),
+    "process empty": (sample_text(replace={"process": '""'}), "process: expected a non-empty string, got str ''"),
     "no cells": (sample_text(replace={"cells": "[]"}), "cells: expected a non-empty list of cell names"),
     "cell twice": (sample_text(replace={"cells": f'["{INV}", "{INV}", "sky130_fd_sc_hd__buf_1"]'}), f"cells: {INV} given more than once"),
     "extracted not sampled": (sample_text(replace={"extracted_cells": f'["{NAND}x"]'}), f"extracted_cells: {NAND}x not in cells"),
@@ -125,7 +179,23 @@ def test_missing_sample_is_named(tmp_path):
 
 def test_default_sample_still_loads():
     sample = load_sample()
-    assert sample.training_vdd[0] == 1.5 and sample.training_vdd[-1] == 1.95 and len(sample.training) == 49
+    raw = tomllib.loads(DEFAULT_SAMPLE.read_text())
+    assert sample.process == raw["process"] and sample.kit == raw["kit"]
+    assert sample.training_vdd == tuple(raw["training_vdd"]) and sample.training_temperature == tuple(raw["training_temperature"])
+    assert len(sample.training) == len(raw["training_vdd"]) * len(raw["training_temperature"])
+    assert list(sample.references) == list(REGIONS)
+    for region in REGIONS:
+        assert sample.references[region] == Condition(raw["references"][region]["vdd"], raw["references"][region]["temperature"])
+    assert sample.reference == sample.references["strong"]
+    # every reference is measured, once, whether or not it is a training node
+    assert all(sum(c == r for c in sample.all_conditions) == 1 for r in sample.references.values())
+
+
+def test_tiny_sample_loads():
+    assert TINY.cells == (INV,) and TINY.unseen == ()
+    assert TINY.training_vdd[0] < TINY.references["moderate"].vdd < TINY.references["strong"].vdd
+    assert set(TINY.references.values()) <= set(TINY.training)  # every reference is a grid node
+    assert len(TINY.all_conditions) == len(TINY.training)
 
 
 # --- 2. options: finite numbers, physical corners, a sane worker count, writable outputs ------
@@ -224,13 +294,20 @@ def test_missing_model_is_named(tmp_path):
 # --- 3. extrapolation: only within a margin of the model's own fitted range -------------------
 
 def toy_model(vdd: tuple[float, ...], temperature: tuple[float, ...]) -> LibraryModel:
-    return LibraryModel(kit="sky130A", reference=Condition(vdd[0], temperature[0]), tau=1e-11, thresholds={}, grid=TrainingGrid(vdd, temperature))
+    """A model with a grid and nothing fitted: enough for its range checks."""
+    references = {r: Condition(vdd[0], temperature[0]) for r in REGIONS}
+    return LibraryModel(
+        kit="sky130A", process=TINY.process, references=references, thresholds={}, on_currents=None,
+        boundaries=None, shipped=(), grid=TrainingGrid(vdd, temperature),
+    )
 
 
 def test_extrapolation_limits_follow_the_models_grid():
     model = toy_model((1.0, 1.2), (0.0, 50.0))
     assert model.vdd_range == (1.0, 1.2) and model.temperature_range == (0.0, 50.0)
+    assert model.extrapolation_limits == ((0.95, 1.25), (-12.5, 62.5))
     assert model.check_range(Condition(1.1, 25.0), extrapolate=False) is False
+    assert model.check_range(Condition(1.2, 0.0), extrapolate=False) is False  # the grid's own edges are fitted
     assert model.check_range(Condition(1.2 + EXTRAPOLATION_MARGIN_VDD, 25.0), extrapolate=True) is True
     assert model.check_range(Condition(1.1, -EXTRAPOLATION_MARGIN_TEMPERATURE), extrapolate=True) is True
     with pytest.raises(OutOfRangeError, match=r"1.21 V, 25.0 C is outside the fit \(1.0..1.2 V, 0.0..50.0 C\); pass --extrapolate"):
@@ -241,21 +318,42 @@ def test_extrapolation_limits_follow_the_models_grid():
         model.check_range(Condition(1.1, 63.0), extrapolate=True)
 
 
-@pytest.mark.parametrize("vdd, temp", [("5", "25"), ("1.8", "-300"), ("1.8", "1e9"), ("1.8", "-200"), ("1.44", "25"), ("2.01", "25"), ("1.8", "-53"), ("1.8", "138")])
-def test_far_corner_is_refused_even_with_extrapolate(vdd, temp, tmp_path):
+LIMITS = (
+    f"at most {V_LOW - EXTRAPOLATION_MARGIN_VDD:.4g}..{V_HIGH + EXTRAPOLATION_MARGIN_VDD:.4g} V, "
+    f"{T_LOW - EXTRAPOLATION_MARGIN_TEMPERATURE:.4g}..{T_HIGH + EXTRAPOLATION_MARGIN_TEMPERATURE:.4g} C"
+)
+# Each just past one margin, or far past: nothing is written, whatever --extrapolate says.
+FAR = [
+    ("5", str(T_HIGH)), ("1e9", str(T_HIGH)),
+    (f"{V_HIGH + EXTRAPOLATION_MARGIN_VDD + 0.01:.3f}", str(T_HIGH)),
+    (f"{V_LOW - EXTRAPOLATION_MARGIN_VDD - 0.01:.3f}", str(T_LOW)),
+    (str(V_HIGH), str(T_LOW - EXTRAPOLATION_MARGIN_TEMPERATURE - 0.5)),
+    (str(V_HIGH), str(T_HIGH + EXTRAPOLATION_MARGIN_TEMPERATURE + 0.5)),
+    (str(V_HIGH), "1e9"), (str(V_HIGH), "-200"),
+]
+
+
+@pytest.mark.parametrize("vdd, temp", FAR)
+def test_far_corner_is_refused_even_with_extrapolate(build, vdd, temp, tmp_path):
     output = tmp_path / "inv_1.lib"
-    done = hilo("--build", str(BUILD), "liberty", "--cell", INV, f"--vdd={vdd}", f"--temp={temp}", "--extrapolate", "-o", str(output))
-    if float(temp) <= -273.15:
-        assert_refused(done, "argument --temp: a temperature must be")
-    else:
-        assert_refused(done, "even with --extrapolate", "at most 1.45..2 V, -52.5..137.5 C")
+    done = hilo("--build", str(build), "liberty", "--cell", INV, f"--vdd={vdd}", f"--temp={temp}", "--extrapolate", "-o", str(output))
+    assert_refused(done, "even with --extrapolate", LIMITS)
     assert_nothing_written(output)
 
 
-def test_corner_outside_the_fit_needs_extrapolate(tmp_path):
+def test_temperature_below_absolute_zero_is_refused_before_the_range(build, tmp_path):
     output = tmp_path / "inv_1.lib"
-    done = hilo("--build", str(BUILD), "liberty", "--cell", INV, *EXTRAPOLATED, "-o", str(output))
-    assert_refused(done, "1.47 V, 25.0 C is outside the fit (1.5..1.95 V, -40.0..125.0 C); pass --extrapolate")
+    done = hilo("--build", str(build), "liberty", "--cell", INV, f"--vdd={V_HIGH}", "--temp=-300", "--extrapolate", "-o", str(output))
+    assert_refused(done, "argument --temp: a temperature must be")
+    assert_nothing_written(output)
+
+
+def test_corner_outside_the_fit_needs_extrapolate(build, tmp_path):
+    output = tmp_path / "inv_1.lib"
+    done = hilo("--build", str(build), "liberty", "--cell", INV, *EXTRAPOLATED, "-o", str(output))
+    assert_refused(
+        done, f"{OUTSIDE.vdd} V, {OUTSIDE.temperature} C is outside the fit ({V_LOW}..{V_HIGH} V, {T_LOW}..{T_HIGH} C); pass --extrapolate",
+    )
     assert_nothing_written(output)
 
 
@@ -264,16 +362,13 @@ def operating_conditions(text: str) -> str:
 
 
 @pytest.fixture(scope="module")
-def extrapolated_liberty(tmp_path_factory) -> dict[str, Path]:
-    """Per-cell files at 1.47 V, 25 C with --extrapolate, and their merge."""
+def extrapolated_liberty(build, tmp_path_factory) -> dict[str, Path]:
+    """inv_1's per-cell file just outside the fit with --extrapolate, and the merge of it."""
     folder = tmp_path_factory.mktemp("extrapolated")
-    files = {}
-    for cell in (INV, NAND, "sky130_fd_sc_hd__buf_1"):
-        files[cell] = folder / f"{cell}.lib"
-        done = hilo("--build", str(BUILD), "liberty", "--cell", cell, *EXTRAPOLATED, "--extrapolate", "-o", str(files[cell]))
-        assert done.returncode == 0, done.stderr
-    files["merged"] = folder / "merged.lib"
-    done = hilo("merge", *EXTRAPOLATED, "-o", str(files["merged"]), *(str(files[c]) for c in (INV, NAND, "sky130_fd_sc_hd__buf_1")))
+    files = {INV: folder / f"{INV}.lib", "merged": folder / "merged.lib"}
+    done = hilo("--build", str(build), "liberty", "--cell", INV, *EXTRAPOLATED, "--extrapolate", "-o", str(files[INV]))
+    assert done.returncode == 0, done.stderr
+    done = hilo("merge", *EXTRAPOLATED, "-o", str(files["merged"]), str(files[INV]))
     assert done.returncode == 0, done.stderr
     return files
 
@@ -282,8 +377,10 @@ def extrapolated_liberty(tmp_path_factory) -> dict[str, Path]:
 def test_extrapolated_liberty_is_marked_in_name_and_operating_conditions(which, extrapolated_liberty):
     text = extrapolated_liberty[which].read_text()
     assert text.splitlines()[0].endswith(f"{EXTRAPOLATION_NOTE}. */")
-    assert re.search(r'library \("([^"]+)"\)', text).group(1) == f"hilo_{LIBRARY}__tt_025C_1v47_extrapolated"
-    assert f"/* {EXTRAPOLATION_NOTE}. */" in operating_conditions(text)
+    assert re.search(r'library \("([^"]+)"\)', text).group(1) == f"hilo_{LIBRARY}__{OUTSIDE.name}_extrapolated"
+    conditions = operating_conditions(text)
+    assert f"/* {EXTRAPOLATION_NOTE}. */" in conditions
+    assert re.search(rf"voltage : {OUTSIDE.vdd};", conditions) and re.search(rf"temperature : {OUTSIDE.temperature};", conditions)
     assert re.search(r"\b(nan|inf)\b", text, re.I) is None
 
 
@@ -293,48 +390,53 @@ def test_extrapolated_liberty_reads_clean_in_opensta(which, extrapolated_liberty
     assert result.warnings == [] and result.errors == [], result.output
 
 
-def test_liberty_inside_the_fit_carries_no_mark(tmp_path):
+@pytest.mark.parametrize("vdd, temp", [(V_LOW, T_LOW), (V_HIGH, T_HIGH)])
+def test_liberty_on_the_edge_of_the_fit_carries_no_mark(build, vdd, temp, tmp_path):
     output = tmp_path / "inv_1.lib"
-    done = hilo("--build", str(BUILD), "liberty", "--cell", INV, "--vdd", "1.5", "--temp", "-40", "--extrapolate", "-o", str(output))
+    done = hilo("--build", str(build), "liberty", "--cell", INV, "--vdd", str(vdd), "--temp", str(temp), "--extrapolate", "-o", str(output))
     assert done.returncode == 0, done.stderr
     text = output.read_text()
-    assert re.search(r'library \("([^"]+)"\)', text).group(1) == f"hilo_{LIBRARY}__tt_n40C_1v50"
+    assert re.search(r'library \("([^"]+)"\)', text).group(1) == f"hilo_{LIBRARY}__{Condition(vdd, temp).name}"
     assert "EXTRAPOLATION" not in text
 
 
 def test_merge_refuses_extrapolated_and_fitted_files_together(extrapolated_liberty, tmp_path):
-    fitted, output = tmp_path / "nand2_1.lib", tmp_path / "merged.lib"
-    # an unmarked copy of a marked file: one file's mark must not be dropped, nor lent to the other
-    fitted.write_text(extrapolated_liberty[NAND].read_text().replace("_extrapolated", "").replace(f"        /* {EXTRAPOLATION_NOTE}. */\n", ""))
+    fitted, output = tmp_path / "other.lib", tmp_path / "merged.lib"
+    # an unmarked copy of a marked file, of another cell: one file's mark must not be dropped, nor lent to the other
+    text = extrapolated_liberty[INV].read_text()
+    text = text.replace("_extrapolated", "").replace(f"        /* {EXTRAPOLATION_NOTE}. */\n", "")
+    fitted.write_text(text.replace(f'cell ("{INV}")', f'cell ("{INV}_other")'))
     done = hilo("merge", *EXTRAPOLATED, "-o", str(output), str(extrapolated_liberty[INV]), str(fitted))
-    assert_refused(done, "per-cell Liberty files of tt_025C_1v47 disagree in their headers")
+    assert_refused(done, f"per-cell Liberty files of {OUTSIDE.name} disagree in their headers")
     assert_nothing_written(output)
 
 
-def test_extrapolated_verilog_is_marked(tmp_path):
+def test_extrapolated_verilog_is_marked(build, tmp_path):
     output = tmp_path / "cells.v"
-    done = hilo("--build", str(BUILD), "verilog", *EXTRAPOLATED, "--extrapolate", "-o", str(output))
+    done = hilo("--build", str(build), "verilog", *EXTRAPOLATED, "--extrapolate", "-o", str(output))
     assert done.returncode == 0, done.stderr
     header = output.read_text().split("`timescale")[0].splitlines()
     assert f"// {EXTRAPOLATION_NOTE}." in header
+    assert f"// hilo-corner: cell timing models at {OUTSIDE.vdd} V, {OUTSIDE.temperature} C (corner {OUTSIDE.name})." in header
 
 
-def test_extrapolated_sdf_is_marked_and_reads_clean_in_opensta(extrapolated_liberty, tmp_path):
-    netlist, sdf = tmp_path / "decoder.v", tmp_path / "decoder.sdf"
-    done = hilo("map", "--design", str(CASES / "decoder2to4.v"), "--liberty", str(extrapolated_liberty["merged"]), "--top", "decoder2to4", "-o", str(netlist))
+def test_extrapolated_sdf_is_marked_and_reads_clean_in_opensta(build, extrapolated_liberty, inv_chain, tmp_path):
+    sdf = tmp_path / "inv_chain.sdf"
+    done = hilo("--build", str(build), "sdf", "--netlist", str(inv_chain), "--top", "inv_chain", *EXTRAPOLATED, "--extrapolate", "-o", str(sdf))
     assert done.returncode == 0, done.stderr
-    done = hilo("--build", str(BUILD), "sdf", "--netlist", str(netlist), "--top", "decoder2to4", *EXTRAPOLATED, "--extrapolate", "-o", str(sdf))
-    assert done.returncode == 0, done.stderr
-    header = sdf.read_text().split("(CELL")[0].splitlines()
+    text = sdf.read_text()
+    header = text.split("(CELL")[0].splitlines()
     assert f"  // {EXTRAPOLATION_NOTE}." in header
-    assert "  (VOLTAGE 1.47::1.47)" in header
-    result = read_check([extrapolated_liberty["merged"]], netlist, "decoder2to4", sdf)
+    assert f"  (VOLTAGE {OUTSIDE.vdd:g}::{OUTSIDE.vdd:g})" in header
+    assert text.count("(IOPATH A Y ") == 4
+    result = read_check([extrapolated_liberty["merged"]], inv_chain, "inv_chain", sdf)
     assert result.warnings == [] and result.errors == [], result.output
+    assert len(result.edges()) == 4
 
 
-def test_sdf_outside_the_fit_needs_extrapolate(tmp_path):
-    sdf = tmp_path / "decoder.sdf"
-    done = hilo("--build", str(BUILD), "sdf", "--netlist", str(CASES / "decoder2to4.v"), "--top", "decoder2to4", *EXTRAPOLATED, "-o", str(sdf))
+def test_sdf_outside_the_fit_needs_extrapolate(build, inv_chain, tmp_path):
+    sdf = tmp_path / "inv_chain.sdf"
+    done = hilo("--build", str(build), "sdf", "--netlist", str(inv_chain), "--top", "inv_chain", *EXTRAPOLATED, "-o", str(sdf))
     assert_refused(done, "pass --extrapolate")
     assert_nothing_written(sdf)
 
@@ -342,13 +444,18 @@ def test_sdf_outside_the_fit_needs_extrapolate(tmp_path):
 # --- writer guard: nothing a timer cannot use is written ---------------------------------------
 
 @pytest.fixture(scope="module")
-def model() -> LibraryModel:
-    return LibraryModel.load(BUILD / "model.json")
+def model(build) -> LibraryModel:
+    return LibraryModel.load(build / "model.json")
 
 
 @pytest.fixture(scope="module")
 def header():
     return read_liberty_header(find_kit("sky130A").liberty(library=LIBRARY), ())
+
+
+def nodes(model: LibraryModel, value: float) -> tuple:
+    """`value` at every training node, [vdd][temperature]."""
+    return tuple(tuple(value for _ in model.grid.temperature) for _ in model.grid.vdd)
 
 
 def with_pin(model: LibraryModel, cell: str, pin: str, capacitance: PinCapacitance) -> LibraryModel:
@@ -357,60 +464,95 @@ def with_pin(model: LibraryModel, cell: str, pin: str, capacitance: PinCapacitan
     return dataclasses.replace(model, cells={**model.cells, cell: dataclasses.replace(cell_model, pins=pins)})
 
 
-def with_table_scale(model: LibraryModel, cell: str, kind: str, factor: float) -> LibraryModel:
+def with_arc(model: LibraryModel, cell: str, change) -> LibraryModel:
     cell_model = model.cells[cell]
-    arc = cell_model.arcs[0]
-    table = arc.tables[kind]
-    scaled = dataclasses.replace(
-        table,
-        scale=tuple(tuple(factor * s for s in row) for row in table.scale),
-        residual=tuple(tuple(tuple(tuple(factor * r for r in t) for t in v) for v in row) for row in table.residual),
-    )
-    arc = dataclasses.replace(arc, tables={**arc.tables, kind: scaled})
+    arc = change(cell_model.arcs[0])
     return dataclasses.replace(model, cells={**model.cells, cell: dataclasses.replace(cell_model, arcs=(arc, *cell_model.arcs[1:]))})
 
 
+def negated(table: TableFit) -> TableFit:
+    """The table's entries with their sign flipped: every entry carried as a plain ratio, the ratio negated."""
+    logarithmic = np.array(table.logarithmic)[:, :, None, None]
+    residual = np.array(table.residual)
+    ratio = np.where(logarithmic, np.exp(residual), residual)
+    flat = np.zeros_like(logarithmic[:, :, 0, 0])
+    return TableFit(tuple(map(tuple, flat.tolist())), tuple(map(tuple, (-ratio).tolist())))
+
+
+def test_the_guards_see_a_sound_model_as_sound(model, header):
+    """The cases below break one thing each: the model itself writes."""
+    text = render_liberty(model, header, LIBRARY, [INV], CORNER, False)
+    assert f'cell ("{INV}")' in text and "fall_transition" in text
+
+
 def test_non_finite_table_is_not_written(model, header):
-    broken = dataclasses.replace(model, tau=math.nan)
-    with pytest.raises(UnwritableValueError, match=rf"{INV} pin Y \(related pin A\) cell_rise at tt_025C_1v80: non-finite value nan"):
-        render_liberty(broken, header, LIBRARY, [INV], Condition(1.8, 25.0), False)
+    def nan_tau(arc):
+        fits = {region: dataclasses.replace(fit, tau=math.nan) for region, fit in arc.rise.fits.items()}
+        return dataclasses.replace(arc, rise=dataclasses.replace(arc.rise, fits=fits))
+
+    broken = with_arc(model, INV, nan_tau)
+    with pytest.raises(UnwritableValueError, match=rf"{INV} pin Y \(related pin A\) cell_rise at {CORNER.name}: non-finite value nan at entry \(0, 0\)"):
+        render_liberty(broken, header, LIBRARY, [INV], CORNER, False)
 
 
 def test_negative_transition_is_not_written(model, header):
-    broken = with_table_scale(model, NAND, "fall_transition", -1.0)
-    with pytest.raises(UnwritableValueError, match=rf"{NAND} pin Y \(related pin A\) fall_transition at tt_025C_1v80: non-positive transition"):
-        render_liberty(broken, header, LIBRARY, [NAND], Condition(1.8, 25.0), False)
+    broken = with_arc(model, INV, lambda arc: dataclasses.replace(arc, tables={**arc.tables, "fall_transition": negated(arc.tables["fall_transition"])}))
+    assert np.all(broken.table(broken.cells[INV].arcs[0], "fall_transition", CORNER, *broken.written_indices(broken.cells[INV].arcs[0], CORNER)) < 0)
+    with pytest.raises(UnwritableValueError, match=rf"{INV} pin Y \(related pin A\) fall_transition at {CORNER.name}: non-positive transition -[\d.e+-]+ s at entry \(0, 0\)"):
+        render_liberty(broken, header, LIBRARY, [INV], CORNER, False)
 
 
 @pytest.mark.parametrize("rise", [-2e-15, 0.0, math.inf])
 def test_bad_capacitance_is_not_written(model, header, rise):
-    broken = with_pin(model, INV, "A", PinCapacitance((rise, 0.0, 0.0), (2e-15, 0.0, 0.0), 0.0))
-    with pytest.raises(UnwritableValueError, match=rf"{INV} pin A rise_capacitance at tt_025C_1v80: .* F is not a positive finite capacitance"):
-        render_liberty(broken, header, LIBRARY, [INV], Condition(1.8, 25.0), False)
+    broken = with_pin(model, INV, "A", PinCapacitance(nodes(model, rise), nodes(model, 2e-15), 1.0))
+    with pytest.raises(UnwritableValueError, match=rf"{INV} pin A rise_capacitance at {CORNER.name}: .* F is not a positive finite capacitance"):
+        render_liberty(broken, header, LIBRARY, [INV], CORNER, False)
 
 
-def damaged_build(folder: Path, damage) -> Path:
-    """A build folder holding a copy of the HILO_BUILD model.json, changed by `damage(raw)`."""
+def test_capacitance_is_joined_from_the_nodes(model):
+    """Node values that are all one number give that number anywhere in the grid."""
+    same = with_pin(model, INV, "A", PinCapacitance(nodes(model, 1.5e-15), nodes(model, 2e-15), 1.0))
+    rise, fall = same.capacitance(INV, "A", Condition(0.5 * (V_LOW + V_HIGH), 0.5 * (T_LOW + T_HIGH)))
+    assert rise == pytest.approx(1.5e-15, rel=1e-12) and fall == pytest.approx(2e-15, rel=1e-12)
+
+
+def damaged_build(build: Path, folder: Path, damage) -> Path:
+    """A build folder holding a copy of the tiny model.json, changed by `damage(raw)`."""
     folder.mkdir()
-    raw = json.loads((BUILD / "model.json").read_text())
+    raw = json.loads((build / "model.json").read_text())
     damage(raw)
     (folder / "model.json").write_text(json.dumps(raw))
     return folder
 
 
-def test_cli_leaves_no_file_when_a_value_is_unwritable(tmp_path):
-    build = damaged_build(tmp_path / "build", lambda raw: raw["cells"][INV]["pins"]["A"].update(rise=[-1e-15, 0.0, 0.0]))
-    for command, output in (("liberty", tmp_path / "inv_1.lib"), ("sdf", tmp_path / "decoder.sdf")):
-        extra = ["--cell", INV] if command == "liberty" else ["--netlist", str(CASES / "chain.v"), "--top", "chain"]
-        done = hilo("--build", str(build), command, *extra, "--vdd", "1.8", "--temp", "25", "-o", str(output))
-        assert_refused(done, f"hilo-corner: {INV} pin A rise_capacitance at tt_025C_1v80: -1e-15 F is not a positive finite capacitance")
+def test_cli_leaves_no_file_when_a_value_is_unwritable(build, inv_chain, tmp_path):
+    pins = lambda raw: raw["cells"][INV]["pins"]["A"]  # noqa: E731
+    damaged = damaged_build(build, tmp_path / "build", lambda raw: pins(raw).update(rise=[[-1e-15] * len(row) for row in pins(raw)["rise"]]))
+    for command, output in (("liberty", tmp_path / "inv_1.lib"), ("sdf", tmp_path / "inv_chain.sdf")):
+        extra = ["--cell", INV] if command == "liberty" else ["--netlist", str(inv_chain), "--top", "inv_chain"]
+        done = hilo("--build", str(damaged), command, *extra, "--vdd", str(CORNER.vdd), "--temp", str(CORNER.temperature), "-o", str(output))
+        assert_refused(done, f"hilo-corner: {INV} pin A rise_capacitance at {CORNER.name}: ")
+        said = re.search(r"rise_capacitance at \S+: (\S+) F is not a positive finite capacitance", done.stderr)
+        assert said and float(said.group(1)) == pytest.approx(-1e-15, rel=1e-12), done.stderr
         assert_nothing_written(output)
-    assert sorted(p.name for p in build.iterdir()) == ["model.json"]
+    assert sorted(p.name for p in damaged.iterdir()) == ["model.json"]
 
 
-def test_verilog_with_a_non_finite_model_is_refused(tmp_path):
-    build = damaged_build(tmp_path / "build", lambda raw: raw.update(tau=math.nan))
+def test_verilog_with_a_non_finite_model_is_refused(build, tmp_path):
+    def damage(raw):
+        for fit in raw["cells"][INV]["arcs"][0]["rise"]["fits"].values():
+            fit["tau"] = math.nan
+
+    damaged = damaged_build(build, tmp_path / "build", damage)
     output = tmp_path / "cells.v"
-    done = hilo("--build", str(build), "verilog", "--vdd", "1.8", "--temp", "25", "-o", str(output))
-    assert_refused(done, "cell_rise at tt_025C_1v80: non-finite value nan")
+    done = hilo("--build", str(damaged), "verilog", "--vdd", str(CORNER.vdd), "--temp", str(CORNER.temperature), "-o", str(output))
+    assert_refused(done, f"cell_rise at {CORNER.name}: non-finite value nan")
+    assert_nothing_written(output)
+
+
+def test_a_model_with_a_field_missing_is_named(build, tmp_path):
+    damaged = damaged_build(build, tmp_path / "build", lambda raw: raw.pop("boundaries"))
+    output = tmp_path / "cells.v"
+    done = hilo("--build", str(damaged), "verilog", "--vdd", str(CORNER.vdd), "--temp", str(CORNER.temperature), "-o", str(output))
+    assert_refused(done, f"hilo-corner: {damaged / 'model.json'} does not read back (KeyError: 'boundaries')")
     assert_nothing_written(output)

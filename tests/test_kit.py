@@ -1,10 +1,16 @@
-"""Kit discovery and the shipped header we must match."""
+"""Kit discovery, the model corner decks load, and the shipped header we must match."""
+import re
 import subprocess
 import sys
 
 import pytest
 
-from hilo_corner.kit import KitError, find_kit, read_liberty_header
+from hilo_corner.kit import KitError, ModelCorner, find_kit, group_text, read_liberty_header
+from hilo_corner.measure.devices import threshold_circuit
+from hilo_corner.sample import load_sample
+from hilo_corner.spice.decks import Point, render
+
+INV = "sky130_fd_sc_hd__inv_1"
 
 
 def test_unknown_kit_is_refused_by_name_and_nothing_is_written(tmp_path):
@@ -14,7 +20,7 @@ def test_unknown_kit_is_refused_by_name_and_nothing_is_written(tmp_path):
         capture_output=True, text=True,
     )
     assert done.returncode == 2
-    assert "unknown kit 'nokit'" in done.stderr
+    assert "unknown kit 'nokit': hilo-corner knows sky130A" in done.stderr
     assert not build.exists()
 
 
@@ -23,15 +29,49 @@ def test_unknown_kit_raises():
         find_kit("nokit")
 
 
+def test_incomplete_kit_names_the_missing_file(tmp_path):
+    (tmp_path / "sky130A").mkdir()
+    with pytest.raises(KitError, match=rf"kit 'sky130A' is incomplete: {re.escape(str(tmp_path))}/sky130A/libs.tech/combined/sky130.lib.spice is missing"):
+        find_kit("sky130A", tmp_path)
+
+
+def test_decks_load_the_samples_process_section():
+    kit = find_kit("sky130A")
+    process = load_sample().process
+    models = kit.models(process)
+    assert models == ModelCorner(kit.root / "libs.tech/combined/sky130.lib.spice", process)
+    deck = render(threshold_circuit(models), Point({"vds": 1.8}, 25.0, "dc vgate 0 1.8 0.002", {"gmin": 1e-15}))
+    assert f'.lib "{models.library}" {process}\n' in deck
+    assert re.search(rf"^\.lib\s+{process}\s*$", models.library.read_text(), re.M | re.I)  # the section exists
+
+
+def _raw_index(text: str, name: str) -> tuple[float, ...]:
+    return tuple(float(v) for v in re.search(rf'{name}\s*\(\s*"([^"]+)"', text).group(1).split(","))
+
+
 def test_shipped_header_units_thresholds_and_grids():
     kit = find_kit("sky130A")
-    header = read_liberty_header(kit.liberty(), ("sky130_fd_sc_hd__inv_1",))
+    header = read_liberty_header(kit.liberty(), (INV,))
     assert header.time_unit == 1e-9 and header.capacitance_unit == 1e-12
     assert header.thresholds["input_threshold_pct_rise"] == 50.0
     assert header.thresholds["slew_lower_threshold_pct_fall"] == 20.0
     assert header.thresholds["slew_upper_threshold_pct_rise"] == 80.0
+    assert header.slew_fraction() == pytest.approx(0.6)
     assert header.slew_derate_from_library == 1.0
-    table = header.cells["sky130_fd_sc_hd__inv_1"].arc("A").tables["cell_rise"]
-    assert table.index_1[0] == pytest.approx(10e-12) and table.index_1[-1] == pytest.approx(1.5e-9)
-    assert table.index_2[0] == pytest.approx(0.5e-15) and len(table.index_2) == 7
-    assert kit.cell_area("sky130_fd_sc_hd__inv_1") == pytest.approx(3.7536e-12)
+    # the grid as the file's own text gives it, in SI units: the parser neither drops nor reorders an entry
+    text = kit.liberty().read_text()
+    cell = group_text(text, text.index(f'cell ("{INV}")'))
+    timing = cell[cell.index("cell_rise"):]
+    table = header.cells[INV].arc("A").tables["cell_rise"]
+    assert table.index_1 == pytest.approx([1e-9 * v for v in _raw_index(timing, "index_1")], rel=1e-12)
+    assert table.index_2 == pytest.approx([1e-12 * v for v in _raw_index(timing, "index_2")], rel=1e-12)
+    assert table.array().shape == (len(table.index_1), len(table.index_2))
+    assert header.cells[INV].functions == {"Y": "(!A)"}
+    assert header.cells[INV].arc("A").timing_sense == "negative_unate"
+    assert kit.cell_area(INV) == pytest.approx(1.38e-6 * 2.72e-6)  # LEF SIZE 1.38 BY 2.72 (microns)
+
+
+def test_a_cell_the_library_lacks_is_named():
+    kit = find_kit("sky130A")
+    with pytest.raises(KitError, match="cell sky130_fd_sc_hd__nokit_1 not in the shipped library"):
+        read_liberty_header(kit.liberty(), ("sky130_fd_sc_hd__nokit_1",))

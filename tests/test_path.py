@@ -3,10 +3,11 @@ import os
 
 import pytest
 
-from hilo_corner.sample import load_sample
+from under_test import SAMPLE
+
 from hilo_corner.verify.figures import path_figures
 
-CORNERS = [c.name for c in load_sample().corners]
+CORNERS = [c.name for c in SAMPLE.corners]
 
 
 @pytest.fixture(scope="module")

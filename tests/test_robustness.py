@@ -23,20 +23,18 @@ from hilo_corner.spice.options import solver_options
 from hilo_corner.spice.runner import RunSettings, RunStats, run_points, worker_count
 from hilo_corner.spice.session import LibraryError, SimulationError, library_version
 from hilo_corner.tools import PROGRAMS
+from tiny import ROOT, characterise_tiny, cli, tiny_runs, tiny_sample
 
-ROOT = Path(__file__).resolve().parent.parent
-TINY = ROOT / "tests" / "cases" / "tiny.toml"
-# tiny.toml: three device sweeps and 49 entries at each node of its 2 x 2 grid (the reference is a node).
-TINY_RUNS = 3 + 4 * 49
+TINY_SAMPLE = tiny_sample()
+PROCESS = TINY_SAMPLE.process
+# tiny.toml: a threshold and an on-current sweep per device temperature, and 56 entries at each (V, T) node
+# of its grid (every reference is a node).
+TINY_RUNS = tiny_runs(TINY_SAMPLE)
+TINY_ARC_RUNS = TINY_RUNS - 2 * len(TINY_SAMPLE.device_temperatures)
+# A corner inside tiny's fitted range, for the writers.
+CORNER = TINY_SAMPLE.corners[0]
 SUMMARY = re.compile(r"simulations: (\d+) run, (\d+) from cache")
-
-
-def cli(*args: str) -> list[str]:
-    return [sys.executable, "-B", "-m", "hilo_corner.cli", *args]
-
-
-def characterise_tiny(build: Path) -> list[str]:
-    return cli("--build", str(build), "--sample", str(TINY), "characterise", "--jobs", "2")
+DURATION = r"(?:\d+h)?(?:\d+m)?\d+s"  # progress.duration
 
 
 def counts(stdout: str) -> tuple[int, int]:
@@ -65,7 +63,7 @@ POISONS = {
 def test_poisoned_cache_entries_are_named_deleted_and_run_again(tmp_path, capsys):
     kit = find_kit("sky130A")
     settings = RunSettings(tmp_path, kit.spinit, 8)
-    circuit = threshold_circuit(kit)
+    circuit = threshold_circuit(kit.models(PROCESS))
     points = device_points([-40.0, 0.0, 25.0, 85.0, 125.0])
     first = run_points(settings, circuit, points, RunStats())
     # five short sweeps are not worth five model loads: one session ran them all
@@ -88,7 +86,7 @@ def test_poisoned_cache_entries_are_named_deleted_and_run_again(tmp_path, capsys
 
 def test_a_failed_run_is_counted_and_named(tmp_path):
     kit = find_kit("sky130A")
-    circuit = threshold_circuit(kit)
+    circuit = threshold_circuit(kit.models(PROCESS))
     broken = circuit.__class__(**{**circuit.__dict__, "expected_measures": ("vth_nokit",)})
     stats = RunStats()
     with pytest.raises(SimulationError, match=r"device sweeps: deck .*\.sp: \.meas vth_nokit gave no value \(and 1 more"):
@@ -101,7 +99,7 @@ def test_one_thread_per_ngspice_run(tmp_path):
     """ngspice's own setting and the threads the process holds after a run: one each."""
     kit = find_kit("sky130A")
     deck = tmp_path / "deck.sp"
-    deck.write_text(render(threshold_circuit(kit), device_points([25.0])[0]))
+    deck.write_text(render(threshold_circuit(kit.models(PROCESS)), device_points([25.0])[0]))
     script = f"""
 import os
 from pathlib import Path
@@ -146,10 +144,14 @@ def test_two_concurrent_runs_simulate_each_point_once(concurrent):
 def test_progress_names_phases_counts_rate_and_time_left(concurrent):
     _, outputs = concurrent
     err = next(err for out, err in outputs if counts(out)[0])
-    assert re.search(r"^device sweeps: 3/3 \(0 from cache, 0 failed\) in \d+s$", err, re.M), err
-    assert re.search(r"^arcs: 196/196 \(0 from cache, 0 failed\) in \d+s$", err, re.M), err
-    assert re.search(r"^arcs: \d+/196 \(0 from cache, 0 failed\), [\d.]+ runs/s, about \d+s left$", err, re.M), err
-    assert "fitting: 1 cells, 1 arcs" in err
+    sweeps = len(TINY_SAMPLE.device_temperatures)
+    for phase in ("device sweeps", "device on-currents"):
+        assert re.search(rf"^{phase}: {sweeps}/{sweeps} \(0 from cache, 0 failed\) in {DURATION}$", err, re.M), err
+    arcs = TINY_ARC_RUNS
+    assert re.search(rf"^arcs: {arcs}/{arcs} \(0 from cache, 0 failed\) in {DURATION}$", err, re.M), err
+    live = re.findall(rf"^arcs: (\d+)/{arcs} \(0 from cache, 0 failed\), [\d.]+ runs/s, about {DURATION} left$", err, re.M)
+    assert live and all(0 < int(done) < arcs for done in live), err
+    assert "hilo-corner: fitting: 1 cells, 1 arcs" in err
 
 
 def test_progress_line_counts():
@@ -191,7 +193,7 @@ def test_a_truncated_model_is_named_by_the_writers(concurrent, tmp_path):
     (copy / "model.json").write_bytes((build / "model.json").read_bytes()[:100])
     out = tmp_path / "inv.lib"
     done = subprocess.run(
-        cli("--build", str(copy), "liberty", "--cell", "sky130_fd_sc_hd__inv_1", "--vdd", "1.8", "--temp", "25", "-o", str(out)),
+        cli("--build", str(copy), "liberty", "--cell", "sky130_fd_sc_hd__inv_1", "--vdd", str(CORNER.vdd), "--temp", str(CORNER.temperature), "-o", str(out)),
         cwd=ROOT, capture_output=True, text=True,
     )
     assert done.returncode == 2 and f"{copy / 'model.json'} does not read back" in done.stderr
@@ -208,7 +210,7 @@ def _file_size_limit(size: int):
 def test_a_full_disk_leaves_no_half_written_liberty(concurrent, tmp_path):
     build, _ = concurrent
     out = tmp_path / "lib" / "inv.lib"
-    args = cli("--build", str(build), "liberty", "--cell", "sky130_fd_sc_hd__inv_1", "--vdd", "1.8", "--temp", "25", "-o", str(out))
+    args = cli("--build", str(build), "liberty", "--cell", "sky130_fd_sc_hd__inv_1", "--vdd", str(CORNER.vdd), "--temp", str(CORNER.temperature), "-o", str(out))
     done = subprocess.run(args, cwd=ROOT, capture_output=True, text=True, preexec_fn=_file_size_limit(4096))
     assert done.returncode == 2 and f"cannot write {out}: File too large" in done.stderr, done.stderr
     assert list(out.parent.iterdir()) == []

@@ -12,10 +12,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from under_test import SAMPLE
+
 from hilo_corner.logic import parse_function, truth_table
 from hilo_corner.model import LibraryModel
 from hilo_corner.netlist import parse_netlist
-from hilo_corner.sample import load_sample
 from hilo_corner.verify.sta import read_check
 from hilo_corner.verify.yosys import library_cell_names, map_design
 from hilo_corner.writers.sdf import Boundary, interpolate, write_sdf
@@ -24,7 +25,7 @@ from hilo_corner.writers.verilog import render_verilog
 BUILD = Path(os.environ.get("HILO_BUILD", "build"))
 CASES = Path(__file__).resolve().parent / "cases"
 DECODER, DECODER_TOP = CASES / "decoder2to4.v", "decoder2to4"
-CORNERS = {c.name: c for c in load_sample().corners}
+CORNERS = {c.name: c for c in SAMPLE.corners}
 # SDF against OpenSTA's own lookup: 2 % or 2 ps, whichever is larger.
 RELATIVE, ABSOLUTE = 0.02, 2e-12
 # Off-grid boundary on purpose, so both interpolation and the load sum are exercised; the second

@@ -13,6 +13,8 @@ import pytest
 from liberty.parser import parse_liberty
 
 from hilo_corner import charter
+from under_test import SAMPLE
+
 from hilo_corner.charter import (
     capacitance_passes,
     entry_allowance,
@@ -23,7 +25,7 @@ from hilo_corner.charter import (
 )
 from hilo_corner.kit import THRESHOLD_ATTRIBUTES, find_kit, read_liberty_header
 from hilo_corner.model import OutOfRangeError
-from hilo_corner.sample import Condition, load_sample
+from hilo_corner.sample import Condition
 from hilo_corner.verify.compare import EntryError, entry_errors
 from hilo_corner.verify.figures import UnseenFigure
 from hilo_corner.verify.written import WrittenLibrary, read_written
@@ -210,7 +212,7 @@ def test_every_written_corner_has_the_kits_thresholds_and_slew_derate(build):
     assert written == {str(path): expected for path in files}
 
 
-@pytest.mark.parametrize("corner", load_sample().corners, ids=lambda c: c.name)
+@pytest.mark.parametrize("corner", SAMPLE.corners, ids=lambda c: c.name)
 def test_written_corner_is_inside_the_temperature_range_or_marked(build, corner):
     lib = build.paths.root / "lib"
     files = [lib / f"{corner.name}.lib", *sorted((lib / corner.name).glob("*.lib"))]

@@ -1,14 +1,14 @@
-"""Table fits: logical effort carries (V, T), the measured residual is reproduced at every node."""
+"""Table fits: the modelled delay D carries (V, T), the ratio to it is exact at every node and cubic between."""
 import numpy as np
 import pytest
 
-from hilo_corner.fit.tables import TrainingGrid, fit_table
+from hilo_corner.fit.tables import TableFit, TrainingGrid, fit_table, residual_share, resample
 
 GRID = TrainingGrid((1.5, 1.65, 1.8, 1.95), (-40.0, 15.0, 70.0, 125.0))
 
 
-def tau_g(vdd, temperature):
-    """A stand-in logical effort with the thesis's shape (seconds)."""
+def delay(vdd, temperature):
+    """A stand-in modelled delay D with the strong-inversion form's shape (seconds)."""
     return 20e-12 * vdd / (vdd - 0.6 + 0.001 * temperature) ** 1.5 * (1 + 0.002 * temperature)
 
 
@@ -17,38 +17,129 @@ def on_grid(function):
     return function(v, t)
 
 
-def test_entries_that_follow_g_need_no_residual():
-    base = on_grid(tau_g)
-    scales = np.array([[1.0, 2.5], [4.0, 0.5]])
-    fit = fit_table(base[:, :, None, None] * scales, base)
-    assert np.allclose(fit.scale, scales) and np.abs(fit.residual).max() < 1e-24
-    # between and beyond the nodes the logical-effort term alone carries the entry
-    for vdd, temperature in ((1.6, 0.0), (1.2, 150.0)):
-        assert np.allclose(fit.at(GRID, vdd, temperature, tau_g(vdd, temperature)), scales * tau_g(vdd, temperature), rtol=1e-12)
+def fitted(entries, carry=delay) -> TableFit:
+    """fit_table of a [index_1][index_2] list of functions of (V, T), against `carry` as D."""
+    measured = np.stack([np.stack([on_grid(f) for f in row], axis=-1) for row in entries], axis=-2)
+    return fit_table(measured, on_grid(carry))
+
+
+def log_cubic(vdd, temperature):
+    """A ratio to D whose logarithm is a cubic in V times a cubic in T: the splines reproduce it exactly."""
+    return np.exp(0.4 * (vdd - 1.7) ** 3 - 0.2 * (vdd - 1.7) + 0.05) * np.exp(1e-7 * temperature**3 - 2e-4 * temperature)
 
 
 def slow_input(vdd, temperature):
-    """Delay of a slow ramp: changes sign across the grid, which no scale of g follows."""
-    return 2.5e-9 * ((0.65 - 0.001 * temperature) / vdd - 0.45) + 1e-12 * temperature
+    """Delay of a slow ramp: it changes sign across the grid, so no logarithm carries it."""
+    return 2.5e-9 * ((0.75 - 0.001 * temperature) / vdd - 0.45) + 1e-12 * temperature
 
 
-def test_residual_is_exact_at_nodes_and_cubic_between():
-    fit = fit_table(on_grid(slow_input)[:, :, None, None], on_grid(tau_g))
+def test_entries_that_follow_d_carry_no_residual():
+    fit = fitted([[delay]])
+    assert fit.logarithmic == ((True,),)
+    assert np.array(fit.residual).shape == (1, 1, 4, 4)
+    assert np.all(np.array(fit.residual) == 0.0)
+    # anywhere, on the grid, between its nodes and beyond it, the entry is D itself
+    for vdd, temperature in ((1.8, 70.0), (1.6, 0.0), (1.2, 150.0)):
+        assert fit.at(GRID, vdd, temperature, delay(vdd, temperature))[0, 0] == pytest.approx(delay(vdd, temperature), rel=1e-12)
+
+
+def test_a_fixed_multiple_of_d_is_a_constant_logarithm():
+    fit = fitted([[lambda v, t: 2.5 * delay(v, t), lambda v, t: 0.25 * delay(v, t)]])
+    residual = np.array(fit.residual)
+    assert np.allclose(residual[0, 0], np.log(2.5), rtol=0, atol=1e-14)
+    assert np.allclose(residual[0, 1], np.log(0.25), rtol=0, atol=1e-14)
+    assert residual_share(fit) == pytest.approx(0.0, abs=1e-14)
+    assert fit.at(GRID, 1.72, 33.0, delay(1.72, 33.0)) == pytest.approx(np.array([[2.5, 0.25]]) * delay(1.72, 33.0), rel=1e-12)
+
+
+def test_residual_is_exact_at_nodes():
+    fit = fitted([[lambda v, t: delay(v, t) * log_cubic(v, t), slow_input]])
     for vdd in GRID.vdd:
         for temperature in GRID.temperature:
-            assert fit.at(GRID, vdd, temperature, tau_g(vdd, temperature))[0, 0] == pytest.approx(slow_input(vdd, temperature), abs=1e-18)
-    # a smooth function between nodes: the cubic spline errs far below the 2 ps floor
-    assert fit.at(GRID, 1.7, 33.0, tau_g(1.7, 33.0))[0, 0] == pytest.approx(slow_input(1.7, 33.0), abs=0.1e-12)
+            d = delay(vdd, temperature)
+            row = fit.at(GRID, vdd, temperature, d)[0]
+            assert row[0] == pytest.approx(d * log_cubic(vdd, temperature), rel=1e-12)
+            assert row[1] == pytest.approx(slow_input(vdd, temperature), rel=1e-12, abs=1e-24)
+
+
+def test_cubic_splines_reproduce_a_log_cubic_ratio_between_nodes():
+    fit = fitted([[lambda v, t: delay(v, t) * log_cubic(v, t)]])
+    assert fit.logarithmic == ((True,),)
+    for vdd, temperature in ((1.56, -31.0), (1.7, 33.0), (1.9, 111.0)):
+        d = delay(vdd, temperature)
+        assert fit.at(GRID, vdd, temperature, d)[0, 0] == pytest.approx(d * log_cubic(vdd, temperature), rel=1e-10)
+
+
+def test_a_smooth_ratio_is_close_between_nodes():
+    """A ratio that is no polynomial: the cubic errs far below the 5 % allowance of an entry."""
+    smooth = lambda v, t: delay(v, t) * (1.3 + 0.4 * np.sin(2.0 * v) * np.exp(t / 200.0))  # noqa: E731
+    fit = fitted([[smooth]])
+    for vdd, temperature in ((1.56, -31.0), (1.7, 33.0), (1.9, 111.0)):
+        d = delay(vdd, temperature)
+        assert fit.at(GRID, vdd, temperature, d)[0, 0] == pytest.approx(smooth(vdd, temperature), rel=2e-4)
+
+
+def test_an_entry_that_changes_sign_carries_the_plain_ratio():
+    fit = fitted([[slow_input, delay]])
+    values = on_grid(slow_input)
+    assert values.min() < 0 < values.max()  # the case itself: a sign change over the grid
+    assert fit.logarithmic == ((False, True),)
+    assert np.allclose(np.array(fit.residual)[0, 0], values / on_grid(delay), rtol=1e-14, atol=0)
+    # the plain ratio q is joined by the same splines: q cubic in V and T is reproduced between nodes
+    cubic_q = lambda v, t: 0.3 - 0.8 * (v - 1.7) ** 3 + 1e-7 * t**3 - 0.01 * t  # noqa: E731
+    q_fit = fitted([[lambda v, t: delay(v, t) * cubic_q(v, t)]])
+    assert on_grid(cubic_q).min() < 0 < on_grid(cubic_q).max()
+    assert q_fit.logarithmic == ((False,),)
+    for vdd, temperature in ((1.56, -31.0), (1.7, 33.0)):
+        d = delay(vdd, temperature)
+        assert q_fit.at(GRID, vdd, temperature, d)[0, 0] == pytest.approx(d * cubic_q(vdd, temperature), rel=1e-10)
 
 
 def test_residual_is_held_at_the_grid_edge_outside_it():
-    fit = fit_table(on_grid(slow_input)[:, :, None, None], on_grid(tau_g))
-    scale = fit.scale[0][0]
-    edge = fit.at(GRID, 1.5, -40.0, tau_g(1.5, -40.0))[0, 0] - scale * tau_g(1.5, -40.0)
-    beyond = fit.at(GRID, 1.3, -55.0, tau_g(1.3, -55.0))[0, 0] - scale * tau_g(1.3, -55.0)
-    assert beyond == pytest.approx(edge, abs=1e-18)
+    fit = fitted([[lambda v, t: delay(v, t) * log_cubic(v, t), slow_input]])
+    edge = fit.at(GRID, 1.5, -40.0, delay(1.5, -40.0))[0] / delay(1.5, -40.0)
+    beyond = fit.at(GRID, 1.3, -55.0, delay(1.3, -55.0))[0] / delay(1.3, -55.0)
+    # only D moves past the grid: the ratio to it stays the edge node's
+    assert beyond == pytest.approx(edge, rel=1e-12)
+    assert edge[0] == pytest.approx(log_cubic(1.5, -40.0), rel=1e-12)
+
+
+def test_training_grid_joins_node_values():
+    nodes = on_grid(lambda v, t: 2.0 + 0.5 * v - 0.01 * t + 0.001 * v * t)  # bilinear: the splines are exact
+    assert GRID.at(nodes, 1.8, 70.0) == pytest.approx(nodes[2, 2], rel=1e-14)
+    assert GRID.at(nodes, 1.7, 33.0) == pytest.approx(2.0 + 0.85 - 0.33 + 0.001 * 1.7 * 33.0, rel=1e-12)
+    stacked = np.stack([nodes, 2 * nodes])  # leading axes are carried through
+    assert GRID.at(stacked, 1.7, 33.0) == pytest.approx([GRID.at(nodes, 1.7, 33.0), 2 * GRID.at(nodes, 1.7, 33.0)], rel=1e-12)
+
+
+SLEWS = (10e-12, 50e-12, 200e-12, 700e-12, 1.5e-9)
+LOADS = (0.5e-15, 2e-15, 8e-15, 30e-15, 120e-15)
+
+
+def affine(slew, load):
+    return 15e-12 + 0.4 * slew + 3.5e3 * load
+
+
+def test_resample_reproduces_an_affine_table_exactly():
+    values = affine(*np.meshgrid(np.array(SLEWS), np.array(LOADS), indexing="ij"))
+    new_slews, new_loads = np.array([10e-12, 33e-12, 480e-12, 1.5e-9]), np.array([1e-15, 17e-15, 120e-15])
+    out = resample(values, SLEWS, LOADS, new_slews, new_loads)
+    assert out.shape == (4, 3)
+    assert out == pytest.approx(affine(*np.meshgrid(new_slews, new_loads, indexing="ij")), rel=1e-12)
+
+
+def test_resample_accepts_rounding_at_the_edges_only():
+    values = affine(*np.meshgrid(np.array(SLEWS), np.array(LOADS), indexing="ij"))
+    rounded = resample(values, SLEWS, LOADS, np.array([SLEWS[-1] * (1 + 1e-12)]), np.array([LOADS[0] * (1 - 1e-12)]))
+    assert rounded[0, 0] == pytest.approx(affine(SLEWS[-1], LOADS[0]), rel=1e-12)
+    with pytest.raises(ValueError, match=r"input transition 1\.6e-09 outside the training grid 1e-11\.\.1\.5e-09"):
+        resample(values, SLEWS, LOADS, np.array([1e-11, 1.6e-9]), np.array(LOADS))
+    with pytest.raises(ValueError, match=r"load 1e-16 outside the training grid 5e-16\.\.1\.2e-13"):
+        resample(values, SLEWS, LOADS, np.array(SLEWS), np.array([1e-16, 1e-15]))
 
 
 def test_grid_axes_must_ascend():
     with pytest.raises(ValueError, match="ascending"):
         TrainingGrid((1.8, 1.5), (25.0, 85.0))
+    with pytest.raises(ValueError, match="at least two"):
+        TrainingGrid((1.8,), (25.0, 85.0))

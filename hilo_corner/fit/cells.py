@@ -33,6 +33,17 @@ def reference_taus(measurements: list[ArcMeasurement], reference_label: str, ref
     return taus
 
 
+def check_references(boundaries: RegionBoundaries, references: dict[str, Condition], devices) -> None:
+    """Each region's reference point must lie in that region for every device, or g's unit mixes physics."""
+    for region, condition in references.items():
+        outside = [d for d in devices if boundaries.region(d, condition.vdd, condition.temperature) != region]
+        if outside:
+            raise FitError(
+                f"the {region} reference {condition.vdd} V, {condition.temperature} C is not {region} inversion for "
+                f"{', '.join(outside)} (boundaries: {', '.join(f'{d} {boundaries.boundaries(d, condition.temperature)}' for d in outside)})"
+            )
+
+
 def region_of_nodes(boundaries: RegionBoundaries, device: str, vdd: np.ndarray, temperature: np.ndarray) -> np.ndarray:
     return np.array([boundaries.region(device, float(v), float(t)) for v, t in zip(vdd, temperature)])
 

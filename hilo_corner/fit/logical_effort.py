@@ -61,16 +61,26 @@ FORMS = {
 }
 
 
-def _start(form: RegionForm, vdd, temperature, inverse_g, vt: ThresholdFit) -> list[float]:
-    """A starting point from a fit with T-independent coefficients (linear least squares in a transform)."""
+def _basis(form: RegionForm, vdd, temperature, vt: ThresholdFit) -> np.ndarray:
+    """Columns whose weighted sum is 1/g, for the forms linear in their coefficients (strong, moderate)."""
+    t = np.asarray(temperature) / TEMPERATURE_SCALE
+    powers = [np.ones_like(t), t, t * t]
     if form.name == "strong":
-        level = np.median(inverse_g / strong_inverse_g([1, 0, 0], vdd, temperature, vt))
-        return [level, 0, 0]
-    if form.name == "moderate":
-        b, c, d = np.polyfit(vdd, inverse_g, 2)
-        return [b, 0, 0, c, 0, 0, d, 0, 0]
-    slope, intercept = np.polyfit(np.asarray(vdd) - vt.vt0, np.log(inverse_g), 1)
-    return [float(np.exp(intercept)), 0, 0, slope, 0, 0]
+        return np.column_stack([p * strong_inverse_g([1, 0, 0], vdd, temperature, vt) for p in powers])
+    v = np.asarray(vdd)
+    return np.column_stack([p * v**k for k in (2, 1, 0) for p in powers])
+
+
+def _start(form: RegionForm, vdd, temperature, inverse_g, vt: ThresholdFit) -> list[float]:
+    """Strong and moderate 1/g are linear in their coefficients: the least-squares relative error is a weighted
+    linear problem, solved exactly here (lmfit then only confirms it). Weak: a linear fit of ln(1/g) with
+    T-independent E and F."""
+    if form.name == "weak":
+        slope, intercept = np.polyfit(np.asarray(vdd) - vt.vt0, np.log(inverse_g), 1)
+        return [float(np.exp(intercept)), 0, 0, slope, 0, 0]
+    basis = _basis(form, vdd, temperature, vt) / np.asarray(inverse_g)[:, None]
+    solution, *_ = np.linalg.lstsq(basis, np.ones(len(inverse_g)), rcond=None)
+    return [float(c) for c in solution]
 
 
 @dataclass(frozen=True)

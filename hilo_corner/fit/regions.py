@@ -42,7 +42,7 @@ import numpy as np
 
 from hilo_corner.charter import TEMPERATURE_RANGE
 from hilo_corner.measure.devices import DEVICES, OnCurrents
-from hilo_corner.sample import ZERO_KELVIN, Condition
+from hilo_corner.sample import ZERO_KELVIN
 
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5  # volts per kelvin (exact since the 2019 SI)
 WEAK_MODERATE_IC = 0.1
@@ -53,8 +53,6 @@ DRAIN_TERM_THERMAL_VOLTAGES = 6.0
 FIT_DEGREE = 2  # boundaries are quadratic in T
 REGIONS = ("weak", "moderate", "strong")
 # The supplies the tool covers (issue 6); a weak-inversion reference point goes no lower than the first.
-SUPPLY_RANGE = (0.40, 1.95)  # volts
-GRID_DIGITS = 2  # reference supplies on a 10 mV grid
 
 
 def thermal_voltage(temperature: float) -> float:
@@ -235,34 +233,3 @@ def region_boundaries(on_currents: OnCurrents) -> RegionBoundaries:
             moderate_strong_fit=fit(moderate_strong),
         )
     return RegionBoundaries(devices)
-
-
-def reference_conditions(boundaries: RegionBoundaries, strong: Condition) -> dict[str, Condition]:
-    """One (V, T) per region at the temperature of `strong` (the sample's reference), inside that region for
-    every device:
-    - strong: `strong` itself, which must lie above every moderate/strong boundary;
-    - moderate: halfway between the highest weak/moderate and the lowest moderate/strong boundary, on a 10 mV
-      grid: the point farthest from both edges of the band where every device is moderate;
-    - weak: the tool's lowest supply, which must lie below every weak/moderate boundary (deeper weak
-      inversion than that the tool never sees).
-    """
-    temperature = strong.temperature
-    pairs = [boundaries.boundaries(label, temperature) for label in boundaries.devices]
-    highest_weak = max(p[0] for p in pairs)
-    lowest_weak = min(p[0] for p in pairs)
-    lowest_strong = min(p[1] for p in pairs)
-    highest_strong = max(p[1] for p in pairs)
-    if not strong.vdd >= highest_strong:
-        raise ValueError(f"{strong.vdd} V is below a moderate/strong boundary ({highest_strong:.3f} V at {temperature} C)")
-    if not highest_weak < lowest_strong:
-        raise ValueError(f"no supply is moderate for every device at {temperature} C")
-    weak = SUPPLY_RANGE[0]
-    if not weak < lowest_weak:
-        raise ValueError(f"{weak} V is not weak for every device at {temperature} C (boundary {lowest_weak:.3f} V)")
-    moderate = round(0.5 * (highest_weak + lowest_strong), GRID_DIGITS)
-    conditions = {"weak": Condition(weak, temperature), "moderate": Condition(moderate, temperature), "strong": strong}
-    for name, condition in conditions.items():
-        found = {label: boundaries.region(label, condition.vdd, temperature) for label in boundaries.devices}
-        if set(found.values()) != {name}:
-            raise ValueError(f"{name} reference {condition.vdd} V, {temperature} C is {found}")
-    return conditions

@@ -47,7 +47,7 @@ SLEW_THRESHOLDS = (0.1, 0.9)  # output transition, for the settled check only
 # not find a valid modelname"); the narrowest here is 0.455 um. Up to 64 because a sweep to 6 balanced only
 # strong inversion: at 0.40 V and 0.70 V (25 C) rise/fall was still 1.6 at Wp/Wn = 6 and fell below 1 only
 # between 27 and 60 (decks/pn_ratio.sp.j2 runs at 8..90).
-RATIO_RANGE = (0.7, 64.0)
+SWEPT_RATIOS_SPAN = (0.7, 64.0)
 RATIO_COUNT = 25
 RATIO_DIGITS = 4
 # Gate capacitance per micrometre of gate width (nfet plus pfet), farads: for window sizing only. Our runs
@@ -111,7 +111,7 @@ def cell_inverter_sizes(netlist: Path, cell: str = REFERENCE_CELL) -> InverterSi
 
 
 def sweep_ratios() -> tuple[float, ...]:
-    return tuple(float(f"{r:.{RATIO_DIGITS}g}") for r in np.geomspace(*RATIO_RANGE, RATIO_COUNT))
+    return tuple(float(f"{r:.{RATIO_DIGITS}g}") for r in np.geomspace(*SWEPT_RATIOS_SPAN, RATIO_COUNT))
 
 
 def bench_circuit(models: ModelCorner, sizes: InverterSizes) -> Circuit:

@@ -3,10 +3,11 @@ from __future__ import annotations
 
 # Default gmin (1e-12 S) swamps sky130 leakage below ~0.6 V at -40 C; 1e-15 is harmless at any supply.
 GMIN = 1e-15
-# Below this supply, currents near threshold are nA or less and need abstol 1e-16 / chgtol 1e-20.
-# Above it those tolerances buy nothing (1.725 V, 70 C: same delays to 1e-5) and can stop a transient
-# with "timestep too small" on an input source's branch, so ngspice's own defaults are used.
-LEAKAGE_LIMITED_SUPPLY = 1.0  # volts
+# Below this supply, currents near threshold are nA or less (the hvt pull-up: 0.2 nA at 0.6 V, -40 C) and
+# need abstol 1e-16 / chgtol 1e-20. Above it those tolerances buy nothing (1.725 V, 70 C: same delays to 1e-5)
+# and can stop a transient with "timestep too small" on an input source's branch (0.95 V, 80 C, a 1.8 ns
+# window), so ngspice's own defaults are used.
+LEAKAGE_LIMITED_SUPPLY = 0.7  # volts
 TIGHT = {"abstol": 1e-16, "chgtol": 1e-20}
 DEFAULT = {"abstol": 1e-12, "chgtol": 1e-14}
 # One run holds edges 50-230x apart in speed at 0.4 V, -40 C (the hvt pull-up against the pull-down), and

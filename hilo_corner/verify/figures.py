@@ -32,6 +32,9 @@ from hilo_corner.verify.faults import MODEL_FAULTS, Fault, plant_faults
 from hilo_corner.verify.path import PathCase, PathResult, check_paths
 from hilo_corner.verify.written import WrittenLibrary, as_array, read_written
 
+# A fault is judged on the corners and middle of each table: a wrong table, sense or unit shows there, and the
+# bench runs 18 decks a fault instead of 98.
+FAULT_ENTRIES = [(i, j) for i in (0, 3, 6) for j in (0, 3, 6)]
 CASES = Path(__file__).resolve().parent.parent.parent / "tests" / "cases"
 # Six stages of inv_1 and nand2_1 (B pins held high by `en`), one fan-out of two; 50 ps in, 10 fF out.
 CHAIN = PathCase(
@@ -105,11 +108,12 @@ class Build:
     def runs_at(self, corner: Condition, suffix: str = ""):
         return measured_at(self.model, self.measurements, corner, suffix)
 
-    def bench(self, path: Path, workers: int) -> BenchResult:
-        """A written file measured back by the independent bench; its runs are cached in this build folder."""
+    def bench(self, path: Path, workers: int, entries: list[tuple[int, int]] | None = None) -> BenchResult:
+        """A written file measured back by the independent bench (every entry, or `entries`); its runs are
+        cached in this build folder."""
         kit = find_kit(self.sample.kit)
         settings = RunSettings(self.paths.root.resolve(), kit.spinit, workers)
-        return bench_liberty(path, kit, self.sample.process, settings, RunStats(), library=self.sample.library)
+        return bench_liberty(path, kit, self.sample.process, settings, RunStats(), entries, library=self.sample.library)
 
 
 @dataclass(frozen=True)
@@ -145,9 +149,9 @@ class BoundarySideFigure:
 
 EDGES = (("rise", "cell_rise"), ("fall", "cell_fall"))
 JUMP_TEMPERATURES = (-40.0, 25.0, 125.0)
-BOUNDARY_NAMES = ("weak/moderate", "moderate/strong")
+REGION_EDGES = ("weak/moderate", "moderate/strong")
 # Nodes within this distance of a boundary count as its sides when the adjacent forms are compared there.
-BOUNDARY_SIDE = 0.1  # volts
+NEAR_REGION_EDGE = 0.1  # volts
 
 
 def _nominal(build: Build, label: str, condition: Condition, kind: str) -> float:
@@ -182,7 +186,7 @@ def jump_figures(build: Build) -> list[JumpFigure]:
                 vt = model.thresholds[model_edge.device]
                 for temperature in JUMP_TEMPERATURES:
                     supplies = model.boundaries.boundaries(model_edge.device, temperature)
-                    for name, supply, (below, above) in zip(BOUNDARY_NAMES, supplies, zip(REGIONS, REGIONS[1:])):
+                    for name, supply, (below, above) in zip(REGION_EDGES, supplies, zip(REGIONS, REGIONS[1:])):
                         ratio = model_edge.fits[above].delay(supply, temperature, vt) / model_edge.fits[below].delay(supply, temperature, vt)
                         figures.append(JumpFigure(arc.label, edge, name, temperature, supply, float(ratio - 1)))
     return figures
@@ -193,7 +197,7 @@ def boundary_side_figures(build: Build) -> list[BoundarySideFigure]:
     figures = []
     for device in model.thresholds:
         vt = model.thresholds[device]
-        for name, (below, above) in zip(BOUNDARY_NAMES, zip(REGIONS, REGIONS[1:])):
+        for name, (below, above) in zip(REGION_EDGES, zip(REGIONS, REGIONS[1:])):
             worst = {(form, side): 0.0 for form in (below, above) for side in ("below", "above")}
             counts = {"below": 0, "above": 0}
             for cell in model.cells.values():
@@ -203,8 +207,8 @@ def boundary_side_figures(build: Build) -> list[BoundarySideFigure]:
                         if edge.device != device:
                             continue
                         for c in build.sample.training:
-                            supply = model.boundaries.boundaries(device, c.temperature)[BOUNDARY_NAMES.index(name)]
-                            if abs(c.vdd - supply) > BOUNDARY_SIDE:
+                            supply = model.boundaries.boundaries(device, c.temperature)[REGION_EDGES.index(name)]
+                            if abs(c.vdd - supply) > NEAR_REGION_EDGE:
                                 continue
                             side = "below" if c.vdd < supply else "above"
                             counts[side] += 1
@@ -275,13 +279,13 @@ def fault_figures(build: Build, workers: int) -> list[FaultFigure]:
     corner = build.sample.unseen[0]
     path = build.merged_liberty(corner)
     written = read_written(path)
-    baseline = build.bench(path, workers)
+    baseline = build.bench(path, workers, FAULT_ENTRIES)
     figures = []
     with tempfile.TemporaryDirectory() as scratch:
         for fault in plant_faults(path.read_text(), written):
             faulty_path = Path(scratch) / path.name
             faulty_path.write_text(fault.text)
-            planted = _fault_score(fault, read_written(faulty_path), build.bench(faulty_path, workers))
+            planted = _fault_score(fault, read_written(faulty_path), build.bench(faulty_path, workers, FAULT_ENTRIES))
             figures.append(FaultFigure(fault.name, fault.cell, fault.pin, _fault_score(fault, written, baseline), planted))
     return figures
 
@@ -318,8 +322,8 @@ def mission_fault_figures(build: Build, workers: int) -> list[MissionFaultFigure
             faulty = Path(scratch) / right.name
             planted_model = MODEL_FAULTS[name](build.model)
             write_atomic(faulty, render_liberty(planted_model, header, build.sample.library, list(build.model.cells), corner, False))
-            before = entry_errors(read_written(right), build.bench(right, workers))
-            after = entry_errors(read_written(faulty), build.bench(faulty, workers))
+            before = entry_errors(read_written(right), build.bench(right, workers, FAULT_ENTRIES))
+            after = entry_errors(read_written(faulty), build.bench(faulty, workers, FAULT_ENTRIES))
             worst = max(after, key=lambda e: e.bound_ratio)
             arc = (worst.cell, worst.related_pin)
             baseline = max(e.bound_ratio for e in before if (e.cell, e.related_pin) == arc)

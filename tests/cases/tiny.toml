@@ -1,13 +1,20 @@
-# A sample small enough to characterise inside a test: inv_1 alone, a 2 x 2 training grid.
-# Used to kill, poison, lock and resume characterise runs; its figures are not the mission's.
+# A sample small enough to characterise inside a test: inv_1 alone, on the smallest grid the three-region fit
+# takes with some room (fit/cells.py: more nodes than coefficients times three temperatures, per region and
+# device). Three temperatures, and at each of them, for both the nfet pull-down and the hvt pfet pull-up:
+# three weak supplies (under 0.49 V, the pfet's weak/moderate boundary at -10 C), four moderate ones (between
+# 0.553 V, the nfet's weak/moderate boundary at -40 C, and 0.919 V, its moderate/strong one at -10 C) and two
+# strong ones (above 1.12 V, the pfet's moderate/strong boundary at -40 C). Every reference is a grid node:
+# 27 (V, T) points, 1512 arc runs.
+# Used to kill, poison, lock and resume characterise runs and as the model the writer tests read; its figures
+# are not the mission's.
 kit = "sky130A"
 process = "tt"
 library = "sky130_fd_sc_hd"
 cells = ["sky130_fd_sc_hd__inv_1"]
 extracted_cells = []
-references = { strong = { vdd = 1.8, temperature = 25.0 }, moderate = { vdd = 1.8, temperature = 25.0 }, weak = { vdd = 1.8, temperature = 25.0 } }
-training_vdd = [1.8, 1.95]
-training_temperature = [25.0, 125.0]
+references = { strong = { vdd = 1.8, temperature = -10.0 }, moderate = { vdd = 0.68, temperature = -25.0 }, weak = { vdd = 0.4, temperature = -40.0 } }
+training_vdd = [0.4, 0.425, 0.45, 0.6, 0.68, 0.76, 0.84, 1.5, 1.8]
+training_temperature = [-40.0, -25.0, -10.0]
 unseen = []
-device_temperature = [-40.0, 25.0, 125.0]
-corners = [[1.8, 25.0]]
+device_temperature = [-40.0, -25.0, -10.0]
+corners = [[1.8, -10.0]]

@@ -1,0 +1,47 @@
+"""The tiny sample (tests/cases/tiny.toml) characterised once per test process, for tests that need a model.
+
+Its build folder lies under HILO_BUILD (tiny/), so later runs find every deck in its cache; tests copy it
+before they change anything in it.
+"""
+from __future__ import annotations
+
+import os
+import subprocess
+import sys
+from functools import cache
+from pathlib import Path
+
+from hilo_corner.grids import TRAINING_LOADS, TRAINING_SLEWS
+from hilo_corner.sample import Sample, load_sample
+
+ROOT = Path(__file__).resolve().parent.parent
+TINY = ROOT / "tests" / "cases" / "tiny.toml"
+TINY_BUILD = Path(os.environ.get("HILO_BUILD", "build")).resolve() / "tiny"
+
+
+def tiny_sample() -> Sample:
+    return load_sample(TINY)
+
+
+def tiny_runs(sample: Sample) -> int:
+    """Every simulation of a characterise: a threshold and an on-current sweep per device temperature, and one
+    arc run per training-grid entry at each (V, T) point."""
+    device_sweeps = 2 * len(sample.device_temperatures)  # each sweep's deck holds every device
+    return device_sweeps + len(sample.all_conditions) * TRAINING_SLEWS * TRAINING_LOADS
+
+
+def cli(*args: str) -> list[str]:
+    return [sys.executable, "-B", "-m", "hilo_corner.cli", *args]
+
+
+def characterise_tiny(build: Path, jobs: int = 2) -> list[str]:
+    return cli("--build", str(build), "--sample", str(TINY), "characterise", "--jobs", str(jobs))
+
+
+@cache
+def tiny_build() -> Path:
+    """The shared tiny build folder, characterised (from its cache after the first time)."""
+    done = subprocess.run(characterise_tiny(TINY_BUILD), cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise RuntimeError(f"characterise of {TINY} into {TINY_BUILD} failed:\n{done.stderr}")
+    return TINY_BUILD

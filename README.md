@@ -1,7 +1,8 @@
 # hilo-corner
 
-Characterises sky130 standard cells across supply and temperature with libngspice, fits the unified
-logical-effort model (strong inversion so far) to our own runs, and writes Liberty per (V, T) corner,
+Characterises sky130 standard cells from 0.40 to 1.95 V and -40 to 125 C with libngspice, fits the unified
+logical-effort model in its three regions (weak, moderate, strong inversion) to our own runs, reports per arc
+the supply where delay's temperature dependence flips, and writes Liberty per (V, T) corner,
 a Verilog specify model and SDF — each checked against direct ngspice, OpenSTA, Yosys and the kit's
 shipped tables.
 
@@ -14,11 +15,13 @@ On a fresh machine of this project's kind (see below), two commands:
 
 `make lib` creates `.venv`, installs the project with every Python package pinned (`constraints.txt`),
 checks the tools (`hilo-corner tools`: each missing one is named with what to install, before any work),
-characterises the default sample (`config/spine.toml`) and writes every model under `build/`. `make test`
-does the same if needed and runs the pytest suite that is the CI check (`.ci/run`, which first installs
-missing system packages with `.ci/install-system` and afterwards prints `GAPS.md`).
-`make report` regenerates `reports/spine.md` from the build; `make samples` refreshes the two committed
-Liberty samples under `samples/` (`<corner>__<cell>.lib`), which a test keeps equal to what the build writes.
+characterises the default sample (`config/spine.toml`: 18 supplies x 7 temperatures, about 7,600 runs, 18
+minutes on 6 cores) and writes every model under `build/`. `make test` does the same if needed and runs the
+pytest suite. The CI check (`.ci/run`) first installs missing system packages with `.ci/install-system`,
+then runs `make test SAMPLE=config/ci.toml BUILD=build-ci` (a smaller grid that still reaches the three
+regions and every check, sized for 2 cores within the hour) and afterwards prints `GAPS.md`.
+`make report` regenerates `reports/regions.md` from the build; `make samples` refreshes the two committed
+Liberty samples under `samples/` (`<corner>__<cell>.lib`), which a test checks against direct ngspice runs.
 
 ### What the machine needs
 
