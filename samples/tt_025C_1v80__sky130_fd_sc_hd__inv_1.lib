@@ -1,4 +1,4 @@
-/* hilo-corner: sky130_fd_sc_hd__inv_1 at 1.8 V, 25.0 C (corner tt_025C_1v80); tables: strong-inversion unified logical effort times a per-entry scale, plus the residual measured at each training node, all from our own ngspice runs on sky130A, fitted 1.5..1.95 V, -40.0..125.0 C. */
+/* hilo-corner: sky130_fd_sc_hd__inv_1 at 1.8 V, 25.0 C (corner tt_025C_1v80). Tables: the arc's three-region unified logical-effort delay times the ratio measured at each training node, carried in log and joined by cubic splines, all from our own ngspice runs on sky130A tt, fitted 0.4..1.95 V, -40.0..125.0 C. Index grids: inside the shipped corners' supply range, those of the nearest shipped corner file (nearest in supply, then in temperature); below it, the lowest-supply file's, index_2 kept and index_1, max_transition and default_max_transition stretched by this corner's delay ratio to that file's supply at this temperature (C*V/I of the inverter's devices from our on-current sweeps). Here: sky130_fd_sc_hd__tt_025C_1v80.lib. max_capacitance: per output pin, the load at which the output transition first reaches this corner's max_transition, over every arc, edge and input transition of the pin; the largest characterised load if it never does. */
 library ("hilo_sky130_fd_sc_hd__tt_025C_1v80") {
     technology ("cmos");
     delay_model : "table_lookup";
@@ -68,9 +68,9 @@ library ("hilo_sky130_fd_sc_hd__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.00205168;
-            rise_capacitance : 0.002057227;
-            fall_capacitance : 0.002046132;
+            capacitance : 0.00205639;
+            rise_capacitance : 0.002056393;
+            fall_capacitance : 0.002056388;
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -78,7 +78,7 @@ library ("hilo_sky130_fd_sc_hd__tt_025C_1v80") {
         pin ("Y") {
             direction : "output";
             function : "(!A)";
-            max_capacitance : 0.181284;
+            max_capacitance : 0.1416801;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             power_down_function : "(!VPWR + VGND)";
@@ -89,46 +89,46 @@ library ("hilo_sky130_fd_sc_hd__tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-                    values ("0.01722313, 0.02425409, 0.04176187, 0.08635434, 0.2035608, 0.515669, 1.350473", \
-                        "0.02295775, 0.02965324, 0.0470198, 0.09189682, 0.2095473, 0.5218574, 1.355485", \
-                        "0.03495462, 0.04337686, 0.06039096, 0.1051523, 0.2231483, 0.5360527, 1.369366", \
-                        "0.05409804, 0.06749226, 0.0916354, 0.1369572, 0.2548522, 0.568162, 1.40253", \
-                        "0.08541775, 0.1069571, 0.1457496, 0.2098956, 0.3291871, 0.6423709, 1.477354", \
-                        "0.1401412, 0.173013, 0.2345153, 0.3373877, 0.5004598, 0.8147392, 1.649478", \
-                        "0.2448069, 0.2921907, 0.3845337, 0.5468135, 0.8077357, 1.214514, 2.047754");
+                    values ("0.01719308, 0.02421027, 0.04181339, 0.08627877, 0.2038497, 0.516371, 1.35096", \
+                        "0.02310611, 0.02969469, 0.04698121, 0.09193207, 0.2093754, 0.5223914, 1.356981", \
+                        "0.0347188, 0.04277262, 0.06098682, 0.1041878, 0.2239095, 0.5353457, 1.37046", \
+                        "0.05448947, 0.06799244, 0.09243799, 0.1355841, 0.2560526, 0.5669385, 1.40246", \
+                        "0.08526285, 0.1062391, 0.1470807, 0.2114861, 0.3261469, 0.6439302, 1.478212", \
+                        "0.1403085, 0.1730664, 0.2359, 0.3361812, 0.5073221, 0.8070051, 1.645049", \
+                        "0.2447427, 0.2915414, 0.3862708, 0.5472591, 0.8088071, 1.218535, 2.051918");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-                    values ("0.01026599, 0.01333276, 0.0208484, 0.04013135, 0.09106879, 0.2274277, 0.5915783", \
-                        "0.01386087, 0.01786048, 0.02560626, 0.04502838, 0.09617354, 0.2322757, 0.5962501", \
-                        "0.01802471, 0.02434549, 0.03585082, 0.05636938, 0.1076174, 0.2439119, 0.6073824", \
-                        "0.0214944, 0.03151176, 0.04976908, 0.08041085, 0.1340965, 0.2704475, 0.6341203", \
-                        "0.01977942, 0.03578514, 0.06487147, 0.11345, 0.191673, 0.3317396, 0.6954662", \
-                        "0.001114099, 0.02647283, 0.07276363, 0.1501314, 0.2737351, 0.4695603, 0.8369013", \
-                        "-0.06286015, -0.02369904, 0.04889041, 0.1716415, 0.3682599, 0.6766288, 1.162849");
+                    values ("0.01025278, 0.01329523, 0.02087037, 0.04002612, 0.0912994, 0.2275992, 0.5919273", \
+                        "0.01377916, 0.01776996, 0.02606308, 0.04433952, 0.09666314, 0.2321685, 0.5966392", \
+                        "0.01823659, 0.02436649, 0.03595405, 0.05632481, 0.1073145, 0.2440464, 0.6082634", \
+                        "0.02134489, 0.03137679, 0.05068772, 0.08076717, 0.1336198, 0.2703859, 0.6346719", \
+                        "0.02005024, 0.03571931, 0.0654952, 0.112901, 0.1950687, 0.3282332, 0.6936463", \
+                        "0.0009877714, 0.02610019, 0.07426256, 0.1500246, 0.2738085, 0.4719925, 0.8406726", \
+                        "-0.06278702, -0.02415659, 0.05062816, 0.171044, 0.3712441, 0.6750071, 1.163041");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-                    values ("0.01132619, 0.02006942, 0.04348705, 0.1059519, 0.2727533, 0.7181361, 1.907508", \
-                        "0.01166761, 0.02008408, 0.04347889, 0.1059554, 0.2727513, 0.718161, 1.907522", \
-                        "0.01792505, 0.02366033, 0.0439078, 0.1059543, 0.2727566, 0.7181559, 1.907521", \
-                        "0.02876383, 0.03750388, 0.05431306, 0.107431, 0.2727504, 0.7181376, 1.907531", \
-                        "0.04792506, 0.06175421, 0.08625199, 0.1311309, 0.2752085, 0.7181585, 1.9075", \
-                        "0.07903604, 0.1016907, 0.1417601, 0.2061973, 0.3250948, 0.7206449, 1.907524", \
-                        "0.134037, 0.1672769, 0.2316733, 0.3376637, 0.5008374, 0.8199562, 1.908267");
+                    values ("0.0113127, 0.02008296, 0.04348864, 0.1059609, 0.272782, 0.7182753, 1.907775", \
+                        "0.01181749, 0.02003741, 0.04314945, 0.1064203, 0.2723175, 0.718624, 1.908145", \
+                        "0.01685157, 0.02369875, 0.04430061, 0.1053625, 0.2734443, 0.7178278, 1.907827", \
+                        "0.02987685, 0.03689433, 0.05438755, 0.1059583, 0.2745101, 0.71708, 1.907266", \
+                        "0.04697833, 0.06197942, 0.08756444, 0.1305394, 0.2729611, 0.7207127, 1.909455", \
+                        "0.07983417, 0.1012236, 0.1426663, 0.2065941, 0.3238861, 0.7195379, 1.904885", \
+                        "0.1337071, 0.1671183, 0.2327859, 0.3383056, 0.5042542, 0.8103069, 1.904091");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-                    values ("0.004590459, 0.008041408, 0.01745215, 0.04260383, 0.1097978, 0.2892295, 0.7683308", \
-                        "0.006979846, 0.009588593, 0.01770705, 0.04260756, 0.1098081, 0.2891842, 0.7683636", \
-                        "0.01159509, 0.01553933, 0.02305143, 0.04375673, 0.1097887, 0.2892213, 0.768253", \
-                        "0.02012248, 0.0262082, 0.03732628, 0.05709897, 0.1123481, 0.289231, 0.7683335", \
-                        "0.03555928, 0.04526485, 0.06244849, 0.09154809, 0.1420169, 0.2932599, 0.7683505", \
-                        "0.06407774, 0.07945917, 0.106643, 0.1515104, 0.2251802, 0.3553705, 0.772768", \
-                        "0.1185735, 0.1423742, 0.1854306, 0.2563132, 0.3695469, 0.5538251, 0.8971555");
+                    values ("0.004560956, 0.008047038, 0.01744794, 0.04267903, 0.1098736, 0.2898397, 0.7698701", \
+                        "0.006945757, 0.009688923, 0.017837, 0.0421613, 0.1104453, 0.2894165, 0.7698638", \
+                        "0.01159699, 0.01501122, 0.02293393, 0.0438455, 0.1097602, 0.2899581, 0.7700868", \
+                        "0.02012088, 0.02670308, 0.03801269, 0.05615291, 0.1118872, 0.2903798, 0.7702502", \
+                        "0.03562111, 0.04462924, 0.06282274, 0.09226794, 0.1417318, 0.2920693, 0.7679004", \
+                        "0.06406648, 0.07961256, 0.1077536, 0.1503802, 0.228641, 0.3510349, 0.7739113", \
+                        "0.1186132, 0.1419257, 0.1865507, 0.2563004, 0.3700103, 0.5579111, 0.901823");
                 }
             }
         }

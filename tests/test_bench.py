@@ -13,6 +13,7 @@ import numpy as np
 import pytest
 
 from hilo_corner.kit import find_kit
+from hilo_corner.sample import Condition
 from hilo_corner.spice.runner import RunSettings, RunStats
 from hilo_corner.verify import bench as bench_module
 from hilo_corner.verify.bench import (
@@ -27,10 +28,11 @@ from hilo_corner.verify.compare import capacitance_errors, entry_errors
 from hilo_corner.verify.faults import flip_timing_sense, set_capacitance_unit, set_time_unit, swap_rise_fall
 from hilo_corner.verify.function import FunctionError, evaluator, sensitising_inputs
 from hilo_corner.verify.written import read_written
+from under_test import SAMPLE
 
 SAMPLES = Path(__file__).resolve().parent.parent / "samples"
 INV = SAMPLES / "tt_025C_1v80__sky130_fd_sc_hd__inv_1.lib"
-NAND = SAMPLES / "tt_055C_1v60__sky130_fd_sc_hd__nand2_1.lib"
+NAND = SAMPLES / "tt_n30C_0v43__sky130_fd_sc_hd__nand2_1.lib"
 INV_CELL = "sky130_fd_sc_hd__inv_1"
 # Fastest entry, fast input into the largest load, slow input into the smallest (its cell_fall is negative)
 # and the middle of the table.
@@ -112,7 +114,7 @@ def run_bench(tmp_path_factory):
 
     def run(path: Path):
         stats = RunStats()
-        return bench_liberty(path, kit, "tt", settings, stats, ENTRIES), stats
+        return bench_liberty(path, kit, SAMPLE.process, settings, stats, ENTRIES), stats
 
     return run
 
@@ -135,7 +137,8 @@ def test_bench_agrees_with_a_written_sample(run_bench, sample):
     caps = capacitance_errors(written, measured)
     assert len(caps) == 2 * len(written.capacitance) and all(e.passes for e in caps)
     assert stats.failed == 0
-    assert (measured.vdd, measured.temperature) == ((1.8, 25.0) if sample == INV else (1.6, 55.0))
+    # the file's own point, the one its name carries
+    assert Condition(measured.vdd, measured.temperature).name == sample.name.split("__")[0]
 
 
 def plant(tmp_path: Path, text: str) -> Path:

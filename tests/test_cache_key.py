@@ -14,15 +14,16 @@ from hilo_corner.kit import Kit, find_kit, read_liberty_header
 from hilo_corner.measure.arcs import arc_circuit, arc_points, arc_specs, input_ramp
 from hilo_corner.measure.devices import OnCurrents, measure_on_currents, threshold_circuit
 from hilo_corner.measure.windows import round_significant
-from hilo_corner.sample import Condition, load_sample
+from hilo_corner.sample import Condition
 from hilo_corner.spice.decks import Circuit, DeckKeys, Point, render
 from hilo_corner.spice.runner import RunSettings, RunStats, run_points
 from hilo_corner.spice.session import LibraryError, library_version
+from under_test import SAMPLE
 
 LIBRARY = "sky130_fd_sc_hd"
 INV = "sky130_fd_sc_hd__inv_1"
 NFET_WIDTH = f".subckt {INV} A VGND VNB VPB VPWR Y\nX0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=650000u"
-PROCESS = load_sample().process
+PROCESS = SAMPLE.process
 
 
 @pytest.fixture(scope="module")
@@ -49,7 +50,7 @@ def version() -> str:
 def on_currents(kit, build_dir) -> OnCurrents:
     """Our device sweeps (window sizing only; the measured values come from the runs), cached in the build folder."""
     settings = RunSettings(build_dir.resolve(), kit.spinit, 2)
-    return measure_on_currents(kit.models(PROCESS), load_sample().device_temperatures, settings, RunStats())
+    return measure_on_currents(kit.models(PROCESS), SAMPLE.device_temperatures, settings, RunStats())
 
 
 def inv_bench(kit: Kit, header, corners, on_currents, netlist: Path) -> tuple[Circuit, list[Point]]:

@@ -7,8 +7,8 @@ import pytest
 
 from hilo_corner.kit import KitError, ModelCorner, find_kit, group_text, read_liberty_header
 from hilo_corner.measure.devices import threshold_circuit
-from hilo_corner.sample import load_sample
 from hilo_corner.spice.decks import Point, render
+from under_test import SAMPLE
 
 INV = "sky130_fd_sc_hd__inv_1"
 
@@ -37,7 +37,7 @@ def test_incomplete_kit_names_the_missing_file(tmp_path):
 
 def test_decks_load_the_samples_process_section():
     kit = find_kit("sky130A")
-    process = load_sample().process
+    process = SAMPLE.process
     models = kit.models(process)
     assert models == ModelCorner(kit.root / "libs.tech/combined/sky130.lib.spice", process)
     deck = render(threshold_circuit(models), Point({"vds": 1.8}, 25.0, "dc vgate 0 1.8 0.002", {"gmin": 1e-15}))

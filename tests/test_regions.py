@@ -1,5 +1,6 @@
-"""Inversion-region boundaries from our on-current sweeps, and the inverter P/N ratio that balances rise and
-fall at one reference point per region. Runs are cached in the build folder: about 90 on a fresh one."""
+"""Inversion-region boundaries from our on-current sweeps, the sample's reference point per region, and the
+inverter P/N ratio that balances rise and fall at each. Runs are cached in the build folder: about 90 on a
+fresh one."""
 from __future__ import annotations
 
 import dataclasses
@@ -11,12 +12,15 @@ import numpy as np
 import pytest
 
 from hilo_corner.charter import TEMPERATURE_RANGE
+from hilo_corner.fit.cells import FitError, check_references
 from hilo_corner.fit.regions import (
-    MODERATE_STRONG_IC, SUPPLY_RANGE, WEAK_MODERATE_IC, RegionBoundaries, inversion_coefficient, ratio_at,
-    reference_conditions, region_boundaries, thermal_voltage,
+    MODERATE_STRONG_IC, REGIONS, WEAK_MODERATE_IC, RegionBoundaries, inversion_coefficient, ratio_at,
+    region_boundaries, thermal_voltage,
 )
 from hilo_corner.kit import find_kit
-from hilo_corner.measure.devices import measure_on_currents
+from hilo_corner.measure.devices import DEVICES, measure_on_currents
+from hilo_corner.model import EXTRAPOLATION_MARGIN_TEMPERATURE
+from hilo_corner.sample import Condition
 from hilo_corner.measure.pn_ratio import (
     FANOUT, GATE_CAPACITANCE_PER_UM, cell_inverter_sizes, measure_pn_ratio, spice_number, step_convergence,
 )
@@ -44,8 +48,8 @@ def boundaries(on_currents) -> RegionBoundaries:
 
 
 @pytest.fixture(scope="module")
-def references(boundaries, sample):
-    return reference_conditions(boundaries, sample.reference)
+def references(sample):
+    return sample.references
 
 
 @pytest.fixture(scope="module")
@@ -99,10 +103,21 @@ def test_region_by_supply(boundaries):
             assert boundaries.region(label, wm - 0.01, t) == "weak"
             assert boundaries.region(label, 0.5 * (wm + ms), t) == "moderate"
             assert boundaries.region(label, ms + 0.01, t) == "strong"
-    with pytest.raises(ValueError):
-        boundaries.region("pfet", 1.0, TEMPERATURE_RANGE[1] + 1.0)
-    with pytest.raises(KeyError):
+    with pytest.raises(KeyError, match="no region boundaries for device 'nokit': known nfet, pfet"):
         boundaries.region("nokit", 1.0, 25.0)
+
+
+def test_boundaries_continue_past_the_sweeps_for_extrapolated_corners(boundaries):
+    """An extrapolated corner lies at most EXTRAPOLATION_MARGIN_TEMPERATURE past the charter's range: the
+    quadratics continue there, smoothly and still ordered."""
+    for label in boundaries.devices:
+        for edge, outward in ((TEMPERATURE_RANGE[0], -1.0), (TEMPERATURE_RANGE[1], 1.0)):
+            past = edge + outward * EXTRAPOLATION_MARGIN_TEMPERATURE
+            wm, ms = boundaries.boundaries(label, past)
+            wm_edge, ms_edge = boundaries.boundaries(label, edge)
+            assert wm < ms
+            assert abs(wm - wm_edge) < 0.05 and abs(ms - ms_edge) < 0.05, (label, past)
+            assert boundaries.region(label, 0.5 * (wm + ms), past) == "moderate"
 
 
 def test_boundaries_round_trip_through_json(boundaries):
@@ -111,12 +126,27 @@ def test_boundaries_round_trip_through_json(boundaries):
 
 
 def test_reference_points_lie_in_their_region_for_both_devices(boundaries, references, sample):
-    assert list(references) == ["weak", "moderate", "strong"]
+    assert list(references) == list(REGIONS) == ["weak", "moderate", "strong"]
     assert references["strong"] == sample.reference
-    assert references["weak"].vdd == SUPPLY_RANGE[0]
+    assert references["weak"].vdd < references["moderate"].vdd < references["strong"].vdd
     for region, condition in references.items():
         for label in boundaries.devices:
             assert boundaries.region(label, condition.vdd, condition.temperature) == region
+    check_references(boundaries, references, [d.label for d in DEVICES])  # the fit's own check agrees
+
+
+def test_a_reference_outside_its_region_is_refused_naming_the_device(boundaries, references):
+    temperature = references["moderate"].temperature
+    nfet_strong = boundaries.boundaries("nfet", temperature)[1]
+    pfet_strong = boundaries.boundaries("pfet", temperature)[1]
+    assert nfet_strong < pfet_strong  # the hvt pull-up reaches strong inversion last
+    # strong for the nfet, still moderate for the pfet: g's unit would mix two regions' physics
+    between = Condition(round(0.5 * (nfet_strong + pfet_strong), 3), temperature)
+    with pytest.raises(FitError, match=rf"the moderate reference {between.vdd} V, {temperature} C is not moderate inversion for nfet \(boundaries: nfet"):
+        check_references(boundaries, {**references, "moderate": between}, [d.label for d in DEVICES])
+    weak_at_strong = {**references, "weak": references["strong"]}
+    with pytest.raises(FitError, match="the weak reference .* is not weak inversion for nfet, pfet"):
+        check_references(boundaries, weak_at_strong, [d.label for d in DEVICES])
 
 
 def test_cell_sizes_read_from_the_kit_netlist(bench, sample):

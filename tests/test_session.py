@@ -10,12 +10,13 @@ from hilo_corner.kit import find_kit, read_liberty_header
 from hilo_corner.measure.arcs import arc_circuit, arc_points, arc_specs
 from hilo_corner.measure.devices import measure_on_currents, threshold_circuit
 from hilo_corner.pipeline import short_name
-from hilo_corner.sample import Condition, load_sample
+from hilo_corner.sample import Condition
 from hilo_corner.spice.decks import Point
-from hilo_corner.spice.options import solver_options
+from hilo_corner.spice.options import LEAKAGE_LIMITED_SUPPLY, solver_options
 from hilo_corner.spice.runner import RunSettings, RunStats, run_points
 from hilo_corner.spice.session import SimulationError
 from tiny import ROOT, characterise_tiny, tiny_build, tiny_runs, tiny_sample
+from under_test import SAMPLE
 
 
 def test_second_characterise_runs_no_simulation():
@@ -30,7 +31,7 @@ def test_second_characterise_runs_no_simulation():
 
 def test_failed_measure_is_an_error_naming_the_deck(tmp_path):
     kit = find_kit("sky130A")
-    circuit = threshold_circuit(kit.models(load_sample().process))
+    circuit = threshold_circuit(kit.models(SAMPLE.process))
     # A drain current no device reaches: the .meas cannot find its crossing.
     devices = [{**d, "source_current": 1.0} for d in circuit.context["devices"]]
     broken = replace(circuit, context={**circuit.context, "devices": devices})
@@ -44,10 +45,10 @@ def test_failed_measure_is_an_error_naming_the_deck(tmp_path):
     assert not list((tmp_path / "cache").rglob("*.json"))  # nothing cached, no default value
 
 
-def test_strong_inversion_point_runs_with_the_supplys_options(build_dir):
+def test_strong_inversion_point_runs_with_the_supplys_options(build_dir, sample):
     """abstol 1e-16 once stopped a 1.725 V, 70 C run of this bench ("timestep too small" on vin_buf_1_a#branch);
-    above 1 V the supply's options keep ngspice's own tolerances, with the truncation control of every run."""
-    sample = load_sample()
+    above LEAKAGE_LIMITED_SUPPLY the supply's options keep ngspice's own tolerances, with the truncation control
+    of every run."""
     kit = find_kit(sample.kit)
     models = kit.models(sample.process)
     header = read_liberty_header(kit.liberty(library=sample.library), sample.cells)
@@ -57,6 +58,7 @@ def test_strong_inversion_point_runs_with_the_supplys_options(build_dir):
     # the device sweeps size the windows; they share the build folder's cache with the other tests
     on_currents = measure_on_currents(models, sample.device_temperatures, RunSettings(build_dir.resolve(), kit.spinit, 2), RunStats())
     condition = Condition(1.725, 70.0)
+    assert condition.vdd > LEAKAGE_LIMITED_SUPPLY
     assert solver_options(condition.vdd) == {
         "gmin": 1e-15, "abstol": 1e-12, "chgtol": 1e-14, "method": "gear", "trtol": 1, "reltol": 1e-4,
     }

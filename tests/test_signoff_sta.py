@@ -19,6 +19,7 @@ from hilo_corner.model import LibraryModel
 from hilo_corner.netlist import parse_netlist
 from hilo_corner.verify.sta import read_check
 from hilo_corner.verify.yosys import library_cell_names, map_design
+from hilo_corner.writers import WrittenTable
 from hilo_corner.writers.sdf import Boundary, interpolate, write_sdf
 from hilo_corner.writers.verilog import render_verilog
 
@@ -120,6 +121,10 @@ def test_interpolation_is_exact_on_the_grid_and_linear_outside():
     assert interpolate(WrittenTable(index_1, index_2, table), 3.0, 15.0) == pytest.approx(4.5)
     assert interpolate(WrittenTable(index_1, index_2, table), 0.0, 40.0) == pytest.approx(4.0)
     assert interpolate(WrittenTable(index_1, index_2, table), 8.0, 5.0) == pytest.approx(8.5)
+    # a product is bilinear in each cell, but not across cells: exact at the cell's own (x, y)
+    product = np.array([[a * b for b in index_2] for a in index_1])
+    assert interpolate(WrittenTable(index_1, index_2, product), 3.0, 15.0) == pytest.approx(45.0)
+    assert interpolate(WrittenTable(index_1, index_2, product), 1.5, 12.0) == pytest.approx(18.0)
 
 
 def test_liberty_functions():
