@@ -49,6 +49,17 @@ def finite_and(check: Callable[[float], float]) -> Callable[[str], float]:
 
 
 supply, temperature = finite_and(check_supply), finite_and(check_temperature)
+# the inversion module's bound, repeated here so that --help needs no numpy: tests/test_inversion.py keeps them equal
+INVERSION_STEP = 0.025  # volts
+
+
+def _confirming_step(value: float) -> float:
+    if not 0 < value <= INVERSION_STEP:
+        raise ValueError(f"expected a step above 0 and at most {INVERSION_STEP} V, got {value!r}")
+    return value
+
+
+confirming_step = finite_and(_confirming_step)
 positive, not_negative = finite_and(_above_zero), finite_and(_at_least_zero)
 
 
@@ -67,15 +78,19 @@ def _condition(args) -> Condition:
     return Condition(args.vdd, args.temp)
 
 
-def _corner_model(args):
-    """The model and the asked corner; outside the fit only with --extrapolate (returned as a flag)."""
+def _model(args):
     from hilo_corner.model import LibraryModel
     from hilo_corner.pipeline import BuildPaths
 
     path = BuildPaths(args.build).model
     if not path.is_file():
         raise ValueError(f"no model at {path}: run `hilo-corner --build {args.build} characterise` first")
-    model = LibraryModel.load(path)
+    return LibraryModel.load(path)
+
+
+def _corner_model(args):
+    """The model and the asked corner; outside the fit only with --extrapolate (returned as a flag)."""
+    model = _model(args)
     corner = _condition(args)
     return model, corner, model.check_range(corner, args.extrapolate)
 
@@ -148,6 +163,24 @@ def cmd_tools(args) -> None:
         print(f"{found.name:16} {found.version[:40]:40} {found.where}".rstrip())
 
 
+def cmd_inversion(args) -> None:
+    from hilo_corner.kit import find_kit
+    from hilo_corner.spice.runner import RunSettings, RunStats
+    from hilo_corner.tools import check_tools
+    from hilo_corner.verify.inversion import csv_text, inversion_rows, table_text
+
+    model = _model(args)
+    if args.cell is not None and args.cell not in model.cells:
+        raise ValueError(f"cell {args.cell} was not characterised (have {', '.join(model.cells)})")
+    check_tools(())
+    sample = _sample(args)
+    settings = RunSettings(args.build.resolve(), find_kit(model.kit).spinit, args.jobs)
+    stats = RunStats()
+    rows = inversion_rows(model, sample, settings, stats, None if args.cell is None else (args.cell,), args.step)
+    sys.stdout.write(csv_text(rows) if args.csv else table_text(rows, sample.library))
+    print(f"simulations: {stats.simulated} run, {stats.cached} from cache", file=sys.stderr)
+
+
 def cmd_report(args) -> None:
     from hilo_corner.report import write_report
     from hilo_corner.tools import check_tools
@@ -201,6 +234,15 @@ def build_parser() -> argparse.ArgumentParser:
 
     p = sub.add_parser("tools", help="check libngspice, magic, yosys, sta, iverilog and PDK_ROOT before any work")
     p.set_defaults(func=cmd_tools)
+
+    p = sub.add_parser(
+        "inversion", help="per arc edge, the supply where delay(125 C)/delay(-40 C) crosses 1, confirmed by ngspice"
+    )
+    p.add_argument("--cell", help="one characterised cell (default: every one)")
+    p.add_argument("--csv", action="store_true", help="CSV on stdout instead of a table")
+    p.add_argument("--step", type=confirming_step, default=INVERSION_STEP, help="volts either side of a crossing the confirming runs lie at (at most 0.025)")
+    p.add_argument("--jobs", type=jobs, default=len(os.sched_getaffinity(0)), help="ngspice worker processes")
+    p.set_defaults(func=cmd_inversion)
 
     p = sub.add_parser("report", help="measure every check's figure and write the report")
     p.add_argument("-o", "--output", type=Path, default=Path("reports/spine.md"))

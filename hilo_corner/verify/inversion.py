@@ -1,0 +1,414 @@
+"""Temperature inversion per arc edge: the supply where delay(hot)/delay(cold) crosses 1 (issue 6 item 5).
+
+Below that supply a hot cell is faster than a cold one (the threshold falls with T and wins), above it slower
+(mobility falls with T and wins). The crossing is found in the model and confirmed by direct ngspice runs.
+
+What is compared. The model's training-grid entry (i, j) - the i-th normalised input transition and the j-th
+load of the arc's training grid - at (V, cold) and at (V, hot), cold and hot being the ends of the model's
+temperature range (-40 and 125 C). Index_1 is normalised: the actual input transition at a corner is the
+normalised one times model.stretch(corner), and below the lowest shipped supply that stretch differs between
+the two temperatures, so the same entry is not the same input transition in seconds at both: each row gives
+the actual transition at both temperatures at the crossing. Above the lowest shipped supply the stretch is 1
+and the two are equal.
+
+Entries: the nominal one g is measured at (NOMINAL_ENTRY: fastest input, fourth load) and the slowest
+normalised input at the same load, since the crossing moves with the input slew.
+
+Model search: sign of delay(hot) - delay(cold) (the sign of ratio - 1 where delays are positive, and no false
+crossing where a slow-input delay passes through zero) on a SCAN_STEP grid over the model's supply range,
+each sign change refined by REFINE_ITERATIONS bisections (to SCAN_STEP / 2**(REFINE_ITERATIONS + 1)).
+Confirmation: the arc bench of the characterisation (measure/arcs.py), the same entry at cold and hot, one
+`step` (at most MAX_STEP) below and above the crossing: the measured ratio must lie on opposite sides of 1,
+on the sides the model puts them.
+"""
+from __future__ import annotations
+
+import csv
+import io
+import math
+from dataclasses import dataclass
+from functools import lru_cache
+from typing import Callable
+
+import numpy as np
+
+from hilo_corner.kit import find_kit, read_liberty_header
+from hilo_corner.measure.arcs import ArcSpec, arc_circuit, arc_points, arc_specs, arc_windows
+from hilo_corner.model import NOMINAL_ENTRY, ArcModel, LibraryModel
+from hilo_corner.pipeline import short_name
+from hilo_corner.sample import Condition, Sample
+from hilo_corner.spice.runner import RunSettings, RunStats, run_points
+from hilo_corner.spice.session import SimulationError
+
+EDGES = ("cell_rise", "cell_fall")
+SCAN_STEP = 0.005  # volts: the model's supply grid the sign changes are looked for on
+REFINE_ITERATIONS = 24  # bisections per crossing: 5 mV / 2**25 = 1.5e-10 V
+MAX_STEP = 0.025  # volts: confirming runs lie at most this far either side of the crossing
+DEFAULT_STEP = MAX_STEP
+
+
+@dataclass(frozen=True)
+class Entry:
+    """A training-grid table entry: normalised input transition index i, load index j."""
+    name: str
+    index: tuple[int, int]
+
+
+def arc_entries(arc: ArcModel) -> tuple[Entry, ...]:
+    """The nominal entry g is measured at, and the slowest normalised input transition at the same load."""
+    load = NOMINAL_ENTRY[1]
+    return (Entry("nominal", NOMINAL_ENTRY), Entry("slow input", (len(arc.input_transitions) - 1, load)))
+
+
+@dataclass(frozen=True)
+class Crossing:
+    supply: float  # volts
+    rising: bool  # the ratio goes from under 1 to over 1 as the supply rises
+
+
+@dataclass(frozen=True)
+class Search:
+    """Where delay(hot)/delay(cold) crosses 1 over [low, high], from a scan and bisection of `delays`."""
+    low: float  # volts
+    high: float
+    scan_step: float  # volts
+    iterations: int
+    crossings: tuple[Crossing, ...]  # ascending supply; empty: none in low..high
+    ratio_low: float  # hot over cold at `low`
+    ratio_high: float  # at `high`
+
+    @property
+    def tolerance(self) -> float:
+        """Largest distance of a reported crossing from the one the scanned function has in its bracket."""
+        return self.scan_step / 2 ** (self.iterations + 1)
+
+
+def _side(delays: Callable[[float], tuple[float, float]], vdd: float) -> float:
+    cold, hot = delays(vdd)
+    return hot - cold
+
+
+def _bisect(delays: Callable[[float], tuple[float, float]], low: float, high: float, low_side: float, iterations: int) -> float:
+    for _ in range(iterations):
+        middle = 0.5 * (low + high)
+        side = _side(delays, middle)
+        if side == 0:
+            return middle
+        if (side > 0) == (low_side > 0):
+            low, low_side = middle, side
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def find_crossings(
+    delays: Callable[[float], tuple[float, float]], low: float, high: float,
+    scan_step: float = SCAN_STEP, iterations: int = REFINE_ITERATIONS,
+) -> Search:
+    """Every supply in [low, high] where delays(V) = (cold, hot) has hot = cold, rising V.
+
+    The scan is on round((high - low) / scan_step) + 1 evenly spaced supplies, ends included; a sign change
+    between neighbours is refined by `iterations` bisections; a scan point where the two are exactly equal
+    is itself a crossing. Two crossings within one scan step cancel and are not seen.
+    """
+    if not (math.isfinite(low) and math.isfinite(high) and high > low and scan_step > 0 and iterations >= 0):
+        raise ValueError(f"a crossing search needs low < high, a step above 0 and iterations >= 0: {low}, {high}, {scan_step}, {iterations}")
+    count = max(1, round((high - low) / scan_step))
+    supplies = np.linspace(low, high, count + 1)
+    sides = [_side(delays, float(v)) for v in supplies]
+    crossings = []
+    for k, side in enumerate(sides):
+        if side == 0 and 0 < k < count and sides[k - 1] != 0:
+            crossings.append(Crossing(float(supplies[k]), sides[k - 1] < 0))
+        if k < count and side != 0 and sides[k + 1] != 0 and (side > 0) != (sides[k + 1] > 0):
+            supply = _bisect(delays, float(supplies[k]), float(supplies[k + 1]), side, iterations)
+            crossings.append(Crossing(supply, side < 0))
+    ratio = lambda v: delays(v)[1] / delays(v)[0]  # noqa: E731
+    return Search(low, high, (high - low) / count, iterations, tuple(crossings), ratio(low), ratio(high))
+
+
+def model_tables(model: LibraryModel, arc: ArcModel, kind: str) -> Callable[[float], tuple[np.ndarray, np.ndarray]]:
+    """V -> (table at cold, table at hot) on the arc's training grid, seconds; remembered per supply."""
+    cold, hot = model.temperature_range
+
+    @lru_cache(maxsize=None)
+    def tables(vdd: float) -> tuple[np.ndarray, np.ndarray]:
+        return model.training_table(arc, kind, Condition(vdd, cold))[2], model.training_table(arc, kind, Condition(vdd, hot))[2]
+
+    return tables
+
+
+def model_delays(
+    model: LibraryModel, arc: ArcModel, kind: str, index: tuple[int, int],
+    tables: Callable[[float], tuple[np.ndarray, np.ndarray]] | None = None,
+) -> Callable[[float], tuple[float, float]]:
+    """V -> (delay at cold, delay at hot) of the model's training-grid entry `index`, seconds."""
+    tables = tables or model_tables(model, arc, kind)
+
+    def delays(vdd: float) -> tuple[float, float]:
+        cold, hot = tables(vdd)
+        return float(cold[index]), float(hot[index])
+
+    return delays
+
+
+@dataclass(frozen=True)
+class ModelCrossing:
+    """One arc edge at one entry, searched in the model."""
+    arc: ArcModel
+    kind: str
+    entry: Entry
+    search: Search
+
+
+def model_crossings(model: LibraryModel, cells: tuple[str, ...] | None = None) -> list[ModelCrossing]:
+    """The model search for every arc of `cells` (default: every characterised cell), edge and entry."""
+    low, high = model.vdd_range
+    found = []
+    for cell in cells or tuple(model.cells):
+        for arc in model.cells[cell].arcs:
+            for kind in EDGES:
+                tables = model_tables(model, arc, kind)
+                for entry in arc_entries(arc):
+                    search = find_crossings(model_delays(model, arc, kind, entry.index, tables), low, high)
+                    found.append(ModelCrossing(arc, kind, entry, search))
+    return found
+
+
+@dataclass(frozen=True)
+class Confirmation:
+    """Direct ngspice delays of the entry at cold and hot, `step` below and above a crossing (seconds)."""
+    step: float  # volts
+    below: tuple[float, float]  # (cold, hot) at crossing - step
+    above: tuple[float, float]  # at crossing + step
+
+    @property
+    def ratio_below(self) -> float:
+        return self.below[1] / self.below[0]
+
+    @property
+    def ratio_above(self) -> float:
+        return self.above[1] / self.above[0]
+
+
+@dataclass(frozen=True)
+class InversionRow:
+    """One arc edge at one entry: its crossing (or none in the model's supply range), confirmed by ngspice."""
+    cell: str
+    related_pin: str
+    output_pin: str
+    kind: str  # cell_rise or cell_fall
+    entry: str  # "nominal" or "slow input"
+    index: tuple[int, int]  # training grid (index_1, index_2)
+    normalised_transition: float  # training index_1 entry: seconds at a corner once times its stretch
+    load: float  # farads
+    temperatures: tuple[float, float]  # Celsius: (cold, hot), the model's temperature range
+    supply_range: tuple[float, float]  # volts: the model's, the range searched
+    ratio_low: float  # model hot/cold at the lowest supply
+    ratio_high: float  # at the highest
+    crossings: int  # how many the model has in the range
+    crossing: Crossing | None  # this row's
+    tolerance: float  # volts: refinement tolerance of the model crossing
+    transition_cold: float | None  # seconds: actual input transition at the crossing at cold
+    transition_hot: float | None  # and at hot
+    model_below: float | None  # the model's ratio at crossing - step
+    model_above: float | None
+    confirmation: Confirmation | None
+
+    @property
+    def edge(self) -> str:
+        return self.kind.removeprefix("cell_")
+
+    @property
+    def confirmed(self) -> bool | None:
+        """Measured ratios on opposite sides of 1, under 1 on the side the model puts under 1; None: no crossing."""
+        if self.crossing is None or self.confirmation is None:
+            return None
+        below, above = self.confirmation.ratio_below, self.confirmation.ratio_above
+        positive = all(d > 0 for d in (*self.confirmation.below, *self.confirmation.above))
+        return positive and ((below < 1 < above) if self.crossing.rising else (above < 1 < below))
+
+
+def _check_spec(spec: ArcSpec, arc: ArcModel) -> None:
+    """The bench must run the model's own training entries."""
+    for name, ours, theirs in (("index_1", spec.input_transitions, arc.input_transitions), ("index_2", spec.loads, arc.loads)):
+        if len(ours) != len(theirs) or not np.allclose(ours, theirs, rtol=1e-9, atol=0):
+            raise ValueError(f"{arc.label}: the bench's training {name} differs from the model's: {ours} vs {theirs}")
+
+
+@dataclass(frozen=True)
+class _Run:
+    condition: Condition
+    flat: int  # entry index in arc_points' [index_1][index_2] flattened order
+
+
+def confirm(
+    model: LibraryModel, sample: Sample, found: list[ModelCrossing], step: float, settings: RunSettings, stats: RunStats,
+) -> dict[tuple[int, int], Confirmation]:
+    """(position in `found`, crossing number) -> the direct runs either side of that crossing."""
+    if not 0 < step <= MAX_STEP:
+        raise ValueError(f"the confirming step must be above 0 and at most {MAX_STEP} V, got {step}")
+    wanted = [(n, c) for n, f in enumerate(found) for c in range(len(f.search.crossings))]
+    if not wanted:
+        return {}
+    cells = tuple(dict.fromkeys(f.arc.cell for f in found))
+    kit = find_kit(model.kit)
+    header = read_liberty_header(kit.liberty(library=sample.library), cells)
+    netlist = kit.cell_netlist(sample.library)
+    specs = arc_specs(header, cells, {short_name(c, sample.library): (netlist, c) for c in cells}, model.shipped)
+    by_label = {s.label: s for s in specs}
+    for f in found:
+        if f.arc.label not in by_label:
+            raise ValueError(f"{f.arc.label} is not an arc of the bench ({', '.join(by_label)})")
+        _check_spec(by_label[f.arc.label], f.arc)
+    circuit = arc_circuit(kit.models(model.process), header, specs, [netlist])
+    loads = len(specs[0].loads)
+    cold, hot = model.temperature_range
+
+    def runs_for(n: int, c: int) -> list[_Run]:
+        f = found[n]
+        supply = f.search.crossings[c].supply
+        flat = f.entry.index[0] * loads + f.entry.index[1]
+        return [_Run(Condition(v, t), flat) for v in (supply - step, supply + step) for t in (cold, hot)]
+
+    runs = list(dict.fromkeys(r for n, c in wanted for r in runs_for(n, c)))
+    points, windows = [], []
+    for run in runs:
+        stretch = model.stretch(run.condition)
+        points.append(arc_points(specs, run.condition, header, model.on_currents, stretch)[run.flat])
+        windows.append(arc_windows(specs, run.condition, header, model.on_currents, stretch)[run.flat])
+    rows = dict(zip(runs, run_points(settings, circuit, points, stats, "inversion")))
+
+    def delay(run: _Run, label: str, kind: str) -> float:
+        k = runs.index(run)
+        value, transition = rows[run][f"{kind}_{label}"], rows[run][f"{kind.replace('cell_', '')}_transition_{label}"]
+        if not windows[k].settled(value, transition):
+            raise SimulationError(
+                f"inversion bench: {label} {kind} at {run.condition.vdd:.4f} V, {run.condition.temperature} C, entry "
+                f"{run.flat}: delay {value:.3g} s + transition {transition:.3g} s exceed half its {windows[k].settle:.3g} s window"
+            )
+        return value
+
+    confirmed = {}
+    for n, c in wanted:
+        f = found[n]
+        below_cold, below_hot, above_cold, above_hot = (delay(r, f.arc.label, f.kind) for r in runs_for(n, c))
+        confirmed[(n, c)] = Confirmation(step, (below_cold, below_hot), (above_cold, above_hot))
+    return confirmed
+
+
+def _rows(model: LibraryModel, found: list[ModelCrossing], confirmed: dict, step: float) -> list[InversionRow]:
+    cold, hot = model.temperature_range
+    rows = []
+    for n, f in enumerate(found):
+        arc, search = f.arc, f.search
+        normalised = arc.input_transitions[f.entry.index[0]]
+        common = dict(
+            cell=arc.cell, related_pin=arc.related_pin, output_pin=arc.output_pin, kind=f.kind, entry=f.entry.name,
+            index=f.entry.index, normalised_transition=normalised, load=arc.loads[f.entry.index[1]],
+            temperatures=(cold, hot), supply_range=(search.low, search.high), ratio_low=search.ratio_low, ratio_high=search.ratio_high,
+            crossings=len(search.crossings), tolerance=search.tolerance,
+        )
+        if not search.crossings:
+            rows.append(InversionRow(
+                **common, crossing=None, transition_cold=None, transition_hot=None, model_below=None, model_above=None,
+                confirmation=None,
+            ))
+            continue
+        delays = model_delays(model, arc, f.kind, f.entry.index)
+        for c, crossing in enumerate(search.crossings):
+            v = crossing.supply
+            ratio = lambda supply: delays(supply)[1] / delays(supply)[0]  # noqa: E731
+            rows.append(InversionRow(
+                **common, crossing=crossing,
+                transition_cold=normalised * model.stretch(Condition(v, cold)),
+                transition_hot=normalised * model.stretch(Condition(v, hot)),
+                model_below=ratio(v - step) if v - step >= search.low else None,
+                model_above=ratio(v + step) if v + step <= search.high else None,
+                confirmation=confirmed.get((n, c)),
+            ))
+    return rows
+
+
+def inversion_rows(
+    model: LibraryModel, sample: Sample, settings: RunSettings, stats: RunStats,
+    cells: tuple[str, ...] | None = None, step: float = DEFAULT_STEP,
+) -> list[InversionRow]:
+    """Every arc edge of `cells` (default: every characterised cell) at each entry of arc_entries: its
+    crossing supplies from the model, each confirmed by four direct runs (cold and hot, `step` either side)."""
+    unknown = [c for c in cells or () if c not in model.cells]
+    if unknown:
+        raise ValueError(f"cell {', '.join(unknown)} was not characterised (have {', '.join(model.cells)})")
+    found = model_crossings(model, cells)
+    return _rows(model, found, confirm(model, sample, found, step, settings, stats), step)
+
+
+def _tname(temperature: float) -> str:
+    """-40.0 -> n40C, 125.0 -> 125C (the corner names' style)."""
+    return f"{'n' if temperature < 0 else ''}{abs(temperature):g}C"
+
+
+def _number(value: float | None, digits: int = 6) -> str:
+    return "" if value is None else f"{value:.{digits}g}"
+
+
+def _verdict(row: InversionRow) -> str:
+    return "" if row.confirmed is None else ("yes" if row.confirmed else "no")
+
+
+def csv_text(rows: list[InversionRow]) -> str:
+    """One row per cell, related pin, output pin, edge and entry (and crossing, when the model has several).
+
+    input_transition_<T>_s: the actual input transitions at the crossing at each end of the model's
+    temperature range (the normalised index_1 value, also given, times that temperature's stretch there);
+    empty without a crossing. ratio_below/above: delay(hot)/delay(cold) of direct ngspice runs of the entry at
+    crossing_V -/+ step_V. model_ratio_at_*: the model's ratio at the ends of the supply range searched.
+    """
+    cold, hot = rows[0].temperatures if rows else (None, None)
+    out = io.StringIO()
+    writer = csv.writer(out, lineterminator="\n")
+    writer.writerow([
+        "cell", "related_pin", "output_pin", "edge", "entry", "index_1", "index_2",
+        "input_transition_" + (_tname(cold) if rows else "cold") + "_s",
+        "input_transition_" + (_tname(hot) if rows else "hot") + "_s",
+        "normalised_input_transition_s", "load_F", "crossing_V", "crossings_in_range", "hot_slower_above",
+        "step_V", "ratio_below", "ratio_above", "confirmed", "low_V", "model_ratio_at_low_V", "high_V",
+        "model_ratio_at_high_V",
+    ])
+    for r in rows:
+        c = r.confirmation
+        writer.writerow([
+            r.cell, r.related_pin, r.output_pin, r.edge, r.entry, r.index[0], r.index[1],
+            _number(r.transition_cold), _number(r.transition_hot), _number(r.normalised_transition), _number(r.load),
+            _number(r.crossing.supply if r.crossing else None), r.crossings,
+            "" if r.crossing is None else ("yes" if r.crossing.rising else "no"),
+            _number(c.step if c else None), _number(c.ratio_below if c else None), _number(c.ratio_above if c else None),
+            _verdict(r), _number(r.supply_range[0]), _number(r.ratio_low), _number(r.supply_range[1]), _number(r.ratio_high),
+        ])
+    return out.getvalue()
+
+
+def table_text(rows: list[InversionRow], library: str = "") -> str:
+    """A short table for people: the crossing and its confirming ratios, or none with the end ratios."""
+    if not rows:
+        return "no arcs\n"
+    cold, hot = rows[0].temperatures
+    low, high = rows[0].supply_range
+    lines = [
+        f"temperature inversion: supply where delay({hot:g} C)/delay({cold:g} C) crosses 1, same training entry "
+        f"(normalised input, load) at both; ngspice ratios at crossing -/+ step",
+        f"{'arc':28} {'edge':4} {'entry':10} {'load fF':>7} {'crossing V':>10} {'tr ' + _tname(cold) + ' s':>11} "
+        f"{'tr ' + _tname(hot) + ' s':>11} {'step V':>6} {'below':>7} {'above':>7} ok",
+    ]
+    for r in rows:
+        arc = f"{short_name(r.cell, library) if library else r.cell} {r.related_pin}->{r.output_pin}"
+        head = f"{arc:28} {r.edge:4} {r.entry:10} {r.load * 1e15:7.2f}"
+        if r.crossing is None:
+            lines.append(f"{head} none in {low:.2f}..{high:.2f} V: ratio {r.ratio_low:.4g} at {low:.2f} V, {r.ratio_high:.4g} at {high:.2f} V")
+            continue
+        c = r.confirmation
+        confirmed = f"{c.step:6.3f} {c.ratio_below:7.4f} {c.ratio_above:7.4f} {_verdict(r)}" if c else "not run"
+        lines.append(
+            f"{head} {r.crossing.supply:10.4f} {r.transition_cold:11.3e} {r.transition_hot:11.3e} {confirmed}"
+        )
+    return "\n".join(lines) + "\n"

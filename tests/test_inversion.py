@@ -1,0 +1,131 @@
+"""Temperature-inversion supply: the crossing finder on functions whose crossings are known, and one real arc
+edge of the build's model confirmed by four direct ngspice runs (cached in the build folder)."""
+from __future__ import annotations
+
+import math
+import os
+
+import pytest
+from scipy.optimize import brentq
+
+from hilo_corner.cli import INVERSION_STEP
+from hilo_corner.kit import find_kit
+from hilo_corner.model import NOMINAL_ENTRY, LibraryModel
+from hilo_corner.pipeline import BuildPaths
+from hilo_corner.sample import Condition
+from hilo_corner.spice.runner import RunSettings, RunStats
+from hilo_corner.verify.inversion import (
+    MAX_STEP, REFINE_ITERATIONS, SCAN_STEP, InversionRow, _rows, confirm, csv_text, find_crossings,
+    model_crossings, table_text,
+)
+
+LOW, HIGH = 0.40, 1.95
+BOLTZMANN_OVER_CHARGE = 8.617333262e-5
+
+
+def _ekv_delay(vdd: float, temperature: float) -> float:
+    """C*V/I with an EKV-interpolated on-current: the threshold falls 1 mV/K, mobility as T**-1.5."""
+    kelvin = temperature + 273.15
+    ut = BOLTZMANN_OVER_CHARGE * kelvin
+    vt = 0.45 - 1e-3 * (temperature - 25.0)
+    n = 1.3
+    current = 1e-4 * (kelvin / 298.15) ** -1.5 * math.log1p(math.exp((vdd - vt) / (2 * n * ut))) ** 2
+    return 2e-15 * vdd / current
+
+
+def test_exponential_ratio_crossing_found_within_tolerance():
+    crossing = 0.731234567
+    search = find_crossings(lambda v: (1e-9, 1e-9 * math.exp(3.0 * (v - crossing))), LOW, HIGH)
+    assert [c.rising for c in search.crossings] == [True]
+    assert search.tolerance == pytest.approx(SCAN_STEP / 2 ** (REFINE_ITERATIONS + 1))
+    assert abs(search.crossings[0].supply - crossing) <= search.tolerance
+    assert search.ratio_low == pytest.approx(math.exp(3.0 * (LOW - crossing)))
+    assert search.ratio_high == pytest.approx(math.exp(3.0 * (HIGH - crossing)))
+
+
+def test_device_like_crossing_found_within_tolerance():
+    """Hot faster at low supply (threshold wins), slower at high supply (mobility wins): one crossing."""
+    delays = lambda v: (_ekv_delay(v, -40.0), _ekv_delay(v, 125.0))  # noqa: E731
+    exact = brentq(lambda v: _ekv_delay(v, 125.0) - _ekv_delay(v, -40.0), LOW, HIGH, xtol=1e-15, rtol=1e-15)
+    search = find_crossings(delays, LOW, HIGH)
+    assert len(search.crossings) == 1 and search.crossings[0].rising
+    assert abs(search.crossings[0].supply - exact) <= search.tolerance + 1e-12
+    assert search.ratio_low < 1 < search.ratio_high
+    assert 0.5 < exact < 1.2  # the form puts it where sky130 cells have theirs
+
+
+def test_falling_and_twice_crossing_ratios():
+    # under 1 between 0.6 and 1.3 V, over 1 outside: two crossings, the first falling
+    search = find_crossings(lambda v: (1.0, 1.0 + (v - 0.6) * (v - 1.3)), LOW, HIGH)
+    assert [c.rising for c in search.crossings] == [False, True]
+    assert [c.supply for c in search.crossings] == pytest.approx([0.6, 1.3], abs=search.tolerance)
+
+
+def test_crossing_on_a_scan_point_is_found_once():
+    search = find_crossings(lambda v: (2.0, 2.0 + (v - 1.0)), LOW, HIGH, scan_step=0.05, iterations=5)
+    assert [(c.supply, c.rising) for c in search.crossings] == [(pytest.approx(1.0, abs=1e-12), True)]
+
+
+def test_no_crossing_reports_both_end_ratios():
+    search = find_crossings(lambda v: (1e-9, 1e-9 * (2.0 + v)), LOW, HIGH)
+    assert search.crossings == ()
+    assert (search.ratio_low, search.ratio_high) == (pytest.approx(2.4), pytest.approx(3.95))
+
+
+def test_negative_slow_input_delays_make_no_false_crossing():
+    """A slow-input delay passing through zero flips hot/cold through infinity, not through 1."""
+    search = find_crossings(lambda v: (1.2 - v, 1.3 - v), LOW, HIGH)
+    assert search.crossings == ()
+
+
+def test_cli_step_bound_is_the_module_bound():
+    assert INVERSION_STEP == MAX_STEP <= 0.025
+
+
+def _no_crossing_row() -> InversionRow:
+    return InversionRow(
+        cell="sky130_fd_sc_hd__inv_1", related_pin="A", output_pin="Y", kind="cell_rise", entry="nominal", index=(0, 3),
+        normalised_transition=1e-11, load=5e-15, temperatures=(-40.0, 125.0), supply_range=(LOW, HIGH),
+        ratio_low=1.5, ratio_high=2.5, crossings=0, crossing=None, tolerance=1e-10, transition_cold=None,
+        transition_hot=None, model_below=None, model_above=None, confirmation=None,
+    )
+
+
+def test_none_row_in_csv_and_table():
+    row = _no_crossing_row()
+    text = csv_text([row]).splitlines()
+    header, line = text[0].split(","), text[1].split(",")
+    fields = dict(zip(header, line))
+    assert fields["input_transition_n40C_s"] == "" and fields["input_transition_125C_s"] == ""
+    assert fields["crossing_V"] == "" and fields["confirmed"] == ""
+    assert (fields["model_ratio_at_low_V"], fields["model_ratio_at_high_V"]) == ("1.5", "2.5")
+    assert row.confirmed is None
+    assert "none in 0.40..1.95 V: ratio 1.5 at 0.40 V, 2.5 at 1.95 V" in table_text([row], "sky130_fd_sc_hd")
+
+
+@pytest.fixture(scope="module")
+def model(build_dir) -> LibraryModel:
+    return LibraryModel.load(BuildPaths(build_dir).model)
+
+
+def test_real_arc_crossing_confirmed_by_ngspice(model, sample, build_dir):
+    """inv_1's first edge with a crossing at the nominal entry: ngspice puts hot/cold on either side of 1
+    one confirming step below and above the model's crossing, on the sides the model does."""
+    cell = next(c for c in model.cells if c.endswith("__inv_1"))
+    found = [
+        f for f in model_crossings(model, (cell,)) if f.entry.index == NOMINAL_ENTRY and len(f.search.crossings) == 1
+    ][:1]
+    assert found, f"the model has no single inversion crossing for {cell} at the nominal entry"
+    kit = find_kit(model.kit)
+    settings = RunSettings(build_dir.resolve(), kit.spinit, min(2, os.cpu_count() or 1))
+    confirmed = confirm(model, sample, found, MAX_STEP, settings, RunStats())
+    [row] = _rows(model, found, confirmed, MAX_STEP)
+    assert model.vdd_range[0] < row.crossing.supply < model.vdd_range[1]
+    assert row.confirmation.step == MAX_STEP
+    below, above = row.confirmation.ratio_below, row.confirmation.ratio_above
+    assert (below - 1) * (above - 1) < 0, (row.crossing, below, above)
+    assert row.confirmed, (row.crossing, below, above)
+    # the same normalised entry: its actual input transitions are the stretch apart at each temperature
+    cold, hot = model.temperature_range
+    assert row.transition_cold == pytest.approx(row.normalised_transition * model.stretch(Condition(row.crossing.supply, cold)))
+    assert row.transition_hot == pytest.approx(row.normalised_transition * model.stretch(Condition(row.crossing.supply, hot)))
