@@ -2,6 +2,7 @@
 edge of the build's model confirmed by four direct ngspice runs (cached in the build folder)."""
 from __future__ import annotations
 
+import dataclasses
 import math
 import os
 
@@ -11,11 +12,11 @@ from scipy.optimize import brentq
 from hilo_corner.cli import INVERSION_STEP
 from hilo_corner.kit import find_kit
 from hilo_corner.model import NOMINAL_ENTRY, LibraryModel
-from hilo_corner.pipeline import BuildPaths
+from hilo_corner.pipeline import BuildPaths, load_measurements
 from hilo_corner.sample import Condition
 from hilo_corner.spice.runner import RunSettings, RunStats
 from hilo_corner.verify.inversion import (
-    MAX_STEP, REFINE_ITERATIONS, SCAN_STEP, InversionRow, _rows, confirm, csv_text, find_crossings,
+    MAX_STEP, REFINE_ITERATIONS, SCAN_STEP, InversionRow, ModelCrossing, confirm, crossing_rows, csv_text, find_crossings,
     model_crossings, table_text,
 )
 
@@ -78,6 +79,19 @@ def test_negative_slow_input_delays_make_no_false_crossing():
     assert search.crossings == ()
 
 
+def test_undefined_model_stretch_is_stated_and_not_refined_across():
+    """A model with no delay over 0.60..0.70 V: a crossing there is named unresolved, one elsewhere still found."""
+    def delays(v):
+        if 0.6 <= v <= 0.7:
+            return math.nan, math.nan
+        return 1.0, 1.0 + (v - 0.65) * (v - 1.5)
+
+    search = find_crossings(delays, LOW, HIGH)
+    assert search.undefined == (pytest.approx((0.6, 0.7)),)
+    assert search.unresolved == (pytest.approx((0.595, 0.705)),)
+    assert [(c.supply, c.rising) for c in search.crossings] == [(pytest.approx(1.5, abs=search.tolerance), True)]
+
+
 def test_cli_step_bound_is_the_module_bound():
     assert INVERSION_STEP == MAX_STEP <= 0.025
 
@@ -86,7 +100,7 @@ def _no_crossing_row() -> InversionRow:
     return InversionRow(
         cell="sky130_fd_sc_hd__inv_1", related_pin="A", output_pin="Y", kind="cell_rise", entry="nominal", index=(0, 3),
         normalised_transition=1e-11, load=5e-15, temperatures=(-40.0, 125.0), supply_range=(LOW, HIGH),
-        ratio_low=1.5, ratio_high=2.5, crossings=0, crossing=None, tolerance=1e-10, transition_cold=None,
+        ratio_low=1.5, ratio_high=2.5, crossings=0, undefined=(), unresolved=(), crossing=None, delay=None, tolerance=1e-10, transition_cold=None,
         transition_hot=None, model_below=None, model_above=None, confirmation=None,
     )
 
@@ -109,23 +123,30 @@ def model(build_dir) -> LibraryModel:
 
 
 def test_real_arc_crossing_confirmed_by_ngspice(model, sample, build_dir):
-    """inv_1's first edge with a crossing at the nominal entry: ngspice puts hot/cold on either side of 1
-    one confirming step below and above the model's crossing, on the sides the model does."""
+    """inv_1's falling output at the nominal entry. Our characterisation runs at the training supplies put
+    hot/cold under 1 at one supply and over 1 at the next: the model's crossing between those two is
+    confirmed by four direct runs, one confirming step below and above it, on the sides the model puts them."""
     cell = next(c for c in model.cells if c.endswith("__inv_1"))
-    found = [
-        f for f in model_crossings(model, (cell,)) if f.entry.index == NOMINAL_ENTRY and len(f.search.crossings) == 1
-    ][:1]
-    assert found, f"the model has no single inversion crossing for {cell} at the nominal entry"
+    arc, kind = model.cells[cell].arcs[0], "cell_fall"
+    cold, hot = model.temperature_range
+    runs = {
+        (m.condition.vdd, m.condition.temperature): m.tables[kind][NOMINAL_ENTRY]
+        for m in load_measurements(BuildPaths(build_dir).measurements) if m.label == arc.label
+    }
+    sides = [(v, runs[(v, hot)] - runs[(v, cold)]) for v in model.grid.vdd]
+    bracket = next((a, b) for (a, da), (b, db) in zip(sides, sides[1:]) if da < 0 < db)
+    [found] = [f for f in model_crossings(model, (cell,)) if f.kind == kind and f.entry.index == NOMINAL_ENTRY]
+    inside = [c for c in found.search.crossings if bracket[0] < c.supply < bracket[1]]
+    assert [c.rising for c in inside] == [True], (bracket, found.search.crossings)
+    one = ModelCrossing(found.arc, kind, found.entry, dataclasses.replace(found.search, crossings=tuple(inside)))
+
     kit = find_kit(model.kit)
     settings = RunSettings(build_dir.resolve(), kit.spinit, min(2, os.cpu_count() or 1))
-    confirmed = confirm(model, sample, found, MAX_STEP, settings, RunStats())
-    [row] = _rows(model, found, confirmed, MAX_STEP)
-    assert model.vdd_range[0] < row.crossing.supply < model.vdd_range[1]
+    [row] = crossing_rows(model, [one], confirm(model, sample, [one], MAX_STEP, settings, RunStats()), MAX_STEP)
     assert row.confirmation.step == MAX_STEP
     below, above = row.confirmation.ratio_below, row.confirmation.ratio_above
-    assert (below - 1) * (above - 1) < 0, (row.crossing, below, above)
-    assert row.confirmed, (row.crossing, below, above)
+    assert below < 1 < above, (row.crossing, below, above)
+    assert row.confirmed
     # the same normalised entry: its actual input transitions are the stretch apart at each temperature
-    cold, hot = model.temperature_range
     assert row.transition_cold == pytest.approx(row.normalised_transition * model.stretch(Condition(row.crossing.supply, cold)))
     assert row.transition_hot == pytest.approx(row.normalised_transition * model.stretch(Condition(row.crossing.supply, hot)))

@@ -19,7 +19,9 @@ crossing where a slow-input delay passes through zero) on a SCAN_STEP grid over 
 each sign change refined by REFINE_ITERATIONS bisections (to SCAN_STEP / 2**(REFINE_ITERATIONS + 1)).
 Confirmation: the arc bench of the characterisation (measure/arcs.py), the same entry at cold and hot, one
 `step` (at most MAX_STEP) below and above the crossing: the measured ratio must lie on opposite sides of 1,
-on the sides the model puts them.
+on the sides the model puts them. Every model crossing gets a row, confirmed or not: one the runs refute
+(both ratios on one side of 1) is an error of the model between its training supplies, kept so that the
+report can say where the model invents a crossing.
 """
 from __future__ import annotations
 
@@ -74,8 +76,13 @@ class Search:
     scan_step: float  # volts
     iterations: int
     crossings: tuple[Crossing, ...]  # ascending supply; empty: none in low..high
-    ratio_low: float  # hot over cold at `low`
+    ratio_low: float  # hot over cold at `low` (NaN where `delays` gives none)
     ratio_high: float  # at `high`
+    # Supplies (first, last scan point) where `delays` gives no delay (NaN): the model cannot be evaluated there.
+    undefined: tuple[tuple[float, float], ...] = ()
+    # Sign changes that cannot be refined: across an undefined stretch, or meeting one while bisecting
+    # (the defined scan points either side).
+    unresolved: tuple[tuple[float, float], ...] = ()
 
     @property
     def tolerance(self) -> float:
@@ -88,10 +95,15 @@ def _side(delays: Callable[[float], tuple[float, float]], vdd: float) -> float:
     return hot - cold
 
 
-def _bisect(delays: Callable[[float], tuple[float, float]], low: float, high: float, low_side: float, iterations: int) -> float:
+def _bisect(
+    delays: Callable[[float], tuple[float, float]], low: float, high: float, low_side: float, iterations: int
+) -> float | None:
+    """The crossing in [low, high] to (high - low) / 2**(iterations + 1); None if `delays` gives NaN inside."""
     for _ in range(iterations):
         middle = 0.5 * (low + high)
         side = _side(delays, middle)
+        if not math.isfinite(side):
+            return None
         if side == 0:
             return middle
         if (side > 0) == (low_side > 0):
@@ -101,6 +113,18 @@ def _bisect(delays: Callable[[float], tuple[float, float]], low: float, high: fl
     return 0.5 * (low + high)
 
 
+def _stretches(supplies: np.ndarray, defined: list[bool]) -> tuple[tuple[float, float], ...]:
+    """(first, last) supply of each run of undefined scan points."""
+    runs, start = [], None
+    for k, ok in enumerate([*defined, True]):
+        if not ok and start is None:
+            start = k
+        elif ok and start is not None:
+            runs.append((float(supplies[start]), float(supplies[k - 1])))
+            start = None
+    return tuple(runs)
+
+
 def find_crossings(
     delays: Callable[[float], tuple[float, float]], low: float, high: float,
     scan_step: float = SCAN_STEP, iterations: int = REFINE_ITERATIONS,
@@ -108,32 +132,58 @@ def find_crossings(
     """Every supply in [low, high] where delays(V) = (cold, hot) has hot = cold, rising V.
 
     The scan is on round((high - low) / scan_step) + 1 evenly spaced supplies, ends included; a sign change
-    between neighbours is refined by `iterations` bisections; a scan point where the two are exactly equal
-    is itself a crossing. Two crossings within one scan step cancel and are not seen.
+    of hot - cold between neighbours is refined by `iterations` bisections; a scan point where the two are
+    exactly equal is itself a crossing. Two crossings within one scan step cancel and are not seen. Where
+    `delays` gives NaN the search states it (Search.undefined) and refines nothing across it (unresolved).
     """
     if not (math.isfinite(low) and math.isfinite(high) and high > low and scan_step > 0 and iterations >= 0):
-        raise ValueError(f"a crossing search needs low < high, a step above 0 and iterations >= 0: {low}, {high}, {scan_step}, {iterations}")
+        raise ValueError(
+            f"a crossing search needs low < high, a step above 0 and iterations >= 0: {low}, {high}, {scan_step}, {iterations}"
+        )
     count = max(1, round((high - low) / scan_step))
     supplies = np.linspace(low, high, count + 1)
     sides = [_side(delays, float(v)) for v in supplies]
-    crossings = []
+    defined = [math.isfinite(side) for side in sides]
+    crossings, unresolved = [], []
+    previous = None  # the last defined scan point
     for k, side in enumerate(sides):
-        if side == 0 and 0 < k < count and sides[k - 1] != 0:
-            crossings.append(Crossing(float(supplies[k]), sides[k - 1] < 0))
-        if k < count and side != 0 and sides[k + 1] != 0 and (side > 0) != (sides[k + 1] > 0):
-            supply = _bisect(delays, float(supplies[k]), float(supplies[k + 1]), side, iterations)
-            crossings.append(Crossing(supply, side < 0))
-    ratio = lambda v: delays(v)[1] / delays(v)[0]  # noqa: E731
-    return Search(low, high, (high - low) / count, iterations, tuple(crossings), ratio(low), ratio(high))
+        if not defined[k]:
+            continue
+        if previous is not None:
+            before, bracket = sides[previous], (float(supplies[previous]), float(supplies[k]))
+            if before != 0 and side != 0 and (before > 0) != (side > 0):
+                supply = _bisect(delays, *bracket, before, iterations) if k == previous + 1 else None
+                if supply is None:
+                    unresolved.append(bracket)
+                else:
+                    crossings.append(Crossing(supply, before < 0))
+            elif side == 0 and before != 0:
+                crossings.append(Crossing(bracket[1], before < 0))
+        previous = k
+
+    def ratio(v: float) -> float:
+        cold, hot = delays(v)
+        return hot / cold if cold != 0 else math.nan
+
+    return Search(
+        low, high, (high - low) / count, iterations, tuple(crossings), ratio(low), ratio(high),
+        _stretches(supplies, defined), tuple(unresolved),
+    )
 
 
 def model_tables(model: LibraryModel, arc: ArcModel, kind: str) -> Callable[[float], tuple[np.ndarray, np.ndarray]]:
-    """V -> (table at cold, table at hot) on the arc's training grid, seconds; remembered per supply."""
+    """V -> (table at cold, table at hot) on the arc's training grid, seconds; remembered per supply. NaN where
+    the model has no delay: a region fit that is not positive there (seen in moderate inversion at -40 C)."""
     cold, hot = model.temperature_range
+
+    shape = (len(arc.input_transitions), len(arc.loads))
 
     @lru_cache(maxsize=None)
     def tables(vdd: float) -> tuple[np.ndarray, np.ndarray]:
-        return model.training_table(arc, kind, Condition(vdd, cold))[2], model.training_table(arc, kind, Condition(vdd, hot))[2]
+        try:
+            return model.training_table(arc, kind, Condition(vdd, cold))[2], model.training_table(arc, kind, Condition(vdd, hot))[2]
+        except ValueError:  # a region's fit with no positive delay there (math domain error): stated, not refined
+            return np.full(shape, np.nan), np.full(shape, np.nan)
 
     return tables
 
@@ -207,8 +257,12 @@ class InversionRow:
     ratio_low: float  # model hot/cold at the lowest supply
     ratio_high: float  # at the highest
     crossings: int  # how many the model has in the range
+    undefined: tuple[tuple[float, float], ...]  # supplies where the model gives no delay (Search.undefined)
+    unresolved: tuple[tuple[float, float], ...]  # sign changes the search could not refine (Search.unresolved)
     crossing: Crossing | None  # this row's
     tolerance: float  # volts: refinement tolerance of the model crossing
+    delay: float | None  # seconds: the model's delay at the crossing (both temperatures'; at most 0: a slow input
+    # whose output switches before the input's threshold, where the ratio is no speed ratio)
     transition_cold: float | None  # seconds: actual input transition at the crossing at cold
     transition_hot: float | None  # and at hot
     model_below: float | None  # the model's ratio at crossing - step
@@ -297,7 +351,9 @@ def confirm(
     return confirmed
 
 
-def _rows(model: LibraryModel, found: list[ModelCrossing], confirmed: dict, step: float) -> list[InversionRow]:
+def crossing_rows(model: LibraryModel, found: list[ModelCrossing], confirmed: dict, step: float) -> list[InversionRow]:
+    """A row per model crossing of each search in `found` (one stating none where it has none), with the
+    confirmation `confirm` gave it."""
     cold, hot = model.temperature_range
     rows = []
     for n, f in enumerate(found):
@@ -307,11 +363,12 @@ def _rows(model: LibraryModel, found: list[ModelCrossing], confirmed: dict, step
             cell=arc.cell, related_pin=arc.related_pin, output_pin=arc.output_pin, kind=f.kind, entry=f.entry.name,
             index=f.entry.index, normalised_transition=normalised, load=arc.loads[f.entry.index[1]],
             temperatures=(cold, hot), supply_range=(search.low, search.high), ratio_low=search.ratio_low, ratio_high=search.ratio_high,
-            crossings=len(search.crossings), tolerance=search.tolerance,
+            crossings=len(search.crossings), undefined=search.undefined, unresolved=search.unresolved,
+            tolerance=search.tolerance,
         )
         if not search.crossings:
             rows.append(InversionRow(
-                **common, crossing=None, transition_cold=None, transition_hot=None, model_below=None, model_above=None,
+                **common, crossing=None, delay=None, transition_cold=None, transition_hot=None, model_below=None, model_above=None,
                 confirmation=None,
             ))
             continue
@@ -320,7 +377,7 @@ def _rows(model: LibraryModel, found: list[ModelCrossing], confirmed: dict, step
             v = crossing.supply
             ratio = lambda supply: delays(supply)[1] / delays(supply)[0]  # noqa: E731
             rows.append(InversionRow(
-                **common, crossing=crossing,
+                **common, crossing=crossing, delay=0.5 * sum(delays(v)),
                 transition_cold=normalised * model.stretch(Condition(v, cold)),
                 transition_hot=normalised * model.stretch(Condition(v, hot)),
                 model_below=ratio(v - step) if v - step >= search.low else None,
@@ -340,7 +397,7 @@ def inversion_rows(
     if unknown:
         raise ValueError(f"cell {', '.join(unknown)} was not characterised (have {', '.join(model.cells)})")
     found = model_crossings(model, cells)
-    return _rows(model, found, confirm(model, sample, found, step, settings, stats), step)
+    return crossing_rows(model, found, confirm(model, sample, found, step, settings, stats), step)
 
 
 def _tname(temperature: float) -> str:
@@ -350,6 +407,10 @@ def _tname(temperature: float) -> str:
 
 def _number(value: float | None, digits: int = 6) -> str:
     return "" if value is None else f"{value:.{digits}g}"
+
+
+def _intervals(intervals: tuple[tuple[float, float], ...]) -> str:
+    return " ".join(f"{a:.3f}..{b:.3f}" for a, b in intervals)
 
 
 def _verdict(row: InversionRow) -> str:
@@ -363,6 +424,8 @@ def csv_text(rows: list[InversionRow]) -> str:
     temperature range (the normalised index_1 value, also given, times that temperature's stretch there);
     empty without a crossing. ratio_below/above: delay(hot)/delay(cold) of direct ngspice runs of the entry at
     crossing_V -/+ step_V. model_ratio_at_*: the model's ratio at the ends of the supply range searched.
+    model_undefined_V: supplies (scan points, space-separated first..last) where the model gives no delay;
+    unresolved_sign_change_V: defined scan points between which the ratio crosses 1 unrefined because of them.
     """
     cold, hot = rows[0].temperatures if rows else (None, None)
     out = io.StringIO()
@@ -371,19 +434,20 @@ def csv_text(rows: list[InversionRow]) -> str:
         "cell", "related_pin", "output_pin", "edge", "entry", "index_1", "index_2",
         "input_transition_" + (_tname(cold) if rows else "cold") + "_s",
         "input_transition_" + (_tname(hot) if rows else "hot") + "_s",
-        "normalised_input_transition_s", "load_F", "crossing_V", "crossings_in_range", "hot_slower_above",
+        "normalised_input_transition_s", "load_F", "crossing_V", "model_delay_at_crossing_s", "crossings_in_range", "hot_slower_above",
         "step_V", "ratio_below", "ratio_above", "confirmed", "low_V", "model_ratio_at_low_V", "high_V",
-        "model_ratio_at_high_V",
+        "model_ratio_at_high_V", "model_undefined_V", "unresolved_sign_change_V",
     ])
     for r in rows:
         c = r.confirmation
         writer.writerow([
             r.cell, r.related_pin, r.output_pin, r.edge, r.entry, r.index[0], r.index[1],
             _number(r.transition_cold), _number(r.transition_hot), _number(r.normalised_transition), _number(r.load),
-            _number(r.crossing.supply if r.crossing else None), r.crossings,
+            _number(r.crossing.supply if r.crossing else None), _number(r.delay), r.crossings,
             "" if r.crossing is None else ("yes" if r.crossing.rising else "no"),
             _number(c.step if c else None), _number(c.ratio_below if c else None), _number(c.ratio_above if c else None),
             _verdict(r), _number(r.supply_range[0]), _number(r.ratio_low), _number(r.supply_range[1]), _number(r.ratio_high),
+            _intervals(r.undefined), _intervals(r.unresolved),
         ])
     return out.getvalue()
 
@@ -403,12 +467,19 @@ def table_text(rows: list[InversionRow], library: str = "") -> str:
     for r in rows:
         arc = f"{short_name(r.cell, library) if library else r.cell} {r.related_pin}->{r.output_pin}"
         head = f"{arc:28} {r.edge:4} {r.entry:10} {r.load * 1e15:7.2f}"
+        notes = "".join(
+            f"; {what} {_intervals(intervals)} V" for what, intervals in
+            (("model undefined", r.undefined), ("unresolved crossing", r.unresolved)) if intervals
+        )
         if r.crossing is None:
-            lines.append(f"{head} none in {low:.2f}..{high:.2f} V: ratio {r.ratio_low:.4g} at {low:.2f} V, {r.ratio_high:.4g} at {high:.2f} V")
+            lines.append(
+                f"{head} none in {low:.2f}..{high:.2f} V: ratio {r.ratio_low:.4g} at {low:.2f} V, "
+                f"{r.ratio_high:.4g} at {high:.2f} V{notes}"
+            )
             continue
         c = r.confirmation
-        confirmed = f"{c.step:6.3f} {c.ratio_below:7.4f} {c.ratio_above:7.4f} {_verdict(r)}" if c else "not run"
+        confirmed = f"{c.step:6.3f} {c.ratio_below:7.4g} {c.ratio_above:7.4g} {_verdict(r)}" if c else "not run"
         lines.append(
-            f"{head} {r.crossing.supply:10.4f} {r.transition_cold:11.3e} {r.transition_hot:11.3e} {confirmed}"
+            f"{head} {r.crossing.supply:10.4f} {r.transition_cold:11.3e} {r.transition_hot:11.3e} {confirmed}{notes}"
         )
     return "\n".join(lines) + "\n"

@@ -50,6 +50,7 @@ renamed into place, and make deletes a target whose recipe failed (`.DELETE_ON_E
     .venv/bin/hilo-corner tools
     .venv/bin/hilo-corner --build build characterise --jobs 2
     .venv/bin/hilo-corner --build build liberty --cell sky130_fd_sc_hd__inv_1 --vdd 1.7 --temp 100 -o inv_1.lib
+    .venv/bin/hilo-corner --build build inversion --csv   # supply where delay(125 C)/delay(-40 C) crosses 1, per arc edge
 
 The charter's figures (every check's bound, the temperature range) are in `tests/cases/spec.toml`, each
 with a comment; `hilo_corner/charter.py` holds them in code and `tests/test_spec.py` keeps the two equal.
@@ -92,7 +93,7 @@ the target and renamed into place, so nothing is left half-written.
 | `hilo_corner/extract/` | Magic extraction of the layout with parasitics |
 | `hilo_corner/fit/`, `model.py` | unified logical-effort fits (`logical_effort.py`), the tables they carry (`tables.py`), inversion-region boundaries in supply per device and temperature (`regions.py`), the model |
 | `hilo_corner/writers/` | Liberty, Verilog, SDF |
-| `hilo_corner/verify/`, `tcl/` | lint, OpenSTA and Yosys runners, comparisons, planted faults, figures |
+| `hilo_corner/verify/`, `tcl/` | lint, OpenSTA and Yosys runners, comparisons, planted faults, figures, the temperature-inversion supply per arc edge (`inversion.py`, `hilo-corner inversion`) |
 
 ## Choices
 
