@@ -30,6 +30,7 @@ from hilo_corner.verify.figures import (
     shipped_figures,
     unseen_figures,
 )
+from hilo_corner.verify.inversion import inversion_rows, table_text
 from hilo_corner.verify.lint import lint_liberty
 from hilo_corner.verify.sta import read_check
 from hilo_corner.writers.liberty import MAX_CAPACITANCE_RULE
@@ -126,7 +127,7 @@ def _pn_ratio(build: Build) -> list[str]:
         "| region | reference point | balanced Wp/Wn | rise/fall re-run at it | rise/fall at inv_1's ratio |",
         "|---|---|---|---|---|",
     ]
-    for region, result in study.regions.items():
+    for region, result in study.points.items():
         c = build.sample.references[region]
         lines.append(
             f"| {region} | {c.vdd} V, {c.temperature:g} °C | {result.balanced_ratio:.2f} | "
@@ -194,6 +195,23 @@ def _tables() -> list[str]:
         "transition and load.",
         f"Index grids: {GRID_RULE}",
         f"max_capacitance: {MAX_CAPACITANCE_RULE}",
+    ]
+
+
+def _inversion(build: Build) -> list[str]:
+    kit = find_kit(build.sample.kit)
+    settings = RunSettings(build.paths.root.resolve(), kit.spinit, os.cpu_count() or 1)
+    rows = inversion_rows(build.model, build.sample, settings, RunStats())
+    return [
+        "## 5. Temperature-inversion supply per arc and edge",
+        "From the model on a 5 mV scan refined by bisection, at the nominal entry and the slowest-input entry (same "
+        "training entry at both temperatures), each crossing confirmed by direct ngspice runs at −40 and 125 °C one "
+        "step (25 mV) below and above it: confirmed when the two ratios lie on opposite sides of 1 "
+        "(`hilo-corner inversion --csv` gives the same rows).",
+        "",
+        "```",
+        table_text(rows, build.sample.library).rstrip(),
+        "```",
     ]
 
 
@@ -328,6 +346,7 @@ def write_report(sample: Sample, build_root: Path, output: Path) -> None:
         *_pn_ratio(build), "",
         *_fits(build), "",
         *_tables(), "",
+        *_inversion(build), "",
         *_unseen(build), "",
         *_paths(build), "",
         *_shipped(build),

@@ -7,14 +7,19 @@ from __future__ import annotations
 
 import os
 import re
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from hilo_corner.kit import find_kit
+from hilo_corner.charter import entry_score
+from hilo_corner.grids import read_shipped_corners
+from hilo_corner.kit import find_kit, read_liberty_header
+from hilo_corner.measure.arcs import TABLE_KINDS, arc_circuit, arc_points, arc_specs
+from hilo_corner.measure.devices import measure_on_currents
 from hilo_corner.sample import Condition
-from hilo_corner.spice.runner import RunSettings, RunStats
+from hilo_corner.spice.runner import RunSettings, RunStats, run_points
 from hilo_corner.verify import bench as bench_module
 from hilo_corner.verify.bench import (
     BenchError,
@@ -34,6 +39,8 @@ SAMPLES = Path(__file__).resolve().parent.parent / "samples"
 INV = SAMPLES / "tt_025C_1v80__sky130_fd_sc_hd__inv_1.lib"
 NAND = SAMPLES / "tt_n30C_0v43__sky130_fd_sc_hd__nand2_1.lib"
 INV_CELL = "sky130_fd_sc_hd__inv_1"
+NAND_CELL = "sky130_fd_sc_hd__nand2_1"
+LIBRARY = "sky130_fd_sc_hd"
 # Fastest entry, fast input into the largest load, slow input into the smallest (its cell_fall is negative)
 # and the middle of the table.
 ENTRIES = [(0, 0), (0, 6), (6, 0), (3, 3)]
@@ -127,10 +134,10 @@ def arc_scores(path: Path, measured) -> dict[str, float]:
     return scores
 
 
-@pytest.mark.parametrize("sample", [INV, NAND], ids=lambda p: p.stem)
-def test_bench_agrees_with_a_written_sample(run_bench, sample):
-    measured, stats = run_bench(sample)
-    written = read_written(sample)
+def test_bench_agrees_with_a_written_sample(run_bench):
+    """inv_1 at the shipped typical corner, a training node of the model: the file is right there."""
+    measured, stats = run_bench(INV)
+    written = read_written(INV)
     errors = entry_errors(written, measured)
     assert len(errors) == len(written.arcs) * 4 * len(ENTRIES)
     assert [e for e in errors if not e.passes] == []
@@ -138,7 +145,42 @@ def test_bench_agrees_with_a_written_sample(run_bench, sample):
     assert len(caps) == 2 * len(written.capacitance) and all(e.passes for e in caps)
     assert stats.failed == 0
     # the file's own point, the one its name carries
-    assert Condition(measured.vdd, measured.temperature).name == sample.name.split("__")[0]
+    assert Condition(measured.vdd, measured.temperature).name == INV.name.split("__")[0]
+
+
+def test_bench_agrees_with_the_characterisation_deck_on_a_two_input_cell(run_bench, build_dir):
+    """nand2_1 at 0.43 V, -30 C, both arcs, the side input held by the bench. The committed file misses there
+    (GAPS.md G2, the model's error), so the bench is held to direct runs of the characterisation's own deck
+    (decks/arc_transient.sp.j2, measure/arcs.py) at the file's own indices and operating point."""
+    measured, stats = run_bench(NAND)
+    assert stats.failed == 0
+    assert Condition(measured.vdd, measured.temperature).name == NAND.name.split("__")[0]
+    written = read_written(NAND)
+    kit = find_kit("sky130A")
+    models = kit.models(SAMPLE.process)
+    header = read_liberty_header(kit.liberty(library=LIBRARY), (NAND_CELL,))
+    netlist = kit.cell_netlist(LIBRARY)
+    grid = written.arcs[(NAND_CELL, "A")].tables["cell_rise"]
+    specs = [
+        replace(spec, input_transitions=grid.index_1, loads=grid.index_2)
+        for spec in arc_specs(header, (NAND_CELL,), {"nand2_1": (netlist, NAND_CELL)}, read_shipped_corners(kit, LIBRARY, (NAND_CELL,)))
+    ]
+    assert [s.related_pin for s in specs] == ["A", "B"]
+    settings = RunSettings(build_dir.resolve(), kit.spinit, WORKERS)
+    on_currents = measure_on_currents(models, SAMPLE.device_temperatures, settings, RunStats())  # windows only
+    points = arc_points(specs, Condition(measured.vdd, measured.temperature), header, on_currents, 1.0)
+    direct = run_points(settings, arc_circuit(models, header, specs, [netlist]), [points[i * len(grid.index_2) + j] for i, j in ENTRIES], RunStats())
+    compared = 0
+    for spec in specs:
+        bench = measured.tables[(NAND_CELL, spec.related_pin)]
+        for kind in TABLE_KINDS:
+            for (i, j), row in zip(ENTRIES, direct):
+                # two decks of one circuit: far inside an entry's allowance (0.4 % apart at worst when written)
+                score = entry_score(bench[kind][i, j], row[f"{kind}_{spec.label}"])
+                assert score < 0.25, (spec.related_pin, kind, (i, j), bench[kind][i, j], row[f"{kind}_{spec.label}"])
+                compared += 1
+    assert compared == 2 * 4 * len(ENTRIES)
+    assert measured.tables[(NAND_CELL, "B")]["cell_fall"][6, 0] < 0  # the slow input's delay, negative in both decks
 
 
 def plant(tmp_path: Path, text: str) -> Path:

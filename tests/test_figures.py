@@ -5,12 +5,17 @@ import os
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 from gaps import gap
 from under_test import SAMPLE
 
+from hilo_corner.kit import find_kit
 from hilo_corner.model import EXTRAPOLATION_MARGIN_VDD
+from hilo_corner.sample import Condition
+from hilo_corner.spice.runner import RunSettings, RunStats
+from hilo_corner.verify.inversion import inversion_rows
 from hilo_corner.verify.figures import (
     effort_figures,
     fault_figures,
@@ -137,3 +142,33 @@ def test_out_of_range_corner_is_refused_unless_extrapolating(build, tmp_path):
     assert refused.returncode == 2 and "--extrapolate" in refused.stderr and not (tmp_path / "x.lib").exists()
     subprocess.run([*command, "--extrapolate"], check=True)
     assert "EXTRAPOLATION" in (tmp_path / "x.lib").read_text()
+
+
+@gap("G4")
+def test_model_gives_a_delay_everywhere_in_range(build):
+    """Every arc edge's modelled delay is finite and positive on a 5 mV x 3-temperature grid over the range."""
+    model = build.model
+    undefined = []
+    for cell in model.cells.values():
+        for arc in cell.arcs:
+            for kind in ("cell_rise", "cell_fall"):
+                for temperature in (-40.0, 25.0, 125.0):
+                    for vdd in np.arange(model.vdd_range[0], model.vdd_range[1] + 1e-9, 0.005):
+                        try:
+                            delay = model.delay(arc, kind, Condition(float(vdd), temperature))
+                        except ValueError:
+                            delay = float("nan")
+                        if not (np.isfinite(delay) and delay > 0):
+                            undefined.append((arc.label, kind, round(float(vdd), 3), temperature))
+    assert undefined == [], (len(undefined), undefined[:5])
+
+
+@gap("G5")
+def test_every_model_inversion_crossing_is_confirmed(build):
+    """Each supply where the model's delay(125 C)/delay(-40 C) crosses 1 is confirmed by direct runs a step
+    below and above it."""
+    kit = find_kit(build.sample.kit)
+    settings = RunSettings(build.paths.root.resolve(), kit.spinit, len(os.sched_getaffinity(0)))
+    rows = inversion_rows(build.model, build.sample, settings, RunStats())
+    refuted = [(r.cell, r.related_pin, r.edge, r.entry, r.crossing) for r in rows if r.crossing is not None and r.confirmed is not True]
+    assert refuted == []

@@ -21,6 +21,6 @@ cload {{ output }} 0 {cl}
 .meas tran path_rise trig v({{ driven }}) val={vdd*{{ input_rise }}} rise=1 targ v({{ output }}) val={vdd*{{ output_threshold }}} td={t_edge1} cross=1
 .meas tran path_fall trig v({{ driven }}) val={vdd*{{ input_fall }}} fall=1 targ v({{ output }}) val={vdd*{{ output_threshold }}} td={t_edge2} cross=1
 .meas tran out_at_edge2 find v({{ output }}) at={t_edge2}
-.meas tran out_at_stop find v({{ output }}) at={t_stop}
+.meas tran out_at_stop find v({{ output }}) at={t_edge2 + 0.99*(t_stop - t_edge2)}
 .tran {{ analysis.split()[1] }} {{ analysis.split()[2] }}
 .end
