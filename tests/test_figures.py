@@ -85,6 +85,7 @@ def test_lint_finds_a_pg_pin_without_voltage_name(build, tmp_path):
     assert any("pg_pin VPB: voltage_name" in p for p in lint_liberty(broken))
 
 
+@gap("G2")
 def test_planted_faults_are_caught_by_value(build):
     figures = fault_figures(build, len(os.sched_getaffinity(0)))
     assert [f.name.split()[0] for f in figures] == ["cell_rise", "capacitance", "timing_sense", "time_unit", "capacitive_load_unit"]
@@ -92,6 +93,7 @@ def test_planted_faults_are_caught_by_value(build):
         assert figure.planted > 1.0 >= figure.baseline, figure
 
 
+@gap("G2")
 def test_mission_faults_are_caught_by_value(build):
     """A flipped VT slope and the strong-inversion form below its boundary, each on the arc it hurts most."""
     figures = mission_fault_figures(build, len(os.sched_getaffinity(0)))
