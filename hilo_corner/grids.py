@@ -14,6 +14,7 @@ transition, in the same stretched (normalised) time, and index_2 over every ship
 from __future__ import annotations
 
 import re
+from decimal import ROUND_HALF_EVEN
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -21,6 +22,7 @@ import numpy as np
 
 from hilo_corner.kit import Kit, read_liberty_header
 from hilo_corner.measure.devices import OnCurrents
+from hilo_corner.measure.windows import round_significant
 from hilo_corner.sample import Condition
 
 GRID_RULE = (
@@ -29,6 +31,10 @@ GRID_RULE = (
     "default_max_transition stretched by this corner's delay ratio to that file's supply at this temperature "
     "(C*V/I of the inverter's devices from our on-current sweeps)."
 )
+SMOOTH_MAXIMUM_POWER = 4
+# Training input transitions reach this factor below the fastest shipped one, so the written grids, stretched by
+# max(1, r), stay inside the training grids, stretched by the smooth maximum, which exceeds it by up to 2^(1/4).
+TRAINING_SLEW_MARGIN = 2.0 ** (1.0 / SMOOTH_MAXIMUM_POWER)
 TRAINING_SLEWS = 8  # geometric from the fastest to the slowest shipped index_1: ratio 2.7 between points
 TRAINING_LOADS = 7  # geometric over every shipped load of the cell
 # The delay ratio is taken at one load for every corner: any fixed load gives the same C*V/I ratio.
@@ -91,12 +97,27 @@ def delay_ratio(on_currents: OnCurrents, condition: Condition, reference: Condit
     )
 
 
+def _rounded(stretch: float) -> float:
+    # a stretch enters every deck below the shipped supplies: 3 digits, so a float's last bit cannot miss the cache
+    return round_significant(stretch, ROUND_HALF_EVEN)
+
+
 def slew_stretch(on_currents: OnCurrents, shipped: tuple[ShippedCorner, ...], condition: Condition) -> float:
-    """1 inside the shipped supplies; below them, the delay ratio to the lowest shipped supply at this T."""
+    """The written grids' stretch: 1 inside the shipped supplies; below them, the delay ratio to the lowest
+    shipped supply at this T."""
     floor = lowest_supply(shipped)
     if condition.vdd >= floor:
         return 1.0
-    return max(1.0, delay_ratio(on_currents, condition, Condition(floor, condition.temperature)))
+    return _rounded(max(1.0, delay_ratio(on_currents, condition, Condition(floor, condition.temperature))))
+
+
+def training_stretch(on_currents: OnCurrents, shipped: tuple[ShippedCorner, ...], condition: Condition) -> float:
+    """The training grid's stretch: (1 + r^p)^(1/p) of the same delay ratio r, a smooth maximum of 1 and r.
+    The written stretch, max(1, r), has a kink at the lowest shipped supply, and entries sampled through a kink
+    interpolate badly across it (up to 4x the unseen-point allowance at 1.28 V); the smooth one is at most
+    2^(1/p) above it, which TRAINING_SLEW_MARGIN leaves room for."""
+    ratio = delay_ratio(on_currents, condition, Condition(lowest_supply(shipped), condition.temperature))
+    return _rounded((1.0 + ratio**SMOOTH_MAXIMUM_POWER) ** (1.0 / SMOOTH_MAXIMUM_POWER))
 
 
 def nearest_shipped(shipped: tuple[ShippedCorner, ...], condition: Condition) -> ShippedCorner:
@@ -115,9 +136,9 @@ def corner_grid(on_currents: OnCurrents, shipped: tuple[ShippedCorner, ...], con
 
 
 def training_slews(shipped: tuple[ShippedCorner, ...]) -> tuple[float, ...]:
-    """Normalised input transitions: actual ones at a corner are these times the corner's stretch."""
+    """Normalised input transitions: actual ones at a corner are these times its training_stretch."""
     every = [s for c in shipped for g in c.cells.values() for s in g.index_1]
-    return tuple(float(s) for s in np.geomspace(min(every), max(every), TRAINING_SLEWS))
+    return tuple(float(s) for s in np.geomspace(min(every) / TRAINING_SLEW_MARGIN, max(every), TRAINING_SLEWS))
 
 
 def training_loads(shipped: tuple[ShippedCorner, ...], cell: str) -> tuple[float, ...]:

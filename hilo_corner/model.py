@@ -12,7 +12,7 @@ from hilo_corner.files import write_atomic
 from hilo_corner.fit.logical_effort import BLEND_HALF_WIDTH, PULLING_DEVICE, REGIONS, RegionFit
 from hilo_corner.fit.regions import RegionBoundaries
 from hilo_corner.fit.tables import TableFit, TrainingGrid, resample
-from hilo_corner.grids import CornerGrid, ShippedCorner, corner_grid, slew_stretch
+from hilo_corner.grids import CornerGrid, ShippedCorner, corner_grid, training_stretch
 from hilo_corner.measure.devices import OnCurrents, ThresholdFit
 from hilo_corner.sample import Condition
 from hilo_corner.serial import from_plain
@@ -81,7 +81,7 @@ class ArcModel:
     related_pin: str
     output_pin: str
     timing_sense: str
-    input_transitions: tuple[float, ...]  # training index_1, normalised: times the corner's stretch in seconds
+    input_transitions: tuple[float, ...]  # training index_1, normalised: times LibraryModel.stretch in seconds
     loads: tuple[float, ...]  # training index_2, farads
     rise: EdgeModel
     fall: EdgeModel
@@ -131,7 +131,8 @@ class LibraryModel:
         )
 
     def stretch(self, condition: Condition) -> float:
-        return slew_stretch(self.on_currents, self.shipped, condition)
+        """The training grid's stretch at (V, T): its input transitions times this are seconds there."""
+        return training_stretch(self.on_currents, self.shipped, condition)
 
     def corner_grid(self, condition: Condition) -> CornerGrid:
         return corner_grid(self.on_currents, self.shipped, condition)
@@ -140,9 +141,27 @@ class LibraryModel:
         """The arc edge's modelled delay D at (V, T): what its tables are carried relative to."""
         return arc.edge(kind).delay(condition.vdd, condition.temperature, self.thresholds, self.boundaries)
 
+    def carrying_delay(self, arc: ArcModel, kind: str, condition: Condition) -> float:
+        """What a table is carried relative to at (V, T): inside the grid, the model's delays at the grid nodes
+        joined in log by the grid's splines; outside it, the model's own delay relative to the grid's edge.
+
+        The three region forms meet with steps of up to 3.6x at their boundaries (GAPS.md G3), and the model
+        between two nodes across a step errs by as much; its node values, joined like the residual, do not.
+        Inside the grid the product is then the measured log-spline itself; the model still carries every
+        corner past the grid's edge.
+        """
+        edge = arc.edge(kind)
+        nodes = [[edge.delay(v, t, self.thresholds, self.boundaries) for t in self.grid.temperature] for v in self.grid.vdd]
+        (v_low, v_high), (t_low, t_high) = self.vdd_range, self.temperature_range
+        inside = Condition(min(max(condition.vdd, v_low), v_high), min(max(condition.temperature, t_low), t_high))
+        joined = math.exp(float(self.grid.at(np.log(nodes), inside.vdd, inside.temperature)))
+        if inside == condition:
+            return joined
+        return joined * self.delay(arc, kind, condition) / self.delay(arc, kind, inside)
+
     def training_table(self, arc: ArcModel, kind: str, condition: Condition) -> tuple[tuple[float, ...], tuple[float, ...], np.ndarray]:
         """(index_1 s, index_2 F, values s) of the arc's `kind` table at (V, T) on its training grid."""
-        values = arc.tables[kind].at(self.grid, condition.vdd, condition.temperature, self.delay(arc, kind, condition))
+        values = arc.tables[kind].at(self.grid, condition.vdd, condition.temperature, self.carrying_delay(arc, kind, condition))
         stretch = self.stretch(condition)
         return tuple(s * stretch for s in arc.input_transitions), arc.loads, values
 

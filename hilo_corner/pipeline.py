@@ -13,7 +13,7 @@ from hilo_corner.files import exclusive, write_atomic
 from hilo_corner.fit.cells import check_references, fit_arc, reference_taus
 from hilo_corner.fit.regions import region_boundaries
 from hilo_corner.fit.tables import TrainingGrid
-from hilo_corner.grids import ShippedCorner, read_shipped_corners, slew_stretch
+from hilo_corner.grids import ShippedCorner, read_shipped_corners, training_stretch
 from hilo_corner.kit import Kit, LibertyHeader, find_kit, read_liberty_header
 from hilo_corner.measure.arcs import ArcMeasurement, ArcSpec, arc_specs, measure_arcs
 from hilo_corner.measure.devices import OnCurrents, ThresholdFit, measure_on_currents, measure_thresholds
@@ -115,7 +115,7 @@ def _characterise(sample: Sample, kit: Kit, header: LibertyHeader, build: BuildP
     specs = arc_specs(header, sample.cells, netlists, shipped)
     measurements = measure_arcs(
         models, header, specs, [kit_netlist, *extra_netlists], sample.all_conditions, on_currents,
-        lambda condition: slew_stretch(on_currents, shipped, condition), settings, stats,
+        lambda condition: training_stretch(on_currents, shipped, condition), settings, stats,
     )
     save_measurements(build.measurements, measurements)
     write_atomic(build.simulations, json.dumps(stats.__dict__))

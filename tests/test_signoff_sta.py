@@ -90,10 +90,11 @@ def test_decoder_maps_and_reads_with_sdf(corner: str, model, mapped, tmp_path):
     assert result.warnings == [] and result.errors == [], result.output
     cell_arcs = re.search(r"^cell arcs\s+(\d+)\s+(\d+)\s+(\d+)", result.output, re.M)
     assert cell_arcs and int(cell_arcs[1]) == int(cell_arcs[2]) == len(paths) and int(cell_arcs[3]) == 0
-    # With the SDF read, OpenSTA's edge delays are ours to its 1 fs print resolution.
+    # With the SDF read, OpenSTA's edge delays are ours to its 1 fs print resolution, or to the single-precision
+    # float it keeps delays in, whichever is coarser (3e-8 relative at the 0.5 ms delays of 0.43 V).
     edges = result.edges()
     for p in paths:
-        assert edges[(f"{p.instance}/{p.input_pin}", f"{p.instance}/{p.output_pin}")] == pytest.approx((p.rise, p.fall), abs=1e-15)
+        assert edges[(f"{p.instance}/{p.input_pin}", f"{p.instance}/{p.output_pin}")] == pytest.approx((p.rise, p.fall), rel=float(np.finfo(np.float32).eps), abs=1e-15)
 
 
 # (c) our SDF numbers against OpenSTA's own Liberty lookup for the same instances and boundary.

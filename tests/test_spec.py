@@ -187,7 +187,7 @@ def test_temperature_range_gate(temperature, inside):
 
 @pytest.mark.parametrize("temperature", [-40.01, -40.0, 125.0, 125.01])
 def test_model_refuses_exactly_the_temperatures_outside_the_range(build, temperature):
-    corner = Condition(build.model.reference.vdd, temperature)
+    corner = Condition(build.sample.reference.vdd, temperature)
     if temperature_in_range(temperature):
         assert build.model.check_range(corner, extrapolate=False) is False
     else:
@@ -233,7 +233,8 @@ def with_entry(written: WrittenLibrary, entry: EntryError, value: float) -> Writ
 
 def test_a_real_entry_moved_across_its_bound_flips_the_unseen_check(build):
     """The worst entry at the first unseen corner, moved on the side it already errs to just inside its
-    allowance and then just outside: the unseen-point check passes, then fails on that entry alone."""
+    allowance and then just outside: the unseen-point check passes it, then fails it, and no other entry's
+    verdict moves (others may fail already while GAPS.md G2 holds)."""
     corner = build.sample.unseen[0]
     path = build.merged_liberty(corner)
     written = read_written(path)
@@ -245,7 +246,9 @@ def test_a_real_entry_moved_across_its_bound_flips_the_unseen_check(build):
     def failing(factor: float) -> list[tuple]:
         moved = with_entry(written, entry, entry.reference + side * factor * allowance)
         figure = UnseenFigure(corner, entry_errors(moved, measured), [])
-        return [(e.cell, e.related_pin, e.kind, e.index) for e in figure.failing]
+        return {(e.cell, e.related_pin, e.kind, e.index) for e in figure.failing}
 
-    assert failing(0.999) == []
-    assert failing(1.001) == [(entry.cell, entry.related_pin, entry.kind, entry.index)]
+    moved = (entry.cell, entry.related_pin, entry.kind, entry.index)
+    others = failing(0.0) - {moved}
+    assert failing(0.999) == others
+    assert failing(1.001) == others | {moved}

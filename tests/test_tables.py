@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from hilo_corner.fit.tables import TableFit, TrainingGrid, fit_table, residual_share, resample
+from hilo_corner.fit.tables import TableFit, TrainingGrid, fit_table, resample
 
 GRID = TrainingGrid((1.5, 1.65, 1.8, 1.95), (-40.0, 15.0, 70.0, 125.0))
 
@@ -48,18 +48,17 @@ def test_a_fixed_multiple_of_d_is_a_constant_logarithm():
     residual = np.array(fit.residual)
     assert np.allclose(residual[0, 0], np.log(2.5), rtol=0, atol=1e-14)
     assert np.allclose(residual[0, 1], np.log(0.25), rtol=0, atol=1e-14)
-    assert residual_share(fit) == pytest.approx(0.0, abs=1e-14)
     assert fit.at(GRID, 1.72, 33.0, delay(1.72, 33.0)) == pytest.approx(np.array([[2.5, 0.25]]) * delay(1.72, 33.0), rel=1e-12)
 
 
 def test_residual_is_exact_at_nodes():
-    fit = fitted([[lambda v, t: delay(v, t) * log_cubic(v, t), slow_input]])
+    fit = fitted([[lambda v, t: delay(v, t) * log_cubic(v, t)], [slow_input]])
     for vdd in GRID.vdd:
         for temperature in GRID.temperature:
             d = delay(vdd, temperature)
-            row = fit.at(GRID, vdd, temperature, d)[0]
-            assert row[0] == pytest.approx(d * log_cubic(vdd, temperature), rel=1e-12)
-            assert row[1] == pytest.approx(slow_input(vdd, temperature), rel=1e-12, abs=1e-24)
+            column = fit.at(GRID, vdd, temperature, d)[:, 0]
+            assert column[0] == pytest.approx(d * log_cubic(vdd, temperature), rel=1e-12)
+            assert column[1] == pytest.approx(slow_input(vdd, temperature), rel=1e-12, abs=1e-24)
 
 
 def test_cubic_splines_reproduce_a_log_cubic_ratio_between_nodes():
@@ -79,26 +78,32 @@ def test_a_smooth_ratio_is_close_between_nodes():
         assert fit.at(GRID, vdd, temperature, d)[0, 0] == pytest.approx(smooth(vdd, temperature), rel=2e-4)
 
 
-def test_an_entry_that_changes_sign_carries_the_plain_ratio():
-    fit = fitted([[slow_input, delay]])
+def test_an_entry_that_changes_sign_carries_the_plain_ratio_to_its_fastest_input_entry():
+    fastest = lambda v, t: 1.5 * delay(v, t)  # noqa: E731
+    fit = fitted([[fastest], [slow_input]])
     values = on_grid(slow_input)
     assert values.min() < 0 < values.max()  # the case itself: a sign change over the grid
-    assert fit.logarithmic == ((False, True),)
-    assert np.allclose(np.array(fit.residual)[0, 0], values / on_grid(delay), rtol=1e-14, atol=0)
+    assert fit.logarithmic == ((True,), (False,))
+    assert np.allclose(np.array(fit.residual)[1, 0], values / on_grid(fastest), rtol=1e-14, atol=0)
     # the plain ratio q is joined by the same splines: q cubic in V and T is reproduced between nodes
     cubic_q = lambda v, t: 0.3 - 0.8 * (v - 1.7) ** 3 + 1e-7 * t**3 - 0.01 * t  # noqa: E731
-    q_fit = fitted([[lambda v, t: delay(v, t) * cubic_q(v, t)]])
+    q_fit = fitted([[fastest], [lambda v, t: fastest(v, t) * cubic_q(v, t)]])
     assert on_grid(cubic_q).min() < 0 < on_grid(cubic_q).max()
-    assert q_fit.logarithmic == ((False,),)
+    assert q_fit.logarithmic == ((True,), (False,))
     for vdd, temperature in ((1.56, -31.0), (1.7, 33.0)):
         d = delay(vdd, temperature)
-        assert q_fit.at(GRID, vdd, temperature, d)[0, 0] == pytest.approx(d * cubic_q(vdd, temperature), rel=1e-10)
+        assert q_fit.at(GRID, vdd, temperature, d)[1, 0] == pytest.approx(fastest(vdd, temperature) * cubic_q(vdd, temperature), rel=1e-10)
+
+
+def test_a_fastest_input_entry_that_changes_sign_is_refused():
+    with pytest.raises(ValueError, match="fastest-input entry"):
+        fitted([[slow_input], [delay]])
 
 
 def test_residual_is_held_at_the_grid_edge_outside_it():
-    fit = fitted([[lambda v, t: delay(v, t) * log_cubic(v, t), slow_input]])
-    edge = fit.at(GRID, 1.5, -40.0, delay(1.5, -40.0))[0] / delay(1.5, -40.0)
-    beyond = fit.at(GRID, 1.3, -55.0, delay(1.3, -55.0))[0] / delay(1.3, -55.0)
+    fit = fitted([[lambda v, t: delay(v, t) * log_cubic(v, t)], [slow_input]])
+    edge = fit.at(GRID, 1.5, -40.0, delay(1.5, -40.0))[:, 0] / delay(1.5, -40.0)
+    beyond = fit.at(GRID, 1.3, -55.0, delay(1.3, -55.0))[:, 0] / delay(1.3, -55.0)
     # only D moves past the grid: the ratio to it stays the edge node's
     assert beyond == pytest.approx(edge, rel=1e-12)
     assert edge[0] == pytest.approx(log_cubic(1.5, -40.0), rel=1e-12)
@@ -117,7 +122,8 @@ LOADS = (0.5e-15, 2e-15, 8e-15, 30e-15, 120e-15)
 
 
 def affine(slew, load):
-    return 15e-12 + 0.4 * slew + 3.5e3 * load
+    """Affine in ln(input transition) and in load: the measures the resampling interpolates in."""
+    return 15e-12 + 40e-12 * np.log(slew / 1e-11) + 3.5e3 * load
 
 
 def test_resample_reproduces_an_affine_table_exactly():
@@ -126,6 +132,14 @@ def test_resample_reproduces_an_affine_table_exactly():
     out = resample(values, SLEWS, LOADS, new_slews, new_loads)
     assert out.shape == (4, 3)
     assert out == pytest.approx(affine(*np.meshgrid(new_slews, new_loads, indexing="ij")), rel=1e-12)
+
+
+def test_resample_does_not_overshoot_between_far_apart_loads():
+    """Flat at small loads, steep at the last: a not-a-knot spline swings past its neighbours there."""
+    values = np.array([[5e-12, 5e-12, 5.1e-12, 6e-12, 2e-11, 2.4e-9, 7.7e-9]] * len(SLEWS))[:, : len(LOADS)]
+    between = np.sqrt(np.array(LOADS[:-1]) * np.array(LOADS[1:]))
+    out = resample(values, SLEWS, LOADS, np.array(SLEWS), between)
+    assert np.all(out >= np.minimum(values[:, :-1], values[:, 1:])) and np.all(out <= np.maximum(values[:, :-1], values[:, 1:]))
 
 
 def test_resample_accepts_rounding_at_the_edges_only():

@@ -1,25 +1,27 @@
 """NLDM tables at any (V, T): the arc's modelled delay times what the model leaves out, carried relatively.
 
 entry(V, T) = D(V, T) * exp(r(V, T))     (r = ln(measured / D); entries positive at every node)
-entry(V, T) = D(V, T) * q(V, T)          (q = measured / D; an entry that is zero or negative somewhere)
+entry(V, T) = entry_0j(V, T) * q(V, T)   (q = measured / measured_0j; an entry zero or negative somewhere)
 
 D is the arc edge's three-region logical-effort delay (rise tables: the pull-up's, fall tables: the
 pull-down's). Delays span eight decades over 0.40..1.95 V, so what the model leaves out is carried as a
 ratio, not added in seconds: r (or q) is measured at each training node, all from our runs, and joined by
 not-a-knot cubic splines in V and in T. Outside the grid r is held at its edge and only D extrapolates.
-Slow-input delays change sign across the grid at high supply: those entries cannot take a logarithm and
-carry the plain ratio q instead.
+Slow-input delays change sign across the grid: those entries cannot take a logarithm and carry the plain
+ratio q to the same table's fastest-input entry at the same load (always positive, carried in log) instead;
+a ratio to D itself inherits every step D takes between nodes.
 
 A corner's own index grids differ from the training grids (grids.py), so the table at (V, T) on the training
-grid is resampled by not-a-knot cubic splines in input transition and load, both in linear measure: delay
-and transition are close to affine in either, which a cubic reproduces almost exactly.
+grid is resampled by monotone cubics (PCHIP): in ln(input transition), where the grid is geometric, and in
+load itself, where delay and transition are close to affine. On the unseen points' written grids this beat
+not-a-knot splines in either measure, which overshot between far-apart loads (8.5x the allowance at 1.6 V).
 """
 from __future__ import annotations
 
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.interpolate import make_interp_spline
+from scipy.interpolate import PchipInterpolator, make_interp_spline
 
 SPLINE_DEGREE = 3
 # A requested index may overshoot the training grid by rounding only (stretched slews are products of floats).
@@ -66,15 +68,20 @@ class TableFit:
 
     def at(self, grid: TrainingGrid, vdd: float, temperature: float, delay: float) -> np.ndarray:
         carried = grid.at(np.array(self.residual), vdd, temperature)
-        return delay * np.where(np.array(self.logarithmic), np.exp(carried), carried)
+        logarithmic = np.array(self.logarithmic)
+        values = delay * np.exp(np.where(logarithmic, carried, 0.0))
+        return np.where(logarithmic, values, values[0][None, :] * carried)
 
 
 def fit_table(measured: np.ndarray, delay: np.ndarray) -> TableFit:
     """measured: [vdd][temperature][index_1][index_2] on the grid; delay: the modelled D on the grid nodes."""
-    ratio = measured / delay[:, :, None, None]
-    logarithmic = np.all(ratio > 0, axis=(0, 1))
+    logarithmic = np.all(measured > 0, axis=(0, 1))
+    if not logarithmic[0].all():
+        raise ValueError("a fastest-input entry is not positive at every node: the sign-changing entries have no base")
     with np.errstate(invalid="ignore", divide="ignore"):
-        residual = np.where(logarithmic, np.log(np.abs(ratio)), ratio)
+        residual = np.where(
+            logarithmic, np.log(np.abs(measured / delay[:, :, None, None])), measured / measured[:, :, :1, :]
+        )
     return TableFit(_nested(logarithmic), _nested(np.moveaxis(residual, (0, 1), (2, 3))))
 
 
@@ -83,18 +90,12 @@ def _nested(array: np.ndarray):
 
 
 def resample(values: np.ndarray, slews: tuple[float, ...], loads: tuple[float, ...], new_slews, new_loads) -> np.ndarray:
-    """A table on (slews, loads) at other indices inside them, by cubic splines along each axis."""
+    """A table on (slews, loads) at other indices inside them, by monotone cubics along each axis."""
     for name, axis, wanted in (("input transition", slews, new_slews), ("load", loads, new_loads)):
         low, high = axis[0] * (1 - INDEX_ROUNDING), axis[-1] * (1 + INDEX_ROUNDING)
         outside = [x for x in wanted if not low <= x <= high]
         if outside:
             raise ValueError(f"{name} {outside[0]:.4g} outside the training grid {axis[0]:.4g}..{axis[-1]:.4g}")
-    along_slew = make_interp_spline(np.array(slews), values, k=SPLINE_DEGREE)(np.clip(new_slews, slews[0], slews[-1]))
-    along_load = make_interp_spline(np.array(loads), along_slew.T, k=SPLINE_DEGREE)(np.clip(new_loads, loads[0], loads[-1]))
+    along_slew = PchipInterpolator(np.log(slews), values)(np.log(np.clip(new_slews, slews[0], slews[-1])))
+    along_load = PchipInterpolator(np.array(loads), along_slew.T)(np.clip(new_loads, loads[0], loads[-1]))
     return along_load.T
-
-
-def residual_share(fit: TableFit) -> float:
-    """How far what the model leaves out moves over the grid: median over entries of the spread of r (or q)."""
-    residual = np.array(fit.residual)
-    return float(np.median(np.ptp(residual, axis=(2, 3))))

@@ -6,6 +6,7 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.interpolate import make_interp_spline
 
 from hilo_corner.kit import ModelCorner
 from hilo_corner.spice.decks import Circuit, Point
@@ -109,15 +110,15 @@ class OnCurrents:
     current: dict[str, tuple[tuple[float, ...], ...]]
 
     def at(self, label: str, vdd: float, temperature: float) -> float:
-        """Interpolated linearly in V and T on ln I (currents span eight decades), held at the sweep's edges."""
+        """On ln I (currents span eight decades): linear in V on the 10 mV sweep, a not-a-knot cubic in T through
+        the sweep temperatures (linear pieces left kinks at each of them in every stretched index grid, which
+        interpolated badly across them), held at the sweep's edges."""
         table = np.log(np.array(self.current[label]))
         v = float(np.clip(vdd, self.supplies[0], self.supplies[-1]))
         t = float(np.clip(temperature, self.temperatures[0], self.temperatures[-1]))
         by_temperature = np.array([np.interp(v, self.supplies, row) for row in table])
-        return float(np.exp(np.interp(t, self.temperatures, by_temperature)))
-
-    def weakest(self, vdd: float, temperature: float) -> float:
-        return min(self.at(d.label, vdd, temperature) for d in DEVICES)
+        degree = min(3, len(self.temperatures) - 1)
+        return float(np.exp(make_interp_spline(self.temperatures, by_temperature, k=degree)(t)))
 
     def switching_time(self, vdd: float, temperature: float, capacitance: float) -> float:
         """C*V/I of the inverter's devices: the time scale of a gate's output edge, rise and fall averaged."""

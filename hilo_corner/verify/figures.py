@@ -338,5 +338,5 @@ def path_figures(build: Build, workers: int) -> list[PathResult]:
     settings = RunSettings(build.paths.root.resolve(), kit.spinit, workers)
     libraries = {corner: build.merged_liberty(corner) for corner in build.sample.corners}
     # the input edge keeps its place in each corner's index grid: 50 ps where the grid is the shipped one
-    cases = {c: dataclasses.replace(CHAIN, input_transition=CHAIN.input_transition * build.model.stretch(c)) for c in libraries}
+    cases = {c: dataclasses.replace(CHAIN, input_transition=CHAIN.input_transition * build.model.corner_grid(c).stretch) for c in libraries}
     return check_paths(kit, build.sample.process, header, cases, libraries, build.model.on_currents, settings, RunStats())

@@ -11,6 +11,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from hilo_corner.fit.tables import resample
 from hilo_corner.model import ArcModel, LibraryModel
 from hilo_corner.sample import Condition
 
@@ -30,15 +31,7 @@ class WrittenTable:
     values: np.ndarray
 
 
-def checked_table(model: LibraryModel, cell: str, arc: ArcModel, kind: str, corner: Condition) -> WrittenTable:
-    """The arc's `kind` table at the corner on the corner's own index grids (grids.py); refuses nan/inf
-    anywhere, and a transition that is not positive.
-
-    Delays may be negative: a slow input switches the gate mid-ramp, before its own 50 % point.
-    """
-    index_1, index_2 = model.written_indices(arc, corner)
-    values = model.table(arc, kind, corner, index_1, index_2)
-    where = f"{cell} pin {arc.output_pin} (related pin {arc.related_pin}) {kind} at {corner.name}"
+def _refuse_unwritable(values: np.ndarray, kind: str, where: str) -> None:
     bad = np.argwhere(~np.isfinite(values))
     if bad.size:
         raise UnwritableValueError(f"{where}: non-finite value {values[tuple(bad[0])]} at entry {tuple(int(i) for i in bad[0])}")
@@ -46,6 +39,30 @@ def checked_table(model: LibraryModel, cell: str, arc: ArcModel, kind: str, corn
         bad = np.argwhere(values <= 0)
         if bad.size:
             raise UnwritableValueError(f"{where}: non-positive transition {values[tuple(bad[0])]:.4g} s at entry {tuple(int(i) for i in bad[0])}")
+
+
+def _where(cell: str, arc: ArcModel, kind: str, corner: Condition) -> str:
+    return f"{cell} pin {arc.output_pin} (related pin {arc.related_pin}) {kind} at {corner.name}"
+
+
+def checked_training_table(model: LibraryModel, cell: str, arc: ArcModel, kind: str, corner: Condition) -> WrittenTable:
+    """The arc's `kind` table at the corner on its training grid, checked before anything is read from it
+    (a spline through a nan would fail without naming the cell, pin and table)."""
+    index_1, index_2, values = model.training_table(arc, kind, corner)
+    _refuse_unwritable(values, kind, _where(cell, arc, kind, corner))
+    return WrittenTable(index_1, index_2, values)
+
+
+def checked_table(model: LibraryModel, cell: str, arc: ArcModel, kind: str, corner: Condition) -> WrittenTable:
+    """The arc's `kind` table at the corner on the corner's own index grids (grids.py); refuses nan/inf
+    anywhere, and a transition that is not positive.
+
+    Delays may be negative: a slow input switches the gate mid-ramp, before its own 50 % point.
+    """
+    training = checked_training_table(model, cell, arc, kind, corner)
+    index_1, index_2 = model.written_indices(arc, corner)
+    values = resample(training.values, training.index_1, training.index_2, index_1, index_2)
+    _refuse_unwritable(values, kind, _where(cell, arc, kind, corner))
     return WrittenTable(index_1, index_2, values)
 
 

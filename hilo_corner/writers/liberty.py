@@ -14,7 +14,15 @@ from hilo_corner.kit import LibertyHeader, group_text
 from hilo_corner.measure.arcs import TABLE_KINDS
 from hilo_corner.model import ArcModel, LibraryModel
 from hilo_corner.sample import Condition
-from hilo_corner.writers import EXTRAPOLATION_NOTE, TRANSITION_KINDS, WrittenTable, checked_capacitance, checked_table
+from hilo_corner.fit.tables import resample
+from hilo_corner.writers import (
+    EXTRAPOLATION_NOTE,
+    TRANSITION_KINDS,
+    WrittenTable,
+    checked_capacitance,
+    checked_table,
+    checked_training_table,
+)
 
 TEMPLATE_NAME = "del_1_7_7"
 # In the library name too: a timer's report shows the name, never the file's comments.
@@ -65,7 +73,7 @@ def _table_view(kind: str, table: WrittenTable, units: Units) -> dict:
     }
 
 
-def max_capacitance(model: LibraryModel, arcs: list[ArcModel], corner: Condition) -> float:
+def max_capacitance(model: LibraryModel, cell: str, arcs: list[ArcModel], corner: Condition) -> float:
     """The load at which the output transition first reaches the corner's max_transition (the last index_1),
     over every arc, edge and written input transition of the pin; the largest training load if it never does."""
     loads = np.geomspace(arcs[0].loads[0], arcs[0].loads[-1], MAX_CAPACITANCE_POINTS)
@@ -73,7 +81,8 @@ def max_capacitance(model: LibraryModel, arcs: list[ArcModel], corner: Condition
     for arc in arcs:
         index_1, _ = model.written_indices(arc, corner)
         for kind in TRANSITION_KINDS:
-            values = model.table(arc, kind, corner, index_1, loads)
+            training = checked_training_table(model, cell, arc, kind, corner)
+            values = resample(training.values, training.index_1, training.index_2, index_1, loads)
             for row in values:
                 over = np.flatnonzero(row >= index_1[-1])
                 if over.size and over[0] > 0:
@@ -109,7 +118,7 @@ def render_liberty(
             outputs.append({
                 "name": out_pin,
                 "function": liberty_function(function),
-                "max_capacitance": f"{max_capacitance(model, arcs, corner) / units.capacitance:.7g}",
+                "max_capacitance": f"{max_capacitance(model, name, arcs, corner) / units.capacitance:.7g}",
                 "arcs": [
                     {
                         "related_pin": arc.related_pin,
