@@ -14,7 +14,7 @@ transition, in the same stretched (normalised) time, and index_2 over every ship
 from __future__ import annotations
 
 import re
-from decimal import ROUND_HALF_EVEN
+from decimal import ROUND_CEILING, ROUND_FLOOR
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -97,9 +97,8 @@ def delay_ratio(on_currents: OnCurrents, condition: Condition, reference: Condit
     )
 
 
-def _rounded(stretch: float) -> float:
-    # a stretch enters every deck below the shipped supplies: 3 digits, so a float's last bit cannot miss the cache
-    return round_significant(stretch, ROUND_HALF_EVEN)
+# A stretch enters every deck below the shipped supplies: 3 digits, so a float's last bit cannot miss the cache.
+# The written one rounds up and the training one down, so the written grids stay inside the training grids.
 
 
 def slew_stretch(on_currents: OnCurrents, shipped: tuple[ShippedCorner, ...], condition: Condition) -> float:
@@ -108,7 +107,7 @@ def slew_stretch(on_currents: OnCurrents, shipped: tuple[ShippedCorner, ...], co
     floor = lowest_supply(shipped)
     if condition.vdd >= floor:
         return 1.0
-    return _rounded(max(1.0, delay_ratio(on_currents, condition, Condition(floor, condition.temperature))))
+    return round_significant(max(1.0, delay_ratio(on_currents, condition, Condition(floor, condition.temperature))), ROUND_CEILING)
 
 
 def training_stretch(on_currents: OnCurrents, shipped: tuple[ShippedCorner, ...], condition: Condition) -> float:
@@ -117,7 +116,7 @@ def training_stretch(on_currents: OnCurrents, shipped: tuple[ShippedCorner, ...]
     interpolate badly across it (up to 4x the unseen-point allowance at 1.28 V); the smooth one is at most
     2^(1/p) above it, which TRAINING_SLEW_MARGIN leaves room for."""
     ratio = delay_ratio(on_currents, condition, Condition(lowest_supply(shipped), condition.temperature))
-    return _rounded((1.0 + ratio**SMOOTH_MAXIMUM_POWER) ** (1.0 / SMOOTH_MAXIMUM_POWER))
+    return round_significant((1.0 + ratio**SMOOTH_MAXIMUM_POWER) ** (1.0 / SMOOTH_MAXIMUM_POWER), ROUND_FLOOR)
 
 
 def nearest_shipped(shipped: tuple[ShippedCorner, ...], condition: Condition) -> ShippedCorner:
