@@ -5,7 +5,7 @@ import itertools
 import re
 from dataclasses import dataclass
 
-# Liberty precedence, loosest first: OR (+ |), XOR (^), AND (* & or a space), NOT (! prefix, ' postfix).
+# Liberty precedence, loosest first: OR (+ |), AND (* & or a space), XOR (^), NOT (! prefix, ' postfix).
 _TOKEN = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_\[\]]*|[01]|[()!'^*&|+])")
 
 
@@ -74,19 +74,19 @@ class _Parser:
         return args[0] if len(args) == 1 else Expr(op, tuple(args))
 
     def orexpr(self) -> Expr:
-        return self.binary("or", {"+", "|"}, self.xorexpr)
-
-    def xorexpr(self) -> Expr:
-        return self.binary("xor", {"^"}, self.andexpr)
+        return self.binary("or", {"+", "|"}, self.andexpr)
 
     def andexpr(self) -> Expr:
-        args = [self.unary()]
+        args = [self.xorexpr()]
         # A space between two operands is an AND in Liberty, so an operand start continues the product.
         while self.peek() in {"*", "&"} or self._starts_operand():
             if self.peek() in {"*", "&"}:
                 self.take()
-            args.append(self.unary())
+            args.append(self.xorexpr())
         return args[0] if len(args) == 1 else Expr("and", tuple(args))
+
+    def xorexpr(self) -> Expr:
+        return self.binary("xor", {"^"}, self.unary)
 
     def _starts_operand(self) -> bool:
         token = self.peek()
@@ -124,3 +124,14 @@ def parse_function(text: str) -> Expr:
 def truth_table(expr: Expr, pins: tuple[str, ...]) -> tuple[bool, ...]:
     """Outputs for every input combination, pins[0] the most significant; compares functions by value."""
     return tuple(expr.evaluate(dict(zip(pins, bits))) for bits in itertools.product((False, True), repeat=len(pins)))
+
+
+def sensitising_inputs(function: str, inputs: tuple[str, ...], related_pin: str) -> dict[str, bool]:
+    """The first values of the other inputs (all high first) under which the output follows `related_pin`."""
+    expr = parse_function(function)
+    others = [p for p in inputs if p != related_pin]
+    for combo in itertools.product((True, False), repeat=len(others)):
+        side = dict(zip(others, combo))
+        if expr.evaluate({**side, related_pin: True}) != expr.evaluate({**side, related_pin: False}):
+            return side
+    raise ValueError(f"{related_pin} never changes the output of {function!r}")

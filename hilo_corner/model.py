@@ -4,6 +4,7 @@ from __future__ import annotations
 import json
 import math
 from dataclasses import asdict, dataclass, field
+from functools import cached_property
 from pathlib import Path
 
 import numpy as np
@@ -150,14 +151,23 @@ class LibraryModel:
         Inside the grid the product is then the measured log-spline itself; the model still carries every
         corner past the grid's edge.
         """
-        edge = arc.edge(kind)
-        nodes = [[edge.delay(v, t, self.thresholds, self.boundaries) for t in self.grid.temperature] for v in self.grid.vdd]
         (v_low, v_high), (t_low, t_high) = self.vdd_range, self.temperature_range
         inside = Condition(min(max(condition.vdd, v_low), v_high), min(max(condition.temperature, t_low), t_high))
-        joined = math.exp(float(self.grid.at(np.log(nodes), inside.vdd, inside.temperature)))
+        nodes = self._node_log_delays[arc.label, PULLING_DEVICE[kind]]
+        joined = math.exp(float(self.grid.at(nodes, inside.vdd, inside.temperature)))
         if inside == condition:
             return joined
         return joined * self.delay(arc, kind, condition) / self.delay(arc, kind, inside)
+
+    @cached_property
+    def _node_log_delays(self) -> dict[tuple[str, str], np.ndarray]:
+        """ln D at every grid node per (arc, pulling device): every table of the corner reads them."""
+        return {
+            (arc.label, edge.device): np.log([
+                [edge.delay(v, t, self.thresholds, self.boundaries) for t in self.grid.temperature] for v in self.grid.vdd
+            ])
+            for cell in self.cells.values() for arc in cell.arcs for edge in (arc.rise, arc.fall)
+        }
 
     def training_table(self, arc: ArcModel, kind: str, condition: Condition) -> tuple[tuple[float, ...], tuple[float, ...], np.ndarray]:
         """(index_1 s, index_2 F, values s) of the arc's `kind` table at (V, T) on its training grid."""

@@ -15,7 +15,7 @@ from hilo_corner.measure.devices import CRITERION_CURRENT_PER_SQUARE, DEVICES, D
 from hilo_corner.measure.pn_ratio import measure_pn_ratio
 from hilo_corner.netlist import parse_netlist
 from hilo_corner.sample import Sample
-from hilo_corner.spice.runner import RunSettings, RunStats
+from hilo_corner.spice.runner import RunStats
 from hilo_corner.verify.figures import (
     NEAR_REGION_EDGE,
     CHAIN,
@@ -113,7 +113,7 @@ def _boundaries(build: Build) -> list[str]:
 
 def _pn_ratio(build: Build) -> list[str]:
     kit = find_kit(build.sample.kit)
-    settings = RunSettings(build.paths.root.resolve(), kit.spinit, os.cpu_count() or 1)
+    settings = build.settings(os.cpu_count() or 1)
     study = measure_pn_ratio(
         kit.models(build.sample.process), kit.cell_netlist(build.sample.library), build.model.on_currents,
         build.sample.references, settings, RunStats(),
@@ -199,8 +199,7 @@ def _tables() -> list[str]:
 
 
 def _inversion(build: Build) -> list[str]:
-    kit = find_kit(build.sample.kit)
-    settings = RunSettings(build.paths.root.resolve(), kit.spinit, os.cpu_count() or 1)
+    settings = build.settings(os.cpu_count() or 1)
     rows = inversion_rows(build.model, build.sample, settings, RunStats())
     return [
         "## 5. Temperature-inversion supply per arc and edge",

@@ -16,7 +16,7 @@ import pytest
 from hilo_corner.charter import entry_score
 from hilo_corner.grids import read_shipped_corners
 from hilo_corner.kit import find_kit, read_liberty_header
-from hilo_corner.measure.arcs import TABLE_KINDS, arc_circuit, arc_points, arc_specs
+from hilo_corner.measure.arcs import TABLE_KINDS, arc_circuit, arc_points, arc_specs, arc_windows
 from hilo_corner.measure.devices import measure_on_currents
 from hilo_corner.sample import Condition
 from hilo_corner.spice.runner import RunSettings, RunStats, run_points
@@ -31,7 +31,7 @@ from hilo_corner.verify.bench import (
 )
 from hilo_corner.verify.compare import capacitance_errors, entry_errors
 from hilo_corner.verify.faults import flip_timing_sense, set_capacitance_unit, set_time_unit, swap_rise_fall
-from hilo_corner.verify.function import FunctionError, evaluator, sensitising_inputs
+from hilo_corner.logic import parse_function, sensitising_inputs
 from hilo_corner.verify.written import read_written
 from under_test import SAMPLE
 
@@ -61,13 +61,13 @@ WORKERS = min(2, len(os.sched_getaffinity(0)))
     ],
 )
 def test_function_evaluator_follows_liberty_precedence(function, values, expected):
-    assert evaluator(function)(values) is expected
+    assert parse_function(function).evaluate(values) is expected
 
 
 def test_side_inputs_sensitise_the_arc():
     assert sensitising_inputs("(!A) | (!B)", ("A", "B"), "A") == {"B": True}
     assert sensitising_inputs("(A & B) | C", ("A", "B", "C"), "A") == {"B": True, "C": False}
-    with pytest.raises(FunctionError, match="never changes"):
+    with pytest.raises(ValueError, match="never changes"):
         sensitising_inputs("A | !A", ("A",), "A")
 
 
@@ -168,7 +168,8 @@ def test_bench_agrees_with_the_characterisation_deck_on_a_two_input_cell(run_ben
     assert [s.related_pin for s in specs] == ["A", "B"]
     settings = RunSettings(build_dir.resolve(), kit.spinit, WORKERS)
     on_currents = measure_on_currents(models, SAMPLE.device_temperatures, settings, RunStats())  # windows only
-    points = arc_points(specs, Condition(measured.vdd, measured.temperature), header, on_currents, 1.0)
+    condition = Condition(measured.vdd, measured.temperature)
+    points = arc_points(specs, condition, arc_windows(specs, condition, header, on_currents, 1.0))
     direct = run_points(settings, arc_circuit(models, header, specs, [netlist]), [points[i * len(grid.index_2) + j] for i, j in ENTRIES], RunStats())
     compared = 0
     for spec in specs:

@@ -11,7 +11,7 @@ import pytest
 from hilo_corner.extract.magic import _rewrite, extract_with_parasitics, kit_ports
 from hilo_corner.grids import read_shipped_corners
 from hilo_corner.kit import Kit, find_kit, read_liberty_header
-from hilo_corner.measure.arcs import arc_circuit, arc_points, arc_specs, input_ramp
+from hilo_corner.measure.arcs import arc_circuit, arc_points, arc_windows, arc_specs, input_ramp
 from hilo_corner.measure.devices import OnCurrents, measure_on_currents, threshold_circuit
 from hilo_corner.measure.windows import round_significant
 from hilo_corner.sample import Condition
@@ -56,7 +56,8 @@ def on_currents(kit, build_dir) -> OnCurrents:
 def inv_bench(kit: Kit, header, corners, on_currents, netlist: Path) -> tuple[Circuit, list[Point]]:
     """inv_1's arc bench on `netlist`, with two of its 56 points at 1.8 V, 25 C (fast and slow input)."""
     specs = arc_specs(header, (INV,), {"inv_1": (netlist, INV)}, corners)
-    points = arc_points(specs, Condition(1.8, 25.0), header, on_currents, 1.0)
+    condition = Condition(1.8, 25.0)
+    points = arc_points(specs, condition, arc_windows(specs, condition, header, on_currents, 1.0))
     return arc_circuit(kit.models(PROCESS), header, specs, [netlist]), [points[0], points[len(points) // 2]]
 
 
@@ -201,8 +202,8 @@ def test_fit_last_bit_leaves_decks_unchanged(kit, header, corners, on_currents, 
     """The on-currents size the windows: their last bits must not reach a deck (the stretch is held equal here)."""
     specs = arc_specs(header, (INV,), {"inv_1": (kit.cell_netlist(LIBRARY), INV)}, corners)
     circuit = arc_circuit(kit.models(PROCESS), header, specs, [kit.cell_netlist(LIBRARY)])
-    points = arc_points(specs, condition, header, on_currents, stretch)
-    shifted = arc_points(specs, condition, header, last_bit(on_currents), stretch)
+    points = arc_points(specs, condition, arc_windows(specs, condition, header, on_currents, stretch))
+    shifted = arc_points(specs, condition, arc_windows(specs, condition, header, last_bit(on_currents), stretch))
     # the predicted output times did move ...
     assert on_currents.switching_time(condition.vdd, condition.temperature, 1e-14) != \
         last_bit(on_currents).switching_time(condition.vdd, condition.temperature, 1e-14)

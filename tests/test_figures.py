@@ -14,7 +14,7 @@ from under_test import SAMPLE
 from hilo_corner.kit import find_kit
 from hilo_corner.model import EXTRAPOLATION_MARGIN_VDD
 from hilo_corner.sample import Condition
-from hilo_corner.spice.runner import RunSettings, RunStats
+from hilo_corner.spice.runner import RunStats
 from hilo_corner.verify.inversion import inversion_rows
 from hilo_corner.verify.figures import (
     effort_figures,
@@ -169,8 +169,7 @@ def test_model_gives_a_delay_everywhere_in_range(build):
 def test_every_model_inversion_crossing_is_confirmed(build):
     """Each supply where the model's delay(125 C)/delay(-40 C) crosses 1 is confirmed by direct runs a step
     below and above it."""
-    kit = find_kit(build.sample.kit)
-    settings = RunSettings(build.paths.root.resolve(), kit.spinit, len(os.sched_getaffinity(0)))
+    settings = build.settings(len(os.sched_getaffinity(0)))
     rows = inversion_rows(build.model, build.sample, settings, RunStats())
     refuted = [(r.cell, r.related_pin, r.edge, r.entry, r.crossing) for r in rows if r.crossing is not None and r.confirmed is not True]
     assert refuted == []

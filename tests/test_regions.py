@@ -13,6 +13,7 @@ import pytest
 
 from hilo_corner.charter import TEMPERATURE_RANGE
 from hilo_corner.fit.cells import FitError, check_references
+from hilo_corner.serial import from_plain
 from hilo_corner.fit.regions import (
     MODERATE_STRONG_IC, REGIONS, WEAK_MODERATE_IC, RegionBoundaries, inversion_coefficient, ratio_at,
     region_boundaries, thermal_voltage,
@@ -122,7 +123,7 @@ def test_boundaries_continue_past_the_sweeps_for_extrapolated_corners(boundaries
 
 def test_boundaries_round_trip_through_json(boundaries):
     data = json.loads(json.dumps(dataclasses.asdict(boundaries)))
-    assert RegionBoundaries.from_dict(data) == boundaries
+    assert from_plain(RegionBoundaries, data) == boundaries
 
 
 def test_reference_points_lie_in_their_region_for_both_devices(boundaries, references, sample):

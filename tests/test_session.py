@@ -7,7 +7,7 @@ import pytest
 
 from hilo_corner.grids import read_shipped_corners, slew_stretch
 from hilo_corner.kit import find_kit, read_liberty_header
-from hilo_corner.measure.arcs import arc_circuit, arc_points, arc_specs
+from hilo_corner.measure.arcs import arc_circuit, arc_points, arc_windows, arc_specs
 from hilo_corner.measure.devices import measure_on_currents, threshold_circuit
 from hilo_corner.pipeline import short_name
 from hilo_corner.sample import Condition
@@ -64,7 +64,7 @@ def test_strong_inversion_point_runs_with_the_supplys_options(build_dir, sample)
     }
     stretch = slew_stretch(on_currents, shipped, condition)
     assert stretch == 1.0  # inside the shipped supplies
-    points = arc_points(specs, condition, header, on_currents, stretch)
+    points = arc_points(specs, condition, arc_windows(specs, condition, header, on_currents, stretch))
     slow, light = 3, 0  # 0.19 ns input, 0.5 fF
     point = points[slow * len(specs[0].loads) + light]
     assert specs[0].input_transitions[slow] == pytest.approx(0.193e-9, rel=0.01) and specs[0].loads[light] == 0.5e-15

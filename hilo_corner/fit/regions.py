@@ -40,7 +40,6 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from hilo_corner.charter import TEMPERATURE_RANGE
 from hilo_corner.measure.devices import DEVICES, OnCurrents
 from hilo_corner.sample import ZERO_KELVIN
 
@@ -119,7 +118,6 @@ class RegionBoundaries:
     devices: dict[str, DeviceRegions]
     weak_moderate_ic: float = WEAK_MODERATE_IC
     moderate_strong_ic: float = MODERATE_STRONG_IC
-    temperature_range: tuple[float, float] = TEMPERATURE_RANGE
 
     def boundaries(self, device: str, temperature: float) -> tuple[float, float]:
         return self._device(device).boundaries(temperature)
@@ -136,14 +134,6 @@ class RegionBoundaries:
             raise KeyError(f"no region boundaries for device '{device}': known {', '.join(self.devices)}")
         return self.devices[device]
 
-    @classmethod
-    def from_dict(cls, data: dict) -> RegionBoundaries:
-        """The inverse of dataclasses.asdict after a JSON round trip (lists back to tuples)."""
-        devices = {
-            label: DeviceRegions(**{k: tuple(v) if isinstance(v, list) else v for k, v in fields.items()})
-            for label, fields in data["devices"].items()
-        }
-        return cls(devices, data["weak_moderate_ic"], data["moderate_strong_ic"], tuple(data["temperature_range"]))
 
 
 def _poly(coefficients: tuple[float, ...], temperature: float) -> float:

@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from hilo_corner.kit import LibertyHeader, ModelCorner
+from hilo_corner.logic import sensitising_inputs
 from hilo_corner.grids import ShippedCorner, training_loads, training_slews
 from hilo_corner.measure.devices import OnCurrents
 from hilo_corner.measure.windows import Window, two_edge_window
@@ -66,21 +67,6 @@ def subckt_ports(netlist: Path, subckt: str) -> list[str]:
     return match.group(1).split()
 
 
-def liberty_function(function: str, values: dict[str, bool]) -> bool:
-    expression = function.replace("!", " not ").replace("&", " and ").replace("|", " or ").replace("*", " and ")
-    return bool(eval(expression, {"__builtins__": {}}, dict(values)))  # names are the cell's own pins
-
-
-def sensitizing_side_inputs(function: str, inputs: list[str], related_pin: str) -> dict[str, bool]:
-    """First assignment of the other inputs under which the output follows the related pin."""
-    others = [p for p in inputs if p != related_pin]
-    for combo in itertools.product((True, False), repeat=len(others)):
-        side = dict(zip(others, combo))
-        if liberty_function(function, {**side, related_pin: True}) != liberty_function(function, {**side, related_pin: False}):
-            return side
-    raise ValueError(f"{related_pin} never controls {function}")
-
-
 def arc_specs(
     header: LibertyHeader, cells: tuple[str, ...], netlists: dict[str, tuple[Path, str]], corners: tuple[ShippedCorner, ...]
 ) -> list[ArcSpec]:
@@ -95,7 +81,7 @@ def arc_specs(
         inputs = [p for p in ports if p in shipped.input_capacitance]
         for arc in shipped.arcs:
             label = f"{prefix}_{arc.related_pin}".lower()
-            side = sensitizing_side_inputs(shipped.functions[arc.output_pin], inputs, arc.related_pin)
+            side = sensitising_inputs(shipped.functions[arc.output_pin], tuple(inputs), arc.related_pin)
             wiring = {**SUPPLY_PINS, arc.related_pin: f"in_{label}", arc.output_pin: f"out_{label}"}
             wiring.update({pin: "vpwr" if high else "0" for pin, high in side.items()})
             specs.append(
@@ -143,12 +129,11 @@ def arc_windows(
     return windows
 
 
-def arc_points(
-    specs: list[ArcSpec], condition: Condition, header: LibertyHeader, on_currents: OnCurrents, stretch: float
-) -> list[Point]:
+def arc_points(specs: list[ArcSpec], condition: Condition, windows: list[Window]) -> list[Point]:
+    """One run per table entry in arc_windows' order, each in its window."""
     points = []
     loads = len(specs[0].loads)  # every cell's training grid has as many loads
-    for k, window in enumerate(arc_windows(specs, condition, header, on_currents, stretch)):
+    for k, window in enumerate(windows):
         params = {"vdd": condition.vdd, **window.params}
         params.update({s.load_param: s.loads[k % loads] for s in specs})
         points.append(Point(params, condition.temperature, window.analysis, solver_options(condition.vdd)))
@@ -180,14 +165,14 @@ def measure_arcs(
 ) -> list[ArcMeasurement]:
     circuit = arc_circuit(models, header, specs, netlists)
     shape = (len(specs[0].input_transitions), len(specs[0].loads))
-    per_condition = [arc_points(specs, c, header, on_currents, stretch(c)) for c in conditions]
-    flat = run_points(settings, circuit, [p for pts in per_condition for p in pts], stats, "arcs")
+    windows = [arc_windows(specs, c, header, on_currents, stretch(c)) for c in conditions]
+    flat = run_points(settings, circuit, [p for c, w in zip(conditions, windows) for p in arc_points(specs, c, w)], stats, "arcs")
+    entries = len(windows[0])
     measurements = []
     for k, condition in enumerate(conditions):
-        rows = flat[k * len(per_condition[0]) : (k + 1) * len(per_condition[0])]
-        windows = arc_windows(specs, condition, header, on_currents, stretch(condition))
+        rows = flat[k * entries : (k + 1) * entries]
         for spec in specs:
-            check_settled(spec, condition, windows, rows, f"{circuit.template} at {condition.vdd} V, {condition.temperature} C")
+            check_settled(spec, condition, windows[k], rows, f"{circuit.template} at {condition.vdd} V, {condition.temperature} C")
             tables = {kind: np.array([r[f"{kind}_{spec.label}"] for r in rows]).reshape(shape) for kind in TABLE_KINDS}
             charge_rise = CHARGE_METER * np.mean([abs(r[f"charge_rise_{spec.label}"]) for r in rows])
             charge_fall = CHARGE_METER * np.mean([abs(r[f"charge_end_{spec.label}"] - r[f"charge_rise_{spec.label}"]) for r in rows])

@@ -3,8 +3,9 @@
 Every stimulus comes from the file alone: its supply and temperature, each cell's pins and pg_pins, each timing
 group's related_pin, timing_sense and timing_type, the output's function (to hold the side inputs), the
 thresholds and slew derate, the units and each table's own index_1 and index_2. The deck
-(decks/verify_arc.sp.j2) is not the characterisation's, and nothing here comes from measure/arcs.py, so a
-swapped table, a wrong timing_sense or a unit slip in the file shows as a wrong value, not as agreement.
+(decks/verify_arc.sp.j2) is not the characterisation's, and no stimulus comes from measure/arcs.py (only the
+kit netlist's port order and, from logic.py, the Liberty function parser every part shares), so a swapped
+table, a wrong timing_sense or a unit slip in the file shows as a wrong value, not as agreement.
 
 Liberty semantics of the slew attributes (Liberty Reference Manual, library-level attributes):
 - slew_lower_threshold_pct_{rise,fall} and slew_upper_threshold_pct_{rise,fall} are the trip points, in percent
@@ -31,11 +32,12 @@ from liberty.parser import parse_liberty
 
 from hilo_corner.files import write_atomic
 from hilo_corner.kit import STANDARD_CELL_LIBRARY, Kit, TimingTable, library_units, read_table, unquote
+from hilo_corner.logic import sensitising_inputs
+from hilo_corner.measure.arcs import subckt_ports
 from hilo_corner.measure.windows import POINTS_PER_WINDOW, STEP_LIMIT_PER_EDGE, round_significant
 from hilo_corner.spice.decks import Circuit, Point, render
 from hilo_corner.spice.options import solver_options
 from hilo_corner.spice.runner import RunSettings, RunStats, run_points
-from hilo_corner.verify.function import sensitising_inputs
 
 TEMPLATE = "verify_arc.sp.j2"
 EDGES = ("rise", "fall")
@@ -188,13 +190,6 @@ def operating_point(library, path: Path) -> tuple[float, float]:
             f"but nom_voltage and nom_temperature say {nominal[0]} V, {nominal[1]} C"
         )
     return nominal
-
-
-def subckt_ports(netlist: Path, cell: str) -> list[str]:
-    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", netlist.read_text(), re.MULTILINE | re.IGNORECASE)
-    if not match:
-        raise BenchError(f"cell {cell} has no subckt in {netlist}")
-    return match.group(1).split()
 
 
 def _supply_nodes(library, cell, vdd: float, path: Path) -> dict[str, str]:

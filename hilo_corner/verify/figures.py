@@ -101,19 +101,26 @@ class Build:
         self.sample = sample
         self.model = LibraryModel.load(self.paths.model)
         self.measurements = load_measurements(self.paths.measurements)
+        self.runs = {(m.label, m.condition): m for m in self.measurements}
 
     def merged_liberty(self, corner: Condition) -> Path:
         return self.paths.root / "lib" / f"{corner.name}.lib"
 
+    def nominal(self, label: str, condition: Condition, kind: str) -> float:
+        """The measured delay at the nominal entry, where g is taken."""
+        return float(self.runs[label, condition].tables[kind][NOMINAL_ENTRY])
+
     def runs_at(self, corner: Condition, suffix: str = ""):
         return measured_at(self.model, self.measurements, corner, suffix)
 
+    def settings(self, workers: int) -> RunSettings:
+        """Runs of the checks, cached in this build folder beside the characterisation's."""
+        return RunSettings(self.paths.root.resolve(), find_kit(self.sample.kit).spinit, workers)
+
     def bench(self, path: Path, workers: int, entries: list[tuple[int, int]] | None = None) -> BenchResult:
-        """A written file measured back by the independent bench (every entry, or `entries`); its runs are
-        cached in this build folder."""
+        """A written file measured back by the independent bench (every entry, or `entries`)."""
         kit = find_kit(self.sample.kit)
-        settings = RunSettings(self.paths.root.resolve(), kit.spinit, workers)
-        return bench_liberty(path, kit, self.sample.process, settings, RunStats(), entries, library=self.sample.library)
+        return bench_liberty(path, kit, self.sample.process, self.settings(workers), RunStats(), entries, library=self.sample.library)
 
 
 @dataclass(frozen=True)
@@ -150,72 +157,67 @@ class BoundarySideFigure:
 EDGES = (("rise", "cell_rise"), ("fall", "cell_fall"))
 JUMP_TEMPERATURES = (-40.0, 25.0, 125.0)
 REGION_EDGES = ("weak/moderate", "moderate/strong")
+# (boundary name, index in RegionBoundaries.boundaries(), region below, region above)
+ADJACENT = tuple((name, k, below, above) for k, (name, below, above) in enumerate(zip(REGION_EDGES, REGIONS, REGIONS[1:])))
 # Nodes within this distance of a boundary count as its sides when the adjacent forms are compared there.
 NEAR_REGION_EDGE = 0.1  # volts
 
 
-def _nominal(build: Build, label: str, condition: Condition, kind: str) -> float:
-    run = next(m for m in build.measurements if m.label == label and m.condition == condition)
-    return float(run.tables[kind][NOMINAL_ENTRY])
+def _arc_edges(model: LibraryModel):
+    """(arc, edge name, delay table kind, its EdgeModel) for every edge of every arc."""
+    for cell in model.cells.values():
+        for arc in cell.arcs:
+            for edge, kind in EDGES:
+                yield arc, edge, kind, arc.edge(kind)
 
 
 def effort_figures(build: Build) -> list[EffortFigure]:
     model = build.model
     figures = []
-    for cell in model.cells.values():
-        for arc in cell.arcs:
-            for edge, kind in EDGES:
-                model_edge = arc.edge(kind)
-                for region, fit in model_edge.fits.items():
-                    errors = [
-                        abs(model.delay(arc, kind, c) / _nominal(build, arc.label, c, kind) - 1)
-                        for c in build.sample.unseen
-                        if model.boundaries.region(model_edge.device, c.vdd, c.temperature) == region
-                    ]
-                    figures.append(EffortFigure(arc.label, edge, model_edge.device, fit, max(errors) if errors else None))
+    for arc, edge, kind, model_edge in _arc_edges(model):
+        for region, fit in model_edge.fits.items():
+            errors = [
+                abs(model.delay(arc, kind, c) / build.nominal(arc.label, c, kind) - 1)
+                for c in build.sample.unseen
+                if model.boundaries.region(model_edge.device, c.vdd, c.temperature) == region
+            ]
+            figures.append(EffortFigure(arc.label, edge, model_edge.device, fit, max(errors) if errors else None))
     return figures
 
 
 def jump_figures(build: Build) -> list[JumpFigure]:
     model = build.model
     figures = []
-    for cell in model.cells.values():
-        for arc in cell.arcs:
-            for edge, kind in EDGES:
-                model_edge = arc.edge(kind)
-                vt = model.thresholds[model_edge.device]
-                for temperature in JUMP_TEMPERATURES:
-                    supplies = model.boundaries.boundaries(model_edge.device, temperature)
-                    for name, supply, (below, above) in zip(REGION_EDGES, supplies, zip(REGIONS, REGIONS[1:])):
-                        ratio = model_edge.fits[above].delay(supply, temperature, vt) / model_edge.fits[below].delay(supply, temperature, vt)
-                        figures.append(JumpFigure(arc.label, edge, name, temperature, supply, float(ratio - 1)))
+    for arc, edge, _, model_edge in _arc_edges(model):
+        vt = model.thresholds[model_edge.device]
+        for temperature in JUMP_TEMPERATURES:
+            supplies = model.boundaries.boundaries(model_edge.device, temperature)
+            for name, k, below, above in ADJACENT:
+                ratio = model_edge.fits[above].delay(supplies[k], temperature, vt) / model_edge.fits[below].delay(supplies[k], temperature, vt)
+                figures.append(JumpFigure(arc.label, edge, name, temperature, supplies[k], float(ratio - 1)))
     return figures
 
 
 def boundary_side_figures(build: Build) -> list[BoundarySideFigure]:
     model = build.model
     figures = []
-    for device in model.thresholds:
-        vt = model.thresholds[device]
-        for name, (below, above) in zip(REGION_EDGES, zip(REGIONS, REGIONS[1:])):
+    for device, vt in model.thresholds.items():
+        for name, k, below, above in ADJACENT:
             worst = {(form, side): 0.0 for form in (below, above) for side in ("below", "above")}
             counts = {"below": 0, "above": 0}
-            for cell in model.cells.values():
-                for arc in cell.arcs:
-                    for _, kind in EDGES:
-                        edge = arc.edge(kind)
-                        if edge.device != device:
-                            continue
-                        for c in build.sample.training:
-                            supply = model.boundaries.boundaries(device, c.temperature)[REGION_EDGES.index(name)]
-                            if abs(c.vdd - supply) > NEAR_REGION_EDGE:
-                                continue
-                            side = "below" if c.vdd < supply else "above"
-                            counts[side] += 1
-                            measured = _nominal(build, arc.label, c, kind)
-                            for form in (below, above):
-                                error = abs(edge.fits[form].delay(c.vdd, c.temperature, vt) / measured - 1)
-                                worst[form, side] = max(worst[form, side], float(error))
+            for arc, _, kind, edge in _arc_edges(model):
+                if edge.device != device:
+                    continue
+                for c in build.sample.training:
+                    supply = model.boundaries.boundaries(device, c.temperature)[k]
+                    if abs(c.vdd - supply) > NEAR_REGION_EDGE:
+                        continue
+                    side = "below" if c.vdd < supply else "above"
+                    counts[side] += 1
+                    measured = build.nominal(arc.label, c, kind)
+                    for form in (below, above):
+                        error = abs(edge.fits[form].delay(c.vdd, c.temperature, vt) / measured - 1)
+                        worst[form, side] = max(worst[form, side], float(error))
             figures.append(BoundarySideFigure(
                 device, name, (worst[below, "below"], worst[below, "above"]), (worst[above, "below"], worst[above, "above"]),
                 (counts["below"], counts["above"]),
@@ -335,7 +337,7 @@ def path_figures(build: Build, workers: int) -> list[PathResult]:
     """The chain timed by OpenSTA with each corner's merged library against ngspice at that corner."""
     kit = find_kit(build.sample.kit)
     header = read_liberty_header(kit.liberty(library=build.sample.library), ())
-    settings = RunSettings(build.paths.root.resolve(), kit.spinit, workers)
+    settings = build.settings(workers)
     libraries = {corner: build.merged_liberty(corner) for corner in build.sample.corners}
     # the input edge keeps its place in each corner's index grid: 50 ps where the grid is the shipped one
     cases = {c: dataclasses.replace(CHAIN, input_transition=CHAIN.input_transition * build.model.corner_grid(c).stretch) for c in libraries}

@@ -329,8 +329,9 @@ def confirm(
     points, windows = [], []
     for run in runs:
         stretch = model.stretch(run.condition)
-        points.append(arc_points(specs, run.condition, header, model.on_currents, stretch)[run.flat])
-        windows.append(arc_windows(specs, run.condition, header, model.on_currents, stretch)[run.flat])
+        condition_windows = arc_windows(specs, run.condition, header, model.on_currents, stretch)
+        points.append(arc_points(specs, run.condition, condition_windows)[run.flat])
+        windows.append(condition_windows[run.flat])
     rows = dict(zip(runs, run_points(settings, circuit, points, stats, "inversion")))
 
     def delay(run: _Run, label: str, kind: str) -> float:

@@ -113,20 +113,22 @@ the target and renamed into place, so nothing is left half-written.
   One run per output direction and table entry, every arc of the file side by side, each run's window sized
   from the file's own delay and transition there; the input charge is integrated in-circuit.
 - **Solver options follow the supply** (`spice/options.py`): gmin 1e-15 always; abstol 1e-16 and chgtol 1e-20
-  only below 1.0 V, where currents are leakage-sized. In strong inversion those tolerances change no delay
-  (1e-5 at 1.725 V, 70 °C) but stopped that very run with "timestep too small"; they are applied after each
-  `reset`, which restores the loaded deck's options.
-- **Tables: logical effort plus a measured residual.** Each entry = scale·τ·g(V, T) + residual(V, T), where
-  g is the arc's unified logical-effort fit and the scale one number per entry. The thesis model carries
-  supply and temperature; what it leaves out (mostly slow inputs that switch the gate mid-ramp, whose delay
-  changes sign between 1.5 and 1.95 V) is kept at every training node and joined by a cubic spline in V and T,
-  held at the grid's edge when extrapolating. Seven-coefficient fits per entry missed slow-input entries by up
-  to 2.2× the allowance on their own training points; the training set is therefore a full 7 × 7 grid.
+  only below 0.7 V, where currents are leakage-sized (at 0.95 V, 80 °C they stopped a run with "timestep too
+  small"); gear, trtol 1 and reltol 1e-4 everywhere, because one run holds edges 50-230x apart in speed at
+  0.4 V, -40 °C. They are applied after each `reset`, which restores the loaded deck's options.
+- **Windows from a predicted output time** (`measure/windows.py`): C·V/I of the inverter's devices from our
+  on-current sweep, so a run at 0.4 V costs about what a 1.8 V run costs; every output edge is checked to end
+  well inside its window.
+- **Tables: the model times a measured ratio, carried in log** (`fit/tables.py`). Each entry's ln(measured/D),
+  D the arc edge's three-region logical-effort delay, is kept at every training node and joined by cubic
+  splines in V and T; D itself enters between nodes through its node values (its region forms meet with steps
+  that would otherwise show in every table), and past the grid's edge D alone extrapolates. Entries that change
+  sign ride on their table's fastest-input entry. Corner grids come from the nearest shipped file, stretched
+  below 1.28 V (`grids.py`), and are read from the training grid by monotone cubics.
 - **buf_1 is in the sample** because Yosys's `abc -liberty` refuses a library of inv_1 and nand2_1
   alone ("Library with only 2 cell classes cannot be used") and aborts without a buffer.
-- **Strong-inversion training supplies 1.5..1.95 V**: at 1.2 V the hvt PFET at -40 °C has under 0.3 V
-  of overdrive and the alpha-power form missed our runs by up to 43 %; those supplies belong to the
-  moderate-inversion region, which comes next.
+- **Training supplies close together at the bottom** (`config/spine.toml`): delay moves by a decade per
+  60-80 mV there, and the hvt pull-up's weak region spans only 0.40..0.55 V at the coldest.
 - All named packages (numpy, scipy, lmfit, matplotlib, liberty-parser, jinja2, pytest) are served
   by PyPI here.
 
