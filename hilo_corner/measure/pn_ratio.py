@@ -239,7 +239,7 @@ def measure_pn_ratio(
     models: ModelCorner, cell_netlist: Path, on_currents: OnCurrents, references: dict[str, Condition],
     settings: RunSettings, stats: RunStats, ratios: tuple[float, ...] | None = None,
 ) -> PnRatioStudy:
-    """The ratio sweep at each region's reference condition (fit.regions.reference_conditions), the balanced
+    """The ratio sweep at each region's reference condition (the sample's references), the balanced
     ratio per region, each re-simulated, and the kit's inv_1 Wp/Wn beside them."""
     ratios = ratios or sweep_ratios()
     sizes = cell_inverter_sizes(cell_netlist)
