@@ -186,7 +186,7 @@ def cmd_report(args) -> None:
     from hilo_corner.tools import check_tools
 
     check_tools(("sta",))
-    write_report(_sample(args), args.build, args.output)
+    write_report(_sample(args), args.build, args.output, load_sample(args.ci_sample), args.ci_minutes)
 
 
 def build_parser() -> argparse.ArgumentParser:
@@ -245,7 +245,9 @@ def build_parser() -> argparse.ArgumentParser:
     p.set_defaults(func=cmd_inversion)
 
     p = sub.add_parser("report", help="measure every check's figure and write the report")
-    p.add_argument("-o", "--output", type=Path, default=Path("reports/spine.md"))
+    p.add_argument("-o", "--output", type=Path, default=Path("reports/regions.md"))
+    p.add_argument("--ci-sample", type=Path, default=Path("config/ci.toml"), help="the sample .ci/run characterises")
+    p.add_argument("--ci-minutes", type=finite_and(_above_zero), help="wall time .ci/run printed on a clean clone, 2 cores")
     p.set_defaults(func=cmd_report)
     return parser
 

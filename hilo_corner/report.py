@@ -9,7 +9,7 @@ from pathlib import Path
 from hilo_corner.charter import CAPACITANCE_RELATIVE, ENTRY_ABSOLUTE, ENTRY_RELATIVE, PATH_RELATIVE
 from hilo_corner.files import write_atomic
 from hilo_corner.fit.logical_effort import BLEND_HALF_WIDTH, FORMS
-from hilo_corner.grids import GRID_RULE
+from hilo_corner.grids import GRID_RULE, TRAINING_LOADS, TRAINING_SLEWS
 from hilo_corner.kit import find_kit
 from hilo_corner.measure.devices import CRITERION_CURRENT_PER_SQUARE, DEVICES, DRAIN_BIAS
 from hilo_corner.measure.pn_ratio import measure_pn_ratio
@@ -189,10 +189,13 @@ def _tables() -> list[str]:
     return [
         "## 4. Tables at any (V, T)",
         "Each entry = D(V, T)·exp(r(V, T)): D is the arc edge's modelled delay above, r = ln(measured/D) at every "
-        "training node, joined by not-a-knot cubic splines in V and T (held at the grid's edge outside it); an "
-        "entry that is zero or negative at some node (slow inputs at high supply) carries measured/D instead. "
-        "The training table at (V, T) is then carried to the corner's own indices by cubic splines in input "
-        "transition and load.",
+        "training node, joined by not-a-knot cubic splines in V and T. Between nodes D enters through its own node "
+        "values joined the same way (its region forms meet with the steps tabulated above, which would otherwise "
+        "show in every table); past the grid's edge r is held and D alone extrapolates. An entry that is zero or "
+        "negative at some node (slow inputs) carries its ratio to the same table's fastest-input entry instead. "
+        "The training table at (V, T) is carried to the corner's own indices by monotone cubics (PCHIP) in "
+        "ln(input transition) and in load. The training index_1 is normalised by a smooth maximum of 1 and the "
+        "corner's delay ratio (C·V/I of the inverter's devices), so no entry is sampled across the written rule's kink.",
         f"Index grids: {GRID_RULE}",
         f"max_capacitance: {MAX_CAPACITANCE_RULE}",
     ]
@@ -330,7 +333,23 @@ def _faults(build: Build) -> list[str]:
     return lines
 
 
-def write_report(sample: Sample, build_root: Path, output: Path) -> None:
+def _runs(sample: Sample, counts: dict, ci_sample: Sample, ci_minutes: float | None) -> list[str]:
+    ci_runs = len(ci_sample.all_conditions) * TRAINING_SLEWS * TRAINING_LOADS
+    timed = (
+        f"{ci_minutes:.0f} minutes in all (`taskset -c 0,1 bash .ci/run` on a clean clone, which prints it)"
+        if ci_minutes else "not given to this report (pass --ci-minutes)"
+    )
+    return [
+        "## 9. Runs and CI",
+        f"This build: {counts['simulated'] + counts['cached']} simulations ({len(sample.all_conditions)} (V, T) points × "
+        f"{TRAINING_SLEWS} × {TRAINING_LOADS} table entries, plus device sweeps), {counts['simulated']} run afresh. "
+        f"CI characterises the smaller config/ci.toml: {len(ci_sample.training_vdd)} supplies × "
+        f"{len(ci_sample.training_temperature)} temperatures, {ci_runs} arc runs, every region and check; "
+        f"its wall time on 2 cores: {timed}.",
+    ]
+
+
+def write_report(sample: Sample, build_root: Path, output: Path, ci_sample: Sample, ci_minutes: float | None = None) -> None:
     build = Build(build_root, sample)
     counts = json.loads(build.paths.simulations.read_text())
     lines = [
@@ -352,5 +371,6 @@ def write_report(sample: Sample, build_root: Path, output: Path) -> None:
         *_signoff(build), "",
         *_faults(build), "",
         *_mission_faults(build), "",
+        *_runs(sample, counts, ci_sample, ci_minutes), "",
     ]
     write_atomic(output, "\n".join(lines))

@@ -15,7 +15,7 @@ from hilo_corner.spice.decks import Point
 from hilo_corner.spice.options import LEAKAGE_LIMITED_SUPPLY, solver_options
 from hilo_corner.spice.runner import RunSettings, RunStats, run_points
 from hilo_corner.spice.session import SimulationError
-from tiny import ROOT, characterise_tiny, tiny_build, tiny_runs, tiny_sample
+from tiny import ROOT, characterise_tiny, tiny_build, tiny_runs
 from under_test import SAMPLE
 
 
@@ -23,7 +23,7 @@ def test_second_characterise_runs_no_simulation():
     """The tiny sample characterised once already; characterising it again must hit the cache only."""
     build = tiny_build()
     done = subprocess.run(characterise_tiny(build), cwd=ROOT, capture_output=True, text=True, check=True)
-    runs = tiny_runs(tiny_sample())
+    runs = tiny_runs()
     counts = json.loads((build / "simulations.json").read_text())
     assert counts == {"simulated": 0, "cached": runs, "failed": 0, "repaired": 0}, done.stderr
     assert f"simulations: 0 run, {runs} from cache" in done.stdout
@@ -74,6 +74,6 @@ def test_strong_inversion_point_runs_with_the_supplys_options(build_dir, sample)
     tight = replace(point, options={**point.options, "abstol": 1e-14, "chgtol": 1e-16})
     values, tighter = run_points(RunSettings(build_dir.resolve(), kit.spinit, 1), circuit, [point, tight], stats)
     assert stats.failed == 0
-    # batch ngspice 45 on the same deck: 114.589 ps (abstol 1e-12), 114.592 ps (abstol 1e-14)
-    assert values["cell_fall_buf_1_a"] == pytest.approx(114.59e-12, rel=0.002)
+    # batch ngspice 45 on the same deck: 109.9494 ps (abstol 1e-12), 109.9497 ps (abstol 1e-14)
+    assert values["cell_fall_buf_1_a"] == pytest.approx(109.95e-12, rel=0.002)
     assert tighter["cell_fall_buf_1_a"] == pytest.approx(values["cell_fall_buf_1_a"], rel=0.001)

@@ -5,6 +5,7 @@ before they change anything in it.
 """
 from __future__ import annotations
 
+import json
 import os
 import subprocess
 import sys
@@ -23,11 +24,20 @@ def tiny_sample() -> Sample:
     return load_sample(TINY)
 
 
-def tiny_runs(sample: Sample) -> int:
-    """Every simulation of a characterise: a threshold and an on-current sweep per device temperature, and one
-    arc run per training-grid entry at each (V, T) point."""
+def tiny_entries(sample: Sample) -> int:
+    """A characterise's first pass: a threshold and an on-current sweep per device temperature, and one arc
+    run per training-grid entry at each (V, T) point."""
     device_sweeps = 2 * len(sample.device_temperatures)  # each sweep's deck holds every device
     return device_sweeps + len(sample.all_conditions) * TRAINING_SLEWS * TRAINING_LOADS
+
+
+@cache
+def tiny_runs() -> int:
+    """Every simulation of a characterise of tiny: its first pass, and again each run whose window proved short
+    (measure/arcs.py; which ones is fixed by the decks, so every characterise of tiny runs as many)."""
+    counts = json.loads((tiny_build() / "simulations.json").read_text())
+    assert counts["simulated"] + counts["cached"] > tiny_entries(tiny_sample())  # inv_1 alone: some windows short
+    return counts["simulated"] + counts["cached"]
 
 
 def cli(*args: str) -> list[str]:

@@ -13,7 +13,7 @@ from hilo_corner.kit import LibertyHeader, ModelCorner
 from hilo_corner.logic import sensitising_inputs
 from hilo_corner.grids import ShippedCorner, training_loads, training_slews
 from hilo_corner.measure.devices import OnCurrents
-from hilo_corner.measure.windows import Window, two_edge_window
+from hilo_corner.measure.windows import SETTLE_MULTIPLE, Window, two_edge_window
 from hilo_corner.sample import Condition
 from hilo_corner.spice.decks import Circuit, Point
 from hilo_corner.spice.options import solver_options
@@ -22,6 +22,9 @@ from hilo_corner.spice.session import SimulationError
 
 TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 SUPPLY_PINS = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
+# A run whose window proves short for an edge it holds (checked after the run) is run again this much longer.
+WINDOW_GROWTH = 3.0
+WINDOW_RETRIES = 2
 CHARGE_METER = 1e-15  # farads: the input's charge reads as volts on it
 PARASITIC_ALLOWANCE = 10e-15  # farads added to the load for window sizing only
 # An arc run takes 0.1-0.5 s against 5-7 s to load the models: a worker pays off from about this many.
@@ -115,17 +118,21 @@ def input_ramp(transition: float, header: LibertyHeader) -> float:
 
 
 def arc_windows(
-    specs: list[ArcSpec], condition: Condition, header: LibertyHeader, on_currents: OnCurrents, stretch: float
+    specs: list[ArcSpec], condition: Condition, header: LibertyHeader, on_currents: OnCurrents, stretch: float,
+    multiples: list[float] | None = None,
 ) -> list[Window]:
-    """One window per table entry, [index_1][index_2] flattened, for the slowest arc at that entry."""
+    """One window per table entry, [index_1][index_2] flattened, for the slowest arc at that entry; each entry
+    settles for its multiple of the predicted output time (SETTLE_MULTIPLE unless given)."""
     slews = specs[0].input_transitions
     if any(s.input_transitions != slews for s in specs):
         raise ValueError("arcs in one bench must share index_1")
+    entries = list(itertools.product(range(len(slews)), range(len(specs[0].loads))))
+    multiples = multiples or [SETTLE_MULTIPLE] * len(entries)
     windows = []
-    for i, j in itertools.product(range(len(slews)), range(len(specs[0].loads))):
+    for (i, j), multiple in zip(entries, multiples):
         worst_load = max(s.loads[j] for s in specs) + PARASITIC_ALLOWANCE
         output_time = on_currents.switching_time(condition.vdd, condition.temperature, worst_load)
-        windows.append(two_edge_window(input_ramp(slews[i] * stretch, header), output_time))
+        windows.append(two_edge_window(input_ramp(slews[i] * stretch, header), output_time, multiple))
     return windows
 
 
@@ -140,6 +147,17 @@ def arc_points(specs: list[ArcSpec], condition: Condition, windows: list[Window]
     return points
 
 
+def unsettled(specs: list[ArcSpec], windows: list[Window], rows: list[dict[str, float]]) -> list[int]:
+    """The entries where some arc's output edge, as measured, did not end well inside its window."""
+    return [
+        k for k, (window, row) in enumerate(zip(windows, rows))
+        if not all(
+            window.settled(row[f"cell_{edge}_{spec.label}"], row[f"{edge}_transition_{spec.label}"])
+            for spec in specs for edge in ("rise", "fall")
+        )
+    ]
+
+
 def check_settled(spec: ArcSpec, condition: Condition, windows: list[Window], rows: list[dict[str, float]], deck: str) -> None:
     """Every output edge, as measured, ended well inside the window it was given, or the run is an error."""
     for k, (window, row) in enumerate(zip(windows, rows)):
@@ -148,7 +166,8 @@ def check_settled(spec: ArcSpec, condition: Condition, windows: list[Window], ro
             if not window.settled(delay, transition):
                 raise SimulationError(
                     f"deck {deck}: {spec.label} {edge} at {condition.vdd} V, {condition.temperature} C, entry {k}: "
-                    f"delay {delay:.3g} s + transition {transition:.3g} s exceed half its {window.settle:.3g} s window"
+                    f"delay {delay:.3g} s + transition {transition:.3g} s exceed half its {window.settle:.3g} s window "
+                    f"after {WINDOW_RETRIES} longer runs"
                 )
 
 
@@ -165,9 +184,22 @@ def measure_arcs(
 ) -> list[ArcMeasurement]:
     circuit = arc_circuit(models, header, specs, netlists)
     shape = (len(specs[0].input_transitions), len(specs[0].loads))
+    entries = shape[0] * shape[1]
     windows = [arc_windows(specs, c, header, on_currents, stretch(c)) for c in conditions]
     flat = run_points(settings, circuit, [p for c, w in zip(conditions, windows) for p in arc_points(specs, c, w)], stats, "arcs")
-    entries = len(windows[0])
+    # a window short for the edges it holds is run again, WINDOW_GROWTH times longer, at most WINDOW_RETRIES times
+    multiple = SETTLE_MULTIPLE
+    for _ in range(WINDOW_RETRIES):
+        short = [(k, e) for k in range(len(conditions)) for e in unsettled(specs, windows[k], flat[k * entries : (k + 1) * entries])]
+        if not short:
+            break
+        multiple *= WINDOW_GROWTH
+        longer = {k: arc_windows(specs, conditions[k], header, on_currents, stretch(conditions[k]), [multiple] * entries) for k, _ in short}
+        rerun = run_points(
+            settings, circuit, [arc_points(specs, conditions[k], longer[k])[e] for k, e in short], stats, "arcs, longer windows"
+        )
+        for (k, e), row in zip(short, rerun):
+            windows[k][e], flat[k * entries + e] = longer[k][e], row
     measurements = []
     for k, condition in enumerate(conditions):
         rows = flat[k * entries : (k + 1) * entries]

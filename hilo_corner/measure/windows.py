@@ -16,9 +16,10 @@ DECK_DIGITS = 3
 POINTS_PER_WINDOW = 4000
 # Output times per settling window: the prediction is C*V/I of the inverter's devices at |VGS| = |VDS| = VDD.
 # Over the default sample's 7,616 runs the slowest edge needed 3.4 of them (nand2_1 A rise, slowest input,
-# 0.4 V, -40 C: delay plus transition within SETTLED_FRACTION of the window); six keep 1.8x of margin. A longer
-# window costs accuracy, not only time: .meas reads between time points, and with twenty, a 230 ps fall in a
-# 626 ns window (0.75 V, 30 C) came out 8 % long, with six within 1 % of a run with a twentieth of the step.
+# 0.4 V, -40 C: delay plus transition within SETTLED_FRACTION of the window); a deck of inv_1 alone needs 6.7,
+# and a run that proves short is run again longer (measure/arcs.py). A longer window costs accuracy, not only
+# time: .meas reads between time points, and with twenty, a 230 ps fall in a 626 ns window (0.75 V, 30 C) came
+# out 8 % long, with six within 1 % of a run with a twentieth of the step.
 SETTLE_MULTIPLE = 6
 # ngspice's smallest step is 1e-11 of its largest: keeping the largest under 1e6 input ramps and output times
 # keeps the smallest under 1e-5 of either. A tighter bound buys nothing: ngspice already cuts its step at each
