@@ -60,7 +60,7 @@ def test_strong_inversion_point_runs_with_the_supplys_options(build_dir, sample)
     condition = Condition(1.725, 70.0)
     assert condition.vdd > LEAKAGE_LIMITED_SUPPLY
     assert solver_options(condition.vdd) == {
-        "gmin": 1e-15, "abstol": 1e-12, "chgtol": 1e-14, "method": "gear", "trtol": 1, "reltol": 1e-4,
+        "gmin": 1e-15, "abstol": 1e-12, "chgtol": 1e-14, "method": "gear", "trtol": 1,
     }
     stretch = training_stretch(on_currents, shipped, condition)
     assert 1.0 <= stretch <= TRAINING_SLEW_MARGIN  # inside the shipped supplies: the smooth maximum of 1 and r

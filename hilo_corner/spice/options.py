@@ -11,10 +11,11 @@ LEAKAGE_LIMITED_SUPPLY = 0.7  # volts
 TIGHT = {"abstol": 1e-16, "chgtol": 1e-20}
 DEFAULT = {"abstol": 1e-12, "chgtol": 1e-14}
 # One run holds edges 50-230x apart in speed at 0.4 V, -40 C (the hvt pull-up against the pull-down), and
-# .meas reads between time points: with ngspice's loose truncation control (trtol 7, reltol 1e-3) a 17 ms edge
-# in a 149 s window came out 3-10 % off; gear, trtol 1 and reltol 1e-4 put it within 0.3 % of a run with a
-# tenth of the step, for 6 % more time points.
-TRUNCATION = {"method": "gear", "trtol": 1, "reltol": 1e-4}
+# .meas reads between time points: with ngspice's default trap and trtol 7 a 17 ms edge in a 149 s window came
+# out 3-10 % off. Gear with trtol 1, in windows of six predicted output times, reads a 230 ps fall within 1.3 %
+# of a run with a twentieth of the step (0.75 V, 30 C); reltol 1e-4 on top moved it 0.1 % and stopped a run at
+# 1.25 V, 125 C with "timestep too small" at the corner of an input ramp.
+TRUNCATION = {"method": "gear", "trtol": 1}
 
 
 def solver_options(vdd: float) -> dict[str, float | str]:

@@ -15,7 +15,7 @@ On a fresh machine of this project's kind (see below), two commands:
 
 `make lib` creates `.venv`, installs the project with every Python package pinned (`constraints.txt`),
 checks the tools (`hilo-corner tools`: each missing one is named with what to install, before any work),
-characterises the default sample (`config/spine.toml`: 18 supplies x 7 temperatures, about 7,600 runs, 18
+characterises the default sample (`config/spine.toml`: 18 supplies x 8 temperatures, about 8,600 runs, 18
 minutes on 6 cores) and writes every model under `build/`. `make test` does the same if needed and runs the
 pytest suite. The CI check (`.ci/run`) first installs missing system packages with `.ci/install-system`,
 then runs `make test SAMPLE=config/ci.toml BUILD=build-ci` (a smaller grid that still reaches the three
@@ -114,7 +114,7 @@ the target and renamed into place, so nothing is left half-written.
   from the file's own delay and transition there; the input charge is integrated in-circuit.
 - **Solver options follow the supply** (`spice/options.py`): gmin 1e-15 always; abstol 1e-16 and chgtol 1e-20
   only below 0.7 V, where currents are leakage-sized (at 0.95 V, 80 °C they stopped a run with "timestep too
-  small"); gear, trtol 1 and reltol 1e-4 everywhere, because one run holds edges 50-230x apart in speed at
+  small"); gear and trtol 1 everywhere, because one run holds edges 50-230x apart in speed at
   0.4 V, -40 °C. They are applied after each `reset`, which restores the loaded deck's options.
 - **Windows from a predicted output time** (`measure/windows.py`): C·V/I of the inverter's devices from our
   on-current sweep, so a run at 0.4 V costs about what a 1.8 V run costs; every output edge is checked to end
