@@ -74,6 +74,6 @@ def test_strong_inversion_point_runs_with_the_supplys_options(build_dir, sample)
     tight = replace(point, options={**point.options, "abstol": 1e-14, "chgtol": 1e-16})
     values, tighter = run_points(RunSettings(build_dir.resolve(), kit.spinit, 1), circuit, [point, tight], stats)
     assert stats.failed == 0
-    # batch ngspice 45 on the same deck: 109.9494 ps (abstol 1e-12), 109.9497 ps (abstol 1e-14)
+    # batch ngspice 45 on the same deck: 109.9505 ps (abstol 1e-12 and 1e-14 alike)
     assert values["cell_fall_buf_1_a"] == pytest.approx(109.95e-12, rel=0.002)
     assert tighter["cell_fall_buf_1_a"] == pytest.approx(values["cell_fall_buf_1_a"], rel=0.001)
