@@ -68,9 +68,9 @@ library ("hilo_sky130_fd_sc_hd__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.00205639;
-            rise_capacitance : 0.002056393;
-            fall_capacitance : 0.002056388;
+            capacitance : 0.002056372;
+            rise_capacitance : 0.002056408;
+            fall_capacitance : 0.002056336;
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -78,7 +78,7 @@ library ("hilo_sky130_fd_sc_hd__tt_025C_1v80") {
         pin ("Y") {
             direction : "output";
             function : "(!A)";
-            max_capacitance : 0.1416801;
+            max_capacitance : 0.1399248;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             power_down_function : "(!VPWR + VGND)";
@@ -89,46 +89,46 @@ library ("hilo_sky130_fd_sc_hd__tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-                    values ("0.01719308, 0.02421027, 0.04181339, 0.08627877, 0.2038497, 0.516371, 1.35096", \
-                        "0.02310611, 0.02969469, 0.04698121, 0.09193207, 0.2093754, 0.5223914, 1.356981", \
-                        "0.0347188, 0.04277262, 0.06098682, 0.1041878, 0.2239095, 0.5353457, 1.37046", \
-                        "0.05448947, 0.06799244, 0.09243799, 0.1355841, 0.2560526, 0.5669385, 1.40246", \
-                        "0.08526285, 0.1062391, 0.1470807, 0.2114861, 0.3261469, 0.6439302, 1.478212", \
-                        "0.1403085, 0.1730664, 0.2359, 0.3361812, 0.5073221, 0.8070051, 1.645049", \
-                        "0.2447427, 0.2915414, 0.3862708, 0.5472591, 0.8088071, 1.218535, 2.051918");
+                    values ("0.01712359, 0.02398651, 0.04141242, 0.08617824, 0.2034576, 0.515541, 1.349948", \
+                        "0.0229995, 0.02969473, 0.04704822, 0.0920135, 0.2097279, 0.5219986, 1.355958", \
+                        "0.03498474, 0.04344362, 0.06133982, 0.1054919, 0.2235375, 0.5363526, 1.36981", \
+                        "0.05423217, 0.06755553, 0.09170627, 0.1400215, 0.2557227, 0.5689848, 1.402714", \
+                        "0.08561875, 0.1070959, 0.1456926, 0.2101423, 0.3352706, 0.6435239, 1.478187", \
+                        "0.1404865, 0.1733735, 0.2349253, 0.3362272, 0.5025469, 0.8204918, 1.650341", \
+                        "0.2449321, 0.2924618, 0.3853608, 0.546899, 0.8047973, 1.220081, 2.048201");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-                    values ("0.01025278, 0.01329523, 0.02087037, 0.04002612, 0.0912994, 0.2275992, 0.5919273", \
-                        "0.01377916, 0.01776996, 0.02606308, 0.04433952, 0.09666314, 0.2321685, 0.5966392", \
-                        "0.01823659, 0.02436649, 0.03595405, 0.05632481, 0.1073145, 0.2440464, 0.6082634", \
-                        "0.02134489, 0.03137679, 0.05068772, 0.08076717, 0.1336198, 0.2703859, 0.6346719", \
-                        "0.02005024, 0.03571931, 0.0654952, 0.112901, 0.1950687, 0.3282332, 0.6936463", \
-                        "0.0009877714, 0.02610019, 0.07426256, 0.1500246, 0.2738085, 0.4719925, 0.8406726", \
-                        "-0.06278702, -0.02415659, 0.05062816, 0.171044, 0.3712441, 0.6750071, 1.163041");
+                    values ("0.01039033, 0.01344915, 0.02080978, 0.03986907, 0.09094783, 0.22696, 0.5911353", \
+                        "0.01389012, 0.01782597, 0.0258508, 0.045131, 0.09625413, 0.2322637, 0.5960254", \
+                        "0.01819432, 0.02442731, 0.03586696, 0.05773266, 0.1079485, 0.2440962, 0.6067589", \
+                        "0.02131324, 0.03225025, 0.05042844, 0.08042534, 0.1377071, 0.270995, 0.633951", \
+                        "0.01902622, 0.03389371, 0.06513222, 0.1151947, 0.1921001, 0.3371496, 0.6964866", \
+                        "0.001321596, 0.02704099, 0.07053362, 0.1473275, 0.2750174, 0.4700774, 0.840289", \
+                        "-0.06216451, -0.02280232, 0.05105486, 0.1716647, 0.3636099, 0.6754961, 1.15379");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-                    values ("0.0113127, 0.02008296, 0.04348864, 0.1059609, 0.272782, 0.7182753, 1.907775", \
-                        "0.01181749, 0.02003741, 0.04314945, 0.1064203, 0.2723175, 0.718624, 1.908145", \
-                        "0.01685157, 0.02369875, 0.04430061, 0.1053625, 0.2734443, 0.7178278, 1.907827", \
-                        "0.02987685, 0.03689433, 0.05438755, 0.1059583, 0.2745101, 0.71708, 1.907266", \
-                        "0.04697833, 0.06197942, 0.08756444, 0.1305394, 0.2729611, 0.7207127, 1.909455", \
-                        "0.07983417, 0.1012236, 0.1426663, 0.2065941, 0.3238861, 0.7195379, 1.904885", \
-                        "0.1337071, 0.1671183, 0.2327859, 0.3383056, 0.5042542, 0.8103069, 1.904091");
+                    values ("0.01130085, 0.02006573, 0.04346841, 0.1059444, 0.2727412, 0.7181368, 1.907513", \
+                        "0.01163616, 0.02013108, 0.04338985, 0.1059444, 0.2727416, 0.7181391, 1.907521", \
+                        "0.01772496, 0.02417644, 0.0445206, 0.1050207, 0.2727173, 0.7181369, 1.907513", \
+                        "0.0289701, 0.03703814, 0.05555562, 0.1090209, 0.2710214, 0.7181075, 1.907505", \
+                        "0.04781332, 0.06179449, 0.08504764, 0.134902, 0.2761726, 0.7166296, 1.907464", \
+                        "0.0791964, 0.10167, 0.141602, 0.2036967, 0.3307593, 0.7198221, 1.907583", \
+                        "0.1342301, 0.1677052, 0.2319375, 0.3366755, 0.5010566, 0.8194039, 1.914864");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-                    values ("0.004560956, 0.008047038, 0.01744794, 0.04267903, 0.1098736, 0.2898397, 0.7698701", \
-                        "0.006945757, 0.009688923, 0.017837, 0.0421613, 0.1104453, 0.2894165, 0.7698638", \
-                        "0.01159699, 0.01501122, 0.02293393, 0.0438455, 0.1097602, 0.2899581, 0.7700868", \
-                        "0.02012088, 0.02670308, 0.03801269, 0.05615291, 0.1118872, 0.2903798, 0.7702502", \
-                        "0.03562111, 0.04462924, 0.06282274, 0.09226794, 0.1417318, 0.2920693, 0.7679004", \
-                        "0.06406648, 0.07961256, 0.1077536, 0.1503802, 0.228641, 0.3510349, 0.7739113", \
-                        "0.1186132, 0.1419257, 0.1865507, 0.2563004, 0.3700103, 0.5579111, 0.901823");
+                    values ("0.004653883, 0.008073098, 0.01741198, 0.04256681, 0.1097648, 0.2891835, 0.7683712", \
+                        "0.006897577, 0.009495674, 0.01774646, 0.04221695, 0.1097669, 0.2891898, 0.7683887", \
+                        "0.01158449, 0.01543851, 0.02334605, 0.0446818, 0.1087947, 0.2891801, 0.7682903", \
+                        "0.02018007, 0.026291, 0.03704929, 0.05840309, 0.1140648, 0.2881412, 0.7682912", \
+                        "0.03567983, 0.04535763, 0.06271222, 0.09061181, 0.1452865, 0.2954082, 0.7685464", \
+                        "0.06414588, 0.07951041, 0.1068412, 0.1517672, 0.2237471, 0.3571571, 0.7799864", \
+                        "0.1186544, 0.1424373, 0.1856199, 0.2565088, 0.3693429, 0.5542519, 0.8912229");
                 }
             }
         }

@@ -1,4 +1,4 @@
-/* hilo-corner: sky130_fd_sc_hd__nand2_1 at 0.43 V, -30.0 C (corner tt_n30C_0v43). Tables: the arc's three-region unified logical-effort delay times the ratio measured at each training node, carried in log and joined by cubic splines, all from our own ngspice runs on sky130A tt, fitted 0.4..1.95 V, -40.0..125.0 C. Index grids: inside the shipped corners' supply range, those of the nearest shipped corner file (nearest in supply, then in temperature); below it, the lowest-supply file's, index_2 kept and index_1, max_transition and default_max_transition stretched by this corner's delay ratio to that file's supply at this temperature (C*V/I of the inverter's devices from our on-current sweeps). Here: sky130_fd_sc_hd__ss_n40C_1v28.lib, index_1 stretched x4.959e+06. max_capacitance: per output pin, the load at which the output transition first reaches this corner's max_transition, over every arc, edge and input transition of the pin; the largest characterised load if it never does. */
+/* hilo-corner: sky130_fd_sc_hd__nand2_1 at 0.43 V, -30.0 C (corner tt_n30C_0v43). Tables: the arc's three-region unified logical-effort delay times the ratio measured at each training node, carried in log and joined by cubic splines, all from our own ngspice runs on sky130A tt, fitted 0.4..1.95 V, -40.0..125.0 C. Index grids: inside the shipped corners' supply range, those of the nearest shipped corner file (nearest in supply, then in temperature); below it, the lowest-supply file's, index_2 kept and index_1, max_transition and default_max_transition stretched by this corner's delay ratio to that file's supply at this temperature (C*V/I of the inverter's devices from our on-current sweeps). Here: sky130_fd_sc_hd__ss_n40C_1v28.lib, index_1 stretched x4.54e+06. max_capacitance: per output pin, the load at which the output transition first reaches this corner's max_transition, over every arc, edge and input transition of the pin; the largest characterised load if it never does. */
 library ("hilo_sky130_fd_sc_hd__tt_n30C_0v43") {
     technology ("cmos");
     delay_model : "table_lookup";
@@ -17,7 +17,7 @@ library ("hilo_sky130_fd_sc_hd__tt_n30C_0v43") {
     slew_upper_threshold_pct_rise : 80.0;
     slew_upper_threshold_pct_fall : 80.0;
     slew_derate_from_library : 1.0;
-    default_max_transition : 2.479361e+07;
+    default_max_transition : 2.27e+07;
     default_input_pin_cap : 0.0;
     default_output_pin_cap : 0.0;
     default_inout_pin_cap : 0.0;
@@ -68,26 +68,26 @@ library ("hilo_sky130_fd_sc_hd__tt_n30C_0v43") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.001390253;
-            rise_capacitance : 0.001390234;
-            fall_capacitance : 0.001390272;
-            max_transition : 2.479361e+07;
+            capacitance : 0.001390361;
+            rise_capacitance : 0.001390325;
+            fall_capacitance : 0.001390397;
+            max_transition : 2.27e+07;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.001308289;
-            rise_capacitance : 0.001308177;
-            fall_capacitance : 0.0013084;
-            max_transition : 2.479361e+07;
+            capacitance : 0.001308559;
+            rise_capacitance : 0.00130855;
+            fall_capacitance : 0.001308568;
+            max_transition : 2.27e+07;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
         pin ("Y") {
             direction : "output";
             function : "(!A) | (!B)";
-            max_capacitance : 0.1109288;
+            max_capacitance : 0.0911329;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             power_down_function : "(!VPWR + VGND)";
@@ -96,48 +96,48 @@ library ("hilo_sky130_fd_sc_hd__tt_n30C_0v43") {
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("del_1_7_7") {
-                    index_1 ("49587.21, 139700.6, 393574.2, 1108805, 3123801, 8800590, 2.479361e+07");
+                    index_1 ("45400, 127904.1, 360340.3, 1015176, 2860023, 8057456, 2.27e+07");
                     index_2 ("0.0005, 0.00119803, 0.00287056, 0.00687803, 0.0164802, 0.0394875, 0.0946145");
-                    values ("246413, 341584.3, 566740.3, 1099130, 2370105, 5409652, 1.268764e+07", \
-                        "290890.5, 385587.1, 610178, 1142631, 2414527, 5455199, 1.273421e+07", \
-                        "424538.5, 518631.5, 742245, 1273669, 2544869, 5586063, 1.286626e+07", \
-                        "810095.1, 902223.7, 1123352, 1653668, 2922298, 5961540, 1.324294e+07", \
-                        "1894498, 1990520, 2214212, 2737688, 4001275, 7035184, 1.430821e+07", \
-                        "4462911, 4793723, 5274990, 5767667, 7082686, 1.012242e+07, 1.724184e+07", \
-                        "9423498, 1.055848e+07, 1.233577e+07, 1.40771e+07, 1.570759e+07, 1.870372e+07, 2.605851e+07");
+                    values ("295067.5, 409509.7, 680320.2, 1322804, 2854701, 6518388, 1.529287e+07", \
+                        "351521.5, 465610.3, 735886.7, 1377969, 2910642, 6575937, 1.535188e+07", \
+                        "512908.4, 626549.6, 896233.3, 1537626, 3069219, 6734975, 1.551235e+07", \
+                        "979654.5, 1090926, 1358060, 1998009, 3528057, 7191546, 1.596793e+07", \
+                        "2276502, 2403910, 2681465, 3313471, 4836680, 8494895, 1.726643e+07", \
+                        "5426755, 5795645, 6300379, 7062724, 8559822, 1.220269e+07, 2.095613e+07", \
+                        "1.234808e+07, 1.344912e+07, 1.506256e+07, 1.697231e+07, 1.915629e+07, 2.292233e+07, 3.166088e+07");
                 }
                 cell_fall ("del_1_7_7") {
-                    index_1 ("49587.21, 139700.6, 393574.2, 1108805, 3123801, 8800590, 2.479361e+07");
+                    index_1 ("45400, 127904.1, 360340.3, 1015176, 2860023, 8057456, 2.27e+07");
                     index_2 ("0.0005, 0.00119803, 0.00287056, 0.00687803, 0.0164802, 0.0394875, 0.0946145");
-                    values ("35403.16, 38788.91, 46415.43, 63690.79, 105380.1, 204000.3, 438694.7", \
-                        "80390.2, 85673.78, 95778.28, 114105.5, 156468.6, 256261.9, 492671.8", \
-                        "176006.6, 192697.7, 219394, 249810, 297823.2, 399711.8, 639044.9", \
-                        "367749.8, 410082.4, 480289.2, 564582.4, 671162.7, 801956.8, 1029526", \
-                        "685655.9, 805499.9, 1000168, 1222743, 1501624, 1813734, 2165908", \
-                        "998067.6, 1313791, 1841368, 2476557, 3221213, 4050502, 4939507", \
-                        "433654.2, 1223939, 2539088, 4146482, 6253079, 8504003, 1.072434e+07");
+                    values ("35527.2, 38656.92, 45637.06, 62167.97, 103689.6, 203593.4, 442889", \
+                        "81548.31, 87851.85, 97999.28, 116385.4, 157497.3, 257235.8, 496504.4", \
+                        "179669.2, 195813.7, 221192.5, 255819, 304177.6, 403950.5, 642344.6", \
+                        "375335.2, 419812.7, 486904, 574511.5, 683366.9, 813144.1, 1062481", \
+                        "709435.6, 829703.3, 1012291, 1247311, 1526899, 1846610, 2209166", \
+                        "932309.8, 1309729, 1863794, 2534529, 3276353, 4110783, 4998519", \
+                        "333992.7, 1156628, 2447394, 4197884, 6372374, 8706021, 1.108932e+07");
                 }
                 rise_transition ("del_1_7_7") {
-                    index_1 ("49587.21, 139700.6, 393574.2, 1108805, 3123801, 8800590, 2.479361e+07");
+                    index_1 ("45400, 127904.1, 360340.3, 1015176, 2860023, 8057456, 2.27e+07");
                     index_2 ("0.0005, 0.00119803, 0.00287056, 0.00687803, 0.0164802, 0.0394875, 0.0946145");
-                    values ("278984.3, 418371.6, 752307.3, 1552351, 3469415, 8062822, 1.906844e+07", \
-                        "278994, 418373.8, 752301.8, 1552356, 3469469, 8062922, 1.906849e+07", \
-                        "278978.4, 418362, 752303, 1552375, 3469423, 8062908, 1.906872e+07", \
-                        "280494.1, 419134.7, 752272.2, 1552493, 3469461, 8062683, 1.906861e+07", \
-                        "445596.8, 511594.5, 763072, 1566258, 3465502, 8053059, 1.90955e+07", \
-                        "1519654, 1447243, 1390041, 1697375, 3507750, 8107522, 1.89452e+07", \
-                        "4406894, 4631386, 4783344, 4387243, 4285084, 7899376, 1.975653e+07");
+                    values ("336503.1, 504609.8, 907399.8, 1872492, 4184896, 9725527, 2.300122e+07", \
+                        "336505.4, 504610.4, 907400.4, 1872495, 4184891, 9725528, 2.30012e+07", \
+                        "336495.8, 504607.3, 907402.2, 1872496, 4184897, 9725524, 2.300124e+07", \
+                        "342704.7, 507397.2, 907142.4, 1872116, 4184894, 9725526, 2.300124e+07", \
+                        "521250.6, 614312.7, 931546.3, 1866958, 4183957, 9724526, 2.300119e+07", \
+                        "1629140, 1572454, 1609816, 2047582, 4201644, 9704566, 2.299057e+07", \
+                        "4980368, 5023549, 4937552, 4784411, 5243814, 9878265, 2.278948e+07");
                 }
                 fall_transition ("del_1_7_7") {
-                    index_1 ("49587.21, 139700.6, 393574.2, 1108805, 3123801, 8800590, 2.479361e+07");
+                    index_1 ("45400, 127904.1, 360340.3, 1015176, 2860023, 8057456, 2.27e+07");
                     index_2 ("0.0005, 0.00119803, 0.00287056, 0.00687803, 0.0164802, 0.0394875, 0.0946145");
-                    values ("10351.89, 13736.73, 22303.13, 44245.4, 99093.31, 230220.7, 543437", \
-                        "21325.9, 23540.25, 30109.42, 49274.02, 99585.99, 229323.1, 545957", \
-                        "63084.94, 66548.07, 70586.89, 76029.76, 119086.2, 236709.9, 534035.1", \
-                        "176963.3, 182885.8, 195082.8, 211621, 211620.8, 288636.3, 585989.7", \
-                        "516694.2, 530604.7, 547436.3, 557437.9, 605726.4, 621130.6, 686788.8", \
-                        "1460144, 1501442, 1558754, 1590817, 1598447, 1679883, 1825996", \
-                        "3924968, 4101631, 4323665, 4417220, 4620982, 4571410, 4350040");
+                    values ("9537.57, 13008.27, 22092.05, 45096.7, 100772.8, 234112.1, 553505.6", \
+                        "22864.6, 24435.23, 29664.72, 47116.73, 100919.1, 233899.3, 553447.9", \
+                        "62379.03, 66379.4, 71650.74, 81596.11, 113080.9, 235597.6, 551014", \
+                        "180012.6, 186368.5, 195902.6, 208149.1, 225942.2, 292323.1, 552265.7", \
+                        "526221, 538873.4, 554485.9, 572547.3, 595968.8, 628022.6, 767152", \
+                        "1509689, 1548217, 1586679, 1617495, 1644531, 1690016, 1759343", \
+                        "4123711, 4299204, 4482988, 4615683, 4691330, 4732104, 4824876");
                 }
             }
             timing () {
@@ -145,48 +145,48 @@ library ("hilo_sky130_fd_sc_hd__tt_n30C_0v43") {
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("del_1_7_7") {
-                    index_1 ("49587.21, 139700.6, 393574.2, 1108805, 3123801, 8800590, 2.479361e+07");
+                    index_1 ("45400, 127904.1, 360340.3, 1015176, 2860023, 8057456, 2.27e+07");
                     index_2 ("0.0005, 0.00119803, 0.00287056, 0.00687803, 0.0164802, 0.0394875, 0.0946145");
-                    values ("325691.9, 428916.4, 672444.7, 1246257, 2613066, 5879045, 1.369653e+07", \
-                        "371983.8, 475094.4, 718616.1, 1292951, 2660638, 5927633, 1.374625e+07", \
-                        "511883.1, 614532, 857348.9, 1431103, 2798718, 6066313, 1.38857e+07", \
-                        "917672.8, 1018816, 1259405, 1831221, 3196534, 6462390, 1.428171e+07", \
-                        "2076374, 2177326, 2414906, 2976803, 4335453, 7594447, 1.540429e+07", \
-                        "5120030, 5338007, 5693721, 6207765, 7594392, 1.084558e+07, 1.852497e+07", \
-                        "1.22767e+07, 1.283296e+07, 1.388447e+07, 1.538483e+07, 1.673903e+07, 1.986095e+07, 2.809431e+07");
+                    values ("370500.9, 487962.1, 764957, 1419786, 2976892, 6697545, 1.560614e+07", \
+                        "426577.9, 544046.5, 821103.4, 1476183, 3034015, 6755884, 1.566555e+07", \
+                        "587143, 704442, 981318.9, 1636273, 3193903, 6916364, 1.582707e+07", \
+                        "1052771, 1168467, 1443512, 2097174, 3653440, 7374320, 1.628442e+07", \
+                        "2372491, 2495009, 2771566, 3414626, 4965058, 8679950, 1.75849e+07", \
+                        "5819999, 6069482, 6471341, 7180655, 8701011, 1.239702e+07, 2.128191e+07", \
+                        "1.420044e+07, 1.486921e+07, 1.596448e+07, 1.745492e+07, 1.941436e+07, 2.316919e+07, 3.201192e+07");
                 }
                 cell_fall ("del_1_7_7") {
-                    index_1 ("49587.21, 139700.6, 393574.2, 1108805, 3123801, 8800590, 2.479361e+07");
+                    index_1 ("45400, 127904.1, 360340.3, 1015176, 2860023, 8057456, 2.27e+07");
                     index_2 ("0.0005, 0.00119803, 0.00287056, 0.00687803, 0.0164802, 0.0394875, 0.0946145");
-                    values ("39671.43, 42771.79, 50139.1, 67599.02, 109021.5, 207206, 441249", \
-                        "91202.86, 95641.35, 104734.1, 122887.9, 164976.6, 264578.8, 500667.7", \
-                        "209600.7, 223832.9, 246067.6, 271305.3, 319983.3, 422229.2, 657118.5", \
-                        "445252.6, 484833, 553479.3, 640372.2, 729688.9, 853737.3, 1102420", \
-                        "838192.6, 962783.5, 1165304, 1398947, 1698529, 1995329, 2291433", \
-                        "968969.3, 1398728, 2093189, 2852706, 3659080, 4558931, 5516066", \
-                        "-1838056, -297612.2, 2031740, 4250432, 7164126, 9760593, 1.163253e+07");
+                    values ("39472.21, 42234.17, 48981.92, 65713.91, 107320.2, 206908.7, 445443.7", \
+                        "93660.74, 98227.76, 107004.1, 124987.1, 166211.5, 265845.3, 504502.4", \
+                        "213014.1, 227118.5, 249407.3, 280554.9, 326050.9, 425751, 663993.6", \
+                        "458696.9, 499360.3, 562999.7, 647439.5, 750985.9, 873079.6, 1119194", \
+                        "887676.6, 1012905, 1197828, 1434471, 1719806, 2031580, 2378688", \
+                        "1143702, 1546629, 2205884, 2996014, 3756635, 4635425, 5511861", \
+                        "-194667.2, 976436.5, 2576022, 4640964, 7337303, 9961981, 1.252609e+07");
                 }
                 rise_transition ("del_1_7_7") {
-                    index_1 ("49587.21, 139700.6, 393574.2, 1108805, 3123801, 8800590, 2.479361e+07");
+                    index_1 ("45400, 127904.1, 360340.3, 1015176, 2860023, 8057456, 2.27e+07");
                     index_2 ("0.0005, 0.00119803, 0.00287056, 0.00687803, 0.0164802, 0.0394875, 0.0946145");
-                    values ("346883.5, 499820.4, 864599.6, 1734454, 3815486, 8796922, 2.072771e+07", \
-                        "346882.4, 499805.9, 864581.4, 1734479, 3815543, 8796977, 2.072798e+07", \
-                        "346871.4, 499782.8, 864559.7, 1734490, 3815444, 8796855, 2.072758e+07", \
-                        "348353.6, 499719.1, 863440.7, 1735511, 3815276, 8796285, 2.073085e+07", \
-                        "421961.3, 538505.1, 865700.5, 1746762, 3812234, 8788420, 2.075246e+07", \
-                        "1122150, 1145452, 1265870, 1819825, 3846404, 8832780, 2.063264e+07", \
-                        "3024477, 3302713, 3646826, 3768921, 4362805, 8648408, 2.13398e+07");
+                    values ("395348.6, 569382.1, 984013.9, 1972808, 4336055, 9995700, 2.355637e+07", \
+                        "395349.5, 569383.1, 984014.8, 1972809, 4336062, 9995700, 2.355641e+07", \
+                        "395350.2, 569382.8, 984014.7, 1972811, 4336061, 9995693, 2.355638e+07", \
+                        "397764.4, 570273.7, 983690.3, 1972725, 4336061, 9995696, 2.355642e+07", \
+                        "492122.9, 625588, 997191.8, 1971712, 4335467, 9995069, 2.355646e+07", \
+                        "1273624, 1309587, 1467682, 2113333, 4350426, 9981849, 2.354836e+07", \
+                        "3658725, 3849414, 3980962, 4187315, 5193381, 1.014548e+07, 2.339482e+07");
                 }
                 fall_transition ("del_1_7_7") {
-                    index_1 ("49587.21, 139700.6, 393574.2, 1108805, 3123801, 8800590, 2.479361e+07");
+                    index_1 ("45400, 127904.1, 360340.3, 1015176, 2860023, 8057456, 2.27e+07");
                     index_2 ("0.0005, 0.00119803, 0.00287056, 0.00687803, 0.0164802, 0.0394875, 0.0946145");
-                    values ("8982.588, 12574.7, 21624.94, 44335.55, 99022.45, 230038.9, 543932.4", \
-                        "14873.15, 18543.71, 26803.15, 46378.01, 99078.92, 229892.9, 544258.1", \
-                        "46458.61, 48820.3, 53741.12, 66301.42, 111006.7, 232331.8, 539429.6", \
-                        "138619.5, 149893.1, 164969.4, 172358.6, 182097, 269705.5, 564754", \
-                        "476668.7, 480841.9, 488579.3, 501282.5, 522654.6, 530992.2, 642673.9", \
-                        "1754788, 1707106, 1628784, 1545121, 1494383, 1497094, 1539735", \
-                        "5504596, 5655311, 5681014, 5146690, 4725277, 4380069, 4092059");
+                    values ("8510.334, 12419.16, 21961.93, 45112.77, 100755.7, 234108.8, 553511.9", \
+                        "15529.84, 17987.9, 25127.86, 45584.57, 100768.4, 234023.9, 553494.5", \
+                        "45479.91, 50587.02, 56016.98, 66322.06, 105710.3, 233961.4, 552290.7", \
+                        "138055.1, 147684.9, 160843.6, 173579.4, 186442.4, 265782.5, 545432.7", \
+                        "457996.1, 469640.4, 484108.4, 500272.4, 518717.3, 534485.9, 676399.6", \
+                        "1630058, 1600925, 1561048, 1522313, 1496624, 1503976, 1529670", \
+                        "5361685, 5327956, 5206982, 4946494, 4642994, 4420900, 4376768");
                 }
             }
         }

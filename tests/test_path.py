@@ -3,7 +3,6 @@ import os
 
 import pytest
 
-from gaps import gap
 from under_test import SAMPLE
 
 from hilo_corner.verify.figures import path_figures
@@ -29,7 +28,6 @@ def test_path_delay_within_bound_at_the_shipped_typical_corner(results):
     assert r.passes, _detail(r)
 
 
-@gap("G6")
 def test_path_delay_within_bound_at_every_corner(results):
     failing = [_detail(results[c]) for c in CORNERS if not results[c].passes]
     assert failing == []
