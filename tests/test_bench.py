@@ -181,7 +181,8 @@ def test_bench_agrees_with_the_characterisation_deck_on_a_two_input_cell(run_ben
                 assert score < 0.25, (spec.related_pin, kind, (i, j), bench[kind][i, j], row[f"{kind}_{spec.label}"])
                 compared += 1
     assert compared == 2 * 4 * len(ENTRIES)
-    assert measured.tables[(NAND_CELL, "B")]["cell_fall"][6, 0] < 0  # the slow input's delay, negative in both decks
+    # the slow input's delay sits at its sign change (below 1 % of its own input transition), in both decks
+    assert abs(measured.tables[(NAND_CELL, "B")]["cell_fall"][6, 0]) < 0.01 * grid.index_1[6]
 
 
 def plant(tmp_path: Path, text: str) -> Path:
