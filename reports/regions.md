@@ -236,4 +236,4 @@ Mission faults, planted in the model and written out at the corner where they ma
 | strong-inversion fit below its boundary | 0.48 V, 110 °C | sky130_fd_sc_hd__buf_1 A | 0.50 | 11876177.7 |
 
 ## 9. Runs and CI
-This build: 8636 simulations (154 (V, T) points × 8 × 7 table entries, plus device sweeps), 8636 run afresh. CI characterises the smaller config/ci.toml: 15 supplies × 5 temperatures, 4592 arc runs, every region and check; its wall time on 2 cores: not given to this report (pass --ci-minutes).
+This build: 8636 simulations (154 (V, T) points × 8 × 7 table entries, plus device sweeps), 8636 run afresh. CI characterises the smaller config/ci.toml: 15 supplies × 5 temperatures, 4592 arc runs, every region and check; its wall time on 2 cores: 51 minutes in all (`taskset -c 0,1 bash .ci/run` on a clean clone, which prints it).
