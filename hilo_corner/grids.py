@@ -8,8 +8,10 @@ Rule for a written corner (stated in every Liberty header and in the report):
   so that the table spans the slews the cells produce there.
 
 The delay ratio comes from our own on-current sweeps: C*V/I of the inverter's devices (OnCurrents).
-Training runs use one grid per cell for every (V, T): index_1 from the fastest to the slowest shipped input
-transition, in the same stretched (normalised) time, and index_2 over every shipped load of the cell.
+Training runs use one grid per cell for every (V, T), index_1 in the same stretched (normalised) time: the
+lowest-supply file's own index_1, which every corner below the shipped supplies writes stretched, so those
+tables are read off the training grid without resampling in input transition, widened to every shipped input
+transition; index_2 over every shipped load of the cell.
 """
 from __future__ import annotations
 
@@ -35,7 +37,6 @@ SMOOTH_MAXIMUM_POWER = 4
 # Training input transitions reach this factor below the fastest shipped one, so the written grids, stretched by
 # max(1, r), stay inside the training grids, stretched by the smooth maximum, which exceeds it by up to 2^(1/4).
 TRAINING_SLEW_MARGIN = 2.0 ** (1.0 / SMOOTH_MAXIMUM_POWER)
-TRAINING_SLEWS = 8  # geometric from the fastest to the slowest shipped index_1: ratio 2.7 between points
 TRAINING_LOADS = 7  # geometric over every shipped load of the cell
 # The delay ratio is taken at one load for every corner: any fixed load gives the same C*V/I ratio.
 RATIO_LOAD = 10e-15  # farads
@@ -135,11 +136,25 @@ def corner_grid(on_currents: OnCurrents, shipped: tuple[ShippedCorner, ...], con
 
 
 def training_slews(shipped: tuple[ShippedCorner, ...]) -> tuple[float, ...]:
-    """Normalised input transitions: actual ones at a corner are these times its training_stretch."""
+    """Normalised input transitions (actual ones at a corner are these times its training_stretch): the
+    lowest-supply files' index_1, with one point below for the smooth stretch's margin and one at the slowest
+    shipped input transition above.
+
+    Below the shipped supplies a corner writes exactly these, stretched (the two stretches agree there to their
+    rounding): tables change slope sharply along index_1 (an output transition flat until the input ramp
+    outlasts the cell's own delay, then rising with it), and resampled from a geometric grid 2.7 apart they
+    missed the unseen-point allowance by up to 1.7x at 0.43, 0.465 and 0.75 V."""
     every = [s for c in shipped for g in c.cells.values() for s in g.index_1]
-    return tuple(float(s) for s in np.geomspace(min(every) / TRAINING_SLEW_MARGIN, max(every), TRAINING_SLEWS))
+    floor = lowest_supply(shipped)
+    written = {s for c in shipped if c.vdd == floor for g in c.cells.values() for s in g.index_1}
+    return tuple(sorted(written | {min(every) / TRAINING_SLEW_MARGIN, max(every)}))
 
 
 def training_loads(shipped: tuple[ShippedCorner, ...], cell: str) -> tuple[float, ...]:
     every = [x for c in shipped for loads in c.cells[cell].index_2.values() for x in loads]
     return tuple(float(x) for x in np.geomspace(min(every), max(every), TRAINING_LOADS))
+
+
+def training_entries(shipped: tuple[ShippedCorner, ...]) -> int:
+    """Arc runs per (V, T) point: one per training-grid entry."""
+    return len(training_slews(shipped)) * TRAINING_LOADS

@@ -108,7 +108,8 @@ class LibraryModel:
     kit: str
     process: str
     references: dict[str, Condition]  # region -> where g is 1 for inv_1
-    thresholds: dict[str, ThresholdFit]
+    thresholds: dict[str, ThresholdFit]  # the region forms' VT(T): the alpha-power law's (fit/thresholds.py)
+    constant_current_thresholds: dict[str, ThresholdFit]  # the usual criterion's, reported beside them
     on_currents: OnCurrents
     boundaries: RegionBoundaries
     shipped: tuple[ShippedCorner, ...]  # the shipped corner files' grids, which written corners take over
@@ -171,9 +172,10 @@ class LibraryModel:
 
     def training_table(self, arc: ArcModel, kind: str, condition: Condition) -> tuple[tuple[float, ...], tuple[float, ...], np.ndarray]:
         """(index_1 s, index_2 F, values s) of the arc's `kind` table at (V, T) on its training grid."""
-        values = arc.tables[kind].at(self.grid, condition.vdd, condition.temperature, self.carrying_delay(arc, kind, condition))
         stretch = self.stretch(condition)
-        return tuple(s * stretch for s in arc.input_transitions), arc.loads, values
+        slews = tuple(s * stretch for s in arc.input_transitions)
+        values = arc.tables[kind].at(self.grid, condition.vdd, condition.temperature, self.carrying_delay(arc, kind, condition), np.array(slews))
+        return slews, arc.loads, values
 
     def table(self, arc: ArcModel, kind: str, condition: Condition, index_1, index_2) -> np.ndarray:
         """The arc's `kind` table at (V, T) on any index grid inside the training one ([index_1][index_2])."""

@@ -12,6 +12,7 @@ from hilo_corner.extract.magic import extract_with_parasitics
 from hilo_corner.files import exclusive, write_atomic
 from hilo_corner.fit.cells import check_references, fit_arc, reference_taus
 from hilo_corner.fit.regions import region_boundaries
+from hilo_corner.fit.thresholds import strong_thresholds
 from hilo_corner.fit.tables import TrainingGrid
 from hilo_corner.grids import ShippedCorner, read_shipped_corners, training_stretch
 from hilo_corner.kit import Kit, LibertyHeader, find_kit, read_liberty_header
@@ -144,18 +145,22 @@ def _reusable_model(build: BuildPaths, digest: str) -> LibraryModel | None:
 
 def fit_model(
     sample: Sample, kit: Kit, header: LibertyHeader, specs: list[ArcSpec], measurements: list[ArcMeasurement],
-    thresholds: dict[str, ThresholdFit], on_currents: OnCurrents, shipped: tuple[ShippedCorner, ...],
+    constant_current: dict[str, ThresholdFit], on_currents: OnCurrents, shipped: tuple[ShippedCorner, ...],
 ) -> LibraryModel:
     reference_label = next(s.label for s in specs if s.cell == sample.cells[0] and EXTRACTED_SUFFIX not in s.label)
     taus = reference_taus(measurements, reference_label, sample.references)
     boundaries = region_boundaries(on_currents)
-    check_references(boundaries, sample.references, thresholds)
+    check_references(boundaries, sample.references)
+    thresholds = strong_thresholds(on_currents, boundaries)
     grid = TrainingGrid(sample.training_vdd, sample.training_temperature)
     training = set(sample.training)
     cells = {}
     for cell in sample.cells:
         fitted = [
-            fit_arc(s, [m for m in measurements if m.label == s.label and m.condition in training], grid, taus, thresholds, boundaries)
+            fit_arc(
+                s, [m for m in measurements if m.label == s.label and m.condition in training], grid, taus, thresholds, boundaries,
+                lambda condition: training_stretch(on_currents, shipped, condition),
+            )
             for s in specs if s.subckt == cell
         ]
         cells[cell] = CellModel(
@@ -167,6 +172,7 @@ def fit_model(
         )
     return LibraryModel(
         kit=kit.name, process=sample.process, references=sample.references, thresholds=thresholds,
+        constant_current_thresholds=constant_current,
         on_currents=on_currents, boundaries=boundaries, shipped=shipped, grid=grid, cells=cells,
     )
 

@@ -9,7 +9,7 @@ from pathlib import Path
 from hilo_corner.charter import CAPACITANCE_RELATIVE, ENTRY_ABSOLUTE, ENTRY_RELATIVE, PATH_RELATIVE
 from hilo_corner.files import write_atomic
 from hilo_corner.fit.logical_effort import BLEND_HALF_WIDTH, FORMS
-from hilo_corner.grids import GRID_RULE, TRAINING_LOADS, TRAINING_SLEWS
+from hilo_corner.grids import GRID_RULE
 from hilo_corner.kit import find_kit
 from hilo_corner.measure.devices import CRITERION_CURRENT_PER_SQUARE, DEVICES, DRAIN_BIAS
 from hilo_corner.measure.pn_ratio import measure_pn_ratio
@@ -24,6 +24,7 @@ from hilo_corner.verify.figures import (
     boundary_side_figures,
     effort_figures,
     fault_figures,
+    form_limit_figures,
     jump_figures,
     mission_fault_figures,
     path_figures,
@@ -53,19 +54,26 @@ def _ps(seconds: float) -> str:
 
 
 def _devices(build: Build) -> list[str]:
+    model = build.model
     lines = [
         "## Device thresholds (our sweeps)",
-        f"Constant-current criterion: |ID| = {CRITERION_CURRENT_PER_SQUARE * 1e9:g} nA × W/L at |VDS| = {DRAIN_BIAS} V, "
-        f"{build.model.process} models; |VT|(T) = VT0 − a·T fitted by least squares over {', '.join(f'{t:g}' for t in build.sample.device_temperatures)} °C.",
+        f"Both on {model.process} models, |VT|(T) = VT0 − a·T fitted by least squares over "
+        f"{', '.join(f'{t:g}' for t in build.sample.device_temperatures)} °C. The region forms take the alpha-power "
+        f"law's threshold (fit/thresholds.py): I = K·(V − VT)^1.5 fitted in ln I to the tied sweep (|VGS| = |VDS| = V) "
+        f"from the device's moderate/strong boundary up, the law the strong form comes from. Beside it, the "
+        f"constant-current criterion |ID| = {CRITERION_CURRENT_PER_SQUARE * 1e9:g} nA × W/L at |VDS| = {DRAIN_BIAS} V, "
+        "a weak-inversion criterion that lies below it.",
         "",
-        "| device | W/L (µm) | VT0 at 0 °C (V) | a (mV/°C) | worst fit residual (mV) |",
-        "|---|---|---|---|---|",
+        "| device | W/L (µm) | threshold | VT0 at 0 °C (V) | a (mV/°C) | VT at −40 / 125 °C (V) | worst fit residual (mV) |",
+        "|---|---|---|---|---|---|---|",
     ]
     for device in DEVICES:
-        fit = build.model.thresholds[device.label]
-        lines.append(
-            f"| {device.model} | {device.width_um}/{device.length_um} | {fit.vt0:.4f} | {fit.a * 1e3:.3f} | {fit.worst_residual * 1e3:.2f} |"
-        )
+        for name, fits in (("alpha-power (used)", model.thresholds), ("constant-current", model.constant_current_thresholds)):
+            fit = fits[device.label]
+            lines.append(
+                f"| {device.model} | {device.width_um}/{device.length_um} | {name} | {fit.vt0:.4f} | {fit.a * 1e3:.3f} | "
+                f"{fit.vt(-40.0):.3f} / {fit.vt(125.0):.3f} | {fit.worst_residual * 1e3:.2f} |"
+            )
     return lines
 
 
@@ -163,6 +171,25 @@ def _fits(build: Build) -> list[str]:
             f"| {f.label} | {f.edge} | {f.fit.region} | {f.fit.nodes} | {_coefficients(f.fit)} | "
             f"{f.fit.worst_error:.1%} / {f.fit.mean_error:.1%} | {unseen} |"
         )
+    limits: dict = {}
+    for f in form_limit_figures(build):
+        limits.setdefault((f.label, f.edge), []).append(f)
+    temperatures = list(model.grid.temperature)
+    lines += [
+        "",
+        "What the forms can do at all, whatever the boundaries: per arc edge and training temperature, each form fitted "
+        "at that temperature alone (constant coefficients, so no polynomial in T can do better) and the two boundaries "
+        "placed at whichever split of the training supplies gives the smallest worst |1/g error| (each region "
+        "holding one node more than its form's coefficients); the worst error at that split, and its boundaries "
+        "(first moderate / first strong supply, V).",
+        "",
+        "| arc | edge | " + " | ".join(f"{t:g} °C" for t in temperatures) + " |",
+        "|---|---|" + "---|" * len(temperatures),
+    ]
+    for (label, edge), row in limits.items():
+        lines.append(
+            f"| {label} | {edge} | " + " | ".join(f"{f.worst:.0%} ({f.moderate_from:g}/{f.strong_from:g})" for f in row) + " |"
+        )
     lines += [
         "",
         "The thesis's Table 3.4, average absolute 1/g error (other processes; quoted for comparison only):",
@@ -192,10 +219,13 @@ def _tables() -> list[str]:
         "training node, joined by not-a-knot cubic splines in V and T. Between nodes D enters through its own node "
         "values joined the same way (its region forms meet with the steps tabulated above, which would otherwise "
         "show in every table); past the grid's edge r is held and D alone extrapolates. An entry that is zero or "
-        "negative at some node (slow inputs) carries its ratio to the same table's fastest-input entry instead. "
+        "negative at some node (slow inputs) carries its delay per second of its own input transition instead. "
         "The training table at (V, T) is carried to the corner's own indices by monotone cubics (PCHIP) in "
         "ln(input transition) and in load. The training index_1 is normalised by a smooth maximum of 1 and the "
-        "corner's delay ratio (C·V/I of the inverter's devices), so no entry is sampled across the written rule's kink.",
+        "corner's delay ratio (C·V/I of the inverter's devices), so no entry is sampled across the written rule's kink; "
+        "its values are the lowest-supply shipped file's index_1 (widened by one point each way to every shipped "
+        "input transition), so a corner below the shipped supplies, which writes exactly those stretched, is read "
+        "off the training grid without resampling in input transition.",
         f"Index grids: {GRID_RULE}",
         f"max_capacitance: {MAX_CAPACITANCE_RULE}",
     ]
@@ -333,8 +363,10 @@ def _faults(build: Build) -> list[str]:
     return lines
 
 
-def _runs(sample: Sample, counts: dict, ci_sample: Sample, ci_minutes: float | None) -> list[str]:
-    ci_runs = len(ci_sample.all_conditions) * TRAINING_SLEWS * TRAINING_LOADS
+def _runs(build: Build, counts: dict, ci_sample: Sample, ci_minutes: float | None) -> list[str]:
+    sample, arc = build.sample, next(iter(build.model.cells.values())).arcs[0]
+    slews, loads = len(arc.input_transitions), len(arc.loads)  # every cell's training grid has as many
+    ci_runs = len(ci_sample.all_conditions) * slews * loads
     timed = (
         f"{ci_minutes:.0f} minutes in all (`taskset -c 0,1 bash .ci/run` on a clean clone, which prints it)"
         if ci_minutes else "not given to this report (pass --ci-minutes)"
@@ -342,7 +374,7 @@ def _runs(sample: Sample, counts: dict, ci_sample: Sample, ci_minutes: float | N
     return [
         "## 9. Runs and CI",
         f"This build: {counts['simulated'] + counts['cached']} simulations ({len(sample.all_conditions)} (V, T) points × "
-        f"{TRAINING_SLEWS} × {TRAINING_LOADS} table entries, plus device sweeps), {counts['simulated']} run afresh. "
+        f"{slews} × {loads} table entries, plus device sweeps), {counts['simulated']} run afresh. "
         f"CI characterises the smaller config/ci.toml: {len(ci_sample.training_vdd)} supplies × "
         f"{len(ci_sample.training_temperature)} temperatures, {ci_runs} arc runs, every region and check; "
         f"its wall time on 2 cores: {timed}.",
@@ -371,6 +403,6 @@ def write_report(sample: Sample, build_root: Path, output: Path, ci_sample: Samp
         *_signoff(build), "",
         *_faults(build), "",
         *_mission_faults(build), "",
-        *_runs(sample, counts, ci_sample, ci_minutes), "",
+        *_runs(build, counts, ci_sample, ci_minutes), "",
     ]
     write_atomic(output, "\n".join(lines))

@@ -68,9 +68,9 @@ library ("hilo_sky130_fd_sc_hd__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.002056372;
-            rise_capacitance : 0.002056408;
-            fall_capacitance : 0.002056336;
+            capacitance : 0.002056374;
+            rise_capacitance : 0.002056406;
+            fall_capacitance : 0.002056342;
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -78,7 +78,7 @@ library ("hilo_sky130_fd_sc_hd__tt_025C_1v80") {
         pin ("Y") {
             direction : "output";
             function : "(!A)";
-            max_capacitance : 0.1399248;
+            max_capacitance : 0.1388741;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             power_down_function : "(!VPWR + VGND)";
@@ -89,46 +89,46 @@ library ("hilo_sky130_fd_sc_hd__tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-                    values ("0.01712359, 0.02398651, 0.04141242, 0.08617824, 0.2034576, 0.515541, 1.349948", \
-                        "0.0229995, 0.02969473, 0.04704822, 0.0920135, 0.2097279, 0.5219986, 1.355958", \
-                        "0.03498474, 0.04344362, 0.06133982, 0.1054919, 0.2235375, 0.5363526, 1.36981", \
-                        "0.05423217, 0.06755553, 0.09170627, 0.1400215, 0.2557227, 0.5689848, 1.402714", \
-                        "0.08561875, 0.1070959, 0.1456926, 0.2101423, 0.3352706, 0.6435239, 1.478187", \
-                        "0.1404865, 0.1733735, 0.2349253, 0.3362272, 0.5025469, 0.8204918, 1.650341", \
-                        "0.2449321, 0.2924618, 0.3853608, 0.546899, 0.8047973, 1.220081, 2.048201");
+                    values ("0.0172377, 0.02426629, 0.0418023, 0.08655664, 0.2037952, 0.5158146, 1.350346", \
+                        "0.02332163, 0.0299334, 0.04721238, 0.09214864, 0.2098606, 0.5221416, 1.355932", \
+                        "0.03487989, 0.043235, 0.06129337, 0.10572, 0.223575, 0.5363865, 1.369573", \
+                        "0.05414745, 0.06746013, 0.09105778, 0.1390255, 0.2556553, 0.5686068, 1.402034", \
+                        "0.08555168, 0.1070064, 0.145668, 0.2090756, 0.3320307, 0.6424815, 1.476999", \
+                        "0.1403648, 0.1733131, 0.2350116, 0.3371318, 0.5036673, 0.8168717, 1.649755", \
+                        "0.2464117, 0.293751, 0.3863624, 0.54791, 0.8086222, 1.23253, 2.057863");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-                    values ("0.01039033, 0.01344915, 0.02080978, 0.03986907, 0.09094783, 0.22696, 0.5911353", \
-                        "0.01389012, 0.01782597, 0.0258508, 0.045131, 0.09625413, 0.2322637, 0.5960254", \
-                        "0.01819432, 0.02442731, 0.03586696, 0.05773266, 0.1079485, 0.2440962, 0.6067589", \
-                        "0.02131324, 0.03225025, 0.05042844, 0.08042534, 0.1377071, 0.270995, 0.633951", \
-                        "0.01902622, 0.03389371, 0.06513222, 0.1151947, 0.1921001, 0.3371496, 0.6964866", \
-                        "0.001321596, 0.02704099, 0.07053362, 0.1473275, 0.2750174, 0.4700774, 0.840289", \
-                        "-0.06216451, -0.02280232, 0.05105486, 0.1716647, 0.3636099, 0.6754961, 1.15379");
+                    values ("0.01027717, 0.01333432, 0.02089175, 0.04024194, 0.09122941, 0.2271008, 0.5913086", \
+                        "0.01390611, 0.01792804, 0.02600892, 0.04528389, 0.09635588, 0.2323606, 0.5960978", \
+                        "0.01840483, 0.02448972, 0.03576203, 0.05763671, 0.1081411, 0.244147, 0.6072305", \
+                        "0.02074237, 0.03187042, 0.05033382, 0.0801292, 0.1366846, 0.2709304, 0.6336484", \
+                        "0.0200248, 0.03465527, 0.06435083, 0.1138017, 0.1917344, 0.3339906, 0.6953968", \
+                        "0.001245954, 0.02674629, 0.07281871, 0.1497867, 0.2731747, 0.4721961, 0.8370394", \
+                        "-0.06511615, -0.02620333, 0.04507111, 0.1705665, 0.3742545, 0.6780645, 1.170515");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-                    values ("0.01130085, 0.02006573, 0.04346841, 0.1059444, 0.2727412, 0.7181368, 1.907513", \
-                        "0.01163616, 0.02013108, 0.04338985, 0.1059444, 0.2727416, 0.7181391, 1.907521", \
-                        "0.01772496, 0.02417644, 0.0445206, 0.1050207, 0.2727173, 0.7181369, 1.907513", \
-                        "0.0289701, 0.03703814, 0.05555562, 0.1090209, 0.2710214, 0.7181075, 1.907505", \
-                        "0.04781332, 0.06179449, 0.08504764, 0.134902, 0.2761726, 0.7166296, 1.907464", \
-                        "0.0791964, 0.10167, 0.141602, 0.2036967, 0.3307593, 0.7198221, 1.907583", \
-                        "0.1342301, 0.1677052, 0.2319375, 0.3366755, 0.5010566, 0.8194039, 1.914864");
+                    values ("0.01128902, 0.02006315, 0.04347069, 0.1059442, 0.2727422, 0.7181393, 1.907488", \
+                        "0.01204943, 0.02020952, 0.0432877, 0.1059454, 0.2727422, 0.7181427, 1.907507", \
+                        "0.01724325, 0.02420297, 0.04495716, 0.1053455, 0.2726289, 0.7181418, 1.907521", \
+                        "0.02887264, 0.03675895, 0.05507054, 0.1086863, 0.2716227, 0.7180554, 1.907509", \
+                        "0.04781944, 0.06162621, 0.08494358, 0.134142, 0.2732508, 0.717275, 1.907464", \
+                        "0.07918113, 0.101859, 0.1418391, 0.2048917, 0.3332156, 0.7149104, 1.907397", \
+                        "0.13471, 0.1679088, 0.2322305, 0.3375072, 0.5059061, 0.8388416, 1.916567");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-                    values ("0.004653883, 0.008073098, 0.01741198, 0.04256681, 0.1097648, 0.2891835, 0.7683712", \
-                        "0.006897577, 0.009495674, 0.01774646, 0.04221695, 0.1097669, 0.2891898, 0.7683887", \
-                        "0.01158449, 0.01543851, 0.02334605, 0.0446818, 0.1087947, 0.2891801, 0.7682903", \
-                        "0.02018007, 0.026291, 0.03704929, 0.05840309, 0.1140648, 0.2881412, 0.7682912", \
-                        "0.03567983, 0.04535763, 0.06271222, 0.09061181, 0.1452865, 0.2954082, 0.7685464", \
-                        "0.06414588, 0.07951041, 0.1068412, 0.1517672, 0.2237471, 0.3571571, 0.7799864", \
-                        "0.1186544, 0.1424373, 0.1856199, 0.2565088, 0.3693429, 0.5542519, 0.8912229");
+                    values ("0.004494746, 0.008003131, 0.01741485, 0.04258071, 0.1097655, 0.2891847, 0.7683796", \
+                        "0.00686814, 0.009773012, 0.0180854, 0.04223246, 0.1097338, 0.2891899, 0.7683891", \
+                        "0.01158757, 0.01526465, 0.02332909, 0.04507692, 0.1090932, 0.289128, 0.7683664", \
+                        "0.0201265, 0.02623513, 0.03687847, 0.05799027, 0.1135161, 0.2885936, 0.7683257", \
+                        "0.03557269, 0.04523965, 0.0625643, 0.09039986, 0.1444925, 0.2919047, 0.7685636", \
+                        "0.06417287, 0.07953126, 0.1068665, 0.1518257, 0.2243902, 0.3595568, 0.773723", \
+                        "0.119307, 0.143136, 0.1864408, 0.2575649, 0.3705621, 0.5568932, 0.9113163");
                 }
             }
         }

@@ -68,18 +68,18 @@ library ("hilo_sky130_fd_sc_hd__tt_n30C_0v43") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.001390361;
+            capacitance : 0.001390358;
             rise_capacitance : 0.001390325;
-            fall_capacitance : 0.001390397;
+            fall_capacitance : 0.001390391;
             max_transition : 2.27e+07;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.001308559;
-            rise_capacitance : 0.00130855;
-            fall_capacitance : 0.001308568;
+            capacitance : 0.001308557;
+            rise_capacitance : 0.001308551;
+            fall_capacitance : 0.001308563;
             max_transition : 2.27e+07;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -87,7 +87,7 @@ library ("hilo_sky130_fd_sc_hd__tt_n30C_0v43") {
         pin ("Y") {
             direction : "output";
             function : "(!A) | (!B)";
-            max_capacitance : 0.0911329;
+            max_capacitance : 0.09113298;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             power_down_function : "(!VPWR + VGND)";
@@ -98,46 +98,46 @@ library ("hilo_sky130_fd_sc_hd__tt_n30C_0v43") {
                 cell_rise ("del_1_7_7") {
                     index_1 ("45400, 127904.1, 360340.3, 1015176, 2860023, 8057456, 2.27e+07");
                     index_2 ("0.0005, 0.00119803, 0.00287056, 0.00687803, 0.0164802, 0.0394875, 0.0946145");
-                    values ("295067.5, 409509.7, 680320.2, 1322804, 2854701, 6518388, 1.529287e+07", \
-                        "351521.5, 465610.3, 735886.7, 1377969, 2910642, 6575937, 1.535188e+07", \
-                        "512908.4, 626549.6, 896233.3, 1537626, 3069219, 6734975, 1.551235e+07", \
-                        "979654.5, 1090926, 1358060, 1998009, 3528057, 7191546, 1.596793e+07", \
-                        "2276502, 2403910, 2681465, 3313471, 4836680, 8494895, 1.726643e+07", \
-                        "5426755, 5795645, 6300379, 7062724, 8559822, 1.220269e+07, 2.095613e+07", \
-                        "1.234808e+07, 1.344912e+07, 1.506256e+07, 1.697231e+07, 1.915629e+07, 2.292233e+07, 3.166088e+07");
+                    values ("297457.7, 411840.2, 682711.8, 1325415, 2857120, 6520811, 1.529524e+07", \
+                        "351959.7, 466054, 736349.3, 1378415, 2910832, 6576212, 1.535226e+07", \
+                        "513839.8, 627472.8, 897150.5, 1538553, 3070176, 6735725, 1.551292e+07", \
+                        "979558.2, 1091998, 1360140, 2000089, 3530133, 7193760, 1.597015e+07", \
+                        "2289709, 2409625, 2681120, 3313826, 4840627, 8499510, 1.72707e+07", \
+                        "5441569, 5808470, 6319213, 7085427, 8552901, 1.220303e+07, 2.096251e+07", \
+                        "1.226991e+07, 1.340281e+07, 1.501795e+07, 1.691554e+07, 1.911196e+07, 2.274373e+07, 3.140483e+07");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1 ("45400, 127904.1, 360340.3, 1015176, 2860023, 8057456, 2.27e+07");
                     index_2 ("0.0005, 0.00119803, 0.00287056, 0.00687803, 0.0164802, 0.0394875, 0.0946145");
-                    values ("35527.2, 38656.92, 45637.06, 62167.97, 103689.6, 203593.4, 442889", \
-                        "81548.31, 87851.85, 97999.28, 116385.4, 157497.3, 257235.8, 496504.4", \
-                        "179669.2, 195813.7, 221192.5, 255819, 304177.6, 403950.5, 642344.6", \
-                        "375335.2, 419812.7, 486904, 574511.5, 683366.9, 813144.1, 1062481", \
-                        "709435.6, 829703.3, 1012291, 1247311, 1526899, 1846610, 2209166", \
-                        "932309.8, 1309729, 1863794, 2534529, 3276353, 4110783, 4998519", \
-                        "333992.7, 1156628, 2447394, 4197884, 6372374, 8706021, 1.108932e+07");
+                    values ("36478.44, 39569.87, 46863.95, 64221.3, 105927.9, 205804, 445099.4", \
+                        "81726.9, 88180.25, 98424.04, 116778.7, 157693.5, 257514.8, 496794.7", \
+                        "180024.5, 196242.7, 221653, 256453.3, 305409.3, 404626.4, 642524.2", \
+                        "375285, 420156.5, 487717.1, 575654.5, 684600.7, 815076.5, 1063801", \
+                        "699275, 823778.2, 1010654, 1248491, 1529330, 1849661, 2211811", \
+                        "1002783, 1342992, 1856860, 2511655, 3276301, 4115523, 5006410", \
+                        "342499.1, 1214528, 2567055, 4334943, 6429380, 8724160, 1.107474e+07");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1 ("45400, 127904.1, 360340.3, 1015176, 2860023, 8057456, 2.27e+07");
                     index_2 ("0.0005, 0.00119803, 0.00287056, 0.00687803, 0.0164802, 0.0394875, 0.0946145");
-                    values ("336503.1, 504609.8, 907399.8, 1872492, 4184896, 9725527, 2.300122e+07", \
-                        "336505.4, 504610.4, 907400.4, 1872495, 4184891, 9725528, 2.30012e+07", \
-                        "336495.8, 504607.3, 907402.2, 1872496, 4184897, 9725524, 2.300124e+07", \
-                        "342704.7, 507397.2, 907142.4, 1872116, 4184894, 9725526, 2.300124e+07", \
-                        "521250.6, 614312.7, 931546.3, 1866958, 4183957, 9724526, 2.300119e+07", \
-                        "1629140, 1572454, 1609816, 2047582, 4201644, 9704566, 2.299057e+07", \
-                        "4980368, 5023549, 4937552, 4784411, 5243814, 9878265, 2.278948e+07");
+                    values ("336499.9, 504609.5, 907402.2, 1872495, 4184898, 9725537, 2.30012e+07", \
+                        "336502.7, 504609.7, 907400.4, 1872493, 4184895, 9725532, 2.300116e+07", \
+                        "336500.9, 504612.2, 907404, 1872491, 4184892, 9725541, 2.300121e+07", \
+                        "337335.7, 504786.6, 907126.2, 1872487, 4184890, 9725521, 2.300124e+07", \
+                        "523712.1, 612770, 922980.8, 1854102, 4184852, 9725532, 2.300127e+07", \
+                        "1636762, 1603830, 1634568, 2010439, 4156264, 9692489, 2.30011e+07", \
+                        "4988690, 5006297, 4930549, 4799499, 5133441, 9722855, 2.269365e+07");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1 ("45400, 127904.1, 360340.3, 1015176, 2860023, 8057456, 2.27e+07");
                     index_2 ("0.0005, 0.00119803, 0.00287056, 0.00687803, 0.0164802, 0.0394875, 0.0946145");
-                    values ("9537.57, 13008.27, 22092.05, 45096.7, 100772.8, 234112.1, 553505.6", \
-                        "22864.6, 24435.23, 29664.72, 47116.73, 100919.1, 233899.3, 553447.9", \
-                        "62379.03, 66379.4, 71650.74, 81596.11, 113080.9, 235597.6, 551014", \
-                        "180012.6, 186368.5, 195902.6, 208149.1, 225942.2, 292323.1, 552265.7", \
-                        "526221, 538873.4, 554485.9, 572547.3, 595968.8, 628022.6, 767152", \
-                        "1509689, 1548217, 1586679, 1617495, 1644531, 1690016, 1759343", \
-                        "4123711, 4299204, 4482988, 4615683, 4691330, 4732104, 4824876");
+                    values ("9831.255, 13123.79, 22040.01, 45051.66, 100770.2, 234110.5, 553581.4", \
+                        "23109.9, 25049.87, 30379.71, 46995.16, 100748.7, 233838.1, 553513", \
+                        "62590.09, 66414.5, 72444.3, 83688.83, 113149.7, 235073, 550366.9", \
+                        "180438.1, 186855.2, 196107.1, 209130.2, 231345.4, 294095.6, 549771.1", \
+                        "527029.4, 539717.6, 555394.1, 573114.9, 596258.6, 640542.6, 782423.3", \
+                        "1511961, 1549879, 1587824, 1618446, 1645413, 1687439, 1778177", \
+                        "4105158, 4275522, 4449291, 4569950, 4635541, 4672240, 4754009");
                 }
             }
             timing () {
@@ -147,46 +147,46 @@ library ("hilo_sky130_fd_sc_hd__tt_n30C_0v43") {
                 cell_rise ("del_1_7_7") {
                     index_1 ("45400, 127904.1, 360340.3, 1015176, 2860023, 8057456, 2.27e+07");
                     index_2 ("0.0005, 0.00119803, 0.00287056, 0.00687803, 0.0164802, 0.0394875, 0.0946145");
-                    values ("370500.9, 487962.1, 764957, 1419786, 2976892, 6697545, 1.560614e+07", \
-                        "426577.9, 544046.5, 821103.4, 1476183, 3034015, 6755884, 1.566555e+07", \
-                        "587143, 704442, 981318.9, 1636273, 3193903, 6916364, 1.582707e+07", \
-                        "1052771, 1168467, 1443512, 2097174, 3653440, 7374320, 1.628442e+07", \
-                        "2372491, 2495009, 2771566, 3414626, 4965058, 8679950, 1.75849e+07", \
-                        "5819999, 6069482, 6471341, 7180655, 8701011, 1.239702e+07, 2.128191e+07", \
-                        "1.420044e+07, 1.486921e+07, 1.596448e+07, 1.745492e+07, 1.941436e+07, 2.316919e+07, 3.201192e+07");
+                    values ("372889.6, 490312.6, 767368.7, 1422370, 2979265, 6699965, 1.560858e+07", \
+                        "427000.7, 544454.7, 821512.3, 1476587, 3034241, 6756156, 1.566591e+07", \
+                        "588059.7, 705349.6, 982209.8, 1637148, 3194800, 6917127, 1.582772e+07", \
+                        "1053856, 1170148, 1445630, 2099133, 3655469, 7376480, 1.628664e+07", \
+                        "2384371, 2497665, 2768730, 3417188, 4968870, 8684411, 1.758916e+07", \
+                        "5829882, 6087894, 6489799, 7188029, 8698232, 1.239925e+07, 2.128736e+07", \
+                        "1.408713e+07, 1.475373e+07, 1.58497e+07, 1.734789e+07, 1.931629e+07, 2.297809e+07, 3.176596e+07");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1 ("45400, 127904.1, 360340.3, 1015176, 2860023, 8057456, 2.27e+07");
                     index_2 ("0.0005, 0.00119803, 0.00287056, 0.00687803, 0.0164802, 0.0394875, 0.0946145");
-                    values ("39472.21, 42234.17, 48981.92, 65713.91, 107320.2, 206908.7, 445443.7", \
-                        "93660.74, 98227.76, 107004.1, 124987.1, 166211.5, 265845.3, 504502.4", \
-                        "213014.1, 227118.5, 249407.3, 280554.9, 326050.9, 425751, 663993.6", \
-                        "458696.9, 499360.3, 562999.7, 647439.5, 750985.9, 873079.6, 1119194", \
-                        "887676.6, 1012905, 1197828, 1434471, 1719806, 2031580, 2378688", \
-                        "1143702, 1546629, 2205884, 2996014, 3756635, 4635425, 5511861", \
-                        "-194667.2, 976436.5, 2576022, 4640964, 7337303, 9961981, 1.252609e+07");
+                    values ("40480.27, 43518.73, 50771.19, 68118.21, 109705.8, 209285.2, 447855.6", \
+                        "94029.31, 98933.52, 107653.3, 125096, 166514.2, 266170.1, 504840.2", \
+                        "213448.7, 227503.3, 250207.9, 281765.4, 326499.4, 426318.6, 664704.7", \
+                        "458332.8, 499633.5, 563810.8, 648956.2, 753768.5, 874101.3, 1119726", \
+                        "877053.9, 1001151, 1191026, 1435524, 1722638, 2039748, 2381648", \
+                        "1243185, 1631744, 2207462, 2926931, 3753485, 4639264, 5530064", \
+                        "-130356.6, 1067111, 2838285, 5012798, 7433916, 9985614, 1.250262e+07");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1 ("45400, 127904.1, 360340.3, 1015176, 2860023, 8057456, 2.27e+07");
                     index_2 ("0.0005, 0.00119803, 0.00287056, 0.00687803, 0.0164802, 0.0394875, 0.0946145");
-                    values ("395348.6, 569382.1, 984013.9, 1972808, 4336055, 9995700, 2.355637e+07", \
-                        "395349.5, 569383.1, 984014.8, 1972809, 4336062, 9995700, 2.355641e+07", \
-                        "395350.2, 569382.8, 984014.7, 1972811, 4336061, 9995693, 2.355638e+07", \
-                        "397764.4, 570273.7, 983690.3, 1972725, 4336061, 9995696, 2.355642e+07", \
-                        "492122.9, 625588, 997191.8, 1971712, 4335467, 9995069, 2.355646e+07", \
-                        "1273624, 1309587, 1467682, 2113333, 4350426, 9981849, 2.354836e+07", \
-                        "3658725, 3849414, 3980962, 4187315, 5193381, 1.014548e+07, 2.339482e+07");
+                    values ("395347.6, 569381.5, 984013.7, 1972809, 4336063, 9995700, 2.35564e+07", \
+                        "395349, 569382.6, 984014.6, 1972809, 4336061, 9995698, 2.355644e+07", \
+                        "395345.6, 569382.2, 984015.8, 1972809, 4336062, 9995694, 2.355639e+07", \
+                        "395327.6, 569388.5, 984028.3, 1972791, 4336060, 9995695, 2.35564e+07", \
+                        "491262.4, 621441.9, 989522.3, 1964675, 4336006, 9995684, 2.355635e+07", \
+                        "1291812, 1337239, 1492871, 2088988, 4316277, 9972771, 2.355626e+07", \
+                        "3638730, 3821672, 3997363, 4260957, 5115888, 1.002514e+07, 2.331788e+07");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1 ("45400, 127904.1, 360340.3, 1015176, 2860023, 8057456, 2.27e+07");
                     index_2 ("0.0005, 0.00119803, 0.00287056, 0.00687803, 0.0164802, 0.0394875, 0.0946145");
-                    values ("8510.334, 12419.16, 21961.93, 45112.77, 100755.7, 234108.8, 553511.9", \
-                        "15529.84, 17987.9, 25127.86, 45584.57, 100768.4, 234023.9, 553494.5", \
-                        "45479.91, 50587.02, 56016.98, 66322.06, 105710.3, 233961.4, 552290.7", \
-                        "138055.1, 147684.9, 160843.6, 173579.4, 186442.4, 265782.5, 545432.7", \
-                        "457996.1, 469640.4, 484108.4, 500272.4, 518717.3, 534485.9, 676399.6", \
-                        "1630058, 1600925, 1561048, 1522313, 1496624, 1503976, 1529670", \
-                        "5361685, 5327956, 5206982, 4946494, 4642994, 4420900, 4376768");
+                    values ("8450.945, 12382.08, 21944.95, 45100.78, 100762.5, 234107.3, 553575.3", \
+                        "16188.8, 18396.53, 25129.83, 45223.22, 100698, 234019.1, 553550.9", \
+                        "45456.06, 50646.46, 56876.56, 68258.79, 105101.1, 233411.8, 552013.8", \
+                        "138270.9, 148142.7, 160939.8, 174741.6, 192340.8, 266655.7, 541640.4", \
+                        "455962.6, 468335.6, 484050.5, 500740.3, 518804.4, 543289.6, 687461.5", \
+                        "1625554, 1597112, 1556630, 1518851, 1496988, 1502601, 1534806", \
+                        "5394204, 5326805, 5158337, 4866981, 4548385, 4342256, 4303289");
                 }
             }
         }

@@ -85,7 +85,6 @@ def test_lint_finds_a_pg_pin_without_voltage_name(build, tmp_path):
     assert any("pg_pin VPB: voltage_name" in p for p in lint_liberty(broken))
 
 
-@gap("G2")
 def test_planted_faults_are_caught_by_value(build):
     figures = fault_figures(build, len(os.sched_getaffinity(0)))
     assert [f.name.split()[0] for f in figures] == ["cell_rise", "capacitance", "timing_sense", "time_unit", "capacitive_load_unit"]
@@ -163,11 +162,11 @@ def test_out_of_range_corner_is_refused_unless_extrapolating(build, tmp_path):
     assert "EXTRAPOLATION" in (tmp_path / "x.lib").read_text()
 
 
-@gap("G5")
 def test_every_model_inversion_crossing_is_confirmed(build):
     """Each supply where the model's delay(125 C)/delay(-40 C) crosses 1 is confirmed by direct runs a step
-    below and above it."""
+    below and above it: the hot delay the larger on one side, the smaller on the other."""
     settings = build.settings(len(os.sched_getaffinity(0)))
     rows = inversion_rows(build.model, build.sample, settings, RunStats())
     refuted = [(r.cell, r.related_pin, r.edge, r.entry, r.crossing) for r in rows if r.crossing is not None and r.confirmed is not True]
     assert refuted == []
+    assert sum(r.crossing is not None for r in rows) >= 8  # nominal and slow-input entries of several arc edges cross

@@ -297,7 +297,7 @@ def toy_model(vdd: tuple[float, ...], temperature: tuple[float, ...]) -> Library
     """A model with a grid and nothing fitted: enough for its range checks."""
     references = {r: Condition(vdd[0], temperature[0]) for r in REGIONS}
     return LibraryModel(
-        kit="sky130A", process=TINY.process, references=references, thresholds={}, on_currents=None,
+        kit="sky130A", process=TINY.process, references=references, thresholds={}, constant_current_thresholds={}, on_currents=None,
         boundaries=None, shipped=(), grid=TrainingGrid(vdd, temperature),
     )
 
@@ -471,7 +471,7 @@ def with_arc(model: LibraryModel, cell: str, change) -> LibraryModel:
 
 
 def negated(table: TableFit) -> TableFit:
-    """The table's entries with their sign flipped: every entry carried as a plain ratio, the ratio negated."""
+    """A table whose every entry is negative: each carried plain (per second of input transition), negated."""
     logarithmic = np.array(table.logarithmic)[:, :, None, None]
     residual = np.array(table.residual)
     ratio = np.where(logarithmic, np.exp(residual), residual)

@@ -12,14 +12,16 @@ import numpy as np
 import pytest
 
 from hilo_corner.charter import TEMPERATURE_RANGE
-from hilo_corner.fit.cells import FitError, check_references
+from hilo_corner.fit.cells import FitError, check_references, node_delay
+from hilo_corner.fit.logical_effort import single_temperature_errors
+from hilo_corner.fit.thresholds import alpha_power_threshold, strong_thresholds
 from hilo_corner.serial import from_plain
 from hilo_corner.fit.regions import (
     MODERATE_STRONG_IC, REGIONS, WEAK_MODERATE_IC, RegionBoundaries, inversion_coefficient, ratio_at,
     region_boundaries, thermal_voltage,
 )
 from hilo_corner.kit import find_kit
-from hilo_corner.measure.devices import DEVICES, measure_on_currents
+from hilo_corner.measure.devices import measure_on_currents
 from hilo_corner.model import EXTRAPOLATION_MARGIN_TEMPERATURE
 from hilo_corner.sample import Condition
 from hilo_corner.measure.pn_ratio import (
@@ -133,7 +135,7 @@ def test_reference_points_lie_in_their_region_for_both_devices(boundaries, refer
     for region, condition in references.items():
         for label in boundaries.devices:
             assert boundaries.region(label, condition.vdd, condition.temperature) == region
-    check_references(boundaries, references, [d.label for d in DEVICES])  # the fit's own check agrees
+    check_references(boundaries, references)  # the fit's own check agrees
 
 
 def test_a_reference_outside_its_region_is_refused_naming_the_device(boundaries, references):
@@ -144,10 +146,10 @@ def test_a_reference_outside_its_region_is_refused_naming_the_device(boundaries,
     # strong for the nfet, still moderate for the pfet: g's unit would mix two regions' physics
     between = Condition(round(0.5 * (nfet_strong + pfet_strong), 3), temperature)
     with pytest.raises(FitError, match=rf"the moderate reference {between.vdd} V, {temperature} C is not moderate inversion for nfet \(boundaries: nfet"):
-        check_references(boundaries, {**references, "moderate": between}, [d.label for d in DEVICES])
+        check_references(boundaries, {**references, "moderate": between})
     weak_at_strong = {**references, "weak": references["strong"]}
     with pytest.raises(FitError, match="the weak reference .* is not weak inversion for nfet, pfet"):
-        check_references(boundaries, weak_at_strong, [d.label for d in DEVICES])
+        check_references(boundaries, weak_at_strong)
 
 
 def test_cell_sizes_read_from_the_kit_netlist(bench, sample):
@@ -191,3 +193,49 @@ def test_halving_the_step_moves_no_delay(bench, sample, on_currents, references,
     )
     assert check.rise == pytest.approx(point.rise[0]) and check.fall == pytest.approx(point.fall[0])
     assert math.fabs(check.rise_change) < 1e-3 and math.fabs(check.fall_change) < 1e-3
+
+
+def test_alpha_power_threshold_recovers_the_law_it_fits():
+    supplies = np.linspace(1.0, 2.0, 101)
+    currents = 3e-4 * (supplies - 0.8125) ** 1.5
+    assert alpha_power_threshold(supplies, currents) == pytest.approx(0.8125, abs=1e-9)
+    with pytest.raises(ValueError, match="at least 10"):
+        alpha_power_threshold(supplies[:9], currents[:9])
+
+
+def test_strong_thresholds_lie_above_the_constant_current_ones_and_fall_with_t(on_currents, boundaries, build):
+    """The alpha-power law's VT extrapolates strong-inversion current to zero: above the weak-inversion criterion's
+    at every temperature (for the hvt pull-up by 80 mV at -40 C and 180 mV at 125 C); both fall as the device heats."""
+    strong = strong_thresholds(on_currents, boundaries)
+    constant = build.model.constant_current_thresholds
+    for device in ("nfet", "pfet"):
+        assert strong[device].a > 0 and strong[device].worst_residual < 0.005
+        for t in REPORTED_TEMPERATURES:
+            assert strong[device].vt(t) > constant[device].vt(t)
+    assert strong == build.model.thresholds  # what the model's forms take
+
+
+@pytest.mark.parametrize("region, law", [
+    ("weak", lambda v: 3.0 * np.exp(25.0 * (v - 0.7))),
+    ("moderate", lambda v: 4.0 * v * v - 3.0 * v + 0.7),
+    ("strong", lambda v: 1.7 * (v - 0.62) ** 1.5 / v),
+])
+def test_a_form_fitted_at_one_temperature_reproduces_its_own_law(region, law):
+    supplies = np.linspace(0.9, 1.9, 9)
+    assert single_temperature_errors(region, supplies, law(supplies), 0.62).max() < 1e-9
+    # and another region's law it cannot: the limit figure tells the forms apart
+    other = "moderate" if region != "moderate" else "weak"
+    assert single_temperature_errors(other, supplies, law(supplies), 0.62).max() > 1e-3
+
+
+def test_a_form_not_positive_at_a_training_node_is_a_fit_error_naming_it(build):
+    """The moderate quadratic can dip below zero inside its region: the tables then have nothing to carry them."""
+    model = build.model
+    arc = model.cells["sky130_fd_sc_hd__inv_1"].arcs[0]
+    negative = dataclasses.replace(arc.fall.fits["moderate"], coefficients=(0.0,) * 6 + (-1.0, 0.0, 0.0))
+    edge = dataclasses.replace(arc.fall, fits={**arc.fall.fits, "moderate": negative})
+    vdd = 0.7  # moderate for the pull-down at 25 C
+    assert model.boundaries.region("nfet", vdd, 25.0) == "moderate"
+    with pytest.raises(FitError, match=rf"inv_1_a cell_fall: the fitted 1/g is not positive at the training node {vdd} V, 25.0 C \(.*moderate -1"):
+        node_delay("inv_1_a", "cell_fall", edge, vdd, 25.0, model.thresholds, model.boundaries)
+    assert node_delay("inv_1_a", "cell_fall", arc.fall, vdd, 25.0, model.thresholds, model.boundaries) > 0

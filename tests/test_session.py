@@ -14,7 +14,7 @@ from hilo_corner.sample import Condition
 from hilo_corner.spice.decks import Point
 from hilo_corner.spice.options import LEAKAGE_LIMITED_SUPPLY, solver_options
 from hilo_corner.spice.runner import RunSettings, RunStats, run_points
-from hilo_corner.spice.session import SimulationError
+from hilo_corner.spice.session import SimulationError, _failed_at_end, _nudged
 from tiny import ROOT, characterise_tiny, tiny_build, tiny_runs
 from under_test import SAMPLE
 
@@ -65,15 +65,26 @@ def test_strong_inversion_point_runs_with_the_supplys_options(build_dir, sample)
     stretch = training_stretch(on_currents, shipped, condition)
     assert 1.0 <= stretch <= TRAINING_SLEW_MARGIN  # inside the shipped supplies: the smooth maximum of 1 and r
     points = arc_points(specs, condition, arc_windows(specs, condition, header, on_currents, stretch))
-    slow, light = 3, 0  # 0.175 ns (normalised) input, 0.5 fF
+    slow, light = 4, 0  # 0.224 ns (normalised) input, 0.5 fF
     point = points[slow * len(specs[0].loads) + light]
-    assert specs[0].input_transitions[slow] == pytest.approx(0.175e-9, rel=0.01) and specs[0].loads[light] == 0.5e-15
+    assert specs[0].input_transitions[slow] == pytest.approx(0.2236e-9, rel=0.01) and specs[0].loads[light] == 0.5e-15
     assert point.options == solver_options(condition.vdd)
     circuit = arc_circuit(models, header, specs, [netlist])
     stats = RunStats()
     tight = replace(point, options={**point.options, "abstol": 1e-14, "chgtol": 1e-16})
     values, tighter = run_points(RunSettings(build_dir.resolve(), kit.spinit, 1), circuit, [point, tight], stats)
     assert stats.failed == 0
-    # batch ngspice 45 on the same deck: 109.9505 ps (abstol 1e-12 and 1e-14 alike)
-    assert values["cell_fall_buf_1_a"] == pytest.approx(109.95e-12, rel=0.002)
+    # batch ngspice 45 on the same deck: 123.2848 ps (abstol 1e-12 and 1e-14 alike)
+    assert values["cell_fall_buf_1_a"] == pytest.approx(123.28e-12, rel=0.002)
     assert tighter["cell_fall_buf_1_a"] == pytest.approx(values["cell_fall_buf_1_a"], rel=0.001)
+
+
+def test_a_transient_failed_at_its_own_final_time_is_run_again_a_hair_longer():
+    """ngspice 45 arrived a few ulps short of 8.01e-8 s (1.1 V, -40 C, 2 runs in 8,000) and failed the last step."""
+    at_end = "stderr doAnalyses: TRAN:  Timestep too small; time = 8.01e-08, timestep = 2.5e-23: trouble with node \"x\""
+    assert _failed_at_end([at_end], "tran 2e-11 8.01e-08")
+    assert _nudged("tran 2e-11 8.01e-08") == f"tran 2e-11 {8.01e-08 * (1 + 1e-6)!r}"
+    # anywhere else, or outside a transient, a step too small stays the run's failure
+    assert not _failed_at_end([at_end.replace("8.01e-08,", "4.2e-08,")], "tran 2e-11 8.01e-08")
+    assert not _failed_at_end([at_end.replace("stderr", "stdout")], "tran 2e-11 8.01e-08")
+    assert not _failed_at_end([at_end], "dc vgate 0 1.8 0.01")

@@ -17,10 +17,27 @@ def on_grid(function):
     return function(v, t)
 
 
+def stretch(vdd, temperature):
+    """A stand-in for the training stretch: input transitions grow as the supply falls."""
+    return (2.0 / vdd) ** 3 * (1 + 0.001 * temperature)
+
+
+def transitions(count, vdd, temperature):
+    """The training input transitions at (V, T), seconds: 10 ps apart by 4x, times the stretch."""
+    return 10e-12 * 4.0 ** np.arange(count) * stretch(vdd, temperature)
+
+
 def fitted(entries, carry=delay) -> TableFit:
     """fit_table of a [index_1][index_2] list of functions of (V, T), against `carry` as D."""
     measured = np.stack([np.stack([on_grid(f) for f in row], axis=-1) for row in entries], axis=-2)
-    return fit_table(measured, on_grid(carry))
+    v, t = GRID.mesh()
+    return fit_table(measured, on_grid(carry), transitions(len(entries), v[..., None], t[..., None]))
+
+
+def at(fit: TableFit, vdd, temperature, d=None):
+    """The fitted table at (V, T), carried by `d` (default: the stand-in D there)."""
+    d = delay(vdd, temperature) if d is None else d
+    return fit.at(GRID, vdd, temperature, d, transitions(len(fit.logarithmic), vdd, temperature))
 
 
 def log_cubic(vdd, temperature):
@@ -40,7 +57,7 @@ def test_entries_that_follow_d_carry_no_residual():
     assert np.all(np.array(fit.residual) == 0.0)
     # anywhere, on the grid, between its nodes and beyond it, the entry is D itself
     for vdd, temperature in ((1.8, 70.0), (1.6, 0.0), (1.2, 150.0)):
-        assert fit.at(GRID, vdd, temperature, delay(vdd, temperature))[0, 0] == pytest.approx(delay(vdd, temperature), rel=1e-12)
+        assert at(fit, vdd, temperature)[0, 0] == pytest.approx(delay(vdd, temperature), rel=1e-12)
 
 
 def test_a_fixed_multiple_of_d_is_a_constant_logarithm():
@@ -48,7 +65,7 @@ def test_a_fixed_multiple_of_d_is_a_constant_logarithm():
     residual = np.array(fit.residual)
     assert np.allclose(residual[0, 0], np.log(2.5), rtol=0, atol=1e-14)
     assert np.allclose(residual[0, 1], np.log(0.25), rtol=0, atol=1e-14)
-    assert fit.at(GRID, 1.72, 33.0, delay(1.72, 33.0)) == pytest.approx(np.array([[2.5, 0.25]]) * delay(1.72, 33.0), rel=1e-12)
+    assert at(fit, 1.72, 33.0) == pytest.approx(np.array([[2.5, 0.25]]) * delay(1.72, 33.0), rel=1e-12)
 
 
 def test_residual_is_exact_at_nodes():
@@ -56,7 +73,7 @@ def test_residual_is_exact_at_nodes():
     for vdd in GRID.vdd:
         for temperature in GRID.temperature:
             d = delay(vdd, temperature)
-            column = fit.at(GRID, vdd, temperature, d)[:, 0]
+            column = at(fit, vdd, temperature)[:, 0]
             assert column[0] == pytest.approx(d * log_cubic(vdd, temperature), rel=1e-12)
             assert column[1] == pytest.approx(slow_input(vdd, temperature), rel=1e-12, abs=1e-24)
 
@@ -66,7 +83,7 @@ def test_cubic_splines_reproduce_a_log_cubic_ratio_between_nodes():
     assert fit.logarithmic == ((True,),)
     for vdd, temperature in ((1.56, -31.0), (1.7, 33.0), (1.9, 111.0)):
         d = delay(vdd, temperature)
-        assert fit.at(GRID, vdd, temperature, d)[0, 0] == pytest.approx(d * log_cubic(vdd, temperature), rel=1e-10)
+        assert at(fit, vdd, temperature)[0, 0] == pytest.approx(d * log_cubic(vdd, temperature), rel=1e-10)
 
 
 def test_a_smooth_ratio_is_close_between_nodes():
@@ -75,38 +92,41 @@ def test_a_smooth_ratio_is_close_between_nodes():
     fit = fitted([[smooth]])
     for vdd, temperature in ((1.56, -31.0), (1.7, 33.0), (1.9, 111.0)):
         d = delay(vdd, temperature)
-        assert fit.at(GRID, vdd, temperature, d)[0, 0] == pytest.approx(smooth(vdd, temperature), rel=2e-4)
+        assert at(fit, vdd, temperature)[0, 0] == pytest.approx(smooth(vdd, temperature), rel=2e-4)
 
 
-def test_an_entry_that_changes_sign_carries_the_plain_ratio_to_its_fastest_input_entry():
-    fastest = lambda v, t: 1.5 * delay(v, t)  # noqa: E731
-    fit = fitted([[fastest], [slow_input]])
+def test_an_entry_that_changes_sign_carries_its_delay_per_second_of_input_transition():
+    fit = fitted([[delay], [slow_input]])
     values = on_grid(slow_input)
     assert values.min() < 0 < values.max()  # the case itself: a sign change over the grid
     assert fit.logarithmic == ((True,), (False,))
-    assert np.allclose(np.array(fit.residual)[1, 0], values / on_grid(fastest), rtol=1e-14, atol=0)
-    # the plain ratio q is joined by the same splines: q cubic in V and T is reproduced between nodes
+    v, t = GRID.mesh()
+    assert np.allclose(np.array(fit.residual)[1, 0], values / transitions(2, v[..., None], t[..., None])[..., 1], rtol=1e-14, atol=0)
+    # q is joined by the same splines: q cubic in V and T is reproduced between nodes, whatever the transition does
     cubic_q = lambda v, t: 0.3 - 0.8 * (v - 1.7) ** 3 + 1e-7 * t**3 - 0.01 * t  # noqa: E731
-    q_fit = fitted([[fastest], [lambda v, t: fastest(v, t) * cubic_q(v, t)]])
+    q_fit = fitted([[delay], [lambda v, t: transitions(2, v[..., None], t[..., None])[..., 1] * cubic_q(v, t)]])
     assert on_grid(cubic_q).min() < 0 < on_grid(cubic_q).max()
     assert q_fit.logarithmic == ((True,), (False,))
     for vdd, temperature in ((1.56, -31.0), (1.7, 33.0)):
-        d = delay(vdd, temperature)
-        assert q_fit.at(GRID, vdd, temperature, d)[1, 0] == pytest.approx(fastest(vdd, temperature) * cubic_q(vdd, temperature), rel=1e-10)
+        expected = transitions(2, vdd, temperature)[1] * cubic_q(vdd, temperature)
+        assert at(q_fit, vdd, temperature)[1, 0] == pytest.approx(expected, rel=1e-10)
 
 
-def test_a_fastest_input_entry_that_changes_sign_is_refused():
-    with pytest.raises(ValueError, match="fastest-input entry"):
-        fitted([[slow_input], [delay]])
+def test_a_fastest_input_entry_may_change_sign_too():
+    fit = fitted([[slow_input], [delay]])
+    assert fit.logarithmic == ((False,), (True,))
+    assert at(fit, 1.8, 70.0)[0, 0] == pytest.approx(slow_input(1.8, 70.0), rel=1e-12, abs=1e-24)
 
 
 def test_residual_is_held_at_the_grid_edge_outside_it():
     fit = fitted([[lambda v, t: delay(v, t) * log_cubic(v, t)], [slow_input]])
-    edge = fit.at(GRID, 1.5, -40.0, delay(1.5, -40.0))[:, 0] / delay(1.5, -40.0)
-    beyond = fit.at(GRID, 1.3, -55.0, delay(1.3, -55.0))[:, 0] / delay(1.3, -55.0)
-    # only D moves past the grid: the ratio to it stays the edge node's
-    assert beyond == pytest.approx(edge, rel=1e-12)
-    assert edge[0] == pytest.approx(log_cubic(1.5, -40.0), rel=1e-12)
+    edge = at(fit, 1.5, -40.0)[:, 0]
+    beyond = at(fit, 1.3, -55.0)[:, 0]
+    # past the grid only D and the input transitions move: what is carried relative to them stays the edge node's
+    assert beyond[0] / delay(1.3, -55.0) == pytest.approx(edge[0] / delay(1.5, -40.0), rel=1e-12)
+    assert edge[0] / delay(1.5, -40.0) == pytest.approx(log_cubic(1.5, -40.0), rel=1e-12)
+    slow_ratio = transitions(2, 1.3, -55.0)[1] / transitions(2, 1.5, -40.0)[1]
+    assert beyond[1] == pytest.approx(edge[1] * slow_ratio, rel=1e-12)
 
 
 def test_training_grid_joins_node_values():

@@ -12,7 +12,8 @@ import sys
 from functools import cache
 from pathlib import Path
 
-from hilo_corner.grids import TRAINING_LOADS, TRAINING_SLEWS
+from hilo_corner.grids import read_shipped_corners, training_entries
+from hilo_corner.kit import find_kit
 from hilo_corner.sample import Sample, load_sample
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -28,7 +29,8 @@ def tiny_entries(sample: Sample) -> int:
     """A characterise's first pass: a threshold and an on-current sweep per device temperature, and one arc
     run per training-grid entry at each (V, T) point."""
     device_sweeps = 2 * len(sample.device_temperatures)  # each sweep's deck holds every device
-    return device_sweeps + len(sample.all_conditions) * TRAINING_SLEWS * TRAINING_LOADS
+    shipped = read_shipped_corners(find_kit(sample.kit), sample.library, sample.cells)
+    return device_sweeps + len(sample.all_conditions) * training_entries(shipped)
 
 
 @cache

@@ -1,6 +1,8 @@
 """Measurements -> fits: each arc edge's logical effort region by region, its tables, its pins' capacitance."""
 from __future__ import annotations
 
+from typing import Callable
+
 import numpy as np
 
 from hilo_corner.fit.logical_effort import FORMS, PULLING_DEVICE, REGIONS, fit_region
@@ -33,10 +35,10 @@ def reference_taus(measurements: list[ArcMeasurement], reference_label: str, ref
     return taus
 
 
-def check_references(boundaries: RegionBoundaries, references: dict[str, Condition], devices) -> None:
+def check_references(boundaries: RegionBoundaries, references: dict[str, Condition]) -> None:
     """Each region's reference point must lie in that region for every device, or g's unit mixes physics."""
     for region, condition in references.items():
-        outside = [d for d in devices if boundaries.region(d, condition.vdd, condition.temperature) != region]
+        outside = [d for d in boundaries.devices if boundaries.region(d, condition.vdd, condition.temperature) != region]
         if outside:
             raise FitError(
                 f"the {region} reference {condition.vdd} V, {condition.temperature} C is not {region} inversion for "
@@ -68,6 +70,22 @@ def fit_edge(label: str, kind: str, flat: list[ArcMeasurement], taus: dict[str, 
     return EdgeModel(device, fits)
 
 
+def node_delay(
+    label: str, kind: str, edge: EdgeModel, vdd: float, temperature: float, thresholds: dict[str, ThresholdFit],
+    boundaries: RegionBoundaries,
+) -> float:
+    """The edge's modelled delay at a training node, which its tables are carried by: a region form whose 1/g is
+    not positive there (the moderate quadratic can dip below zero inside its region) leaves nothing to carry."""
+    try:
+        return edge.delay(vdd, temperature, thresholds, boundaries)
+    except ValueError:
+        forms = ", ".join(f"{r} {float(f.inverse_g(vdd, temperature, thresholds[edge.device])):.3g}" for r, f in edge.fits.items())
+        raise FitError(
+            f"{label} {kind}: the fitted 1/g is not positive at the training node {vdd} V, {temperature} C ({forms}): "
+            "the region forms cannot carry its tables; add training points in that region"
+        ) from None
+
+
 def fit_pin_capacitance(nodes: list[list[ArcMeasurement]]) -> PinCapacitance:
     rise = np.array([[m.rise_capacitance for m in row] for row in nodes])
     fall = np.array([[m.fall_capacitance for m in row] for row in nodes])
@@ -81,20 +99,21 @@ def _nested(array: np.ndarray):
 
 def fit_arc(
     spec: ArcSpec, rows: list[ArcMeasurement], grid: TrainingGrid, taus: dict[str, float],
-    thresholds: dict[str, ThresholdFit], boundaries: RegionBoundaries,
+    thresholds: dict[str, ThresholdFit], boundaries: RegionBoundaries, stretch: Callable[[Condition], float],
 ) -> tuple[ArcModel, PinCapacitance]:
-    """rows: the arc's measurements at every grid node."""
+    """rows: the arc's measurements at every grid node; stretch: the training grid's at (V, T)."""
     at_node = {m.condition: m for m in rows}
     nodes = [[at_node[Condition(v, t)] for t in grid.temperature] for v in grid.vdd]
     flat = [m for row in nodes for m in row]
     rise = fit_edge(spec.label, "cell_rise", flat, taus, thresholds, boundaries)
     fall = fit_edge(spec.label, "cell_fall", flat, taus, thresholds, boundaries)
+    transitions = np.array([[np.array(spec.input_transitions) * stretch(Condition(v, t)) for t in grid.temperature] for v in grid.vdd])
     tables = {}
     for kind in TABLE_KINDS:
         edge = rise if PULLING_DEVICE[kind] == "pfet" else fall
-        delay = np.array([[edge.delay(v, t, thresholds, boundaries) for t in grid.temperature] for v in grid.vdd])
+        delay = np.array([[node_delay(spec.label, kind, edge, v, t, thresholds, boundaries) for t in grid.temperature] for v in grid.vdd])
         measured = np.array([[m.tables[kind] for m in row] for row in nodes])
-        tables[kind] = fit_table(measured, delay)
+        tables[kind] = fit_table(measured, delay, transitions)
     arc = ArcModel(
         spec.label, spec.cell, spec.related_pin, spec.output_pin, spec.timing_sense,
         spec.input_transitions, spec.loads, rise, fall, tables,

@@ -117,3 +117,18 @@ def fit_region(region: str, tau: float, vdd, temperature, delay, vt: ThresholdFi
     coefficients = tuple(float(result.params[n].value) for n in names)
     error = np.abs(form.inverse_g(coefficients, vdd, temperature, vt) / inverse_g - 1.0)
     return RegionFit(region, tau, coefficients, len(error), float(error.max()), float(error.mean()))
+
+
+def single_temperature_errors(region: str, vdd, inverse_g, vt: float) -> np.ndarray:
+    """|1/g fitted / measured - 1| of the region's form with constant coefficients, fitted at one temperature alone
+    (`vt` the threshold there): what no polynomial in T can better. Strong and moderate by linear least squares in
+    the relative error, weak by least squares in ln(1/g)."""
+    v, y = np.asarray(vdd, dtype=float), np.asarray(inverse_g, dtype=float)
+    if region == "weak":
+        return np.abs(np.exp(np.polyval(np.polyfit(v, np.log(y), 1), v)) / y - 1.0)
+    if region == "strong":
+        basis = (np.maximum(v - vt, 1e-6) ** ALPHA / v)[:, None]
+    else:
+        basis = np.column_stack([v * v, v, np.ones_like(v)])
+    solution, *_ = np.linalg.lstsq(basis / y[:, None], np.ones(len(v)), rcond=None)
+    return np.abs(basis @ solution / y - 1.0)

@@ -1,15 +1,17 @@
 """NLDM tables at any (V, T): the arc's modelled delay times what the model leaves out, carried relatively.
 
 entry(V, T) = D(V, T) * exp(r(V, T))     (r = ln(measured / D); entries positive at every node)
-entry(V, T) = entry_0j(V, T) * q(V, T)   (q = measured / measured_0j; an entry zero or negative somewhere)
+entry(V, T) = s_i(V, T) * q(V, T)        (q = measured / s_i; an entry zero or negative somewhere)
 
 D is the arc edge's three-region logical-effort delay (rise tables: the pull-up's, fall tables: the
 pull-down's). Delays span eight decades over 0.40..1.95 V, so what the model leaves out is carried as a
 ratio, not added in seconds: r (or q) is measured at each training node, all from our runs, and joined by
 not-a-knot cubic splines in V and in T. Outside the grid r is held at its edge and only D extrapolates.
-Slow-input delays change sign across the grid: those entries cannot take a logarithm and carry the plain
-ratio q to the same table's fastest-input entry at the same load (always positive, carried in log) instead;
-a ratio to D itself inherits every step D takes between nodes.
+Slow-input delays change sign across the grid: those entries cannot take a logarithm and carry q, the delay
+per second of their own input transition s_i (known exactly at any (V, T): the index times the stretch), plain.
+A slow ramp's delay is about s_i times how far the gate's switching point lies from the input threshold, a
+fraction that moves smoothly with V and T; the ratio to the same table's fastest-input entry, carried before,
+also took in that entry's decade-per-60-mV swing and erred 1.2-2 times more at 0.43 V, -30 C.
 
 A corner's own index grids differ from the training grids (grids.py), so the table at (V, T) on the training
 grid is resampled by monotone cubics (PCHIP): in ln(input transition), where the grid is geometric, and in
@@ -66,21 +68,20 @@ class TableFit:
     logarithmic: tuple[tuple[bool, ...], ...]
     residual: tuple
 
-    def at(self, grid: TrainingGrid, vdd: float, temperature: float, delay: float) -> np.ndarray:
+    def at(self, grid: TrainingGrid, vdd: float, temperature: float, delay: float, transitions: np.ndarray) -> np.ndarray:
+        """The table at (V, T): `delay` is D there, `transitions` the training input transitions there (s)."""
         carried = grid.at(np.array(self.residual), vdd, temperature)
         logarithmic = np.array(self.logarithmic)
-        values = delay * np.exp(np.where(logarithmic, carried, 0.0))
-        return np.where(logarithmic, values, values[0][None, :] * carried)
+        return np.where(logarithmic, delay * np.exp(np.where(logarithmic, carried, 0.0)), np.asarray(transitions)[:, None] * carried)
 
 
-def fit_table(measured: np.ndarray, delay: np.ndarray) -> TableFit:
-    """measured: [vdd][temperature][index_1][index_2] on the grid; delay: the modelled D on the grid nodes."""
+def fit_table(measured: np.ndarray, delay: np.ndarray, transitions: np.ndarray) -> TableFit:
+    """measured: [vdd][temperature][index_1][index_2] on the grid; delay: the modelled D on the grid nodes;
+    transitions: the input transitions (s) at each node, [vdd][temperature][index_1]."""
     logarithmic = np.all(measured > 0, axis=(0, 1))
-    if not logarithmic[0].all():
-        raise ValueError("a fastest-input entry is not positive at every node: the sign-changing entries have no base")
     with np.errstate(invalid="ignore", divide="ignore"):
         residual = np.where(
-            logarithmic, np.log(np.abs(measured / delay[:, :, None, None])), measured / measured[:, :, :1, :]
+            logarithmic, np.log(np.abs(measured / delay[:, :, None, None])), measured / np.asarray(transitions)[..., None]
         )
     return TableFit(_nested(logarithmic), _nested(np.moveaxis(residual, (0, 1), (2, 3))))
 

@@ -20,6 +20,11 @@ FAILURE_MARKS = ("error", "failed", "aborted", "too small", "singular", "no conv
 # without that measure; the runner names each missing one its circuit expects, and the verification bench
 # retries a window too short for the crossings it measures.
 MEASURE_FAILED = re.compile(r"^stderr\s*\.meas\b.*failed!\s*$", re.IGNORECASE)
+# ngspice 45 sums its steps in floating point and can arrive a few ulps short of a transient's final time, then
+# fail the vanishing last step ("Timestep too small; time = <the final time>, timestep = 1.7e-24"): 2 runs in
+# 8,000, with any integration method. The same run ending this fraction later finishes, its measures unmoved.
+SHORT_END = re.compile(r"timestep too small; time = ([-+0-9.eE]+)", re.IGNORECASE)
+END_NUDGE = 1e-6
 
 
 class SimulationError(RuntimeError):
@@ -117,15 +122,21 @@ class NgspiceSession:
         """Run one point of the loaded circuit; `deck` is the concrete deck written for this point."""
         for name, value in params.items():
             self.command(f"alterparam {name}={value!r}")
-        self.command("reset")
-        # reset restores the loaded deck's options and drops temp: set both after it
-        self.command(f"option {option_text({**options, 'temp': temperature_c})}")
-        lines = self.command(analysis)
+        lines = self._analyse(analysis, temperature_c, options)
+        if _failed_at_end(lines, analysis):
+            self.command("destroy all")
+            lines = self._analyse(_nudged(analysis), temperature_c, options)
         try:
             self._raise_on_failure(lines, deck, analysis)
             return self._measurements(lines, deck)
         finally:
             self.command("destroy all")  # each kept plot costs megabytes
+
+    def _analyse(self, analysis: str, temperature_c: float, options: dict[str, float | str]) -> list[str]:
+        self.command("reset")
+        # reset restores the loaded deck's options and drops temp: set both after it
+        self.command(f"option {option_text({**options, 'temp': temperature_c})}")
+        return self.command(analysis)
 
     @staticmethod
     def _raise_on_failure(lines: list[str], deck: Path, what: str) -> None:
@@ -148,3 +159,22 @@ class NgspiceSession:
             failed = [l[7:] for l in lines if MEASURE_FAILED.match(l)]
             raise SimulationError(f"deck {deck}: no .meas gave a value" + (": " + " | ".join(failed[:4]) if failed else ""))
         return values
+
+
+def _failed_at_end(lines: list[str], analysis: str) -> bool:
+    """A transient that failed its last step at its own final time (SHORT_END)."""
+    words = analysis.split()
+    if words[0] != "tran":
+        return False
+    for line in lines:
+        match = SHORT_END.search(line)
+        if match and line.startswith("stderr") and float(match.group(1)) == float(words[2]):
+            return True
+    return False
+
+
+def _nudged(analysis: str) -> str:
+    """The transient ending END_NUDGE later."""
+    words = analysis.split()
+    words[2] = repr(float(words[2]) * (1 + END_NUDGE))
+    return " ".join(words)

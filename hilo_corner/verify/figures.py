@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from hilo_corner.charter import shipped_median_bound, shipped_median_passes
-from hilo_corner.fit.logical_effort import REGIONS, RegionFit
+from hilo_corner.fit.logical_effort import FORMS, REGIONS, RegionFit, single_temperature_errors
 from hilo_corner.fit.tables import resample
 from hilo_corner.kit import find_kit, read_liberty_header
 from hilo_corner.model import NOMINAL_ENTRY, LibraryModel
@@ -182,6 +182,46 @@ def effort_figures(build: Build) -> list[EffortFigure]:
                 if model.boundaries.region(model_edge.device, c.vdd, c.temperature) == region
             ]
             figures.append(EffortFigure(arc.label, edge, model_edge.device, fit, max(errors) if errors else None))
+    return figures
+
+
+@dataclass(frozen=True)
+class FormLimitFigure:
+    """The best the three forms can do on one arc edge at one training temperature, whatever the boundaries: each
+    form fitted at that temperature alone (no polynomial in T to share), the boundaries at the split of the
+    training supplies that gives the smallest worst error."""
+    label: str
+    edge: str
+    temperature: float
+    worst: float  # |1/g fitted / measured - 1|, the worst over the three regions' nodes
+    moderate_from: float  # V: the first supply of the moderate form at that split
+    strong_from: float
+
+
+def _best_split(vdd: np.ndarray, inverse_g: np.ndarray, vt: float) -> tuple[float, int, int]:
+    """(worst error, first moderate index, first strong index) over every split that over-determines each form."""
+    least = [len(FORMS[r].coefficients) + 1 for r in REGIONS]  # nodes: one more than the form's coefficients
+    n, best = len(vdd), (np.inf, 0, 0)
+    for i in range(least[0], n - least[1] - least[2] + 1):
+        for j in range(i + least[1], n - least[2] + 1):
+            worst = max(
+                float(single_temperature_errors(region, vdd[a:b], inverse_g[a:b], vt).max())
+                for region, (a, b) in zip(REGIONS, ((0, i), (i, j), (j, n)))
+            )
+            best = min(best, (worst, i, j))
+    return best
+
+
+def form_limit_figures(build: Build) -> list[FormLimitFigure]:
+    model = build.model
+    vdd = np.array(model.grid.vdd)
+    figures = []
+    for arc, edge, kind, model_edge in _arc_edges(model):
+        vt = model.thresholds[model_edge.device]
+        for t in model.grid.temperature:
+            inverse_g = 1.0 / np.array([build.nominal(arc.label, Condition(v, t), kind) for v in vdd])
+            worst, i, j = _best_split(vdd, inverse_g, vt.vt(t))
+            figures.append(FormLimitFigure(arc.label, edge, t, worst, float(vdd[i]), float(vdd[j])))
     return figures
 
 

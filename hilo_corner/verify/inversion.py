@@ -18,8 +18,9 @@ Model search: sign of delay(hot) - delay(cold) (the sign of ratio - 1 where dela
 crossing where a slow-input delay passes through zero) on a SCAN_STEP grid over the model's supply range,
 each sign change refined by REFINE_ITERATIONS bisections (to SCAN_STEP / 2**(REFINE_ITERATIONS + 1)).
 Confirmation: the arc bench of the characterisation (measure/arcs.py), the same entry at cold and hot, one
-`step` (at most MAX_STEP) below and above the crossing: the measured ratio must lie on opposite sides of 1,
-on the sides the model puts them. Every model crossing gets a row, confirmed or not: one the runs refute
+`step` (at most MAX_STEP) below and above the crossing: the hot delay must be the larger on one side and the
+smaller on the other, on the sides the model puts them (for positive delays: the measured ratio on opposite
+sides of 1). Every model crossing gets a row, confirmed or not: one the runs refute
 (both ratios on one side of 1) is an error of the model between its training supplies, kept so that the
 report can say where the model invents a crossing.
 """
@@ -240,6 +241,14 @@ class Confirmation:
     def ratio_above(self) -> float:
         return self.above[1] / self.above[0]
 
+    @property
+    def hot_slower_below(self) -> bool:
+        return self.below[1] > self.below[0]
+
+    @property
+    def hot_slower_above(self) -> bool:
+        return self.above[1] > self.above[0]
+
 
 @dataclass(frozen=True)
 class InversionRow:
@@ -275,12 +284,15 @@ class InversionRow:
 
     @property
     def confirmed(self) -> bool | None:
-        """Measured ratios on opposite sides of 1, under 1 on the side the model puts under 1; None: no crossing."""
+        """The direct runs put the hot delay above the cold one on one side and below it on the other, the way the
+        model has it; None: no crossing. With both delays positive this is the ratios lying on opposite sides of 1.
+        A slow input's delay can be negative (the output crosses its threshold before the input does), and then
+        the ratio is no speed ratio (negative), while which temperature is the slower still reads off the two delays:
+        the model's search goes by the same sign of delay(hot) - delay(cold)."""
         if self.crossing is None or self.confirmation is None:
             return None
-        below, above = self.confirmation.ratio_below, self.confirmation.ratio_above
-        positive = all(d > 0 for d in (*self.confirmation.below, *self.confirmation.above))
-        return positive and ((below < 1 < above) if self.crossing.rising else (above < 1 < below))
+        below, above = self.confirmation.hot_slower_below, self.confirmation.hot_slower_above
+        return (not below and above) if self.crossing.rising else (below and not above)
 
 
 def _check_spec(spec: ArcSpec, arc: ArcModel) -> None:
@@ -480,6 +492,8 @@ def table_text(rows: list[InversionRow], library: str = "") -> str:
             continue
         c = r.confirmation
         confirmed = f"{c.step:6.3f} {c.ratio_below:7.4g} {c.ratio_above:7.4g} {_verdict(r)}" if c else "not run"
+        if c and min(*c.below, *c.above) <= 0:
+            notes += "; a delay at most 0 (slow input): no speed ratio, judged by which delay is the larger"
         lines.append(
             f"{head} {r.crossing.supply:10.4f} {r.transition_cold:11.3e} {r.transition_hot:11.3e} {confirmed}{notes}"
         )

@@ -15,8 +15,8 @@ On a fresh machine of this project's kind (see below), two commands:
 
 `make lib` creates `.venv`, installs the project with every Python package pinned (`constraints.txt`),
 checks the tools (`hilo-corner tools`: each missing one is named with what to install, before any work),
-characterises the default sample (`config/spine.toml`: 18 supplies x 8 temperatures, about 8,600 runs, 25
-minutes on 6 cores) and writes every model under `build/`. `make test` does the same if needed and runs the
+characterises the default sample (`config/spine.toml`: 18 supplies x 8 temperatures, about 9,700 runs, 15
+minutes on 7 cores) and writes every model under `build/`. `make test` does the same if needed and runs the
 pytest suite. The CI check (`.ci/run`) first installs missing system packages with `.ci/install-system`,
 then runs `make test SAMPLE=config/ci.toml BUILD=build-ci` (a smaller grid that still reaches the three
 regions and every check, sized for 2 cores within the hour) and afterwards prints `GAPS.md`.
@@ -123,8 +123,9 @@ the target and renamed into place, so nothing is left half-written.
   D the arc edge's three-region logical-effort delay, is kept at every training node and joined by cubic
   splines in V and T; D itself enters between nodes through its node values (its region forms meet with steps
   that would otherwise show in every table), and past the grid's edge D alone extrapolates. Entries that change
-  sign ride on their table's fastest-input entry. Corner grids come from the nearest shipped file, stretched
-  below 1.28 V (`grids.py`), and are read from the training grid by monotone cubics.
+  sign carry their delay per second of input transition instead. Corner grids come from the nearest shipped file, stretched
+  below 1.28 V (`grids.py`), and are read from the training grid by monotone cubics; below 1.28 V the training
+  index_1 is the written one, so no table is resampled across the sharp bends along input transition there.
 - **buf_1 is in the sample** because Yosys's `abc -liberty` refuses a library of inv_1 and nand2_1
   alone ("Library with only 2 cell classes cannot be used") and aborts without a buffer.
 - **Training supplies close together at the bottom** (`config/spine.toml`): delay moves by a decade per
