@@ -37,7 +37,10 @@ SMOOTH_MAXIMUM_POWER = 4
 # Training input transitions reach this factor below the fastest shipped one, so the written grids, stretched by
 # max(1, r), stay inside the training grids, stretched by the smooth maximum, which exceeds it by up to 2^(1/4).
 TRAINING_SLEW_MARGIN = 2.0 ** (1.0 / SMOOTH_MAXIMUM_POWER)
-TRAINING_LOADS = 7  # geometric over every shipped load of the cell
+# Geometric over every shipped load of the cell. Written loads come from 16 shipped grids per cell, so they fall
+# between training loads; with seven (3.3 apart for inv_1) the slowest-input, largest-load transition at 1.6 V,
+# 55 C read 1.16x its unseen-point allowance from direct runs at the point itself, with eight 0.86x.
+TRAINING_LOADS = 8
 # The delay ratio is taken at one load for every corner: any fixed load gives the same C*V/I ratio.
 RATIO_LOAD = 10e-15  # farads
 _CORNER_FILE = re.compile(r"__(?P<process>[a-z]+)_(?P<temperature>n?\d+)C_(?P<vdd>\d+v\d+)\.lib$")

@@ -66,9 +66,11 @@ class EdgeModel:
         """tau_r * g_r in the region (V, T) lies in; across a boundary the two regions' delays blend in log."""
         vt = thresholds[self.device]
         limits = boundaries.boundaries(self.device, temperature)
-        log_delay = math.log(float(self.fits[REGIONS[0]].delay(vdd, temperature, vt)))
-        for upper, limit in zip(REGIONS[1:], limits):
-            weight = float(_smoothstep((vdd - limit + BLEND_HALF_WIDTH) / (2 * BLEND_HALF_WIDTH)))
+        weights = [float(_smoothstep((vdd - limit + BLEND_HALF_WIDTH) / (2 * BLEND_HALF_WIDTH))) for limit in limits]
+        # a region below a boundary crossed whole has no say, and its form need not even be positive here
+        first = max((k + 1 for k, weight in enumerate(weights) if weight >= 1.0), default=0)
+        log_delay = math.log(float(self.fits[REGIONS[first]].delay(vdd, temperature, vt)))
+        for upper, weight in zip(REGIONS[first + 1 :], weights[first:]):
             if weight > 0:
                 above = math.log(float(self.fits[upper].delay(vdd, temperature, vt)))
                 log_delay = (1 - weight) * log_delay + weight * above

@@ -238,7 +238,9 @@ def _inversion(build: Build) -> list[str]:
         "## 5. Temperature-inversion supply per arc and edge",
         "From the model on a 5 mV scan refined by bisection, at the nominal entry and the slowest-input entry (same "
         "training entry at both temperatures), each crossing confirmed by direct ngspice runs at −40 and 125 °C one "
-        "step (25 mV) below and above it: confirmed when the two ratios lie on opposite sides of 1 "
+        "step (25 mV) below and above it: confirmed when the hot delay is the larger on one side and the smaller on "
+        "the other, the way the model has it, which for positive delays is the two ratios lying on opposite sides of "
+        "1; a slow input's delay can be negative, and then only the sign of delay(hot) − delay(cold) speaks "
         "(`hilo-corner inversion --csv` gives the same rows).",
         "",
         "```",

@@ -68,9 +68,9 @@ library ("hilo_sky130_fd_sc_hd__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.002056374;
-            rise_capacitance : 0.002056406;
-            fall_capacitance : 0.002056342;
+            capacitance : 0.002056375;
+            rise_capacitance : 0.002056412;
+            fall_capacitance : 0.002056338;
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -78,7 +78,7 @@ library ("hilo_sky130_fd_sc_hd__tt_025C_1v80") {
         pin ("Y") {
             direction : "output";
             function : "(!A)";
-            max_capacitance : 0.1388741;
+            max_capacitance : 0.1401799;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             power_down_function : "(!VPWR + VGND)";
@@ -89,46 +89,46 @@ library ("hilo_sky130_fd_sc_hd__tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-                    values ("0.0172377, 0.02426629, 0.0418023, 0.08655664, 0.2037952, 0.5158146, 1.350346", \
-                        "0.02332163, 0.0299334, 0.04721238, 0.09214864, 0.2098606, 0.5221416, 1.355932", \
-                        "0.03487989, 0.043235, 0.06129337, 0.10572, 0.223575, 0.5363865, 1.369573", \
-                        "0.05414745, 0.06746013, 0.09105778, 0.1390255, 0.2556553, 0.5686068, 1.402034", \
-                        "0.08555168, 0.1070064, 0.145668, 0.2090756, 0.3320307, 0.6424815, 1.476999", \
-                        "0.1403648, 0.1733131, 0.2350116, 0.3371318, 0.5036673, 0.8168717, 1.649755", \
-                        "0.2464117, 0.293751, 0.3863624, 0.54791, 0.8086222, 1.23253, 2.057863");
+                    values ("0.0172377, 0.02428117, 0.04179023, 0.08641583, 0.2036931, 0.5160644, 1.350388", \
+                        "0.02332163, 0.0299284, 0.04723639, 0.09208465, 0.2097621, 0.5220454, 1.356303", \
+                        "0.03487989, 0.04330302, 0.06104458, 0.1056149, 0.2235191, 0.5362154, 1.370096", \
+                        "0.05414745, 0.06754982, 0.09091834, 0.1380237, 0.255576, 0.5685788, 1.402322", \
+                        "0.08555168, 0.107054, 0.1458826, 0.2079162, 0.3302224, 0.6427526, 1.476683", \
+                        "0.1403648, 0.1733419, 0.2350361, 0.3381534, 0.4983262, 0.8176544, 1.649712", \
+                        "0.2464117, 0.2938003, 0.3862207, 0.549083, 0.8105162, 1.221203, 2.066602");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-                    values ("0.01027717, 0.01333432, 0.02089175, 0.04024194, 0.09122941, 0.2271008, 0.5913086", \
-                        "0.01390611, 0.01792804, 0.02600892, 0.04528389, 0.09635588, 0.2323606, 0.5960978", \
-                        "0.01840483, 0.02448972, 0.03576203, 0.05763671, 0.1081411, 0.244147, 0.6072305", \
-                        "0.02074237, 0.03187042, 0.05033382, 0.0801292, 0.1366846, 0.2709304, 0.6336484", \
-                        "0.0200248, 0.03465527, 0.06435083, 0.1138017, 0.1917344, 0.3339906, 0.6953968", \
-                        "0.001245954, 0.02674629, 0.07281871, 0.1497867, 0.2731747, 0.4721961, 0.8370394", \
-                        "-0.06511615, -0.02620333, 0.04507111, 0.1705665, 0.3742545, 0.6780645, 1.170515");
+                    values ("0.01027717, 0.01334652, 0.02087181, 0.04018851, 0.0911995, 0.2272383, 0.5912744", \
+                        "0.01390611, 0.01797355, 0.02583864, 0.04520334, 0.09634648, 0.2322554, 0.5960859", \
+                        "0.01840483, 0.02450433, 0.0357773, 0.05702121, 0.1080875, 0.2440204, 0.6072086", \
+                        "0.02074237, 0.03184335, 0.05019581, 0.07982201, 0.1353516, 0.2712995, 0.6334863", \
+                        "0.0200248, 0.03482996, 0.06453865, 0.1139647, 0.1899054, 0.3334593, 0.6958698", \
+                        "0.001245954, 0.02677248, 0.0728278, 0.1501484, 0.274372, 0.4669522, 0.8413732", \
+                        "-0.06511615, -0.02615783, 0.04532938, 0.1705632, 0.3730011, 0.6803091, 1.166849");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-                    values ("0.01128902, 0.02006315, 0.04347069, 0.1059442, 0.2727422, 0.7181393, 1.907488", \
-                        "0.01204943, 0.02020952, 0.0432877, 0.1059454, 0.2727422, 0.7181427, 1.907507", \
-                        "0.01724325, 0.02420297, 0.04495716, 0.1053455, 0.2726289, 0.7181418, 1.907521", \
-                        "0.02887264, 0.03675895, 0.05507054, 0.1086863, 0.2716227, 0.7180554, 1.907509", \
-                        "0.04781944, 0.06162621, 0.08494358, 0.134142, 0.2732508, 0.717275, 1.907464", \
-                        "0.07918113, 0.101859, 0.1418391, 0.2048917, 0.3332156, 0.7149104, 1.907397", \
-                        "0.13471, 0.1679088, 0.2322305, 0.3375072, 0.5059061, 0.8388416, 1.916567");
+                    values ("0.01128902, 0.02006311, 0.04347002, 0.1059423, 0.2727412, 0.7181339, 1.907501", \
+                        "0.01204943, 0.02010855, 0.04346026, 0.1059419, 0.2727399, 0.7181417, 1.907509", \
+                        "0.01724325, 0.02432635, 0.04485775, 0.1059818, 0.272681, 0.7181396, 1.907516", \
+                        "0.02887264, 0.03721161, 0.05450071, 0.1092172, 0.2727303, 0.7179529, 1.907521", \
+                        "0.04781944, 0.0616415, 0.0857584, 0.1302052, 0.2773527, 0.7172399, 1.907285", \
+                        "0.07918113, 0.1018824, 0.1419863, 0.2058337, 0.325518, 0.7231781, 1.9034", \
+                        "0.13471, 0.1678415, 0.2323454, 0.3390185, 0.5020974, 0.8375296, 1.917921");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-                    values ("0.004494746, 0.008003131, 0.01741485, 0.04258071, 0.1097655, 0.2891847, 0.7683796", \
-                        "0.00686814, 0.009773012, 0.0180854, 0.04223246, 0.1097338, 0.2891899, 0.7683891", \
-                        "0.01158757, 0.01526465, 0.02332909, 0.04507692, 0.1090932, 0.289128, 0.7683664", \
-                        "0.0201265, 0.02623513, 0.03687847, 0.05799027, 0.1135161, 0.2885936, 0.7683257", \
-                        "0.03557269, 0.04523965, 0.0625643, 0.09039986, 0.1444925, 0.2919047, 0.7685636", \
-                        "0.06417287, 0.07953126, 0.1068665, 0.1518257, 0.2243902, 0.3595568, 0.773723", \
-                        "0.119307, 0.143136, 0.1864408, 0.2575649, 0.3705621, 0.5568932, 0.9113163");
+                    values ("0.004494746, 0.007999484, 0.01741992, 0.04258033, 0.1097611, 0.289193, 0.7683851", \
+                        "0.00686814, 0.009862248, 0.01796117, 0.04258544, 0.1097396, 0.2891822, 0.7683647", \
+                        "0.01158757, 0.01536462, 0.02328099, 0.04477409, 0.1098417, 0.2890555, 0.7683756", \
+                        "0.0201265, 0.02624633, 0.03715379, 0.05666531, 0.1143446, 0.2891199, 0.7680702", \
+                        "0.03557269, 0.04528856, 0.06248708, 0.09122262, 0.1403166, 0.2957084, 0.7668735", \
+                        "0.06417287, 0.07958919, 0.1068497, 0.151813, 0.2250678, 0.3555763, 0.7761034", \
+                        "0.119307, 0.1431783, 0.1864571, 0.2576897, 0.3713399, 0.5542286, 0.9175235");
                 }
             }
         }

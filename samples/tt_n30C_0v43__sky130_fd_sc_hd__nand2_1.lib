@@ -68,18 +68,18 @@ library ("hilo_sky130_fd_sc_hd__tt_n30C_0v43") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.001390358;
-            rise_capacitance : 0.001390325;
-            fall_capacitance : 0.001390391;
+            capacitance : 0.001390361;
+            rise_capacitance : 0.001390326;
+            fall_capacitance : 0.001390397;
             max_transition : 2.27e+07;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.001308557;
-            rise_capacitance : 0.001308551;
-            fall_capacitance : 0.001308563;
+            capacitance : 0.00130856;
+            rise_capacitance : 0.001308553;
+            fall_capacitance : 0.001308567;
             max_transition : 2.27e+07;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -87,7 +87,7 @@ library ("hilo_sky130_fd_sc_hd__tt_n30C_0v43") {
         pin ("Y") {
             direction : "output";
             function : "(!A) | (!B)";
-            max_capacitance : 0.09113298;
+            max_capacitance : 0.09113345;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             power_down_function : "(!VPWR + VGND)";
@@ -98,46 +98,46 @@ library ("hilo_sky130_fd_sc_hd__tt_n30C_0v43") {
                 cell_rise ("del_1_7_7") {
                     index_1 ("45400, 127904.1, 360340.3, 1015176, 2860023, 8057456, 2.27e+07");
                     index_2 ("0.0005, 0.00119803, 0.00287056, 0.00687803, 0.0164802, 0.0394875, 0.0946145");
-                    values ("297457.7, 411840.2, 682711.8, 1325415, 2857120, 6520811, 1.529524e+07", \
-                        "351959.7, 466054, 736349.3, 1378415, 2910832, 6576212, 1.535226e+07", \
-                        "513839.8, 627472.8, 897150.5, 1538553, 3070176, 6735725, 1.551292e+07", \
-                        "979558.2, 1091998, 1360140, 2000089, 3530133, 7193760, 1.597015e+07", \
-                        "2289709, 2409625, 2681120, 3313826, 4840627, 8499510, 1.72707e+07", \
-                        "5441569, 5808470, 6319213, 7085427, 8552901, 1.220303e+07, 2.096251e+07", \
-                        "1.226991e+07, 1.340281e+07, 1.501795e+07, 1.691554e+07, 1.911196e+07, 2.274373e+07, 3.140483e+07");
+                    values ("297457.7, 412012.1, 682533.9, 1325100, 2857313, 6521031, 1.529507e+07", \
+                        "351959.7, 466160.5, 736173.1, 1378313, 2911039, 6576509, 1.535209e+07", \
+                        "513839.8, 627558.2, 897058.7, 1538378, 3070249, 6735858, 1.5513e+07", \
+                        "979558.2, 1092033, 1360047, 2000021, 3530245, 7193749, 1.597012e+07", \
+                        "2289709, 2411630, 2678804, 3313947, 4840714, 8499891, 1.727003e+07", \
+                        "5441569, 5812174, 6334870, 7058052, 8558327, 1.220278e+07, 2.096382e+07", \
+                        "1.226991e+07, 1.341149e+07, 1.504466e+07, 1.696187e+07, 1.909399e+07, 2.27301e+07, 3.140579e+07");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1 ("45400, 127904.1, 360340.3, 1015176, 2860023, 8057456, 2.27e+07");
                     index_2 ("0.0005, 0.00119803, 0.00287056, 0.00687803, 0.0164802, 0.0394875, 0.0946145");
-                    values ("36478.44, 39569.87, 46863.95, 64221.3, 105927.9, 205804, 445099.4", \
-                        "81726.9, 88180.25, 98424.04, 116778.7, 157693.5, 257514.8, 496794.7", \
-                        "180024.5, 196242.7, 221653, 256453.3, 305409.3, 404626.4, 642524.2", \
-                        "375285, 420156.5, 487717.1, 575654.5, 684600.7, 815076.5, 1063801", \
-                        "699275, 823778.2, 1010654, 1248491, 1529330, 1849661, 2211811", \
-                        "1002783, 1342992, 1856860, 2511655, 3276301, 4115523, 5006410", \
-                        "342499.1, 1214528, 2567055, 4334943, 6429380, 8724160, 1.107474e+07");
+                    values ("36478.44, 39576.03, 46843.02, 64232.1, 105928.3, 205828.9, 445053.2", \
+                        "81726.9, 88235.53, 98456.01, 116653.8, 157752.1, 257481.7, 496875.6", \
+                        "180024.5, 196424.8, 221811.6, 256903, 306530.5, 404262.8, 642590.2", \
+                        "375285, 420559.7, 488535.5, 576793.2, 685175.4, 822029.2, 1058180", \
+                        "699275, 824722.8, 1013063, 1253213, 1531128, 1846261, 2221623", \
+                        "1002783, 1345224, 1863329, 2525484, 3283477, 4105269, 4998770", \
+                        "342499.1, 1219922, 2583126, 4375265, 6451291, 8692247, 1.105008e+07");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1 ("45400, 127904.1, 360340.3, 1015176, 2860023, 8057456, 2.27e+07");
                     index_2 ("0.0005, 0.00119803, 0.00287056, 0.00687803, 0.0164802, 0.0394875, 0.0946145");
-                    values ("336499.9, 504609.5, 907402.2, 1872495, 4184898, 9725537, 2.30012e+07", \
-                        "336502.7, 504609.7, 907400.4, 1872493, 4184895, 9725532, 2.300116e+07", \
-                        "336500.9, 504612.2, 907404, 1872491, 4184892, 9725541, 2.300121e+07", \
-                        "337335.7, 504786.6, 907126.2, 1872487, 4184890, 9725521, 2.300124e+07", \
-                        "523712.1, 612770, 922980.8, 1854102, 4184852, 9725532, 2.300127e+07", \
-                        "1636762, 1603830, 1634568, 2010439, 4156264, 9692489, 2.30011e+07", \
-                        "4988690, 5006297, 4930549, 4799499, 5133441, 9722855, 2.269365e+07");
+                    values ("336499.9, 504609.7, 907401.5, 1872492, 4184895, 9725512, 2.300116e+07", \
+                        "336502.7, 504608, 907398.7, 1872492, 4184896, 9725528, 2.300118e+07", \
+                        "336500.9, 504611.5, 907401.1, 1872488, 4184894, 9725529, 2.300115e+07", \
+                        "337335.7, 504627, 907292.3, 1872503, 4184897, 9725511, 2.300117e+07", \
+                        "523712.1, 609673.4, 927897.9, 1860929, 4183610, 9725516, 2.300115e+07", \
+                        "1636762, 1606947, 1617487, 2058413, 4127722, 9704152, 2.300122e+07", \
+                        "4988690, 5017118, 4921575, 4683594, 5227242, 9559112, 2.290131e+07");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1 ("45400, 127904.1, 360340.3, 1015176, 2860023, 8057456, 2.27e+07");
                     index_2 ("0.0005, 0.00119803, 0.00287056, 0.00687803, 0.0164802, 0.0394875, 0.0946145");
-                    values ("9831.255, 13123.79, 22040.01, 45051.66, 100770.2, 234110.5, 553581.4", \
-                        "23109.9, 25049.87, 30379.71, 46995.16, 100748.7, 233838.1, 553513", \
-                        "62590.09, 66414.5, 72444.3, 83688.83, 113149.7, 235073, 550366.9", \
-                        "180438.1, 186855.2, 196107.1, 209130.2, 231345.4, 294095.6, 549771.1", \
-                        "527029.4, 539717.6, 555394.1, 573114.9, 596258.6, 640542.6, 782423.3", \
-                        "1511961, 1549879, 1587824, 1618446, 1645413, 1687439, 1778177", \
-                        "4105158, 4275522, 4449291, 4569950, 4635541, 4672240, 4754009");
+                    values ("9831.255, 13090, 22139.43, 45097.48, 100745.2, 234122.1, 553553", \
+                        "23109.9, 25207.03, 30064.59, 47472.24, 100172.6, 233879, 553595.9", \
+                        "62590.09, 66417.57, 72909.37, 81823.2, 113869.1, 232140.1, 552491.1", \
+                        "180438.1, 186926.6, 196092.4, 209717.7, 228325.2, 289184.4, 551263.4", \
+                        "527029.4, 539955.1, 555627.5, 572889.9, 597632.3, 638113.3, 760378.6", \
+                        "1511961, 1550674, 1589210, 1618449, 1645559, 1689761, 1781352", \
+                        "4105158, 4278097, 4456915, 4576246, 4633757, 4675160, 4751951");
                 }
             }
             timing () {
@@ -147,46 +147,46 @@ library ("hilo_sky130_fd_sc_hd__tt_n30C_0v43") {
                 cell_rise ("del_1_7_7") {
                     index_1 ("45400, 127904.1, 360340.3, 1015176, 2860023, 8057456, 2.27e+07");
                     index_2 ("0.0005, 0.00119803, 0.00287056, 0.00687803, 0.0164802, 0.0394875, 0.0946145");
-                    values ("372889.6, 490312.6, 767368.7, 1422370, 2979265, 6699965, 1.560858e+07", \
-                        "427000.7, 544454.7, 821512.3, 1476587, 3034241, 6756156, 1.566591e+07", \
-                        "588059.7, 705349.6, 982209.8, 1637148, 3194800, 6917127, 1.582772e+07", \
-                        "1053856, 1170148, 1445630, 2099133, 3655469, 7376480, 1.628664e+07", \
-                        "2384371, 2497665, 2768730, 3417188, 4968870, 8684411, 1.758916e+07", \
-                        "5829882, 6087894, 6489799, 7188029, 8698232, 1.239925e+07, 2.128736e+07", \
-                        "1.408713e+07, 1.475373e+07, 1.58497e+07, 1.734789e+07, 1.931629e+07, 2.297809e+07, 3.176596e+07");
+                    values ("372889.6, 490481.8, 767215.4, 1421931, 2979496, 6700292, 1.560829e+07", \
+                        "427000.7, 544559.2, 821385.5, 1476308, 3034533, 6756587, 1.566562e+07", \
+                        "588059.7, 705453.7, 982130.8, 1636815, 3194918, 6917454, 1.582759e+07", \
+                        "1053856, 1170211, 1445496, 2098904, 3655641, 7376658, 1.628647e+07", \
+                        "2384371, 2497604, 2768695, 3417166, 4969023, 8684864, 1.758841e+07", \
+                        "5829882, 6089297, 6498199, 7181038, 8698874, 1.23987e+07, 2.128884e+07", \
+                        "1.408713e+07, 1.475578e+07, 1.586308e+07, 1.738064e+07, 1.933452e+07, 2.295842e+07, 3.176701e+07");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1 ("45400, 127904.1, 360340.3, 1015176, 2860023, 8057456, 2.27e+07");
                     index_2 ("0.0005, 0.00119803, 0.00287056, 0.00687803, 0.0164802, 0.0394875, 0.0946145");
-                    values ("40480.27, 43518.73, 50771.19, 68118.21, 109705.8, 209285.2, 447855.6", \
-                        "94029.31, 98933.52, 107653.3, 125096, 166514.2, 266170.1, 504840.2", \
-                        "213448.7, 227503.3, 250207.9, 281765.4, 326499.4, 426318.6, 664704.7", \
-                        "458332.8, 499633.5, 563810.8, 648956.2, 753768.5, 874101.3, 1119726", \
-                        "877053.9, 1001151, 1191026, 1435524, 1722638, 2039748, 2381648", \
-                        "1243185, 1631744, 2207462, 2926931, 3753485, 4639264, 5530064", \
-                        "-130356.6, 1067111, 2838285, 5012798, 7433916, 9985614, 1.250262e+07");
+                    values ("40480.27, 43522, 50766.32, 68123.23, 109705.1, 209301.8, 447783.6", \
+                        "94029.31, 99058.33, 107388.5, 125032.1, 166553, 266175.7, 504868", \
+                        "213448.7, 227580.8, 250585, 280797.6, 327591.4, 426109.6, 664665.5", \
+                        "458332.8, 499877.1, 564659.1, 650634, 751668.7, 880706.6, 1115577", \
+                        "877053.9, 1001930, 1193482, 1440843, 1725276, 2033652, 2389571", \
+                        "1243185, 1634998, 2215828, 2943263, 3761529, 4627440, 5523985", \
+                        "-130356.6, 1073876, 2866606, 5064514, 7462142, 9946996, 1.247385e+07");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1 ("45400, 127904.1, 360340.3, 1015176, 2860023, 8057456, 2.27e+07");
                     index_2 ("0.0005, 0.00119803, 0.00287056, 0.00687803, 0.0164802, 0.0394875, 0.0946145");
-                    values ("395347.6, 569381.5, 984013.7, 1972809, 4336063, 9995700, 2.35564e+07", \
-                        "395349, 569382.6, 984014.6, 1972809, 4336061, 9995698, 2.355644e+07", \
-                        "395345.6, 569382.2, 984015.8, 1972809, 4336062, 9995694, 2.355639e+07", \
-                        "395327.6, 569388.5, 984028.3, 1972791, 4336060, 9995695, 2.35564e+07", \
-                        "491262.4, 621441.9, 989522.3, 1964675, 4336006, 9995684, 2.355635e+07", \
-                        "1291812, 1337239, 1492871, 2088988, 4316277, 9972771, 2.355626e+07", \
-                        "3638730, 3821672, 3997363, 4260957, 5115888, 1.002514e+07, 2.331788e+07");
+                    values ("395347.6, 569441.1, 983954.9, 1972608, 4336165, 9995750, 2.355631e+07", \
+                        "395349, 569439.8, 983954.8, 1972608, 4336161, 9995733, 2.355633e+07", \
+                        "395345.6, 569441.6, 983955.8, 1972610, 4336164, 9995728, 2.355631e+07", \
+                        "395327.6, 569437.4, 983939.4, 1972601, 4336176, 9995726, 2.355627e+07", \
+                        "491262.4, 620291.6, 991231.3, 1965751, 4336152, 9995727, 2.355629e+07", \
+                        "1291812, 1343550, 1479355, 2113563, 4291374, 9982746, 2.355631e+07", \
+                        "3638730, 3823725, 4018001, 4180737, 5140785, 9870562, 2.348069e+07");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1 ("45400, 127904.1, 360340.3, 1015176, 2860023, 8057456, 2.27e+07");
                     index_2 ("0.0005, 0.00119803, 0.00287056, 0.00687803, 0.0164802, 0.0394875, 0.0946145");
-                    values ("8450.945, 12382.08, 21944.95, 45100.78, 100762.5, 234107.3, 553575.3", \
-                        "16188.8, 18396.53, 25129.83, 45223.22, 100698, 234019.1, 553550.9", \
-                        "45456.06, 50646.46, 56876.56, 68258.79, 105101.1, 233411.8, 552013.8", \
-                        "138270.9, 148142.7, 160939.8, 174741.6, 192340.8, 266655.7, 541640.4", \
-                        "455962.6, 468335.6, 484050.5, 500740.3, 518804.4, 543289.6, 687461.5", \
-                        "1625554, 1597112, 1556630, 1518851, 1496988, 1502601, 1534806", \
-                        "5394204, 5326805, 5158337, 4866981, 4548385, 4342256, 4303289");
+                    values ("8450.945, 12379.02, 21940.25, 45114.92, 100775.7, 234126.4, 553554.6", \
+                        "16188.8, 18393.79, 25071.6, 45715, 100529.2, 234053.8, 553590", \
+                        "45456.06, 50616.13, 57374.82, 67842.1, 105627.4, 232065.2, 553231.1", \
+                        "138270.9, 148310.2, 160980.2, 175583.3, 194026.8, 260536.8, 546157.5", \
+                        "455962.6, 468446.7, 484489.3, 500242.8, 520202.7, 550152.9, 663360.9", \
+                        "1625554, 1597322, 1554886, 1516548, 1496881, 1499572, 1548707", \
+                        "5394204, 5330220, 5152750, 4850864, 4547551, 4352695, 4295085");
                 }
             }
         }
