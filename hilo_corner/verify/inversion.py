@@ -20,8 +20,8 @@ each sign change refined by REFINE_ITERATIONS bisections (to SCAN_STEP / 2**(REF
 Confirmation: the arc bench of the characterisation (measure/arcs.py), the same entry at cold and hot, one
 `step` (at most MAX_STEP) below and above the crossing: the hot delay must be the larger on one side and the
 smaller on the other, on the sides the model puts them (for positive delays: the measured ratio on opposite
-sides of 1). Every model crossing gets a row, confirmed or not: one the runs refute
-(both ratios on one side of 1) is an error of the model between its training supplies, kept so that the
+sides of 1). Every model crossing gets a row, confirmed or not: one the runs refute (the hot delay the larger,
+or the smaller, on both sides) is an error of the model between its training supplies, kept so that the
 report can say where the model invents a crossing.
 """
 from __future__ import annotations
