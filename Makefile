@@ -23,7 +23,7 @@ tools: $(VENV)/.installed
 	$(HC) tools
 
 test: lib
-	HILO_BUILD=$(BUILD) HILO_SAMPLE=$(SAMPLE) $(BIN)/python -m pytest -q
+	HILO_BUILD=$(BUILD) HILO_SAMPLE=$(SAMPLE) $(BIN)/python -m pytest -q --durations=15
 
 report: lib
 	$(HC) --build $(BUILD) report -o reports/regions.md

@@ -186,7 +186,9 @@ def cmd_report(args) -> None:
     from hilo_corner.tools import check_tools
 
     check_tools(("sta",))
-    write_report(_sample(args), args.build, args.output, load_sample(args.ci_sample), args.ci_minutes)
+    if args.ci_build and not (args.ci_build / "simulations.json").is_file():
+        raise ValueError(f"--ci-build {args.ci_build}: no simulations.json there (a folder `make test SAMPLE=config/ci.toml` filled)")
+    write_report(_sample(args), args.build, args.output, load_sample(args.ci_sample), args.ci_minutes, args.ci_build)
 
 
 def build_parser() -> argparse.ArgumentParser:
@@ -248,6 +250,7 @@ def build_parser() -> argparse.ArgumentParser:
     p.add_argument("-o", "--output", type=Path, default=Path("reports/regions.md"))
     p.add_argument("--ci-sample", type=Path, default=Path("config/ci.toml"), help="the sample .ci/run characterises")
     p.add_argument("--ci-minutes", type=finite_and(_above_zero), help="wall time .ci/run printed on a clean clone, 2 cores")
+    p.add_argument("--ci-build", type=Path, help="the build folder of that .ci/run, for its runs and CPU time per entry")
     p.set_defaults(func=cmd_report)
     return parser
 

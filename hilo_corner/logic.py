@@ -126,12 +126,23 @@ def truth_table(expr: Expr, pins: tuple[str, ...]) -> tuple[bool, ...]:
     return tuple(expr.evaluate(dict(zip(pins, bits))) for bits in itertools.product((False, True), repeat=len(pins)))
 
 
-def sensitising_inputs(function: str, inputs: tuple[str, ...], related_pin: str) -> dict[str, bool]:
-    """The first values of the other inputs (all high first) under which the output follows `related_pin`."""
+def sensitising_states(function: str, inputs: tuple[str, ...], related_pin: str) -> list[tuple[dict[str, bool], str]]:
+    """Every assignment of the other inputs (all high first) under which the output follows `related_pin`, each
+    with the Liberty timing_sense it gives there."""
     expr = parse_function(function)
     others = [p for p in inputs if p != related_pin]
+    states = []
     for combo in itertools.product((True, False), repeat=len(others)):
         side = dict(zip(others, combo))
-        if expr.evaluate({**side, related_pin: True}) != expr.evaluate({**side, related_pin: False}):
-            return side
-    raise ValueError(f"{related_pin} never changes the output of {function!r}")
+        high, low = expr.evaluate({**side, related_pin: True}), expr.evaluate({**side, related_pin: False})
+        if high != low:
+            states.append((side, "positive_unate" if high else "negative_unate"))
+    return states
+
+
+def sensitising_inputs(function: str, inputs: tuple[str, ...], related_pin: str) -> dict[str, bool]:
+    """The first values of the other inputs (all high first) under which the output follows `related_pin`."""
+    states = sensitising_states(function, inputs, related_pin)
+    if not states:
+        raise ValueError(f"{related_pin} never changes the output of {function!r}")
+    return states[0][0]

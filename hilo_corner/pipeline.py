@@ -21,7 +21,7 @@ from hilo_corner.measure.devices import OnCurrents, ThresholdFit, measure_on_cur
 from hilo_corner.model import CellModel, LibraryModel, ModelError
 from hilo_corner.progress import say
 from hilo_corner.sample import Condition, Sample
-from hilo_corner.spice.runner import RunSettings, RunStats
+from hilo_corner.spice.runner import RunSettings, RunStats, cpu_seconds
 from hilo_corner.tools import check_tools
 
 EXTRACTED_SUFFIX = "_extracted"
@@ -107,19 +107,23 @@ def _characterise(sample: Sample, kit: Kit, header: LibertyHeader, build: BuildP
 
     kit_netlist = kit.cell_netlist(sample.library)
     netlists = {short_name(c, sample.library): (kit_netlist, c) for c in sample.cells}
-    extra_netlists = []
     for cell in sample.extracted_cells:
         say(f"extraction: {cell} (Magic, with parasitics)")
         extracted = extract_with_parasitics(kit.root.parent, kit.name, cell, sample.library, build.extraction.resolve())
         netlists[short_name(cell, sample.library) + EXTRACTED_SUFFIX] = (extracted.netlist, f"{cell}__extracted")
-        extra_netlists.append(extracted.netlist)
     specs = arc_specs(header, sample.cells, netlists, shipped)
+    arc_stats, started = RunStats(), cpu_seconds()
     measurements = measure_arcs(
-        models, header, specs, [kit_netlist, *extra_netlists], sample.all_conditions, on_currents,
-        lambda condition: training_stretch(on_currents, shipped, condition), settings, stats,
+        models, header, specs, sample.all_conditions, on_currents,
+        lambda condition: training_stretch(on_currents, shipped, condition), settings, arc_stats,
     )
+    arc_cpu = cpu_seconds() - started
+    stats.add(arc_stats)
     save_measurements(build.measurements, measurements)
-    write_atomic(build.simulations, json.dumps(stats.__dict__))
+    entries = len(specs) * len(sample.all_conditions) * len(specs[0].input_transitions) * len(specs[0].loads)
+    write_atomic(build.simulations, json.dumps({
+        **stats.__dict__, "arc_runs": arc_stats.simulated, "arc_entries": entries, "arc_cpu_seconds": arc_cpu,
+    }))
     digest = _fit_digest(build.measurements, sample)
     reused = _reusable_model(build, digest)
     if reused is not None:

@@ -11,9 +11,11 @@ from hilo_corner.files import write_atomic
 from hilo_corner.fit.logical_effort import BLEND_HALF_WIDTH, FORMS
 from hilo_corner.grids import GRID_RULE
 from hilo_corner.kit import find_kit
+from hilo_corner.measure.arcs import DELAY_STEPS, EDGE_STEPS, FIRST_POINTS_PER_WINDOW
 from hilo_corner.measure.devices import CRITERION_CURRENT_PER_SQUARE, DEVICES, DRAIN_BIAS
 from hilo_corner.measure.pn_ratio import measure_pn_ratio
 from hilo_corner.netlist import parse_netlist
+from hilo_corner.pipeline import BuildPaths
 from hilo_corner.sample import Sample
 from hilo_corner.spice.runner import RunStats
 from hilo_corner.verify.figures import (
@@ -365,27 +367,41 @@ def _faults(build: Build) -> list[str]:
     return lines
 
 
-def _runs(build: Build, counts: dict, ci_sample: Sample, ci_minutes: float | None) -> list[str]:
+def _arc_cost(counts: dict) -> str:
+    """The arc runs' CPU time per table entry (one arc at one (V, T), input transition and load, its four tables)
+    from a build's simulations.json, where its last characterise ran them."""
+    if not counts.get("arc_runs"):
+        return "every arc run came from the cache, so no CPU figure"
+    return (f"{counts['arc_runs']} arc runs in {counts['arc_cpu_seconds']:.0f} CPU s, "
+            f"{counts['arc_cpu_seconds'] / counts['arc_entries']:.4f} CPU s per table entry over {counts['arc_entries']}")
+
+
+def _runs(build: Build, counts: dict, ci_sample: Sample, ci_minutes: float | None, ci_counts: dict | None) -> list[str]:
     sample, arc = build.sample, next(iter(build.model.cells.values())).arcs[0]
     slews, loads = len(arc.input_transitions), len(arc.loads)  # every cell's training grid has as many
-    ci_runs = len(ci_sample.all_conditions) * slews * loads
     timed = (
         f"{ci_minutes:.0f} minutes in all (`taskset -c 0,1 bash .ci/run` on a clean clone, which prints it)"
         if ci_minutes else "not given to this report (pass --ci-minutes)"
     )
+    ci_cost = _arc_cost(ci_counts) if ci_counts else "not given to this report (pass --ci-build)"
     return [
         "## 9. Runs and CI",
         f"This build: {counts['simulated'] + counts['cached']} simulations ({len(sample.all_conditions)} (V, T) points × "
-        f"{slews} × {loads} table entries, plus device sweeps), {counts['simulated']} run afresh. "
-        f"CI characterises the smaller config/ci.toml: {len(ci_sample.training_vdd)} supplies × "
-        f"{len(ci_sample.training_temperature)} temperatures, {ci_runs} arc runs, every region and check; "
+        f"{slews} × {loads} table entries per arc, plus device sweeps), {counts['simulated']} run afresh; "
+        f"{_arc_cost(counts)}. Runs are grouped one deck per cell (measure/arcs.py): each run first at a step of "
+        f"1/{FIRST_POINTS_PER_WINDOW} of its window, then every edge timed at a step above 1/{EDGE_STEPS} of its transition or "
+        f"1/{DELAY_STEPS} of its |delay| + transition run again alone at such a step. CI characterises the smaller config/ci.toml: {len(ci_sample.training_vdd)} supplies × "
+        f"{len(ci_sample.training_temperature)} temperatures, every region and check; its arc runs: {ci_cost}; "
         f"its wall time on 2 cores: {timed}.",
     ]
 
 
-def write_report(sample: Sample, build_root: Path, output: Path, ci_sample: Sample, ci_minutes: float | None = None) -> None:
+def write_report(
+    sample: Sample, build_root: Path, output: Path, ci_sample: Sample, ci_minutes: float | None = None, ci_build: Path | None = None,
+) -> None:
     build = Build(build_root, sample)
     counts = json.loads(build.paths.simulations.read_text())
+    ci_counts = json.loads(BuildPaths(ci_build).simulations.read_text()) if ci_build else None
     lines = [
         "# Regions report: 0.40..1.95 V × −40..125 °C in three inversion regions",
         "",
@@ -405,6 +421,6 @@ def write_report(sample: Sample, build_root: Path, output: Path, ci_sample: Samp
         *_signoff(build), "",
         *_faults(build), "",
         *_mission_faults(build), "",
-        *_runs(build, counts, ci_sample, ci_minutes), "",
+        *_runs(build, counts, ci_sample, ci_minutes, ci_counts), "",
     ]
     write_atomic(output, "\n".join(lines))

@@ -16,10 +16,10 @@ import pytest
 from hilo_corner.charter import entry_score
 from hilo_corner.grids import read_shipped_corners
 from hilo_corner.kit import find_kit, read_liberty_header
-from hilo_corner.measure.arcs import TABLE_KINDS, arc_circuit, arc_points, arc_specs, arc_windows
+from hilo_corner.measure.arcs import TABLE_KINDS, TableEntry, arc_circuit, arc_specs, measure_entries
 from hilo_corner.measure.devices import measure_on_currents
 from hilo_corner.sample import Condition
-from hilo_corner.spice.runner import RunSettings, RunStats, run_points
+from hilo_corner.spice.runner import CircuitRuns, RunSettings, RunStats
 from hilo_corner.verify import bench as bench_module
 from hilo_corner.verify.bench import (
     BenchError,
@@ -169,8 +169,12 @@ def test_bench_agrees_with_the_characterisation_deck_on_a_two_input_cell(run_ben
     settings = RunSettings(build_dir.resolve(), kit.spinit, WORKERS)
     on_currents = measure_on_currents(models, SAMPLE.device_temperatures, settings, RunStats())  # windows only
     condition = Condition(measured.vdd, measured.temperature)
-    points = arc_points(specs, condition, arc_windows(specs, condition, header, on_currents, 1.0))
-    direct = run_points(settings, arc_circuit(models, header, specs, [netlist]), [points[i * len(grid.index_2) + j] for i, j in ENTRIES], RunStats())
+    # the characterisation's own measurement (both edges, then each edge short of steps alone)
+    with CircuitRuns(settings, arc_circuit(models, header, specs)) as runs:
+        direct = measure_entries(
+            runs, header, specs, [TableEntry(condition, i * len(grid.index_2) + j) for i, j in ENTRIES], on_currents,
+            lambda _: 1.0, RunStats(), "characterisation deck",
+        )
     compared = 0
     for spec in specs:
         bench = measured.tables[(NAND_CELL, spec.related_pin)]

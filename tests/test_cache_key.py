@@ -58,7 +58,7 @@ def inv_bench(kit: Kit, header, corners, on_currents, netlist: Path) -> tuple[Ci
     specs = arc_specs(header, (INV,), {"inv_1": (netlist, INV)}, corners)
     condition = Condition(1.8, 25.0)
     points = arc_points(specs, condition, arc_windows(specs, condition, header, on_currents, 1.0))
-    return arc_circuit(kit.models(PROCESS), header, specs, [netlist]), [points[0], points[len(points) // 2]]
+    return arc_circuit(kit.models(PROCESS), header, specs), [points[0], points[len(points) // 2]]
 
 
 def copy_kit(kit: Kit, root: Path) -> Kit:
@@ -201,7 +201,7 @@ def last_bit(on_currents: OnCurrents) -> OnCurrents:
 def test_fit_last_bit_leaves_decks_unchanged(kit, header, corners, on_currents, condition, stretch):
     """The on-currents size the windows: their last bits must not reach a deck (the stretch is held equal here)."""
     specs = arc_specs(header, (INV,), {"inv_1": (kit.cell_netlist(LIBRARY), INV)}, corners)
-    circuit = arc_circuit(kit.models(PROCESS), header, specs, [kit.cell_netlist(LIBRARY)])
+    circuit = arc_circuit(kit.models(PROCESS), header, specs)
     points = arc_points(specs, condition, arc_windows(specs, condition, header, on_currents, stretch))
     shifted = arc_points(specs, condition, arc_windows(specs, condition, header, last_bit(on_currents), stretch))
     # the predicted output times did move ...

@@ -67,7 +67,7 @@ def test_poisoned_cache_entries_are_named_deleted_and_run_again(tmp_path, capsys
     points = device_points([-40.0, 0.0, 25.0, 85.0, 125.0])
     first = run_points(settings, circuit, points, RunStats())
     # five short sweeps are not worth five model loads: one session ran them all
-    assert worker_count(settings, circuit, len(points)) == 1
+    assert worker_count(settings.workers, circuit, len(points)) == 1
     assert len(list((tmp_path / "runs").iterdir())) == 1
     entries = cache_entries(tmp_path)
     assert len(entries) == 5

@@ -7,7 +7,7 @@ import pytest
 
 from hilo_corner.grids import TRAINING_SLEW_MARGIN, read_shipped_corners, training_stretch
 from hilo_corner.kit import find_kit, read_liberty_header
-from hilo_corner.measure.arcs import arc_circuit, arc_points, arc_windows, arc_specs
+from hilo_corner.measure.arcs import arc_circuit, arc_decks, arc_points, arc_windows, arc_specs
 from hilo_corner.measure.devices import measure_on_currents, threshold_circuit
 from hilo_corner.pipeline import short_name
 from hilo_corner.sample import Condition
@@ -54,7 +54,9 @@ def test_strong_inversion_point_runs_with_the_supplys_options(build_dir, sample)
     header = read_liberty_header(kit.liberty(library=sample.library), sample.cells)
     shipped = read_shipped_corners(kit, sample.library, sample.cells)
     netlist = kit.cell_netlist(sample.library)
-    specs = arc_specs(header, sample.cells, {short_name(c, sample.library): (netlist, c) for c in sample.cells}, shipped)
+    # buf_1's own deck, as characterise runs it
+    specs = next(d for d in arc_decks(arc_specs(header, sample.cells, {short_name(c, sample.library): (netlist, c) for c in sample.cells}, shipped))
+                 if d[0].cell == "sky130_fd_sc_hd__buf_1")
     # the device sweeps size the windows; they share the build folder's cache with the other tests
     on_currents = measure_on_currents(models, sample.device_temperatures, RunSettings(build_dir.resolve(), kit.spinit, 2), RunStats())
     condition = Condition(1.725, 70.0)
@@ -69,13 +71,13 @@ def test_strong_inversion_point_runs_with_the_supplys_options(build_dir, sample)
     point = points[slow * len(specs[0].loads) + light]
     assert specs[0].input_transitions[slow] == pytest.approx(0.2236e-9, rel=0.01) and specs[0].loads[light] == 0.5e-15
     assert point.options == solver_options(condition.vdd)
-    circuit = arc_circuit(models, header, specs, [netlist])
+    circuit = arc_circuit(models, header, specs)
     stats = RunStats()
     tight = replace(point, options={**point.options, "abstol": 1e-14, "chgtol": 1e-16})
     values, tighter = run_points(RunSettings(build_dir.resolve(), kit.spinit, 1), circuit, [point, tight], stats)
     assert stats.failed == 0
-    # batch ngspice 45 on the same deck: 123.2848 ps (abstol 1e-12 and 1e-14 alike)
-    assert values["cell_fall_buf_1_a"] == pytest.approx(123.28e-12, rel=0.002)
+    # batch ngspice 45 on buf_1's deck as characterise now runs it (its coarse first run): 123.270 ps
+    assert values["cell_fall_buf_1_a"] == pytest.approx(123.27e-12, rel=0.002)
     assert tighter["cell_fall_buf_1_a"] == pytest.approx(values["cell_fall_buf_1_a"], rel=0.001)
 
 

@@ -1,4 +1,6 @@
-* hilo-corner arc characterisation: every arc of the sample side by side, one input ramp each
+* hilo-corner arc characterisation: the arcs of one cell side by side, one input per arc rising at t_edge1 and
+* falling at t_edge2, each over t_ramp (t_ramp1 the first); a run that times one edge alone starts the input high
+* (v_start = vdd: its first edge is flat, and short) or falls after t_stop
 * point: T={{ temperature_c }} C; {{ analysis }}
 .lib "{{ model_library }}" {{ process }}
 {% for netlist in netlists -%}
@@ -11,7 +13,7 @@
 vpwr vpwr 0 {vdd}
 {% for arc in arcs %}
 * {{ arc.label }}: {{ arc.cell }} {{ arc.related_pin }} -> {{ arc.output_pin }} ({{ arc.timing_sense }})
-vin_{{ arc.label }} in_{{ arc.label }} 0 pwl(0 0 {t_edge1} 0 {t_edge1+t_ramp} {vdd} {t_edge2} {vdd} {t_edge2+t_ramp} 0)
+vin_{{ arc.label }} in_{{ arc.label }} 0 pwl(0 {v_start} {t_edge1} {v_start} {t_edge1+t_ramp1} {vdd} {t_edge2} {vdd} {t_edge2+t_ramp} 0)
 x_{{ arc.label }} {{ arc.nodes | join(' ') }} {{ arc.subckt }}
 c_{{ arc.label }} out_{{ arc.label }} 0 {{ '{' }}{{ arc.load_param }}{{ '}' }}
 {%- set first_out = 'fall' if arc.timing_sense == 'negative_unate' else 'rise' %}

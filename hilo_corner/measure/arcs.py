@@ -1,8 +1,24 @@
-"""Arc timing tables and input capacitance from transient runs of every sample arc side by side."""
+"""Arc timing tables and input capacitance from transient runs, one deck per cell (its arcs side by side).
+
+Every arc of the sample once shared one deck: each run then carried every cell's devices and took the step the
+fastest edge of any of them needed, and a deck of N arcs cost more per arc as N grew (device evaluation rises with
+circuit size even where the extra arcs do not switch). A deck holds the arcs of one netlist subckt (a cell, or its
+extracted layout) instead: its window is sized for that cell's own loads, its failure names that cell alone, and
+the cost of an entry does not grow with the number of cells in the sample (benchmarks/deck_layout.py). Decks are
+divided between the workers, so the models load once per worker and deck.
+
+Steps are sized to each edge as measured. A run holds two edges of each arc, which can be 50-230 times apart in
+speed, and its window comes from a prediction that can be fifteen times too long for a light load; `.meas` reads
+a crossing between the run's time points, and a slow edge drifts over many long steps. So each run first goes at
+a coarse step (a 1000th of its window) to find each edge, then every edge timed at a step above what it allows
+(edge_step: a tenth of its transition, a hundredth of its |delay| + transition) is run again alone, in a window
+sized from its own measured delay and transition, at that step; until it is timed finely enough.
+"""
 from __future__ import annotations
 
 import itertools
 import re
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from typing import Callable
 from pathlib import Path
@@ -13,11 +29,11 @@ from hilo_corner.kit import LibertyHeader, ModelCorner
 from hilo_corner.logic import sensitising_inputs
 from hilo_corner.grids import ShippedCorner, training_loads, training_slews
 from hilo_corner.measure.devices import OnCurrents
-from hilo_corner.measure.windows import SETTLE_MULTIPLE, Window, two_edge_window
+from hilo_corner.measure.windows import SETTLE_MULTIPLE, EdgeWindow, Window, edge_window, two_edge_window
 from hilo_corner.sample import Condition
 from hilo_corner.spice.decks import Circuit, Point
 from hilo_corner.spice.options import solver_options
-from hilo_corner.spice.runner import RunSettings, RunStats, run_points
+from hilo_corner.spice.runner import CircuitRuns, RunSettings, RunStats
 from hilo_corner.spice.session import SimulationError
 
 TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -27,8 +43,31 @@ WINDOW_GROWTH = 3.0
 WINDOW_RETRIES = 2
 CHARGE_METER = 1e-15  # farads: the input's charge reads as volts on it
 PARASITIC_ALLOWANCE = 10e-15  # farads added to the load for window sizing only
-# An arc run takes 0.1-0.5 s against 5-7 s to load the models: a worker pays off from about this many.
+# An arc run takes 0.02-0.5 s against 5-9 s to load the models: a worker pays off from about this many.
 RUNS_PER_WORKER = 16
+# Arcs that share a deck (a cell with more sensitising states than this gets several): a run's device evaluation
+# grows with the circuit even where its extra arcs do not switch, 1.15-1.39 times per arc at 5 arcs and 1.9-2.9
+# at 20 against a deck of one (tran CPU time, 0.5 and 1.8 V), while each deck costs a model load per worker.
+ARCS_PER_DECK = 4
+# The first runs find where each edge lies and how long it takes, and time those it can: a step of a 1000th of the
+# window (at a 300th every edge of the default sample ran again alone: 10,543 CPU s of arc runs, against 6,650 for
+# the whole characterise with one deck at a 4000th).
+FIRST_POINTS_PER_WINDOW = 1000
+# Steps every timed edge gets, against runs at a step ten times finer than the one decks had before they were
+# split (benchmarks/deck_layout.py): per measured transition (a shorter one reads long between time points: inv_1's
+# fall at 0.7 V, -26.25 C, fastest input and lightest load, 1.52 ns, read 11 % long at 1.1 steps per transition,
+# 1.3 % at 4.3, 0.1 % at 17), and per measured |delay| + transition (a slow edge in a long window drifts: inv_1's
+# rise there read 2.9 % early at 32 steps, 0.4 % at 130; ten, and forty, steps per transition left it 0.57 and
+# 0.53 of the entry allowance off, a hundred per |delay| + transition 0.095).
+EDGE_STEPS = 10
+DELAY_STEPS = 100
+# A lone edge's run takes a fifth more steps than the check asks: its edge, read again at the finer step, may come
+# out somewhat shorter than the coarse run's.
+LONE_STEP_MARGIN = 1.2
+# A lone edge's window: its ramp plus this many of its measured |delay| + transition (the settled check asks
+# for two), and a finer re-run that still finds too few steps goes again, at most this often.
+EDGE_SETTLE_MULTIPLE = 3.0
+EDGE_RETRIES = 2
 
 
 @dataclass(frozen=True)
@@ -43,10 +82,21 @@ class ArcSpec:
     nodes: tuple[str, ...]
     input_transitions: tuple[float, ...]  # index_1, seconds
     loads: tuple[float, ...]  # index_2, farads
+    netlist: Path  # the file that defines `subckt`
 
     @property
     def load_param(self) -> str:
         return f"cl_{self.label}"
+
+    def output_edge(self, input_rising: bool) -> str:
+        """The edge the output makes for a rising or falling input."""
+        rises = input_rising == (self.timing_sense != "negative_unate")
+        return "rise" if rises else "fall"
+
+    def edge_measures(self, input_rising: bool) -> tuple[str, str]:
+        """The delay and the transition an input edge times."""
+        out = self.output_edge(input_rising)
+        return f"cell_{out}_{self.label}", f"{out}_transition_{self.label}"
 
 
 @dataclass
@@ -80,24 +130,41 @@ def arc_specs(
     for prefix, (netlist, subckt) in netlists.items():
         cell = next(c for c in cells if subckt.startswith(c))
         shipped = header.cells[cell]
-        ports = subckt_ports(netlist, subckt)
-        inputs = [p for p in ports if p in shipped.input_capacitance]
+        inputs = tuple(p for p in subckt_ports(netlist, subckt) if p in shipped.input_capacitance)
         for arc in shipped.arcs:
-            label = f"{prefix}_{arc.related_pin}".lower()
-            side = sensitising_inputs(shipped.functions[arc.output_pin], tuple(inputs), arc.related_pin)
-            wiring = {**SUPPLY_PINS, arc.related_pin: f"in_{label}", arc.output_pin: f"out_{label}"}
-            wiring.update({pin: "vpwr" if high else "0" for pin, high in side.items()})
-            specs.append(
-                ArcSpec(label, cell, subckt, arc.related_pin, arc.output_pin, arc.timing_sense,
-                        tuple(wiring[p] for p in ports), slews, training_loads(corners, cell))
-            )
+            side = sensitising_inputs(shipped.functions[arc.output_pin], inputs, arc.related_pin)
+            specs.append(wired_arc(
+                f"{prefix}_{arc.related_pin}".lower(), cell, (netlist, subckt), arc.related_pin, arc.output_pin,
+                arc.timing_sense, side, slews, training_loads(corners, cell),
+            ))
     return specs
 
 
-def arc_circuit(models: ModelCorner, header: LibertyHeader, specs: list[ArcSpec], netlists: list[Path]) -> Circuit:
+def wired_arc(
+    label: str, cell: str, source: tuple[Path, str], related_pin: str, output_pin: str, timing_sense: str,
+    side: dict[str, bool], slews: tuple[float, ...], loads: tuple[float, ...],
+) -> ArcSpec:
+    """An arc with the side inputs tied high or low; an output it does not time drives a node of its own."""
+    netlist, subckt = source
+    ports = subckt_ports(netlist, subckt)
+    wiring = {**SUPPLY_PINS, related_pin: f"in_{label}", output_pin: f"out_{label}"}
+    wiring.update({pin: "vpwr" if high else "0" for pin, high in side.items()})
+    nodes = tuple(wiring.get(p, f"open_{label}_{p}".lower()) for p in ports)
+    return ArcSpec(label, cell, subckt, related_pin, output_pin, timing_sense, nodes, slews, loads, netlist)
+
+
+def arc_decks(specs: list[ArcSpec]) -> list[list[ArcSpec]]:
+    """The arcs grouped one deck per netlist subckt, at most ARCS_PER_DECK to a deck, in the order they come."""
+    by_subckt: dict[str, list[ArcSpec]] = {}
+    for spec in specs:
+        by_subckt.setdefault(spec.subckt, []).append(spec)
+    return [arcs[n : n + ARCS_PER_DECK] for arcs in by_subckt.values() for n in range(0, len(arcs), ARCS_PER_DECK)]
+
+
+def arc_circuit(models: ModelCorner, header: LibertyHeader, specs: list[ArcSpec]) -> Circuit:
     th = header.thresholds
     context = {
-        "netlists": [str(n) for n in netlists],
+        "netlists": [str(n) for n in dict.fromkeys(spec.netlist for spec in specs)],
         "arcs": [{**spec.__dict__, "load_param": spec.load_param} for spec in specs],
         "input_rise": th["input_threshold_pct_rise"] / 100,
         "input_fall": th["input_threshold_pct_fall"] / 100,
@@ -122,7 +189,7 @@ def arc_windows(
     multiples: list[float] | None = None,
 ) -> list[Window]:
     """One window per table entry, [index_1][index_2] flattened, for the slowest arc at that entry; each entry
-    settles for its multiple of the predicted output time (SETTLE_MULTIPLE unless given)."""
+    settles for its multiple of the predicted output time (SETTLE_MULTIPLE unless given), at the first runs' step."""
     slews = specs[0].input_transitions
     if any(s.input_transitions != slews for s in specs):
         raise ValueError("arcs in one bench must share index_1")
@@ -132,79 +199,208 @@ def arc_windows(
     for (i, j), multiple in zip(entries, multiples):
         worst_load = max(s.loads[j] for s in specs) + PARASITIC_ALLOWANCE
         output_time = on_currents.switching_time(condition.vdd, condition.temperature, worst_load)
-        windows.append(two_edge_window(input_ramp(slews[i] * stretch, header), output_time, multiple))
+        ramp = input_ramp(slews[i] * stretch, header)
+        windows.append(two_edge_window(ramp, output_time, multiple, FIRST_POINTS_PER_WINDOW))
     return windows
+
+
+def _entry_point(specs: list[ArcSpec], condition: Condition, entry: int, params: dict[str, float], analysis: str,
+                 measures: tuple[str, ...] = ()) -> Point:
+    loads = len(specs[0].loads)  # every cell's training grid has as many loads
+    params = {"vdd": condition.vdd, **params, **{s.load_param: s.loads[entry % loads] for s in specs}}
+    return Point(params, condition.temperature, analysis, solver_options(condition.vdd), measures)
+
+
+def two_edge_point(specs: list[ArcSpec], condition: Condition, entry: int, window: Window) -> Point:
+    """A run of one table entry in its window: the input rises, then falls."""
+    return _entry_point(specs, condition, entry, {"v_start": 0.0, "t_ramp1": window.ramp, **window.params}, window.analysis)
 
 
 def arc_points(specs: list[ArcSpec], condition: Condition, windows: list[Window]) -> list[Point]:
     """One run per table entry in arc_windows' order, each in its window."""
-    points = []
-    loads = len(specs[0].loads)  # every cell's training grid has as many loads
-    for k, window in enumerate(windows):
-        params = {"vdd": condition.vdd, **window.params}
-        params.update({s.load_param: s.loads[k % loads] for s in specs})
-        points.append(Point(params, condition.temperature, window.analysis, solver_options(condition.vdd)))
-    return points
+    return [two_edge_point(specs, condition, k, w) for k, w in enumerate(windows)]
 
 
-def unsettled(specs: list[ArcSpec], windows: list[Window], rows: list[dict[str, float]]) -> list[int]:
-    """The entries where some arc's output edge, as measured, did not end well inside its window."""
-    return [
-        k for k, (window, row) in enumerate(zip(windows, rows))
-        if not all(
-            window.settled(row[f"cell_{edge}_{spec.label}"], row[f"{edge}_transition_{spec.label}"])
-            for spec in specs for edge in ("rise", "fall")
-        )
-    ]
+def edge_point(specs: list[ArcSpec], condition: Condition, entry: int, window: EdgeWindow) -> Point:
+    """A run of one table entry that times one input edge alone, and asks only for that edge's measures."""
+    measures = tuple(m for s in specs for m in s.edge_measures(window.rising))
+    return _entry_point(specs, condition, entry, window.params(condition.vdd), window.analysis, measures)
 
 
-def check_settled(spec: ArcSpec, condition: Condition, windows: list[Window], rows: list[dict[str, float]], deck: str) -> None:
-    """Every output edge, as measured, ended well inside the window it was given, or the run is an error."""
-    for k, (window, row) in enumerate(zip(windows, rows)):
-        for edge in ("rise", "fall"):
-            delay, transition = row[f"cell_{edge}_{spec.label}"], row[f"{edge}_transition_{spec.label}"]
-            if not window.settled(delay, transition):
-                raise SimulationError(
-                    f"deck {deck}: {spec.label} {edge} at {condition.vdd} V, {condition.temperature} C, entry {k}: "
-                    f"delay {delay:.3g} s + transition {transition:.3g} s exceed half its {window.settle:.3g} s window "
-                    f"after {WINDOW_RETRIES} longer runs"
-                )
+def edge_step(delay: float, transition: float) -> float:
+    """The largest step an edge of this |delay| and transition may be timed with."""
+    return min(abs(transition) / EDGE_STEPS, (abs(delay) + abs(transition)) / DELAY_STEPS)
+
+
+def lone_edge_window(specs: list[ArcSpec], row: dict[str, float], ramp: float, rising: bool) -> EdgeWindow:
+    """A window for one input edge from what an earlier run measured of it: its ramp and EDGE_SETTLE_MULTIPLE of
+    the slowest arc's |delay| + transition, at LONE_STEP_MARGIN times the steps the most demanding arc needs."""
+    measured = [tuple(row[m] for m in s.edge_measures(rising)) for s in specs]
+    need = max(abs(delay) + abs(transition) for delay, transition in measured)
+    step = min(edge_step(delay, transition) for delay, transition in measured) / LONE_STEP_MARGIN
+    return edge_window(rising, ramp, ramp + EDGE_SETTLE_MULTIPLE * need, step)
+
+
+def coarse(specs: list[ArcSpec], row: dict[str, float], window: Window | EdgeWindow, rising: bool) -> bool:
+    """Some arc's edge, as measured, was timed at a step larger than edge_step allows."""
+    return any(window.step > edge_step(*(row[m] for m in s.edge_measures(rising))) for s in specs)
+
+
+@dataclass(frozen=True)
+class TableEntry:
+    """One table entry of a deck at one (V, T): `index` into [index_1][index_2] flattened."""
+    condition: Condition
+    index: int
+
+
+def unsettled(specs: list[ArcSpec], window: Window, row: dict[str, float]) -> bool:
+    """Some arc's output edge, as measured, did not end well inside the run's window."""
+    return not all(window.settled(*(row[m] for m in spec.edge_measures(rising))) for spec in specs for rising in (True, False))
+
+
+def check_timed(spec: ArcSpec, entry: TableEntry, timed: dict[bool, Window | EdgeWindow], row: dict[str, float], deck: str) -> None:
+    """Every output edge, as measured, ended well inside the window that timed it and was timed at a step it
+    allows (edge_step), or the run is an error."""
+    where = f"deck {deck}: {spec.label} at {entry.condition.vdd} V, {entry.condition.temperature} C, entry {entry.index}"
+    for rising, window in timed.items():
+        delay, transition = (row[m] for m in spec.edge_measures(rising))
+        edge = spec.output_edge(rising)
+        if not window.settled(delay, transition):
+            raise SimulationError(
+                f"{where}, {edge}: delay {delay:.3g} s + transition {transition:.3g} s exceed half its "
+                f"{window.settle:.3g} s window after {WINDOW_RETRIES} longer runs"
+            )
+        if coarse([spec], row, window, rising):
+            raise SimulationError(
+                f"{where}, {edge}: delay {delay:.3g} s and transition {transition:.3g} s, timed at a step of "
+                f"{window.step:.3g} s, above the {edge_step(delay, transition):.3g} s they allow, after {EDGE_RETRIES} finer runs"
+            )
+
+
+def measure_entries(
+    runs: CircuitRuns, header: LibertyHeader, specs: list[ArcSpec], entries: list[TableEntry], on_currents: OnCurrents,
+    stretch: Callable[[Condition], float], stats: RunStats, phase: str,
+) -> list[dict[str, float]]:
+    """The measures of one deck's arcs at each entry: one run of both edges, again in a longer window where an
+    edge did not settle, then each edge timed at a step above edge_step alone at a finer one; every edge checked."""
+    count = len(specs[0].input_transitions) * len(specs[0].loads)
+
+    def windows_at(condition: Condition, multiple: float) -> list[Window]:
+        return arc_windows(specs, condition, header, on_currents, stretch(condition), [multiple] * count)
+
+    per_condition = {c: windows_at(c, SETTLE_MULTIPLE) for c in dict.fromkeys(e.condition for e in entries)}
+    windows = [per_condition[e.condition][e.index] for e in entries]
+
+    def two_edge_runs(picked: list[int], label: str) -> list[dict[str, float]]:
+        points = [two_edge_point(specs, entries[n].condition, entries[n].index, windows[n]) for n in picked]
+        return runs.run(points, stats, label)
+
+    rows = [dict(row) for row in two_edge_runs(list(range(len(entries))), phase)]
+    multiple = SETTLE_MULTIPLE
+    for _ in range(WINDOW_RETRIES):
+        short = [n for n in range(len(entries)) if unsettled(specs, windows[n], rows[n])]
+        if not short:
+            break
+        multiple *= WINDOW_GROWTH
+        longer = {c: windows_at(c, multiple) for c in {entries[n].condition for n in short}}
+        for n in short:
+            windows[n] = longer[entries[n].condition][entries[n].index]
+        for n, row in zip(short, two_edge_runs(short, f"{phase}, longer windows")):
+            rows[n] = dict(row)
+    timed = [{rising: window for rising in (True, False)} for window in windows]
+    for _ in range(EDGE_RETRIES + 1):
+        fine = [(n, rising) for n in range(len(entries)) for rising in (True, False) if coarse(specs, rows[n], timed[n][rising], rising)]
+        if not fine:
+            break
+        lone = [lone_edge_window(specs, rows[n], timed[n][rising].ramp, rising) for n, rising in fine]
+        points = [edge_point(specs, entries[n].condition, entries[n].index, w) for (n, _), w in zip(fine, lone)]
+        for (n, rising), window, point, row in zip(fine, lone, points, runs.run(points, stats, f"{phase}, edges at finer steps")):
+            rows[n].update({m: row[m] for m in point.measures})
+            timed[n][rising] = window
+    for entry, windows_used, row in zip(entries, timed, rows):
+        for spec in specs:
+            check_timed(spec, entry, windows_used, row, f"{runs.circuit.template} of {spec.subckt}")
+    return rows
+
+
+def subckt_devices(netlist: Path, subckt: str) -> int:
+    """Device and instance lines of a subckt: what a run of its deck costs grows with them."""
+    text = netlist.read_text()
+    start = re.search(rf"^\.subckt\s+{re.escape(subckt)}\s", text, re.MULTILINE | re.IGNORECASE)
+    if not start:
+        raise ValueError(f"{subckt} not found in {netlist}")
+    body = text[start.end() : re.compile(r"^\.ends", re.MULTILINE | re.IGNORECASE).search(text, start.end()).start()]
+    return sum(1 for line in body.splitlines() if line[:1].upper() in ("M", "X"))
+
+
+def deck_schedule(workers: int, decks: int) -> tuple[int, int]:
+    """(decks run at once, workers each). Few decks: one after another, each on every worker. Many (two per
+    worker or more): one worker each, a deck taken as one ends, so each worker loads the models once per deck it
+    runs; the tail is then one deck on one worker, a small part of many."""
+    return (workers, 1) if decks >= 2 * workers else (1, workers)
 
 
 def measure_arcs(
     models: ModelCorner,
     header: LibertyHeader,
     specs: list[ArcSpec],
-    netlists: list[Path],
     conditions: tuple[Condition, ...],
     on_currents: OnCurrents,
     stretch: Callable[[Condition], float],
     settings: RunSettings,
     stats: RunStats,
 ) -> list[ArcMeasurement]:
-    circuit = arc_circuit(models, header, specs, netlists)
+    """Every arc at every condition, one deck per cell (deck_schedule divides them between the workers); a deck that
+    fails is named once every other deck has run, so their measurements are cached whatever it did."""
+    decks = arc_decks(specs)
+    # the costliest first: with one worker a deck, the last to start should be the shortest
+    pending = sorted(enumerate(decks, 1), key=lambda item: -len(item[1]) * subckt_devices(item[1][0].netlist, item[1][0].subckt))
+    results: dict[int, list[ArcMeasurement]] = {}
+    deck_stats = {number: RunStats() for number, _ in pending}  # one per deck: threads never share a counter
+    failures: list[str] = []
+    at_once, share = deck_schedule(settings.workers, len(decks))
+
+    def serve() -> None:
+        while True:
+            try:
+                number, deck = pending.pop(0)  # atomic: no two threads take one deck
+            except IndexError:
+                return
+            phase = f"arcs, {deck[0].subckt} (deck {number} of {len(decks)})"
+            try:
+                with CircuitRuns(settings, arc_circuit(models, header, deck), share) as runs:
+                    results[number] = _measure_deck(runs, header, deck, conditions, on_currents, stretch, deck_stats[number], phase)
+            except SimulationError as error:
+                failures.append(str(error))
+
+    with ThreadPoolExecutor(at_once) as threads:
+        for done in [threads.submit(serve) for _ in range(at_once)]:
+            done.result()
+    for counted in deck_stats.values():
+        stats.add(counted)
+    if failures:
+        raise SimulationError(" / ".join(failures))
+    return [m for number in sorted(results) for m in results[number]]
+
+
+def _measure_deck(
+    runs: CircuitRuns,
+    header: LibertyHeader,
+    specs: list[ArcSpec],
+    conditions: tuple[Condition, ...],
+    on_currents: OnCurrents,
+    stretch: Callable[[Condition], float],
+    stats: RunStats,
+    phase: str,
+) -> list[ArcMeasurement]:
     shape = (len(specs[0].input_transitions), len(specs[0].loads))
-    entries = shape[0] * shape[1]
-    windows = [arc_windows(specs, c, header, on_currents, stretch(c)) for c in conditions]
-    flat = run_points(settings, circuit, [p for c, w in zip(conditions, windows) for p in arc_points(specs, c, w)], stats, "arcs")
-    # a window short for the edges it holds is run again, WINDOW_GROWTH times longer, at most WINDOW_RETRIES times
-    multiple = SETTLE_MULTIPLE
-    for _ in range(WINDOW_RETRIES):
-        short = [(k, e) for k in range(len(conditions)) for e in unsettled(specs, windows[k], flat[k * entries : (k + 1) * entries])]
-        if not short:
-            break
-        multiple *= WINDOW_GROWTH
-        longer = {k: arc_windows(specs, conditions[k], header, on_currents, stretch(conditions[k]), [multiple] * entries) for k, _ in short}
-        rerun = run_points(
-            settings, circuit, [arc_points(specs, conditions[k], longer[k])[e] for k, e in short], stats, "arcs, longer windows"
-        )
-        for (k, e), row in zip(short, rerun):
-            windows[k][e], flat[k * entries + e] = longer[k][e], row
+    count = shape[0] * shape[1]
+    entries = [TableEntry(c, k) for c in conditions for k in range(count)]
+    flat = measure_entries(runs, header, specs, entries, on_currents, stretch, stats, phase)
     measurements = []
-    for k, condition in enumerate(conditions):
-        rows = flat[k * entries : (k + 1) * entries]
+    for n, condition in enumerate(conditions):
+        rows = flat[n * count : (n + 1) * count]
         for spec in specs:
-            check_settled(spec, condition, windows[k], rows, f"{circuit.template} at {condition.vdd} V, {condition.temperature} C")
             tables = {kind: np.array([r[f"{kind}_{spec.label}"] for r in rows]).reshape(shape) for kind in TABLE_KINDS}
             charge_rise = CHARGE_METER * np.mean([abs(r[f"charge_rise_{spec.label}"]) for r in rows])
             charge_fall = CHARGE_METER * np.mean([abs(r[f"charge_end_{spec.label}"] - r[f"charge_rise_{spec.label}"]) for r in rows])

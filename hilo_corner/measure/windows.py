@@ -37,8 +37,21 @@ def round_significant(value: float, rounding: str, digits: int = DECK_DIGITS) ->
     return float(exact.quantize(Decimal(1).scaleb(exact.adjusted() - digits + 1), rounding=rounding))
 
 
+class _Timed:
+    """What a run's window promises each output edge it times: `settle` seconds after its input edge starts
+    (subclasses give settle, step and stop)."""
+
+    @property
+    def analysis(self) -> str:
+        return f"tran {self.step!r} {self.stop!r}"
+
+    def settled(self, delay: float, transition: float) -> bool:
+        """The check after a run: the output edge, as measured, ended well inside its window."""
+        return abs(delay) + abs(transition) <= SETTLED_FRACTION * self.settle
+
+
 @dataclass(frozen=True)
-class Window:
+class Window(_Timed):
     """Input edges at edge1 and edge2, each a full-swing ramp of `ramp` seconds; the run stops at `stop`."""
     ramp: float
     edge1: float
@@ -52,20 +65,15 @@ class Window:
         return self.edge2 - self.edge1
 
     @property
-    def analysis(self) -> str:
-        return f"tran {self.step!r} {self.stop!r}"
-
-    @property
     def params(self) -> dict[str, float]:
         return {"t_ramp": self.ramp, "t_edge1": self.edge1, "t_edge2": self.edge2, "t_stop": self.stop}
 
-    def settled(self, delay: float, transition: float) -> bool:
-        """The check after a run: the output edge, as measured, ended well inside its window."""
-        return abs(delay) + abs(transition) <= SETTLED_FRACTION * self.settle
 
-
-def two_edge_window(ramp: float, output_time: float, multiple: float = SETTLE_MULTIPLE) -> Window:
-    """A window for two input edges, each followed by `multiple` predicted output times after its ramp.
+def two_edge_window(
+    ramp: float, output_time: float, multiple: float = SETTLE_MULTIPLE, points: int = POINTS_PER_WINDOW
+) -> Window:
+    """A window for two input edges, each followed by `multiple` predicted output times after its ramp, with a
+    step of at most a `points`-th of it.
 
     Windows round up, so none is shorter than computed, and the step down, so none has fewer points; the
     ramp is the index grid's own and stays exact.
@@ -74,5 +82,36 @@ def two_edge_window(ramp: float, output_time: float, multiple: float = SETTLE_MU
     edge1 = round_significant(0.1 * ramp, ROUND_CEILING)
     edge2 = round_significant(edge1 + settle, ROUND_CEILING)
     stop = round_significant(edge2 + settle, ROUND_CEILING)
-    step = round_significant(min(stop / POINTS_PER_WINDOW, STEP_LIMIT_PER_EDGE * min(ramp, output_time)), ROUND_FLOOR)
+    step = round_significant(min(stop / points, STEP_LIMIT_PER_EDGE * min(ramp, output_time)), ROUND_FLOOR)
     return Window(ramp, edge1, edge2, stop, step)
+
+
+@dataclass(frozen=True)
+class EdgeWindow(_Timed):
+    """One input edge alone, `rising` or falling, a full-swing ramp of `ramp` seconds starting at `start`; the
+    run stops at `stop`. In a deck of two edges (edge1 rising, edge2 falling) the other edge stays out: a rising
+    run falls only after its end, a falling run starts high (its first edge flat, and short)."""
+    rising: bool
+    ramp: float
+    start: float
+    stop: float
+    step: float
+
+    @property
+    def settle(self) -> float:
+        return self.stop - self.start
+
+    def params(self, vdd: float) -> dict[str, float]:
+        if self.rising:
+            return {"v_start": 0.0, "t_ramp": self.ramp, "t_ramp1": self.ramp, "t_edge1": self.start, "t_edge2": 2 * self.stop,
+                    "t_stop": self.stop}
+        flat = self.start / 3  # PWL times must rise: the flat first edge takes the first two thirds before the fall
+        return {"v_start": vdd, "t_ramp": self.ramp, "t_ramp1": flat, "t_edge1": flat, "t_edge2": self.start, "t_stop": self.stop}
+
+
+def edge_window(rising: bool, ramp: float, settle: float, step: float) -> EdgeWindow:
+    """A window for one input edge, followed by `settle` seconds after its ramp starts, with steps of `step`;
+    rounded like two_edge_window's, and its edge starting, like theirs, after a tenth of a ramp."""
+    start = round_significant(0.1 * ramp, ROUND_CEILING)
+    stop = round_significant(start + settle, ROUND_CEILING)
+    return EdgeWindow(rising, ramp, start, stop, round_significant(step, ROUND_FLOOR))

@@ -41,6 +41,11 @@ class Point:
     temperature_c: float
     analysis: str  # the ngspice analysis command, e.g. "tran 1e-12 5e-09"
     options: dict = field(default_factory=dict, hash=False)  # solver options, re-applied after each reset
+    # The measures this run must give, where it times only some of its circuit's edges; else the circuit's own.
+    measures: tuple[str, ...] = ()
+
+    def expected(self, circuit: Circuit) -> tuple[str, ...]:
+        return self.measures or circuit.expected_measures
 
 
 def render(circuit: Circuit, point: Point) -> str:

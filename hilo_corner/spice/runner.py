@@ -1,10 +1,16 @@
-"""Job control kept thin: cache look-up, then as few worker processes as the work needs, each with its own run folder."""
+"""Job control kept thin: cache look-up, then as few worker processes as the work needs, each with its own run folder.
+
+A worker loads one circuit once (5-9 s of model loading) and serves every run of it it is given; a circuit's
+workers stay up across the passes of one measurement (first runs, then runs again with longer windows or finer
+steps), so a pass that re-runs a few entries does not load the models again.
+"""
 from __future__ import annotations
 
 import json
 import math
 import multiprocessing
 import os
+import resource
 from dataclasses import dataclass
 from functools import cached_property
 from pathlib import Path
@@ -26,6 +32,10 @@ class RunStats:
     failed: int = 0
     repaired: int = 0  # cache entries that did not parse or lacked a measure: deleted and run again
 
+    def add(self, other: RunStats) -> None:
+        for name, value in other.__dict__.items():
+            setattr(self, name, getattr(self, name) + value)
+
 
 @dataclass(frozen=True)
 class RunSettings:
@@ -41,6 +51,13 @@ class RunSettings:
     def deck_keys(self) -> DeckKeys:
         # one per run: the library is asked its version once and each included file is read once
         return DeckKeys(self.spinit, library_version())
+
+
+def cpu_seconds() -> float:
+    """CPU time of this process and of every worker it has reaped (a closed CircuitRuns reaps its own)."""
+    return sum(
+        usage.ru_utime + usage.ru_stime for usage in map(resource.getrusage, (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+    )
 
 
 def _cache_file(settings: RunSettings, key: str) -> Path:
@@ -73,9 +90,9 @@ def read_cache_entry(path: Path, expected: tuple[str, ...]) -> dict[str, float] 
     return None
 
 
-def worker_count(settings: RunSettings, circuit: Circuit, runs: int) -> int:
-    """A worker per `circuit.runs_per_worker` runs, at most settings.workers: each one loads the models once."""
-    return max(1, min(settings.workers, math.ceil(runs / circuit.runs_per_worker)))
+def worker_count(workers: int, circuit: Circuit, runs: int) -> int:
+    """A worker per `circuit.runs_per_worker` runs, at most `workers`: each one loads the models once."""
+    return max(1, min(workers, math.ceil(runs / circuit.runs_per_worker)))
 
 
 # Worker-process state: libngspice is process-global, so the session lives as long as the process.
@@ -110,7 +127,7 @@ def _run_one(job: tuple[Path, Path, Circuit, Point, str]) -> tuple[str, dict[str
     deck.write_text(render(circuit, point))  # the exact deck, kept for replay with batch ngspice
     try:
         values = session.run(deck, point.params, point.temperature_c, point.analysis, point.options)
-        missing = [m for m in circuit.expected_measures if m not in values]
+        missing = [m for m in point.expected(circuit) if m not in values]
         if missing:
             raise SimulationError(f"deck {deck}: .meas {', '.join(missing)} gave no value")
     except SimulationError as error:
@@ -119,54 +136,78 @@ def _run_one(job: tuple[Path, Path, Circuit, Point, str]) -> tuple[str, dict[str
     return key, values, None
 
 
-def _simulate(
-    settings: RunSettings, circuit: Circuit, pending: dict[str, Point], results: dict, progress: Progress
-) -> list[str]:
-    """Run the pending points, caching each result as it arrives; the failures' messages."""
-    # the folder and spinit, not the settings: those carry the run's file digests, 19 kB to pickle per task
-    todo = [(settings.build_dir, settings.spinit, circuit, point, key) for key, point in pending.items()]
-    failures: list[str] = []
-    context = multiprocessing.get_context("spawn")
-    with context.Pool(worker_count(settings, circuit, len(todo))) as pool:
-        # one run per task: runs take 50 ms or more, so the queue costs nothing and progress stays smooth
-        for key, values, failure in pool.imap_unordered(_run_one, todo):
+class CircuitRuns:
+    """The runs of one circuit, from the cache or in workers that load it once and serve every call until closed.
+
+    `workers` bounds this circuit's share of the processes; the pool starts with the first call that has runs to do,
+    with as many workers as those runs are worth (Circuit.runs_per_worker)."""
+
+    def __init__(self, settings: RunSettings, circuit: Circuit, workers: int | None = None):
+        self.settings = settings
+        self.circuit = circuit
+        self.workers = workers or settings.workers
+        self._pool = None
+
+    def __enter__(self) -> CircuitRuns:
+        return self
+
+    def __exit__(self, *_exc) -> None:
+        if self._pool is not None:
+            self._pool.terminate()
+            self._pool.join()
+
+    def run(self, points: list[Point], stats: RunStats, phase: str = "runs") -> list[dict[str, float]]:
+        """Measurements for each point, from the cache where the same deck ran before."""
+        keys = [self.settings.deck_keys.key(render(self.circuit, p), p.options) for p in points]
+        results: dict[str, dict[str, float]] = {}
+        pending: dict[str, Point] = {}
+        for key, point in zip(keys, points):
+            if key in results or key in pending:
+                continue
+            path = _cache_file(self.settings, key)
+            present = path.is_file()
+            values = read_cache_entry(path, point.expected(self.circuit))
+            if values is None:
+                stats.repaired += present
+                pending[key] = point
+            else:
+                results[key] = values
+        progress = Progress(phase, len(results) + len(pending), cached=len(results))
+        failures = self._simulate(pending, results, progress) if pending else []
+        progress.close()
+        stats.cached += len(points) - len(pending)
+        stats.simulated += progress.done - progress.failed
+        stats.failed += len(failures)
+        if failures:
+            more = f" (and {len(failures) - 1} more failed runs)" if len(failures) > 1 else ""
+            stopped = f"; stopped after {MAX_FAILURES} failures" if len(failures) >= MAX_FAILURES else ""
+            raise SimulationError(f"{phase}: {failures[0]}{more}{stopped}")
+        return [results[k] for k in keys]
+
+    def _simulate(self, pending: dict[str, Point], results: dict, progress: Progress) -> list[str]:
+        """Run the pending points, caching each result as it arrives; the failures' messages."""
+        if self._pool is None:
+            context = multiprocessing.get_context("spawn")
+            self._pool = context.Pool(worker_count(self.workers, self.circuit, len(pending)))
+        # the folder and spinit, not the settings: those carry the run's file digests, 19 kB to pickle per task
+        todo = [(self.settings.build_dir, self.settings.spinit, self.circuit, point, key) for key, point in pending.items()]
+        failures: list[str] = []
+        # one run per task: runs take 20 ms or more, so the queue costs little and progress stays smooth
+        for key, values, failure in self._pool.imap_unordered(_run_one, todo):
             progress.advance(failed=failure is not None)
             if failure is not None:
                 failures.append(failure)
                 if len(failures) >= MAX_FAILURES:
                     break
                 continue
-            write_atomic(_cache_file(settings, key), json.dumps(values))
+            write_atomic(_cache_file(self.settings, key), json.dumps(values))
             results[key] = values
-    return failures
+        return failures
 
 
 def run_points(
     settings: RunSettings, circuit: Circuit, points: list[Point], stats: RunStats, phase: str = "runs"
 ) -> list[dict[str, float]]:
-    """Measurements for each point, from the cache where the same deck ran before."""
-    keys = [settings.deck_keys.key(render(circuit, p), p.options) for p in points]
-    results: dict[str, dict[str, float]] = {}
-    pending: dict[str, Point] = {}
-    for key, point in zip(keys, points):
-        if key in results or key in pending:
-            continue
-        path = _cache_file(settings, key)
-        present = path.is_file()
-        values = read_cache_entry(path, circuit.expected_measures)
-        if values is None:
-            stats.repaired += present
-            pending[key] = point
-        else:
-            results[key] = values
-    progress = Progress(phase, len(results) + len(pending), cached=len(results))
-    failures = _simulate(settings, circuit, pending, results, progress) if pending else []
-    progress.close()
-    stats.cached += len(points) - len(pending)
-    stats.simulated += progress.done - progress.failed
-    stats.failed += len(failures)
-    if failures:
-        more = f" (and {len(failures) - 1} more failed runs)" if len(failures) > 1 else ""
-        stopped = f"; stopped after {MAX_FAILURES} failures" if len(failures) >= MAX_FAILURES else ""
-        raise SimulationError(f"{phase}: {failures[0]}{more}{stopped}")
-    return [results[k] for k in keys]
+    """Measurements for each point of one circuit, in workers of their own."""
+    with CircuitRuns(settings, circuit) as runs:
+        return runs.run(points, stats, phase)

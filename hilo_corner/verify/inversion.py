@@ -36,12 +36,11 @@ from typing import Callable
 import numpy as np
 
 from hilo_corner.kit import find_kit, read_liberty_header
-from hilo_corner.measure.arcs import ArcSpec, arc_circuit, arc_points, arc_specs, arc_windows
+from hilo_corner.measure.arcs import ArcSpec, TableEntry, arc_circuit, arc_decks, arc_specs, measure_entries
 from hilo_corner.model import NOMINAL_ENTRY, ArcModel, LibraryModel
 from hilo_corner.pipeline import short_name
 from hilo_corner.sample import Condition, Sample
-from hilo_corner.spice.runner import RunSettings, RunStats, run_points
-from hilo_corner.spice.session import SimulationError
+from hilo_corner.spice.runner import CircuitRuns, RunSettings, RunStats
 
 EDGES = ("cell_rise", "cell_fall")
 SCAN_STEP = 0.005  # volts: the model's supply grid the sign changes are looked for on
@@ -306,6 +305,7 @@ def _check_spec(spec: ArcSpec, arc: ArcModel) -> None:
 class _Run:
     condition: Condition
     flat: int  # entry index in arc_points' [index_1][index_2] flattened order
+    deck: str  # the deck it runs in, by its first arc's label
 
 
 def confirm(
@@ -327,7 +327,8 @@ def confirm(
         if f.arc.label not in by_label:
             raise ValueError(f"{f.arc.label} is not an arc of the bench ({', '.join(by_label)})")
         _check_spec(by_label[f.arc.label], f.arc)
-    circuit = arc_circuit(kit.models(model.process), header, specs, [netlist])
+    decks = {deck[0].label: deck for deck in arc_decks(specs)}
+    deck_of = {spec.label: first for first, deck in decks.items() for spec in deck}
     loads = len(specs[0].loads)
     cold, hot = model.temperature_range
 
@@ -335,31 +336,25 @@ def confirm(
         f = found[n]
         supply = f.search.crossings[c].supply
         flat = f.entry.index[0] * loads + f.entry.index[1]
-        return [_Run(Condition(v, t), flat) for v in (supply - step, supply + step) for t in (cold, hot)]
+        return [_Run(Condition(v, t), flat, deck_of[f.arc.label]) for v in (supply - step, supply + step) for t in (cold, hot)]
 
     runs = list(dict.fromkeys(r for n, c in wanted for r in runs_for(n, c)))
-    points, windows = [], []
-    for run in runs:
-        stretch = model.stretch(run.condition)
-        condition_windows = arc_windows(specs, run.condition, header, model.on_currents, stretch)
-        points.append(arc_points(specs, run.condition, condition_windows)[run.flat])
-        windows.append(condition_windows[run.flat])
-    rows = dict(zip(runs, run_points(settings, circuit, points, stats, "inversion")))
-
-    def delay(run: _Run, label: str, kind: str) -> float:
-        k = runs.index(run)
-        value, transition = rows[run][f"{kind}_{label}"], rows[run][f"{kind.replace('cell_', '')}_transition_{label}"]
-        if not windows[k].settled(value, transition):
-            raise SimulationError(
-                f"inversion bench: {label} {kind} at {run.condition.vdd:.4f} V, {run.condition.temperature} C, entry "
-                f"{run.flat}: delay {value:.3g} s + transition {transition:.3g} s exceed half its {windows[k].settle:.3g} s window"
-            )
-        return value
+    rows: dict[_Run, dict[str, float]] = {}
+    for first, deck in decks.items():
+        deck_runs = [r for r in runs if r.deck == first]
+        if deck_runs:
+            # the characterisation's own measurement: every edge settled in its window and resolved by its steps
+            with CircuitRuns(settings, arc_circuit(kit.models(model.process), header, deck)) as circuit_runs:
+                measured = measure_entries(
+                    circuit_runs, header, deck, [TableEntry(r.condition, r.flat) for r in deck_runs], model.on_currents,
+                    model.stretch, stats, f"inversion, {deck[0].subckt}",
+                )
+            rows.update(zip(deck_runs, measured))
 
     confirmed = {}
     for n, c in wanted:
         f = found[n]
-        below_cold, below_hot, above_cold, above_hot = (delay(r, f.arc.label, f.kind) for r in runs_for(n, c))
+        below_cold, below_hot, above_cold, above_hot = (rows[r][f"{f.kind}_{f.arc.label}"] for r in runs_for(n, c))
         confirmed[(n, c)] = Confirmation(step, (below_cold, below_hot), (above_cold, above_hot))
     return confirmed
 

@@ -4,7 +4,7 @@
 # three weak supplies (under 0.49 V, the pfet's weak/moderate boundary at -10 C), four moderate ones (between
 # 0.553 V, the nfet's weak/moderate boundary at -40 C, and 0.919 V, its moderate/strong one at -10 C) and two
 # strong ones (above 1.12 V, the pfet's moderate/strong boundary at -40 C). Every reference is a grid node:
-# 27 (V, T) points, 1512 arc runs.
+# 27 (V, T) points, 1,944 table entries (each a first run, and again alone for each edge it timed too coarsely).
 # Used to kill, poison, lock and resume characterise runs and as the model the writer tests read; its figures
 # are not the mission's.
 kit = "sky130A"

@@ -1,0 +1,174 @@
+"""CPU seconds per characterised table entry: every arc in one deck at a step of a four-thousandth of the window
+(the layout before decks were split per cell) against the product's arc measurement (one deck per cell, coarse
+first runs, each edge short of steps run again alone), on the same arcs and (V, T) points, side by side in one run.
+
+An entry is one arc at one (V, T), one input transition and one load, its four tables (cell_rise, cell_fall,
+rise_transition, fall_transition) all measured. Each layout runs into an empty cache of its own; its CPU time is
+this process's and its reaped workers' (model loads included), so a busy machine stretches the wall time but not
+the figures.
+
+Arc sets: `sample`, the arcs the sample characterises; `mission`, every sensitising state of the mission's
+combinational cells, read from each output's function, with the kit's netlists (they exist before the cells are
+characterised). Accuracy: every entry of the new layout against the old one, as a fraction of the entry allowance
+max(5 %, 2 ps); with `--reference`, both against per-cell runs at a step REFERENCE_REFINEMENT times finer than the
+old one, on a few entries per point.
+
+    .venv/bin/python benchmarks/deck_layout.py --build build --arcs sample --jobs 4 --reference
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+import tempfile
+from dataclasses import replace
+from decimal import ROUND_FLOOR
+from pathlib import Path
+
+import numpy as np
+
+from hilo_corner.charter import entry_score
+from hilo_corner.grids import read_shipped_corners, training_loads, training_slews, training_stretch
+from hilo_corner.kit import find_kit, read_liberty_header
+from hilo_corner.logic import sensitising_states
+from hilo_corner.measure.arcs import (
+    ARCS_PER_DECK, EDGE_STEPS, FIRST_POINTS_PER_WINDOW, TABLE_KINDS, ArcSpec, arc_circuit, arc_decks, arc_points, arc_specs,
+    arc_windows, measure_arcs, subckt_ports, wired_arc,
+)
+from hilo_corner.measure.devices import measure_on_currents
+from hilo_corner.measure.windows import round_significant
+from hilo_corner.sample import Condition, load_sample
+from hilo_corner.spice.runner import CircuitRuns, RunSettings, RunStats, cpu_seconds
+
+LIBRARY = "sky130_fd_sc_hd"
+# The mission's cells with a combinational function of their inputs alone (ebufn_8's enable is a three-state
+# pin, not a side input of Z's function).
+MISSION_CELLS = tuple(f"{LIBRARY}__{c}" for c in ("clkbuf_8", "nand4b_4", "o32ai_2", "a2111oi_1", "xnor3_1", "mux2i_2", "fa_1"))
+# Every region, both ends of the temperature range, 0.40..1.95 V; the mission's arcs, fifteen times more, at 0.5
+# and 1.8 V.
+CONDITIONS = {
+    "sample": (Condition(0.4, -40.0), Condition(0.45, 25.0), Condition(0.6, 125.0), Condition(0.7, -26.25),
+               Condition(1.2, 97.5), Condition(1.8, 25.0), Condition(1.95, -40.0)),
+    "mission": (Condition(0.5, 25.0), Condition(1.8, 25.0)),
+}
+# The entries the one-deck layout runs: all of them for the sample; for the mission's 75 arcs, whose one deck takes
+# minutes a run, the fastest input at the lightest load and the slowest at the heaviest.
+OLD_ENTRIES = {"sample": None, "mission": ((0, 0), (8, 7))}
+# (index_1, index_2) of the training grid (9 x 8) run at the reference step: the fastest and slowest inputs at the
+# lightest and heaviest loads, and the middle.
+REFERENCE_ENTRIES = ((0, 0), (0, 7), (8, 0), (8, 7), (4, 3))
+OLD_POINTS_PER_WINDOW = 4000  # the step before decks were split: a four-thousandth of the window
+REFERENCE_REFINEMENT = 10
+
+
+def mission_specs(header, shipped, netlist: Path) -> list[ArcSpec]:
+    """Every sensitising state of every input of every output of the mission's combinational cells."""
+    specs = []
+    slews = training_slews(shipped)
+    for cell in MISSION_CELLS:
+        inputs = tuple(p for p in subckt_ports(netlist, cell) if p in header.cells[cell].input_capacitance)
+        for output, function in header.cells[cell].functions.items():
+            for pin in inputs:
+                for n, (side, sense) in enumerate(sensitising_states(function, inputs, pin)):
+                    label = f"{cell.removeprefix(LIBRARY + '__')}_{output}_{pin}_{n}".lower()
+                    specs.append(wired_arc(label, cell, (netlist, cell), pin, output, sense, side, slews, training_loads(shipped, cell)))
+    return specs
+
+
+def stepped_points(specs, conditions, header, on_currents, shipped, points_per_window: int, entries=None):
+    """Every entry (or `entries`) of one deck at each condition, at a step of a `points_per_window`-th of the window."""
+    points = []
+    loads = len(specs[0].loads)
+    for condition in conditions:
+        windows = arc_windows(specs, condition, header, on_currents, training_stretch(on_currents, shipped, condition))
+        windows = [replace(w, step=round_significant(w.stop / points_per_window, ROUND_FLOOR)) for w in windows]
+        every = arc_points(specs, condition, windows)
+        points += every if entries is None else [every[i * loads + j] for i, j in entries]
+    return points
+
+
+def tables_of(specs, rows, conditions, shape) -> dict[tuple[str, Condition], dict[str, np.ndarray]]:
+    per = len(rows) // len(conditions)
+    return {
+        (spec.label, condition): {
+            kind: np.array([r[f"{kind}_{spec.label}"] for r in rows[n * per : (n + 1) * per]]).reshape(shape) for kind in TABLE_KINDS
+        }
+        for spec in specs for n, condition in enumerate(conditions)
+    }
+
+
+def main() -> int:
+    parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    parser.add_argument("--build", type=Path, default=Path("build"), help="build folder whose cache holds the device sweeps")
+    parser.add_argument("--sample", type=Path, default=Path("config/spine.toml"))
+    parser.add_argument("--arcs", choices=("sample", "mission"), default="sample")
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--reference", action="store_true", help="also run the reference step on a few entries")
+    args = parser.parse_args()
+    if args.reference and args.arcs != "sample":
+        parser.error("--reference goes with --arcs sample, whose one-deck runs cover every entry")
+    sample = load_sample(args.sample)
+    kit = find_kit(sample.kit)
+    cells = sample.cells if args.arcs == "sample" else MISSION_CELLS
+    header = read_liberty_header(kit.liberty(library=LIBRARY), cells)
+    shipped = read_shipped_corners(kit, LIBRARY, cells)
+    netlist = kit.cell_netlist(LIBRARY)
+    models = kit.models(sample.process)
+    on_currents = measure_on_currents(models, sample.device_temperatures, RunSettings(args.build.resolve(), kit.spinit, 1), RunStats())
+    specs = (arc_specs(header, cells, {c.removeprefix(LIBRARY + "__"): (netlist, c) for c in cells}, shipped)
+             if args.arcs == "sample" else mission_specs(header, shipped, netlist))
+    conditions = CONDITIONS[args.arcs]
+    shape = (len(specs[0].input_transitions), len(specs[0].loads))
+    arc_entries = len(specs) * len(conditions) * shape[0] * shape[1]
+    print(f"{args.arcs}: {len(specs)} arcs in {len(arc_decks(specs))} decks, {len(conditions)} (V, T) points x "
+          f"{shape[0] * shape[1]} entries on {args.jobs} workers", file=sys.stderr, flush=True)
+
+    def scratch() -> RunSettings:
+        return RunSettings(Path(tempfile.mkdtemp(prefix="deck-layout-")), kit.spinit, args.jobs)
+
+    old_entries = OLD_ENTRIES[args.arcs]
+    old_shape = shape if old_entries is None else (len(old_entries), 1)
+    start, stats = cpu_seconds(), RunStats()
+    # a run of the one deck of the mission's arcs takes minutes: a worker each
+    with CircuitRuns(scratch(), replace(arc_circuit(models, header, specs), runs_per_worker=1)) as runs:
+        points = stepped_points(specs, conditions, header, on_currents, shipped, OLD_POINTS_PER_WINDOW, old_entries)
+        old = tables_of(specs, runs.run(points, stats, "one deck"), conditions, old_shape)
+    old_cost = (cpu_seconds() - start) / (len(specs) * len(conditions) * old_shape[0] * old_shape[1])
+    print(f"one deck of {len(specs)} arcs, step a {OLD_POINTS_PER_WINDOW}th of the window: {stats.simulated} runs, "
+          f"{old_cost:.4f} CPU s per entry")
+    start, stats = cpu_seconds(), RunStats()
+    measured = measure_arcs(models, header, specs, conditions, on_currents, lambda c: training_stretch(on_currents, shipped, c), scratch(), stats)
+    new_cost = (cpu_seconds() - start) / arc_entries
+    print(f"a deck per cell (at most {ARCS_PER_DECK} arcs), a {FIRST_POINTS_PER_WINDOW}th, then each edge short of "
+          f"{EDGE_STEPS} steps alone: {stats.simulated} runs, {new_cost:.4f} CPU s per entry")
+    print(f"new / old CPU per entry: {new_cost / old_cost:.3f} ({len(specs)} arcs)")
+    new = {(m.label, m.condition): m.tables for m in measured}
+    if old_entries is not None:
+        new = {key: {kind: np.array([[t[kind][i, j]] for i, j in old_entries]) for kind in TABLE_KINDS} for key, t in new.items()}
+    report_moves("new against old", new, old, conditions)
+    if args.reference:
+        reference = {}
+        for deck in arc_decks(specs):
+            with CircuitRuns(scratch(), arc_circuit(models, header, deck)) as runs:
+                points = stepped_points(deck, conditions, header, on_currents, shipped, OLD_POINTS_PER_WINDOW * REFERENCE_REFINEMENT, REFERENCE_ENTRIES)
+                reference.update(tables_of(deck, runs.run(points, RunStats(), "reference"), conditions, (len(REFERENCE_ENTRIES), 1)))
+        for name, tables in (("old against reference", old), ("new against reference", new)):
+            picked = {key: {kind: np.array([[t[kind][i, j]] for i, j in REFERENCE_ENTRIES]) for kind in TABLE_KINDS} for key, t in tables.items()}
+            report_moves(name, picked, reference, conditions)
+    return 0
+
+
+def report_moves(name: str, tables, against, conditions) -> None:
+    scores = {
+        (label, condition, kind, index): float(entry_score(value, against[(label, condition)][kind][index]))
+        for (label, condition), kinds in tables.items() for kind, table in kinds.items() for index, value in np.ndenumerate(table)
+    }
+    worst = max(scores, key=scores.get)
+    values = np.array(list(scores.values()))
+    label, condition, kind, index = worst
+    print(f"{name}: {len(values)} entries, |difference| / allowance median {np.median(values):.4f}, over 0.1: "
+          f"{(values > 0.1).sum()}, over 0.5: {(values > 0.5).sum()}, over 1: {(values > 1).sum()}; worst {scores[worst]:.3f} "
+          f"at {label} {kind} {index}, {condition.vdd} V, {condition.temperature} C")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

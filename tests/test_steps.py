@@ -1,0 +1,123 @@
+"""Decks per cell and steps sized to each measured edge (measure/arcs.py): the pieces on made-up numbers, then the
+arc measurement itself against runs at a fine step on a fixed set of entries in every region."""
+from __future__ import annotations
+
+from dataclasses import replace
+from decimal import ROUND_FLOOR
+
+import numpy as np
+import pytest
+
+from hilo_corner.charter import entry_score
+from hilo_corner.grids import read_shipped_corners, training_stretch
+from hilo_corner.kit import find_kit, read_liberty_header
+from hilo_corner.measure.arcs import (
+    ARCS_PER_DECK, DELAY_STEPS, EDGE_STEPS, LONE_STEP_MARGIN, TABLE_KINDS, arc_circuit, arc_decks, arc_points, arc_specs, arc_windows,
+    coarse, deck_schedule, edge_point, edge_step, lone_edge_window, measure_arcs,
+)
+from hilo_corner.measure.devices import measure_on_currents
+from hilo_corner.measure.windows import edge_window, round_significant
+from hilo_corner.pipeline import short_name
+from hilo_corner.sample import Condition
+from hilo_corner.spice.runner import RunSettings, RunStats, run_points
+
+# One point per region, each a node of both samples' training grids or a reference: weak at the coldest, the
+# moderate band cold (where a step of a 4000th of the window left inv_1's fall transition 11 % long), strong.
+CONDITIONS = (Condition(0.4, -40.0), Condition(0.65, -26.25), Condition(1.8, 25.0))
+ENTRIES = ((0, 0), (0, 7), (8, 0), (8, 7))  # fastest and slowest input, lightest and heaviest load
+REFERENCE_POINTS_PER_WINDOW = 40000  # ten times finer than the step the arcs ran at before decks were split
+MOVE_BOUND = 0.1  # of the entry allowance: what the issue asks of a change of step
+WORKERS = 2
+
+
+@pytest.fixture(scope="module")
+def setup(sample, build_dir):
+    kit = find_kit(sample.kit)
+    header = read_liberty_header(kit.liberty(library=sample.library), sample.cells)
+    shipped = read_shipped_corners(kit, sample.library, sample.cells)
+    netlist = kit.cell_netlist(sample.library)
+    specs = arc_specs(header, sample.cells, {short_name(c, sample.library): (netlist, c) for c in sample.cells}, shipped)
+    settings = RunSettings(build_dir.resolve(), kit.spinit, WORKERS)
+    on_currents = measure_on_currents(kit.models(sample.process), sample.device_temperatures, settings, RunStats())
+    return kit, header, shipped, specs, settings, on_currents
+
+
+def test_a_deck_per_cell_and_every_worker_busy(setup):
+    specs = setup[3]
+    decks = arc_decks(specs)
+    assert [[s.label for s in d] for d in decks] == [[s.label for s in specs if s.subckt == d[0].subckt] for d in decks]
+    assert len({d[0].subckt for d in decks}) == len(decks)
+    many = [replace(specs[0], label=f"state_{n}") for n in range(ARCS_PER_DECK + 2)]  # a cell of many states
+    assert [[s.label for s in d] for d in arc_decks(many)] == [[s.label for s in many[:ARCS_PER_DECK]], [s.label for s in many[ARCS_PER_DECK:]]]
+    # few decks: one after another on every worker; from two per worker: one worker each, every worker busy
+    assert deck_schedule(2, 3) == (1, 2) and deck_schedule(8, 5) == (1, 8) and deck_schedule(8, 15) == (1, 8)
+    assert deck_schedule(2, 4) == (2, 1) and deck_schedule(2, 21) == (2, 1) and deck_schedule(1, 5) == (1, 1)
+
+
+def test_an_edge_step_is_bounded_by_its_transition_and_by_its_delay_and_transition():
+    # a transition short against its delay: a tenth of the transition binds
+    assert edge_step(1e-8, 1e-10) == pytest.approx(1e-10 / EDGE_STEPS)
+    assert edge_step(-1e-8, -1e-10) == pytest.approx(1e-10 / EDGE_STEPS)  # negative delays (slow inputs) alike
+    # a delay not many transitions long: a hundredth of |delay| + transition binds
+    assert edge_step(1e-10, 1e-9) == pytest.approx(1.1e-9 / DELAY_STEPS)
+    assert edge_step(-1e-10, 1e-9) == pytest.approx(1.1e-9 / DELAY_STEPS)
+
+
+def test_an_edge_timed_too_coarsely_is_run_alone_at_a_finer_step(setup):
+    specs = setup[3]
+    nand = [s for s in specs if s.cell == "sky130_fd_sc_hd__nand2_1"]
+    row = {}
+    for spec, (fall_delay, fall_transition) in zip(nand, ((-1e-9, 1e-9), (5e-8, 4e-10))):
+        row.update({f"cell_rise_{spec.label}": 5e-9, f"rise_transition_{spec.label}": 2e-9,
+                    f"cell_fall_{spec.label}": fall_delay, f"fall_transition_{spec.label}": fall_transition})
+    # nand2_1 is negative unate: a rising input times the falling outputs, whose strictest bound is the smaller
+    # of A's (2 ns / DELAY_STEPS) and B's (0.4 ns / EDGE_STEPS)
+    strictest = min(2e-9 / DELAY_STEPS, 4e-10 / EDGE_STEPS)
+    window = edge_window(True, 1e-9, 1e-7, strictest)
+    assert coarse(nand, row, replace(window, step=strictest * 1.001), True)
+    assert not coarse(nand, row, replace(window, step=strictest * 0.999), True)
+    rising_bound = 7e-9 / DELAY_STEPS  # the rising outputs: 5 ns + 2 ns on both arcs
+    assert coarse(nand, row, replace(window, step=rising_bound * 1.001), False)
+    assert not coarse(nand, row, replace(window, step=rising_bound * 0.999), False)
+    lone = lone_edge_window(nand, row, 1e-9, True)
+    assert lone.step == round_significant(strictest / LONE_STEP_MARGIN, ROUND_FLOOR)
+    assert not coarse(nand, row, lone, True)
+    # its window holds the slowest arc's |delay| + transition (B: 50.4 ns) three times over after the ramp
+    assert lone.settle >= 1e-9 + 3 * 5.04e-8 and lone.settled(5e-8, 4e-10) and lone.settled(-1e-9, 1e-9)
+    point = edge_point(nand, CONDITIONS[0], 9, lone)
+    assert point.measures == tuple(m for s in nand for m in (f"cell_fall_{s.label}", f"fall_transition_{s.label}"))
+    times = [0, point.params["t_edge1"], point.params["t_edge1"] + point.params["t_ramp1"], point.params["t_edge2"]]
+    assert all(b > a for a, b in zip(times, times[1:])) and point.params["t_edge2"] > point.params["t_stop"]
+    assert point.params["v_start"] == 0.0 and point.params[nand[0].load_param] == nand[0].loads[9 % len(nand[0].loads)]
+    falling = edge_point(nand, CONDITIONS[0], 9, edge_window(False, 1e-9, 1e-8, 1e-10))
+    times = [0, falling.params["t_edge1"], falling.params["t_edge1"] + falling.params["t_ramp1"], falling.params["t_edge2"], falling.params["t_stop"]]
+    assert all(b > a for a, b in zip(times, times[1:])) and falling.params["v_start"] == CONDITIONS[0].vdd
+    assert falling.measures == tuple(m for s in nand for m in (f"cell_rise_{s.label}", f"rise_transition_{s.label}"))
+
+
+def test_written_entries_hold_against_a_ten_times_finer_step_in_every_region(setup):
+    """Every table of every arc of the sample's kit netlists at the fastest and slowest inputs, lightest and heaviest
+    loads, at one point per region: measure_arcs against the same decks at a fortieth-thousandth of their window."""
+    kit, header, shipped, specs, settings, on_currents = setup
+    models = kit.models("tt")
+    stretch = lambda c: training_stretch(on_currents, shipped, c)  # noqa: E731
+    measured = {(m.label, m.condition): m.tables for m in measure_arcs(models, header, specs, CONDITIONS, on_currents, stretch, settings, RunStats())}
+    loads = len(specs[0].loads)
+    worst, compared = 0.0, 0
+    for deck in arc_decks(specs):
+        points = []
+        for condition in CONDITIONS:
+            windows = arc_windows(deck, condition, header, on_currents, stretch(condition))
+            windows = [replace(w, step=round_significant(w.stop / REFERENCE_POINTS_PER_WINDOW, ROUND_FLOOR)) for w in windows]
+            every = arc_points(deck, condition, windows)
+            points += [every[i * loads + j] for i, j in ENTRIES]
+        rows = run_points(settings, arc_circuit(models, header, deck), points, RunStats(), "fine-step reference")
+        for n, row in enumerate(rows):
+            condition, (i, j) = CONDITIONS[n // len(ENTRIES)], ENTRIES[n % len(ENTRIES)]
+            for spec in deck:
+                for kind in TABLE_KINDS:
+                    score = float(entry_score(measured[(spec.label, condition)][kind][i, j], row[f"{kind}_{spec.label}"]))
+                    assert score <= MOVE_BOUND, (spec.label, kind, condition, (i, j), score)
+                    worst, compared = max(worst, score), compared + 1
+    assert compared == len(specs) * len(CONDITIONS) * len(ENTRIES) * len(TABLE_KINDS)
+    assert np.isfinite(worst)

@@ -94,6 +94,7 @@ the target and renamed into place, so nothing is left half-written.
 | `hilo_corner/fit/`, `model.py` | unified logical-effort fits (`logical_effort.py`), the tables they carry (`tables.py`), inversion-region boundaries in supply per device and temperature (`regions.py`), the model |
 | `hilo_corner/writers/` | Liberty, Verilog, SDF |
 | `hilo_corner/verify/`, `tcl/` | lint, OpenSTA and Yosys runners, comparisons, planted faults, figures, the temperature-inversion supply per arc edge (`inversion.py`, `hilo-corner inversion`) |
+| `benchmarks/` | `deck_layout.py`: CPU seconds per table entry of the arc runs, one shared deck against a deck per cell, on the sample's arcs or the mission's 75 sensitising states, and how far each moves from a finer step |
 
 ## Choices
 
@@ -119,6 +120,23 @@ the target and renamed into place, so nothing is left half-written.
 - **Windows from a predicted output time** (`measure/windows.py`): C·V/I of the inverter's devices from our
   on-current sweep, so a run at 0.4 V costs about what a 1.8 V run costs; every output edge is checked to end
   well inside its window.
+- **One deck per cell** (`measure/arcs.py`, `decks/arc_transient.sp.j2`): a deck holds the arcs of one netlist
+  subckt (a cell or its extracted layout, at most four sensitising states to a deck). When every arc of the
+  sample shared one deck, each run carried every cell's devices and the step of the fastest edge in any of them:
+  per arc, a deck of 5 arcs cost 1.15-1.39x a deck of one, 20 arcs 1.9-2.9x, 80 arcs 7-11x (tran CPU time at 1.8
+  and 0.5 V), and one of the mission's 75 sensitising states cost 2.18 CPU s per table entry against 0.12 for
+  today's sample of 5 arcs (`benchmarks/deck_layout.py`). A deck's window is sized for its own cell's loads,
+  and a deck that fails is named after the others have run, so their runs stay cached. Few decks run one
+  after another on every worker; from two per worker on, each deck gets one worker and the costliest start
+  first, so the models (5-9 s) load once per worker and deck.
+- **Steps sized to each measured edge** (`measure/arcs.py`): each entry's first run (both input edges) goes at a
+  step of a 1000th of its window, to find each edge and time those it can; then every edge timed at a step above a tenth of its
+  measured transition or a hundredth of its |delay| + transition runs again alone, in a window of its ramp and
+  three times its measured |delay| + transition, at that step (and again, at most twice, until it holds). The
+  old single step, a 4000th of a window sized by prediction, left a 1.5 ns fall at 0.7 V, -26.25 C with three
+  time points (transition 11 % long, 2.1x the entry allowance) and a slow edge in a fifteen-times-too-long
+  window 2.9 % early; the rule above keeps every entry of 5 arcs x 7 points x 5 entries within 0.1 of the
+  allowance of runs at a step ten times finer than the old one (`benchmarks/deck_layout.py --reference`).
 - **Tables: the model times a measured ratio, carried in log** (`fit/tables.py`). Each entry's ln(measured/D),
   D the arc edge's three-region logical-effort delay, is kept at every training node and joined by cubic
   splines in V and T; D itself enters between nodes through its node values (its region forms meet with steps
