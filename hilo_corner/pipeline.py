@@ -112,15 +112,19 @@ def _characterise(sample: Sample, kit: Kit, header: LibertyHeader, build: BuildP
         extracted = extract_with_parasitics(kit.root.parent, kit.name, cell, sample.library, build.extraction.resolve())
         netlists[short_name(cell, sample.library) + EXTRACTED_SUFFIX] = (extracted.netlist, f"{cell}__extracted")
     specs = arc_specs(header, sample.cells, netlists, shipped)
-    arc_stats, started = RunStats(), cpu_seconds()
-    measurements = measure_arcs(
-        models, header, specs, sample.all_conditions, on_currents,
-        lambda condition: training_stretch(on_currents, shipped, condition), settings, arc_stats,
-    )
+    # the kit netlists at every point the fits and checks use; an extracted layout where it is compared, at the
+    # shipped typical corner (figures.shipped_figures): it is never fitted
+    plan = (([s for s in specs if EXTRACTED_SUFFIX not in s.label], sample.all_conditions),
+            ([s for s in specs if EXTRACTED_SUFFIX in s.label], (sample.reference,)))
+    arc_stats, started, measurements = RunStats(), cpu_seconds(), []
+    stretch = lambda condition: training_stretch(on_currents, shipped, condition)  # noqa: E731
+    for group, conditions in plan:
+        if group:
+            measurements += measure_arcs(models, header, group, conditions, on_currents, stretch, settings, arc_stats)
     arc_cpu = cpu_seconds() - started
     stats.add(arc_stats)
     save_measurements(build.measurements, measurements)
-    entries = len(specs) * len(sample.all_conditions) * len(specs[0].input_transitions) * len(specs[0].loads)
+    entries = sum(len(group) * len(conditions) for group, conditions in plan) * len(specs[0].input_transitions) * len(specs[0].loads)
     write_atomic(build.simulations, json.dumps({
         **stats.__dict__, "arc_runs": arc_stats.simulated, "arc_entries": entries, "arc_cpu_seconds": arc_cpu,
     }))

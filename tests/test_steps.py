@@ -12,7 +12,7 @@ from hilo_corner.charter import entry_score
 from hilo_corner.grids import read_shipped_corners, training_stretch
 from hilo_corner.kit import find_kit, read_liberty_header
 from hilo_corner.measure.arcs import (
-    ARCS_PER_DECK, DELAY_STEPS, EDGE_STEPS, LONE_STEP_MARGIN, TABLE_KINDS, arc_circuit, arc_decks, arc_points, arc_specs, arc_windows,
+    ARCS_PER_DECK, DECKS_PER_WORKER, DELAY_STEPS, EDGE_STEPS, LONE_STEP_MARGIN, TABLE_KINDS, arc_circuit, arc_decks, arc_points, arc_specs, arc_windows,
     coarse, deck_schedule, edge_point, edge_step, lone_edge_window, measure_arcs,
 )
 from hilo_corner.measure.devices import measure_on_currents
@@ -49,9 +49,9 @@ def test_a_deck_per_cell_and_every_worker_busy(setup):
     assert len({d[0].subckt for d in decks}) == len(decks)
     many = [replace(specs[0], label=f"state_{n}") for n in range(ARCS_PER_DECK + 2)]  # a cell of many states
     assert [[s.label for s in d] for d in arc_decks(many)] == [[s.label for s in many[:ARCS_PER_DECK]], [s.label for s in many[ARCS_PER_DECK:]]]
-    # few decks: one after another on every worker; from two per worker: one worker each, every worker busy
-    assert deck_schedule(2, 3) == (1, 2) and deck_schedule(8, 5) == (1, 8) and deck_schedule(8, 15) == (1, 8)
-    assert deck_schedule(2, 4) == (2, 1) and deck_schedule(2, 21) == (2, 1) and deck_schedule(1, 5) == (1, 1)
+    # few decks: one after another on every worker; from DECKS_PER_WORKER per worker: one worker each, all busy
+    assert deck_schedule(2, 4) == (1, 2) and deck_schedule(8, 5) == (1, 8) and deck_schedule(2, 2 * DECKS_PER_WORKER - 1) == (1, 2)
+    assert deck_schedule(2, 2 * DECKS_PER_WORKER) == (2, 1) and deck_schedule(2, 21) == (2, 1) and deck_schedule(1, 5) == (1, 1)
 
 
 def test_an_edge_step_is_bounded_by_its_transition_and_by_its_delay_and_transition():

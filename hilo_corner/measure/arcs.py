@@ -333,11 +333,16 @@ def subckt_devices(netlist: Path, subckt: str) -> int:
     return sum(1 for line in body.splitlines() if line[:1].upper() in ("M", "X"))
 
 
+# From this many decks per worker, decks run one worker each.
+DECKS_PER_WORKER = 4
+
+
 def deck_schedule(workers: int, decks: int) -> tuple[int, int]:
-    """(decks run at once, workers each). Few decks: one after another, each on every worker. Many (two per
-    worker or more): one worker each, a deck taken as one ends, so each worker loads the models once per deck it
-    runs; the tail is then one deck on one worker, a small part of many."""
-    return (workers, 1) if decks >= 2 * workers else (1, workers)
+    """(decks run at once, workers each). Few decks: one after another, each on every worker, since decks differ
+    in cost (clkbuf_8's 20 devices against inv_1's 2) and one worker's last deck would hold up the rest. Many
+    (DECKS_PER_WORKER per worker or more): one worker each, a deck taken as one ends, so each worker loads the
+    models once per deck it runs; the costliest start first, and the tail is one deck of many."""
+    return (workers, 1) if decks >= DECKS_PER_WORKER * workers else (1, workers)
 
 
 def measure_arcs(

@@ -127,7 +127,7 @@ the target and renamed into place, so nothing is left half-written.
   and 0.5 V), and one of the mission's 75 sensitising states cost 2.18 CPU s per table entry against 0.12 for
   today's sample of 5 arcs (`benchmarks/deck_layout.py`). A deck's window is sized for its own cell's loads,
   and a deck that fails is named after the others have run, so their runs stay cached. Few decks run one
-  after another on every worker; from two per worker on, each deck gets one worker and the costliest start
+  after another on every worker; from four per worker on, each deck gets one worker and the costliest start
   first, so the models (5-9 s) load once per worker and deck.
 - **Steps sized to each measured edge** (`measure/arcs.py`): each entry's first run (both input edges) goes at a
   step of a 1000th of its window, to find each edge and time those it can; then every edge timed at a step above a tenth of its
