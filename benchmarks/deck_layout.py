@@ -18,6 +18,7 @@ old one, on a few entries per point.
 from __future__ import annotations
 
 import argparse
+import subprocess
 import sys
 import tempfile
 from dataclasses import replace
@@ -96,6 +97,14 @@ def tables_of(specs, rows, conditions, shape) -> dict[tuple[str, Condition], dic
     }
 
 
+def commit() -> str:
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, cwd=Path(__file__).parent)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True, cwd=Path(__file__).parent)
+    if done.returncode:
+        return "(not a git checkout)"
+    return done.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
+
+
 def main() -> int:
     parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     parser.add_argument("--build", type=Path, default=Path("build"), help="build folder whose cache holds the device sweeps")
@@ -119,6 +128,8 @@ def main() -> int:
     conditions = CONDITIONS[args.arcs]
     shape = (len(specs[0].input_transitions), len(specs[0].loads))
     arc_entries = len(specs) * len(conditions) * shape[0] * shape[1]
+    print(f"`{' '.join(['benchmarks/deck_layout.py', *sys.argv[1:]])}` at commit {commit()}, sample {args.sample}: "
+          f"{len(specs)} arcs in {len(arc_decks(specs))} decks, {len(conditions)} (V, T) points.\n")
     print(f"{args.arcs}: {len(specs)} arcs in {len(arc_decks(specs))} decks, {len(conditions)} (V, T) points x "
           f"{shape[0] * shape[1]} entries on {args.jobs} workers", file=sys.stderr, flush=True)
 

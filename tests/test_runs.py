@@ -1,0 +1,55 @@
+"""The cost figures of the arc runs, as measured side by side (benchmarks/deck_layout.py, whose output
+reports/deck-layout.md keeps) and on a clean clone (.ci/run, its wall time in reports/regions.md); no test here
+times anything itself."""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+import pytest
+from gaps import gap
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK_LAYOUT = ROOT / "reports" / "deck-layout.md"
+REGIONS = ROOT / "reports" / "regions.md"
+HALF = 0.5  # the runs-that-scale issue: the default build at most half of the one-deck layout's CPU time
+CI_MINUTES = 45  # the same issue: the CI sample on 2 cores within this, leaving room for the next cells
+
+
+def ratio(text: str, arcs: str) -> float:
+    """The new/old CPU per entry that the benchmark printed for `arcs` (sample, mission)."""
+    blocks = re.findall(rf"^{arcs}: .*?new / old CPU per entry: ([0-9.]+)", text, re.MULTILINE | re.DOTALL)
+    if len(blocks) != 1:
+        raise ValueError(f"{DECK_LAYOUT}: expected one {arcs} run with its new / old CPU per entry, found {len(blocks)}")
+    return float(blocks[0])
+
+
+def ci_minutes(text: str) -> float:
+    found = re.findall(r"its wall time on 2 cores: (\d+) minutes", text)
+    if len(found) != 1:
+        raise ValueError(f"{REGIONS}: expected the CI wall time once in section 9, found {len(found)}")
+    return float(found[0])
+
+
+def test_the_reports_are_read_or_refused_by_name():
+    with pytest.raises(ValueError, match="expected one sample run"):
+        ratio("nothing measured here", "sample")
+    assert ratio("sample: 5 arcs\none deck\nnew / old CPU per entry: 0.712 (5 arcs)\n", "sample") == 0.712
+    with pytest.raises(ValueError, match="CI wall time once"):
+        ci_minutes("its wall time on 2 cores: not given to this report")
+    assert ci_minutes("its wall time on 2 cores: 44 minutes in all") == 44
+
+
+def test_the_per_entry_cost_does_not_grow_with_the_arcs_in_the_sample():
+    """The mission's 75 sensitising states cost per entry no more than a twentieth of what one deck of them did."""
+    assert ratio(DECK_LAYOUT.read_text(), "mission") < 0.05
+
+
+@gap("G7")
+def test_arc_runs_cost_at_most_half_of_one_deck():
+    assert ratio(DECK_LAYOUT.read_text(), "sample") <= HALF
+
+
+@gap("G8")
+def test_ci_within_45_minutes_on_two_cores():
+    assert ci_minutes(REGIONS.read_text()) <= CI_MINUTES

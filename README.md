@@ -15,8 +15,9 @@ On a fresh machine of this project's kind (see below), two commands:
 
 `make lib` creates `.venv`, installs the project with every Python package pinned (`constraints.txt`),
 checks the tools (`hilo-corner tools`: each missing one is named with what to install, before any work),
-characterises the default sample (`config/spine.toml`: 18 supplies x 8 temperatures, about 11,100 runs, 20
-minutes on 6 cores) and writes every model under `build/`. `make test` does the same if needed and runs the
+characterises the default sample (`config/spine.toml`: 18 supplies x 8 temperatures, about 107,000 runs: a
+first run of each cell's table entry, then each edge alone at the step it needs; about 25 minutes on 6 cores of
+this machine kind) and writes every model under `build/`. `make test` does the same if needed and runs the
 pytest suite. The CI check (`.ci/run`) first installs missing system packages with `.ci/install-system`,
 then runs `make test SAMPLE=config/ci.toml BUILD=build-ci` (a smaller grid that still reaches the three
 regions and every check, sized for 2 cores within the hour) and afterwards prints `GAPS.md`.
