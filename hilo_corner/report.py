@@ -11,7 +11,7 @@ from hilo_corner.files import write_atomic
 from hilo_corner.fit.logical_effort import BLEND_HALF_WIDTH, FORMS
 from hilo_corner.grids import GRID_RULE
 from hilo_corner.kit import find_kit
-from hilo_corner.measure.arcs import EDGE_STEPS, FIRST_POINTS_PER_WINDOW
+from hilo_corner.measure.arcs import DELAY_STEPS, EDGE_STEPS, FIRST_POINTS_PER_WINDOW
 from hilo_corner.measure.devices import CRITERION_CURRENT_PER_SQUARE, DEVICES, DRAIN_BIAS
 from hilo_corner.measure.pn_ratio import measure_pn_ratio
 from hilo_corner.netlist import parse_netlist
@@ -388,9 +388,9 @@ def _runs(build: Build, counts: dict, ci_sample: Sample, ci_minutes: float | Non
         "## 9. Runs and CI",
         f"This build: {counts['simulated'] + counts['cached']} simulations ({len(sample.all_conditions)} (V, T) points × "
         f"{slews} × {loads} table entries per arc, plus device sweeps), {counts['simulated']} run afresh; "
-        f"{_arc_cost(counts)}. Runs are grouped one deck per cell (measure/arcs.py): each entry's run at a step of "
-        f"1/{FIRST_POINTS_PER_WINDOW} of its window, then every edge timed at a step above 1/{EDGE_STEPS} of its transition "
-        f"run again alone at such a step. CI characterises the smaller config/ci.toml: {len(ci_sample.training_vdd)} supplies × "
+        f"{_arc_cost(counts)}. Runs are grouped one deck per cell (measure/arcs.py): each run first at a step of "
+        f"1/{FIRST_POINTS_PER_WINDOW} of its window, then every edge timed at a step above 1/{EDGE_STEPS} of its transition or "
+        f"1/{DELAY_STEPS} of its |delay| + transition run again alone at such a step. CI characterises the smaller config/ci.toml: {len(ci_sample.training_vdd)} supplies × "
         f"{len(ci_sample.training_temperature)} temperatures, every region and check; its arc runs: {ci_cost}; "
         f"its wall time on 2 cores: {timed}.",
     ]

@@ -147,10 +147,13 @@ def test_progress_names_phases_counts_rate_and_time_left(concurrent):
     sweeps = len(TINY_SAMPLE.device_temperatures)
     for phase in ("device sweeps", "device on-currents"):
         assert re.search(rf"^{phase}: {sweeps}/{sweeps} \(0 from cache, 0 failed\) in {DURATION}$", err, re.M), err
-    arcs = TINY_ARC_RUNS
-    assert re.search(rf"^arcs: {arcs}/{arcs} \(0 from cache, 0 failed\) in {DURATION}$", err, re.M), err
-    live = re.findall(rf"^arcs: (\d+)/{arcs} \(0 from cache, 0 failed\), [\d.]+ runs/s, about {DURATION} left$", err, re.M)
+    arcs, deck = TINY_ARC_RUNS, re.escape(f"arcs, {TINY_SAMPLE.cells[0]} (deck 1 of 1)")
+    assert re.search(rf"^{deck}: {arcs}/{arcs} \(0 from cache, 0 failed\) in {DURATION}$", err, re.M), err
+    live = re.findall(rf"^{deck}: (\d+)/{arcs} \(0 from cache, 0 failed\), [\d.]+ runs/s, about {DURATION} left$", err, re.M)
     assert live and all(0 < int(done) < arcs for done in live), err
+    # then the edges its first runs timed too coarsely, alone, each phase counted to its end
+    lone = re.findall(rf"^{deck}, edges at finer steps: (\d+)/(\d+) \(0 from cache, 0 failed\) in {DURATION}$", err, re.M)
+    assert lone and all(done == total for done, total in lone), err
     assert "hilo-corner: fitting: 1 cells, 1 arcs" in err
 
 

@@ -14,6 +14,7 @@ DECK_LAYOUT = ROOT / "reports" / "deck-layout.md"
 REGIONS = ROOT / "reports" / "regions.md"
 HALF = 0.5  # the runs-that-scale issue: the default build at most half of the one-deck layout's CPU time
 CI_MINUTES = 45  # the same issue: the CI sample on 2 cores within this, leaving room for the next cells
+STEP_MOVE = 0.1  # the same issue: entries move by at most this fraction of their allowance with a change of step
 
 
 def ratio(text: str, arcs: str) -> float:
@@ -22,6 +23,14 @@ def ratio(text: str, arcs: str) -> float:
     if len(blocks) != 1:
         raise ValueError(f"{DECK_LAYOUT}: expected one {arcs} run with its new / old CPU per entry, found {len(blocks)}")
     return float(blocks[0])
+
+
+def reference_worst(text: str) -> float:
+    """The new layout's worst entry against a step ten times finer, as a fraction of the entry allowance."""
+    found = re.findall(r"^new against reference: .*?; worst ([0-9.]+) at", text, re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError(f"{DECK_LAYOUT}: expected one comparison of the new layout against the reference, found {len(found)}")
+    return float(found[0])
 
 
 def ci_minutes(text: str) -> float:
@@ -35,6 +44,9 @@ def test_the_reports_are_read_or_refused_by_name():
     with pytest.raises(ValueError, match="expected one sample run"):
         ratio("nothing measured here", "sample")
     assert ratio("sample: 5 arcs\none deck\nnew / old CPU per entry: 0.712 (5 arcs)\n", "sample") == 0.712
+    with pytest.raises(ValueError, match="against the reference"):
+        reference_worst("new against old: 10 entries")
+    assert reference_worst("new against reference: 700 entries, median 0.002; worst 0.447 at buf_1_a cell_rise") == 0.447
     with pytest.raises(ValueError, match="CI wall time once"):
         ci_minutes("its wall time on 2 cores: not given to this report")
     assert ci_minutes("its wall time on 2 cores: 44 minutes in all") == 44
@@ -53,3 +65,8 @@ def test_arc_runs_cost_at_most_half_of_one_deck():
 @gap("G8")
 def test_ci_within_45_minutes_on_two_cores():
     assert ci_minutes(REGIONS.read_text()) <= CI_MINUTES
+
+
+@gap("G9")
+def test_every_entry_within_a_tenth_of_its_allowance_of_a_ten_times_finer_step():
+    assert reference_worst(DECK_LAYOUT.read_text()) <= STEP_MOVE

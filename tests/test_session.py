@@ -25,7 +25,9 @@ def test_second_characterise_runs_no_simulation():
     done = subprocess.run(characterise_tiny(build), cwd=ROOT, capture_output=True, text=True, check=True)
     runs = tiny_runs()
     counts = json.loads((build / "simulations.json").read_text())
-    assert counts == {"simulated": 0, "cached": runs, "failed": 0, "repaired": 0}, done.stderr
+    assert {k: counts[k] for k in ("simulated", "cached", "failed", "repaired", "arc_runs")} == {
+        "simulated": 0, "cached": runs, "failed": 0, "repaired": 0, "arc_runs": 0,
+    }, done.stderr
     assert f"simulations: 0 run, {runs} from cache" in done.stdout
 
 

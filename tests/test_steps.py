@@ -5,13 +5,14 @@ from __future__ import annotations
 from dataclasses import replace
 from decimal import ROUND_FLOOR
 
+import numpy as np
 import pytest
 
 from hilo_corner.charter import entry_score
 from hilo_corner.grids import read_shipped_corners, training_stretch
 from hilo_corner.kit import find_kit, read_liberty_header
 from hilo_corner.measure.arcs import (
-    ARCS_PER_DECK, DECKS_PER_WORKER, EDGE_STEPS, LONE_STEP_MARGIN, TABLE_KINDS, arc_circuit, arc_decks, arc_points, arc_specs, arc_windows,
+    ARCS_PER_DECK, DECKS_PER_WORKER, DELAY_STEPS, EDGE_STEPS, LONE_STEP_MARGIN, TABLE_KINDS, arc_circuit, arc_decks, arc_points, arc_specs, arc_windows,
     coarse, deck_schedule, edge_point, edge_step, lone_edge_window, measure_arcs,
 )
 from hilo_corner.measure.devices import measure_on_currents
@@ -53,9 +54,13 @@ def test_a_deck_per_cell_and_every_worker_busy(setup):
     assert deck_schedule(2, 2 * DECKS_PER_WORKER) == (2, 1) and deck_schedule(2, 21) == (2, 1) and deck_schedule(1, 5) == (1, 1)
 
 
-def test_an_edge_step_is_a_tenth_of_its_transition():
-    assert edge_step(1e-10) == pytest.approx(1e-10 / EDGE_STEPS)
-    assert edge_step(-1e-10) == pytest.approx(1e-10 / EDGE_STEPS)  # a transition measured backwards still counts
+def test_an_edge_step_is_bounded_by_its_transition_and_by_its_delay_and_transition():
+    # a transition short against its delay: a tenth of the transition binds
+    assert edge_step(1e-8, 1e-10) == pytest.approx(1e-10 / EDGE_STEPS)
+    assert edge_step(-1e-8, -1e-10) == pytest.approx(1e-10 / EDGE_STEPS)  # negative delays (slow inputs) alike
+    # a delay not many transitions long: a hundredth of |delay| + transition binds
+    assert edge_step(1e-10, 1e-9) == pytest.approx(1.1e-9 / DELAY_STEPS)
+    assert edge_step(-1e-10, 1e-9) == pytest.approx(1.1e-9 / DELAY_STEPS)
 
 
 def test_an_edge_timed_too_coarsely_is_run_alone_at_a_finer_step(setup):
@@ -65,12 +70,13 @@ def test_an_edge_timed_too_coarsely_is_run_alone_at_a_finer_step(setup):
     for spec, (fall_delay, fall_transition) in zip(nand, ((-1e-9, 1e-9), (5e-8, 4e-10))):
         row.update({f"cell_rise_{spec.label}": 5e-9, f"rise_transition_{spec.label}": 2e-9,
                     f"cell_fall_{spec.label}": fall_delay, f"fall_transition_{spec.label}": fall_transition})
-    # nand2_1 is negative unate: a rising input times the falling outputs, whose strictest bound is B's 0.4 ns
-    strictest = 4e-10 / EDGE_STEPS
+    # nand2_1 is negative unate: a rising input times the falling outputs, whose strictest bound is the smaller
+    # of A's (2 ns / DELAY_STEPS) and B's (0.4 ns / EDGE_STEPS)
+    strictest = min(2e-9 / DELAY_STEPS, 4e-10 / EDGE_STEPS)
     window = edge_window(True, 1e-9, 1e-7, strictest)
     assert coarse(nand, row, replace(window, step=strictest * 1.001), True)
     assert not coarse(nand, row, replace(window, step=strictest * 0.999), True)
-    rising_bound = 2e-9 / EDGE_STEPS  # the rising outputs: 2 ns on both arcs
+    rising_bound = 7e-9 / DELAY_STEPS  # the rising outputs: 5 ns + 2 ns on both arcs
     assert coarse(nand, row, replace(window, step=rising_bound * 1.001), False)
     assert not coarse(nand, row, replace(window, step=rising_bound * 0.999), False)
     lone = lone_edge_window(nand, row, 1e-9, True)
@@ -89,17 +95,15 @@ def test_an_edge_timed_too_coarsely_is_run_alone_at_a_finer_step(setup):
     assert falling.measures == tuple(m for s in nand for m in (f"cell_rise_{s.label}", f"rise_transition_{s.label}"))
 
 
-def test_entries_hold_against_a_ten_times_finer_step_in_every_region(setup):
+def test_written_entries_hold_against_a_ten_times_finer_step_in_every_region(setup):
     """Every table of every arc of the sample's kit netlists at the fastest and slowest inputs, lightest and heaviest
-    loads, at one point per region: measure_arcs against the same decks at a 40,000th of their window. Transitions,
-    each timed with EDGE_STEPS steps or more, within MOVE_BOUND of the allowance; delays, at the entry run's step
-    (GAPS.md G9: a slow edge in a long window drifts), within the allowance."""
+    loads, at one point per region: measure_arcs against the same decks at a fortieth-thousandth of their window."""
     kit, header, shipped, specs, settings, on_currents = setup
     models = kit.models("tt")
     stretch = lambda c: training_stretch(on_currents, shipped, c)  # noqa: E731
     measured = {(m.label, m.condition): m.tables for m in measure_arcs(models, header, specs, CONDITIONS, on_currents, stretch, settings, RunStats())}
     loads = len(specs[0].loads)
-    compared = 0
+    worst, compared = 0.0, 0
     for deck in arc_decks(specs):
         points = []
         for condition in CONDITIONS:
@@ -113,7 +117,7 @@ def test_entries_hold_against_a_ten_times_finer_step_in_every_region(setup):
             for spec in deck:
                 for kind in TABLE_KINDS:
                     score = float(entry_score(measured[(spec.label, condition)][kind][i, j], row[f"{kind}_{spec.label}"]))
-                    bound = MOVE_BOUND if kind.endswith("transition") else 1.0
-                    assert score <= bound, (spec.label, kind, condition, (i, j), score)
-                    compared += 1
+                    assert score <= MOVE_BOUND, (spec.label, kind, condition, (i, j), score)
+                    worst, compared = max(worst, score), compared + 1
     assert compared == len(specs) * len(CONDITIONS) * len(ENTRIES) * len(TABLE_KINDS)
+    assert np.isfinite(worst)

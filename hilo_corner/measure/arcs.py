@@ -8,11 +8,11 @@ the cost of an entry does not grow with the number of cells in the sample (bench
 divided between the workers, so the models load once per worker and deck.
 
 Steps are sized to each edge as measured. A run holds two edges of each arc, which can be 50-230 times apart in
-speed, in a window sized from a prediction; `.meas` reads a crossing between the run's time points, so a step of
-a 4000th of the window left a fast fall 1.5 ns long at 0.7 V, -26.25 C with three points (its transition 11 % long,
-2.1 times the entry allowance). Each entry's run keeps that step, and every edge whose measured transition spans
-fewer than EDGE_STEPS of its steps is run again alone, in a window sized from its own measured delay and
-transition, at a LONE_STEP_MARGIN-th of a EDGE_STEPS-th of that transition; until it spans them.
+speed, and its window comes from a prediction that can be fifteen times too long for a light load; `.meas` reads
+a crossing between the run's time points, and a slow edge drifts over many long steps. So each run first goes at
+a coarse step (a 1000th of its window) to find each edge, then every edge timed at a step above what it allows
+(edge_step: a tenth of its transition, a hundredth of its |delay| + transition) is run again alone, in a window
+sized from its own measured delay and transition, at that step; until it is timed finely enough.
 """
 from __future__ import annotations
 
@@ -49,14 +49,18 @@ RUNS_PER_WORKER = 16
 # grows with the circuit even where its extra arcs do not switch, 1.15-1.39 times per arc at 5 arcs and 1.9-2.9
 # at 20 against a deck of one (tran CPU time, 0.5 and 1.8 V), while each deck costs a model load per worker.
 ARCS_PER_DECK = 4
-# Each entry's run: a step of a 4000th of its window, as before decks were split. A coarser one was cheaper but
-# left slow edges in long windows drifting: inv_1's rise at 0.7 V, -26.25 C (fastest input, lightest load) read
-# 2.9 % early at a 1000th, 0.4 % at a 4000th; holding every |delay| + transition to a hundred steps fixed that and
-# cost 1.3 times the CPU of one deck of every arc (GAPS.md G7, G9).
-FIRST_POINTS_PER_WINDOW = 4000
-# Steps per measured transition that every timed edge gets: inv_1's fall there, 1.52 ns, read 11 % long at 1.1
-# steps per transition, 1.3 % at 4.3, 0.1 % at 17.
+# The first runs find where each edge lies and how long it takes, and time those it can: a step of a 1000th of the
+# window (at a 300th every edge of the default sample ran again alone: 10,543 CPU s of arc runs, against 6,650 for
+# the whole characterise with one deck at a 4000th).
+FIRST_POINTS_PER_WINDOW = 1000
+# Steps every timed edge gets, against runs at a step ten times finer than the one decks had before they were
+# split (benchmarks/deck_layout.py): per measured transition (a shorter one reads long between time points: inv_1's
+# fall at 0.7 V, -26.25 C, fastest input and lightest load, 1.52 ns, read 11 % long at 1.1 steps per transition,
+# 1.3 % at 4.3, 0.1 % at 17), and per measured |delay| + transition (a slow edge in a long window drifts: inv_1's
+# rise there read 2.9 % early at 32 steps, 0.4 % at 130; ten, and forty, steps per transition left it 0.57 and
+# 0.53 of the entry allowance off, a hundred per |delay| + transition 0.095).
 EDGE_STEPS = 10
+DELAY_STEPS = 100
 # A lone edge's run takes a fifth more steps than the check asks: its edge, read again at the finer step, may come
 # out somewhat shorter than the coarse run's.
 LONE_STEP_MARGIN = 1.2
@@ -223,9 +227,9 @@ def edge_point(specs: list[ArcSpec], condition: Condition, entry: int, window: E
     return _entry_point(specs, condition, entry, window.params(condition.vdd), window.analysis, measures)
 
 
-def edge_step(transition: float) -> float:
-    """The largest step an edge of this transition may be timed with."""
-    return abs(transition) / EDGE_STEPS
+def edge_step(delay: float, transition: float) -> float:
+    """The largest step an edge of this |delay| and transition may be timed with."""
+    return min(abs(transition) / EDGE_STEPS, (abs(delay) + abs(transition)) / DELAY_STEPS)
 
 
 def lone_edge_window(specs: list[ArcSpec], row: dict[str, float], ramp: float, rising: bool) -> EdgeWindow:
@@ -233,13 +237,13 @@ def lone_edge_window(specs: list[ArcSpec], row: dict[str, float], ramp: float, r
     the slowest arc's |delay| + transition, at LONE_STEP_MARGIN times the steps the most demanding arc needs."""
     measured = [tuple(row[m] for m in s.edge_measures(rising)) for s in specs]
     need = max(abs(delay) + abs(transition) for delay, transition in measured)
-    step = min(edge_step(transition) for _, transition in measured) / LONE_STEP_MARGIN
+    step = min(edge_step(delay, transition) for delay, transition in measured) / LONE_STEP_MARGIN
     return edge_window(rising, ramp, ramp + EDGE_SETTLE_MULTIPLE * need, step)
 
 
 def coarse(specs: list[ArcSpec], row: dict[str, float], window: Window | EdgeWindow, rising: bool) -> bool:
-    """Some arc's edge, as measured, was timed at a step larger than its transition allows (edge_step)."""
-    return any(window.step > edge_step(row[s.edge_measures(rising)[1]]) for s in specs)
+    """Some arc's edge, as measured, was timed at a step larger than edge_step allows."""
+    return any(window.step > edge_step(*(row[m] for m in s.edge_measures(rising))) for s in specs)
 
 
 @dataclass(frozen=True)
@@ -268,8 +272,8 @@ def check_timed(spec: ArcSpec, entry: TableEntry, timed: dict[bool, Window | Edg
             )
         if coarse([spec], row, window, rising):
             raise SimulationError(
-                f"{where}, {edge}: transition {transition:.3g} s, timed at a step of {window.step:.3g} s, above the "
-                f"{edge_step(transition):.3g} s it allows, after {EDGE_RETRIES} finer runs"
+                f"{where}, {edge}: delay {delay:.3g} s and transition {transition:.3g} s, timed at a step of "
+                f"{window.step:.3g} s, above the {edge_step(delay, transition):.3g} s they allow, after {EDGE_RETRIES} finer runs"
             )
 
 

@@ -10,3 +10,4 @@ No release while a row holds.
 | G3 | three-region 1/g fits with IC 0.1 / 10 boundaries, each form giving a delay throughout its region | mean 10 %, worst 25 % per region and arc edge; positive 1/g | default sample: weak 0.9-3.3 % mean (worst 7.6 %); strong 1.6-35 % mean, within the bound on 5 of 10 arc edges since the strong form takes the alpha-power law's threshold (over it: nand2_1 fall 10 %/37 %, through two stacked pull-downs; buf_1 fall 24 %/94 %, clkbuf_8 rise 10 %/39 % and fall 34 %/85 %, two-stage cells whose every edge passes through both devices in turn); moderate 34-52 % mean, worst 78-98 %. No placement of the boundaries can meet it: each form fitted at one temperature alone, at the best split of the training supplies, still errs 42-48 % at -40 C on every edge through the hvt pull-up (12-13 % on those through the pull-down alone), 24-41 % at -12.5 C. CI sample: also a moderate 1/g at or below zero between its training nodes, on 8 arc edges at -40 or 25 C, 0.415-0.615 V (none in the default sample) | tests/test_figures.py test_unified_logical_effort_fits_each_arc_region_by_region; reports/regions.md section 3 |
 | G7 | runs that scale (issue 14): the default build's arc runs at most half the CPU time of one deck of every arc at a step of a 4000th of its window | new / old CPU per table entry at most 0.5 | a deck per cell, each edge at a step it allows: 0.94 on the sample's 5 arcs at 7 points (benchmarks/deck_layout.py, reports/deck-layout.md); the default build's arc runs took 5,958 CPU s for the 75,060 not already cached from an earlier run of the same decks (31,871), about 8,400 at that rate for all 106,931, against 6,650 CPU s for the whole characterise with one deck (11,100 runs, 26d34f1). Per entry the cost no longer grows with the arcs: the mission's 75 sensitising states cost 2.18 CPU s an entry in one deck and a small fraction of it a deck per cell (reports/deck-layout.md). On 5 arcs the split buys little (5 separate decks at the old step: 1.09x one deck of them), and the step the old layout used left fast edges 2.1x the entry allowance off a ten-times-finer step; timing every edge within 0.1 of the allowance of that finer step takes a first run of each entry and lone runs for 70 % of the edges (94 % of clkbuf_8's), each paying ngspice's reset (10 ms for inv_1, 23 ms for clkbuf_8: it expands every transistor's model bins again). Next: vary a run's ramps and loads by `alter`, without reset | tests/test_runs.py test_arc_runs_cost_at_most_half_of_one_deck |
 | G8 | the CI sample within 45 minutes on 2 cores on a clean clone (issue 14), leaving room for the next cells | 45 minutes | see reports/regions.md section 9 (`taskset -c 0,1 bash .ci/run` on a clean clone); the arc runs are no cheaper on these four cells (G7) | tests/test_runs.py test_ci_within_45_minutes_on_two_cores |
+| G9 | steps sized to each edge (issue 14): every written delay and transition within 0.1 of its entry allowance of a run at a step ten times finer | 0.1 of the allowance | PENDING | tests/test_runs.py test_every_entry_within_a_tenth_of_its_allowance_of_a_ten_times_finer_step; tests/test_steps.py |

@@ -15,9 +15,9 @@ On a fresh machine of this project's kind (see below), two commands:
 
 `make lib` creates `.venv`, installs the project with every Python package pinned (`constraints.txt`),
 checks the tools (`hilo-corner tools`: each missing one is named with what to install, before any work),
-characterises the default sample (`config/spine.toml`: 18 supplies x 8 temperatures, about 107,000 runs: a
-first run of each cell's table entry, then each edge alone at the step it needs; about 25 minutes on 6 cores of
-this machine kind) and writes every model under `build/`. `make test` does the same if needed and runs the
+characterises the default sample (`config/spine.toml`: 18 supplies x 8 temperatures, a run per cell and
+table entry and again for each edge too fast for its step: DEFAULT_RUNS runs, DEFAULT_MINUTES minutes on 6 cores of this
+machine kind) and writes every model under `build/`. `make test` does the same if needed and runs the
 pytest suite. The CI check (`.ci/run`) first installs missing system packages with `.ci/install-system`,
 then runs `make test SAMPLE=config/ci.toml BUILD=build-ci` (a smaller grid that still reaches the three
 regions and every check, sized for 2 cores within the hour) and afterwards prints `GAPS.md`.
@@ -130,14 +130,16 @@ the target and renamed into place, so nothing is left half-written.
   and a deck that fails is named after the others have run, so their runs stay cached. Few decks run one
   after another on every worker; from four per worker on, each deck gets one worker and the costliest start
   first, so the models (5-9 s) load once per worker and deck.
-- **Steps sized to each measured edge** (`measure/arcs.py`): each entry's first run (both input edges) goes at a
-  step of a 1000th of its window, to find each edge and time those it can; then every edge timed at a step above a tenth of its
-  measured transition or a hundredth of its |delay| + transition runs again alone, in a window of its ramp and
-  three times its measured |delay| + transition, at that step (and again, at most twice, until it holds). The
-  old single step, a 4000th of a window sized by prediction, left a 1.5 ns fall at 0.7 V, -26.25 C with three
-  time points (transition 11 % long, 2.1x the entry allowance) and a slow edge in a fifteen-times-too-long
-  window 2.9 % early; the rule above keeps every entry of 5 arcs x 7 points x 5 entries within 0.1 of the
-  allowance of runs at a step ten times finer than the old one (`benchmarks/deck_layout.py --reference`).
+- **Steps sized to each measured edge** (`measure/arcs.py`): each entry's run (both input edges) goes at a step
+  of a 1000th of its window, to find each edge and to time those it can; every edge timed at a step above a
+  tenth of its measured transition or a hundredth of its |delay| + transition runs again alone, in a window of
+  its ramp and three times its measured |delay| + transition, at such a step (and again, at most twice, until it
+  holds). The window is sized for the slower edge from a prediction, and `.meas` reads a crossing between time
+  points: at the old 4000th of the window a 1.5 ns fall at 0.7 V, -26.25 °C had three time points (its transition
+  11 % long, 2.1x the entry allowance of a run at a ten-times-finer step), and a slow edge in a
+  fifteen-times-too-long window drifted 2.9 % at a 1000th. With the rule above every entry of 5 arcs x 7 points x
+  5 entries stays within 0.1 of the allowance of that finer step (`benchmarks/deck_layout.py --reference`,
+  reports/deck-layout.md), at a cost on these four cells above the one deck's (GAPS.md G7).
 - **Tables: the model times a measured ratio, carried in log** (`fit/tables.py`). Each entry's ln(measured/D),
   D the arc edge's three-region logical-effort delay, is kept at every training node and joined by cubic
   splines in V and T; D itself enters between nodes through its node values (its region forms meet with steps
