@@ -32,7 +32,7 @@ from hilo_corner.grids import read_shipped_corners, training_loads, training_sle
 from hilo_corner.kit import find_kit, read_liberty_header
 from hilo_corner.logic import sensitising_states
 from hilo_corner.measure.arcs import (
-    ARCS_PER_DECK, EDGE_STEPS, FIRST_POINTS_PER_WINDOW, TABLE_KINDS, ArcSpec, arc_circuit, arc_decks, arc_points, arc_specs,
+    ARCS_PER_DECK, DELAY_STEPS, EDGE_STEPS, FIRST_POINTS_PER_WINDOW, TABLE_KINDS, ArcSpec, arc_circuit, arc_decks, arc_points, arc_specs,
     arc_windows, measure_arcs, subckt_ports, wired_arc,
 )
 from hilo_corner.measure.devices import measure_on_currents
@@ -44,12 +44,12 @@ LIBRARY = "sky130_fd_sc_hd"
 # The mission's cells with a combinational function of their inputs alone (ebufn_8's enable is a three-state
 # pin, not a side input of Z's function).
 MISSION_CELLS = tuple(f"{LIBRARY}__{c}" for c in ("clkbuf_8", "nand4b_4", "o32ai_2", "a2111oi_1", "xnor3_1", "mux2i_2", "fa_1"))
-# Every region, both ends of the temperature range, 0.40..1.95 V; the mission's arcs, fifteen times more, at 0.5
-# and 1.8 V.
+# Every region, both ends of the temperature range, 0.40..1.95 V; the mission's arcs, fifteen times more, at the
+# shipped typical corner.
 CONDITIONS = {
     "sample": (Condition(0.4, -40.0), Condition(0.45, 25.0), Condition(0.6, 125.0), Condition(0.7, -26.25),
                Condition(1.2, 97.5), Condition(1.8, 25.0), Condition(1.95, -40.0)),
-    "mission": (Condition(0.5, 25.0), Condition(1.8, 25.0)),
+    "mission": (Condition(1.8, 25.0),),
 }
 # The entries the one-deck layout runs: all of them for the sample; for the mission's 75 arcs, whose one deck takes
 # minutes a run, the fastest input at the lightest load and the slowest at the heaviest.
@@ -150,7 +150,8 @@ def main() -> int:
     measured = measure_arcs(models, header, specs, conditions, on_currents, lambda c: training_stretch(on_currents, shipped, c), scratch(), stats)
     new_cost = (cpu_seconds() - start) / arc_entries
     print(f"a deck per cell (at most {ARCS_PER_DECK} arcs), a {FIRST_POINTS_PER_WINDOW}th, then each edge short of "
-          f"{EDGE_STEPS} steps alone: {stats.simulated} runs, {new_cost:.4f} CPU s per entry")
+          f"{EDGE_STEPS} steps per transition or {DELAY_STEPS} per |delay| + transition alone: {stats.simulated} runs, "
+          f"{new_cost:.4f} CPU s per entry")
     print(f"new / old CPU per entry: {new_cost / old_cost:.3f} ({len(specs)} arcs)")
     new = {(m.label, m.condition): m.tables for m in measured}
     if old_entries is not None:

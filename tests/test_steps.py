@@ -28,6 +28,7 @@ ENTRIES = ((0, 0), (0, 7), (8, 0), (8, 7))  # fastest and slowest input, lightes
 REFERENCE_POINTS_PER_WINDOW = 40000  # ten times finer than the step the arcs ran at before decks were split
 MOVE_BOUND = 0.1  # of the entry allowance: what the issue asks of a change of step
 WORKERS = 2
+CHECKED_CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1")
 
 
 @pytest.fixture(scope="module")
@@ -96,9 +97,11 @@ def test_an_edge_timed_too_coarsely_is_run_alone_at_a_finer_step(setup):
 
 
 def test_written_entries_hold_against_a_ten_times_finer_step_in_every_region(setup):
-    """Every table of every arc of the sample's kit netlists at the fastest and slowest inputs, lightest and heaviest
-    loads, at one point per region: measure_arcs against the same decks at a fortieth-thousandth of their window."""
+    """Every table of inv_1 (whose fall had three time points at the old step) and of both arcs of nand2_1 at the
+    fastest and slowest inputs, lightest and heaviest loads, at one point per region: measure_arcs against the same
+    decks at a 40,000th of their window (benchmarks/deck_layout.py --reference runs every cell of the sample)."""
     kit, header, shipped, specs, settings, on_currents = setup
+    specs = [s for s in specs if s.cell in CHECKED_CELLS]
     models = kit.models("tt")
     stretch = lambda c: training_stretch(on_currents, shipped, c)  # noqa: E731
     measured = {(m.label, m.condition): m.tables for m in measure_arcs(models, header, specs, CONDITIONS, on_currents, stretch, settings, RunStats())}

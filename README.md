@@ -16,8 +16,8 @@ On a fresh machine of this project's kind (see below), two commands:
 `make lib` creates `.venv`, installs the project with every Python package pinned (`constraints.txt`),
 checks the tools (`hilo-corner tools`: each missing one is named with what to install, before any work),
 characterises the default sample (`config/spine.toml`: 18 supplies x 8 temperatures, a run per cell and
-table entry and again for each edge too fast for its step: DEFAULT_RUNS runs, DEFAULT_MINUTES minutes on 6 cores of this
-machine kind) and writes every model under `build/`. `make test` does the same if needed and runs the
+table entry and again for each edge too fast for its step: about 107,000 runs and 8,400 CPU seconds, some 25
+minutes on 6 cores of this machine kind, GAPS.md G7) and writes every model under `build/`. `make test` does the same if needed and runs the
 pytest suite. The CI check (`.ci/run`) first installs missing system packages with `.ci/install-system`,
 then runs `make test SAMPLE=config/ci.toml BUILD=build-ci` (a smaller grid that still reaches the three
 regions and every check, sized for 2 cores within the hour) and afterwards prints `GAPS.md`.
@@ -125,8 +125,9 @@ the target and renamed into place, so nothing is left half-written.
   subckt (a cell or its extracted layout, at most four sensitising states to a deck). When every arc of the
   sample shared one deck, each run carried every cell's devices and the step of the fastest edge in any of them:
   per arc, a deck of 5 arcs cost 1.15-1.39x a deck of one, 20 arcs 1.9-2.9x, 80 arcs 7-11x (tran CPU time at 1.8
-  and 0.5 V), and one of the mission's 75 sensitising states cost 2.18 CPU s per table entry against 0.12 for
-  today's sample of 5 arcs (`benchmarks/deck_layout.py`). A deck's window is sized for its own cell's loads,
+  and 0.5 V); one deck of the mission's 75 sensitising states cost 1.35 CPU s per table entry at 1.8 V, 25 °C,
+  a deck per cell 0.66 (model loads included), while on the sample's 5 arcs the two cost 0.16 and 0.17
+  (`benchmarks/deck_layout.py`, reports/deck-layout.md). A deck's window is sized for its own cell's loads,
   and a deck that fails is named after the others have run, so their runs stay cached. Few decks run one
   after another on every worker; from four per worker on, each deck gets one worker and the costliest start
   first, so the models (5-9 s) load once per worker and deck.

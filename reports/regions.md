@@ -253,4 +253,4 @@ Mission faults, planted in the model and written out at the corner where they ma
 | strong-inversion fit below its boundary | 0.48 V, 110 °C | sky130_fd_sc_hd__buf_1 A | 0.18 | 7395294.8 |
 
 ## 9. Runs and CI
-This build: 106931 simulations (154 (V, T) points × 9 × 8 table entries per arc, plus device sweeps), 0 run afresh; every arc run came from the cache, so no CPU figure. Runs are grouped one deck per cell (measure/arcs.py): each run first at a step of 1/1000 of its window, then every edge timed at a step above 1/10 of its transition or 1/100 of its |delay| + transition run again alone at such a step. CI characterises the smaller config/ci.toml: 15 supplies × 5 temperatures, every region and check; its arc runs: not given to this report (pass --ci-build); its wall time on 2 cores: not given to this report (pass --ci-minutes).
+This build: 106931 simulations (154 (V, T) points × 9 × 8 table entries per arc, plus device sweeps), 0 run afresh; every arc run came from the cache, so no CPU figure. Runs are grouped one deck per cell (measure/arcs.py): each run first at a step of 1/1000 of its window, then every edge timed at a step above 1/10 of its transition or 1/100 of its |delay| + transition run again alone at such a step. CI characterises the smaller config/ci.toml: 15 supplies × 5 temperatures, every region and check; its arc runs: 57597 arc runs in 4697 CPU s, 0.1587 CPU s per table entry over 29592; its wall time on 2 cores: 63 minutes in all (`taskset -c 0,1 bash .ci/run` on a clean clone, which prints it).
