@@ -80,11 +80,13 @@ def test_an_edge_timed_too_coarsely_is_run_alone_at_a_finer_step(setup):
     rising_bound = 7e-9 / DELAY_STEPS  # the rising outputs: 5 ns + 2 ns on both arcs
     assert coarse(nand, row, replace(window, step=rising_bound * 1.001), False)
     assert not coarse(nand, row, replace(window, step=rising_bound * 0.999), False)
-    lone = lone_edge_window(nand, row, 1e-9, True)
+    lone = lone_edge_window(nand, row, 1e-9, True, setup[1])
     assert lone.step == round_significant(strictest / LONE_STEP_MARGIN, ROUND_FLOOR)
     assert not coarse(nand, row, lone, True)
-    # its window holds the slowest arc's |delay| + transition (B: 50.4 ns) three times over after the ramp
-    assert lone.settle >= 1e-9 + 3 * 5.04e-8 and lone.settled(5e-8, 4e-10) and lone.settled(-1e-9, 1e-9)
+    # its window holds the ramp up to the trigger (half of it) and the slowest arc's |delay| + transition (B: 50.4
+    # ns) three times over after it, and no more
+    assert 0.5e-9 + 3 * 5.04e-8 <= lone.settle <= 1.01 * (0.5e-9 + 3 * 5.04e-8)
+    assert lone.settled(5e-8, 4e-10) and lone.settled(-1e-9, 1e-9)
     point = edge_point(nand, CONDITIONS[0], 9, lone)
     assert point.measures == tuple(m for s in nand for m in (f"cell_fall_{s.label}", f"fall_transition_{s.label}"))
     times = [0, point.params["t_edge1"], point.params["t_edge1"] + point.params["t_ramp1"], point.params["t_edge2"]]

@@ -49,10 +49,12 @@ RUNS_PER_WORKER = 16
 # grows with the circuit even where its extra arcs do not switch, 1.15-1.39 times per arc at 5 arcs and 1.9-2.9
 # at 20 against a deck of one (tran CPU time, 0.5 and 1.8 V), while each deck costs a model load per worker.
 ARCS_PER_DECK = 4
-# The first runs find where each edge lies and how long it takes, and time those it can: a step of a 1000th of the
-# window (at a 300th every edge of the default sample ran again alone: 10,543 CPU s of arc runs, against 6,650 for
-# the whole characterise with one deck at a 4000th).
-FIRST_POINTS_PER_WINDOW = 1000
+# The first runs find where each edge lies and how long it takes, and time those they can: a step of a 400th of the
+# window. Finer first runs time more edges themselves but cost more than the lone runs they save: one deck each of
+# clkbuf_8, nand2_1, inv_1 and buf_1 at five (V, T), all 72 entries (alter, lone windows up to the trigger plus
+# three |delay| + transition), took 189 CPU s with first runs at a 1000th, 161 at a 400th and 165 at a 250th,
+# every edge then within 0.1 of its allowance of the others; at a 400th nearly every edge runs again alone.
+FIRST_POINTS_PER_WINDOW = 400
 # Steps every timed edge gets, against runs at a step ten times finer than the one decks had before they were
 # split (benchmarks/deck_layout.py): per measured transition (a shorter one reads long between time points: inv_1's
 # fall at 0.7 V, -26.25 C, fastest input and lightest load, 1.52 ns, read 11 % long at 1.1 steps per transition,
@@ -64,7 +66,7 @@ DELAY_STEPS = 100
 # A lone edge's run takes a fifth more steps than the check asks: its edge, read again at the finer step, may come
 # out somewhat shorter than the coarse run's.
 LONE_STEP_MARGIN = 1.2
-# A lone edge's window: its ramp plus this many of its measured |delay| + transition (the settled check asks
+# A lone edge's window: from its trigger, this many of its measured |delay| + transition (the settled check asks
 # for two), and a finer re-run that still finds too few steps goes again, at most this often.
 EDGE_SETTLE_MULTIPLE = 3.0
 EDGE_RETRIES = 2
@@ -232,13 +234,23 @@ def edge_step(delay: float, transition: float) -> float:
     return min(abs(transition) / EDGE_STEPS, (abs(delay) + abs(transition)) / DELAY_STEPS)
 
 
-def lone_edge_window(specs: list[ArcSpec], row: dict[str, float], ramp: float, rising: bool) -> EdgeWindow:
-    """A window for one input edge from what an earlier run measured of it: its ramp and EDGE_SETTLE_MULTIPLE of
-    the slowest arc's |delay| + transition, at LONE_STEP_MARGIN times the steps the most demanding arc needs."""
+def input_swing_to_trigger(header: LibertyHeader, rising: bool) -> float:
+    """The fraction of its swing an input edge covers before it crosses the delay's trigger threshold."""
+    if rising:
+        return header.thresholds["input_threshold_pct_rise"] / 100
+    return 1 - header.thresholds["input_threshold_pct_fall"] / 100
+
+
+def lone_edge_window(specs: list[ArcSpec], row: dict[str, float], ramp: float, rising: bool, header: LibertyHeader) -> EdgeWindow:
+    """A window for one input edge from what an earlier run measured of it: its ramp up to the trigger threshold,
+    then EDGE_SETTLE_MULTIPLE of the slowest arc's |delay| + transition, at LONE_STEP_MARGIN times the steps the
+    most demanding arc needs. The run stops there, short of the end of a slow ramp: every step of it costs as
+    much as one of the edge (the slowest input at 1.8 V is 16.7 ns against a 0.15 ns clkbuf_8 edge, timed at
+    1.3 ps)."""
     measured = [tuple(row[m] for m in s.edge_measures(rising)) for s in specs]
     need = max(abs(delay) + abs(transition) for delay, transition in measured)
     step = min(edge_step(delay, transition) for delay, transition in measured) / LONE_STEP_MARGIN
-    return edge_window(rising, ramp, ramp + EDGE_SETTLE_MULTIPLE * need, step)
+    return edge_window(rising, ramp, input_swing_to_trigger(header, rising) * ramp + EDGE_SETTLE_MULTIPLE * need, step)
 
 
 def coarse(specs: list[ArcSpec], row: dict[str, float], window: Window | EdgeWindow, rising: bool) -> bool:
@@ -312,7 +324,7 @@ def measure_entries(
         fine = [(n, rising) for n in range(len(entries)) for rising in (True, False) if coarse(specs, rows[n], timed[n][rising], rising)]
         if not fine:
             break
-        lone = [lone_edge_window(specs, rows[n], timed[n][rising].ramp, rising) for n, rising in fine]
+        lone = [lone_edge_window(specs, rows[n], timed[n][rising].ramp, rising, header) for n, rising in fine]
         points = [edge_point(specs, entries[n].condition, entries[n].index, w) for (n, _), w in zip(fine, lone)]
         for (n, rising), window, point, row in zip(fine, lone, points, runs.run(points, stats, f"{phase}, edges at finer steps")):
             rows[n].update({m: row[m] for m in point.measures})

@@ -103,8 +103,9 @@ class EdgeWindow(_Timed):
 
     def params(self, vdd: float) -> dict[str, float]:
         if self.rising:
-            return {"v_start": 0.0, "t_ramp": self.ramp, "t_ramp1": self.ramp, "t_edge1": self.start, "t_edge2": 2 * self.stop,
-                    "t_stop": self.stop}
+            # the fall comes after both the end of the run and the end of its ramp, which the run may stop short of
+            return {"v_start": 0.0, "t_ramp": self.ramp, "t_ramp1": self.ramp, "t_edge1": self.start,
+                    "t_edge2": self.start + self.ramp + self.stop, "t_stop": self.stop}
         flat = self.start / 3  # PWL times must rise: the flat first edge takes the first two thirds before the fall
         return {"v_start": vdd, "t_ramp": self.ramp, "t_ramp1": flat, "t_edge1": flat, "t_edge2": self.start, "t_stop": self.stop}
 

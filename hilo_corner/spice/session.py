@@ -9,6 +9,7 @@ from concurrent.futures.process import BrokenProcessPool
 from multiprocessing import get_context
 from pathlib import Path
 
+from hilo_corner.spice.alter import NotAlterable, alterable, point_commands, without_measures
 from hilo_corner.spice.options import option_text
 
 LIBRARY = "libngspice.so.0"
@@ -16,10 +17,10 @@ THREADS_PER_RUN = 1
 MEASURE_LINE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)")
 # ngspice reports trouble on stderr in several wordings; any of them voids the run.
 FAILURE_MARKS = ("error", "failed", "aborted", "too small", "singular", "no convergence")
-# A .meas that finds no crossing reports "<its line> failed!": the simulation itself is sound. The run answers
-# without that measure; the runner names each missing one its circuit expects, and the verification bench
-# retries a window too short for the crossings it measures.
-MEASURE_FAILED = re.compile(r"^stderr\s*\.meas\b.*failed!\s*$", re.IGNORECASE)
+# A .meas (or a meas command) that finds no crossing reports "<its line> failed!", a meas command also "out of
+# interval": the simulation itself is sound. The run answers without that measure; the runner names each missing
+# one its circuit expects, and the verification bench retries a window too short for the crossings it measures.
+MEASURE_FAILED = re.compile(r"^(stderr\s*\.meas|stdout\s*meas)\b.*failed!\s*$", re.IGNORECASE)
 # ngspice 45 sums its steps in floating point and can arrive a few ulps short of a transient's final time, then
 # fail the vanishing last step ("Timestep too small; time = <the final time>, timestep = 1.7e-24"): 2 runs in
 # 8,000, with any integration method. The same run ending this fraction later finishes, its measures unmoved.
@@ -89,6 +90,8 @@ class NgspiceSession:
         self._callback = _PrintCallback(self._collect)  # keep a reference: ctypes does not
         self._lib = _open_library(LIBRARY, self._callback)
         self.loaded_deck: Path | None = None
+        # the deck whose point the loaded circuit now holds, where points are reached by alter (spice/alter.py)
+        self._current_text = ""
         # One thread per run: circuit setup calls omp_set_num_threads(num_threads), whose default of 2
         # overrides OMP_NUM_THREADS; with 1 the results were bit-identical at 0.79x the CPU time.
         self.command(f"set num_threads={THREADS_PER_RUN}")
@@ -112,7 +115,15 @@ class NgspiceSession:
         return _version(self.command("version -s"))
 
     def load(self, deck: Path) -> None:
-        lines = self.command(f"source {deck}")
+        """Load a circuit once. A deck written in numbers is loaded without its measures, which each run gives as
+        commands from its own deck; a deck of params, whole, for alterparam and reset."""
+        text = deck.read_text()
+        self._current_text = text if alterable(text) else ""
+        source = deck
+        if self._current_text:
+            source = deck.with_name(f"{deck.stem}-without-measures.sp")
+            source.write_text(without_measures(text))
+        lines = self.command(f"source {source}")
         self.loaded_deck = deck
         self._raise_on_failure(lines, deck, "loading")
 
@@ -120,21 +131,38 @@ class NgspiceSession:
         self, deck: Path, params: dict[str, float], temperature_c: float, analysis: str, options: dict[str, float | str]
     ) -> dict[str, float]:
         """Run one point of the loaded circuit; `deck` is the concrete deck written for this point."""
-        for name, value in params.items():
-            self.command(f"alterparam {name}={value!r}")
+        measures = self._reach(deck, params)
         lines = self._analyse(analysis, temperature_c, options)
         if _failed_at_end(lines, analysis):
             self.command("destroy all")
             lines = self._analyse(_nudged(analysis), temperature_c, options)
         try:
             self._raise_on_failure(lines, deck, analysis)
+            for measure in measures:
+                lines += self.command(measure)
             return self._measurements(lines, deck)
         finally:
             self.command("destroy all")  # each kept plot costs megabytes
 
+    def _reach(self, deck: Path, params: dict[str, float]) -> list[str]:
+        """Make the loaded circuit `deck`'s point; the measure commands its run then needs (none for a deck of
+        params, whose own .meas run with it)."""
+        if not self._current_text:
+            for name, value in params.items():
+                self.command(f"alterparam {name}={value!r}")
+            self.command("reset")  # reset restores the loaded deck's options and drops temp: _analyse sets both
+            return []
+        text = deck.read_text()
+        try:
+            alters, measures = point_commands(self._current_text, text)
+        except NotAlterable as error:
+            raise SimulationError(f"deck {deck} cannot be reached from the loaded {self.loaded_deck}: {error}") from None
+        for line in alters:
+            self.command(line)
+        self._current_text = text
+        return measures
+
     def _analyse(self, analysis: str, temperature_c: float, options: dict[str, float | str]) -> list[str]:
-        self.command("reset")
-        # reset restores the loaded deck's options and drops temp: set both after it
         self.command(f"option {option_text({**options, 'temp': temperature_c})}")
         return self.command(analysis)
 

@@ -101,7 +101,14 @@ the target and renamed into place, so nothing is left half-written.
 
 - **libngspice through plain ctypes**, not InSpice: the few calls we need (`ngSpice_Init`,
   `ngSpice_Command`, the print callback) are thin, and InSpice >= 1.6 does not import on Python 3.11.
-  One circuit is loaded per worker process and varied with `alterparam` + `reset` + `option temp`;
+  One circuit is loaded per worker process. Arc decks are written in numbers, and each point is reached from
+  the last by `alter` of the sources and loads that differ, `option` for temperature and solver options, and
+  its `.meas` lines run as `meas` commands after the analysis (`spice/alter.py`): ngspice's `reset`, which
+  `alterparam` needs, expands every transistor's model bins again, 10 ms a run for inv_1 and 23 ms for
+  clkbuf_8, and the altered runs measure what batch ngspice measures on each point's own deck, to every
+  printed digit (tests/test_alter.py). The verification bench and the whole-path deck are written the same way;
+  the device sweeps and the P/N ratio, whose transistor widths pick model bins, keep `.param` and go through
+  `alterparam` + `reset`;
   each worker sets `OMP_NUM_THREADS=1` and `OMP_WAIT_POLICY=passive` before loading the library
   (libngspice links OpenMP, whose spinning idle threads made eight workers eight times slower).
 - **Measurements are `.meas` statements**; a run or a `.meas` that fails raises an error naming the
@@ -117,7 +124,7 @@ the target and renamed into place, so nothing is left half-written.
 - **Solver options follow the supply** (`spice/options.py`): gmin 1e-15 always; abstol 1e-16 and chgtol 1e-20
   only below 0.7 V, where currents are leakage-sized (at 0.95 V, 80 °C they stopped a run with "timestep too
   small"); gear and trtol 1 everywhere, because one run holds edges 50-230x apart in speed at
-  0.4 V, -40 °C. They are applied after each `reset`, which restores the loaded deck's options.
+  0.4 V, -40 °C. They are set before each run (a `reset` restores the loaded deck's options).
 - **Windows from a predicted output time** (`measure/windows.py`): C·V/I of the inverter's devices from our
   on-current sweep, so a run at 0.4 V costs about what a 1.8 V run costs; every output edge is checked to end
   well inside its window.
@@ -132,10 +139,12 @@ the target and renamed into place, so nothing is left half-written.
   after another on every worker; from four per worker on, each deck gets one worker and the costliest start
   first, so the models (5-9 s) load once per worker and deck.
 - **Steps sized to each measured edge** (`measure/arcs.py`): each entry's run (both input edges) goes at a step
-  of a 1000th of its window, to find each edge and to time those it can; every edge timed at a step above a
+  of a 400th of its window, to find each edge and to time those it can; every edge timed at a step above a
   tenth of its measured transition or a hundredth of its |delay| + transition runs again alone, in a window of
-  its ramp and three times its measured |delay| + transition, at such a step (and again, at most twice, until it
-  holds). The window is sized for the slower edge from a prediction, and `.meas` reads a crossing between time
+  its ramp up to the trigger threshold and three times its measured |delay| + transition after it (the rest of
+  a slow ramp is not run: each of its steps costs as much as one of the edge), at such a step (and again, at
+  most twice, until it holds). First runs at a 1000th timed more edges themselves but cost more than the lone
+  runs they saved (189 CPU s against 161 for one deck each of the CI sample's four cells at five (V, T)). The window is sized for the slower edge from a prediction, and `.meas` reads a crossing between time
   points: at the old 4000th of the window a 1.5 ns fall at 0.7 V, -26.25 °C had three time points (its transition
   11 % long, 2.1x the entry allowance of a run at a ten-times-finer step), and a slow edge in a
   fifteen-times-too-long window drifted 2.9 % at a 1000th. With the rule above every entry of 5 arcs x 7 points x
