@@ -13,7 +13,7 @@ from hilo_corner.grids import read_shipped_corners, training_stretch
 from hilo_corner.kit import find_kit, read_liberty_header
 from hilo_corner.measure.arcs import (
     ARCS_PER_DECK, DECKS_PER_WORKER, DELAY_STEPS, EDGE_STEPS, LONE_STEP_MARGIN, TABLE_KINDS, arc_circuit, arc_decks, arc_points, arc_specs, arc_windows,
-    coarse, deck_schedule, edge_point, edge_step, lone_edge_window, measure_arcs,
+    TableEntry, anchor_entries, coarse, deck_schedule, edge_point, edge_step, lone_edge_window, measure_arcs, predicted_row, untimed,
 )
 from hilo_corner.measure.devices import measure_on_currents
 from hilo_corner.measure.windows import edge_window, round_significant
@@ -96,6 +96,42 @@ def test_an_edge_timed_too_coarsely_is_run_alone_at_a_finer_step(setup):
     times = [0, falling.params["t_edge1"], falling.params["t_edge1"] + falling.params["t_ramp1"], falling.params["t_edge2"], falling.params["t_stop"]]
     assert all(b > a for a, b in zip(times, times[1:])) and falling.params["v_start"] == CONDITIONS[0].vdd
     assert falling.measures == tuple(m for s in nand for m in (f"cell_rise_{s.label}", f"rise_transition_{s.label}"))
+
+
+def test_loads_between_the_lightest_and_heaviest_are_predicted_from_them_in_proportion_to_load(setup):
+    specs = [s for s in setup[3] if s.cell == "sky130_fd_sc_hd__nand2_1"]
+    loads = len(specs[0].loads)
+    cold, hot = Condition(0.5, -40.0), Condition(1.8, 25.0)
+    # every load of two input transitions at one (V, T); at the other, a row without its heaviest load
+    entries = [TableEntry(cold, i * loads + j) for i in (0, 3) for j in range(loads)]
+    entries += [TableEntry(hot, 2 * loads + j) for j in range(loads - 1)]
+    anchors = anchor_entries(entries, loads)
+    assert anchors == {**{j: (0, loads - 1) for j in range(1, loads - 1)}, **{loads + j: (loads, 2 * loads - 1) for j in range(1, loads - 1)}}
+    # unequal values, the heavier load's larger for one arc and smaller for the other (either order interpolates)
+    light = {f"{kind}_{s.label}": (1 + n) * 1e-10 * (1 + k) for n, s in enumerate(specs) for k, kind in enumerate(TABLE_KINDS)}
+    heavy = {name: value * (5 if "_a" in name[-2:] else 0.2) for name, value in light.items()}
+    for j in (1, loads - 2):
+        row = predicted_row(specs, light, heavy, j)
+        for spec in specs:
+            share = (spec.loads[j] - spec.loads[0]) / (spec.loads[-1] - spec.loads[0])
+            assert 0 < share < 1
+            for kind in TABLE_KINDS:
+                name = f"{kind}_{spec.label}"
+                assert row[name] == pytest.approx(light[name] + share * (heavy[name] - light[name]), rel=1e-12)
+                assert min(light[name], heavy[name]) < row[name] < max(light[name], heavy[name])
+    assert predicted_row(specs, light, heavy, 0) == pytest.approx(light) and predicted_row(specs, light, heavy, loads - 1) == pytest.approx(heavy)
+
+
+def test_an_edge_is_run_alone_until_timed_at_its_step_and_settled_in_its_window(setup):
+    spec = [s for s in setup[3] if s.cell == "sky130_fd_sc_hd__inv_1"][:1]
+    row = {f"cell_fall_{spec[0].label}": 2e-10, f"fall_transition_{spec[0].label}": 1e-10}
+    allowed = edge_step(2e-10, 1e-10)
+    window = edge_window(True, 1e-10, 1.2e-9, allowed * 0.999)  # settled: 0.3 ns within half of 1.2 ns
+    assert untimed(spec, row, None, True)  # predicted, never run
+    assert not untimed(spec, row, window, True)
+    assert untimed(spec, row, replace(window, step=allowed * 1.001), True)  # too coarse
+    assert untimed(spec, row, replace(window, stop=window.start + 0.59e-9), True)  # 0.3 ns over half of 0.59
+    assert not untimed(spec, row, replace(window, stop=window.start + 0.61e-9), True)
 
 
 def test_written_entries_hold_against_a_ten_times_finer_step_in_every_region(setup):

@@ -280,7 +280,7 @@ def check_timed(spec: ArcSpec, entry: TableEntry, timed: dict[bool, Window | Edg
         if not window.settled(delay, transition):
             raise SimulationError(
                 f"{where}, {edge}: delay {delay:.3g} s + transition {transition:.3g} s exceed half its "
-                f"{window.settle:.3g} s window after {WINDOW_RETRIES} longer runs"
+                f"{window.settle:.3g} s window after {WINDOW_RETRIES} longer runs of both edges and {EDGE_RETRIES} of it alone"
             )
         if coarse([spec], row, window, rising):
             raise SimulationError(
@@ -289,28 +289,65 @@ def check_timed(spec: ArcSpec, entry: TableEntry, timed: dict[bool, Window | Edg
             )
 
 
+def anchor_entries(entries: list[TableEntry], loads: int) -> dict[int, tuple[int, int]]:
+    """Entries whose edges are predicted rather than found by a first run, each with its two anchors: the entries of
+    the same (V, T) and input transition at the lightest and the heaviest load, where both are among `entries`."""
+    by_row: dict[tuple[Condition, int], dict[int, int]] = {}
+    for n, entry in enumerate(entries):
+        by_row.setdefault((entry.condition, entry.index // loads), {})[entry.index % loads] = n
+    anchors = {}
+    for row in by_row.values():
+        if 0 in row and loads - 1 in row:
+            anchors.update({n: (row[0], row[loads - 1]) for j, n in row.items() if j not in (0, loads - 1)})
+    return anchors
+
+
+def predicted_row(specs: list[ArcSpec], light: dict[str, float], heavy: dict[str, float], load_index: int) -> dict[str, float]:
+    """Each arc's delays and transitions at one load, in proportion to the load between the lightest and heaviest
+    (both grow about linearly with it: C·V/I), for sizing lone runs only; nothing predicted is written."""
+    row = {}
+    for spec in specs:
+        share = (spec.loads[load_index] - spec.loads[0]) / (spec.loads[-1] - spec.loads[0])
+        for kind in TABLE_KINDS:
+            name = f"{kind}_{spec.label}"
+            row[name] = light[name] + share * (heavy[name] - light[name])
+    return row
+
+
+def untimed(specs: list[ArcSpec], row: dict[str, float], window: Window | EdgeWindow | None, rising: bool) -> bool:
+    """An edge not yet timed by a run of its own, or timed at a step above edge_step, or not settled in its window."""
+    if window is None:
+        return True
+    return coarse(specs, row, window, rising) or not all(window.settled(*(row[m] for m in s.edge_measures(rising))) for s in specs)
+
+
 def measure_entries(
     runs: CircuitRuns, header: LibertyHeader, specs: list[ArcSpec], entries: list[TableEntry], on_currents: OnCurrents,
     stretch: Callable[[Condition], float], stats: RunStats, phase: str,
 ) -> list[dict[str, float]]:
-    """The measures of one deck's arcs at each entry: one run of both edges, again in a longer window where an
-    edge did not settle, then each edge timed at a step above edge_step alone at a finer one; every edge checked."""
+    """The measures of one deck's arcs at each entry. The lightest and heaviest loads of each (V, T) and input
+    transition get one run of both edges (again in a longer window where an edge did not settle); the loads
+    between are predicted from them (anchor_entries). Then every edge timed at a step above edge_step, and
+    every predicted one, runs alone in a window sized from what was measured or predicted, again where that run
+    proves its step too coarse or its window short; every edge checked."""
     count = len(specs[0].input_transitions) * len(specs[0].loads)
+    anchors = anchor_entries(entries, len(specs[0].loads))
+    first = [n for n in range(len(entries)) if n not in anchors]
 
     def windows_at(condition: Condition, multiple: float) -> list[Window]:
         return arc_windows(specs, condition, header, on_currents, stretch(condition), [multiple] * count)
 
-    per_condition = {c: windows_at(c, SETTLE_MULTIPLE) for c in dict.fromkeys(e.condition for e in entries)}
-    windows = [per_condition[e.condition][e.index] for e in entries]
+    per_condition = {c: windows_at(c, SETTLE_MULTIPLE) for c in dict.fromkeys(entries[n].condition for n in first)}
+    windows = {n: per_condition[entries[n].condition][entries[n].index] for n in first}
 
     def two_edge_runs(picked: list[int], label: str) -> list[dict[str, float]]:
         points = [two_edge_point(specs, entries[n].condition, entries[n].index, windows[n]) for n in picked]
         return runs.run(points, stats, label)
 
-    rows = [dict(row) for row in two_edge_runs(list(range(len(entries))), phase)]
+    rows: dict[int, dict[str, float]] = {n: dict(row) for n, row in zip(first, two_edge_runs(first, phase))}
     multiple = SETTLE_MULTIPLE
     for _ in range(WINDOW_RETRIES):
-        short = [n for n in range(len(entries)) if unsettled(specs, windows[n], rows[n])]
+        short = [n for n in first if unsettled(specs, windows[n], rows[n])]
         if not short:
             break
         multiple *= WINDOW_GROWTH
@@ -319,20 +356,23 @@ def measure_entries(
             windows[n] = longer[entries[n].condition][entries[n].index]
         for n, row in zip(short, two_edge_runs(short, f"{phase}, longer windows")):
             rows[n] = dict(row)
-    timed = [{rising: window for rising in (True, False)} for window in windows]
+    for n, (light, heavy) in anchors.items():
+        rows[n] = predicted_row(specs, rows[light], rows[heavy], entries[n].index % len(specs[0].loads))
+    timed = [{rising: windows.get(n) for rising in (True, False)} for n in range(len(entries))]
+    ramps = [input_ramp(specs[0].input_transitions[e.index // len(specs[0].loads)] * stretch(e.condition), header) for e in entries]
     for _ in range(EDGE_RETRIES + 1):
-        fine = [(n, rising) for n in range(len(entries)) for rising in (True, False) if coarse(specs, rows[n], timed[n][rising], rising)]
+        fine = [(n, rising) for n in range(len(entries)) for rising in (True, False) if untimed(specs, rows[n], timed[n][rising], rising)]
         if not fine:
             break
-        lone = [lone_edge_window(specs, rows[n], timed[n][rising].ramp, rising, header) for n, rising in fine]
+        lone = [lone_edge_window(specs, rows[n], ramps[n], rising, header) for n, rising in fine]
         points = [edge_point(specs, entries[n].condition, entries[n].index, w) for (n, _), w in zip(fine, lone)]
         for (n, rising), window, point, row in zip(fine, lone, points, runs.run(points, stats, f"{phase}, edges at finer steps")):
             rows[n].update({m: row[m] for m in point.measures})
             timed[n][rising] = window
-    for entry, windows_used, row in zip(entries, timed, rows):
+    for n, entry in enumerate(entries):
         for spec in specs:
-            check_timed(spec, entry, windows_used, row, f"{runs.circuit.template} of {spec.subckt}")
-    return rows
+            check_timed(spec, entry, timed[n], rows[n], f"{runs.circuit.template} of {spec.subckt}")
+    return [rows[n] for n in range(len(entries))]
 
 
 def subckt_devices(netlist: Path, subckt: str) -> int:
@@ -419,8 +459,10 @@ def _measure_deck(
         rows = flat[n * count : (n + 1) * count]
         for spec in specs:
             tables = {kind: np.array([r[f"{kind}_{spec.label}"] for r in rows]).reshape(shape) for kind in TABLE_KINDS}
-            charge_rise = CHARGE_METER * np.mean([abs(r[f"charge_rise_{spec.label}"]) for r in rows])
-            charge_fall = CHARGE_METER * np.mean([abs(r[f"charge_end_{spec.label}"] - r[f"charge_rise_{spec.label}"]) for r in rows])
+            # the charges of the entries that ran both edges (the lightest and heaviest loads, anchor_entries)
+            both = [r for r in rows if f"charge_rise_{spec.label}" in r]
+            charge_rise = CHARGE_METER * np.mean([abs(r[f"charge_rise_{spec.label}"]) for r in both])
+            charge_fall = CHARGE_METER * np.mean([abs(r[f"charge_end_{spec.label}"] - r[f"charge_rise_{spec.label}"]) for r in both])
             measurements.append(
                 ArcMeasurement(spec.label, condition, tables, charge_rise / condition.vdd, charge_fall / condition.vdd)
             )
