@@ -1,6 +1,7 @@
 """CPU seconds per characterised table entry: every arc in one deck at a step of a four-thousandth of the window
 (the layout before decks were split per cell) against the product's arc measurement (one deck per cell, coarse
-first runs, each edge short of steps run again alone), on the same arcs and (V, T) points, side by side in one run.
+first runs at the lightest and heaviest loads, the loads between predicted, each edge predicted or short of steps
+run alone), on the same arcs and (V, T) points, side by side in one run.
 
 An entry is one arc at one (V, T), one input transition and one load, its four tables (cell_rise, cell_fall,
 rise_transition, fall_transition) all measured. Each layout runs into an empty cache of its own; its CPU time is
@@ -149,8 +150,9 @@ def main() -> int:
     start, stats = cpu_seconds(), RunStats()
     measured = measure_arcs(models, header, specs, conditions, on_currents, lambda c: training_stretch(on_currents, shipped, c), scratch(), stats)
     new_cost = (cpu_seconds() - start) / arc_entries
-    print(f"a deck per cell (at most {ARCS_PER_DECK} arcs), a {FIRST_POINTS_PER_WINDOW}th, then each edge short of "
-          f"{EDGE_STEPS} steps per transition or {DELAY_STEPS} per |delay| + transition alone: {stats.simulated} runs, "
+    print(f"a deck per cell (at most {ARCS_PER_DECK} arcs), the lightest and heaviest loads at a {FIRST_POINTS_PER_WINDOW}th, "
+          f"the loads between predicted, then each edge predicted or short of {EDGE_STEPS} steps per transition or "
+          f"{DELAY_STEPS} per |delay| + transition alone: {stats.simulated} runs, "
           f"{new_cost:.4f} CPU s per entry")
     print(f"new / old CPU per entry: {new_cost / old_cost:.3f} ({len(specs)} arcs)")
     new = {(m.label, m.condition): m.tables for m in measured}

@@ -388,9 +388,10 @@ def _runs(build: Build, counts: dict, ci_sample: Sample, ci_minutes: float | Non
         "## 9. Runs and CI",
         f"This build: {counts['simulated'] + counts['cached']} simulations ({len(sample.all_conditions)} (V, T) points × "
         f"{slews} × {loads} table entries per arc, plus device sweeps), {counts['simulated']} run afresh; "
-        f"{_arc_cost(counts)}. Runs are grouped one deck per cell (measure/arcs.py): each run first at a step of "
-        f"1/{FIRST_POINTS_PER_WINDOW} of its window, then every edge timed at a step above 1/{EDGE_STEPS} of its transition or "
-        f"1/{DELAY_STEPS} of its |delay| + transition run again alone at such a step. CI characterises the smaller config/ci.toml: {len(ci_sample.training_vdd)} supplies × "
+        f"{_arc_cost(counts)}. Runs are grouped one deck per cell (measure/arcs.py): at each (V, T) and input transition "
+        f"the lightest and heaviest loads run both edges at a step of 1/{FIRST_POINTS_PER_WINDOW} of their window, the loads between are "
+        f"predicted from them, and every edge predicted or timed at a step above 1/{EDGE_STEPS} of its transition or "
+        f"1/{DELAY_STEPS} of its |delay| + transition runs alone at such a step. CI characterises the smaller config/ci.toml: {len(ci_sample.training_vdd)} supplies × "
         f"{len(ci_sample.training_temperature)} temperatures, every region and check; its arc runs: {ci_cost}; "
         f"its wall time on 2 cores: {timed}.",
     ]

@@ -9,10 +9,12 @@ divided between the workers, so the models load once per worker and deck.
 
 Steps are sized to each edge as measured. A run holds two edges of each arc, which can be 50-230 times apart in
 speed, and its window comes from a prediction that can be fifteen times too long for a light load; `.meas` reads
-a crossing between the run's time points, and a slow edge drifts over many long steps. So each run first goes at
-a coarse step (a 1000th of its window) to find each edge, then every edge timed at a step above what it allows
-(edge_step: a tenth of its transition, a hundredth of its |delay| + transition) is run again alone, in a window
-sized from its own measured delay and transition, at that step; until it is timed finely enough.
+a crossing between the run's time points, and a slow edge drifts over many long steps. So at each (V, T) and input
+transition the lightest and heaviest loads first run both edges at a coarse step (a 400th of the window) to find
+each edge, the loads between are predicted from them (anchor_entries), and every edge predicted or timed at a step
+above what it allows (edge_step: a tenth of its transition, a hundredth of its |delay| + transition) runs alone,
+in a window sized from its own measured or predicted delay and transition, at that step; until it is timed
+finely enough and settled in its window.
 """
 from __future__ import annotations
 

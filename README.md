@@ -138,12 +138,15 @@ the target and renamed into place, so nothing is left half-written.
   and a deck that fails is named after the others have run, so their runs stay cached. Few decks run one
   after another on every worker; from four per worker on, each deck gets one worker and the costliest start
   first, so the models (5-9 s) load once per worker and deck.
-- **Steps sized to each measured edge** (`measure/arcs.py`): each entry's run (both input edges) goes at a step
-  of a 400th of its window, to find each edge and to time those it can; every edge timed at a step above a
-  tenth of its measured transition or a hundredth of its |delay| + transition runs again alone, in a window of
+- **Steps sized to each measured edge** (`measure/arcs.py`): at each (V, T) and input transition the lightest
+  and heaviest loads run both input edges at a step of a 400th of their window, to find each edge and to time
+  those they can; each edge's delay and transition at the loads between are predicted from those two in
+  proportion to load. Every predicted edge, and every edge timed at a step above a tenth of its measured
+  transition or a hundredth of its |delay| + transition, runs alone, in a window of
   its ramp up to the trigger threshold and three times its measured |delay| + transition after it (the rest of
-  a slow ramp is not run: each of its steps costs as much as one of the edge), at such a step (and again, at
-  most twice, until it holds). First runs at a 1000th timed more edges themselves but cost more than the lone
+  a slow ramp is not run: each of its steps costs as much as one of the edge), at such a step (and again from
+  what it measured, at most twice, until its step and window hold). Pin capacitance is the mean input charge of
+  the entries that ran both edges. First runs at a 1000th timed more edges themselves but cost more than the lone
   runs they saved (189 CPU s against 161 for one deck each of the CI sample's four cells at five (V, T)). The window is sized for the slower edge from a prediction, and `.meas` reads a crossing between time
   points: at the old 4000th of the window a 1.5 ns fall at 0.7 V, -26.25 °C had three time points (its transition
   11 % long, 2.1x the entry allowance of a run at a ten-times-finer step), and a slow edge in a
