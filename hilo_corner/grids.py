@@ -158,6 +158,3 @@ def training_loads(shipped: tuple[ShippedCorner, ...], cell: str) -> tuple[float
     return tuple(float(x) for x in np.geomspace(min(every), max(every), TRAINING_LOADS))
 
 
-def training_entries(shipped: tuple[ShippedCorner, ...]) -> int:
-    """Arc runs per (V, T) point: one per training-grid entry."""
-    return len(training_slews(shipped)) * TRAINING_LOADS

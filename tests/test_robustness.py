@@ -23,14 +23,14 @@ from hilo_corner.spice.options import solver_options
 from hilo_corner.spice.runner import RunSettings, RunStats, run_points, worker_count
 from hilo_corner.spice.session import LibraryError, SimulationError, library_version
 from hilo_corner.tools import PROGRAMS
-from tiny import ROOT, characterise_tiny, cli, tiny_entries, tiny_runs, tiny_sample
+from tiny import ROOT, characterise_tiny, cli, tiny_first_pass, tiny_runs, tiny_sample
 
 TINY_SAMPLE = tiny_sample()
 PROCESS = TINY_SAMPLE.process
 # tiny.toml: a threshold and an on-current sweep per device temperature, and 56 entries at each (V, T) node
 # of its grid (every reference is a node).
 TINY_RUNS = tiny_runs()
-TINY_ARC_RUNS = tiny_entries(TINY_SAMPLE) - 2 * len(TINY_SAMPLE.device_temperatures)  # the first pass
+TINY_ARC_RUNS = tiny_first_pass(TINY_SAMPLE) - 2 * len(TINY_SAMPLE.device_temperatures)  # the first pass
 # A corner inside tiny's fitted range, for the writers.
 CORNER = TINY_SAMPLE.corners[0]
 SUMMARY = re.compile(r"simulations: (\d+) run, (\d+) from cache")
@@ -149,11 +149,12 @@ def test_progress_names_phases_counts_rate_and_time_left(concurrent):
         assert re.search(rf"^{phase}: {sweeps}/{sweeps} \(0 from cache, 0 failed\) in {DURATION}$", err, re.M), err
     arcs, deck = TINY_ARC_RUNS, re.escape(f"arcs, {TINY_SAMPLE.cells[0]} (deck 1 of 1)")
     assert re.search(rf"^{deck}: {arcs}/{arcs} \(0 from cache, 0 failed\) in {DURATION}$", err, re.M), err
-    live = re.findall(rf"^{deck}: (\d+)/{arcs} \(0 from cache, 0 failed\), [\d.]+ runs/s, about {DURATION} left$", err, re.M)
-    assert live and all(0 < int(done) < arcs for done in live), err
-    # then the edges its first runs timed too coarsely, alone, each phase counted to its end
+    # then the edges predicted or timed too coarsely by the first runs, alone, each phase counted to its end, with
+    # its rate and time left while it runs (the first pass of tiny is over within the first report)
     lone = re.findall(rf"^{deck}, edges at finer steps: (\d+)/(\d+) \(0 from cache, 0 failed\) in {DURATION}$", err, re.M)
     assert lone and all(done == total for done, total in lone), err
+    live = re.findall(rf"^{deck}(?:, edges at finer steps)?: (\d+)/(\d+) \(0 from cache, 0 failed\), [\d.]+ runs/s, about {DURATION} left$", err, re.M)
+    assert live and all(0 < int(done) < int(total) for done, total in live), err
     assert "hilo-corner: fitting: 1 cells, 1 arcs" in err
 
 

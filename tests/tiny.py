@@ -12,7 +12,7 @@ import sys
 from functools import cache
 from pathlib import Path
 
-from hilo_corner.grids import read_shipped_corners, training_entries
+from hilo_corner.grids import read_shipped_corners, training_slews
 from hilo_corner.kit import find_kit
 from hilo_corner.sample import Sample, load_sample
 
@@ -25,20 +25,22 @@ def tiny_sample() -> Sample:
     return load_sample(TINY)
 
 
-def tiny_entries(sample: Sample) -> int:
-    """A characterise's first pass: a threshold and an on-current sweep per device temperature, and one arc
-    run per training-grid entry at each (V, T) point."""
+def tiny_first_pass(sample: Sample) -> int:
+    """A characterise's first pass: a threshold and an on-current sweep per device temperature, and a run of both
+    edges at the lightest and at the heaviest training load of each input transition at each (V, T) point (the
+    loads between are predicted from them: measure/arcs.py anchor_entries)."""
     device_sweeps = 2 * len(sample.device_temperatures)  # each sweep's deck holds every device
     shipped = read_shipped_corners(find_kit(sample.kit), sample.library, sample.cells)
-    return device_sweeps + len(sample.all_conditions) * training_entries(shipped)
+    return device_sweeps + len(sample.all_conditions) * len(training_slews(shipped)) * 2
 
 
 @cache
 def tiny_runs() -> int:
-    """Every simulation of a characterise of tiny: its first pass, and again each run whose window proved short
-    (measure/arcs.py; which ones is fixed by the decks, so every characterise of tiny runs as many)."""
+    """Every simulation of a characterise of tiny: its first pass, again each run whose window proved short, and
+    each edge run alone (measure/arcs.py; which ones is fixed by the decks, so every characterise of tiny runs as
+    many)."""
     counts = json.loads((tiny_build() / "simulations.json").read_text())
-    assert counts["simulated"] + counts["cached"] > tiny_entries(tiny_sample())  # inv_1 alone: some windows short
+    assert counts["simulated"] + counts["cached"] > tiny_first_pass(tiny_sample())  # then lone edges
     return counts["simulated"] + counts["cached"]
 
 
