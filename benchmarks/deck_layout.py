@@ -158,7 +158,7 @@ def main() -> int:
     new = {(m.label, m.condition): m.tables for m in measured}
     if old_entries is not None:
         new = {key: {kind: np.array([[t[kind][i, j]] for i, j in old_entries]) for kind in TABLE_KINDS} for key, t in new.items()}
-    report_moves("new against old", new, old, conditions)
+    report_moves("new against old", new, old, conditions, old_entries)
     if args.reference:
         reference = {}
         for deck in arc_decks(specs):
@@ -167,11 +167,13 @@ def main() -> int:
                 reference.update(tables_of(deck, runs.run(points, RunStats(), "reference"), conditions, (len(REFERENCE_ENTRIES), 1)))
         for name, tables in (("old against reference", old), ("new against reference", new)):
             picked = {key: {kind: np.array([[t[kind][i, j]] for i, j in REFERENCE_ENTRIES]) for kind in TABLE_KINDS} for key, t in tables.items()}
-            report_moves(name, picked, reference, conditions)
+            report_moves(name, picked, reference, conditions, REFERENCE_ENTRIES)
     return 0
 
 
-def report_moves(name: str, tables, against, conditions) -> None:
+def report_moves(name: str, tables, against, conditions, positions=None) -> None:
+    """How far `tables` sit from `against`; the worst entry named by its (index_1, index_2) position in the grid,
+    `positions` giving it for tables of picked entries (one row each)."""
     scores = {
         (label, condition, kind, index): float(entry_score(value, against[(label, condition)][kind][index]))
         for (label, condition), kinds in tables.items() for kind, table in kinds.items() for index, value in np.ndenumerate(table)
@@ -179,6 +181,7 @@ def report_moves(name: str, tables, against, conditions) -> None:
     worst = max(scores, key=scores.get)
     values = np.array(list(scores.values()))
     label, condition, kind, index = worst
+    index = positions[index[0]] if positions else index
     print(f"{name}: {len(values)} entries, |difference| / allowance median {np.median(values):.4f}, over 0.1: "
           f"{(values > 0.1).sum()}, over 0.5: {(values > 0.5).sum()}, over 1: {(values > 1).sum()}; worst {scores[worst]:.3f} "
           f"at {label} {kind} {index}, {condition.vdd} V, {condition.temperature} C")

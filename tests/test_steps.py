@@ -56,7 +56,7 @@ def test_a_deck_per_cell_and_every_worker_busy(setup):
 
 
 def test_an_edge_step_is_bounded_by_its_transition_and_by_its_delay_and_transition():
-    # a transition short against its delay: a tenth of the transition binds
+    # a transition short against its delay: its EDGE_STEPS-th binds
     assert edge_step(1e-8, 1e-10) == pytest.approx(1e-10 / EDGE_STEPS)
     assert edge_step(-1e-8, -1e-10) == pytest.approx(1e-10 / EDGE_STEPS)  # negative delays (slow inputs) alike
     # a delay not many transitions long: a hundredth of |delay| + transition binds

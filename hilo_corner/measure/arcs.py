@@ -12,7 +12,7 @@ speed, and its window comes from a prediction that can be fifteen times too long
 a crossing between the run's time points, and a slow edge drifts over many long steps. So at each (V, T) and input
 transition the lightest and heaviest loads first run both edges at a coarse step (a 400th of the window) to find
 each edge, the loads between are predicted from them (anchor_entries), and every edge predicted or timed at a step
-above what it allows (edge_step: a tenth of its transition, a hundredth of its |delay| + transition) runs alone,
+above what it allows (edge_step: a fifteenth of its transition, a hundredth of its |delay| + transition) runs alone,
 in a window sized from its own measured or predicted delay and transition, at that step; until it is timed
 finely enough and settled in its window.
 """
@@ -62,8 +62,11 @@ FIRST_POINTS_PER_WINDOW = 400
 # fall at 0.7 V, -26.25 C, fastest input and lightest load, 1.52 ns, read 11 % long at 1.1 steps per transition,
 # 1.3 % at 4.3, 0.1 % at 17), and per measured |delay| + transition (a slow edge in a long window drifts: inv_1's
 # rise there read 2.9 % early at 32 steps, 0.4 % at 130; ten, and forty, steps per transition left it 0.57 and
-# 0.53 of the entry allowance off, a hundred per |delay| + transition 0.095).
-EDGE_STEPS = 10
+# 0.53 of the entry allowance off, a hundred per |delay| + transition 0.095). Fifteen per transition, not ten: a
+# delay-bound edge is timed at the transition's rule alone, and clkbuf_8's fall at 0.4 V, -40 C, slowest input and
+# heaviest load (309 ms delay, 24.8 ms transition) read its transition 0.115 of the allowance long at 10.5 steps
+# per transition, 0.083 at 12.6 and 0.041 at 15.8, against a run at a sixteenth of that step.
+EDGE_STEPS = 15
 DELAY_STEPS = 100
 # A lone edge's run takes a fifth more steps than the check asks: its edge, read again at the finer step, may come
 # out somewhat shorter than the coarse run's.

@@ -15,9 +15,10 @@ On a fresh machine of this project's kind (see below), two commands:
 
 `make lib` creates `.venv`, installs the project with every Python package pinned (`constraints.txt`),
 checks the tools (`hilo-corner tools`: each missing one is named with what to install, before any work),
-characterises the default sample (`config/spine.toml`: 18 supplies x 8 temperatures, a run per cell and
-table entry and again for each edge too fast for its step: about 107,000 runs and 8,400 CPU seconds, some 25
-minutes on 6 cores of this machine kind, GAPS.md G7) and writes every model under `build/`. `make test` does the same if needed and runs the
+characterises the default sample (`config/spine.toml`: 18 supplies x 8 temperatures; a run of both edges at
+the lightest and heaviest load of each input transition, then a run of each edge alone: 101,139 runs, 2,837
+CPU seconds of arc runs, and `make lib` whole in 16 min 37 s on 4 cores of this machine kind, 3,030 CPU seconds,
+at commit d8bb424) and writes every model under `build/`. `make test` does the same if needed and runs the
 pytest suite. The CI check (`.ci/run`) first installs missing system packages with `.ci/install-system`,
 then runs `make test SAMPLE=config/ci.toml BUILD=build-ci` (a smaller grid that still reaches the three
 regions and every check, sized for 2 cores within the hour) and afterwards prints `GAPS.md`.
@@ -141,7 +142,7 @@ the target and renamed into place, so nothing is left half-written.
 - **Steps sized to each measured edge** (`measure/arcs.py`): at each (V, T) and input transition the lightest
   and heaviest loads run both input edges at a step of a 400th of their window, to find each edge and to time
   those they can; each edge's delay and transition at the loads between are predicted from those two in
-  proportion to load. Every predicted edge, and every edge timed at a step above a tenth of its measured
+  proportion to load. Every predicted edge, and every edge timed at a step above a fifteenth of its measured
   transition or a hundredth of its |delay| + transition, runs alone, in a window of
   its ramp up to the trigger threshold and three times its measured |delay| + transition after it (the rest of
   a slow ramp is not run: each of its steps costs as much as one of the edge), at such a step (and again from
