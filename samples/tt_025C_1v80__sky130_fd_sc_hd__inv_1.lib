@@ -68,9 +68,9 @@ library ("hilo_sky130_fd_sc_hd__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.002056375;
-            rise_capacitance : 0.002056412;
-            fall_capacitance : 0.002056338;
+            capacitance : 0.002056395;
+            rise_capacitance : 0.002056465;
+            fall_capacitance : 0.002056325;
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -78,7 +78,7 @@ library ("hilo_sky130_fd_sc_hd__tt_025C_1v80") {
         pin ("Y") {
             direction : "output";
             function : "(!A)";
-            max_capacitance : 0.1401799;
+            max_capacitance : 0.1401662;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             power_down_function : "(!VPWR + VGND)";
@@ -89,46 +89,46 @@ library ("hilo_sky130_fd_sc_hd__tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-                    values ("0.0172377, 0.02428117, 0.04179023, 0.08641583, 0.2036931, 0.5160644, 1.350388", \
-                        "0.02332163, 0.0299284, 0.04723639, 0.09208465, 0.2097621, 0.5220454, 1.356303", \
-                        "0.03487989, 0.04330302, 0.06104458, 0.1056149, 0.2235191, 0.5362154, 1.370096", \
-                        "0.05414745, 0.06754982, 0.09091834, 0.1380237, 0.255576, 0.5685788, 1.402322", \
-                        "0.08555168, 0.107054, 0.1458826, 0.2079162, 0.3302224, 0.6427526, 1.476683", \
-                        "0.1403648, 0.1733419, 0.2350361, 0.3381534, 0.4983262, 0.8176544, 1.649712", \
-                        "0.2464117, 0.2938003, 0.3862207, 0.549083, 0.8105162, 1.221203, 2.066602");
+                    values ("0.01723905, 0.02428066, 0.04178141, 0.08634584, 0.2032982, 0.5158451, 1.350389", \
+                        "0.02332215, 0.02992773, 0.04723085, 0.09204912, 0.2094951, 0.5217226, 1.356111", \
+                        "0.03487941, 0.0433023, 0.06104139, 0.1056001, 0.2234041, 0.535789, 1.369846", \
+                        "0.05414659, 0.06754863, 0.09091567, 0.1380166, 0.2555372, 0.5681792, 1.401898", \
+                        "0.08555284, 0.1070529, 0.1458805, 0.2079125, 0.3302041, 0.6426529, 1.475782", \
+                        "0.1403731, 0.1733454, 0.2350408, 0.3381545, 0.498314, 0.8176035, 1.64941", \
+                        "0.2464268, 0.2938047, 0.3862241, 0.5490886, 0.8105176, 1.221173, 2.066472");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-                    values ("0.01027717, 0.01334652, 0.02087181, 0.04018851, 0.0911995, 0.2272383, 0.5912744", \
-                        "0.01390611, 0.01797355, 0.02583864, 0.04520334, 0.09634648, 0.2322554, 0.5960859", \
-                        "0.01840483, 0.02450433, 0.0357773, 0.05702121, 0.1080875, 0.2440204, 0.6072086", \
-                        "0.02074237, 0.03184335, 0.05019581, 0.07982201, 0.1353516, 0.2712995, 0.6334863", \
-                        "0.0200248, 0.03482996, 0.06453865, 0.1139647, 0.1899054, 0.3334593, 0.6958698", \
-                        "0.001245954, 0.02677248, 0.0728278, 0.1501484, 0.274372, 0.4669522, 0.8413732", \
-                        "-0.06511615, -0.02615783, 0.04532938, 0.1705632, 0.3730011, 0.6803091, 1.166849");
+                    values ("0.01027814, 0.01334803, 0.02087496, 0.04019572, 0.09126516, 0.2271896, 0.5911267", \
+                        "0.01390635, 0.01797414, 0.02583981, 0.04520592, 0.09637059, 0.2325139, 0.595672", \
+                        "0.01840553, 0.02450519, 0.03577768, 0.05702121, 0.1080901, 0.2442603, 0.6074837", \
+                        "0.02074356, 0.03184472, 0.05019654, 0.07982194, 0.1353517, 0.2713259, 0.6346049", \
+                        "0.0200266, 0.03483169, 0.06454025, 0.1139653, 0.1899059, 0.3334699, 0.6962289", \
+                        "0.001254907, 0.02677795, 0.07283047, 0.1501495, 0.2743765, 0.4669561, 0.8414861", \
+                        "-0.06509457, -0.02614165, 0.04533874, 0.1705706, 0.3730073, 0.680324, 1.166908");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-                    values ("0.01128902, 0.02006311, 0.04347002, 0.1059423, 0.2727412, 0.7181339, 1.907501", \
-                        "0.01204943, 0.02010855, 0.04346026, 0.1059419, 0.2727399, 0.7181417, 1.907509", \
-                        "0.01724325, 0.02432635, 0.04485775, 0.1059818, 0.272681, 0.7181396, 1.907516", \
-                        "0.02887264, 0.03721161, 0.05450071, 0.1092172, 0.2727303, 0.7179529, 1.907521", \
-                        "0.04781944, 0.0616415, 0.0857584, 0.1302052, 0.2773527, 0.7172399, 1.907285", \
-                        "0.07918113, 0.1018824, 0.1419863, 0.2058337, 0.325518, 0.7231781, 1.9034", \
-                        "0.13471, 0.1678415, 0.2323454, 0.3390185, 0.5020974, 0.8375296, 1.917921");
+                    values ("0.01128949, 0.02006368, 0.04347089, 0.1059463, 0.2727535, 0.7181687, 1.907534", \
+                        "0.01205013, 0.02010957, 0.04346184, 0.1059484, 0.2727513, 0.7181513, 1.907522", \
+                        "0.01724652, 0.02433164, 0.04486307, 0.1059888, 0.2726909, 0.7181532, 1.907535", \
+                        "0.02888133, 0.03722319, 0.05451372, 0.1092276, 0.2727427, 0.7179785, 1.907549", \
+                        "0.04783023, 0.06165307, 0.08577484, 0.1302278, 0.2773751, 0.7172786, 1.907323", \
+                        "0.079184, 0.1018833, 0.1419936, 0.2058599, 0.3255666, 0.7232388, 1.903486", \
+                        "0.1347041, 0.1678363, 0.2323488, 0.3390243, 0.5021457, 0.8376298, 1.918061");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-                    values ("0.004494746, 0.007999484, 0.01741992, 0.04258033, 0.1097611, 0.289193, 0.7683851", \
-                        "0.00686814, 0.009862248, 0.01796117, 0.04258544, 0.1097396, 0.2891822, 0.7683647", \
-                        "0.01158757, 0.01536462, 0.02328099, 0.04477409, 0.1098417, 0.2890555, 0.7683756", \
-                        "0.0201265, 0.02624633, 0.03715379, 0.05666531, 0.1143446, 0.2891199, 0.7680702", \
-                        "0.03557269, 0.04528856, 0.06248708, 0.09122262, 0.1403166, 0.2957084, 0.7668735", \
-                        "0.06417287, 0.07958919, 0.1068497, 0.151813, 0.2250678, 0.3555763, 0.7761034", \
-                        "0.119307, 0.1431783, 0.1864571, 0.2576897, 0.3713399, 0.5542286, 0.9175235");
+                    values ("0.004489096, 0.007996167, 0.01741681, 0.04257684, 0.1097558, 0.2891588, 0.7682039", \
+                        "0.00686324, 0.009859908, 0.01795793, 0.0425829, 0.1097374, 0.2891556, 0.7681914", \
+                        "0.0115838, 0.01536268, 0.02327894, 0.04477316, 0.109838, 0.2890281, 0.7681867", \
+                        "0.02012481, 0.02624438, 0.03715245, 0.05666558, 0.1143383, 0.2890881, 0.7678857", \
+                        "0.03556932, 0.04528571, 0.06248502, 0.09122093, 0.140312, 0.2956691, 0.7667148", \
+                        "0.06416086, 0.07958173, 0.1068456, 0.1518108, 0.2250531, 0.3555164, 0.7759197", \
+                        "0.1192908, 0.1431689, 0.1864505, 0.2576854, 0.3713255, 0.5541706, 0.9172701");
                 }
             }
         }

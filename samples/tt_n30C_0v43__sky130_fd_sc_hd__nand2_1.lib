@@ -68,18 +68,18 @@ library ("hilo_sky130_fd_sc_hd__tt_n30C_0v43") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.001390361;
-            rise_capacitance : 0.001390326;
-            fall_capacitance : 0.001390397;
+            capacitance : 0.001390437;
+            rise_capacitance : 0.001390321;
+            fall_capacitance : 0.001390554;
             max_transition : 2.27e+07;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.00130856;
-            rise_capacitance : 0.001308553;
-            fall_capacitance : 0.001308567;
+            capacitance : 0.00130865;
+            rise_capacitance : 0.001308549;
+            fall_capacitance : 0.001308751;
             max_transition : 2.27e+07;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -87,7 +87,7 @@ library ("hilo_sky130_fd_sc_hd__tt_n30C_0v43") {
         pin ("Y") {
             direction : "output";
             function : "(!A) | (!B)";
-            max_capacitance : 0.09113345;
+            max_capacitance : 0.09113433;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             power_down_function : "(!VPWR + VGND)";
@@ -98,46 +98,46 @@ library ("hilo_sky130_fd_sc_hd__tt_n30C_0v43") {
                 cell_rise ("del_1_7_7") {
                     index_1 ("45400, 127904.1, 360340.3, 1015176, 2860023, 8057456, 2.27e+07");
                     index_2 ("0.0005, 0.00119803, 0.00287056, 0.00687803, 0.0164802, 0.0394875, 0.0946145");
-                    values ("297457.7, 412012.1, 682533.9, 1325100, 2857313, 6521031, 1.529507e+07", \
-                        "351959.7, 466160.5, 736173.1, 1378313, 2911039, 6576509, 1.535209e+07", \
-                        "513839.8, 627558.2, 897058.7, 1538378, 3070249, 6735858, 1.5513e+07", \
-                        "979558.2, 1092033, 1360047, 2000021, 3530245, 7193749, 1.597012e+07", \
-                        "2289709, 2411630, 2678804, 3313947, 4840714, 8499891, 1.727003e+07", \
-                        "5441569, 5812174, 6334870, 7058052, 8558327, 1.220278e+07, 2.096382e+07", \
-                        "1.226991e+07, 1.341149e+07, 1.504466e+07, 1.696187e+07, 1.909399e+07, 2.27301e+07, 3.140579e+07");
+                    values ("297006.1, 411334.4, 682213.1, 1324877, 2856731, 6520406, 1.529462e+07", \
+                        "351705.1, 465559.8, 735240.2, 1377454, 2910456, 6575897, 1.535142e+07", \
+                        "513650.7, 627151.6, 896186.1, 1537272, 3069313, 6735225, 1.551262e+07", \
+                        "979344.6, 1091628, 1359279, 1998561, 3528693, 7193200, 1.597003e+07", \
+                        "2289680, 2411354, 2678168, 3312315, 4835882, 8492453, 1.726625e+07", \
+                        "5441650, 5812142, 6334079, 7056594, 8554975, 1.219214e+07, 2.094079e+07", \
+                        "1.227053e+07, 1.341212e+07, 1.504471e+07, 1.696091e+07, 1.909125e+07, 2.272338e+07, 3.138525e+07");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1 ("45400, 127904.1, 360340.3, 1015176, 2860023, 8057456, 2.27e+07");
                     index_2 ("0.0005, 0.00119803, 0.00287056, 0.00687803, 0.0164802, 0.0394875, 0.0946145");
-                    values ("36478.44, 39576.03, 46843.02, 64232.1, 105928.3, 205828.9, 445053.2", \
-                        "81726.9, 88235.53, 98456.01, 116653.8, 157752.1, 257481.7, 496875.6", \
-                        "180024.5, 196424.8, 221811.6, 256903, 306530.5, 404262.8, 642590.2", \
-                        "375285, 420559.7, 488535.5, 576793.2, 685175.4, 822029.2, 1058180", \
-                        "699275, 824722.8, 1013063, 1253213, 1531128, 1846261, 2221623", \
-                        "1002783, 1345224, 1863329, 2525484, 3283477, 4105269, 4998770", \
-                        "342499.1, 1219922, 2583126, 4375265, 6451291, 8692247, 1.105008e+07");
+                    values ("36517.43, 39616.32, 46879.66, 64249.91, 105915.7, 205760.1, 444946.1", \
+                        "81773.77, 88283.47, 98497.08, 116694.7, 157790.8, 257466.7, 496718.8", \
+                        "180089.4, 196473.8, 221905.2, 257023.3, 306652.9, 404311.9, 642313.1", \
+                        "375320.5, 420553.8, 488543.5, 576940.3, 685439, 822264.6, 1057983", \
+                        "699326.3, 824749.9, 1013078, 1253215, 1531325, 1847621, 2223470", \
+                        "1002895, 1345294, 1863377, 2525532, 3283467, 4105528, 5002371", \
+                        "342644.4, 1220041, 2583204, 4375307, 6451295, 8692177, 1.105131e+07");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1 ("45400, 127904.1, 360340.3, 1015176, 2860023, 8057456, 2.27e+07");
                     index_2 ("0.0005, 0.00119803, 0.00287056, 0.00687803, 0.0164802, 0.0394875, 0.0946145");
-                    values ("336499.9, 504609.7, 907401.5, 1872492, 4184895, 9725512, 2.300116e+07", \
-                        "336502.7, 504608, 907398.7, 1872492, 4184896, 9725528, 2.300118e+07", \
-                        "336500.9, 504611.5, 907401.1, 1872488, 4184894, 9725529, 2.300115e+07", \
-                        "337335.7, 504627, 907292.3, 1872503, 4184897, 9725511, 2.300117e+07", \
-                        "523712.1, 609673.4, 927897.9, 1860929, 4183610, 9725516, 2.300115e+07", \
-                        "1636762, 1606947, 1617487, 2058413, 4127722, 9704152, 2.300122e+07", \
-                        "4988690, 5017118, 4921575, 4683594, 5227242, 9559112, 2.290131e+07");
+                    values ("336457.7, 504563.3, 907340.6, 1872405, 4184743, 9725249, 2.300081e+07", \
+                        "336447, 504561.5, 907344.9, 1872407, 4184774, 9725319, 2.300084e+07", \
+                        "336432.8, 504551.5, 907328.4, 1872371, 4184735, 9725239, 2.30006e+07", \
+                        "337252.1, 504519.5, 907199.1, 1872377, 4184710, 9725266, 2.300082e+07", \
+                        "523887.7, 609866.3, 927969.6, 1860789, 4183338, 9725269, 2.300087e+07", \
+                        "1636815, 1607194, 1618124, 2059400, 4127638, 9703409, 2.300055e+07", \
+                        "4988730, 5016706, 4921580, 4684612, 5228345, 9559125, 2.289984e+07");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1 ("45400, 127904.1, 360340.3, 1015176, 2860023, 8057456, 2.27e+07");
                     index_2 ("0.0005, 0.00119803, 0.00287056, 0.00687803, 0.0164802, 0.0394875, 0.0946145");
-                    values ("9831.255, 13090, 22139.43, 45097.48, 100745.2, 234122.1, 553553", \
-                        "23109.9, 25207.03, 30064.59, 47472.24, 100172.6, 233879, 553595.9", \
-                        "62590.09, 66417.57, 72909.37, 81823.2, 113869.1, 232140.1, 552491.1", \
-                        "180438.1, 186926.6, 196092.4, 209717.7, 228325.2, 289184.4, 551263.4", \
-                        "527029.4, 539955.1, 555627.5, 572889.9, 597632.3, 638113.3, 760378.6", \
-                        "1511961, 1550674, 1589210, 1618449, 1645559, 1689761, 1781352", \
-                        "4105158, 4278097, 4456915, 4576246, 4633757, 4675160, 4751951");
+                    values ("9796.386, 13070.69, 22135.03, 45095.84, 100742.8, 234094.6, 553538.6", \
+                        "23043.47, 25144.54, 30004.07, 47437.92, 100178.9, 233862.5, 553542.1", \
+                        "62528.53, 66317.59, 72739.64, 81616.48, 113718.8, 232134.9, 552448.9", \
+                        "180440.5, 186898.5, 196097, 209483.6, 227927.1, 288888, 551058.3", \
+                        "527040.5, 539977.1, 555634.8, 572907.3, 597468.3, 637012.7, 757218.9", \
+                        "1512007, 1550692, 1589191, 1618504, 1645482, 1688523, 1777477", \
+                        "4105180, 4278075, 4456936, 4576257, 4633644, 4675101, 4750912");
                 }
             }
             timing () {
@@ -147,46 +147,46 @@ library ("hilo_sky130_fd_sc_hd__tt_n30C_0v43") {
                 cell_rise ("del_1_7_7") {
                     index_1 ("45400, 127904.1, 360340.3, 1015176, 2860023, 8057456, 2.27e+07");
                     index_2 ("0.0005, 0.00119803, 0.00287056, 0.00687803, 0.0164802, 0.0394875, 0.0946145");
-                    values ("372889.6, 490481.8, 767215.4, 1421931, 2979496, 6700292, 1.560829e+07", \
-                        "427000.7, 544559.2, 821385.5, 1476308, 3034533, 6756587, 1.566562e+07", \
-                        "588059.7, 705453.7, 982130.8, 1636815, 3194918, 6917454, 1.582759e+07", \
-                        "1053856, 1170211, 1445496, 2098904, 3655641, 7376658, 1.628647e+07", \
-                        "2384371, 2497604, 2768695, 3417166, 4969023, 8684864, 1.758841e+07", \
-                        "5829882, 6089297, 6498199, 7181038, 8698874, 1.23987e+07, 2.128884e+07", \
-                        "1.408713e+07, 1.475578e+07, 1.586308e+07, 1.738064e+07, 1.933452e+07, 2.295842e+07, 3.176701e+07");
+                    values ("372484.6, 489910.9, 767055.5, 1421902, 2979151, 6699877, 1.560795e+07", \
+                        "426784.7, 544031.9, 820578.7, 1475662, 3034258, 6756301, 1.566511e+07", \
+                        "587875.2, 705103.5, 981392.5, 1635943, 3194261, 6917076, 1.582748e+07", \
+                        "1053488, 1169740, 1444780, 2097611, 3654355, 7376456, 1.628673e+07", \
+                        "2384324, 2497221, 2767934, 3415525, 4964422, 8677820, 1.758489e+07", \
+                        "5829946, 6089250, 6497456, 7179478, 8695446, 1.238837e+07, 2.126623e+07", \
+                        "1.408832e+07, 1.475644e+07, 1.586317e+07, 1.737904e+07, 1.933118e+07, 2.295189e+07, 3.174667e+07");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1 ("45400, 127904.1, 360340.3, 1015176, 2860023, 8057456, 2.27e+07");
                     index_2 ("0.0005, 0.00119803, 0.00287056, 0.00687803, 0.0164802, 0.0394875, 0.0946145");
-                    values ("40480.27, 43522, 50766.32, 68123.23, 109705.1, 209301.8, 447783.6", \
-                        "94029.31, 99058.33, 107388.5, 125032.1, 166553, 266175.7, 504868", \
-                        "213448.7, 227580.8, 250585, 280797.6, 327591.4, 426109.6, 664665.5", \
-                        "458332.8, 499877.1, 564659.1, 650634, 751668.7, 880706.6, 1115577", \
-                        "877053.9, 1001930, 1193482, 1440843, 1725276, 2033652, 2389571", \
-                        "1243185, 1634998, 2215828, 2943263, 3761529, 4627440, 5523985", \
-                        "-130356.6, 1073876, 2866606, 5064514, 7462142, 9946996, 1.247385e+07");
+                    values ("40503.18, 43545.16, 50784.63, 68128.76, 109695.6, 209251.2, 447695.3", \
+                        "94067.49, 99102, 107440.6, 125084.2, 166575.7, 266086.6, 504580.7", \
+                        "213509, 227680.3, 250704.8, 280887.5, 327680.1, 426177.5, 664329.2", \
+                        "458337, 499865.3, 564667.4, 650827.7, 752063.2, 881079.5, 1115495", \
+                        "877034.8, 1001913, 1193499, 1440834, 1725555, 2034847, 2391780", \
+                        "1243279, 1635051, 2215873, 2943315, 3761638, 4628087, 5530009", \
+                        "-130299.7, 1073993, 2866671, 5064539, 7462181, 9947024, 1.2476e+07");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1 ("45400, 127904.1, 360340.3, 1015176, 2860023, 8057456, 2.27e+07");
                     index_2 ("0.0005, 0.00119803, 0.00287056, 0.00687803, 0.0164802, 0.0394875, 0.0946145");
-                    values ("395347.6, 569441.1, 983954.9, 1972608, 4336165, 9995750, 2.355631e+07", \
-                        "395349, 569439.8, 983954.8, 1972608, 4336161, 9995733, 2.355633e+07", \
-                        "395345.6, 569441.6, 983955.8, 1972610, 4336164, 9995728, 2.355631e+07", \
-                        "395327.6, 569437.4, 983939.4, 1972601, 4336176, 9995726, 2.355627e+07", \
-                        "491262.4, 620291.6, 991231.3, 1965751, 4336152, 9995727, 2.355629e+07", \
-                        "1291812, 1343550, 1479355, 2113563, 4291374, 9982746, 2.355631e+07", \
-                        "3638730, 3823725, 4018001, 4180737, 5140785, 9870562, 2.348069e+07");
+                    values ("395336.6, 569431.5, 983930.3, 1972574, 4336132, 9995638, 2.355597e+07", \
+                        "395336.6, 569425.4, 983926.2, 1972575, 4336108, 9995565, 2.355582e+07", \
+                        "395296.5, 569406.9, 983918.5, 1972555, 4336118, 9995690, 2.3556e+07", \
+                        "395271.9, 569364.6, 983867.7, 1972504, 4336107, 9995687, 2.355598e+07", \
+                        "491215.5, 620624.7, 991503.1, 1965676, 4335953, 9995626, 2.355593e+07", \
+                        "1291342, 1343598, 1480125, 2114338, 4291070, 9982231, 2.355609e+07", \
+                        "3638044, 3823238, 4017981, 4182469, 5144773, 9872086, 2.347909e+07");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1 ("45400, 127904.1, 360340.3, 1015176, 2860023, 8057456, 2.27e+07");
                     index_2 ("0.0005, 0.00119803, 0.00287056, 0.00687803, 0.0164802, 0.0394875, 0.0946145");
-                    values ("8450.945, 12379.02, 21940.25, 45114.92, 100775.7, 234126.4, 553554.6", \
-                        "16188.8, 18393.79, 25071.6, 45715, 100529.2, 234053.8, 553590", \
-                        "45456.06, 50616.13, 57374.82, 67842.1, 105627.4, 232065.2, 553231.1", \
-                        "138270.9, 148310.2, 160980.2, 175583.3, 194026.8, 260536.8, 546157.5", \
-                        "455962.6, 468446.7, 484489.3, 500242.8, 520202.7, 550152.9, 663360.9", \
-                        "1625554, 1597322, 1554886, 1516548, 1496881, 1499572, 1548707", \
-                        "5394204, 5330220, 5152750, 4850864, 4547551, 4352695, 4295085");
+                    values ("8446.099, 12377.07, 21939.62, 45111.85, 100771.8, 234094.8, 553541", \
+                        "16133.97, 18337.47, 25034.96, 45705.87, 100530.9, 234026.2, 553539.2", \
+                        "45417.92, 50536.44, 57199.96, 67698.37, 105594.3, 232029.2, 553184.2", \
+                        "138248.7, 148321.8, 160961.7, 175495.5, 193481.6, 259399.4, 546233.4", \
+                        "455982.5, 468457.3, 484492.6, 500217.1, 519785.2, 549255.6, 661637.8", \
+                        "1625737, 1597394, 1554960, 1516556, 1496952, 1499423, 1546484", \
+                        "5394127, 5330064, 5152830, 4850999, 4547620, 4352382, 4294046");
                 }
             }
         }

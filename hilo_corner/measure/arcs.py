@@ -54,8 +54,9 @@ ARCS_PER_DECK = 4
 # The first runs find where each edge lies and how long it takes, and time those they can: a step of a 400th of the
 # window. Finer first runs time more edges themselves but cost more than the lone runs they save: one deck each of
 # clkbuf_8, nand2_1, inv_1 and buf_1 at five (V, T), all 72 entries (alter, lone windows up to the trigger plus
-# three |delay| + transition), took 189 CPU s with first runs at a 1000th, 161 at a 400th and 165 at a 250th,
-# every edge then within 0.1 of its allowance of the others; at a 400th nearly every edge runs again alone.
+# three |delay| + transition; every load run first, ten steps per transition), took 189 CPU s with first runs at
+# a 1000th, 161 at a 400th and 165 at a 250th, every edge then within 0.1 of its allowance of the others; at a
+# 400th nearly every edge runs again alone.
 FIRST_POINTS_PER_WINDOW = 400
 # Steps every timed edge gets, against runs at a step ten times finer than the one decks had before they were
 # split (benchmarks/deck_layout.py): per measured transition (a shorter one reads long between time points: inv_1's

@@ -16,9 +16,9 @@ On a fresh machine of this project's kind (see below), two commands:
 `make lib` creates `.venv`, installs the project with every Python package pinned (`constraints.txt`),
 checks the tools (`hilo-corner tools`: each missing one is named with what to install, before any work),
 characterises the default sample (`config/spine.toml`: 18 supplies x 8 temperatures; a run of both edges at
-the lightest and heaviest load of each input transition, then a run of each edge alone: 101,139 runs, 2,837
-CPU seconds of arc runs, and `make lib` whole in 16 min 37 s on 4 cores of this machine kind, 3,030 CPU seconds,
-at commit d8bb424) and writes every model under `build/`. `make test` does the same if needed and runs the
+the lightest and heaviest load of each input transition, then a run of each edge alone: 101,601 runs, 3,290
+CPU seconds of arc runs, and `make lib` whole in 17 min 49 s on 4 cores of this machine kind, 3,473 CPU seconds,
+at commit f8f3dd7 while benchmarks ran on other cores) and writes every model under `build/`. `make test` does the same if needed and runs the
 pytest suite. The CI check (`.ci/run`) first installs missing system packages with `.ci/install-system`,
 then runs `make test SAMPLE=config/ci.toml BUILD=build-ci` (a smaller grid that still reaches the three
 regions and every check, sized for 2 cores within the hour) and afterwards prints `GAPS.md`.
@@ -56,7 +56,9 @@ renamed into place, and make deletes a target whose recipe failed (`.DELETE_ON_E
 
 The charter's figures (every check's bound, the temperature range) are in `tests/cases/spec.toml`, each
 with a comment; `hilo_corner/charter.py` holds them in code and `tests/test_spec.py` keeps the two equal.
-The CI check must finish within 60 minutes on 2 cores, characterisation included; no test times it.
+The CI check must finish within 60 minutes on 2 cores, characterisation included; no test times it. A clean
+clone of f8f3dd7 took 40 min 34 s (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, while benchmarks ran on
+other cores): about 24 minutes to install and characterise, 18 min 26 s of tests.
 
 ## What is written (build/)
 
@@ -148,12 +150,15 @@ the target and renamed into place, so nothing is left half-written.
   a slow ramp is not run: each of its steps costs as much as one of the edge), at such a step (and again from
   what it measured, at most twice, until its step and window hold). Pin capacitance is the mean input charge of
   the entries that ran both edges. First runs at a 1000th timed more edges themselves but cost more than the lone
-  runs they saved (189 CPU s against 161 for one deck each of the CI sample's four cells at five (V, T)). The window is sized for the slower edge from a prediction, and `.meas` reads a crossing between time
-  points: at the old 4000th of the window a 1.5 ns fall at 0.7 V, -26.25 °C had three time points (its transition
-  11 % long, 2.1x the entry allowance of a run at a ten-times-finer step), and a slow edge in a
-  fifteen-times-too-long window drifted 2.9 % at a 1000th. With the rule above every entry of 5 arcs x 7 points x
-  5 entries stays within 0.1 of the allowance of that finer step (`benchmarks/deck_layout.py --reference`,
-  reports/deck-layout.md), at a cost on these four cells above the one deck's (GAPS.md G7).
+  runs they saved (189 CPU s against 161 for one deck each of the CI sample's four cells at five (V, T), every
+  load run first, ten steps per transition). The
+  window is sized for the slower edge from a prediction, and `.meas` reads a crossing between time points: at the
+  old 4000th of the window a 1.5 ns fall at 0.7 V, -26.25 °C had three time points (its transition 11 % long,
+  2.1x the entry allowance of a run at a ten-times-finer step), and a slow edge in a fifteen-times-too-long window
+  drifted 2.9 % at a 1000th. With the rule above every entry of 5 arcs x 7 points x 5 entries stays within 0.1
+  of the allowance of that finer step (worst 0.093; `benchmarks/deck_layout.py --reference`,
+  reports/deck-layout.md). Against one deck of every arc at a 4000th, the sample's arc runs cost 0.56-0.69 as
+  much per entry in the same run, the half the runs-that-scale issue asks is not reached (GAPS.md G7).
 - **Tables: the model times a measured ratio, carried in log** (`fit/tables.py`). Each entry's ln(measured/D),
   D the arc edge's three-region logical-effort delay, is kept at every training node and joined by cubic
   splines in V and T; D itself enters between nodes through its node values (its region forms meet with steps

@@ -1,46 +1,50 @@
 # Arc runs: one deck of every arc against a deck per cell
 
-CPU seconds per table entry (one arc at one (V, T), input transition and load, its four tables) of the arc runs, and how far each layout's entries sit from a step ten times finer, printed by benchmarks/deck_layout.py; then the written library's checked figures before (reports/regions.md at 26d34f1, one deck) and after (the default build of 1b3e7dd), printed by benchmarks/compare_reports.py. In the new layout's line, "each edge short of 10 steps" means an edge timed above a tenth of its transition or a hundredth of its |delay| + transition (measure/arcs.py edge_step); the sample run's label predates that wording.
+CPU seconds per table entry (one arc at one (V, T), input transition and load, its four tables) of the arc runs, and how far each layout's entries sit from a step ten times finer, printed by benchmarks/deck_layout.py; then the written library's checked figures before (reports/regions.md at 26d34f1, one deck) and after (reports/regions.md, the default build of f8f3dd7), printed by benchmarks/compare_reports.py. Positions are (index_1, index_2) of the training grid (9 x 8). CPU time is this process's and its workers', so the ratio of two layouts in one run is the figure: on this shared machine the same layout's CPU per entry moved by up to a third between runs (the one deck's 0.1196-0.1612 over five runs of 03eebbd-f8f3dd7).
 
 ## The sample's 5 arcs
 
 ```text
-`benchmarks/deck_layout.py --build /tmp/explore --arcs sample --jobs 4 --reference` at commit 1b3e7dd, sample config/spine.toml: 5 arcs in 4 decks, 7 (V, T) points.
-
-one deck of 5 arcs, step a 4000th of the window: 504 runs, 0.1579 CPU s per entry
-a deck per cell (at most 4 arcs), a 1000th, then each edge short of 10 steps alone: 4950 runs, 0.1698 CPU s per entry
-new / old CPU per entry: 1.075 (5 arcs)
-new against old: 10080 entries, |difference| / allowance median 0.0019, over 0.1: 344, over 0.5: 72, over 1: 15; worst 2.580 at inv_1_a fall_transition (1, 0), 0.7 V, -26.25 C
-old against reference: 700 entries, |difference| / allowance median 0.0020, over 0.1: 21, over 0.5: 6, over 1: 4; worst 2.147 at inv_1_a fall_transition (0, 0), 0.7 V, -26.25 C
-new against reference: 700 entries, |difference| / allowance median 0.0023, over 0.1: 0, over 0.5: 0, over 1: 0; worst 0.095 at nand2_1_a cell_rise (0, 0), 0.7 V, -26.25 C
+`benchmarks/deck_layout.py --build /work/wt/build-ci --arcs sample --jobs 2 --reference` at commit f8f3dd7, sample config/spine.toml: 5 arcs in 4 decks, 7 (V, T) points.
+sample: 5 arcs in 4 decks, 7 (V, T) points x 72 entries on 2 workers
+one deck of 5 arcs, step a 4000th of the window: 504 runs, 0.1587 CPU s per entry
+a deck per cell (at most 4 arcs), the lightest and heaviest loads at a 400th, the loads between predicted, then each edge predicted or short of 15 steps per transition or 100 per |delay| + transition alone: 4646 runs, 0.0982 CPU s per entry
+new / old CPU per entry: 0.619 (5 arcs)
+new against old: 10080 entries, |difference| / allowance median 0.0018, over 0.1: 331, over 0.5: 70, over 1: 16; worst 2.580 at inv_1_a fall_transition (1, 0), 0.7 V, -26.25 C
+old against reference: 700 entries, |difference| / allowance median 0.0021, over 0.1: 21, over 0.5: 6, over 1: 4; worst 2.147 at inv_1_a fall_transition (0, 0), 0.7 V, -26.25 C
+new against reference: 700 entries, |difference| / allowance median 0.0021, over 0.1: 0, over 0.5: 0, over 1: 0; worst 0.093 at nand2_1_a cell_rise (0, 0), 0.7 V, -26.25 C
 ```
+
+The run above had the CI's tests on two other cores and a report on four. Other runs of the same benchmark this session, each its own ratio: 0.632 at d8bb424 and 0.562 at c8e22ec (both ten steps per transition; at c8e22ec the CI alone on two other cores), 0.688 at f8f3dd7 (a default build and the CI on six other cores); at 1b3e7dd, before the runs reached their points by alter and the loads between the lightest and heaviest were predicted, 1.075.
 
 ## The mission's 75 sensitising states (kit netlists, not yet characterised)
 
 ```text
-`benchmarks/deck_layout.py --build /tmp/explore --arcs mission --jobs 6` at commit 1b3e7dd with uncommitted changes, sample config/spine.toml: 75 arcs in 21 decks, 1 (V, T) points.
-
-one deck of 75 arcs, step a 4000th of the window: 2 runs, 1.3482 CPU s per entry
-a deck per cell (at most 4 arcs), a 1000th, then each edge short of 10 steps per transition or 100 per |delay| + transition alone: 3937 runs, 0.6562 CPU s per entry
-new / old CPU per entry: 0.487 (75 arcs)
-new against old: 600 entries, |difference| / allowance median 0.0039, over 0.1: 34, over 0.5: 22, over 1: 9; worst 2.817 at o32ai_2_y_b2_3 rise_transition (0, 0), 1.8 V, 25.0 C
+`benchmarks/deck_layout.py --build /work/wt/build-ci --arcs mission --jobs 4` at commit f8f3dd7, sample config/spine.toml: 75 arcs in 21 decks, 1 (V, T) points.
+mission: 75 arcs in 21 decks, 1 (V, T) points x 72 entries on 4 workers
+one deck of 75 arcs, step a 4000th of the window: 2 runs, 1.4014 CPU s per entry
+a deck per cell (at most 4 arcs), the lightest and heaviest loads at a 400th, the loads between predicted, then each edge predicted or short of 15 steps per transition or 100 per |delay| + transition alone: 3529 runs, 0.3126 CPU s per entry
+new / old CPU per entry: 0.223 (75 arcs)
+new against old: 600 entries, |difference| / allowance median 0.0042, over 0.1: 55, over 0.5: 40, over 1: 22; worst 3.189 at a2111oi_1_y_a1_0 cell_rise (0, 0), 1.8 V, 25.0 C
 ```
+
+At 1b3e7dd: 0.6562 CPU s per entry a deck per cell against 1.3482 one deck (0.487).
 
 ## The written library's checks, before and after
 
-Before: reports/regions.md at 26d34f1; after: reports/regions.md (default build of 1b3e7dd).
+Before: reports/regions.md at 26d34f1; after: reports/regions.md (default build of f8f3dd7).
 
 (d) Unseen points, every written entry against the bench:
 
 | point | failing before | failing after | worst ratio before | worst ratio after | worst pin capacitance error before / after |
 |---|---|---|---|---|---|
-| 0.43 V, -30 °C | 2 | 2 | 197.82 | 197.73 | 0.00% / 0.01% |
-| 0.465 V, -5 °C | 0 | 0 | 0.74 | 0.77 | 0.04% / 0.04% |
-| 0.48 V, 110 °C | 0 | 0 | 0.76 | 0.77 | 0.19% / 0.03% |
-| 0.75 V, 30 °C | 0 | 0 | 0.69 | 0.69 | 0.25% / 0.13% |
-| 0.95 V, 80 °C | 0 | 0 | 0.58 | 0.58 | 0.27% / 0.02% |
-| 1.28 V, -27 °C | 0 | 0 | 0.97 | 0.99 | 0.16% / 0.00% |
-| 1.6 V, 55 °C | 0 | 0 | 0.84 | 0.84 | 0.06% / 0.08% |
+| 0.43 V, -30 °C | 2 | 2 | 197.82 | 197.74 | 0.00% / 0.02% |
+| 0.465 V, -5 °C | 0 | 0 | 0.74 | 0.77 | 0.04% / 0.03% |
+| 0.48 V, 110 °C | 0 | 0 | 0.76 | 0.77 | 0.19% / 0.18% |
+| 0.75 V, 30 °C | 0 | 0 | 0.69 | 0.69 | 0.25% / 0.10% |
+| 0.95 V, 80 °C | 0 | 0 | 0.58 | 0.59 | 0.27% / 0.17% |
+| 1.28 V, -27 °C | 0 | 0 | 0.97 | 0.99 | 0.16% / 0.10% |
+| 1.6 V, 55 °C | 0 | 0 | 0.84 | 0.84 | 0.06% / 0.01% |
 
 (e) Whole path, OpenSTA against ngspice:
 
@@ -50,8 +54,8 @@ Before: reports/regions.md at 26d34f1; after: reports/regions.md (default build 
 | tt_n30C_0v43 | -0.2% | -0.3% | -3.1% | -3.1% |
 | tt_n05C_0v47 | -2.0% | -2.1% | -4.6% | -4.7% |
 | tt_110C_0v48 | -5.5% | -5.5% | -1.0% | -1.1% |
-| tt_030C_0v75 | -3.5% | -3.7% | -4.5% | -4.5% |
-| tt_080C_0v95 | -3.3% | -3.4% | -4.9% | -4.9% |
+| tt_030C_0v75 | -3.5% | -3.6% | -4.5% | -4.5% |
+| tt_080C_0v95 | -3.3% | -3.3% | -4.9% | -4.9% |
 | tt_n27C_1v28 | +0.1% | +0.0% | -2.8% | -2.8% |
 | tt_055C_1v60 | +0.5% | +0.4% | -2.0% | -2.0% |
 
