@@ -18,7 +18,6 @@ finely enough and settled in its window.
 """
 from __future__ import annotations
 
-import itertools
 import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -201,15 +200,19 @@ def arc_windows(
     slews = specs[0].input_transitions
     if any(s.input_transitions != slews for s in specs):
         raise ValueError("arcs in one bench must share index_1")
-    entries = list(itertools.product(range(len(slews)), range(len(specs[0].loads))))
-    multiples = multiples or [SETTLE_MULTIPLE] * len(entries)
+    loads = len(specs[0].loads)
+    multiples = multiples or [SETTLE_MULTIPLE] * (len(slews) * loads)
     windows = []
-    for (i, j), multiple in zip(entries, multiples):
-        worst_load = max(s.loads[j] for s in specs) + PARASITIC_ALLOWANCE
+    for index, multiple in enumerate(multiples):
+        worst_load = max(s.loads[index % loads] for s in specs) + PARASITIC_ALLOWANCE
         output_time = on_currents.switching_time(condition.vdd, condition.temperature, worst_load)
-        ramp = input_ramp(slews[i] * stretch, header)
-        windows.append(two_edge_window(ramp, output_time, multiple, FIRST_POINTS_PER_WINDOW))
+        windows.append(two_edge_window(entry_ramp(specs, index, stretch, header), output_time, multiple, FIRST_POINTS_PER_WINDOW))
     return windows
+
+
+def entry_ramp(specs: list[ArcSpec], index: int, stretch: float, header: LibertyHeader) -> float:
+    """The input ramp of table entry `index` ([index_1][index_2] flattened) at a (V, T) of training stretch `stretch`."""
+    return input_ramp(specs[0].input_transitions[index // len(specs[0].loads)] * stretch, header)
 
 
 def _entry_point(specs: list[ArcSpec], condition: Condition, entry: int, params: dict[str, float], analysis: str,
@@ -271,9 +274,14 @@ class TableEntry:
     index: int
 
 
+def edge_settled(specs: list[ArcSpec], window: Window | EdgeWindow, row: dict[str, float], rising: bool) -> bool:
+    """Every arc's output edge for this input edge, as measured, ended well inside the run's window."""
+    return all(window.settled(*(row[m] for m in spec.edge_measures(rising))) for spec in specs)
+
+
 def unsettled(specs: list[ArcSpec], window: Window, row: dict[str, float]) -> bool:
     """Some arc's output edge, as measured, did not end well inside the run's window."""
-    return not all(window.settled(*(row[m] for m in spec.edge_measures(rising))) for spec in specs for rising in (True, False))
+    return not all(edge_settled(specs, window, row, rising) for rising in (True, False))
 
 
 def check_timed(spec: ArcSpec, entry: TableEntry, timed: dict[bool, Window | EdgeWindow], row: dict[str, float], deck: str) -> None:
@@ -324,7 +332,7 @@ def untimed(specs: list[ArcSpec], row: dict[str, float], window: Window | EdgeWi
     """An edge not yet timed by a run of its own, or timed at a step above edge_step, or not settled in its window."""
     if window is None:
         return True
-    return coarse(specs, row, window, rising) or not all(window.settled(*(row[m] for m in s.edge_measures(rising))) for s in specs)
+    return coarse(specs, row, window, rising) or not edge_settled(specs, window, row, rising)
 
 
 def measure_entries(
@@ -340,8 +348,10 @@ def measure_entries(
     anchors = anchor_entries(entries, len(specs[0].loads))
     first = [n for n in range(len(entries)) if n not in anchors]
 
+    stretches = {c: stretch(c) for c in dict.fromkeys(e.condition for e in entries)}
+
     def windows_at(condition: Condition, multiple: float) -> list[Window]:
-        return arc_windows(specs, condition, header, on_currents, stretch(condition), [multiple] * count)
+        return arc_windows(specs, condition, header, on_currents, stretches[condition], [multiple] * count)
 
     per_condition = {c: windows_at(c, SETTLE_MULTIPLE) for c in dict.fromkeys(entries[n].condition for n in first)}
     windows = {n: per_condition[entries[n].condition][entries[n].index] for n in first}
@@ -365,7 +375,7 @@ def measure_entries(
     for n, (light, heavy) in anchors.items():
         rows[n] = predicted_row(specs, rows[light], rows[heavy], entries[n].index % len(specs[0].loads))
     timed = [{rising: windows.get(n) for rising in (True, False)} for n in range(len(entries))]
-    ramps = [input_ramp(specs[0].input_transitions[e.index // len(specs[0].loads)] * stretch(e.condition), header) for e in entries]
+    ramps = [entry_ramp(specs, e.index, stretches[e.condition], header) for e in entries]
     for _ in range(EDGE_RETRIES + 1):
         fine = [(n, rising) for n in range(len(entries)) for rising in (True, False) if untimed(specs, rows[n], timed[n][rising], rising)]
         if not fine:
