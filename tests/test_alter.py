@@ -75,7 +75,7 @@ def test_points_reached_by_alter_measure_as_batch_ngspice_on_their_own_decks(nan
     points = [two_edge_point(specs, Condition(1.8, 25.0), 0, two_edge_window(1e-10, 5e-11, 6, 1000)),
               two_edge_point(specs, Condition(1.8, 125.0), 7, two_edge_window(1e-10, 1e-9, 6, 1000)),
               two_edge_point(specs, Condition(0.6, -40.0), 3, two_edge_window(2e-9, 3e-5, 6, 1000)),
-              edge_point(specs, Condition(1.2, 60.0), 9, edge_window(False, 3e-10, 3e-9, 3e-12))]
+              edge_point(specs, Condition(1.2, 60.0), 9, edge_window(False, 3e-10, 0.5, 3e-9, 3e-12))]
     monkeypatch.chdir(tmp_path)  # ngspice reads .spiceinit from the working folder
     session = NgspiceSession(tmp_path, kit.spinit)
     (tmp_path / "circuit.sp").write_text(render(circuit, points[0]))
@@ -86,9 +86,12 @@ def test_points_reached_by_alter_measure_as_batch_ngspice_on_their_own_decks(nan
         got = session.run(deck, point.params, point.temperature_c, point.analysis, point.options)
         printed = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True).stdout
         batch = {m[1]: float(m[2]) for m in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)", printed, re.MULTILINE)}
-        expected = point.expected(circuit)
-        assert all(m in got for m in expected), (n, sorted(got))
-        assert {m: got[m] for m in expected} == {m: batch[m] for m in expected}, n
+        # what the run must give, and every table measure it gave (a lone falling edge: its rise measures, since its
+        # output was over; its charges, read at the very start of its edge, are not used)
+        compared = (*point.expected(circuit), *(m for m in got if m.startswith(("cell_", "rise_", "fall_"))))
+        assert all(m in got for m in compared), (n, sorted(got))
+        assert {m: got[m] for m in compared} == {m: batch[m] for m in compared}, n
+    assert all(f"{m}_{s.label}" in got for s in specs for m in ("cell_rise", "rise_transition")), sorted(got)
 
 
 def test_a_point_of_another_circuit_is_an_error_naming_its_deck(nand_deck, tmp_path, monkeypatch):

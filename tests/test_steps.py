@@ -13,10 +13,12 @@ from hilo_corner.grids import read_shipped_corners, training_stretch
 from hilo_corner.kit import find_kit, read_liberty_header
 from hilo_corner.measure.arcs import (
     ARCS_PER_DECK, DECKS_PER_WORKER, DELAY_STEPS, EDGE_STEPS, LONE_STEP_MARGIN, TABLE_KINDS, arc_circuit, arc_decks, arc_points, arc_specs, arc_windows,
-    TableEntry, anchor_entries, coarse, deck_schedule, edge_point, edge_step, lone_edge_window, measure_arcs, predicted_row, untimed,
+    EDGE_SETTLE_MULTIPLE, TableEntry, anchor_entries, check_timed, coarse, deck_schedule, edge_point, edge_step, lone_edge_window,
+    measure_arcs, over_in, predicted_row, untimed,
 )
 from hilo_corner.measure.devices import measure_on_currents
-from hilo_corner.measure.windows import edge_window, round_significant
+from hilo_corner.measure.windows import EDGE_LEAD_IN, edge_window, round_significant
+from hilo_corner.spice.session import SimulationError
 from hilo_corner.pipeline import short_name
 from hilo_corner.sample import Condition
 from hilo_corner.spice.runner import RunSettings, RunStats, run_points
@@ -74,28 +76,43 @@ def test_an_edge_timed_too_coarsely_is_run_alone_at_a_finer_step(setup):
     # nand2_1 is negative unate: a rising input times the falling outputs, whose strictest bound is the smaller
     # of A's (2 ns / DELAY_STEPS) and B's (0.4 ns / EDGE_STEPS)
     strictest = min(2e-9 / DELAY_STEPS, 4e-10 / EDGE_STEPS)
-    window = edge_window(True, 1e-9, 1e-7, strictest)
+    window = edge_window(True, 1e-9, 0.5, 1e-7, strictest)
     assert coarse(nand, row, replace(window, step=strictest * 1.001), True)
     assert not coarse(nand, row, replace(window, step=strictest * 0.999), True)
     rising_bound = 7e-9 / DELAY_STEPS  # the rising outputs: 5 ns + 2 ns on both arcs
     assert coarse(nand, row, replace(window, step=rising_bound * 1.001), False)
     assert not coarse(nand, row, replace(window, step=rising_bound * 0.999), False)
-    lone = lone_edge_window(nand, row, 1e-9, True, setup[1])
+    lone = lone_edge_window(nand, row, 1e-9, True, setup[1], EDGE_SETTLE_MULTIPLE)
     assert lone.step == round_significant(strictest / LONE_STEP_MARGIN, ROUND_FLOOR)
     assert not coarse(nand, row, lone, True)
-    # its window holds the ramp up to the trigger (half of it) and the slowest arc's |delay| + transition (B: 50.4
-    # ns) three times over after it, and no more
-    assert 0.5e-9 + 3 * 5.04e-8 <= lone.settle <= 1.01 * (0.5e-9 + 3 * 5.04e-8)
+    # it starts a hundredth of a ramp in, crosses its trigger half a ramp later (the thresholds are 50 %), and holds
+    # the slowest arc's |delay| + transition (B: 50.4 ns) EDGE_SETTLE_MULTIPLE times after it, and no more
+    assert lone.start == pytest.approx(EDGE_LEAD_IN * 1e-9) and lone.trigger == pytest.approx(lone.start + 0.5e-9)
+    assert EDGE_SETTLE_MULTIPLE * 5.04e-8 <= lone.settle <= 1.01 * EDGE_SETTLE_MULTIPLE * 5.04e-8
+    assert lone.stop == pytest.approx(lone.trigger + lone.settle)
     assert lone.settled(5e-8, 4e-10) and lone.settled(-1e-9, 1e-9)
+    # over when delay (signed) + transition ends before the run stops, whichever of them is the larger
+    assert lone.settled(lone.settle - 1e-9, 0.999e-9) and not lone.settled(lone.settle - 1e-9, 1.001e-9)
+    assert lone.settled(0.999e-9, lone.settle - 1e-9) and not lone.settled(1.001e-9, lone.settle - 1e-9)
+    assert lone.settled(-lone.settle, 1.999 * lone.settle) and not lone.settled(-lone.settle, 2.001 * lone.settle)
+    # twice the multiple, twice the time after the trigger
+    longer = lone_edge_window(nand, row, 1e-9, True, setup[1], 2 * EDGE_SETTLE_MULTIPLE)
+    assert longer.settle == pytest.approx(2 * lone.settle, rel=2e-3) and longer.step == lone.step and longer.trigger == lone.trigger
     point = edge_point(nand, CONDITIONS[0], 9, lone)
-    assert point.measures == tuple(m for s in nand for m in (f"cell_fall_{s.label}", f"fall_transition_{s.label}"))
+    # it must answer with the outputs' end voltages alone; the edge's measures come when its output is over
+    assert point.measures == tuple(f"out_end_{s.label}" for s in nand)
     times = [0, point.params["t_edge1"], point.params["t_edge1"] + point.params["t_ramp1"], point.params["t_edge2"]]
     assert all(b > a for a, b in zip(times, times[1:])) and point.params["t_edge2"] > point.params["t_stop"]
     assert point.params["v_start"] == 0.0 and point.params[nand[0].load_param] == nand[0].loads[9 % len(nand[0].loads)]
-    falling = edge_point(nand, CONDITIONS[0], 9, edge_window(False, 1e-9, 1e-8, 1e-10))
+    falling = edge_point(nand, CONDITIONS[0], 9, edge_window(False, 1e-9, 0.5, 1e-8, 1e-10))
     times = [0, falling.params["t_edge1"], falling.params["t_edge1"] + falling.params["t_ramp1"], falling.params["t_edge2"], falling.params["t_stop"]]
     assert all(b > a for a, b in zip(times, times[1:])) and falling.params["v_start"] == CONDITIONS[0].vdd
-    assert falling.measures == tuple(m for s in nand for m in (f"cell_rise_{s.label}", f"rise_transition_{s.label}"))
+    assert falling.measures == point.measures
+    # a run whose output was not over lacks that edge's measures, for any one of the arcs
+    timed = {f"{m}_{s.label}": 1e-9 for s in nand for m in ("cell_fall", "fall_transition")}
+    assert over_in(nand, timed, True) and not over_in(nand, timed, False)
+    for name in timed:
+        assert not over_in(nand, {k: v for k, v in timed.items() if k != name}, True)
 
 
 def test_loads_between_the_lightest_and_heaviest_are_predicted_from_them_in_proportion_to_load(setup):
@@ -126,12 +143,21 @@ def test_an_edge_is_run_alone_until_timed_at_its_step_and_settled_in_its_window(
     spec = [s for s in setup[3] if s.cell == "sky130_fd_sc_hd__inv_1"][:1]
     row = {f"cell_fall_{spec[0].label}": 2e-10, f"fall_transition_{spec[0].label}": 1e-10}
     allowed = edge_step(2e-10, 1e-10)
-    window = edge_window(True, 1e-10, 1.2e-9, allowed * 0.999)  # settled: 0.3 ns within half of 1.2 ns
-    assert untimed(spec, row, None, True)  # predicted, never run
+    window = edge_window(True, 1e-10, 0.5, 1.2e-9, allowed * 0.999)  # settled: 0.3 ns within 1.2 ns after the trigger
+    assert untimed(spec, row, None, True)  # predicted, never run, or its last run alone not over
     assert not untimed(spec, row, window, True)
     assert untimed(spec, row, replace(window, step=allowed * 1.001), True)  # too coarse
-    assert untimed(spec, row, replace(window, stop=window.start + 0.59e-9), True)  # 0.3 ns over half of 0.59
-    assert not untimed(spec, row, replace(window, stop=window.start + 0.61e-9), True)
+    assert untimed(spec, row, replace(window, stop=window.trigger + 0.299e-9), True)  # 0.3 ns after the trigger
+    assert not untimed(spec, row, replace(window, stop=window.trigger + 0.301e-9), True)
+
+
+def test_an_edge_never_over_in_its_runs_alone_is_an_error_naming_its_deck(setup):
+    spec = [s for s in setup[3] if s.cell == "sky130_fd_sc_hd__inv_1"][0]
+    row = {f"{kind}_{spec.label}": 1e-10 for kind in TABLE_KINDS}
+    window = edge_window(True, 1e-10, 0.5, 1e-9, 1e-12)
+    check_timed(spec, TableEntry(CONDITIONS[0], 3), {True: window, False: window}, row, "the deck")
+    with pytest.raises(SimulationError, match=r"deck the deck: .* 0.4 V, -40.0 C, entry 3, fall: its output not past its last threshold"):
+        check_timed(spec, TableEntry(CONDITIONS[0], 3), {True: None, False: window}, row, "the deck")
 
 
 def test_written_entries_hold_against_a_ten_times_finer_step_in_every_region(setup):

@@ -31,6 +31,9 @@ c_q_{{ arc.label }} q_{{ arc.label }} 0 {{ charge_meter }}
 r_q_{{ arc.label }} q_{{ arc.label }} 0 1e30
 .meas tran charge_rise_{{ arc.label }} find v(q_{{ arc.label }}) at={{ p.t_edge2 }}
 .meas tran charge_end_{{ arc.label }} find v(q_{{ arc.label }}) at={{ p.t_edge2 + 0.99 * (p.t_stop - p.t_edge2) }}
+{#- The output just before the run ends: every run answers with it, so a run of one edge alone that stops before its
+    output crosses its last threshold still answers, and runs again longer. #}
+.meas tran out_end_{{ arc.label }} find v(out_{{ arc.label }}) at={{ 0.999 * p.t_stop }}
 {% endfor %}
 .tran {{ analysis.split()[1] }} {{ analysis.split()[2] }}
 .end

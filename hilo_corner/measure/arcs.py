@@ -14,7 +14,7 @@ transition the lightest and heaviest loads first run both edges at a coarse step
 each edge, the loads between are predicted from them (anchor_entries), and every edge predicted or timed at a step
 above what it allows (edge_step: a fifteenth of its transition, a hundredth of its |delay| + transition) runs alone,
 in a window sized from its own measured or predicted delay and transition, at that step; until it is timed
-finely enough and settled in its window.
+finely enough and its output over before the run stops.
 """
 from __future__ import annotations
 
@@ -71,9 +71,14 @@ DELAY_STEPS = 100
 # A lone edge's run takes a fifth more steps than the check asks: its edge, read again at the finer step, may come
 # out somewhat shorter than the coarse run's.
 LONE_STEP_MARGIN = 1.2
-# A lone edge's window: from its trigger, this many of its measured |delay| + transition (the settled check asks
-# for two), and a finer re-run that still finds too few steps goes again, at most this often.
-EDGE_SETTLE_MULTIPLE = 3.0
+# A lone edge's window: from its trigger, this many of its measured or predicted |delay| + transition. Its measures
+# end at the output's last threshold, within one of them after the trigger (EdgeWindow.settled), and a run that
+# stops before that crossing runs again longer (a load between the anchors can be slower than its prediction). With
+# three, 71 % of a lone run's steps came after the trigger (nand2_1's deck at 0.45, 1.2 and 1.8 V; 24 % along the
+# ramp up to it): one and a half, with a hundredth of a ramp's lead-in (windows.EDGE_LEAD_IN), took 0.73 of the
+# time points of three and a tenth, re-runs counted (200 against 273 thousand); 1.25 and 1.75 as many as 1.5. A
+# finer re-run that still finds too few steps, or its edge not over, goes again, at most this often.
+EDGE_SETTLE_MULTIPLE = 1.5
 EDGE_RETRIES = 2
 
 
@@ -181,7 +186,7 @@ def arc_circuit(models: ModelCorner, header: LibertyHeader, specs: list[ArcSpec]
         "charge_meter": CHARGE_METER,
     }
     measures = tuple(
-        f"{name}_{spec.label}" for spec in specs for name in (*TABLE_KINDS, "charge_rise", "charge_end")
+        f"{name}_{spec.label}" for spec in specs for name in (*TABLE_KINDS, "charge_rise", "charge_end", "out_end")
     )
     return Circuit("arc_transient.sp.j2", context, measures, models, RUNS_PER_WORKER)
 
@@ -233,9 +238,16 @@ def arc_points(specs: list[ArcSpec], condition: Condition, windows: list[Window]
 
 
 def edge_point(specs: list[ArcSpec], condition: Condition, entry: int, window: EdgeWindow) -> Point:
-    """A run of one table entry that times one input edge alone, and asks only for that edge's measures."""
-    measures = tuple(m for s in specs for m in s.edge_measures(window.rising))
+    """A run of one table entry that times one input edge alone. It must answer with each output's end voltage
+    alone: an edge whose output is not past its last threshold when the run stops lacks its measures (over_in).
+    """
+    measures = tuple(f"out_end_{s.label}" for s in specs)
     return _entry_point(specs, condition, entry, window.params(condition.vdd), window.analysis, measures)
+
+
+def over_in(specs: list[ArcSpec], row: dict[str, float], rising: bool) -> bool:
+    """Every arc's output edge for this input edge crossed all its thresholds within the run: it has its measures."""
+    return all(m in row for s in specs for m in s.edge_measures(rising))
 
 
 def edge_step(delay: float, transition: float) -> float:
@@ -250,16 +262,18 @@ def input_swing_to_trigger(header: LibertyHeader, rising: bool) -> float:
     return 1 - header.thresholds["input_threshold_pct_fall"] / 100
 
 
-def lone_edge_window(specs: list[ArcSpec], row: dict[str, float], ramp: float, rising: bool, header: LibertyHeader) -> EdgeWindow:
+def lone_edge_window(
+    specs: list[ArcSpec], row: dict[str, float], ramp: float, rising: bool, header: LibertyHeader, multiple: float
+) -> EdgeWindow:
     """A window for one input edge from what an earlier run measured of it: its ramp up to the trigger threshold,
-    then EDGE_SETTLE_MULTIPLE of the slowest arc's |delay| + transition, at LONE_STEP_MARGIN times the steps the
+    then `multiple` of the slowest arc's |delay| + transition, at LONE_STEP_MARGIN times the steps the
     most demanding arc needs. The run stops there, short of the end of a slow ramp: every step of it costs as
     much as one of the edge (the slowest input at 1.8 V is 16.7 ns against a 0.15 ns clkbuf_8 edge, timed at
     1.3 ps)."""
     measured = [tuple(row[m] for m in s.edge_measures(rising)) for s in specs]
     need = max(abs(delay) + abs(transition) for delay, transition in measured)
     step = min(edge_step(delay, transition) for delay, transition in measured) / LONE_STEP_MARGIN
-    return edge_window(rising, ramp, input_swing_to_trigger(header, rising) * ramp + EDGE_SETTLE_MULTIPLE * need, step)
+    return edge_window(rising, ramp, input_swing_to_trigger(header, rising), multiple * need, step)
 
 
 def coarse(specs: list[ArcSpec], row: dict[str, float], window: Window | EdgeWindow, rising: bool) -> bool:
@@ -284,17 +298,22 @@ def unsettled(specs: list[ArcSpec], window: Window, row: dict[str, float]) -> bo
     return not all(edge_settled(specs, window, row, rising) for rising in (True, False))
 
 
-def check_timed(spec: ArcSpec, entry: TableEntry, timed: dict[bool, Window | EdgeWindow], row: dict[str, float], deck: str) -> None:
-    """Every output edge, as measured, ended well inside the window that timed it and was timed at a step it
-    allows (edge_step), or the run is an error."""
+def check_timed(spec: ArcSpec, entry: TableEntry, timed: dict[bool, Window | EdgeWindow | None], row: dict[str, float], deck: str) -> None:
+    """Every output edge was timed by a run (None: its last run alone stopped before its output was over), ended
+    well inside the window that timed it and was timed at a step it allows (edge_step), or the run is an error."""
     where = f"deck {deck}: {spec.label} at {entry.condition.vdd} V, {entry.condition.temperature} C, entry {entry.index}"
     for rising, window in timed.items():
-        delay, transition = (row[m] for m in spec.edge_measures(rising))
         edge = spec.output_edge(rising)
+        if window is None:
+            raise SimulationError(
+                f"{where}, {edge}: its output not past its last threshold when its run alone stopped, after "
+                f"{EDGE_RETRIES + 1} runs, each window {WINDOW_GROWTH} times the last"
+            )
+        delay, transition = (row[m] for m in spec.edge_measures(rising))
         if not window.settled(delay, transition):
             raise SimulationError(
-                f"{where}, {edge}: delay {delay:.3g} s + transition {transition:.3g} s exceed half its "
-                f"{window.settle:.3g} s window after {WINDOW_RETRIES} longer runs of both edges and {EDGE_RETRIES} of it alone"
+                f"{where}, {edge}: delay {delay:.3g} s + transition {transition:.3g} s not over within the "
+                f"{window.settle:.3g} s its window gives it after {WINDOW_RETRIES} longer runs of both edges and {EDGE_RETRIES} of it alone"
             )
         if coarse([spec], row, window, rising):
             raise SimulationError(
@@ -329,7 +348,8 @@ def predicted_row(specs: list[ArcSpec], light: dict[str, float], heavy: dict[str
 
 
 def untimed(specs: list[ArcSpec], row: dict[str, float], window: Window | EdgeWindow | None, rising: bool) -> bool:
-    """An edge not yet timed by a run of its own, or timed at a step above edge_step, or not settled in its window."""
+    """An edge not yet timed by a run of its own (or its last run alone stopped before its output was over), or timed
+    at a step above edge_step, or not settled in its window."""
     if window is None:
         return True
     return coarse(specs, row, window, rising) or not edge_settled(specs, window, row, rising)
@@ -376,15 +396,20 @@ def measure_entries(
         rows[n] = predicted_row(specs, rows[light], rows[heavy], entries[n].index % len(specs[0].loads))
     timed = [{rising: windows.get(n) for rising in (True, False)} for n in range(len(entries))]
     ramps = [entry_ramp(specs, e.index, stretches[e.condition], header) for e in entries]
+    multiples = {(n, rising): EDGE_SETTLE_MULTIPLE for n in range(len(entries)) for rising in (True, False)}
     for _ in range(EDGE_RETRIES + 1):
         fine = [(n, rising) for n in range(len(entries)) for rising in (True, False) if untimed(specs, rows[n], timed[n][rising], rising)]
         if not fine:
             break
-        lone = [lone_edge_window(specs, rows[n], ramps[n], rising, header) for n, rising in fine]
+        lone = [lone_edge_window(specs, rows[n], ramps[n], rising, header, multiples[n, rising]) for n, rising in fine]
         points = [edge_point(specs, entries[n].condition, entries[n].index, w) for (n, _), w in zip(fine, lone)]
-        for (n, rising), window, point, row in zip(fine, lone, points, runs.run(points, stats, f"{phase}, edges at finer steps")):
-            rows[n].update({m: row[m] for m in point.measures})
-            timed[n][rising] = window
+        for (n, rising), window, row in zip(fine, lone, runs.run(points, stats, f"{phase}, edges at finer steps")):
+            if over_in(specs, row, rising):
+                rows[n].update({m: row[m] for s in specs for m in s.edge_measures(rising)})
+                timed[n][rising] = window
+            else:  # a load between the anchors can be slower than its prediction: the same sizing, a longer window
+                multiples[n, rising] *= WINDOW_GROWTH
+                timed[n][rising] = None
     for n, entry in enumerate(entries):
         for spec in specs:
             check_timed(spec, entry, timed[n], rows[n], f"{runs.circuit.template} of {spec.subckt}")

@@ -21,12 +21,18 @@ POINTS_PER_WINDOW = 4000
 # time: .meas reads between time points, and with twenty, a 230 ps fall in a 626 ns window (0.75 V, 30 C) came
 # out 8 % long, with six within 1 % of a run with a twentieth of the step.
 SETTLE_MULTIPLE = 6
+# An edge run alone starts from the operating point of its input's first level, so its ramp need not wait long: a
+# hundredth of a ramp, where a tenth took 7 % of a lone run's time points, all at its edge's step. With it (and
+# measure/arcs.py's shorter lone windows) the sample's entries stay within 0.096 of their allowance of a step ten
+# times finer, 0.093 before (benchmarks/deck_layout.py --reference).
+EDGE_LEAD_IN = 0.01
 # ngspice's smallest step is 1e-11 of its largest: keeping the largest under 1e6 input ramps and output times
 # keeps the smallest under 1e-5 of either. A tighter bound buys nothing: ngspice already cuts its step at each
 # corner of the input ramp, and bounding the step by the ramp itself cost up to 2 million steps a run where the
 # load is slow to charge and the ramp fast.
 STEP_LIMIT_PER_EDGE = 1e6
-# An output edge must be over (delay plus transition measured) within this fraction of its settling window.
+# An output edge must be over (delay plus transition measured) within this fraction of its settling window: in a
+# run of two edges the second must start from a settled output.
 SETTLED_FRACTION = 0.5
 
 
@@ -88,18 +94,27 @@ def two_edge_window(
 
 @dataclass(frozen=True)
 class EdgeWindow(_Timed):
-    """One input edge alone, `rising` or falling, a full-swing ramp of `ramp` seconds starting at `start`; the
-    run stops at `stop`. In a deck of two edges (edge1 rising, edge2 falling) the other edge stays out: a rising
-    run falls only after its end, a falling run starts high (its first edge flat, and short)."""
+    """One input edge alone, `rising` or falling, a full-swing ramp of `ramp` seconds starting at `start` and
+    crossing the delay's trigger threshold at `trigger`; the run stops at `stop`. In a deck of two edges (edge1
+    rising, edge2 falling) the other edge stays out: a rising run falls only after its end, a falling run starts
+    high (its first edge flat, and short)."""
     rising: bool
     ramp: float
     start: float
+    trigger: float
     stop: float
     step: float
 
     @property
     def settle(self) -> float:
-        return self.stop - self.start
+        """Time the output edge has to finish after its trigger."""
+        return self.stop - self.trigger
+
+    def settled(self, delay: float, transition: float) -> bool:
+        """The output crossed its last threshold before the run stopped. An edge alone has nothing after it to
+        start from a settled output: the time from its trigger to its last crossing is at most delay (signed: a slow
+        input's output can cross before the trigger) + transition."""
+        return delay + abs(transition) <= self.settle
 
     def params(self, vdd: float) -> dict[str, float]:
         if self.rising:
@@ -110,9 +125,11 @@ class EdgeWindow(_Timed):
         return {"v_start": vdd, "t_ramp": self.ramp, "t_ramp1": flat, "t_edge1": flat, "t_edge2": self.start, "t_stop": self.stop}
 
 
-def edge_window(rising: bool, ramp: float, settle: float, step: float) -> EdgeWindow:
-    """A window for one input edge, followed by `settle` seconds after its ramp starts, with steps of `step`;
-    rounded like two_edge_window's, and its edge starting, like theirs, after a tenth of a ramp."""
-    start = round_significant(0.1 * ramp, ROUND_CEILING)
-    stop = round_significant(start + settle, ROUND_CEILING)
-    return EdgeWindow(rising, ramp, start, stop, round_significant(step, ROUND_FLOOR))
+def edge_window(rising: bool, ramp: float, trigger_fraction: float, settle: float, step: float) -> EdgeWindow:
+    """A window for one input edge whose trigger threshold lies `trigger_fraction` of the way along its ramp,
+    followed by `settle` seconds after that trigger, with steps of `step`; rounded like two_edge_window's, its edge
+    starting after EDGE_LEAD_IN of a ramp."""
+    start = round_significant(EDGE_LEAD_IN * ramp, ROUND_CEILING)
+    trigger = start + trigger_fraction * ramp
+    stop = round_significant(trigger + settle, ROUND_CEILING)
+    return EdgeWindow(rising, ramp, start, trigger, stop, round_significant(step, ROUND_FLOOR))
