@@ -117,9 +117,9 @@ def cmd_liberty(args) -> None:
     model, corner, extrapolated = _corner_model(args)
     if args.cell not in model.cells:
         raise ValueError(f"cell {args.cell} was not characterised (have {', '.join(model.cells)})")
-    library = _sample(args).library
-    header = read_liberty_header(find_kit(model.kit).liberty(library=library), ())
-    write_atomic(args.output, render_liberty(model, header, library, [args.cell], corner, extrapolated))
+    sample = _sample(args)
+    header = read_liberty_header(find_kit(model.kit).liberty(library=sample.library), ())
+    write_atomic(args.output, render_liberty(model, header, sample.library, [args.cell], corner, extrapolated, sample.left_out))
 
 
 def cmd_merge(args) -> None:

@@ -25,10 +25,8 @@ from hilo_corner.verify.figures import (
     Build,
     boundary_side_figures,
     effort_figures,
-    fault_figures,
     form_limit_figures,
     jump_figures,
-    mission_fault_figures,
     path_figures,
     shipped_figures,
     unseen_figures,
@@ -269,6 +267,15 @@ def _unseen(build: Build) -> list[str]:
             f"{w.bound_ratio:.2f} | {w.cell} {w.related_pin} {w.kind} ({w.index[0] + 1},{w.index[1] + 1}): "
             f"{_ps(w.written)} vs {_ps(w.reference)} | {figure.worst_capacitance.relative:.2%} |"
         )
+    cuts = build.sample.left_out
+    if cuts:
+        lines += ["", "Left out of every written file (the sample's `left_out`; each file says so in the timing group, each "
+                  "row of GAPS.md gives the measured error), so not among the entries above:", ""]
+        lines += [
+            f"- {c.cell} {c.related_pin} ({c.kind} misses), {c.vdd[0]}..{c.vdd[1]} V x {c.temperature[0]:g}..{c.temperature[1]:g} °C: "
+            f"the written index_1 from its value {c.from_index_1 + 1} on (GAPS.md {c.gap})"
+            for c in cuts
+        ]
     return lines
 
 
@@ -340,31 +347,14 @@ def _paths(build: Build) -> list[str]:
     return lines
 
 
-def _mission_faults(build: Build) -> list[str]:
-    lines = [
-        "Mission faults, planted in the model and written out at the corner where they matter:",
-        "",
-        "| fault | corner | arc | score before | score after |",
-        "|---|---|---|---|---|",
-    ]
-    for f in mission_fault_figures(build, os.cpu_count() or 1):
-        lines.append(f"| {f.name} | {f.corner.vdd} V, {f.corner.temperature:g} °C | {f.arc[0]} {f.arc[1]} | {f.baseline:.2f} | {f.planted:.1f} |")
-    return lines
-
-
-def _faults(build: Build) -> list[str]:
-    lines = [
+def _faults() -> list[str]:
+    return [
         "## (g) Planted faults",
-        f"Planted in the written Liberty of {build.sample.unseen[0].name}, each faulty file measured back by the "
-        "verification bench and judged by the unseen-point value checks on that arc or pin "
-        "(score = error / allowance; above 1 is caught):",
-        "",
-        "| fault | where | score before | score after |",
-        "|---|---|---|---|",
+        "Planted faults are deliberate test bugs, kept in the tests and never in the tool: the Liberty-file mutations "
+        "(tests/liberty_faults.py) and the mission faults, each a patch under tests/faults/ applied to a copy of the "
+        "package and refitted from the build's measurements. tests/test_faults.py runs every one of them on every build "
+        "and asserts each is caught by value; its pytest output is their record.",
     ]
-    for f in fault_figures(build, _workers()):
-        lines.append(f"| {f.name} | {f.cell} {f.pin} | {f.baseline:.2f} | {f.planted:.1f} |")
-    return lines
 
 
 def _arc_cost(counts: dict) -> str:
@@ -420,8 +410,7 @@ def write_report(
         *_paths(build), "",
         *_shipped(build),
         *_signoff(build), "",
-        *_faults(build), "",
-        *_mission_faults(build), "",
+        *_faults(), "",
         *_runs(build, counts, ci_sample, ci_minutes, ci_counts), "",
     ]
     write_atomic(output, "\n".join(lines))

@@ -17,7 +17,9 @@ REQUIRED_KEYS = (
     "kit", "process", "library", "cells", "references", "training_vdd", "training_temperature",
     "unseen", "device_temperature", "corners",
 )
-OPTIONAL_KEYS = ("extracted_cells",)
+OPTIONAL_KEYS = ("extracted_cells", "left_out")
+LEFT_OUT_KEYS = ("cell", "related_pin", "kind", "vdd", "temperature", "from_index_1", "gap")
+TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 REFERENCE_KEYS = ("vdd", "temperature")
 REGIONS = ("weak", "moderate", "strong")
 
@@ -40,6 +42,28 @@ class Condition:
 
 
 @dataclass(frozen=True)
+class LeftOut:
+    """Entries of one arc's table (`kind`) that the model cannot carry, left out of what is written and claimed: at
+    every corner inside the (V, T) box, the arc's timing group, whose four tables share one grid, stops its written
+    index_1 short of position `from_index_1` (rows from there on are not written). `gap` names the GAPS.md row that
+    states the measured error."""
+    cell: str
+    related_pin: str
+    kind: str  # a Liberty table: cell_rise, cell_fall, rise_transition or fall_transition
+    vdd: tuple[float, float]  # volts, both ends inside
+    temperature: tuple[float, float]  # Celsius, both ends inside
+    from_index_1: int
+    gap: str
+
+    def covers(self, cell: str, related_pin: str, corner: Condition) -> bool:
+        return (
+            (cell, related_pin) == (self.cell, self.related_pin)
+            and self.vdd[0] <= corner.vdd <= self.vdd[1]
+            and self.temperature[0] <= corner.temperature <= self.temperature[1]
+        )
+
+
+@dataclass(frozen=True)
 class Sample:
     kit: str
     process: str  # the model library's section (tt, ss, ff...) every deck loads
@@ -52,6 +76,7 @@ class Sample:
     unseen: tuple[Condition, ...]
     device_temperatures: tuple[float, ...]
     corners: tuple[Condition, ...]
+    left_out: tuple[LeftOut, ...] = ()
 
     @property
     def training(self) -> tuple[Condition, ...]:
@@ -103,6 +128,7 @@ def load_sample(path: Path = DEFAULT_SAMPLE) -> Sample:
         unseen=_conditions(raw["unseen"], at("unseen")),
         device_temperatures=_axis(raw["device_temperature"], at("device_temperature"), check_temperature),
         corners=corners,
+        left_out=_left_out(raw.get("left_out", []), at("left_out"), cells),
     )
 
 
@@ -214,3 +240,38 @@ def _check_corner_names(corners: tuple[Condition, ...], where: str) -> None:
             raise SampleError(
                 f"{where}: [{other.vdd}, {other.temperature}] and [{corner.vdd}, {corner.temperature}] share the name {corner.name}"
             )
+
+
+def _box(value, where: str, check) -> tuple[float, float]:
+    if not isinstance(value, list) or len(value) != 2:
+        raise SampleError(f"{where}: expected [low, high], got {_kind(value)}")
+    low, high = (_physical(_number(v, f"{where}[{i}]"), check, f"{where}[{i}]") for i, v in enumerate(value))
+    if high < low:
+        raise SampleError(f"{where}: expected low <= high, got {value}")
+    return low, high
+
+
+def _left_out(value, where: str, cells: tuple[str, ...]) -> tuple[LeftOut, ...]:
+    if not isinstance(value, list):
+        raise SampleError(f"{where}: expected a list of tables, got {_kind(value)}")
+    entries = []
+    for n, item in enumerate(value):
+        at = f"{where}[{n}]"
+        if not isinstance(item, dict):
+            raise SampleError(f"{at}: expected a table with {', '.join(LEFT_OUT_KEYS)}, got {_kind(item)}")
+        _check_keys(item, LEFT_OUT_KEYS, (), at)
+        cell = _text(item["cell"], f"{at}.cell")
+        if cell not in cells:
+            raise SampleError(f"{at}.cell: {cell} not in cells")
+        kind = _text(item["kind"], f"{at}.kind")
+        if kind not in TABLE_KINDS:
+            raise SampleError(f"{at}.kind: expected one of {', '.join(TABLE_KINDS)}, got {kind!r}")
+        first = item["from_index_1"]
+        if isinstance(first, bool) or not isinstance(first, int) or first < 1:
+            raise SampleError(f"{at}.from_index_1: expected a position of 1 or more (index_1[0] is always written), got {_kind(first)}")
+        gap = _text(item["gap"], f"{at}.gap")
+        entries.append(LeftOut(
+            cell, _text(item["related_pin"], f"{at}.related_pin"), kind, _box(item["vdd"], f"{at}.vdd", check_supply),
+            _box(item["temperature"], f"{at}.temperature", check_temperature), first, gap,
+        ))
+    return tuple(entries)

@@ -30,7 +30,7 @@ from hilo_corner.verify.bench import (
     run_params,
 )
 from hilo_corner.verify.compare import capacitance_errors, entry_errors
-from hilo_corner.verify.faults import flip_timing_sense, set_capacitance_unit, set_time_unit, swap_rise_fall
+from liberty_faults import flip_timing_sense, set_capacitance_unit, set_time_unit, swap_rise_fall
 from hilo_corner.logic import parse_function, sensitising_inputs
 from hilo_corner.verify.written import read_written
 from under_test import SAMPLE

@@ -1,4 +1,4 @@
-"""The mission's figures on the build: unseen points, shipped tables, lint, planted faults, fits."""
+"""The mission's figures on the build: unseen points, shipped tables, lint, fits (planted faults: test_faults.py)."""
 from __future__ import annotations
 
 import os
@@ -11,19 +11,20 @@ import pytest
 from gaps import gap
 from under_test import SAMPLE
 
-from hilo_corner.kit import find_kit
+from hilo_corner.kit import find_kit, read_liberty_header
 from hilo_corner.model import EXTRAPOLATION_MARGIN_VDD
 from hilo_corner.sample import Condition
 from hilo_corner.spice.runner import RunStats
 from hilo_corner.verify.inversion import inversion_rows
 from hilo_corner.verify.figures import (
     effort_figures,
-    fault_figures,
-    mission_fault_figures,
     shipped_figures,
     unseen_figures,
 )
+from hilo_corner.verify.compare import entry_errors
 from hilo_corner.verify.lint import lint_liberty
+from hilo_corner.verify.written import read_written
+from hilo_corner.writers.liberty import render_liberty
 
 UNSEEN = [c.name for c in SAMPLE.unseen]
 SAMPLE_ARCS = {"sky130_fd_sc_hd__inv_1": "A", "sky130_fd_sc_hd__nand2_1": "AB", "sky130_fd_sc_hd__buf_1": "A", "sky130_fd_sc_hd__clkbuf_8": "A"}
@@ -40,13 +41,40 @@ def unseen_build_model(unseen):
     return unseen["model"]
 
 
-@gap("G2")
-def test_unseen_point_tables_within_5_percent_or_2_ps(unseen):
+def test_unseen_point_tables_within_5_percent_or_2_ps(unseen, build):
+    """Every entry written at every unseen point: 7x7 tables, four to an arc, but for a timing group the sample
+    leaves out rows of (its index_1 stops short, GAPS.md names the entries and their measured error)."""
     arcs = sum(len(cell.arcs) for cell in unseen_build_model(unseen).cells.values())
     for corner in UNSEEN:
         figure = unseen[corner]
-        assert len(figure.errors) == arcs * 4 * 49  # four tables, 7x7 each
+        condition = next(c for c in SAMPLE.unseen if c.name == corner)
+        cut = [c for c in SAMPLE.left_out if c.vdd[0] <= condition.vdd <= c.vdd[1] and c.temperature[0] <= condition.temperature <= c.temperature[1]]
+        assert len(figure.errors) == 4 * 7 * (7 * arcs - sum(7 - c.from_index_1 for c in cut))
         assert figure.failing == [], (corner, figure.worst, len(figure.failing))
+
+
+def left_out_points():
+    """Each left-out group of the sample with the unseen points inside its box."""
+    return [
+        pytest.param(cut, corner, marks=gap(cut.gap), id=f"{cut.cell.split('__')[-1]}_{cut.related_pin}_{corner.name}")
+        for cut in SAMPLE.left_out for corner in SAMPLE.unseen
+        if cut.vdd[0] <= corner.vdd <= cut.vdd[1] and cut.temperature[0] <= corner.temperature <= cut.temperature[1]
+    ]
+
+
+@pytest.mark.parametrize("cut, corner", left_out_points())
+def test_left_out_rows_written_whole_would_hold_against_the_bench(build, cut, corner, tmp_path):
+    """The rows the sample leaves out, written anyway (no cut) at the unseen point inside the box and measured by
+    the bench: a strict xfail tied to the row of GAPS.md that states their error; once they hold, the cut goes."""
+    header = read_liberty_header(find_kit(SAMPLE.kit).liberty(library=SAMPLE.library), ())
+    whole = tmp_path / f"{corner.name}.lib"
+    whole.write_text(render_liberty(build.model, header, SAMPLE.library, [cut.cell], corner, False))
+    rows = len(build.model.written_indices(next(a for a in build.model.cells[cut.cell].arcs if a.related_pin == cut.related_pin), corner)[0])
+    entries = [(i, j) for i in range(cut.from_index_1, rows) for j in range(7)]
+    errors = [e for e in entry_errors(read_written(whole), build.bench(whole, len(os.sched_getaffinity(0)), entries)) if e.related_pin == cut.related_pin]
+    assert len(errors) == 4 * len(entries)
+    worst = max(errors, key=lambda e: e.bound_ratio)
+    assert worst.passes, (worst.kind, worst.index, worst.bound_ratio)
 
 
 @pytest.mark.parametrize("corner", UNSEEN)
@@ -83,21 +111,6 @@ def test_lint_finds_a_pg_pin_without_voltage_name(build, tmp_path):
     broken = tmp_path / "broken.lib"
     broken.write_text(text.replace('voltage_name : "VPB";', "", 1))
     assert any("pg_pin VPB: voltage_name" in p for p in lint_liberty(broken))
-
-
-def test_planted_faults_are_caught_by_value(build):
-    figures = fault_figures(build, len(os.sched_getaffinity(0)))
-    assert [f.name.split()[0] for f in figures] == ["cell_rise", "capacitance", "timing_sense", "time_unit", "capacitive_load_unit"]
-    for figure in figures:
-        assert figure.planted > 1.0 >= figure.baseline, figure
-
-
-def test_mission_faults_are_caught_by_value(build):
-    """A flipped VT slope and the strong-inversion form below its boundary, each on the arc it hurts most."""
-    figures = mission_fault_figures(build, len(os.sched_getaffinity(0)))
-    assert len(figures) == 2
-    for figure in figures:
-        assert figure.planted > 1.0 >= figure.baseline, figure
 
 
 def test_device_thresholds_are_linear_in_temperature(build):
@@ -170,3 +183,9 @@ def test_every_model_inversion_crossing_is_confirmed(build):
     refuted = [(r.cell, r.related_pin, r.edge, r.entry, r.crossing) for r in rows if r.crossing is not None and r.confirmed is not True]
     assert refuted == []
     assert sum(r.crossing is not None for r in rows) >= 8  # nominal and slow-input entries of several arc edges cross
+
+
+def test_every_left_out_group_is_measured_at_an_unseen_point_inside_its_box():
+    """A cut stands on a measured miss: the xfail above has a point to measure for each of the sample's cuts."""
+    for cut in SAMPLE.left_out:
+        assert any(cut.vdd[0] <= c.vdd <= cut.vdd[1] and cut.temperature[0] <= c.temperature <= cut.temperature[1] for c in SAMPLE.unseen), cut

@@ -27,7 +27,7 @@ from hilo_corner.model import (
     OutOfRangeError,
     PinCapacitance,
 )
-from hilo_corner.sample import DEFAULT_SAMPLE, REGIONS, Condition, SampleError, load_sample
+from hilo_corner.sample import DEFAULT_SAMPLE, REGIONS, Condition, LeftOut, SampleError, load_sample
 from hilo_corner.verify.sta import read_check
 from hilo_corner.writers import EXTRAPOLATION_NOTE, UnwritableValueError
 from hilo_corner.writers.liberty import render_liberty
@@ -150,6 +150,16 @@ BAD_SAMPLES = {
     "extracted not sampled": (sample_text(replace={"extracted_cells": f'["{NAND}x"]'}), f"extracted_cells: {NAND}x not in cells"),
     "kit not text": (sample_text(replace={"kit": "130"}), "kit: expected a non-empty string, got int 130"),
     "corner names collide": (sample_text(replace={"corners": "[[1.8, 25.0], [1.801, 25.2]]"}), "share the name tt_025C_1v80"),
+    "left_out not a list": (sample_text(replace={"left_out": '"nand2_1 B"'}), 'left_out: expected a list of tables, got str'),
+    "left_out not a table": (sample_text(replace={"left_out": '[6]'}), 'left_out[0]: expected a table with cell, related_pin, kind, vdd, temperature, from_index_1, gap, got int 6'),
+    "left_out cell not sampled": (sample_text(replace={"left_out": '[{ cell = "sky130_fd_sc_hd__nand2_2", related_pin = "B", kind = "cell_fall", vdd = [0.425, 0.45], temperature = [-40.0, -26.25], from_index_1 = 6, gap = "G2" }]'}), 'left_out[0].cell: sky130_fd_sc_hd__nand2_2 not in cells'),
+    "left_out kind unknown": (sample_text(replace={"left_out": '[{ cell = "sky130_fd_sc_hd__nand2_1", related_pin = "B", kind = "cell_late", vdd = [0.425, 0.45], temperature = [-40.0, -26.25], from_index_1 = 6, gap = "G2" }]'}), "left_out[0].kind: expected one of cell_rise, cell_fall, rise_transition, fall_transition, got 'cell_late'"),
+    "left_out first row": (sample_text(replace={"left_out": '[{ cell = "sky130_fd_sc_hd__nand2_1", related_pin = "B", kind = "cell_fall", vdd = [0.425, 0.45], temperature = [-40.0, -26.25], from_index_1 = 0, gap = "G2" }]'}), 'left_out[0].from_index_1: expected a position of 1 or more (index_1[0] is always written), got int 0'),
+    "left_out row not a number": (sample_text(replace={"left_out": '[{ cell = "sky130_fd_sc_hd__nand2_1", related_pin = "B", kind = "cell_fall", vdd = [0.425, 0.45], temperature = [-40.0, -26.25], from_index_1 = 6.0, gap = "G2" }]'}), 'left_out[0].from_index_1: expected a position of 1 or more (index_1[0] is always written), got float 6.0'),
+    "left_out box reversed": (sample_text(replace={"left_out": '[{ cell = "sky130_fd_sc_hd__nand2_1", related_pin = "B", kind = "cell_fall", vdd = [0.45, 0.425], temperature = [-40.0, -26.25], from_index_1 = 6, gap = "G2" }]'}), 'left_out[0].vdd: expected low <= high, got [0.45, 0.425]'),
+    "left_out box one end": (sample_text(replace={"left_out": '[{ cell = "sky130_fd_sc_hd__nand2_1", related_pin = "B", kind = "cell_fall", vdd = [0.425, 0.45], temperature = [-40.0], from_index_1 = 6, gap = "G2" }]'}), 'left_out[0].temperature: expected [low, high], got list [-40.0]'),
+    "left_out box below absolute zero": (sample_text(replace={"left_out": '[{ cell = "sky130_fd_sc_hd__nand2_1", related_pin = "B", kind = "cell_fall", vdd = [0.425, 0.45], temperature = [-300.0, -26.25], from_index_1 = 6, gap = "G2" }]'}), 'left_out[0].temperature[0]: a temperature must be'),
+    "left_out gap missing": (sample_text(replace={"left_out": '[{ cell = "sky130_fd_sc_hd__nand2_1", related_pin = "B", kind = "cell_fall", vdd = [0.425, 0.45], temperature = [-40.0, -26.25], from_index_1 = 6}]'}), 'left_out[0]: missing key gap'),
 }
 
 
@@ -557,3 +567,50 @@ def test_a_model_with_a_field_missing_is_named(build, tmp_path):
     done = hilo("--build", str(damaged), "verilog", "--vdd", str(CORNER.vdd), "--temp", str(CORNER.temperature), "-o", str(output))
     assert_refused(done, f"hilo-corner: {damaged / 'model.json'} does not read back (KeyError: 'boundaries')")
     assert_nothing_written(output)
+
+
+# --- left out: a timing group the model cannot carry stops short, by name ----------------------------------
+
+def left_out_at(corner: Condition, first: int, gap: str = "G2", margin: float = 0.0) -> LeftOut:
+    """inv_1's A timing group cut from row `first` inside a box around `corner` (shrunk past it by `margin`)."""
+    return LeftOut(INV, "A", "cell_fall", (corner.vdd - 0.01 + margin, corner.vdd + 0.01), (corner.temperature - 1.0, corner.temperature + 1.0), first, gap)
+
+
+def timing_group(text: str) -> str:
+    start = text.index("timing ()")
+    return text[start : text.index("\n            }", start)]
+
+
+def index_1_values(group: str, kind: str) -> list[float]:
+    found = re.search(rf'{kind} \("del_1_7_7"\) {{\s*index_1 \("([^"]*)"\)', group)
+    return [float(v) for v in found.group(1).split(",")]
+
+
+def test_a_left_out_group_stops_short_in_every_table_and_says_why(model, header):
+    whole = render_liberty(model, header, LIBRARY, [INV], CORNER, False)
+    cut = render_liberty(model, header, LIBRARY, [INV], CORNER, False, (left_out_at(CORNER, 4, "G77"),))
+    full_index = index_1_values(timing_group(whole), "cell_rise")
+    assert len(full_index) == 7
+    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        assert index_1_values(timing_group(cut), kind) == full_index[:4], kind
+        rows = re.search(rf'{kind} \("del_1_7_7"\) {{.*?values \((.*?)\);', timing_group(cut), re.DOTALL).group(1)
+        assert rows.count('"') == 2 * 4, kind
+    assert "left out, the model cannot carry cell_fall there (GAPS.md G77" in timing_group(cut)
+    assert "left out" not in whole
+    # the related pin's max_transition stops at the last input transition written
+    assert re.search(r"\n\s+max_transition : ([-+0-9.e]+);", cut).group(1) == f"{full_index[3]:.7g}"
+    assert float(re.search(r"\n\s+max_transition : ([-+0-9.e]+);", whole).group(1)) == pytest.approx(full_index[-1], rel=1e-6)
+
+
+def test_a_corner_just_outside_the_box_or_a_cut_past_the_last_row_writes_the_whole_group(model, header):
+    whole = render_liberty(model, header, LIBRARY, [INV], CORNER, False)
+    for left_out in (left_out_at(CORNER, 4, margin=0.0101), left_out_at(CORNER, 7)):
+        assert render_liberty(model, header, LIBRARY, [INV], CORNER, False, (left_out,)) == whole
+    # on the box's edge it cuts
+    assert "left out" in render_liberty(model, header, LIBRARY, [INV], CORNER, False, (left_out_at(CORNER, 4, margin=0.01),))
+
+
+@pytest.mark.parametrize("order", [(5, 3), (3, 5)])
+def test_of_two_cuts_the_earlier_row_is_written_in_either_order(model, header, order):
+    cut = render_liberty(model, header, LIBRARY, [INV], CORNER, False, tuple(left_out_at(CORNER, first) for first in order))
+    assert len(index_1_values(timing_group(cut), "cell_fall")) == 3

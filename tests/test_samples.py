@@ -4,10 +4,9 @@ import os
 from pathlib import Path
 
 import pytest
-from gaps import gap
+from liberty_faults import FAULT_ENTRIES
 
 from hilo_corner.verify.compare import capacitance_errors, entry_errors
-from hilo_corner.verify.figures import FAULT_ENTRIES
 from hilo_corner.verify.written import read_written
 
 SAMPLES = Path(__file__).resolve().parent.parent / "samples"
@@ -17,19 +16,11 @@ def sample_files() -> list[Path]:
     return sorted(SAMPLES.glob("*.lib"))
 
 
-def checked_samples():
-    """The low-supply sample is held to G2's figure, which the model does not meet yet."""
-    return [
-        pytest.param(p, id=p.stem, marks=gap("G2")) if p.name.startswith("tt_n30C_0v43") else pytest.param(p, id=p.stem)
-        for p in sample_files()
-    ]
-
-
 def test_two_samples_are_committed():
     assert [p.name.split("__", 1)[0] for p in sample_files()] == ["tt_025C_1v80", "tt_n30C_0v43"]
 
 
-@pytest.mark.parametrize("sample_file", checked_samples())
+@pytest.mark.parametrize("sample_file", sample_files(), ids=lambda p: p.stem)
 def test_sample_holds_against_the_bench(build, sample_file):
     written = read_written(sample_file)
     measured = build.bench(sample_file, len(os.sched_getaffinity(0)), FAULT_ENTRIES)

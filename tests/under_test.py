@@ -8,4 +8,5 @@ from pathlib import Path
 from hilo_corner.sample import DEFAULT_SAMPLE, load_sample
 
 BUILD_DIR = Path(os.environ.get("HILO_BUILD", "build"))
-SAMPLE = load_sample(Path(os.environ.get("HILO_SAMPLE", DEFAULT_SAMPLE)))
+SAMPLE_PATH = Path(os.environ.get("HILO_SAMPLE", DEFAULT_SAMPLE))
+SAMPLE = load_sample(SAMPLE_PATH)

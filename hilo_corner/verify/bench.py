@@ -389,17 +389,19 @@ def bench_liberty(
     entries: list[tuple[int, int]] | None = None, library: str = STANDARD_CELL_LIBRARY,
 ) -> BenchResult:
     """Every arc of the written file at the file's own (V, T), at every table entry or only at `entries`
-    ((index_1 position, index_2 position) pairs): arcs whose tables have one size share each run."""
+    ((index_1 position, index_2 position) pairs, a negative one counted from the end of each table, so (-1, -1)
+    is the last entry of a table of any size): arcs whose tables have one size share each run."""
     bench = read_bench_library(path, kit.cell_netlist(library))
     by_shape = defaultdict(list)
     for arc in bench.arcs:
         by_shape[arc.shape].append(arc)
     tables, capacitance = {}, {}
     for shape, arcs in by_shape.items():
-        wanted = entries if entries is not None else [(i, j) for i in range(shape[0]) for j in range(shape[1])]
-        outside = [e for e in wanted if not (0 <= e[0] < shape[0] and 0 <= e[1] < shape[1])]
+        given = entries if entries is not None else [(i, j) for i in range(shape[0]) for j in range(shape[1])]
+        outside = [e for e in given if not (-shape[0] <= e[0] < shape[0] and -shape[1] <= e[1] < shape[1])]
         if outside:
             raise BenchError(f"{path}: entries {outside} outside the {shape[0]}x{shape[1]} tables of {arcs[0].cell}")
+        wanted = list(dict.fromkeys((i % shape[0], j % shape[1]) for i, j in given))
         rows = run_bench(bench, arcs, bench_circuit(bench, arcs, kit, process, library), wanted, settings, stats)
         for arc in arcs:
             tables[arc.key] = _tables(bench, arc, rows)

@@ -2,7 +2,6 @@
 from __future__ import annotations
 
 import dataclasses
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -26,15 +25,9 @@ from hilo_corner.verify.compare import (
 )
 from hilo_corner.spice.runner import RunSettings, RunStats
 from hilo_corner.verify.bench import BenchResult, bench_liberty
-from hilo_corner.files import write_atomic
-from hilo_corner.writers.liberty import render_liberty
-from hilo_corner.verify.faults import MODEL_FAULTS, Fault, plant_faults
 from hilo_corner.verify.path import PathCase, PathResult, check_paths
 from hilo_corner.verify.written import WrittenLibrary, as_array, read_written
 
-# A fault is judged on the corners and middle of each table: a wrong table, sense or unit shows there, and the
-# bench runs 18 decks a fault instead of 98.
-FAULT_ENTRIES = [(i, j) for i in (0, 3, 6) for j in (0, 3, 6)]
 CASES = Path(__file__).resolve().parent.parent.parent / "tests" / "cases"
 # Six stages of inv_1 and nand2_1 (B pins held high by `en`), one fan-out of two; 50 ps in, 10 fF out.
 CHAIN = PathCase(
@@ -82,15 +75,6 @@ class ShippedFigure:
 
     def histogram(self) -> list[tuple[str, int]]:
         return histogram([e.relative for e in self.errors])
-
-
-@dataclass(frozen=True)
-class FaultFigure:
-    name: str
-    cell: str
-    pin: str
-    baseline: float  # worst error over allowance on that arc/pin before the fault
-    planted: float  # the same after it; above 1 means caught by value
 
 
 class Build:
@@ -304,73 +288,6 @@ def shipped_figures(build: Build) -> tuple[ShippedFigure, ShippedFigure]:
             extracted=True,
         ),
     )
-
-
-def _fault_score(fault: Fault, written: WrittenLibrary, measured: BenchResult) -> float:
-    """The worst error over allowance on the fault's pin or arc; above 1 is caught."""
-    if fault.on_pin:
-        errors = [e for e in capacitance_errors(written, measured) if (e.cell, e.pin) == (fault.cell, fault.pin)]
-    else:
-        errors = [e for e in entry_errors(written, measured) if (e.cell, e.related_pin) == (fault.cell, fault.pin)]
-    return max(e.bound_ratio for e in errors)
-
-
-def fault_figures(build: Build, workers: int) -> list[FaultFigure]:
-    """Faults planted in the first unseen corner's Liberty, each faulty file measured back by the bench like any
-    written file (its stimulus follows the fault) and judged by the unseen-point value checks."""
-    corner = build.sample.unseen[0]
-    path = build.merged_liberty(corner)
-    written = read_written(path)
-    baseline = build.bench(path, workers, FAULT_ENTRIES)
-    figures = []
-    with tempfile.TemporaryDirectory() as scratch:
-        for fault in plant_faults(path.read_text(), written):
-            faulty_path = Path(scratch) / path.name
-            faulty_path.write_text(fault.text)
-            planted = _fault_score(fault, read_written(faulty_path), build.bench(faulty_path, workers, FAULT_ENTRIES))
-            figures.append(FaultFigure(fault.name, fault.cell, fault.pin, _fault_score(fault, written, baseline), planted))
-    return figures
-
-
-@dataclass(frozen=True)
-class MissionFaultFigure:
-    """A model fault, written out at a corner where it matters, against the same corner written right."""
-    name: str
-    corner: Condition
-    arc: tuple[str, str]  # (cell, related pin) where the fault scores highest
-    baseline: float
-    planted: float
-
-
-def mission_fault_corners(build: Build) -> dict[str, Condition]:
-    """Where each model fault is judged: the flipped slope at the hottest strong-inversion unseen point (the
-    error grows with |T|), the strong fit at the lowest unseen point above every weak/moderate boundary."""
-    model, unseen = build.model, build.sample.unseen
-    strong = [c for c in unseen if all(model.boundaries.region(d, c.vdd, c.temperature) == "strong" for d in model.thresholds)]
-    moderate = [
-        c for c in unseen if all(model.boundaries.region(d, c.vdd, c.temperature) != "weak" for d in model.thresholds)
-    ]
-    names = list(MODEL_FAULTS)
-    return {names[0]: max(strong, key=lambda c: abs(c.temperature)), names[1]: min(moderate, key=lambda c: c.vdd)}
-
-
-def mission_fault_figures(build: Build, workers: int) -> list[MissionFaultFigure]:
-    kit = find_kit(build.sample.kit)
-    header = read_liberty_header(kit.liberty(library=build.sample.library), ())
-    figures = []
-    with tempfile.TemporaryDirectory() as scratch:
-        for name, corner in mission_fault_corners(build).items():
-            right = build.merged_liberty(corner)
-            faulty = Path(scratch) / right.name
-            planted_model = MODEL_FAULTS[name](build.model)
-            write_atomic(faulty, render_liberty(planted_model, header, build.sample.library, list(build.model.cells), corner, False))
-            before = entry_errors(read_written(right), build.bench(right, workers, FAULT_ENTRIES))
-            after = entry_errors(read_written(faulty), build.bench(faulty, workers, FAULT_ENTRIES))
-            worst = max(after, key=lambda e: e.bound_ratio)
-            arc = (worst.cell, worst.related_pin)
-            baseline = max(e.bound_ratio for e in before if (e.cell, e.related_pin) == arc)
-            figures.append(MissionFaultFigure(name, corner, arc, baseline, worst.bound_ratio))
-    return figures
 
 
 def path_figures(build: Build, workers: int) -> list[PathResult]:

@@ -86,6 +86,9 @@ library ("{{ library_name }}") {
             power_down_function : "(!VPWR + VGND)";
 {%- for arc in pin.arcs %}
             timing () {
+{%- if arc.note %}
+                /* {{ arc.note }} */
+{%- endif %}
                 related_pin : "{{ arc.related_pin }}";
                 timing_sense : "{{ arc.timing_sense }}";
                 timing_type : "combinational";

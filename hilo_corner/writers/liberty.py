@@ -13,7 +13,7 @@ from hilo_corner.grids import GRID_RULE
 from hilo_corner.kit import LibertyHeader, group_text
 from hilo_corner.measure.arcs import TABLE_KINDS
 from hilo_corner.model import ArcModel, LibraryModel
-from hilo_corner.sample import Condition
+from hilo_corner.sample import Condition, LeftOut
 from hilo_corner.fit.tables import resample
 from hilo_corner.writers import (
     EXTRAPOLATION_NOTE,
@@ -64,6 +64,25 @@ def liberty_function(function: str) -> str:
     return function if function.startswith("(") else f"({function})"
 
 
+def left_out_from(left_out: tuple[LeftOut, ...], arc: ArcModel, corner: Condition, rows: int) -> LeftOut | None:
+    """The entry of `left_out` that cuts this arc's timing group at the corner (the earliest cut), or None."""
+    cuts = [c for c in left_out if c.covers(arc.cell, arc.related_pin, corner) and c.from_index_1 < rows]
+    return min(cuts, key=lambda c: c.from_index_1, default=None)
+
+
+def written_tables(
+    model: LibraryModel, cell: str, arc: ArcModel, corner: Condition, left_out: tuple[LeftOut, ...]
+) -> tuple[dict[str, WrittenTable], LeftOut | None]:
+    """The arc's four tables at the corner, all stopping short of a left-out row (a timing group's tables share
+    one grid), and the cut that applied."""
+    tables = {kind: checked_table(model, cell, arc, kind, corner) for kind in TABLE_KINDS}
+    cut = left_out_from(left_out, arc, corner, len(tables["cell_rise"].index_1))
+    if cut is None:
+        return tables, None
+    keep = cut.from_index_1
+    return {kind: WrittenTable(t.index_1[:keep], t.index_2, t.values[:keep]) for kind, t in tables.items()}, cut
+
+
 def _table_view(kind: str, table: WrittenTable, units: Units) -> dict:
     return {
         "kind": kind,
@@ -94,14 +113,30 @@ def max_capacitance(model: LibraryModel, cell: str, arcs: list[ArcModel], corner
     return limit
 
 
+def _left_out_note(cut: LeftOut, tables: dict[str, WrittenTable], full: int, units: Units) -> str:
+    return (
+        f"index_1 stops at {tables['cell_rise'].index_1[-1] / units.time:.7g} (its first {cut.from_index_1} of {full} values): the "
+        f"slower input transitions are left out, the model cannot carry {cut.kind} there (GAPS.md {cut.gap}, its "
+        f"measured error); related pin max_transition stops there too"
+    )
+
+
 def render_liberty(
-    model: LibraryModel, header: LibertyHeader, library: str, cells: list[str], corner: Condition, extrapolated: bool
+    model: LibraryModel, header: LibertyHeader, library: str, cells: list[str], corner: Condition, extrapolated: bool,
+    left_out: tuple[LeftOut, ...] = (),
 ) -> str:
+    """One corner's Liberty; `left_out` (the sample's) cuts the timing groups the model cannot carry there."""
     units = Units.of(header)
     cell_views = []
     for name in cells:
         cell = model.cells[name]
         grid = model.corner_grid(corner).cells[name]
+        written = {arc.label: written_tables(model, name, arc, corner, left_out) for arc in cell.arcs}
+        # an input's max_transition: the corner's largest input transition, or the last one written for its arcs
+        slowest = {
+            pin: min([grid.index_1[-1], *(written[a.label][0]["cell_rise"].index_1[-1] for a in cell.arcs if a.related_pin == pin)])
+            for pin in cell.pins
+        }
         inputs = []
         for pin in cell.pins:
             rise, fall = checked_capacitance(model, name, pin, corner)
@@ -110,7 +145,7 @@ def render_liberty(
                 "capacitance": f"{0.5 * (rise + fall) / units.capacitance:.7g}",
                 "rise_capacitance": f"{rise / units.capacitance:.7g}",
                 "fall_capacitance": f"{fall / units.capacitance:.7g}",
-                "max_transition": f"{grid.index_1[-1] / units.time:.7g}",
+                "max_transition": f"{slowest[pin] / units.time:.7g}",
             })
         outputs = []
         for out_pin, function in cell.function.items():
@@ -123,9 +158,11 @@ def render_liberty(
                     {
                         "related_pin": arc.related_pin,
                         "timing_sense": arc.timing_sense,
-                        "tables": [_table_view(kind, checked_table(model, name, arc, kind, corner), units) for kind in TABLE_KINDS],
+                        "note": _left_out_note(cut, tables, len(grid.index_1), units) if cut else "",
+                        "tables": [_table_view(kind, tables[kind], units) for kind in TABLE_KINDS],
                     }
                     for arc in arcs
+                    for tables, cut in (written[arc.label],)
                 ],
             })
         cell_views.append({"name": name, "area": f"{cell.area / SQUARE_MICRONS:.6g}", "inputs": inputs, "outputs": outputs})

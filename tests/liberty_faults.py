@@ -1,7 +1,8 @@
-"""Planted faults: a written Liberty made wrong on purpose must fail the value checks on that arc or pin."""
+"""Deliberate test bugs in a written Liberty: each function below makes a copy of the file's text wrong on purpose
+(a table, a sense, a capacitance or a unit), and the value checks must catch it on that arc or pin
+(tests/test_faults.py, tests/test_bench.py). Test code only: nothing in hilo_corner/ can plant a fault."""
 from __future__ import annotations
 
-import dataclasses
 import re
 from dataclasses import dataclass
 
@@ -9,10 +10,13 @@ import numpy as np
 
 from hilo_corner.charter import entry_passes
 from hilo_corner.kit import group_text
-from hilo_corner.model import EdgeModel, LibraryModel
 from hilo_corner.verify.written import WrittenLibrary, as_array
 
 CAPACITANCE_FACTOR = 1000.0
+# A fault is judged on the corners and middle of each table (the last row and column of a table of any size: a
+# left-out row shortens some): a wrong table, sense or unit shows there, and the bench runs 18 decks a fault
+# instead of 98.
+FAULT_ENTRIES = [(i, j) for i in (0, 3, -1) for j in (0, 3, -1)]
 
 
 @dataclass(frozen=True)
@@ -102,31 +106,3 @@ def plant_faults(text: str, written: WrittenLibrary) -> list[Fault]:
         Fault("time_unit 1ps for 1ns", first_cell, first_pin, set_time_unit(text, "1ps")),
         Fault("capacitive_load_unit ff for pf", first_cell, first_pin, set_capacitance_unit(text, "ff")),
     ]
-
-
-# Mission faults: planted in the model, not the file, so the Liberty written from it is wrong the way a wrong
-# fit would make it. The value checks must catch them on the arcs they touch.
-
-
-def flip_threshold_slope(model: LibraryModel) -> LibraryModel:
-    """Every device's VT(T) = VT0 - a*T with the sign of a flipped: VT rising with temperature."""
-    thresholds = {k: dataclasses.replace(v, a=-v.a) for k, v in model.thresholds.items()}
-    return dataclasses.replace(model, thresholds=thresholds)
-
-
-def strong_everywhere(model: LibraryModel) -> LibraryModel:
-    """The strong-inversion fit applied below its boundary: every region of every arc edge takes the strong form."""
-    def edge(e: EdgeModel) -> EdgeModel:
-        return dataclasses.replace(e, fits={region: e.fits["strong"] for region in e.fits})
-
-    cells = {
-        name: dataclasses.replace(cell, arcs=tuple(dataclasses.replace(a, rise=edge(a.rise), fall=edge(a.fall)) for a in cell.arcs))
-        for name, cell in model.cells.items()
-    }
-    return dataclasses.replace(model, cells=cells)
-
-
-MODEL_FAULTS = {
-    "VT slope sign flipped (VT rises with T)": flip_threshold_slope,
-    "strong-inversion fit below its boundary": strong_everywhere,
-}

@@ -97,7 +97,7 @@ the target and renamed into place, so nothing is left half-written.
 | `hilo_corner/extract/` | Magic extraction of the layout with parasitics |
 | `hilo_corner/fit/`, `model.py` | unified logical-effort fits (`logical_effort.py`), the tables they carry (`tables.py`), inversion-region boundaries in supply per device and temperature (`regions.py`), the model |
 | `hilo_corner/writers/` | Liberty, Verilog, SDF |
-| `hilo_corner/verify/`, `tcl/` | lint, OpenSTA and Yosys runners, comparisons, planted faults, figures, the temperature-inversion supply per arc edge (`inversion.py`, `hilo-corner inversion`) |
+| `hilo_corner/verify/`, `tcl/` | lint, OpenSTA and Yosys runners, comparisons, figures, the temperature-inversion supply per arc edge (`inversion.py`, `hilo-corner inversion`) |
 | `benchmarks/` | `deck_layout.py`: CPU seconds per table entry of the arc runs, one shared deck against a deck per cell, on the sample's arcs or the mission's 75 sensitising states, and how far each moves from a finer step |
 
 ## Choices
@@ -146,9 +146,14 @@ the target and renamed into place, so nothing is left half-written.
   those they can; each edge's delay and transition at the loads between are predicted from those two in
   proportion to load. Every predicted edge, and every edge timed at a step above a fifteenth of its measured
   transition or a hundredth of its |delay| + transition, runs alone, in a window of
-  its ramp up to the trigger threshold and three times its measured |delay| + transition after it (the rest of
-  a slow ramp is not run: each of its steps costs as much as one of the edge), at such a step (and again from
-  what it measured, at most twice, until its step and window hold). Pin capacitance is the mean input charge of
+  a hundredth of its ramp, its ramp up to the trigger threshold and one and a half times its measured or
+  predicted |delay| + transition after it (the rest of a slow ramp is not run: each of its steps costs as much as
+  one of the edge), at such a step; again from what it measured, at most twice, until its step holds and its
+  output is over before the run stops. A run that stops before its output crosses its last threshold answers
+  with the outputs' end voltages alone and runs again three times longer (a load between the anchors can be
+  slower than its prediction). With three |delay| + transition after the trigger and a tenth of a ramp's lead-in,
+  71 % of a lone run's time points came after the trigger; the shorter window took 0.73 of the time points on
+  nand2_1's deck at 0.45, 1.2 and 1.8 V, re-runs counted. Pin capacitance is the mean input charge of
   the entries that ran both edges. First runs at a 1000th timed more edges themselves but cost more than the lone
   runs they saved (189 CPU s against 161 for one deck each of the CI sample's four cells at five (V, T), every
   load run first, ten steps per transition). The
@@ -173,4 +178,24 @@ the target and renamed into place, so nothing is left half-written.
 - All named packages (numpy, scipy, lmfit, matplotlib, liberty-parser, jinja2, pytest) are served
   by PyPI here.
 
-Figures not yet met are listed in `GAPS.md`.
+## What is not met, and what is checked how
+
+`GAPS.md` is the one list of what is not met: a figure the project claims but misses (its test runs as a strict
+xfail tied to the row), an entry left out of what is written (below), and every cell and item the mission names
+that is not built yet, with what stands in for it today. `tests/cases/mission.toml` lists the mission's cells and
+items; `tests/test_mission.py` fails when one is neither built (a probe per item reads the default sample, the
+kit's files for its cells, the build and the reports) nor a row, and when a row names one that is built.
+
+Accuracy gates (every written entry at the unseen points, pin capacitance, whole paths, the shipped-table
+medians) are plain tests: a miss fails CI. What the model cannot carry is left out of what is written, by name:
+a sample's `left_out` entry cuts one arc's timing group inside a (V, T) box, its index_1 (and the related pin's
+`max_transition`) stopping short of the rows that miss; the timing group says so in a comment, the report lists
+it, and its GAPS.md row gives the measured error, with a strict xfail that writes the rows anyway and measures
+them.
+
+Planted faults are deliberate test bugs kept in the tests, never in the tool, and run on every build
+(`tests/test_faults.py`): the Liberty-file mutations (`tests/liberty_faults.py`: rise and fall swapped, the
+timing sense flipped, a capacitance x1000, the time and capacitance units restated), and the mission faults, each
+a patch under `tests/faults/` whose first lines say what it breaks, applied to a copy of the package, refitted
+from the build's measurements (`tests/fault_refit.py`, no new runs) and written at the corner where it matters;
+the independent bench must catch each by value on the arc it hurts.
