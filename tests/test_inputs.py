@@ -582,7 +582,7 @@ def timing_group(text: str) -> str:
 
 
 def index_1_values(group: str, kind: str) -> list[float]:
-    found = re.search(rf'{kind} \("del_1_7_7"\) {{\s*index_1 \("([^"]*)"\)', group)
+    found = re.search(rf'{kind} \("del_1_\d_7"\) {{\s*index_1 \("([^"]*)"\)', group)
     return [float(v) for v in found.group(1).split(",")]
 
 
@@ -593,9 +593,12 @@ def test_a_left_out_group_stops_short_in_every_table_and_says_why(model, header)
     assert len(full_index) == 7
     for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
         assert index_1_values(timing_group(cut), kind) == full_index[:4], kind
-        rows = re.search(rf'{kind} \("del_1_7_7"\) {{.*?values \((.*?)\);', timing_group(cut), re.DOTALL).group(1)
+        rows = re.search(rf'{kind} \("del_1_4_7"\) {{.*?values \((.*?)\);', timing_group(cut), re.DOTALL).group(1)
         assert rows.count('"') == 2 * 4, kind
     assert "left out, the model cannot carry cell_fall there (GAPS.md G77" in timing_group(cut)
+    # its tables name a template of their own size, declared with the full grid's (yosys-abc asserts on a mismatch)
+    assert 'lu_table_template ("del_1_4_7")' in cut and 'lu_table_template ("del_1_7_7")' in cut
+    assert 'lu_table_template ("del_1_4_7")' not in whole
     assert "left out" not in whole
     # the related pin's max_transition stops at the last input transition written
     assert re.search(r"\n\s+max_transition : ([-+0-9.e]+);", cut).group(1) == f"{full_index[3]:.7g}"
@@ -605,7 +608,8 @@ def test_a_left_out_group_stops_short_in_every_table_and_says_why(model, header)
 def test_a_corner_just_outside_the_box_or_a_cut_past_the_last_row_writes_the_whole_group(model, header):
     whole = render_liberty(model, header, LIBRARY, [INV], CORNER, False)
     for left_out in (left_out_at(CORNER, 4, margin=0.0101), left_out_at(CORNER, 7)):
-        assert render_liberty(model, header, LIBRARY, [INV], CORNER, False, (left_out,)) == whole
+        text = render_liberty(model, header, LIBRARY, [INV], CORNER, False, (left_out,))
+        assert text[text.index("    cell ("):] == whole[whole.index("    cell ("):]
     # on the box's edge it cuts
     assert "left out" in render_liberty(model, header, LIBRARY, [INV], CORNER, False, (left_out_at(CORNER, 4, margin=0.01),))
 

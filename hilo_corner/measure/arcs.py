@@ -76,8 +76,10 @@ LONE_STEP_MARGIN = 1.2
 # stops before that crossing runs again longer (a load between the anchors can be slower than its prediction). With
 # three, 71 % of a lone run's steps came after the trigger (nand2_1's deck at 0.45, 1.2 and 1.8 V; 24 % along the
 # ramp up to it): one and a half, with a hundredth of a ramp's lead-in (windows.EDGE_LEAD_IN), took 0.73 of the
-# time points of three and a tenth, re-runs counted (200 against 273 thousand); 1.25 and 1.75 as many as 1.5. A
-# finer re-run that still finds too few steps, or its edge not over, goes again, at most this often.
+# time points of three and a tenth, re-runs counted (200 against 273 thousand), but 0.85-0.89 of the transient CPU
+# time (paired on one core): a step along a quiet tail costs less than one along the edge. 1.25 and 1.75 took as
+# many time points as 1.5. A finer re-run that still finds too few steps, or its edge not over, goes again, at
+# most this often.
 EDGE_SETTLE_MULTIPLE = 1.5
 EDGE_RETRIES = 2
 

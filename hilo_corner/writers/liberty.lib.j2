@@ -36,12 +36,14 @@ library ("{{ library_name }}") {
         tree_type : "balanced_tree";
     }
     default_operating_conditions : "{{ corner.name }}";
-    lu_table_template ("{{ template_name }}") {
+{%- for template in templates %}
+    lu_table_template ("{{ template.name }}") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
-        index_1 ("{{ placeholder_index }}");
-        index_2 ("{{ placeholder_index }}");
+        index_1 ("{{ template.index_1 }}");
+        index_2 ("{{ template.index_2 }}");
     }
+{%- endfor %}
 {%- for cell in cells %}
     cell ("{{ cell.name }}") {
         area : {{ cell.area }};
@@ -93,7 +95,7 @@ library ("{{ library_name }}") {
                 timing_sense : "{{ arc.timing_sense }}";
                 timing_type : "combinational";
 {%- for table in arc.tables %}
-                {{ table.kind }} ("{{ template_name }}") {
+                {{ table.kind }} ("{{ table.template }}") {
                     index_1 ("{{ table.index_1 }}");
                     index_2 ("{{ table.index_2 }}");
                     values ({% for row in table.rows %}"{{ row }}"{% if not loop.last %}, \

@@ -24,7 +24,10 @@ from hilo_corner.writers import (
     checked_training_table,
 )
 
-TEMPLATE_NAME = "del_1_7_7"
+# Every written grid is 7 x 7 but for the rows a sample leaves out; a table names the template of its own size
+# (yosys-abc asserts on a table whose index_1 is not its template's length), and every file of a corner declares the
+# templates of every cut in the sample, so the merge, which keeps the first file's header, keeps them all.
+GRID_SIZE = 7
 # In the library name too: a timer's report shows the name, never the file's comments.
 EXTRAPOLATED_SUFFIX = "_extrapolated"
 SQUARE_MICRONS = 1e-12
@@ -83,9 +86,23 @@ def written_tables(
     return {kind: WrittenTable(t.index_1[:keep], t.index_2, t.values[:keep]) for kind, t in tables.items()}, cut
 
 
+def template_name(rows: int, columns: int = GRID_SIZE) -> str:
+    return f"del_1_{rows}_{columns}"
+
+
+def table_templates(left_out: tuple[LeftOut, ...]) -> list[dict]:
+    """The lookup-table templates a file declares: the full grid's and one per row count a cut leaves."""
+    rows = sorted({GRID_SIZE, *(c.from_index_1 for c in left_out if c.from_index_1 < GRID_SIZE)}, reverse=True)
+    return [
+        {"name": template_name(n), "index_1": ", ".join(str(i + 1) for i in range(n)), "index_2": ", ".join(str(i + 1) for i in range(GRID_SIZE))}
+        for n in rows
+    ]
+
+
 def _table_view(kind: str, table: WrittenTable, units: Units) -> dict:
     return {
         "kind": kind,
+        "template": template_name(len(table.index_1), len(table.index_2)),
         "index_1": _numbers(table.index_1, units.time),
         "index_2": _numbers(table.index_2, units.capacitance),
         "rows": [_numbers(row, units.time) for row in table.values],
@@ -189,8 +206,7 @@ def render_liberty(
         header=header_view,
         default_max_transition=f"{grids.default_max_transition / units.time:.7g}",
         corner=corner,
-        template_name=TEMPLATE_NAME,
-        placeholder_index=", ".join(str(i + 1) for i in range(7)),
+        templates=table_templates(left_out),
         cells=cell_views,
     ) + "\n"
 

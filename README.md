@@ -153,7 +153,8 @@ the target and renamed into place, so nothing is left half-written.
   with the outputs' end voltages alone and runs again three times longer (a load between the anchors can be
   slower than its prediction). With three |delay| + transition after the trigger and a tenth of a ramp's lead-in,
   71 % of a lone run's time points came after the trigger; the shorter window took 0.73 of the time points on
-  nand2_1's deck at 0.45, 1.2 and 1.8 V, re-runs counted. Pin capacitance is the mean input charge of
+  nand2_1's deck at 0.45, 1.2 and 1.8 V, re-runs counted, but 0.85-0.89 of the transient CPU time (a step along a
+  quiet tail costs less than one along the edge). Pin capacitance is the mean input charge of
   the entries that ran both edges. First runs at a 1000th timed more edges themselves but cost more than the lone
   runs they saved (189 CPU s against 161 for one deck each of the CI sample's four cells at five (V, T), every
   load run first, ten steps per transition). The
@@ -162,8 +163,10 @@ the target and renamed into place, so nothing is left half-written.
   2.1x the entry allowance of a run at a ten-times-finer step), and a slow edge in a fifteen-times-too-long window
   drifted 2.9 % at a 1000th. With the rule above every entry of 5 arcs x 7 points x 5 entries stays within 0.1
   of the allowance of that finer step (worst 0.093; `benchmarks/deck_layout.py --reference`,
-  reports/deck-layout.md). Against one deck of every arc at a 4000th, the sample's arc runs cost 0.56-0.69 as
-  much per entry in the same run, the half the runs-that-scale issue asks is not reached (GAPS.md G7).
+  reports/deck-layout.md; 0.096 at e70573a). Against one deck of every arc at a 4000th, the sample's arc runs
+  cost 0.46-0.58 as much per entry in the same run at e70573a (three runs, the machine's other work moving either
+  layout's CPU per entry by up to a third), so the half the runs-that-scale issue asks is not reliably reached
+  (GAPS.md G7).
 - **Tables: the model times a measured ratio, carried in log** (`fit/tables.py`). Each entry's ln(measured/D),
   D the arc edge's three-region logical-effort delay, is kept at every training node and joined by cubic
   splines in V and T; D itself enters between nodes through its node values (its region forms meet with steps

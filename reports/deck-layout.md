@@ -5,30 +5,43 @@ CPU seconds per table entry (one arc at one (V, T), input transition and load, i
 ## The sample's 5 arcs
 
 ```text
-`benchmarks/deck_layout.py --build /work/wt/build-ci --arcs sample --jobs 2 --reference` at commit f8f3dd7, sample config/spine.toml: 5 arcs in 4 decks, 7 (V, T) points.
+`benchmarks/deck_layout.py --arcs sample --jobs 2 --reference` at commit e70573a, sample config/spine.toml: 5 arcs in 4 decks, 7 (V, T) points.
 sample: 5 arcs in 4 decks, 7 (V, T) points x 72 entries on 2 workers
-one deck of 5 arcs, step a 4000th of the window: 504 runs, 0.1587 CPU s per entry
-a deck per cell (at most 4 arcs), the lightest and heaviest loads at a 400th, the loads between predicted, then each edge predicted or short of 15 steps per transition or 100 per |delay| + transition alone: 4646 runs, 0.0982 CPU s per entry
-new / old CPU per entry: 0.619 (5 arcs)
-new against old: 10080 entries, |difference| / allowance median 0.0018, over 0.1: 331, over 0.5: 70, over 1: 16; worst 2.580 at inv_1_a fall_transition (1, 0), 0.7 V, -26.25 C
+one deck of 5 arcs, step a 4000th of the window: 504 runs, 0.1574 CPU s per entry
+a deck per cell (at most 4 arcs), the lightest and heaviest loads at a 400th, the loads between predicted, then each edge predicted or short of 15 steps per transition or 100 per |delay| + transition alone: 4806 runs, 0.0914 CPU s per entry
+new / old CPU per entry: 0.581 (5 arcs)
+new against old: 10080 entries, |difference| / allowance median 0.0019, over 0.1: 326, over 0.5: 70, over 1: 16; worst 2.580 at inv_1_a fall_transition (1, 0), 0.7 V, -26.25 C
 old against reference: 700 entries, |difference| / allowance median 0.0021, over 0.1: 21, over 0.5: 6, over 1: 4; worst 2.147 at inv_1_a fall_transition (0, 0), 0.7 V, -26.25 C
-new against reference: 700 entries, |difference| / allowance median 0.0021, over 0.1: 0, over 0.5: 0, over 1: 0; worst 0.093 at nand2_1_a cell_rise (0, 0), 0.7 V, -26.25 C
+new against reference: 700 entries, |difference| / allowance median 0.0021, over 0.1: 0, over 0.5: 0, over 1: 0; worst 0.096 at nand2_1_a cell_rise (0, 0), 0.7 V, -26.25 C
 ```
 
-The run above had the CI's tests on two other cores and a report on four. Other runs of the same benchmark this session, each its own ratio: 0.632 at d8bb424 and 0.562 at c8e22ec (both ten steps per transition; at c8e22ec the CI alone on two other cores), 0.688 at f8f3dd7 (a default build and the CI on six other cores); at 1b3e7dd, before the runs reached their points by alter and the loads between the lightest and heaviest were predicted, 1.075.
+The run above is of e70573a (lone edges stop one and a half |delay| + transition after their trigger, three before,
+and start a hundredth of a ramp in, a tenth before), with the CI sample's `make lib` on two other cores. The same
+commit's code in two other runs that day: 0.462 with nothing else running (a snapshot of the tree before its commit,
+so it printed no commit), 0.494 with the mission benchmark below on four other cores; on the same machine the one
+deck's CPU per entry moved from 0.1432 to 0.1957 between these three runs and the split layout's from 0.0661 to
+0.0966. Paired on one core, the nand2_1 deck at 0.45 V/25 C, 1.2 V/97.5 C and 1.8 V/25 C (all 72 entries, both arcs,
+`measure_entries` in one session, two rounds each): the shorter lone windows take 0.73 of the time points (200 against
+273 thousand) and 0.85-0.89 of the transient CPU time (9.76 and 10.22 s against 11.44 and 12.16 s): steps along a
+quiet tail cost less than those along an edge. Runs of the previous commits: 0.619 at f8f3dd7 (with the CI's tests on
+two other cores and a report on four), 0.632 at d8bb424 and 0.562 at c8e22ec (both ten steps per transition), 0.688
+at f8f3dd7 (a default build and the CI on six other cores); at 1b3e7dd, before the runs reached their points by
+alter and the loads between the lightest and heaviest were predicted, 1.075.
 
 ## The mission's 75 sensitising states (kit netlists, not yet characterised)
 
 ```text
-`benchmarks/deck_layout.py --build /work/wt/build-ci --arcs mission --jobs 4` at commit f8f3dd7, sample config/spine.toml: 75 arcs in 21 decks, 1 (V, T) points.
+`benchmarks/deck_layout.py --arcs mission --jobs 4` at commit e70573a, sample config/spine.toml: 75 arcs in 21 decks, 1 (V, T) points.
 mission: 75 arcs in 21 decks, 1 (V, T) points x 72 entries on 4 workers
-one deck of 75 arcs, step a 4000th of the window: 2 runs, 1.4014 CPU s per entry
-a deck per cell (at most 4 arcs), the lightest and heaviest loads at a 400th, the loads between predicted, then each edge predicted or short of 15 steps per transition or 100 per |delay| + transition alone: 3529 runs, 0.3126 CPU s per entry
-new / old CPU per entry: 0.223 (75 arcs)
-new against old: 600 entries, |difference| / allowance median 0.0042, over 0.1: 55, over 0.5: 40, over 1: 22; worst 3.189 at a2111oi_1_y_a1_0 cell_rise (0, 0), 1.8 V, 25.0 C
+one deck of 75 arcs, step a 4000th of the window: 2 runs, 2.6643 CPU s per entry
+a deck per cell (at most 4 arcs), the lightest and heaviest loads at a 400th, the loads between predicted, then each edge predicted or short of 15 steps per transition or 100 per |delay| + transition alone: 3569 runs, 0.3301 CPU s per entry
+new / old CPU per entry: 0.124 (75 arcs)
+new against old: 600 entries, |difference| / allowance median 0.0040, over 0.1: 55, over 0.5: 40, over 1: 22; worst 3.188 at a2111oi_1_y_a1_0 cell_rise (0, 0), 1.8 V, 25.0 C
 ```
 
-At 1b3e7dd: 0.6562 CPU s per entry a deck per cell against 1.3482 one deck (0.487).
+The one deck's two runs took 2.66 CPU s an entry here against 1.40 in the run of f8f3dd7 (another day, other work
+on the machine), which puts this ratio lower than the layout alone would; the split layout took 0.33 against 0.31.
+At f8f3dd7: 0.223; at 1b3e7dd: 0.6562 CPU s per entry a deck per cell against 1.3482 one deck (0.487).
 
 ## The written library's checks, before and after
 
