@@ -44,6 +44,12 @@ library ("hilo_sky130_fd_sc_hd__tt_025C_1v80") {
         index_1 ("1, 2, 3, 4, 5, 6, 7");
         index_2 ("1, 2, 3, 4, 5, 6, 7");
     }
+    lu_table_template ("del_1_6_7") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1 ("1, 2, 3, 4, 5, 6");
+        index_2 ("1, 2, 3, 4, 5, 6, 7");
+    }
     cell ("sky130_fd_sc_hd__inv_1") {
         area : 3.7536;
         pg_pin ("VGND") {
@@ -78,7 +84,7 @@ library ("hilo_sky130_fd_sc_hd__tt_025C_1v80") {
         pin ("Y") {
             direction : "output";
             function : "(!A)";
-            max_capacitance : 0.1401662;
+            max_capacitance : 0.1401732;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             power_down_function : "(!VPWR + VGND)";
@@ -89,46 +95,46 @@ library ("hilo_sky130_fd_sc_hd__tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-                    values ("0.01723905, 0.02428066, 0.04178141, 0.08634584, 0.2032982, 0.5158451, 1.350389", \
-                        "0.02332215, 0.02992773, 0.04723085, 0.09204912, 0.2094951, 0.5217226, 1.356111", \
-                        "0.03487941, 0.0433023, 0.06104139, 0.1056001, 0.2234041, 0.535789, 1.369846", \
-                        "0.05414659, 0.06754863, 0.09091567, 0.1380166, 0.2555372, 0.5681792, 1.401898", \
-                        "0.08555284, 0.1070529, 0.1458805, 0.2079125, 0.3302041, 0.6426529, 1.475782", \
-                        "0.1403731, 0.1733454, 0.2350408, 0.3381545, 0.498314, 0.8176035, 1.64941", \
-                        "0.2464268, 0.2938047, 0.3862241, 0.5490886, 0.8105176, 1.221173, 2.066472");
+                    values ("0.01723902, 0.02428064, 0.04178137, 0.08634739, 0.2032584, 0.5157382, 1.350268", \
+                        "0.02332198, 0.02992771, 0.0472308, 0.09204933, 0.2094994, 0.5216579, 1.356215", \
+                        "0.03487937, 0.04330238, 0.06104134, 0.1055999, 0.2234087, 0.5357569, 1.37014", \
+                        "0.05414666, 0.06754891, 0.09091589, 0.1380166, 0.255537, 0.5681793, 1.40217", \
+                        "0.08555275, 0.1070534, 0.1458812, 0.2079123, 0.330204, 0.6426547, 1.47573", \
+                        "0.1403731, 0.1733454, 0.2350408, 0.3381534, 0.4983139, 0.8176062, 1.649402", \
+                        "0.2464268, 0.2938047, 0.3862243, 0.5490815, 0.810484, 1.221172, 2.066474");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-                    values ("0.01027814, 0.01334803, 0.02087496, 0.04019572, 0.09126516, 0.2271896, 0.5911267", \
-                        "0.01390635, 0.01797414, 0.02583981, 0.04520592, 0.09637059, 0.2325139, 0.595672", \
-                        "0.01840553, 0.02450519, 0.03577768, 0.05702121, 0.1080901, 0.2442603, 0.6074837", \
-                        "0.02074356, 0.03184472, 0.05019654, 0.07982194, 0.1353517, 0.2713259, 0.6346049", \
-                        "0.0200266, 0.03483169, 0.06454025, 0.1139653, 0.1899059, 0.3334699, 0.6962289", \
-                        "0.001254907, 0.02677795, 0.07283047, 0.1501495, 0.2743765, 0.4669561, 0.8414861", \
-                        "-0.06509457, -0.02614165, 0.04533874, 0.1705706, 0.3730073, 0.680324, 1.166908");
+                    values ("0.01027814, 0.01334799, 0.02087496, 0.04019576, 0.09126586, 0.2271601, 0.5910381", \
+                        "0.01390634, 0.01797413, 0.02583976, 0.04520591, 0.0963711, 0.2324984, 0.595563", \
+                        "0.01840553, 0.02450519, 0.03577779, 0.05702131, 0.1080902, 0.2442648, 0.6074467", \
+                        "0.02074356, 0.03184472, 0.05019595, 0.0798206, 0.1353517, 0.2713258, 0.6346222", \
+                        "0.0200266, 0.03483172, 0.06453804, 0.1139624, 0.1899037, 0.3334698, 0.6962282", \
+                        "0.001254885, 0.02677799, 0.07282725, 0.1501499, 0.2743651, 0.4669529, 0.8414869", \
+                        "-0.06509461, -0.0261418, 0.04533804, 0.1705661, 0.3730074, 0.680289, 1.166898");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-                    values ("0.01128949, 0.02006368, 0.04347089, 0.1059463, 0.2727535, 0.7181687, 1.907534", \
-                        "0.01205013, 0.02010957, 0.04346184, 0.1059484, 0.2727513, 0.7181513, 1.907522", \
-                        "0.01724652, 0.02433164, 0.04486307, 0.1059888, 0.2726909, 0.7181532, 1.907535", \
-                        "0.02888133, 0.03722319, 0.05451372, 0.1092276, 0.2727427, 0.7179785, 1.907549", \
-                        "0.04783023, 0.06165307, 0.08577484, 0.1302278, 0.2773751, 0.7172786, 1.907323", \
-                        "0.079184, 0.1018833, 0.1419936, 0.2058599, 0.3255666, 0.7232388, 1.903486", \
-                        "0.1347041, 0.1678363, 0.2323488, 0.3390243, 0.5021457, 0.8376298, 1.918061");
+                    values ("0.01128949, 0.02006366, 0.0434709, 0.1059458, 0.2727514, 0.7181731, 1.907578", \
+                        "0.01205032, 0.02010958, 0.04346205, 0.1059478, 0.2727481, 0.7181454, 1.907564", \
+                        "0.01724552, 0.02433152, 0.04486304, 0.1059886, 0.2726896, 0.7181556, 1.90757", \
+                        "0.028881, 0.03722281, 0.05451315, 0.1092282, 0.2727428, 0.7179831, 1.907572", \
+                        "0.04783373, 0.06165258, 0.08577531, 0.1302303, 0.277376, 0.7172761, 1.907334", \
+                        "0.07918392, 0.1018833, 0.1419938, 0.2058546, 0.3255764, 0.7232338, 1.903474", \
+                        "0.1347041, 0.1678363, 0.2323473, 0.3390878, 0.502268, 0.837639, 1.918014");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-                    values ("0.004489096, 0.007996167, 0.01741681, 0.04257684, 0.1097558, 0.2891588, 0.7682039", \
-                        "0.00686324, 0.009859908, 0.01795793, 0.0425829, 0.1097374, 0.2891556, 0.7681914", \
-                        "0.0115838, 0.01536268, 0.02327894, 0.04477316, 0.109838, 0.2890281, 0.7681867", \
-                        "0.02012481, 0.02624438, 0.03715245, 0.05666558, 0.1143383, 0.2890881, 0.7678857", \
-                        "0.03556932, 0.04528571, 0.06248502, 0.09122093, 0.140312, 0.2956691, 0.7667148", \
-                        "0.06416086, 0.07958173, 0.1068456, 0.1518108, 0.2250531, 0.3555164, 0.7759197", \
-                        "0.1192908, 0.1431689, 0.1864505, 0.2576854, 0.3713255, 0.5541706, 0.9172701");
+                    values ("0.004489096, 0.007996182, 0.01741684, 0.04257685, 0.1097559, 0.2891512, 0.7682064", \
+                        "0.006863241, 0.009859918, 0.01795767, 0.04258286, 0.1097372, 0.2891558, 0.7682011", \
+                        "0.0115838, 0.01536268, 0.02327835, 0.04477307, 0.109838, 0.2890285, 0.7681957", \
+                        "0.02012481, 0.02624437, 0.03715383, 0.0566693, 0.114339, 0.2890872, 0.7678918", \
+                        "0.03556933, 0.04528562, 0.06249158, 0.09123274, 0.1403192, 0.2956694, 0.7667137", \
+                        "0.06416093, 0.07958163, 0.1068544, 0.1518082, 0.2251027, 0.3555323, 0.7759176", \
+                        "0.1192908, 0.1431693, 0.186452, 0.2576956, 0.3713307, 0.5543022, 0.9173217");
                 }
             }
         }

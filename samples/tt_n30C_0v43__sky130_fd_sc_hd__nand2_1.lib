@@ -44,6 +44,12 @@ library ("hilo_sky130_fd_sc_hd__tt_n30C_0v43") {
         index_1 ("1, 2, 3, 4, 5, 6, 7");
         index_2 ("1, 2, 3, 4, 5, 6, 7");
     }
+    lu_table_template ("del_1_6_7") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1 ("1, 2, 3, 4, 5, 6");
+        index_2 ("1, 2, 3, 4, 5, 6, 7");
+    }
     cell ("sky130_fd_sc_hd__nand2_1") {
         area : 3.7536;
         pg_pin ("VGND") {
@@ -80,14 +86,14 @@ library ("hilo_sky130_fd_sc_hd__tt_n30C_0v43") {
             capacitance : 0.00130865;
             rise_capacitance : 0.001308549;
             fall_capacitance : 0.001308751;
-            max_transition : 2.27e+07;
+            max_transition : 8057456;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
         pin ("Y") {
             direction : "output";
             function : "(!A) | (!B)";
-            max_capacitance : 0.09113433;
+            max_capacitance : 0.09113464;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             power_down_function : "(!VPWR + VGND)";
@@ -98,95 +104,92 @@ library ("hilo_sky130_fd_sc_hd__tt_n30C_0v43") {
                 cell_rise ("del_1_7_7") {
                     index_1 ("45400, 127904.1, 360340.3, 1015176, 2860023, 8057456, 2.27e+07");
                     index_2 ("0.0005, 0.00119803, 0.00287056, 0.00687803, 0.0164802, 0.0394875, 0.0946145");
-                    values ("297006.1, 411334.4, 682213.1, 1324877, 2856731, 6520406, 1.529462e+07", \
-                        "351705.1, 465559.8, 735240.2, 1377454, 2910456, 6575897, 1.535142e+07", \
-                        "513650.7, 627151.6, 896186.1, 1537272, 3069313, 6735225, 1.551262e+07", \
-                        "979344.6, 1091628, 1359279, 1998561, 3528693, 7193200, 1.597003e+07", \
-                        "2289680, 2411354, 2678168, 3312315, 4835882, 8492453, 1.726625e+07", \
-                        "5441650, 5812142, 6334079, 7056594, 8554975, 1.219214e+07, 2.094079e+07", \
-                        "1.227053e+07, 1.341212e+07, 1.504471e+07, 1.696091e+07, 1.909125e+07, 2.272338e+07, 3.138525e+07");
+                    values ("297108.7, 411146.8, 681902.2, 1324684, 2856779, 6520393, 1.529415e+07", \
+                        "351729.2, 465538.1, 735152.1, 1377359, 2910364, 6575826, 1.535148e+07", \
+                        "513648, 627131.2, 896254.5, 1537321, 3069251, 6735187, 1.551266e+07", \
+                        "979344, 1091637, 1359283, 1998483, 3528523, 7193112, 1.597009e+07", \
+                        "2289690, 2411423, 2678143, 3312263, 4835878, 8492414, 1.726602e+07", \
+                        "5441888, 5812154, 6334016, 7056473, 8554954, 1.219211e+07, 2.093998e+07", \
+                        "1.227043e+07, 1.341205e+07, 1.504495e+07, 1.696046e+07, 1.909068e+07, 2.272336e+07, 3.138513e+07");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1 ("45400, 127904.1, 360340.3, 1015176, 2860023, 8057456, 2.27e+07");
                     index_2 ("0.0005, 0.00119803, 0.00287056, 0.00687803, 0.0164802, 0.0394875, 0.0946145");
-                    values ("36517.43, 39616.32, 46879.66, 64249.91, 105915.7, 205760.1, 444946.1", \
-                        "81773.77, 88283.47, 98497.08, 116694.7, 157790.8, 257466.7, 496718.8", \
-                        "180089.4, 196473.8, 221905.2, 257023.3, 306652.9, 404311.9, 642313.1", \
-                        "375320.5, 420553.8, 488543.5, 576940.3, 685439, 822264.6, 1057983", \
-                        "699326.3, 824749.9, 1013078, 1253215, 1531325, 1847621, 2223470", \
-                        "1002895, 1345294, 1863377, 2525532, 3283467, 4105528, 5002371", \
-                        "342644.4, 1220041, 2583204, 4375307, 6451295, 8692177, 1.105131e+07");
+                    values ("36517.47, 39616.55, 46880, 64250.31, 105916.8, 205761.6, 444946.6", \
+                        "81773.24, 88281.7, 98497.15, 116695.6, 157791.4, 257467.1, 496716.4", \
+                        "180088, 196476.5, 221905.7, 257021.6, 306651.8, 404313.3, 642315.6", \
+                        "375319.1, 420554.9, 488543.2, 576938.1, 685438, 822266.2, 1057987", \
+                        "699328.4, 824760.1, 1013077, 1253224, 1531326, 1847606, 2223462", \
+                        "1002921, 1345314, 1863399, 2525570, 3283565, 4105682, 5002460", \
+                        "342646.1, 1220026, 2583271, 4375518, 6451407, 8692167, 1.105145e+07");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1 ("45400, 127904.1, 360340.3, 1015176, 2860023, 8057456, 2.27e+07");
                     index_2 ("0.0005, 0.00119803, 0.00287056, 0.00687803, 0.0164802, 0.0394875, 0.0946145");
-                    values ("336457.7, 504563.3, 907340.6, 1872405, 4184743, 9725249, 2.300081e+07", \
-                        "336447, 504561.5, 907344.9, 1872407, 4184774, 9725319, 2.300084e+07", \
-                        "336432.8, 504551.5, 907328.4, 1872371, 4184735, 9725239, 2.30006e+07", \
-                        "337252.1, 504519.5, 907199.1, 1872377, 4184710, 9725266, 2.300082e+07", \
-                        "523887.7, 609866.3, 927969.6, 1860789, 4183338, 9725269, 2.300087e+07", \
-                        "1636815, 1607194, 1618124, 2059400, 4127638, 9703409, 2.300055e+07", \
-                        "4988730, 5016706, 4921580, 4684612, 5228345, 9559125, 2.289984e+07");
+                    values ("336461.1, 504560.5, 907331.6, 1872399, 4184740, 9725287, 2.300089e+07", \
+                        "336455.9, 504559.8, 907329, 1872394, 4184791, 9725372, 2.300081e+07", \
+                        "336440.3, 504546.5, 907331.2, 1872413, 4184791, 9725320, 2.300076e+07", \
+                        "337279, 504549.4, 907178.5, 1872386, 4184766, 9725271, 2.300063e+07", \
+                        "523893, 609813.4, 928010.5, 1860828, 4183281, 9725254, 2.300092e+07", \
+                        "1636618, 1606996, 1617925, 2059324, 4127744, 9703439, 2.300054e+07", \
+                        "4988694, 5016743, 4920970, 4685445, 5229860, 9559963, 2.289993e+07");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1 ("45400, 127904.1, 360340.3, 1015176, 2860023, 8057456, 2.27e+07");
                     index_2 ("0.0005, 0.00119803, 0.00287056, 0.00687803, 0.0164802, 0.0394875, 0.0946145");
-                    values ("9796.386, 13070.69, 22135.03, 45095.84, 100742.8, 234094.6, 553538.6", \
-                        "23043.47, 25144.54, 30004.07, 47437.92, 100178.9, 233862.5, 553542.1", \
-                        "62528.53, 66317.59, 72739.64, 81616.48, 113718.8, 232134.9, 552448.9", \
-                        "180440.5, 186898.5, 196097, 209483.6, 227927.1, 288888, 551058.3", \
-                        "527040.5, 539977.1, 555634.8, 572907.3, 597468.3, 637012.7, 757218.9", \
-                        "1512007, 1550692, 1589191, 1618504, 1645482, 1688523, 1777477", \
-                        "4105180, 4278075, 4456936, 4576257, 4633644, 4675101, 4750912");
+                    values ("9795.868, 13071.62, 22135.85, 45096.14, 100743.1, 234093, 553536", \
+                        "23043.26, 25145.72, 30004.27, 47437.9, 100180, 233862.2, 553541.5", \
+                        "62533.52, 66311.95, 72740.22, 81612.45, 113703.5, 232127.2, 552448.9", \
+                        "180441.1, 186899.6, 196098.1, 209487.8, 227937.7, 288892.7, 551015", \
+                        "527026.1, 539957.7, 555638.2, 572889.2, 597455.1, 637040.1, 757250.1", \
+                        "1511997, 1550659, 1589202, 1618497, 1645534, 1688687, 1777612", \
+                        "4105202, 4278049, 4456989, 4576367, 4633663, 4675091, 4751032");
                 }
             }
             timing () {
+                /* index_1 stops at 8057456 (its first 6 of 7 values): the slower input transitions are left out, the model cannot carry cell_fall there (GAPS.md G2, its measured error); related pin max_transition stops there too */
                 related_pin : "B";
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
-                cell_rise ("del_1_7_7") {
-                    index_1 ("45400, 127904.1, 360340.3, 1015176, 2860023, 8057456, 2.27e+07");
+                cell_rise ("del_1_6_7") {
+                    index_1 ("45400, 127904.1, 360340.3, 1015176, 2860023, 8057456");
                     index_2 ("0.0005, 0.00119803, 0.00287056, 0.00687803, 0.0164802, 0.0394875, 0.0946145");
-                    values ("372484.6, 489910.9, 767055.5, 1421902, 2979151, 6699877, 1.560795e+07", \
-                        "426784.7, 544031.9, 820578.7, 1475662, 3034258, 6756301, 1.566511e+07", \
-                        "587875.2, 705103.5, 981392.5, 1635943, 3194261, 6917076, 1.582748e+07", \
-                        "1053488, 1169740, 1444780, 2097611, 3654355, 7376456, 1.628673e+07", \
-                        "2384324, 2497221, 2767934, 3415525, 4964422, 8677820, 1.758489e+07", \
-                        "5829946, 6089250, 6497456, 7179478, 8695446, 1.238837e+07, 2.126623e+07", \
-                        "1.408832e+07, 1.475644e+07, 1.586317e+07, 1.737904e+07, 1.933118e+07, 2.295189e+07, 3.174667e+07");
+                    values ("372588.2, 489728.7, 766742.4, 1421703, 2979203, 6699891, 1.560755e+07", \
+                        "426806.7, 544011.8, 820493.8, 1475564, 3034124, 6756211, 1.566528e+07", \
+                        "587882.8, 705090.9, 981467, 1636015, 3194241, 6917064, 1.582751e+07", \
+                        "1053491, 1169742, 1444771, 2097554, 3654261, 7376419, 1.628668e+07", \
+                        "2384426, 2497289, 2767977, 3415531, 4964391, 8677799, 1.758487e+07", \
+                        "5830155, 6089256, 6497245, 7179375, 8695555, 1.238819e+07, 2.126529e+07");
                 }
-                cell_fall ("del_1_7_7") {
-                    index_1 ("45400, 127904.1, 360340.3, 1015176, 2860023, 8057456, 2.27e+07");
+                cell_fall ("del_1_6_7") {
+                    index_1 ("45400, 127904.1, 360340.3, 1015176, 2860023, 8057456");
                     index_2 ("0.0005, 0.00119803, 0.00287056, 0.00687803, 0.0164802, 0.0394875, 0.0946145");
-                    values ("40503.18, 43545.16, 50784.63, 68128.76, 109695.6, 209251.2, 447695.3", \
-                        "94067.49, 99102, 107440.6, 125084.2, 166575.7, 266086.6, 504580.7", \
-                        "213509, 227680.3, 250704.8, 280887.5, 327680.1, 426177.5, 664329.2", \
-                        "458337, 499865.3, 564667.4, 650827.7, 752063.2, 881079.5, 1115495", \
-                        "877034.8, 1001913, 1193499, 1440834, 1725555, 2034847, 2391780", \
-                        "1243279, 1635051, 2215873, 2943315, 3761638, 4628087, 5530009", \
-                        "-130299.7, 1073993, 2866671, 5064539, 7462181, 9947024, 1.2476e+07");
+                    values ("40503.52, 43544.88, 50784.55, 68129.13, 109696.5, 209252.6, 447695.9", \
+                        "94067.49, 99100.59, 107439.3, 125083.9, 166575.1, 266083, 504577.6", \
+                        "213509.1, 227674.7, 250702.3, 280886.4, 327678.3, 426177.5, 664325.1", \
+                        "458341.1, 499863.2, 564665.6, 650833.2, 752075.4, 881086.8, 1115487", \
+                        "877058.2, 1001901, 1193480, 1440835, 1725554, 2034831, 2391766", \
+                        "1243267, 1635054, 2215884, 2943276, 3761489, 4627826, 5529848");
                 }
-                rise_transition ("del_1_7_7") {
-                    index_1 ("45400, 127904.1, 360340.3, 1015176, 2860023, 8057456, 2.27e+07");
+                rise_transition ("del_1_6_7") {
+                    index_1 ("45400, 127904.1, 360340.3, 1015176, 2860023, 8057456");
                     index_2 ("0.0005, 0.00119803, 0.00287056, 0.00687803, 0.0164802, 0.0394875, 0.0946145");
-                    values ("395336.6, 569431.5, 983930.3, 1972574, 4336132, 9995638, 2.355597e+07", \
-                        "395336.6, 569425.4, 983926.2, 1972575, 4336108, 9995565, 2.355582e+07", \
-                        "395296.5, 569406.9, 983918.5, 1972555, 4336118, 9995690, 2.3556e+07", \
-                        "395271.9, 569364.6, 983867.7, 1972504, 4336107, 9995687, 2.355598e+07", \
-                        "491215.5, 620624.7, 991503.1, 1965676, 4335953, 9995626, 2.355593e+07", \
-                        "1291342, 1343598, 1480125, 2114338, 4291070, 9982231, 2.355609e+07", \
-                        "3638044, 3823238, 4017981, 4182469, 5144773, 9872086, 2.347909e+07");
+                    values ("395338.5, 569442.1, 983935.2, 1972583, 4336139, 9995631, 2.355602e+07", \
+                        "395333.2, 569422.9, 983926, 1972582, 4336115, 9995603, 2.355594e+07", \
+                        "395310.6, 569404.6, 983901.4, 1972569, 4336140, 9995656, 2.355601e+07", \
+                        "395255.2, 569354.6, 983859.4, 1972509, 4336102, 9995619, 2.355585e+07", \
+                        "490994.8, 620571.3, 991475.4, 1965642, 4335973, 9995664, 2.35559e+07", \
+                        "1291682, 1343334, 1479785, 2114582, 4291691, 9982145, 2.355584e+07");
                 }
-                fall_transition ("del_1_7_7") {
-                    index_1 ("45400, 127904.1, 360340.3, 1015176, 2860023, 8057456, 2.27e+07");
+                fall_transition ("del_1_6_7") {
+                    index_1 ("45400, 127904.1, 360340.3, 1015176, 2860023, 8057456");
                     index_2 ("0.0005, 0.00119803, 0.00287056, 0.00687803, 0.0164802, 0.0394875, 0.0946145");
-                    values ("8446.099, 12377.07, 21939.62, 45111.85, 100771.8, 234094.8, 553541", \
-                        "16133.97, 18337.47, 25034.96, 45705.87, 100530.9, 234026.2, 553539.2", \
-                        "45417.92, 50536.44, 57199.96, 67698.37, 105594.3, 232029.2, 553184.2", \
-                        "138248.7, 148321.8, 160961.7, 175495.5, 193481.6, 259399.4, 546233.4", \
-                        "455982.5, 468457.3, 484492.6, 500217.1, 519785.2, 549255.6, 661637.8", \
-                        "1625737, 1597394, 1554960, 1516556, 1496952, 1499423, 1546484", \
-                        "5394127, 5330064, 5152830, 4850999, 4547620, 4352382, 4294046");
+                    values ("8447.533, 12376.64, 21939.78, 45112.34, 100771.9, 234096.4, 553542.6", \
+                        "16133.87, 18341.73, 25040.46, 45706.78, 100528.3, 234026, 553538.7", \
+                        "45411.91, 50535.45, 57202.75, 67688.66, 105575, 232032.8, 553181.2", \
+                        "138250.5, 148321, 160959.7, 175506.9, 193487.8, 259373.1, 546212.6", \
+                        "455950.6, 468443.1, 484488.4, 500198.2, 519782, 549304.2, 661734.7", \
+                        "1625733, 1597407, 1554961, 1516491, 1496768, 1499157, 1546115");
                 }
             }
         }

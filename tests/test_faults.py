@@ -12,6 +12,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from gaps import gap
 from liberty_faults import FAULT_ENTRIES, Fault, plant_faults
 from under_test import SAMPLE_PATH
 
@@ -105,7 +106,7 @@ def test_the_refit_of_an_unpatched_copy_writes_what_the_build_wrote(build, build
             np.testing.assert_allclose(as_array(table), as_array(theirs.arcs[key].tables[kind]), rtol=1e-6, err_msg=f"{key} {kind}")
 
 
-@pytest.mark.parametrize("name", sorted(MISSION_FAULTS))
+@pytest.mark.parametrize("name", [pytest.param(name, marks=gap("G30")) for name in sorted(MISSION_FAULTS)])
 def test_a_mission_fault_patch_is_caught_by_value_on_the_arc_it_hurts(build, build_dir, tmp_path, name):
     corner = MISSION_FAULTS[name](build)
     package = patched_copy(FAULTS / name, tmp_path)

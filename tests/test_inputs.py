@@ -501,8 +501,8 @@ def test_non_finite_table_is_not_written(model, header):
         return dataclasses.replace(arc, rise=dataclasses.replace(arc.rise, fits=fits))
 
     broken = with_arc(model, INV, nan_tau)
-    # every rise table is nan: the first one read is the rise transition, for the pin's max_capacitance
-    with pytest.raises(UnwritableValueError, match=rf"{INV} pin Y \(related pin A\) rise_transition at {CORNER.name}: non-finite value nan at entry \(0, 0\)"):
+    # every rise table is nan: the first one read is cell_rise, the arc's tables being read before the pins'
+    with pytest.raises(UnwritableValueError, match=rf"{INV} pin Y \(related pin A\) cell_rise at {CORNER.name}: non-finite value nan at entry \(0, 0\)"):
         render_liberty(broken, header, LIBRARY, [INV], CORNER, False)
 
 
