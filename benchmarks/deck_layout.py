@@ -14,7 +14,10 @@ characterised). Accuracy: every entry of the new layout against the old one, as 
 max(5 %, 2 ps); with `--reference`, both against per-cell runs at a step REFERENCE_REFINEMENT times finer than the
 old one, on a few entries per point.
 
-    .venv/bin/python benchmarks/deck_layout.py --build build --arcs sample --jobs 4 --reference
+On a machine shared with other work, either layout's CPU per entry moves by up to a third between runs; with
+`--rounds N` both run N times, alternating which goes first, and the median of the N paired ratios is the figure.
+
+    .venv/bin/python benchmarks/deck_layout.py --build build --arcs sample --jobs 2 --rounds 3 --reference
 """
 from __future__ import annotations
 
@@ -113,7 +116,10 @@ def main() -> int:
     parser.add_argument("--arcs", choices=("sample", "mission"), default="sample")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--reference", action="store_true", help="also run the reference step on a few entries")
+    parser.add_argument("--rounds", type=int, default=1, help="pairs of runs of both layouts, alternating which goes first; the median ratio")
     args = parser.parse_args()
+    if args.rounds < 1:
+        parser.error("--rounds: at least 1")
     if args.reference and args.arcs != "sample":
         parser.error("--reference goes with --arcs sample, whose one-deck runs cover every entry")
     sample = load_sample(args.sample)
@@ -139,22 +145,39 @@ def main() -> int:
 
     old_entries = OLD_ENTRIES[args.arcs]
     old_shape = shape if old_entries is None else (len(old_entries), 1)
-    start, stats = cpu_seconds(), RunStats()
-    # a run of the one deck of the mission's arcs takes minutes: a worker each
-    with CircuitRuns(scratch(), replace(arc_circuit(models, header, specs), runs_per_worker=1)) as runs:
-        points = stepped_points(specs, conditions, header, on_currents, shipped, OLD_POINTS_PER_WINDOW, old_entries)
-        old = tables_of(specs, runs.run(points, stats, "one deck"), conditions, old_shape)
-    old_cost = (cpu_seconds() - start) / (len(specs) * len(conditions) * old_shape[0] * old_shape[1])
-    print(f"one deck of {len(specs)} arcs, step a {OLD_POINTS_PER_WINDOW}th of the window: {stats.simulated} runs, "
+
+    def run_old() -> tuple[float, RunStats, dict]:
+        start, stats = cpu_seconds(), RunStats()
+        # a run of the one deck of the mission's arcs takes minutes: a worker each
+        with CircuitRuns(scratch(), replace(arc_circuit(models, header, specs), runs_per_worker=1)) as runs:
+            points = stepped_points(specs, conditions, header, on_currents, shipped, OLD_POINTS_PER_WINDOW, old_entries)
+            tables = tables_of(specs, runs.run(points, stats, "one deck"), conditions, old_shape)
+        return (cpu_seconds() - start) / (len(specs) * len(conditions) * old_shape[0] * old_shape[1]), stats, tables
+
+    def run_new() -> tuple[float, RunStats, list]:
+        start, stats = cpu_seconds(), RunStats()
+        measured = measure_arcs(models, header, specs, conditions, on_currents, lambda c: training_stretch(on_currents, shipped, c), scratch(), stats)
+        return (cpu_seconds() - start) / arc_entries, stats, measured
+
+    ratios = []
+    for number in range(1, args.rounds + 1):
+        # the order alternates, so a machine getting busier or quieter through the run weighs on both layouts alike
+        if number % 2:
+            (old_cost, old_stats, old), (new_cost, new_stats, measured) = run_old(), run_new()
+        else:
+            (new_cost, new_stats, measured), (old_cost, old_stats, old) = run_new(), run_old()
+        ratios.append(new_cost / old_cost)
+        if args.rounds > 1:
+            print(f"round {number} ({'one deck first' if number % 2 else 'a deck per cell first'}): {old_cost:.4f} against "
+                  f"{new_cost:.4f} CPU s per entry, {ratios[-1]:.3f}")
+    print(f"one deck of {len(specs)} arcs, step a {OLD_POINTS_PER_WINDOW}th of the window: {old_stats.simulated} runs, "
           f"{old_cost:.4f} CPU s per entry")
-    start, stats = cpu_seconds(), RunStats()
-    measured = measure_arcs(models, header, specs, conditions, on_currents, lambda c: training_stretch(on_currents, shipped, c), scratch(), stats)
-    new_cost = (cpu_seconds() - start) / arc_entries
     print(f"a deck per cell (at most {ARCS_PER_DECK} arcs), the lightest and heaviest loads at a {FIRST_POINTS_PER_WINDOW}th, "
           f"the loads between predicted, then each edge predicted or short of {EDGE_STEPS} steps per transition or "
-          f"{DELAY_STEPS} per |delay| + transition alone: {stats.simulated} runs, "
+          f"{DELAY_STEPS} per |delay| + transition alone: {new_stats.simulated} runs, "
           f"{new_cost:.4f} CPU s per entry")
-    print(f"new / old CPU per entry: {new_cost / old_cost:.3f} ({len(specs)} arcs)")
+    median = "" if args.rounds == 1 else f", the median of {args.rounds} rounds"
+    print(f"new / old CPU per entry: {float(np.median(ratios)):.3f} ({len(specs)} arcs{median})")
     new = {(m.label, m.condition): m.tables for m in measured}
     if old_entries is not None:
         new = {key: {kind: np.array([[t[kind][i, j]] for i, j in old_entries]) for kind in TABLE_KINDS} for key, t in new.items()}
