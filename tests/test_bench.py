@@ -43,7 +43,7 @@ NAND_CELL = "sky130_fd_sc_hd__nand2_1"
 LIBRARY = "sky130_fd_sc_hd"
 # Fastest entry, fast input into the largest load, slow input into the smallest (its cell_fall is negative)
 # and the middle of the table.
-ENTRIES = [(0, 0), (0, 6), (6, 0), (3, 3)]
+ENTRIES = [(0, 0), (0, 6), (-1, 0), (3, 3)]  # corners and middle; -1: the last row of a table of any size
 WORKERS = min(2, len(os.sched_getaffinity(0)))
 
 
@@ -149,9 +149,9 @@ def test_bench_agrees_with_a_written_sample(run_bench):
 
 
 def test_bench_agrees_with_the_characterisation_deck_on_a_two_input_cell(run_bench, build_dir):
-    """nand2_1 at 0.43 V, -30 C, both arcs, the side input held by the bench. The committed file misses there
-    (GAPS.md G2, the model's error), so the bench is held to direct runs of the characterisation's own deck
-    (decks/arc_transient.sp.j2, measure/arcs.py) at the file's own indices and operating point."""
+    """nand2_1 at 0.43 V, -30 C, both arcs, the side input held by the bench, held to direct runs of the
+    characterisation's own deck (decks/arc_transient.sp.j2, measure/arcs.py) at the file's own indices and operating
+    point: at the corners and middle of each table, B's stopping a row short (its slowest row left out, GAPS.md G2)."""
     measured, stats = run_bench(NAND)
     assert stats.failed == 0
     assert Condition(measured.vdd, measured.temperature).name == NAND.name.split("__")[0]
@@ -170,23 +170,27 @@ def test_bench_agrees_with_the_characterisation_deck_on_a_two_input_cell(run_ben
     on_currents = measure_on_currents(models, SAMPLE.device_temperatures, settings, RunStats())  # windows only
     condition = Condition(measured.vdd, measured.temperature)
     # the characterisation's own measurement (both edges, then each edge short of steps alone)
+    rows = {pin: len(written.arcs[(NAND_CELL, pin)].tables["cell_rise"].values) for pin in ("A", "B")}
+    assert rows == {"A": 7, "B": 6}
+    # each arc's bench entries (ENTRIES, the last row its own), on A's grid, which B's shares but for its last row
+    entries = sorted({(i % rows[pin], j) for pin in rows for i, j in ENTRIES})
     with CircuitRuns(settings, arc_circuit(models, header, specs)) as runs:
         direct = measure_entries(
-            runs, header, specs, [TableEntry(condition, i * len(grid.index_2) + j) for i, j in ENTRIES], on_currents,
+            runs, header, specs, [TableEntry(condition, i * len(grid.index_2) + j) for i, j in entries], on_currents,
             lambda _: 1.0, RunStats(), "characterisation deck",
         )
     compared = 0
     for spec in specs:
         bench = measured.tables[(NAND_CELL, spec.related_pin)]
         for kind in TABLE_KINDS:
-            for (i, j), row in zip(ENTRIES, direct):
+            for (i, j), row in zip(entries, direct):
+                if (i, j) not in {(k % rows[spec.related_pin], m) for k, m in ENTRIES}:
+                    continue
                 # two decks of one circuit: far inside an entry's allowance (0.4 % apart at worst when written)
                 score = entry_score(bench[kind][i, j], row[f"{kind}_{spec.label}"])
                 assert score < 0.25, (spec.related_pin, kind, (i, j), bench[kind][i, j], row[f"{kind}_{spec.label}"])
                 compared += 1
     assert compared == 2 * 4 * len(ENTRIES)
-    # the slow input's delay sits at its sign change (below 1 % of its own input transition), in both decks
-    assert abs(measured.tables[(NAND_CELL, "B")]["cell_fall"][6, 0]) < 0.01 * grid.index_1[6]
 
 
 def plant(tmp_path: Path, text: str) -> Path:

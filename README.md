@@ -16,9 +16,9 @@ On a fresh machine of this project's kind (see below), two commands:
 `make lib` creates `.venv`, installs the project with every Python package pinned (`constraints.txt`),
 checks the tools (`hilo-corner tools`: each missing one is named with what to install, before any work),
 characterises the default sample (`config/spine.toml`: 18 supplies x 8 temperatures; a run of both edges at
-the lightest and heaviest load of each input transition, then a run of each edge alone: 101,601 runs, 3,290
-CPU seconds of arc runs, and `make lib` whole in 17 min 49 s on 4 cores of this machine kind, 3,473 CPU seconds,
-at commit f8f3dd7 while benchmarks ran on other cores) and writes every model under `build/`. `make test` does the same if needed and runs the
+the lightest and heaviest load of each input transition, then a run of each edge alone: 104,808 arc runs in 3,236
+CPU seconds, and `make lib` whole in 17 min 41 s on 4 cores of this machine kind, at commit b57a9c8 while the CI
+sample's tests ran on the other four; 101,589 arc runs in 3,290 CPU s and 17 min 49 s at f8f3dd7) and writes every model under `build/`. `make test` does the same if needed and runs the
 pytest suite. The CI check (`.ci/run`) first installs missing system packages with `.ci/install-system`,
 then runs `make test SAMPLE=config/ci.toml BUILD=build-ci` (a smaller grid that still reaches the three
 regions and every check, sized for 2 cores within the hour) and afterwards prints `GAPS.md`.
