@@ -7,7 +7,6 @@ import re
 from pathlib import Path
 
 import pytest
-from gaps import gap
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK_LAYOUT = ROOT / "reports" / "deck-layout.md"
@@ -54,12 +53,11 @@ def test_the_reports_are_read_or_refused_by_name():
 
 def test_decks_per_cell_gain_on_one_deck_as_the_arcs_grow():
     """Against one deck of every arc, a deck per cell costs per entry at most half as much on the mission's 75
-    sensitising states as on the sample's 5 arcs (flat it is not: GAPS.md G7)."""
+    sensitising states as on the sample's 5 arcs."""
     text = DECK_LAYOUT.read_text()
     assert ratio(text, "mission") <= ratio(text, "sample") / 2
 
 
-@gap("G7")
 def test_arc_runs_cost_at_most_half_of_one_deck():
     assert ratio(DECK_LAYOUT.read_text(), "sample") <= HALF
 

@@ -11,7 +11,6 @@ No release while a row holds.
 | G2 | left out: sky130_fd_sc_hd__nand2_1 B -> Y (cell_fall misses) at 0.425..0.45 V x -40..-26.25 C, the slowest of the 7 written input transitions (22.7 ms at 0.43 V/-30 C; `from_index_1 = 6`): its timing group's index_1 stops short there in every written Liberty, and the pin's max_transition with it (`left_out` in config/spine.toml and config/ci.toml) | max(5 %, 2 ps) per entry, like every written entry | default sample (reports/regions.md from the default build of f8f3dd7, before the cut): 2 entries over at 0.43 V/-30 C, cell_fall at the slowest input, 198x the allowance at the smallest load (written -130 us against +14.7 us, 4e-4 of its 37.8 ms ramp; a delay that changes sign over the training grid, where the characterisation deck and the bench, run at that very point and entry, already differ by 3.7x the allowance) and 1.84x at the next; CI sample (the build of a clean-clone .ci/run of f8f3dd7): 3 entries over there, worst 402x. Every other entry at every unseen point of both samples holds (tests/test_figures.py test_unseen_point_tables_within_5_percent_or_2_ps, a plain gate) | tests/test_figures.py test_left_out_rows_written_whole_would_hold_against_the_bench |
 | G31 | left out of the CI sample's Liberty only: sky130_fd_sc_hd__nand2_1 A -> Y (cell_fall misses) at 0.425..0.45 V x -40..-26.25 C, the slowest of the 7 written input transitions (`left_out` in config/ci.toml) | max(5 %, 2 ps) per entry | CI sample (its build of b57a9c8, run by `make test SAMPLE=config/ci.toml`): at 0.43 V/-30 C cell_fall at the slowest input and smallest load, written 369.1 us against 328.0 us from the bench, 2.50x the allowance. The default sample's grid, with -12.5 C among its temperatures, holds the same entry (0.89 of the allowance; its build of b57a9c8) | tests/test_figures.py test_left_out_rows_written_whole_would_hold_against_the_bench |
 | G3 | three-region 1/g fits with IC 0.1 / 10 boundaries, each form giving a delay throughout its region | mean 10 %, worst 25 % per region and arc edge; positive 1/g | default sample: weak 0.9-3.3 % mean (worst 7.6 %); strong 1.6-35 % mean, within the bound on 5 of 10 arc edges since the strong form takes the alpha-power law's threshold (over it: nand2_1 fall 10 %/37 %, through two stacked pull-downs; buf_1 fall 24 %/94 %, clkbuf_8 rise 10 %/39 % and fall 34 %/85 %, two-stage cells whose every edge passes through both devices in turn); moderate 34-52 % mean, worst 78-98 %. No placement of the boundaries can meet it: each form fitted at one temperature alone, at the best split of the training supplies, still errs 42-48 % at -40 C on every edge through the hvt pull-up (12-13 % on those through the pull-down alone), 24-41 % at -12.5 C. CI sample: also a moderate 1/g at or below zero between its training nodes, on 2 arc edges (inv_1 and buf_1 cell_fall) at -40 C, 0.565-0.62 V (the build of a clean-clone .ci/run of f8f3dd7; 8 arc edges at -40 or 25 C, 0.415-0.615 V, when it had five temperatures; none in the default sample of f8f3dd7) | tests/test_figures.py test_unified_logical_effort_fits_each_arc_region_by_region; reports/regions.md section 3 |
-| G7 | runs that scale (issue 14): the arc runs at most half the CPU time of one deck of every arc at a step of a 4000th of its window | new / old CPU per table entry at most 0.5 | 0.581 on the sample's 5 arcs at 7 points (reports/deck-layout.md: `benchmarks/deck_layout.py --arcs sample --jobs 2 --reference`, commit e70573a, with the CI sample's `make lib` on two other cores); the same code 0.462 with nothing else running and 0.494 with another benchmark alongside: not reliably under 0.5 on this machine, whose other work moves either layout's CPU per entry by up to a third. 0.619 at f8f3dd7, 1.075 at 1b3e7dd. On the mission's 75 sensitising states 0.124 at e70573a (0.33 against 2.66 CPU s an entry; 0.223 at f8f3dd7). The default build: `make lib` at f8f3dd7 took 3,473 CPU s in all, its arc runs 3,290, against 6,650 CPU s for the one deck's characterise alone (26d34f1, another day): 0.52. What was built: each run reaches its point by `alter` without ngspice's `reset` (10-23 ms a run), first runs go at a 400th of the window and only at the lightest and heaviest loads (the loads between are predicted from them), and a lone edge's run stops one and a half |delay| + transition after its trigger (e70573a; three before, and after a slow ramp's end before that), which took 0.73 of the time points but 0.85-0.89 of the transient CPU time, paired on one core: steps along a quiet tail cost less than those along an edge. What is left is the edge steps themselves: the one deck makes 504 long runs of 2,520 entries, the split layout 4,646 short ones, each edge at 15 steps per transition and 100 per |delay| + transition, which is what keeps it within 0.1 of its allowance of a ten-times-finer step (0.093; ten steps per transition left a clkbuf_8 transition 0.115 off). Tried and measured, not kept: starting a lone run at the input's operating point part-way up a slow ramp (clkbuf_8's first stage lags its DC transfer by 0.7 ns on a 16.7 ns ramp: the output started switched), a coarse largest step with breakpoints only around the edge (0.56 of the allowance off), the transition rule alone without the delay rule (0.24-0.34 off), first runs at a 1000th (1.17x the CPU of a 400th) or a 250th (1.03x), with every load run first | tests/test_runs.py test_arc_runs_cost_at_most_half_of_one_deck |
 | G30 | the mission faults, each a patch under tests/faults/ (the sign of VT's temperature slope flipped; the strong-inversion form applied below its boundary) applied to a copy of the package, refitted from the build's measurements and written at the corner where it matters, caught by value by the independent bench on the arc it hurts | the worst entry of that arc over its allowance (> 1) with the fault, within it (<= 1) without | not caught: on the CI sample's build (runs of e70573a, code of b57a9c8), the flipped slope at 1.6 V/55 C scores 0.85 of the allowance with and without it (inv_1 A fall_transition), the strong form at 0.48 V/110 C 0.51 with and without it, the very same entries. Inside the fitted range a written entry is D times its measured ratio to D at the training nodes, D joined there by the same splines as the ratio (model.carrying_delay), so D cancels: no fault in the thresholds or the region forms moves a written entry in range, and they act only past the grid's edge (--extrapolate) and in the report's 1/g figures. They were caught before only because they were planted after the fit, the ratios keeping the right D | tests/test_faults.py test_a_mission_fault_patch_is_caught_by_value_on_the_arc_it_hurts |
 | G9 | mission cell sky130_fd_sc_hd__a2111oi_1 characterised and written (issue 18: five inputs, arcs from the function at each group's slowest sensitising state) | in the default sample (config/spine.toml), every arc fitted, written and checked | not built: no sample holds it and nothing is written for it; its kit netlist's sensitising states run only in `benchmarks/deck_layout.py --arcs mission`, for CPU per entry (reports/deck-layout.md) | tests/test_mission.py |
 | G10 | mission cell sky130_fd_sc_hd__mux2i_2 characterised and written (issue 19: non-unate select arcs) | in the default sample (config/spine.toml), every arc fitted, written and checked | not built: no sample holds it and nothing is written for it; its kit netlist's sensitising states run only in `benchmarks/deck_layout.py --arcs mission`, for CPU per entry (reports/deck-layout.md) | tests/test_mission.py |

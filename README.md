@@ -164,9 +164,9 @@ the target and renamed into place, so nothing is left half-written.
   drifted 2.9 % at a 1000th. With the rule above every entry of 5 arcs x 7 points x 5 entries stays within 0.1
   of the allowance of that finer step (worst 0.093; `benchmarks/deck_layout.py --reference`,
   reports/deck-layout.md; 0.096 at e70573a). Against one deck of every arc at a 4000th, the sample's arc runs
-  cost 0.46-0.58 as much per entry in the same run at e70573a (three runs, the machine's other work moving either
-  layout's CPU per entry by up to a third), so the half the runs-that-scale issue asks is not reliably reached
-  (GAPS.md G7).
+  cost 0.482 as much per entry (the median of three paired rounds, each within 0.479-0.500, at f9d7d8c:
+  `benchmarks/deck_layout.py --arcs sample --jobs 2 --rounds 3 --reference`); single runs of the same code gave
+  0.46-0.58, the machine's other work moving either layout's CPU per entry by up to a third between runs.
 - **Tables: the model times a measured ratio, carried in log** (`fit/tables.py`). Each entry's ln(measured/D),
   D the arc edge's three-region logical-effort delay, is kept at every training node and joined by cubic
   splines in V and T; D itself enters between nodes through its node values (its region forms meet with steps

@@ -5,28 +5,33 @@ CPU seconds per table entry (one arc at one (V, T), input transition and load, i
 ## The sample's 5 arcs
 
 ```text
-`benchmarks/deck_layout.py --arcs sample --jobs 2 --reference` at commit e70573a, sample config/spine.toml: 5 arcs in 4 decks, 7 (V, T) points.
+`benchmarks/deck_layout.py --arcs sample --jobs 2 --rounds 3 --reference` at commit f9d7d8c, sample config/spine.toml: 5 arcs in 4 decks, 7 (V, T) points.
 sample: 5 arcs in 4 decks, 7 (V, T) points x 72 entries on 2 workers
-one deck of 5 arcs, step a 4000th of the window: 504 runs, 0.1574 CPU s per entry
-a deck per cell (at most 4 arcs), the lightest and heaviest loads at a 400th, the loads between predicted, then each edge predicted or short of 15 steps per transition or 100 per |delay| + transition alone: 4806 runs, 0.0914 CPU s per entry
-new / old CPU per entry: 0.581 (5 arcs)
+round 1 (one deck first): 0.1377 against 0.0664 CPU s per entry, 0.482
+round 2 (a deck per cell first): 0.1208 against 0.0579 CPU s per entry, 0.479
+round 3 (one deck first): 0.1203 against 0.0602 CPU s per entry, 0.500
+one deck of 5 arcs, step a 4000th of the window: 504 runs, 0.1203 CPU s per entry
+a deck per cell (at most 4 arcs), the lightest and heaviest loads at a 400th, the loads between predicted, then each edge predicted or short of 15 steps per transition or 100 per |delay| + transition alone: 4806 runs, 0.0602 CPU s per entry
+new / old CPU per entry: 0.482 (5 arcs, the median of 3 rounds)
 new against old: 10080 entries, |difference| / allowance median 0.0019, over 0.1: 326, over 0.5: 70, over 1: 16; worst 2.580 at inv_1_a fall_transition (1, 0), 0.7 V, -26.25 C
 old against reference: 700 entries, |difference| / allowance median 0.0021, over 0.1: 21, over 0.5: 6, over 1: 4; worst 2.147 at inv_1_a fall_transition (0, 0), 0.7 V, -26.25 C
 new against reference: 700 entries, |difference| / allowance median 0.0021, over 0.1: 0, over 0.5: 0, over 1: 0; worst 0.096 at nand2_1_a cell_rise (0, 0), 0.7 V, -26.25 C
 ```
 
-The run above is of e70573a (lone edges stop one and a half |delay| + transition after their trigger, three before,
-and start a hundredth of a ramp in, a tenth before), with the CI sample's `make lib` on two other cores. The same
-commit's code in two other runs that day: 0.462 with nothing else running (a snapshot of the tree before its commit,
-so it printed no commit), 0.494 with the mission benchmark below on four other cores; on the same machine the one
-deck's CPU per entry moved from 0.1432 to 0.1957 between these three runs and the split layout's from 0.0661 to
-0.0966. Paired on one core, the nand2_1 deck at 0.45 V/25 C, 1.2 V/97.5 C and 1.8 V/25 C (all 72 entries, both arcs,
-`measure_entries` in one session, two rounds each): the shorter lone windows take 0.73 of the time points (200 against
-273 thousand) and 0.85-0.89 of the transient CPU time (9.76 and 10.22 s against 11.44 and 12.16 s): steps along a
-quiet tail cost less than those along an edge. Runs of the previous commits: 0.619 at f8f3dd7 (with the CI's tests on
-two other cores and a report on four), 0.632 at d8bb424 and 0.562 at c8e22ec (both ten steps per transition), 0.688
-at f8f3dd7 (a default build and the CI on six other cores); at 1b3e7dd, before the runs reached their points by
-alter and the loads between the lightest and heaviest were predicted, 1.075.
+The run above is of f9d7d8c, whose arc runs are those of e70573a (lone edges stop one and a half |delay| +
+transition after their trigger, three before, and start a hundredth of a ramp in, a tenth before): three paired
+rounds, alternating which layout goes first, the CI sample's tests on four other cores through the first two. The
+figure is the median ratio; each round's ratio lies within 0.479-0.500, where single runs of e70573a's code that day
+gave 0.581 (the CI sample's `make lib` on two other cores), 0.494 (the mission benchmark below on four) and 0.462
+(nothing else running; a snapshot of the tree before its commit, so it printed no commit): between those runs the
+one deck's CPU per entry moved from 0.1432 to 0.1957 and the split layout's from 0.0661 to 0.0966, which pairing
+within a round cancels. Paired on one core, the nand2_1 deck at 0.45 V/25 C, 1.2 V/97.5 C and 1.8 V/25 C (all 72
+entries, both arcs, `measure_entries` in one session, two rounds each): the shorter lone windows take 0.73 of the
+time points (200 against 273 thousand) and 0.85-0.89 of the transient CPU time (9.76 and 10.22 s against 11.44 and
+12.16 s): steps along a quiet tail cost less than those along an edge. Single runs of the previous commits: 0.619 at
+f8f3dd7 (with the CI's tests on two other cores and a report on four), 0.632 at d8bb424 and 0.562 at c8e22ec (both
+ten steps per transition), 0.688 at f8f3dd7 (a default build and the CI on six other cores); at 1b3e7dd, before the
+runs reached their points by alter and the loads between the lightest and heaviest were predicted, 1.075.
 
 ## The mission's 75 sensitising states (kit netlists, not yet characterised)
 
