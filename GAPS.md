@@ -1,10 +1,11 @@
 # Figures not yet met
 
-Each row is a figure the project claims but does not meet yet, with its measured value and its test, which still
-runs as a strict xfail tied to the row id (it fails the day the figure is met, and the row must go); or a cell or
-item the mission names that is not built yet, each with what stands in for it today (tests/cases/mission.toml lists
-them; tests/test_mission.py fails when one is neither built nor a row, and when a row names one that is built).
-No release while a row holds.
+Each row is one of three kinds. A figure the project claims but does not meet yet, with its measured value and its
+test, which still runs as a strict xfail tied to the row id (it fails the day the figure is met, and the row must
+go). Entries left out of what is written because the model misses there (a sample's `left_out`), with their
+measured error; a strict xfail writes them anyway and measures them. Or a cell or item the mission names that is not
+built yet, with what stands in for it today (tests/cases/mission.toml lists them; tests/test_mission.py fails when
+one is neither built nor a row, and when a row names one that is built). No release while a row holds.
 
 | id | figure | bound | measured | where |
 |---|---|---|---|---|
