@@ -352,8 +352,10 @@ def _faults() -> list[str]:
         "## (g) Planted faults",
         "Planted faults are deliberate test bugs, kept in the tests and never in the tool: the Liberty-file mutations "
         "(tests/liberty_faults.py) and the mission faults, each a patch under tests/faults/ applied to a copy of the "
-        "package and refitted from the build's measurements. tests/test_faults.py runs every one of them on every build "
-        "and asserts each is caught by value; its pytest output is their record.",
+        "package and refitted from the build's measurements. tests/test_faults.py runs every one of them on every build: "
+        "each Liberty mutation must be caught by value, and its pytest output is their record. The mission faults, "
+        "refitted, are not caught inside the fitted range, where a written entry does not depend on the region forms "
+        "(GAPS.md G30): their test runs as a strict xfail.",
     ]
 
 
