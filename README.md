@@ -57,8 +57,9 @@ renamed into place, and make deletes a target whose recipe failed (`.DELETE_ON_E
 The charter's figures (every check's bound, the temperature range) are in `tests/cases/spec.toml`, each
 with a comment; `hilo_corner/charter.py` holds them in code and `tests/test_spec.py` keeps the two equal.
 The CI check must finish within 60 minutes on 2 cores, characterisation included; no test times it. A clean
-clone of f8f3dd7 took 40 min 34 s (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, while benchmarks ran on
-other cores): about 24 minutes to install and characterise, 18 min 26 s of tests.
+clone of dbb87b2 took 28 min 45 s (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, while a report and a
+benchmark ran on other cores): 14 min 56 s to install and characterise (76,395 arc runs in 1,517 CPU s), 13 min 49 s
+of tests; a clean clone of f8f3dd7 took 40 min 34 s.
 
 ## What is written (build/)
 

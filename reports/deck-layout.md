@@ -1,6 +1,6 @@
 # Arc runs: one deck of every arc against a deck per cell
 
-CPU seconds per table entry (one arc at one (V, T), input transition and load, its four tables) of the arc runs, and how far each layout's entries sit from a step ten times finer, printed by benchmarks/deck_layout.py; then the written library's checked figures before (reports/regions.md at 26d34f1, one deck) and after (reports/regions.md, the default build of f8f3dd7), printed by benchmarks/compare_reports.py. Positions are (index_1, index_2) of the training grid (9 x 8). CPU time is this process's and its workers', so the ratio of two layouts in one run is the figure: on this shared machine the same layout's CPU per entry moved by up to a third between runs (the one deck's 0.1196-0.1612 over five runs of 03eebbd-f8f3dd7).
+CPU seconds per table entry (one arc at one (V, T), input transition and load, its four tables) of the arc runs, and how far each layout's entries sit from a step ten times finer, printed by benchmarks/deck_layout.py; then the written library's checked figures before (reports/regions.md at 26d34f1, one deck) and after (reports/regions.md, the default build of b57a9c8, whose code the report's commit keeps), printed by benchmarks/compare_reports.py. Positions are (index_1, index_2) of the training grid (9 x 8). CPU time is this process's and its workers', so the ratio of two layouts in one run is the figure: on this shared machine the same layout's CPU per entry moved by up to a third between runs (the one deck's 0.1196-0.1612 over five runs of 03eebbd-f8f3dd7).
 
 ## The sample's 5 arcs
 
@@ -50,16 +50,16 @@ At f8f3dd7: 0.223; at 1b3e7dd: 0.6562 CPU s per entry a deck per cell against 1.
 
 ## The written library's checks, before and after
 
-Before: reports/regions.md at 26d34f1; after: reports/regions.md (default build of f8f3dd7).
+Before: reports/regions.md at 26d34f1; after: reports/regions.md (default build of b57a9c8). At 0.43 V, -30 °C the after column counts 952 written entries, not 980: nand2_1 B's slowest row is left out there (GAPS.md G2), where the two failing entries before lay.
 
 (d) Unseen points, every written entry against the bench:
 
 | point | failing before | failing after | worst ratio before | worst ratio after | worst pin capacitance error before / after |
 |---|---|---|---|---|---|
-| 0.43 V, -30 °C | 2 | 2 | 197.82 | 197.74 | 0.00% / 0.02% |
+| 0.43 V, -30 °C | 2 | 0 | 197.82 | 0.89 | 0.00% / 0.02% |
 | 0.465 V, -5 °C | 0 | 0 | 0.74 | 0.77 | 0.04% / 0.03% |
 | 0.48 V, 110 °C | 0 | 0 | 0.76 | 0.77 | 0.19% / 0.18% |
-| 0.75 V, 30 °C | 0 | 0 | 0.69 | 0.69 | 0.25% / 0.10% |
+| 0.75 V, 30 °C | 0 | 0 | 0.69 | 0.70 | 0.25% / 0.10% |
 | 0.95 V, 80 °C | 0 | 0 | 0.58 | 0.59 | 0.27% / 0.17% |
 | 1.28 V, -27 °C | 0 | 0 | 0.97 | 0.99 | 0.16% / 0.10% |
 | 1.6 V, 55 °C | 0 | 0 | 0.84 | 0.84 | 0.06% / 0.01% |
@@ -72,7 +72,7 @@ Before: reports/regions.md at 26d34f1; after: reports/regions.md (default build 
 | tt_n30C_0v43 | -0.2% | -0.3% | -3.1% | -3.1% |
 | tt_n05C_0v47 | -2.0% | -2.1% | -4.6% | -4.7% |
 | tt_110C_0v48 | -5.5% | -5.5% | -1.0% | -1.1% |
-| tt_030C_0v75 | -3.5% | -3.6% | -4.5% | -4.5% |
+| tt_030C_0v75 | -3.5% | -3.7% | -4.5% | -4.5% |
 | tt_080C_0v95 | -3.3% | -3.3% | -4.9% | -4.9% |
 | tt_n27C_1v28 | +0.1% | +0.0% | -2.8% | -2.8% |
 | tt_055C_1v60 | +0.5% | +0.4% | -2.0% | -2.0% |
