@@ -15,8 +15,10 @@ from pathlib import Path
 
 import pytest
 
+from hilo_corner.files import exclusive
 from hilo_corner.kit import find_kit
 from hilo_corner.measure.devices import DEVICES, DRAIN_BIAS, threshold_circuit
+from hilo_corner.pipeline import BuildPaths
 from hilo_corner.progress import Progress
 from hilo_corner.spice.decks import Point, render
 from hilo_corner.spice.options import solver_options
@@ -120,15 +122,30 @@ def test_missing_ngspice_library_is_named():
         library_version("libnokit_ngspice.so.0")
 
 
+def until_waiting(run: subprocess.Popen) -> str:
+    """What a run printed on stderr up to its line saying it waits for the build folder; an error if it ends first."""
+    seen = []
+    for line in run.stderr:
+        seen.append(line)
+        if "is in use by" in line:
+            return "".join(seen)
+    raise AssertionError(f"the run ended without waiting for the build folder:\n{''.join(seen)}")
+
+
 @pytest.fixture(scope="module")
 def concurrent(tmp_path_factory):
-    """Two characterise runs started together on one new build folder of the tiny sample."""
+    """Two characterise runs started together on one new build folder of the tiny sample, while its lock is held
+    here: both must wait for it, however fast either starts or the other runs (started bare, a fast first run could
+    end before the second reached the lock). Released once both say they wait: one runs every point, the other
+    waits again and finds them all in the cache."""
     build = tmp_path_factory.mktemp("concurrent") / "build"
-    runs = [
-        subprocess.Popen(characterise_tiny(build), cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-        for _ in range(2)
-    ]
-    outputs = [run.communicate() for run in runs]
+    with exclusive(BuildPaths(build).lock, f"build folder {build}"):
+        runs = [
+            subprocess.Popen(characterise_tiny(build), cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+            for _ in range(2)
+        ]
+        waited = [until_waiting(run) for run in runs]
+    outputs = [(out, head + err) for (out, err), head in zip((run.communicate() for run in runs), waited)]
     assert [run.returncode for run in runs] == [0, 0], outputs
     return build, outputs
 
