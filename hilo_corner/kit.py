@@ -9,6 +9,9 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import parse_liberty
 
+# An NLDM timing group's four tables, by Liberty's names, in the order every reader and writer here keeps.
+TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
 KNOWN_KITS = ("sky130A",)
 STANDARD_CELL_LIBRARY = "sky130_fd_sc_hd"
 REFERENCE_CORNER = "tt_025C_1v80"
@@ -190,7 +193,7 @@ def _shipped_cell(group, time_unit: float, cap_unit: float) -> ShippedCell:
         for timing in pin.get_groups("timing"):
             tables = {
                 kind: read_table(timing.get_group(kind), time_unit, cap_unit)
-                for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+                for kind in TABLE_KINDS
             }
             arcs.append(ShippedArc(unquote(timing["related_pin"]), name, unquote(timing["timing_sense"]), tables))
     return ShippedCell(unquote(group.args[0]), float(group["area"]), caps, functions, tuple(arcs))

@@ -10,6 +10,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from hilo_corner.kit import TABLE_KINDS
+
 DEFAULT_SAMPLE = Path(__file__).resolve().parent.parent / "config" / "spine.toml"
 ZERO_KELVIN = -273.15  # Celsius
 
@@ -19,7 +21,6 @@ REQUIRED_KEYS = (
 )
 OPTIONAL_KEYS = ("extracted_cells", "left_out")
 LEFT_OUT_KEYS = ("cell", "related_pin", "kind", "vdd", "temperature", "from_index_1", "gap")
-TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 REFERENCE_KEYS = ("vdd", "temperature")
 REGIONS = ("weak", "moderate", "strong")
 

@@ -26,7 +26,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hilo_corner.kit import LibertyHeader, ModelCorner
+from hilo_corner.kit import TABLE_KINDS, LibertyHeader, ModelCorner
 from hilo_corner.logic import sensitising_inputs
 from hilo_corner.grids import ShippedCorner, training_loads, training_slews
 from hilo_corner.measure.devices import OnCurrents
@@ -37,7 +37,6 @@ from hilo_corner.spice.options import solver_options
 from hilo_corner.spice.runner import CircuitRuns, RunSettings, RunStats
 from hilo_corner.spice.session import SimulationError
 
-TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 SUPPLY_PINS = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
 # A run whose window proves short for an edge it holds (checked after the run) is run again this much longer.
 WINDOW_GROWTH = 3.0

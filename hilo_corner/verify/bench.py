@@ -31,7 +31,7 @@ import numpy as np
 from liberty.parser import parse_liberty
 
 from hilo_corner.files import write_atomic
-from hilo_corner.kit import STANDARD_CELL_LIBRARY, Kit, TimingTable, library_units, read_table, unquote
+from hilo_corner.kit import STANDARD_CELL_LIBRARY, TABLE_KINDS, Kit, TimingTable, library_units, read_table, unquote
 from hilo_corner.logic import sensitising_inputs
 from hilo_corner.measure.arcs import subckt_ports
 from hilo_corner.measure.windows import POINTS_PER_WINDOW, STEP_LIMIT_PER_EDGE, round_significant
@@ -41,7 +41,6 @@ from hilo_corner.spice.runner import RunSettings, RunStats, run_points
 
 TEMPLATE = "verify_arc.sp.j2"
 EDGES = ("rise", "fall")
-TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 SUPPORTED_TIMING_TYPES = ("combinational",)  # Liberty's default when a timing group names none
 SENSES = {"positive_unate": True, "negative_unate": False}
 # Liberty's defaults for a file that leaves a threshold or the derate out.
