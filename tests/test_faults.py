@@ -57,9 +57,15 @@ MISSION_FAULTS = {
 }
 
 
+def package_copy(folder: Path) -> Path:
+    """A copy of the package in `folder`, the folder to put first on PYTHONPATH."""
+    shutil.copytree(PACKAGE, folder / "hilo_corner", ignore=shutil.ignore_patterns("__pycache__"))
+    return folder
+
+
 def patched_copy(patch: Path, folder: Path) -> Path:
     """A copy of the package with `patch` applied; the folder to put first on PYTHONPATH."""
-    shutil.copytree(PACKAGE, folder / "hilo_corner", ignore=shutil.ignore_patterns("__pycache__"))
+    package_copy(folder)
     done = subprocess.run(["patch", "-p1", "--batch", "--forward", "--fuzz=0", "-d", str(folder), "-i", str(patch)], capture_output=True, text=True)
     if done.returncode != 0:
         raise FaultPatchError(f"{patch} does not apply to {PACKAGE}: {done.stdout.strip()} {done.stderr.strip()}")
@@ -97,8 +103,7 @@ def test_a_garbled_or_missing_patch_is_an_error_naming_it(tmp_path):
 def test_the_refit_of_an_unpatched_copy_writes_what_the_build_wrote(build, build_dir, tmp_path):
     """The refit path itself: with no fault, the copy refits the same model and writes the build's own tables."""
     corner = build.sample.unseen[0]
-    shutil.copytree(PACKAGE, tmp_path / "hilo_corner", ignore=shutil.ignore_patterns("__pycache__"))
-    refit(build_dir, corner, tmp_path / "right.lib", tmp_path)
+    refit(build_dir, corner, tmp_path / "right.lib", package_copy(tmp_path))
     ours, theirs = read_written(tmp_path / "right.lib"), read_written(build.merged_liberty(corner))
     assert sorted(ours.arcs) == sorted(theirs.arcs)
     for key, arc in ours.arcs.items():
