@@ -32,7 +32,7 @@ from pathlib import Path
 import numpy as np
 
 from hilo_corner.charter import entry_score
-from hilo_corner.grids import read_shipped_corners, training_loads, training_slews, training_stretch
+from hilo_corner.grids import read_shipped_corners, slew_stretch, trained_from, training_loads, training_slews
 from hilo_corner.kit import find_kit, read_liberty_header
 from hilo_corner.logic import sensitising_states
 from hilo_corner.measure.arcs import (
@@ -75,7 +75,7 @@ def mission_specs(header, shipped, netlist: Path) -> list[ArcSpec]:
             for pin in inputs:
                 for n, (side, sense) in enumerate(sensitising_states(function, inputs, pin)):
                     label = f"{cell.removeprefix(LIBRARY + '__')}_{output}_{pin}_{n}".lower()
-                    specs.append(wired_arc(label, cell, (netlist, cell), pin, output, sense, side, slews, training_loads(shipped, cell)))
+                    specs.append(wired_arc(label, cell, (netlist, cell), pin, output, sense, side, slews, training_loads(shipped, cell), trained_from(shipped, slews)))
     return specs
 
 
@@ -84,7 +84,7 @@ def stepped_points(specs, conditions, header, on_currents, shipped, points_per_w
     points = []
     loads = len(specs[0].loads)
     for condition in conditions:
-        windows = arc_windows(specs, condition, header, on_currents, training_stretch(on_currents, shipped, condition))
+        windows = arc_windows(specs, condition, header, on_currents, slew_stretch(on_currents, shipped, condition))
         windows = [replace(w, step=round_significant(w.stop / points_per_window, ROUND_FLOOR)) for w in windows]
         every = arc_points(specs, condition, windows)
         points += every if entries is None else [every[i * loads + j] for i, j in entries]
@@ -156,7 +156,7 @@ def main() -> int:
 
     def run_new() -> tuple[float, RunStats, list]:
         start, stats = cpu_seconds(), RunStats()
-        measured = measure_arcs(models, header, specs, conditions, on_currents, lambda c: training_stretch(on_currents, shipped, c), scratch(), stats)
+        measured = measure_arcs(models, header, specs, conditions, on_currents, lambda c: slew_stretch(on_currents, shipped, c), scratch(), stats)
         return (cpu_seconds() - start) / arc_entries, stats, measured
 
     ratios = []

@@ -4,19 +4,20 @@ Rule for a written corner (stated in every Liberty header and in the report):
 - inside the shipped corners' supply range, the grids of the nearest shipped corner file: nearest in supply,
   then in temperature (supply moves delay far more than temperature does there);
 - below it, the lowest shipped supply's file (nearest in temperature), index_2 (loads) kept, and index_1,
-  max_transition and default_max_transition stretched by the corner's own delay ratio to that file's corner,
-  so that the table spans the slews the cells produce there.
+  max_transition and default_max_transition stretched by a smooth function of the corner's own delay ratio to
+  that file's corner, so that the table spans the slews the cells produce there.
 
 The delay ratio comes from our own on-current sweeps: C*V/I of the inverter's devices (OnCurrents).
-Training runs use one grid per cell for every (V, T), index_1 in the same stretched (normalised) time: the
-lowest-supply file's own index_1, which every corner below the shipped supplies writes stretched, so those
-tables are read off the training grid without resampling in input transition, widened to every shipped input
-transition; index_2 over every shipped load of the cell.
+Training runs use one grid per cell, index_1 in the same stretched (normalised) time, under the very stretch a
+written corner takes: every index_1 value of every shipped file a written corner may copy, each trained at the
+supplies where some corner writes it (trained_from). A written table is then read off the training grid at its
+own input transitions, never resampled across them.
 """
 from __future__ import annotations
 
+import math
 import re
-from decimal import ROUND_CEILING, ROUND_FLOOR
+from decimal import ROUND_HALF_EVEN
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -27,20 +28,27 @@ from hilo_corner.measure.devices import OnCurrents
 from hilo_corner.measure.windows import round_significant
 from hilo_corner.sample import Condition
 
+# ln s = x^3 / (x^2 + STRETCH_SOFTNESS^2), x = ln r: 1 at and above the lowest shipped supply, with its first and
+# second derivatives continuous there, and close to r far below it (0.96 r at r = 1e3). Training and writing
+# share it, so every written input transition is a training one; max(1, r), whose kink at the lowest shipped
+# supply interpolated badly across it (up to 4x the unseen-point allowance at 1.28 V), is not used.
+STRETCH_SOFTNESS = 0.5
 GRID_RULE = (
     "inside the shipped corners' supply range, those of the nearest shipped corner file (nearest in supply, then "
     "in temperature); below it, the lowest-supply file's, index_2 kept and index_1, max_transition and "
-    "default_max_transition stretched by this corner's delay ratio to that file's supply at this temperature "
-    "(C*V/I of the inverter's devices from our on-current sweeps)."
+    f"default_max_transition stretched by s = exp(x^3 / (x^2 + {STRETCH_SOFTNESS**2:g})), x = ln r, r this corner's "
+    "delay ratio to that file's supply at this temperature (C*V/I of the inverter's devices from our on-current "
+    "sweeps). Every written index_1 value is a training one at this very stretch, read, never interpolated; "
+    "written loads are carried from the training loads by monotone cubics in load."
 )
-SMOOTH_MAXIMUM_POWER = 4
-# Training input transitions reach this factor below the fastest shipped one, so the written grids, stretched by
-# max(1, r), stay inside the training grids, stretched by the smooth maximum, which exceeds it by up to 2^(1/4).
-TRAINING_SLEW_MARGIN = 2.0 ** (1.0 / SMOOTH_MAXIMUM_POWER)
 # Geometric over every shipped load of the cell. Written loads come from 16 shipped grids per cell, so they fall
 # between training loads; with seven (3.3 apart for inv_1) the slowest-input, largest-load transition at 1.6 V,
 # 55 C read 1.16x its unseen-point allowance from direct runs at the point itself, with eight 0.86x.
 TRAINING_LOADS = 8
+# Input transitions that only corners inside the shipped supply range write (none of the lowest-supply files') are
+# trained from this far below its lowest supply up, so every corner that writes them lies between training supplies
+# (the sample must have a training supply in that margin); below it they would cost runs no written entry reads.
+SHIPPED_RANGE_MARGIN = 0.2  # volts
 # The delay ratio is taken at one load for every corner: any fixed load gives the same C*V/I ratio.
 RATIO_LOAD = 10e-15  # farads
 _CORNER_FILE = re.compile(r"__(?P<process>[a-z]+)_(?P<temperature>n?\d+)C_(?P<vdd>\d+v\d+)\.lib$")
@@ -102,25 +110,17 @@ def delay_ratio(on_currents: OnCurrents, condition: Condition, reference: Condit
 
 
 # A stretch enters every deck below the shipped supplies: 3 digits, so a float's last bit cannot miss the cache.
-# The written one rounds up and the training one down, so the written grids stay inside the training grids.
 
 
 def slew_stretch(on_currents: OnCurrents, shipped: tuple[ShippedCorner, ...], condition: Condition) -> float:
-    """The written grids' stretch: 1 inside the shipped supplies; below them, the delay ratio to the lowest
-    shipped supply at this T."""
+    """The factor from normalised input transitions to seconds at (V, T), for written and training grids alike:
+    1 inside the shipped supplies; below them, exp(x^3 / (x^2 + STRETCH_SOFTNESS^2)) of x = ln r, r the delay
+    ratio to the lowest shipped supply at this T."""
     floor = lowest_supply(shipped)
     if condition.vdd >= floor:
         return 1.0
-    return round_significant(max(1.0, delay_ratio(on_currents, condition, Condition(floor, condition.temperature))), ROUND_CEILING)
-
-
-def training_stretch(on_currents: OnCurrents, shipped: tuple[ShippedCorner, ...], condition: Condition) -> float:
-    """The training grid's stretch: (1 + r^p)^(1/p) of the same delay ratio r, a smooth maximum of 1 and r.
-    The written stretch, max(1, r), has a kink at the lowest shipped supply, and entries sampled through a kink
-    interpolate badly across it (up to 4x the unseen-point allowance at 1.28 V); the smooth one is at most
-    2^(1/p) above it, which TRAINING_SLEW_MARGIN leaves room for."""
-    ratio = delay_ratio(on_currents, condition, Condition(lowest_supply(shipped), condition.temperature))
-    return round_significant((1.0 + ratio**SMOOTH_MAXIMUM_POWER) ** (1.0 / SMOOTH_MAXIMUM_POWER), ROUND_FLOOR)
+    x = math.log(max(1.0, delay_ratio(on_currents, condition, Condition(floor, condition.temperature))))
+    return round_significant(math.exp(x**3 / (x**2 + STRETCH_SOFTNESS**2)), ROUND_HALF_EVEN)
 
 
 def nearest_shipped(shipped: tuple[ShippedCorner, ...], condition: Condition) -> ShippedCorner:
@@ -139,18 +139,35 @@ def corner_grid(on_currents: OnCurrents, shipped: tuple[ShippedCorner, ...], con
 
 
 def training_slews(shipped: tuple[ShippedCorner, ...]) -> tuple[float, ...]:
-    """Normalised input transitions (actual ones at a corner are these times its training_stretch): the
-    lowest-supply files' index_1, with one point below for the smooth stretch's margin and one at the slowest
-    shipped input transition above.
+    """Normalised input transitions (actual ones at a corner are these times its slew_stretch): every index_1
+    value of every shipped file, the union of the three families the kit ships (10 ps..1.5 ns, ..5 ns, ..10 ns).
 
-    Below the shipped supplies a corner writes exactly these, stretched (the two stretches agree there to their
-    rounding): tables change slope sharply along index_1 (an output transition flat until the input ramp
-    outlasts the cell's own delay, then rising with it), and resampled from a geometric grid 2.7 apart they
-    missed the unseen-point allowance by up to 1.7x at 0.43, 0.465 and 0.75 V."""
-    every = [s for c in shipped for g in c.cells.values() for s in g.index_1]
+    A corner writes its nearest file's index_1 times the same stretch, so no written entry is resampled along
+    input transition: tables change slope sharply there (a delay that is a small difference of two large times
+    once the output switches while the input ramp still moves), and read across a bend between training inputs
+    0.63 and 1.77 ns the 1.5 ns entries missed their allowance by up to 2.07x at 1.5..1.9 V."""
+    return tuple(sorted({s for c in shipped for g in c.cells.values() for s in g.index_1}))
+
+
+def trained_from(shipped: tuple[ShippedCorner, ...], slews: tuple[float, ...]) -> tuple[float, ...]:
+    """Per training input transition, the lowest supply it is trained at (volts): 0, every supply, for the
+    lowest-supply files' own, which corners below the shipped supplies write stretched; SHIPPED_RANGE_MARGIN below
+    the lowest shipped supply for the rest."""
     floor = lowest_supply(shipped)
-    written = {s for c in shipped if c.vdd == floor for g in c.cells.values() for s in g.index_1}
-    return tuple(sorted(written | {min(every) / TRAINING_SLEW_MARGIN, max(every)}))
+    everywhere = {s for c in shipped if c.vdd == floor for g in c.cells.values() for s in g.index_1}
+    return tuple(0.0 if s in everywhere else floor - SHIPPED_RANGE_MARGIN for s in slews)
+
+
+def check_training_supplies(training_vdd: tuple[float, ...], shipped: tuple[ShippedCorner, ...]) -> None:
+    """A sample must hold a training supply within SHIPPED_RANGE_MARGIN below the lowest shipped supply, where the
+    input transitions only the shipped range writes start: else corners just inside that range would lie below
+    their first training supply."""
+    floor = lowest_supply(shipped)
+    if not any(floor - SHIPPED_RANGE_MARGIN <= v <= floor for v in training_vdd):
+        raise ValueError(
+            f"the sample's training_vdd has no supply in {floor - SHIPPED_RANGE_MARGIN:.3g}..{floor:.3g} V, where the input "
+            f"transitions only the shipped supplies ({floor:.3g} V up) write are first trained: add one"
+        )
 
 
 def training_loads(shipped: tuple[ShippedCorner, ...], cell: str) -> tuple[float, ...]:

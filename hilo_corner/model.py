@@ -12,8 +12,8 @@ import numpy as np
 from hilo_corner.files import write_atomic
 from hilo_corner.fit.logical_effort import BLEND_HALF_WIDTH, PULLING_DEVICE, REGIONS, RegionFit
 from hilo_corner.fit.regions import RegionBoundaries
-from hilo_corner.fit.tables import TableFit, TrainingGrid, resample
-from hilo_corner.grids import CornerGrid, ShippedCorner, corner_grid, training_stretch
+from hilo_corner.fit.tables import TableFit, TrainingGrid, resample, supplies_from
+from hilo_corner.grids import CornerGrid, ShippedCorner, corner_grid, slew_stretch
 from hilo_corner.measure.devices import OnCurrents, ThresholdFit
 from hilo_corner.sample import Condition
 from hilo_corner.serial import from_plain
@@ -136,7 +136,7 @@ class LibraryModel:
 
     def stretch(self, condition: Condition) -> float:
         """The training grid's stretch at (V, T): its input transitions times this are seconds there."""
-        return training_stretch(self.on_currents, self.shipped, condition)
+        return slew_stretch(self.on_currents, self.shipped, condition)
 
     def corner_grid(self, condition: Condition) -> CornerGrid:
         return corner_grid(self.on_currents, self.shipped, condition)
@@ -145,9 +145,10 @@ class LibraryModel:
         """The arc edge's modelled delay D at (V, T): what its tables are carried relative to."""
         return arc.edge(kind).delay(condition.vdd, condition.temperature, self.thresholds, self.boundaries)
 
-    def carrying_delay(self, arc: ArcModel, kind: str, condition: Condition) -> float:
-        """What a table is carried relative to at (V, T): inside the grid, the model's delays at the grid nodes
-        joined in log by the grid's splines; outside it, the model's own delay relative to the grid's edge.
+    def carrying_delay(self, arc: ArcModel, kind: str, condition: Condition, first_vdd: int = 0) -> float:
+        """What a table's row run from the grid's `first_vdd`-th supply up is carried relative to at (V, T): inside
+        the grid, the model's delays at those nodes joined in log by their splines, as the row's residual is;
+        outside it, the model's own delay relative to the grid's edge.
 
         The three region forms meet with steps of up to 3.6x at their boundaries (GAPS.md G3), and the model
         between two nodes across a step errs by as much; its node values, joined like the residual, do not.
@@ -156,8 +157,8 @@ class LibraryModel:
         """
         (v_low, v_high), (t_low, t_high) = self.vdd_range, self.temperature_range
         inside = Condition(min(max(condition.vdd, v_low), v_high), min(max(condition.temperature, t_low), t_high))
-        nodes = self._node_log_delays[arc.label, PULLING_DEVICE[kind]]
-        joined = math.exp(float(self.grid.at(nodes, inside.vdd, inside.temperature)))
+        nodes = self._node_log_delays[arc.label, PULLING_DEVICE[kind]][first_vdd:]
+        joined = math.exp(float(supplies_from(self.grid, first_vdd).at(nodes, inside.vdd, inside.temperature)))
         if inside == condition:
             return joined
         return joined * self.delay(arc, kind, condition) / self.delay(arc, kind, inside)
@@ -176,7 +177,10 @@ class LibraryModel:
         """(index_1 s, index_2 F, values s) of the arc's `kind` table at (V, T) on its training grid."""
         stretch = self.stretch(condition)
         slews = tuple(s * stretch for s in arc.input_transitions)
-        values = arc.tables[kind].at(self.grid, condition.vdd, condition.temperature, self.carrying_delay(arc, kind, condition), np.array(slews))
+        fit = arc.tables[kind]
+        carried = {first: self.carrying_delay(arc, kind, condition, first) for first in set(fit.first_vdd)}
+        delays = np.array([carried[first] for first in fit.first_vdd])
+        values = fit.at(self.grid, condition.vdd, condition.temperature, delays, np.array(slews))
         return slews, arc.loads, values
 
     def table(self, arc: ArcModel, kind: str, condition: Condition, index_1, index_2) -> np.ndarray:

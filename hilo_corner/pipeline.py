@@ -14,7 +14,7 @@ from hilo_corner.fit.cells import check_references, fit_arc, reference_taus
 from hilo_corner.fit.regions import region_boundaries
 from hilo_corner.fit.thresholds import strong_thresholds
 from hilo_corner.fit.tables import TrainingGrid
-from hilo_corner.grids import ShippedCorner, read_shipped_corners, training_stretch
+from hilo_corner.grids import ShippedCorner, check_training_supplies, read_shipped_corners, slew_stretch
 from hilo_corner.kit import Kit, LibertyHeader, find_kit, read_liberty_header
 from hilo_corner.measure.arcs import ArcMeasurement, ArcSpec, arc_specs, measure_arcs
 from hilo_corner.measure.devices import OnCurrents, ThresholdFit, measure_on_currents, measure_thresholds
@@ -101,9 +101,10 @@ def _characterise(sample: Sample, kit: Kit, header: LibertyHeader, build: BuildP
     settings = RunSettings(build.root.resolve(), kit.spinit, workers)
     stats = RunStats()
     models = kit.models(sample.process)
+    shipped = read_shipped_corners(kit, sample.library, sample.cells)
+    check_training_supplies(sample.training_vdd, shipped)
     thresholds = measure_thresholds(models, sample.device_temperatures, settings, stats)
     on_currents = measure_on_currents(models, sample.device_temperatures, settings, stats)
-    shipped = read_shipped_corners(kit, sample.library, sample.cells)
 
     kit_netlist = kit.cell_netlist(sample.library)
     netlists = {short_name(c, sample.library): (kit_netlist, c) for c in sample.cells}
@@ -117,14 +118,15 @@ def _characterise(sample: Sample, kit: Kit, header: LibertyHeader, build: BuildP
     plan = (([s for s in specs if EXTRACTED_SUFFIX not in s.label], sample.all_conditions),
             ([s for s in specs if EXTRACTED_SUFFIX in s.label], (sample.reference,)))
     arc_stats, started, measurements = RunStats(), cpu_seconds(), []
-    stretch = lambda condition: training_stretch(on_currents, shipped, condition)  # noqa: E731
+    stretch = lambda condition: slew_stretch(on_currents, shipped, condition)  # noqa: E731
     for group, conditions in plan:
         if group:
             measurements += measure_arcs(models, header, group, conditions, on_currents, stretch, settings, arc_stats)
     arc_cpu = cpu_seconds() - started
     stats.add(arc_stats)
     save_measurements(build.measurements, measurements)
-    entries = sum(len(group) * len(conditions) for group, conditions in plan) * len(specs[0].input_transitions) * len(specs[0].loads)
+    count = len(specs[0].input_transitions) * len(specs[0].loads)
+    entries = sum(len(group) * sum(group[0].trains(k, c.vdd) for c in conditions for k in range(count)) for group, conditions in plan if group)
     write_atomic(build.simulations, json.dumps({
         **stats.__dict__, "arc_runs": arc_stats.simulated, "arc_entries": entries, "arc_cpu_seconds": arc_cpu,
     }))
@@ -167,7 +169,7 @@ def fit_model(
         fitted = [
             fit_arc(
                 s, [m for m in measurements if m.label == s.label and m.condition in training], grid, taus, thresholds, boundaries,
-                lambda condition: training_stretch(on_currents, shipped, condition),
+                lambda condition: slew_stretch(on_currents, shipped, condition),
             )
             for s in specs if s.subckt == cell
         ]

@@ -9,8 +9,8 @@ from pathlib import Path
 from hilo_corner.charter import CAPACITANCE_RELATIVE, ENTRY_ABSOLUTE, ENTRY_RELATIVE, PATH_RELATIVE
 from hilo_corner.files import write_atomic
 from hilo_corner.fit.logical_effort import BLEND_HALF_WIDTH, FORMS
-from hilo_corner.grids import GRID_RULE
-from hilo_corner.kit import find_kit
+from hilo_corner.grids import GRID_RULE, SHIPPED_RANGE_MARGIN
+from hilo_corner.kit import TABLE_KINDS, find_kit
 from hilo_corner.measure.arcs import DELAY_STEPS, EDGE_STEPS, FIRST_POINTS_PER_WINDOW
 from hilo_corner.measure.devices import CRITERION_CURRENT_PER_SQUARE, DEVICES, DRAIN_BIAS
 from hilo_corner.measure.pn_ratio import measure_pn_ratio
@@ -29,7 +29,7 @@ from hilo_corner.verify.figures import (
     jump_figures,
     path_figures,
     shipped_figures,
-    unseen_figures,
+    point_figures,
 )
 from hilo_corner.verify.inversion import inversion_rows, table_text
 from hilo_corner.verify.lint import lint_liberty
@@ -220,12 +220,13 @@ def _tables() -> list[str]:
         "values joined the same way (its region forms meet with the steps tabulated above, which would otherwise "
         "show in every table); past the grid's edge r is held and D alone extrapolates. An entry that is zero or "
         "negative at some node (slow inputs) carries its delay per second of its own input transition instead. "
-        "The training table at (V, T) is carried to the corner's own indices by monotone cubics (PCHIP) in "
-        "ln(input transition) and in load. The training index_1 is normalised by a smooth maximum of 1 and the "
-        "corner's delay ratio (C·V/I of the inverter's devices), so no entry is sampled across the written rule's kink; "
-        "its values are the lowest-supply shipped file's index_1 (widened by one point each way to every shipped "
-        "input transition), so a corner below the shipped supplies, which writes exactly those stretched, is read "
-        "off the training grid without resampling in input transition.",
+        "The training table at (V, T) is carried to the corner's own loads by monotone cubics (PCHIP) in load; "
+        "along input transition it is read, not resampled: the training index_1 is every index_1 value of every "
+        "shipped file (the union of the kit's three grid families), normalised by the same stretch a written corner "
+        "takes (1 at and above the lowest shipped supply, a smooth function of the corner's delay ratio below it), "
+        "so every written input transition is a training one. The lowest-supply files' values are trained at every "
+        f"supply, the rest from {SHIPPED_RANGE_MARGIN:g} V below the lowest shipped supply up, where corners write "
+        "them; each row is joined over the supplies it was trained at.",
         f"Index grids: {GRID_RULE}",
         f"max_capacitance: {MAX_CAPACITANCE_RULE}",
     ]
@@ -251,22 +252,29 @@ def _inversion(build: Build) -> list[str]:
 
 def _unseen(build: Build) -> list[str]:
     lines = [
-        "## (d) Unseen points: written Liberty against the verification bench",
-        f"Every entry of every table of the merged Liberty at points no fit saw, measured back by ngspice with a bench "
-        f"of its own (verify/bench.py) whose every stimulus comes from the file; "
-        f"bound: |error| ≤ max({ENTRY_RELATIVE:.0%} of the value, {_ps(ENTRY_ABSOLUTE)}); ratio = error / allowance. "
-        f"Pin capacitance bound {CAPACITANCE_RELATIVE:.0%}.",
+        "## (d) Unseen points and checked training nodes: written Liberty against the verification bench",
+        f"Every entry of every table of the merged Liberty at points no fit saw (and at the sample's checked training "
+        f"nodes, marked), measured back by ngspice with a bench of its own (verify/bench.py) whose every stimulus "
+        f"comes from the file; bound: |error| ≤ max({ENTRY_RELATIVE:.0%} of the value, {_ps(ENTRY_ABSOLUTE)}); "
+        f"ratio = error / allowance, margin = 1 − ratio. Per point and table kind, the worst entry "
+        f"(index_1, index_2 positions from 1). Pin capacitance bound {CAPACITANCE_RELATIVE:.0%}.",
         "",
-        "| point | entries | failing | worst ratio | worst entry | worst pin capacitance error |",
-        "|---|---|---|---|---|---|",
+        "| point | index grids | entries | failing | table | worst ratio | margin | worst entry | worst pin capacitance error |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
-    for figure in unseen_figures(build, _workers()):
-        w = figure.worst
-        lines.append(
-            f"| {figure.corner.vdd} V, {figure.corner.temperature:g} °C | {len(figure.errors)} | {len(figure.failing)} | "
-            f"{w.bound_ratio:.2f} | {w.cell} {w.related_pin} {w.kind} ({w.index[0] + 1},{w.index[1] + 1}): "
-            f"{_ps(w.written)} vs {_ps(w.reference)} | {figure.worst_capacitance.relative:.2%} |"
-        )
+    for figure in point_figures(build, _workers()):
+        node = " (training node)" if figure.corner in build.sample.checked_nodes else ""
+        for n, kind in enumerate(TABLE_KINDS):
+            w = figure.worst_of(kind)
+            first = (
+                f"{figure.corner.vdd} V, {figure.corner.temperature:g} °C{node} | {figure.grids} | {len(figure.errors)} | "
+                f"{len(figure.failing)}" if n == 0 else " | | |"
+            )
+            capacitance = f"{figure.worst_capacitance.relative:.2%}" if n == 0 else ""
+            lines.append(
+                f"| {first} | {kind} | {w.bound_ratio:.2f} | {1 - w.bound_ratio:+.2f} | {w.cell} {w.related_pin} "
+                f"({w.index[0] + 1},{w.index[1] + 1}): {_ps(w.written)} vs {_ps(w.reference)} | {capacitance} |"
+            )
     cuts = build.sample.left_out
     if cuts:
         lines += ["", "Left out of every written file (the sample's `left_out`; each file says so in the timing group, each "
@@ -371,6 +379,7 @@ def _arc_cost(counts: dict) -> str:
 def _runs(build: Build, counts: dict, ci_sample: Sample, ci_minutes: float | None, ci_counts: dict | None) -> list[str]:
     sample, arc = build.sample, next(iter(build.model.cells.values())).arcs[0]
     slews, loads = len(arc.input_transitions), len(arc.loads)  # every cell's training grid has as many
+    everywhere = arc.tables["cell_rise"].first_vdd.count(0)  # input transitions trained at every supply
     timed = (
         f"{ci_minutes:.0f} minutes in all (`taskset -c 0,1 bash .ci/run` on a clean clone, which prints it)"
         if ci_minutes else "not given to this report (pass --ci-minutes)"
@@ -379,7 +388,8 @@ def _runs(build: Build, counts: dict, ci_sample: Sample, ci_minutes: float | Non
     return [
         "## 9. Runs and CI",
         f"This build: {counts['simulated'] + counts['cached']} simulations ({len(sample.all_conditions)} (V, T) points × "
-        f"{slews} × {loads} table entries per arc, plus device sweeps), {counts['simulated']} run afresh; "
+        f"{everywhere} input transitions ({slews} from {SHIPPED_RANGE_MARGIN:g} V below the lowest shipped supply up) × "
+        f"{loads} loads per arc, plus device sweeps), {counts['simulated']} run afresh; "
         f"{_arc_cost(counts)}. Runs are grouped one deck per cell (measure/arcs.py): at each (V, T) and input transition "
         f"the lightest and heaviest loads run both edges at a step of 1/{FIRST_POINTS_PER_WINDOW} of their window, the loads between are "
         f"predicted from them, and every edge predicted or timed at a step above 1/{EDGE_STEPS} of its transition or "

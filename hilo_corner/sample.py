@@ -19,7 +19,7 @@ REQUIRED_KEYS = (
     "kit", "process", "library", "cells", "references", "training_vdd", "training_temperature",
     "unseen", "device_temperature", "corners",
 )
-OPTIONAL_KEYS = ("extracted_cells", "left_out")
+OPTIONAL_KEYS = ("extracted_cells", "left_out", "checked_nodes")
 LEFT_OUT_KEYS = ("cell", "related_pin", "kind", "vdd", "temperature", "from_index_1", "gap")
 REFERENCE_KEYS = ("vdd", "temperature")
 REGIONS = ("weak", "moderate", "strong")
@@ -78,6 +78,9 @@ class Sample:
     device_temperatures: tuple[float, ...]
     corners: tuple[Condition, ...]
     left_out: tuple[LeftOut, ...] = ()
+    # training nodes where every written entry is checked like the unseen points' (a table there is the measured
+    # one, read at the corner's own loads)
+    checked_nodes: tuple[Condition, ...] = ()
 
     @property
     def training(self) -> tuple[Condition, ...]:
@@ -86,6 +89,11 @@ class Sample:
     @property
     def all_conditions(self) -> tuple[Condition, ...]:
         return tuple(dict.fromkeys(self.training + self.unseen + tuple(self.references.values())))
+
+    @property
+    def checked_points(self) -> tuple[Condition, ...]:
+        """Every point whose written Liberty the bench measures entry by entry: the unseen ones, then the nodes."""
+        return self.unseen + self.checked_nodes
 
     @property
     def reference(self) -> Condition:
@@ -117,6 +125,17 @@ def load_sample(path: Path = DEFAULT_SAMPLE) -> Sample:
         raise SampleError(f"{at('extracted_cells')}: {', '.join(stray)} not in cells")
     corners = _conditions(raw["corners"], at("corners"))
     _check_corner_names(corners, at("corners"))
+    training_vdd = _axis(raw["training_vdd"], at("training_vdd"), check_supply)
+    training_temperature = _axis(raw["training_temperature"], at("training_temperature"), check_temperature)
+    nodes = {(v, t) for v in training_vdd for t in training_temperature}
+    unseen = _conditions(raw["unseen"], at("unseen"))
+    checked_nodes = _conditions(raw.get("checked_nodes", []), at("checked_nodes"))
+    for key, points, on_grid in (("unseen", unseen, False), ("checked_nodes", checked_nodes, True)):
+        for i, point in enumerate(points):
+            if ((point.vdd, point.temperature) in nodes) != on_grid:
+                raise SampleError(f"{at(key)}[{i}]: {point.vdd} V, {point.temperature} C is {'not ' if on_grid else ''}a training node")
+            if point not in corners:
+                raise SampleError(f"{at(key)}[{i}]: {point.vdd} V, {point.temperature} C is not among the corners, so nothing is written there to check")
     return Sample(
         kit=_text(raw["kit"], at("kit")),
         process=_text(raw["process"], at("process")),
@@ -124,12 +143,13 @@ def load_sample(path: Path = DEFAULT_SAMPLE) -> Sample:
         cells=cells,
         extracted_cells=extracted,
         references=_references(raw["references"], at("references")),
-        training_vdd=_axis(raw["training_vdd"], at("training_vdd"), check_supply),
-        training_temperature=_axis(raw["training_temperature"], at("training_temperature"), check_temperature),
-        unseen=_conditions(raw["unseen"], at("unseen")),
+        training_vdd=training_vdd,
+        training_temperature=training_temperature,
+        unseen=unseen,
         device_temperatures=_axis(raw["device_temperature"], at("device_temperature"), check_temperature),
         corners=corners,
         left_out=_left_out(raw.get("left_out", []), at("left_out"), cells),
+        checked_nodes=checked_nodes,
     )
 
 

@@ -1,4 +1,4 @@
-/* hilo-corner: sky130_fd_sc_hd__inv_1 at 1.8 V, 25.0 C (corner tt_025C_1v80). Tables: the arc's three-region unified logical-effort delay times the ratio measured at each training node, carried in log and joined by cubic splines, all from our own ngspice runs on sky130A tt, fitted 0.4..1.95 V, -40.0..125.0 C. Index grids: inside the shipped corners' supply range, those of the nearest shipped corner file (nearest in supply, then in temperature); below it, the lowest-supply file's, index_2 kept and index_1, max_transition and default_max_transition stretched by this corner's delay ratio to that file's supply at this temperature (C*V/I of the inverter's devices from our on-current sweeps). Here: sky130_fd_sc_hd__tt_025C_1v80.lib. max_capacitance: per output pin, the load at which the output transition first reaches this corner's max_transition, over every arc, edge and input transition of the pin; the largest characterised load if it never does. */
+/* hilo-corner: sky130_fd_sc_hd__inv_1 at 1.8 V, 25.0 C (corner tt_025C_1v80). Tables: the arc's three-region unified logical-effort delay times the ratio measured at each training node, carried in log and joined by cubic splines, all from our own ngspice runs on sky130A tt, fitted 0.4..1.95 V, -40.0..125.0 C. Index grids: inside the shipped corners' supply range, those of the nearest shipped corner file (nearest in supply, then in temperature); below it, the lowest-supply file's, index_2 kept and index_1, max_transition and default_max_transition stretched by s = exp(x^3 / (x^2 + 0.25)), x = ln r, r this corner's delay ratio to that file's supply at this temperature (C*V/I of the inverter's devices from our on-current sweeps). Every written index_1 value is a training one at this very stretch, read, never interpolated; written loads are carried from the training loads by monotone cubics in load. Here: sky130_fd_sc_hd__tt_025C_1v80.lib. max_capacitance: per output pin, the load at which the output transition first reaches this corner's max_transition, over every arc, edge and input transition of the pin; the largest characterised load if it never does. */
 library ("hilo_sky130_fd_sc_hd__tt_025C_1v80") {
     technology ("cmos");
     delay_model : "table_lookup";
@@ -74,9 +74,9 @@ library ("hilo_sky130_fd_sc_hd__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.002056395;
-            rise_capacitance : 0.002056465;
-            fall_capacitance : 0.002056325;
+            capacitance : 0.002056392;
+            rise_capacitance : 0.002056461;
+            fall_capacitance : 0.002056323;
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -84,7 +84,7 @@ library ("hilo_sky130_fd_sc_hd__tt_025C_1v80") {
         pin ("Y") {
             direction : "output";
             function : "(!A)";
-            max_capacitance : 0.1401732;
+            max_capacitance : 0.141234;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             power_down_function : "(!VPWR + VGND)";
@@ -95,46 +95,46 @@ library ("hilo_sky130_fd_sc_hd__tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-                    values ("0.01723902, 0.02428064, 0.04178137, 0.08634739, 0.2032584, 0.5157382, 1.350268", \
-                        "0.02332198, 0.02992771, 0.0472308, 0.09204933, 0.2094994, 0.5216579, 1.356215", \
-                        "0.03487937, 0.04330238, 0.06104134, 0.1055999, 0.2234087, 0.5357569, 1.37014", \
-                        "0.05414666, 0.06754891, 0.09091589, 0.1380166, 0.255537, 0.5681793, 1.40217", \
-                        "0.08555275, 0.1070534, 0.1458812, 0.2079123, 0.330204, 0.6426547, 1.47573", \
-                        "0.1403731, 0.1733454, 0.2350408, 0.3381534, 0.4983139, 0.8176062, 1.649402", \
-                        "0.2464268, 0.2938047, 0.3862243, 0.5490815, 0.810484, 1.221172, 2.066474");
+                    values ("0.01722572, 0.02426846, 0.04176888, 0.08633323, 0.2032415, 0.5157225, 1.350253", \
+                        "0.02295825, 0.02965581, 0.04702055, 0.09187435, 0.2093527, 0.5216681, 1.356113", \
+                        "0.03495911, 0.0433653, 0.06041471, 0.1051398, 0.223048, 0.5352946, 1.369778", \
+                        "0.05410188, 0.06750636, 0.09155603, 0.1370732, 0.2548354, 0.5678172, 1.401296", \
+                        "0.08543284, 0.1069962, 0.1458353, 0.2094442, 0.3298787, 0.6422861, 1.47613", \
+                        "0.1401569, 0.1730664, 0.2346814, 0.3376638, 0.4984526, 0.8173898, 1.648983", \
+                        "0.2448241, 0.2922545, 0.3847819, 0.5473449, 0.808441, 1.207898, 2.054482");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-                    values ("0.01027814, 0.01334799, 0.02087496, 0.04019576, 0.09126586, 0.2271601, 0.5910381", \
-                        "0.01390634, 0.01797413, 0.02583976, 0.04520591, 0.0963711, 0.2324984, 0.595563", \
-                        "0.01840553, 0.02450519, 0.03577779, 0.05702131, 0.1080902, 0.2442648, 0.6074467", \
-                        "0.02074356, 0.03184472, 0.05019595, 0.0798206, 0.1353517, 0.2713258, 0.6346222", \
-                        "0.0200266, 0.03483172, 0.06453804, 0.1139624, 0.1899037, 0.3334698, 0.6962282", \
-                        "0.001254885, 0.02677799, 0.07282725, 0.1501499, 0.2743651, 0.4669529, 0.8414869", \
-                        "-0.06509461, -0.0261418, 0.04533804, 0.1705661, 0.3730074, 0.680289, 1.166898");
+                    values ("0.01026688, 0.01333677, 0.02086328, 0.0401836, 0.09125314, 0.2271465, 0.5910412", \
+                        "0.01387482, 0.01786978, 0.02560972, 0.0450458, 0.09623137, 0.2323873, 0.5953063", \
+                        "0.01803359, 0.02435673, 0.03584742, 0.05637812, 0.1076805, 0.2439973, 0.6073213", \
+                        "0.02149578, 0.03152959, 0.04981265, 0.0803247, 0.1343074, 0.2705964, 0.6343078", \
+                        "0.01978757, 0.03580901, 0.06494193, 0.113584, 0.191151, 0.3329842, 0.6956955", \
+                        "0.001126907, 0.02651382, 0.07287356, 0.1503632, 0.2741555, 0.4671679, 0.8413589", \
+                        "-0.0628384, -0.02363326, 0.04907554, 0.1720325, 0.3689761, 0.6778277, 1.154296");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-                    values ("0.01128949, 0.02006366, 0.0434709, 0.1059458, 0.2727514, 0.7181731, 1.907578", \
-                        "0.01205032, 0.02010958, 0.04346205, 0.1059478, 0.2727481, 0.7181454, 1.907564", \
-                        "0.01724552, 0.02433152, 0.04486304, 0.1059886, 0.2726896, 0.7181556, 1.90757", \
-                        "0.028881, 0.03722281, 0.05451315, 0.1092282, 0.2727428, 0.7179831, 1.907572", \
-                        "0.04783373, 0.06165258, 0.08577531, 0.1302303, 0.277376, 0.7172761, 1.907334", \
-                        "0.07918392, 0.1018833, 0.1419938, 0.2058546, 0.3255764, 0.7232338, 1.903474", \
-                        "0.1347041, 0.1678363, 0.2323473, 0.3390878, 0.502268, 0.837639, 1.918014");
+                    values ("0.01128944, 0.02006353, 0.0434708, 0.105946, 0.2727533, 0.7181744, 1.90758", \
+                        "0.01161723, 0.02007487, 0.04346772, 0.1059467, 0.2727461, 0.7181677, 1.907557", \
+                        "0.01790634, 0.02364384, 0.04393567, 0.1058767, 0.2727348, 0.7181679, 1.907564", \
+                        "0.02872714, 0.0374764, 0.0542172, 0.1077096, 0.2724037, 0.7180958, 1.90758", \
+                        "0.04790721, 0.06175686, 0.08619522, 0.1310616, 0.2762105, 0.7167398, 1.907492", \
+                        "0.07903415, 0.1017174, 0.1418137, 0.2058023, 0.3261658, 0.7233649, 1.90331", \
+                        "0.1340307, 0.1673161, 0.2318677, 0.337906, 0.4989768, 0.8264802, 1.913262");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-                    values ("0.004489096, 0.007996182, 0.01741684, 0.04257685, 0.1097559, 0.2891512, 0.7682064", \
-                        "0.006863241, 0.009859918, 0.01795767, 0.04258286, 0.1097372, 0.2891558, 0.7682011", \
-                        "0.0115838, 0.01536268, 0.02327835, 0.04477307, 0.109838, 0.2890285, 0.7681957", \
-                        "0.02012481, 0.02624437, 0.03715383, 0.0566693, 0.114339, 0.2890872, 0.7678918", \
-                        "0.03556933, 0.04528562, 0.06249158, 0.09123274, 0.1403192, 0.2956694, 0.7667137", \
-                        "0.06416093, 0.07958163, 0.1068544, 0.1518082, 0.2251027, 0.3555323, 0.7759176", \
-                        "0.1192908, 0.1431693, 0.186452, 0.2576956, 0.3713307, 0.5543022, 0.9173217");
+                    values ("0.004487402, 0.007996171, 0.01741682, 0.04257678, 0.1097562, 0.289151, 0.7682032", \
+                        "0.006874891, 0.009488117, 0.01766569, 0.04255406, 0.1097517, 0.2891589, 0.7682115", \
+                        "0.01151508, 0.01547305, 0.02289993, 0.04385791, 0.109652, 0.2890989, 0.7681995", \
+                        "0.0200914, 0.02618362, 0.03730236, 0.0566971, 0.112834, 0.2885644, 0.7680538", \
+                        "0.03554022, 0.04526369, 0.0624627, 0.0915388, 0.1414952, 0.2946589, 0.7659312", \
+                        "0.06406119, 0.07945915, 0.1066965, 0.1515903, 0.2249227, 0.3562088, 0.7762785", \
+                        "0.1185613, 0.1423958, 0.1855186, 0.2564829, 0.3698348, 0.5520277, 0.9052201");
                 }
             }
         }

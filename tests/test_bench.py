@@ -162,7 +162,7 @@ def test_bench_agrees_with_the_characterisation_deck_on_a_two_input_cell(run_ben
     netlist = kit.cell_netlist(LIBRARY)
     grid = written.arcs[(NAND_CELL, "A")].tables["cell_rise"]
     specs = [
-        replace(spec, input_transitions=grid.index_1, loads=grid.index_2)
+        replace(spec, input_transitions=grid.index_1, loads=grid.index_2, trained_from=(0.0,) * len(grid.index_1))
         for spec in arc_specs(header, (NAND_CELL,), {"nand2_1": (netlist, NAND_CELL)}, read_shipped_corners(kit, LIBRARY, (NAND_CELL,)))
     ]
     assert [s.related_pin for s in specs] == ["A", "B"]

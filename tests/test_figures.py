@@ -11,28 +11,30 @@ import pytest
 from gaps import gap
 from under_test import SAMPLE
 
+from hilo_corner.grids import lowest_supply, nearest_shipped, read_shipped_corners
+from hilo_corner.charter import entry_passes
 from hilo_corner.kit import find_kit, read_liberty_header
 from hilo_corner.model import EXTRAPOLATION_MARGIN_VDD
-from hilo_corner.sample import Condition
+from hilo_corner.sample import DEFAULT_SAMPLE, Condition, load_sample
 from hilo_corner.spice.runner import RunStats
 from hilo_corner.verify.inversion import inversion_rows
 from hilo_corner.verify.figures import (
     effort_figures,
     shipped_figures,
-    unseen_figures,
+    point_figures,
 )
 from hilo_corner.verify.compare import entry_errors
 from hilo_corner.verify.lint import lint_liberty
 from hilo_corner.verify.written import read_written
 from hilo_corner.writers.liberty import render_liberty
 
-UNSEEN = [c.name for c in SAMPLE.unseen]
+CHECKED = [c.name for c in SAMPLE.checked_points]
 SAMPLE_ARCS = {"sky130_fd_sc_hd__inv_1": "A", "sky130_fd_sc_hd__nand2_1": "AB", "sky130_fd_sc_hd__buf_1": "A", "sky130_fd_sc_hd__clkbuf_8": "A"}
 
 
 @pytest.fixture(scope="module")
 def unseen(build):
-    figures = {f.corner.name: f for f in unseen_figures(build, len(os.sched_getaffinity(0)))}
+    figures = {f.corner.name: f for f in point_figures(build, len(os.sched_getaffinity(0)))}
     figures["model"] = build.model
     return figures
 
@@ -42,12 +44,13 @@ def unseen_build_model(unseen):
 
 
 def test_unseen_point_tables_within_5_percent_or_2_ps(unseen, build):
-    """Every entry written at every unseen point: 7x7 tables, four to an arc, but for a timing group the sample
-    leaves out rows of (its index_1 stops short, GAPS.md names the entries and their measured error)."""
+    """Every entry written at every checked point (the unseen ones and the checked training nodes): 7x7 tables,
+    four to an arc, but for a timing group the sample leaves out rows of (its index_1 stops short, GAPS.md names
+    the entries and their measured error)."""
     arcs = sum(len(cell.arcs) for cell in unseen_build_model(unseen).cells.values())
-    for corner in UNSEEN:
+    for corner in CHECKED:
         figure = unseen[corner]
-        condition = next(c for c in SAMPLE.unseen if c.name == corner)
+        condition = next(c for c in SAMPLE.checked_points if c.name == corner)
         cut = [c for c in SAMPLE.left_out if c.vdd[0] <= condition.vdd <= c.vdd[1] and c.temperature[0] <= condition.temperature <= c.temperature[1]]
         assert len(figure.errors) == 4 * 7 * (7 * arcs - sum(7 - c.from_index_1 for c in cut))
         assert figure.failing == [], (corner, figure.worst, len(figure.failing))
@@ -77,7 +80,7 @@ def test_left_out_rows_written_whole_would_hold_against_the_bench(build, cut, co
     assert worst.passes, (worst.kind, worst.index, worst.bound_ratio)
 
 
-@pytest.mark.parametrize("corner", UNSEEN)
+@pytest.mark.parametrize("corner", CHECKED)
 def test_unseen_point_pin_capacitance_within_5_percent(unseen, corner):
     assert all(e.passes for e in unseen[corner].capacitance), unseen[corner].worst_capacitance
 
@@ -189,3 +192,72 @@ def test_every_left_out_group_is_measured_at_an_unseen_point_inside_its_box():
     """A cut stands on a measured miss: the xfail above has a point to measure for each of the sample's cuts."""
     for cut in SAMPLE.left_out:
         assert any(cut.vdd[0] <= c.vdd <= cut.vdd[1] and cut.temperature[0] <= c.temperature <= cut.temperature[1] for c in SAMPLE.unseen), cut
+
+
+# Issue 16's review points: an independent bench of every written entry missed there before every written index_1
+# was a training one (the 1.5 ns input above 1.28 V, up to 2.07x) and the cold moderate band was denser (2.51x).
+REVIEW_POINTS = (
+    Condition(1.5, 25.0), Condition(1.7, 0.0), Condition(1.8, 15.0), Condition(1.9, 60.0), Condition(1.831, 7.5),
+    Condition(0.673, -34.7),
+)
+# The band where delay moves by a decade per 60-80 mV and the nfet's moderate region sits when cold.
+COLD_MODERATE = ((0.6, 0.8), -25.0)
+
+
+def test_the_default_sample_checks_every_entry_at_the_review_points():
+    """The gate above runs on the default sample's build (`make test`) at each of them."""
+    assert set(REVIEW_POINTS) <= set(load_sample(DEFAULT_SAMPLE).checked_points)
+
+
+def _family(shipped, corner: Condition) -> tuple[float, ...] | str:
+    """A written corner's grid family: the index_1 it copies, or the stretched grid below the shipped supplies."""
+    if corner.vdd < lowest_supply(shipped):
+        return "stretched"
+    return next(iter(nearest_shipped(shipped, corner).cells.values())).index_1
+
+
+def test_the_default_sample_has_an_unseen_point_in_every_grid_family():
+    """Unseen points where tables are weakest: each index_1 family a written corner may copy and the stretched grid;
+    a point on a training supply between two training temperatures, one on a training temperature between two
+    training supplies, and a cold point in the moderate band."""
+    sample = load_sample(DEFAULT_SAMPLE)
+    shipped = read_shipped_corners(find_kit(sample.kit), sample.library, sample.cells)
+    families = {_family(shipped, Condition(c.vdd, c.temperature)) for c in shipped} | {"stretched"}
+    assert len(families) == 4  # the kit ships three index_1 families
+    assert {_family(shipped, c) for c in sample.unseen} == families
+    assert any(c.vdd in sample.training_vdd for c in sample.unseen)
+    assert any(c.temperature in sample.training_temperature for c in sample.unseen)
+    (low, high), cold = COLD_MODERATE
+    assert any(low <= c.vdd <= high and c.temperature <= cold for c in sample.unseen)
+
+
+def test_every_written_input_transition_is_a_training_one(build):
+    """Across the fitted range, just below and at the lowest shipped supply and in each grid family, every index_1
+    value a corner writes is a training input transition at that corner's stretch: nothing is interpolated along
+    input transition (fit/tables.py refuses it), and the stretch is 1 from the lowest shipped supply up."""
+    model = build.model
+    floor = lowest_supply(model.shipped)
+    supplies = sorted({*np.round(np.linspace(*model.vdd_range, 32), 4), floor - 0.001, floor, 1.4, 1.5, 1.831})
+    for vdd in supplies:
+        for temperature in (-40.0, -34.7, 25.0, 125.0):
+            corner = Condition(float(vdd), temperature)
+            stretch = model.stretch(corner)
+            assert (stretch == 1.0) == (vdd >= floor) or (vdd < floor and stretch == pytest.approx(1.0, abs=0.01)), corner
+            for cell in model.cells.values():
+                for arc in cell.arcs:
+                    index_1, _ = model.written_indices(arc, corner)
+                    training = [s * stretch for s in arc.input_transitions]
+                    assert all(any(abs(w - s) <= 1e-9 * s for s in training) for w in index_1), (corner, arc.label)
+
+
+@pytest.mark.parametrize(
+    "corner", [pytest.param(c, marks=gap("G35"), id=c.name) for c in SAMPLE.unseen if c == Condition(0.775, -33.0)]
+)
+def test_the_characterisation_deck_and_the_bench_agree_at_the_cold_moderate_points(build, corner):
+    """inv_1's fall_transition at the fastest input and lightest load, where the written entry follows the
+    characterisation deck's own run at the point (the unseen points are characterised too) and the bench reads
+    7.6 % more: the deck's value must be within the entry allowance of the bench's."""
+    path = build.merged_liberty(corner)
+    bench = build.bench(path, len(os.sched_getaffinity(0)), [(0, 0)])
+    direct = build.runs["inv_1_a", corner].tables["fall_transition"][0, 0]
+    assert entry_passes(direct, bench.tables[("sky130_fd_sc_hd__inv_1", "A")]["fall_transition"][0, 0])

@@ -150,6 +150,9 @@ BAD_SAMPLES = {
     "extracted not sampled": (sample_text(replace={"extracted_cells": f'["{NAND}x"]'}), f"extracted_cells: {NAND}x not in cells"),
     "kit not text": (sample_text(replace={"kit": "130"}), "kit: expected a non-empty string, got int 130"),
     "corner names collide": (sample_text(replace={"corners": "[[1.8, 25.0], [1.801, 25.2]]"}), "share the name tt_025C_1v80"),
+    "unseen on a training node": (sample_text(replace={"unseen": "[[1.8, 15.0]]"}), "unseen[0]: 1.8 V, 15.0 C is a training node"),
+    "checked node off the grid": (sample_text(replace={"checked_nodes": "[[1.7, 0.0]]"}), "checked_nodes[0]: 1.7 V, 0.0 C is not a training node"),
+    "unseen point not written": (sample_text(replace={"corners": "[[1.8, 25.0], [1.8, 15.0]]"}), "unseen[0]: 0.43 V, -30.0 C is not among the corners, so nothing is written there to check"),
     "left_out not a list": (sample_text(replace={"left_out": '"nand2_1 B"'}), 'left_out: expected a list of tables, got str'),
     "left_out not a table": (sample_text(replace={"left_out": '[6]'}), 'left_out[0]: expected a table with cell, related_pin, kind, vdd, temperature, from_index_1, gap, got int 6'),
     "left_out cell not sampled": (sample_text(replace={"left_out": '[{ cell = "sky130_fd_sc_hd__nand2_2", related_pin = "B", kind = "cell_fall", vdd = [0.425, 0.45], temperature = [-40.0, -26.25], from_index_1 = 6, gap = "G2" }]'}), 'left_out[0].cell: sky130_fd_sc_hd__nand2_2 not in cells'),
@@ -486,7 +489,7 @@ def negated(table: TableFit) -> TableFit:
     residual = np.array(table.residual)
     ratio = np.where(logarithmic, np.exp(residual), residual)
     flat = np.zeros_like(logarithmic[:, :, 0, 0])
-    return TableFit(tuple(map(tuple, flat.tolist())), tuple(map(tuple, (-ratio).tolist())))
+    return TableFit(tuple(map(tuple, flat.tolist())), tuple(map(tuple, (-ratio).tolist())), table.first_vdd)
 
 
 def test_the_guards_see_a_sound_model_as_sound(model, header):

@@ -4,9 +4,15 @@ times anything itself."""
 from __future__ import annotations
 
 import re
+import sys
 from pathlib import Path
 
 import pytest
+from gaps import gap
+
+from hilo_corner.grids import read_shipped_corners, trained_from, training_slews
+from hilo_corner.kit import find_kit
+from hilo_corner.sample import load_sample
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK_LAYOUT = ROOT / "reports" / "deck-layout.md"
@@ -68,3 +74,17 @@ def test_ci_within_45_minutes_on_two_cores():
 
 def test_every_entry_within_a_tenth_of_its_allowance_of_a_ten_times_finer_step():
     assert reference_worst(DECK_LAYOUT.read_text()) <= STEP_MOVE
+
+
+@gap("G32")
+def test_the_deck_layout_benchmark_names_its_slowest_row_on_the_training_grid():
+    """The benchmark's fixed entries (benchmarks/deck_layout.py) name the slowest input trained at every supply of
+    the grid characterise uses, not the last row of the 9-row grid before issue 16."""
+    sys.path.insert(0, str(ROOT / "benchmarks"))
+    import deck_layout
+
+    sample = load_sample()
+    shipped = read_shipped_corners(find_kit(sample.kit), sample.library, sample.cells)
+    slews = training_slews(shipped)
+    slowest = max(k for k, first in enumerate(trained_from(shipped, slews)) if first == 0)
+    assert max(i for i, _ in deck_layout.REFERENCE_ENTRIES) == slowest

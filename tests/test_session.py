@@ -5,7 +5,7 @@ from dataclasses import replace
 
 import pytest
 
-from hilo_corner.grids import TRAINING_SLEW_MARGIN, read_shipped_corners, training_stretch
+from hilo_corner.grids import read_shipped_corners, slew_stretch
 from hilo_corner.kit import find_kit, read_liberty_header
 from hilo_corner.measure.arcs import arc_circuit, arc_decks, arc_points, arc_windows, arc_specs
 from hilo_corner.measure.devices import measure_on_currents, threshold_circuit
@@ -66,10 +66,11 @@ def test_strong_inversion_point_runs_with_the_supplys_options(build_dir, sample)
     assert solver_options(condition.vdd) == {
         "gmin": 1e-15, "abstol": 1e-12, "chgtol": 1e-14, "method": "gear", "trtol": 1,
     }
-    stretch = training_stretch(on_currents, shipped, condition)
-    assert 1.0 <= stretch <= TRAINING_SLEW_MARGIN  # inside the shipped supplies: the smooth maximum of 1 and r
+    stretch = slew_stretch(on_currents, shipped, condition)
+    assert stretch == 1.0  # inside the shipped supplies the training grid is the shipped files' index_1 itself
     points = arc_points(specs, condition, arc_windows(specs, condition, header, on_currents, stretch))
-    slow, light = 4, 0  # 0.224 ns (normalised) input, 0.5 fF
+    # the 0.224 ns input (the fourth of ss_n40C_1v28's), 0.5 fF
+    slow, light = next(k for k, s in enumerate(specs[0].input_transitions) if s == pytest.approx(0.2236e-9, rel=0.01)), 0
     point = points[slow * len(specs[0].loads) + light]
     assert specs[0].input_transitions[slow] == pytest.approx(0.2236e-9, rel=0.01) and specs[0].loads[light] == 0.5e-15
     assert point.options == solver_options(condition.vdd)

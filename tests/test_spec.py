@@ -27,7 +27,7 @@ from hilo_corner.kit import THRESHOLD_ATTRIBUTES, find_kit, read_liberty_header
 from hilo_corner.model import OutOfRangeError
 from hilo_corner.sample import Condition
 from hilo_corner.verify.compare import EntryError, entry_errors
-from hilo_corner.verify.figures import UnseenFigure
+from hilo_corner.verify.figures import PointFigure
 from hilo_corner.verify.written import WrittenLibrary, read_written
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -239,13 +239,13 @@ def test_a_real_entry_moved_across_its_bound_flips_the_unseen_check(build):
     path = build.merged_liberty(corner)
     written = read_written(path)
     measured = build.bench(path, len(os.sched_getaffinity(0)))
-    entry = UnseenFigure(corner, entry_errors(written, measured), []).worst
+    entry = PointFigure(corner, "", entry_errors(written, measured), []).worst
     side = 1.0 if entry.written >= entry.reference else -1.0
     allowance = float(entry_allowance(entry.reference))
 
     def failing(factor: float) -> list[tuple]:
         moved = with_entry(written, entry, entry.reference + side * factor * allowance)
-        figure = UnseenFigure(corner, entry_errors(moved, measured), [])
+        figure = PointFigure(corner, "", entry_errors(moved, measured), [])
         return {(e.cell, e.related_pin, e.kind, e.index) for e in figure.failing}
 
     moved = (entry.cell, entry.related_pin, entry.kind, entry.index)

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from hilo_corner.charter import entry_score
-from hilo_corner.grids import read_shipped_corners, training_stretch
+from hilo_corner.grids import read_shipped_corners, slew_stretch
 from hilo_corner.kit import find_kit, read_liberty_header
 from hilo_corner.measure.arcs import (
     ARCS_PER_DECK, DECKS_PER_WORKER, DELAY_STEPS, EDGE_STEPS, LONE_STEP_MARGIN, TABLE_KINDS, arc_circuit, arc_decks, arc_points, arc_specs, arc_windows,
@@ -26,7 +26,8 @@ from hilo_corner.spice.runner import RunSettings, RunStats, run_points
 # One point per region, each a node of both samples' training grids or a reference: weak at the coldest, the
 # moderate band cold (where a step of a 4000th of the window left inv_1's fall transition 11 % long), strong.
 CONDITIONS = (Condition(0.4, -40.0), Condition(0.65, -26.25), Condition(1.8, 25.0))
-ENTRIES = ((0, 0), (0, 7), (8, 0), (8, 7))  # fastest and slowest input, lightest and heaviest load
+# fastest and slowest input trained at every supply (the latter None until the grid is known), lightest and heaviest load
+ENTRIES = ((0, 0), (0, -1), (None, 0), (None, -1))
 REFERENCE_POINTS_PER_WINDOW = 40000  # ten times finer than the step the arcs ran at before decks were split
 MOVE_BOUND = 0.1  # of the entry allowance: what the issue asks of a change of step
 WORKERS = 2
@@ -167,9 +168,11 @@ def test_written_entries_hold_against_a_ten_times_finer_step_in_every_region(set
     kit, header, shipped, specs, settings, on_currents = setup
     specs = [s for s in specs if s.cell in CHECKED_CELLS]
     models = kit.models("tt")
-    stretch = lambda c: training_stretch(on_currents, shipped, c)  # noqa: E731
+    stretch = lambda c: slew_stretch(on_currents, shipped, c)  # noqa: E731
     measured = {(m.label, m.condition): m.tables for m in measure_arcs(models, header, specs, CONDITIONS, on_currents, stretch, settings, RunStats())}
     loads = len(specs[0].loads)
+    slowest = max(k for k in range(len(specs[0].input_transitions)) if specs[0].trained_everywhere(k * loads))
+    entries = [(slowest if i is None else i, j % loads) for i, j in ENTRIES]
     worst, compared = 0.0, 0
     for deck in arc_decks(specs):
         points = []
@@ -177,10 +180,10 @@ def test_written_entries_hold_against_a_ten_times_finer_step_in_every_region(set
             windows = arc_windows(deck, condition, header, on_currents, stretch(condition))
             windows = [replace(w, step=round_significant(w.stop / REFERENCE_POINTS_PER_WINDOW, ROUND_FLOOR)) for w in windows]
             every = arc_points(deck, condition, windows)
-            points += [every[i * loads + j] for i, j in ENTRIES]
+            points += [every[i * loads + j] for i, j in entries]
         rows = run_points(settings, arc_circuit(models, header, deck), points, RunStats(), "fine-step reference")
         for n, row in enumerate(rows):
-            condition, (i, j) = CONDITIONS[n // len(ENTRIES)], ENTRIES[n % len(ENTRIES)]
+            condition, (i, j) = CONDITIONS[n // len(entries)], entries[n % len(entries)]
             for spec in deck:
                 for kind in TABLE_KINDS:
                     score = float(entry_score(measured[(spec.label, condition)][kind][i, j], row[f"{kind}_{spec.label}"]))

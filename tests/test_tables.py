@@ -142,16 +142,26 @@ LOADS = (0.5e-15, 2e-15, 8e-15, 30e-15, 120e-15)
 
 
 def affine(slew, load):
-    """Affine in ln(input transition) and in load: the measures the resampling interpolates in."""
+    """Affine in ln(input transition) and in load."""
     return 15e-12 + 40e-12 * np.log(slew / 1e-11) + 3.5e3 * load
 
 
-def test_resample_reproduces_an_affine_table_exactly():
+def test_resample_reads_rows_and_reproduces_an_affine_load_axis_exactly():
+    """Rows are read at training input transitions (the last one among them) and loads carried off the grid,
+    in the middle and in the last interval."""
     values = affine(*np.meshgrid(np.array(SLEWS), np.array(LOADS), indexing="ij"))
-    new_slews, new_loads = np.array([10e-12, 33e-12, 480e-12, 1.5e-9]), np.array([1e-15, 17e-15, 120e-15])
+    new_slews, new_loads = np.array([SLEWS[3], SLEWS[0], SLEWS[-1]]), np.array([1e-15, 17e-15, 80e-15, 120e-15])
     out = resample(values, SLEWS, LOADS, new_slews, new_loads)
-    assert out.shape == (4, 3)
+    assert out.shape == (3, 4)
     assert out == pytest.approx(affine(*np.meshgrid(new_slews, new_loads, indexing="ij")), rel=1e-12)
+
+
+def test_resample_refuses_an_input_transition_between_training_ones():
+    """Along input transition a table is read, never interpolated: a bend there (a delay that is a small
+    difference of two large times) is what interpolation missed by up to 2x."""
+    values = affine(*np.meshgrid(np.array(SLEWS), np.array(LOADS), indexing="ij"))
+    with pytest.raises(ValueError, match=r"input transition 1\.2e-09 is not one of the training grid's .*never interpolated"):
+        resample(values, SLEWS, LOADS, np.array([SLEWS[0], 1.2e-9]), np.array(LOADS))
 
 
 def test_resample_does_not_overshoot_between_far_apart_loads():
@@ -162,11 +172,11 @@ def test_resample_does_not_overshoot_between_far_apart_loads():
     assert np.all(out >= np.minimum(values[:, :-1], values[:, 1:])) and np.all(out <= np.maximum(values[:, :-1], values[:, 1:]))
 
 
-def test_resample_accepts_rounding_at_the_edges_only():
+def test_resample_accepts_rounding_only():
     values = affine(*np.meshgrid(np.array(SLEWS), np.array(LOADS), indexing="ij"))
     rounded = resample(values, SLEWS, LOADS, np.array([SLEWS[-1] * (1 + 1e-12)]), np.array([LOADS[0] * (1 - 1e-12)]))
     assert rounded[0, 0] == pytest.approx(affine(SLEWS[-1], LOADS[0]), rel=1e-12)
-    with pytest.raises(ValueError, match=r"input transition 1\.6e-09 outside the training grid 1e-11\.\.1\.5e-09"):
+    with pytest.raises(ValueError, match=r"input transition 1\.6e-09 is not one of the training grid's"):
         resample(values, SLEWS, LOADS, np.array([1e-11, 1.6e-9]), np.array(LOADS))
     with pytest.raises(ValueError, match=r"load 1e-16 outside the training grid 5e-16\.\.1\.2e-13"):
         resample(values, SLEWS, LOADS, np.array(SLEWS), np.array([1e-16, 1e-15]))
@@ -177,3 +187,26 @@ def test_grid_axes_must_ascend():
         TrainingGrid((1.8, 1.5), (25.0, 85.0))
     with pytest.raises(ValueError, match="at least two"):
         TrainingGrid((1.8,), (25.0, 85.0))
+
+
+def test_a_row_run_from_a_higher_supply_is_joined_over_its_own_supplies():
+    """An input transition no corner writes below some supply is not run there (nan): its row is joined over the
+    supplies it was run at, exactly for a ratio to D whose logarithm is quadratic in V (three supplies left), and
+    the other rows keep the whole grid."""
+    quadratic = lambda v, t: np.exp(0.3 * (v - 1.7) ** 2 - 0.1 * v) * np.exp(1e-7 * t**3 - 2e-4 * t)  # noqa: E731
+    first_row = lambda v, t: delay(v, t) * log_cubic(v, t)  # noqa: E731
+    second_row = lambda v, t: np.where(v < 1.6, np.nan, delay(v, t) * quadratic(v, t))  # noqa: E731
+    fit = fitted([[first_row], [second_row]])
+    assert fit.first_vdd == (0, 1)
+    for vdd, temperature in ((1.7, 33.0), (1.9, -31.0), (1.65, 125.0)):
+        column = at(fit, vdd, temperature)[:, 0]
+        assert column[0] == pytest.approx(first_row(vdd, temperature), rel=1e-10)
+        assert column[1] == pytest.approx(delay(vdd, temperature) * quadratic(vdd, temperature), rel=1e-10)
+    # below its first supply the row holds at it (nothing written reads it there)
+    assert at(fit, 1.55, 33.0)[1, 0] / delay(1.55, 33.0) == pytest.approx(quadratic(1.65, 33.0), rel=1e-10)
+
+
+def test_a_row_with_a_gap_in_its_supplies_is_refused():
+    gap = lambda v, t: np.where(v == 1.8, np.nan, delay(v, t))  # noqa: E731
+    with pytest.raises(ValueError, match=r"training row 0 is not run at every supply from its first on"):
+        fitted([[gap]])

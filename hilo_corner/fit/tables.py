@@ -13,10 +13,13 @@ A slow ramp's delay is about s_i times how far the gate's switching point lies f
 fraction that moves smoothly with V and T; the ratio to the same table's fastest-input entry, carried before,
 also took in that entry's decade-per-60-mV swing and erred 1.2-2 times more at 0.43 V, -30 C.
 
-A corner's own index grids differ from the training grids (grids.py), so the table at (V, T) on the training
-grid is resampled by monotone cubics (PCHIP): in ln(input transition), where the grid is geometric, and in
-load itself, where delay and transition are close to affine. On the unseen points' written grids this beat
-not-a-knot splines in either measure, which overshot between far-apart loads (8.5x the allowance at 1.6 V).
+A corner's own index_1 is always among the training input transitions (grids.py: both are the shipped files'
+index_1 under one stretch), so along input transition a table is read row by row, never interpolated: tables bend
+sharply there, and read across a bend between training inputs 0.63 and 1.77 ns its 1.5 ns entries missed their
+allowance by up to 2.07x. Written loads (16 shipped grids per cell) fall between training loads, and there the
+table is carried by monotone cubics (PCHIP) in load itself, where delay and transition are close to affine: on
+the unseen points' written grids this beat not-a-knot splines, which overshot between far-apart loads (8.5x the
+allowance at 1.6 V).
 """
 from __future__ import annotations
 
@@ -26,7 +29,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator, make_interp_spline
 
 SPLINE_DEGREE = 3
-# A requested index may overshoot the training grid by rounding only (stretched slews are products of floats).
+# A requested index may differ from a training one by rounding only (stretched slews are products of floats).
 INDEX_ROUNDING = 1e-9
 
 
@@ -64,26 +67,46 @@ def axis_weights(axis: tuple[float, ...], x: float) -> np.ndarray:
 @dataclass(frozen=True)
 class TableFit:
     """One Liberty table of one arc on the training index grid: per entry, how it is carried and its
-    residual at each training node ([index_1][index_2][vdd][temperature])."""
+    residual at each training node ([index_1][index_2][vdd][temperature]); per index_1 row, the first training
+    supply it was run at (grid.vdd position: rows no corner writes below some supply are not run there, nan)."""
     logarithmic: tuple[tuple[bool, ...], ...]
     residual: tuple
+    first_vdd: tuple[int, ...]
 
-    def at(self, grid: TrainingGrid, vdd: float, temperature: float, delay: float, transitions: np.ndarray) -> np.ndarray:
-        """The table at (V, T): `delay` is D there, `transitions` the training input transitions there (s)."""
-        carried = grid.at(np.array(self.residual), vdd, temperature)
+    def at(self, grid: TrainingGrid, vdd: float, temperature: float, delay, transitions: np.ndarray) -> np.ndarray:
+        """The table at (V, T): `delay` is D there (per index_1 row, or one for all), `transitions` the training
+        input transitions there (s). Each row's residual is joined over the supplies it was run at (below the
+        first it holds: no corner writes it there)."""
+        residual, first = np.array(self.residual), np.array(self.first_vdd)
+        carried = np.empty(residual.shape[:2])
+        for start in np.unique(first):
+            rows = first == start
+            carried[rows] = supplies_from(grid, int(start)).at(residual[rows][:, :, start:], vdd, temperature)
         logarithmic = np.array(self.logarithmic)
+        delay = np.broadcast_to(np.asarray(delay, dtype=float), first.shape)[:, None]
         return np.where(logarithmic, delay * np.exp(np.where(logarithmic, carried, 0.0)), np.asarray(transitions)[:, None] * carried)
 
 
+def supplies_from(grid: TrainingGrid, start: int) -> TrainingGrid:
+    """The training grid from its `start`-th supply up: where a row run from there is joined."""
+    return grid if start == 0 else TrainingGrid(grid.vdd[start:], grid.temperature)
+
+
 def fit_table(measured: np.ndarray, delay: np.ndarray, transitions: np.ndarray) -> TableFit:
-    """measured: [vdd][temperature][index_1][index_2] on the grid; delay: the modelled D on the grid nodes;
-    transitions: the input transitions (s) at each node, [vdd][temperature][index_1]."""
-    logarithmic = np.all(measured > 0, axis=(0, 1))
+    """measured: [vdd][temperature][index_1][index_2] on the grid, nan where a row was not run (below its first
+    supply); delay: the modelled D on the grid nodes; transitions: the input transitions (s) at each node,
+    [vdd][temperature][index_1]."""
+    run = np.isfinite(measured).all(axis=(1, 3))  # [vdd][index_1]
+    first = np.argmax(run, axis=0)
+    for row, start in enumerate(first):
+        if not run[start:, row].all() or len(run) - start < 2:
+            raise ValueError(f"training row {row} is not run at every supply from its first on, at two at least: {run[:, row].tolist()}")
+    logarithmic = np.all((measured > 0) | np.isnan(measured), axis=(0, 1))
     with np.errstate(invalid="ignore", divide="ignore"):
         residual = np.where(
             logarithmic, np.log(np.abs(measured / delay[:, :, None, None])), measured / np.asarray(transitions)[..., None]
         )
-    return TableFit(_nested(logarithmic), _nested(np.moveaxis(residual, (0, 1), (2, 3))))
+    return TableFit(_nested(logarithmic), _nested(np.moveaxis(residual, (0, 1), (2, 3))), tuple(int(k) for k in first))
 
 
 def _nested(array: np.ndarray):
@@ -91,12 +114,22 @@ def _nested(array: np.ndarray):
 
 
 def resample(values: np.ndarray, slews: tuple[float, ...], loads: tuple[float, ...], new_slews, new_loads) -> np.ndarray:
-    """A table on (slews, loads) at other indices inside them, by monotone cubics along each axis."""
-    for name, axis, wanted in (("input transition", slews, new_slews), ("load", loads, new_loads)):
-        low, high = axis[0] * (1 - INDEX_ROUNDING), axis[-1] * (1 + INDEX_ROUNDING)
-        outside = [x for x in wanted if not low <= x <= high]
-        if outside:
-            raise ValueError(f"{name} {outside[0]:.4g} outside the training grid {axis[0]:.4g}..{axis[-1]:.4g}")
-    along_slew = PchipInterpolator(np.log(slews), values)(np.log(np.clip(new_slews, slews[0], slews[-1])))
-    along_load = PchipInterpolator(np.array(loads), along_slew.T)(np.clip(new_loads, loads[0], loads[-1]))
-    return along_load.T
+    """A table on (slews, loads) at `new_slews`, each one of `slews` (to rounding: its rows are read), and at
+    `new_loads` inside `loads`, by monotone cubics in load."""
+    rows = [_row(slews, x) for x in new_slews]
+    low, high = loads[0] * (1 - INDEX_ROUNDING), loads[-1] * (1 + INDEX_ROUNDING)
+    outside = [x for x in new_loads if not low <= x <= high]
+    if outside:
+        raise ValueError(f"load {outside[0]:.4g} outside the training grid {loads[0]:.4g}..{loads[-1]:.4g}")
+    return PchipInterpolator(np.array(loads), np.asarray(values)[rows].T)(np.clip(new_loads, loads[0], loads[-1])).T
+
+
+def _row(slews: tuple[float, ...], wanted: float) -> int:
+    """The training row of input transition `wanted`: a written one is always a training one (grids.py)."""
+    for k, slew in enumerate(slews):
+        if abs(wanted - slew) <= INDEX_ROUNDING * slew:
+            return k
+    raise ValueError(
+        f"input transition {wanted:.4g} is not one of the training grid's ({', '.join(f'{s:.4g}' for s in slews)}): "
+        "tables are read along input transition, never interpolated"
+    )

@@ -28,7 +28,7 @@ import numpy as np
 
 from hilo_corner.kit import TABLE_KINDS, LibertyHeader, ModelCorner
 from hilo_corner.logic import sensitising_inputs
-from hilo_corner.grids import ShippedCorner, training_loads, training_slews
+from hilo_corner.grids import ShippedCorner, trained_from, training_loads, training_slews
 from hilo_corner.measure.devices import OnCurrents
 from hilo_corner.measure.windows import SETTLE_MULTIPLE, EdgeWindow, Window, edge_window, two_edge_window
 from hilo_corner.sample import Condition
@@ -96,6 +96,15 @@ class ArcSpec:
     input_transitions: tuple[float, ...]  # index_1, seconds
     loads: tuple[float, ...]  # index_2, farads
     netlist: Path  # the file that defines `subckt`
+    trained_from: tuple[float, ...]  # per index_1 value, the lowest supply it is run at (volts; grids.trained_from)
+
+    def trains(self, entry: int, vdd: float) -> bool:
+        """Table entry `entry` ([index_1][index_2] flattened) runs at supply `vdd`."""
+        return vdd >= self.trained_from[entry // len(self.loads)]
+
+    def trained_everywhere(self, entry: int) -> bool:
+        """Table entry `entry` runs at every supply."""
+        return self.trained_from[entry // len(self.loads)] == min(self.trained_from)
 
     @property
     def load_param(self) -> str:
@@ -148,14 +157,14 @@ def arc_specs(
             side = sensitising_inputs(shipped.functions[arc.output_pin], inputs, arc.related_pin)
             specs.append(wired_arc(
                 f"{prefix}_{arc.related_pin}".lower(), cell, (netlist, subckt), arc.related_pin, arc.output_pin,
-                arc.timing_sense, side, slews, training_loads(corners, cell),
+                arc.timing_sense, side, slews, training_loads(corners, cell), trained_from(corners, slews),
             ))
     return specs
 
 
 def wired_arc(
     label: str, cell: str, source: tuple[Path, str], related_pin: str, output_pin: str, timing_sense: str,
-    side: dict[str, bool], slews: tuple[float, ...], loads: tuple[float, ...],
+    side: dict[str, bool], slews: tuple[float, ...], loads: tuple[float, ...], slews_from: tuple[float, ...],
 ) -> ArcSpec:
     """An arc with the side inputs tied high or low; an output it does not time drives a node of its own."""
     netlist, subckt = source
@@ -163,7 +172,7 @@ def wired_arc(
     wiring = {**SUPPLY_PINS, related_pin: f"in_{label}", output_pin: f"out_{label}"}
     wiring.update({pin: "vpwr" if high else "0" for pin, high in side.items()})
     nodes = tuple(wiring.get(p, f"open_{label}_{p}".lower()) for p in ports)
-    return ArcSpec(label, cell, subckt, related_pin, output_pin, timing_sense, nodes, slews, loads, netlist)
+    return ArcSpec(label, cell, subckt, related_pin, output_pin, timing_sense, nodes, slews, loads, netlist, slews_from)
 
 
 def arc_decks(specs: list[ArcSpec]) -> list[list[ArcSpec]]:
@@ -494,15 +503,18 @@ def _measure_deck(
 ) -> list[ArcMeasurement]:
     shape = (len(specs[0].input_transitions), len(specs[0].loads))
     count = shape[0] * shape[1]
-    entries = [TableEntry(c, k) for c in conditions for k in range(count)]
-    flat = measure_entries(runs, header, specs, entries, on_currents, stretch, stats, phase)
+    # a deck's arcs share one training grid, its rows trained from one supply each
+    entries = [TableEntry(c, k) for c in conditions for k in range(count) if specs[0].trains(k, c.vdd)]
+    measured = dict(zip(entries, measure_entries(runs, header, specs, entries, on_currents, stretch, stats, phase)))
     measurements = []
-    for n, condition in enumerate(conditions):
-        rows = flat[n * count : (n + 1) * count]
+    for condition in conditions:
+        rows = [measured.get(TableEntry(condition, k), {}) for k in range(count)]
         for spec in specs:
-            tables = {kind: np.array([r[f"{kind}_{spec.label}"] for r in rows]).reshape(shape) for kind in TABLE_KINDS}
-            # the charges of the entries that ran both edges (the lightest and heaviest loads, anchor_entries)
-            both = [r for r in rows if f"charge_rise_{spec.label}" in r]
+            # an entry not trained at this supply (no corner writes it there) is nan
+            tables = {kind: np.array([r.get(f"{kind}_{spec.label}", np.nan) for r in rows]).reshape(shape) for kind in TABLE_KINDS}
+            # the charges of the entries that ran both edges (the lightest and heaviest loads, anchor_entries) of
+            # the input transitions run at every supply, so that each node averages the same ones
+            both = [r for k, r in enumerate(rows) if f"charge_rise_{spec.label}" in r and spec.trained_everywhere(k)]
             charge_rise = CHARGE_METER * np.mean([abs(r[f"charge_rise_{spec.label}"]) for r in both])
             charge_fall = CHARGE_METER * np.mean([abs(r[f"charge_end_{spec.label}"] - r[f"charge_rise_{spec.label}"]) for r in both])
             measurements.append(

@@ -36,11 +36,17 @@ CHAIN = PathCase(
 
 
 @dataclass(frozen=True)
-class UnseenFigure:
-    """Written Liberty at a (V, T) the fit never saw, entry by entry against the verification bench's runs."""
+class PointFigure:
+    """Written Liberty at a checked point (unseen, or a training node), entry by entry against the verification
+    bench's runs."""
     corner: Condition
+    grids: str  # where the written index grids came from (grids.py)
     errors: list[EntryError]
     capacitance: list[CapacitanceError]
+
+    def worst_of(self, kind: str) -> EntryError:
+        """The entry of table `kind` furthest past its allowance (ratio nearest to failing)."""
+        return max((e for e in self.errors if e.kind == kind), key=lambda e: e.bound_ratio)
 
     @property
     def worst(self) -> EntryError:
@@ -249,16 +255,18 @@ def boundary_side_figures(build: Build) -> list[BoundarySideFigure]:
     return figures
 
 
-def unseen_figures(build: Build, workers: int) -> list[UnseenFigure]:
+def point_figures(build: Build, workers: int) -> list[PointFigure]:
     figures = []
-    for corner in build.sample.unseen:
+    for corner in build.sample.checked_points:
         path = build.merged_liberty(corner)
         measured = build.bench(path, workers)
         # the bench runs at the point the file states: a file filed under another corner would pass unseen
         if not np.allclose((measured.vdd, measured.temperature), (corner.vdd, corner.temperature)):
             raise ValueError(f"{path} states {measured.vdd} V, {measured.temperature} C, not its corner {corner.name}")
         written = read_written(path)
-        figures.append(UnseenFigure(corner, entry_errors(written, measured), capacitance_errors(written, measured)))
+        figures.append(PointFigure(
+            corner, build.model.corner_grid(corner).source, entry_errors(written, measured), capacitance_errors(written, measured)
+        ))
     return figures
 
 
@@ -269,8 +277,8 @@ def shipped_figures(build: Build) -> tuple[ShippedFigure, ShippedFigure]:
     reference = build.sample.reference
     written = read_written(build.merged_liberty(reference))
     ours = {key: {k: as_array(t) for k, t in arc.tables.items()} for key, arc in written.arcs.items()}
-    # direct runs sit on the training grid: each table is carried to the shipped indices by the same cubic
-    # splines in input transition and load the model uses
+    # direct runs sit on the training grid: each table is read at the shipped index_1 (training values) and carried
+    # to the shipped loads by the monotone cubics the model uses
     stretch = build.model.stretch(reference)
     extracted = {}
     for key, run in build.runs_at(reference, EXTRACTED_SUFFIX).items():

@@ -57,9 +57,12 @@ class Entry:
 
 
 def arc_entries(arc: ArcModel) -> tuple[Entry, ...]:
-    """The nominal entry g is measured at, and the slowest normalised input transition at the same load."""
+    """The nominal entry g is measured at, and the slowest normalised input transition trained at every supply (the
+    lowest-supply files' slowest; slower ones are trained only where the shipped supplies write them) at the same
+    load."""
     load = NOMINAL_ENTRY[1]
-    return (Entry("nominal", NOMINAL_ENTRY), Entry("slow input", (len(arc.input_transitions) - 1, load)))
+    slowest = max(k for k, first in enumerate(arc.tables["cell_rise"].first_vdd) if first == 0)
+    return (Entry("nominal", NOMINAL_ENTRY), Entry("slow input", (slowest, load)))
 
 
 @dataclass(frozen=True)

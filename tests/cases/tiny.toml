@@ -3,8 +3,10 @@
 # device). Three temperatures, and at each of them, for both the nfet pull-down and the hvt pfet pull-up:
 # three weak supplies (under 0.49 V, the pfet's weak/moderate boundary at -10 C), four moderate ones (between
 # 0.553 V, the nfet's weak/moderate boundary at -40 C, and 0.919 V, its moderate/strong one at -10 C) and two
-# strong ones (above 1.12 V, the pfet's moderate/strong boundary at -40 C). Every reference is a grid node:
-# 27 (V, T) points, 1,944 table entries (each a first run, and again alone for each edge it timed too coarsely).
+# strong ones (above 1.12 V, the pfet's moderate/strong boundary at -40 C; 1.2 V lies within 0.2 V below the
+# lowest shipped supply, where the input transitions only the shipped supplies write are first trained). Every
+# reference is a grid node: 27 (V, T) points, 2,088 table entries (7 input transitions x 8 loads below 1.08 V,
+# 19 x 8 above; each a first run, and again alone for each edge it timed too coarsely).
 # Used to kill, poison, lock and resume characterise runs and as the model the writer tests read; its figures
 # are not the mission's.
 kit = "sky130A"
@@ -13,7 +15,7 @@ library = "sky130_fd_sc_hd"
 cells = ["sky130_fd_sc_hd__inv_1"]
 extracted_cells = []
 references = { strong = { vdd = 1.8, temperature = -10.0 }, moderate = { vdd = 0.68, temperature = -25.0 }, weak = { vdd = 0.4, temperature = -40.0 } }
-training_vdd = [0.4, 0.425, 0.45, 0.6, 0.68, 0.76, 0.84, 1.5, 1.8]
+training_vdd = [0.4, 0.425, 0.45, 0.6, 0.68, 0.76, 0.84, 1.2, 1.8]
 training_temperature = [-40.0, -25.0, -10.0]
 unseen = []
 device_temperature = [-40.0, -25.0, -10.0]

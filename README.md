@@ -15,10 +15,10 @@ On a fresh machine of this project's kind (see below), two commands:
 
 `make lib` creates `.venv`, installs the project with every Python package pinned (`constraints.txt`),
 checks the tools (`hilo-corner tools`: each missing one is named with what to install, before any work),
-characterises the default sample (`config/spine.toml`: 18 supplies x 8 temperatures; a run of both edges at
-the lightest and heaviest load of each input transition, then a run of each edge alone: 104,808 arc runs in 3,236
-CPU seconds, and `make lib` whole in 17 min 41 s on 4 cores of this machine kind, at commit b57a9c8 while the CI
-sample's tests ran on the other four; 101,589 arc runs in 3,290 CPU s and 17 min 49 s at f8f3dd7) and writes every model under `build/`. `make test` does the same if needed and runs the
+characterises the default sample (`config/spine.toml`: 18 supplies x 8 temperatures, 7 input transitions (19 from
+1.08 V up) x 8 loads per arc; a run of both edges at the lightest and heaviest load of each input transition, then a run of each
+edge alone; its runs and CPU time are in `reports/regions.md` section 9) and writes every model under `build/`.
+`make test` does the same if needed and runs the
 pytest suite. The CI check (`.ci/run`) first installs missing system packages with `.ci/install-system`,
 then runs `make test SAMPLE=config/ci.toml BUILD=build-ci` (a smaller grid that still reaches the three
 regions and every check, sized for 2 cores within the hour) and afterwards prints `GAPS.md`.
@@ -56,10 +56,8 @@ renamed into place, and make deletes a target whose recipe failed (`.DELETE_ON_E
 
 The charter's figures (every check's bound, the temperature range) are in `tests/cases/spec.toml`, each
 with a comment; `hilo_corner/charter.py` holds them in code and `tests/test_spec.py` keeps the two equal.
-The CI check must finish within 60 minutes on 2 cores, characterisation included; no test times it. A clean
-clone of dbb87b2 took 28 min 45 s (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, while a report and a
-benchmark ran on other cores): 14 min 56 s to install and characterise (76,395 arc runs in 1,517 CPU s), 13 min 49 s
-of tests; a clean clone of f8f3dd7 took 40 min 34 s.
+The CI check must finish within 60 minutes on 2 cores, characterisation included; no test times it (the
+last measured wall time is in `reports/regions.md` section 9).
 
 ## What is written (build/)
 
@@ -172,9 +170,17 @@ the target and renamed into place, so nothing is left half-written.
   D the arc edge's three-region logical-effort delay, is kept at every training node and joined by cubic
   splines in V and T; D itself enters between nodes through its node values (its region forms meet with steps
   that would otherwise show in every table), and past the grid's edge D alone extrapolates. Entries that change
-  sign carry their delay per second of input transition instead. Corner grids come from the nearest shipped file, stretched
-  below 1.28 V (`grids.py`), and are read from the training grid by monotone cubics; below 1.28 V the training
-  index_1 is the written one, so no table is resampled across the sharp bends along input transition there.
+  sign carry their delay per second of input transition instead. Corner grids come from the nearest shipped file,
+  stretched below 1.28 V (`grids.py`). Written loads are read from the training grid by monotone cubics in load.
+  Input transitions are never interpolated: the training index_1 is every index_1 value of every shipped file
+  (the kit ships three families: 10 ps..1.5 ns, ..5 ns and ..10 ns; 19 values), normalised by the very stretch a
+  written corner takes (1 at and above 1.28 V, a smooth function of the corner's delay ratio below it), so every
+  written input transition is a training one. Tables bend sharply along input transition (a light load's delay
+  is a small difference of two large times once the output switches mid-ramp): read across such a bend from
+  training inputs 2.8x apart, the 1.5 ns entries above 1.28 V missed by up to 2x. The lowest-supply files' seven
+  are trained at every supply; the twelve that only corners from 1.28 V up write are trained from 1.08 V up
+  (`grids.SHIPPED_RANGE_MARGIN`: a sample must hold a supply there), each row of a table joined over its own
+  supplies. Each written Liberty says so in its first comment.
 - **buf_1 is in the sample** because Yosys's `abc -liberty` refuses a library of inv_1 and nand2_1
   alone ("Library with only 2 cell classes cannot be used") and aborts without a buffer.
 - **Training supplies close together at the bottom** (`config/spine.toml`): delay moves by a decade per
@@ -190,7 +196,8 @@ that is not built yet, with what stands in for it today. `tests/cases/mission.to
 items; `tests/test_mission.py` fails when one is neither built (a probe per item reads the default sample, the
 kit's files for its cells, the build and the reports) nor a row, and when a row names one that is built.
 
-Accuracy gates (every written entry at the unseen points, pin capacitance, whole paths, the shipped-table
+Accuracy gates (every written entry at the unseen points and the sample's `checked_nodes`, at least one in each
+grid family a written corner may copy, pin capacitance, whole paths, the shipped-table
 medians) are plain tests: a miss fails CI. What the model cannot carry is left out of what is written, by name:
 a sample's `left_out` entry cuts one arc's timing group inside a (V, T) box, its index_1 (and the related pin's
 `max_transition`) stopping short of the rows that miss; the timing group says so in a comment, the report lists
