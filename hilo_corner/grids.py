@@ -48,7 +48,7 @@ TRAINING_LOADS = 8
 # Input transitions that only corners inside the shipped supply range write (none of the lowest-supply files') are
 # trained from this far below its lowest supply up, so every corner that writes them lies between training supplies
 # (the sample must have a training supply in that margin); below it they would cost runs no written entry reads.
-SHIPPED_RANGE_MARGIN = 0.2  # volts
+TRAINED_BELOW_SHIPPED = 0.2  # volts
 # The delay ratio is taken at one load for every corner: any fixed load gives the same C*V/I ratio.
 RATIO_LOAD = 10e-15  # farads
 _CORNER_FILE = re.compile(r"__(?P<process>[a-z]+)_(?P<temperature>n?\d+)C_(?P<vdd>\d+v\d+)\.lib$")
@@ -151,21 +151,21 @@ def training_slews(shipped: tuple[ShippedCorner, ...]) -> tuple[float, ...]:
 
 def trained_from(shipped: tuple[ShippedCorner, ...], slews: tuple[float, ...]) -> tuple[float, ...]:
     """Per training input transition, the lowest supply it is trained at (volts): 0, every supply, for the
-    lowest-supply files' own, which corners below the shipped supplies write stretched; SHIPPED_RANGE_MARGIN below
+    lowest-supply files' own, which corners below the shipped supplies write stretched; TRAINED_BELOW_SHIPPED below
     the lowest shipped supply for the rest."""
     floor = lowest_supply(shipped)
     everywhere = {s for c in shipped if c.vdd == floor for g in c.cells.values() for s in g.index_1}
-    return tuple(0.0 if s in everywhere else floor - SHIPPED_RANGE_MARGIN for s in slews)
+    return tuple(0.0 if s in everywhere else floor - TRAINED_BELOW_SHIPPED for s in slews)
 
 
 def check_training_supplies(training_vdd: tuple[float, ...], shipped: tuple[ShippedCorner, ...]) -> None:
-    """A sample must hold a training supply within SHIPPED_RANGE_MARGIN below the lowest shipped supply, where the
+    """A sample must hold a training supply within TRAINED_BELOW_SHIPPED below the lowest shipped supply, where the
     input transitions only the shipped range writes start: else corners just inside that range would lie below
     their first training supply."""
     floor = lowest_supply(shipped)
-    if not any(floor - SHIPPED_RANGE_MARGIN <= v <= floor for v in training_vdd):
+    if not any(floor - TRAINED_BELOW_SHIPPED <= v <= floor for v in training_vdd):
         raise ValueError(
-            f"the sample's training_vdd has no supply in {floor - SHIPPED_RANGE_MARGIN:.3g}..{floor:.3g} V, where the input "
+            f"the sample's training_vdd has no supply in {floor - TRAINED_BELOW_SHIPPED:.3g}..{floor:.3g} V, where the input "
             f"transitions only the shipped supplies ({floor:.3g} V up) write are first trained: add one"
         )
 

@@ -9,7 +9,7 @@ from pathlib import Path
 from hilo_corner.charter import CAPACITANCE_RELATIVE, ENTRY_ABSOLUTE, ENTRY_RELATIVE, PATH_RELATIVE
 from hilo_corner.files import write_atomic
 from hilo_corner.fit.logical_effort import BLEND_HALF_WIDTH, FORMS
-from hilo_corner.grids import GRID_RULE, SHIPPED_RANGE_MARGIN
+from hilo_corner.grids import GRID_RULE, TRAINED_BELOW_SHIPPED
 from hilo_corner.kit import TABLE_KINDS, find_kit
 from hilo_corner.measure.arcs import DELAY_STEPS, EDGE_STEPS, FIRST_POINTS_PER_WINDOW
 from hilo_corner.measure.devices import CRITERION_CURRENT_PER_SQUARE, DEVICES, DRAIN_BIAS
@@ -225,7 +225,7 @@ def _tables() -> list[str]:
         "shipped file (the union of the kit's three grid families), normalised by the same stretch a written corner "
         "takes (1 at and above the lowest shipped supply, a smooth function of the corner's delay ratio below it), "
         "so every written input transition is a training one. The lowest-supply files' values are trained at every "
-        f"supply, the rest from {SHIPPED_RANGE_MARGIN:g} V below the lowest shipped supply up, where corners write "
+        f"supply, the rest from {TRAINED_BELOW_SHIPPED:g} V below the lowest shipped supply up, where corners write "
         "them; each row is joined over the supplies it was trained at.",
         f"Index grids: {GRID_RULE}",
         f"max_capacitance: {MAX_CAPACITANCE_RULE}",
@@ -388,7 +388,7 @@ def _runs(build: Build, counts: dict, ci_sample: Sample, ci_minutes: float | Non
     return [
         "## 9. Runs and CI",
         f"This build: {counts['simulated'] + counts['cached']} simulations ({len(sample.all_conditions)} (V, T) points × "
-        f"{everywhere} input transitions ({slews} from {SHIPPED_RANGE_MARGIN:g} V below the lowest shipped supply up) × "
+        f"{everywhere} input transitions ({slews} from {TRAINED_BELOW_SHIPPED:g} V below the lowest shipped supply up) × "
         f"{loads} loads per arc, plus device sweeps), {counts['simulated']} run afresh; "
         f"{_arc_cost(counts)}. Runs are grouped one deck per cell (measure/arcs.py): at each (V, T) and input transition "
         f"the lightest and heaviest loads run both edges at a step of 1/{FIRST_POINTS_PER_WINDOW} of their window, the loads between are "

@@ -23,6 +23,7 @@ from hilo_corner.spice.runner import CircuitRuns, RunSettings, RunStats
 from hilo_corner.verify import bench as bench_module
 from hilo_corner.verify.bench import (
     BenchError,
+    STEPS_PER_TRANSITION,
     Run,
     Thresholds,
     bench_liberty,
@@ -95,6 +96,27 @@ def test_window_comes_from_the_files_own_entry():
     assert params[f"vin0_{arc.label}"] == bench.vdd  # negative_unate: the output rises on a falling input
     longer, _ = run_params(bench, [arc], Run("rise", (6, 0), retry=2))
     assert longer["t_stop"] - longer["t_edge"] == pytest.approx(100 * (stop - params["t_edge"]), rel=0.01)
+
+
+def test_the_step_resolves_every_arc_of_a_run_whose_window_another_sizes():
+    """A run holds every arc of the file: beside an arc as the file states it, one whose rise transition is a
+    thousand times shorter sets the step to a STEPS_PER_TRANSITION-th of it, though the window stays the slower
+    arc's; the slower arc alone keeps its 4000th of the window, and a transition of zero sets no step."""
+    kit = find_kit("sky130A")
+    bench = read_bench_library(INV, kit.cell_netlist())
+    slow = bench.arcs[0]
+    transition = slow.tables["rise_transition"]
+    faster = replace(transition, values=tuple(tuple(v * 1e-3 for v in row) for row in transition.values))
+    fast = replace(slow, label="fast", tables={**slow.tables, "rise_transition": faster})
+    alone, analysis_alone = run_params(bench, [slow], Run("rise", (6, 0)))
+    both, analysis_both = run_params(bench, [slow, fast], Run("rise", (6, 0)))
+    assert both["t_stop"] == alone["t_stop"]  # the window is still the slower arc's
+    step_alone, step_both = (float(a.split()[1]) for a in (analysis_alone, analysis_both))
+    assert step_alone == pytest.approx(alone["t_stop"] / 4000, rel=0.01)
+    assert step_both <= faster.values[6][0] / STEPS_PER_TRANSITION < step_alone
+    assert step_both == pytest.approx(faster.values[6][0] / STEPS_PER_TRANSITION, rel=0.01)
+    zero = replace(slow, label="zero", tables={**slow.tables, "rise_transition": replace(transition, values=tuple((0.0,) * len(r) for r in transition.values))})
+    assert run_params(bench, [slow, zero], Run("rise", (6, 0)))[1] == analysis_alone
 
 
 def test_an_unsupported_timing_type_is_named_with_file_and_cell(tmp_path):

@@ -13,7 +13,7 @@ from under_test import SAMPLE
 
 from hilo_corner.grids import lowest_supply, nearest_shipped, read_shipped_corners
 from hilo_corner.charter import entry_passes
-from hilo_corner.kit import find_kit, read_liberty_header
+from hilo_corner.kit import TABLE_KINDS, find_kit, read_liberty_header
 from hilo_corner.model import EXTRAPOLATION_MARGIN_VDD
 from hilo_corner.sample import DEFAULT_SAMPLE, Condition, load_sample
 from hilo_corner.spice.runner import RunStats
@@ -250,14 +250,22 @@ def test_every_written_input_transition_is_a_training_one(build):
                     assert all(any(abs(w - s) <= 1e-9 * s for s in training) for w in index_1), (corner, arc.label)
 
 
-@pytest.mark.parametrize(
-    "corner", [pytest.param(c, marks=gap("G35"), id=c.name) for c in SAMPLE.unseen if c == Condition(0.775, -33.0)]
-)
-def test_the_characterisation_deck_and_the_bench_agree_at_the_cold_moderate_points(build, corner):
-    """inv_1's fall_transition at the fastest input and lightest load, where the written entry follows the
-    characterisation deck's own run at the point (the unseen points are characterised too) and the bench reads
-    7.6 % more: the deck's value must be within the entry allowance of the bench's."""
-    path = build.merged_liberty(corner)
-    bench = build.bench(path, len(os.sched_getaffinity(0)), [(0, 0)])
-    direct = build.runs["inv_1_a", corner].tables["fall_transition"][0, 0]
-    assert entry_passes(direct, bench.tables[("sky130_fd_sc_hd__inv_1", "A")]["fall_transition"][0, 0])
+def test_the_characterisation_deck_and_the_bench_agree_at_every_unseen_point(build):
+    """At each unseen point (characterised as well, never fitted) every table of every arc at the fastest input and
+    lightest load, where the written grid's first entry is the training grid's, measured by the bench from the
+    written file and by the characterisation deck: within the entry allowance of each other. A bench step too
+    coarse for one cell's edge in a run sized for another's fails it (inv_1's 0.6 ns fall beside clkbuf_8 at
+    0.775 V, -33 C read 7.6 % long)."""
+    compared = 0
+    for corner in build.sample.unseen:
+        path = build.merged_liberty(corner)
+        bench = build.bench(path, len(os.sched_getaffinity(0)), [(0, 0)])
+        for (cell, pin), written in read_written(path).arcs.items():
+            arc = next(a for a in build.model.cells[cell].arcs if a.related_pin == pin)
+            if written.tables["cell_rise"].index_2[0] != pytest.approx(arc.loads[0], rel=1e-6):
+                continue
+            for kind in TABLE_KINDS:
+                direct = build.runs[arc.label, corner].tables[kind][0, 0]
+                assert entry_passes(direct, bench.tables[(cell, pin)][kind][0, 0]), (corner.name, cell, pin, kind)
+                compared += 1
+    assert compared >= len(TABLE_KINDS) * len(build.sample.unseen)

@@ -54,6 +54,11 @@ CHARGE_METER = 1e-15  # farads
 # edge settle, so the input's charge is complete, and absorbs a file that is somewhat too fast.
 SETTLE_MULTIPLE = 5
 EDGE_START = 0.1  # the input edge starts after this many ramps of DC, so every trip point is inside the run
+# The step resolves each arc's own output edge as the file states it, with this many steps to its transition: a run
+# holds every arc of the file, and at a 4000th of a window sized for the slowest (clkbuf_8 at 0.775 V, -33 C)
+# inv_1's 0.6 ns fall transition read 7.6 % long, where a run of inv_1's file alone read it within 0.2 % of the
+# characterisation's own deck.
+STEPS_PER_TRANSITION = 20
 # A run whose .meas found no crossing gets a window ten times longer, at most this many times: three cover a
 # file whose times are a thousand times too small (1 ps for 1 ns), the largest slip the check must survive.
 MAX_RETRIES = 3
@@ -283,7 +288,7 @@ def run_params(bench: BenchLibrary, arcs: list[BenchArc], run: Run) -> tuple[dic
     i, j = run.entry
     vdd, th = bench.vdd, bench.thresholds
     params: dict[str, float] = {"vdd": vdd}
-    ramps, needs = [], []
+    ramps, needs, transitions = [], [], []
     for arc in arcs:
         delay, transition = arc.tables_for(run.edge)
         in_edge = arc.input_edge(run.edge)
@@ -302,10 +307,12 @@ def run_params(bench: BenchLibrary, arcs: list[BenchArc], run: Run) -> tuple[dic
         })
         ramps.append(ramp)
         needs.append(ramp + SETTLE_MULTIPLE * (abs(delay.values[i][j]) + abs(transition.values[i][j])))
+        transitions.append(abs(transition.values[i][j]))
     start = round_significant(EDGE_START * max(ramps), ROUND_CEILING)
     stop = round_significant(start + RETRY_FACTOR**run.retry * max(needs), ROUND_CEILING)
     # ngspice's smallest step is 1e-11 of its largest: a largest step under 1e6 ramps keeps the ramps resolved
-    step = round_significant(min(stop / POINTS_PER_WINDOW, STEP_LIMIT_PER_EDGE * min(ramps)), ROUND_FLOOR)
+    edges = [t / STEPS_PER_TRANSITION for t in transitions if t > 0]
+    step = round_significant(min(stop / POINTS_PER_WINDOW, STEP_LIMIT_PER_EDGE * min(ramps), *edges), ROUND_FLOOR)
     # the charge is read at t_stop, a step before the run ends: ngspice's `find ... at=` misses the last point
     end = round_significant(stop + step, ROUND_CEILING)
     params.update({"t_edge": start, "t_stop": stop})

@@ -14,9 +14,9 @@ one is neither built nor a row, and when a row names one that is built). No rele
 | G3 | three-region 1/g fits with IC 0.1 / 10 boundaries, each form giving a delay throughout its region | mean 10 %, worst 25 % per region and arc edge; positive 1/g | default sample: weak 0.9-3.3 % mean (worst 7.6 %); strong 1.6-35 % mean, within the bound on 5 of 10 arc edges since the strong form takes the alpha-power law's threshold (over it: nand2_1 fall 10 %/37 %, through two stacked pull-downs; buf_1 fall 24 %/94 %, clkbuf_8 rise 10 %/39 % and fall 34 %/85 %, two-stage cells whose every edge passes through both devices in turn); moderate 34-52 % mean, worst 78-98 %. No placement of the boundaries can meet it: each form fitted at one temperature alone, at the best split of the training supplies, still errs 42-48 % at -40 C on every edge through the hvt pull-up (12-13 % on those through the pull-down alone), 24-41 % at -12.5 C. CI sample: also a moderate 1/g at or below zero between its training nodes, on 2 arc edges (inv_1 and buf_1 cell_fall) at -40 C, 0.565-0.62 V (the build of a clean-clone .ci/run of f8f3dd7; 8 arc edges at -40 or 25 C, 0.415-0.615 V, when it had five temperatures; none in the default sample of f8f3dd7) | tests/test_figures.py test_unified_logical_effort_fits_each_arc_region_by_region; reports/regions.md section 3 |
 | G30 | the mission faults, each a patch under tests/faults/ (the sign of VT's temperature slope flipped; the strong-inversion form applied below its boundary) applied to a copy of the package, refitted from the build's measurements and written at the corner where it matters, caught by value by the independent bench on the arc it hurts | the worst entry of that arc over its allowance (> 1) with the fault, within it (<= 1) without | not caught: on the CI sample's build (runs of e70573a, code of b57a9c8), the flipped slope at 1.6 V/55 C scores 0.85 of the allowance with and without it (inv_1 A fall_transition), the strong form at 0.48 V/110 C 0.51 with and without it, the very same entries. Inside the fitted range a written entry is D times its measured ratio to D at the training nodes, D joined there by the same splines as the ratio (model.carrying_delay, joined over the supplies each row was trained at), so D cancels: no fault in the thresholds or the region forms moves a written entry in range, and they act only past the grid's edge (--extrapolate) and in the report's 1/g figures. They were caught before only because they were planted after the fit, the ratios keeping the right D | tests/test_faults.py test_a_mission_fault_patch_is_caught_by_value_on_the_arc_it_hurts |
 | G32 | benchmarks/deck_layout.py on the training grid of issue 16 (19 input transitions, 12 of them trained from 1.08 V up) | the runs-that-scale benchmark run on the grid characterise uses, its fixed entries (fastest and slowest input, lightest and heaviest load) named on it | not done: the benchmark still runs every entry of the 19-row grid at every one of its points (below 1.08 V characterise runs 7 rows) and its REFERENCE_ENTRIES and the mission's OLD_ENTRIES name rows of the old 9-row grid (row 8 was the 10 ns input, now 0.22 ns); it was not run in this change. The cost before and after is given from the builds' own counts (reports/regions.md section 9, the issue's note) | benchmarks/deck_layout.py |
-| G33 | left out: sky130_fd_sc_hd__buf_1 A -> Y (cell_rise misses) at 1.8..1.95 V x -12.5..15 C, the slowest written input transition (1.5 ns; `from_index_1 = 6` in config/spine.toml) | max(5 %, 2 ps) per entry | default sample (its build of this change, `make lib`, bench of every entry at 1.831 V/7.5 C): cell_rise at the 1.5 ns input and 0.5 fF written 49.4 ps against 52.1 ps, 1.03x the allowance (a delay that is a small difference of two large times, joined in V and T between 1.8/1.95 V and -12.5/15 C). The CI sample holds the same entry (0.99) | tests/test_figures.py test_left_out_rows_written_whole_would_hold_against_the_bench |
-| G34 | left out: sky130_fd_sc_hd__nand2_1 A -> Y (cell_fall misses) at 1.35..1.45 V x 15..70 C, the slowest written input transition (10 ns on ss 1v35/1v40's grid; `from_index_1 = 6` in config/spine.toml) | max(5 %, 2 ps) per entry | default sample (its build of this change, bench at 1.4 V/42.5 C): cell_fall at the 10 ns input and 0.5 fF written -27.2 ps against -23.5 ps, 1.84x the allowance (a delay that changes sign over the grid, carried per second of its input transition, joined in V between 1.35 and 1.5 V) | tests/test_figures.py test_left_out_rows_written_whole_would_hold_against_the_bench |
-| G35 | the default sample's unseen point 0.775 V/-33 C (cold, moderate band): sky130_fd_sc_hd__inv_1 A -> Y fall_transition at the fastest input (10 ps normalised, a 4.98 ns ramp there) and 0.5 fF | every written entry within max(5 %, 2 ps) of the bench | missed, and not left out (a cut keeps index_1's first row): written 575.8 ps against 616.8 ps from the bench, 1.33x (default build of this change). The written entry is within 0.5 % of the characterisation deck's own run at that very point (573.0 ps, a scratch run of measure_arcs at 0.775 V/-33 C), so the two testbenches differ by 7.6 % there; 0.673 V/-34.7 C, where the review found 2.51x, holds at 0.61. The default sample's `make test` fails the unseen-point gate on this one entry until it is found out | tests/test_figures.py test_the_characterisation_deck_and_the_bench_agree_at_the_cold_moderate_points |
+| G33 | left out: sky130_fd_sc_hd__buf_1 A -> Y (cell_rise misses) at 1.8..1.95 V x -12.5..15 C, the slowest written input transition (1.5 ns; `from_index_1 = 6` in config/spine.toml) | max(5 %, 2 ps) per entry | default sample (its build of this change, `make lib`; the bench at 1.831 V/7.5 C): cell_rise at the 1.5 ns input and 0.5 fF written 49.4 ps against 52.1 ps, 1.01x the allowance (a delay that is a small difference of two large times, joined in V and T between 1.8/1.95 V and -12.5/15 C). The CI sample holds the same entry (0.99) | tests/test_figures.py test_left_out_rows_written_whole_would_hold_against_the_bench |
+| G34 | left out: sky130_fd_sc_hd__nand2_1 A -> Y (cell_fall misses) at 1.35..1.45 V x 15..70 C, the slowest written input transition (10 ns on ss 1v35/1v40's grid; `from_index_1 = 6` in config/spine.toml) | max(5 %, 2 ps) per entry | default sample (its build of this change; the bench at 1.4 V/42.5 C): cell_fall at the 10 ns input and 0.5 fF written -27.2 ps against -23.5 ps, 1.83x the allowance (a delay that changes sign over the grid, carried per second of its input transition, joined in V between 1.35 and 1.5 V) | tests/test_figures.py test_left_out_rows_written_whole_would_hold_against_the_bench |
+| G36 | the characterisation's own step at 0.4 V/-40 C: sky130_fd_sc_hd__nand2_1 A -> Y cell_fall at the slowest input transition trained at every supply (5 ns normalised) and the lightest load, against the same deck at a 40,000th of its window | within 0.1 of the entry allowance, like every other entry tests/test_steps.py checks | 0.497 of the allowance (the CI sample's build of this change). The entry was not among those checked before issue 16: the test's slowest row was then the 10 ns one, which is now trained from 1.08 V up only | tests/test_steps.py test_listed_entries_hold_against_a_ten_times_finer_step |
 | G9 | mission cell sky130_fd_sc_hd__a2111oi_1 characterised and written (issue 18: five inputs, arcs from the function at each group's slowest sensitising state) | in the default sample (config/spine.toml), every arc fitted, written and checked | not built: no sample holds it and nothing is written for it; its kit netlist's sensitising states run only in `benchmarks/deck_layout.py --arcs mission`, for CPU per entry (reports/deck-layout.md) | tests/test_mission.py |
 | G10 | mission cell sky130_fd_sc_hd__mux2i_2 characterised and written (issue 19: non-unate select arcs) | in the default sample (config/spine.toml), every arc fitted, written and checked | not built: no sample holds it and nothing is written for it; its kit netlist's sensitising states run only in `benchmarks/deck_layout.py --arcs mission`, for CPU per entry (reports/deck-layout.md) | tests/test_mission.py |
 | G11 | mission cell sky130_fd_sc_hd__fa_1 characterised and written (issue 19: two outputs (COUT, SUM), non-unate arcs) | in the default sample (config/spine.toml), every arc fitted, written and checked | not built: no sample holds it and nothing is written for it; its kit netlist's sensitising states run only in `benchmarks/deck_layout.py --arcs mission`, for CPU per entry (reports/deck-layout.md) | tests/test_mission.py |

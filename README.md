@@ -122,7 +122,8 @@ the target and renamed into place, so nothing is left half-written.
   timing_type, the function for the side inputs, thresholds and slew derate, units, each table's index_1 and
   index_2), nothing from the characterisation, so a swapped table, a wrong sense or a unit slip fails by value.
   One run per output direction and table entry, every arc of the file side by side, each run's window sized
-  from the file's own delay and transition there; the input charge is integrated in-circuit.
+  from the file's own delay and transition there and its step a twentieth of the shortest transition the file
+  states for any of them (a 4000th of a window sized for clkbuf_8 read inv_1's 0.6 ns fall 7.6 % long); the input charge is integrated in-circuit.
 - **Solver options follow the supply** (`spice/options.py`): gmin 1e-15 always; abstol 1e-16 and chgtol 1e-20
   only below 0.7 V, where currents are leakage-sized (at 0.95 V, 80 °C they stopped a run with "timestep too
   small"); gear and trtol 1 everywhere, because one run holds edges 50-230x apart in speed at
@@ -179,7 +180,7 @@ the target and renamed into place, so nothing is left half-written.
   is a small difference of two large times once the output switches mid-ramp): read across such a bend from
   training inputs 2.8x apart, the 1.5 ns entries above 1.28 V missed by up to 2x. The lowest-supply files' seven
   are trained at every supply; the twelve that only corners from 1.28 V up write are trained from 1.08 V up
-  (`grids.SHIPPED_RANGE_MARGIN`: a sample must hold a supply there), each row of a table joined over its own
+  (`grids.TRAINED_BELOW_SHIPPED`: a sample must hold a supply there), each row of a table joined over its own
   supplies. Each written Liberty says so in its first comment.
 - **buf_1 is in the sample** because Yosys's `abc -liberty` refuses a library of inv_1 and nand2_1
   alone ("Library with only 2 cell classes cannot be used") and aborts without a buffer.
