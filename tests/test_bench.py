@@ -115,6 +115,9 @@ def test_the_step_resolves_every_arc_of_a_run_whose_window_another_sizes():
     assert step_alone == pytest.approx(alone["t_stop"] / 4000, rel=0.01)
     assert step_both <= faster.values[6][0] / STEPS_PER_TRANSITION < step_alone
     assert step_both == pytest.approx(faster.values[6][0] / STEPS_PER_TRANSITION, rel=0.01)
+    # a retry stretches the window and the edges' step alike: as many points a run
+    retried, analysis_retried = run_params(bench, [slow, fast], Run("rise", (6, 0), retry=2))
+    assert float(analysis_retried.split()[1]) == pytest.approx(100 * step_both, rel=0.01)
     zero = replace(slow, label="zero", tables={**slow.tables, "rise_transition": replace(transition, values=tuple((0.0,) * len(r) for r in transition.values))})
     assert run_params(bench, [slow, zero], Run("rise", (6, 0)))[1] == analysis_alone
 

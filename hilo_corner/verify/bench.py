@@ -311,7 +311,9 @@ def run_params(bench: BenchLibrary, arcs: list[BenchArc], run: Run) -> tuple[dic
     start = round_significant(EDGE_START * max(ramps), ROUND_CEILING)
     stop = round_significant(start + RETRY_FACTOR**run.retry * max(needs), ROUND_CEILING)
     # ngspice's smallest step is 1e-11 of its largest: a largest step under 1e6 ramps keeps the ramps resolved
-    edges = [t / STEPS_PER_TRANSITION for t in transitions if t > 0]
+    # a retry's window is the first one stretched, and so is its edges' step: a file whose times are a thousand
+    # times too small then costs as many points a run as a right one
+    edges = [RETRY_FACTOR**run.retry * t / STEPS_PER_TRANSITION for t in transitions if t > 0]
     step = round_significant(min(stop / POINTS_PER_WINDOW, STEP_LIMIT_PER_EDGE * min(ramps), *edges), ROUND_FLOOR)
     # the charge is read at t_stop, a step before the run ends: ngspice's `find ... at=` misses the last point
     end = round_significant(stop + step, ROUND_CEILING)

@@ -15,7 +15,7 @@ On a fresh machine of this project's kind (see below), two commands:
 
 `make lib` creates `.venv`, installs the project with every Python package pinned (`constraints.txt`),
 checks the tools (`hilo-corner tools`: each missing one is named with what to install, before any work),
-characterises the default sample (`config/spine.toml`: 18 supplies x 8 temperatures, 7 input transitions (19 from
+characterises the default sample (`config/spine.toml`: 22 supplies x 8 temperatures, 7 input transitions (19 from
 1.08 V up) x 8 loads per arc; a run of both edges at the lightest and heaviest load of each input transition, then a run of each
 edge alone; its runs and CPU time are in `reports/regions.md` section 9) and writes every model under `build/`.
 `make test` does the same if needed and runs the
@@ -185,7 +185,9 @@ the target and renamed into place, so nothing is left half-written.
 - **buf_1 is in the sample** because Yosys's `abc -liberty` refuses a library of inv_1 and nand2_1
   alone ("Library with only 2 cell classes cannot be used") and aborts without a buffer.
 - **Training supplies close together at the bottom** (`config/spine.toml`): delay moves by a decade per
-  60-80 mV there, and the hvt pull-up's weak region spans only 0.40..0.55 V at the coldest.
+  60-80 mV there, and the hvt pull-up's weak region spans only 0.40..0.55 V at the coldest. From 1.35 V up they are
+  75 mV apart: there corners write the slowest shipped inputs (up to 10 ns), whose delays are small differences of
+  two large times; joined across 150 mV two of them missed their allowance by up to 1.8x.
 - All named packages (numpy, scipy, lmfit, matplotlib, liberty-parser, jinja2, pytest) are served
   by PyPI here.
 
