@@ -16,7 +16,7 @@ DECODER := tests/cases/decoder2to4.v
 .DELETE_ON_ERROR:
 
 lib: tools $(BUILD)/model.json
-	$(MAKE) models
+	$(MAKE) -j$(JOBS) models
 
 # libngspice, magic, yosys, sta, iverilog and PDK_ROOT, each missing one named before any work.
 tools: $(VENV)/.installed

@@ -32,7 +32,7 @@ from pathlib import Path
 import numpy as np
 
 from hilo_corner.charter import entry_score
-from hilo_corner.grids import read_shipped_corners, slew_stretch, trained_from, training_loads, training_slews
+from hilo_corner.grids import read_shipped_corners, slew_stretch, trained_supplies, training_loads, training_slews
 from hilo_corner.kit import find_kit, read_liberty_header
 from hilo_corner.logic import sensitising_states
 from hilo_corner.measure.arcs import (
@@ -55,50 +55,65 @@ CONDITIONS = {
                Condition(1.2, 97.5), Condition(1.8, 25.0), Condition(1.95, -40.0)),
     "mission": (Condition(1.8, 25.0),),
 }
-# The entries the one-deck layout runs: all of them for the sample; for the mission's 75 arcs, whose one deck takes
-# minutes a run, the fastest input at the lightest load and the slowest at the heaviest.
-OLD_ENTRIES = {"sample": None, "mission": ((0, 0), (8, 7))}
-# (index_1, index_2) of the training grid (9 x 8) run at the reference step: the fastest and slowest inputs at the
-# lightest and heaviest loads, and the middle.
-REFERENCE_ENTRIES = ((0, 0), (0, 7), (8, 0), (8, 7), (4, 3))
+# (index_1, index_2) of the training grid (19 x 8): row 17 is the slowest input trained at every supply (5 ns
+# normalised; rows 15 and 18, 1.5 and 10 ns, run only around the supplies where corners write them).
+SLOWEST_EVERYWHERE = 17
+# The entries the one-deck layout runs: every one trained at each point for the sample; for the mission's 75 arcs,
+# whose one deck takes minutes a run, the fastest input at the lightest load and the slowest at the heaviest.
+OLD_ENTRIES = {"sample": None, "mission": ((0, 0), (SLOWEST_EVERYWHERE, 7))}
+# Run at the reference step: the fastest and slowest inputs at the lightest and heaviest loads, and the middle.
+REFERENCE_ENTRIES = ((0, 0), (0, 7), (SLOWEST_EVERYWHERE, 0), (SLOWEST_EVERYWHERE, 7), (9, 3))
 OLD_POINTS_PER_WINDOW = 4000  # the step before decks were split: a four-thousandth of the window
 REFERENCE_REFINEMENT = 10
 
 
-def mission_specs(header, shipped, netlist: Path) -> list[ArcSpec]:
+def mission_specs(header, shipped, netlist: Path, training_vdd: tuple[float, ...]) -> list[ArcSpec]:
     """Every sensitising state of every input of every output of the mission's combinational cells."""
     specs = []
     slews = training_slews(shipped)
+    trained_between = trained_supplies(shipped, slews, training_vdd)
     for cell in MISSION_CELLS:
         inputs = tuple(p for p in subckt_ports(netlist, cell) if p in header.cells[cell].input_capacitance)
         for output, function in header.cells[cell].functions.items():
             for pin in inputs:
                 for n, (side, sense) in enumerate(sensitising_states(function, inputs, pin)):
                     label = f"{cell.removeprefix(LIBRARY + '__')}_{output}_{pin}_{n}".lower()
-                    specs.append(wired_arc(label, cell, (netlist, cell), pin, output, sense, side, slews, training_loads(shipped, cell), trained_from(shipped, slews)))
+                    specs.append(wired_arc(label, cell, (netlist, cell), pin, output, sense, side, slews, training_loads(shipped, cell), trained_between))
     return specs
 
 
-def stepped_points(specs, conditions, header, on_currents, shipped, points_per_window: int, entries=None):
-    """Every entry (or `entries`) of one deck at each condition, at a step of a `points_per_window`-th of the window."""
-    points = []
+def picked_entries(specs, condition, entries=None) -> list[int]:
+    """The flattened positions run at `condition`: `entries` ((index_1, index_2) pairs), or every entry
+    characterise trains there."""
     loads = len(specs[0].loads)
+    if entries is not None:
+        return [i * loads + j for i, j in entries]
+    return [k for k in range(len(specs[0].input_transitions) * loads) if specs[0].trains(k, condition.vdd)]
+
+
+def stepped_points(specs, conditions, header, on_currents, shipped, points_per_window: int, entries=None):
+    """The picked entries of one deck at each condition, at a step of a `points_per_window`-th of the window."""
+    points = []
     for condition in conditions:
         windows = arc_windows(specs, condition, header, on_currents, slew_stretch(on_currents, shipped, condition))
         windows = [replace(w, step=round_significant(w.stop / points_per_window, ROUND_FLOOR)) for w in windows]
         every = arc_points(specs, condition, windows)
-        points += every if entries is None else [every[i * loads + j] for i, j in entries]
+        points += [every[k] for k in picked_entries(specs, condition, entries)]
     return points
 
 
-def tables_of(specs, rows, conditions, shape) -> dict[tuple[str, Condition], dict[str, np.ndarray]]:
-    per = len(rows) // len(conditions)
-    return {
-        (spec.label, condition): {
-            kind: np.array([r[f"{kind}_{spec.label}"] for r in rows[n * per : (n + 1) * per]]).reshape(shape) for kind in TABLE_KINDS
-        }
-        for spec in specs for n, condition in enumerate(conditions)
-    }
+def tables_of(specs, rows, conditions, shape, entries=None) -> dict[tuple[str, Condition], dict[str, np.ndarray]]:
+    """Tables of `shape` per arc and condition from stepped_points' rows (nan where an entry was not run)."""
+    tables, rows = {}, iter(rows)
+    for condition in conditions:
+        picked = picked_entries(specs, condition, entries) if entries is None else range(len(entries))
+        values = {k: next(rows) for k in picked}
+        for spec in specs:
+            tables[spec.label, condition] = {
+                kind: np.array([values[k][f"{kind}_{spec.label}"] if k in values else np.nan for k in range(shape[0] * shape[1])]).reshape(shape)
+                for kind in TABLE_KINDS
+            }
+    return tables
 
 
 def commit() -> str:
@@ -130,15 +145,16 @@ def main() -> int:
     netlist = kit.cell_netlist(LIBRARY)
     models = kit.models(sample.process)
     on_currents = measure_on_currents(models, sample.device_temperatures, RunSettings(args.build.resolve(), kit.spinit, 1), RunStats())
-    specs = (arc_specs(header, cells, {c.removeprefix(LIBRARY + "__"): (netlist, c) for c in cells}, shipped)
-             if args.arcs == "sample" else mission_specs(header, shipped, netlist))
+    specs = (arc_specs(header, cells, {c.removeprefix(LIBRARY + "__"): (netlist, c) for c in cells}, shipped, sample.training_vdd)
+             if args.arcs == "sample" else mission_specs(header, shipped, netlist, sample.training_vdd))
     conditions = CONDITIONS[args.arcs]
     shape = (len(specs[0].input_transitions), len(specs[0].loads))
-    arc_entries = len(specs) * len(conditions) * shape[0] * shape[1]
+    arc_entries = len(specs) * sum(len(picked_entries(specs, c)) for c in conditions)
     print(f"`{' '.join(['benchmarks/deck_layout.py', *sys.argv[1:]])}` at commit {commit()}, sample {args.sample}: "
           f"{len(specs)} arcs in {len(arc_decks(specs))} decks, {len(conditions)} (V, T) points.\n")
-    print(f"{args.arcs}: {len(specs)} arcs in {len(arc_decks(specs))} decks, {len(conditions)} (V, T) points x "
-          f"{shape[0] * shape[1]} entries on {args.jobs} workers", file=sys.stderr, flush=True)
+    print(f"{args.arcs}: {len(specs)} arcs in {len(arc_decks(specs))} decks, {len(conditions)} (V, T) points, "
+          f"{arc_entries} arc entries trained there (of {len(specs) * len(conditions) * shape[0] * shape[1]}) on {args.jobs} workers",
+          file=sys.stderr, flush=True)
 
     def scratch() -> RunSettings:
         return RunSettings(Path(tempfile.mkdtemp(prefix="deck-layout-")), kit.spinit, args.jobs)
@@ -151,8 +167,9 @@ def main() -> int:
         # a run of the one deck of the mission's arcs takes minutes: a worker each
         with CircuitRuns(scratch(), replace(arc_circuit(models, header, specs), runs_per_worker=1)) as runs:
             points = stepped_points(specs, conditions, header, on_currents, shipped, OLD_POINTS_PER_WINDOW, old_entries)
-            tables = tables_of(specs, runs.run(points, stats, "one deck"), conditions, old_shape)
-        return (cpu_seconds() - start) / (len(specs) * len(conditions) * old_shape[0] * old_shape[1]), stats, tables
+            tables = tables_of(specs, runs.run(points, stats, "one deck"), conditions, old_shape, old_entries)
+        old_count = arc_entries if old_entries is None else len(specs) * len(conditions) * len(old_entries)
+        return (cpu_seconds() - start) / old_count, stats, tables
 
     def run_new() -> tuple[float, RunStats, list]:
         start, stats = cpu_seconds(), RunStats()
@@ -187,7 +204,7 @@ def main() -> int:
         for deck in arc_decks(specs):
             with CircuitRuns(scratch(), arc_circuit(models, header, deck)) as runs:
                 points = stepped_points(deck, conditions, header, on_currents, shipped, OLD_POINTS_PER_WINDOW * REFERENCE_REFINEMENT, REFERENCE_ENTRIES)
-                reference.update(tables_of(deck, runs.run(points, RunStats(), "reference"), conditions, (len(REFERENCE_ENTRIES), 1)))
+                reference.update(tables_of(deck, runs.run(points, RunStats(), "reference"), conditions, (len(REFERENCE_ENTRIES), 1), REFERENCE_ENTRIES))
         for name, tables in (("old against reference", old), ("new against reference", new)):
             picked = {key: {kind: np.array([[t[kind][i, j]] for i, j in REFERENCE_ENTRIES]) for kind in TABLE_KINDS} for key, t in tables.items()}
             report_moves(name, picked, reference, conditions, REFERENCE_ENTRIES)
@@ -200,6 +217,7 @@ def report_moves(name: str, tables, against, conditions, positions=None) -> None
     scores = {
         (label, condition, kind, index): float(entry_score(value, against[(label, condition)][kind][index]))
         for (label, condition), kinds in tables.items() for kind, table in kinds.items() for index, value in np.ndenumerate(table)
+        if np.isfinite(value)  # an entry not trained at that supply
     }
     worst = max(scores, key=scores.get)
     values = np.array(list(scores.values()))

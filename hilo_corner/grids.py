@@ -10,8 +10,8 @@ Rule for a written corner (stated in every Liberty header and in the report):
 The delay ratio comes from our own on-current sweeps: C*V/I of the inverter's devices (OnCurrents).
 Training runs use one grid per cell, index_1 in the same stretched (normalised) time, under the very stretch a
 written corner takes: every index_1 value of every shipped file a written corner may copy, each trained at the
-supplies where some corner writes it (trained_from). A written table is then read off the training grid at its
-own input transitions, never resampled across them.
+supplies around those where some corner writes it (trained_supplies). A written table is then read off the
+training grid at its own input transitions, never resampled across them.
 """
 from __future__ import annotations
 
@@ -45,10 +45,20 @@ GRID_RULE = (
 # between training loads; with seven (3.3 apart for inv_1) the slowest-input, largest-load transition at 1.6 V,
 # 55 C read 1.16x its unseen-point allowance from direct runs at the point itself, with eight 0.86x.
 TRAINING_LOADS = 8
-# Input transitions that only corners inside the shipped supply range write (none of the lowest-supply files') are
-# trained from this far below its lowest supply up, so every corner that writes them lies between training supplies
-# (the sample must have a training supply in that margin); below it they would cost runs no written entry reads.
+# An input transition that only corners inside the shipped supply range write (none of the lowest-supply files')
+# is trained from TRAINED_BELOW_SHIPPED below its lowest supply (the sample must have a training supply in that
+# margin), so every corner that writes it lies between training supplies, up to the first training supply at least
+# JOIN_MARGIN above the highest supply where a corner writes it; beyond, it would cost runs no written entry reads
+# (ss 1v35/1v40's 10 ns family is written only from 1.315 to 1.42 V; up to 1.95 V its slow ramps against fast
+# outputs were the costliest runs of the CI sample). Tried and not taken: each end one training supply past the
+# written supplies. At the top (the 10 ns family to 1.5 V), inv_1's cell_fall at the 3.162 ns input and the
+# lightest load read 1.30x its allowance at 1.4 V/42.5 C (151.6 ps against 142.4 ps): to 1.5 V, where it is 7.9
+# ps, that entry was positive at every node and carried in log, whose spline through a node so near zero swings
+# wide between nodes; to 1.575 V, where it changes sign, it is carried per second of its input and holds. At the
+# bottom (the 1.5 ns family from 1.25 V in the CI sample), buf_1's cell_rise at the 1.5 ns input and the lightest
+# load read 1.02x at 1.831 V/7.5 C (49.4 ps against 52.1 ps), within it from 1.1 V.
 TRAINED_BELOW_SHIPPED = 0.2  # volts
+JOIN_MARGIN = 0.15  # volts
 # The delay ratio is taken at one load for every corner: any fixed load gives the same C*V/I ratio.
 RATIO_LOAD = 10e-15  # farads
 _CORNER_FILE = re.compile(r"__(?P<process>[a-z]+)_(?P<temperature>n?\d+)C_(?P<vdd>\d+v\d+)\.lib$")
@@ -149,25 +159,60 @@ def training_slews(shipped: tuple[ShippedCorner, ...]) -> tuple[float, ...]:
     return tuple(sorted({s for c in shipped for g in c.cells.values() for s in g.index_1}))
 
 
-def trained_from(shipped: tuple[ShippedCorner, ...], slews: tuple[float, ...]) -> tuple[float, ...]:
-    """Per training input transition, the lowest supply it is trained at (volts): 0, every supply, for the
-    lowest-supply files' own, which corners below the shipped supplies write stretched; TRAINED_BELOW_SHIPPED below
-    the lowest shipped supply for the rest."""
-    floor = lowest_supply(shipped)
-    everywhere = {s for c in shipped if c.vdd == floor for g in c.cells.values() for s in g.index_1}
-    return tuple(0.0 if s in everywhere else floor - TRAINED_BELOW_SHIPPED for s in slews)
+def written_supplies(shipped: tuple[ShippedCorner, ...], slew: float) -> tuple[float, float]:
+    """The supplies (volts, ends inclusive, infinite where open) between which some written corner's grid holds
+    normalised input transition `slew`: the hull of the supply intervals where nearest_shipped picks a file that
+    holds it (every file of a supply counted, whatever the temperature)."""
+    supplies = sorted({c.vdd for c in shipped})
+    holding = {c.vdd for c in shipped if any(slew in g.index_1 for g in c.cells.values())}
+    edges = [-math.inf, *((a + b) / 2 for a, b in zip(supplies, supplies[1:])), math.inf]
+    picked = [k for k, vdd in enumerate(supplies) if vdd in holding]
+    if not picked:
+        raise ValueError(f"input transition {slew:.4g} s is in no shipped file's index_1")
+    return edges[picked[0]], edges[picked[-1] + 1]
 
 
-def check_training_supplies(training_vdd: tuple[float, ...], shipped: tuple[ShippedCorner, ...]) -> None:
-    """A sample must hold a training supply within TRAINED_BELOW_SHIPPED below the lowest shipped supply, where the
-    input transitions only the shipped range writes start: else corners just inside that range would lie below
-    their first training supply."""
+def trained_supplies(
+    shipped: tuple[ShippedCorner, ...], slews: tuple[float, ...], training_vdd: tuple[float, ...]
+) -> tuple[tuple[float, float], ...]:
+    """Per training input transition, the first and last training supply it is run at (volts, both run). The
+    lowest-supply files' values, which corners below the shipped supplies write stretched, run at every supply: the
+    slowest of them is the slow input of the inversion supply and the pin capacitance averages over them. The rest
+    run from the first training supply TRAINED_BELOW_SHIPPED below the lowest shipped supply up to the first at
+    least JOIN_MARGIN above written_supplies (the grid's top where it stops short of that)."""
+    vdd = sorted(training_vdd)
     floor = lowest_supply(shipped)
-    if not any(floor - TRAINED_BELOW_SHIPPED <= v <= floor for v in training_vdd):
+    if not any(floor - TRAINED_BELOW_SHIPPED <= v <= floor for v in vdd):
         raise ValueError(
             f"the sample's training_vdd has no supply in {floor - TRAINED_BELOW_SHIPPED:.3g}..{floor:.3g} V, where the input "
             f"transitions only the shipped supplies ({floor:.3g} V up) write are first trained: add one"
         )
+    everywhere = {s for c in shipped if c.vdd == floor for g in c.cells.values() for s in g.index_1}
+    spans = []
+    for slew in slews:
+        if slew in everywhere:
+            spans.append((vdd[0], vdd[-1]))
+            continue
+        high = written_supplies(shipped, slew)[1]
+        if math.isfinite(high) and vdd[-1] < high:
+            raise ValueError(
+                f"the sample's training_vdd {vdd[0]:g}..{vdd[-1]:g} V stops below {high:.4g} V, up to which written corners "
+                f"use input transition {slew:.4g} s: add a supply at or above {high:.4g} V"
+            )
+        first = min(v for v in vdd if v >= floor - TRAINED_BELOW_SHIPPED)
+        spans.append((first, min((v for v in vdd if v >= high + JOIN_MARGIN), default=vdd[-1])))
+    return tuple(spans)
+
+
+def check_training_supplies(training_vdd: tuple[float, ...], shipped: tuple[ShippedCorner, ...]) -> None:
+    """Refuses, before any run, a sample whose training supplies do not bracket where corners write each input
+    transition (trained_supplies says which end)."""
+    trained_supplies(shipped, training_slews(shipped), training_vdd)
+
+
+def widest(spans: tuple[tuple, ...]) -> tuple:
+    """The span of a row run at every training supply: the least first and greatest last of `spans`."""
+    return min(first for first, _ in spans), max(last for _, last in spans)
 
 
 def training_loads(shipped: tuple[ShippedCorner, ...], cell: str) -> tuple[float, ...]:

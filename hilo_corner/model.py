@@ -12,7 +12,7 @@ import numpy as np
 from hilo_corner.files import write_atomic
 from hilo_corner.fit.logical_effort import BLEND_HALF_WIDTH, PULLING_DEVICE, REGIONS, RegionFit
 from hilo_corner.fit.regions import RegionBoundaries
-from hilo_corner.fit.tables import TableFit, TrainingGrid, resample, supplies_from
+from hilo_corner.fit.tables import TableFit, TrainingGrid, resample, supplies_between
 from hilo_corner.grids import CornerGrid, ShippedCorner, corner_grid, slew_stretch
 from hilo_corner.measure.devices import OnCurrents, ThresholdFit
 from hilo_corner.sample import Condition
@@ -145,10 +145,10 @@ class LibraryModel:
         """The arc edge's modelled delay D at (V, T): what its tables are carried relative to."""
         return arc.edge(kind).delay(condition.vdd, condition.temperature, self.thresholds, self.boundaries)
 
-    def carrying_delay(self, arc: ArcModel, kind: str, condition: Condition, first_vdd: int = 0) -> float:
-        """What a table's row run from the grid's `first_vdd`-th supply up is carried relative to at (V, T): inside
-        the grid, the model's delays at those nodes joined in log by their splines, as the row's residual is;
-        outside it, the model's own delay relative to the grid's edge.
+    def carrying_delay(self, arc: ArcModel, kind: str, condition: Condition, span: tuple[int, int] | None = None) -> float:
+        """What a table's row run between the grid's supplies `span` (positions, both run; every one if None) is
+        carried relative to at (V, T): inside the grid, the model's delays at those nodes joined in log by their
+        splines, as the row's residual is; outside it, the model's own delay relative to the grid's edge.
 
         The three region forms meet with steps of up to 3.6x at their boundaries (GAPS.md G3), and the model
         between two nodes across a step errs by as much; its node values, joined like the residual, do not.
@@ -157,8 +157,9 @@ class LibraryModel:
         """
         (v_low, v_high), (t_low, t_high) = self.vdd_range, self.temperature_range
         inside = Condition(min(max(condition.vdd, v_low), v_high), min(max(condition.temperature, t_low), t_high))
-        nodes = self._node_log_delays[arc.label, PULLING_DEVICE[kind]][first_vdd:]
-        joined = math.exp(float(supplies_from(self.grid, first_vdd).at(nodes, inside.vdd, inside.temperature)))
+        first, last = span or (0, len(self.grid.vdd) - 1)
+        nodes = self._node_log_delays[arc.label, PULLING_DEVICE[kind]][first : last + 1]
+        joined = math.exp(float(supplies_between(self.grid, (first, last)).at(nodes, inside.vdd, inside.temperature)))
         if inside == condition:
             return joined
         return joined * self.delay(arc, kind, condition) / self.delay(arc, kind, inside)
@@ -178,8 +179,8 @@ class LibraryModel:
         stretch = self.stretch(condition)
         slews = tuple(s * stretch for s in arc.input_transitions)
         fit = arc.tables[kind]
-        carried = {first: self.carrying_delay(arc, kind, condition, first) for first in set(fit.first_vdd)}
-        delays = np.array([carried[first] for first in fit.first_vdd])
+        carried = {span: self.carrying_delay(arc, kind, condition, span) for span in set(fit.supply_span)}
+        delays = np.array([carried[span] for span in fit.supply_span])
         values = fit.at(self.grid, condition.vdd, condition.temperature, delays, np.array(slews))
         return slews, arc.loads, values
 

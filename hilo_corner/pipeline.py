@@ -88,21 +88,23 @@ def load_measurements(path: Path) -> list[ArcMeasurement]:
 
 
 def characterise(sample: Sample, build: BuildPaths, workers: int) -> tuple[LibraryModel, RunStats]:
-    """Everything checked first (kit, tools), then one characterise at a time per build folder."""
+    """Everything checked first (kit, tools, training supplies), then one characterise at a time per build folder."""
     kit = find_kit(sample.kit)  # refuses an unknown kit before anything is written
     check_tools(("magic",) if sample.extracted_cells else ())
     header = read_liberty_header(kit.liberty(library=sample.library), sample.cells)
+    shipped = read_shipped_corners(kit, sample.library, sample.cells)
+    check_training_supplies(sample.training_vdd, shipped)
     build.root.mkdir(parents=True, exist_ok=True)
     with exclusive(build.lock, f"build folder {build.root}"):
-        return _characterise(sample, kit, header, build, workers)
+        return _characterise(sample, kit, header, shipped, build, workers)
 
 
-def _characterise(sample: Sample, kit: Kit, header: LibertyHeader, build: BuildPaths, workers: int) -> tuple[LibraryModel, RunStats]:
+def _characterise(
+    sample: Sample, kit: Kit, header: LibertyHeader, shipped: tuple[ShippedCorner, ...], build: BuildPaths, workers: int
+) -> tuple[LibraryModel, RunStats]:
     settings = RunSettings(build.root.resolve(), kit.spinit, workers)
     stats = RunStats()
     models = kit.models(sample.process)
-    shipped = read_shipped_corners(kit, sample.library, sample.cells)
-    check_training_supplies(sample.training_vdd, shipped)
     thresholds = measure_thresholds(models, sample.device_temperatures, settings, stats)
     on_currents = measure_on_currents(models, sample.device_temperatures, settings, stats)
 
@@ -112,7 +114,7 @@ def _characterise(sample: Sample, kit: Kit, header: LibertyHeader, build: BuildP
         say(f"extraction: {cell} (Magic, with parasitics)")
         extracted = extract_with_parasitics(kit.root.parent, kit.name, cell, sample.library, build.extraction.resolve())
         netlists[short_name(cell, sample.library) + EXTRACTED_SUFFIX] = (extracted.netlist, f"{cell}__extracted")
-    specs = arc_specs(header, sample.cells, netlists, shipped)
+    specs = arc_specs(header, sample.cells, netlists, shipped, sample.training_vdd)
     # the kit netlists at every point the fits and checks use; an extracted layout where it is compared, at the
     # shipped typical corner (figures.shipped_figures): it is never fitted
     plan = (([s for s in specs if EXTRACTED_SUFFIX not in s.label], sample.all_conditions),

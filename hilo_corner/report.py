@@ -4,12 +4,13 @@ from __future__ import annotations
 import json
 import os
 import re
+from collections import Counter
 from pathlib import Path
 
 from hilo_corner.charter import CAPACITANCE_RELATIVE, ENTRY_ABSOLUTE, ENTRY_RELATIVE, PATH_RELATIVE
 from hilo_corner.files import write_atomic
 from hilo_corner.fit.logical_effort import BLEND_HALF_WIDTH, FORMS
-from hilo_corner.grids import GRID_RULE, TRAINED_BELOW_SHIPPED
+from hilo_corner.grids import GRID_RULE, JOIN_MARGIN, TRAINED_BELOW_SHIPPED
 from hilo_corner.kit import TABLE_KINDS, find_kit
 from hilo_corner.measure.arcs import DELAY_STEPS, EDGE_STEPS, FIRST_POINTS_PER_WINDOW
 from hilo_corner.measure.devices import CRITERION_CURRENT_PER_SQUARE, DEVICES, DRAIN_BIAS
@@ -225,8 +226,9 @@ def _tables() -> list[str]:
         "shipped file (the union of the kit's three grid families), normalised by the same stretch a written corner "
         "takes (1 at and above the lowest shipped supply, a smooth function of the corner's delay ratio below it), "
         "so every written input transition is a training one. The lowest-supply files' values are trained at every "
-        f"supply, the rest from {TRAINED_BELOW_SHIPPED:g} V below the lowest shipped supply up, where corners write "
-        "them; each row is joined over the supplies it was trained at.",
+        f"supply; the rest from {TRAINED_BELOW_SHIPPED:g} V below the lowest shipped supply up to the first training "
+        f"supply at least {JOIN_MARGIN:g} V above the highest where corners write each; each row is joined over the "
+        "supplies it was trained at.",
         f"Index grids: {GRID_RULE}",
         f"max_capacitance: {MAX_CAPACITANCE_RULE}",
     ]
@@ -376,10 +378,17 @@ def _arc_cost(counts: dict) -> str:
             f"{counts['arc_cpu_seconds'] / counts['arc_entries']:.4f} CPU s per table entry over {counts['arc_entries']}")
 
 
+def _spans(grid, fit) -> str:
+    """Each span of supplies input transitions are trained over, with how many."""
+    spans = Counter(fit.supply_span)
+    return ", ".join(f"{spans[span]} at {grid.vdd[span[0]]:g}..{grid.vdd[span[1]]:g} V" for span in sorted(spans))
+
+
 def _runs(build: Build, counts: dict, ci_sample: Sample, ci_minutes: float | None, ci_counts: dict | None) -> list[str]:
     sample, arc = build.sample, next(iter(build.model.cells.values())).arcs[0]
     slews, loads = len(arc.input_transitions), len(arc.loads)  # every cell's training grid has as many
-    everywhere = arc.tables["cell_rise"].first_vdd.count(0)  # input transitions trained at every supply
+    fit = arc.tables["cell_rise"]
+    everywhere = sum(map(fit.trained_everywhere, range(slews)))  # input transitions trained at every supply
     timed = (
         f"{ci_minutes:.0f} minutes in all (`taskset -c 0,1 bash .ci/run` on a clean clone, which prints it)"
         if ci_minutes else "not given to this report (pass --ci-minutes)"
@@ -388,7 +397,7 @@ def _runs(build: Build, counts: dict, ci_sample: Sample, ci_minutes: float | Non
     return [
         "## 9. Runs and CI",
         f"This build: {counts['simulated'] + counts['cached']} simulations ({len(sample.all_conditions)} (V, T) points × "
-        f"{everywhere} input transitions ({slews} from {TRAINED_BELOW_SHIPPED:g} V below the lowest shipped supply up) × "
+        f"{everywhere} input transitions ({slews} in all, trained {_spans(build.model.grid, fit)}) × "
         f"{loads} loads per arc, plus device sweeps), {counts['simulated']} run afresh; "
         f"{_arc_cost(counts)}. Runs are grouped one deck per cell (measure/arcs.py): at each (V, T) and input transition "
         f"the lightest and heaviest loads run both edges at a step of 1/{FIRST_POINTS_PER_WINDOW} of their window, the loads between are "

@@ -27,7 +27,7 @@ def main(build: Path, sample_path: Path, vdd: float, temperature: float, output:
     header = read_liberty_header(kit.liberty(library=sample.library), sample.cells)
     shipped = read_shipped_corners(kit, sample.library, sample.cells)
     netlist = kit.cell_netlist(sample.library)
-    specs = arc_specs(header, sample.cells, {short_name(c, sample.library): (netlist, c) for c in sample.cells}, shipped)
+    specs = arc_specs(header, sample.cells, {short_name(c, sample.library): (netlist, c) for c in sample.cells}, shipped, sample.training_vdd)
     built = LibraryModel.load(paths.model)
     model = fit_model(sample, kit, header, specs, load_measurements(paths.measurements), built.constant_current_thresholds,
                       built.on_currents, shipped)

@@ -64,7 +64,7 @@ def nand_deck(sample):
     header = read_liberty_header(kit.liberty(library=sample.library), cells)
     shipped = read_shipped_corners(kit, sample.library, cells)
     netlist = kit.cell_netlist(sample.library)
-    specs = arc_specs(header, cells, {short_name(c, sample.library): (netlist, c) for c in cells}, shipped)
+    specs = arc_specs(header, cells, {short_name(c, sample.library): (netlist, c) for c in cells}, shipped, sample.training_vdd)
     return kit, arc_circuit(kit.models(sample.process), header, arc_decks(specs)[0]), arc_decks(specs)[0]
 
 

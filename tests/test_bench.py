@@ -5,6 +5,7 @@ entries per file keep each bench to eight or so short runs.
 """
 from __future__ import annotations
 
+import math
 import os
 import re
 from dataclasses import replace
@@ -187,8 +188,8 @@ def test_bench_agrees_with_the_characterisation_deck_on_a_two_input_cell(run_ben
     netlist = kit.cell_netlist(LIBRARY)
     grid = written.arcs[(NAND_CELL, "A")].tables["cell_rise"]
     specs = [
-        replace(spec, input_transitions=grid.index_1, loads=grid.index_2, trained_from=(0.0,) * len(grid.index_1))
-        for spec in arc_specs(header, (NAND_CELL,), {"nand2_1": (netlist, NAND_CELL)}, read_shipped_corners(kit, LIBRARY, (NAND_CELL,)))
+        replace(spec, input_transitions=grid.index_1, loads=grid.index_2, trained_between=((0.0, math.inf),) * len(grid.index_1))
+        for spec in arc_specs(header, (NAND_CELL,), {"nand2_1": (netlist, NAND_CELL)}, read_shipped_corners(kit, LIBRARY, (NAND_CELL,)), SAMPLE.training_vdd)
     ]
     assert [s.related_pin for s in specs] == ["A", "B"]
     settings = RunSettings(build_dir.resolve(), kit.spinit, WORKERS)

@@ -55,7 +55,7 @@ def on_currents(kit, build_dir) -> OnCurrents:
 
 def inv_bench(kit: Kit, header, corners, on_currents, netlist: Path) -> tuple[Circuit, list[Point]]:
     """inv_1's arc bench on `netlist`, with two of its 56 points at 1.8 V, 25 C (fast and slow input)."""
-    specs = arc_specs(header, (INV,), {"inv_1": (netlist, INV)}, corners)
+    specs = arc_specs(header, (INV,), {"inv_1": (netlist, INV)}, corners, SAMPLE.training_vdd)
     condition = Condition(1.8, 25.0)
     points = arc_points(specs, condition, arc_windows(specs, condition, header, on_currents, 1.0))
     return arc_circuit(kit.models(PROCESS), header, specs), [points[0], points[len(points) // 2]]
@@ -200,7 +200,7 @@ def last_bit(on_currents: OnCurrents) -> OnCurrents:
 @pytest.mark.parametrize("condition, stretch", [(Condition(1.8, 25.0), 1.0), (Condition(0.455, -37.0), 21.7)])
 def test_fit_last_bit_leaves_decks_unchanged(kit, header, corners, on_currents, condition, stretch):
     """The on-currents size the windows: their last bits must not reach a deck (the stretch is held equal here)."""
-    specs = arc_specs(header, (INV,), {"inv_1": (kit.cell_netlist(LIBRARY), INV)}, corners)
+    specs = arc_specs(header, (INV,), {"inv_1": (kit.cell_netlist(LIBRARY), INV)}, corners, SAMPLE.training_vdd)
     circuit = arc_circuit(kit.models(PROCESS), header, specs)
     points = arc_points(specs, condition, arc_windows(specs, condition, header, on_currents, stretch))
     shifted = arc_points(specs, condition, arc_windows(specs, condition, header, last_bit(on_currents), stretch))

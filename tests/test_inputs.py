@@ -176,6 +176,18 @@ def test_bad_sample_is_refused_before_any_run(case, tmp_path):
     assert not build.exists()  # nothing simulated, nothing cached
 
 
+def test_training_supplies_that_do_not_bracket_where_an_input_transition_is_written_are_refused_before_any_run(tmp_path):
+    """Every supply up to 1.35 V: the 10 ns family that ss 1v35/1v40 write up to 1.42 V has no training supply
+    above it (grids.trained_supplies)."""
+    sample, build = tmp_path / "sample.toml", tmp_path / "build"
+    low = "[0.4, 0.425, 0.45, 0.475, 0.5, 0.55, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.35]"
+    sample.write_text(sample_text(replace={"training_vdd": low, "checked_nodes": "[]"}))
+    done = hilo("--build", str(build), "--sample", str(sample), "characterise", "--jobs", "1")
+    assert_refused(done, "hilo-corner: the sample's training_vdd 0.4..1.35 V stops below 1.42 V, up to which written "
+                   "corners use input transition 3.162e-11 s: add a supply at or above 1.42 V")
+    assert not build.exists()
+
+
 def test_bad_sample_raises_sample_error(tmp_path):
     sample = tmp_path / "sample.toml"
     sample.write_text(sample_text(drop="training_vdd"))
@@ -489,7 +501,7 @@ def negated(table: TableFit) -> TableFit:
     residual = np.array(table.residual)
     ratio = np.where(logarithmic, np.exp(residual), residual)
     flat = np.zeros_like(logarithmic[:, :, 0, 0])
-    return TableFit(tuple(map(tuple, flat.tolist())), tuple(map(tuple, (-ratio).tolist())), table.first_vdd)
+    return TableFit(tuple(map(tuple, flat.tolist())), tuple(map(tuple, (-ratio).tolist())), table.supply_span)
 
 
 def test_the_guards_see_a_sound_model_as_sound(model, header):

@@ -10,9 +10,10 @@ from pathlib import Path
 import pytest
 from gaps import gap
 
-from hilo_corner.grids import read_shipped_corners, trained_from, training_slews
+from hilo_corner.grids import read_shipped_corners, trained_supplies, training_slews, widest
 from hilo_corner.kit import find_kit
-from hilo_corner.sample import load_sample
+from hilo_corner.measure.arcs import ArcSpec
+from hilo_corner.sample import Condition, load_sample
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK_LAYOUT = ROOT / "reports" / "deck-layout.md"
@@ -77,15 +78,24 @@ def test_every_entry_within_a_tenth_of_its_allowance_of_a_ten_times_finer_step()
     assert reference_worst(DECK_LAYOUT.read_text()) <= STEP_MOVE
 
 
-@gap("G32")
 def test_the_deck_layout_benchmark_names_its_slowest_row_on_the_training_grid():
     """The benchmark's fixed entries (benchmarks/deck_layout.py) name the slowest input trained at every supply of
-    the grid characterise uses, not the last row of the 9-row grid before issue 16."""
+    the grid characterise uses, not the last row of the 9-row grid before issue 16, and its entries at a point are
+    those characterise trains there."""
     sys.path.insert(0, str(ROOT / "benchmarks"))
     import deck_layout
 
     sample = load_sample()
     shipped = read_shipped_corners(find_kit(sample.kit), sample.library, sample.cells)
     slews = training_slews(shipped)
-    slowest = max(k for k, first in enumerate(trained_from(shipped, slews)) if first == 0)
+    spans = trained_supplies(shipped, slews, sample.training_vdd)
+    slowest = max(k for k, span in enumerate(spans) if span == widest(spans))
+    assert deck_layout.SLOWEST_EVERYWHERE == slowest
     assert max(i for i, _ in deck_layout.REFERENCE_ENTRIES) == slowest
+    assert max(i for i, _ in deck_layout.OLD_ENTRIES["mission"]) == slowest
+    spec = ArcSpec("a", "c", "c", "A", "Y", "negative_unate", ("in_a", "out_a"), slews, (1e-15, 1e-14), Path("x.spice"), spans)
+    for vdd in (0.4, 1.1, 1.8):
+        rows = {k // 2 for k in deck_layout.picked_entries([spec], Condition(vdd, 25.0))}
+        assert rows == {i for i, (first, last) in enumerate(spans) if first <= vdd <= last}
+    # 1.8 V: neither the 10 ns family nor the 1.5 ns one below its bracket
+    assert len(rows) == 13

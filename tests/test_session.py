@@ -57,7 +57,7 @@ def test_strong_inversion_point_runs_with_the_supplys_options(build_dir, sample)
     shipped = read_shipped_corners(kit, sample.library, sample.cells)
     netlist = kit.cell_netlist(sample.library)
     # buf_1's own deck, as characterise runs it
-    specs = next(d for d in arc_decks(arc_specs(header, sample.cells, {short_name(c, sample.library): (netlist, c) for c in sample.cells}, shipped))
+    specs = next(d for d in arc_decks(arc_specs(header, sample.cells, {short_name(c, sample.library): (netlist, c) for c in sample.cells}, shipped, sample.training_vdd))
                  if d[0].cell == "sky130_fd_sc_hd__buf_1")
     # the device sweeps size the windows; they share the build folder's cache with the other tests
     on_currents = measure_on_currents(models, sample.device_temperatures, RunSettings(build_dir.resolve(), kit.spinit, 2), RunStats())

@@ -41,7 +41,7 @@ def setup(sample, build_dir):
     header = read_liberty_header(kit.liberty(library=sample.library), sample.cells)
     shipped = read_shipped_corners(kit, sample.library, sample.cells)
     netlist = kit.cell_netlist(sample.library)
-    specs = arc_specs(header, sample.cells, {short_name(c, sample.library): (netlist, c) for c in sample.cells}, shipped)
+    specs = arc_specs(header, sample.cells, {short_name(c, sample.library): (netlist, c) for c in sample.cells}, shipped, sample.training_vdd)
     settings = RunSettings(build_dir.resolve(), kit.spinit, WORKERS)
     on_currents = measure_on_currents(kit.models(sample.process), sample.device_temperatures, settings, RunStats())
     return kit, header, shipped, specs, settings, on_currents

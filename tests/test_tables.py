@@ -197,7 +197,8 @@ def test_a_row_run_from_a_higher_supply_is_joined_over_its_own_supplies():
     first_row = lambda v, t: delay(v, t) * log_cubic(v, t)  # noqa: E731
     second_row = lambda v, t: np.where(v < 1.6, np.nan, delay(v, t) * quadratic(v, t))  # noqa: E731
     fit = fitted([[first_row], [second_row]])
-    assert fit.first_vdd == (0, 1)
+    assert fit.supply_span == ((0, 3), (1, 3))
+    assert [fit.trained_everywhere(k) for k in range(2)] == [True, False]
     for vdd, temperature in ((1.7, 33.0), (1.9, -31.0), (1.65, 125.0)):
         column = at(fit, vdd, temperature)[:, 0]
         assert column[0] == pytest.approx(first_row(vdd, temperature), rel=1e-10)
@@ -206,7 +207,26 @@ def test_a_row_run_from_a_higher_supply_is_joined_over_its_own_supplies():
     assert at(fit, 1.55, 33.0)[1, 0] / delay(1.55, 33.0) == pytest.approx(quadratic(1.65, 33.0), rel=1e-10)
 
 
+def test_a_row_run_between_two_inner_supplies_is_joined_over_those_alone():
+    """An input transition written only in a band of supplies (ss 1v35/1v40's 10 ns family) is run there alone:
+    joined over its two supplies, linear in V, it holds its end values beyond them, and the rows either side keep
+    their own spans."""
+    linear = lambda v, t: np.exp(0.5 * v) * np.exp(1e-7 * t**3 - 2e-4 * t)  # noqa: E731
+    band = lambda v, t: np.where((v < 1.6) | (v > 1.85), np.nan, delay(v, t) * linear(v, t))  # noqa: E731
+    low = lambda v, t: np.where(v > 1.85, np.nan, delay(v, t) * log_cubic(v, t))  # noqa: E731
+    fit = fitted([[low], [band], [delay]])
+    assert fit.supply_span == ((0, 2), (1, 2), (0, 3))
+    assert [fit.trained_everywhere(k) for k in range(3)] == [False, False, True]
+    for vdd, temperature in ((1.7, 33.0), (1.65, -31.0), (1.8, 125.0)):
+        assert at(fit, vdd, temperature)[1, 0] == pytest.approx(delay(vdd, temperature) * linear(vdd, temperature), rel=1e-10)
+        assert at(fit, vdd, temperature)[2, 0] == pytest.approx(delay(vdd, temperature), rel=1e-10)
+    # past either end the row holds at it
+    assert at(fit, 1.55, 33.0)[1, 0] / delay(1.55, 33.0) == pytest.approx(linear(1.65, 33.0), rel=1e-10)
+    assert at(fit, 1.9, 33.0)[1, 0] / delay(1.9, 33.0) == pytest.approx(linear(1.8, 33.0), rel=1e-10)
+    assert at(fit, 1.9, 33.0)[0, 0] / delay(1.9, 33.0) == pytest.approx(log_cubic(1.8, 33.0), rel=1e-10)
+
+
 def test_a_row_with_a_gap_in_its_supplies_is_refused():
     gap = lambda v, t: np.where(v == 1.8, np.nan, delay(v, t))  # noqa: E731
-    with pytest.raises(ValueError, match=r"training row 0 is not run at every supply from its first on"):
+    with pytest.raises(ValueError, match=r"training row 0 is not run at every supply between its first and last"):
         fitted([[gap]])

@@ -12,7 +12,7 @@ import sys
 from functools import cache
 from pathlib import Path
 
-from hilo_corner.grids import read_shipped_corners, trained_from, training_slews
+from hilo_corner.grids import read_shipped_corners, trained_supplies, training_slews
 from hilo_corner.kit import find_kit
 from hilo_corner.sample import Sample, load_sample
 
@@ -31,8 +31,8 @@ def tiny_first_pass(sample: Sample) -> int:
     loads between are predicted from them: measure/arcs.py anchor_entries)."""
     device_sweeps = 2 * len(sample.device_temperatures)  # each sweep's deck holds every device
     shipped = read_shipped_corners(find_kit(sample.kit), sample.library, sample.cells)
-    slews_from = trained_from(shipped, training_slews(shipped))
-    return device_sweeps + sum(c.vdd >= first for c in sample.all_conditions for first in slews_from) * 2
+    spans = trained_supplies(shipped, training_slews(shipped), sample.training_vdd)
+    return device_sweeps + sum(first <= c.vdd <= last for c in sample.all_conditions for first, last in spans) * 2
 
 
 @cache

@@ -28,6 +28,8 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.interpolate import PchipInterpolator, make_interp_spline
 
+from hilo_corner.grids import widest
+
 SPLINE_DEGREE = 3
 # A requested index may differ from a training one by rounding only (stretched slews are products of floats).
 INDEX_ROUNDING = 1e-9
@@ -67,46 +69,55 @@ def axis_weights(axis: tuple[float, ...], x: float) -> np.ndarray:
 @dataclass(frozen=True)
 class TableFit:
     """One Liberty table of one arc on the training index grid: per entry, how it is carried and its
-    residual at each training node ([index_1][index_2][vdd][temperature]); per index_1 row, the first training
-    supply it was run at (grid.vdd position: rows no corner writes below some supply are not run there, nan)."""
+    residual at each training node ([index_1][index_2][vdd][temperature]); per index_1 row, the first and last
+    training supply it was run at (grid.vdd positions: a row no corner writes at some supplies is not run there,
+    nan)."""
     logarithmic: tuple[tuple[bool, ...], ...]
     residual: tuple
-    first_vdd: tuple[int, ...]
+    supply_span: tuple[tuple[int, int], ...]
 
     def at(self, grid: TrainingGrid, vdd: float, temperature: float, delay, transitions: np.ndarray) -> np.ndarray:
         """The table at (V, T): `delay` is D there (per index_1 row, or one for all), `transitions` the training
-        input transitions there (s). Each row's residual is joined over the supplies it was run at (below the
-        first it holds: no corner writes it there)."""
-        residual, first = np.array(self.residual), np.array(self.first_vdd)
+        input transitions there (s). Each row's residual is joined over the supplies it was run at (beyond them it
+        holds at its end: no corner writes it there)."""
+        residual = np.array(self.residual)
         carried = np.empty(residual.shape[:2])
-        for start in np.unique(first):
-            rows = first == start
-            carried[rows] = supplies_from(grid, int(start)).at(residual[rows][:, :, start:], vdd, temperature)
+        for span in set(self.supply_span):
+            rows = np.array([s == span for s in self.supply_span])
+            first, last = span
+            carried[rows] = supplies_between(grid, span).at(residual[rows][:, :, first : last + 1], vdd, temperature)
         logarithmic = np.array(self.logarithmic)
-        delay = np.broadcast_to(np.asarray(delay, dtype=float), first.shape)[:, None]
+        delay = np.broadcast_to(np.asarray(delay, dtype=float), (len(self.supply_span),))[:, None]
         return np.where(logarithmic, delay * np.exp(np.where(logarithmic, carried, 0.0)), np.asarray(transitions)[:, None] * carried)
 
+    def trained_everywhere(self, row: int) -> bool:
+        """Index_1 row `row` was run at every training supply."""
+        return self.supply_span[row] == widest(self.supply_span)
 
-def supplies_from(grid: TrainingGrid, start: int) -> TrainingGrid:
-    """The training grid from its `start`-th supply up: where a row run from there is joined."""
-    return grid if start == 0 else TrainingGrid(grid.vdd[start:], grid.temperature)
+
+def supplies_between(grid: TrainingGrid, span: tuple[int, int]) -> TrainingGrid:
+    """The training grid from its `first`-th to its `last`-th supply: where a row run there is joined."""
+    first, last = span
+    return grid if (first, last) == (0, len(grid.vdd) - 1) else TrainingGrid(grid.vdd[first : last + 1], grid.temperature)
 
 
 def fit_table(measured: np.ndarray, delay: np.ndarray, transitions: np.ndarray) -> TableFit:
-    """measured: [vdd][temperature][index_1][index_2] on the grid, nan where a row was not run (below its first
-    supply); delay: the modelled D on the grid nodes; transitions: the input transitions (s) at each node,
+    """measured: [vdd][temperature][index_1][index_2] on the grid, nan where a row was not run (outside its
+    supplies); delay: the modelled D on the grid nodes; transitions: the input transitions (s) at each node,
     [vdd][temperature][index_1]."""
     run = np.isfinite(measured).all(axis=(1, 3))  # [vdd][index_1]
-    first = np.argmax(run, axis=0)
-    for row, start in enumerate(first):
-        if not run[start:, row].all() or len(run) - start < 2:
-            raise ValueError(f"training row {row} is not run at every supply from its first on, at two at least: {run[:, row].tolist()}")
+    spans = []
+    for row in range(run.shape[1]):
+        ran = np.flatnonzero(run[:, row])
+        if len(ran) < 2 or ran[-1] - ran[0] + 1 != len(ran):
+            raise ValueError(f"training row {row} is not run at every supply between its first and last, at two at least: {run[:, row].tolist()}")
+        spans.append((int(ran[0]), int(ran[-1])))
     logarithmic = np.all((measured > 0) | np.isnan(measured), axis=(0, 1))
     with np.errstate(invalid="ignore", divide="ignore"):
         residual = np.where(
             logarithmic, np.log(np.abs(measured / delay[:, :, None, None])), measured / np.asarray(transitions)[..., None]
         )
-    return TableFit(_nested(logarithmic), _nested(np.moveaxis(residual, (0, 1), (2, 3))), tuple(int(k) for k in first))
+    return TableFit(_nested(logarithmic), _nested(np.moveaxis(residual, (0, 1), (2, 3))), tuple(spans))
 
 
 def _nested(array: np.ndarray):

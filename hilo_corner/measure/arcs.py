@@ -28,7 +28,7 @@ import numpy as np
 
 from hilo_corner.kit import TABLE_KINDS, LibertyHeader, ModelCorner
 from hilo_corner.logic import sensitising_inputs
-from hilo_corner.grids import ShippedCorner, trained_from, training_loads, training_slews
+from hilo_corner.grids import ShippedCorner, trained_supplies, training_loads, training_slews, widest
 from hilo_corner.measure.devices import OnCurrents
 from hilo_corner.measure.windows import SETTLE_MULTIPLE, EdgeWindow, Window, edge_window, two_edge_window
 from hilo_corner.sample import Condition
@@ -96,15 +96,17 @@ class ArcSpec:
     input_transitions: tuple[float, ...]  # index_1, seconds
     loads: tuple[float, ...]  # index_2, farads
     netlist: Path  # the file that defines `subckt`
-    trained_from: tuple[float, ...]  # per index_1 value, the lowest supply it is run at (volts; grids.trained_from)
+    # per index_1 value, the first and last training supply it is run at (volts; grids.trained_supplies)
+    trained_between: tuple[tuple[float, float], ...]
 
     def trains(self, entry: int, vdd: float) -> bool:
         """Table entry `entry` ([index_1][index_2] flattened) runs at supply `vdd`."""
-        return vdd >= self.trained_from[entry // len(self.loads)]
+        first, last = self.trained_between[entry // len(self.loads)]
+        return first <= vdd <= last
 
     def trained_everywhere(self, entry: int) -> bool:
         """Table entry `entry` runs at every supply."""
-        return self.trained_from[entry // len(self.loads)] == min(self.trained_from)
+        return self.trained_between[entry // len(self.loads)] == widest(self.trained_between)
 
     @property
     def load_param(self) -> str:
@@ -143,11 +145,14 @@ def subckt_ports(netlist: Path, subckt: str) -> list[str]:
 
 
 def arc_specs(
-    header: LibertyHeader, cells: tuple[str, ...], netlists: dict[str, tuple[Path, str]], corners: tuple[ShippedCorner, ...]
+    header: LibertyHeader, cells: tuple[str, ...], netlists: dict[str, tuple[Path, str]], corners: tuple[ShippedCorner, ...],
+    training_vdd: tuple[float, ...],
 ) -> list[ArcSpec]:
-    """Arcs as the shipped library lists them, on the training grids; `netlists` maps a label prefix to
-    (netlist, subckt) per cell."""
+    """Arcs as the shipped library lists them, on the training grids, each input transition run at the supplies
+    of `training_vdd` that grids.trained_supplies gives it; `netlists` maps a label prefix to (netlist, subckt)
+    per cell."""
     slews = training_slews(corners)
+    trained_between = trained_supplies(corners, slews, training_vdd)
     specs = []
     for prefix, (netlist, subckt) in netlists.items():
         cell = next(c for c in cells if subckt.startswith(c))
@@ -157,14 +162,14 @@ def arc_specs(
             side = sensitising_inputs(shipped.functions[arc.output_pin], inputs, arc.related_pin)
             specs.append(wired_arc(
                 f"{prefix}_{arc.related_pin}".lower(), cell, (netlist, subckt), arc.related_pin, arc.output_pin,
-                arc.timing_sense, side, slews, training_loads(corners, cell), trained_from(corners, slews),
+                arc.timing_sense, side, slews, training_loads(corners, cell), trained_between,
             ))
     return specs
 
 
 def wired_arc(
     label: str, cell: str, source: tuple[Path, str], related_pin: str, output_pin: str, timing_sense: str,
-    side: dict[str, bool], slews: tuple[float, ...], loads: tuple[float, ...], slews_from: tuple[float, ...],
+    side: dict[str, bool], slews: tuple[float, ...], loads: tuple[float, ...], trained_between: tuple[tuple[float, float], ...],
 ) -> ArcSpec:
     """An arc with the side inputs tied high or low; an output it does not time drives a node of its own."""
     netlist, subckt = source
@@ -172,7 +177,7 @@ def wired_arc(
     wiring = {**SUPPLY_PINS, related_pin: f"in_{label}", output_pin: f"out_{label}"}
     wiring.update({pin: "vpwr" if high else "0" for pin, high in side.items()})
     nodes = tuple(wiring.get(p, f"open_{label}_{p}".lower()) for p in ports)
-    return ArcSpec(label, cell, subckt, related_pin, output_pin, timing_sense, nodes, slews, loads, netlist, slews_from)
+    return ArcSpec(label, cell, subckt, related_pin, output_pin, timing_sense, nodes, slews, loads, netlist, trained_between)
 
 
 def arc_decks(specs: list[ArcSpec]) -> list[list[ArcSpec]]:
@@ -503,7 +508,7 @@ def _measure_deck(
 ) -> list[ArcMeasurement]:
     shape = (len(specs[0].input_transitions), len(specs[0].loads))
     count = shape[0] * shape[1]
-    # a deck's arcs share one training grid, its rows trained from one supply each
+    # a deck's arcs share one training grid, each row trained between two supplies of its own
     entries = [TableEntry(c, k) for c in conditions for k in range(count) if specs[0].trains(k, c.vdd)]
     measured = dict(zip(entries, measure_entries(runs, header, specs, entries, on_currents, stretch, stats, phase)))
     measurements = []

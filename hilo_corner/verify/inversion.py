@@ -58,10 +58,10 @@ class Entry:
 
 def arc_entries(arc: ArcModel) -> tuple[Entry, ...]:
     """The nominal entry g is measured at, and the slowest normalised input transition trained at every supply (the
-    lowest-supply files' slowest; slower ones are trained only where the shipped supplies write them) at the same
+    lowest-supply files' slowest; slower ones are trained only around the supplies where the shipped files write them) at the same
     load."""
     load = NOMINAL_ENTRY[1]
-    slowest = max(k for k, first in enumerate(arc.tables["cell_rise"].first_vdd) if first == 0)
+    slowest = max(k for k in range(len(arc.input_transitions)) if arc.tables["cell_rise"].trained_everywhere(k))
     return (Entry("nominal", NOMINAL_ENTRY), Entry("slow input", (slowest, load)))
 
 
@@ -324,7 +324,7 @@ def confirm(
     kit = find_kit(model.kit)
     header = read_liberty_header(kit.liberty(library=sample.library), cells)
     netlist = kit.cell_netlist(sample.library)
-    specs = arc_specs(header, cells, {short_name(c, sample.library): (netlist, c) for c in cells}, model.shipped)
+    specs = arc_specs(header, cells, {short_name(c, sample.library): (netlist, c) for c in cells}, model.shipped, model.grid.vdd)
     by_label = {s.label: s for s in specs}
     for f in found:
         if f.arc.label not in by_label:

@@ -16,7 +16,7 @@ On a fresh machine of this project's kind (see below), two commands:
 `make lib` creates `.venv`, installs the project with every Python package pinned (`constraints.txt`),
 checks the tools (`hilo-corner tools`: each missing one is named with what to install, before any work),
 characterises the default sample (`config/spine.toml`: 22 supplies x 8 temperatures, 7 input transitions (19 from
-1.08 V up) x 8 loads per arc; a run of both edges at the lightest and heaviest load of each input transition, then a run of each
+1.1 V up, 13 above 1.575 V) x 8 loads per arc; a run of both edges at the lightest and heaviest load of each input transition, then a run of each
 edge alone; its runs and CPU time are in `reports/regions.md` section 9) and writes every model under `build/`.
 `make test` does the same if needed and runs the
 pytest suite. The CI check (`.ci/run`) first installs missing system packages with `.ci/install-system`,
@@ -180,8 +180,10 @@ the target and renamed into place, so nothing is left half-written.
   is a small difference of two large times once the output switches mid-ramp): read across such a bend from
   training inputs 2.8x apart, the 1.5 ns entries above 1.28 V missed by up to 2x. The lowest-supply files' seven
   are trained at every supply; the twelve that only corners from 1.28 V up write are trained from 1.08 V up
-  (`grids.TRAINED_BELOW_SHIPPED`: a sample must hold a supply there), each row of a table joined over its own
-  supplies. Each written Liberty says so in its first comment.
+  (`grids.TRAINED_BELOW_SHIPPED`: a sample must hold a supply there) to the first training supply at least 0.15 V
+  above the highest supply where corners write each (ss 1v35/1v40's 10 ns family is written only up to 1.42 V: the
+  default sample trains it up to 1.575 V), each row of a table joined over its own supplies. Each written Liberty
+  says so in its first comment.
 - **buf_1 is in the sample** because Yosys's `abc -liberty` refuses a library of inv_1 and nand2_1
   alone ("Library with only 2 cell classes cannot be used") and aborts without a buffer.
 - **Training supplies close together at the bottom** (`config/spine.toml`): delay moves by a decade per
