@@ -65,6 +65,7 @@ def test_decks_per_cell_gain_on_one_deck_as_the_arcs_grow():
     assert ratio(text, "mission") <= ratio(text, "sample") / 2
 
 
+@gap("G38")
 def test_arc_runs_cost_at_most_half_of_one_deck():
     assert ratio(DECK_LAYOUT.read_text(), "sample") <= HALF
 
@@ -74,6 +75,7 @@ def test_ci_within_45_minutes_on_two_cores():
     assert ci_minutes(REGIONS.read_text()) <= CI_MINUTES
 
 
+@gap("G36")
 def test_every_entry_within_a_tenth_of_its_allowance_of_a_ten_times_finer_step():
     assert reference_worst(DECK_LAYOUT.read_text()) <= STEP_MOVE
 

@@ -1,24 +1,35 @@
 # Arc runs: one deck of every arc against a deck per cell
 
-CPU seconds per table entry (one arc at one (V, T), input transition and load, its four tables) of the arc runs, and how far each layout's entries sit from a step ten times finer, printed by benchmarks/deck_layout.py; then the written library's checked figures before (reports/regions.md at 26d34f1, one deck) and after (reports/regions.md, the default build of b57a9c8, whose code the report's commit keeps), printed by benchmarks/compare_reports.py. Positions are (index_1, index_2) of the training grid (9 x 8). CPU time is this process's and its workers', so the ratio of two layouts in one run is the figure: on this shared machine the same layout's CPU per entry moved by up to a third between runs (the one deck's 0.1196-0.1612 over five runs of 03eebbd-f8f3dd7).
+CPU seconds per table entry (one arc at one (V, T), input transition and load, its four tables) of the arc runs, and how far each layout's entries sit from a step ten times finer, printed by benchmarks/deck_layout.py; then the written library's checked figures before (reports/regions.md at 26d34f1, one deck) and after (reports/regions.md, the default build of b57a9c8, whose code the report's commit keeps), printed by benchmarks/compare_reports.py. Positions are (index_1, index_2) of the training grid (19 x 8 since issue 16; 9 x 8 before). CPU time is this process's and its workers', so the ratio of two layouts in one run is the figure: on this shared machine the same layout's CPU per entry moved by up to a third between runs (the one deck's 0.1196-0.1612 over five runs of 03eebbd-f8f3dd7).
 
 ## The sample's 5 arcs
 
 ```text
-`benchmarks/deck_layout.py --arcs sample --jobs 2 --rounds 3 --reference` at commit f9d7d8c, sample config/spine.toml: 5 arcs in 4 decks, 7 (V, T) points.
-sample: 5 arcs in 4 decks, 7 (V, T) points x 72 entries on 2 workers
-round 1 (one deck first): 0.1377 against 0.0664 CPU s per entry, 0.482
-round 2 (a deck per cell first): 0.1208 against 0.0579 CPU s per entry, 0.479
-round 3 (one deck first): 0.1203 against 0.0602 CPU s per entry, 0.500
-one deck of 5 arcs, step a 4000th of the window: 504 runs, 0.1203 CPU s per entry
-a deck per cell (at most 4 arcs), the lightest and heaviest loads at a 400th, the loads between predicted, then each edge predicted or short of 15 steps per transition or 100 per |delay| + transition alone: 4806 runs, 0.0602 CPU s per entry
-new / old CPU per entry: 0.482 (5 arcs, the median of 3 rounds)
-new against old: 10080 entries, |difference| / allowance median 0.0019, over 0.1: 326, over 0.5: 70, over 1: 16; worst 2.580 at inv_1_a fall_transition (1, 0), 0.7 V, -26.25 C
-old against reference: 700 entries, |difference| / allowance median 0.0021, over 0.1: 21, over 0.5: 6, over 1: 4; worst 2.147 at inv_1_a fall_transition (0, 0), 0.7 V, -26.25 C
-new against reference: 700 entries, |difference| / allowance median 0.0021, over 0.1: 0, over 0.5: 0, over 1: 0; worst 0.096 at nand2_1_a cell_rise (0, 0), 0.7 V, -26.25 C
+`benchmarks/deck_layout.py --build build-default --arcs sample --jobs 6 --rounds 1 --reference` at commit 03703208cb, sample config/spine.toml: 5 arcs in 4 decks, 7 (V, T) points.
+
+one deck of 5 arcs, step a 4000th of the window: 584 runs, 0.2825 CPU s per entry
+a deck per cell (at most 4 arcs), the lightest and heaviest loads at a 400th, the loads between predicted, then each edge predicted or short of 15 steps per transition or 100 per |delay| + transition alone: 5478 runs, 0.2048 CPU s per entry
+new / old CPU per entry: 0.725 (5 arcs)
+new against old: 11680 entries, |difference| / allowance median 0.0019, over 0.1: 249, over 0.5: 54, over 1: 9; worst 2.027 at inv_1_a fall_transition (0, 1), 0.7 V, -26.25 C
+old against reference: 620 entries, |difference| / allowance median 0.0022, over 0.1: 24, over 0.5: 6, over 1: 2; worst 2.123 at inv_1_a fall_transition (0, 0), 0.7 V, -26.25 C
+new against reference: 620 entries, |difference| / allowance median 0.0021, over 0.1: 1, over 0.5: 0, over 1: 0; worst 0.497 at nand2_1_a cell_fall (17, 0), 0.4 V, -40.0 C
 ```
 
-The run above is of f9d7d8c, whose arc runs are those of e70573a (lone edges stop one and a half |delay| +
+The run above is of 0370320, on the training grid of issue 16 (19 input transitions: the 7 of the lowest-supply
+files at every supply, the 12 that only corners from 1.28 V up write from 1.08 V up to 0.15 V past the highest
+supply where a corner writes them), one round, on six otherwise idle cores but for two running the sample refusal
+tests; at each point both layouts run the entries characterise trains there (2,920 of 5,320). The split layout's
+gain fell from 0.482 (the 9-row grid below) to 0.725: the rows added are slow ramps at supplies from 1.08 V up,
+where the split layout runs each edge alone at its own fine step along most of its ramp (0.2048 CPU s an entry
+against 0.0602 on the 9-row grid), while the one deck, at a 4000th of its window, times them at a step it does not
+check (its worst entry 2.12 of the allowance off the reference). GAPS.md G38 keeps the missed half. The reference
+step's worst, 0.497 at nand2_1 A cell_fall on the slowest row trained at every supply (5 ns), 0.4 V, -40 C, is
+GAPS.md G36's entry, which tests/test_steps.py finds as well.
+
+Before issue 16, on the 9-row grid (positions (8, j) were the 10 ns input then): `benchmarks/deck_layout.py --arcs
+sample --jobs 2 --rounds 3 --reference` at f9d7d8c gave rounds 0.482, 0.479 and 0.500 (0.1203 against 0.0602 CPU s
+per entry in the last), median 0.482; new against old over 10,080 entries worst 2.580; old against the reference
+worst 2.147, new against it 0.096 (nand2_1_a cell_rise (0, 0), 0.7 V, -26.25 C). That run was of f9d7d8c, whose arc runs are those of e70573a (lone edges stop one and a half |delay| +
 transition after their trigger, three before, and start a hundredth of a ramp in, a tenth before): three paired
 rounds, alternating which layout goes first, the CI sample's tests on four other cores through the first two. The
 figure is the median ratio; each round's ratio lies within 0.479-0.500, where single runs of e70573a's code that day
@@ -34,6 +45,8 @@ ten steps per transition), 0.688 at f8f3dd7 (a default build and the CI on six o
 runs reached their points by alter and the loads between the lightest and heaviest were predicted, 1.075.
 
 ## The mission's 75 sensitising states (kit netlists, not yet characterised)
+
+On the 9-row training grid before issue 16 (not run again since; its fixed entries are now (0, 0) and (17, 7)).
 
 ```text
 `benchmarks/deck_layout.py --arcs mission --jobs 4` at commit e70573a, sample config/spine.toml: 75 arcs in 21 decks, 1 (V, T) points.
