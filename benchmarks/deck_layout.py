@@ -106,7 +106,7 @@ def tables_of(specs, rows, conditions, shape, entries=None) -> dict[tuple[str, C
     """Tables of `shape` per arc and condition from stepped_points' rows (nan where an entry was not run)."""
     tables, rows = {}, iter(rows)
     for condition in conditions:
-        picked = picked_entries(specs, condition, entries) if entries is None else range(len(entries))
+        picked = picked_entries(specs, condition) if entries is None else range(len(entries))
         values = {k: next(rows) for k in picked}
         for spec in specs:
             tables[spec.label, condition] = {

@@ -188,6 +188,7 @@ def trained_supplies(
             f"transitions only the shipped supplies ({floor:.3g} V up) write are first trained: add one"
         )
     everywhere = {s for c in shipped if c.vdd == floor for g in c.cells.values() for s in g.index_1}
+    first = min(v for v in vdd if v >= floor - TRAINED_BELOW_SHIPPED)
     spans = []
     for slew in slews:
         if slew in everywhere:
@@ -199,7 +200,6 @@ def trained_supplies(
                 f"the sample's training_vdd {vdd[0]:g}..{vdd[-1]:g} V stops below {high:.4g} V, up to which written corners "
                 f"use input transition {slew:.4g} s: add a supply at or above {high:.4g} V"
             )
-        first = min(v for v in vdd if v >= floor - TRAINED_BELOW_SHIPPED)
         spans.append((first, min((v for v in vdd if v >= high + JOIN_MARGIN), default=vdd[-1])))
     return tuple(spans)
 

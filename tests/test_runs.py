@@ -99,5 +99,5 @@ def test_the_deck_layout_benchmark_names_its_slowest_row_on_the_training_grid():
     for vdd in (0.4, 1.1, 1.8):
         rows = {k // 2 for k in deck_layout.picked_entries([spec], Condition(vdd, 25.0))}
         assert rows == {i for i, (first, last) in enumerate(spans) if first <= vdd <= last}
-    # 1.8 V: neither the 10 ns family nor the 1.5 ns one below its bracket
+    # 1.8 V: the 7 trained everywhere and the 1.5 ns family's 6, not the 10 ns family (written up to 1.42 V)
     assert len(rows) == 13

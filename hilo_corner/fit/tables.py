@@ -96,7 +96,8 @@ class TableFit:
 
 
 def supplies_between(grid: TrainingGrid, span: tuple[int, int]) -> TrainingGrid:
-    """The training grid from its `first`-th to its `last`-th supply: where a row run there is joined."""
+    """The training grid from the first to the last supply position of `span`, both in: where a row run there is
+    joined."""
     first, last = span
     return grid if (first, last) == (0, len(grid.vdd) - 1) else TrainingGrid(grid.vdd[first : last + 1], grid.temperature)
 

@@ -58,8 +58,8 @@ class Entry:
 
 def arc_entries(arc: ArcModel) -> tuple[Entry, ...]:
     """The nominal entry g is measured at, and the slowest normalised input transition trained at every supply (the
-    lowest-supply files' slowest; slower ones are trained only around the supplies where the shipped files write them) at the same
-    load."""
+    lowest-supply files' slowest; slower ones are trained only around the supplies where the shipped files write
+    them) at the same load."""
     load = NOMINAL_ENTRY[1]
     slowest = max(k for k in range(len(arc.input_transitions)) if arc.tables["cell_rise"].trained_everywhere(k))
     return (Entry("nominal", NOMINAL_ENTRY), Entry("slow input", (slowest, load)))
