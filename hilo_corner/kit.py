@@ -4,6 +4,7 @@ from __future__ import annotations
 import os
 import re
 from dataclasses import dataclass, field
+from functools import cache
 from pathlib import Path
 
 import numpy as np
@@ -23,9 +24,11 @@ class KitError(RuntimeError):
 
 @dataclass(frozen=True)
 class ModelCorner:
-    """The kit's model library and the process section a deck loads from it (the sample names it)."""
+    """The kit's model library, the process section a deck loads from it (the sample names it) and the device
+    subcircuits its decks instantiate (spice/models.py loads those alone)."""
     library: Path
     process: str
+    devices: tuple[str, ...]
 
 
 @dataclass(frozen=True)
@@ -38,7 +41,7 @@ class Kit:
         return self.root / "libs.tech/combined/sky130.lib.spice"
 
     def models(self, process: str) -> ModelCorner:
-        return ModelCorner(self.model_library, process)
+        return ModelCorner(self.model_library, process, netlist_devices(self.cell_netlist()))
 
     @property
     def spinit(self) -> Path:
@@ -63,6 +66,13 @@ class Kit:
 
     def liberty(self, corner: str = REFERENCE_CORNER, library: str = STANDARD_CELL_LIBRARY) -> Path:
         return self.root / f"libs.ref/{library}/lib/{library}__{corner}.lib"
+
+
+@cache
+def netlist_devices(netlist: Path) -> tuple[str, ...]:
+    """The kit's device subcircuits (sky130_fd_pr__*) a netlist instantiates, sorted: the cells of the standard-cell
+    library are built of these, and the device sweeps sweep two of them."""
+    return tuple(sorted({name.lower() for name in re.findall(r"\b(sky130_fd_pr__\w+)", netlist.read_text())}))
 
 
 def find_kit(name: str, pdk_root: Path | None = None) -> Kit:

@@ -47,7 +47,8 @@ class Progress:
         if self._first_done is None:
             self._first_done = time.monotonic()
         self.failed += failed
-        self.show()
+        if self.cached + self.done < self.total:  # the last run's line is close()'s, with the phase's time
+            self.show()
 
     def _counts(self) -> str:
         return f"{self.phase}: {self.cached + self.done}/{self.total} ({self.cached} from cache, {self.failed} failed)"

@@ -5,9 +5,10 @@ import sys
 
 import pytest
 
-from hilo_corner.kit import KitError, ModelCorner, find_kit, group_text, read_liberty_header
+from hilo_corner.kit import KitError, ModelCorner, find_kit, group_text, netlist_devices, read_liberty_header
 from hilo_corner.measure.devices import threshold_circuit
 from hilo_corner.spice.decks import Point, render
+from hilo_corner.spice.models import loaded_library
 from under_test import SAMPLE
 
 INV = "sky130_fd_sc_hd__inv_1"
@@ -39,9 +40,10 @@ def test_decks_load_the_samples_process_section():
     kit = find_kit("sky130A")
     process = SAMPLE.process
     models = kit.models(process)
-    assert models == ModelCorner(kit.root / "libs.tech/combined/sky130.lib.spice", process)
+    assert models == ModelCorner(kit.root / "libs.tech/combined/sky130.lib.spice", process, netlist_devices(kit.cell_netlist()))
+    assert {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"} <= set(models.devices)
     deck = render(threshold_circuit(models), Point({"vds": 1.8}, 25.0, "dc vgate 0 1.8 0.002", {"gmin": 1e-15}))
-    assert f'.lib "{models.library}" {process}\n' in deck
+    assert f'.lib "{loaded_library(models)}" {process}\n' in deck
     assert re.search(rf"^\.lib\s+{process}\s*$", models.library.read_text(), re.M | re.I)  # the section exists
 
 

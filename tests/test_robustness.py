@@ -187,6 +187,22 @@ def test_progress_line_counts():
     assert re.fullmatch(r"arcs: 7/10 \(4 from cache, 1 failed\) in \d+s", stream.getvalue().splitlines()[-1])
 
 
+def test_the_last_run_of_a_phase_shows_only_its_closing_line(monkeypatch):
+    """A run that ends its phase after the log interval prints no live line at the total (about 0 s left):
+    the phase's last line is the closing one, with its time."""
+    now = time.monotonic()
+    clock = (now + 10 * k for k in range(1, 100))  # every reading of the clock 10 s after the last, past LOG_INTERVAL
+    monkeypatch.setattr("hilo_corner.progress.time.monotonic", lambda: next(clock))
+    stream = io.StringIO()
+    progress = Progress("arcs", total=3, stream=stream)
+    for _ in range(3):
+        progress.advance()
+    progress.close()
+    lines = stream.getvalue().splitlines()
+    assert [line.split(" (")[0] for line in lines] == ["arcs: 0/3", "arcs: 1/3", "arcs: 2/3", "arcs: 3/3"]
+    assert re.fullmatch(rf"arcs: 3/3 \(0 from cache, 0 failed\) in {DURATION}", lines[-1])
+
+
 def test_a_copied_build_folder_hits_its_cache(concurrent, tmp_path):
     build, _ = concurrent
     copy = tmp_path / "elsewhere"

@@ -43,8 +43,8 @@ WINDOW_GROWTH = 3.0
 WINDOW_RETRIES = 2
 CHARGE_METER = 1e-15  # farads: the input's charge reads as volts on it
 PARASITIC_ALLOWANCE = 10e-15  # farads added to the load for window sizing only
-# An arc run takes 0.02-0.5 s against 5-9 s to load the models: a worker pays off from about this many.
-RUNS_PER_WORKER = 16
+# An arc run takes 0.02-0.5 s against 0.2-0.3 s to load the models: a worker pays off from about this many.
+RUNS_PER_WORKER = 12
 # Arcs that share a deck (a cell with more sensitising states than this gets several): a run's device evaluation
 # grows with the circuit even where its extra arcs do not switch, 1.15-1.39 times per arc at 5 arcs and 1.9-2.9
 # at 20 against a deck of one (tran CPU time, 0.5 and 1.8 V), while each deck costs a model load per worker.

@@ -54,8 +54,8 @@ RATIO_DIGITS = 4
 # measured the four loads' charge per edge over VDD at 0.73..1.34 fF per um (0.40 V to 1.8 V at 25 C, the
 # most at 1.8 V and Wp/Wn 0.7); this is rounded up, and the DUT's own output adds one copy's worth.
 GATE_CAPACITANCE_PER_UM = 1.5e-15
-# A bench run is 0.1-2 s against 5-7 s to load the models.
-RUNS_PER_WORKER = 8
+# A bench run is 0.1-2 s against 0.2-0.3 s to load the models: a worker pays off from about this many.
+RUNS_PER_WORKER = 3
 
 _SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
 _SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}

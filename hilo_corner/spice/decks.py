@@ -10,6 +10,7 @@ from pathlib import Path
 import jinja2
 
 from hilo_corner.kit import ModelCorner
+from hilo_corner.spice.models import loaded_library
 from hilo_corner.spice.options import option_text
 
 TEMPLATE_DIR = Path(__file__).resolve().parent.parent / "decks"
@@ -29,8 +30,8 @@ class Circuit:
     context: dict = field(hash=False)
     expected_measures: tuple[str, ...]
     models: ModelCorner
-    # Fewest pending runs worth a worker of its own: a worker spends 5-7 CPU-seconds loading the models,
-    # so short runs (a 50-90 ms device sweep) go faster in one session than spread over many.
+    # Fewest pending runs worth a worker of its own: a worker spends 0.2-0.3 CPU-seconds loading the models,
+    # so a few short runs (a 50-90 ms device sweep) go faster in one session than spread over many.
     runs_per_worker: int = 1
 
 
@@ -55,7 +56,7 @@ def render(circuit: Circuit, point: Point) -> str:
         temperature_c=point.temperature_c,
         analysis=point.analysis,
         options=option_text(point.options),
-        model_library=circuit.models.library,
+        model_library=loaded_library(circuit.models),
         process=circuit.models.process,
     )
 

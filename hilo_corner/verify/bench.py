@@ -63,8 +63,8 @@ STEPS_PER_TRANSITION = 20
 # file whose times are a thousand times too small (1 ps for 1 ns), the largest slip the check must survive.
 MAX_RETRIES = 3
 RETRY_FACTOR = 10
-# A bench run takes 0.1-0.5 s against 5-7 s to load the models: a worker pays off from about this many.
-RUNS_PER_WORKER = 16
+# A bench run takes 0.1-0.5 s against 0.2-0.3 s to load the models: a worker pays off from about this many.
+RUNS_PER_WORKER = 3
 
 
 class BenchError(ValueError):

@@ -22,8 +22,8 @@ STA_SCRIPT = TCL_DIR / "path_delay.tcl"
 # checks that the chain's output settled.
 STAGE_LOAD = 10e-15  # farads
 SETTLED_FRACTION = 0.05  # output within 5 % of a rail at the end of each half
-# A chain run takes about a second against 5-7 s to load the models: a worker pays off from this many.
-RUNS_PER_WORKER = 8
+# A chain run takes about a second against 0.2-0.3 s to load the models: a worker pays off from the first.
+RUNS_PER_WORKER = 1
 
 @dataclass(frozen=True)
 class PathCase:

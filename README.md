@@ -113,6 +113,13 @@ the target and renamed into place, so nothing is left half-written.
   `alterparam` + `reset`;
   each worker sets `OMP_NUM_THREADS=1` and `OMP_WAIT_POLICY=passive` before loading the library
   (libngspice links OpenMP, whose spinning idle threads made eight workers eight times slower).
+- **Decks load only the devices the cells are built of** (`spice/models.py`): the sample's process section
+  of the kit's combined model library, written again with the kit's files named by absolute path, but its file
+  of transistor subcircuits (42,000 lines, every sky130 device) cut to the subcircuits the kit's cell netlist
+  instantiates. ngspice loads that in 0.2-0.3 s against about 4 s for the whole file, and the runs measure
+  the same to every digit it prints (tests/test_models.py). The cut files are named by their content and
+  written under the system's temporary folder (`$TMPDIR/hilo-corner-models`), outside the repository; they
+  are made again whenever a kit file they come from changes.
 - **Measurements are `.meas` statements**; a run or a `.meas` that fails raises an error naming the
   deck, which is kept in the worker's run folder for replay with batch ngspice. Nothing is defaulted.
   (The verification bench alone retries a run whose crossing fell outside its window, with a window ten
@@ -140,7 +147,7 @@ the target and renamed into place, so nothing is left half-written.
   (`benchmarks/deck_layout.py`, reports/deck-layout.md). A deck's window is sized for its own cell's loads,
   and a deck that fails is named after the others have run, so their runs stay cached. Few decks run one
   after another on every worker; from four per worker on, each deck gets one worker and the costliest start
-  first, so the models (5-9 s) load once per worker and deck.
+  first, so the models load once per worker and deck.
 - **Steps sized to each measured edge** (`measure/arcs.py`): at each (V, T) and input transition the lightest
   and heaviest loads run both input edges at a step of a 400th of their window, to find each edge and to time
   those they can; each edge's delay and transition at the loads between are predicted from those two in
