@@ -31,6 +31,7 @@ class ModelError(ValueError):
 # grid kept the median table entry within the unseen-point allowance; at 0.1 V and 25 C past, 1.3x it.
 EXTRAPOLATION_MARGIN_VDD = 0.05  # volts
 EXTRAPOLATION_MARGIN_TEMPERATURE = 12.5  # Celsius
+LIMIT_DECIMALS = 6  # the extrapolation limits, in volts and Celsius
 
 
 class OutOfRangeError(ValueError):
@@ -69,12 +70,19 @@ class EdgeModel:
         weights = [float(_smoothstep((vdd - limit + BLEND_HALF_WIDTH) / (2 * BLEND_HALF_WIDTH))) for limit in limits]
         # a region below a boundary crossed whole has no say, and its form need not even be positive here
         first = max((k + 1 for k, weight in enumerate(weights) if weight >= 1.0), default=0)
-        log_delay = math.log(float(self.fits[REGIONS[first]].delay(vdd, temperature, vt)))
+        log_delay = self._log_form_delay(REGIONS[first], vdd, temperature, vt)
         for upper, weight in zip(REGIONS[first + 1 :], weights[first:]):
             if weight > 0:
-                above = math.log(float(self.fits[upper].delay(vdd, temperature, vt)))
-                log_delay = (1 - weight) * log_delay + weight * above
+                log_delay = (1 - weight) * log_delay + weight * self._log_form_delay(upper, vdd, temperature, vt)
         return math.exp(log_delay)
+
+    def _log_form_delay(self, region: str, vdd: float, temperature: float, vt: ThresholdFit) -> float:
+        """ln of one region form's delay; a form at or below zero there (past the grid a fitted form can cross it)
+        is refused by name, region and corner, never carried."""
+        value = float(self.fits[region].delay(vdd, temperature, vt))
+        if not value > 0:
+            raise OutOfRangeError(f"the {region} form's delay is {value:.3g} s at {vdd} V, {temperature} C, not above zero")
+        return math.log(value)
 
 
 @dataclass(frozen=True)
@@ -128,10 +136,15 @@ class LibraryModel:
 
     @property
     def extrapolation_limits(self) -> tuple[tuple[float, float], tuple[float, float]]:
-        """(supply, temperature) bounds --extrapolate may reach: the fitted range widened by the margins."""
+        """(supply, temperature) bounds --extrapolate may reach: the fitted range widened by the margins, to a
+        microvolt and a microdegree, so that the limit a refusal prints is admitted (0.4 - 0.05 is 0.35000000000000003
+        in floating point)."""
+        def exact(value: float) -> float:
+            return round(value, LIMIT_DECIMALS)
         return (
-            (self.vdd_range[0] - EXTRAPOLATION_MARGIN_VDD, self.vdd_range[1] + EXTRAPOLATION_MARGIN_VDD),
-            (self.temperature_range[0] - EXTRAPOLATION_MARGIN_TEMPERATURE, self.temperature_range[1] + EXTRAPOLATION_MARGIN_TEMPERATURE),
+            (exact(self.vdd_range[0] - EXTRAPOLATION_MARGIN_VDD), exact(self.vdd_range[1] + EXTRAPOLATION_MARGIN_VDD)),
+            (exact(self.temperature_range[0] - EXTRAPOLATION_MARGIN_TEMPERATURE),
+             exact(self.temperature_range[1] + EXTRAPOLATION_MARGIN_TEMPERATURE)),
         )
 
     def stretch(self, condition: Condition) -> float:
@@ -143,7 +156,12 @@ class LibraryModel:
 
     def delay(self, arc: ArcModel, kind: str, condition: Condition) -> float:
         """The arc edge's modelled delay D at (V, T): what its tables are carried relative to."""
-        return arc.edge(kind).delay(condition.vdd, condition.temperature, self.thresholds, self.boundaries)
+        try:
+            return arc.edge(kind).delay(condition.vdd, condition.temperature, self.thresholds, self.boundaries)
+        except OutOfRangeError as error:
+            raise OutOfRangeError(
+                f"{arc.cell} {arc.related_pin} -> {arc.output_pin} {kind}: {error}; its tables cannot be carried there"
+            ) from None
 
     def carrying_delay(self, arc: ArcModel, kind: str, condition: Condition, span: tuple[int, int] | None = None) -> float:
         """What a table's row run between the grid's supplies `span` (positions, both run; every one if None) is

@@ -23,6 +23,8 @@ from hilo_corner.kit import find_kit, read_liberty_header
 from hilo_corner.model import (
     EXTRAPOLATION_MARGIN_TEMPERATURE,
     EXTRAPOLATION_MARGIN_VDD,
+    ArcModel,
+    EdgeModel,
     LibraryModel,
     OutOfRangeError,
     PinCapacitance,
@@ -341,6 +343,45 @@ def test_extrapolation_limits_follow_the_models_grid():
         model.check_range(Condition(1.26, 25.0), extrapolate=True)
     with pytest.raises(OutOfRangeError, match="even with --extrapolate"):
         model.check_range(Condition(1.1, 63.0), extrapolate=True)
+
+
+def test_the_printed_extrapolation_limits_are_admitted_exactly():
+    """0.4 - 0.05 V is 0.35000000000000003 in floating point: the limit the refusal prints is admitted, and a
+    microvolt or microdegree past it is not."""
+    model = toy_model((0.4, 1.95), (-40.0, 125.0))
+    assert model.extrapolation_limits == ((0.35, 2.0), (-52.5, 137.5))
+    for vdd, temperature in ((0.35, -52.5), (2.0, 137.5), (0.35, 137.5), (2.0, -52.5)):
+        assert model.check_range(Condition(vdd, temperature), extrapolate=True) is True
+    for vdd, temperature in ((0.349999, 25.0), (2.000001, 25.0), (1.0, -52.500001), (1.0, 137.500001)):
+        with pytest.raises(OutOfRangeError, match=r"at most 0.35..2 V, -52.5..137.5 C, even with --extrapolate"):
+            model.check_range(Condition(vdd, temperature), extrapolate=True)
+
+
+class _Form:
+    """A region form that gives one delay wherever it is asked."""
+    def __init__(self, delay: float):
+        self.value = delay
+
+    def delay(self, vdd, temperature, vt):
+        return self.value
+
+
+class _Boundaries:
+    def boundaries(self, device, temperature):
+        return (0.5, 0.9)
+
+
+@pytest.mark.parametrize("vdd, region, value", [(0.38, "weak", -2e-9), (0.7, "moderate", 0.0), (1.2, "strong", float("nan"))])
+def test_a_region_form_at_or_below_zero_is_refused_by_arc_region_and_corner(vdd, region, value):
+    """Past the grid a fitted form can cross zero (inv_1's at 0.40 V, -52.5 C once stopped the writer with "math
+    domain error"): the corner is refused naming the arc, the region and the corner."""
+    forms = {r: _Form(value if r == region else 1e-9) for r in REGIONS}
+    edge = EdgeModel("nfet", forms)
+    arc = ArcModel("inv_1_a", INV, "A", "Y", "negative_unate", (1e-11,), (1e-15,), edge, edge, {})
+    model = dataclasses.replace(toy_model((0.4, 1.95), (-40.0, 125.0)), thresholds={"nfet": None}, boundaries=_Boundaries())
+    with pytest.raises(OutOfRangeError, match=rf"^{INV} A -> Y cell_fall: the {region} form's delay is {value:.3g} s at {vdd} V, -52.5 C, not above zero; its tables cannot be carried there$"):
+        model.delay(arc, "cell_fall", Condition(vdd, -52.5))
+    assert model.delay(dataclasses.replace(arc, fall=EdgeModel("nfet", {r: _Form(1e-9) for r in REGIONS})), "cell_fall", Condition(vdd, -52.5)) == pytest.approx(1e-9)
 
 
 LIMITS = (
