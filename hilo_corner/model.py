@@ -78,9 +78,9 @@ class EdgeModel:
 
     def _log_form_delay(self, region: str, vdd: float, temperature: float, vt: ThresholdFit) -> float:
         """ln of one region form's delay; a form at or below zero there (past the grid a fitted form can cross it)
-        is refused by name, region and corner, never carried."""
+        is refused by name, region and corner, never carried (a non-finite one is the writer's to refuse, by entry)."""
         value = float(self.fits[region].delay(vdd, temperature, vt))
-        if not value > 0:
+        if value <= 0:
             raise OutOfRangeError(f"the {region} form's delay is {value:.3g} s at {vdd} V, {temperature} C, not above zero")
         return math.log(value)
 

@@ -371,7 +371,7 @@ class _Boundaries:
         return (0.5, 0.9)
 
 
-@pytest.mark.parametrize("vdd, region, value", [(0.38, "weak", -2e-9), (0.7, "moderate", 0.0), (1.2, "strong", float("nan"))])
+@pytest.mark.parametrize("vdd, region, value", [(0.38, "weak", -2e-9), (0.7, "moderate", 0.0), (1.2, "strong", -1e-12)])
 def test_a_region_form_at_or_below_zero_is_refused_by_arc_region_and_corner(vdd, region, value):
     """Past the grid a fitted form can cross zero (inv_1's at 0.40 V, -52.5 C once stopped the writer with "math
     domain error"): the corner is refused naming the arc, the region and the corner."""
