@@ -70,7 +70,6 @@ def test_arc_runs_cost_at_most_half_of_one_deck():
     assert ratio(DECK_LAYOUT.read_text(), "sample") <= HALF
 
 
-@gap("G37")
 def test_ci_within_45_minutes_on_two_cores():
     assert ci_minutes(REGIONS.read_text()) <= CI_MINUTES
 

@@ -14,7 +14,6 @@ one is neither built nor a row, and when a row names one that is built). No rele
 | G3 | three-region 1/g fits with IC 0.1 / 10 boundaries, each form giving a delay throughout its region | mean 10 %, worst 25 % per region and arc edge; positive 1/g | default sample: weak 0.9-3.3 % mean (worst 7.6 %); strong 1.6-35 % mean, within the bound on 5 of 10 arc edges since the strong form takes the alpha-power law's threshold (over it: nand2_1 fall 10 %/37 %, through two stacked pull-downs; buf_1 fall 24 %/94 %, clkbuf_8 rise 10 %/39 % and fall 34 %/85 %, two-stage cells whose every edge passes through both devices in turn); moderate 34-52 % mean, worst 78-98 %. No placement of the boundaries can meet it: each form fitted at one temperature alone, at the best split of the training supplies, still errs 42-48 % at -40 C on every edge through the hvt pull-up (12-13 % on those through the pull-down alone), 24-41 % at -12.5 C. CI sample: also a moderate 1/g at or below zero between its training nodes, on 2 arc edges (inv_1 and buf_1 cell_fall) at -40 C, 0.565-0.62 V (the build of a clean-clone .ci/run of f8f3dd7; 8 arc edges at -40 or 25 C, 0.415-0.615 V, when it had five temperatures; none in the default sample of f8f3dd7) | tests/test_figures.py test_unified_logical_effort_fits_each_arc_region_by_region; reports/regions.md section 3 |
 | G30 | the mission faults, each a patch under tests/faults/ (the sign of VT's temperature slope flipped; the strong-inversion form applied below its boundary) applied to a copy of the package, refitted from the build's measurements and written at the corner where it matters, caught by value by the independent bench on the arc it hurts | the worst entry of that arc over its allowance (> 1) with the fault, within it (<= 1) without | not caught: on the CI sample's build (runs of e70573a, code of b57a9c8), the flipped slope at 1.6 V/55 C scores 0.85 of the allowance with and without it (inv_1 A fall_transition), the strong form at 0.48 V/110 C 0.51 with and without it, the very same entries. Inside the fitted range a written entry is D times its measured ratio to D at the training nodes, D joined there by the same splines as the ratio (model.carrying_delay, joined over the supplies each row was trained at), so D cancels: no fault in the thresholds or the region forms moves a written entry in range, and they act only past the grid's edge (--extrapolate) and in the report's 1/g figures. They were caught before only because they were planted after the fit, the ratios keeping the right D | tests/test_faults.py test_a_mission_fault_patch_is_caught_by_value_on_the_arc_it_hurts |
 | G36 | the characterisation's own step at 0.4 V/-40 C: sky130_fd_sc_hd__nand2_1 A -> Y cell_fall at the slowest input transition trained at every supply (5 ns normalised) and the lightest load, against the same deck at a 40,000th of its window | within 0.1 of the entry allowance, like every other entry tests/test_steps.py and the runs-that-scale benchmark's reference step check | 0.497 of the allowance (the CI sample's build of c9c8466's code, tests/test_steps.py), and 0.497 again in `benchmarks/deck_layout.py --arcs sample --jobs 6 --rounds 1 --reference` at 0370320 (reports/deck-layout.md: its only one of 620 reference entries over 0.1). The entry was not among those checked before issue 16: the slowest row checked was then the 10 ns one, which is now trained only from 1.08 V up | tests/test_steps.py test_listed_entries_hold_against_a_ten_times_finer_step; tests/test_runs.py test_every_entry_within_a_tenth_of_its_allowance_of_a_ten_times_finer_step |
-| G37 | CI on 2 cores: `.ci/run` on a clean clone within 45 minutes (issue 14's figure) and the charter's 60 | at most 45 minutes (60 in the charter) | 69 min 52 s on a clean clone of 45638a4 (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, green: 420 passed, 9 xfailed; nothing else ran but a 2-minute report on two other cores at its start): about 39 min to install, characterise and write the models (92,407 arc runs, 4,024 CPU s, 0.0813 CPU s per entry over 49,504), 30 min 54 s of tests (the liberty faults 251 s, the unseen-point benches 239 s, the concurrent and killed tiny characterisations 116 and 106 s, the inversion confirmations 94 s). Before (f766c4f): 78 min 26 s, the default sample's `make test` on four other cores for most of it (99,961 arc runs, 4,549 CPU s over 53,392 entries; at b57a9c8 76,395 runs, 1,517 CPU s over 40,392). Since 0370320 the 10 ns family, written only up to 1.42 V, is trained no higher than the first supply 0.15 V past that (1.65 V in the CI sample, not at 1.8 and 1.95 V), and the models are written with make -j$(JOBS); training each family from one supply below where it is written as well (1.25 V for the 1.5 ns family in the CI sample) moved buf_1 A cell_rise at the 1.5 ns input, 1.831 V/7.5 C, to 1.02x its allowance and was not taken. What still costs: the slow input transitions from 1.08 V up, each edge run alone at its own fine step along most of its ramp (a probe of one training row per supply, 7 temperatures, the CI cells: at 1.95 V the 5 ns row about 66 CPU s, the 10 ps row 13), and the benches at a twentieth of the shortest transition of a run. Not done: a lone edge's run starting from the operating point a few |delay| + transition before its trigger (a change of what is measured: every unseen point benched again), and benches stepped per cell | tests/test_runs.py test_ci_within_45_minutes_on_two_cores |
 | G38 | the arc runs' CPU per table entry at most half the one-deck layout's (issue 14's figure; G7 met it at 0.482 on the 9-row grid) | new / old CPU per entry <= 0.5, `benchmarks/deck_layout.py --arcs sample` | 0.725 on the 19-row training grid of issue 16 (`benchmarks/deck_layout.py --arcs sample --jobs 6 --rounds 1 --reference` at 0370320, one round; 0.2048 CPU s an entry against the one deck's 0.2825; reports/deck-layout.md). The rows added are slow ramps at 1.08 V and up, where each edge runs alone at its own fine step along most of its ramp (0.0602 CPU s an entry on the 9-row grid), while the one deck times them at a step it does not check (2.12 of the allowance off the reference step at worst). Tried and not kept: a lone edge's run starting along its ramp, three of its |delay| + transition before its trigger, from the operating point there (again from further back where its output had already left its resting level by 1 % of the supply, as buf_1's does at 1.95 V/-40 C, its first stage switching before its output): the CI cells at 8 (V, T) points, 0.4..1.95 V, took 252.6 CPU s against 253.2 with whole ramps (7,821 against 7,772 runs; side by side, 3 workers each), every lone run being 200-400 time points whatever its ramp, most of them the hundred per |delay| + transition after the trigger (clkbuf_8 at 1.8 V/15 C: 390 time points a run, 2.5 Newton iterations each, 96 % of a run's time in its transient) | tests/test_runs.py test_arc_runs_cost_at_most_half_of_one_deck |
 | G9 | mission cell sky130_fd_sc_hd__a2111oi_1 characterised and written (issue 18: five inputs, arcs from the function at each group's slowest sensitising state) | in the default sample (config/spine.toml), every arc fitted, written and checked | not built: no sample holds it and nothing is written for it; its kit netlist's sensitising states run only in `benchmarks/deck_layout.py --arcs mission`, for CPU per entry (reports/deck-layout.md) | tests/test_mission.py |
 | G10 | mission cell sky130_fd_sc_hd__mux2i_2 characterised and written (issue 19: non-unate select arcs) | in the default sample (config/spine.toml), every arc fitted, written and checked | not built: no sample holds it and nothing is written for it; its kit netlist's sensitising states run only in `benchmarks/deck_layout.py --arcs mission`, for CPU per entry (reports/deck-layout.md) | tests/test_mission.py |

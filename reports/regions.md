@@ -310,4 +310,4 @@ Relative error of every entry on the shipped index grids (shipped tables used on
 Planted faults are deliberate test bugs, kept in the tests and never in the tool: the Liberty-file mutations (tests/liberty_faults.py) and the mission faults, each a patch under tests/faults/ applied to a copy of the package and refitted from the build's measurements. tests/test_faults.py runs every one of them on every build: each Liberty mutation must be caught by value, and its pytest output is their record. The mission faults, refitted, are not caught inside the fitted range, where a written entry does not depend on the region forms (GAPS.md G30): their test runs as a strict xfail.
 
 ## 9. Runs and CI
-This build: 166736 simulations (193 (V, T) points × 7 input transitions (19 in all, trained 7 at 0.4..1.95 V, 6 at 1.1..1.575 V, 6 at 1.1..1.95 V) × 8 loads per arc, plus device sweeps), 0 run afresh; every arc run came from the cache, so no CPU figure. Runs are grouped one deck per cell (measure/arcs.py): at each (V, T) and input transition the lightest and heaviest loads run both edges at a step of 1/400 of their window, the loads between are predicted from them, and every edge predicted or timed at a step above 1/15 of its transition or 1/100 of its |delay| + transition runs alone at such a step. CI characterises the smaller config/ci.toml: 15 supplies × 7 temperatures, every region and check; its arc runs: 92407 arc runs in 4024 CPU s, 0.0813 CPU s per table entry over 49504; its wall time on 2 cores: 70 minutes in all (`taskset -c 0,1 bash .ci/run` on a clean clone, which prints it).
+This build: 166736 simulations (193 (V, T) points × 7 input transitions (19 in all, trained 7 at 0.4..1.95 V, 6 at 1.1..1.575 V, 6 at 1.1..1.95 V) × 8 loads per arc, plus device sweeps), 0 run afresh; every arc run came from the cache, so no CPU figure. Runs are grouped one deck per cell (measure/arcs.py): at each (V, T) and input transition the lightest and heaviest loads run both edges at a step of 1/400 of their window, the loads between are predicted from them, and every edge predicted or timed at a step above 1/15 of its transition or 1/100 of its |delay| + transition runs alone at such a step. CI characterises the smaller config/ci.toml: 15 supplies × 7 temperatures, every region and check; its arc runs: 92407 arc runs in 1899 CPU s, 0.0384 CPU s per table entry over 49504; its wall time on 2 cores: 30 minutes in all (`taskset -c 0,1 bash .ci/run` on a clean clone, which prints it).
