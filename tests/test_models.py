@@ -8,11 +8,10 @@ import subprocess
 
 import pytest
 
-from hilo_corner.kit import ModelCorner, find_kit
+from hilo_corner.grids import read_shipped_corners
+from hilo_corner.kit import ModelCorner, find_kit, read_liberty_header
 from hilo_corner.measure.arcs import arc_circuit, arc_decks, arc_specs, edge_point, two_edge_point
 from hilo_corner.measure.windows import edge_window, two_edge_window
-from hilo_corner.grids import read_shipped_corners
-from hilo_corner.kit import read_liberty_header
 from hilo_corner.pipeline import short_name
 from hilo_corner.sample import Condition
 from hilo_corner.spice.decks import render

@@ -10,7 +10,7 @@ from pathlib import Path
 import jinja2
 
 from hilo_corner.kit import ModelCorner
-from hilo_corner.spice.models import loaded_library
+from hilo_corner.spice.models import library_section, loaded_library
 from hilo_corner.spice.options import option_text
 
 TEMPLATE_DIR = Path(__file__).resolve().parent.parent / "decks"
@@ -70,18 +70,6 @@ _REFERENCE = re.compile(
 )
 
 
-def _section(text: bytes, section: str, library: Path) -> bytes:
-    """The lines of `.lib SECTION` ... `.endl` in a library file."""
-    lines = text.splitlines(keepends=True)
-    words = [line.lower().split()[:2] for line in lines]
-    try:
-        start = words.index([b".lib", section.lower().encode()])
-        end = next(i for i in range(start + 1, len(lines)) if words[i][:1] == [b".endl"])
-    except (ValueError, StopIteration):
-        raise ValueError(f"{library} has no complete section '.lib {section}' ... '.endl'") from None
-    return b"".join(lines[start : end + 1])
-
-
 @dataclass
 class DeckKeys:
     """Cache keys of one run's decks. Every file a deck reads enters the key by its content, never by its path,
@@ -104,7 +92,7 @@ class DeckKeys:
         if (path, section) not in self._digests:
             text = path.read_bytes()
             if section:
-                text = _section(text, section, path)
+                text = library_section(text, section, path)
             self._digests[path, section] = hashlib.sha256(self._substituted(text, path.parent)).hexdigest()
         return self._digests[path, section]
 

@@ -25,8 +25,7 @@ from hilo_corner.kit import ModelCorner
 MODEL_FOLDER = Path(tempfile.gettempdir()) / "hilo-corner-models"
 _INCLUDE = re.compile(r"""^(?P<lead>\s*\.(?:include|inc)\s+)(?P<file>"[^"\n]*"|'[^'\n]*'|\S+)\s*$""", re.IGNORECASE)
 _NESTED = re.compile(r"^\s*\.(include|inc|lib)\s", re.IGNORECASE | re.MULTILINE)
-_ANY_SUBCKT = re.compile(r"^\s*\.subckt\s", re.IGNORECASE | re.MULTILINE)
-_SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
+_SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 _ENDS = re.compile(r"^\s*\.ends\b", re.IGNORECASE)
 _WORD = re.compile(r"[\w.]+")
 
@@ -35,7 +34,8 @@ Stamp = tuple[str, int, int]  # path, modification time (ns), size
 
 def loaded_library(models: ModelCorner) -> Path:
     """The library file a deck of `models` loads (its one section named models.process)."""
-    stamps = tuple(_stamp(f) for f in (models.library, *_section_includes(models.library, models.process, _stamp(models.library))))
+    library_stamp = _stamp(models.library)
+    stamps = (library_stamp, *map(_stamp, _section_includes(models.library, models.process, library_stamp)))
     path = _written_library(models, stamps)
     if not path.is_file():  # the temporary folder was emptied under a running process
         _written_library.cache_clear()
@@ -48,15 +48,20 @@ def _stamp(path: Path) -> Stamp:
     return str(path), status.st_mtime_ns, status.st_size
 
 
-def _section_lines(library: Path, process: str) -> list[str]:
-    lines = library.read_text().splitlines()
+def library_section(text: bytes, section: str, library: Path) -> bytes:
+    """The lines of `.lib SECTION` ... `.endl` in a library file's text."""
+    lines = text.splitlines(keepends=True)
     words = [line.lower().split()[:2] for line in lines]
     try:
-        start = words.index([".lib", process.lower()])
-        end = next(i for i in range(start + 1, len(lines)) if words[i][:1] == [".endl"])
+        start = words.index([b".lib", section.lower().encode()])
+        end = next(i for i in range(start + 1, len(lines)) if words[i][:1] == [b".endl"])
     except (ValueError, StopIteration):
-        raise ValueError(f"{library} has no complete section '.lib {process}' ... '.endl'") from None
-    return lines[start : end + 1]
+        raise ValueError(f"{library} has no complete section '.lib {section}' ... '.endl'") from None
+    return b"".join(lines[start : end + 1])
+
+
+def _section_lines(library: Path, process: str) -> list[str]:
+    return library_section(library.read_bytes(), process, library).decode().splitlines()
 
 
 def _included(library: Path, match: re.Match[str]) -> Path:
@@ -80,7 +85,7 @@ def _written_library(models: ModelCorner, _stamps: tuple[Stamp, ...]) -> Path:
         if match:
             included = _included(models.library, match)
             text = included.read_text()
-            if _NESTED.search(text) or not _ANY_SUBCKT.search(text):
+            if _NESTED.search(text) or not _SUBCKT.search(text):
                 line = f'{match["lead"]}"{included}"'
             else:
                 line = f'{match["lead"]}"{_write(included.stem, "spice", cut_subcircuits(text, models.devices))}"'
