@@ -18,6 +18,22 @@ PATH_RELATIVE = 0.10  # whole path, OpenSTA with our Liberty against ngspice
 SHIPPED_MEDIAN_PLAIN = 0.25
 SHIPPED_MEDIAN_EXTRACTED = 0.10
 TEMPERATURE_RANGE = (-40.0, 125.0)  # Celsius, inclusive: the thesis range and our device sweeps
+# How far past the fitted grid --extrapolate may write a corner, marked EXTRAPOLATION.
+EXTRAPOLATION_MARGIN_VDD = 0.05  # volts
+EXTRAPOLATION_MARGIN_TEMPERATURE = 12.5  # Celsius
+# The whole-path run's output must end each half within this fraction of the supply of a rail, else it is an error.
+PATH_SETTLED_FRACTION = 0.05
+# Temperature inversion: confirming runs lie at most this far either side of a crossing (volts), one sweep step.
+INVERSION_STEP = 0.025
+# SDF against OpenSTA's own lookup of the same Liberty: within max(relative * |OpenSTA|, absolute).
+SDF_RELATIVE = 0.02
+SDF_ABSOLUTE = 2e-12  # seconds
+# The verification bench and the characterisation's deck on one circuit: score below this (of an entry's allowance).
+TWO_DECKS_SCORE = 0.25
+# Arc runs, a deck per cell against one shared deck (benchmarks/deck_layout.py): CPU per entry at most this fraction
+# of one deck's, and every entry within this fraction of its allowance of runs at a ten-times-finer step.
+ARC_CPU_OF_ONE_DECK = 0.5
+FINE_STEP_MOVE = 0.1
 
 
 def _passes(score: ArrayLike) -> np.bool_ | np.ndarray:

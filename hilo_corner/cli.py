@@ -8,6 +8,7 @@ import sys
 from collections.abc import Callable
 from pathlib import Path
 
+from hilo_corner.charter import INVERSION_STEP
 from hilo_corner.files import OutputError, check_output_path, write_atomic
 from hilo_corner.kit import KitError
 from hilo_corner.sample import DEFAULT_SAMPLE, Condition, check_supply, check_temperature, load_sample
@@ -49,8 +50,6 @@ def finite_and(check: Callable[[float], float]) -> Callable[[str], float]:
 
 
 supply, temperature = finite_and(check_supply), finite_and(check_temperature)
-# the inversion module's bound, repeated here so that --help needs no numpy: tests/test_inversion.py keeps them equal
-INVERSION_STEP = 0.025  # volts
 
 
 def _confirming_step(value: float) -> float:
@@ -242,7 +241,7 @@ def build_parser() -> argparse.ArgumentParser:
     )
     p.add_argument("--cell", help="one characterised cell (default: every one)")
     p.add_argument("--csv", action="store_true", help="CSV on stdout instead of a table")
-    p.add_argument("--step", type=confirming_step, default=INVERSION_STEP, help="volts either side of a crossing the confirming runs lie at (at most 0.025)")
+    p.add_argument("--step", type=confirming_step, default=INVERSION_STEP, help=f"volts either side of a crossing the confirming runs lie at (at most {INVERSION_STEP})")
     p.add_argument("--jobs", type=jobs, default=len(os.sched_getaffinity(0)), help="ngspice worker processes")
     p.set_defaults(func=cmd_inversion)
 

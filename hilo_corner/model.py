@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from hilo_corner.charter import EXTRAPOLATION_MARGIN_TEMPERATURE, EXTRAPOLATION_MARGIN_VDD
 from hilo_corner.files import write_atomic
 from hilo_corner.fit.logical_effort import BLEND_HALF_WIDTH, PULLING_DEVICE, REGIONS, RegionFit
 from hilo_corner.fit.regions import RegionBoundaries
@@ -26,11 +27,8 @@ class ModelError(ValueError):
     """A model file that does not read back whole; the message names it."""
 
 
-# How far past the fitted range --extrapolate may go. Outside the grid what the model leaves out is held
-# at the edge and errors grow at once: at 1.5..1.95 V, direct ngspice runs at 0.05 V and 12.5 C past the
-# grid kept the median table entry within the unseen-point allowance; at 0.1 V and 25 C past, 1.3x it.
-EXTRAPOLATION_MARGIN_VDD = 0.05  # volts
-EXTRAPOLATION_MARGIN_TEMPERATURE = 12.5  # Celsius
+# How far past the fitted range --extrapolate may go is the charter's (EXTRAPOLATION_MARGIN_*): outside the grid
+# what the model leaves out is held at the edge and errors grow at once.
 LIMIT_DECIMALS = 6  # the extrapolation limits, in volts and Celsius
 
 

@@ -8,6 +8,8 @@ from under_test import BUILD_DIR, SAMPLE
 
 from hilo_corner.verify.figures import Build
 
+pytest_plugins = ["pytester"]
+
 
 @pytest.fixture(scope="session")
 def build_dir() -> Path:

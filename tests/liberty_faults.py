@@ -26,6 +26,7 @@ class Fault:
     pin: str  # related pin of the arc, or the input pin
     text: str  # the faulty Liberty
     on_pin: bool = False  # judged by the pin capacitance check, else by the table entries of the arc
+    library_wide: bool = False  # a slip every arc carries alike (a unit): caught on every arc, not on one
 
 
 def _cell_span(text: str, cell: str) -> tuple[int, int]:
@@ -102,7 +103,7 @@ def plant_faults(text: str, written: WrittenLibrary) -> list[Fault]:
         Fault("cell_rise and cell_fall swapped", cell, related, swap_rise_fall(text, cell, related)),
         Fault(f"capacitance x{CAPACITANCE_FACTOR:g}", cap_cell, cap_pin, scale_capacitance(text, cap_cell, cap_pin), on_pin=True),
         Fault("timing_sense flipped", first_cell, first_pin, flip_timing_sense(text, first_cell, first_pin)),
-        # library-wide slips, judged on one arc: every arc is off alike
-        Fault("time_unit 1ps for 1ns", first_cell, first_pin, set_time_unit(text, "1ps")),
-        Fault("capacitive_load_unit ff for pf", first_cell, first_pin, set_capacitance_unit(text, "ff")),
+        # library-wide slips: every arc is off alike
+        Fault("time_unit 1ps for 1ns", first_cell, first_pin, set_time_unit(text, "1ps"), library_wide=True),
+        Fault("capacitive_load_unit ff for pf", first_cell, first_pin, set_capacitance_unit(text, "ff"), library_wide=True),
     ]

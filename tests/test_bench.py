@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hilo_corner.charter import entry_score
+from hilo_corner.charter import TWO_DECKS_SCORE, entry_score
 from hilo_corner.grids import read_shipped_corners
 from hilo_corner.kit import find_kit, read_liberty_header
 from hilo_corner.measure.arcs import TABLE_KINDS, TableEntry, arc_circuit, arc_specs, measure_entries
@@ -214,7 +214,7 @@ def test_bench_agrees_with_the_characterisation_deck_on_a_two_input_cell(run_ben
                     continue
                 # two decks of one circuit: far inside an entry's allowance (0.4 % apart at worst when written)
                 score = entry_score(bench[kind][i, j], row[f"{kind}_{spec.label}"])
-                assert score < 0.25, (spec.related_pin, kind, (i, j), bench[kind][i, j], row[f"{kind}_{spec.label}"])
+                assert score < TWO_DECKS_SCORE, (spec.related_pin, kind, (i, j), bench[kind][i, j], row[f"{kind}_{spec.label}"])
                 compared += 1
     assert compared == 2 * 4 * len(ENTRIES)
 

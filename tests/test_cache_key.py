@@ -102,7 +102,9 @@ def test_widened_transistor_changes_only_the_decks_that_include_it(kit, header, 
     assert keys[0] == keys[1]  # same bytes, other path
     widen_nfet(netlist)
     after = DeckKeys(kit.spinit, version)  # a new run: the previous run's digests are not reused
-    assert all(a != b for a, b in zip(keys_of(after, copied, points), keys[0]))
+    changed = keys_of(after, copied, points)
+    assert len(changed) == len(keys[0]) == len(points)
+    assert all(a != b for a, b in zip(changed, keys[0]))
     assert keys_of(after, shipped, points) == keys[1]
     assert keys_of(after, devices, [device_point]) == keys[2]
 

@@ -1,18 +1,19 @@
 """Planted faults, a fixed list run on every build, each caught by value by the independent bench on the arc or pin
-it hurts: the Liberty-file mutations (tests/liberty_faults.py) in the first unseen corner's written file, and the
+it hurts: the Liberty-file mutations (tests/liberty_faults.py) in the written file of the first unseen corner outside
+every left-out box, and the
 mission faults, each a patch under tests/faults/ applied to a copy of the package, refitted from the build's
 measurements (tests/fault_refit.py: no new runs) and written at the corner where it matters."""
 from __future__ import annotations
 
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
-from gaps import gap
+from fault_patches import FAULTS, FaultPatchError, package_copy, patched_copy
+from gaps import gap, require
 from liberty_faults import FAULT_ENTRIES, Fault, plant_faults
 from under_test import SAMPLE_PATH
 
@@ -21,13 +22,7 @@ from hilo_corner.verify.compare import capacitance_errors, entry_errors
 from hilo_corner.verify.written import as_array, read_written
 
 TESTS = Path(__file__).resolve().parent
-PACKAGE = TESTS.parent / "hilo_corner"
-FAULTS = TESTS / "faults"
 FIRST_LINE = "# Deliberate test bug, never part of the product"
-
-
-class FaultPatchError(RuntimeError):
-    """A fault patch that does not apply to the package as it is; the message names the patch."""
 
 
 def workers() -> int:
@@ -57,30 +52,29 @@ MISSION_FAULTS = {
 }
 
 
-def package_copy(folder: Path) -> Path:
-    """A copy of the package in `folder`, the folder to put first on PYTHONPATH."""
-    shutil.copytree(PACKAGE, folder / "hilo_corner", ignore=shutil.ignore_patterns("__pycache__"))
-    return folder
-
-
-def patched_copy(patch: Path, folder: Path) -> Path:
-    """A copy of the package with `patch` applied; the folder to put first on PYTHONPATH."""
-    package_copy(folder)
-    done = subprocess.run(["patch", "-p1", "--batch", "--forward", "--fuzz=0", "-d", str(folder), "-i", str(patch)], capture_output=True, text=True)
-    if done.returncode != 0:
-        raise FaultPatchError(f"{patch} does not apply to {PACKAGE}: {done.stdout.strip()} {done.stderr.strip()}")
-    return folder
-
-
 def refit(build_dir: Path, corner: Condition, output: Path, package: Path) -> None:
-    """The build refitted by the package at `package` (first on the path), its Liberty at `corner` in `output`."""
+    """The build refitted by the package at `package` (first on the path), its Liberty at `corner` in `output`; a
+    refit that fails, or that ran another package than the copy, cannot judge a fault (CannotJudge)."""
     env = {**os.environ, "PYTHONPATH": str(package)}
     done = subprocess.run(
         [sys.executable, str(TESTS / "fault_refit.py"), str(build_dir), str(SAMPLE_PATH), repr(corner.vdd), repr(corner.temperature), str(output)],
         capture_output=True, text=True, env=env,
     )
-    assert done.returncode == 0, done.stderr[-2000:]
-    assert f"package {package / 'hilo_corner'}" in done.stdout, done.stdout  # the copy, not the installed package
+    require(done.returncode == 0, f"the refit at {corner.name} with {package} failed: {done.stderr[-2000:]}")
+    require(f"package {package / 'hilo_corner'}" in done.stdout, f"the refit ran another package: {done.stdout}")
+
+
+def outside_every_cut(sample) -> Condition:
+    """The first unseen point outside every left-out box: there every arc writes its whole tables."""
+    inside = lambda c, cut: cut.vdd[0] <= c.vdd <= cut.vdd[1] and cut.temperature[0] <= c.temperature <= cut.temperature[1]  # noqa: E731
+    return next(c for c in sample.unseen if not any(inside(c, cut) for cut in sample.left_out))
+
+
+def test_the_fault_corner_is_outside_every_cut(build):
+    corner = outside_every_cut(build.sample)
+    assert corner in build.sample.unseen
+    assert all(not (cut.vdd[0] <= corner.vdd <= cut.vdd[1] and cut.temperature[0] <= corner.temperature <= cut.temperature[1])
+               for cut in build.sample.left_out)
 
 
 def test_every_fault_patch_is_in_the_fixed_list_and_says_what_it_is():
@@ -88,6 +82,13 @@ def test_every_fault_patch_is_in_the_fixed_list_and_says_what_it_is():
     for name in MISSION_FAULTS:
         header = (FAULTS / name).read_text().split("\n--- ")[0]
         assert header.startswith(FIRST_LINE) and "It breaks" in header, name
+
+
+@pytest.mark.parametrize("name", sorted(MISSION_FAULTS))
+def test_every_fault_patch_applies_to_the_package_as_it_is(tmp_path, name):
+    """Tied to no row: a fault that does not apply is not planted at all, and fails here by name (FaultPatchError)."""
+    folder = patched_copy(FAULTS / name, tmp_path)
+    assert (folder / "hilo_corner").is_dir()
 
 
 def test_a_garbled_or_missing_patch_is_an_error_naming_it(tmp_path):
@@ -102,10 +103,10 @@ def test_a_garbled_or_missing_patch_is_an_error_naming_it(tmp_path):
 
 def test_the_refit_of_an_unpatched_copy_writes_what_the_build_wrote(build, build_dir, tmp_path):
     """The refit path itself: with no fault, the copy refits the same model and writes the build's own tables."""
-    corner = build.sample.unseen[0]
+    corner = outside_every_cut(build.sample)
     refit(build_dir, corner, tmp_path / "right.lib", package_copy(tmp_path))
     ours, theirs = read_written(tmp_path / "right.lib"), read_written(build.merged_liberty(corner))
-    assert sorted(ours.arcs) == sorted(theirs.arcs)
+    assert sorted(ours.arcs) == sorted(theirs.arcs) and len(ours.arcs) == sum(len(c.arcs) for c in build.model.cells.values())
     for key, arc in ours.arcs.items():
         for kind, table in arc.tables.items():
             np.testing.assert_allclose(as_array(table), as_array(theirs.arcs[key].tables[kind]), rtol=1e-6, err_msg=f"{key} {kind}")
@@ -120,33 +121,68 @@ def test_a_mission_fault_patch_is_caught_by_value_on_the_arc_it_hurts(build, bui
     right = build.merged_liberty(corner)
     before = entry_errors(read_written(right), build.bench(right, workers(), FAULT_ENTRIES))
     after = entry_errors(read_written(faulty), build.bench(faulty, workers(), FAULT_ENTRIES))
+    require(bool(before) and bool(after), f"no entries benched at {corner.name}")
     worst = max(after, key=lambda e: e.bound_ratio)
-    baseline = max(e.bound_ratio for e in before if (e.cell, e.related_pin) == (worst.cell, worst.related_pin))
-    print(f"{name} at {corner.name}: {worst.cell} {worst.related_pin} {worst.kind}, score {baseline:.2f} before, {worst.bound_ratio:.1f} after")
-    assert worst.bound_ratio > 1.0 >= baseline, (name, corner.name, worst.cell, worst.related_pin, baseline, worst.bound_ratio)
+    baseline = [e.bound_ratio for e in before if (e.cell, e.related_pin) == (worst.cell, worst.related_pin)]
+    require(bool(baseline), f"{worst.cell} {worst.related_pin} is not in the build's file at {corner.name}")
+    print(f"{name} at {corner.name}: {worst.cell} {worst.related_pin} {worst.kind}, score {max(baseline):.2f} before, {worst.bound_ratio:.1f} after")
+    assert worst.bound_ratio > 1.0 >= max(baseline), (name, corner.name, worst.cell, worst.related_pin, max(baseline), worst.bound_ratio)
 
 
-def fault_score(fault: Fault, written, measured) -> float:
-    """The worst error over allowance on the fault's pin or arc; above 1 is caught."""
-    if fault.on_pin:
-        errors = [e for e in capacitance_errors(written, measured) if (e.cell, e.pin) == (fault.cell, fault.pin)]
+def arc_scores(written, measured) -> dict[tuple[str, str], float]:
+    """The worst error over allowance of each arc (cell, related pin) and each input pin (cell, pin); above 1 fails."""
+    scores: dict[tuple[str, str], float] = {}
+    for e in entry_errors(written, measured):
+        scores[("arc", e.cell, e.related_pin)] = max(scores.get(("arc", e.cell, e.related_pin), 0.0), e.bound_ratio)
+    for e in capacitance_errors(written, measured):
+        scores[("pin", e.cell, e.pin)] = max(scores.get(("pin", e.cell, e.pin), 0.0), e.bound_ratio)
+    return scores
+
+
+def fault_verdict(fault: Fault, before: dict, after: dict) -> tuple[bool, list]:
+    """Whether the fault is caught where it was planted and nowhere else: its arc or pin over its allowance with the
+    fault and within it without, and every other arc and pin within its allowance with the fault. A library-wide
+    fault (a unit) is caught on every arc instead. The second item lists what broke the verdict."""
+    own = ("pin" if fault.on_pin else "arc", fault.cell, fault.pin)
+    wrong = [] if after[own] > 1.0 >= before[own] else [(own, before[own], after[own])]
+    if fault.library_wide:
+        wrong += [(key, score) for key, score in after.items() if key[0] == "arc" and score <= 1.0]
     else:
-        errors = [e for e in entry_errors(written, measured) if (e.cell, e.related_pin) == (fault.cell, fault.pin)]
-    return max(e.bound_ratio for e in errors)
+        wrong += [(key, score) for key, score in after.items() if key != own and score > 1.0]
+    return not wrong, wrong
+
+
+def test_the_fault_verdict_fails_on_each_of_its_terms():
+    """Planted scores: caught on its own arc and nowhere else passes; not caught, caught already without the fault,
+    another arc or pin broken too, and a library-wide fault that leaves one arc within its allowance each fail."""
+    own, other, pin = ("arc", "c", "A"), ("arc", "c", "B"), ("pin", "c", "A")
+    local = Fault("swap", "c", "A", "")
+    wide = Fault("unit", "c", "A", "", library_wide=True)
+    before = {own: 0.5, other: 0.5, pin: 0.5}
+    assert fault_verdict(local, before, {own: 3.0, other: 0.9, pin: 0.2})[0]
+    assert not fault_verdict(local, before, {own: 1.0, other: 0.9, pin: 0.2})[0]
+    assert not fault_verdict(local, {**before, own: 1.01}, {own: 3.0, other: 0.9, pin: 0.2})[0]
+    assert not fault_verdict(local, before, {own: 3.0, other: 1.01, pin: 0.2})[0]
+    assert not fault_verdict(local, before, {own: 3.0, other: 0.9, pin: 1.01})[0]
+    assert fault_verdict(wide, before, {own: 3.0, other: 1.01, pin: 0.2})[0]
+    assert not fault_verdict(wide, before, {own: 3.0, other: 1.0, pin: 0.2})[0]
 
 
 def test_liberty_faults_are_caught_by_value(build, tmp_path):
-    """Each mutation of the first unseen corner's written file, measured back by the bench (its stimulus follows the
-    fault) and judged by the unseen-point value checks on that arc or pin."""
-    path = build.merged_liberty(build.sample.unseen[0])
+    """Each mutation of the written file at the first unseen corner outside every left-out box, measured back by the
+    bench (its stimulus follows the fault) and judged by the unseen-point value checks: over its allowance on the arc
+    or pin it hurts, every other arc and pin within its own (a library-wide unit slip: over on every arc)."""
+    path = build.merged_liberty(outside_every_cut(build.sample))
     written = read_written(path)
-    baseline = build.bench(path, workers(), FAULT_ENTRIES)
+    before = arc_scores(written, build.bench(path, workers(), FAULT_ENTRIES))
+    assert len(before) == len(written.arcs) + len(written.capacitance) and max(before.values()) <= 1.0, before
     faults = plant_faults(path.read_text(), written)
     assert [f.name.split()[0] for f in faults] == ["cell_rise", "capacitance", "timing_sense", "time_unit", "capacitive_load_unit"]
     for fault in faults:
         faulty = tmp_path / path.name
         faulty.write_text(fault.text)
-        planted = fault_score(fault, read_written(faulty), build.bench(faulty, workers(), FAULT_ENTRIES))
-        before = fault_score(fault, written, baseline)
-        print(f"{fault.name} on {fault.cell} {fault.pin}: score {before:.2f} before, {planted:.1f} after")
-        assert planted > 1.0 >= before, (fault.name, before, planted)
+        after = arc_scores(read_written(faulty), build.bench(faulty, workers(), FAULT_ENTRIES))
+        caught, wrong = fault_verdict(fault, before, after)
+        own = ("pin" if fault.on_pin else "arc", fault.cell, fault.pin)
+        print(f"{fault.name} on {fault.cell} {fault.pin}: score {before[own]:.2f} before, {after[own]:.1f} after")
+        assert caught, (fault.name, wrong)

@@ -11,10 +11,9 @@ import pytest
 from gaps import gap
 from under_test import SAMPLE
 
-from hilo_corner.grids import lowest_supply, nearest_shipped, read_shipped_corners
-from hilo_corner.charter import entry_passes
+from hilo_corner.grids import delay_ratio, lowest_supply, nearest_shipped, read_shipped_corners
+from hilo_corner.charter import EXTRAPOLATION_MARGIN_VDD, entry_passes
 from hilo_corner.kit import TABLE_KINDS, find_kit, read_liberty_header
-from hilo_corner.model import EXTRAPOLATION_MARGIN_VDD
 from hilo_corner.sample import DEFAULT_SAMPLE, Condition, load_sample
 from hilo_corner.spice.runner import RunStats
 from hilo_corner.verify.inversion import inversion_rows
@@ -82,6 +81,9 @@ def test_left_out_rows_written_whole_would_hold_against_the_bench(build, cut, co
 
 @pytest.mark.parametrize("corner", CHECKED)
 def test_unseen_point_pin_capacitance_within_5_percent(unseen, corner):
+    """Rise and fall of every input pin of every cell."""
+    pins = sum(len(cell.pins) for cell in unseen_build_model(unseen).cells.values())
+    assert len(unseen[corner].capacitance) == 2 * pins
     assert all(e.passes for e in unseen[corner].capacitance), unseen[corner].worst_capacitance
 
 
@@ -127,7 +129,9 @@ def test_device_thresholds_are_linear_in_temperature(build):
 def test_weak_inversion_fits_hold_the_thesis_level(build):
     """Weak inversion meets the bound every region is held to (G3 tracks the other two)."""
     figures = [f for f in effort_figures(build) if f.fit.region == "weak"]
-    assert figures and all(f.fit.mean_error <= 0.10 and f.fit.worst_error <= 0.25 for f in figures), figures
+    edges = {(arc.label, edge) for cell in build.model.cells.values() for arc in cell.arcs for edge in ("rise", "fall")}
+    assert sorted((f.label, f.edge) for f in figures) == sorted(edges)
+    assert all(f.fit.mean_error <= 0.10 and f.fit.worst_error <= 0.25 for f in figures), figures
 
 
 def undefined_delays(model) -> list[tuple]:
@@ -231,6 +235,35 @@ def test_the_default_sample_has_an_unseen_point_in_every_grid_family():
     assert any(low <= c.vdd <= high and c.temperature <= cold for c in sample.unseen)
 
 
+# A stretch is rounded to three significant digits (grids.py): half a unit in the third digit.
+STRETCH_DIGITS = 5e-3
+
+
+def expected_stretch(model, corner: Condition) -> float:
+    """The stretch the grid rule states (grids.GRID_RULE), from the delay ratio r to the lowest shipped supply at this
+    temperature: 1 at and above that supply, exp(x^3 / (x^2 + 0.25)) of x = ln r below it."""
+    floor = lowest_supply(model.shipped)
+    if corner.vdd >= floor:
+        return 1.0
+    x = np.log(delay_ratio(model.on_currents, corner, Condition(floor, corner.temperature)))
+    return float(np.exp(x**3 / (x**2 + 0.25)))
+
+
+def test_the_stretch_is_the_grid_rules_value_and_grows_below_the_lowest_shipped_supply(build):
+    """Below the lowest shipped supply the delay ratio is above 1 and so is the stretch, the more the lower the
+    supply; at and above it the stretch is 1 exactly."""
+    model = build.model
+    floor = lowest_supply(model.shipped)
+    for temperature in (-40.0, 25.0, 125.0):
+        supplies = [model.vdd_range[0], 0.6, 0.9, 1.1]
+        stretches = [model.stretch(Condition(v, temperature)) for v in supplies]
+        assert all(s > 1.0 for s in stretches) and stretches == sorted(stretches, reverse=True), (temperature, stretches)
+        assert [model.stretch(Condition(v, temperature)) for v in (floor, floor + 0.2)] == [1.0, 1.0]
+        for vdd in (*supplies, floor - 0.05, floor - 0.001):
+            corner = Condition(vdd, temperature)
+            assert model.stretch(corner) == pytest.approx(expected_stretch(model, corner), rel=STRETCH_DIGITS), corner
+
+
 def test_every_written_input_transition_is_a_training_one(build):
     """Across the fitted range, just below and at the lowest shipped supply and in each grid family, every index_1
     value a corner writes is a training input transition at that corner's stretch: nothing is interpolated along
@@ -242,11 +275,12 @@ def test_every_written_input_transition_is_a_training_one(build):
         for temperature in (-40.0, -34.7, 25.0, 125.0):
             corner = Condition(float(vdd), temperature)
             stretch = model.stretch(corner)
-            assert (stretch == 1.0) == (vdd >= floor) or (vdd < floor and stretch == pytest.approx(1.0, abs=0.01)), corner
+            assert stretch == pytest.approx(expected_stretch(model, corner), rel=STRETCH_DIGITS), (corner, stretch)
             for cell in model.cells.values():
                 for arc in cell.arcs:
                     index_1, _ = model.written_indices(arc, corner)
                     training = [s * stretch for s in arc.input_transitions]
+                    assert len(index_1) == 7, (corner, arc.label, index_1)  # every shipped hd grid is 7 x 7
                     assert all(any(abs(w - s) <= 1e-9 * s for s in training) for w in index_1), (corner, arc.label)
 
 

@@ -18,11 +18,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from hilo_corner.charter import EXTRAPOLATION_MARGIN_TEMPERATURE, EXTRAPOLATION_MARGIN_VDD
 from hilo_corner.fit.tables import TableFit, TrainingGrid
 from hilo_corner.kit import find_kit, read_liberty_header
 from hilo_corner.model import (
-    EXTRAPOLATION_MARGIN_TEMPERATURE,
-    EXTRAPOLATION_MARGIN_VDD,
     ArcModel,
     EdgeModel,
     LibraryModel,
@@ -576,11 +575,30 @@ def test_bad_capacitance_is_not_written(model, header, rise):
         render_liberty(broken, header, LIBRARY, [INV], CORNER, False)
 
 
-def test_capacitance_is_joined_from_the_nodes(model):
-    """Node values that are all one number give that number anywhere in the grid."""
-    same = with_pin(model, INV, "A", PinCapacitance(nodes(model, 1.5e-15), nodes(model, 2e-15), 1.0))
-    rise, fall = same.capacitance(INV, "A", Condition(0.5 * (V_LOW + V_HIGH), 0.5 * (T_LOW + T_HIGH)))
-    assert rise == pytest.approx(1.5e-15, rel=1e-12) and fall == pytest.approx(2e-15, rel=1e-12)
+def cubic_in_vdd(scale: float):
+    """A capacitance cubic in supply and quadratic in temperature, every node a different value: the grid's splines
+    (cubic along supply, of degree up to 2 along the tiny grid's three temperatures) reproduce it exactly anywhere,
+    and linear or nearest-node weights do not."""
+    return lambda vdd, temperature: scale * (1.0 + 0.1 * vdd + 0.2 * vdd**3 + 3e-3 * temperature + 1e-4 * temperature**2)
+
+
+def test_capacitance_is_joined_from_the_nodes_by_the_grids_splines(model):
+    """Off the grid in both axes: in the first and the last supply interval, the first and the last temperature
+    interval; rise and fall apart."""
+    rise_of, fall_of = cubic_in_vdd(1.5e-15), cubic_in_vdd(2e-15)
+    grid = model.grid
+    node_values = lambda f: tuple(tuple(f(v, t) for t in grid.temperature) for v in grid.vdd)  # noqa: E731
+    joined = with_pin(model, INV, "A", PinCapacitance(node_values(rise_of), node_values(fall_of), 1.0))
+    points = [
+        Condition(0.5 * (grid.vdd[0] + grid.vdd[1]) + 0.003, 0.5 * (grid.temperature[0] + grid.temperature[1]) - 1.0),
+        Condition(0.5 * (grid.vdd[-2] + grid.vdd[-1]) + 0.07, 0.5 * (grid.temperature[-2] + grid.temperature[-1]) + 2.0),
+        Condition(grid.vdd[-1] - 0.01, grid.temperature[0] + 0.5),
+    ]
+    for point in points:
+        assert point.vdd not in grid.vdd and point.temperature not in grid.temperature
+        rise, fall = joined.capacitance(INV, "A", point)
+        assert rise == pytest.approx(rise_of(point.vdd, point.temperature), rel=1e-9), point
+        assert fall == pytest.approx(fall_of(point.vdd, point.temperature), rel=1e-9), point
 
 
 def damaged_build(build: Path, folder: Path, damage) -> Path:

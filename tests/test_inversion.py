@@ -9,14 +9,15 @@ import os
 import pytest
 from scipy.optimize import brentq
 
-from hilo_corner.cli import INVERSION_STEP
+from hilo_corner.charter import INVERSION_STEP
+from hilo_corner.cli import build_parser
 from hilo_corner.kit import find_kit
 from hilo_corner.model import NOMINAL_ENTRY, LibraryModel
 from hilo_corner.pipeline import BuildPaths, load_measurements
 from hilo_corner.sample import Condition
 from hilo_corner.spice.runner import RunSettings, RunStats
 from hilo_corner.verify.inversion import (
-    MAX_STEP, REFINE_ITERATIONS, SCAN_STEP, InversionRow, ModelCrossing, confirm, crossing_rows, csv_text, find_crossings,
+    REFINE_ITERATIONS, SCAN_STEP, InversionRow, ModelCrossing, confirm, crossing_rows, csv_text, find_crossings,
     model_crossings, table_text,
 )
 
@@ -92,8 +93,15 @@ def test_undefined_model_stretch_is_stated_and_not_refined_across():
     assert [(c.supply, c.rising) for c in search.crossings] == [(pytest.approx(1.5, abs=search.tolerance), True)]
 
 
-def test_cli_step_bound_is_the_module_bound():
-    assert INVERSION_STEP == MAX_STEP <= 0.025
+def test_cli_and_confirming_step_bound_is_the_charters():
+    """The command line's --step and the confirming runs both take the charter's step, and refuse past it."""
+    assert build_parser().parse_args(["inversion"]).step == INVERSION_STEP <= 0.025
+    past = INVERSION_STEP * 1.001
+    with pytest.raises(SystemExit):
+        build_parser().parse_args(["inversion", "--step", repr(past)])
+    assert confirm(None, None, [], INVERSION_STEP, None, None) == {}
+    with pytest.raises(ValueError, match="at most"):
+        confirm(None, None, [], past, None, None)
 
 
 def _no_crossing_row() -> InversionRow:
@@ -142,8 +150,9 @@ def test_real_arc_crossing_confirmed_by_ngspice(model, sample, build_dir):
 
     kit = find_kit(model.kit)
     settings = RunSettings(build_dir.resolve(), kit.spinit, min(2, os.cpu_count() or 1))
-    [row] = crossing_rows(model, [one], confirm(model, sample, [one], MAX_STEP, settings, RunStats()), MAX_STEP)
-    assert row.confirmation.step == MAX_STEP
+    confirmed = confirm(model, sample, [one], INVERSION_STEP, settings, RunStats())
+    [row] = crossing_rows(model, [one], confirmed, INVERSION_STEP)
+    assert row.confirmation.step == INVERSION_STEP
     below, above = row.confirmation.ratio_below, row.confirmation.ratio_above
     assert below < 1 < above, (row.crossing, below, above)
     assert row.confirmed

@@ -10,7 +10,7 @@ import tomllib
 from pathlib import Path
 
 import pytest
-from gaps import GAPS
+from gaps import gap_rows
 from under_test import BUILD_DIR
 
 from hilo_corner.cli import build_parser
@@ -135,7 +135,7 @@ PROBES = {
 
 
 def gaps_rows() -> dict[str, str]:
-    return dict(re.findall(r"^\|\s*(G\d+)\s*\|(.*)$", GAPS.read_text(), re.MULTILINE))
+    return gap_rows()
 
 
 def rows_naming(token: str) -> list[str]:

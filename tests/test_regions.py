@@ -22,7 +22,7 @@ from hilo_corner.fit.regions import (
 )
 from hilo_corner.kit import find_kit
 from hilo_corner.measure.devices import measure_on_currents
-from hilo_corner.model import EXTRAPOLATION_MARGIN_TEMPERATURE
+from hilo_corner.charter import EXTRAPOLATION_MARGIN_TEMPERATURE
 from hilo_corner.sample import Condition
 from hilo_corner.measure.pn_ratio import (
     FANOUT, GATE_CAPACITANCE_PER_UM, cell_inverter_sizes, measure_pn_ratio, spice_number, step_convergence,
@@ -80,6 +80,7 @@ def test_boundaries_ordered_inside_the_sweep(boundaries, on_currents):
 
 def test_hvt_pfet_boundaries_fall_as_temperature_rises(boundaries):
     pfet = boundaries.devices["pfet"]
+    assert len(pfet.weak_moderate) == len(pfet.moderate_strong) >= 3
     assert np.all(np.diff(pfet.weak_moderate) < 0) and np.all(np.diff(pfet.moderate_strong) < 0)
     grid = np.linspace(*TEMPERATURE_RANGE, 34)
     fitted = np.array([boundaries.boundaries("pfet", t) for t in grid])

@@ -5,11 +5,13 @@ from __future__ import annotations
 
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
 from gaps import gap
 
+from hilo_corner.charter import ARC_CPU_OF_ONE_DECK, FINE_STEP_MOVE
 from hilo_corner.grids import read_shipped_corners, trained_supplies, training_slews, widest
 from hilo_corner.kit import find_kit
 from hilo_corner.measure.arcs import ArcSpec
@@ -18,9 +20,7 @@ from hilo_corner.sample import Condition, load_sample
 ROOT = Path(__file__).resolve().parent.parent
 DECK_LAYOUT = ROOT / "reports" / "deck-layout.md"
 REGIONS = ROOT / "reports" / "regions.md"
-HALF = 0.5  # the runs-that-scale issue: the default build at most half of the one-deck layout's CPU time
-CI_MINUTES = 45  # the same issue: the CI sample on 2 cores within this, leaving room for the next cells
-STEP_MOVE = 0.1  # the same issue: entries move by at most this fraction of their allowance with a change of step
+SPEC = tomllib.loads((ROOT / "tests" / "cases" / "spec.toml").read_text())  # the CI target: no code carries it
 
 
 def ratio(text: str, arcs: str) -> float:
@@ -67,16 +67,16 @@ def test_decks_per_cell_gain_on_one_deck_as_the_arcs_grow():
 
 @gap("G38")
 def test_arc_runs_cost_at_most_half_of_one_deck():
-    assert ratio(DECK_LAYOUT.read_text(), "sample") <= HALF
+    assert ratio(DECK_LAYOUT.read_text(), "sample") <= ARC_CPU_OF_ONE_DECK
 
 
 def test_ci_within_45_minutes_on_two_cores():
-    assert ci_minutes(REGIONS.read_text()) <= CI_MINUTES
+    assert ci_minutes(REGIONS.read_text()) <= SPEC["ci"]["target_minutes"]
 
 
 @gap("G36")
 def test_every_entry_within_a_tenth_of_its_allowance_of_a_ten_times_finer_step():
-    assert reference_worst(DECK_LAYOUT.read_text()) <= STEP_MOVE
+    assert reference_worst(DECK_LAYOUT.read_text()) <= FINE_STEP_MOVE
 
 
 def test_the_deck_layout_benchmark_names_its_slowest_row_on_the_training_grid():

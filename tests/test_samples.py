@@ -27,4 +27,7 @@ def test_sample_holds_against_the_bench(build, sample_file):
     errors = entry_errors(written, measured)
     assert len(errors) == len(written.arcs) * 4 * len(FAULT_ENTRIES)
     assert [e for e in errors if not e.passes] == []
-    assert all(e.passes for e in capacitance_errors(written, measured))
+    capacitance = capacitance_errors(written, measured)
+    assert sorted(written.capacitance) == sorted(written.arcs)  # every cell here: each input pin is an arc's
+    assert len(capacitance) == 2 * len(written.capacitance)
+    assert all(e.passes for e in capacitance)

@@ -14,6 +14,7 @@ import pytest
 
 from under_test import SAMPLE
 
+from hilo_corner.charter import SDF_ABSOLUTE, SDF_RELATIVE
 from hilo_corner.logic import parse_function, truth_table
 from hilo_corner.model import LibraryModel
 from hilo_corner.netlist import parse_netlist
@@ -27,8 +28,6 @@ BUILD = Path(os.environ.get("HILO_BUILD", "build"))
 CASES = Path(__file__).resolve().parent / "cases"
 DECODER, DECODER_TOP = CASES / "decoder2to4.v", "decoder2to4"
 CORNERS = {c.name: c for c in SAMPLE.corners}
-# SDF against OpenSTA's own lookup: 2 % or 2 ps, whichever is larger.
-RELATIVE, ABSOLUTE = 0.02, 2e-12
 # Off-grid boundary on purpose, so both interpolation and the load sum are exercised; the second
 # drives the tables past their edges (5 ps < 10 ps, 300 fF > 181 fF) to compare extrapolation.
 BOUNDARY = Boundary(input_transition=37e-12, output_load=6.5e-15)
@@ -110,7 +109,7 @@ def test_sdf_agrees_with_opensta(corner: str, boundary: Boundary, model, mapped,
     worst = 0.0
     for p in paths:
         for ours, theirs in zip((p.rise, p.fall), sta[(f"{p.instance}/{p.input_pin}", f"{p.instance}/{p.output_pin}")]):
-            assert abs(ours - theirs) <= max(RELATIVE * abs(theirs), ABSOLUTE), (p, theirs)
+            assert abs(ours - theirs) <= max(SDF_RELATIVE * abs(theirs), SDF_ABSOLUTE), (p, theirs)
             worst = max(worst, abs(ours - theirs))
     print(f"{corner}: worst |SDF - OpenSTA| = {worst * 1e15:.2f} fs over {len(paths)} arcs")
 

@@ -41,11 +41,38 @@ CODE_FIGURES = {
     "shipped_median.plain": "SHIPPED_MEDIAN_PLAIN",
     "shipped_median.extracted": "SHIPPED_MEDIAN_EXTRACTED",
     "temperature.range": "TEMPERATURE_RANGE",
+    "extrapolation.vdd": "EXTRAPOLATION_MARGIN_VDD",
+    "extrapolation.temperature": "EXTRAPOLATION_MARGIN_TEMPERATURE",
+    "path.settled_fraction": "PATH_SETTLED_FRACTION",
+    "inversion.step": "INVERSION_STEP",
+    "sdf.relative": "SDF_RELATIVE",
+    "sdf.absolute": "SDF_ABSOLUTE",
+    "two_decks.score": "TWO_DECKS_SCORE",
+    "arc_runs.cpu_of_one_deck": "ARC_CPU_OF_ONE_DECK",
+    "arc_runs.fine_step_move": "FINE_STEP_MOVE",
 }
 # No code uses these; the README states them.
 README_FIGURES = ("ci.minutes", "ci.cores")
-# Module-level names that would be a bound kept outside the charter.
-BOUND_NAME = re.compile(r"BOUND|FLOOR|TOLERANCE|RANGE|MEDIAN|RELATIVE|ABSOLUTE")
+# No code uses these either; the named test reads each from this file.
+TEST_FIGURES = {"ci.target_minutes": "tests/test_runs.py"}
+# Module-level names that would be a limit kept outside the charter, and where they are looked for.
+LIMIT_NAME = re.compile(r"BOUND|FLOOR|TOLERANCE|RANGE|MEDIAN|RELATIVE|ABSOLUTE|STEP|MARGIN|FRACTION|MINUTES|HALF")
+SCANNED = (("hilo_corner", "**/*.py"), ("tests", "*.py"), ("benchmarks", "*.py"))
+CHARTER = Path("hilo_corner", "charter.py")
+# Names LIMIT_NAME matches outside the charter that are no check's limit: settings, data and names.
+NOT_A_LIMIT = {
+    "hilo_corner/fit/logical_effort.py: BLEND_HALF_WIDTH": "the model's blend between adjacent regions, in volts",
+    "hilo_corner/grids.py: JOIN_MARGIN": "how far above its written supplies an input transition is trained",
+    "hilo_corner/measure/arcs.py: EDGE_STEPS": "the run step: time points per measured transition",
+    "hilo_corner/measure/arcs.py: DELAY_STEPS": "the run step: time points per measured |delay| + transition",
+    "hilo_corner/measure/arcs.py: LONE_STEP_MARGIN": "the run step: a lone edge's extra steps over EDGE_STEPS",
+    "hilo_corner/measure/windows.py: STEP_LIMIT_PER_EDGE": "ngspice's largest step against the ramp and output time",
+    "hilo_corner/verify/bench.py: STEPS_PER_TRANSITION": "the bench's run step",
+    "hilo_corner/verify/inversion.py: SCAN_STEP": "the supply grid the model's crossings are looked for on",
+    "tests/test_grids.py: FLOOR": "made-up data: the lowest shipped supply of the test's corners",
+    "tests/test_signoff_sta.py: BOUNDARY": "the boundary conditions (input transition, load) SDF and OpenSTA share",
+    "tests/test_steps.py: FINE_STEP_MISSES": "entries that miss FINE_STEP_MOVE, each with its GAPS.md row",
+}
 
 
 def spec_figure(key: str):
@@ -55,7 +82,13 @@ def spec_figure(key: str):
 
 def test_every_spec_figure_is_carried_by_code_or_stated_in_the_readme():
     in_spec = {f"{section}.{name}" for section, figures in SPEC.items() for name in figures}
-    assert in_spec == set(CODE_FIGURES) | set(README_FIGURES)
+    assert in_spec == set(CODE_FIGURES) | set(README_FIGURES) | set(TEST_FIGURES)
+
+
+@pytest.mark.parametrize("key", TEST_FIGURES)
+def test_a_figure_no_code_uses_is_read_by_its_test(key):
+    section, name = key.split(".")
+    assert f'SPEC["{section}"]["{name}"]' in (ROOT / TEST_FIGURES[key]).read_text()
 
 
 def test_every_charter_constant_is_a_spec_figure():
@@ -70,24 +103,58 @@ def test_code_bound_equals_the_spec(key):
     assert (list(value) if isinstance(value, tuple) else value) == expected
 
 
+def assigned_names(target: ast.expr) -> set[str]:
+    """The names an assignment target binds: a name, or those unpacked from a tuple or list."""
+    if isinstance(target, ast.Name):
+        return {target.id}
+    if isinstance(target, ast.Starred):
+        return assigned_names(target.value)
+    if isinstance(target, (ast.Tuple, ast.List)):
+        return set().union(*map(assigned_names, target.elts))
+    return set()
+
+
 def module_level_names(path: Path) -> set[str]:
     names = set()
     for node in ast.parse(path.read_text()).body:
         targets = node.targets if isinstance(node, ast.Assign) else [node.target] if isinstance(node, ast.AnnAssign) else []
-        names |= {t.id for t in targets if isinstance(t, ast.Name)}
+        names |= set().union(*map(assigned_names, targets))
     return names
 
 
-def test_no_bound_is_defined_outside_the_charter():
-    package = ROOT / "hilo_corner"
-    found = {
-        f"{path.relative_to(ROOT)}: {name}"
-        for path in package.rglob("*.py")
-        if path.name != "charter.py"
+def limit_names(root: Path, scanned=SCANNED) -> set[str]:
+    """Each module-level name LIMIT_NAME matches in the (folder, glob) pairs under root, as "path: NAME", but
+    the charter's own."""
+    return {
+        f"{path.relative_to(root).as_posix()}: {name}"
+        for folder, pattern in scanned
+        for path in (root / folder).glob(pattern)
+        if path.relative_to(root) != CHARTER
         for name in module_level_names(path)
-        if BOUND_NAME.search(name)
+        if LIMIT_NAME.search(name)
     }
-    assert found == set()
+
+
+def test_no_bound_is_defined_outside_the_charter():
+    assert limit_names(ROOT) == set(NOT_A_LIMIT)
+
+
+def test_the_scan_finds_a_planted_limit(tmp_path):
+    planted = {
+        "hilo_corner/charter.py": "FOO_MARGIN = 0.1\n",
+        "hilo_corner/verify/deep.py": "FOO_MARGIN = 0.1\nfoo_margin = 0.1\n",
+        "tests/test_planted.py": "A, (BAR_STEP, b) = 1, (2, 3)\nBAZ_FRACTION: float = 0.5\n",
+        "benchmarks/planted.py": "RUN_MINUTES = 45\n",
+    }
+    for name, text in planted.items():
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_text(text)
+    assert limit_names(tmp_path) == {
+        "hilo_corner/verify/deep.py: FOO_MARGIN",
+        "tests/test_planted.py: BAR_STEP",
+        "tests/test_planted.py: BAZ_FRACTION",
+        "benchmarks/planted.py: RUN_MINUTES",
+    }
 
 
 def test_readme_states_the_ci_budget():

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 from gaps import gap
 
-from hilo_corner.charter import entry_score
+from hilo_corner.charter import FINE_STEP_MOVE, entry_score
 from hilo_corner.grids import read_shipped_corners, slew_stretch
 from hilo_corner.kit import find_kit, read_liberty_header
 from hilo_corner.measure.arcs import (
@@ -30,7 +30,6 @@ CONDITIONS = (Condition(0.4, -40.0), Condition(0.65, -26.25), Condition(1.8, 25.
 # fastest and slowest input trained at every supply (the latter None until the grid is known), lightest and heaviest load
 ENTRIES = ((0, 0), (0, -1), (None, 0), (None, -1))
 REFERENCE_POINTS_PER_WINDOW = 40000  # ten times finer than the step the arcs ran at before decks were split
-MOVE_BOUND = 0.1  # of the entry allowance: what the issue asks of a change of step
 WORKERS = 2
 CHECKED_CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1")
 
@@ -162,7 +161,7 @@ def test_an_edge_never_over_in_its_runs_alone_is_an_error_naming_its_deck(setup)
         check_timed(spec, TableEntry(CONDITIONS[0], 3), {True: None, False: window}, row, "the deck")
 
 
-# Entries that miss MOVE_BOUND, each with its row of GAPS.md: (arc, table, point, entry of ENTRIES).
+# Entries that miss FINE_STEP_MOVE, each with its row of GAPS.md: (arc, table, point, entry of ENTRIES).
 FINE_STEP_MISSES = {("nand2_1_a", "cell_fall", Condition(0.4, -40.0), (None, 0)): gap("G36")}
 
 
@@ -200,12 +199,12 @@ def fine_step_scores(setup) -> dict[tuple, float]:
 
 
 def test_written_entries_hold_against_a_ten_times_finer_step_in_every_region(fine_step_scores):
-    """Every entry within MOVE_BOUND of its allowance of the finer step, but those GAPS.md lists (next test)."""
-    over = {key: score for key, score in fine_step_scores.items() if score > MOVE_BOUND and key not in FINE_STEP_MISSES}
+    """Every entry within FINE_STEP_MOVE of its allowance of the finer step, but those GAPS.md lists (next test)."""
+    over = {key: score for key, score in fine_step_scores.items() if score > FINE_STEP_MOVE and key not in FINE_STEP_MISSES}
     assert over == {}
     assert all(np.isfinite(score) for score in fine_step_scores.values())
 
 
 @pytest.mark.parametrize("key", [pytest.param(k, marks=row, id=f"{k[0]}_{k[1]}_{k[2].name}") for k, row in FINE_STEP_MISSES.items()])
 def test_listed_entries_hold_against_a_ten_times_finer_step(fine_step_scores, key):
-    assert fine_step_scores[key] <= MOVE_BOUND
+    assert fine_step_scores[key] <= FINE_STEP_MOVE

@@ -16,7 +16,7 @@ DECK_DIGITS = 3
 POINTS_PER_WINDOW = 4000
 # Output times per settling window: the prediction is C*V/I of the inverter's devices at |VGS| = |VDS| = VDD.
 # Over the default sample's 7,616 runs the slowest edge needed 3.4 of them (nand2_1 A rise, slowest input,
-# 0.4 V, -40 C: delay plus transition within SETTLED_FRACTION of the window); a deck of inv_1 alone needs 6.7,
+# 0.4 V, -40 C: delay plus transition within WINDOW_FILL of the window); a deck of inv_1 alone needs 6.7,
 # and a run that proves short is run again longer (measure/arcs.py). A longer window costs accuracy, not only
 # time: .meas reads between time points, and with twenty, a 230 ps fall in a 626 ns window (0.75 V, 30 C) came
 # out 8 % long, with six within 1 % of a run with a twentieth of the step.
@@ -31,9 +31,10 @@ EDGE_LEAD_IN = 0.01
 # corner of the input ramp, and bounding the step by the ramp itself cost up to 2 million steps a run where the
 # load is slow to charge and the ramp fast.
 STEP_LIMIT_PER_EDGE = 1e6
-# An output edge must be over (delay plus transition measured) within this fraction of its settling window: in a
-# run of two edges the second must start from a settled output.
-SETTLED_FRACTION = 0.5
+# A measurement setting, not a check's limit: an output edge must be over (delay plus transition measured) within
+# this fraction of its settling window, else its run is made longer; in a run of two edges the second must start
+# from a settled output.
+WINDOW_FILL = 0.5
 
 
 def round_significant(value: float, rounding: str, digits: int = DECK_DIGITS) -> float:
@@ -53,7 +54,7 @@ class _Timed:
 
     def settled(self, delay: float, transition: float) -> bool:
         """The check after a run: the output edge, as measured, ended well inside its window."""
-        return abs(delay) + abs(transition) <= SETTLED_FRACTION * self.settle
+        return abs(delay) + abs(transition) <= WINDOW_FILL * self.settle
 
 
 @dataclass(frozen=True)

@@ -18,7 +18,7 @@ Model search: sign of delay(hot) - delay(cold) (the sign of ratio - 1 where dela
 crossing where a slow-input delay passes through zero) on a SCAN_STEP grid over the model's supply range,
 each sign change refined by REFINE_ITERATIONS bisections (to SCAN_STEP / 2**(REFINE_ITERATIONS + 1)).
 Confirmation: the arc bench of the characterisation (measure/arcs.py), the same entry at cold and hot, one
-`step` (at most MAX_STEP) below and above the crossing: the hot delay must be the larger on one side and the
+`step` (at most INVERSION_STEP) below and above the crossing: the hot delay must be the larger on one side and the
 smaller on the other, on the sides the model puts them (for positive delays: the measured ratio on opposite
 sides of 1). Every model crossing gets a row, confirmed or not: one the runs refute (the hot delay the larger,
 or the smaller, on both sides) is an error of the model between its training supplies, kept so that the
@@ -35,6 +35,7 @@ from typing import Callable
 
 import numpy as np
 
+from hilo_corner.charter import INVERSION_STEP
 from hilo_corner.kit import find_kit, read_liberty_header
 from hilo_corner.measure.arcs import ArcSpec, TableEntry, arc_circuit, arc_decks, arc_specs, measure_entries
 from hilo_corner.model import NOMINAL_ENTRY, ArcModel, LibraryModel
@@ -45,8 +46,6 @@ from hilo_corner.spice.runner import CircuitRuns, RunSettings, RunStats
 EDGES = ("cell_rise", "cell_fall")
 SCAN_STEP = 0.005  # volts: the model's supply grid the sign changes are looked for on
 REFINE_ITERATIONS = 24  # bisections per crossing: 5 mV / 2**25 = 1.5e-10 V
-MAX_STEP = 0.025  # volts: confirming runs lie at most this far either side of the crossing
-DEFAULT_STEP = MAX_STEP
 
 
 @dataclass(frozen=True)
@@ -315,8 +314,8 @@ def confirm(
     model: LibraryModel, sample: Sample, found: list[ModelCrossing], step: float, settings: RunSettings, stats: RunStats,
 ) -> dict[tuple[int, int], Confirmation]:
     """(position in `found`, crossing number) -> the direct runs either side of that crossing."""
-    if not 0 < step <= MAX_STEP:
-        raise ValueError(f"the confirming step must be above 0 and at most {MAX_STEP} V, got {step}")
+    if not 0 < step <= INVERSION_STEP:
+        raise ValueError(f"the confirming step must be above 0 and at most {INVERSION_STEP} V, got {step}")
     wanted = [(n, c) for n, f in enumerate(found) for c in range(len(f.search.crossings))]
     if not wanted:
         return {}
@@ -400,7 +399,7 @@ def crossing_rows(model: LibraryModel, found: list[ModelCrossing], confirmed: di
 
 def inversion_rows(
     model: LibraryModel, sample: Sample, settings: RunSettings, stats: RunStats,
-    cells: tuple[str, ...] | None = None, step: float = DEFAULT_STEP,
+    cells: tuple[str, ...] | None = None, step: float = INVERSION_STEP,
 ) -> list[InversionRow]:
     """Every arc edge of `cells` (default: every characterised cell) at each entry of arc_entries: its
     crossing supplies from the model, each confirmed by four direct runs (cold and hot, `step` either side)."""

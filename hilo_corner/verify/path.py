@@ -5,7 +5,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from hilo_corner.charter import path_passes
+from hilo_corner.charter import PATH_SETTLED_FRACTION, path_passes
 from hilo_corner.kit import Kit, LibertyHeader
 from hilo_corner.measure.arcs import SUPPLY_PINS, input_ramp, subckt_ports
 from hilo_corner.measure.devices import OnCurrents
@@ -19,9 +19,8 @@ from hilo_corner.verify.sta import TCL_DIR, run_sta
 
 STA_SCRIPT = TCL_DIR / "path_delay.tcl"
 # Window sizing: each stage's output time predicted as C*V/I of the inverter's devices at this load; the run
-# checks that the chain's output settled.
+# checks that the chain's output settled (the charter's PATH_SETTLED_FRACTION).
 STAGE_LOAD = 10e-15  # farads
-SETTLED_FRACTION = 0.05  # output within 5 % of a rail at the end of each half
 # A chain run takes about a second against 0.2-0.3 s to load the models: a worker pays off from the first.
 RUNS_PER_WORKER = 1
 
@@ -111,7 +110,7 @@ def simulate_path(
     results = run_points(settings, circuit, points, stats, "whole paths")
     for condition, values in zip(conditions, results):
         ends = sorted((values["out_at_edge2"], values["out_at_stop"]))
-        tolerance = SETTLED_FRACTION * condition.vdd
+        tolerance = PATH_SETTLED_FRACTION * condition.vdd
         if abs(ends[0]) > tolerance or abs(ends[1] - condition.vdd) > tolerance:
             raise RuntimeError(f"chain output did not settle at {condition.name}: {ends}")
     return results

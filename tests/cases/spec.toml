@@ -17,6 +17,9 @@ relative = 0.05
 # A whole path timed by OpenSTA with our Liberty against the same netlist simulated at transistor level,
 # at every corner written: |sta / ngspice - 1| <= relative, for the rising and the falling input.
 relative = 0.10
+# The transistor-level run's output must end each half within this fraction of the supply of a rail, else the
+# run is an error, not a figure.
+settled_fraction = 0.05
 
 [shipped_median]
 # Median over every entry of |ours / shipped - 1| on the shipped tt_025C_1v80 index grids; the shipped
@@ -29,8 +32,40 @@ extracted = 0.10  # layout extracted with parasitics (Magic), run directly at tt
 # marked EXTRAPOLATION in its Liberty.
 range = [-40.0, 125.0]
 
+[extrapolation]
+# How far past the fitted grid (training supplies and temperatures) a corner may be written with --extrapolate;
+# past it the corner is refused even then.
+vdd = 0.05          # volts
+temperature = 12.5  # Celsius
+
+[inversion]
+# hilo-corner inversion confirms each crossing the model finds by direct runs at most this far either side
+# of it, in volts: the users asked for confirmation within one sweep step.
+step = 0.025
+
+[sdf]
+# Our SDF delays against OpenSTA's own lookup of the same Liberty, instances and boundary:
+# |sdf - opensta| <= max(relative * |opensta|, absolute).
+relative = 0.02
+absolute = 2e-12  # 2 ps
+
+[two_decks]
+# The verification bench and the characterisation's own deck, run on one circuit at the same entries, agree
+# with an entry score (error over the unseen-entry allowance) below this: far inside the allowance.
+score = 0.25
+
+[arc_runs]
+# Issue 14, against benchmarks/deck_layout.py's figures (reports/deck-layout.md): a deck per cell costs at most
+# this fraction of one shared deck's CPU per table entry on the sample's arcs,
+cpu_of_one_deck = 0.5
+# and every entry moves by at most this fraction of its unseen-entry allowance against a ten-times-finer step.
+fine_step_move = 0.1
+
 [ci]
 # The CI check (.ci/run: make test on a fresh clone, characterisation included) finishes within this
 # time on this many cores. Not a timed test: the README states it and a test keeps the two equal.
 minutes = 60
 cores = 2
+# Issue 14's figure, not the charter's: the CI sample on those cores within this, leaving room for the next
+# cells. tests/test_runs.py holds reports/regions.md's measured wall time to it.
+target_minutes = 45

@@ -1,0 +1,30 @@
+"""Deliberate test bugs kept as patches under tests/faults/, each applied to a copy of the package (never to the
+package itself): the copy, or an error naming the patch when it does not apply as it stands."""
+from __future__ import annotations
+
+import shutil
+import subprocess
+from pathlib import Path
+
+TESTS = Path(__file__).resolve().parent
+PACKAGE = TESTS.parent / "hilo_corner"
+FAULTS = TESTS / "faults"
+
+
+class FaultPatchError(RuntimeError):
+    """A fault patch that does not apply to the package as it is; the message names the patch."""
+
+
+def package_copy(folder: Path) -> Path:
+    """A copy of the package in `folder`, the folder to put first on PYTHONPATH."""
+    shutil.copytree(PACKAGE, folder / "hilo_corner", ignore=shutil.ignore_patterns("__pycache__"))
+    return folder
+
+
+def patched_copy(patch: Path, folder: Path) -> Path:
+    """A copy of the package with `patch` applied exactly (no fuzz); the folder to put first on PYTHONPATH."""
+    package_copy(folder)
+    done = subprocess.run(["patch", "-p1", "--batch", "--forward", "--fuzz=0", "-d", str(folder), "-i", str(patch)], capture_output=True, text=True)
+    if done.returncode != 0:
+        raise FaultPatchError(f"{patch} does not apply to {PACKAGE}: {done.stdout.strip()} {done.stderr.strip()}")
+    return folder

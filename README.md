@@ -71,8 +71,8 @@ last measured wall time is in `reports/regions.md` section 9).
 | `cache/` | measurements keyed by SHA-256 of the rendered deck with every file it includes (netlists; the model library's section and its includes) by content instead of path, the spinit file, the library's own ngspice version and the solver options: a build folder copied elsewhere keeps its cache |
 
 Corners are named as the kit names them (`tt_025C_1v80`). A corner outside the fitted range (the
-training grid, 1.5..1.95 V, -40..125 °C) is refused unless `--extrapolate` is given, and past a margin of
-0.05 V and 12.5 °C beyond it always (`model.py`, where the margin's measured errors are given). An
+sample's training supplies and temperatures) is refused unless `--extrapolate` is given, and past a margin
+beyond it always (`[extrapolation]` in `tests/cases/spec.toml`, carried by `charter.py`). An
 extrapolated corner is marked `EXTRAPOLATION` in the Liberty's first comment and inside its
 `operating_conditions`, by the suffix `_extrapolated` on the library name (kept by `merge`), and in
 the header of the Verilog and the SDF.
