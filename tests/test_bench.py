@@ -78,8 +78,8 @@ def test_input_ramp_follows_the_liberty_slew_derate():
     edges = {"rise": 0.0, "fall": 0.0}
     th = Thresholds(edges, edges, {"rise": 0.3, "fall": 0.3}, {"rise": 0.7, "fall": 0.7}, 0.5)
     ramp = th.ramp(1e-9, "rise")
-    assert ramp == pytest.approx(1.25e-9)
-    assert (0.7 - 0.3) * ramp == pytest.approx(0.5 * 1e-9)
+    assert ramp == pytest.approx(1.25e-9, rel=1e-6, abs=0)
+    assert (0.7 - 0.3) * ramp == pytest.approx(0.5 * 1e-9, rel=1e-6, abs=0)
 
 
 def test_window_comes_from_the_files_own_entry():
@@ -91,12 +91,12 @@ def test_window_comes_from_the_files_own_entry():
     step, end = (float(word) for word in analysis.split()[1:])
     stop = params["t_stop"]
     ramp = delay.index_1[6] / 0.6  # the sample's 20-80 % thresholds, derate 1
-    assert params[f"ramp_{arc.label}"] == pytest.approx(ramp)
+    assert params[f"ramp_{arc.label}"] == pytest.approx(ramp, rel=1e-6, abs=0)
     assert stop >= params["t_edge"] + ramp + 5 * (abs(delay.values[6][0]) + transition.values[6][0])
-    assert stop / step == pytest.approx(4000, rel=0.01) and stop < end  # the charge is read inside the run
+    assert stop / step == pytest.approx(4000, rel=0.01, abs=0) and stop < end  # the charge is read inside the run
     assert params[f"vin0_{arc.label}"] == bench.vdd  # negative_unate: the output rises on a falling input
     longer, _ = run_params(bench, [arc], Run("rise", (6, 0), retry=2))
-    assert longer["t_stop"] - longer["t_edge"] == pytest.approx(100 * (stop - params["t_edge"]), rel=0.01)
+    assert longer["t_stop"] - longer["t_edge"] == pytest.approx(100 * (stop - params["t_edge"]), rel=0.01, abs=0)
 
 
 def test_the_step_resolves_every_arc_of_a_run_whose_window_another_sizes():
@@ -113,12 +113,12 @@ def test_the_step_resolves_every_arc_of_a_run_whose_window_another_sizes():
     both, analysis_both = run_params(bench, [slow, fast], Run("rise", (6, 0)))
     assert both["t_stop"] == alone["t_stop"]  # the window is still the slower arc's
     step_alone, step_both = (float(a.split()[1]) for a in (analysis_alone, analysis_both))
-    assert step_alone == pytest.approx(alone["t_stop"] / 4000, rel=0.01)
+    assert step_alone == pytest.approx(alone["t_stop"] / 4000, rel=0.01, abs=0)
     assert step_both <= faster.values[6][0] / STEPS_PER_TRANSITION < step_alone
-    assert step_both == pytest.approx(faster.values[6][0] / STEPS_PER_TRANSITION, rel=0.01)
+    assert step_both == pytest.approx(faster.values[6][0] / STEPS_PER_TRANSITION, rel=0.01, abs=0)
     # a retry stretches the window and the edges' step alike: as many points a run
     retried, analysis_retried = run_params(bench, [slow, fast], Run("rise", (6, 0), retry=2))
-    assert float(analysis_retried.split()[1]) == pytest.approx(100 * step_both, rel=0.01)
+    assert float(analysis_retried.split()[1]) == pytest.approx(100 * step_both, rel=0.01, abs=0)
     zero = replace(slow, label="zero", tables={**slow.tables, "rise_transition": replace(transition, values=tuple((0.0,) * len(r) for r in transition.values))})
     assert run_params(bench, [slow, zero], Run("rise", (6, 0)))[1] == analysis_alone
 

@@ -1,6 +1,7 @@
 """The mission's figures on the build: unseen points, shipped tables, lint, fits (planted faults: test_faults.py)."""
 from __future__ import annotations
 
+import itertools
 import os
 import subprocess
 import sys
@@ -8,7 +9,7 @@ import sys
 import numpy as np
 import pytest
 
-from gaps import gap
+from gaps import gap, require
 from under_test import SAMPLE
 
 from hilo_corner.grids import delay_ratio, lowest_supply, nearest_shipped, read_shipped_corners
@@ -74,7 +75,7 @@ def test_left_out_rows_written_whole_would_hold_against_the_bench(build, cut, co
     rows = len(build.model.written_indices(next(a for a in build.model.cells[cut.cell].arcs if a.related_pin == cut.related_pin), corner)[0])
     entries = [(i, j) for i in range(cut.from_index_1, rows) for j in range(7)]
     errors = [e for e in entry_errors(read_written(whole), build.bench(whole, len(os.sched_getaffinity(0)), entries)) if e.related_pin == cut.related_pin]
-    assert len(errors) == 4 * len(entries)
+    require(len(errors) == 4 * len(entries), f"{len(errors)} entries benched of {cut.cell} {cut.related_pin}, not {4 * len(entries)}")
     worst = max(errors, key=lambda e: e.bound_ratio)
     assert worst.passes, (worst.kind, worst.index, worst.bound_ratio)
 
@@ -156,7 +157,7 @@ def test_unified_logical_effort_fits_each_arc_region_by_region(build):
     # The thesis's fits average 1.2..8.4 % absolute error per region (its Table 3.4, other processes); we hold
     # every region of every arc edge to a 10 % mean and 25 % worst on its training nodes.
     figures = effort_figures(build)
-    assert {f.fit.region for f in figures} == {"weak", "moderate", "strong"}
+    require({f.fit.region for f in figures} == {"weak", "moderate", "strong"}, "the fits do not span the three regions")
     for f in figures:
         assert f.fit.worst_error <= 0.25 and f.fit.mean_error <= 0.10, (f.label, f.edge, f.fit)
     assert undefined_delays(build.model) == []  # and every form gives a delay throughout its region
@@ -261,7 +262,19 @@ def test_the_stretch_is_the_grid_rules_value_and_grows_below_the_lowest_shipped_
         assert [model.stretch(Condition(v, temperature)) for v in (floor, floor + 0.2)] == [1.0, 1.0]
         for vdd in (*supplies, floor - 0.05, floor - 0.001):
             corner = Condition(vdd, temperature)
-            assert model.stretch(corner) == pytest.approx(expected_stretch(model, corner), rel=STRETCH_DIGITS), corner
+            assert model.stretch(corner) == pytest.approx(expected_stretch(model, corner), rel=STRETCH_DIGITS, abs=0), corner
+
+
+def test_the_default_sample_has_unseen_points_in_the_last_interval_of_each_axis_at_both_ends():
+    """Where tables are weakest: between the two lowest and the two highest training supplies, each at a temperature
+    between the two coldest and between the two hottest training temperatures (so each temperature end's last
+    interval is held at a low and at a high supply)."""
+    sample = load_sample(DEFAULT_SAMPLE)
+    v, t = sample.training_vdd, sample.training_temperature
+    supplies = {"lowest": (v[0], v[1]), "highest": (v[-2], v[-1])}
+    temperatures = {"coldest": (t[0], t[1]), "hottest": (t[-2], t[-1])}
+    for (supply, (v0, v1)), (temperature, (t0, t1)) in itertools.product(supplies.items(), temperatures.items()):
+        assert any(v0 < c.vdd < v1 and t0 < c.temperature < t1 for c in sample.unseen), (supply, temperature)
 
 
 def test_every_written_input_transition_is_a_training_one(build):
@@ -275,7 +288,7 @@ def test_every_written_input_transition_is_a_training_one(build):
         for temperature in (-40.0, -34.7, 25.0, 125.0):
             corner = Condition(float(vdd), temperature)
             stretch = model.stretch(corner)
-            assert stretch == pytest.approx(expected_stretch(model, corner), rel=STRETCH_DIGITS), (corner, stretch)
+            assert stretch == pytest.approx(expected_stretch(model, corner), rel=STRETCH_DIGITS, abs=0), (corner, stretch)
             for cell in model.cells.values():
                 for arc in cell.arcs:
                     index_1, _ = model.written_indices(arc, corner)
@@ -296,7 +309,7 @@ def test_the_characterisation_deck_and_the_bench_agree_at_every_unseen_point(bui
         bench = build.bench(path, len(os.sched_getaffinity(0)), [(0, 0)])
         for (cell, pin), written in read_written(path).arcs.items():
             arc = next(a for a in build.model.cells[cell].arcs if a.related_pin == pin)
-            if written.tables["cell_rise"].index_2[0] != pytest.approx(arc.loads[0], rel=1e-6):
+            if written.tables["cell_rise"].index_2[0] != pytest.approx(arc.loads[0], rel=1e-6, abs=0):
                 continue
             for kind in TABLE_KINDS:
                 direct = build.runs[arc.label, corner].tables[kind][0, 0]

@@ -41,7 +41,7 @@ def test_the_stretch_leaves_one_smoothly_below_it_and_nears_the_delay_ratio_far_
     assert stretch(FLOOR - 0.01) == 1.0  # r = 1.016: s - 1 < 1e-5, rounded to three digits
     for vdd in (1.0, 0.6, 0.4, 0.3):
         x = math.log((FLOOR / vdd) ** 2)
-        assert stretch(vdd) == pytest.approx(math.exp(x**3 / (x**2 + STRETCH_SOFTNESS**2)), rel=5e-3)
+        assert stretch(vdd) == pytest.approx(math.exp(x**3 / (x**2 + STRETCH_SOFTNESS**2)), rel=5e-3, abs=0)
     assert 1.1 < stretch(1.0) < (FLOOR / 1.0) ** 2  # between 1 and r where r is small
     assert 0.9 < stretch(0.3) / (FLOOR / 0.3) ** 2 < 1.0  # r = 18: exp(-a^2 / x) = 0.92 of it
     steps = [stretch(v) for v in np.arange(1.27, 0.3, -0.01)]
@@ -69,9 +69,9 @@ FAMILIES = (
 def test_an_input_transition_is_written_between_the_midpoints_around_the_supplies_whose_files_hold_it():
     """nearest_shipped takes the nearest supply: a value is written from the midpoint below the first supply that
     holds it to the one above the last (the hull, through supplies between that hold another family)."""
-    assert written_supplies(FAMILIES, 1e-8) == pytest.approx((1.315, 1.42))
-    assert written_supplies(FAMILIES, 1.5e-9) == pytest.approx((1.50, math.inf))
-    assert written_supplies(FAMILIES, 5e-9) == pytest.approx((-math.inf, 1.70))
+    assert written_supplies(FAMILIES, 1e-8) == pytest.approx((1.315, 1.42), rel=1e-6, abs=0)
+    assert written_supplies(FAMILIES, 1.5e-9) == pytest.approx((1.50, math.inf), rel=1e-6, abs=0)
+    assert written_supplies(FAMILIES, 5e-9) == pytest.approx((-math.inf, 1.70), rel=1e-6, abs=0)
     assert written_supplies(FAMILIES, 1e-11) == (-math.inf, math.inf)
     with pytest.raises(ValueError, match=r"input transition 3e-09 s is in no shipped file's index_1"):
         written_supplies(FAMILIES, 3e-9)

@@ -380,7 +380,7 @@ def test_a_region_form_at_or_below_zero_is_refused_by_arc_region_and_corner(vdd,
     model = dataclasses.replace(toy_model((0.4, 1.95), (-40.0, 125.0)), thresholds={"nfet": None}, boundaries=_Boundaries())
     with pytest.raises(OutOfRangeError, match=rf"^{INV} A -> Y cell_fall: the {region} form's delay is {value:.3g} s at {vdd} V, -52.5 C, not above zero; its tables cannot be carried there$"):
         model.delay(arc, "cell_fall", Condition(vdd, -52.5))
-    assert model.delay(dataclasses.replace(arc, fall=EdgeModel("nfet", {r: _Form(1e-9) for r in REGIONS})), "cell_fall", Condition(vdd, -52.5)) == pytest.approx(1e-9)
+    assert model.delay(dataclasses.replace(arc, fall=EdgeModel("nfet", {r: _Form(1e-9) for r in REGIONS})), "cell_fall", Condition(vdd, -52.5)) == pytest.approx(1e-9, rel=1e-6, abs=0)
 
 
 LIMITS = (
@@ -597,8 +597,8 @@ def test_capacitance_is_joined_from_the_nodes_by_the_grids_splines(model):
     for point in points:
         assert point.vdd not in grid.vdd and point.temperature not in grid.temperature
         rise, fall = joined.capacitance(INV, "A", point)
-        assert rise == pytest.approx(rise_of(point.vdd, point.temperature), rel=1e-9), point
-        assert fall == pytest.approx(fall_of(point.vdd, point.temperature), rel=1e-9), point
+        assert rise == pytest.approx(rise_of(point.vdd, point.temperature), rel=1e-9, abs=0), point
+        assert fall == pytest.approx(fall_of(point.vdd, point.temperature), rel=1e-9, abs=0), point
 
 
 def damaged_build(build: Path, folder: Path, damage) -> Path:
@@ -618,7 +618,7 @@ def test_cli_leaves_no_file_when_a_value_is_unwritable(build, inv_chain, tmp_pat
         done = hilo("--build", str(damaged), command, *extra, "--vdd", str(CORNER.vdd), "--temp", str(CORNER.temperature), "-o", str(output))
         assert_refused(done, f"hilo-corner: {INV} pin A rise_capacitance at {CORNER.name}: ")
         said = re.search(r"rise_capacitance at \S+: (\S+) F is not a positive finite capacitance", done.stderr)
-        assert said and float(said.group(1)) == pytest.approx(-1e-15, rel=1e-12), done.stderr
+        assert said and float(said.group(1)) == pytest.approx(-1e-15, rel=1e-12, abs=0), done.stderr
         assert_nothing_written(output)
     assert sorted(p.name for p in damaged.iterdir()) == ["model.json"]
 
@@ -676,7 +676,7 @@ def test_a_left_out_group_stops_short_in_every_table_and_says_why(model, header)
     assert "left out" not in whole
     # the related pin's max_transition stops at the last input transition written
     assert re.search(r"\n\s+max_transition : ([-+0-9.e]+);", cut).group(1) == f"{full_index[3]:.7g}"
-    assert float(re.search(r"\n\s+max_transition : ([-+0-9.e]+);", whole).group(1)) == pytest.approx(full_index[-1], rel=1e-6)
+    assert float(re.search(r"\n\s+max_transition : ([-+0-9.e]+);", whole).group(1)) == pytest.approx(full_index[-1], rel=1e-6, abs=0)
 
 
 def test_a_corner_just_outside_the_box_or_a_cut_past_the_last_row_writes_the_whole_group(model, header):

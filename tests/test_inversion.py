@@ -39,10 +39,10 @@ def test_exponential_ratio_crossing_found_within_tolerance():
     crossing = 0.731234567
     search = find_crossings(lambda v: (1e-9, 1e-9 * math.exp(3.0 * (v - crossing))), LOW, HIGH)
     assert [c.rising for c in search.crossings] == [True]
-    assert search.tolerance == pytest.approx(SCAN_STEP / 2 ** (REFINE_ITERATIONS + 1))
+    assert search.tolerance == pytest.approx(SCAN_STEP / 2 ** (REFINE_ITERATIONS + 1), rel=1e-6, abs=0)
     assert abs(search.crossings[0].supply - crossing) <= search.tolerance
-    assert search.ratio_low == pytest.approx(math.exp(3.0 * (LOW - crossing)))
-    assert search.ratio_high == pytest.approx(math.exp(3.0 * (HIGH - crossing)))
+    assert search.ratio_low == pytest.approx(math.exp(3.0 * (LOW - crossing)), rel=1e-6, abs=0)
+    assert search.ratio_high == pytest.approx(math.exp(3.0 * (HIGH - crossing)), rel=1e-6, abs=0)
 
 
 def test_device_like_crossing_found_within_tolerance():
@@ -71,7 +71,7 @@ def test_crossing_on_a_scan_point_is_found_once():
 def test_no_crossing_reports_both_end_ratios():
     search = find_crossings(lambda v: (1e-9, 1e-9 * (2.0 + v)), LOW, HIGH)
     assert search.crossings == ()
-    assert (search.ratio_low, search.ratio_high) == (pytest.approx(2.4), pytest.approx(3.95))
+    assert (search.ratio_low, search.ratio_high) == (pytest.approx(2.4, rel=1e-6, abs=0), pytest.approx(3.95, rel=1e-6, abs=0))
 
 
 def test_negative_slow_input_delays_make_no_false_crossing():
@@ -88,8 +88,8 @@ def test_undefined_model_stretch_is_stated_and_not_refined_across():
         return 1.0, 1.0 + (v - 0.65) * (v - 1.5)
 
     search = find_crossings(delays, LOW, HIGH)
-    assert search.undefined == (pytest.approx((0.6, 0.7)),)
-    assert search.unresolved == (pytest.approx((0.595, 0.705)),)
+    assert search.undefined == (pytest.approx((0.6, 0.7), rel=1e-6, abs=0),)
+    assert search.unresolved == (pytest.approx((0.595, 0.705), rel=1e-6, abs=0),)
     assert [(c.supply, c.rising) for c in search.crossings] == [(pytest.approx(1.5, abs=search.tolerance), True)]
 
 
@@ -157,5 +157,5 @@ def test_real_arc_crossing_confirmed_by_ngspice(model, sample, build_dir):
     assert below < 1 < above, (row.crossing, below, above)
     assert row.confirmed
     # the same normalised entry: its actual input transitions are the stretch apart at each temperature
-    assert row.transition_cold == pytest.approx(row.normalised_transition * model.stretch(Condition(row.crossing.supply, cold)))
-    assert row.transition_hot == pytest.approx(row.normalised_transition * model.stretch(Condition(row.crossing.supply, hot)))
+    assert row.transition_cold == pytest.approx(row.normalised_transition * model.stretch(Condition(row.crossing.supply, cold)), rel=1e-6, abs=0)
+    assert row.transition_hot == pytest.approx(row.normalised_transition * model.stretch(Condition(row.crossing.supply, hot)), rel=1e-6, abs=0)

@@ -58,19 +58,19 @@ def test_shipped_header_units_thresholds_and_grids():
     assert header.thresholds["input_threshold_pct_rise"] == 50.0
     assert header.thresholds["slew_lower_threshold_pct_fall"] == 20.0
     assert header.thresholds["slew_upper_threshold_pct_rise"] == 80.0
-    assert header.slew_fraction() == pytest.approx(0.6)
+    assert header.slew_fraction() == pytest.approx(0.6, rel=1e-6, abs=0)
     assert header.slew_derate_from_library == 1.0
     # the grid as the file's own text gives it, in SI units: the parser neither drops nor reorders an entry
     text = kit.liberty().read_text()
     cell = group_text(text, text.index(f'cell ("{INV}")'))
     timing = cell[cell.index("cell_rise"):]
     table = header.cells[INV].arc("A").tables["cell_rise"]
-    assert table.index_1 == pytest.approx([1e-9 * v for v in _raw_index(timing, "index_1")], rel=1e-12)
-    assert table.index_2 == pytest.approx([1e-12 * v for v in _raw_index(timing, "index_2")], rel=1e-12)
+    assert table.index_1 == pytest.approx([1e-9 * v for v in _raw_index(timing, "index_1")], rel=1e-12, abs=0)
+    assert table.index_2 == pytest.approx([1e-12 * v for v in _raw_index(timing, "index_2")], rel=1e-12, abs=0)
     assert table.array().shape == (len(table.index_1), len(table.index_2))
     assert header.cells[INV].functions == {"Y": "(!A)"}
     assert header.cells[INV].arc("A").timing_sense == "negative_unate"
-    assert kit.cell_area(INV) == pytest.approx(1.38e-6 * 2.72e-6)  # LEF SIZE 1.38 BY 2.72 (microns)
+    assert kit.cell_area(INV) == pytest.approx(1.38e-6 * 2.72e-6, rel=1e-6, abs=0)  # LEF SIZE 1.38 BY 2.72 (microns)
 
 
 def test_a_cell_the_library_lacks_is_named():

@@ -63,7 +63,7 @@ def study(bench, sample, on_currents, references):
 
 def test_ekv_interpolation_inverts():
     ic = np.array([1e-3, WEAK_MODERATE_IC, 1.0, MODERATE_STRONG_IC, 100.0])
-    assert inversion_coefficient(np.array([ratio_at(x) for x in ic])) == pytest.approx(ic, rel=1e-9)
+    assert inversion_coefficient(np.array([ratio_at(x) for x in ic])) == pytest.approx(ic, rel=1e-9, abs=0)
     assert ratio_at(WEAK_MODERATE_IC) == pytest.approx(0.9161, abs=1e-4)
     assert ratio_at(MODERATE_STRONG_IC) == pytest.approx(0.2702, abs=1e-4)
 
@@ -157,9 +157,9 @@ def test_cell_sizes_read_from_the_kit_netlist(bench, sample):
     kit = bench[0]
     sizes = cell_inverter_sizes(kit.cell_netlist(sample.library))
     assert (sizes.nfet, sizes.pfet) == ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt")
-    assert sizes.wn_um == pytest.approx(0.65) and sizes.length_um == pytest.approx(0.15)
-    assert sizes.ratio == pytest.approx(1.0 / 0.65)
-    assert spice_number("650000u") == pytest.approx(0.65) and spice_number("1e+06u") == pytest.approx(1.0)
+    assert sizes.wn_um == pytest.approx(0.65, rel=1e-6, abs=0) and sizes.length_um == pytest.approx(0.15, rel=1e-6, abs=0)
+    assert sizes.ratio == pytest.approx(1.0 / 0.65, rel=1e-6, abs=0)
+    assert spice_number("650000u") == pytest.approx(0.65, rel=1e-6, abs=0) and spice_number("1e+06u") == pytest.approx(1.0, rel=1e-6, abs=0)
     assert spice_number("2meg") == 2e6
 
 
@@ -192,7 +192,7 @@ def test_halving_the_step_moves_no_delay(bench, sample, on_currents, references,
     check = step_convergence(
         models, kit.cell_netlist(sample.library), on_currents, references["weak"], point.ratios[0], settings, RunStats()
     )
-    assert check.rise == pytest.approx(point.rise[0]) and check.fall == pytest.approx(point.fall[0])
+    assert check.rise == pytest.approx(point.rise[0], rel=1e-6, abs=0) and check.fall == pytest.approx(point.fall[0], rel=1e-6, abs=0)
     assert math.fabs(check.rise_change) < 1e-3 and math.fabs(check.fall_change) < 1e-3
 
 

@@ -1,5 +1,7 @@
 """The ngspice session: results cached by deck hash, failures named by their deck."""
 import json
+import re
+import shutil
 import subprocess
 from dataclasses import replace
 
@@ -11,7 +13,7 @@ from hilo_corner.measure.arcs import arc_circuit, arc_decks, arc_points, arc_win
 from hilo_corner.measure.devices import measure_on_currents, threshold_circuit
 from hilo_corner.pipeline import short_name
 from hilo_corner.sample import Condition
-from hilo_corner.spice.decks import Point
+from hilo_corner.spice.decks import Point, render
 from hilo_corner.spice.options import LEAKAGE_LIMITED_SUPPLY, solver_options
 from hilo_corner.spice.runner import RunSettings, RunStats, run_points
 from hilo_corner.spice.session import SimulationError, _failed_at_end, _nudged
@@ -47,7 +49,7 @@ def test_failed_measure_is_an_error_naming_the_deck(tmp_path):
     assert not list((tmp_path / "cache").rglob("*.json"))  # nothing cached, no default value
 
 
-def test_strong_inversion_point_runs_with_the_supplys_options(build_dir, sample):
+def test_strong_inversion_point_runs_with_the_supplys_options(build_dir, sample, tmp_path):
     """abstol 1e-16 once stopped a 1.725 V, 70 C run of this bench ("timestep too small" on vin_buf_1_a#branch);
     above LEAKAGE_LIMITED_SUPPLY the supply's options keep ngspice's own tolerances, with the truncation control
     of every run."""
@@ -70,18 +72,22 @@ def test_strong_inversion_point_runs_with_the_supplys_options(build_dir, sample)
     assert stretch == 1.0  # inside the shipped supplies the training grid is the shipped files' index_1 itself
     points = arc_points(specs, condition, arc_windows(specs, condition, header, on_currents, stretch))
     # the 0.224 ns input (the fourth of ss_n40C_1v28's), 0.5 fF
-    slow, light = next(k for k, s in enumerate(specs[0].input_transitions) if s == pytest.approx(0.2236e-9, rel=0.01)), 0
+    slow, light = next(k for k, s in enumerate(specs[0].input_transitions) if s == pytest.approx(0.2236e-9, rel=0.01, abs=0)), 0
     point = points[slow * len(specs[0].loads) + light]
-    assert specs[0].input_transitions[slow] == pytest.approx(0.2236e-9, rel=0.01) and specs[0].loads[light] == 0.5e-15
+    assert specs[0].input_transitions[slow] == pytest.approx(0.2236e-9, rel=0.01, abs=0) and specs[0].loads[light] == 0.5e-15
     assert point.options == solver_options(condition.vdd)
     circuit = arc_circuit(models, header, specs)
     stats = RunStats()
     tight = replace(point, options={**point.options, "abstol": 1e-14, "chgtol": 1e-16})
     values, tighter = run_points(RunSettings(build_dir.resolve(), kit.spinit, 1), circuit, [point, tight], stats)
     assert stats.failed == 0
-    # batch ngspice 45 on buf_1's deck as characterise now runs it (its coarse first run): 123.270 ps
-    assert values["cell_fall_buf_1_a"] == pytest.approx(123.27e-12, rel=0.002)
-    assert tighter["cell_fall_buf_1_a"] == pytest.approx(values["cell_fall_buf_1_a"], rel=0.001)
+    # batch ngspice on buf_1's deck as characterise runs it (its coarse first run), with the kit's spinit
+    (tmp_path / "point.sp").write_text(render(circuit, point))
+    shutil.copy(kit.spinit, tmp_path / ".spiceinit")
+    printed = subprocess.run(["ngspice", "-b", "point.sp"], cwd=tmp_path, capture_output=True, text=True).stdout
+    batch = {m[1]: float(m[2]) for m in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)", printed, re.MULTILINE)}
+    assert values["cell_fall_buf_1_a"] == pytest.approx(batch["cell_fall_buf_1_a"], rel=0.002, abs=0)
+    assert tighter["cell_fall_buf_1_a"] == pytest.approx(values["cell_fall_buf_1_a"], rel=0.001, abs=0)
 
 
 def test_a_transient_failed_at_its_own_final_time_is_run_again_a_hair_longer():

@@ -117,14 +117,14 @@ def test_sdf_agrees_with_opensta(corner: str, boundary: Boundary, model, mapped,
 def test_interpolation_is_exact_on_the_grid_and_linear_outside():
     index_1, index_2 = (1.0, 2.0, 4.0), (10.0, 20.0)
     table = np.array([[a + 0.1 * b for b in index_2] for a in index_1])  # a plane: bilinear is exact
-    assert interpolate(WrittenTable(index_1, index_2, table), 2.0, 20.0) == pytest.approx(4.0)
-    assert interpolate(WrittenTable(index_1, index_2, table), 3.0, 15.0) == pytest.approx(4.5)
-    assert interpolate(WrittenTable(index_1, index_2, table), 0.0, 40.0) == pytest.approx(4.0)
-    assert interpolate(WrittenTable(index_1, index_2, table), 8.0, 5.0) == pytest.approx(8.5)
+    assert interpolate(WrittenTable(index_1, index_2, table), 2.0, 20.0) == pytest.approx(4.0, rel=1e-6, abs=0)
+    assert interpolate(WrittenTable(index_1, index_2, table), 3.0, 15.0) == pytest.approx(4.5, rel=1e-6, abs=0)
+    assert interpolate(WrittenTable(index_1, index_2, table), 0.0, 40.0) == pytest.approx(4.0, rel=1e-6, abs=0)
+    assert interpolate(WrittenTable(index_1, index_2, table), 8.0, 5.0) == pytest.approx(8.5, rel=1e-6, abs=0)
     # a product is bilinear in each cell, but not across cells: exact at the cell's own (x, y)
     product = np.array([[a * b for b in index_2] for a in index_1])
-    assert interpolate(WrittenTable(index_1, index_2, product), 3.0, 15.0) == pytest.approx(45.0)
-    assert interpolate(WrittenTable(index_1, index_2, product), 1.5, 12.0) == pytest.approx(18.0)
+    assert interpolate(WrittenTable(index_1, index_2, product), 3.0, 15.0) == pytest.approx(45.0, rel=1e-6, abs=0)
+    assert interpolate(WrittenTable(index_1, index_2, product), 1.5, 12.0) == pytest.approx(18.0, rel=1e-6, abs=0)
 
 
 def test_liberty_functions():

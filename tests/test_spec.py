@@ -319,3 +319,20 @@ def test_a_real_entry_moved_across_its_bound_flips_the_unseen_check(build):
     others = failing(0.0) - {moved}
     assert failing(0.999) == others
     assert failing(1.001) == others | {moved}
+
+
+def approx_calls_without_abs(source: str) -> list[int]:
+    """Lines of pytest.approx calls that leave its absolute tolerance at the default: 1e-12 swallows any difference
+    in seconds or farads (a 1.5 fF capacitance read 20 % off passes it), so every call states abs."""
+    return [
+        node.lineno for node in ast.walk(ast.parse(source))
+        if isinstance(node, ast.Call) and isinstance(node.func, ast.Attribute) and node.func.attr == "approx"
+        and not any(k.arg == "abs" for k in node.keywords)
+    ]
+
+
+def test_every_approx_in_the_tests_states_its_absolute_tolerance():
+    found = {str(p.relative_to(ROOT)): approx_calls_without_abs(p.read_text()) for p in sorted((ROOT / "tests").glob("*.py"))}
+    assert {path: lines for path, lines in found.items() if lines} == {}
+    assert approx_calls_without_abs("assert 1.8e-15 == pytest.approx(1.5e-15, rel=1e-9)\n") == [1]
+    assert approx_calls_without_abs("assert 1.8e-15 == pytest.approx(1.5e-15, rel=1e-9, abs=0)\n") == []

@@ -7,7 +7,7 @@ from decimal import ROUND_FLOOR
 
 import numpy as np
 import pytest
-from gaps import gap
+from gaps import gap, require
 
 from hilo_corner.charter import FINE_STEP_MOVE, entry_score
 from hilo_corner.grids import read_shipped_corners, slew_stretch
@@ -60,11 +60,11 @@ def test_a_deck_per_cell_and_every_worker_busy(setup):
 
 def test_an_edge_step_is_bounded_by_its_transition_and_by_its_delay_and_transition():
     # a transition short against its delay: its EDGE_STEPS-th binds
-    assert edge_step(1e-8, 1e-10) == pytest.approx(1e-10 / EDGE_STEPS)
-    assert edge_step(-1e-8, -1e-10) == pytest.approx(1e-10 / EDGE_STEPS)  # negative delays (slow inputs) alike
+    assert edge_step(1e-8, 1e-10) == pytest.approx(1e-10 / EDGE_STEPS, rel=1e-6, abs=0)
+    assert edge_step(-1e-8, -1e-10) == pytest.approx(1e-10 / EDGE_STEPS, rel=1e-6, abs=0)  # negative delays (slow inputs) alike
     # a delay not many transitions long: a hundredth of |delay| + transition binds
-    assert edge_step(1e-10, 1e-9) == pytest.approx(1.1e-9 / DELAY_STEPS)
-    assert edge_step(-1e-10, 1e-9) == pytest.approx(1.1e-9 / DELAY_STEPS)
+    assert edge_step(1e-10, 1e-9) == pytest.approx(1.1e-9 / DELAY_STEPS, rel=1e-6, abs=0)
+    assert edge_step(-1e-10, 1e-9) == pytest.approx(1.1e-9 / DELAY_STEPS, rel=1e-6, abs=0)
 
 
 def test_an_edge_timed_too_coarsely_is_run_alone_at_a_finer_step(setup):
@@ -88,9 +88,11 @@ def test_an_edge_timed_too_coarsely_is_run_alone_at_a_finer_step(setup):
     assert not coarse(nand, row, lone, True)
     # it starts a hundredth of a ramp in, crosses its trigger half a ramp later (the thresholds are 50 %), and holds
     # the slowest arc's |delay| + transition (B: 50.4 ns) EDGE_SETTLE_MULTIPLE times after it, and no more
-    assert lone.start == pytest.approx(EDGE_LEAD_IN * 1e-9) and lone.trigger == pytest.approx(lone.start + 0.5e-9)
+    # the lead-in rounded up to three significant digits (1e-11 is a hair above it in floating point: 1.01e-11)
+    assert EDGE_LEAD_IN * 1e-9 <= lone.start <= 1.01 * EDGE_LEAD_IN * 1e-9
+    assert lone.trigger == pytest.approx(lone.start + 0.5e-9, rel=1e-12, abs=0)
     assert EDGE_SETTLE_MULTIPLE * 5.04e-8 <= lone.settle <= 1.01 * EDGE_SETTLE_MULTIPLE * 5.04e-8
-    assert lone.stop == pytest.approx(lone.trigger + lone.settle)
+    assert lone.stop == pytest.approx(lone.trigger + lone.settle, rel=1e-6, abs=0)
     assert lone.settled(5e-8, 4e-10) and lone.settled(-1e-9, 1e-9)
     # over when delay (signed) + transition ends before the run stops, whichever of them is the larger
     assert lone.settled(lone.settle - 1e-9, 0.999e-9) and not lone.settled(lone.settle - 1e-9, 1.001e-9)
@@ -98,7 +100,7 @@ def test_an_edge_timed_too_coarsely_is_run_alone_at_a_finer_step(setup):
     assert lone.settled(-lone.settle, 1.999 * lone.settle) and not lone.settled(-lone.settle, 2.001 * lone.settle)
     # twice the multiple, twice the time after the trigger
     longer = lone_edge_window(nand, row, 1e-9, True, setup[1], 2 * EDGE_SETTLE_MULTIPLE)
-    assert longer.settle == pytest.approx(2 * lone.settle, rel=2e-3) and longer.step == lone.step and longer.trigger == lone.trigger
+    assert longer.settle == pytest.approx(2 * lone.settle, rel=2e-3, abs=0) and longer.step == lone.step and longer.trigger == lone.trigger
     point = edge_point(nand, CONDITIONS[0], 9, lone)
     # it must answer with the outputs' end voltages alone; the edge's measures come when its output is over
     assert point.measures == tuple(f"out_end_{s.label}" for s in nand)
@@ -135,9 +137,9 @@ def test_loads_between_the_lightest_and_heaviest_are_predicted_from_them_in_prop
             assert 0 < share < 1
             for kind in TABLE_KINDS:
                 name = f"{kind}_{spec.label}"
-                assert row[name] == pytest.approx(light[name] + share * (heavy[name] - light[name]), rel=1e-12)
+                assert row[name] == pytest.approx(light[name] + share * (heavy[name] - light[name]), rel=1e-12, abs=0)
                 assert min(light[name], heavy[name]) < row[name] < max(light[name], heavy[name])
-    assert predicted_row(specs, light, heavy, 0) == pytest.approx(light) and predicted_row(specs, light, heavy, loads - 1) == pytest.approx(heavy)
+    assert predicted_row(specs, light, heavy, 0) == pytest.approx(light, rel=1e-6, abs=0) and predicted_row(specs, light, heavy, loads - 1) == pytest.approx(heavy, rel=1e-6, abs=0)
 
 
 def test_an_edge_is_run_alone_until_timed_at_its_step_and_settled_in_its_window(setup):
@@ -194,7 +196,8 @@ def fine_step_scores(setup) -> dict[tuple, float]:
                 for kind in TABLE_KINDS:
                     score = float(entry_score(measured[(spec.label, condition)][kind][i, j], row[f"{kind}_{spec.label}"]))
                     scores[spec.label, kind, condition, named] = score
-    assert len(scores) == len(specs) * len(CONDITIONS) * len(ENTRIES) * len(TABLE_KINDS)
+    expected = len(specs) * len(CONDITIONS) * len(ENTRIES) * len(TABLE_KINDS)
+    require(len(scores) == expected, f"{len(scores)} entries scored against the finer step, not {expected}")
     return scores
 
 

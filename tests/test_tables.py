@@ -57,7 +57,7 @@ def test_entries_that_follow_d_carry_no_residual():
     assert np.all(np.array(fit.residual) == 0.0)
     # anywhere, on the grid, between its nodes and beyond it, the entry is D itself
     for vdd, temperature in ((1.8, 70.0), (1.6, 0.0), (1.2, 150.0)):
-        assert at(fit, vdd, temperature)[0, 0] == pytest.approx(delay(vdd, temperature), rel=1e-12)
+        assert at(fit, vdd, temperature)[0, 0] == pytest.approx(delay(vdd, temperature), rel=1e-12, abs=0)
 
 
 def test_a_fixed_multiple_of_d_is_a_constant_logarithm():
@@ -65,7 +65,7 @@ def test_a_fixed_multiple_of_d_is_a_constant_logarithm():
     residual = np.array(fit.residual)
     assert np.allclose(residual[0, 0], np.log(2.5), rtol=0, atol=1e-14)
     assert np.allclose(residual[0, 1], np.log(0.25), rtol=0, atol=1e-14)
-    assert at(fit, 1.72, 33.0) == pytest.approx(np.array([[2.5, 0.25]]) * delay(1.72, 33.0), rel=1e-12)
+    assert at(fit, 1.72, 33.0) == pytest.approx(np.array([[2.5, 0.25]]) * delay(1.72, 33.0), rel=1e-12, abs=0)
 
 
 def test_residual_is_exact_at_nodes():
@@ -74,7 +74,7 @@ def test_residual_is_exact_at_nodes():
         for temperature in GRID.temperature:
             d = delay(vdd, temperature)
             column = at(fit, vdd, temperature)[:, 0]
-            assert column[0] == pytest.approx(d * log_cubic(vdd, temperature), rel=1e-12)
+            assert column[0] == pytest.approx(d * log_cubic(vdd, temperature), rel=1e-12, abs=0)
             assert column[1] == pytest.approx(slow_input(vdd, temperature), rel=1e-12, abs=1e-24)
 
 
@@ -83,7 +83,7 @@ def test_cubic_splines_reproduce_a_log_cubic_ratio_between_nodes():
     assert fit.logarithmic == ((True,),)
     for vdd, temperature in ((1.56, -31.0), (1.7, 33.0), (1.9, 111.0)):
         d = delay(vdd, temperature)
-        assert at(fit, vdd, temperature)[0, 0] == pytest.approx(d * log_cubic(vdd, temperature), rel=1e-10)
+        assert at(fit, vdd, temperature)[0, 0] == pytest.approx(d * log_cubic(vdd, temperature), rel=1e-10, abs=0)
 
 
 def test_a_smooth_ratio_is_close_between_nodes():
@@ -92,7 +92,7 @@ def test_a_smooth_ratio_is_close_between_nodes():
     fit = fitted([[smooth]])
     for vdd, temperature in ((1.56, -31.0), (1.7, 33.0), (1.9, 111.0)):
         d = delay(vdd, temperature)
-        assert at(fit, vdd, temperature)[0, 0] == pytest.approx(smooth(vdd, temperature), rel=2e-4)
+        assert at(fit, vdd, temperature)[0, 0] == pytest.approx(smooth(vdd, temperature), rel=2e-4, abs=0)
 
 
 def test_an_entry_that_changes_sign_carries_its_delay_per_second_of_input_transition():
@@ -109,7 +109,7 @@ def test_an_entry_that_changes_sign_carries_its_delay_per_second_of_input_transi
     assert q_fit.logarithmic == ((True,), (False,))
     for vdd, temperature in ((1.56, -31.0), (1.7, 33.0)):
         expected = transitions(2, vdd, temperature)[1] * cubic_q(vdd, temperature)
-        assert at(q_fit, vdd, temperature)[1, 0] == pytest.approx(expected, rel=1e-10)
+        assert at(q_fit, vdd, temperature)[1, 0] == pytest.approx(expected, rel=1e-10, abs=0)
 
 
 def test_a_fastest_input_entry_may_change_sign_too():
@@ -123,18 +123,18 @@ def test_residual_is_held_at_the_grid_edge_outside_it():
     edge = at(fit, 1.5, -40.0)[:, 0]
     beyond = at(fit, 1.3, -55.0)[:, 0]
     # past the grid only D and the input transitions move: what is carried relative to them stays the edge node's
-    assert beyond[0] / delay(1.3, -55.0) == pytest.approx(edge[0] / delay(1.5, -40.0), rel=1e-12)
-    assert edge[0] / delay(1.5, -40.0) == pytest.approx(log_cubic(1.5, -40.0), rel=1e-12)
+    assert beyond[0] / delay(1.3, -55.0) == pytest.approx(edge[0] / delay(1.5, -40.0), rel=1e-12, abs=0)
+    assert edge[0] / delay(1.5, -40.0) == pytest.approx(log_cubic(1.5, -40.0), rel=1e-12, abs=0)
     slow_ratio = transitions(2, 1.3, -55.0)[1] / transitions(2, 1.5, -40.0)[1]
-    assert beyond[1] == pytest.approx(edge[1] * slow_ratio, rel=1e-12)
+    assert beyond[1] == pytest.approx(edge[1] * slow_ratio, rel=1e-12, abs=0)
 
 
 def test_training_grid_joins_node_values():
     nodes = on_grid(lambda v, t: 2.0 + 0.5 * v - 0.01 * t + 0.001 * v * t)  # bilinear: the splines are exact
-    assert GRID.at(nodes, 1.8, 70.0) == pytest.approx(nodes[2, 2], rel=1e-14)
-    assert GRID.at(nodes, 1.7, 33.0) == pytest.approx(2.0 + 0.85 - 0.33 + 0.001 * 1.7 * 33.0, rel=1e-12)
+    assert GRID.at(nodes, 1.8, 70.0) == pytest.approx(nodes[2, 2], rel=1e-14, abs=0)
+    assert GRID.at(nodes, 1.7, 33.0) == pytest.approx(2.0 + 0.85 - 0.33 + 0.001 * 1.7 * 33.0, rel=1e-12, abs=0)
     stacked = np.stack([nodes, 2 * nodes])  # leading axes are carried through
-    assert GRID.at(stacked, 1.7, 33.0) == pytest.approx([GRID.at(nodes, 1.7, 33.0), 2 * GRID.at(nodes, 1.7, 33.0)], rel=1e-12)
+    assert GRID.at(stacked, 1.7, 33.0) == pytest.approx([GRID.at(nodes, 1.7, 33.0), 2 * GRID.at(nodes, 1.7, 33.0)], rel=1e-12, abs=0)
 
 
 SLEWS = (10e-12, 50e-12, 200e-12, 700e-12, 1.5e-9)
@@ -153,7 +153,7 @@ def test_resample_reads_rows_and_reproduces_an_affine_load_axis_exactly():
     new_slews, new_loads = np.array([SLEWS[3], SLEWS[0], SLEWS[-1]]), np.array([1e-15, 17e-15, 80e-15, 120e-15])
     out = resample(values, SLEWS, LOADS, new_slews, new_loads)
     assert out.shape == (3, 4)
-    assert out == pytest.approx(affine(*np.meshgrid(new_slews, new_loads, indexing="ij")), rel=1e-12)
+    assert out == pytest.approx(affine(*np.meshgrid(new_slews, new_loads, indexing="ij")), rel=1e-12, abs=0)
 
 
 def test_resample_refuses_an_input_transition_between_training_ones():
@@ -175,7 +175,7 @@ def test_resample_does_not_overshoot_between_far_apart_loads():
 def test_resample_accepts_rounding_only():
     values = affine(*np.meshgrid(np.array(SLEWS), np.array(LOADS), indexing="ij"))
     rounded = resample(values, SLEWS, LOADS, np.array([SLEWS[-1] * (1 + 1e-12)]), np.array([LOADS[0] * (1 - 1e-12)]))
-    assert rounded[0, 0] == pytest.approx(affine(SLEWS[-1], LOADS[0]), rel=1e-12)
+    assert rounded[0, 0] == pytest.approx(affine(SLEWS[-1], LOADS[0]), rel=1e-12, abs=0)
     with pytest.raises(ValueError, match=r"input transition 1\.6e-09 is not one of the training grid's"):
         resample(values, SLEWS, LOADS, np.array([1e-11, 1.6e-9]), np.array(LOADS))
     with pytest.raises(ValueError, match=r"load 1e-16 outside the training grid 5e-16\.\.1\.2e-13"):
@@ -201,10 +201,10 @@ def test_a_row_run_from_a_higher_supply_is_joined_over_its_own_supplies():
     assert [fit.trained_everywhere(k) for k in range(2)] == [True, False]
     for vdd, temperature in ((1.7, 33.0), (1.9, -31.0), (1.65, 125.0)):
         column = at(fit, vdd, temperature)[:, 0]
-        assert column[0] == pytest.approx(first_row(vdd, temperature), rel=1e-10)
-        assert column[1] == pytest.approx(delay(vdd, temperature) * quadratic(vdd, temperature), rel=1e-10)
+        assert column[0] == pytest.approx(first_row(vdd, temperature), rel=1e-10, abs=0)
+        assert column[1] == pytest.approx(delay(vdd, temperature) * quadratic(vdd, temperature), rel=1e-10, abs=0)
     # below its first supply the row holds at it (nothing written reads it there)
-    assert at(fit, 1.55, 33.0)[1, 0] / delay(1.55, 33.0) == pytest.approx(quadratic(1.65, 33.0), rel=1e-10)
+    assert at(fit, 1.55, 33.0)[1, 0] / delay(1.55, 33.0) == pytest.approx(quadratic(1.65, 33.0), rel=1e-10, abs=0)
 
 
 def test_a_row_run_between_two_inner_supplies_is_joined_over_those_alone():
@@ -218,12 +218,12 @@ def test_a_row_run_between_two_inner_supplies_is_joined_over_those_alone():
     assert fit.supply_span == ((0, 2), (1, 2), (0, 3))
     assert [fit.trained_everywhere(k) for k in range(3)] == [False, False, True]
     for vdd, temperature in ((1.7, 33.0), (1.65, -31.0), (1.8, 125.0)):
-        assert at(fit, vdd, temperature)[1, 0] == pytest.approx(delay(vdd, temperature) * linear(vdd, temperature), rel=1e-10)
-        assert at(fit, vdd, temperature)[2, 0] == pytest.approx(delay(vdd, temperature), rel=1e-10)
+        assert at(fit, vdd, temperature)[1, 0] == pytest.approx(delay(vdd, temperature) * linear(vdd, temperature), rel=1e-10, abs=0)
+        assert at(fit, vdd, temperature)[2, 0] == pytest.approx(delay(vdd, temperature), rel=1e-10, abs=0)
     # past either end the row holds at it
-    assert at(fit, 1.55, 33.0)[1, 0] / delay(1.55, 33.0) == pytest.approx(linear(1.65, 33.0), rel=1e-10)
-    assert at(fit, 1.9, 33.0)[1, 0] / delay(1.9, 33.0) == pytest.approx(linear(1.8, 33.0), rel=1e-10)
-    assert at(fit, 1.9, 33.0)[0, 0] / delay(1.9, 33.0) == pytest.approx(log_cubic(1.8, 33.0), rel=1e-10)
+    assert at(fit, 1.55, 33.0)[1, 0] / delay(1.55, 33.0) == pytest.approx(linear(1.65, 33.0), rel=1e-10, abs=0)
+    assert at(fit, 1.9, 33.0)[1, 0] / delay(1.9, 33.0) == pytest.approx(linear(1.8, 33.0), rel=1e-10, abs=0)
+    assert at(fit, 1.9, 33.0)[0, 0] / delay(1.9, 33.0) == pytest.approx(log_cubic(1.8, 33.0), rel=1e-10, abs=0)
 
 
 def test_a_row_with_a_gap_in_its_supplies_is_refused():

@@ -48,3 +48,5 @@ reading tests/ for issue 40; issue 43 writes them). No release while a row holds
 | G46 | test lacking: `hilo_corner.writers.sdf.interpolate` (issue 43) | off-grid points in both axes and in the last interval, on a table whose corners all differ | tests/test_signoff_sta.py tries the cell centre, and points on a table whose off-diagonal corners are equal | tests/test_gaps.py checks the name resolves |
 | G47 | test lacking: `hilo_corner.measure.devices.OnCurrents.at` (issue 43) | currents that differ at every temperature, read off the grid and in the last interval of each axis | tests/test_grids.py builds OnCurrents with currents equal at every temperature | tests/test_gaps.py checks the name resolves |
 | G48 | test lacking: `hilo_corner.model.LibraryModel.carrying_delay` (issue 43) | a unit test on made-up node delays: inside the grid the nodes joined in log, outside the model's own delay relative to the edge, a row's span | none: tried only through the written tables | tests/test_gaps.py checks the name resolves |
+| G49 | left out of the default sample's Liberty (its test runs with config/spine.toml): in the lowest supply interval, cold, 0.40..0.425 V x -40..-26.25 C, sky130_fd_sc_hd__nand2_1 A -> Y from the slowest of the 7 written input transitions (`from_index_1 = 6`) and B -> Y from the fifth (`from_index_1 = 4`) | max(5 %, 2 ps) per entry | 14 of 980 entries over at 0.415 V/-35 C, worst B cell_fall at the slowest input, 3rd load, 17.9x (written 0.110 ms against 1.057 ms); B cell_fall at the fifth input 1.17x; A rise_transition at the slowest 1.96x (the bench of every entry of the written file, default build of bbbda5b's code with this sample's points) | tests/test_figures.py test_left_out_rows_written_whole_would_hold_against_the_bench |
+| G50 | left out of the default sample's Liberty (its test runs with config/spine.toml): in the lowest supply interval, hot, 0.40..0.425 V x 97.5..125 C, sky130_fd_sc_hd__inv_1 A -> Y and sky130_fd_sc_hd__nand2_1 A -> Y from the slowest of the 7 written input transitions (`from_index_1 = 6`) | max(5 %, 2 ps) per entry | 2 of 980 entries over at 0.41 V/120 C: inv_1 A cell_rise at the slowest input and lightest load 1.83x (written 219.6 ns against 241.7 ns), nand2_1 A cell_rise there 1.11x (the same run as G49) | tests/test_figures.py test_left_out_rows_written_whole_would_hold_against_the_bench |
