@@ -40,9 +40,11 @@ $(VENV)/.installed: pyproject.toml constraints.txt
 	touch $@
 
 SOURCES := $(wildcard hilo_corner/*.py hilo_corner/*/*.py hilo_corner/decks/*.j2) $(SAMPLE)
-# characterise leaves model.json as it was when runs and fitting code are unchanged: touch it for make
+# characterise leaves model.json as it was when runs and fitting code are unchanged: touch it for make; margins
+# measures how far past its grid a refitted model may be written, where the sample asks (measure_margins)
 $(BUILD)/model.json: $(VENV)/.installed $(SOURCES)
 	$(HC) --build $(BUILD) characterise --jobs $(JOBS)
+	$(HC) --build $(BUILD) margins --jobs $(JOBS)
 	touch $@
 
 # Corners and cells come from the sample, through the fragment `characterise` writes.

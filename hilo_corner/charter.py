@@ -18,9 +18,10 @@ PATH_RELATIVE = 0.10  # whole path, OpenSTA with our Liberty against ngspice
 SHIPPED_MEDIAN_PLAIN = 0.25
 SHIPPED_MEDIAN_EXTRACTED = 0.10
 TEMPERATURE_RANGE = (-40.0, 125.0)  # Celsius, inclusive: the thesis range and our device sweeps
-# How far past the fitted grid --extrapolate may write a corner, marked EXTRAPOLATION.
-EXTRAPOLATION_MARGIN_VDD = 0.05  # volts
-EXTRAPOLATION_MARGIN_TEMPERATURE = 12.5  # Celsius
+# How far past the fitted grid --extrapolate may write a corner: each side's margin is the widest of these rungs at
+# which every entry holds its allowance at the side's far points (verify/margins.py), else 0.
+EXTRAPOLATION_VDD_RUNGS = (0.0125, 0.025, 0.05)  # volts
+EXTRAPOLATION_TEMPERATURE_RUNGS = (6.25, 12.5)  # Celsius
 # The whole-path run's output must end each half within this fraction of the supply of a rail, else it is an error.
 PATH_SETTLED_FRACTION = 0.05
 # Temperature inversion: confirming runs lie at most this far either side of a crossing (volts), one sweep step.

@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import argparse
+import dataclasses
 import math
 import os
 import sys
@@ -109,6 +110,26 @@ def cmd_characterise(args) -> None:
     print(f"simulations: {stats.simulated} run, {stats.cached} from cache")
 
 
+def cmd_margins(args) -> None:
+    """The model's extrapolation margins measured side by side and stored in model.json, where the sample asks for
+    them and the model has none measured yet (characterise refits a model without them)."""
+    from hilo_corner.verify.figures import Build
+    from hilo_corner.verify.margins import measure_margins
+
+    sample = _sample(args)
+    model = _model(args)
+    if not sample.measure_margins:
+        print(f"{model.margins.summary()} ({args.sample} does not ask for them: measure_margins)")
+        return
+    if model.margins.measured and not args.again:
+        print(model.margins.summary())
+        return
+    build = Build(args.build, sample)
+    margins, _ = measure_margins(build, args.jobs, f"measured by `hilo-corner margins` on {args.sample}")
+    dataclasses.replace(model, margins=margins).save(build.paths.model)
+    print(margins.summary())
+
+
 def cmd_liberty(args) -> None:
     from hilo_corner.kit import find_kit, read_liberty_header
     from hilo_corner.writers.liberty import render_liberty
@@ -206,7 +227,7 @@ def build_parser() -> argparse.ArgumentParser:
     corner.add_argument("--temp", type=temperature, required=True, help="temperature, Celsius")
     corner.add_argument("-o", "--output", type=Path, required=True)
     fitted = argparse.ArgumentParser(add_help=False)
-    fitted.add_argument("--extrapolate", action="store_true", help="allow a corner outside the fit, marked as such")
+    fitted.add_argument("--extrapolate", action="store_true", help="allow a corner outside the fit within the model's extrapolation margins, marked as such")
 
     p = sub.add_parser("liberty", parents=[corner, fitted], help="one Liberty per (V, T) corner and cell")
     p.add_argument("--cell", required=True)
@@ -244,6 +265,13 @@ def build_parser() -> argparse.ArgumentParser:
     p.add_argument("--step", type=confirming_step, default=INVERSION_STEP, help=f"volts either side of a crossing the confirming runs lie at (at most {INVERSION_STEP})")
     p.add_argument("--jobs", type=jobs, default=len(os.sched_getaffinity(0)), help="ngspice worker processes")
     p.set_defaults(func=cmd_inversion)
+
+    p = sub.add_parser(
+        "margins", help="how far past its grid the model may be written with --extrapolate, measured side by side into model.json"
+    )
+    p.add_argument("--again", action="store_true", help="measure even where the model has its margins already")
+    p.add_argument("--jobs", type=jobs, default=len(os.sched_getaffinity(0)), help="ngspice worker processes")
+    p.set_defaults(func=cmd_margins)
 
     p = sub.add_parser("report", help="measure every check's figure and write the report")
     p.add_argument("-o", "--output", type=Path, default=Path("reports/regions.md"))

@@ -9,7 +9,6 @@ from pathlib import Path
 
 import numpy as np
 
-from hilo_corner.charter import EXTRAPOLATION_MARGIN_TEMPERATURE, EXTRAPOLATION_MARGIN_VDD
 from hilo_corner.files import write_atomic
 from hilo_corner.fit.logical_effort import BLEND_HALF_WIDTH, PULLING_DEVICE, REGIONS, RegionFit
 from hilo_corner.fit.regions import RegionBoundaries
@@ -27,9 +26,42 @@ class ModelError(ValueError):
     """A model file that does not read back whole; the message names it."""
 
 
-# How far past the fitted range --extrapolate may go is the charter's (EXTRAPOLATION_MARGIN_*): outside the grid
-# what the model leaves out is held at the edge and errors grow at once.
 LIMIT_DECIMALS = 6  # the extrapolation limits, in volts and Celsius
+
+
+# The sides of the fitted grid a corner may lie past: supplies below and above it, temperatures below and above it.
+SIDES = ("vdd_below", "vdd_above", "temperature_below", "temperature_above")
+SIDE_UNITS = {"vdd_below": "V", "vdd_above": "V", "temperature_below": "C", "temperature_above": "C"}
+
+
+@dataclass(frozen=True)
+class ExtrapolationMargins:
+    """How far past the fitted grid --extrapolate may write a corner, side by side (volts below and above the training
+    supplies, Celsius below and above the training temperatures), the grid corners admitted past both axes at once,
+    and what was measured (verify/margins.py). Outside the grid what the model leaves out is held at the edge and
+    errors grow at once: a side is only as wide as the bench of every entry at its far points allows, and a side not
+    measured has no margin (a corner past it is refused)."""
+    vdd_below: float = 0.0
+    vdd_above: float = 0.0
+    temperature_below: float = 0.0
+    temperature_above: float = 0.0
+    corners: tuple[str, ...] = ()  # "vdd_above+temperature_above": past both sides at once, within both margins
+    # side or corner -> (rung, worst entry's error over its allowance at its far points), the rungs tried in order
+    measured: dict[str, tuple[tuple[float, float], ...]] = field(default_factory=dict)
+    measured_by: str = "not measured: every side refused"
+
+    def of(self, side: str) -> float:
+        return getattr(self, side)
+
+    def describe(self, side: str) -> str:
+        """The side's margin and what was measured there, for refusals, files and the report."""
+        unit = SIDE_UNITS[side]
+        tried = "; ".join(f"{rung:g} {unit} past: worst entry {worst:.3g}x its allowance" for rung, worst in self.measured.get(side, ()))
+        return f"{side} margin {self.of(side):g} {unit}" + (f" ({tried})" if tried else "")
+
+    def summary(self) -> str:
+        corners = ", ".join(self.corners) or "none"
+        return f"extrapolation margins: {'; '.join(self.describe(s) for s in SIDES)}; grid corners admitted: {corners}; {self.measured_by}"
 
 
 class OutOfRangeError(ValueError):
@@ -123,6 +155,7 @@ class LibraryModel:
     shipped: tuple[ShippedCorner, ...]  # the shipped corner files' grids, which written corners take over
     grid: TrainingGrid
     cells: dict[str, CellModel] = field(default_factory=dict)
+    margins: ExtrapolationMargins = field(default_factory=ExtrapolationMargins)
 
     @property
     def vdd_range(self) -> tuple[float, float]:
@@ -134,15 +167,16 @@ class LibraryModel:
 
     @property
     def extrapolation_limits(self) -> tuple[tuple[float, float], tuple[float, float]]:
-        """(supply, temperature) bounds --extrapolate may reach: the fitted range widened by the margins, to a
-        microvolt and a microdegree, so that the limit a refusal prints is admitted (0.4 - 0.05 is 0.35000000000000003
-        in floating point)."""
+        """(supply, temperature) bounds --extrapolate may reach: the fitted range widened by the model's margins, to
+        a microvolt and a microdegree, so that the limit a refusal prints is admitted (0.4 - 0.05 is
+        0.35000000000000003 in floating point)."""
         def exact(value: float) -> float:
             return round(value, LIMIT_DECIMALS)
+        margins = self.margins
         return (
-            (exact(self.vdd_range[0] - EXTRAPOLATION_MARGIN_VDD), exact(self.vdd_range[1] + EXTRAPOLATION_MARGIN_VDD)),
-            (exact(self.temperature_range[0] - EXTRAPOLATION_MARGIN_TEMPERATURE),
-             exact(self.temperature_range[1] + EXTRAPOLATION_MARGIN_TEMPERATURE)),
+            (exact(self.vdd_range[0] - margins.vdd_below), exact(self.vdd_range[1] + margins.vdd_above)),
+            (exact(self.temperature_range[0] - margins.temperature_below),
+             exact(self.temperature_range[1] + margins.temperature_above)),
         )
 
     def stretch(self, condition: Condition) -> float:
@@ -213,6 +247,13 @@ class LibraryModel:
     def capacitance(self, cell: str, pin: str, condition: Condition) -> tuple[float, float]:
         return self.cells[cell].pins[pin].at(self.grid, condition)
 
+    def sides_past(self, condition: Condition) -> tuple[str, ...]:
+        """The sides of the fitted grid the corner lies past."""
+        (v_low, v_high), (t_low, t_high) = self.vdd_range, self.temperature_range
+        past = {"vdd_below": condition.vdd < v_low, "vdd_above": condition.vdd > v_high,
+                "temperature_below": condition.temperature < t_low, "temperature_above": condition.temperature > t_high}
+        return tuple(side for side in SIDES if past[side])
+
     def check_range(self, condition: Condition, extrapolate: bool) -> bool:
         """True when the corner is an extrapolation; refuses it unless allowed, and past the margins always."""
         (v_low, v_high), (t_low, t_high) = self.extrapolation_limits
@@ -220,15 +261,18 @@ class LibraryModel:
             f"{self.vdd_range[0]}..{self.vdd_range[1]} V, {self.temperature_range[0]}..{self.temperature_range[1]} C"
         )
         asked = f"{condition.vdd} V, {condition.temperature} C"
-        if not (v_low <= condition.vdd <= v_high and t_low <= condition.temperature <= t_high):
+        sides = self.sides_past(condition)
+        beyond = not (v_low <= condition.vdd <= v_high and t_low <= condition.temperature <= t_high)
+        if beyond or (len(sides) == 2 and "+".join(sides) not in self.margins.corners):
+            why = "; ".join(self.margins.describe(side) for side in sides)
+            if len(sides) == 2 and not beyond:
+                why = f"past two sides at once ({'+'.join(sides)}), a grid corner not admitted; {why}"
             raise OutOfRangeError(
                 f"{asked} is beyond what may be extrapolated from the fit ({fitted}): "
-                f"at most {v_low:.4g}..{v_high:.4g} V, {t_low:.4g}..{t_high:.4g} C, even with --extrapolate"
+                f"at most {v_low:.4g}..{v_high:.4g} V, {t_low:.4g}..{t_high:.4g} C, even with --extrapolate "
+                f"({why}; the model's margins: {self.margins.measured_by})"
             )
-        outside = not (
-            self.vdd_range[0] <= condition.vdd <= self.vdd_range[1]
-            and self.temperature_range[0] <= condition.temperature <= self.temperature_range[1]
-        )
+        outside = bool(sides)
         if outside and not extrapolate:
             raise OutOfRangeError(
                 f"{asked} is outside the fit ({fitted}); pass --extrapolate to write it marked as extrapolation"

@@ -15,6 +15,7 @@ from hilo_corner.kit import TABLE_KINDS, find_kit
 from hilo_corner.measure.arcs import DELAY_STEPS, EDGE_STEPS, FIRST_POINTS_PER_WINDOW
 from hilo_corner.measure.devices import CRITERION_CURRENT_PER_SQUARE, DEVICES, DRAIN_BIAS
 from hilo_corner.measure.pn_ratio import measure_pn_ratio
+from hilo_corner.model import SIDE_UNITS, SIDES
 from hilo_corner.netlist import parse_netlist
 from hilo_corner.pipeline import BuildPaths
 from hilo_corner.sample import Sample
@@ -357,6 +358,30 @@ def _paths(build: Build) -> list[str]:
     return lines
 
 
+EXTRAPOLATION_HEADING = "## (h) Extrapolation margins: how far past the fitted grid --extrapolate writes"
+
+
+def _margins(build: Build) -> list[str]:
+    """The model's margins as `hilo-corner margins` stored them: no run here."""
+    margins = build.model.margins
+    lines = [
+        EXTRAPOLATION_HEADING,
+        f"{margins.measured_by}. Each side's rungs (tests/cases/spec.toml [extrapolation]) are tried narrowest first; "
+        "at each, every entry of every cell at the side's two far points (the rung past the side, at both ends of the "
+        "other axis's range) against the verification bench. The margin is the last rung that holds; a corner past a "
+        "side with margin 0 is refused even with --extrapolate.",
+        "",
+        "| side | margin | rungs tried: worst entry over its allowance |",
+        "|---|---|---|",
+    ]
+    for side in SIDES:
+        unit = SIDE_UNITS[side]
+        tried = "; ".join(f"{rung:g} {unit}: {worst:.3g}" for rung, worst in margins.measured.get(side, ())) or "none"
+        lines.append(f"| {side} | {margins.of(side):g} {unit} | {tried} |")
+    lines += ["", f"Grid corners admitted past both axes at once: {', '.join(margins.corners) or 'none'}."]
+    return lines
+
+
 def _faults() -> list[str]:
     return [
         "## (g) Planted faults",
@@ -428,6 +453,7 @@ def write_report(
         *_tables(), "",
         *_inversion(build), "",
         *_unseen(build), "",
+        *_margins(build), "",
         *_paths(build), "",
         *_shipped(build),
         *_signoff(build), "",

@@ -19,7 +19,7 @@ REQUIRED_KEYS = (
     "kit", "process", "library", "cells", "references", "training_vdd", "training_temperature",
     "unseen", "device_temperature", "corners",
 )
-OPTIONAL_KEYS = ("extracted_cells", "left_out", "checked_nodes")
+OPTIONAL_KEYS = ("extracted_cells", "left_out", "checked_nodes", "measure_margins")
 LEFT_OUT_KEYS = ("cell", "related_pin", "kind", "vdd", "temperature", "from_index_1", "gap")
 REFERENCE_KEYS = ("vdd", "temperature")
 REGIONS = ("weak", "moderate", "strong")
@@ -81,6 +81,7 @@ class Sample:
     # training nodes where every written entry is checked like the unseen points' (a table there is the measured
     # one, read at the corner's own loads)
     checked_nodes: tuple[Condition, ...] = ()
+    measure_margins: bool = False  # `make lib` measures the extrapolation margins side by side (verify/margins.py)
 
     @property
     def training(self) -> tuple[Condition, ...]:
@@ -150,7 +151,14 @@ def load_sample(path: Path = DEFAULT_SAMPLE) -> Sample:
         corners=corners,
         left_out=_left_out(raw.get("left_out", []), at("left_out"), cells),
         checked_nodes=checked_nodes,
+        measure_margins=_flag(raw.get("measure_margins", False), at("measure_margins")),
     )
+
+
+def _flag(value, where: str) -> bool:
+    if not isinstance(value, bool):
+        raise SampleError(f"{where}: expected true or false, got {_kind(value)}")
+    return value
 
 
 def _read_toml(path: Path) -> dict:

@@ -13,7 +13,7 @@ from gaps import gap, require
 from under_test import SAMPLE
 
 from hilo_corner.grids import delay_ratio, lowest_supply, nearest_shipped, read_shipped_corners
-from hilo_corner.charter import EXTRAPOLATION_MARGIN_VDD, entry_passes
+from hilo_corner.charter import EXTRAPOLATION_VDD_RUNGS, entry_passes
 from hilo_corner.kit import TABLE_KINDS, find_kit, read_liberty_header
 from hilo_corner.sample import DEFAULT_SAMPLE, Condition, load_sample
 from hilo_corner.spice.runner import RunStats
@@ -173,14 +173,20 @@ def test_reference_header_matches_shipped(build):
     assert library_units(ours) == (shipped.time_unit, shipped.capacitance_unit)
 
 
-def test_out_of_range_corner_is_refused_unless_extrapolating(build, tmp_path):
-    vdd = build.model.vdd_range[0] - EXTRAPOLATION_MARGIN_VDD / 2  # outside the fit, within the margin
+def test_out_of_range_corner_is_written_only_within_the_models_margin(build, tmp_path):
+    """Half the narrowest rung below the grid's supplies: refused without --extrapolate; with it, written marked
+    where the model's measured margin below reaches it, else refused naming the side and its measure."""
+    vdd = build.model.vdd_range[0] - EXTRAPOLATION_VDD_RUNGS[0] / 2
     command = [sys.executable, "-m", "hilo_corner.cli", "--build", str(build.paths.root), "liberty",
-               "--cell", build.sample.cells[0], "--vdd", f"{vdd:.4f}", "--temp", "25", "-o", str(tmp_path / "x.lib")]
+               "--cell", build.sample.cells[0], "--vdd", f"{vdd:.5f}", "--temp", "25", "-o", str(tmp_path / "x.lib")]
     refused = subprocess.run(command, capture_output=True, text=True)
     assert refused.returncode == 2 and "--extrapolate" in refused.stderr and not (tmp_path / "x.lib").exists()
-    subprocess.run([*command, "--extrapolate"], check=True)
-    assert "EXTRAPOLATION" in (tmp_path / "x.lib").read_text()
+    done = subprocess.run([*command, "--extrapolate"], capture_output=True, text=True)
+    if build.model.margins.vdd_below >= EXTRAPOLATION_VDD_RUNGS[0]:
+        assert done.returncode == 0 and "EXTRAPOLATION" in (tmp_path / "x.lib").read_text(), done.stderr
+    else:
+        assert done.returncode == 2 and not (tmp_path / "x.lib").exists(), done.stderr
+        assert f"even with --extrapolate ({build.model.margins.describe('vdd_below')};" in done.stderr, done.stderr
 
 
 def test_every_model_inversion_crossing_is_confirmed(build):

@@ -18,12 +18,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hilo_corner.charter import EXTRAPOLATION_MARGIN_TEMPERATURE, EXTRAPOLATION_MARGIN_VDD
 from hilo_corner.fit.tables import TableFit, TrainingGrid
 from hilo_corner.kit import find_kit, read_liberty_header
 from hilo_corner.model import (
     ArcModel,
     EdgeModel,
+    ExtrapolationMargins,
     LibraryModel,
     OutOfRangeError,
     PinCapacitance,
@@ -154,6 +154,7 @@ BAD_SAMPLES = {
     "unseen on a training node": (sample_text(replace={"unseen": "[[1.8, 15.0]]"}), "unseen[0]: 1.8 V, 15.0 C is a training node"),
     "checked node off the grid": (sample_text(replace={"checked_nodes": "[[1.7, 0.0]]"}), "checked_nodes[0]: 1.7 V, 0.0 C is not a training node"),
     "unseen point not written": (sample_text(replace={"corners": "[[1.8, 25.0], [1.8, 15.0]]"}), "unseen[0]: 0.43 V, -30.0 C is not among the corners, so nothing is written there to check"),
+    "measure_margins not a flag": (sample_text(replace={"measure_margins": '"yes"'}), 'measure_margins: expected true or false, got str'),
     "left_out not a list": (sample_text(replace={"left_out": '"nand2_1 B"'}), 'left_out: expected a list of tables, got str'),
     "left_out not a table": (sample_text(replace={"left_out": '[6]'}), 'left_out[0]: expected a table with cell, related_pin, kind, vdd, temperature, from_index_1, gap, got int 6'),
     "left_out cell not sampled": (sample_text(replace={"left_out": '[{ cell = "sky130_fd_sc_hd__nand2_2", related_pin = "B", kind = "cell_fall", vdd = [0.425, 0.45], temperature = [-40.0, -26.25], from_index_1 = 6, gap = "G2" }]'}), 'left_out[0].cell: sky130_fd_sc_hd__nand2_2 not in cells'),
@@ -317,14 +318,23 @@ def test_missing_model_is_named(tmp_path):
     assert not build.exists()
 
 
-# --- 3. extrapolation: only within a margin of the model's own fitted range -------------------
+# --- 3. extrapolation: only within the model's own margins past its fitted range --------------
 
-def toy_model(vdd: tuple[float, ...], temperature: tuple[float, ...]) -> LibraryModel:
+# Margins planted in a model for the tests of what --extrapolate writes: the widths once fixed for every side (a
+# model's own are measured side by side, and none is wider than this so far).
+PLANTED = ExtrapolationMargins(
+    vdd_below=0.05, vdd_above=0.05, temperature_below=12.5, temperature_above=12.5,
+    corners=("vdd_below+temperature_below", "vdd_below+temperature_above", "vdd_above+temperature_below", "vdd_above+temperature_above"),
+    measured_by="planted by tests/test_inputs.py",
+)
+
+
+def toy_model(vdd: tuple[float, ...], temperature: tuple[float, ...], margins: ExtrapolationMargins = PLANTED) -> LibraryModel:
     """A model with a grid and nothing fitted: enough for its range checks."""
     references = {r: Condition(vdd[0], temperature[0]) for r in REGIONS}
     return LibraryModel(
         kit="sky130A", process=TINY.process, references=references, thresholds={}, constant_current_thresholds={}, on_currents=None,
-        boundaries=None, shipped=(), grid=TrainingGrid(vdd, temperature),
+        boundaries=None, shipped=(), grid=TrainingGrid(vdd, temperature), margins=margins,
     )
 
 
@@ -334,14 +344,78 @@ def test_extrapolation_limits_follow_the_models_grid():
     assert model.extrapolation_limits == ((0.95, 1.25), (-12.5, 62.5))
     assert model.check_range(Condition(1.1, 25.0), extrapolate=False) is False
     assert model.check_range(Condition(1.2, 0.0), extrapolate=False) is False  # the grid's own edges are fitted
-    assert model.check_range(Condition(1.2 + EXTRAPOLATION_MARGIN_VDD, 25.0), extrapolate=True) is True
-    assert model.check_range(Condition(1.1, -EXTRAPOLATION_MARGIN_TEMPERATURE), extrapolate=True) is True
+    assert model.check_range(Condition(1.2 + PLANTED.vdd_above, 25.0), extrapolate=True) is True
+    assert model.check_range(Condition(1.1, -PLANTED.temperature_below), extrapolate=True) is True
     with pytest.raises(OutOfRangeError, match=r"1.21 V, 25.0 C is outside the fit \(1.0..1.2 V, 0.0..50.0 C\); pass --extrapolate"):
         model.check_range(Condition(1.21, 25.0), extrapolate=False)
     with pytest.raises(OutOfRangeError, match=r"at most 0.95..1.25 V, -12.5..62.5 C, even with --extrapolate"):
         model.check_range(Condition(1.26, 25.0), extrapolate=True)
     with pytest.raises(OutOfRangeError, match="even with --extrapolate"):
         model.check_range(Condition(1.1, 63.0), extrapolate=True)
+
+
+# Per side of the toy model's grid (1.0..1.2 V, 0..50 C): a corner just past that side alone.
+JUST_PAST = {
+    "vdd_below": Condition(0.999, 25.0), "vdd_above": Condition(1.201, 25.0),
+    "temperature_below": Condition(1.1, -0.1), "temperature_above": Condition(1.1, 50.1),
+}
+
+
+@pytest.mark.parametrize("side, inside, past", [
+    ("vdd_below", Condition(0.99, 25.0), Condition(0.98, 25.0)),
+    ("vdd_above", Condition(1.21, 25.0), Condition(1.22, 25.0)),
+    ("temperature_below", Condition(1.1, -5.0), Condition(1.1, -6.0)),
+    ("temperature_above", Condition(1.1, 55.0), Condition(1.1, 56.0)),
+])
+def test_each_side_has_its_own_margin(side, inside, past):
+    """One side's margin set (0.01 V or 5 C), every other side none: a corner just inside that side's margin is
+    admitted as an extrapolation, one just past it is refused, and so is a corner just past any other side."""
+    margins = dataclasses.replace(ExtrapolationMargins(measured_by="planted"), **{side: 0.01 if "vdd" in side else 5.0})
+    model = toy_model((1.0, 1.2), (0.0, 50.0), margins)
+    assert model.check_range(inside, extrapolate=True) is True
+    assert model.check_range(JUST_PAST[side], extrapolate=True) is True
+    with pytest.raises(OutOfRangeError, match=rf"even with --extrapolate \({side} margin [0-9.]+ [VC]; the model's margins: planted\)"):
+        model.check_range(past, extrapolate=True)
+    for other, corner in JUST_PAST.items():
+        if other != side:
+            with pytest.raises(OutOfRangeError, match="even with --extrapolate"):
+                model.check_range(corner, extrapolate=True)
+
+
+@pytest.mark.parametrize("admitted", PLANTED.corners)
+def test_a_grid_corner_past_both_axes_is_written_only_where_admitted(admitted):
+    """Every side with a margin, one grid corner admitted: a point just past both axes there is an extrapolation,
+    at each other grid corner it is refused naming the corner."""
+    model = toy_model((1.0, 1.2), (0.0, 50.0), dataclasses.replace(PLANTED, corners=(admitted,)))
+    for corner in PLANTED.corners:
+        v_side, t_side = corner.split("+")
+        point = Condition(0.99 if v_side == "vdd_below" else 1.21, -1.0 if t_side == "temperature_below" else 51.0)
+        if corner == admitted:
+            assert model.check_range(point, extrapolate=True) is True
+        else:
+            with pytest.raises(OutOfRangeError, match=rf"past two sides at once \({re.escape(corner)}\), a grid corner not admitted"):
+                model.check_range(point, extrapolate=True)
+
+
+def test_a_model_whose_margins_were_not_measured_extrapolates_nothing(build, tmp_path):
+    """The tiny build's own model: no side measured, so a corner just past its grid is refused even with
+    --extrapolate, and the refusal says why; its own grid's edges are written."""
+    model = LibraryModel.load(build / "model.json")
+    assert model.margins == ExtrapolationMargins()
+    output = tmp_path / "inv_1.lib"
+    done = hilo("--build", str(build), "liberty", "--cell", INV, *EXTRAPOLATED, "--extrapolate", "-o", str(output))
+    assert_refused(done, "even with --extrapolate (vdd_above margin 0 V; the model's margins: not measured: every side refused)")
+    assert_nothing_written(output)
+
+
+@pytest.mark.parametrize("damage", ["removed", "garbled"])
+def test_a_model_whose_margins_do_not_read_back_is_refused(build, tmp_path, damage):
+    change = (lambda raw: raw.pop("margins")) if damage == "removed" else (lambda raw: raw["margins"].pop("vdd_above"))
+    damaged = damaged_build(build, tmp_path / "build", change)
+    output = tmp_path / "inv_1.lib"
+    done = hilo("--build", str(damaged), "liberty", "--cell", INV, "--vdd", str(CORNER.vdd), "--temp", str(CORNER.temperature), "-o", str(output))
+    assert_refused(done, f"hilo-corner: {damaged / 'model.json'} does not read back (KeyError: ")
+    assert_nothing_written(output)
 
 
 def test_the_printed_extrapolation_limits_are_admitted_exactly():
@@ -383,25 +457,35 @@ def test_a_region_form_at_or_below_zero_is_refused_by_arc_region_and_corner(vdd,
     assert model.delay(dataclasses.replace(arc, fall=EdgeModel("nfet", {r: _Form(1e-9) for r in REGIONS})), "cell_fall", Condition(vdd, -52.5)) == pytest.approx(1e-9, rel=1e-6, abs=0)
 
 
+@pytest.fixture(scope="module")
+def margined(build, tmp_path_factory) -> Path:
+    """A build folder holding the tiny model with PLANTED margins, for what --extrapolate writes."""
+    folder = tmp_path_factory.mktemp("margined")
+    raw = json.loads((build / "model.json").read_text())
+    raw["margins"] = dataclasses.asdict(PLANTED)
+    (folder / "model.json").write_text(json.dumps(raw))
+    return folder
+
+
 LIMITS = (
-    f"at most {V_LOW - EXTRAPOLATION_MARGIN_VDD:.4g}..{V_HIGH + EXTRAPOLATION_MARGIN_VDD:.4g} V, "
-    f"{T_LOW - EXTRAPOLATION_MARGIN_TEMPERATURE:.4g}..{T_HIGH + EXTRAPOLATION_MARGIN_TEMPERATURE:.4g} C"
+    f"at most {V_LOW - PLANTED.vdd_below:.4g}..{V_HIGH + PLANTED.vdd_above:.4g} V, "
+    f"{T_LOW - PLANTED.temperature_below:.4g}..{T_HIGH + PLANTED.temperature_above:.4g} C"
 )
 # Each just past one margin, or far past: nothing is written, whatever --extrapolate says.
 FAR = [
     ("5", str(T_HIGH)), ("1e9", str(T_HIGH)),
-    (f"{V_HIGH + EXTRAPOLATION_MARGIN_VDD + 0.01:.3f}", str(T_HIGH)),
-    (f"{V_LOW - EXTRAPOLATION_MARGIN_VDD - 0.01:.3f}", str(T_LOW)),
-    (str(V_HIGH), str(T_LOW - EXTRAPOLATION_MARGIN_TEMPERATURE - 0.5)),
-    (str(V_HIGH), str(T_HIGH + EXTRAPOLATION_MARGIN_TEMPERATURE + 0.5)),
+    (f"{V_HIGH + PLANTED.vdd_above + 0.01:.3f}", str(T_HIGH)),
+    (f"{V_LOW - PLANTED.vdd_below - 0.01:.3f}", str(T_LOW)),
+    (str(V_HIGH), str(T_LOW - PLANTED.temperature_below - 0.5)),
+    (str(V_HIGH), str(T_HIGH + PLANTED.temperature_above + 0.5)),
     (str(V_HIGH), "1e9"), (str(V_HIGH), "-200"),
 ]
 
 
 @pytest.mark.parametrize("vdd, temp", FAR)
-def test_far_corner_is_refused_even_with_extrapolate(build, vdd, temp, tmp_path):
+def test_far_corner_is_refused_even_with_extrapolate(margined, vdd, temp, tmp_path):
     output = tmp_path / "inv_1.lib"
-    done = hilo("--build", str(build), "liberty", "--cell", INV, f"--vdd={vdd}", f"--temp={temp}", "--extrapolate", "-o", str(output))
+    done = hilo("--build", str(margined), "liberty", "--cell", INV, f"--vdd={vdd}", f"--temp={temp}", "--extrapolate", "-o", str(output))
     assert_refused(done, "even with --extrapolate", LIMITS)
     assert_nothing_written(output)
 
@@ -413,9 +497,9 @@ def test_temperature_below_absolute_zero_is_refused_before_the_range(build, tmp_
     assert_nothing_written(output)
 
 
-def test_corner_outside_the_fit_needs_extrapolate(build, tmp_path):
+def test_corner_outside_the_fit_needs_extrapolate(margined, tmp_path):
     output = tmp_path / "inv_1.lib"
-    done = hilo("--build", str(build), "liberty", "--cell", INV, *EXTRAPOLATED, "-o", str(output))
+    done = hilo("--build", str(margined), "liberty", "--cell", INV, *EXTRAPOLATED, "-o", str(output))
     assert_refused(
         done, f"{OUTSIDE.vdd} V, {OUTSIDE.temperature} C is outside the fit ({V_LOW}..{V_HIGH} V, {T_LOW}..{T_HIGH} C); pass --extrapolate",
     )
@@ -427,11 +511,11 @@ def operating_conditions(text: str) -> str:
 
 
 @pytest.fixture(scope="module")
-def extrapolated_liberty(build, tmp_path_factory) -> dict[str, Path]:
+def extrapolated_liberty(margined, tmp_path_factory) -> dict[str, Path]:
     """inv_1's per-cell file just outside the fit with --extrapolate, and the merge of it."""
     folder = tmp_path_factory.mktemp("extrapolated")
     files = {INV: folder / f"{INV}.lib", "merged": folder / "merged.lib"}
-    done = hilo("--build", str(build), "liberty", "--cell", INV, *EXTRAPOLATED, "--extrapolate", "-o", str(files[INV]))
+    done = hilo("--build", str(margined), "liberty", "--cell", INV, *EXTRAPOLATED, "--extrapolate", "-o", str(files[INV]))
     assert done.returncode == 0, done.stderr
     done = hilo("merge", *EXTRAPOLATED, "-o", str(files["merged"]), str(files[INV]))
     assert done.returncode == 0, done.stderr
@@ -442,6 +526,7 @@ def extrapolated_liberty(build, tmp_path_factory) -> dict[str, Path]:
 def test_extrapolated_liberty_is_marked_in_name_and_operating_conditions(which, extrapolated_liberty):
     text = extrapolated_liberty[which].read_text()
     assert text.splitlines()[0].endswith(f"{EXTRAPOLATION_NOTE}. */")
+    assert f"Written past the fit within the model's {PLANTED.summary()}." in text.splitlines()[0]
     assert re.search(r'library \("([^"]+)"\)', text).group(1) == f"hilo_{LIBRARY}__{OUTSIDE.name}_extrapolated"
     conditions = operating_conditions(text)
     assert f"/* {EXTRAPOLATION_NOTE}. */" in conditions
@@ -476,18 +561,18 @@ def test_merge_refuses_extrapolated_and_fitted_files_together(extrapolated_liber
     assert_nothing_written(output)
 
 
-def test_extrapolated_verilog_is_marked(build, tmp_path):
+def test_extrapolated_verilog_is_marked(margined, tmp_path):
     output = tmp_path / "cells.v"
-    done = hilo("--build", str(build), "verilog", *EXTRAPOLATED, "--extrapolate", "-o", str(output))
+    done = hilo("--build", str(margined), "verilog", *EXTRAPOLATED, "--extrapolate", "-o", str(output))
     assert done.returncode == 0, done.stderr
     header = output.read_text().split("`timescale")[0].splitlines()
     assert f"// {EXTRAPOLATION_NOTE}." in header
     assert f"// hilo-corner: cell timing models at {OUTSIDE.vdd} V, {OUTSIDE.temperature} C (corner {OUTSIDE.name})." in header
 
 
-def test_extrapolated_sdf_is_marked_and_reads_clean_in_opensta(build, extrapolated_liberty, inv_chain, tmp_path):
+def test_extrapolated_sdf_is_marked_and_reads_clean_in_opensta(margined, extrapolated_liberty, inv_chain, tmp_path):
     sdf = tmp_path / "inv_chain.sdf"
-    done = hilo("--build", str(build), "sdf", "--netlist", str(inv_chain), "--top", "inv_chain", *EXTRAPOLATED, "--extrapolate", "-o", str(sdf))
+    done = hilo("--build", str(margined), "sdf", "--netlist", str(inv_chain), "--top", "inv_chain", *EXTRAPOLATED, "--extrapolate", "-o", str(sdf))
     assert done.returncode == 0, done.stderr
     text = sdf.read_text()
     header = text.split("(CELL")[0].splitlines()
@@ -499,9 +584,9 @@ def test_extrapolated_sdf_is_marked_and_reads_clean_in_opensta(build, extrapolat
     assert len(result.edges()) == 4
 
 
-def test_sdf_outside_the_fit_needs_extrapolate(build, inv_chain, tmp_path):
+def test_sdf_outside_the_fit_needs_extrapolate(margined, inv_chain, tmp_path):
     sdf = tmp_path / "inv_chain.sdf"
-    done = hilo("--build", str(build), "sdf", "--netlist", str(inv_chain), "--top", "inv_chain", *EXTRAPOLATED, "-o", str(sdf))
+    done = hilo("--build", str(margined), "sdf", "--netlist", str(inv_chain), "--top", "inv_chain", *EXTRAPOLATED, "-o", str(sdf))
     assert_refused(done, "pass --extrapolate")
     assert_nothing_written(sdf)
 

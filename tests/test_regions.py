@@ -22,7 +22,6 @@ from hilo_corner.fit.regions import (
 )
 from hilo_corner.kit import find_kit
 from hilo_corner.measure.devices import measure_on_currents
-from hilo_corner.charter import EXTRAPOLATION_MARGIN_TEMPERATURE
 from hilo_corner.sample import Condition
 from hilo_corner.measure.pn_ratio import (
     FANOUT, GATE_CAPACITANCE_PER_UM, cell_inverter_sizes, measure_pn_ratio, spice_number, step_convergence,
@@ -112,11 +111,11 @@ def test_region_by_supply(boundaries):
 
 
 def test_boundaries_continue_past_the_sweeps_for_extrapolated_corners(boundaries):
-    """An extrapolated corner lies at most EXTRAPOLATION_MARGIN_TEMPERATURE past the charter's range: the
-    quadratics continue there, smoothly and still ordered."""
+    """An extrapolated corner lies within the model's margins past the charter's range (12.5 C here, wider than any
+    margin measured so far): the quadratics continue there, smoothly and still ordered."""
     for label in boundaries.devices:
         for edge, outward in ((TEMPERATURE_RANGE[0], -1.0), (TEMPERATURE_RANGE[1], 1.0)):
-            past = edge + outward * EXTRAPOLATION_MARGIN_TEMPERATURE
+            past = edge + outward * 12.5
             wm, ms = boundaries.boundaries(label, past)
             wm_edge, ms_edge = boundaries.boundaries(label, edge)
             assert wm < ms

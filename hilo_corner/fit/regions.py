@@ -99,7 +99,7 @@ class DeviceRegions:
 
     def boundaries(self, temperature: float) -> tuple[float, float]:
         """(weak/moderate, moderate/strong) in volts at `temperature` Celsius, from the quadratic fits (which an
-        extrapolated corner, at most charter.EXTRAPOLATION_MARGIN_TEMPERATURE past the sweeps, continues)."""
+        extrapolated corner, within the model's margins past the sweeps, continues)."""
         return _poly(self.weak_moderate_fit, temperature), _poly(self.moderate_strong_fit, temperature)
 
     @property

@@ -30,6 +30,8 @@ from hilo_corner.writers import (
 GRID_SIZE = 7
 # In the library name too: a timer's report shows the name, never the file's comments.
 EXTRAPOLATED_SUFFIX = "_extrapolated"
+# An extrapolated file's first comment gives the margins it was written within, from here on (merge keeps it).
+PAST_THE_FIT = " Written past the fit within the model's "
 SQUARE_MICRONS = 1e-12
 MAX_CAPACITANCE_RULE = (
     "per output pin, the load at which the output transition first reaches this corner's max_transition, over "
@@ -193,7 +195,7 @@ def render_liberty(
         f"max_capacitance: {MAX_CAPACITANCE_RULE}"
     )
     if extrapolated:
-        comment += f" {EXTRAPOLATION_NOTE}."
+        comment += f"{PAST_THE_FIT}{model.margins.summary()}. {EXTRAPOLATION_NOTE}."
     header_view = {
         **header.__dict__,
         "time_unit_text": {1e-9: "1ns", 1e-12: "1ps"}[header.time_unit],
@@ -229,6 +231,7 @@ def merge_liberty(files: list[Path], corner: Condition) -> str:
             cells[match.group(1)] = group_text(text, match.start() + 1)
     if any(h.split("\n", 1)[1] != headers[0].split("\n", 1)[1] for h in headers):
         raise ValueError(f"per-cell Liberty files of {corner.name} disagree in their headers (one extrapolated, one not?)")
-    marked = f" {EXTRAPOLATION_NOTE}." if EXTRAPOLATION_NOTE in headers[0] else ""
+    first = headers[0].split("\n", 1)[0]
+    marked = first[first.index(PAST_THE_FIT):].removesuffix(" */") if EXTRAPOLATION_NOTE in headers[0] else ""
     comment = f"/* hilo-corner: merged library for corner {corner.name} ({len(cells)} cells).{marked} */"
     return "\n".join([comment, headers[0].split("\n", 1)[1], *cells.values(), "}"]) + "\n"

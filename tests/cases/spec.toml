@@ -33,10 +33,12 @@ extracted = 0.10  # layout extracted with parasitics (Magic), run directly at tt
 range = [-40.0, 125.0]
 
 [extrapolation]
-# How far past the fitted grid (training supplies and temperatures) a corner may be written with --extrapolate;
-# past it the corner is refused even then.
-vdd = 0.05          # volts
-temperature = 12.5  # Celsius
+# How far past the fitted grid (training supplies and temperatures) a corner may be written with --extrapolate,
+# side by side: the widest of these rungs, tried narrowest first, at which every entry of every cell at the side's
+# two far points is within the unseen-entry allowance of the bench; a side where the narrowest misses has margin 0
+# and a corner past it is refused even with --extrapolate.
+vdd_rungs = [0.0125, 0.025, 0.05]  # volts
+temperature_rungs = [6.25, 12.5]   # Celsius
 
 [inversion]
 # hilo-corner inversion confirms each crossing the model finds by direct runs at most this far either side

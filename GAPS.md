@@ -50,3 +50,4 @@ reading tests/ for issue 40; issue 43 writes them). No release while a row holds
 | G48 | test lacking: `hilo_corner.model.LibraryModel.carrying_delay` (issue 43) | a unit test on made-up node delays: inside the grid the nodes joined in log, outside the model's own delay relative to the edge, a row's span | none: tried only through the written tables | tests/test_gaps.py checks the name resolves |
 | G49 | left out of the default sample's Liberty (its test runs with config/spine.toml): in the lowest supply interval, cold, 0.40..0.425 V x -40..-26.25 C, sky130_fd_sc_hd__nand2_1 A -> Y from the slowest of the 7 written input transitions (`from_index_1 = 6`) and B -> Y from the fifth (`from_index_1 = 4`) | max(5 %, 2 ps) per entry | 14 of 980 entries over at 0.415 V/-35 C, worst B cell_fall at the slowest input, 3rd load, 17.9x (written 0.110 ms against 1.057 ms); B cell_fall at the fifth input 1.17x; A rise_transition at the slowest 1.96x (the bench of every entry of the written file, default build of bbbda5b's code with this sample's points) | tests/test_figures.py test_left_out_rows_written_whole_would_hold_against_the_bench |
 | G50 | left out of the default sample's Liberty (its test runs with config/spine.toml): in the lowest supply interval, hot, 0.40..0.425 V x 97.5..125 C, sky130_fd_sc_hd__inv_1 A -> Y and sky130_fd_sc_hd__nand2_1 A -> Y from the slowest of the 7 written input transitions (`from_index_1 = 6`) | max(5 %, 2 ps) per entry | 2 of 980 entries over at 0.41 V/120 C: inv_1 A cell_rise at the slowest input and lightest load 1.83x (written 219.6 ns against 241.7 ns), nand2_1 A cell_rise there 1.11x (the same run as G49) | tests/test_figures.py test_left_out_rows_written_whole_would_hold_against_the_bench |
+| G51 | extrapolation past the fitted grid (its test runs with config/spine.toml): each side's margin measured by `hilo-corner margins`, every side 0 today, so every corner past the grid is refused even with --extrapolate | every entry of every cell within max(5 %, 2 ps) of the bench at the narrowest rung past each side (12.5 mV, 6.25 C) | worst entry at the narrowest rung: supply below 110x, above 2.58x, temperature below 42.1x, above 302x its allowance (`make lib` of the default sample at the commit that added this row; reports/regions.md section (h)) | tests/test_margins.py test_every_side_of_the_grid_has_a_margin |

@@ -53,6 +53,7 @@ renamed into place, and make deletes a target whose recipe failed (`.DELETE_ON_E
     .venv/bin/hilo-corner --build build characterise --jobs 2
     .venv/bin/hilo-corner --build build liberty --cell sky130_fd_sc_hd__inv_1 --vdd 1.7 --temp 100 -o inv_1.lib
     .venv/bin/hilo-corner --build build inversion --csv   # supply where delay(125 C)/delay(-40 C) crosses 1, per arc edge
+    .venv/bin/hilo-corner --build build margins           # how far past the grid --extrapolate may write, per side
 
 The charter's figures (every check's bound, the temperature range) are in `tests/cases/spec.toml`, each
 with a comment; `hilo_corner/charter.py` holds them in code and `tests/test_spec.py` keeps the two equal.
@@ -63,7 +64,7 @@ last measured wall time is in `reports/regions.md` section 9).
 
 | file | what |
 |---|---|
-| `model.json` | device thresholds, per-arc fits, pin capacitances (SI units) |
+| `model.json` | device thresholds, per-arc fits, pin capacitances (SI units), extrapolation margins |
 | `lib/<corner>/<cell>.lib` | one Liberty per corner and cell (`hilo-corner liberty`) |
 | `lib/<corner>.lib` | the corner's cells merged by make (`hilo-corner merge`) |
 | `verilog/<corner>.v` | Verilog cell models with `specify` path delays |
@@ -71,11 +72,17 @@ last measured wall time is in `reports/regions.md` section 9).
 | `cache/` | measurements keyed by SHA-256 of the rendered deck with every file it includes (netlists; the model library's section and its includes) by content instead of path, the spinit file, the library's own ngspice version and the solver options: a build folder copied elsewhere keeps its cache |
 
 Corners are named as the kit names them (`tt_025C_1v80`). A corner outside the fitted range (the
-sample's training supplies and temperatures) is refused unless `--extrapolate` is given, and past a margin
-beyond it always (`[extrapolation]` in `tests/cases/spec.toml`, carried by `charter.py`). An
-extrapolated corner is marked `EXTRAPOLATION` in the Liberty's first comment and inside its
-`operating_conditions`, by the suffix `_extrapolated` on the library name (kept by `merge`), and in
-the header of the Verilog and the SDF.
+sample's training supplies and temperatures) is refused unless `--extrapolate` is given, and past the model's
+margin on that side always. The margins are measured side by side (supplies below and above the grid,
+temperatures below and above it) by `hilo-corner margins`, which `make lib` runs where the sample says
+`measure_margins = true`: the rungs of `[extrapolation]` in `tests/cases/spec.toml` are tried narrowest first, every
+entry of every cell written at the side's two far points and measured by the verification bench, and the margin is
+the last rung that holds (0 where the narrowest does not). A grid corner past both axes is admitted only where its
+own far point holds. A model whose margins were not measured extrapolates nothing. The margins and what was measured
+are stored in `model.json`, named in every refusal past them, given in the report's section (h) and in each
+extrapolated Liberty's first comment. An extrapolated corner is marked `EXTRAPOLATION` in the Liberty's first
+comment and inside its `operating_conditions`, by the suffix `_extrapolated` on the library name (kept by
+`merge`), and in the header of the Verilog and the SDF.
 
 Every input is checked before any work: the sample TOML whole (file and key named), each numeric
 option (finite; supply above 0 V, temperature above -273.15 °C, `--jobs` 1..cores) and each output
@@ -96,7 +103,7 @@ the target and renamed into place, so nothing is left half-written.
 | `hilo_corner/extract/` | Magic extraction of the layout with parasitics |
 | `hilo_corner/fit/`, `model.py` | unified logical-effort fits (`logical_effort.py`), the tables they carry (`tables.py`), inversion-region boundaries in supply per device and temperature (`regions.py`), the model |
 | `hilo_corner/writers/` | Liberty, Verilog, SDF |
-| `hilo_corner/verify/`, `tcl/` | lint, OpenSTA and Yosys runners, comparisons, figures, the temperature-inversion supply per arc edge (`inversion.py`, `hilo-corner inversion`) |
+| `hilo_corner/verify/`, `tcl/` | lint, OpenSTA and Yosys runners, comparisons, figures, the temperature-inversion supply per arc edge (`inversion.py`, `hilo-corner inversion`), the extrapolation margins per side (`margins.py`, `hilo-corner margins`) |
 | `benchmarks/` | `deck_layout.py`: CPU seconds per table entry of the arc runs, one shared deck against a deck per cell, on the sample's arcs or the mission's 75 sensitising states, and how far each moves from a finer step |
 
 ## Choices
