@@ -26,7 +26,7 @@ test: lib
 	HILO_BUILD=$(BUILD) HILO_SAMPLE=$(SAMPLE) $(BIN)/python -m pytest -q --durations=15
 
 report: lib
-	$(HC) --build $(BUILD) report -o reports/regions.md
+	$(HC) --build $(BUILD) report -o reports/regions.md --model-points tests/cases/model_points.toml
 
 # Two committed Liberty samples, named <corner>__<cell>.lib; tests/test_samples.py keeps them current.
 SAMPLE_FILES := tt_025C_1v80/sky130_fd_sc_hd__inv_1 tt_n30C_0v43/sky130_fd_sc_hd__nand2_1

@@ -18,6 +18,10 @@ PATH_RELATIVE = 0.10  # whole path, OpenSTA with our Liberty against ngspice
 SHIPPED_MEDIAN_PLAIN = 0.25
 SHIPPED_MEDIAN_EXTRACTED = 0.10
 TEMPERATURE_RANGE = (-40.0, 125.0)  # Celsius, inclusive: the thesis range and our device sweeps
+# The model's own delay D (the region forms alone) per arc edge and region: |D / reference - 1| at most this on
+# average and at worst, on the training nodes and against direct runs at the model-check points.
+MODEL_MEAN = 0.10
+MODEL_WORST = 0.25
 # How far past the fitted grid --extrapolate may write a corner: each side's margin is the widest of these rungs at
 # which every entry holds its allowance at the side's far points (verify/margins.py), else 0.
 EXTRAPOLATION_VDD_RUNGS = (0.0125, 0.025, 0.05)  # volts

@@ -110,6 +110,21 @@ def cmd_characterise(args) -> None:
     print(f"simulations: {stats.simulated} run, {stats.cached} from cache")
 
 
+def cmd_model(args) -> None:
+    """The model's own figures per arc edge at (V, T): region, 1/g and D at the nominal entry, from its forms alone."""
+    from hilo_corner.verify.model_check import csv_text, predictions, table_text
+
+    from hilo_corner.writers import EXTRAPOLATION_NOTE
+
+    model = _model(args)
+    corner = _condition(args)
+    if model.sides_past(corner):
+        print(f"hilo-corner: {EXTRAPOLATION_NOTE} ({', '.join(model.sides_past(corner))}): the forms alone, "
+              "with no check of their own there", file=sys.stderr)
+    rows = predictions(model, corner)
+    sys.stdout.write(csv_text(rows) if args.csv else table_text(rows))
+
+
 def cmd_margins(args) -> None:
     """The model's extrapolation margins measured side by side and stored in model.json, where the sample asks for
     them and the model has none measured yet (characterise refits a model without them)."""
@@ -208,7 +223,15 @@ def cmd_report(args) -> None:
     check_tools(("sta",))
     if args.ci_build and not (args.ci_build / "simulations.json").is_file():
         raise ValueError(f"--ci-build {args.ci_build}: no simulations.json there (a folder `make test SAMPLE=config/ci.toml` filled)")
-    write_report(_sample(args), args.build, args.output, load_sample(args.ci_sample), args.ci_minutes, args.ci_build)
+    points = None
+    if args.model_points:
+        import tomllib
+
+        try:
+            points = [Condition(*point) for point in tomllib.loads(args.model_points.read_text())["points"]]
+        except (OSError, ValueError, KeyError, TypeError) as error:
+            raise ValueError(f"--model-points {args.model_points}: not a TOML list `points` of [vdd, temperature] ({error})") from None
+    write_report(_sample(args), args.build, args.output, load_sample(args.ci_sample), args.ci_minutes, args.ci_build, points)
 
 
 def build_parser() -> argparse.ArgumentParser:
@@ -266,6 +289,12 @@ def build_parser() -> argparse.ArgumentParser:
     p.add_argument("--jobs", type=jobs, default=len(os.sched_getaffinity(0)), help="ngspice worker processes")
     p.set_defaults(func=cmd_inversion)
 
+    p = sub.add_parser("model", help="the model's own region, 1/g and delay per arc edge at (V, T), from its forms alone")
+    p.add_argument("--vdd", type=supply, required=True, help="supply, volts")
+    p.add_argument("--temp", type=temperature, required=True, help="temperature, Celsius")
+    p.add_argument("--csv", action="store_true", help="CSV on stdout instead of a table")
+    p.set_defaults(func=cmd_model)
+
     p = sub.add_parser(
         "margins", help="how far past its grid the model may be written with --extrapolate, measured side by side into model.json"
     )
@@ -278,6 +307,7 @@ def build_parser() -> argparse.ArgumentParser:
     p.add_argument("--ci-sample", type=Path, default=Path("config/ci.toml"), help="the sample .ci/run characterises")
     p.add_argument("--ci-minutes", type=finite_and(_above_zero), help="wall time .ci/run printed on a clean clone, 2 cores")
     p.add_argument("--ci-build", type=Path, help="the build folder of that .ci/run, for its runs and CPU time per entry")
+    p.add_argument("--model-points", type=Path, help="TOML with `points = [[vdd, temperature], ...]` where the model's own delay is run against the bench")
     p.set_defaults(func=cmd_report)
     return parser
 

@@ -7,7 +7,7 @@ import re
 from collections import Counter
 from pathlib import Path
 
-from hilo_corner.charter import CAPACITANCE_RELATIVE, ENTRY_ABSOLUTE, ENTRY_RELATIVE, PATH_RELATIVE
+from hilo_corner.charter import CAPACITANCE_RELATIVE, ENTRY_ABSOLUTE, ENTRY_RELATIVE, MODEL_MEAN, MODEL_WORST, PATH_RELATIVE
 from hilo_corner.files import write_atomic
 from hilo_corner.fit.logical_effort import BLEND_HALF_WIDTH, FORMS
 from hilo_corner.grids import GRID_RULE, JOIN_MARGIN, TRAINED_BELOW_SHIPPED
@@ -18,7 +18,7 @@ from hilo_corner.measure.pn_ratio import measure_pn_ratio
 from hilo_corner.model import SIDE_UNITS, SIDES
 from hilo_corner.netlist import parse_netlist
 from hilo_corner.pipeline import BuildPaths
-from hilo_corner.sample import Sample
+from hilo_corner.sample import Condition, Sample
 from hilo_corner.spice.runner import RunStats
 from hilo_corner.verify.figures import (
     NEAR_REGION_EDGE,
@@ -33,7 +33,8 @@ from hilo_corner.verify.figures import (
     shipped_figures,
     point_figures,
 )
-from hilo_corner.verify.inversion import inversion_rows, table_text
+from hilo_corner.verify.inversion import InversionRow, inversion_rows, table_text
+from hilo_corner.verify.model_check import EDGE_KINDS, delay_crossings, direct_delays, group_figures, model_errors
 from hilo_corner.verify.lint import lint_liberty
 from hilo_corner.verify.sta import read_check
 from hilo_corner.writers.liberty import MAX_CAPACITANCE_RULE
@@ -235,9 +236,7 @@ def _tables() -> list[str]:
     ]
 
 
-def _inversion(build: Build) -> list[str]:
-    settings = build.settings(os.cpu_count() or 1)
-    rows = inversion_rows(build.model, build.sample, settings, RunStats())
+def _inversion(build: Build, rows: list[InversionRow]) -> list[str]:
     return [
         "## 5. Temperature-inversion supply per arc and edge",
         "From the model on a 5 mV scan refined by bisection, at the nominal entry and the slowest-input entry (same "
@@ -251,6 +250,56 @@ def _inversion(build: Build) -> list[str]:
         table_text(rows, build.sample.library).rstrip(),
         "```",
     ]
+
+
+def _model_inversion(build: Build, rows: list[InversionRow]) -> list[str]:
+    """The model's own D(V, 125 C) = D(V, -40 C) beside the tables' confirmed nominal-entry crossing."""
+    lines = [
+        "## 5b. Temperature-inversion supply of the model's own delay D",
+        "Where the region forms alone (no node values, no tables) give D(V, hottest) = D(V, coldest) at the nominal entry, "
+        "searched like the tables' (5 mV scan, bisection), beside the tables' confirmed nominal-entry crossing of section 5 "
+        "and the distance between them. A figure of the model, not a gate: the tables' crossing is the one reported.",
+        "",
+        "| arc | edge | model D crossing (V) | tables' crossing (V) | model − tables (V) |",
+        "|---|---|---|---|---|",
+    ]
+    tables = {(r.cell, r.related_pin, r.kind): r.crossing.vdd for r in rows
+              if r.entry == "nominal" and r.crossing is not None and r.confirmed}
+    for cell in build.model.cells.values():
+        for arc in cell.arcs:
+            for kind in EDGE_KINDS:
+                search = delay_crossings(build.model, arc, kind)
+                ours = [c.vdd for c in search.crossings]
+                theirs = tables.get((arc.cell, arc.related_pin, kind))
+                text = ", ".join(f"{v:.4f}" for v in ours) or "none"
+                distance = f"{ours[0] - theirs:+.4f}" if ours and theirs is not None else "n/a"
+                lines.append(f"| {arc.label} | {kind} | {text} | {f'{theirs:.4f}' if theirs is not None else 'none'} | {distance} |")
+    return lines
+
+
+def _model_check(build: Build, points: list[Condition] | None) -> list[str]:
+    heading = "## 3b. The model's own delay against direct runs at the model-check points"
+    if not points:
+        return [heading, "Not run: no model-check points given to this report (`hilo-corner report --model-points`)."]
+    errors = model_errors(build.model, direct_delays(build, points, _workers()))
+    lines = [
+        heading,
+        f"D = tau * g at the nominal entry from the region forms alone (hilo-corner model), against the verification "
+        f"bench's run of the kit netlist at that entry's input transition and load, at {len(points)} points on no "
+        f"training supply or temperature (tests/cases/model_points.toml); |D / direct - 1| per arc edge and region or "
+        f"boundary band; bound: mean {MODEL_MEAN:.0%}, worst {MODEL_WORST:.0%}.",
+        "",
+        "| arc | edge | region or band | points | mean | worst | holds |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for g in group_figures(errors):
+        lines.append(f"| {g.label} | {g.kind} | {g.where} | {len(g.errors)} | {g.mean:.1%} | {g.worst:.1%} | {'yes' if g.passes else 'no'} |")
+    lines += ["", "Per point (the model's region, 1/g and D, and the direct delay):", "",
+              "| point | arc | edge | where | 1/g | D | direct | error |", "|---|---|---|---|---|---|---|---|"]
+    for e in errors:
+        p = e.prediction
+        lines.append(f"| {p.corner.name} | {p.label} | {p.kind} | {p.where} | {p.inverse_g:.4g} | {p.delay:.4g} | {e.direct:.4g} | {e.error:.1%} |")
+    return lines
 
 
 def _unseen(build: Build) -> list[str]:
@@ -388,9 +437,9 @@ def _faults() -> list[str]:
         "Planted faults are deliberate test bugs, kept in the tests and never in the tool: the Liberty-file mutations "
         "(tests/liberty_faults.py) and the mission faults, each a patch under tests/faults/ applied to a copy of the "
         "package and refitted from the build's measurements. tests/test_faults.py runs every one of them on every build: "
-        "each Liberty mutation must be caught by value, and its pytest output is their record. The mission faults, "
-        "refitted, are not caught inside the fitted range, where a written entry does not depend on the region forms "
-        "(GAPS.md G30): their test runs as a strict xfail.",
+        "each Liberty mutation must be caught by value by the bench on the arc or pin it hurts; each mission fault, which "
+        "moves no written entry inside the fitted range (there a written entry does not depend on the region forms), by "
+        "the model check of section 3b on the arc edge and region it hurts. Their pytest output is their record.",
     ]
 
 
@@ -435,8 +484,10 @@ def _runs(build: Build, counts: dict, ci_sample: Sample, ci_minutes: float | Non
 
 def write_report(
     sample: Sample, build_root: Path, output: Path, ci_sample: Sample, ci_minutes: float | None = None, ci_build: Path | None = None,
+    model_points: list[Condition] | None = None,
 ) -> None:
     build = Build(build_root, sample)
+    inversion = inversion_rows(build.model, build.sample, build.settings(_workers()), RunStats())
     counts = json.loads(build.paths.simulations.read_text())
     ci_counts = json.loads(BuildPaths(ci_build).simulations.read_text()) if ci_build else None
     lines = [
@@ -451,7 +502,9 @@ def write_report(
         *_pn_ratio(build), "",
         *_fits(build), "",
         *_tables(), "",
-        *_inversion(build), "",
+        *_model_check(build, model_points), "",
+        *_inversion(build, inversion), "",
+        *_model_inversion(build, inversion), "",
         *_unseen(build), "",
         *_margins(build), "",
         *_paths(build), "",

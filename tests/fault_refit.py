@@ -1,11 +1,14 @@
-"""Refit a build's model from its measurements and write one corner's Liberty, with whatever hilo_corner is first on
-the path: tests/test_faults.py runs it with a copy of the package carrying a fault patch (tests/faults/). No run is
-made: the device currents and thresholds come from the build's model.json, the arc tables from its measurements.
+"""Refit a build's model from its measurements, with whatever hilo_corner is first on the path, and write one corner's
+Liberty, or the model's own delay D at given points as JSON: tests/test_faults.py runs it with a copy of the package
+carrying a fault patch (tests/faults/). No run is made: the device currents and thresholds come from the build's
+model.json, the arc tables from its measurements.
 
-    python tests/fault_refit.py BUILD SAMPLE VDD TEMPERATURE OUTPUT
+    python tests/fault_refit.py BUILD SAMPLE liberty VDD TEMPERATURE OUTPUT
+    python tests/fault_refit.py BUILD SAMPLE delays POINTS_JSON OUTPUT   (points: [[vdd, temperature], ...])
 """
 from __future__ import annotations
 
+import json
 import sys
 from pathlib import Path
 
@@ -20,7 +23,8 @@ from hilo_corner.sample import Condition, load_sample
 from hilo_corner.writers.liberty import render_liberty
 
 
-def main(build: Path, sample_path: Path, vdd: float, temperature: float, output: Path) -> None:
+def refit(build: Path, sample_path: Path):
+    """(the sample, the build's model refitted by the package on the path)."""
     print(f"package {Path(hilo_corner.__file__).parent}", flush=True)
     sample, paths = load_sample(sample_path), BuildPaths(build)
     kit = find_kit(sample.kit)
@@ -31,11 +35,35 @@ def main(build: Path, sample_path: Path, vdd: float, temperature: float, output:
     built = LibraryModel.load(paths.model)
     model = fit_model(sample, kit, header, specs, load_measurements(paths.measurements), built.constant_current_thresholds,
                       built.on_currents, shipped)
-    corner = Condition(vdd, temperature)
+    return sample, model
+
+
+def liberty(build: Path, sample_path: Path, vdd: float, temperature: float, output: Path) -> None:
+    sample, model = refit(build, sample_path)
+    kit = find_kit(sample.kit)
     plain = read_liberty_header(kit.liberty(library=sample.library), ())
-    write_atomic(output, render_liberty(model, plain, sample.library, list(model.cells), corner, False, sample.left_out))
+    write_atomic(output, render_liberty(model, plain, sample.library, list(model.cells), Condition(vdd, temperature), False, sample.left_out))
+
+
+def delays(build: Path, sample_path: Path, points: Path, output: Path) -> None:
+    """Every arc edge's D at every point: [[vdd, temperature, label, cell_rise or cell_fall, seconds], ...]."""
+    _, model = refit(build, sample_path)
+    rows = []
+    for vdd, temperature in json.loads(points.read_text()):
+        for cell in model.cells.values():
+            for arc in cell.arcs:
+                for kind in ("cell_rise", "cell_fall"):
+                    rows.append([vdd, temperature, arc.label, kind, model.delay(arc, kind, Condition(vdd, temperature))])
+    write_atomic(output, json.dumps(rows))
 
 
 if __name__ == "__main__":
-    build, sample_path, vdd, temperature, output = sys.argv[1:]
-    main(Path(build), Path(sample_path), float(vdd), float(temperature), Path(output))
+    build, sample_path, what, *rest = sys.argv[1:]
+    if what == "liberty":
+        vdd, temperature, output = rest
+        liberty(Path(build), Path(sample_path), float(vdd), float(temperature), Path(output))
+    elif what == "delays":
+        points, output = rest
+        delays(Path(build), Path(sample_path), Path(points), Path(output))
+    else:
+        raise SystemExit(f"fault_refit.py: unknown output {what!r} (liberty or delays)")

@@ -1,10 +1,12 @@
-"""Planted faults, a fixed list run on every build, each caught by value by the independent bench on the arc or pin
-it hurts: the Liberty-file mutations (tests/liberty_faults.py) in the written file of the first unseen corner outside
-every left-out box, and the
-mission faults, each a patch under tests/faults/ applied to a copy of the package, refitted from the build's
-measurements (tests/fault_refit.py: no new runs) and written at the corner where it matters."""
+"""Planted faults, a fixed list run on every build, each caught by value: the Liberty-file mutations
+(tests/liberty_faults.py) in the written file of the first unseen corner outside every left-out box, by the
+independent bench on the arc or pin they hurt; and the mission faults, each a patch under tests/faults/ applied to a
+copy of the package and refitted from the build's measurements (tests/fault_refit.py: no new runs), by the model
+check (hilo_corner/verify/model_check.py) on the arc edge and region they hurt. Inside the fitted range a written
+entry does not depend on the region forms, so the mission faults are judged on the model's own delay."""
 from __future__ import annotations
 
+import json
 import os
 import subprocess
 import sys
@@ -13,12 +15,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 from fault_patches import FAULTS, FaultPatchError, package_copy, patched_copy
-from gaps import gap, require
+from gaps import require
 from liberty_faults import FAULT_ENTRIES, Fault, plant_faults
+from model_points import MODEL_POINTS
 from under_test import SAMPLE_PATH
 
 from hilo_corner.sample import Condition
 from hilo_corner.verify.compare import capacitance_errors, entry_errors
+from hilo_corner.verify.model_check import GroupFigure, direct_delays, model_errors
 from hilo_corner.verify.written import as_array, read_written
 
 TESTS = Path(__file__).resolve().parent
@@ -29,38 +33,22 @@ def workers() -> int:
     return len(os.sched_getaffinity(0))
 
 
-def hottest_strong(build) -> Condition:
-    """The flipped VT slope: at the unseen point in strong inversion for every device farthest from 0 C (the error
-    grows with |T|)."""
-    model = build.model
-    strong = [c for c in build.sample.unseen if all(model.boundaries.region(d, c.vdd, c.temperature) == "strong" for d in model.thresholds)]
-    return max(strong, key=lambda c: abs(c.temperature))
-
-
-def lowest_moderate(build) -> Condition:
-    """The strong form below its boundary: at the lowest unseen point above every device's weak/moderate boundary,
-    where the strong form still gives a positive delay but not the moderate one."""
-    model = build.model
-    moderate = [c for c in build.sample.unseen if all(model.boundaries.region(d, c.vdd, c.temperature) != "weak" for d in model.thresholds)]
-    return min(moderate, key=lambda c: c.vdd)
-
-
-# The fixed list: every patch under tests/faults/ and the corner it is judged at.
+# The fixed list: every patch under tests/faults/ and the arc edge and region of the model check it is judged on, one
+# where the unfaulted model holds the model's bound at the model-check points.
 MISSION_FAULTS = {
-    "vt-slope-sign-flipped.patch": hottest_strong,
-    "strong-form-below-its-boundary.patch": lowest_moderate,
+    "vt-slope-sign-flipped.patch": ("inv_1_a", "cell_rise", "strong"),
+    "strong-form-below-its-boundary.patch": ("inv_1_a", "cell_fall", "weak"),
 }
 
 
-def refit(build_dir: Path, corner: Condition, output: Path, package: Path) -> None:
-    """The build refitted by the package at `package` (first on the path), its Liberty at `corner` in `output`; a
-    refit that fails, or that ran another package than the copy, cannot judge a fault (CannotJudge)."""
+def refit(build_dir: Path, package: Path, *what: str) -> None:
+    """The build refitted by the package at `package` (first on the path), writing `what` (tests/fault_refit.py's
+    arguments after the sample); a refit that fails, or that ran another package than the copy, cannot judge a fault
+    (CannotJudge)."""
     env = {**os.environ, "PYTHONPATH": str(package)}
-    done = subprocess.run(
-        [sys.executable, str(TESTS / "fault_refit.py"), str(build_dir), str(SAMPLE_PATH), repr(corner.vdd), repr(corner.temperature), str(output)],
-        capture_output=True, text=True, env=env,
-    )
-    require(done.returncode == 0, f"the refit at {corner.name} with {package} failed: {done.stderr[-2000:]}")
+    done = subprocess.run([sys.executable, str(TESTS / "fault_refit.py"), str(build_dir), str(SAMPLE_PATH), *what],
+                          capture_output=True, text=True, env=env)
+    require(done.returncode == 0, f"the refit {' '.join(what)} with {package} failed: {done.stderr[-2000:]}")
     require(f"package {package / 'hilo_corner'}" in done.stdout, f"the refit ran another package: {done.stdout}")
 
 
@@ -104,7 +92,7 @@ def test_a_garbled_or_missing_patch_is_an_error_naming_it(tmp_path):
 def test_the_refit_of_an_unpatched_copy_writes_what_the_build_wrote(build, build_dir, tmp_path):
     """The refit path itself: with no fault, the copy refits the same model and writes the build's own tables."""
     corner = outside_every_cut(build.sample)
-    refit(build_dir, corner, tmp_path / "right.lib", package_copy(tmp_path))
+    refit(build_dir, package_copy(tmp_path), "liberty", repr(corner.vdd), repr(corner.temperature), str(tmp_path / "right.lib"))
     ours, theirs = read_written(tmp_path / "right.lib"), read_written(build.merged_liberty(corner))
     assert sorted(ours.arcs) == sorted(theirs.arcs) and len(ours.arcs) == sum(len(c.arcs) for c in build.model.cells.values())
     for key, arc in ours.arcs.items():
@@ -112,21 +100,43 @@ def test_the_refit_of_an_unpatched_copy_writes_what_the_build_wrote(build, build
             np.testing.assert_allclose(as_array(table), as_array(theirs.arcs[key].tables[kind]), rtol=1e-6, err_msg=f"{key} {kind}")
 
 
-@pytest.mark.parametrize("name", [pytest.param(name, marks=gap("G30")) for name in sorted(MISSION_FAULTS)])
-def test_a_mission_fault_patch_is_caught_by_value_on_the_arc_it_hurts(build, build_dir, tmp_path, name):
-    corner = MISSION_FAULTS[name](build)
-    package = patched_copy(FAULTS / name, tmp_path)
-    faulty = tmp_path / f"{corner.name}.lib"
-    refit(build_dir, corner, faulty, package)
-    right = build.merged_liberty(corner)
-    before = entry_errors(read_written(right), build.bench(right, workers(), FAULT_ENTRIES))
-    after = entry_errors(read_written(faulty), build.bench(faulty, workers(), FAULT_ENTRIES))
-    require(bool(before) and bool(after), f"no entries benched at {corner.name}")
-    worst = max(after, key=lambda e: e.bound_ratio)
-    baseline = [e.bound_ratio for e in before if (e.cell, e.related_pin) == (worst.cell, worst.related_pin)]
-    require(bool(baseline), f"{worst.cell} {worst.related_pin} is not in the build's file at {corner.name}")
-    print(f"{name} at {corner.name}: {worst.cell} {worst.related_pin} {worst.kind}, score {max(baseline):.2f} before, {worst.bound_ratio:.1f} after")
-    assert worst.bound_ratio > 1.0 >= max(baseline), (name, corner.name, worst.cell, worst.related_pin, max(baseline), worst.bound_ratio)
+@pytest.fixture(scope="module")
+def model_check(build):
+    """The direct delays at the model-check points and the unfaulted model's errors there."""
+    direct = direct_delays(build, MODEL_POINTS, workers())
+    return direct, model_errors(build.model, direct)
+
+
+def test_the_refit_of_an_unpatched_copy_gives_the_builds_own_delays(build, build_dir, model_check, tmp_path):
+    direct, errors = model_check
+    output = tmp_path / "delays.json"
+    points = tmp_path / "points.json"
+    points.write_text(json.dumps([[c.vdd, c.temperature] for c in MODEL_POINTS]))
+    refit(build_dir, package_copy(tmp_path), "delays", str(points), str(output))
+    refitted = {(Condition(v, t), label, kind): d for v, t, label, kind, d in json.loads(output.read_text())}
+    assert len(refitted) == len(errors) == len(direct)
+    assert all(refitted[e.prediction.corner, e.prediction.label, e.prediction.kind] == pytest.approx(e.prediction.delay, rel=1e-9, abs=0)
+               for e in errors)
+
+
+@pytest.mark.parametrize("name", sorted(MISSION_FAULTS))
+def test_a_mission_fault_patch_is_caught_by_value_on_the_model_check(build, build_dir, model_check, tmp_path, name):
+    """The patch applied to a copy and the build refitted by it: on the named arc edge and region, at the model-check
+    points where its pulling device is in that region, the unfaulted model holds the model's bound and the faulted
+    one misses it."""
+    label, kind, where = MISSION_FAULTS[name]
+    direct, errors = model_check
+    ours = [e for e in errors if (e.prediction.label, e.prediction.kind, e.prediction.where) == (label, kind, where)]
+    require(bool(ours), f"no model-check point puts {label} {kind} in {where}")
+    points = tmp_path / "points.json"
+    points.write_text(json.dumps([[e.prediction.corner.vdd, e.prediction.corner.temperature] for e in ours]))
+    output = tmp_path / "delays.json"
+    refit(build_dir, patched_copy(FAULTS / name, tmp_path), "delays", str(points), str(output))
+    faulted = {(Condition(v, t), lab, k): d for v, t, lab, k, d in json.loads(output.read_text())}
+    before = GroupFigure(label, kind, where, tuple(e.error for e in ours))
+    after = GroupFigure(label, kind, where, tuple(abs(faulted[e.prediction.corner, label, kind] / e.direct - 1) for e in ours))
+    print(f"{name}: {label} {kind} {where}: mean {before.mean:.3f}, worst {before.worst:.3f} before; mean {after.mean:.3g}, worst {after.worst:.3g} after")
+    assert before.passes and not after.passes, (name, before, after)
 
 
 def arc_scores(written, measured) -> dict[tuple[str, str], float]:

@@ -25,6 +25,7 @@ from hilo_corner.verify.figures import (
 )
 from hilo_corner.verify.compare import entry_errors
 from hilo_corner.verify.lint import lint_liberty
+from hilo_corner.verify.model_check import model_passes
 from hilo_corner.verify.written import read_written
 from hilo_corner.writers.liberty import render_liberty
 
@@ -132,7 +133,7 @@ def test_weak_inversion_fits_hold_the_thesis_level(build):
     figures = [f for f in effort_figures(build) if f.fit.region == "weak"]
     edges = {(arc.label, edge) for cell in build.model.cells.values() for arc in cell.arcs for edge in ("rise", "fall")}
     assert sorted((f.label, f.edge) for f in figures) == sorted(edges)
-    assert all(f.fit.mean_error <= 0.10 and f.fit.worst_error <= 0.25 for f in figures), figures
+    assert all(model_passes(f.fit.mean_error, f.fit.worst_error) for f in figures), figures
 
 
 def undefined_delays(model) -> list[tuple]:
@@ -155,11 +156,11 @@ def undefined_delays(model) -> list[tuple]:
 @gap("G3")
 def test_unified_logical_effort_fits_each_arc_region_by_region(build):
     # The thesis's fits average 1.2..8.4 % absolute error per region (its Table 3.4, other processes); we hold
-    # every region of every arc edge to a 10 % mean and 25 % worst on its training nodes.
+    # every region of every arc edge to the specification's [model] bound on its training nodes.
     figures = effort_figures(build)
     require({f.fit.region for f in figures} == {"weak", "moderate", "strong"}, "the fits do not span the three regions")
     for f in figures:
-        assert f.fit.worst_error <= 0.25 and f.fit.mean_error <= 0.10, (f.label, f.edge, f.fit)
+        assert model_passes(f.fit.mean_error, f.fit.worst_error), (f.label, f.edge, f.fit)
     assert undefined_delays(build.model) == []  # and every form gives a delay throughout its region
 
 

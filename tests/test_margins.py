@@ -73,14 +73,14 @@ def test_one_side_measured_afresh(build, tmp_path):
         assert stored[0] == (EXTRAPOLATION_VDD_RUNGS[0], max(p.worst for p in points))
 
 
-@pytest.mark.parametrize("side", [pytest.param(side, marks=gap("G51")) for side in SIDES] if SAMPLE.measure_margins else [])
-def test_every_side_of_the_grid_has_a_margin(build, side):
-    """The mission's "outside: extrapolation, said so": at least the narrowest rung past every side holds. Only a
-    sample that measures its margins can say (the default one)."""
-    margins = build.model.margins
-    if not margins.measured:
-        raise ValueError(f"{build.paths.model}: the margins were not measured ({margins.measured_by})")
-    assert margins.of(side) >= rungs(side)[0], margins.describe(side)
+if SAMPLE.measure_margins:  # only a sample that measures its margins can say (the default one; GAPS.md G51 names it)
+    @pytest.mark.parametrize("side", [pytest.param(side, marks=gap("G51")) for side in SIDES])
+    def test_every_side_of_the_grid_has_a_margin(build, side):
+        """The mission's "outside: extrapolation, said so": at least the narrowest rung past every side holds."""
+        margins = build.model.margins
+        if not margins.measured:
+            raise ValueError(f"{build.paths.model}: the margins were not measured ({margins.measured_by})")
+        assert margins.of(side) >= rungs(side)[0], margins.describe(side)
 
 
 def test_the_committed_report_gives_every_sides_margin_and_its_run():

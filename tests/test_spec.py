@@ -44,6 +44,8 @@ CODE_FIGURES = {
     "extrapolation.vdd_rungs": "EXTRAPOLATION_VDD_RUNGS",
     "extrapolation.temperature_rungs": "EXTRAPOLATION_TEMPERATURE_RUNGS",
     "path.settled_fraction": "PATH_SETTLED_FRACTION",
+    "model.mean": "MODEL_MEAN",
+    "model.worst": "MODEL_WORST",
     "inversion.step": "INVERSION_STEP",
     "sdf.relative": "SDF_RELATIVE",
     "sdf.absolute": "SDF_ABSOLUTE",

@@ -27,6 +27,14 @@ settled_fraction = 0.05
 plain = 0.25      # kit netlists, through the written tt_025C_1v80 Liberty
 extracted = 0.10  # layout extracted with parasitics (Magic), run directly at tt_025C_1v80
 
+[model]
+# The unified logical-effort model's own delay D = tau * g at the nominal entry, from its region forms alone, per arc
+# edge and region: |D / reference - 1| on average over the points in that region at most `mean`, at any at most
+# `worst`; the reference is the measured delay at the training nodes (the fit) and a direct run of the bench at
+# the model-check points (tests/cases/model_points.toml). The thesis's fits average 1.2..8.4 % per region.
+mean = 0.10
+worst = 0.25
+
 [temperature]
 # Celsius, both ends included. A corner outside is refused, or written only with --extrapolate and then
 # marked EXTRAPOLATION in its Liberty.

@@ -13,8 +13,7 @@ reading tests/ for issue 40; issue 43 writes them). No release while a row holds
 |---|---|---|---|---|
 | G2 | left out: sky130_fd_sc_hd__nand2_1 B -> Y (cell_fall misses) at 0.425..0.45 V x -40..-26.25 C, the slowest of the 7 written input transitions (22.7 ms at 0.43 V/-30 C; `from_index_1 = 6`): its timing group's index_1 stops short there in every written Liberty, and the pin's max_transition with it (`left_out` in config/spine.toml and config/ci.toml) | max(5 %, 2 ps) per entry, like every written entry | default sample (reports/regions.md from the default build of f8f3dd7, before the cut): 2 entries over at 0.43 V/-30 C, cell_fall at the slowest input, 198x the allowance at the smallest load (written -130 us against +14.7 us, 4e-4 of its 37.8 ms ramp; a delay that changes sign over the training grid, where the characterisation deck and the bench, run at that very point and entry, already differ by 3.7x the allowance) and 1.84x at the next; CI sample (the build of a clean-clone .ci/run of f8f3dd7): 3 entries over there, worst 402x. With the training grid of issue 16 (the builds of c9c8466's code): default sample 40.2x at the smallest load (written -74.8 us against +74.0 us) and 1.85x at the next; CI sample 79.7x and 3.70x. Every other entry at every unseen point of both samples holds (tests/test_figures.py test_unseen_point_tables_within_5_percent_or_2_ps, a plain gate) | tests/test_figures.py test_left_out_rows_written_whole_would_hold_against_the_bench |
 | G31 | left out of the CI sample's Liberty only: sky130_fd_sc_hd__nand2_1 A -> Y (cell_fall misses) at 0.425..0.45 V x -40..-26.25 C, the slowest of the 7 written input transitions (`left_out` in config/ci.toml) | max(5 %, 2 ps) per entry | CI sample (its build of b57a9c8, run by `make test SAMPLE=config/ci.toml`): at 0.43 V/-30 C cell_fall at the slowest input and smallest load, written 369.1 us against 328.0 us from the bench, 2.50x the allowance. With the training grid of issue 16 (its build of c9c8466's code): 397.6 us against 361.0 us, 2.03x. The default sample's grid, with -12.5 C among its temperatures, holds the same entry (0.89 of the allowance; its build of b57a9c8) | tests/test_figures.py test_left_out_rows_written_whole_would_hold_against_the_bench |
-| G3 | three-region 1/g fits with IC 0.1 / 10 boundaries, each form giving a delay throughout its region | mean 10 %, worst 25 % per region and arc edge; positive 1/g | default sample: weak 0.9-3.3 % mean (worst 7.6 %); strong 1.6-35 % mean, within the bound on 5 of 10 arc edges since the strong form takes the alpha-power law's threshold (over it: nand2_1 fall 10 %/37 %, through two stacked pull-downs; buf_1 fall 24 %/94 %, clkbuf_8 rise 10 %/39 % and fall 34 %/85 %, two-stage cells whose every edge passes through both devices in turn); moderate 34-52 % mean, worst 78-98 %. No placement of the boundaries can meet it: each form fitted at one temperature alone, at the best split of the training supplies, still errs 42-48 % at -40 C on every edge through the hvt pull-up (12-13 % on those through the pull-down alone), 24-41 % at -12.5 C. CI sample: also a moderate 1/g at or below zero between its training nodes, on 2 arc edges (inv_1 and buf_1 cell_fall) at -40 C, 0.565-0.62 V (the build of a clean-clone .ci/run of f8f3dd7; 8 arc edges at -40 or 25 C, 0.415-0.615 V, when it had five temperatures; none in the default sample of f8f3dd7) | tests/test_figures.py test_unified_logical_effort_fits_each_arc_region_by_region; reports/regions.md section 3 |
-| G30 | the mission faults, each a patch under tests/faults/ (the sign of VT's temperature slope flipped; the strong-inversion form applied below its boundary) applied to a copy of the package, refitted from the build's measurements and written at the corner where it matters, caught by value by the independent bench on the arc it hurts | the worst entry of that arc over its allowance (> 1) with the fault, within it (<= 1) without | not caught: on the CI sample's build (runs of e70573a, code of b57a9c8), the flipped slope at 1.6 V/55 C scores 0.85 of the allowance with and without it (inv_1 A fall_transition), the strong form at 0.48 V/110 C 0.51 with and without it, the very same entries. Inside the fitted range a written entry is D times its measured ratio to D at the training nodes, D joined there by the same splines as the ratio (model.carrying_delay, joined over the supplies each row was trained at), so D cancels: no fault in the thresholds or the region forms moves a written entry in range, and they act only past the grid's edge (--extrapolate) and in the report's 1/g figures. They were caught before only because they were planted after the fit, the ratios keeping the right D | tests/test_faults.py test_a_mission_fault_patch_is_caught_by_value_on_the_arc_it_hurts |
+| G3 | the three-region 1/g fits on their own training nodes, each form giving a delay throughout its region (the model's delay at unseen points: G52-G55) | mean 10 %, worst 25 % per region and arc edge (tests/cases/spec.toml [model]); positive 1/g | default sample: weak 0.9-3.3 % mean (worst 7.6 %); strong 1.6-35 % mean, over on nand2_1, buf_1 and clkbuf_8 falls and clkbuf_8 rise; moderate 34-52 % mean, worst 78-98 % on every edge (reports/regions.md section 3, default build of f8f3dd7) | tests/test_figures.py test_unified_logical_effort_fits_each_arc_region_by_region |
 | G36 | the characterisation's own step at 0.4 V/-40 C: sky130_fd_sc_hd__nand2_1 A -> Y cell_fall at the slowest input transition trained at every supply (5 ns normalised) and the lightest load, against the same deck at a 40,000th of its window | within 0.1 of the entry allowance, like every other entry tests/test_steps.py and the runs-that-scale benchmark's reference step check | 0.497 of the allowance (the CI sample's build of c9c8466's code, tests/test_steps.py), and 0.497 again in `benchmarks/deck_layout.py --arcs sample --jobs 6 --rounds 1 --reference` at 0370320 (reports/deck-layout.md: its only one of 620 reference entries over 0.1). The entry was not among those checked before issue 16: the slowest row checked was then the 10 ns one, which is now trained only from 1.08 V up | tests/test_steps.py test_listed_entries_hold_against_a_ten_times_finer_step; tests/test_runs.py test_every_entry_within_a_tenth_of_its_allowance_of_a_ten_times_finer_step |
 | G38 | the arc runs' CPU per table entry at most half the one-deck layout's (issue 14's figure; G7 met it at 0.482 on the 9-row grid) | new / old CPU per entry <= 0.5, `benchmarks/deck_layout.py --arcs sample` | 0.725 on the 19-row training grid of issue 16 (`benchmarks/deck_layout.py --arcs sample --jobs 6 --rounds 1 --reference` at 0370320, one round; 0.2048 CPU s an entry against the one deck's 0.2825; reports/deck-layout.md). The rows added are slow ramps at 1.08 V and up, where each edge runs alone at its own fine step along most of its ramp (0.0602 CPU s an entry on the 9-row grid), while the one deck times them at a step it does not check (2.12 of the allowance off the reference step at worst). Tried and not kept: a lone edge's run starting along its ramp, three of its |delay| + transition before its trigger, from the operating point there (again from further back where its output had already left its resting level by 1 % of the supply, as buf_1's does at 1.95 V/-40 C, its first stage switching before its output): the CI cells at 8 (V, T) points, 0.4..1.95 V, took 252.6 CPU s against 253.2 with whole ramps (7,821 against 7,772 runs; side by side, 3 workers each), every lone run being 200-400 time points whatever its ramp, most of them the hundred per |delay| + transition after the trigger (clkbuf_8 at 1.8 V/15 C: 390 time points a run, 2.5 Newton iterations each, 96 % of a run's time in its transient) | tests/test_runs.py test_arc_runs_cost_at_most_half_of_one_deck |
 | G9 | mission cell sky130_fd_sc_hd__a2111oi_1 characterised and written (issue 18: five inputs, arcs from the function at each group's slowest sensitising state) | in the default sample (config/spine.toml), every arc fitted, written and checked | not built: no sample holds it and nothing is written for it; its kit netlist's sensitising states run only in `benchmarks/deck_layout.py --arcs mission`, for CPU per entry (reports/deck-layout.md) | tests/test_mission.py |
@@ -51,3 +50,7 @@ reading tests/ for issue 40; issue 43 writes them). No release while a row holds
 | G49 | left out of the default sample's Liberty (its test runs with config/spine.toml): in the lowest supply interval, cold, 0.40..0.425 V x -40..-26.25 C, sky130_fd_sc_hd__nand2_1 A -> Y from the slowest of the 7 written input transitions (`from_index_1 = 6`) and B -> Y from the fifth (`from_index_1 = 4`) | max(5 %, 2 ps) per entry | 14 of 980 entries over at 0.415 V/-35 C, worst B cell_fall at the slowest input, 3rd load, 17.9x (written 0.110 ms against 1.057 ms); B cell_fall at the fifth input 1.17x; A rise_transition at the slowest 1.96x (the bench of every entry of the written file, default build of bbbda5b's code with this sample's points) | tests/test_figures.py test_left_out_rows_written_whole_would_hold_against_the_bench |
 | G50 | left out of the default sample's Liberty (its test runs with config/spine.toml): in the lowest supply interval, hot, 0.40..0.425 V x 97.5..125 C, sky130_fd_sc_hd__inv_1 A -> Y and sky130_fd_sc_hd__nand2_1 A -> Y from the slowest of the 7 written input transitions (`from_index_1 = 6`) | max(5 %, 2 ps) per entry | 2 of 980 entries over at 0.41 V/120 C: inv_1 A cell_rise at the slowest input and lightest load 1.83x (written 219.6 ns against 241.7 ns), nand2_1 A cell_rise there 1.11x (the same run as G49) | tests/test_figures.py test_left_out_rows_written_whole_would_hold_against_the_bench |
 | G51 | extrapolation past the fitted grid (its test runs with config/spine.toml): each side's margin measured by `hilo-corner margins`, every side 0 today, so every corner past the grid is refused even with --extrapolate | every entry of every cell within max(5 %, 2 ps) of the bench at the narrowest rung past each side (12.5 mV, 6.25 C) | worst entry at the narrowest rung: supply below 110x, above 2.58x, temperature below 42.1x, above 302x its allowance (`make lib` of the default sample at the commit that added this row; reports/regions.md section (h)) | tests/test_margins.py test_every_side_of_the_grid_has_a_margin |
+| G52 | model check, moderate region: the model's own D against the bench at tests/cases/model_points.toml, every arc edge's cell_rise (the hvt pull-up) and the cell_fall of nand2_1 A and B, buf_1 and clkbuf_8 (with the CI sample inv_1 cell_fall too) | mean 10 %, worst 25 % per arc edge and region | default sample: rises mean 206-273 %, worst 736-1065 %; falls mean 12-52 %, worst 16-102 %; CI sample: rises 180-285 % / 696-1171 %, falls 18-60 % / 22-83 % (`make test` builds of the commit that added this row) | tests/test_model_check.py test_the_models_own_delay_holds_per_arc_edge_and_region |
+| G53 | model check, strong region: buf_1 and clkbuf_8 cell_fall, two stages each switching in turn (with the CI sample nand2_1 A and B cell_fall too, through two stacked pull-downs) | mean 10 %, worst 25 % per arc edge and region | default sample: buf_1 mean 38 %, worst 92 %; clkbuf_8 87 % / 225 %; CI sample: buf_1 53 % / 133 %, clkbuf_8 113 % / 297 %, nand2_1 10.1-10.4 % / 15 % (the same runs as G52) | tests/test_model_check.py test_the_models_own_delay_holds_per_arc_edge_and_region |
+| G54 | model check, inside the weak/moderate boundary's blend band: every arc edge's cell_rise and inv_1, nand2_1 A and B cell_fall (with the CI sample buf_1 and clkbuf_8 cell_fall too) | mean 10 %, worst 25 % per arc edge and band | default sample: rises 42-44 %, falls 21-28 %; CI sample: rises 45-54 %, falls 11-22 % (one point each; the same runs as G52) | tests/test_model_check.py test_the_models_own_delay_holds_per_arc_edge_and_region |
+| G55 | model check, inside the moderate/strong boundary's blend band: every arc edge | mean 10 %, worst 25 % per arc edge and band | default sample: rises 172-253 %, falls 13-71 %; CI sample: rises 161-261 %, falls 12-74 % (one point each; the same runs as G52) | tests/test_model_check.py test_the_models_own_delay_holds_per_arc_edge_and_region |

@@ -54,6 +54,7 @@ renamed into place, and make deletes a target whose recipe failed (`.DELETE_ON_E
     .venv/bin/hilo-corner --build build liberty --cell sky130_fd_sc_hd__inv_1 --vdd 1.7 --temp 100 -o inv_1.lib
     .venv/bin/hilo-corner --build build inversion --csv   # supply where delay(125 C)/delay(-40 C) crosses 1, per arc edge
     .venv/bin/hilo-corner --build build margins           # how far past the grid --extrapolate may write, per side
+    .venv/bin/hilo-corner --build build model --vdd 0.5 --temp -20   # the model's own region, 1/g and D per arc edge
 
 The charter's figures (every check's bound, the temperature range) are in `tests/cases/spec.toml`, each
 with a comment; `hilo_corner/charter.py` holds them in code and `tests/test_spec.py` keeps the two equal.
@@ -226,6 +227,13 @@ them.
 Planted faults are deliberate test bugs kept in the tests, never in the tool, and run on every build
 (`tests/test_faults.py`): the Liberty-file mutations (`tests/liberty_faults.py`: rise and fall swapped, the
 timing sense flipped, a capacitance x1000, the time and capacitance units restated), and the mission faults, each
-a patch under `tests/faults/` whose first lines say what it breaks, applied to a copy of the package, refitted
-from the build's measurements (`tests/fault_refit.py`, no new runs) and written at the corner where it matters;
-the independent bench must catch each by value on the arc it hurts.
+a patch under `tests/faults/` whose first lines say what it breaks, applied to a copy of the package and refitted
+from the build's measurements (`tests/fault_refit.py`, no new runs). The independent bench must catch each Liberty
+mutation by value on the arc or pin it hurts, every other arc and pin holding; a mission fault moves no written
+entry inside the fitted range (there an entry does not depend on the region forms), so the model check must catch
+it by value on the arc edge and region it hurts.
+
+The model is checked as a model too (`hilo_corner/verify/model_check.py`, `tests/test_model_check.py`): its own
+delay D at the nominal entry, from the region forms alone (`hilo-corner model --vdd V --temp T`), against the
+bench's run of that entry at the points of `tests/cases/model_points.toml`, per arc edge and region or boundary
+band, held to the specification's `[model]` bound; each that holds is a gate, each that misses a row of GAPS.md.
