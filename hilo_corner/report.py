@@ -239,12 +239,15 @@ def _tables() -> list[str]:
 def _inversion(build: Build, rows: list[InversionRow]) -> list[str]:
     return [
         "## 5. Temperature-inversion supply per arc and edge",
-        "From the model on a 5 mV scan refined by bisection, at the nominal entry and the slowest-input entry (same "
-        "training entry at both temperatures), each crossing confirmed by direct ngspice runs at −40 and 125 °C one "
-        "step (25 mV) below and above it: confirmed when the hot delay is the larger on one side and the smaller on "
-        "the other, the way the model has it, which for positive delays is the two ratios lying on opposite sides of "
-        "1; a slow input's delay can be negative, and then only the sign of delay(hot) − delay(cold) speaks "
-        "(`hilo-corner inversion --csv` gives the same rows).",
+        "From the model on a 5 mV scan refined by bisection, at one stimulus per arc edge and entry, the same input "
+        "transition in seconds and the same load at −40 and 125 °C (the nominal entry's and the slowest input's "
+        "training input transition in seconds, the fourth training load), each crossing confirmed by direct ngspice "
+        "runs at that stimulus at −40 and 125 °C one step (25 mV) below and above it: confirmed when the hot delay is "
+        "the larger on one side and the smaller on the other, the way the model has it, which for positive delays is "
+        "the two ratios lying on opposite sides of 1; a slow input's delay can be negative, and then only the sign of "
+        "delay(hot) − delay(cold) speaks. A crossing the runs do not confirm is the model's only, in brackets. Beside it, "
+        "the crossing of the normalised entry, the same training entry at both temperatures, whose input transitions "
+        "differ in seconds below the lowest shipped supply (`hilo-corner inversion --csv` gives the same rows).",
         "",
         "```",
         table_text(rows, build.sample.library).rstrip(),

@@ -6,19 +6,20 @@ import dataclasses
 import math
 import os
 
+import numpy as np
 import pytest
 from scipy.optimize import brentq
 
 from hilo_corner.charter import INVERSION_STEP
 from hilo_corner.cli import build_parser
+from hilo_corner.grids import lowest_supply
 from hilo_corner.kit import find_kit
 from hilo_corner.model import NOMINAL_ENTRY, LibraryModel
-from hilo_corner.pipeline import BuildPaths, load_measurements
-from hilo_corner.sample import Condition
+from hilo_corner.pipeline import BuildPaths
 from hilo_corner.spice.runner import RunSettings, RunStats
 from hilo_corner.verify.inversion import (
-    REFINE_ITERATIONS, SCAN_STEP, InversionRow, ModelCrossing, confirm, crossing_rows, csv_text, find_crossings,
-    model_crossings, table_text,
+    REFINE_ITERATIONS, SCAN_STEP, Confirmation, Crossing, InversionRow, confirm, crossing_rows, csv_text, find_crossings,
+    model_crossings, read_at_transition, table_text,
 )
 
 LOW, HIGH = 0.40, 1.95
@@ -107,22 +108,83 @@ def test_cli_and_confirming_step_bound_is_the_charters():
 def _no_crossing_row() -> InversionRow:
     return InversionRow(
         cell="sky130_fd_sc_hd__inv_1", related_pin="A", output_pin="Y", kind="cell_rise", entry="nominal", index=(0, 3),
-        normalised_transition=1e-11, load=5e-15, temperatures=(-40.0, 125.0), supply_range=(LOW, HIGH),
-        ratio_low=1.5, ratio_high=2.5, crossings=0, undefined=(), unresolved=(), crossing=None, delay=None, tolerance=1e-10, transition_cold=None,
-        transition_hot=None, model_below=None, model_above=None, confirmation=None,
+        transition=1e-11, load=5e-15, temperatures=(-40.0, 125.0), supply_range=(LOW, HIGH),
+        ratio_low=1.5, ratio_high=2.5, crossings=0, undefined=(), unresolved=(), crossing=None, delay=None, tolerance=1e-10,
+        normalised_crossings=(), model_below=None, model_above=None, confirmation=None,
     )
+
+
+def _fields(row: InversionRow) -> dict[str, str]:
+    header, line = csv_text([row]).splitlines()
+    return dict(zip(header.split(","), line.split(",")))
 
 
 def test_none_row_in_csv_and_table():
     row = _no_crossing_row()
-    text = csv_text([row]).splitlines()
-    header, line = text[0].split(","), text[1].split(",")
-    fields = dict(zip(header, line))
-    assert fields["input_transition_n40C_s"] == "" and fields["input_transition_125C_s"] == ""
-    assert fields["crossing_V"] == "" and fields["confirmed"] == ""
+    fields = _fields(row)
+    assert (fields["input_transition_s"], fields["load_F"]) == ("1e-11", "5e-15")  # the stimulus, at both temperatures
+    assert fields["crossing_V"] == "" and fields["model_crossing_V"] == "" and fields["confirmed"] == ""
     assert (fields["model_ratio_at_low_V"], fields["model_ratio_at_high_V"]) == ("1.5", "2.5")
     assert row.confirmed is None
     assert "none in 0.40..1.95 V: ratio 1.5 at 0.40 V, 2.5 at 1.95 V" in table_text([row], "sky130_fd_sc_hd")
+
+
+# The runs either side of a crossing, (cold, hot) delays in seconds: the hot delay the smaller below and the larger above.
+HOT_FASTER, HOT_SLOWER = (2.0e-10, 1.9e-10), (1.0e-10, 1.1e-10)
+
+
+@pytest.mark.parametrize("rising, below, above, confirmed", [
+    (True, HOT_FASTER, HOT_SLOWER, True),
+    (False, HOT_SLOWER, HOT_FASTER, True),
+    (True, HOT_SLOWER, HOT_FASTER, False),  # the runs put the sides the other way round
+    (False, HOT_FASTER, HOT_SLOWER, False),
+    (True, HOT_SLOWER, HOT_SLOWER, False),  # refuted: the ratio over 1 at both supplies
+    (True, HOT_FASTER, HOT_FASTER, False),  # refuted: under 1 at both
+    (False, HOT_SLOWER, HOT_SLOWER, False),
+])
+def test_a_crossing_is_reported_only_where_the_runs_confirm_it_on_the_models_sides(rising, below, above, confirmed):
+    """Each order of the two sides, and a planted refuting case (the runs on the same side of 1 at both supplies):
+    a crossing the runs do not confirm is not written as one (crossing_V empty, the model's kept apart)."""
+    row = dataclasses.replace(
+        _no_crossing_row(), crossings=1, crossing=Crossing(1.07, rising), delay=1.5e-10, normalised_crossings=(1.12,),
+        confirmation=Confirmation(INVERSION_STEP, below, above),
+    )
+    assert row.confirmed is confirmed
+    fields = _fields(row)
+    assert fields["model_crossing_V"] == "1.07" and fields["normalised_entry_crossing_V"] == "1.12"
+    assert fields["crossing_V"] == ("1.07" if confirmed else "") and fields["confirmed"] == ("yes" if confirmed else "no")
+    line = table_text([row]).splitlines()[-1]
+    assert ("    1.0700" in line) if confirmed else ("(1.0700)" in line)
+
+
+# A column of a table at one (V, T): input transitions (s) and delays whose every entry differs, convex and rising.
+TRANSITIONS = np.array([1e-11, 2e-11, 5e-11, 1.2e-10, 3e-10])
+COLUMN = np.array([3.0e-11, 3.4e-11, 4.5e-11, 6.9e-11, 1.3e-10])
+
+
+@pytest.mark.parametrize("transition, low, high", [
+    (1.5e-11, 3.0e-11, 3.4e-11),  # first interval
+    (8e-11, 4.5e-11, 6.9e-11),    # off the grid mid-way
+    (2.5e-10, 6.9e-11, 1.3e-10),  # last interval
+])
+def test_a_column_is_read_between_its_rows_within_the_neighbours(transition, low, high):
+    value = read_at_transition(TRANSITIONS, COLUMN, transition)
+    assert low < value < high
+    assert read_at_transition(TRANSITIONS, COLUMN, 5e-11) == pytest.approx(4.5e-11, rel=1e-12, abs=0)  # on a row, the row
+
+
+def test_a_column_is_read_linearly_past_either_end():
+    """Below the first row (a stretched grid's fastest input above the stimulus) and past the last, the line through
+    the two nearest rows; a line of rows is read as that line anywhere."""
+    slope = (3.4e-11 - 3.0e-11) / 1e-11
+    assert read_at_transition(TRANSITIONS, COLUMN, 4e-12) == pytest.approx(3.0e-11 - slope * 6e-12, rel=1e-12, abs=0)
+    last = (1.3e-10 - 6.9e-11) / (3e-10 - 1.2e-10)
+    assert read_at_transition(TRANSITIONS, COLUMN, 4e-10) == pytest.approx(1.3e-10 + last * 1e-10, rel=1e-12, abs=0)
+    line = 2e-11 + 0.3 * TRANSITIONS
+    for transition in (4e-12, 1.5e-11, 8e-11, 2.5e-10, 4e-10):
+        assert read_at_transition(TRANSITIONS, line, transition) == pytest.approx(2e-11 + 0.3 * transition, rel=1e-12, abs=0)
+    with pytest.raises(ValueError, match="ascending"):
+        read_at_transition(TRANSITIONS[::-1], COLUMN, 5e-11)
 
 
 @pytest.fixture(scope="module")
@@ -131,22 +193,16 @@ def model(build_dir) -> LibraryModel:
 
 
 def test_real_arc_crossing_confirmed_by_ngspice(model, sample, build_dir):
-    """inv_1's falling output at the nominal entry. Our characterisation runs at the training supplies put
-    hot/cold under 1 at one supply and over 1 at the next: the model's crossing between those two is
-    confirmed by four direct runs, one confirming step below and above it, on the sides the model puts them."""
+    """inv_1's falling output at the nominal entry's stimulus (its fastest training input transition in seconds and
+    the fourth load at both temperatures): the model's one crossing, below the lowest shipped supply, is confirmed by
+    four direct runs at that stimulus, one confirming step below and above it, on the sides the model puts them;
+    the normalised entry's crossing, whose input transitions differ at the two temperatures there, lies elsewhere."""
     cell = next(c for c in model.cells if c.endswith("__inv_1"))
-    arc, kind = model.cells[cell].arcs[0], "cell_fall"
-    cold, hot = model.temperature_range
-    runs = {
-        (m.condition.vdd, m.condition.temperature): m.tables[kind][NOMINAL_ENTRY]
-        for m in load_measurements(BuildPaths(build_dir).measurements) if m.label == arc.label
-    }
-    sides = [(v, runs[(v, hot)] - runs[(v, cold)]) for v in model.grid.vdd]
-    bracket = next((a, b) for (a, da), (b, db) in zip(sides, sides[1:]) if da < 0 < db)
-    [found] = [f for f in model_crossings(model, (cell,)) if f.kind == kind and f.entry.index == NOMINAL_ENTRY]
-    inside = [c for c in found.search.crossings if bracket[0] < c.supply < bracket[1]]
-    assert [c.rising for c in inside] == [True], (bracket, found.search.crossings)
-    one = ModelCrossing(found.arc, kind, found.entry, dataclasses.replace(found.search, crossings=tuple(inside)))
+    kind = "cell_fall"
+    [one] = [f for f in model_crossings(model, (cell,)) if f.kind == kind and f.entry.index == NOMINAL_ENTRY]
+    assert [c.rising for c in one.search.crossings] == [True], one.search.crossings
+    assert one.search.crossings[0].supply < lowest_supply(model.shipped)
+    assert [c.supply for c in one.normalised.crossings] != pytest.approx([c.supply for c in one.search.crossings], abs=INVERSION_STEP / 5)
 
     kit = find_kit(model.kit)
     settings = RunSettings(build_dir.resolve(), kit.spinit, min(2, os.cpu_count() or 1))
@@ -156,6 +212,6 @@ def test_real_arc_crossing_confirmed_by_ngspice(model, sample, build_dir):
     below, above = row.confirmation.ratio_below, row.confirmation.ratio_above
     assert below < 1 < above, (row.crossing, below, above)
     assert row.confirmed
-    # the same normalised entry: its actual input transitions are the stretch apart at each temperature
-    assert row.transition_cold == pytest.approx(row.normalised_transition * model.stretch(Condition(row.crossing.supply, cold)), rel=1e-6, abs=0)
-    assert row.transition_hot == pytest.approx(row.normalised_transition * model.stretch(Condition(row.crossing.supply, hot)), rel=1e-6, abs=0)
+    # one stimulus at both temperatures: the entry's training input transition in seconds and its load
+    assert (row.transition, row.load) == (one.arc.input_transitions[0], one.arc.loads[NOMINAL_ENTRY[1]])
+    assert row.normalised_crossings == tuple(c.supply for c in one.normalised.crossings)

@@ -3,26 +3,26 @@
 Below that supply a hot cell is faster than a cold one (the threshold falls with T and wins), above it slower
 (mobility falls with T and wins). The crossing is found in the model and confirmed by direct ngspice runs.
 
-What is compared. The model's training-grid entry (i, j) - the i-th normalised input transition and the j-th
-load of the arc's training grid - at (V, cold) and at (V, hot), cold and hot being the ends of the model's
-temperature range (-40 and 125 C). Index_1 is normalised: the actual input transition at a corner is the
-normalised one times model.stretch(corner), and below the lowest shipped supply that stretch differs between
-the two temperatures, so the same entry is not the same input transition in seconds at both: each row gives
-the actual transition at both temperatures at the crossing. Above the lowest shipped supply the stretch is 1
-and the two are equal.
+What is compared: one stimulus at both temperatures, the same input transition in seconds and the same load at
+(V, cold) and at (V, hot), cold and hot being the ends of the model's temperature range (-40 and 125 C), as a delay
+ratio compares them. The stimulus of an entry (i, j) of the arc's training grid is its i-th input transition taken in
+seconds (what it is at every corner from the lowest shipped supply up, where the stretch is 1) and its j-th load.
+Below the lowest shipped supply the training rows are stretched, differently at the two temperatures, so the model
+is read at the stimulus between its rows (read_at_transition). The crossing of the normalised entry (the same
+training row at both temperatures, whose input transitions differ in seconds there) is given beside it, under its
+own name.
 
-Entries: the nominal one g is measured at (NOMINAL_ENTRY: fastest input, fourth load) and the slowest
-normalised input at the same load, since the crossing moves with the input slew.
+Entries: the nominal one g is measured at (NOMINAL_ENTRY: fastest input, fourth load) and the slowest input
+trained at every supply at the same load, since the crossing moves with the input slew.
 
 Model search: sign of delay(hot) - delay(cold) (the sign of ratio - 1 where delays are positive, and no false
-crossing where a slow-input delay passes through zero) on a SCAN_STEP grid over the model's supply range,
-each sign change refined by REFINE_ITERATIONS bisections (to SCAN_STEP / 2**(REFINE_ITERATIONS + 1)).
-Confirmation: the arc bench of the characterisation (measure/arcs.py), the same entry at cold and hot, one
-`step` (at most INVERSION_STEP) below and above the crossing: the hot delay must be the larger on one side and the
-smaller on the other, on the sides the model puts them (for positive delays: the measured ratio on opposite
-sides of 1). Every model crossing gets a row, confirmed or not: one the runs refute (the hot delay the larger,
-or the smaller, on both sides) is an error of the model between its training supplies, kept so that the
-report can say where the model invents a crossing.
+crossing where a slow-input delay passes through zero) on a SCAN_STEP grid over the model's supply range (finer
+than the confirming step), each sign change refined by REFINE_ITERATIONS bisections (to SCAN_STEP /
+2**(REFINE_ITERATIONS + 1)). Confirmation: the arc bench of the characterisation (measure/arcs.py) at the stimulus,
+cold and hot, one `step` (at most INVERSION_STEP) below and above the crossing: the hot delay must be the larger on
+one side and the smaller on the other, on the sides the model puts them (for positive delays: the measured ratio on
+opposite sides of 1). Only a confirmed crossing is reported as one; every model crossing gets a row, so that one
+the runs refute (the hot delay the larger, or the smaller, on both sides) shows where the model invents it.
 """
 from __future__ import annotations
 
@@ -34,6 +34,7 @@ from functools import lru_cache
 from typing import Callable
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 
 from hilo_corner.charter import INVERSION_STEP
 from hilo_corner.kit import find_kit, read_liberty_header
@@ -50,7 +51,8 @@ REFINE_ITERATIONS = 24  # bisections per crossing: 5 mV / 2**25 = 1.5e-10 V
 
 @dataclass(frozen=True)
 class Entry:
-    """A training-grid table entry: normalised input transition index i, load index j."""
+    """A training-grid table entry: input transition index i, load index j; its stimulus is the i-th training input
+    transition in seconds and the j-th load."""
     name: str
     index: tuple[int, int]
 
@@ -173,6 +175,46 @@ def find_crossings(
     )
 
 
+def read_at_transition(transitions: np.ndarray, values: np.ndarray, transition: float) -> float:
+    """A table column (ascending input transitions in seconds, their values) read at one input transition: a monotone
+    cubic between rows, linear from the two nearest rows beyond either end (a delay is close to linear in a fast input
+    transition, where a stretched grid's first row lies above the stimulus)."""
+    if len(transitions) < 2 or np.any(np.diff(transitions) <= 0):
+        raise ValueError(f"a column needs two or more ascending input transitions, got {transitions}")
+    for end, (a, b) in ((transitions[0], (0, 1)), (transitions[-1], (-2, -1))):
+        if (transition < end) if a == 0 else (transition > end):
+            slope = (values[b] - values[a]) / (transitions[b] - transitions[a])
+            return float(values[a] + slope * (transition - transitions[a]))
+    return float(PchipInterpolator(transitions, values)(transition))
+
+
+def model_delays_at(
+    model: LibraryModel, arc: ArcModel, kind: str, index: tuple[int, int],
+) -> Callable[[float], tuple[float, float]]:
+    """V -> (delay at cold, delay at hot) at the entry's stimulus (its training input transition in seconds, its
+    load), read between the training rows trained at V; NaN where the model has no delay."""
+    transition, j = arc.input_transitions[index[0]], index[1]
+    tables = model_tables(model, arc, kind)
+    cold, hot = model.temperature_range
+
+    spans = arc.tables[kind].supply_span
+
+    def at(vdd: float, temperature: float, table: np.ndarray) -> float:
+        slews = np.array(arc.input_transitions) * model.stretch(Condition(vdd, temperature))
+        column = table[:, j]
+        # the rows run at this supply (a row beyond its supplies holds at its end: not a measure there)
+        trained = np.array([model.grid.vdd[a] <= vdd <= model.grid.vdd[b] for a, b in spans]) & np.isfinite(column)
+        if trained.sum() < 2:
+            return math.nan
+        return read_at_transition(slews[trained], column[trained], transition)
+
+    def delays(vdd: float) -> tuple[float, float]:
+        cold_table, hot_table = tables(vdd)
+        return at(vdd, cold, cold_table), at(vdd, hot, hot_table)
+
+    return delays
+
+
 def model_tables(model: LibraryModel, arc: ArcModel, kind: str) -> Callable[[float], tuple[np.ndarray, np.ndarray]]:
     """V -> (table at cold, table at hot) on the arc's training grid, seconds; remembered per supply. NaN where
     the model has no delay: a region fit that is not positive there (seen in moderate inversion at -40 C)."""
@@ -206,11 +248,12 @@ def model_delays(
 
 @dataclass(frozen=True)
 class ModelCrossing:
-    """One arc edge at one entry, searched in the model."""
+    """One arc edge at one entry, searched in the model at the entry's stimulus, and at the normalised entry."""
     arc: ArcModel
     kind: str
     entry: Entry
     search: Search
+    normalised: Search
 
 
 def model_crossings(model: LibraryModel, cells: tuple[str, ...] | None = None) -> list[ModelCrossing]:
@@ -222,8 +265,9 @@ def model_crossings(model: LibraryModel, cells: tuple[str, ...] | None = None) -
             for kind in EDGES:
                 tables = model_tables(model, arc, kind)
                 for entry in arc_entries(arc):
-                    search = find_crossings(model_delays(model, arc, kind, entry.index, tables), low, high)
-                    found.append(ModelCrossing(arc, kind, entry, search))
+                    search = find_crossings(model_delays_at(model, arc, kind, entry.index), low, high)
+                    normalised = find_crossings(model_delays(model, arc, kind, entry.index, tables), low, high)
+                    found.append(ModelCrossing(arc, kind, entry, search, normalised))
     return found
 
 
@@ -260,7 +304,7 @@ class InversionRow:
     kind: str  # cell_rise or cell_fall
     entry: str  # "nominal" or "slow input"
     index: tuple[int, int]  # training grid (index_1, index_2)
-    normalised_transition: float  # training index_1 entry: seconds at a corner once times its stretch
+    transition: float  # seconds: the stimulus's input transition, at both temperatures
     load: float  # farads
     temperatures: tuple[float, float]  # Celsius: (cold, hot), the model's temperature range
     supply_range: tuple[float, float]  # volts: the model's, the range searched
@@ -273,8 +317,7 @@ class InversionRow:
     tolerance: float  # volts: refinement tolerance of the model crossing
     delay: float | None  # seconds: the model's delay at the crossing (both temperatures'; at most 0: a slow input
     # whose output switches before the input's threshold, where the ratio is no speed ratio)
-    transition_cold: float | None  # seconds: actual input transition at the crossing at cold
-    transition_hot: float | None  # and at hot
+    normalised_crossings: tuple[float, ...]  # volts: the model's crossings of the normalised entry
     model_below: float | None  # the model's ratio at crossing - step
     model_above: float | None
     confirmation: Confirmation | None
@@ -345,11 +388,12 @@ def confirm(
     for first, deck in decks.items():
         deck_runs = [r for r in runs if r.deck == first]
         if deck_runs:
-            # the characterisation's own measurement: every edge settled in its window and resolved by its steps
+            # the characterisation's own measurement, every edge settled in its window and resolved by its steps, at
+            # each entry's stimulus: its training input transition in seconds (a stretch of 1) at both temperatures
             with CircuitRuns(settings, arc_circuit(kit.models(model.process), header, deck)) as circuit_runs:
                 measured = measure_entries(
                     circuit_runs, header, deck, [TableEntry(r.condition, r.flat) for r in deck_runs], model.on_currents,
-                    model.stretch, stats, f"inversion, {deck[0].subckt}",
+                    lambda _: 1.0, stats, f"inversion, {deck[0].subckt}",
                 )
             rows.update(zip(deck_runs, measured))
 
@@ -368,28 +412,22 @@ def crossing_rows(model: LibraryModel, found: list[ModelCrossing], confirmed: di
     rows = []
     for n, f in enumerate(found):
         arc, search = f.arc, f.search
-        normalised = arc.input_transitions[f.entry.index[0]]
         common = dict(
             cell=arc.cell, related_pin=arc.related_pin, output_pin=arc.output_pin, kind=f.kind, entry=f.entry.name,
-            index=f.entry.index, normalised_transition=normalised, load=arc.loads[f.entry.index[1]],
+            index=f.entry.index, transition=arc.input_transitions[f.entry.index[0]], load=arc.loads[f.entry.index[1]],
             temperatures=(cold, hot), supply_range=(search.low, search.high), ratio_low=search.ratio_low, ratio_high=search.ratio_high,
             crossings=len(search.crossings), undefined=search.undefined, unresolved=search.unresolved,
-            tolerance=search.tolerance,
+            tolerance=search.tolerance, normalised_crossings=tuple(c.supply for c in f.normalised.crossings),
         )
         if not search.crossings:
-            rows.append(InversionRow(
-                **common, crossing=None, delay=None, transition_cold=None, transition_hot=None, model_below=None, model_above=None,
-                confirmation=None,
-            ))
+            rows.append(InversionRow(**common, crossing=None, delay=None, model_below=None, model_above=None, confirmation=None))
             continue
-        delays = model_delays(model, arc, f.kind, f.entry.index)
+        delays = model_delays_at(model, arc, f.kind, f.entry.index)
         for c, crossing in enumerate(search.crossings):
             v = crossing.supply
             ratio = lambda supply: delays(supply)[1] / delays(supply)[0]  # noqa: E731
             rows.append(InversionRow(
                 **common, crossing=crossing, delay=0.5 * sum(delays(v)),
-                transition_cold=normalised * model.stretch(Condition(v, cold)),
-                transition_hot=normalised * model.stretch(Condition(v, hot)),
                 model_below=ratio(v - step) if v - step >= search.low else None,
                 model_above=ratio(v + step) if v + step <= search.high else None,
                 confirmation=confirmed.get((n, c)),
@@ -410,11 +448,6 @@ def inversion_rows(
     return crossing_rows(model, found, confirm(model, sample, found, step, settings, stats), step)
 
 
-def _tname(temperature: float) -> str:
-    """-40.0 -> n40C, 125.0 -> 125C (the corner names' style)."""
-    return f"{'n' if temperature < 0 else ''}{abs(temperature):g}C"
-
-
 def _number(value: float | None, digits: int = 6) -> str:
     return "" if value is None else f"{value:.{digits}g}"
 
@@ -430,33 +463,32 @@ def _verdict(row: InversionRow) -> str:
 def csv_text(rows: list[InversionRow]) -> str:
     """One row per cell, related pin, output pin, edge and entry (and crossing, when the model has several).
 
-    input_transition_<T>_s: the actual input transitions at the crossing at each end of the model's
-    temperature range (the normalised index_1 value, also given, times that temperature's stretch there);
-    empty without a crossing. ratio_below/above: delay(hot)/delay(cold) of direct ngspice runs of the entry at
-    crossing_V -/+ step_V. model_ratio_at_*: the model's ratio at the ends of the supply range searched.
+    input_transition_s, load_F: the stimulus, the same at both ends of the model's temperature range. crossing_V: the
+    supply where delay(hot)/delay(cold) at that stimulus crosses 1, given only where direct runs confirm it;
+    model_crossing_V: the model's, confirmed or not. ratio_below/above: delay(hot)/delay(cold) of direct ngspice runs
+    at the stimulus at model_crossing_V -/+ step_V. normalised_entry_crossing_V: the model's crossings of the
+    same training entry at both temperatures (its input transitions differ in seconds below the lowest shipped
+    supply), space-separated. model_ratio_at_*: the model's ratio at the ends of the supply range searched.
     model_undefined_V: supplies (scan points, space-separated first..last) where the model gives no delay;
     unresolved_sign_change_V: defined scan points between which the ratio crosses 1 unrefined because of them.
     """
-    cold, hot = rows[0].temperatures if rows else (None, None)
     out = io.StringIO()
     writer = csv.writer(out, lineterminator="\n")
     writer.writerow([
-        "cell", "related_pin", "output_pin", "edge", "entry", "index_1", "index_2",
-        "input_transition_" + (_tname(cold) if rows else "cold") + "_s",
-        "input_transition_" + (_tname(hot) if rows else "hot") + "_s",
-        "normalised_input_transition_s", "load_F", "crossing_V", "model_delay_at_crossing_s", "crossings_in_range", "hot_slower_above",
-        "step_V", "ratio_below", "ratio_above", "confirmed", "low_V", "model_ratio_at_low_V", "high_V",
+        "cell", "related_pin", "output_pin", "edge", "entry", "index_1", "index_2", "input_transition_s", "load_F",
+        "crossing_V", "model_crossing_V", "model_delay_at_crossing_s", "crossings_in_range", "hot_slower_above",
+        "step_V", "ratio_below", "ratio_above", "confirmed", "normalised_entry_crossing_V", "low_V", "model_ratio_at_low_V", "high_V",
         "model_ratio_at_high_V", "model_undefined_V", "unresolved_sign_change_V",
     ])
     for r in rows:
         c = r.confirmation
         writer.writerow([
-            r.cell, r.related_pin, r.output_pin, r.edge, r.entry, r.index[0], r.index[1],
-            _number(r.transition_cold), _number(r.transition_hot), _number(r.normalised_transition), _number(r.load),
-            _number(r.crossing.supply if r.crossing else None), _number(r.delay), r.crossings,
+            r.cell, r.related_pin, r.output_pin, r.edge, r.entry, r.index[0], r.index[1], _number(r.transition), _number(r.load),
+            _number(r.crossing.supply if r.confirmed else None), _number(r.crossing.supply if r.crossing else None),
+            _number(r.delay), r.crossings,
             "" if r.crossing is None else ("yes" if r.crossing.rising else "no"),
             _number(c.step if c else None), _number(c.ratio_below if c else None), _number(c.ratio_above if c else None),
-            _verdict(r), _number(r.supply_range[0]), _number(r.ratio_low), _number(r.supply_range[1]), _number(r.ratio_high),
+            _verdict(r), " ".join(f"{v:.6g}" for v in r.normalised_crossings), _number(r.supply_range[0]), _number(r.ratio_low), _number(r.supply_range[1]), _number(r.ratio_high),
             _intervals(r.undefined), _intervals(r.unresolved),
         ])
     return out.getvalue()
@@ -469,14 +501,15 @@ def table_text(rows: list[InversionRow], library: str = "") -> str:
     cold, hot = rows[0].temperatures
     low, high = rows[0].supply_range
     lines = [
-        f"temperature inversion: supply where delay({hot:g} C)/delay({cold:g} C) crosses 1, same training entry "
-        f"(normalised input, load) at both; ngspice ratios at crossing -/+ step",
-        f"{'arc':28} {'edge':4} {'entry':10} {'load fF':>7} {'crossing V':>10} {'tr ' + _tname(cold) + ' s':>11} "
-        f"{'tr ' + _tname(hot) + ' s':>11} {'step V':>6} {'below':>7} {'above':>7} ok",
+        f"temperature inversion: supply where delay({hot:g} C)/delay({cold:g} C) crosses 1, one stimulus (input "
+        f"transition in seconds, load) at both; ngspice ratios at the model's crossing -/+ step; a crossing they do not "
+        f"confirm is the model's only (not reported); beside it the normalised entry's crossing",
+        f"{'arc':28} {'edge':4} {'entry':10} {'input s':>9} {'load fF':>7} {'crossing V':>10} {'step V':>6} {'below':>7} "
+        f"{'above':>7} ok  {'normalised entry V':>18}",
     ]
     for r in rows:
         arc = f"{short_name(r.cell, library) if library else r.cell} {r.related_pin}->{r.output_pin}"
-        head = f"{arc:28} {r.edge:4} {r.entry:10} {r.load * 1e15:7.2f}"
+        head = f"{arc:28} {r.edge:4} {r.entry:10} {r.transition:9.3e} {r.load * 1e15:7.2f}"
         notes = "".join(
             f"; {what} {_intervals(intervals)} V" for what, intervals in
             (("model undefined", r.undefined), ("unresolved crossing", r.unresolved)) if intervals
@@ -491,7 +524,7 @@ def table_text(rows: list[InversionRow], library: str = "") -> str:
         confirmed = f"{c.step:6.3f} {c.ratio_below:7.4g} {c.ratio_above:7.4g} {_verdict(r)}" if c else "not run"
         if c and min(*c.below, *c.above) <= 0:
             notes += "; a delay at most 0 (slow input): no speed ratio, judged by which delay is the larger"
-        lines.append(
-            f"{head} {r.crossing.supply:10.4f} {r.transition_cold:11.3e} {r.transition_hot:11.3e} {confirmed}{notes}"
-        )
+        normalised = " ".join(f"{v:.4f}" for v in r.normalised_crossings) or "none"
+        crossing = f"{r.crossing.supply:10.4f}" if r.confirmed else f"({r.crossing.supply:.4f})".rjust(10)
+        lines.append(f"{head} {crossing} {confirmed} {normalised:>18}{notes}")
     return "\n".join(lines) + "\n"
