@@ -28,6 +28,11 @@ EXTRAPOLATION_VDD_RUNGS = (0.0125, 0.025, 0.05)  # volts
 EXTRAPOLATION_TEMPERATURE_RUNGS = (6.25, 12.5)  # Celsius
 # The whole-path run's output must end each half within this fraction of the supply of a rail, else it is an error.
 PATH_SETTLED_FRACTION = 0.05
+# Functions checked by DC vectors: an output within this fraction of the supply of a rail is a logic level (0 or 1),
+# one further from both rails is none.
+LOGIC_LEVEL_FRACTION = 0.1
+# max_capacitance checked by value: at this fraction of it every output transition stays under max_transition.
+MAX_CAPACITANCE_BELOW = 0.9
 # Temperature inversion: confirming runs lie at most this far either side of a crossing (volts), one sweep step.
 INVERSION_STEP = 0.025
 # SDF against OpenSTA's own lookup of the same Liberty: within max(relative * |OpenSTA|, absolute).

@@ -7,7 +7,9 @@ import re
 from collections import Counter
 from pathlib import Path
 
-from hilo_corner.charter import CAPACITANCE_RELATIVE, ENTRY_ABSOLUTE, ENTRY_RELATIVE, MODEL_MEAN, MODEL_WORST, PATH_RELATIVE
+from hilo_corner.charter import (
+    CAPACITANCE_RELATIVE, ENTRY_ABSOLUTE, ENTRY_RELATIVE, MAX_CAPACITANCE_BELOW, MODEL_MEAN, MODEL_WORST, PATH_RELATIVE,
+)
 from hilo_corner.files import write_atomic
 from hilo_corner.fit.logical_effort import BLEND_HALF_WIDTH, FORMS
 from hilo_corner.grids import GRID_RULE, JOIN_MARGIN, TRAINED_BELOW_SHIPPED
@@ -33,7 +35,9 @@ from hilo_corner.verify.figures import (
     shipped_figures,
     point_figures,
 )
+from hilo_corner.verify.functions import check_functions
 from hilo_corner.verify.inversion import InversionRow, inversion_rows, table_text
+from hilo_corner.verify.limits import check_limits
 from hilo_corner.verify.model_check import EDGE_KINDS, delay_crossings, direct_delays, group_figures, model_errors
 from hilo_corner.verify.lint import lint_liberty
 from hilo_corner.verify.sta import read_check
@@ -54,6 +58,10 @@ def _ps(seconds: float) -> str:
         if abs(seconds) < 1000 * scale:
             return f"{seconds / scale:.1f} {unit}"
     return f"{seconds:.3g} s"
+
+
+def _ff(farads: float) -> str:
+    return f"{farads * 1e15:.1f} fF"
 
 
 def _devices(build: Build) -> list[str]:
@@ -410,6 +418,35 @@ def _paths(build: Build) -> list[str]:
     return lines
 
 
+def _limits(build: Build) -> list[str]:
+    """The written limits and functions at every unseen point, against the bench (verify/limits.py, functions.py)."""
+    sample, kit = build.sample, find_kit(build.sample.kit)
+    largest = {name: max(arc.loads[-1] for arc in cell.arcs) for name, cell in build.model.cells.items()}
+    lines = [
+        "## (d2) Written limits and functions at the unseen points",
+        f"Each output pin driven by the bench at its inputs' max_transition into its max_capacitance: the largest output "
+        f"transition of its arcs and edges (the one that sets the limit) against default_max_transition, score = error "
+        f"over the entry allowance (at most 1 passes); at {MAX_CAPACITANCE_BELOW:g} x max_capacitance the largest output "
+        "transition, which must stay under it. Functions: every input vector of every output pin by DC runs of the kit "
+        "netlist, the output read as a logic level.",
+        "",
+        "| point | cell | pin | max_capacitance | sets it | transition / max_transition | score | largest at 0.9x | function vectors, mismatches |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for corner in sample.unseen:
+        path = build.merged_liberty(corner)
+        functions = check_functions(path, kit, sample.process, build.settings(_workers()), RunStats(), library=sample.library)
+        for p in check_limits(path, kit, sample.process, sample.library, largest, build.settings(_workers())):
+            (related, edge), transition = p.setting
+            checks = [c for c in functions.checks if (c.cell, c.output_pin) == (p.cell, p.pin)]
+            lines.append(
+                f"| {corner.name} | {p.cell.split('__')[-1]} | {p.pin} | {_ff(p.max_capacitance)} | {related} {edge} | "
+                f"{_ps(transition)} / {_ps(p.max_transition)} | {p.score:.2f} | {_ps(max(p.below.values()))} | "
+                f"{len(checks)}, {sum(not c.matches for c in checks)} |"
+            )
+    return lines
+
+
 EXTRAPOLATION_HEADING = "## (h) Extrapolation margins: how far past the fitted grid --extrapolate writes"
 
 
@@ -509,6 +546,7 @@ def write_report(
         *_inversion(build, inversion), "",
         *_model_inversion(build, inversion), "",
         *_unseen(build), "",
+        *_limits(build), "",
         *_margins(build), "",
         *_paths(build), "",
         *_shipped(build),

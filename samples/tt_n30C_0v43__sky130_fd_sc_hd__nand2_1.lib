@@ -1,4 +1,4 @@
-/* hilo-corner: sky130_fd_sc_hd__nand2_1 at 0.43 V, -30.0 C (corner tt_n30C_0v43). Tables: the arc's three-region unified logical-effort delay times the ratio measured at each training node, carried in log and joined by cubic splines, all from our own ngspice runs on sky130A tt, fitted 0.4..1.95 V, -40.0..125.0 C. Index grids: inside the shipped corners' supply range, those of the nearest shipped corner file (nearest in supply, then in temperature); below it, the lowest-supply file's, index_2 kept and index_1, max_transition and default_max_transition stretched by s = exp(x^3 / (x^2 + 0.25)), x = ln r, r this corner's delay ratio to that file's supply at this temperature (C*V/I of the inverter's devices from our on-current sweeps). Every written index_1 value is a training one at this very stretch, read, never interpolated; written loads are carried from the training loads by monotone cubics in load. Here: sky130_fd_sc_hd__ss_n40C_1v28.lib, index_1 stretched x4.46e+06. max_capacitance: per output pin, the load at which the output transition first reaches this corner's max_transition, over every arc, edge and input transition of the pin; the largest characterised load if it never does. */
+/* hilo-corner: sky130_fd_sc_hd__nand2_1 at 0.43 V, -30.0 C (corner tt_n30C_0v43). Tables: the arc's three-region unified logical-effort delay times the ratio measured at each training node, carried in log and joined by cubic splines, all from our own ngspice runs on sky130A tt, fitted 0.4..1.95 V, -40.0..125.0 C. Index grids: inside the shipped corners' supply range, those of the nearest shipped corner file (nearest in supply, then in temperature); below it, the lowest-supply file's, index_2 kept and index_1, max_transition and default_max_transition stretched by s = exp(x^3 / (x^2 + 0.25)), x = ln r, r this corner's delay ratio to that file's supply at this temperature (C*V/I of the inverter's devices from our on-current sweeps). Every written index_1 value is a training one at this very stretch, read, never interpolated; written loads are carried from the training loads by monotone cubics in load. Here: sky130_fd_sc_hd__ss_n40C_1v28.lib, index_1 stretched x4.46e+06. max_capacitance: per output pin, the load at which the output transition first reaches this corner's default_max_transition, over every arc, edge and written input transition of the pin; the largest characterised load if it never does. */
 library ("hilo_sky130_fd_sc_hd__tt_n30C_0v43") {
     technology ("cmos");
     delay_model : "table_lookup";
@@ -48,6 +48,12 @@ library ("hilo_sky130_fd_sc_hd__tt_n30C_0v43") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
         index_1 ("1, 2, 3, 4, 5, 6");
+        index_2 ("1, 2, 3, 4, 5, 6, 7");
+    }
+    lu_table_template ("del_1_4_7") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1 ("1, 2, 3, 4");
         index_2 ("1, 2, 3, 4, 5, 6, 7");
     }
     cell ("sky130_fd_sc_hd__nand2_1") {

@@ -11,6 +11,15 @@ PACKAGE = TESTS.parent / "hilo_corner"
 FAULTS = TESTS / "faults"
 
 
+# The fixed list: every patch under tests/faults/ and what judges it. The mission faults: the model check's arc edge
+# and region (tests/test_faults.py); the limits fault: the written limits' check (tests/test_limits.py).
+MISSION_FAULTS = {
+    "vt-slope-sign-flipped.patch": ("inv_1_a", "cell_rise", "strong"),
+    "strong-form-below-its-boundary.patch": ("inv_1_a", "cell_fall", "weak"),
+}
+LIMIT_FAULTS = ("max-capacitance-largest-crossing.patch",)
+
+
 class FaultPatchError(RuntimeError):
     """A fault patch that does not apply to the package as it is; the message names the patch."""
 

@@ -85,6 +85,27 @@ def scale_capacitance(text: str, cell: str, pin: str, factor: float = CAPACITANC
     return text[:start] + body[:p0] + group + body[p1:] + text[end:]
 
 
+def invert_function_input(text: str, cell: str, output_pin: str, input_pin: str) -> str:
+    """A deliberate test bug: every literal of `input_pin` in one output pin's function negated (a prefix `!` taken
+    off or put on), so nand2_1's "(!A) | (!B)" reads "(A) | (!B)"; the DC vectors must catch it on that cell and pin."""
+    start, end = _cell_span(text, cell)
+    body = text[start:end]
+    p0 = body.index(f'pin ("{output_pin}")')
+    p1 = p0 + len(group_text(body, p0))
+    literal = re.compile(rf"(!?)\b{re.escape(input_pin)}\b")
+
+    def inverted(function: re.Match[str]) -> str:
+        flipped = literal.sub(lambda m: input_pin if m.group(1) else f"!{input_pin}", function.group(2))
+        return function.group(1) + flipped + function.group(3)
+
+    # power_down_function and the like end in "function" too: only the pin's own attribute is changed
+    pin = body[p0:p1]
+    faulty = re.sub(r'((?<!\w)function : ")([^"]*)(";)', inverted, pin, count=1)
+    if faulty == pin:
+        raise ValueError(f"{cell} pin {output_pin} has no function naming {input_pin}")
+    return text[:start] + body[:p0] + faulty + body[p1:] + text[end:]
+
+
 def most_asymmetric_arc(written: WrittenLibrary) -> tuple[str, str]:
     """The arc whose cell_rise and cell_fall differ beyond the check's allowance on the most entries."""
     def count(arc) -> int:
@@ -107,3 +128,15 @@ def plant_faults(text: str, written: WrittenLibrary) -> list[Fault]:
         Fault("time_unit 1ps for 1ns", first_cell, first_pin, set_time_unit(text, "1ps"), library_wide=True),
         Fault("capacitive_load_unit ff for pf", first_cell, first_pin, set_capacitance_unit(text, "ff"), library_wide=True),
     ]
+
+
+def scale_max_capacitance(text: str, cell: str, pin: str, factor: float) -> str:
+    """max_capacitance of one output pin multiplied by factor: a deliberate test bug the limits check must catch."""
+    start, end = _cell_span(text, cell)
+    body = text[start:end]
+    p0 = body.index(f'pin ("{pin}")')
+    p1 = p0 + len(group_text(body, p0))
+    group = re.sub(r"(max_capacitance : )([-+0-9.eE]+);", lambda m: f"{m.group(1)}{float(m.group(2)) * factor:.7g};", body[p0:p1], count=1)
+    if group == body[p0:p1]:
+        raise ValueError(f"cell {cell} pin {pin} states no max_capacitance")
+    return text[:start] + body[:p0] + group + body[p1:] + text[end:]

@@ -14,11 +14,11 @@ from pathlib import Path
 
 import numpy as np
 import pytest
-from fault_patches import FAULTS, FaultPatchError, package_copy, patched_copy
+from fault_patches import FAULTS, LIMIT_FAULTS, MISSION_FAULTS, FaultPatchError, package_copy, patched_copy
 from gaps import require
 from liberty_faults import FAULT_ENTRIES, Fault, plant_faults
 from model_points import MODEL_POINTS
-from under_test import SAMPLE_PATH
+from under_test import SAMPLE_PATH, inside_a_cut, outside_every_cut
 
 from hilo_corner.sample import Condition
 from hilo_corner.verify.compare import capacitance_errors, entry_errors
@@ -33,14 +33,6 @@ def workers() -> int:
     return len(os.sched_getaffinity(0))
 
 
-# The fixed list: every patch under tests/faults/ and the arc edge and region of the model check it is judged on, one
-# where the unfaulted model holds the model's bound at the model-check points.
-MISSION_FAULTS = {
-    "vt-slope-sign-flipped.patch": ("inv_1_a", "cell_rise", "strong"),
-    "strong-form-below-its-boundary.patch": ("inv_1_a", "cell_fall", "weak"),
-}
-
-
 def refit(build_dir: Path, package: Path, *what: str) -> None:
     """The build refitted by the package at `package` (first on the path), writing `what` (tests/fault_refit.py's
     arguments after the sample); a refit that fails, or that ran another package than the copy, cannot judge a fault
@@ -52,27 +44,20 @@ def refit(build_dir: Path, package: Path, *what: str) -> None:
     require(f"package {package / 'hilo_corner'}" in done.stdout, f"the refit ran another package: {done.stdout}")
 
 
-def outside_every_cut(sample) -> Condition:
-    """The first unseen point outside every left-out box: there every arc writes its whole tables."""
-    inside = lambda c, cut: cut.vdd[0] <= c.vdd <= cut.vdd[1] and cut.temperature[0] <= c.temperature <= cut.temperature[1]  # noqa: E731
-    return next(c for c in sample.unseen if not any(inside(c, cut) for cut in sample.left_out))
-
-
 def test_the_fault_corner_is_outside_every_cut(build):
     corner = outside_every_cut(build.sample)
     assert corner in build.sample.unseen
-    assert all(not (cut.vdd[0] <= corner.vdd <= cut.vdd[1] and cut.temperature[0] <= corner.temperature <= cut.temperature[1])
-               for cut in build.sample.left_out)
+    assert not inside_a_cut(build.sample, corner)
 
 
 def test_every_fault_patch_is_in_the_fixed_list_and_says_what_it_is():
-    assert sorted(p.name for p in FAULTS.glob("*.patch")) == sorted(MISSION_FAULTS)
-    for name in MISSION_FAULTS:
+    assert sorted(p.name for p in FAULTS.glob("*.patch")) == sorted([*MISSION_FAULTS, *LIMIT_FAULTS])
+    for name in [*MISSION_FAULTS, *LIMIT_FAULTS]:
         header = (FAULTS / name).read_text().split("\n--- ")[0]
         assert header.startswith(FIRST_LINE) and "It breaks" in header, name
 
 
-@pytest.mark.parametrize("name", sorted(MISSION_FAULTS))
+@pytest.mark.parametrize("name", sorted([*MISSION_FAULTS, *LIMIT_FAULTS]))
 def test_every_fault_patch_applies_to_the_package_as_it_is(tmp_path, name):
     """Tied to no row: a fault that does not apply is not planted at all, and fails here by name (FaultPatchError)."""
     folder = patched_copy(FAULTS / name, tmp_path)

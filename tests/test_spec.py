@@ -45,6 +45,8 @@ CODE_FIGURES = {
     "extrapolation.temperature_rungs": "EXTRAPOLATION_TEMPERATURE_RUNGS",
     "path.settled_fraction": "PATH_SETTLED_FRACTION",
     "model.mean": "MODEL_MEAN",
+    "max_capacitance.below": "MAX_CAPACITANCE_BELOW",
+    "function.level_fraction": "LOGIC_LEVEL_FRACTION",
     "model.worst": "MODEL_WORST",
     "inversion.step": "INVERSION_STEP",
     "sdf.relative": "SDF_RELATIVE",

@@ -5,8 +5,19 @@ from __future__ import annotations
 import os
 from pathlib import Path
 
-from hilo_corner.sample import DEFAULT_SAMPLE, load_sample
+from hilo_corner.sample import DEFAULT_SAMPLE, Condition, Sample, load_sample
 
 BUILD_DIR = Path(os.environ.get("HILO_BUILD", "build"))
 SAMPLE_PATH = Path(os.environ.get("HILO_SAMPLE", DEFAULT_SAMPLE))
 SAMPLE = load_sample(SAMPLE_PATH)
+
+
+def inside_a_cut(sample: Sample, corner: Condition) -> bool:
+    """The corner lies in a left-out box of the sample: some timing group is cut there."""
+    return any(cut.vdd[0] <= corner.vdd <= cut.vdd[1] and cut.temperature[0] <= corner.temperature <= cut.temperature[1]
+               for cut in sample.left_out)
+
+
+def outside_every_cut(sample: Sample) -> Condition:
+    """The first unseen point outside every left-out box: there every arc writes its whole tables."""
+    return next(c for c in sample.unseen if not inside_a_cut(sample, c))

@@ -196,7 +196,7 @@ def operating_point(library, path: Path) -> tuple[float, float]:
     return nominal
 
 
-def _supply_nodes(library, cell, vdd: float, path: Path) -> dict[str, str]:
+def supply_nodes(library, cell, vdd: float, path: Path) -> dict[str, str]:
     """pg_pin -> deck node, by the voltage its voltage_name is mapped to."""
     volts = _volts(library, path)
     levels = {unquote(name): float(value) * volts for name, value in library.get_attributes("voltage_map")}
@@ -247,7 +247,7 @@ def _cell_arcs(library, cell, netlist: Path, vdd: float, units, path: Path) -> l
     name = unquote(cell.args[0])
     pins = {unquote(p.args[0]): p for p in cell.get_groups("pin")}
     inputs = tuple(p for p, g in pins.items() if unquote(g["direction"]) == "input")
-    supply = _supply_nodes(library, cell, vdd, path)
+    supply = supply_nodes(library, cell, vdd, path)
     ports = subckt_ports(netlist, name)
     stray = [p for p in ports if p not in pins and p not in supply]
     if stray:
@@ -266,6 +266,12 @@ def _cell_arcs(library, cell, netlist: Path, vdd: float, units, path: Path) -> l
             nodes = tuple(wiring.get(p, f"{p}_{label}".lower()) for p in ports)
             arcs.append(BenchArc(label, name, related, output, positive, nodes, _checked_tables(timing, units, where)))
     return arcs
+
+
+def at_one_entry(arc: BenchArc, transition: float, load: float, estimates: dict[str, float]) -> BenchArc:
+    """The arc with its tables moved to one entry, an input transition (s) and a load (F) no table of the file need
+    hold: `estimates` (table kind -> seconds) size the run's window there, as the file's own values would."""
+    return replace(arc, tables={kind: TimingTable((transition,), (load,), ((estimates[kind],),)) for kind in arc.tables})
 
 
 def read_bench_library(path: Path, netlist: Path) -> BenchLibrary:

@@ -14,18 +14,18 @@ from __future__ import annotations
 
 import math
 import tempfile
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from hilo_corner.charter import MODEL_MEAN, MODEL_WORST
 from hilo_corner.fit.logical_effort import BLEND_HALF_WIDTH, REGIONS
-from hilo_corner.kit import TimingTable, find_kit, read_liberty_header
+from hilo_corner.kit import find_kit, read_liberty_header
 from hilo_corner.model import NOMINAL_ENTRY, ArcModel, LibraryModel, OutOfRangeError
 from hilo_corner.sample import Condition
 from hilo_corner.spice.runner import RunStats
-from hilo_corner.verify.bench import bench_circuit, read_bench_library, run_bench
+from hilo_corner.verify.bench import at_one_entry, bench_circuit, read_bench_library, run_bench
 from hilo_corner.verify.figures import Build
 from hilo_corner.verify.inversion import Search, find_crossings
 from hilo_corner.writers.liberty import render_liberty
@@ -88,11 +88,9 @@ def _direct_at(build: Build, corner: Condition, workers: int, folder: Path) -> d
     for bench_arc in bench.arcs:
         arc = by_key[bench_arc.key]
         slew, load = nominal_stimulus(model, arc, corner)
-        tables = {}
-        for kind, table in bench_arc.tables.items():
-            value = model.delay(arc, kind, corner) if kind in EDGE_KINDS else float(table.values[0][0])
-            tables[kind] = TimingTable((slew,), (load,), ((value,),))
-        arcs.append(replace(bench_arc, tables=tables))
+        estimates = {kind: model.delay(arc, kind, corner) if kind in EDGE_KINDS else float(table.values[0][0])
+                     for kind, table in bench_arc.tables.items()}
+        arcs.append(at_one_entry(bench_arc, slew, load, estimates))
     rows = run_bench(bench, arcs, bench_circuit(bench, arcs, kit, sample.process, sample.library), [(0, 0)],
                      build.settings(workers), RunStats())
     return {(by_key[a.key].label, f"cell_{edge}"): rows[edge, (0, 0)][f"delay_{a.label}"] for a in arcs for edge in ("rise", "fall")}

@@ -34,8 +34,8 @@ EXTRAPOLATED_SUFFIX = "_extrapolated"
 PAST_THE_FIT = " Written past the fit within the model's "
 SQUARE_MICRONS = 1e-12
 MAX_CAPACITANCE_RULE = (
-    "per output pin, the load at which the output transition first reaches this corner's max_transition, over "
-    "every arc, edge and input transition of the pin; the largest characterised load if it never does."
+    "per output pin, the load at which the output transition first reaches this corner's default_max_transition, "
+    "over every arc, edge and written input transition of the pin; the largest characterised load if it never does."
 )
 MAX_CAPACITANCE_POINTS = 200  # loads sampled, geometric over the training loads, to find where max_transition is reached
 
@@ -111,25 +111,32 @@ def _table_view(kind: str, table: WrittenTable, units: Units) -> dict:
     }
 
 
-def max_capacitance(model: LibraryModel, cell: str, arcs: list[ArcModel], corner: Condition) -> float:
-    """The load at which the output transition first reaches the corner's max_transition (the last index_1),
-    over every arc, edge and written input transition of the pin; the largest training load if it never does."""
+def max_capacitance(
+    model: LibraryModel, cell: str, arcs: list[ArcModel], corner: Condition, written_index_1: dict[str, tuple[float, ...]],
+) -> float:
+    """The load at which the output transition first reaches the corner's default_max_transition, over every arc,
+    edge and input transition written for it (`written_index_1`, arc label -> index_1: a left-out row is not written,
+    so it does not set the limit); the largest training load if it never does."""
     loads = np.geomspace(arcs[0].loads[0], arcs[0].loads[-1], MAX_CAPACITANCE_POINTS)
-    limit = loads[-1]
+    rows = []
     for arc in arcs:
-        index_1, _ = model.written_indices(arc, corner)
         for kind in TRANSITION_KINDS:
             training = checked_training_table(model, cell, arc, kind, corner)
-            values = resample(training.values, training.index_1, training.index_2, index_1, loads)
-            for row in values:
-                over = np.flatnonzero(row >= index_1[-1])
-                if over.size and over[0] > 0:
-                    k = over[0]
-                    # transition is close to affine in load: interpolate the crossing linearly
-                    limit = min(limit, float(np.interp(index_1[-1], row[k - 1 : k + 1], loads[k - 1 : k + 1])))
-                elif over.size:
-                    limit = min(limit, float(loads[0]))
-    return limit
+            rows += list(resample(training.values, training.index_1, training.index_2, written_index_1[arc.label], loads))
+    return load_limit(rows, loads, model.corner_grid(corner).default_max_transition)
+
+
+def load_limit(rows: list[np.ndarray], loads: np.ndarray, target: float) -> float:
+    """The smallest load at which any row (an output transition over ascending `loads`) reaches `target`, the first
+    load where one is there already; the largest load where none does."""
+    crossings = []
+    for row in rows:
+        over = np.flatnonzero(np.asarray(row) >= target)
+        if over.size:
+            k = over[0]
+            # transition is close to affine in load: interpolate the crossing linearly
+            crossings.append(float(np.interp(target, row[k - 1 : k + 1], loads[k - 1 : k + 1])) if k > 0 else float(loads[0]))
+    return min(crossings, default=float(loads[-1]))
 
 
 def _left_out_note(cut: LeftOut, tables: dict[str, WrittenTable], full: int, units: Units) -> str:
@@ -172,7 +179,7 @@ def render_liberty(
             outputs.append({
                 "name": out_pin,
                 "function": liberty_function(function),
-                "max_capacitance": f"{max_capacitance(model, name, arcs, corner) / units.capacitance:.7g}",
+                "max_capacitance": f"{max_capacitance(model, name, arcs, corner, {a.label: written[a.label][0]['cell_rise'].index_1 for a in arcs}) / units.capacitance:.7g}",
                 "arcs": [
                     {
                         "related_pin": arc.related_pin,

@@ -48,6 +48,17 @@ range = [-40.0, 125.0]
 vdd_rungs = [0.0125, 0.025, 0.05]  # volts
 temperature_rungs = [6.25, 12.5]   # Celsius
 
+[function]
+# Each output pin's function against the kit netlist by DC vectors: an output within `level_fraction` of the supply
+# of a rail reads as that rail's logic value; one further from both is no logic level and fails.
+level_fraction = 0.1
+
+[max_capacitance]
+# Each output pin's max_capacitance against the bench, driven at its inputs' max_transition: at max_capacitance the
+# largest output transition within the unseen-entry allowance of default_max_transition, and at `below` times
+# max_capacitance every output transition under default_max_transition.
+below = 0.9
+
 [inversion]
 # hilo-corner inversion confirms each crossing the model finds by direct runs at most this far either side
 # of it, in volts: the users asked for confirmation within one sweep step.

@@ -237,3 +237,9 @@ The model is checked as a model too (`hilo_corner/verify/model_check.py`, `tests
 delay D at the nominal entry, from the region forms alone (`hilo-corner model --vdd V --temp T`), against the
 bench's run of that entry at the points of `tests/cases/model_points.toml`, per arc edge and region or boundary
 band, held to the specification's `[model]` bound; each that holds is a gate, each that misses a row of GAPS.md.
+
+The written limits and functions are checked by value too (`verify/limits.py`, `verify/functions.py`): at every
+unseen point each output pin is driven at its inputs' `max_transition` into its `max_capacitance`, where the largest
+output transition of its arcs and edges must meet `default_max_transition` within the entry allowance and, at
+`[max_capacitance] below` of it, every one stay under it; and every function is run on every input vector by DC runs
+of the kit netlist. max_capacitance is set by the written input transitions only (a left-out row does not set it).
