@@ -274,13 +274,13 @@ def _model_inversion(build: Build, rows: list[InversionRow]) -> list[str]:
         "| arc | edge | model D crossing (V) | tables' crossing (V) | model − tables (V) |",
         "|---|---|---|---|---|",
     ]
-    tables = {(r.cell, r.related_pin, r.kind): r.crossing.vdd for r in rows
+    tables = {(r.cell, r.related_pin, r.kind): r.crossing.supply for r in rows
               if r.entry == "nominal" and r.crossing is not None and r.confirmed}
     for cell in build.model.cells.values():
         for arc in cell.arcs:
             for kind in EDGE_KINDS:
                 search = delay_crossings(build.model, arc, kind)
-                ours = [c.vdd for c in search.crossings]
+                ours = [c.supply for c in search.crossings]
                 theirs = tables.get((arc.cell, arc.related_pin, kind))
                 text = ", ".join(f"{v:.4f}" for v in ours) or "none"
                 distance = f"{ours[0] - theirs:+.4f}" if ours and theirs is not None else "n/a"

@@ -11,11 +11,11 @@ reading tests/ for issue 40; issue 43 writes them). No release while a row holds
 
 | id | figure | bound | measured | where |
 |---|---|---|---|---|
-| G2 | left out: sky130_fd_sc_hd__nand2_1 B -> Y (cell_fall misses) at 0.425..0.45 V x -40..-26.25 C, the slowest of the 7 written input transitions (22.7 ms at 0.43 V/-30 C; `from_index_1 = 6`): its timing group's index_1 stops short there in every written Liberty, and the pin's max_transition with it (`left_out` in config/spine.toml and config/ci.toml) | max(5 %, 2 ps) per entry, like every written entry | default sample (reports/regions.md from the default build of f8f3dd7, before the cut): 2 entries over at 0.43 V/-30 C, cell_fall at the slowest input, 198x the allowance at the smallest load (written -130 us against +14.7 us, 4e-4 of its 37.8 ms ramp; a delay that changes sign over the training grid, where the characterisation deck and the bench, run at that very point and entry, already differ by 3.7x the allowance) and 1.84x at the next; CI sample (the build of a clean-clone .ci/run of f8f3dd7): 3 entries over there, worst 402x. With the training grid of issue 16 (the builds of c9c8466's code): default sample 40.2x at the smallest load (written -74.8 us against +74.0 us) and 1.85x at the next; CI sample 79.7x and 3.70x. Every other entry at every unseen point of both samples holds (tests/test_figures.py test_unseen_point_tables_within_5_percent_or_2_ps, a plain gate) | tests/test_figures.py test_left_out_rows_written_whole_would_hold_against_the_bench |
+| G2 | left out: sky130_fd_sc_hd__nand2_1 B -> Y from the slowest of the 7 written input transitions (`from_index_1 = 6`) at 0.425..0.45 V x -40..-26.25 C (`left_out` in config/spine.toml and config/ci.toml), its cell_fall missing | max(5 %, 2 ps) per entry | at 0.43 V/-30 C, smallest load: default sample 40.2x the allowance (written -74.8 us against +74.0 us, a delay that changes sign over the training grid), CI sample 79.7x (the builds of c9c8466's code) | tests/test_figures.py test_left_out_rows_written_whole_would_hold_against_the_bench |
 | G31 | left out of the CI sample's Liberty only: sky130_fd_sc_hd__nand2_1 A -> Y (cell_fall misses) at 0.425..0.45 V x -40..-26.25 C, the slowest of the 7 written input transitions (`left_out` in config/ci.toml) | max(5 %, 2 ps) per entry | CI sample (its build of b57a9c8, run by `make test SAMPLE=config/ci.toml`): at 0.43 V/-30 C cell_fall at the slowest input and smallest load, written 369.1 us against 328.0 us from the bench, 2.50x the allowance. With the training grid of issue 16 (its build of c9c8466's code): 397.6 us against 361.0 us, 2.03x. The default sample's grid, with -12.5 C among its temperatures, holds the same entry (0.89 of the allowance; its build of b57a9c8) | tests/test_figures.py test_left_out_rows_written_whole_would_hold_against_the_bench |
 | G3 | the three-region 1/g fits on their own training nodes, each form giving a delay throughout its region (the model's delay at unseen points: G52-G55) | mean 10 %, worst 25 % per region and arc edge (tests/cases/spec.toml [model]); positive 1/g | default sample: weak 0.9-3.3 % mean (worst 7.6 %); strong 1.6-35 % mean, over on nand2_1, buf_1 and clkbuf_8 falls and clkbuf_8 rise; moderate 34-52 % mean, worst 78-98 % on every edge (reports/regions.md section 3, default build of f8f3dd7) | tests/test_figures.py test_unified_logical_effort_fits_each_arc_region_by_region |
-| G36 | the characterisation's own step at 0.4 V/-40 C: sky130_fd_sc_hd__nand2_1 A -> Y cell_fall at the slowest input transition trained at every supply (5 ns normalised) and the lightest load, against the same deck at a 40,000th of its window | within 0.1 of the entry allowance, like every other entry tests/test_steps.py and the runs-that-scale benchmark's reference step check | 0.497 of the allowance (the CI sample's build of c9c8466's code, tests/test_steps.py), and 0.497 again in `benchmarks/deck_layout.py --arcs sample --jobs 6 --rounds 1 --reference` at 0370320 (reports/deck-layout.md: its only one of 620 reference entries over 0.1). The entry was not among those checked before issue 16: the slowest row checked was then the 10 ns one, which is now trained only from 1.08 V up | tests/test_steps.py test_listed_entries_hold_against_a_ten_times_finer_step; tests/test_runs.py test_every_entry_within_a_tenth_of_its_allowance_of_a_ten_times_finer_step |
-| G38 | the arc runs' CPU per table entry at most half the one-deck layout's (issue 14's figure; G7 met it at 0.482 on the 9-row grid) | new / old CPU per entry <= 0.5, `benchmarks/deck_layout.py --arcs sample` | 0.725 on the 19-row training grid of issue 16 (`benchmarks/deck_layout.py --arcs sample --jobs 6 --rounds 1 --reference` at 0370320, one round; 0.2048 CPU s an entry against the one deck's 0.2825; reports/deck-layout.md). The rows added are slow ramps at 1.08 V and up, where each edge runs alone at its own fine step along most of its ramp (0.0602 CPU s an entry on the 9-row grid), while the one deck times them at a step it does not check (2.12 of the allowance off the reference step at worst). Tried and not kept: a lone edge's run starting along its ramp, three of its |delay| + transition before its trigger, from the operating point there (again from further back where its output had already left its resting level by 1 % of the supply, as buf_1's does at 1.95 V/-40 C, its first stage switching before its output): the CI cells at 8 (V, T) points, 0.4..1.95 V, took 252.6 CPU s against 253.2 with whole ramps (7,821 against 7,772 runs; side by side, 3 workers each), every lone run being 200-400 time points whatever its ramp, most of them the hundred per |delay| + transition after the trigger (clkbuf_8 at 1.8 V/15 C: 390 time points a run, 2.5 Newton iterations each, 96 % of a run's time in its transient) | tests/test_runs.py test_arc_runs_cost_at_most_half_of_one_deck |
+| G36 | the characterisation's own step at 0.4 V/-40 C: sky130_fd_sc_hd__nand2_1 A -> Y cell_fall at the slowest input trained at every supply and the lightest load, against the same deck at a 40,000th of its window | within 0.1 of the entry allowance ([arc_runs] fine_step_move) | 0.497 (the CI sample's build of c9c8466's code, tests/test_steps.py; the same entry in `benchmarks/deck_layout.py --reference` at 0370320) | tests/test_steps.py test_listed_entries_hold_against_a_ten_times_finer_step; tests/test_runs.py test_every_entry_within_a_tenth_of_its_allowance_of_a_ten_times_finer_step |
+| G38 | the arc runs' CPU per table entry at most half the one-deck layout's (issue 14) | new / old CPU per entry <= 0.5 ([arc_runs] cpu_of_one_deck), `benchmarks/deck_layout.py --arcs sample` | 0.725 on the 19-row training grid: 0.2048 against 0.2825 CPU s an entry (`--jobs 6 --rounds 1 --reference` at 0370320, reports/deck-layout.md) | tests/test_runs.py test_arc_runs_cost_at_most_half_of_one_deck |
 | G9 | mission cell sky130_fd_sc_hd__a2111oi_1 characterised and written (issue 18: five inputs, arcs from the function at each group's slowest sensitising state) | in the default sample (config/spine.toml), every arc fitted, written and checked | not built: no sample holds it and nothing is written for it; its kit netlist's sensitising states run only in `benchmarks/deck_layout.py --arcs mission`, for CPU per entry (reports/deck-layout.md) | tests/test_mission.py |
 | G10 | mission cell sky130_fd_sc_hd__mux2i_2 characterised and written (issue 19: non-unate select arcs) | in the default sample (config/spine.toml), every arc fitted, written and checked | not built: no sample holds it and nothing is written for it; its kit netlist's sensitising states run only in `benchmarks/deck_layout.py --arcs mission`, for CPU per entry (reports/deck-layout.md) | tests/test_mission.py |
 | G11 | mission cell sky130_fd_sc_hd__fa_1 characterised and written (issue 19: two outputs (COUT, SUM), non-unate arcs) | in the default sample (config/spine.toml), every arc fitted, written and checked | not built: no sample holds it and nothing is written for it; its kit netlist's sensitising states run only in `benchmarks/deck_layout.py --arcs mission`, for CPU per entry (reports/deck-layout.md) | tests/test_mission.py |

@@ -131,35 +131,232 @@ Jump in the modelled delay across each boundary, D(upper form)/D(lower form) −
 ## 4. Tables at any (V, T)
 Each entry = D(V, T)·exp(r(V, T)): D is the arc edge's modelled delay above, r = ln(measured/D) at every training node, joined by not-a-knot cubic splines in V and T. Between nodes D enters through its own node values joined the same way (its region forms meet with the steps tabulated above, which would otherwise show in every table); past the grid's edge r is held and D alone extrapolates. An entry that is zero or negative at some node (slow inputs) carries its delay per second of its own input transition instead. The training table at (V, T) is carried to the corner's own loads by monotone cubics (PCHIP) in load; along input transition it is read, not resampled: the training index_1 is every index_1 value of every shipped file (the union of the kit's three grid families), normalised by the same stretch a written corner takes (1 at and above the lowest shipped supply, a smooth function of the corner's delay ratio below it), so every written input transition is a training one. The lowest-supply files' values are trained at every supply; the rest from 0.2 V below the lowest shipped supply up to the first training supply at least 0.15 V above the highest where corners write each; each row is joined over the supplies it was trained at.
 Index grids: inside the shipped corners' supply range, those of the nearest shipped corner file (nearest in supply, then in temperature); below it, the lowest-supply file's, index_2 kept and index_1, max_transition and default_max_transition stretched by s = exp(x^3 / (x^2 + 0.25)), x = ln r, r this corner's delay ratio to that file's supply at this temperature (C*V/I of the inverter's devices from our on-current sweeps). Every written index_1 value is a training one at this very stretch, read, never interpolated; written loads are carried from the training loads by monotone cubics in load.
-max_capacitance: per output pin, the load at which the output transition first reaches this corner's max_transition, over every arc, edge and input transition of the pin; the largest characterised load if it never does.
+max_capacitance: per output pin, the load at which the output transition first reaches this corner's default_max_transition, over every arc, edge and written input transition of the pin; the largest characterised load if it never does.
+
+## 3b. The model's own delay against direct runs at the model-check points
+D = tau * g at the nominal entry from the region forms alone (hilo-corner model), against the verification bench's run of the kit netlist at that entry's input transition and load, at 12 points on no training supply or temperature (tests/cases/model_points.toml); |D / direct - 1| per arc edge and region or boundary band; bound: mean 10%, worst 25%.
+
+| arc | edge | region or band | points | mean | worst | holds |
+|---|---|---|---|---|---|---|
+| buf_1_a | cell_fall | weak | 3 | 4.4% | 6.5% | yes |
+| buf_1_a | cell_fall | moderate | 2 | 20.8% | 34.1% | no |
+| buf_1_a | cell_fall | strong | 5 | 38.2% | 92.1% | no |
+| buf_1_a | cell_fall | weak/moderate band | 1 | 3.0% | 3.0% | yes |
+| buf_1_a | cell_fall | moderate/strong band | 1 | 24.6% | 24.6% | no |
+| buf_1_a | cell_rise | weak | 1 | 2.5% | 2.5% | yes |
+| buf_1_a | cell_rise | moderate | 5 | 205.8% | 735.9% | no |
+| buf_1_a | cell_rise | strong | 4 | 1.4% | 3.9% | yes |
+| buf_1_a | cell_rise | weak/moderate band | 1 | 42.2% | 42.2% | no |
+| buf_1_a | cell_rise | moderate/strong band | 1 | 173.6% | 173.6% | no |
+| clkbuf_8_a | cell_fall | weak | 3 | 3.4% | 6.4% | yes |
+| clkbuf_8_a | cell_fall | moderate | 2 | 51.9% | 101.5% | no |
+| clkbuf_8_a | cell_fall | strong | 5 | 87.2% | 224.5% | no |
+| clkbuf_8_a | cell_fall | weak/moderate band | 1 | 4.9% | 4.9% | yes |
+| clkbuf_8_a | cell_fall | moderate/strong band | 1 | 12.5% | 12.5% | no |
+| clkbuf_8_a | cell_rise | weak | 1 | 1.3% | 1.3% | yes |
+| clkbuf_8_a | cell_rise | moderate | 5 | 257.0% | 1065.0% | no |
+| clkbuf_8_a | cell_rise | strong | 4 | 8.3% | 21.9% | yes |
+| clkbuf_8_a | cell_rise | weak/moderate band | 1 | 42.4% | 42.4% | no |
+| clkbuf_8_a | cell_rise | moderate/strong band | 1 | 253.2% | 253.2% | no |
+| inv_1_a | cell_fall | weak | 3 | 4.5% | 6.3% | yes |
+| inv_1_a | cell_fall | moderate | 2 | 6.3% | 10.1% | yes |
+| inv_1_a | cell_fall | strong | 5 | 4.2% | 11.2% | yes |
+| inv_1_a | cell_fall | weak/moderate band | 1 | 21.0% | 21.0% | no |
+| inv_1_a | cell_fall | moderate/strong band | 1 | 70.6% | 70.6% | no |
+| inv_1_a | cell_rise | weak | 1 | 1.6% | 1.6% | yes |
+| inv_1_a | cell_rise | moderate | 5 | 272.6% | 872.3% | no |
+| inv_1_a | cell_rise | strong | 4 | 1.1% | 1.8% | yes |
+| inv_1_a | cell_rise | weak/moderate band | 1 | 43.5% | 43.5% | no |
+| inv_1_a | cell_rise | moderate/strong band | 1 | 171.7% | 171.7% | no |
+| nand2_1_a | cell_fall | weak | 3 | 2.1% | 3.0% | yes |
+| nand2_1_a | cell_fall | moderate | 2 | 12.5% | 16.6% | no |
+| nand2_1_a | cell_fall | strong | 5 | 8.8% | 16.4% | yes |
+| nand2_1_a | cell_fall | weak/moderate band | 1 | 27.7% | 27.7% | no |
+| nand2_1_a | cell_fall | moderate/strong band | 1 | 55.5% | 55.5% | no |
+| nand2_1_a | cell_rise | weak | 1 | 1.4% | 1.4% | yes |
+| nand2_1_a | cell_rise | moderate | 5 | 271.7% | 869.8% | no |
+| nand2_1_a | cell_rise | strong | 4 | 0.8% | 1.8% | yes |
+| nand2_1_a | cell_rise | weak/moderate band | 1 | 43.8% | 43.8% | no |
+| nand2_1_a | cell_rise | moderate/strong band | 1 | 172.8% | 172.8% | no |
+| nand2_1_b | cell_fall | weak | 3 | 2.3% | 3.1% | yes |
+| nand2_1_b | cell_fall | moderate | 2 | 11.8% | 16.1% | no |
+| nand2_1_b | cell_fall | strong | 5 | 8.5% | 15.8% | yes |
+| nand2_1_b | cell_fall | weak/moderate band | 1 | 27.3% | 27.3% | no |
+| nand2_1_b | cell_fall | moderate/strong band | 1 | 56.1% | 56.1% | no |
+| nand2_1_b | cell_rise | weak | 1 | 1.9% | 1.9% | yes |
+| nand2_1_b | cell_rise | moderate | 5 | 267.8% | 854.0% | no |
+| nand2_1_b | cell_rise | strong | 4 | 0.6% | 1.6% | yes |
+| nand2_1_b | cell_rise | weak/moderate band | 1 | 43.4% | 43.4% | no |
+| nand2_1_b | cell_rise | moderate/strong band | 1 | 172.9% | 172.9% | no |
+
+Per point (the model's region, 1/g and D, and the direct delay):
+
+| point | arc | edge | where | 1/g | D | direct | error |
+|---|---|---|---|---|---|---|---|
+| tt_n33C_0v47 | inv_1_a | cell_rise | weak | 0.01666 | 0.0008009 | 0.000788 | 1.6% |
+| tt_n33C_0v47 | inv_1_a | cell_fall | weak | 0.7235 | 1.844e-05 | 1.947e-05 | 5.3% |
+| tt_n33C_0v47 | nand2_1_a | cell_rise | weak | 0.01822 | 0.0007322 | 0.0007223 | 1.4% |
+| tt_n33C_0v47 | nand2_1_a | cell_fall | weak | 0.4533 | 2.942e-05 | 2.999e-05 | 1.9% |
+| tt_n33C_0v47 | nand2_1_b | cell_rise | weak | 0.01725 | 0.0007732 | 0.0007587 | 1.9% |
+| tt_n33C_0v47 | nand2_1_b | cell_fall | weak | 0.4322 | 3.086e-05 | 3.154e-05 | 2.1% |
+| tt_n33C_0v47 | buf_1_a | cell_rise | weak | 0.02994 | 0.0004456 | 0.0004348 | 2.5% |
+| tt_n33C_0v47 | buf_1_a | cell_fall | weak | 0.0685 | 0.0001947 | 0.0001828 | 6.5% |
+| tt_n33C_0v47 | clkbuf_8_a | cell_rise | weak | 0.05094 | 0.0002619 | 0.0002586 | 1.3% |
+| tt_n33C_0v47 | clkbuf_8_a | cell_fall | weak | 0.01876 | 0.0007109 | 0.0006681 | 6.4% |
+| tt_107C_0v41 | inv_1_a | cell_rise | moderate | 0.09468 | 2.959e-07 | 1.827e-07 | 62.0% |
+| tt_107C_0v41 | inv_1_a | cell_fall | weak | 59.97 | 2.224e-07 | 2.27e-07 | 2.0% |
+| tt_107C_0v41 | nand2_1_a | cell_rise | moderate | 0.1026 | 2.73e-07 | 1.689e-07 | 61.7% |
+| tt_107C_0v41 | nand2_1_a | cell_fall | weak | 26.96 | 4.948e-07 | 5.024e-07 | 1.5% |
+| tt_107C_0v41 | nand2_1_b | cell_rise | moderate | 0.09858 | 2.842e-07 | 1.753e-07 | 62.1% |
+| tt_107C_0v41 | nand2_1_b | cell_fall | weak | 26.29 | 5.074e-07 | 5.155e-07 | 1.6% |
+| tt_107C_0v41 | buf_1_a | cell_rise | moderate | 0.0926 | 3.026e-07 | 2.483e-07 | 21.9% |
+| tt_107C_0v41 | buf_1_a | cell_fall | weak | 44.39 | 3.005e-07 | 3.083e-07 | 2.5% |
+| tt_107C_0v41 | clkbuf_8_a | cell_rise | moderate | 0.06747 | 4.153e-07 | 4.208e-07 | 1.3% |
+| tt_107C_0v41 | clkbuf_8_a | cell_fall | weak | 46.92 | 2.843e-07 | 2.926e-07 | 2.8% |
+| tt_n33C_0v73 | inv_1_a | cell_rise | moderate | 0.05868 | 4.775e-07 | 5.391e-07 | 11.4% |
+| tt_n33C_0v73 | inv_1_a | cell_fall | moderate | 2.211 | 1.267e-08 | 1.298e-08 | 2.4% |
+| tt_n33C_0v73 | nand2_1_a | cell_rise | moderate | 0.06381 | 4.391e-07 | 4.953e-07 | 11.3% |
+| tt_n33C_0v73 | nand2_1_a | cell_fall | moderate | 1.285 | 2.18e-08 | 2.01e-08 | 8.5% |
+| tt_n33C_0v73 | nand2_1_b | cell_rise | moderate | 0.06108 | 4.587e-07 | 5.193e-07 | 11.7% |
+| tt_n33C_0v73 | nand2_1_b | cell_fall | moderate | 1.23 | 2.278e-08 | 2.118e-08 | 7.5% |
+| tt_n33C_0v73 | buf_1_a | cell_rise | moderate | 0.07057 | 3.971e-07 | 4.291e-07 | 7.5% |
+| tt_n33C_0v73 | buf_1_a | cell_fall | moderate | 0.1681 | 1.667e-07 | 1.802e-07 | 7.5% |
+| tt_n33C_0v73 | clkbuf_8_a | cell_rise | moderate | 0.1294 | 2.165e-07 | 1.723e-07 | 25.6% |
+| tt_n33C_0v73 | clkbuf_8_a | cell_fall | moderate | 0.05895 | 4.753e-07 | 4.867e-07 | 2.4% |
+| tt_107C_0v68 | inv_1_a | cell_rise | moderate | 1.212 | 2.311e-08 | 4.677e-09 | 394.2% |
+| tt_107C_0v68 | inv_1_a | cell_fall | moderate | 11.56 | 2.424e-09 | 2.201e-09 | 10.1% |
+| tt_107C_0v68 | nand2_1_a | cell_rise | moderate | 1.318 | 2.127e-08 | 4.317e-09 | 392.6% |
+| tt_107C_0v68 | nand2_1_a | cell_fall | moderate | 4.95 | 5.66e-09 | 4.855e-09 | 16.6% |
+| tt_107C_0v68 | nand2_1_b | cell_rise | moderate | 1.266 | 2.213e-08 | 4.529e-09 | 388.6% |
+| tt_107C_0v68 | nand2_1_b | cell_fall | moderate | 4.813 | 5.822e-09 | 5.013e-09 | 16.1% |
+| tt_107C_0v68 | buf_1_a | cell_rise | moderate | 1.534 | 1.826e-08 | 5.233e-09 | 249.0% |
+| tt_107C_0v68 | buf_1_a | cell_fall | moderate | 5.076 | 5.52e-09 | 4.115e-09 | 34.1% |
+| tt_107C_0v68 | clkbuf_8_a | cell_rise | moderate | 2.134 | 1.313e-08 | 4.737e-09 | 177.1% |
+| tt_107C_0v68 | clkbuf_8_a | cell_fall | moderate | 2.391 | 1.172e-08 | 5.817e-09 | 101.5% |
+| tt_n33C_1v62 | inv_1_a | cell_rise | strong | 0.5198 | 1.322e-10 | 1.298e-10 | 1.8% |
+| tt_n33C_1v62 | inv_1_a | cell_fall | strong | 1.462 | 4.699e-11 | 4.555e-11 | 3.1% |
+| tt_n33C_1v62 | nand2_1_a | cell_rise | strong | 0.5589 | 1.229e-10 | 1.207e-10 | 1.8% |
+| tt_n33C_1v62 | nand2_1_a | cell_fall | strong | 0.9218 | 7.452e-11 | 6.777e-11 | 10.0% |
+| tt_n33C_1v62 | nand2_1_b | cell_rise | strong | 0.5189 | 1.324e-10 | 1.303e-10 | 1.6% |
+| tt_n33C_1v62 | nand2_1_b | cell_fall | strong | 0.882 | 7.788e-11 | 7.11e-11 | 9.5% |
+| tt_n33C_1v62 | buf_1_a | cell_rise | strong | 0.452 | 1.52e-10 | 1.52e-10 | 0.0% |
+| tt_n33C_1v62 | buf_1_a | cell_fall | strong | 0.3544 | 1.938e-10 | 1.009e-10 | 92.1% |
+| tt_n33C_1v62 | clkbuf_8_a | cell_rise | strong | 0.6451 | 1.065e-10 | 1.084e-10 | 1.8% |
+| tt_n33C_1v62 | clkbuf_8_a | cell_fall | strong | 0.1499 | 4.584e-10 | 1.412e-10 | 224.5% |
+| tt_107C_1v62 | inv_1_a | cell_rise | strong | 0.6747 | 1.018e-10 | 1.01e-10 | 0.8% |
+| tt_107C_1v62 | inv_1_a | cell_fall | strong | 1.257 | 5.466e-11 | 5.45e-11 | 0.3% |
+| tt_107C_1v62 | nand2_1_a | cell_rise | strong | 0.7248 | 9.477e-11 | 9.41e-11 | 0.7% |
+| tt_107C_1v62 | nand2_1_a | cell_fall | strong | 0.7549 | 9.1e-11 | 8.619e-11 | 5.6% |
+| tt_107C_1v62 | nand2_1_b | cell_rise | strong | 0.6734 | 1.02e-10 | 1.015e-10 | 0.5% |
+| tt_107C_1v62 | nand2_1_b | cell_fall | strong | 0.7231 | 9.499e-11 | 9.029e-11 | 5.2% |
+| tt_107C_1v62 | buf_1_a | cell_rise | strong | 0.5388 | 1.275e-10 | 1.28e-10 | 0.4% |
+| tt_107C_1v62 | buf_1_a | cell_fall | strong | 0.6538 | 1.051e-10 | 1.018e-10 | 3.2% |
+| tt_107C_1v62 | clkbuf_8_a | cell_rise | strong | 0.6434 | 1.068e-10 | 1.092e-10 | 2.2% |
+| tt_107C_1v62 | clkbuf_8_a | cell_fall | strong | 0.5057 | 1.358e-10 | 1.263e-10 | 7.6% |
+| tt_n37C_1v30 | inv_1_a | cell_rise | strong | 0.2201 | 3.12e-10 | 3.138e-10 | 0.6% |
+| tt_n37C_1v30 | inv_1_a | cell_fall | strong | 0.9256 | 7.421e-11 | 6.674e-11 | 11.2% |
+| tt_n37C_1v30 | nand2_1_a | cell_rise | strong | 0.2367 | 2.902e-10 | 2.903e-10 | 0.1% |
+| tt_n37C_1v30 | nand2_1_a | cell_fall | strong | 0.5847 | 1.175e-10 | 1.106e-10 | 6.3% |
+| tt_n37C_1v30 | nand2_1_b | cell_rise | strong | 0.2197 | 3.126e-10 | 3.116e-10 | 0.3% |
+| tt_n37C_1v30 | nand2_1_b | cell_fall | strong | 0.5595 | 1.228e-10 | 1.151e-10 | 6.6% |
+| tt_n37C_1v30 | buf_1_a | cell_rise | strong | 0.1919 | 3.58e-10 | 3.447e-10 | 3.9% |
+| tt_n37C_1v30 | buf_1_a | cell_fall | strong | 0.211 | 3.256e-10 | 1.959e-10 | 66.2% |
+| tt_n37C_1v30 | clkbuf_8_a | cell_rise | strong | 0.2753 | 2.495e-10 | 2.047e-10 | 21.9% |
+| tt_n37C_1v30 | clkbuf_8_a | cell_fall | strong | 0.08276 | 8.3e-10 | 3.168e-10 | 162.0% |
+| tt_115C_1v15 | inv_1_a | cell_rise | strong | 0.3064 | 2.242e-10 | 2.266e-10 | 1.1% |
+| tt_115C_1v15 | inv_1_a | cell_fall | strong | 0.6533 | 1.051e-10 | 1.01e-10 | 4.1% |
+| tt_115C_1v15 | nand2_1_a | cell_rise | strong | 0.3291 | 2.087e-10 | 2.099e-10 | 0.6% |
+| tt_115C_1v15 | nand2_1_a | cell_fall | strong | 0.3919 | 1.753e-10 | 1.86e-10 | 5.8% |
+| tt_115C_1v15 | nand2_1_b | cell_rise | strong | 0.3058 | 2.246e-10 | 2.251e-10 | 0.2% |
+| tt_115C_1v15 | nand2_1_b | cell_fall | strong | 0.3755 | 1.829e-10 | 1.931e-10 | 5.3% |
+| tt_115C_1v15 | buf_1_a | cell_rise | strong | 0.2435 | 2.821e-10 | 2.783e-10 | 1.4% |
+| tt_115C_1v15 | buf_1_a | cell_fall | strong | 0.3377 | 2.034e-10 | 2.112e-10 | 3.7% |
+| tt_115C_1v15 | clkbuf_8_a | cell_rise | strong | 0.2884 | 2.382e-10 | 2.221e-10 | 7.3% |
+| tt_115C_1v15 | clkbuf_8_a | cell_fall | strong | 0.2653 | 2.589e-10 | 2.839e-10 | 8.8% |
+| tt_020C_0v49 | inv_1_a | cell_rise | moderate | 0.0106 | 2.643e-06 | 3.426e-06 | 22.9% |
+| tt_020C_0v49 | inv_1_a | cell_fall | weak/moderate band | 0.08108 | 3.456e-07 | 4.377e-07 | 21.0% |
+| tt_020C_0v49 | nand2_1_a | cell_rise | moderate | 0.01151 | 2.435e-06 | 3.155e-06 | 22.8% |
+| tt_020C_0v49 | nand2_1_a | cell_fall | weak/moderate band | 0.03792 | 7.389e-07 | 1.022e-06 | 27.7% |
+| tt_020C_0v49 | nand2_1_b | cell_rise | moderate | 0.01106 | 2.534e-06 | 3.285e-06 | 22.9% |
+| tt_020C_0v49 | nand2_1_b | cell_fall | weak/moderate band | 0.0367 | 7.634e-07 | 1.051e-06 | 27.3% |
+| tt_020C_0v49 | buf_1_a | cell_rise | moderate | 0.01239 | 2.262e-06 | 2.654e-06 | 14.7% |
+| tt_020C_0v49 | buf_1_a | cell_fall | weak/moderate band | 0.01981 | 1.415e-06 | 1.458e-06 | 3.0% |
+| tt_020C_0v49 | clkbuf_8_a | cell_rise | moderate | 0.01757 | 1.595e-06 | 1.891e-06 | 15.7% |
+| tt_020C_0v49 | clkbuf_8_a | cell_fall | weak/moderate band | 0.007686 | 3.645e-06 | 3.476e-06 | 4.9% |
+| tt_020C_0v42 | inv_1_a | cell_rise | weak/moderate band | 1.167 | 1.143e-05 | 2.024e-05 | 43.5% |
+| tt_020C_0v42 | inv_1_a | cell_fall | weak | 4.788 | 2.786e-06 | 2.62e-06 | 6.3% |
+| tt_020C_0v42 | nand2_1_a | cell_rise | weak/moderate band | 1.274 | 1.047e-05 | 1.864e-05 | 43.8% |
+| tt_020C_0v42 | nand2_1_a | cell_fall | weak | 2.182 | 6.114e-06 | 5.938e-06 | 3.0% |
+| tt_020C_0v42 | nand2_1_b | cell_rise | weak/moderate band | 1.212 | 1.1e-05 | 1.944e-05 | 43.4% |
+| tt_020C_0v42 | nand2_1_b | cell_fall | weak | 2.117 | 6.3e-06 | 6.108e-06 | 3.1% |
+| tt_020C_0v42 | buf_1_a | cell_rise | weak/moderate band | 1.571 | 8.489e-06 | 1.468e-05 | 42.2% |
+| tt_020C_0v42 | buf_1_a | cell_fall | weak | 1.562 | 8.538e-06 | 8.194e-06 | 4.2% |
+| tt_020C_0v42 | clkbuf_8_a | cell_rise | weak/moderate band | 1.99 | 6.705e-06 | 1.164e-05 | 42.4% |
+| tt_020C_0v42 | clkbuf_8_a | cell_fall | weak | 0.672 | 1.985e-05 | 2.002e-05 | 0.8% |
+| tt_020C_0v92 | inv_1_a | cell_rise | moderate | 1.111 | 2.521e-08 | 2.593e-09 | 872.3% |
+| tt_020C_0v92 | inv_1_a | cell_fall | moderate/strong band | 0.1319 | 5.209e-10 | 3.052e-10 | 70.6% |
+| tt_020C_0v92 | nand2_1_a | cell_rise | moderate | 1.208 | 2.319e-08 | 2.391e-09 | 869.8% |
+| tt_020C_0v92 | nand2_1_a | cell_fall | moderate/strong band | 0.07357 | 9.336e-10 | 6.006e-10 | 55.5% |
+| tt_020C_0v92 | nand2_1_b | cell_rise | moderate | 1.16 | 2.416e-08 | 2.533e-09 | 854.0% |
+| tt_020C_0v92 | nand2_1_b | cell_fall | moderate/strong band | 0.07066 | 9.721e-10 | 6.229e-10 | 56.1% |
+| tt_020C_0v92 | buf_1_a | cell_rise | moderate | 1.36 | 2.061e-08 | 2.465e-09 | 735.9% |
+| tt_020C_0v92 | buf_1_a | cell_fall | moderate/strong band | 0.0433 | 1.586e-09 | 1.274e-09 | 24.6% |
+| tt_020C_0v92 | clkbuf_8_a | cell_rise | moderate | 1.905 | 1.471e-08 | 1.262e-09 | 1065.0% |
+| tt_020C_0v92 | clkbuf_8_a | cell_fall | moderate/strong band | 0.0234 | 2.935e-09 | 2.61e-09 | 12.5% |
+| tt_020C_1v04 | inv_1_a | cell_rise | moderate/strong band | 0.03134 | 2.192e-09 | 8.065e-10 | 171.7% |
+| tt_020C_1v04 | inv_1_a | cell_fall | strong | 0.4777 | 1.438e-10 | 1.469e-10 | 2.1% |
+| tt_020C_1v04 | nand2_1_a | cell_rise | moderate/strong band | 0.03381 | 2.032e-09 | 7.448e-10 | 172.8% |
+| tt_020C_1v04 | nand2_1_a | cell_fall | strong | 0.2945 | 2.333e-10 | 2.789e-10 | 16.4% |
+| tt_020C_1v04 | nand2_1_b | cell_rise | moderate/strong band | 0.03173 | 2.165e-09 | 7.933e-10 | 172.9% |
+| tt_020C_1v04 | nand2_1_b | cell_fall | strong | 0.2818 | 2.438e-10 | 2.894e-10 | 15.8% |
+| tt_020C_1v04 | buf_1_a | cell_rise | moderate/strong band | 0.02978 | 2.307e-09 | 8.431e-10 | 173.6% |
+| tt_020C_1v04 | buf_1_a | cell_fall | strong | 0.1945 | 3.531e-10 | 4.749e-10 | 25.6% |
+| tt_020C_1v04 | clkbuf_8_a | cell_rise | moderate/strong band | 0.04021 | 1.708e-09 | 4.836e-10 | 253.2% |
+| tt_020C_1v04 | clkbuf_8_a | cell_fall | strong | 0.123 | 5.583e-10 | 8.343e-10 | 33.1% |
 
 ## 5. Temperature-inversion supply per arc and edge
-From the model on a 5 mV scan refined by bisection, at the nominal entry and the slowest-input entry (same training entry at both temperatures), each crossing confirmed by direct ngspice runs at −40 and 125 °C one step (25 mV) below and above it: confirmed when the hot delay is the larger on one side and the smaller on the other, the way the model has it, which for positive delays is the two ratios lying on opposite sides of 1; a slow input's delay can be negative, and then only the sign of delay(hot) − delay(cold) speaks (`hilo-corner inversion --csv` gives the same rows).
+From the model on a 5 mV scan refined by bisection, at one stimulus per arc edge and entry, the same input transition in seconds and the same load at −40 and 125 °C (the nominal entry's and the slowest input's training input transition in seconds, the fourth training load), each crossing confirmed by direct ngspice runs at that stimulus at −40 and 125 °C one step (25 mV) below and above it: confirmed when the hot delay is the larger on one side and the smaller on the other, the way the model has it, which for positive delays is the two ratios lying on opposite sides of 1; a slow input's delay can be negative, and then only the sign of delay(hot) − delay(cold) speaks. A crossing the runs do not confirm is the model's only, in brackets. Beside it, the crossing of the normalised entry, the same training entry at both temperatures, whose input transitions differ in seconds below the lowest shipped supply (`hilo-corner inversion --csv` gives the same rows).
 
 ```
-temperature inversion: supply where delay(125 C)/delay(-40 C) crosses 1, same training entry (normalised input, load) at both; ngspice ratios at crossing -/+ step
-arc                          edge entry      load fF crossing V   tr n40C s   tr 125C s step V   below   above ok
-inv_1 A->Y                   rise nominal      10.54 none in 0.40..1.95 V: ratio 5.088e-06 at 0.40 V, 0.8579 at 1.95 V
-inv_1 A->Y                   rise slow input   10.54 none in 0.40..1.95 V: ratio 9.248e-06 at 0.40 V, 0.6028 at 1.95 V
-inv_1 A->Y                   fall nominal      10.54     1.1265   2.080e-11   1.120e-11  0.025  0.9524    1.04 yes
-inv_1 A->Y                   fall slow input   10.54     1.7918   5.000e-09   5.000e-09  0.025   0.879   1.222 yes
-nand2_1 A->Y                 rise nominal       9.30 none in 0.40..1.95 V: ratio 5.561e-06 at 0.40 V, 0.859 at 1.95 V
-nand2_1 A->Y                 rise slow input    9.30 none in 0.40..1.95 V: ratio 1.034e-05 at 0.40 V, 0.5417 at 1.95 V
-nand2_1 A->Y                 fall nominal       9.30     1.1026   2.660e-11   1.190e-11  0.025  0.9499   1.044 yes
-nand2_1 A->Y                 fall slow input    9.30     1.7123   5.000e-09   5.000e-09  0.025   0.925     1.1 yes
-nand2_1 B->Y                 rise nominal       9.30 none in 0.40..1.95 V: ratio 4.787e-06 at 0.40 V, 0.8564 at 1.95 V
-nand2_1 B->Y                 rise slow input    9.30 none in 0.40..1.95 V: ratio 8.73e-06 at 0.40 V, 0.5917 at 1.95 V
-nand2_1 B->Y                 fall nominal       9.30     1.1032   2.640e-11   1.180e-11  0.025  0.9494   1.045 yes
-nand2_1 B->Y                 fall slow input    9.30     1.8122   5.000e-09   5.000e-09  0.025  0.9001   1.153 yes
-buf_1 A->X                   rise nominal       8.74 none in 0.40..1.95 V: ratio 1.528e-05 at 0.40 V, 0.9302 at 1.95 V
-buf_1 A->X                   rise slow input    8.74     1.7359   5.000e-09   5.000e-09  0.025  0.8384   1.325 yes
-buf_1 A->X                   fall nominal       8.74     1.5921   1.000e-11   1.000e-11  0.025  0.9885   1.011 yes
-buf_1 A->X                   fall slow input    8.74 none in 0.40..1.95 V: ratio 6.308e-06 at 0.40 V, 0.6574 at 1.95 V
-clkbuf_8 A->X                rise nominal      20.56     1.5994   1.000e-11   1.000e-11  0.025  0.9893    1.01 yes
-clkbuf_8 A->X                rise slow input   20.56     1.8059   5.000e-09   5.000e-09  0.025  0.9154    1.11 yes
-clkbuf_8 A->X                fall nominal      20.56 none in 0.40..1.95 V: ratio 1.229e-05 at 0.40 V, 0.9708 at 1.95 V
-clkbuf_8 A->X                fall slow input   20.56 none in 0.40..1.95 V: ratio 9.218e-06 at 0.40 V, 0.5528 at 1.95 V
+temperature inversion: supply where delay(125 C)/delay(-40 C) crosses 1, one stimulus (input transition in seconds, load) at both; ngspice ratios at the model's crossing -/+ step; a crossing they do not confirm is the model's only (not reported); beside it the normalised entry's crossing
+arc                          edge entry        input s load fF crossing V step V   below   above ok  normalised entry V
+inv_1 A->Y                   rise nominal    1.000e-11   10.54 none in 0.40..1.95 V: ratio 4.829e-06 at 0.40 V, 0.8579 at 1.95 V
+inv_1 A->Y                   rise slow input 5.000e-09   10.54 none in 0.40..1.95 V: ratio 4.987e-06 at 0.40 V, 0.6028 at 1.95 V
+inv_1 A->Y                   fall nominal    1.000e-11   10.54     1.0703  0.025  0.9652   1.028 yes             1.1265
+inv_1 A->Y                   fall slow input 5.000e-09   10.54     1.7918  0.025   0.879   1.222 yes             1.7918
+nand2_1 A->Y                 rise nominal    1.000e-11    9.30 none in 0.40..1.95 V: ratio 5.252e-06 at 0.40 V, 0.859 at 1.95 V
+nand2_1 A->Y                 rise slow input 5.000e-09    9.30 none in 0.40..1.95 V: ratio 5.439e-06 at 0.40 V, 0.5417 at 1.95 V
+nand2_1 A->Y                 fall nominal    1.000e-11    9.30     1.0732  0.025  0.9559   1.036 yes             1.1026
+nand2_1 A->Y                 fall slow input 5.000e-09    9.30     1.7123  0.025   0.925     1.1 yes             1.7123
+nand2_1 B->Y                 rise nominal    1.000e-11    9.30 none in 0.40..1.95 V: ratio 4.526e-06 at 0.40 V, 0.8564 at 1.95 V
+nand2_1 B->Y                 rise slow input 5.000e-09    9.30 none in 0.40..1.95 V: ratio 4.68e-06 at 0.40 V, 0.5917 at 1.95 V
+nand2_1 B->Y                 fall nominal    1.000e-11    9.30     1.0732  0.025  0.9602   1.039 yes             1.1032
+nand2_1 B->Y                 fall slow input 5.000e-09    9.30     1.8122  0.025  0.9001   1.153 yes             1.8122
+buf_1 A->X                   rise nominal    1.000e-11    8.74 none in 0.40..1.95 V: ratio 1.507e-05 at 0.40 V, 0.9302 at 1.95 V
+buf_1 A->X                   rise slow input 5.000e-09    8.74     1.7359  0.025  0.8384   1.325 yes             1.7359
+buf_1 A->X                   fall nominal    1.000e-11    8.74     1.5921  0.025  0.9885   1.011 yes             1.5921
+buf_1 A->X                   fall slow input 5.000e-09    8.74 none in 0.40..1.95 V: ratio 5.902e-05 at 0.40 V, 0.6574 at 1.95 V
+clkbuf_8 A->X                rise nominal    1.000e-11   20.56     1.5994  0.025  0.9893    1.01 yes             1.5994
+clkbuf_8 A->X                rise slow input 5.000e-09   20.56     1.8059  0.025  0.9154    1.11 yes             1.8059
+clkbuf_8 A->X                fall nominal    1.000e-11   20.56 none in 0.40..1.95 V: ratio 1.209e-05 at 0.40 V, 0.9708 at 1.95 V
+clkbuf_8 A->X                fall slow input 5.000e-09   20.56 none in 0.40..1.95 V: ratio 1.229e-05 at 0.40 V, 0.5528 at 1.95 V
 ```
+
+## 5b. Temperature-inversion supply of the model's own delay D
+Where the region forms alone (no node values, no tables) give D(V, hottest) = D(V, coldest) at the nominal entry, searched like the tables' (5 mV scan, bisection), beside the tables' confirmed nominal-entry crossing of section 5 and the distance between them. A figure of the model, not a gate: the tables' crossing is the one reported.
+
+| arc | edge | model D crossing (V) | tables' crossing (V) | model − tables (V) |
+|---|---|---|---|---|
+| inv_1_a | cell_rise | none | none | n/a |
+| inv_1_a | cell_fall | 1.1459 | 1.0703 | +0.0756 |
+| nand2_1_a | cell_rise | none | none | n/a |
+| nand2_1_a | cell_fall | 0.9344, 0.9455, 1.0858 | 1.0732 | -0.1388 |
+| nand2_1_b | cell_rise | none | none | n/a |
+| nand2_1_b | cell_fall | 0.9350, 0.9453, 1.0874 | 1.0732 | -0.1382 |
+| buf_1_a | cell_rise | none | none | n/a |
+| buf_1_a | cell_fall | none | 1.5921 | n/a |
+| clkbuf_8_a | cell_rise | 1.6148 | 1.5994 | +0.0155 |
+| clkbuf_8_a | cell_fall | none | none | n/a |
 
 ## (d) Unseen points and checked training nodes: written Liberty against the verification bench
 Every entry of every table of the merged Liberty at points no fit saw (and at the sample's checked training nodes, marked), measured back by ngspice with a bench of its own (verify/bench.py) whose every stimulus comes from the file; bound: |error| ≤ max(5% of the value, 2.0 ps); ratio = error / allowance, margin = 1 − ratio. Per point and table kind, the worst entry (index_1, index_2 positions from 1). Pin capacitance bound 5%.
@@ -250,6 +447,84 @@ Left out of every written file (the sample's `left_out`; each file says so in th
 - sky130_fd_sc_hd__nand2_1 B (cell_fall misses), 0.4..0.425 V x -40..-26.25 °C: the written index_1 from its value 5 on (GAPS.md G49)
 - sky130_fd_sc_hd__inv_1 A (cell_rise misses), 0.4..0.425 V x 97.5..125 °C: the written index_1 from its value 7 on (GAPS.md G50)
 - sky130_fd_sc_hd__nand2_1 A (cell_rise misses), 0.4..0.425 V x 97.5..125 °C: the written index_1 from its value 7 on (GAPS.md G50)
+
+## (d2) Written limits and functions at the unseen points
+Each output pin driven by the bench at its inputs' max_transition into its max_capacitance: the largest output transition of its arcs and edges (the one that sets the limit) against default_max_transition, score = error over the entry allowance (at most 1 passes); at 0.9 x max_capacitance the largest output transition, which must stay under it. Functions: every input vector of every output pin by DC runs of the kit netlist, the output read as a logic level.
+
+| point | cell | pin | max_capacitance | sets it | transition / max_transition | score | largest at 0.9x | function vectors, mismatches |
+|---|---|---|---|---|---|---|---|---|
+| tt_n30C_0v43 | buf_1 | X | 144.4 fF | A rise | 22.3 ms / 22.3 ms | 0.00 | 20.1 ms | 2, 0 |
+| tt_n30C_0v43 | clkbuf_8 | X | 728.4 fF | A rise | 22.3 ms / 22.3 ms | 0.00 | 20.1 ms | 2, 0 |
+| tt_n30C_0v43 | inv_1 | Y | 91.0 fF | A rise | 22.3 ms / 22.3 ms | 0.00 | 20.1 ms | 2, 0 |
+| tt_n30C_0v43 | nand2_1 | Y | 89.5 fF | B rise | 22.3 ms / 22.3 ms | 0.02 | 20.1 ms | 4, 0 |
+| tt_n05C_0v47 | buf_1 | X | 149.0 fF | A rise | 650.0 µs / 650.0 µs | 0.00 | 585.4 µs | 2, 0 |
+| tt_n05C_0v47 | clkbuf_8 | X | 869.8 fF | A rise | 650.1 µs / 650.0 µs | 0.00 | 585.5 µs | 2, 0 |
+| tt_n05C_0v47 | inv_1 | Y | 108.7 fF | A rise | 650.1 µs / 650.0 µs | 0.00 | 585.4 µs | 2, 0 |
+| tt_n05C_0v47 | nand2_1 | Y | 108.1 fF | B rise | 650.0 µs / 650.0 µs | 0.00 | 585.7 µs | 4, 0 |
+| tt_110C_0v48 | buf_1 | X | 236.0 fF | A fall | 2.0 µs / 2.0 µs | 0.01 | 1.8 µs | 2, 0 |
+| tt_110C_0v48 | clkbuf_8 | X | 1410.6 fF | A fall | 2.0 µs / 2.0 µs | 0.01 | 1.8 µs | 2, 0 |
+| tt_110C_0v48 | inv_1 | Y | 312.1 fF | A fall | 2.0 µs / 2.0 µs | 0.00 | 1.8 µs | 2, 0 |
+| tt_110C_0v48 | nand2_1 | Y | 138.3 fF | A fall | 2.0 µs / 2.0 µs | 0.00 | 1.8 µs | 4, 0 |
+| tt_030C_0v75 | buf_1 | X | 122.5 fF | A rise | 316.3 ns / 315.5 ns | 0.05 | 284.9 ns | 2, 0 |
+| tt_030C_0v75 | clkbuf_8 | X | 993.1 fF | A rise | 316.2 ns / 315.5 ns | 0.05 | 284.8 ns | 2, 0 |
+| tt_030C_0v75 | inv_1 | Y | 124.1 fF | A rise | 316.2 ns / 315.5 ns | 0.05 | 284.7 ns | 2, 0 |
+| tt_030C_0v75 | nand2_1 | Y | 123.5 fF | B rise | 316.2 ns / 315.5 ns | 0.04 | 284.9 ns | 4, 0 |
+| tt_080C_0v95 | buf_1 | X | 153.9 fF | A rise | 14.3 ns / 14.3 ns | 0.00 | 12.9 ns | 2, 0 |
+| tt_080C_0v95 | clkbuf_8 | X | 1444.5 fF | A rise | 14.3 ns / 14.3 ns | 0.01 | 12.9 ns | 2, 0 |
+| tt_080C_0v95 | inv_1 | Y | 180.8 fF | A rise | 14.3 ns / 14.3 ns | 0.00 | 12.9 ns | 2, 0 |
+| tt_080C_0v95 | nand2_1 | Y | 180.1 fF | B rise | 14.3 ns / 14.3 ns | 0.00 | 12.9 ns | 4, 0 |
+| tt_n27C_1v28 | buf_1 | X | 113.2 fF | A rise | 5.0 ns / 5.0 ns | 0.02 | 4.5 ns | 2, 0 |
+| tt_n27C_1v28 | clkbuf_8 | X | 1086.8 fF | A rise | 5.0 ns / 5.0 ns | 0.02 | 4.5 ns | 2, 0 |
+| tt_n27C_1v28 | inv_1 | Y | 136.0 fF | A rise | 5.0 ns / 5.0 ns | 0.02 | 4.5 ns | 2, 0 |
+| tt_n27C_1v28 | nand2_1 | Y | 135.3 fF | B rise | 5.0 ns / 5.0 ns | 0.02 | 4.5 ns | 4, 0 |
+| tt_055C_1v60 | buf_1 | X | 94.2 fF | A rise | 1.5 ns / 1.5 ns | 0.01 | 1.4 ns | 2, 0 |
+| tt_055C_1v60 | clkbuf_8 | X | 949.0 fF | A rise | 1.5 ns / 1.5 ns | 0.03 | 1.4 ns | 2, 0 |
+| tt_055C_1v60 | inv_1 | Y | 53.7 fF | A rise | 1.5 ns / 1.5 ns | 0.07 | 1.4 ns | 2, 0 |
+| tt_055C_1v60 | nand2_1 | Y | 53.0 fF | B rise | 1.5 ns / 1.5 ns | 0.04 | 1.4 ns | 4, 0 |
+| tt_025C_1v50 | buf_1 | X | 76.7 fF | A rise | 1.5 ns / 1.5 ns | 0.00 | 1.4 ns | 2, 0 |
+| tt_025C_1v50 | clkbuf_8 | X | 766.6 fF | A rise | 1.5 ns / 1.5 ns | 0.00 | 1.4 ns | 2, 0 |
+| tt_025C_1v50 | inv_1 | Y | 96.1 fF | A rise | 1.5 ns / 1.5 ns | 0.01 | 1.4 ns | 2, 0 |
+| tt_025C_1v50 | nand2_1 | Y | 95.2 fF | B rise | 1.5 ns / 1.5 ns | 0.00 | 1.4 ns | 4, 0 |
+| tt_000C_1v70 | buf_1 | X | 98.6 fF | A rise | 1.5 ns / 1.5 ns | 0.00 | 1.4 ns | 2, 0 |
+| tt_000C_1v70 | clkbuf_8 | X | 988.7 fF | A rise | 1.5 ns / 1.5 ns | 0.00 | 1.4 ns | 2, 0 |
+| tt_000C_1v70 | inv_1 | Y | 123.8 fF | A rise | 1.5 ns / 1.5 ns | 0.05 | 1.4 ns | 2, 0 |
+| tt_000C_1v70 | nand2_1 | Y | 122.6 fF | B rise | 1.5 ns / 1.5 ns | 0.00 | 1.4 ns | 4, 0 |
+| tt_060C_1v90 | buf_1 | X | 125.9 fF | A rise | 1.5 ns / 1.5 ns | 0.00 | 1.4 ns | 2, 0 |
+| tt_060C_1v90 | clkbuf_8 | X | 1272.4 fF | A rise | 1.5 ns / 1.5 ns | 0.01 | 1.4 ns | 2, 0 |
+| tt_060C_1v90 | inv_1 | Y | 155.5 fF | A rise | 1.5 ns / 1.5 ns | 0.11 | 1.4 ns | 2, 0 |
+| tt_060C_1v90 | nand2_1 | Y | 154.9 fF | B rise | 1.5 ns / 1.5 ns | 0.06 | 1.4 ns | 4, 0 |
+| tt_008C_1v83 | buf_1 | X | 114.1 fF | A rise | 1.5 ns / 1.5 ns | 0.00 | 1.4 ns | 2, 0 |
+| tt_008C_1v83 | clkbuf_8 | X | 1147.0 fF | A rise | 1.5 ns / 1.5 ns | 0.01 | 1.4 ns | 2, 0 |
+| tt_008C_1v83 | inv_1 | Y | 142.5 fF | A rise | 1.5 ns / 1.5 ns | 0.01 | 1.4 ns | 2, 0 |
+| tt_008C_1v83 | nand2_1 | Y | 140.9 fF | B rise | 1.5 ns / 1.5 ns | 0.07 | 1.4 ns | 4, 0 |
+| tt_n35C_0v67 | buf_1 | X | 92.6 fF | A rise | 21.8 µs / 21.8 µs | 0.02 | 19.6 µs | 2, 0 |
+| tt_n35C_0v67 | clkbuf_8 | X | 643.2 fF | A rise | 21.7 µs / 21.8 µs | 0.07 | 19.6 µs | 2, 0 |
+| tt_n35C_0v67 | inv_1 | Y | 80.3 fF | A rise | 21.7 µs / 21.8 µs | 0.07 | 19.6 µs | 2, 0 |
+| tt_n35C_0v67 | nand2_1 | Y | 79.8 fF | B rise | 21.7 µs / 21.8 µs | 0.07 | 19.6 µs | 4, 0 |
+| tt_n33C_0v78 | buf_1 | X | 84.5 fF | A rise | 2.5 µs / 2.5 µs | 0.01 | 2.2 µs | 2, 0 |
+| tt_n33C_0v78 | clkbuf_8 | X | 634.7 fF | A rise | 2.5 µs / 2.5 µs | 0.04 | 2.2 µs | 2, 0 |
+| tt_n33C_0v78 | inv_1 | Y | 79.2 fF | A rise | 2.5 µs / 2.5 µs | 0.04 | 2.2 µs | 2, 0 |
+| tt_n33C_0v78 | nand2_1 | Y | 78.7 fF | B rise | 2.5 µs / 2.5 µs | 0.04 | 2.2 µs | 4, 0 |
+| tt_042C_1v40 | buf_1 | X | 396.7 fF | A rise | 9.0 ns / 10.0 ns | 0.00 | 8.1 ns | 2, 0 |
+| tt_042C_1v40 | clkbuf_8 | X | 2917.5 fF | A rise | 6.6 ns / 10.0 ns | 0.00 | 5.9 ns | 2, 0 |
+| tt_042C_1v40 | inv_1 | Y | 553.4 fF | A rise | 10.0 ns / 10.0 ns | 0.00 | 9.0 ns | 2, 0 |
+| tt_042C_1v40 | nand2_1 | Y | 458.5 fF | B rise | 8.3 ns / 10.0 ns | 0.00 | 7.6 ns | 4, 0 |
+| tt_n35C_0v41 | buf_1 | X | 142.1 fF | A rise | 66.5 ms / 66.5 ms | 0.01 | 59.9 ms | 2, 0 |
+| tt_n35C_0v41 | clkbuf_8 | X | 695.5 fF | A rise | 66.5 ms / 66.5 ms | 0.01 | 59.9 ms | 2, 0 |
+| tt_n35C_0v41 | inv_1 | Y | 87.0 fF | A rise | 66.5 ms / 66.5 ms | 0.00 | 59.9 ms | 2, 0 |
+| tt_n35C_0v41 | nand2_1 | Y | 83.4 fF | B rise | 66.2 ms / 66.5 ms | 0.09 | 59.7 ms | 4, 0 |
+| tt_120C_0v41 | buf_1 | X | 200.6 fF | A fall | 4.9 µs / 4.9 µs | 0.01 | 4.4 µs | 2, 0 |
+| tt_120C_0v41 | clkbuf_8 | X | 1163.8 fF | A fall | 4.9 µs / 4.9 µs | 0.02 | 4.4 µs | 2, 0 |
+| tt_120C_0v41 | inv_1 | Y | 268.3 fF | A fall | 4.9 µs / 4.9 µs | 0.01 | 4.4 µs | 2, 0 |
+| tt_120C_0v41 | nand2_1 | Y | 121.2 fF | B fall | 4.9 µs / 4.9 µs | 0.01 | 4.4 µs | 4, 0 |
+| tt_n35C_1v92 | buf_1 | X | 117.5 fF | A rise | 1.5 ns / 1.5 ns | 0.00 | 1.4 ns | 2, 0 |
+| tt_n35C_1v92 | clkbuf_8 | X | 1177.7 fF | A rise | 1.5 ns / 1.5 ns | 0.00 | 1.4 ns | 2, 0 |
+| tt_n35C_1v92 | inv_1 | Y | 146.3 fF | A rise | 1.5 ns / 1.5 ns | 0.01 | 1.4 ns | 2, 0 |
+| tt_n35C_1v92 | nand2_1 | Y | 144.9 fF | B rise | 1.5 ns / 1.5 ns | 0.07 | 1.4 ns | 4, 0 |
+| tt_118C_1v92 | buf_1 | X | 131.8 fF | A rise | 1.5 ns / 1.5 ns | 0.00 | 1.4 ns | 2, 0 |
+| tt_118C_1v92 | clkbuf_8 | X | 1340.3 fF | A rise | 1.5 ns / 1.5 ns | 0.01 | 1.4 ns | 2, 0 |
+| tt_118C_1v92 | inv_1 | Y | 161.5 fF | A rise | 1.5 ns / 1.5 ns | 0.17 | 1.4 ns | 2, 0 |
+| tt_118C_1v92 | nand2_1 | Y | 161.6 fF | B rise | 1.5 ns / 1.5 ns | 0.04 | 1.4 ns | 4, 0 |
 
 ## (h) Extrapolation margins: how far past the fitted grid --extrapolate writes
 measured by `hilo-corner margins` on config/spine.toml. Each side's rungs (tests/cases/spec.toml [extrapolation]) are tried narrowest first; at each, every entry of every cell at the side's two far points (the rung past the side, at both ends of the other axis's range) against the verification bench. The margin is the last rung that holds; a corner past a side with margin 0 is refused even with --extrapolate.
@@ -347,7 +622,7 @@ Relative error of every entry on the shipped index grids (shipped tables used on
 | tt_015C_1v80 | 6× sky130_fd_sc_hd__inv_1, 4× sky130_fd_sc_hd__nand2_1 | 14 of 14 | 0 / 0 |
 
 ## (g) Planted faults
-Planted faults are deliberate test bugs, kept in the tests and never in the tool: the Liberty-file mutations (tests/liberty_faults.py) and the mission faults, each a patch under tests/faults/ applied to a copy of the package and refitted from the build's measurements. tests/test_faults.py runs every one of them on every build: each Liberty mutation must be caught by value, and its pytest output is their record. The mission faults, refitted, are not caught inside the fitted range, where a written entry does not depend on the region forms (GAPS.md G30): their test runs as a strict xfail.
+Planted faults are deliberate test bugs, kept in the tests and never in the tool: the Liberty-file mutations (tests/liberty_faults.py) and the mission faults, each a patch under tests/faults/ applied to a copy of the package and refitted from the build's measurements. tests/test_faults.py runs every one of them on every build: each Liberty mutation must be caught by value by the bench on the arc or pin it hurts; each mission fault, which moves no written entry inside the fitted range (there a written entry does not depend on the region forms), by the model check of section 3b on the arc edge and region it hurts. Their pytest output is their record.
 
 ## 9. Runs and CI
-This build: 169768 simulations (197 (V, T) points × 7 input transitions (19 in all, trained 7 at 0.4..1.95 V, 6 at 1.1..1.575 V, 6 at 1.1..1.95 V) × 8 loads per arc, plus device sweeps), 0 run afresh; every arc run came from the cache, so no CPU figure. Runs are grouped one deck per cell (measure/arcs.py): at each (V, T) and input transition the lightest and heaviest loads run both edges at a step of 1/400 of their window, the loads between are predicted from them, and every edge predicted or timed at a step above 1/15 of its transition or 1/100 of its |delay| + transition runs alone at such a step. CI characterises the smaller config/ci.toml: 15 supplies × 7 temperatures, every region and check; its arc runs: 92407 arc runs in 1974 CPU s, 0.0399 CPU s per table entry over 49504; its wall time on 2 cores: 29 minutes in all (`taskset -c 0,1 bash .ci/run` on a clean clone, which prints it).
+This build: 169768 simulations (197 (V, T) points × 7 input transitions (19 in all, trained 7 at 0.4..1.95 V, 6 at 1.1..1.575 V, 6 at 1.1..1.95 V) × 8 loads per arc, plus device sweeps), 0 run afresh; every arc run came from the cache, so no CPU figure. Runs are grouped one deck per cell (measure/arcs.py): at each (V, T) and input transition the lightest and heaviest loads run both edges at a step of 1/400 of their window, the loads between are predicted from them, and every edge predicted or timed at a step above 1/15 of its transition or 1/100 of its |delay| + transition runs alone at such a step. CI characterises the smaller config/ci.toml: 15 supplies × 7 temperatures, every region and check; its arc runs: 92407 arc runs in 1651 CPU s, 0.0334 CPU s per table entry over 49504; its wall time on 2 cores: 27 minutes in all (`taskset -c 0,1 bash .ci/run` on a clean clone, which prints it).
