@@ -140,7 +140,7 @@ def cmd_margins(args) -> None:
         print(model.margins.summary())
         return
     build = Build(args.build, sample)
-    margins, _ = measure_margins(build, args.jobs, f"measured by `hilo-corner margins` on {args.sample}")
+    margins = measure_margins(build, args.jobs, f"measured by `hilo-corner margins` on {args.sample}")
     dataclasses.replace(model, margins=margins).save(build.paths.model)
     print(margins.summary())
 

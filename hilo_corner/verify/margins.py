@@ -98,11 +98,10 @@ class MarginBench:
         return FarPoint(corner, len(errors), sum(not e.passes for e in errors), max(e.bound_ratio for e in errors))
 
 
-def measure_margins(build: Build, workers: int, run: str) -> tuple[ExtrapolationMargins, list[tuple[str, float, FarPoint]]]:
-    """Every side's margin and the admitted grid corners, with every far point benched ((side, rung, point) rows);
-    `run` names the run for the model and the report."""
+def measure_margins(build: Build, workers: int, run: str) -> ExtrapolationMargins:
+    """Every side's margin and the admitted grid corners, with the worst entry of each rung tried; `run` names the
+    run for the model and the report."""
     model = build.model
-    rows: list[tuple[str, float, FarPoint]] = []
     measured: dict[str, tuple[tuple[float, float], ...]] = {}
     margins: dict[str, float] = {}
     progress = Progress("extrapolation margins, far points", 2 * sum(len(rungs(side)) for side in SIDES))
@@ -115,7 +114,6 @@ def measure_margins(build: Build, workers: int, run: str) -> tuple[Extrapolation
                 for corner in far_points(model, side, rung):
                     points.append(bench.measure(corner))
                     progress.advance(failed=not points[-1].holds)
-                rows += [(side, rung, p) for p in points]
                 tried.append((rung, *rung_verdict(points)))
                 if not tried[-1][2]:
                     break
@@ -127,9 +125,8 @@ def measure_margins(build: Build, workers: int, run: str) -> tuple[Extrapolation
                 if margins[v_side] > 0 and margins[t_side] > 0:
                     point = bench.measure(Condition(past(model, v_side, margins[v_side]), past(model, t_side, margins[t_side])))
                     key = f"{v_side}+{t_side}"
-                    rows.append((key, 0.0, point))
                     measured[key] = ((0.0, point.worst),)
                     if point.holds:
                         corners.append(key)
         progress.close()
-    return ExtrapolationMargins(**margins, corners=tuple(corners), measured=measured, measured_by=run), rows
+    return ExtrapolationMargins(**margins, corners=tuple(corners), measured=measured, measured_by=run)
