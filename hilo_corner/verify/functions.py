@@ -3,8 +3,8 @@
 For every cell and every output pin with a `function`, every combination of the cell's input pins, each held at
 0 V or the file's supply, is applied to the kit's subckt (pg_pins wired as verify/bench.py wires them, at the file's
 own supply and temperature), and the output read at the DC operating point (decks/dc_vectors.sp.j2) is compared
-with the file's function evaluated on that vector (logic.py). An output further than charter.LOGIC_LEVEL_FRACTION of the supply from both rails of the
-supply is no logic level and counts as a mismatch whatever the function says.
+with the file's function evaluated on that vector (logic.py). An output further than charter.LOGIC_LEVEL_FRACTION of
+the supply from both rails is no logic level and counts as a mismatch whatever the function says.
 """
 from __future__ import annotations
 
