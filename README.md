@@ -17,12 +17,13 @@ On a fresh machine of this project's kind (see below), two commands:
 checks the tools (`hilo-corner tools`: each missing one is named with what to install, before any work),
 characterises the default sample (`config/spine.toml`: 22 supplies x 8 temperatures, 7 input transitions (19 from
 1.1 V up, 13 above 1.575 V) x 8 loads per arc; a run of both edges at the lightest and heaviest load of each input transition, then a run of each
-edge alone; its runs and CPU time are in `reports/regions.md` section 9) and writes every model under `build/`.
+edge alone; its runs and CPU time are in `reports/regions.md` section 9), measures how far past its grid each side
+may be extrapolated (`hilo-corner margins`, where the sample sets `measure_margins`) and writes every model under `build/`.
 `make test` does the same if needed and runs the
 pytest suite. The CI check (`.ci/run`) first installs missing system packages with `.ci/install-system`,
 then runs `make test SAMPLE=config/ci.toml BUILD=build-ci` (a smaller grid that still reaches the three
 regions and every check, sized for 2 cores within the hour) and afterwards prints `GAPS.md`.
-`make report` regenerates `reports/regions.md` from the build; `make samples` refreshes the two committed
+`make report` regenerates `reports/regions.md` from the build (with the model check at `tests/cases/model_points.toml`); `make samples` refreshes the two committed
 Liberty samples under `samples/` (`<corner>__<cell>.lib`), which a test checks against direct ngspice runs.
 
 ### What the machine needs
