@@ -140,6 +140,32 @@ def sensitising_states(function: str, inputs: tuple[str, ...], related_pin: str)
     return states
 
 
+@dataclass(frozen=True)
+class FunctionArc:
+    """An arc a function gives: the output follows `related_pin` in `state` (the other inputs' values) with `sense`."""
+    output_pin: str
+    related_pin: str
+    state: dict[str, bool]
+    sense: str  # positive_unate or negative_unate
+
+
+def function_arcs(cell: str, functions: dict[str, str], inputs: tuple[str, ...]) -> list[FunctionArc]:
+    """Every (output, input) pair whose output depends on the input, outputs in the given order and inputs in
+    `inputs`' order, each at its first sensitising state (the other inputs all high first). An input whose states give
+    both senses (a non-unate arc) is refused by name: one timing group per sense is not built yet."""
+    arcs = []
+    for output, function in functions.items():
+        for pin in inputs:
+            states = sensitising_states(function, inputs, pin)
+            senses = sorted({sense for _, sense in states})
+            if len(senses) > 1:
+                raise ValueError(f"{cell} {pin} -> {output}: non-unate ({', '.join(senses)} in different states of "
+                                 f"{function!r}); one timing group per sense is not built yet")
+            if states:
+                arcs.append(FunctionArc(output, pin, states[0][0], states[0][1]))
+    return arcs
+
+
 def sensitising_inputs(function: str, inputs: tuple[str, ...], related_pin: str) -> dict[str, bool]:
     """The first values of the other inputs (all high first) under which the output follows `related_pin`."""
     states = sensitising_states(function, inputs, related_pin)

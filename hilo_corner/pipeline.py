@@ -17,6 +17,7 @@ from hilo_corner.fit.tables import TrainingGrid
 from hilo_corner.grids import ShippedCorner, check_training_supplies, read_shipped_corners, slew_stretch
 from hilo_corner.kit import Kit, LibertyHeader, find_kit, read_liberty_header
 from hilo_corner.measure.arcs import ArcMeasurement, ArcSpec, arc_specs, measure_arcs
+from hilo_corner.measure.functions import check_cell_functions
 from hilo_corner.measure.devices import OnCurrents, ThresholdFit, measure_on_currents, measure_thresholds
 from hilo_corner.model import CellModel, LibraryModel, ModelError
 from hilo_corner.progress import say
@@ -109,6 +110,8 @@ def _characterise(
     on_currents = measure_on_currents(models, sample.device_temperatures, settings, stats)
 
     kit_netlist = kit.cell_netlist(sample.library)
+    # the kit's functions against our own DC runs of its netlist, and every arc's sense, before any arc is run
+    check_cell_functions(sample.cells, header.cells, kit_netlist, models, sample.reference, settings, stats)
     netlists = {short_name(c, sample.library): (kit_netlist, c) for c in sample.cells}
     for cell in sample.extracted_cells:
         say(f"extraction: {cell} (Magic, with parasitics)")

@@ -12,8 +12,9 @@ from under_test import SAMPLE, outside_every_cut
 
 from hilo_corner.charter import LOGIC_LEVEL_FRACTION
 from hilo_corner.kit import find_kit, read_liberty_header
+from hilo_corner.measure.functions import VectorCheck, is_logic_level
 from hilo_corner.spice.runner import RunStats
-from hilo_corner.verify.functions import FunctionResult, VectorCheck, check_functions, is_logic_level
+from hilo_corner.verify.functions import FunctionResult, check_functions
 
 # nand2_1's "(!A) | (!B)" made "(A) | (!B)"
 INVERTED = ("sky130_fd_sc_hd__nand2_1", "Y", "A")

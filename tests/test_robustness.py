@@ -25,14 +25,14 @@ from hilo_corner.spice.options import solver_options
 from hilo_corner.spice.runner import RunSettings, RunStats, run_points, worker_count
 from hilo_corner.spice.session import LibraryError, SimulationError, library_version
 from hilo_corner.tools import PROGRAMS
-from tiny import ROOT, characterise_tiny, cli, tiny_first_pass, tiny_runs, tiny_sample
+from tiny import ROOT, characterise_tiny, cli, function_vectors, tiny_first_pass, tiny_runs, tiny_sample
 
 TINY_SAMPLE = tiny_sample()
 PROCESS = TINY_SAMPLE.process
 # tiny.toml: a threshold and an on-current sweep per device temperature, and 56 entries at each (V, T) node
 # of its grid (every reference is a node).
 TINY_RUNS = tiny_runs()
-TINY_ARC_RUNS = tiny_first_pass(TINY_SAMPLE) - 2 * len(TINY_SAMPLE.device_temperatures)  # the first pass
+TINY_ARC_RUNS = tiny_first_pass(TINY_SAMPLE) - 2 * len(TINY_SAMPLE.device_temperatures) - function_vectors(TINY_SAMPLE)  # the arcs' first pass
 # A corner inside tiny's fitted range, for the writers.
 CORNER = TINY_SAMPLE.corners[0]
 SUMMARY = re.compile(r"simulations: (\d+) run, (\d+) from cache")

@@ -13,7 +13,7 @@ from functools import cache
 from pathlib import Path
 
 from hilo_corner.grids import read_shipped_corners, trained_supplies, training_slews
-from hilo_corner.kit import find_kit
+from hilo_corner.kit import find_kit, read_liberty_header
 from hilo_corner.sample import Sample, load_sample
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,14 +25,22 @@ def tiny_sample() -> Sample:
     return load_sample(TINY)
 
 
+def function_vectors(sample: Sample) -> int:
+    """The DC runs of the functions' check before any arc: every input vector of every cell."""
+    kit = find_kit(sample.kit)
+    header = read_liberty_header(kit.liberty(library=sample.library), sample.cells)
+    return sum(2 ** len(header.cells[cell].input_capacitance) for cell in sample.cells)
+
+
 def tiny_first_pass(sample: Sample) -> int:
-    """A characterise's first pass: a threshold and an on-current sweep per device temperature, and a run of both
-    edges at the lightest and at the heaviest training load of each input transition at each (V, T) point (the
-    loads between are predicted from them: measure/arcs.py anchor_entries)."""
+    """A characterise's first pass: a threshold and an on-current sweep per device temperature, the functions' DC
+    vectors, and a run of both edges at the lightest and at the heaviest training load of each input transition at
+    each (V, T) point (the loads between are predicted from them: measure/arcs.py anchor_entries)."""
     device_sweeps = 2 * len(sample.device_temperatures)  # each sweep's deck holds every device
     shipped = read_shipped_corners(find_kit(sample.kit), sample.library, sample.cells)
     spans = trained_supplies(shipped, training_slews(shipped), sample.training_vdd)
-    return device_sweeps + sum(first <= c.vdd <= last for c in sample.all_conditions for first, last in spans) * 2
+    arcs = sum(first <= c.vdd <= last for c in sample.all_conditions for first, last in spans) * 2
+    return device_sweeps + function_vectors(sample) + arcs
 
 
 @cache

@@ -26,8 +26,8 @@ from pathlib import Path
 
 import numpy as np
 
-from hilo_corner.kit import TABLE_KINDS, LibertyHeader, ModelCorner
-from hilo_corner.logic import sensitising_inputs
+from hilo_corner.kit import TABLE_KINDS, LibertyHeader, ModelCorner, ShippedCell
+from hilo_corner.logic import FunctionArc, function_arcs
 from hilo_corner.grids import ShippedCorner, trained_supplies, training_loads, training_slews, widest
 from hilo_corner.measure.devices import OnCurrents
 from hilo_corner.measure.windows import SETTLE_MULTIPLE, EdgeWindow, Window, edge_window, two_edge_window
@@ -148,9 +148,10 @@ def arc_specs(
     header: LibertyHeader, cells: tuple[str, ...], netlists: dict[str, tuple[Path, str]], corners: tuple[ShippedCorner, ...],
     training_vdd: tuple[float, ...],
 ) -> list[ArcSpec]:
-    """Arcs as the shipped library lists them, on the training grids, each input transition run at the supplies
-    of `training_vdd` that grids.trained_supplies gives it; `netlists` maps a label prefix to (netlist, subckt)
-    per cell."""
+    """Arcs from each cell's function (logic.function_arcs: every output and input it depends on, at its first
+    sensitising state, with that state's sense), held to the shipped library's list of (output, related pin, sense),
+    structure only; on the training grids, each input transition run at the supplies of `training_vdd` that
+    grids.trained_supplies gives it; `netlists` maps a label prefix to (netlist, subckt) per cell."""
     slews = training_slews(corners)
     trained_between = trained_supplies(corners, slews, training_vdd)
     specs = []
@@ -158,13 +159,24 @@ def arc_specs(
         cell = next(c for c in cells if subckt.startswith(c))
         shipped = header.cells[cell]
         inputs = tuple(p for p in subckt_ports(netlist, subckt) if p in shipped.input_capacitance)
-        for arc in shipped.arcs:
-            side = sensitising_inputs(shipped.functions[arc.output_pin], inputs, arc.related_pin)
+        arcs = function_arcs(cell, shipped.functions, inputs)
+        check_arc_list(cell, arcs, shipped)
+        for arc in arcs:
             specs.append(wired_arc(
                 f"{prefix}_{arc.related_pin}".lower(), cell, (netlist, subckt), arc.related_pin, arc.output_pin,
-                arc.timing_sense, side, slews, training_loads(corners, cell), trained_between,
+                arc.sense, arc.state, slews, training_loads(corners, cell), trained_between,
             ))
     return specs
+
+
+def check_arc_list(cell: str, arcs: list[FunctionArc], shipped: ShippedCell) -> None:
+    """The function's arcs against the shipped file's, (output, related pin, sense) alone: a difference is an error
+    naming the cell and the arcs only one side has."""
+    ours = {(a.output_pin, a.related_pin, a.sense) for a in arcs}
+    theirs = {(a.output_pin, a.related_pin, a.timing_sense) for a in shipped.arcs}
+    if ours != theirs:
+        raise ValueError(f"{cell}: the function's arcs differ from the shipped file's: only the function's "
+                         f"{sorted(ours - theirs)}, only the shipped file's {sorted(theirs - ours)}")
 
 
 def wired_arc(

@@ -101,7 +101,7 @@ the target and renamed into place, so nothing is left half-written.
 | `hilo_corner/files.py`, `progress.py` | atomic writes and the build lock; progress lines on stderr |
 | `hilo_corner/spice/` | libngspice session (ctypes), deck rendering and hashing, solver options, cached worker pool |
 | `hilo_corner/decks/*.sp.j2` | SPICE deck templates (jinja2) |
-| `hilo_corner/measure/` | device threshold and on-current sweeps, arc tables and pin capacitance, the inverter P/N ratio that balances rise and fall per region (`pn_ratio.py`) |
+| `hilo_corner/measure/` | device threshold and on-current sweeps, arc tables and pin capacitance, the inverter P/N ratio that balances rise and fall per region (`pn_ratio.py`), the cells' functions and arc senses against DC runs of the netlist (`functions.py`) |
 | `hilo_corner/extract/` | Magic extraction of the layout with parasitics |
 | `hilo_corner/fit/`, `model.py` | unified logical-effort fits (`logical_effort.py`), the tables they carry (`tables.py`), inversion-region boundaries in supply per device and temperature (`regions.py`), the model |
 | `hilo_corner/writers/` | Liberty, Verilog, SDF |
@@ -200,6 +200,11 @@ the target and renamed into place, so nothing is left half-written.
   above the highest supply where corners write each (ss 1v35/1v40's 10 ns family is written only up to 1.42 V: the
   default sample trains it up to 1.575 V), each row of a table joined over its own supplies. Each written Liberty
   says so in its first comment.
+- **Arcs from the function** (`logic.function_arcs`, `measure/arcs.py`): every output and input it depends on,
+  at its first sensitising state (the other inputs all high first) and that state's sense, held to the shipped file's
+  arc list (structure only); before any arc runs, characterise checks each cell's function on every input vector by
+  DC runs of the kit netlist and each arc's sense against those runs, and stops naming the cell and vector, or pin and
+  state, where they disagree. A non-unate input is refused by name (one timing group per sense is not built yet).
 - **buf_1 is in the sample** because Yosys's `abc -liberty` refuses a library of inv_1 and nand2_1
   alone ("Library with only 2 cell classes cannot be used") and aborts without a buffer.
 - **Training supplies close together at the bottom** (`config/spine.toml`): delay moves by a decade per
