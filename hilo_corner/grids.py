@@ -45,6 +45,8 @@ GRID_RULE = (
 # between training loads; with seven (3.3 apart for inv_1) the slowest-input, largest-load transition at 1.6 V,
 # 55 C read 1.16x its unseen-point allowance from direct runs at the point itself, with eight 0.86x.
 TRAINING_LOADS = 8
+# g is measured at the fastest input and the fourth load of the training grid (index_2 entry 4).
+NOMINAL_ENTRY = (0, 3)
 # An input transition that only corners inside the shipped supply range write (none of the lowest-supply files')
 # is trained from TRAINED_BELOW_SHIPPED below its lowest supply (the sample must have a training supply in that
 # margin), so every corner that writes it lies between training supplies, up to the first training supply at least

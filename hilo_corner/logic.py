@@ -166,9 +166,6 @@ def function_arcs(cell: str, functions: dict[str, str], inputs: tuple[str, ...])
     return arcs
 
 
-def sensitising_inputs(function: str, inputs: tuple[str, ...], related_pin: str) -> dict[str, bool]:
-    """The first values of the other inputs (all high first) under which the output follows `related_pin`."""
-    states = sensitising_states(function, inputs, related_pin)
-    if not states:
-        raise ValueError(f"{related_pin} never changes the output of {function!r}")
-    return states[0][0]
+def state_name(state: dict[str, bool]) -> str:
+    """A sensitising state as reports and errors name it: "A1=1 A2=0", pins in the state's order."""
+    return " ".join(f"{pin}={int(high)}" for pin, high in state.items())

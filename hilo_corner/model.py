@@ -18,8 +18,6 @@ from hilo_corner.measure.devices import OnCurrents, ThresholdFit
 from hilo_corner.sample import Condition
 from hilo_corner.serial import from_plain
 
-# g is measured at the fastest input and the fourth load of the training grid (index_2 entry 4).
-NOMINAL_ENTRY = (0, 3)
 
 
 class ModelError(ValueError):

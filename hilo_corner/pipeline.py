@@ -1,6 +1,7 @@
 """kit -> decks -> measurements -> fits -> model: the characterisation run behind `make lib`."""
 from __future__ import annotations
 
+import dataclasses
 import hashlib
 import json
 from dataclasses import dataclass
@@ -18,16 +19,21 @@ from hilo_corner.grids import ShippedCorner, check_training_supplies, read_shipp
 from hilo_corner.kit import Kit, LibertyHeader, find_kit, read_liberty_header
 from hilo_corner.measure.arcs import ArcMeasurement, ArcSpec, arc_specs, measure_arcs
 from hilo_corner.measure.functions import check_cell_functions
+from hilo_corner.measure.states import StateChoice, slowest_arcs
 from hilo_corner.measure.devices import OnCurrents, ThresholdFit, measure_on_currents, measure_thresholds
 from hilo_corner.model import CellModel, LibraryModel, ModelError
 from hilo_corner.progress import say
 from hilo_corner.sample import Condition, Sample
+from hilo_corner.serial import from_plain
+from hilo_corner.spice.cells import arc_netlists
 from hilo_corner.spice.runner import RunSettings, RunStats, cpu_seconds
 from hilo_corner.tools import check_tools
 
 EXTRACTED_SUFFIX = "_extracted"
 PACKAGE = Path(__file__).resolve().parent
-FIT_SOURCES = (PACKAGE / "model.py", PACKAGE / "charter.py", PACKAGE / "grids.py", PACKAGE / "serial.py", *(PACKAGE / "fit").glob("*.py"))
+# the fit's code, and the join of an arc's states into its tables (measure/states.py), which the fit reads
+FIT_SOURCES = (PACKAGE / "model.py", PACKAGE / "charter.py", PACKAGE / "grids.py", PACKAGE / "serial.py", PACKAGE / "measure" / "states.py",
+               *(PACKAGE / "fit").glob("*.py"))
 
 
 @dataclass(frozen=True)
@@ -72,6 +78,7 @@ def save_measurements(path: Path, measurements: list[ArcMeasurement]) -> None:
             "tables": {k: v.tolist() for k, v in m.tables.items()},
             "rise_capacitance": m.rise_capacitance,
             "fall_capacitance": m.fall_capacitance,
+            **({"states": dataclasses.asdict(m.states)} if m.states else {}),
         }
         for m in measurements
     ]
@@ -79,13 +86,14 @@ def save_measurements(path: Path, measurements: list[ArcMeasurement]) -> None:
 
 
 def load_measurements(path: Path) -> list[ArcMeasurement]:
-    return [
+    """The measurements as the fit reads them: an arc of several sensitising states at its slowest, entry by entry."""
+    return slowest_arcs([
         ArcMeasurement(
             r["label"], Condition(r["vdd"], r["temperature"]), {k: np.array(v) for k, v in r["tables"].items()},
-            r["rise_capacitance"], r["fall_capacitance"],
+            r["rise_capacitance"], r["fall_capacitance"], from_plain(StateChoice, r["states"]) if "states" in r else None,
         )
         for r in json.loads(path.read_text())
-    ]
+    ])
 
 
 def characterise(sample: Sample, build: BuildPaths, workers: int) -> tuple[LibraryModel, RunStats]:
@@ -110,9 +118,11 @@ def _characterise(
     on_currents = measure_on_currents(models, sample.device_temperatures, settings, stats)
 
     kit_netlist = kit.cell_netlist(sample.library)
-    # the kit's functions against our own DC runs of its netlist, and every arc's sense, before any arc is run
-    check_cell_functions(sample.cells, header.cells, kit_netlist, models, sample.reference, settings, stats)
-    netlists = {short_name(c, sample.library): (kit_netlist, c) for c in sample.cells}
+    # the kit's functions against our own DC runs of its netlist, and every arc's sense, at the reference and the
+    # grid's corners, before any arc is run
+    check_cell_functions(sample.cells, header.cells, kit_netlist, models, sample.function_points, settings, stats)
+    # the arcs run on the kit's netlist with each cell's parallel fingers joined (spice/cells.py: the same circuit)
+    netlists = {short_name(c, sample.library): (path, c) for c, path in arc_netlists(kit_netlist, sample.cells).items()}
     for cell in sample.extracted_cells:
         say(f"extraction: {cell} (Magic, with parasitics)")
         extracted = extract_with_parasitics(kit.root.parent, kit.name, cell, sample.library, build.extraction.resolve())
@@ -130,6 +140,7 @@ def _characterise(
     arc_cpu = cpu_seconds() - started
     stats.add(arc_stats)
     save_measurements(build.measurements, measurements)
+    measurements = slowest_arcs(measurements)
     count = len(specs[0].input_transitions) * len(specs[0].loads)
     entries = sum(len(group) * sum(group[0].trains(k, c.vdd) for c in conditions for k in range(count)) for group, conditions in plan if group)
     write_atomic(build.simulations, json.dumps({

@@ -5,19 +5,26 @@ import json
 import os
 import re
 from collections import Counter
+from collections.abc import Callable, Hashable, Iterable
+from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from hilo_corner.charter import (
-    CAPACITANCE_RELATIVE, ENTRY_ABSOLUTE, ENTRY_RELATIVE, MAX_CAPACITANCE_BELOW, MODEL_MEAN, MODEL_WORST, PATH_RELATIVE,
+    CAPACITANCE_RELATIVE, ENTRY_ABSOLUTE, ENTRY_RELATIVE, FINE_STEP_MOVE, MAX_CAPACITANCE_BELOW, MODEL_MEAN, MODEL_WORST,
+    PATH_RELATIVE,
 )
 from hilo_corner.files import write_atomic
-from hilo_corner.fit.logical_effort import BLEND_HALF_WIDTH, FORMS
+from hilo_corner.fit.logical_effort import BLEND_HALF_WIDTH, FORMS, PULLING_DEVICE, REGIONS
 from hilo_corner.grids import GRID_RULE, JOIN_MARGIN, TRAINED_BELOW_SHIPPED
 from hilo_corner.kit import TABLE_KINDS, find_kit
-from hilo_corner.measure.arcs import DELAY_STEPS, EDGE_STEPS, FIRST_POINTS_PER_WINDOW
+from hilo_corner.logic import sensitising_states, state_name
+from hilo_corner.measure.arcs import DELAY_STEPS, EDGE_STEPS, FIRST_POINTS_PER_WINDOW, ArcMeasurement
 from hilo_corner.measure.devices import CRITERION_CURRENT_PER_SQUARE, DEVICES, DRAIN_BIAS
 from hilo_corner.measure.pn_ratio import measure_pn_ratio
-from hilo_corner.model import SIDE_UNITS, SIDES
+from hilo_corner.measure.states import StateChoice
+from hilo_corner.model import SIDE_UNITS, SIDES, LibraryModel
 from hilo_corner.netlist import parse_netlist
 from hilo_corner.pipeline import BuildPaths
 from hilo_corner.sample import Condition, Sample
@@ -242,6 +249,148 @@ def _tables() -> list[str]:
         f"Index grids: {GRID_RULE}",
         f"max_capacitance: {MAX_CAPACITANCE_RULE}",
     ]
+
+
+@dataclass(frozen=True)
+class SensitisedArc:
+    """An arc as the report names it, with the sensitising states of its sense that its cell's function gives."""
+    label: str
+    cell: str
+    related_pin: str
+    timing_sense: str
+    states: tuple[str, ...]  # logic.state_name of each
+
+
+@dataclass(frozen=True)
+class StateRow:
+    """What the screening of an arc's states found for one table kind over one region's training nodes; each
+    (value, count) pair is the value found at the most nodes and at how many."""
+    arc: SensitisedArc
+    kind: str
+    region: str
+    nodes: int
+    slowest: tuple[str, int]  # the state slowest at the nominal entry
+    spread: tuple[float, float]  # slowest over fastest less one at the nominal entry: median, largest
+    run_in_full: tuple[int, int]  # states run in full at a node: fewest, most
+    capacitance: tuple[tuple[str, str], int]  # the states whose rise and fall input capacitance were written
+
+
+def sensitised_arcs(model: LibraryModel) -> list[SensitisedArc]:
+    """Every arc of the model with its states, as the cell's function gives them over the cell's input pins."""
+    arcs = []
+    for cell in model.cells.values():
+        for arc in cell.arcs:
+            states = sensitising_states(cell.function[arc.output_pin], tuple(cell.pins), arc.related_pin)
+            names = tuple(state_name(side) for side, sense in states if sense == arc.timing_sense)
+            if not names:
+                raise ValueError(f"{arc.cell} {arc.related_pin} ({arc.label}): its function gives no {arc.timing_sense} state")
+            arcs.append(SensitisedArc(arc.label, arc.cell, arc.related_pin, arc.timing_sense, names))
+    return arcs
+
+
+def _node_choices(
+    arc: SensitisedArc, measured: dict[tuple[str, Condition], ArcMeasurement], nodes: Iterable[Condition],
+) -> dict[Condition, StateChoice]:
+    """The arc's state choice at every node: a node whose measurement lacks one, or holds another number of states
+    than the function gives, is an error naming the arc."""
+    choices = {}
+    for node in nodes:
+        measurement = measured.get((arc.label, node))
+        choice = measurement.states if measurement is not None else None
+        if choice is None or len(choice.states) != len(arc.states):
+            found = ("no measurement" if measurement is None else "no sensitising states" if choice is None
+                     else f"{len(choice.states)} states")
+            raise ValueError(f"{arc.cell} {arc.related_pin} ({arc.label}): its function gives {len(arc.states)} sensitising "
+                             f"states, but its measurement at {node.vdd} V, {node.temperature:g} °C has {found}")
+        choices[node] = choice
+    return choices
+
+
+def _most_often(values: list[Hashable]) -> tuple:
+    """The value found most often (of those as often, the least) and how often."""
+    counts = Counter(values)
+    value = min(counts, key=lambda v: (-counts[v], v))
+    return value, counts[value]
+
+
+def _state_row(arc: SensitisedArc, kind: str, region: str, choices: list[StateChoice]) -> StateRow:
+    spreads = [c.spread_at_nominal(kind) for c in choices]
+    run_in_full = [len(c.chosen) for c in choices]
+    return StateRow(
+        arc, kind, region, len(choices),
+        _most_often([c.states[c.slowest_at_nominal(kind)] for c in choices]),
+        (float(np.median(spreads)), max(spreads)),
+        (min(run_in_full), max(run_in_full)),
+        _most_often([tuple(c.states[n] for n in c.capacitance_states) for c in choices]),
+    )
+
+
+def state_rows(
+    arcs: list[SensitisedArc], measurements: list[ArcMeasurement], nodes: Iterable[Condition],
+    region_of: Callable[[str, float, float], str],
+) -> list[StateRow]:
+    """Per arc of several states, table kind and region (`region_of(device, vdd, temperature)`, the kind's pulling
+    device's), what the screening found over the `nodes` in that region."""
+    measured = {(m.label, m.condition): m for m in measurements}
+    rows = []
+    for arc in (a for a in arcs if len(a.states) > 1):
+        choices = _node_choices(arc, measured, nodes)
+        for kind in TABLE_KINDS:
+            by_region = {}
+            for node, choice in choices.items():
+                by_region.setdefault(region_of(PULLING_DEVICE[kind], node.vdd, node.temperature), []).append(choice)
+            rows += [_state_row(arc, kind, region, by_region[region]) for region in REGIONS if region in by_region]
+    return rows
+
+
+def _short(cell: str) -> str:
+    return cell.split("__")[-1]
+
+
+def state_lines(arcs: list[SensitisedArc], rows: list[StateRow], nodes: int) -> list[str]:
+    """The section's text: its rows, then a line per arc of one state."""
+    lines = [
+        "## 4b. Sensitising states: each table written at the slowest",
+        "An arc's output follows its related pin under every state of the side inputs its cell's function gives "
+        "(logic.sensitising_states). At every (V, T) this build ran each state of an arc of several at the screening "
+        "entries (the first and the last input transition trained at that supply, each at the lightest and the heaviest "
+        "load, and the nominal entry), then ran the whole table in the fewest states that hold every table kind's "
+        f"slowest value at every screened entry within {FINE_STEP_MOVE:g} of the entry allowance; each written entry is the "
+        "largest of their values, kind by kind (measure/states.py), and each input capacitance the largest of every "
+        "state's. Per arc, table kind and region of its pulling device (cell_rise and rise_transition the pull-up's, "
+        f"cell_fall and fall_transition the pull-down's), over the sample's {nodes} training nodes (unseen and "
+        "reference points not counted): the state slowest at the nominal entry at the most nodes (how many), the spread "
+        "between the states there (slowest over fastest, less one; median and largest over the nodes), how many states "
+        "ran in full at a node (fewest-most), and the states whose rise / fall input capacitance was written (the pair "
+        "at the most nodes, how many). Not run: a state not chosen at a node has no run between the screening entries; "
+        "the bench of section (d) times every state at the unseen points.",
+        "",
+        "| cell | related pin | sense | table | region | nodes | slowest at nominal (nodes) | spread: median / largest "
+        "| states run in full | input capacitance written: rise / fall (nodes) |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for r in rows:
+        (slowest, at), ((rise, fall), written) = r.slowest, r.capacitance
+        lines.append(
+            f"| {_short(r.arc.cell)} | {r.arc.related_pin} | {r.arc.timing_sense} | {r.kind} | {r.region} | {r.nodes} | "
+            f"{slowest} ({at}) | {r.spread[0]:.1%} / {r.spread[1]:.1%} | {r.run_in_full[0]}-{r.run_in_full[1]} | "
+            f"{rise} / {fall} ({written}) |"
+        )
+    lines += [_one_state_line(arc, nodes) for arc in arcs if len(arc.states) == 1]
+    return lines
+
+
+def _one_state_line(arc: SensitisedArc, nodes: int) -> str:
+    """An arc of one sensitising state: written at it, table by table and for its input capacitance."""
+    state = arc.states[0] or "no side input"
+    return (f"| {_short(arc.cell)} | {arc.related_pin} | {arc.timing_sense} | every | every | {nodes} | {state}: its one "
+            "state, written at it | none | 1 | at it |")
+
+
+def _states(build: Build) -> list[str]:
+    arcs = sensitised_arcs(build.model)
+    nodes = build.sample.training
+    return state_lines(arcs, state_rows(arcs, build.measurements, nodes, build.model.boundaries.region), len(nodes))
 
 
 def _inversion(build: Build, rows: list[InversionRow]) -> list[str]:
@@ -484,12 +633,15 @@ def _faults() -> list[str]:
 
 
 def _arc_cost(counts: dict) -> str:
-    """The arc runs' CPU time per table entry (one arc at one (V, T), input transition and load, its four tables)
-    from a build's simulations.json, where its last characterise ran them."""
+    """The arc runs per written table entry (one arc at one (V, T), input transition and load, its four tables, however
+    many states it ran in) and their CPU time per entry, from a build's simulations.json, where its last characterise
+    ran them."""
     if not counts.get("arc_runs"):
-        return "every arc run came from the cache, so no CPU figure"
-    return (f"{counts['arc_runs']} arc runs in {counts['arc_cpu_seconds']:.0f} CPU s, "
-            f"{counts['arc_cpu_seconds'] / counts['arc_entries']:.4f} CPU s per table entry over {counts['arc_entries']}")
+        return "every arc run came from the cache, so no run or CPU figure"
+    entries = counts["arc_entries"]
+    return (f"{counts['arc_runs']} arc runs made afresh (every state's screening runs included) for {entries} written table entries, "
+            f"{counts['arc_runs'] / entries:.2f} runs per entry, in {counts['arc_cpu_seconds']:.0f} CPU s, "
+            f"{counts['arc_cpu_seconds'] / entries:.4f} CPU s per entry")
 
 
 def _spans(grid, fit) -> str:
@@ -542,6 +694,7 @@ def write_report(
         *_pn_ratio(build), "",
         *_fits(build), "",
         *_tables(), "",
+        *_states(build), "",
         *_model_check(build, model_points), "",
         *_inversion(build, inversion), "",
         *_model_inversion(build, inversion), "",

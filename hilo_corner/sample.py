@@ -101,6 +101,14 @@ class Sample:
         """The strong-inversion reference: the shipped typical corner, where shipped tables are compared."""
         return self.references["strong"]
 
+    @property
+    def function_points(self) -> tuple[Condition, ...]:
+        """Where every cell's function is checked by DC runs before any arc: the strong reference and the training
+        grid's four corners (a cell of stacked devices can fail to reach a logic level at the lowest, coldest one)."""
+        ends = [(v, t) for v in (min(self.training_vdd), max(self.training_vdd))
+                for t in (min(self.training_temperature), max(self.training_temperature))]
+        return tuple(dict.fromkeys((self.reference, *(Condition(v, t) for v, t in ends))))
+
 
 def check_supply(vdd: float) -> float:
     if not math.isfinite(vdd) or vdd <= 0:

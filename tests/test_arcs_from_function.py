@@ -11,7 +11,8 @@ from hilo_corner.kit import ShippedArc, ShippedCell, find_kit, read_liberty_head
 from hilo_corner.logic import FunctionArc, function_arcs
 from hilo_corner.measure.arcs import check_arc_list, subckt_ports
 from hilo_corner.measure.functions import FunctionError, VectorCheck, check_cell_functions, check_senses, run_sense
-from hilo_corner.spice.runner import RunStats
+from hilo_corner.sample import Condition
+from hilo_corner.spice.runner import RunSettings, RunStats
 
 # The mission's cells whose arcs are all unate, and the non-unate one (one timing group per sense is issue 19's).
 UNATE_MISSION_CELLS = ("sky130_fd_sc_hd__nand4b_4", "sky130_fd_sc_hd__o32ai_2", "sky130_fd_sc_hd__a2111oi_1")
@@ -91,7 +92,31 @@ def test_a_function_the_netlist_does_not_do_is_an_error_naming_cell_and_vector(b
     shipped = read_liberty_header(kit.liberty(library=sample.library), (INV,)).cells
     settings = build.settings(len(os.sched_getaffinity(0)))
     netlist, models = kit.cell_netlist(sample.library), kit.models(sample.process)
-    check_cell_functions((INV,), shipped, netlist, models, sample.reference, settings, RunStats())
+    check_cell_functions((INV,), shipped, netlist, models, (sample.reference,), settings, RunStats())
     wrong = {INV: ShippedCell(INV, shipped[INV].area, shipped[INV].input_capacitance, {"Y": "(A)"}, shipped[INV].arcs)}
-    with pytest.raises(FunctionError, match=r"inv_1: the netlist does not do what the function says: .*inv_1 Y at A=0: the function gives 0, the netlist gives 1"):
-        check_cell_functions((INV,), wrong, netlist, models, sample.reference, settings, RunStats())
+    with pytest.raises(FunctionError, match=r"inv_1 at 1.8 V, 25 C: the netlist does not do what the function says: .*inv_1 Y at A=0: the function gives 0, the netlist gives 1"):
+        check_cell_functions((INV,), wrong, netlist, models, (sample.reference,), settings, RunStats())
+
+
+A2111OI, NAND4B = "sky130_fd_sc_hd__a2111oi_1", "sky130_fd_sc_hd__nand4b_4"
+
+
+def test_a_cell_that_reaches_no_logic_level_at_the_grids_coldest_lowest_corner_is_refused_there(tmp_path):
+    """a2111oi_1's pull-up, four hvt devices in series, holds its output high at 0.45 V, -40 C but not at 0.4 V: there
+    the four parallel pull-downs' leakage holds it under a logic level, and characterise stops before any arc."""
+    kit = find_kit("sky130A")
+    shipped = read_liberty_header(kit.liberty(), (A2111OI, NAND4B)).cells
+    settings = RunSettings(tmp_path, kit.spinit, 2)
+    netlist, models = kit.cell_netlist(), kit.models("tt")
+    check_cell_functions((A2111OI,), shipped, netlist, models, (Condition(0.45, -40.0), Condition(0.4, 125.0)), settings, RunStats())
+    with pytest.raises(FunctionError, match=r"a2111oi_1 at 0.4 V, -40 C: the netlist does not do what the function says: .* Y at .*: the function gives 1, the netlist gives no logic level"):
+        check_cell_functions((A2111OI,), shipped, netlist, models, (Condition(0.4, -40.0),), settings, RunStats())
+    # nand4b_4, of the default sample, holds at every corner of the grid
+    corners = tuple(Condition(v, t) for v in (0.4, 1.95) for t in (-40.0, 125.0))
+    check_cell_functions((NAND4B,), shipped, netlist, models, corners, settings, RunStats())
+
+
+def test_the_function_points_are_the_reference_and_the_grids_four_corners(sample):
+    ends = {(v, t) for v in (min(sample.training_vdd), max(sample.training_vdd)) for t in (min(sample.training_temperature), max(sample.training_temperature))}
+    assert sample.function_points[0] == sample.reference
+    assert {(c.vdd, c.temperature) for c in sample.function_points[1:]} == ends - {(sample.reference.vdd, sample.reference.temperature)}

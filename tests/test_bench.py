@@ -13,8 +13,9 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from liberty.parser import parse_liberty
 
-from hilo_corner.charter import TWO_DECKS_SCORE, entry_score
+from hilo_corner.charter import TWO_DECKS_SCORE, entry_passes, entry_score
 from hilo_corner.grids import read_shipped_corners
 from hilo_corner.kit import find_kit, read_liberty_header
 from hilo_corner.measure.arcs import TABLE_KINDS, TableEntry, arc_circuit, arc_specs, measure_entries
@@ -28,12 +29,14 @@ from hilo_corner.verify.bench import (
     Run,
     Thresholds,
     bench_liberty,
+    largest_capacitance,
     read_bench_library,
     run_params,
+    slowest_tables,
 )
 from hilo_corner.verify.compare import capacitance_errors, entry_errors
 from liberty_faults import flip_timing_sense, set_capacitance_unit, set_time_unit, swap_rise_fall
-from hilo_corner.logic import parse_function, sensitising_inputs
+from hilo_corner.logic import parse_function, sensitising_states, state_name
 from hilo_corner.verify.written import read_written
 from under_test import SAMPLE
 
@@ -42,6 +45,10 @@ INV = SAMPLES / "tt_025C_1v80__sky130_fd_sc_hd__inv_1.lib"
 NAND = SAMPLES / "tt_n30C_0v43__sky130_fd_sc_hd__nand2_1.lib"
 INV_CELL = "sky130_fd_sc_hd__inv_1"
 NAND_CELL = "sky130_fd_sc_hd__nand2_1"
+A2111OI = ("sky130_fd_sc_hd__a2111oi_1", "!((A1&A2)|B1|C1|D1)", ("A1", "A2", "B1", "C1", "D1"))
+NAND4B = ("sky130_fd_sc_hd__nand4b_4", "!(!A_N&B&C&D)", ("A_N", "B", "C", "D"))
+# B1 of a2111oi_1 follows under C1 = D1 = 0 and A1, A2 not both high, all high first
+B1_STATES = ("A1=1 A2=0 C1=0 D1=0", "A1=0 A2=1 C1=0 D1=0", "A1=0 A2=0 C1=0 D1=0")
 LIBRARY = "sky130_fd_sc_hd"
 # Fastest entry, fast input into the largest load, slow input into the smallest (its cell_fall is negative)
 # and the middle of the table.
@@ -66,11 +73,125 @@ def test_function_evaluator_follows_liberty_precedence(function, values, expecte
     assert parse_function(function).evaluate(values) is expected
 
 
-def test_side_inputs_sensitise_the_arc():
-    assert sensitising_inputs("(!A) | (!B)", ("A", "B"), "A") == {"B": True}
-    assert sensitising_inputs("(A & B) | C", ("A", "B", "C"), "A") == {"B": True, "C": False}
-    with pytest.raises(ValueError, match="never changes"):
-        sensitising_inputs("A | !A", ("A",), "A")
+def test_side_inputs_sensitise_the_arc_in_every_state():
+    assert sensitising_states("(!A) | (!B)", ("A", "B"), "A") == [({"B": True}, "negative_unate")]
+    assert sensitising_states("(A & B) | C", ("A", "B", "C"), "A") == [({"B": True, "C": False}, "positive_unate")]
+    states = sensitising_states(A2111OI[1], A2111OI[2], "B1")
+    assert [state_name(side) for side, _ in states] == list(B1_STATES)
+    assert {sense for _, sense in states} == {"negative_unate"}
+    assert sensitising_states("A | !A", ("A",), "A") == []
+
+
+# ---- the slowest state: made-up tables, no simulation ------------------------------------------------------
+
+def made_up_states(first: dict[str, list], second: dict[str, list]) -> dict[str, dict[str, np.ndarray]]:
+    return {"A=1": {k: np.array(v, dtype=float) for k, v in first.items()},
+            "A=0": {k: np.array(v, dtype=float) for k, v in second.items()}}
+
+
+# Neither state is the slowest throughout: at the first entry FIRST is the slower in cell_rise and SECOND in cell_fall
+# (negative there) and fall_transition, and each of those kinds turns at the second entry; rise_transition was not run
+# there. Taking the smaller value, or either state's tables whole, fails in one order or the other.
+FIRST = {"cell_rise": [[3.0, 1.0]], "cell_fall": [[-2.0, 5.0]], "rise_transition": [[4.0, np.nan]], "fall_transition": [[1.0, 7.0]]}
+SECOND = {"cell_rise": [[2.0, 6.0]], "cell_fall": [[-1.0, 4.0]], "rise_transition": [[2.0, np.nan]], "fall_transition": [[3.0, 6.0]]}
+SLOWEST = {"cell_rise": [[3.0, 6.0]], "cell_fall": [[-1.0, 5.0]], "rise_transition": [[4.0, np.nan]], "fall_transition": [[3.0, 7.0]]}
+
+
+@pytest.mark.parametrize("order", ["first, second", "second, first"])
+def test_each_kind_takes_its_own_slowest_state_entry_by_entry(order):
+    states = made_up_states(FIRST, SECOND) if order == "first, second" else made_up_states(SECOND, FIRST)
+    merged = slowest_tables(states)
+    assert sorted(merged) == sorted(SLOWEST)
+    for kind, expected in SLOWEST.items():
+        np.testing.assert_array_equal(merged[kind], np.array(expected))  # NaN where no state ran
+
+
+@pytest.mark.parametrize("order", ["first, second", "second, first"])
+def test_rise_and_fall_capacitance_each_take_their_largest_state(order):
+    states = {"A=1": (2e-15, 1e-15), "A=0": (1e-15, 3e-15)}
+    if order == "second, first":
+        states = dict(reversed(states.items()))
+    assert largest_capacitance(states) == (2e-15, 3e-15)
+
+
+# ---- wiring every state, no simulation ---------------------------------------------------------------------
+
+def _numbers(values) -> str:
+    return ", ".join(f"{v:.7g}" for v in values)
+
+
+def inv_tables(rows: list[int], columns: list[int]) -> str:
+    """inv_1's written tables in the sample, cut to `rows` x `columns`: a hand-made file's tables, whose values only
+    size the bench's windows and steps."""
+    timing = parse_liberty(INV.read_text()).get_groups("cell")[0].get_groups("pin", "Y")[0].get_groups("timing")[0]
+    groups = []
+    for kind in TABLE_KINDS:
+        table = timing.get_group(kind)
+        index_1, index_2, values = table.get_array("index_1")[0], table.get_array("index_2")[0], table.get_array("values")
+        rows_text = ", ".join(f'"{_numbers(values[i][j] for j in columns)}"' for i in rows)
+        groups.append(f'{kind} ("scalar") {{ index_1 ("{_numbers(index_1[i] for i in rows)}"); '
+                      f'index_2 ("{_numbers(index_2[j] for j in columns)}"); values ({rows_text}); }}')
+    return "\n".join(groups)
+
+
+def hand_made(tmp_path: Path, cell: tuple[str, str, tuple[str, ...]], senses: dict[str, str], rows=(2,), columns=(2,)) -> Path:
+    """One cell at the inv_1 sample's corner (its library header and pg_pins): its inputs, output Y with the function,
+    and a timing group for each pin of `senses` with that timing_sense and inv_1's tables."""
+    name, function, inputs = cell
+    text = INV.read_text()
+    header = text[:text.index('    cell (')]
+    pg_pins = text[text.index('        pg_pin ("VGND")'):text.index('        pin ("A")')]
+    pins = "".join(f'pin ("{p}") {{ direction : "input"; }}\n' for p in inputs)
+    tables = inv_tables(list(rows), list(columns))
+    timings = "".join(f'timing () {{ related_pin : "{p}"; timing_sense : "{sense}"; timing_type : "combinational";\n{tables}\n}}\n'
+                      for p, sense in senses.items())
+    path = tmp_path / f"{name}.lib"
+    path.write_text(f'{header}cell ("{name}") {{\n{pg_pins}{pins}pin ("Y") {{ direction : "output"; function : "{function}";\n'
+                    f'{timings}}}\n}}\n}}\n')
+    return path
+
+
+def arcs_of(path: Path, related_pin: str):
+    return [a for a in read_bench_library(path, find_kit("sky130A").cell_netlist()).arcs if a.related_pin == related_pin]
+
+
+def test_a_timing_group_runs_at_every_state_of_its_sense(tmp_path):
+    """a2111oi_1's B1 in its three states, each with its side inputs tied as named; A1's one state keeps the label a
+    cell of one state per group has always had, so its decks do not change."""
+    path = hand_made(tmp_path, A2111OI, {"A1": "negative_unate", "B1": "negative_unate"})
+    b1 = arcs_of(path, "B1")
+    assert [a.state for a in b1] == list(B1_STATES)
+    assert len({a.label for a in b1}) == 3
+    ports = ("A1", "A2", "B1", "C1", "D1", "VGND", "VNB", "VPB", "VPWR", "Y")  # the kit netlist's order
+    for arc in b1:
+        wired = dict(zip(ports, arc.nodes))
+        held = dict(pin_value.split("=") for pin_value in arc.state.split())
+        assert {pin: wired[pin] for pin in held} == {pin: "vpwr" if value == "1" else "0" for pin, value in held.items()}
+        assert (wired["B1"], wired["Y"], arc.positive) == (f"in_{arc.label}", f"out_{arc.label}", False)
+    [a1] = arcs_of(path, "A1")
+    assert (a1.label, a1.state) == ("a2111oi_1_a1", "A2=1 B1=0 C1=0 D1=0")
+
+
+def test_a_cell_of_one_state_per_group_is_wired_as_before(tmp_path):
+    senses = {"A_N": "positive_unate", "B": "negative_unate", "C": "negative_unate", "D": "negative_unate"}
+    path = hand_made(tmp_path, NAND4B, senses)
+    arcs = read_bench_library(path, find_kit("sky130A").cell_netlist()).arcs
+    assert [(a.related_pin, a.label) for a in arcs] == [(p, f"nand4b_4_{p.lower()}") for p in senses]
+    assert [a.state for a in arcs] == ["B=1 C=1 D=1", "A_N=0 C=1 D=1", "A_N=0 B=1 D=1", "A_N=0 B=1 C=1"]
+
+
+def test_a_sense_the_function_never_gives_runs_every_state_the_other_way(tmp_path):
+    """positive_unate on B1: no state gives it, so the file's sense is wrong. Every state still runs, its input driven
+    the way the file says, so the output moves against the file and the fault fails by value (as on inv_1 below)."""
+    path = hand_made(tmp_path, A2111OI, {"B1": "positive_unate"})
+    b1 = arcs_of(path, "B1")
+    assert [a.state for a in b1] == list(B1_STATES) and all(a.positive for a in b1)
+
+
+def test_a_group_whose_pin_the_function_never_follows_is_named(tmp_path):
+    path = hand_made(tmp_path, (A2111OI[0], "!((A1&A2)|C1|D1)", A2111OI[2]), {"B1": "negative_unate"})
+    with pytest.raises(BenchError, match=rf"{re.escape(str(path))}: cell {A2111OI[0]} pin Y timing related to B1: .*never follows B1"):
+        read_bench_library(path, find_kit("sky130A").cell_netlist())
 
 
 def test_input_ramp_follows_the_liberty_slew_derate():
@@ -217,6 +338,32 @@ def test_bench_agrees_with_the_characterisation_deck_on_a_two_input_cell(run_ben
                 assert score < TWO_DECKS_SCORE, (spec.related_pin, kind, (i, j), bench[kind][i, j], row[f"{kind}_{spec.label}"])
                 compared += 1
     assert compared == 2 * 4 * len(ENTRIES)
+
+
+def test_bench_times_every_state_and_keeps_the_slowest(tmp_path):
+    """a2111oi_1 at 1.8 V, 25 C, one entry: B1's three states differ (one or two of A1, A2's parallel pull-ups on the
+    rise), and each kind's merged value and each capacitance are the largest state's; A1's one state is its own."""
+    cell = A2111OI[0]
+    path = hand_made(tmp_path, A2111OI, {"A1": "negative_unate", "B1": "negative_unate"})
+    kit = find_kit("sky130A")
+    stats = RunStats()
+    measured = bench_liberty(path, kit, SAMPLE.process, RunSettings(tmp_path / "build", kit.spinit, WORKERS), stats, [(0, 0)])
+    assert stats.failed == 0 and stats.simulated == 2
+    states = measured.state_tables[(cell, "B1")]
+    assert list(states) == list(B1_STATES)
+    for kind in TABLE_KINDS:
+        values = [float(tables[kind][0, 0]) for tables in states.values()]
+        assert measured.tables[(cell, "B1")][kind][0, 0] == max(values), kind
+    for kind in ("cell_rise", "rise_transition"):  # the states differ beyond an entry's allowance
+        values = [float(tables[kind][0, 0]) for tables in states.values()]
+        assert not entry_passes(max(values), min(values)), (kind, values)
+    capacitances = measured.state_capacitance[(cell, "B1")]
+    assert list(capacitances) == list(B1_STATES)
+    assert measured.capacitance[(cell, "B1")] == tuple(max(c) for c in zip(*capacitances.values()))
+    [(a1_state, a1_tables)] = measured.state_tables[(cell, "A1")].items()
+    assert a1_state == "A2=1 B1=0 C1=0 D1=0"
+    for kind in TABLE_KINDS:
+        np.testing.assert_array_equal(measured.tables[(cell, "A1")][kind], a1_tables[kind])
 
 
 def plant(tmp_path: Path, text: str) -> Path:

@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from gaps import gap, require
-from under_test import SAMPLE
+from under_test import SAMPLE, SAMPLE_ARCS
 
 from hilo_corner.grids import delay_ratio, lowest_supply, nearest_shipped, read_shipped_corners
 from hilo_corner.charter import EXTRAPOLATION_VDD_RUNGS, entry_passes
@@ -30,7 +30,6 @@ from hilo_corner.verify.written import read_written
 from hilo_corner.writers.liberty import render_liberty
 
 CHECKED = [c.name for c in SAMPLE.checked_points]
-SAMPLE_ARCS = {"sky130_fd_sc_hd__inv_1": "A", "sky130_fd_sc_hd__nand2_1": "AB", "sky130_fd_sc_hd__buf_1": "A", "sky130_fd_sc_hd__clkbuf_8": "A"}
 
 
 @pytest.fixture(scope="module")

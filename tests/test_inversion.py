@@ -14,7 +14,8 @@ from hilo_corner.charter import INVERSION_STEP
 from hilo_corner.cli import build_parser
 from hilo_corner.grids import lowest_supply
 from hilo_corner.kit import find_kit
-from hilo_corner.model import NOMINAL_ENTRY, LibraryModel
+from hilo_corner.grids import NOMINAL_ENTRY
+from hilo_corner.model import LibraryModel
 from hilo_corner.pipeline import BuildPaths
 from hilo_corner.spice.runner import RunSettings, RunStats
 from hilo_corner.verify.inversion import (

@@ -2,6 +2,7 @@
 side measured afresh on the build under test, and the committed report's table of every side."""
 from __future__ import annotations
 
+import math
 import os
 import re
 from pathlib import Path
@@ -14,6 +15,7 @@ from hilo_corner.charter import EXTRAPOLATION_TEMPERATURE_RUNGS, EXTRAPOLATION_V
 from hilo_corner.model import SIDES
 from hilo_corner.report import EXTRAPOLATION_HEADING
 from hilo_corner.sample import Condition
+from hilo_corner.verify.bench import BenchError, UntimedEdgeError
 from hilo_corner.verify.margins import FarPoint, MarginBench, far_points, rung_verdict, rungs, side_margin
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -71,6 +73,28 @@ def test_one_side_measured_afresh(build, tmp_path):
     stored = build.model.margins.measured.get("vdd_above")
     if stored:
         assert stored[0] == (EXTRAPOLATION_VDD_RUNGS[0], max(p.worst for p in points))
+
+
+def test_a_far_point_the_bench_cannot_time_fails_its_side(build, tmp_path, monkeypatch):
+    """A cell that stops switching past the grid (the bench's run never crosses a threshold the file times): the far
+    point fails with the bench's message, never holds, and only that error is taken so."""
+    bench = MarginBench(build, 1, tmp_path)
+    corner = far_points(build.model, "temperature_below", EXTRAPOLATION_TEMPERATURE_RUNGS[0])[0]
+
+    def untimed(path, workers):
+        raise UntimedEdgeError(f"{path}: deck x still lacks .meas slew_nand4b_4_d")
+
+    monkeypatch.setattr(build, "bench", untimed)
+    point = bench.measure(corner)
+    assert not point.holds and point.worst == math.inf and "still lacks .meas slew_nand4b_4_d" in point.refused
+    assert rung_verdict([point, FarPoint(corner, 196, 0, 0.5)]) == (math.inf, False)
+
+    def unreadable(path, workers):
+        raise BenchError(f"{path}: cannot read voltage_unit")
+
+    monkeypatch.setattr(build, "bench", unreadable)
+    with pytest.raises(BenchError, match="cannot read voltage_unit"):
+        bench.measure(corner)
 
 
 if SAMPLE.measure_margins:  # only a sample that measures its margins can say (the default one; GAPS.md G51 names it)

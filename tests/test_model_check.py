@@ -13,7 +13,7 @@ from pathlib import Path
 import pytest
 from gaps import gap, require
 from model_points import MODEL_POINTS
-from under_test import SAMPLE, SAMPLE_PATH
+from under_test import SAMPLE, SAMPLE_ARCS, SAMPLE_PATH
 
 from hilo_corner.charter import MODEL_MEAN, MODEL_WORST
 from hilo_corner.fit.logical_effort import BLEND_HALF_WIDTH, REGIONS
@@ -23,8 +23,6 @@ from hilo_corner.verify.model_check import (
 )
 
 ROOT = Path(__file__).resolve().parent.parent
-# The sample's arcs: cell -> related pins (every sample under config/ holds these four cells).
-SAMPLE_ARCS = {"sky130_fd_sc_hd__inv_1": "A", "sky130_fd_sc_hd__nand2_1": "AB", "sky130_fd_sc_hd__buf_1": "A", "sky130_fd_sc_hd__clkbuf_8": "A"}
 LABELS = [f"{cell.split('__')[-1]}_{pin.lower()}" for cell in SAMPLE.cells for pin in SAMPLE_ARCS[cell]]
 GROUPS = [(label, kind, where) for label in LABELS for kind in EDGE_KINDS for where in (*REGIONS, *BANDS)]
 COLD, HOT = -20.0, 90.0  # Celsius: a region's points, one colder and one hotter than these
@@ -40,8 +38,13 @@ MODEL_MISSES = {
     **{(label, "cell_fall", BANDS[0]): "G54" for label in ("inv_1_a", "nand2_1_a", "nand2_1_b")},
     **{(label, kind, BANDS[1]): "G55" for label in LABELS for kind in EDGE_KINDS},
 }
+NAND4B_FALLS = ("nand4b_4_b", "nand4b_4_c", "nand4b_4_d")
 SAMPLE_MISSES = {
-    "spine": {},
+    "spine": {
+        ("nand4b_4_a_n", "cell_fall", "moderate"): "G52",
+        **{(label, "cell_fall", "strong"): "G53" for label in ("nand4b_4_a_n", *NAND4B_FALLS)},
+        **{(label, "cell_fall", BANDS[0]): "G54" for label in NAND4B_FALLS},
+    },
     "ci": {
         ("inv_1_a", "cell_fall", "moderate"): "G52",
         **{(label, "cell_fall", "strong"): "G53" for label in ("nand2_1_a", "nand2_1_b")},

@@ -1,20 +1,24 @@
 """The kit's model library as decks load it (spice/models.py): the device subcircuits the cells use, cut from the
-kit's files by name, written again when those change, and measuring what the kit's whole library measures."""
+kit's files by name, written again when those change, and measuring what the kit's whole library measures; and the
+kit's cell netlist as arc decks load it (spice/cells.py), parallel fingers joined, measuring what the kit's own
+netlist measures."""
 from __future__ import annotations
 
 import re
 import shutil
 import subprocess
+from pathlib import Path
 
 import pytest
 
 from hilo_corner.grids import read_shipped_corners
 from hilo_corner.kit import ModelCorner, find_kit, read_liberty_header
-from hilo_corner.measure.arcs import arc_circuit, arc_decks, arc_specs, edge_point, two_edge_point
+from hilo_corner.measure.arcs import arc_circuit, arc_decks, arc_specs, edge_point, subckt_devices, subckt_ports, two_edge_point
 from hilo_corner.measure.windows import edge_window, two_edge_window
 from hilo_corner.pipeline import short_name
 from hilo_corner.sample import Condition
 from hilo_corner.spice.decks import render
+from hilo_corner.spice.cells import joined_netlist, joined_parallel
 from hilo_corner.spice.models import cut_subcircuits, loaded_library
 from hilo_corner.spice.session import NgspiceSession
 
@@ -70,6 +74,13 @@ def test_a_changed_kit_file_is_read_again(tmp_path):
     assert after != before and "* changed" in open(re.search(r'"([^"]+models_fet-[^"]+)"', after.read_text())[1]).read()
 
 
+def batch_measures(folder: Path, name: str, deck: str) -> dict[str, str]:
+    """The measures batch ngspice prints for `deck`, written to `folder`/`name`, as printed."""
+    (folder / name).write_text(deck)
+    printed = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True).stdout
+    return {m[1]: m[2] for m in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)", printed, re.MULTILINE)}
+
+
 @pytest.mark.parametrize("condition, rising", [(Condition(1.8, 25.0), None), (Condition(0.45, -40.0), None), (Condition(1.2, 60.0), False)])
 def test_a_deck_measures_with_the_cut_library_what_it_measures_with_the_kits_own(condition, rising, tmp_path, monkeypatch):
     """nand2_1's deck, both edges at 1.8 V and at 0.45 V/-40 C, one falling edge alone at 1.2 V, each in batch
@@ -91,9 +102,47 @@ def test_a_deck_measures_with_the_cut_library_what_it_measures_with_the_kits_own
     cut = render(arc_circuit(models, header, deck_specs), point)
     whole = cut.replace(f'.lib "{loaded_library(models)}" tt', f'.lib "{models.library}" tt')
     assert whole != cut
-    measured = []
-    for name, text in (("cut.sp", cut), ("whole.sp", whole)):
-        (tmp_path / name).write_text(text)
-        printed = subprocess.run(["ngspice", "-b", name], cwd=tmp_path, capture_output=True, text=True).stdout
-        measured.append({m[1]: m[2] for m in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)", printed, re.MULTILINE)})
+    measured = [batch_measures(tmp_path, name, text) for name, text in (("cut.sp", cut), ("whole.sp", whole))]
     assert len(measured[0]) >= 4 and measured[0] == measured[1]
+
+
+JOINED_CELLS = ("sky130_fd_sc_hd__nand4b_4", "sky130_fd_sc_hd__clkbuf_8")
+
+
+def test_parallel_fingers_join_into_one_device_each_and_nothing_else_changes():
+    kit = find_kit("sky130A")
+    joined = joined_netlist(kit.cell_netlist(), (*JOINED_CELLS, "sky130_fd_sc_hd__a2111oi_1"))
+    assert [subckt_devices(joined, c) for c in (*JOINED_CELLS, "sky130_fd_sc_hd__a2111oi_1")] == [10, 4, 10]
+    assert [subckt_devices(kit.cell_netlist(), c) for c in JOINED_CELLS] == [34, 20]
+    for cell in JOINED_CELLS:
+        assert subckt_ports(joined, cell) == subckt_ports(kit.cell_netlist(), cell)
+    lines = joined_parallel([".subckt c A Y VGND", "X1 Y A VGND VGND nmos w=1 l=0.15", "X2 VGND A Y VGND nmos l=0.15 w=1",
+                             "X3 Y A VGND VGND nmos w=2 l=0.15", "X4 Y A VGND VGND nmos w=1 l=0.15 m=2", ".ends"])
+    # X2 is X1 turned round; X3 differs in width; X4 has a multiplier of its own
+    assert lines == [".subckt c A Y VGND", "X1 Y A VGND VGND nmos w=1 l=0.15 m=2", "X3 Y A VGND VGND nmos w=2 l=0.15",
+                     "X4 Y A VGND VGND nmos w=1 l=0.15 m=2", ".ends"]
+
+
+@pytest.mark.parametrize("cell, condition", [(JOINED_CELLS[0], Condition(1.8, 25.0)), (JOINED_CELLS[0], Condition(0.45, -40.0)), (JOINED_CELLS[1], Condition(0.7, 25.0))])
+def test_a_deck_measures_with_the_joined_netlist_what_it_measures_with_the_kits_own(cell, condition, tmp_path, monkeypatch):
+    """A deck of every arc of the cell, both edges, in batch ngspice on the kit's netlist and on the joined one: every
+    time within 1e-4 of the other, a 500th of an entry's allowance, every charge within a thousandth of a
+    femtocoulomb (the meter reads femtocoulombs as volts; an input's charge is several), every end voltage within
+    0.1 mV (the joined circuit is the same; ngspice's steps fall a little differently)."""
+    kit = find_kit("sky130A")
+    library = "sky130_fd_sc_hd"
+    header = read_liberty_header(kit.liberty(library=library), (cell,))
+    shipped = read_shipped_corners(kit, library, (cell,))
+    specs = arc_specs(header, (cell,), {short_name(cell, library): (kit.cell_netlist(library), cell)}, shipped, (0.4, 1.2, 1.8))
+    deck_specs = arc_decks(specs)[0]
+    point = two_edge_point(deck_specs, condition, 9, two_edge_window(2e-10, 1e-9 if condition.vdd > 1 else 1e-6, 30, 1000))
+    monkeypatch.chdir(tmp_path)
+    NgspiceSession(tmp_path, kit.spinit)
+    whole = render(arc_circuit(kit.models("tt"), header, deck_specs), point)
+    joined = whole.replace(f'"{kit.cell_netlist(library)}"', f'"{joined_netlist(kit.cell_netlist(library), (cell,))}"')
+    assert whole != joined
+    measured = [{k: float(v) for k, v in batch_measures(tmp_path, name, text).items()} for name, text in (("joined.sp", joined), ("whole.sp", whole))]
+    assert len(measured[0]) >= 4 * len(deck_specs) and set(measured[0]) == set(measured[1])
+    for name, value in measured[1].items():
+        floor = 1e-3 if name.startswith("charge") else 1e-4 if name.startswith("out_end") else 1e-21
+        assert measured[0][name] == pytest.approx(value, rel=1e-4, abs=floor), name

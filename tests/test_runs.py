@@ -100,3 +100,11 @@ def test_the_deck_layout_benchmark_names_its_slowest_row_on_the_training_grid():
         assert rows == {i for i, (first, last) in enumerate(spans) if first <= vdd <= last}
     # 1.8 V: the 7 trained everywhere and the 1.5 ns family's 6, not the 10 ns family (written up to 1.42 V)
     assert len(rows) == 13
+
+
+ISSUE_18_CELLS = {"sky130_fd_sc_hd__nand4b_4", "sky130_fd_sc_hd__o32ai_2", "sky130_fd_sc_hd__a2111oi_1"}
+
+
+@gap("G56")
+def test_the_ci_sample_holds_a_cell_of_issue_18():
+    assert ISSUE_18_CELLS & set(load_sample(ROOT / "config" / "ci.toml").cells)

@@ -49,8 +49,11 @@ def setup(sample, build_dir):
 def test_a_deck_per_cell_and_every_worker_busy(setup):
     specs = setup[3]
     decks = arc_decks(specs)
-    assert [[s.label for s in d] for d in decks] == [[s.label for s in specs if s.subckt == d[0].subckt] for d in decks]
-    assert len({d[0].subckt for d in decks}) == len(decks)
+    # each cell's arcs in order, ARCS_PER_DECK to a deck, no deck of two cells
+    for subckt in dict.fromkeys(s.subckt for s in specs):
+        mine = [s.label for s in specs if s.subckt == subckt]
+        assert [[s.label for s in d] for d in decks if d[0].subckt == subckt] == [mine[n : n + ARCS_PER_DECK] for n in range(0, len(mine), ARCS_PER_DECK)]
+    assert all(len({s.subckt for s in d}) == 1 for d in decks)
     many = [replace(specs[0], label=f"state_{n}") for n in range(ARCS_PER_DECK + 2)]  # a cell of many states
     assert [[s.label for s in d] for d in arc_decks(many)] == [[s.label for s in many[:ARCS_PER_DECK]], [s.label for s in many[ARCS_PER_DECK:]]]
     # few decks: one after another on every worker; from DECKS_PER_WORKER per worker: one worker each, all busy

@@ -10,6 +10,12 @@ from hilo_corner.sample import DEFAULT_SAMPLE, Condition, Sample, load_sample
 BUILD_DIR = Path(os.environ.get("HILO_BUILD", "build"))
 SAMPLE_PATH = Path(os.environ.get("HILO_SAMPLE", DEFAULT_SAMPLE))
 SAMPLE = load_sample(SAMPLE_PATH)
+# Every cell a sample under config/ holds, with its related pins: what the suite counts arcs by.
+SAMPLE_ARCS = {
+    "sky130_fd_sc_hd__inv_1": ("A",), "sky130_fd_sc_hd__nand2_1": ("A", "B"), "sky130_fd_sc_hd__buf_1": ("A",),
+    "sky130_fd_sc_hd__clkbuf_8": ("A",), "sky130_fd_sc_hd__nand4b_4": ("A_N", "B", "C", "D"),
+    "sky130_fd_sc_hd__a2111oi_1": ("A1", "A2", "B1", "C1", "D1"),
+}
 
 
 def inside_a_cut(sample: Sample, corner: Condition) -> bool:

@@ -1,4 +1,4 @@
-* hilo-corner verification bench for {{ source }}: every arc of the file side by side, one input edge each
+* hilo-corner verification bench for {{ source }}: the arcs of one run (verify/bench.py shared_runs) side by side, one input edge each
 * point: T={{ temperature_c }} C; {{ analysis }}; {% for name, value in params.items() %}{{ name }}={{ value }} {% endfor %}
 {%- set p = params %}
 .lib "{{ model_library }}" {{ process }}

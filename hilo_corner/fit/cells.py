@@ -10,7 +10,8 @@ from hilo_corner.fit.regions import RegionBoundaries
 from hilo_corner.fit.tables import TrainingGrid, fit_table
 from hilo_corner.measure.arcs import TABLE_KINDS, ArcMeasurement, ArcSpec
 from hilo_corner.measure.devices import ThresholdFit
-from hilo_corner.model import NOMINAL_ENTRY, ArcModel, EdgeModel, PinCapacitance
+from hilo_corner.grids import NOMINAL_ENTRY
+from hilo_corner.model import ArcModel, EdgeModel, PinCapacitance
 from hilo_corner.sample import Condition
 
 # A region's form is fitted only where the grid over-determines it: more nodes than coefficients, and as many

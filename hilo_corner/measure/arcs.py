@@ -20,16 +20,17 @@ from __future__ import annotations
 
 import re
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from typing import Callable
 from pathlib import Path
 
 import numpy as np
 
 from hilo_corner.kit import TABLE_KINDS, LibertyHeader, ModelCorner, ShippedCell
-from hilo_corner.logic import FunctionArc, function_arcs
-from hilo_corner.grids import ShippedCorner, trained_supplies, training_loads, training_slews, widest
+from hilo_corner.logic import FunctionArc, function_arcs, sensitising_states, state_name
+from hilo_corner.grids import NOMINAL_ENTRY, ShippedCorner, trained_supplies, training_loads, training_slews, widest
 from hilo_corner.measure.devices import OnCurrents
+from hilo_corner.measure.states import StateChoice, largest_capacitances, screening_entries, slowest_states, state_label
 from hilo_corner.measure.windows import SETTLE_MULTIPLE, EdgeWindow, Window, edge_window, two_edge_window
 from hilo_corner.sample import Condition
 from hilo_corner.spice.decks import Circuit, Point
@@ -41,6 +42,10 @@ SUPPLY_PINS = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
 # A run whose window proves short for an edge it holds (checked after the run) is run again this much longer.
 WINDOW_GROWTH = 3.0
 WINDOW_RETRIES = 2
+# An edge a run of both edges did not measure at all (its output not past its last threshold: the window's prediction
+# is the inverter's, and a stack of four devices in weak inversion is far slower) cannot size a run of its own: its
+# run goes again longer this many more times.
+UNMEASURED_RETRIES = 4
 CHARGE_METER = 1e-15  # farads: the input's charge reads as volts on it
 PARASITIC_ALLOWANCE = 10e-15  # farads added to the load for window sizing only
 # An arc run takes 0.02-0.5 s against 0.2-0.3 s to load the models: a worker pays off from about this many.
@@ -83,9 +88,13 @@ EDGE_SETTLE_MULTIPLE = 1.5
 EDGE_RETRIES = 2
 
 
+State = tuple[tuple[str, bool], ...]  # the side inputs' values, (pin, high) in the cell's input order
+
+
 @dataclass(frozen=True)
 class ArcSpec:
-    """One timing arc of one (possibly extracted) cell, wired for the arc test bench."""
+    """One timing arc of one (possibly extracted) cell, wired for the arc test bench at `state`, one of the arc's
+    sensitising `states` (measure/states.py: an arc of several is written at the slowest, entry by entry)."""
     label: str
     cell: str  # Liberty cell name
     subckt: str  # netlist subckt instantiated
@@ -98,11 +107,17 @@ class ArcSpec:
     netlist: Path  # the file that defines `subckt`
     # per index_1 value, the first and last training supply it is run at (volts; grids.trained_supplies)
     trained_between: tuple[tuple[float, float], ...]
+    state: State = ()
+    states: tuple[State, ...] = ()
 
     def trains(self, entry: int, vdd: float) -> bool:
         """Table entry `entry` ([index_1][index_2] flattened) runs at supply `vdd`."""
         first, last = self.trained_between[entry // len(self.loads)]
         return first <= vdd <= last
+
+    def trained_rows(self, vdd: float) -> list[int]:
+        """The index_1 positions run at supply `vdd`."""
+        return [i for i in range(len(self.input_transitions)) if self.trains(i * len(self.loads), vdd)]
 
     def trained_everywhere(self, entry: int) -> bool:
         """Table entry `entry` runs at every supply."""
@@ -125,12 +140,15 @@ class ArcSpec:
 
 @dataclass
 class ArcMeasurement:
-    """Everything measured for one arc at one (V, T): tables in seconds, capacitance in farads."""
+    """Everything measured for one arc at one (V, T): tables in seconds, capacitance in farads. An arc of several
+    sensitising states has a measurement of each state run in full (states.state_label) and one of its own holding
+    what the screening found (`states`) and its input capacitance, whose tables states.slowest_arcs joins."""
     label: str
     condition: Condition
     tables: dict[str, np.ndarray]
     rise_capacitance: float
     fall_capacitance: float
+    states: StateChoice | None = None
 
     @property
     def capacitance(self) -> float:
@@ -148,10 +166,11 @@ def arc_specs(
     header: LibertyHeader, cells: tuple[str, ...], netlists: dict[str, tuple[Path, str]], corners: tuple[ShippedCorner, ...],
     training_vdd: tuple[float, ...],
 ) -> list[ArcSpec]:
-    """Arcs from each cell's function (logic.function_arcs: every output and input it depends on, at its first
-    sensitising state, with that state's sense), held to the shipped library's list of (output, related pin, sense),
-    structure only; on the training grids, each input transition run at the supplies of `training_vdd` that
-    grids.trained_supplies gives it; `netlists` maps a label prefix to (netlist, subckt) per cell."""
+    """Arcs from each cell's function (logic.function_arcs: every output and input it depends on, with its sense),
+    held to the shipped library's list of (output, related pin, sense), structure only, each wired at its first
+    sensitising state and carrying all of them; on the training grids, each input transition run at the supplies of
+    `training_vdd` that grids.trained_supplies gives it; `netlists` maps a label prefix to (netlist, subckt) per
+    cell."""
     slews = training_slews(corners)
     trained_between = trained_supplies(corners, slews, training_vdd)
     specs = []
@@ -162,9 +181,11 @@ def arc_specs(
         arcs = function_arcs(cell, shipped.functions, inputs)
         check_arc_list(cell, arcs, shipped)
         for arc in arcs:
+            function = shipped.functions[arc.output_pin]
+            states = tuple(tuple(side.items()) for side, sense in sensitising_states(function, inputs, arc.related_pin) if sense == arc.sense)
             specs.append(wired_arc(
                 f"{prefix}_{arc.related_pin}".lower(), cell, (netlist, subckt), arc.related_pin, arc.output_pin,
-                arc.sense, arc.state, slews, training_loads(corners, cell), trained_between,
+                arc.sense, arc.state, slews, training_loads(corners, cell), trained_between, states,
             ))
     return specs
 
@@ -182,14 +203,35 @@ def check_arc_list(cell: str, arcs: list[FunctionArc], shipped: ShippedCell) -> 
 def wired_arc(
     label: str, cell: str, source: tuple[Path, str], related_pin: str, output_pin: str, timing_sense: str,
     side: dict[str, bool], slews: tuple[float, ...], loads: tuple[float, ...], trained_between: tuple[tuple[float, float], ...],
+    states: tuple[State, ...] = (),
 ) -> ArcSpec:
-    """An arc with the side inputs tied high or low; an output it does not time drives a node of its own."""
+    """An arc with the side inputs tied high or low as `side` gives; an output it does not time drives a node of its
+    own. `states`: every sensitising state of the arc (`side` one of them); none given, `side` alone."""
     netlist, subckt = source
-    ports = subckt_ports(netlist, subckt)
+    state = tuple(side.items())
+    nodes = _wired_nodes(subckt_ports(netlist, subckt), label, related_pin, output_pin, state)
+    return ArcSpec(label, cell, subckt, related_pin, output_pin, timing_sense, nodes, slews, loads, netlist,
+                   trained_between, state, states or (state,))
+
+
+def _wired_nodes(ports: list[str], label: str, related_pin: str, output_pin: str, state: State) -> tuple[str, ...]:
     wiring = {**SUPPLY_PINS, related_pin: f"in_{label}", output_pin: f"out_{label}"}
-    wiring.update({pin: "vpwr" if high else "0" for pin, high in side.items()})
-    nodes = tuple(wiring.get(p, f"open_{label}_{p}".lower()) for p in ports)
-    return ArcSpec(label, cell, subckt, related_pin, output_pin, timing_sense, nodes, slews, loads, netlist, trained_between)
+    wiring.update({pin: "vpwr" if high else "0" for pin, high in state})
+    return tuple(wiring.get(p, f"open_{label}_{p}".lower()) for p in ports)
+
+
+def in_states(spec: ArcSpec) -> list[ArcSpec]:
+    """The arc wired at each of its sensitising states, labelled by states.state_label in the order of spec.states;
+    an arc of one state is itself."""
+    if len(spec.states) == 1:
+        return [spec]
+    ports = subckt_ports(spec.netlist, spec.subckt)
+    specs = []
+    for n, state in enumerate(spec.states):
+        label = state_label(spec.label, n)
+        nodes = _wired_nodes(ports, label, spec.related_pin, spec.output_pin, state)
+        specs.append(replace(spec, label=label, nodes=nodes, state=state, states=(state,)))
+    return specs
 
 
 def arc_decks(specs: list[ArcSpec]) -> list[list[ArcSpec]]:
@@ -255,8 +297,11 @@ def _entry_point(specs: list[ArcSpec], condition: Condition, entry: int, params:
 
 
 def two_edge_point(specs: list[ArcSpec], condition: Condition, entry: int, window: Window) -> Point:
-    """A run of one table entry in its window: the input rises, then falls."""
-    return _entry_point(specs, condition, entry, {"v_start": 0.0, "t_ramp1": window.ramp, **window.params}, window.analysis)
+    """A run of one table entry in its window: the input rises, then falls. It must answer with the charges and each
+    output's end voltage alone: an edge not over when its window ends lacks its measures and runs again longer
+    (unsettled), since the window's prediction is the inverter's and a stack of four slow devices takes longer."""
+    measures = tuple(f"{name}_{s.label}" for s in specs for name in ("charge_rise", "charge_end", "out_end"))
+    return _entry_point(specs, condition, entry, {"v_start": 0.0, "t_ramp1": window.ramp, **window.params}, window.analysis, measures)
 
 
 def arc_points(specs: list[ArcSpec], condition: Condition, windows: list[Window]) -> list[Point]:
@@ -316,8 +361,8 @@ class TableEntry:
 
 
 def edge_settled(specs: list[ArcSpec], window: Window | EdgeWindow, row: dict[str, float], rising: bool) -> bool:
-    """Every arc's output edge for this input edge, as measured, ended well inside the run's window."""
-    return all(window.settled(*(row[m] for m in spec.edge_measures(rising))) for spec in specs)
+    """Every arc's output edge for this input edge was measured and ended well inside the run's window."""
+    return over_in(specs, row, rising) and all(window.settled(*(row[m] for m in spec.edge_measures(rising))) for spec in specs)
 
 
 def unsettled(specs: list[ArcSpec], window: Window, row: dict[str, float]) -> bool:
@@ -409,8 +454,10 @@ def measure_entries(
 
     rows: dict[int, dict[str, float]] = {n: dict(row) for n, row in zip(first, two_edge_runs(first, phase))}
     multiple = SETTLE_MULTIPLE
-    for _ in range(WINDOW_RETRIES):
+    for attempt in range(WINDOW_RETRIES + UNMEASURED_RETRIES):
         short = [n for n in first if unsettled(specs, windows[n], rows[n])]
+        if attempt >= WINDOW_RETRIES:  # an edge measured but not settled runs alone from here; one unmeasured cannot
+            short = [n for n in short if not all(over_in(specs, rows[n], rising) for rising in (True, False))]
         if not short:
             break
         multiple *= WINDOW_GROWTH
@@ -419,6 +466,15 @@ def measure_entries(
             windows[n] = longer[entries[n].condition][entries[n].index]
         for n, row in zip(short, two_edge_runs(short, f"{phase}, longer windows")):
             rows[n] = dict(row)
+    for n in first:
+        missing = [m for s in specs for rising in (True, False) for m in s.edge_measures(rising) if m not in rows[n]]
+        if missing:
+            entry = entries[n]
+            raise SimulationError(
+                f"deck {runs.circuit.template} of {specs[0].subckt}: entry {entry.index} at {entry.condition.vdd} V, "
+                f"{entry.condition.temperature} C: .meas {', '.join(missing)} gave no value after "
+                f"{WINDOW_RETRIES + UNMEASURED_RETRIES} longer runs, each window {WINDOW_GROWTH} times the last"
+            )
     for n, (light, heavy) in anchors.items():
         rows[n] = predicted_row(specs, rows[light], rows[heavy], entries[n].index % len(specs[0].loads))
     timed = [{rising: windows.get(n) for rising in (True, False)} for n in range(len(entries))]
@@ -465,6 +521,29 @@ def deck_schedule(workers: int, decks: int) -> tuple[int, int]:
     return (workers, 1) if decks >= DECKS_PER_WORKER * workers else (1, workers)
 
 
+def slowest_of_states(spec: ArcSpec, row: dict[str, float], kind: str) -> float:
+    """A table kind's value of the arc in a run of all its states (in_states): the largest of them."""
+    return max(row[f"{kind}_{state.label}"] for state in in_states(spec))
+
+
+@dataclass(frozen=True)
+class DeckJob:
+    """Arcs of one netlist subckt measured together at the same table entries."""
+    specs: tuple[ArcSpec, ...]
+    entries: tuple[TableEntry, ...]
+
+
+def trained_entries(spec: ArcSpec, conditions: tuple[Condition, ...]) -> tuple[TableEntry, ...]:
+    """Every entry of the arc's training grid run at each condition (a deck's arcs share one grid)."""
+    count = len(spec.input_transitions) * len(spec.loads)
+    return tuple(TableEntry(c, k) for c in conditions for k in range(count) if spec.trains(k, c.vdd))
+
+
+def screened_entries(spec: ArcSpec, conditions: tuple[Condition, ...]) -> tuple[TableEntry, ...]:
+    """The screening entries (measure/states.py) of the arc at each condition."""
+    return tuple(TableEntry(c, k) for c in conditions for k in screening_entries(spec.trained_rows(c.vdd), len(spec.loads)))
+
+
 def measure_arcs(
     models: ModelCorner,
     header: LibertyHeader,
@@ -475,26 +554,84 @@ def measure_arcs(
     settings: RunSettings,
     stats: RunStats,
 ) -> list[ArcMeasurement]:
-    """Every arc at every condition, one deck per cell (deck_schedule divides them between the workers); a deck that
-    fails is named once every other deck has run, so their measurements are cached whatever it did."""
-    decks = arc_decks(specs)
+    """Every arc at every condition. An arc of one sensitising state runs its whole table. One of several runs every
+    state at the screening entries first; the states chosen there run their whole table, each kept under its own
+    label (states.state_label), and the arc gets a measurement of its own with no tables that holds the choice and
+    its input capacitance: measure/states.slowest_arcs joins them into the arc's tables."""
+    def run(jobs: list[DeckJob]) -> list[dict[TableEntry, dict[str, float]]]:
+        return run_decks(models, header, jobs, on_currents, stretch, settings, stats)
+
+    single = [s for s in specs if len(s.states) == 1]
+    several = [s for s in specs if len(s.states) > 1]
+    whole = [DeckJob(tuple(deck), trained_entries(deck[0], conditions)) for deck in arc_decks(single)]
+    every_state = [DeckJob(tuple(deck), screened_entries(deck[0], conditions)) for deck in arc_decks([s for spec in several for s in in_states(spec)])]
+    rows = run(whole + every_state)
+    measurements = [m for job, at in zip(whole, rows) for m in job_measurements(job, at)]
+    screened = {(m.label, m.condition): m for job, at in zip(every_state, rows[len(whole):]) for m in job_measurements(job, at)}
+    choices = [choice_measurement(spec, c, screened) for spec in several for c in conditions]
+    slowest = slowest_jobs(several, conditions, {(m.label, m.condition): m.states for m in choices})
+    return measurements + choices + [m for job, at in zip(slowest, run(slowest)) for m in job_measurements(job, at)]
+
+
+def choice_measurement(spec: ArcSpec, condition: Condition, screened: dict[tuple[str, Condition], ArcMeasurement]) -> ArcMeasurement:
+    """From every state's screening runs at one condition, the arc's measurement without tables: the states to run
+    in full, each state's value at the nominal entry, and the largest input capacitances with their states."""
+    states = [screened[s.label, condition] for s in in_states(spec)]
+    tables = [m.tables for m in states]
+    entries = screening_entries(spec.trained_rows(condition.vdd), len(spec.loads))
+    nominal = {kind: tuple(float(t[kind][NOMINAL_ENTRY]) for t in tables) for kind in TABLE_KINDS}
+    rise_state, fall_state = largest_capacitances([(m.rise_capacitance, m.fall_capacitance) for m in states])
+    choice = StateChoice(
+        tuple(state_name(dict(state)) for state in spec.states), slowest_states(tables, entries), nominal, (rise_state, fall_state),
+    )
+    return ArcMeasurement(spec.label, condition, {}, states[rise_state].rise_capacitance, states[fall_state].fall_capacitance, choice)
+
+
+def slowest_jobs(specs: list[ArcSpec], conditions: tuple[Condition, ...], choices: dict[tuple[str, Condition], StateChoice]) -> list[DeckJob]:
+    """Decks of the states chosen to run in full, states chosen at the same conditions sharing a deck."""
+    by_conditions: dict[tuple[str, tuple[Condition, ...]], list[ArcSpec]] = {}
+    for spec in specs:
+        for n, state in enumerate(in_states(spec)):
+            chosen = tuple(c for c in conditions if n in choices[spec.label, c].chosen)
+            if chosen:
+                by_conditions.setdefault((spec.subckt, chosen), []).append(state)
+    return [
+        DeckJob(tuple(deck), trained_entries(deck[0], chosen))
+        for (_, chosen), states in by_conditions.items() for deck in arc_decks(states)
+    ]
+
+
+def run_decks(
+    models: ModelCorner,
+    header: LibertyHeader,
+    jobs: list[DeckJob],
+    on_currents: OnCurrents,
+    stretch: Callable[[Condition], float],
+    settings: RunSettings,
+    stats: RunStats,
+) -> list[dict[TableEntry, dict[str, float]]]:
+    """Every job's measures at each of its entries, job by job; deck_schedule divides the jobs
+    between the workers, and a deck that fails is named once every other deck has run, so their measurements are
+    cached whatever it did."""
     # the costliest first: with one worker a deck, the last to start should be the shortest
-    pending = sorted(enumerate(decks, 1), key=lambda item: -len(item[1]) * subckt_devices(item[1][0].netlist, item[1][0].subckt))
-    results: dict[int, list[ArcMeasurement]] = {}
+    pending = sorted(enumerate(jobs), key=lambda item: -len(item[1].specs) * len(item[1].entries) * subckt_devices(item[1].specs[0].netlist, item[1].specs[0].subckt))
+    rows: dict[int, dict[TableEntry, dict[str, float]]] = {}
     deck_stats = {number: RunStats() for number, _ in pending}  # one per deck: threads never share a counter
     failures: list[str] = []
-    at_once, share = deck_schedule(settings.workers, len(decks))
+    at_once, share = deck_schedule(settings.workers, len(jobs))
 
     def serve() -> None:
         while True:
             try:
-                number, deck = pending.pop(0)  # atomic: no two threads take one deck
+                number, job = pending.pop(0)  # atomic: no two threads take one deck
             except IndexError:
                 return
-            phase = f"arcs, {deck[0].subckt} (deck {number} of {len(decks)})"
+            specs = list(job.specs)
+            phase = f"arcs, {specs[0].subckt} (deck {number + 1} of {len(jobs)})"
             try:
-                with CircuitRuns(settings, arc_circuit(models, header, deck), share) as runs:
-                    results[number] = _measure_deck(runs, header, deck, conditions, on_currents, stretch, deck_stats[number], phase)
+                with CircuitRuns(settings, arc_circuit(models, header, specs), share) as runs:
+                    measured = measure_entries(runs, header, specs, list(job.entries), on_currents, stretch, deck_stats[number], phase)
+                rows[number] = dict(zip(job.entries, measured))
             except SimulationError as error:
                 failures.append(str(error))
 
@@ -505,33 +642,23 @@ def measure_arcs(
         stats.add(counted)
     if failures:
         raise SimulationError(" / ".join(failures))
-    return [m for number in sorted(results) for m in results[number]]
+    return [rows[number] for number in range(len(jobs))]
 
 
-def _measure_deck(
-    runs: CircuitRuns,
-    header: LibertyHeader,
-    specs: list[ArcSpec],
-    conditions: tuple[Condition, ...],
-    on_currents: OnCurrents,
-    stretch: Callable[[Condition], float],
-    stats: RunStats,
-    phase: str,
-) -> list[ArcMeasurement]:
-    shape = (len(specs[0].input_transitions), len(specs[0].loads))
+def job_measurements(job: DeckJob, rows: dict[TableEntry, dict[str, float]]) -> list[ArcMeasurement]:
+    """Each of the job's arcs at each condition it ran: its tables (NaN at an entry not run there) and its input
+    capacitance from the runs of both edges at input transitions run at every supply."""
+    shape = (len(job.specs[0].input_transitions), len(job.specs[0].loads))
     count = shape[0] * shape[1]
-    # a deck's arcs share one training grid, each row trained between two supplies of its own
-    entries = [TableEntry(c, k) for c in conditions for k in range(count) if specs[0].trains(k, c.vdd)]
-    measured = dict(zip(entries, measure_entries(runs, header, specs, entries, on_currents, stretch, stats, phase)))
     measurements = []
-    for condition in conditions:
-        rows = [measured.get(TableEntry(condition, k), {}) for k in range(count)]
-        for spec in specs:
-            # an entry not trained at this supply (no corner writes it there) is nan
-            tables = {kind: np.array([r.get(f"{kind}_{spec.label}", np.nan) for r in rows]).reshape(shape) for kind in TABLE_KINDS}
+    for condition in dict.fromkeys(e.condition for e in job.entries):
+        at = [rows.get(TableEntry(condition, k), {}) for k in range(count)]
+        for spec in job.specs:
+            # an entry not run at this supply (no corner writes it there, or a state's screening left it) is nan
+            tables = {kind: np.array([r.get(f"{kind}_{spec.label}", np.nan) for r in at]).reshape(shape) for kind in TABLE_KINDS}
             # the charges of the entries that ran both edges (the lightest and heaviest loads, anchor_entries) of
             # the input transitions run at every supply, so that each node averages the same ones
-            both = [r for k, r in enumerate(rows) if f"charge_rise_{spec.label}" in r and spec.trained_everywhere(k)]
+            both = [r for k, r in enumerate(at) if f"charge_rise_{spec.label}" in r and spec.trained_everywhere(k)]
             charge_rise = CHARGE_METER * np.mean([abs(r[f"charge_rise_{spec.label}"]) for r in both])
             charge_fall = CHARGE_METER * np.mean([abs(r[f"charge_end_{spec.label}"] - r[f"charge_rise_{spec.label}"]) for r in both])
             measurements.append(

@@ -151,17 +151,19 @@ def check_senses(cell: str, checks: list[VectorCheck], arcs: list[FunctionArc]) 
 
 
 def check_cell_functions(
-    cells: tuple[str, ...], shipped: dict[str, ShippedCell], netlist: Path, models: ModelCorner, condition: Condition,
+    cells: tuple[str, ...], shipped: dict[str, ShippedCell], netlist: Path, models: ModelCorner, conditions: tuple[Condition, ...],
     settings: RunSettings,
     stats: RunStats,
 ) -> None:
-    """Every cell's functions against its netlist on every input vector at `condition`, then every arc's sense against
-    the runs; the first disagreement is a FunctionError naming it."""
+    """Every cell's functions against its netlist on every input vector at each of `conditions`, then every arc's
+    sense against the runs; the first disagreement is a FunctionError naming it and where."""
     for cell in cells:
         wired = kit_function_cell(cell, shipped[cell], netlist)
         circuit = vectors_circuit(wired, f"the kit's {cell}", netlist, models)
-        checks = run_vectors(wired, condition.vdd, condition.temperature, circuit, settings, stats, f"functions, {cell}")
-        wrong = [c for c in checks if not c.matches]
-        if wrong:
-            raise FunctionError(f"{cell}: the netlist does not do what the function says: {wrong[0].describe()}")
-        check_senses(cell, checks, function_arcs(cell, shipped[cell].functions, wired.inputs))
+        for condition in conditions:
+            where = f"{condition.vdd:g} V, {condition.temperature:g} C"
+            checks = run_vectors(wired, condition.vdd, condition.temperature, circuit, settings, stats, f"functions, {cell}, {where}")
+            wrong = [c for c in checks if not c.matches]
+            if wrong:
+                raise FunctionError(f"{cell} at {where}: the netlist does not do what the function says: {wrong[0].describe()}")
+            check_senses(cell, checks, function_arcs(cell, shipped[cell].functions, wired.inputs))

@@ -88,9 +88,9 @@ def _written_library(models: ModelCorner, _stamps: tuple[Stamp, ...]) -> Path:
             if _NESTED.search(text) or not _SUBCKT.search(text):
                 line = f'{match["lead"]}"{included}"'
             else:
-                line = f'{match["lead"]}"{_write(included.stem, "spice", cut_subcircuits(text, models.devices))}"'
+                line = f'{match["lead"]}"{write_named(included.stem, "spice", cut_subcircuits(text, models.devices))}"'
         lines.append(line)
-    return _write(models.library.stem, "lib", "\n".join(lines) + "\n")
+    return write_named(models.library.stem, "lib", "\n".join(lines) + "\n")
 
 
 def cut_subcircuits(text: str, devices: tuple[str, ...]) -> str:
@@ -116,7 +116,7 @@ def cut_subcircuits(text: str, devices: tuple[str, ...]) -> str:
     return "".join(line + "\n" for name, body in blocks if name is None or name in kept for line in body)
 
 
-def _write(stem: str, suffix: str, text: str) -> Path:
+def write_named(stem: str, suffix: str, text: str) -> Path:
     """`text` in MODEL_FOLDER under a name of its content, written whole (a temporary file renamed) if not there."""
     path = MODEL_FOLDER / f"{stem}-{hashlib.sha256(text.encode()).hexdigest()[:16]}.{suffix}"
     if not path.is_file():

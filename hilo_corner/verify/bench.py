@@ -2,10 +2,15 @@
 
 Every stimulus comes from the file alone: its supply and temperature, each cell's pins and pg_pins, each timing
 group's related_pin, timing_sense and timing_type, the output's function (to hold the side inputs), the
-thresholds and slew derate, the units and each table's own index_1 and index_2. The deck
+thresholds and slew derate, the units and each table's own index_1 and index_2. A timing group runs at every state
+of its side inputs under which the function gives the group's sense, and is measured as the slowest of them, entry
+by entry and kind by kind, as the characterisation writes it (measure/states.py); each state's own figures are kept
+beside. The deck
 (decks/verify_arc.sp.j2) is not the characterisation's, and no stimulus comes from measure/arcs.py (only the
 kit netlist's port order and, from logic.py, the Liberty function parser every part shares), so a swapped
-table, a wrong timing_sense or a unit slip in the file shows as a wrong value, not as agreement.
+table, a wrong timing_sense or a unit slip in the file shows as a wrong value, not as agreement. The circuit is the
+kit's netlist with each cell's parallel fingers joined (spice/cells.py), which tests/test_models.py holds to the
+kit's own.
 
 Liberty semantics of the slew attributes (Liberty Reference Manual, library-level attributes):
 - slew_lower_threshold_pct_{rise,fall} and slew_upper_threshold_pct_{rise,fall} are the trip points, in percent
@@ -22,7 +27,7 @@ output_threshold_pct of its edge.
 from __future__ import annotations
 
 import re
-from collections import defaultdict
+from collections import Counter, defaultdict
 from dataclasses import dataclass, replace
 from decimal import ROUND_CEILING, ROUND_FLOOR
 from pathlib import Path
@@ -32,9 +37,10 @@ from liberty.parser import parse_liberty
 
 from hilo_corner.files import write_atomic
 from hilo_corner.kit import STANDARD_CELL_LIBRARY, TABLE_KINDS, Kit, TimingTable, library_units, read_table, unquote
-from hilo_corner.logic import sensitising_inputs
+from hilo_corner.logic import sensitising_states, state_name
 from hilo_corner.measure.arcs import subckt_ports
 from hilo_corner.measure.windows import POINTS_PER_WINDOW, STEP_LIMIT_PER_EDGE, round_significant
+from hilo_corner.spice.cells import deck_netlist
 from hilo_corner.spice.decks import Circuit, Point, render
 from hilo_corner.spice.options import solver_options
 from hilo_corner.spice.runner import RunSettings, RunStats, run_points
@@ -71,6 +77,11 @@ class BenchError(ValueError):
     """A file the bench cannot stimulate, or a run that never gave its measures; the message names the file."""
 
 
+class UntimedEdgeError(BenchError):
+    """A run whose output never crossed a threshold the file times, in a window a thousand times the file's: the
+    cell does not switch there as the file says (past the grid, a cell can stop reaching a logic level)."""
+
+
 @dataclass(frozen=True)
 class Thresholds:
     """The file's trip points as fractions of the supply, keyed by edge ('rise', 'fall'), and its slew derate."""
@@ -92,12 +103,14 @@ class Thresholds:
 
 @dataclass(frozen=True)
 class BenchArc:
-    """One timing group of the file, wired for the bench: tables in SI units as the file states them."""
+    """One timing group of the file at one sensitising state of its side inputs, wired for the bench: tables in SI
+    units as the file states them (every state of a group carries the group's tables)."""
     label: str
     cell: str
     related_pin: str
     output_pin: str
     positive: bool  # the file's timing_sense: the output moves the way the related pin does
+    state: str  # the side inputs held, as logic.state_name names them ("" for a cell of one input)
     nodes: tuple[str, ...]  # the subckt's ports, in order, as wired
     tables: dict[str, TimingTable]
 
@@ -129,12 +142,16 @@ class BenchLibrary:
 
 @dataclass(frozen=True)
 class BenchResult:
-    """Measured tables and pin capacitances keyed like verify/written.py's WrittenLibrary, in SI units."""
+    """Measured tables and pin capacitances keyed like verify/written.py's WrittenLibrary, in SI units: each
+    timing group's slowest sensitising state entry by entry and kind by kind, as the characterisation writes them,
+    and every state's own figures (keyed by logic.state_name) to name the slowest and the spread."""
     path: Path
     vdd: float
     temperature: float
     tables: dict[tuple[str, str], dict[str, np.ndarray]]  # (cell, related pin) -> kind -> seconds; NaN: not run
     capacitance: dict[tuple[str, str], tuple[float, float]]  # (cell, pin) -> (rise, fall) farads
+    state_tables: dict[tuple[str, str], dict[str, dict[str, np.ndarray]]]  # (cell, related pin) -> state -> kind -> seconds
+    state_capacitance: dict[tuple[str, str], dict[str, tuple[float, float]]]  # (cell, pin) -> state -> (rise, fall)
 
 
 @dataclass(frozen=True)
@@ -210,8 +227,8 @@ def supply_nodes(library, cell, vdd: float, path: Path) -> dict[str, str]:
     return nodes
 
 
-def _label(cell: str, related_pin: str) -> str:
-    return re.sub(r"\W", "_", f"{cell.split('__')[-1]}_{related_pin}").lower()
+def _label(cell: str, related_pin: str, state: str = "") -> str:
+    return re.sub(r"\W", "_", f"{cell.split('__')[-1]}_{related_pin} {state}".rstrip()).lower()
 
 
 def _timing_sense(timing, where: str) -> bool:
@@ -243,29 +260,63 @@ def _checked_tables(timing, units: tuple[float, float], where: str) -> dict[str,
     return tables
 
 
-def _cell_arcs(library, cell, netlist: Path, vdd: float, units, path: Path) -> list[BenchArc]:
+def _group_states(function: str, inputs: tuple[str, ...], related: str, positive: bool, where: str) -> list[dict[str, bool]]:
+    """The side-input states a timing group runs at: every one under which the function gives the file's
+    timing_sense. A file whose sense the function never gives has a wrong sense: the group then runs at every state
+    the function has, each driven the way the file says, so its output moves against the file and the fault fails
+    by value like any other (tests/test_faults.py judges it so)."""
+    states = sensitising_states(function, inputs, related)
+    if not states:
+        raise BenchError(f"{where}: the function {function!r} never follows {related}")
+    return [side for side, sense in states if SENSES[sense] == positive] or [side for side, _ in states]
+
+
+@dataclass(frozen=True)
+class CellWiring:
+    """A cell as the bench wires it: its input pins in the file's order, its pg_pins' deck nodes and the netlist
+    subckt's ports in order."""
+    name: str
+    inputs: tuple[str, ...]
+    supply: dict[str, str]
+    ports: tuple[str, ...]
+
+    def nodes(self, label: str, related: str, output: str, side: dict[str, bool]) -> tuple[str, ...]:
+        wiring = {**self.supply, related: f"in_{label}", output: f"out_{label}"}
+        wiring.update({pin: "vpwr" if high else "0" for pin, high in side.items()})
+        # other outputs of a multi-output cell float: no load is asked of them
+        return tuple(wiring.get(p, f"{p}_{label}".lower()) for p in self.ports)
+
+
+def _group_arcs(cell: CellWiring, output: str, function: str, timing, units, path: Path) -> list[BenchArc]:
+    """One timing group wired at each of its states; a group of one state keeps the label of its cell and pin."""
+    related = unquote(timing["related_pin"])
+    where = f"{path}: cell {cell.name} pin {output} timing related to {related}"
+    positive = _timing_sense(timing, where)
+    tables = _checked_tables(timing, units, where)
+    states = _group_states(function, cell.inputs, related, positive, where)
+    arcs = []
+    for side in states:
+        state = state_name(side)
+        label = _label(cell.name, related, state if len(states) > 1 else "")
+        arcs.append(BenchArc(label, cell.name, related, output, positive, state, cell.nodes(label, related, output, side), tables))
+    return arcs
+
+
+def _cell_groups(library, cell, netlist: Path, vdd: float, units, path: Path) -> list[list[BenchArc]]:
+    """Each timing group of the cell as its arcs, one a sensitising state."""
     name = unquote(cell.args[0])
     pins = {unquote(p.args[0]): p for p in cell.get_groups("pin")}
     inputs = tuple(p for p, g in pins.items() if unquote(g["direction"]) == "input")
     supply = supply_nodes(library, cell, vdd, path)
-    ports = subckt_ports(netlist, name)
+    ports = tuple(subckt_ports(netlist, name))
     stray = [p for p in ports if p not in pins and p not in supply]
     if stray:
         raise BenchError(f"{path}: cell {name}: subckt ports {', '.join(stray)} are neither pins nor pg_pins in the file")
-    arcs = []
-    for output, group in pins.items():
-        for timing in group.get_groups("timing"):
-            related = unquote(timing["related_pin"])
-            where = f"{path}: cell {name} pin {output} timing related to {related}"
-            positive = _timing_sense(timing, where)
-            side = sensitising_inputs(unquote(group["function"]), inputs, related)
-            label = _label(name, related)
-            wiring = {**supply, related: f"in_{label}", output: f"out_{label}"}
-            wiring.update({pin: "vpwr" if high else "0" for pin, high in side.items()})
-            # other outputs of a multi-output cell float: no load is asked of them
-            nodes = tuple(wiring.get(p, f"{p}_{label}".lower()) for p in ports)
-            arcs.append(BenchArc(label, name, related, output, positive, nodes, _checked_tables(timing, units, where)))
-    return arcs
+    wiring = CellWiring(name, inputs, supply, ports)
+    return [
+        _group_arcs(wiring, output, unquote(group["function"]), timing, units, path)
+        for output, group in pins.items() for timing in group.get_groups("timing")
+    ]
 
 
 def at_one_entry(arc: BenchArc, transition: float, load: float, estimates: dict[str, float]) -> BenchArc:
@@ -278,12 +329,13 @@ def read_bench_library(path: Path, netlist: Path) -> BenchLibrary:
     library = parse_liberty(path.read_text())
     vdd, temperature = operating_point(library, path)
     units = library_units(library)
-    arcs = [a for cell in library.get_groups("cell") for a in _cell_arcs(library, cell, netlist, vdd, units, path)]
-    keys = [a.key for a in arcs]
+    groups = [g for cell in library.get_groups("cell") for g in _cell_groups(library, cell, netlist, vdd, units, path)]
+    keys = [g[0].key for g in groups]
     twice = sorted({k for k in keys if keys.count(k) > 1})
     if twice:
         raise BenchError(f"{path}: cell {twice[0][0]} has more than one timing group related to {twice[0][1]}")
-    return BenchLibrary(path, unquote(library.args[0]), vdd, temperature, read_thresholds(library), tuple(arcs))
+    arcs = tuple(a for g in groups for a in g)
+    return BenchLibrary(path, unquote(library.args[0]), vdd, temperature, read_thresholds(library), arcs)
 
 
 # ---- stimulus and windows --------------------------------------------------------------------------------
@@ -328,8 +380,11 @@ def run_params(bench: BenchLibrary, arcs: list[BenchArc], run: Run) -> tuple[dic
 
 
 def bench_circuit(bench: BenchLibrary, arcs: list[BenchArc], kit: Kit, process: str, library: str) -> Circuit:
+    # the kit's cells, parallel fingers joined (spice/cells.py): the same circuit at a third of the devices for a
+    # cell of drive 4 or 8, whose runs would otherwise cost the most (tests/test_models.py runs decks both ways)
+    netlist = deck_netlist(kit.cell_netlist(library), tuple(dict.fromkeys(a.cell for a in arcs)))
     context = {
-        "source": bench.name, "netlist": str(kit.cell_netlist(library)), "arcs": [a.__dict__ for a in arcs],
+        "source": bench.name, "netlist": str(netlist), "arcs": [a.__dict__ for a in arcs],
         "charge_meter": CHARGE_METER,
     }
     # the charge is always measured: a run whose every crossing is missing still answers and can be retried
@@ -346,12 +401,12 @@ def _complete(row: dict[str, float], arcs: list[BenchArc]) -> bool:
     return all(f"{m}_{a.label}" in row for a in arcs for m in ("delay", "slew"))
 
 
-def _incomplete_error(bench: BenchLibrary, circuit: Circuit, arcs: list[BenchArc], run: Run, row, settings: RunSettings) -> BenchError:
+def _incomplete_error(bench: BenchLibrary, circuit: Circuit, arcs: list[BenchArc], run: Run, row, settings: RunSettings) -> UntimedEdgeError:
     point = _point(bench, arcs, run)
     deck = settings.build_dir / "runs" / f"verify-{bench.path.stem}-{run.edge}-{run.entry[0]}-{run.entry[1]}.sp"
     write_atomic(deck, render(circuit, point))  # kept for replay with batch ngspice
     missing = [f"{m}_{a.label}" for a in arcs for m in ("delay", "slew") if f"{m}_{a.label}" not in row]
-    return BenchError(
+    return UntimedEdgeError(
         f"{bench.path}: deck {deck} ({TEMPLATE}, outputs {run.edge}, entry {run.entry}) still lacks .meas "
         f"{', '.join(missing)} with a window {RETRY_FACTOR}**{run.retry} times the file's ({point.analysis}) "
         f"after {MAX_RETRIES} retries"
@@ -398,19 +453,44 @@ def _capacitance(bench: BenchLibrary, arc: BenchArc, rows: dict) -> tuple[float,
     return float(np.mean(charges["rise"])) / bench.vdd, float(np.mean(charges["fall"])) / bench.vdd
 
 
+def shared_runs(arcs: tuple[BenchArc, ...]) -> dict[tuple[tuple[int, int], str], list[BenchArc]]:
+    """The arcs that share each run, keyed by (table shape, cell): the arcs of every cell with one state per timing
+    group side by side per table shape (cell ""), as before cells had states, so their decks are unchanged; a cell
+    with more states runs alone. Measured on hand-made files (a2111oi_1, o32ai_2 and nand4b_4; the default sample's
+    six cells), runs split so cost clearly less CPU than one run of every arc, and measured the same: every arc in a
+    run adds devices, and every arc's edge constrains the time steps of all the others."""
+    states_per_group = Counter(a.key for a in arcs)
+    several = {a.cell for a in arcs if states_per_group[a.key] > 1}
+    runs = defaultdict(list)
+    for arc in arcs:
+        runs[arc.shape, arc.cell if arc.cell in several else ""].append(arc)
+    return dict(runs)
+
+
+def slowest_tables(states: dict[str, dict[str, np.ndarray]]) -> dict[str, np.ndarray]:
+    """Each table kind on its own, entry by entry, the largest over the states (state -> kind -> table): what the
+    characterisation writes for a timing group. An entry some state did not run stays NaN."""
+    kinds = next(iter(states.values()))
+    return {kind: np.max([tables[kind] for tables in states.values()], axis=0) for kind in kinds}
+
+
+def largest_capacitance(states: dict[str, tuple[float, float]]) -> tuple[float, float]:
+    """The largest rise and, on its own, the largest fall over the states (state -> (rise, fall))."""
+    rises, falls = zip(*states.values())
+    return max(rises), max(falls)
+
+
 def bench_liberty(
     path: Path, kit: Kit, process: str, settings: RunSettings, stats: RunStats,
     entries: list[tuple[int, int]] | None = None, library: str = STANDARD_CELL_LIBRARY,
 ) -> BenchResult:
-    """Every arc of the written file at the file's own (V, T), at every table entry or only at `entries`
-    ((index_1 position, index_2 position) pairs, a negative one counted from the end of each table, so (-1, -1)
-    is the last entry of a table of any size): arcs whose tables have one size share each run."""
+    """Every arc of the written file, each timing group at every sensitising state of its sense, at the file's own
+    (V, T), at every table entry or only at `entries` ((index_1 position, index_2 position) pairs, a negative one
+    counted from the end of each table, so (-1, -1) is the last entry of a table of any size), in the runs
+    shared_runs gives."""
     bench = read_bench_library(path, kit.cell_netlist(library))
-    by_shape = defaultdict(list)
-    for arc in bench.arcs:
-        by_shape[arc.shape].append(arc)
-    tables, capacitance = {}, {}
-    for shape, arcs in by_shape.items():
+    state_tables, state_capacitance = defaultdict(dict), defaultdict(dict)
+    for (shape, _), arcs in shared_runs(bench.arcs).items():
         given = entries if entries is not None else [(i, j) for i in range(shape[0]) for j in range(shape[1])]
         outside = [e for e in given if not (-shape[0] <= e[0] < shape[0] and -shape[1] <= e[1] < shape[1])]
         if outside:
@@ -418,6 +498,11 @@ def bench_liberty(
         wanted = list(dict.fromkeys((i % shape[0], j % shape[1]) for i, j in given))
         rows = run_bench(bench, arcs, bench_circuit(bench, arcs, kit, process, library), wanted, settings, stats)
         for arc in arcs:
-            tables[arc.key] = _tables(bench, arc, rows)
-            capacitance[arc.key] = _capacitance(bench, arc, rows)
-    return BenchResult(path, bench.vdd, bench.temperature, tables, capacitance)
+            state_tables[arc.key][arc.state] = _tables(bench, arc, rows)
+            state_capacitance[arc.key][arc.state] = _capacitance(bench, arc, rows)
+    return BenchResult(
+        path, bench.vdd, bench.temperature,
+        {key: slowest_tables(states) for key, states in state_tables.items()},
+        {key: largest_capacitance(states) for key, states in state_capacitance.items()},
+        dict(state_tables), dict(state_capacitance),
+    )

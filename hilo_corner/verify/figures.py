@@ -11,7 +11,8 @@ from hilo_corner.charter import shipped_median_bound, shipped_median_passes
 from hilo_corner.fit.logical_effort import FORMS, REGIONS, RegionFit, single_temperature_errors
 from hilo_corner.fit.tables import resample
 from hilo_corner.kit import find_kit, read_liberty_header
-from hilo_corner.model import NOMINAL_ENTRY, LibraryModel
+from hilo_corner.grids import NOMINAL_ENTRY
+from hilo_corner.model import LibraryModel
 from hilo_corner.pipeline import EXTRACTED_SUFFIX, BuildPaths, load_measurements
 from hilo_corner.sample import Condition, Sample
 from hilo_corner.verify.compare import (

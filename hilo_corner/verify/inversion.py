@@ -38,10 +38,12 @@ from scipy.interpolate import PchipInterpolator
 
 from hilo_corner.charter import INVERSION_STEP
 from hilo_corner.kit import find_kit, read_liberty_header
-from hilo_corner.measure.arcs import ArcSpec, TableEntry, arc_circuit, arc_decks, arc_specs, measure_entries
-from hilo_corner.model import NOMINAL_ENTRY, ArcModel, LibraryModel
+from hilo_corner.measure.arcs import ArcSpec, TableEntry, arc_circuit, arc_decks, arc_specs, in_states, measure_entries, slowest_of_states
+from hilo_corner.grids import NOMINAL_ENTRY
+from hilo_corner.model import ArcModel, LibraryModel
 from hilo_corner.pipeline import short_name
 from hilo_corner.sample import Condition, Sample
+from hilo_corner.spice.cells import arc_netlists
 from hilo_corner.spice.runner import CircuitRuns, RunSettings, RunStats
 
 EDGES = ("cell_rise", "cell_fall")
@@ -365,15 +367,17 @@ def confirm(
     cells = tuple(dict.fromkeys(f.arc.cell for f in found))
     kit = find_kit(model.kit)
     header = read_liberty_header(kit.liberty(library=sample.library), cells)
-    netlist = kit.cell_netlist(sample.library)
-    specs = arc_specs(header, cells, {short_name(c, sample.library): (netlist, c) for c in cells}, model.shipped, model.grid.vdd)
+    netlists = arc_netlists(kit.cell_netlist(sample.library), cells)  # the characterisation's own circuits
+    specs = arc_specs(header, cells, {short_name(c, sample.library): (netlists[c], c) for c in cells}, model.shipped, model.grid.vdd)
     by_label = {s.label: s for s in specs}
     for f in found:
         if f.arc.label not in by_label:
             raise ValueError(f"{f.arc.label} is not an arc of the bench ({', '.join(by_label)})")
         _check_spec(by_label[f.arc.label], f.arc)
-    decks = {deck[0].label: deck for deck in arc_decks(specs)}
-    deck_of = {spec.label: first for first, deck in decks.items() for spec in deck}
+    # an arc of several sensitising states runs each, and is the slowest of them (measure/states.py)
+    states_of = {spec.label: in_states(spec) for spec in specs}
+    decks = {deck[0].label: deck for deck in arc_decks([state for states in states_of.values() for state in states])}
+    deck_of = {label: {first for first, deck in decks.items() if any(s in states for s in deck)} for label, states in states_of.items()}
     loads = len(specs[0].loads)
     cold, hot = model.temperature_range
 
@@ -381,7 +385,7 @@ def confirm(
         f = found[n]
         supply = f.search.crossings[c].supply
         flat = f.entry.index[0] * loads + f.entry.index[1]
-        return [_Run(Condition(v, t), flat, deck_of[f.arc.label]) for v in (supply - step, supply + step) for t in (cold, hot)]
+        return [_Run(Condition(v, t), flat, deck) for v in (supply - step, supply + step) for t in (cold, hot) for deck in sorted(deck_of[f.arc.label])]
 
     runs = list(dict.fromkeys(r for n, c in wanted for r in runs_for(n, c)))
     rows: dict[_Run, dict[str, float]] = {}
@@ -400,7 +404,13 @@ def confirm(
     confirmed = {}
     for n, c in wanted:
         f = found[n]
-        below_cold, below_hot, above_cold, above_hot = (rows[r][f"{f.kind}_{f.arc.label}"] for r in runs_for(n, c))
+        spec = by_label[f.arc.label]
+        runs_of = runs_for(n, c)
+        # one row per deck of the arc's states at each (V, T): the slowest state's value over all of them
+        at = {r.condition: {} for r in runs_of}
+        for r in runs_of:
+            at[r.condition].update(rows[r])
+        below_cold, below_hot, above_cold, above_hot = (slowest_of_states(spec, row, f.kind) for row in at.values())
         confirmed[(n, c)] = Confirmation(step, (below_cold, below_hot), (above_cold, above_hot))
     return confirmed
 

@@ -14,6 +14,8 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from liberty.parser import parse_liberty
 
 from hilo_corner.charter import MAX_CAPACITANCE_BELOW, entry_allowance
@@ -94,10 +96,13 @@ def check_limits(
             load = factor * output_limits[(arc.cell, arc.output_pin)]
             arcs.append(at_one_entry(arc, input_limits[(arc.cell, arc.related_pin)], load, slowest))
         rows = run_bench(bench, arcs, bench_circuit(bench, arcs, kit, process, library), [(0, 0)], settings, RunStats())
-        measured[factor] = {
-            (a.cell, a.output_pin, a.related_pin, edge): rows[edge, (0, 0)][f"slew_{a.label}"] / bench.thresholds.derate
-            for a in arcs for edge in ("rise", "fall")
-        }
+        # a group of several sensitising states: its slowest state's transition
+        measured[factor] = {}
+        for a in arcs:
+            for edge in ("rise", "fall"):
+                key = (a.cell, a.output_pin, a.related_pin, edge)
+                slew = rows[edge, (0, 0)][f"slew_{a.label}"] / bench.thresholds.derate
+                measured[factor][key] = max(slew, measured[factor].get(key, -np.inf))
     limits = []
     for (cell, pin), capacitance in sorted(output_limits.items()):
         mine = lambda factor: {(r, e): t for (c, p, r, e), t in measured[factor].items() if (c, p) == (cell, pin)}  # noqa: E731

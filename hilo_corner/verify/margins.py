@@ -25,6 +25,7 @@ from hilo_corner.sample import Condition
 from hilo_corner.verify.compare import entry_errors
 from hilo_corner.verify.figures import Build
 from hilo_corner.verify.written import read_written
+from hilo_corner.verify.bench import UntimedEdgeError
 from hilo_corner.writers import UnwritableValueError
 from hilo_corner.writers.liberty import render_liberty
 
@@ -35,8 +36,8 @@ class FarPoint:
     corner: Condition
     entries: int
     failing: int
-    worst: float  # the worst entry's error over its allowance; inf where the writer refused the corner
-    refused: str = ""  # the writer's refusal, if any
+    worst: float  # the worst entry's error over its allowance; inf where the writer refused the corner or the bench could not time it
+    refused: str = ""  # the writer's refusal or the bench's untimed edge, if any
 
     @property
     def holds(self) -> bool:
@@ -92,7 +93,11 @@ class MarginBench:
             path.write_text(render_liberty(model, self.header, sample.library, list(model.cells), corner, True, sample.left_out))
         except (OutOfRangeError, UnwritableValueError) as refusal:
             return FarPoint(corner, 0, 0, math.inf, str(refusal))
-        errors = entry_errors(read_written(path), self.build.bench(path, self.workers))
+        try:
+            measured = self.build.bench(path, self.workers)
+        except UntimedEdgeError as untimed:  # the cell does not switch there: the corner fails, its side holds nothing
+            return FarPoint(corner, 0, 0, math.inf, f"the bench could not time it: {untimed}")
+        errors = entry_errors(read_written(path), measured)
         if not errors:
             raise ValueError(f"{path}: the bench measured no entry")
         return FarPoint(corner, len(errors), sum(not e.passes for e in errors), max(e.bound_ratio for e in errors))

@@ -137,9 +137,11 @@ the target and renamed into place, so nothing is left half-written.
   stimulus comes from the file (supply and temperature, pins and pg_pins, related_pin, timing_sense and
   timing_type, the function for the side inputs, thresholds and slew derate, units, each table's index_1 and
   index_2), nothing from the characterisation, so a swapped table, a wrong sense or a unit slip fails by value.
-  One run per output direction and table entry, every arc of the file side by side, each run's window sized
-  from the file's own delay and transition there and its step a twentieth of the shortest transition the file
-  states for any of them (a 4000th of a window sized for clkbuf_8 read inv_1's 0.6 ns fall 7.6 % long); the input charge is integrated in-circuit.
+  Each timing group runs at every sensitising state of its sense that the output's function gives, and is judged
+  against the slowest of them, each table kind on its own (the largest input capacitance likewise). One run per
+  output direction and table entry: the groups of every cell of one state each side by side, a cell with several
+  states in runs of its own; each run's window sized from the file's own delay and transition there and its step a
+  twentieth of the shortest transition the file states for any of them; the input charge is integrated in-circuit.
 - **Solver options follow the supply** (`spice/options.py`): gmin 1e-15 always; abstol 1e-16 and chgtol 1e-20
   only below 0.7 V, where currents are leakage-sized (at 0.95 V, 80 °C they stopped a run with "timestep too
   small"); gear and trtol 1 everywhere, because one run holds edges 50-230x apart in speed at
@@ -201,10 +203,26 @@ the target and renamed into place, so nothing is left half-written.
   default sample trains it up to 1.575 V), each row of a table joined over its own supplies. Each written Liberty
   says so in its first comment.
 - **Arcs from the function** (`logic.function_arcs`, `measure/arcs.py`): every output and input it depends on,
-  at its first sensitising state (the other inputs all high first) and that state's sense, held to the shipped file's
-  arc list (structure only); before any arc runs, characterise checks each cell's function on every input vector by
-  DC runs of the kit netlist and each arc's sense against those runs, and stops naming the cell and vector, or pin and
-  state, where they disagree. A non-unate input is refused by name (one timing group per sense is not built yet).
+  with every sensitising state (the other inputs' values under which the output follows it) and their sense, held
+  to the shipped file's arc list (structure only); before any arc runs, characterise checks each cell's function on
+  every input vector by DC runs of the kit netlist, at the strong reference and at the four corners of the training
+  grid, and each arc's sense against those runs, and stops naming the cell, vector and (V, T), or pin and state,
+  where they disagree (a2111oi_1 reaches no logic level at 0.4 V, -40 C, so it is not in the default sample). A non-unate input is refused by name (one timing group
+  per sense is not built yet).
+- **One timing group per related pin, at its slowest state** (`measure/states.py`), as the shipped file has one:
+  an arc of several states (a2111oi_1's B1, C1 and D1 have three) is written, entry by entry and each table kind on
+  its own, at the largest value of its states, so no state is faster than the file says. At each (V, T) every
+  state runs at a few screening entries (the first and last input transition trained there, at the lightest and
+  heaviest load, and the nominal entry); the fewest states that hold every kind's slowest value there, each within
+  the runs' own step tolerance, run the whole table; pin capacitance is the largest over the states. The
+  screening's promise between its entries is checked against every state run in full (`tests/test_states.py`),
+  and the bench judges every written group against every state at the unseen points. `reports/regions.md` names
+  the state used per arc and region and the spread between states.
+- **Parallel fingers joined** (`spice/cells.py`): a cell of drive 4 or 8 is built of parallel fingers (nand4b_4:
+  34 devices, four of each), and a run's cost grows with the devices ngspice evaluates. Devices of one model,
+  gate, bulk, width and length between the same two nodes are one device with ngspice's instance multiplier `m`,
+  the same circuit (tests/test_models.py runs decks both ways); the file is named by its content and written
+  beside the cut model library. Cells with no fingers run on the kit's own netlist.
 - **buf_1 is in the sample** because Yosys's `abc -liberty` refuses a library of inv_1 and nand2_1
   alone ("Library with only 2 cell classes cannot be used") and aborts without a buffer.
 - **Training supplies close together at the bottom** (`config/spine.toml`): delay moves by a decade per
