@@ -231,7 +231,7 @@ def cmd_report(args) -> None:
             points = [Condition(*point) for point in tomllib.loads(args.model_points.read_text())["points"]]
         except (OSError, ValueError, KeyError, TypeError) as error:
             raise ValueError(f"--model-points {args.model_points}: not a TOML list `points` of [vdd, temperature] ({error})") from None
-    write_report(_sample(args), args.build, args.output, load_sample(args.ci_sample), args.ci_minutes, args.ci_build, points)
+    write_report(_sample(args), args.sample, args.build, args.output, load_sample(args.ci_sample), args.ci_build, points)
 
 
 def build_parser() -> argparse.ArgumentParser:
@@ -305,7 +305,6 @@ def build_parser() -> argparse.ArgumentParser:
     p = sub.add_parser("report", help="measure every check's figure and write the report")
     p.add_argument("-o", "--output", type=Path, default=Path("reports/regions.md"))
     p.add_argument("--ci-sample", type=Path, default=Path("config/ci.toml"), help="the sample .ci/run characterises")
-    p.add_argument("--ci-minutes", type=finite_and(_above_zero), help="wall time .ci/run printed on a clean clone, 2 cores")
     p.add_argument("--ci-build", type=Path, help="the build folder of that .ci/run, for its runs and CPU time per entry")
     p.add_argument("--model-points", type=Path, help="TOML with `points = [[vdd, temperature], ...]` where the model's own delay is run against the bench")
     p.set_defaults(func=cmd_report)

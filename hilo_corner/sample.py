@@ -5,6 +5,7 @@ costs the runs, a KeyError costs the reader the file and the key.
 """
 from __future__ import annotations
 
+import hashlib
 import math
 import tomllib
 from dataclasses import dataclass
@@ -82,6 +83,12 @@ class Sample:
     # one, read at the corner's own loads)
     checked_nodes: tuple[Condition, ...] = ()
     measure_margins: bool = False  # `make lib` measures the extrapolation margins side by side (verify/margins.py)
+
+    @property
+    def fingerprint(self) -> str:
+        """A digest of every value the sample holds, not of its comments: a report names the sample it was made from
+        by it, so that a report of another sample is told apart."""
+        return hashlib.sha256(repr(self).encode()).hexdigest()[:16]
 
     @property
     def training(self) -> tuple[Condition, ...]:

@@ -1,7 +1,8 @@
 """GAPS.md is the one list of what is not met. Each row is a figure tied to a strict-xfail test that the CI sample
 collects (or the row names the sample it needs), a mission cell or item that is not built (tests/test_mission.py holds
 those to the build), or a test the checks' rules ask for that is not written yet (`test lacking`, naming the function
-it would try). No test cites a missing row, and a gap-tied test fails on anything but its figure's own miss."""
+it would try), or CI's own wall time, which .ci/run judges after the tests (tests/ci_time.py). No test cites a missing
+row, and a gap-tied test fails on anything but its figure's own miss."""
 from __future__ import annotations
 
 import importlib
@@ -13,6 +14,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+import ci_time
 import pytest
 
 from fault_patches import FAULTS
@@ -55,11 +57,15 @@ def collected_rows(sample: str, out: Path) -> dict[str, list[str]]:
     return rows
 
 
+# CI's own wall time is judged by .ci/run after the tests, not by a pytest test (tests/ci_time.py names its rows).
+CI_TIME_ROWS = {row for _, row in ci_time.FIGURES.values()}
+
+
 def row_kinds(rows: dict[str, str]) -> tuple[set[str], set[str], set[str]]:
-    """(mission rows, test-lacking rows, figure rows)."""
+    """(mission rows, test-lacking rows, figure rows tied to a pytest test)."""
     mission = {row for row, text in rows.items() if MISSION_ROW.search(text)}
     lacking = {row for row, text in rows.items() if LACKING_ROW.search(text)}
-    return mission, lacking, set(rows) - mission - lacking
+    return mission, lacking, set(rows) - mission - lacking - CI_TIME_ROWS
 
 
 def untied_figure_rows(rows: dict[str, str], collect) -> list[str]:

@@ -1,13 +1,13 @@
 """The cost figures of the arc runs, as measured side by side (benchmarks/deck_layout.py, whose output
-reports/deck-layout.md keeps) and on a clean clone (.ci/run, its wall time in reports/regions.md); no test here
-times anything itself."""
+reports/deck-layout.md keeps), and the verdict on CI's own wall time, which .ci/run measures and judges in the same run
+(tests/ci_time.py); no test here times anything itself."""
 from __future__ import annotations
 
 import re
 import sys
-import tomllib
 from pathlib import Path
 
+import ci_time
 import pytest
 from gaps import gap
 
@@ -19,8 +19,6 @@ from hilo_corner.sample import Condition, load_sample
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK_LAYOUT = ROOT / "reports" / "deck-layout.md"
-REGIONS = ROOT / "reports" / "regions.md"
-SPEC = tomllib.loads((ROOT / "tests" / "cases" / "spec.toml").read_text())  # the CI target: no code carries it
 
 
 def ratio(text: str, arcs: str) -> float:
@@ -39,13 +37,6 @@ def reference_worst(text: str) -> float:
     return float(found[0])
 
 
-def ci_minutes(text: str) -> float:
-    found = re.findall(r"its wall time on 2 cores: (\d+) minutes", text)
-    if len(found) != 1:
-        raise ValueError(f"{REGIONS}: expected the CI wall time once in section 9, found {len(found)}")
-    return float(found[0])
-
-
 def test_the_reports_are_read_or_refused_by_name():
     with pytest.raises(ValueError, match="expected one sample run"):
         ratio("nothing measured here", "sample")
@@ -53,9 +44,6 @@ def test_the_reports_are_read_or_refused_by_name():
     with pytest.raises(ValueError, match="against the reference"):
         reference_worst("new against old: 10 entries")
     assert reference_worst("new against reference: 700 entries, median 0.002; worst 0.447 at buf_1_a cell_rise") == 0.447
-    with pytest.raises(ValueError, match="CI wall time once"):
-        ci_minutes("its wall time on 2 cores: not given to this report")
-    assert ci_minutes("its wall time on 2 cores: 44 minutes in all") == 44
 
 
 def test_decks_per_cell_gain_on_one_deck_as_the_arcs_grow():
@@ -70,8 +58,33 @@ def test_arc_runs_cost_at_most_half_of_one_deck():
     assert ratio(DECK_LAYOUT.read_text(), "sample") <= ARC_CPU_OF_ONE_DECK
 
 
-def test_ci_within_45_minutes_on_two_cores():
-    assert ci_minutes(REGIONS.read_text()) <= SPEC["ci"]["target_minutes"]
+def test_ci_time_is_judged_on_each_figure_and_side_from_the_run_itself():
+    """tests/ci_time.py's verdict on planted wall times just either side of each [ci] figure (60 and 45 minutes on 2
+    cores), listed in GAPS.md or not; another core count and a start that does not parse fail."""
+    minutes, target = (ci_time.FIGURES[k][0] * 60 for k in ("minutes", "target_minutes"))
+    bound_row, target_row = (ci_time.FIGURES[k][1] for k in ("minutes", "target_minutes"))
+    assert (minutes, target, ci_time.CORES) == (3600, 2700, 2)
+    assert ci_time.judge(target - 1, 2, set()).passes
+    assert not ci_time.judge(target + 1, 2, set()).passes
+    assert ci_time.judge(target + 1, 2, {target_row}).passes
+    assert not ci_time.judge(target + 1, 2, {bound_row}).passes
+    assert not ci_time.judge(minutes + 1, 2, {target_row}).passes
+    assert ci_time.judge(minutes + 1, 2, {target_row, bound_row}).passes
+    assert ci_time.judge(minutes - 1, 2, {target_row}).passes
+    verdict = ci_time.judge(minutes + 1, 2, {target_row})
+    assert verdict.lines == ("CI wall time 60 min 1 s on 2 cores against [ci] minutes = 60: over, and no GAPS.md row lists it (G58)",
+                             "CI wall time 60 min 1 s on 2 cores against [ci] target_minutes = 45: over, a listed miss (GAPS.md G59)")
+    for cores in (1, 3, 8):
+        assert not ci_time.judge(60, cores, {target_row, bound_row}).passes
+    assert ci_time.main(["not a time"]) == 2 and ci_time.main([]) == 2
+
+
+def test_ci_runs_on_the_specifications_cores_and_judges_its_own_time():
+    """.ci/run pins itself to [ci] cores of the machine's and hands its own start to tests/ci_time.py after the tests:
+    no committed figure stands in for the run's."""
+    script = (ROOT / ".ci" / "run").read_text()
+    assert f"[:{ci_time.CORES}]" in script and 'exec taskset -c "$HILO_CI_CORES"' in script
+    assert script.index("started=$(date +%s)") < script.index("make test") < script.index('tests/ci_time.py "$started" || status=1')
 
 
 @gap("G36")

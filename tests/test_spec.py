@@ -58,7 +58,7 @@ CODE_FIGURES = {
 # No code uses these; the README states them.
 README_FIGURES = ("ci.minutes", "ci.cores")
 # No code uses these either; the named test reads each from this file.
-TEST_FIGURES = {"ci.target_minutes": "tests/test_runs.py"}
+TEST_FIGURES = {"ci.minutes": "tests/ci_time.py", "ci.cores": "tests/ci_time.py", "ci.target_minutes": "tests/ci_time.py"}
 # Module-level names that would be a limit kept outside the charter, and where they are looked for.
 LIMIT_NAME = re.compile(r"BOUND|FLOOR|TOLERANCE|RANGE|MEDIAN|RELATIVE|ABSOLUTE|STEP|MARGIN|FRACTION|MINUTES|HALF")
 SCANNED = (("hilo_corner", "**/*.py"), ("tests", "*.py"), ("benchmarks", "*.py"))

@@ -1,9 +1,9 @@
 """Verilog timing models of the cells: the Liberty function plus specify path delays at one corner.
 
 A specify block holds one number per edge, so each arc is reduced to its table value at a stated
-nominal point: the middle entry of both indices, index_1[3] and index_2[3] (0.12 ns input transition;
-9.5 fF load for inv_1 and 9.1 fF for nand2_1, roughly a fan-out of four inv_1 inputs). No interpolation: the value is an
-entry the Liberty file carries too, so the two can be compared by eye. For timing that follows the
+nominal point: the middle entry of both indices of the corner's written grid (index_1 and index_2 at size // 2), which
+each line states in a comment. No interpolation: the value is an entry the Liberty file carries too, so the two can be
+compared by eye. For timing that follows the
 real loads and transitions use the SDF writer, which overrides these numbers.
 """
 from __future__ import annotations
