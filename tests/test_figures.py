@@ -20,6 +20,8 @@ from hilo_corner.spice.runner import RunStats
 from hilo_corner.verify.inversion import inversion_rows
 from hilo_corner.verify.figures import (
     effort_figures,
+    failing_capacitances,
+    failing_entries,
     shipped_figures,
     point_figures,
 )
@@ -43,6 +45,10 @@ def unseen_build_model(unseen):
     return unseen["model"]
 
 
+def point_figures_of(unseen):
+    return [figure for name, figure in unseen.items() if name != "model"]
+
+
 def test_unseen_point_tables_within_5_percent_or_2_ps(unseen, build):
     """Every entry written at every checked point (the unseen ones and the checked training nodes): 7x7 tables,
     four to an arc, but for a timing group the sample leaves out rows of (its index_1 stops short, GAPS.md names
@@ -53,7 +59,9 @@ def test_unseen_point_tables_within_5_percent_or_2_ps(unseen, build):
         condition = next(c for c in SAMPLE.checked_points if c.name == corner)
         cut = [c for c in SAMPLE.left_out if c.vdd[0] <= condition.vdd <= c.vdd[1] and c.temperature[0] <= condition.temperature <= c.temperature[1]]
         assert len(figure.errors) == 4 * 7 * (7 * arcs - sum(7 - c.from_index_1 for c in cut))
-        assert figure.failing == [], (corner, figure.worst, len(figure.failing))
+    # the verdict the planted cases of tests/test_verdicts.py try, over points, cells, arcs, table kinds and entries
+    failing = failing_entries(point_figures_of(unseen), CHECKED)
+    assert failing == [], (len(failing), [(corner, unseen[corner].worst) for corner in CHECKED])
 
 
 def left_out_points():
@@ -85,7 +93,7 @@ def test_unseen_point_pin_capacitance_within_5_percent(unseen, corner):
     """Rise and fall of every input pin of every cell."""
     pins = sum(len(cell.pins) for cell in unseen_build_model(unseen).cells.values())
     assert len(unseen[corner].capacitance) == 2 * pins
-    assert all(e.passes for e in unseen[corner].capacitance), unseen[corner].worst_capacitance
+    assert failing_capacitances(point_figures_of(unseen), [corner]) == [], unseen[corner].worst_capacitance
 
 
 @pytest.fixture(scope="module")

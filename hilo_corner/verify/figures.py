@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import dataclasses
+from collections.abc import Iterable
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -58,8 +59,35 @@ class PointFigure:
         return [e for e in self.errors if not e.passes]
 
     @property
+    def failing_capacitance(self) -> list[CapacitanceError]:
+        return [e for e in self.capacitance if not e.passes]
+
+    @property
     def worst_capacitance(self) -> CapacitanceError:
         return max(self.capacitance, key=lambda e: e.relative)
+
+
+def _figures_at(figures: Iterable[PointFigure], corners: Iterable[str]) -> list[PointFigure]:
+    """The figure of each corner of `corners`, in order; a corner without one cannot be judged (an error naming it)."""
+    by_corner, corners = {f.corner.name: f for f in figures}, list(corners)
+    if not corners:
+        raise ValueError("no checked point to judge")
+    missing = [c for c in corners if c not in by_corner]
+    if missing:
+        raise ValueError(f"no figure at checked point {', '.join(missing)}")
+    return [by_corner[c] for c in corners]
+
+
+def failing_entries(figures: Iterable[PointFigure], corners: Iterable[str]) -> list[tuple[str, EntryError]]:
+    """The unseen-point entry verdict over checked points, cells, arcs, table kinds and entries: every entry past its
+    allowance (either side), with its point; empty when all hold."""
+    return [(f.corner.name, e) for f in _figures_at(figures, corners) for e in f.failing]
+
+
+def failing_capacitances(figures: Iterable[PointFigure], corners: Iterable[str]) -> list[tuple[str, CapacitanceError]]:
+    """The pin capacitance verdict over checked points, cells, pins and edges: every rise or fall capacitance past
+    its bound (either side), with its point; empty when all hold."""
+    return [(f.corner.name, e) for f in _figures_at(figures, corners) for e in f.failing_capacitance]
 
 
 @dataclass(frozen=True)

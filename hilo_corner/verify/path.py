@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import re
+from collections.abc import Iterable
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -56,7 +57,27 @@ class PathResult:
 
     @property
     def passes(self) -> bool:
+        """Both terms: the rising and the falling input edge each within the path bound."""
         return bool(path_passes(self.sta_rise, self.spice_rise) and path_passes(self.sta_fall, self.spice_fall))
+
+    def describe(self) -> str:
+        return (
+            f"{self.corner}: rise sta {self.sta_rise:.4g} s / spice {self.spice_rise:.4g} s ({self.error_rise:+.1%}); "
+            f"fall sta {self.sta_fall:.4g} s / spice {self.spice_fall:.4g} s ({self.error_fall:+.1%})"
+        )
+
+
+def failing_paths(results: Iterable[PathResult], corners: Iterable[str]) -> list[str]:
+    """The whole-path verdict over corners: each corner of `corners` whose path misses the bound on either input
+    edge (PathResult.passes), described; empty when every corner holds. A corner without a result cannot be judged
+    and is an error naming it, never a pass."""
+    by_corner, corners = {r.corner: r for r in results}, list(corners)
+    if not corners:
+        raise ValueError("no corner to judge the whole path at")
+    missing = [c for c in corners if c not in by_corner]
+    if missing:
+        raise ValueError(f"no whole-path result at {', '.join(missing)}")
+    return [by_corner[c].describe() for c in corners if not by_corner[c].passes]
 
 
 def chain_circuit(kit: Kit, process: str, header: LibertyHeader, netlist: Netlist, case: PathCase) -> Circuit:

@@ -6,8 +6,8 @@ go; it fails too on any error but the figure's own miss). Entries left out of wh
 misses there (a sample's `left_out`), with their measured error; a strict xfail writes them anyway and measures them.
 A cell or item the mission names that is not built yet, with what stands in for it today (tests/cases/mission.toml
 lists them; tests/test_mission.py fails when one is neither built nor a row, and when a row names one that is built).
-Or a test the rules of the checks ask for that is not written yet (`test lacking`, naming the function; found by
-reading tests/ for issue 40; issue 43 writes them). No release while a row holds.
+Or a test the rules of the checks ask for that is not written yet (`test lacking`, naming the function; those found
+by reading tests/ for issue 40 are written: tests/test_verdicts.py, tests/test_lookups.py). No release while a row holds.
 
 | id | figure | bound | measured | where |
 |---|---|---|---|---|
@@ -36,16 +36,6 @@ reading tests/ for issue 40; issue 43 writes them). No release while a row holds
 | G27 | mission item `htree`: later release: clock H-tree skew across a thermal gradient | skew against ngspice at near-threshold supply | not built | tests/test_mission.py |
 | G28 | mission item `sequential`: later release: sequential cells | setup, hold and clock-to-output arcs characterised and checked | not built: combinational cells only | tests/test_mission.py |
 | G29 | mission item `hdll`: later release: the sky130_fd_sc_hdll twins | a sample of the hdll cells characterised and checked | not built: no sample reads sky130_fd_sc_hdll | tests/test_mission.py |
-| G39 | test lacking: `hilo_corner.verify.path.PathResult.passes` (issue 43) | a planted case for each term: one edge (rise or fall) failing and the other passing, one corner failing and the rest passing, each just past the path bound | none: tests/test_path.py runs it on the build's own paths only, where every edge and corner pass | tests/test_gaps.py checks the name resolves |
-| G40 | test lacking: `hilo_corner.verify.figures.ShippedFigure.median` (issue 43) | a test on unequal errors of odd and even count, failing if a mean or another quantile stands in for the median | none: it is tried only through the shipped-median gates of tests/test_figures.py | tests/test_gaps.py checks the name resolves |
-| G41 | test lacking: `hilo_corner.verify.figures.PointFigure.worst` (issue 43) | unequal errors in both orders, failing if the least is taken for the worst | none | tests/test_gaps.py checks the name resolves |
-| G42 | test lacking: `hilo_corner.verify.figures.PointFigure.worst_of` (issue 43) | unequal errors of several kinds in both orders, failing if the least or another kind's is taken | none | tests/test_gaps.py checks the name resolves |
-| G43 | test lacking: `hilo_corner.verify.figures.PointFigure.worst_capacitance` (issue 43) | unequal errors in both orders, failing if the least is taken | none | tests/test_gaps.py checks the name resolves |
-| G44 | test lacking: `hilo_corner.writers.liberty.max_capacitance` (issue 43) | arcs of unequal limits in both orders, failing if the largest load is written where the least binds | none | tests/test_gaps.py checks the name resolves |
-| G45 | test lacking: `hilo_corner.grids.nearest_shipped` (issue 43) | expected corners written out by hand (nearest supply, then temperature, ties by file) on made-up corners, both orders | tested only against itself: tests/test_grids.py and tests/test_figures.py compute the expectation with the same function | tests/test_gaps.py checks the name resolves |
-| G46 | test lacking: `hilo_corner.writers.sdf.interpolate` (issue 43) | off-grid points in both axes and in the last interval, on a table whose corners all differ | tests/test_signoff_sta.py tries the cell centre, and points on a table whose off-diagonal corners are equal | tests/test_gaps.py checks the name resolves |
-| G47 | test lacking: `hilo_corner.measure.devices.OnCurrents.at` (issue 43) | currents that differ at every temperature, read off the grid and in the last interval of each axis | tests/test_grids.py builds OnCurrents with currents equal at every temperature | tests/test_gaps.py checks the name resolves |
-| G48 | test lacking: `hilo_corner.model.LibraryModel.carrying_delay` (issue 43) | a unit test on made-up node delays: inside the grid the nodes joined in log, outside the model's own delay relative to the edge, a row's span | none: tried only through the written tables | tests/test_gaps.py checks the name resolves |
 | G49 | left out of the default sample's Liberty (its test runs with config/spine.toml): in the lowest supply interval, cold, 0.40..0.425 V x -40..-26.25 C, sky130_fd_sc_hd__nand2_1 A -> Y from the slowest of the 7 written input transitions (`from_index_1 = 6`) and B -> Y from the fifth (`from_index_1 = 4`) | max(5 %, 2 ps) per entry | 14 of 980 entries over at 0.415 V/-35 C, worst B cell_fall at the slowest input, 3rd load, 17.9x (written 0.110 ms against 1.057 ms); B cell_fall at the fifth input 1.17x; A rise_transition at the slowest 1.96x (the bench of every entry of the written file, default build of bbbda5b's code with this sample's points) | tests/test_figures.py test_left_out_rows_written_whole_would_hold_against_the_bench |
 | G50 | left out of the default sample's Liberty (its test runs with config/spine.toml): in the lowest supply interval, hot, 0.40..0.425 V x 97.5..125 C, sky130_fd_sc_hd__inv_1 A -> Y and sky130_fd_sc_hd__nand2_1 A -> Y from the slowest of the 7 written input transitions (`from_index_1 = 6`) | max(5 %, 2 ps) per entry | 2 of 980 entries over at 0.41 V/120 C: inv_1 A cell_rise at the slowest input and lightest load 1.83x (written 219.6 ns against 241.7 ns), nand2_1 A cell_rise there 1.11x (the same run as G49) | tests/test_figures.py test_left_out_rows_written_whole_would_hold_against_the_bench |
 | G51 | extrapolation past the fitted grid (its test runs with config/spine.toml): each side's margin measured by `hilo-corner margins`, every side 0 today, so every corner past the grid is refused even with --extrapolate | every entry of every cell within max(5 %, 2 ps) of the bench at the narrowest rung past each side (12.5 mV, 6.25 C) | worst entry at the narrowest rung: supply below 572x, above 3.26x, temperature above 302x its allowance; temperature below untimed, nand4b_4 D's rise never crossing its slew threshold at 0.4 V, -46.25 C (`make lib` of the default sample with nand4b_4, issue 18's commit; reports/regions.md section (h)) | tests/test_margins.py test_every_side_of_the_grid_has_a_margin |

@@ -242,7 +242,12 @@ kit's files for its cells, the build and the reports) nor a row, and when a row 
 
 Accuracy gates (every written entry at the unseen points and the sample's `checked_nodes`, at least one in each
 grid family a written corner may copy, pin capacitance, whole paths, the shipped-table
-medians) are plain tests: a miss fails CI. What the model cannot carry is left out of what is written, by name:
+medians) are plain tests: a miss fails CI. Each gate's verdict over several items is one function the gate test calls
+(`verify/figures.py` `failing_entries` over points, cells, arcs, table kinds and entries, `failing_capacitances`
+over points, pins and edges, `ShippedFigure.passes`; `verify/path.py` `failing_paths` over corners, each holding
+on its rising and its falling input edge), and `tests/test_verdicts.py` tries the same functions on planted inputs:
+one item just past its limit on either side, the rest just inside, must fail, and all just inside must pass; a
+point or corner without a result is an error, never a pass. What the model cannot carry is left out of what is written, by name:
 a sample's `left_out` entry cuts one arc's timing group inside a (V, T) box, its index_1 (and the related pin's
 `max_transition`) stopping short of the rows that miss; the timing group says so in a comment, the report lists
 it, and its GAPS.md row gives the measured error, with a strict xfail that writes the rows anyway and measures
