@@ -32,6 +32,7 @@ from hilo_corner.verify.bench import (
     largest_capacitance,
     read_bench_library,
     run_params,
+    slowest_per_group,
     slowest_tables,
 )
 from hilo_corner.verify.compare import capacitance_errors, entry_errors
@@ -112,6 +113,17 @@ def test_rise_and_fall_capacitance_each_take_their_largest_state(order):
     if order == "second, first":
         states = dict(reversed(states.items()))
     assert largest_capacitance(states) == (2e-15, 3e-15)
+
+
+@pytest.mark.parametrize("order", ["first, second", "second, first"])
+def test_each_group_and_edge_takes_its_slowest_states_value(order):
+    """What the model check and the limits check measure a group of several states by: its largest, negative values
+    too (a delay of a slow input may be below zero), each key on its own."""
+    values = [(("a", "rise"), -3e-12), (("a", "fall"), 5e-12), (("b", "rise"), 1e-12), (("a", "rise"), -1e-12),
+              (("a", "fall"), 2e-12), (("b", "rise"), 4e-12)]
+    if order == "second, first":
+        values = values[::-1]
+    assert slowest_per_group(values) == {("a", "rise"): -1e-12, ("a", "fall"): 5e-12, ("b", "rise"): 4e-12}
 
 
 # ---- wiring every state, no simulation ---------------------------------------------------------------------

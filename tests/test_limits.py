@@ -19,7 +19,7 @@ from under_test import SAMPLE, SAMPLE_PATH, inside_a_cut, outside_every_cut
 from hilo_corner.charter import entry_allowance
 from hilo_corner.kit import find_kit
 from hilo_corner.verify.bench import BenchError
-from hilo_corner.verify.limits import PinLimits, check_limits
+from hilo_corner.verify.limits import PinLimits, check_limits, failing_limits
 from hilo_corner.writers.liberty import load_limit
 
 TESTS = Path(__file__).resolve().parent
@@ -41,7 +41,7 @@ def outputs(build) -> int:
 def test_every_output_pins_max_capacitance_holds_against_the_bench(build, corner):
     checked = limits(build, build.merged_liberty(corner))
     assert len(checked) == outputs(build)
-    failing = [(p.cell, p.pin, p.setting, p.score, p.below) for p in checked if not p.passes]
+    failing = [(p.cell, p.pin, p.setting, p.score, p.below) for p in failing_limits(checked)]
     assert failing == [], (corner.name, failing)
 
 
@@ -61,6 +61,22 @@ def test_the_setting_transition_is_held_to_the_entry_allowance_on_either_side(se
         figure = pin(at_limit, {("A", "rise"): 0.8 * MAX_TRANSITION, ("A", "fall"): 0.4 * MAX_TRANSITION})
         assert figure.setting[1] == setting  # the largest, whichever order the arcs come in
         assert figure.passes == passes
+
+
+@pytest.mark.parametrize("setting", (MAX_TRANSITION + 1.005 * ALLOWANCE, MAX_TRANSITION - 1.005 * ALLOWANCE))
+def test_one_pin_just_past_among_pins_that_hold_fails_the_files_verdict(setting):
+    """Three output pins, each setting transition just inside the allowance on alternating sides, but one just past."""
+    for failing in range(3):
+        pins = [
+            PinLimits("c", f"Y{n}", 1e-13, MAX_TRANSITION, True,
+                      {("A", "rise"): setting if n == failing else MAX_TRANSITION + (-1) ** n * 0.995 * ALLOWANCE},
+                      {("A", "rise"): 0.8 * MAX_TRANSITION})
+            for n in range(3)
+        ]
+        assert [p.pin for p in failing_limits(pins)] == [f"Y{failing}"]
+        assert [p.pin for p in failing_limits(pins[::-1])] == [f"Y{failing}"]
+    holding = [pin({("A", "rise"): MAX_TRANSITION + (-1) ** n * 0.995 * ALLOWANCE}, {("A", "rise"): 0.8 * MAX_TRANSITION}) for n in range(3)]
+    assert failing_limits(holding) == []
 
 
 def test_every_transition_must_stay_below_at_a_fraction_of_the_limit():

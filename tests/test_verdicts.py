@@ -20,11 +20,13 @@ from hilo_corner.charter import (
 from hilo_corner.kit import TABLE_KINDS
 from hilo_corner.measure.devices import ThresholdFit
 from hilo_corner.measure.states import StateChoice
+from hilo_corner.netlist import Instance, Netlist
 from hilo_corner.sample import Condition, LeftOut
 from hilo_corner.verify.compare import CapacitanceError, EntryError
 from hilo_corner.verify.figures import PointFigure, ShippedFigure, failing_capacitances, failing_entries
 from hilo_corner.verify.path import PathResult, failing_paths
 from hilo_corner.writers.liberty import left_out_from, max_capacitance
+from hilo_corner.writers.sdf import iopaths
 
 # Just past a limit and just inside it, as a fraction of the allowance.
 PAST, INSIDE = 1.005, 0.995
@@ -337,3 +339,57 @@ def test_a_threshold_fits_worst_residual_is_its_largest_either_side_in_either_or
         t = tuple(temperatures[n] for n in order)
         fit = ThresholdFit("n", "m", 0.6, 1e-3, t, tuple(0.6 - 1e-3 * x + residuals[n] for x, n in zip(t, order)))
         assert fit.worst_residual == pytest.approx(0.004, rel=1e-9, abs=0)
+
+
+# --- the SDF: a net takes the slowest transition of the arcs driving it ----------------------------------------------
+
+SDF_SLEWS, SDF_LOADS = (10e-12, 1e-9), (1e-15, 100e-15)
+
+
+def affine_in_slew(base: float, per_slew: float) -> np.ndarray:
+    """A table base + per_slew * input transition at every load: read exactly by the bilinear lookup."""
+    return np.array([[base + per_slew * s] * len(SDF_LOADS) for s in SDF_SLEWS])
+
+
+class MadeUpCells:
+    """What iopaths reads of a model: cells, their pins' capacitance and each arc's tables on one grid."""
+
+    def __init__(self, cells: dict, tables: dict[tuple[str, str], np.ndarray]):
+        self.cells, self.tables = cells, tables
+
+    def capacitance(self, cell, pin, condition):
+        return 1e-15, 1e-15
+
+    def training_table(self, arc, kind, condition):
+        return SDF_SLEWS, SDF_LOADS, self.tables[arc.label, kind]
+
+    def written_indices(self, arc, condition):
+        return SDF_SLEWS, SDF_LOADS
+
+
+@pytest.mark.parametrize("order", ((0, 1), (1, 0)))
+def test_a_net_driven_by_several_arcs_takes_their_slowest_transition_in_either_order(order):
+    """nand2's A -> Y makes a 100 ps rising and 250 ps falling output, B -> Y 300 ps and 80 ps: net n1 rises in 300 ps
+    and falls in 250 ps. The inverter's delay is 10 ps + 0.1 x its input transition rising out (n1 falling), 20 ps +
+    0.2 x falling out: 35 ps and 80 ps."""
+    def arc(label, pin):
+        return SimpleNamespace(label=label, related_pin=pin, output_pin="Y", timing_sense="negative_unate")
+
+    nand_arcs = (arc("nand_a", "A"), arc("nand_b", "B"))
+    cells = {
+        "nand": SimpleNamespace(pins={"A": None, "B": None}, function={"Y": "!(A&B)"}, arcs=tuple(nand_arcs[n] for n in order)),
+        "inv": SimpleNamespace(pins={"A": None}, function={"Y": "!A"}, arcs=(arc("inv_a", "A"),)),
+    }
+    tables = {
+        ("nand_a", "rise_transition"): affine_in_slew(100e-12, 0), ("nand_a", "fall_transition"): affine_in_slew(250e-12, 0),
+        ("nand_b", "rise_transition"): affine_in_slew(300e-12, 0), ("nand_b", "fall_transition"): affine_in_slew(80e-12, 0),
+        ("inv_a", "cell_rise"): affine_in_slew(10e-12, 0.1), ("inv_a", "cell_fall"): affine_in_slew(20e-12, 0.2),
+        ("inv_a", "rise_transition"): affine_in_slew(50e-12, 0), ("inv_a", "fall_transition"): affine_in_slew(50e-12, 0),
+    }
+    for label in ("nand_a", "nand_b"):
+        tables[label, "cell_rise"] = tables[label, "cell_fall"] = affine_in_slew(30e-12, 0)
+    netlist = Netlist("t", ("a", "b"), ("out",), (
+        Instance("u1", "nand", {"A": "a", "B": "b", "Y": "n1"}), Instance("u2", "inv", {"A": "n1", "Y": "out"}),
+    ))
+    inverter = next(p for p in iopaths(netlist, MadeUpCells(cells, tables), CORNERS[2]) if p.instance == "u2")
+    assert (inverter.rise, inverter.fall) == pytest.approx((35e-12, 80e-12), rel=1e-9, abs=0)

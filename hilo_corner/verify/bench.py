@@ -28,6 +28,7 @@ from __future__ import annotations
 
 import re
 from collections import Counter, defaultdict
+from collections.abc import Hashable, Iterable
 from dataclasses import dataclass, replace
 from decimal import ROUND_CEILING, ROUND_FLOOR
 from pathlib import Path
@@ -472,6 +473,15 @@ def slowest_tables(states: dict[str, dict[str, np.ndarray]]) -> dict[str, np.nda
     characterisation writes for a timing group. An entry some state did not run stays NaN."""
     kinds = next(iter(states.values()))
     return {kind: np.max([tables[kind] for tables in states.values()], axis=0) for kind in kinds}
+
+
+def slowest_per_group(values: Iterable[tuple[Hashable, float]]) -> dict:
+    """The largest value under each key, in whatever order the states come: one entry of a timing group of several
+    sensitising states (a delay or a transition, keyed by its group and edge) at its slowest state."""
+    slowest: dict = {}
+    for key, value in values:
+        slowest[key] = max(value, slowest.get(key, -np.inf))
+    return slowest
 
 
 def largest_capacitance(states: dict[str, tuple[float, float]]) -> tuple[float, float]:

@@ -14,14 +14,12 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-
 from liberty.parser import parse_liberty
 
 from hilo_corner.charter import MAX_CAPACITANCE_BELOW, entry_allowance
 from hilo_corner.kit import Kit, library_units, unquote
 from hilo_corner.spice.runner import RunSettings, RunStats
-from hilo_corner.verify.bench import BenchError, at_one_entry, bench_circuit, read_bench_library, run_bench
+from hilo_corner.verify.bench import BenchError, at_one_entry, bench_circuit, read_bench_library, run_bench, slowest_per_group
 
 # The file prints seven digits: a max_capacitance this close to the largest characterised load is that load.
 PRINTED = 1e-6
@@ -57,6 +55,12 @@ class PinLimits:
     @property
     def passes(self) -> bool:
         return self.score <= 1.0 and all(t < self.max_transition for t in self.below.values())
+
+
+def failing_limits(limits: list[PinLimits]) -> list[PinLimits]:
+    """The limits verdict over a file's output pins: each pin whose setting transition or a transition below its
+    max_capacitance misses (PinLimits.passes); empty when every pin holds."""
+    return [p for p in limits if not p.passes]
 
 
 def _written_limits(path: Path) -> tuple[float, dict[tuple[str, str], float], dict[tuple[str, str], float]]:
@@ -97,12 +101,10 @@ def check_limits(
             arcs.append(at_one_entry(arc, input_limits[(arc.cell, arc.related_pin)], load, slowest))
         rows = run_bench(bench, arcs, bench_circuit(bench, arcs, kit, process, library), [(0, 0)], settings, RunStats())
         # a group of several sensitising states: its slowest state's transition
-        measured[factor] = {}
-        for a in arcs:
-            for edge in ("rise", "fall"):
-                key = (a.cell, a.output_pin, a.related_pin, edge)
-                slew = rows[edge, (0, 0)][f"slew_{a.label}"] / bench.thresholds.derate
-                measured[factor][key] = max(slew, measured[factor].get(key, -np.inf))
+        measured[factor] = slowest_per_group(
+            ((a.cell, a.output_pin, a.related_pin, edge), rows[edge, (0, 0)][f"slew_{a.label}"] / bench.thresholds.derate)
+            for a in arcs for edge in ("rise", "fall")
+        )
     limits = []
     for (cell, pin), capacitance in sorted(output_limits.items()):
         mine = lambda factor: {(r, e): t for (c, p, r, e), t in measured[factor].items() if (c, p) == (cell, pin)}  # noqa: E731

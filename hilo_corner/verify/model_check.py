@@ -26,7 +26,7 @@ from hilo_corner.grids import NOMINAL_ENTRY
 from hilo_corner.model import ArcModel, LibraryModel, OutOfRangeError
 from hilo_corner.sample import Condition
 from hilo_corner.spice.runner import RunStats
-from hilo_corner.verify.bench import at_one_entry, bench_circuit, read_bench_library, run_bench
+from hilo_corner.verify.bench import at_one_entry, bench_circuit, read_bench_library, run_bench, slowest_per_group
 from hilo_corner.verify.figures import Build
 from hilo_corner.verify.inversion import Search, find_crossings
 from hilo_corner.writers.liberty import render_liberty
@@ -94,12 +94,10 @@ def _direct_at(build: Build, corner: Condition, workers: int, folder: Path) -> d
         arcs.append(at_one_entry(bench_arc, slew, load, estimates))
     rows = run_bench(bench, arcs, bench_circuit(bench, arcs, kit, sample.process, sample.library), [(0, 0)],
                      build.settings(workers), RunStats())
-    delays: dict[tuple[str, str], float] = {}
-    for a in arcs:  # a group of several sensitising states: its slowest state's delay
-        for edge in ("rise", "fall"):
-            key = (by_key[a.key].label, f"cell_{edge}")
-            delays[key] = max(rows[edge, (0, 0)][f"delay_{a.label}"], delays.get(key, -math.inf))
-    return delays
+    # a group of several sensitising states: its slowest state's delay
+    return slowest_per_group(
+        ((by_key[a.key].label, f"cell_{edge}"), rows[edge, (0, 0)][f"delay_{a.label}"]) for a in arcs for edge in ("rise", "fall")
+    )
 
 
 def direct_delays(build: Build, points: list[Condition], workers: int) -> dict[tuple[Condition, str, str], float]:
