@@ -17,6 +17,7 @@ import pytest
 from hilo_corner.charter import (
     CAPACITANCE_RELATIVE, ENTRY_ABSOLUTE, ENTRY_RELATIVE, PATH_RELATIVE, SHIPPED_MEDIAN_EXTRACTED, SHIPPED_MEDIAN_PLAIN,
 )
+from hilo_corner.fit.cells import fit_pin_capacitance
 from hilo_corner.kit import TABLE_KINDS
 from hilo_corner.measure.devices import ThresholdFit
 from hilo_corner.measure.states import StateChoice
@@ -393,3 +394,11 @@ def test_a_net_driven_by_several_arcs_takes_their_slowest_transition_in_either_o
     ))
     inverter = next(p for p in iopaths(netlist, MadeUpCells(cells, tables), CORNERS[2]) if p.instance == "u2")
     assert (inverter.rise, inverter.fall) == pytest.approx((35e-12, 80e-12), rel=1e-9, abs=0)
+
+
+def test_a_pins_reported_spread_is_its_largest_over_its_least_capacitance_of_either_edge_in_either_order():
+    """Rise 1, 2, 3, 1.5 fF and fall 0.5, 2, 2.5, 1 fF over four nodes: 3 / 0.5, from a rise and a fall."""
+    rise, fall = ((1.0, 2.0), (3.0, 1.5)), ((0.5, 2.0), (2.5, 1.0))
+    nodes = [[SimpleNamespace(rise_capacitance=r * 1e-15, fall_capacitance=f * 1e-15) for r, f in zip(rr, ff)] for rr, ff in zip(rise, fall)]
+    for order in (nodes, [row[::-1] for row in nodes[::-1]]):
+        assert fit_pin_capacitance(order).worst_spread == pytest.approx(6.0, rel=1e-12, abs=0)
