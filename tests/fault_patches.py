@@ -21,6 +21,20 @@ MISSION_FAULTS = {
 LIMIT_FAULTS = ("max-capacitance-largest-crossing.patch",)
 # the states fault: every state of an arc run in full against the joined arc (tests/test_states.py)
 STATE_FAULT = "slowest-state-taken-as-fastest.patch"
+# the verdict faults: the planted verdict and worst-value cases and issue 48's case (tests/test_verdict_faults.py), each
+# with the tests it must fail
+VERDICT_FAULTS = {
+    "path-verdict-either-edge.patch": (
+        "test_verdicts.py::test_a_path_with_one_edge_just_past_the_bound_fails_and_the_other_edge_cannot_save_it",
+        "test_verdicts.py::test_one_corner_just_past_on_one_edge_among_passing_ones_fails_the_path_verdict",
+        "test_verdict_terms.py::test_each_planted_path_gets_the_cases_verdict",
+        "test_verdict_terms.py::test_each_planted_set_of_corners_gets_the_cases_verdict",
+    ),
+    "worst-entry-taken-as-least.patch": (
+        "test_verdicts.py::test_the_worst_entry_is_the_largest_over_its_allowance_in_either_order",
+        "test_verdict_terms.py::test_the_worst_entry_is_the_cases_in_both_orders",
+    ),
+}
 
 
 class FaultPatchError(RuntimeError):

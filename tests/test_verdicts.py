@@ -402,3 +402,4 @@ def test_a_pins_reported_spread_is_its_largest_over_its_least_capacitance_of_eit
     nodes = [[SimpleNamespace(rise_capacitance=r * 1e-15, fall_capacitance=f * 1e-15) for r, f in zip(rr, ff)] for rr, ff in zip(rise, fall)]
     for order in (nodes, [row[::-1] for row in nodes[::-1]]):
         assert fit_pin_capacitance(order).worst_spread == pytest.approx(6.0, rel=1e-12, abs=0)
+

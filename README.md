@@ -260,7 +260,9 @@ a patch under `tests/faults/` whose first lines say what it breaks, applied to a
 from the build's measurements (`tests/fault_refit.py`, no new runs). The independent bench must catch each Liberty
 mutation by value on the arc or pin it hurts, every other arc and pin holding; a mission fault moves no written
 entry inside the fitted range (there an entry does not depend on the region forms), so the model check must catch
-it by value on the arc edge and region it hurts.
+it by value on the arc edge and region it hurts. The verdict faults (the whole-path verdict passing on either input
+edge, an unseen point's worst entry taken as its least) must each fail exactly the planted cases they break
+(`tests/test_verdict_faults.py`, no build needed).
 
 The model is checked as a model too (`hilo_corner/verify/model_check.py`, `tests/test_model_check.py`): its own
 delay D at the nominal entry, from the region forms alone (`hilo-corner model --vdd V --temp T`), against the
