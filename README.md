@@ -229,7 +229,12 @@ kit's files for its cells, the build and the reports) nor a row, and when a row 
 
 Accuracy gates (every written entry at the unseen points and the sample's `checked_nodes`, at least one in each
 grid family a written corner may copy, pin capacitance, whole paths, the shipped-table
-medians) are plain tests: a miss fails CI. What the model cannot carry is left out of what is written, by name:
+medians) are plain tests: a miss fails CI. Each gate's verdict over several items is one function the gate test calls
+(`verify/figures.py` `failing_entries` over points, cells, arcs, table kinds and entries, `failing_capacitances`
+over points, pins and edges, `ShippedFigure.passes`; `verify/path.py` `failing_paths` over corners, each holding
+on its rising and its falling input edge), and `tests/test_verdicts.py` tries the same functions on planted inputs:
+one item just past its limit on either side, the rest just inside, must fail, and all just inside must pass; a
+point or corner without a result is an error, never a pass. What the model cannot carry is left out of what is written, by name:
 a sample's `left_out` entry cuts one arc's timing group inside a (V, T) box, its index_1 (and the related pin's
 `max_transition`) stopping short of the rows that miss; the timing group says so in a comment, the report lists
 it, and its GAPS.md row gives the measured error, with a strict xfail that writes the rows anyway and measures
@@ -242,7 +247,9 @@ a patch under `tests/faults/` whose first lines say what it breaks, applied to a
 from the build's measurements (`tests/fault_refit.py`, no new runs). The independent bench must catch each Liberty
 mutation by value on the arc or pin it hurts, every other arc and pin holding; a mission fault moves no written
 entry inside the fitted range (there an entry does not depend on the region forms), so the model check must catch
-it by value on the arc edge and region it hurts.
+it by value on the arc edge and region it hurts. The verdict faults (the whole-path verdict passing on either input
+edge, an unseen point's worst entry taken as its least) must each fail exactly the planted cases they break
+(`tests/test_verdict_faults.py`, no build needed).
 
 The model is checked as a model too (`hilo_corner/verify/model_check.py`, `tests/test_model_check.py`): its own
 delay D at the nominal entry, from the region forms alone (`hilo-corner model --vdd V --temp T`), against the
