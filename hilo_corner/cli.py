@@ -164,10 +164,13 @@ def cmd_merge(args) -> None:
 
 
 def cmd_verilog(args) -> None:
+    from hilo_corner.kit import find_kit, read_liberty_header
     from hilo_corner.writers.verilog import render_verilog
 
     model, corner, extrapolated = _corner_model(args)
-    write_atomic(args.output, render_verilog(model, corner, extrapolated=extrapolated))
+    sample = _sample(args)
+    header = read_liberty_header(find_kit(model.kit).liberty(library=sample.library), ())
+    write_atomic(args.output, render_verilog(model, header, corner, extrapolated=extrapolated))
 
 
 def cmd_map(args) -> None:

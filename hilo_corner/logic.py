@@ -1,4 +1,5 @@
-"""Liberty boolean functions, parsed once so the Verilog model and the Yosys gate map agree on them."""
+"""Liberty boolean functions, parsed once so the Verilog model and the Yosys gate map agree on them; and the Verilog
+expressions the Verilog model assigns, parsed back by the check that reads the written Verilog."""
 from __future__ import annotations
 
 import itertools
@@ -39,6 +40,15 @@ class Expr:
             return f"~{self.args[0].verilog()}"
         joiner = {"and": " & ", "or": " | ", "xor": " ^ "}[self.op]
         return "(" + joiner.join(a.verilog() for a in self.args) + ")"
+
+    def liberty(self) -> str:
+        """Fully parenthesised Liberty text, which parse_function reads back to this expression."""
+        if self.op in ("pin", "const"):
+            return self.name
+        if self.op == "not":
+            return f"!{self.args[0].liberty()}"
+        joiner = {"and": " & ", "or": " | ", "xor": " ^ "}[self.op]
+        return "(" + joiner.join(a.liberty() for a in self.args) + ")"
 
     def pins(self) -> tuple[str, ...]:
         if self.op == "pin":
@@ -118,6 +128,62 @@ def parse_function(text: str) -> Expr:
     expr = parser.orexpr()
     if parser.peek() is not None:
         raise ValueError(f"trailing {parser.peek()!r} in Liberty function {text!r}")
+    return expr
+
+
+# Verilog's bitwise operators on one-bit operands, tightest first: ~ (prefix), &, ^, |; constants 1'b0 and 1'b1.
+_VERILOG_TOKEN = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*|1'b[01]|[()~&^|])")
+_VERILOG_BINARY = (("or", "|"), ("xor", "^"), ("and", "&"))  # loosest first
+
+
+def parse_verilog_expression(text: str) -> Expr:
+    """A Verilog expression of one-bit pins, 1'b0/1'b1 and ~ & ^ |, with Verilog's precedence (what Expr.verilog
+    writes); anything else is a ValueError naming the text."""
+    tokens, position = [], 0
+    while position < len(text.rstrip()):
+        match = _VERILOG_TOKEN.match(text, position)
+        if not match:
+            raise ValueError(f"cannot read Verilog expression {text!r} at {text[position:]!r}")
+        tokens.append(match.group(1))
+        position = match.end()
+    at = 0
+
+    def peek() -> str | None:
+        return tokens[at] if at < len(tokens) else None
+
+    def take() -> str | None:
+        nonlocal at
+        at += 1
+        return tokens[at - 1] if at <= len(tokens) else None
+
+    def binary(level: int) -> Expr:
+        if level == len(_VERILOG_BINARY):
+            return unary()
+        op, symbol = _VERILOG_BINARY[level]
+        args = [binary(level + 1)]
+        while peek() == symbol:
+            take()
+            args.append(binary(level + 1))
+        return args[0] if len(args) == 1 else Expr(op, tuple(args))
+
+    def unary() -> Expr:
+        token = take()
+        if token == "~":
+            return Expr("not", (unary(),))
+        if token == "(":
+            inner = binary(0)
+            if take() != ")":
+                raise ValueError(f"unbalanced parentheses in Verilog expression {text!r}")
+            return inner
+        if token is not None and token.startswith("1'b"):
+            return Expr("const", name=token[-1])
+        if token is not None and (token[0].isalpha() or token[0] == "_"):
+            return Expr("pin", name=token)
+        raise ValueError(f"unexpected {token!r} in Verilog expression {text!r}")
+
+    expr = binary(0)
+    if peek() is not None:
+        raise ValueError(f"trailing {peek()!r} in Verilog expression {text!r}")
     return expr
 
 

@@ -13,7 +13,8 @@ FAULTS = TESTS / "faults"
 
 # The fixed list: every patch under tests/faults/ and what judges it. The mission faults: the model check's arc edge
 # and region (tests/test_faults.py); the limits fault: the written limits' check (tests/test_limits.py); the states
-# fault: every state run in full against the arc written from them (tests/test_states.py).
+# fault: every state run in full against the arc written from them (tests/test_states.py); the Verilog fault: the
+# Verilog check in ngspice (tests/test_verilog_check.py).
 MISSION_FAULTS = {
     "vt-slope-sign-flipped.patch": ("inv_1_a", "cell_rise", "strong"),
     "strong-form-below-its-boundary.patch": ("inv_1_a", "cell_fall", "weak"),
@@ -21,6 +22,8 @@ MISSION_FAULTS = {
 LIMIT_FAULTS = ("max-capacitance-largest-crossing.patch",)
 # the states fault: every state of an arc run in full against the joined arc (tests/test_states.py)
 STATE_FAULT = "slowest-state-taken-as-fastest.patch"
+# the Verilog fault: the written Verilog's specify pairs run in ngspice (tests/test_verilog_check.py)
+VERILOG_FAULT = "verilog-rise-fall-swapped.patch"
 
 
 class FaultPatchError(RuntimeError):

@@ -1,9 +1,10 @@
 """Refit a build's model from its measurements, with whatever hilo_corner is first on the path, and write one corner's
-Liberty, or the model's own delay D at given points as JSON: tests/test_faults.py runs it with a copy of the package
+Liberty or Verilog, or the model's own delay D at given points as JSON: tests/test_faults.py runs it with a copy of the package
 carrying a fault patch (tests/faults/). No run is made: the device currents and thresholds come from the build's
 model.json, the arc tables from its measurements.
 
     python tests/fault_refit.py BUILD SAMPLE liberty VDD TEMPERATURE OUTPUT
+    python tests/fault_refit.py BUILD SAMPLE verilog VDD TEMPERATURE OUTPUT
     python tests/fault_refit.py BUILD SAMPLE delays POINTS_JSON OUTPUT   (points: [[vdd, temperature], ...])
 """
 from __future__ import annotations
@@ -21,6 +22,7 @@ from hilo_corner.model import LibraryModel
 from hilo_corner.pipeline import BuildPaths, fit_model, load_measurements, short_name
 from hilo_corner.sample import Condition, load_sample
 from hilo_corner.writers.liberty import render_liberty
+from hilo_corner.writers.verilog import render_verilog
 
 
 def refit(build: Path, sample_path: Path):
@@ -45,6 +47,12 @@ def liberty(build: Path, sample_path: Path, vdd: float, temperature: float, outp
     write_atomic(output, render_liberty(model, plain, sample.library, list(model.cells), Condition(vdd, temperature), False, sample.left_out))
 
 
+def verilog(build: Path, sample_path: Path, vdd: float, temperature: float, output: Path) -> None:
+    sample, model = refit(build, sample_path)
+    plain = read_liberty_header(find_kit(sample.kit).liberty(library=sample.library), ())
+    write_atomic(output, render_verilog(model, plain, Condition(vdd, temperature)))
+
+
 def delays(build: Path, sample_path: Path, points: Path, output: Path) -> None:
     """Every arc edge's D at every point: [[vdd, temperature, label, cell_rise or cell_fall, seconds], ...]."""
     _, model = refit(build, sample_path)
@@ -59,11 +67,12 @@ def delays(build: Path, sample_path: Path, points: Path, output: Path) -> None:
 
 if __name__ == "__main__":
     build, sample_path, what, *rest = sys.argv[1:]
-    if what == "liberty":
+    if what in ("liberty", "verilog"):
         vdd, temperature, output = rest
-        liberty(Path(build), Path(sample_path), float(vdd), float(temperature), Path(output))
+        writer = liberty if what == "liberty" else verilog
+        writer(Path(build), Path(sample_path), float(vdd), float(temperature), Path(output))
     elif what == "delays":
         points, output = rest
         delays(Path(build), Path(sample_path), Path(points), Path(output))
     else:
-        raise SystemExit(f"fault_refit.py: unknown output {what!r} (liberty or delays)")
+        raise SystemExit(f"fault_refit.py: unknown output {what!r} (liberty, verilog or delays)")

@@ -14,7 +14,9 @@ from pathlib import Path
 
 import numpy as np
 import pytest
-from fault_patches import FAULTS, LIMIT_FAULTS, MISSION_FAULTS, STATE_FAULT, FaultPatchError, package_copy, patched_copy
+from fault_patches import (
+    FAULTS, LIMIT_FAULTS, MISSION_FAULTS, STATE_FAULT, VERILOG_FAULT, FaultPatchError, package_copy, patched_copy,
+)
 from gaps import require
 from liberty_faults import FAULT_ENTRIES, Fault, plant_faults
 from model_points import MODEL_POINTS
@@ -51,13 +53,13 @@ def test_the_fault_corner_is_outside_every_cut(build):
 
 
 def test_every_fault_patch_is_in_the_fixed_list_and_says_what_it_is():
-    assert sorted(p.name for p in FAULTS.glob("*.patch")) == sorted([*MISSION_FAULTS, *LIMIT_FAULTS, STATE_FAULT])
-    for name in [*MISSION_FAULTS, *LIMIT_FAULTS, STATE_FAULT]:
+    assert sorted(p.name for p in FAULTS.glob("*.patch")) == sorted([*MISSION_FAULTS, *LIMIT_FAULTS, STATE_FAULT, VERILOG_FAULT])
+    for name in [*MISSION_FAULTS, *LIMIT_FAULTS, STATE_FAULT, VERILOG_FAULT]:
         header = (FAULTS / name).read_text().split("\n--- ")[0]
         assert header.startswith(FIRST_LINE) and "It breaks" in header, name
 
 
-@pytest.mark.parametrize("name", sorted([*MISSION_FAULTS, *LIMIT_FAULTS, STATE_FAULT]))
+@pytest.mark.parametrize("name", sorted([*MISSION_FAULTS, *LIMIT_FAULTS, STATE_FAULT, VERILOG_FAULT]))
 def test_every_fault_patch_applies_to_the_package_as_it_is(tmp_path, name):
     """Tied to no row: a fault that does not apply is not planted at all, and fails here by name (FaultPatchError)."""
     folder = patched_copy(FAULTS / name, tmp_path)

@@ -22,7 +22,6 @@ from hilo_corner.verify.sta import read_check
 from hilo_corner.verify.yosys import library_cell_names, map_design
 from hilo_corner.writers import WrittenTable
 from hilo_corner.writers.sdf import Boundary, interpolate, write_sdf
-from hilo_corner.writers.verilog import render_verilog
 
 BUILD = Path(os.environ.get("HILO_BUILD", "build"))
 CASES = Path(__file__).resolve().parent / "cases"
@@ -158,10 +157,11 @@ endmodule
 """
 
 
-def test_verilog_models_simulate(model, mapped, tmp_path):
+def test_verilog_models_simulate(mapped, tmp_path):
+    """Icarus reads the build's written Verilog and applies its specify delays; the delays themselves are checked by
+    value in ngspice by tests/test_verilog_check.py."""
     corner = next(iter(CORNERS.values()))
-    cells = tmp_path / "cells.v"
-    cells.write_text(render_verilog(model, corner))
+    cells = BUILD / "verilog" / f"{corner.name}.v"
     (tmp_path / "tb.v").write_text(TESTBENCH)
     binary = tmp_path / "sim"
     subprocess.run(

@@ -260,11 +260,12 @@ def _checked_tables(timing, units: tuple[float, float], where: str) -> dict[str,
     return tables
 
 
-def _group_states(function: str, inputs: tuple[str, ...], related: str, positive: bool, where: str) -> list[dict[str, bool]]:
+def group_states(function: str, inputs: tuple[str, ...], related: str, positive: bool, where: str) -> list[dict[str, bool]]:
     """The side-input states a timing group runs at: every one under which the function gives the file's
     timing_sense. A file whose sense the function never gives has a wrong sense: the group then runs at every state
     the function has, each driven the way the file says, so its output moves against the file and the fault fails
-    by value like any other (tests/test_faults.py judges it so)."""
+    by value like any other (tests/test_faults.py judges it so). The Verilog check (verify/verilog_check.py) picks its
+    specify paths' states by the same rule, from the module's assign and the path's polarity."""
     states = sensitising_states(function, inputs, related)
     if not states:
         raise BenchError(f"{where}: the function {function!r} never follows {related}")
@@ -293,7 +294,7 @@ def _group_arcs(cell: CellWiring, output: str, function: str, timing, units, pat
     where = f"{path}: cell {cell.name} pin {output} timing related to {related}"
     positive = _timing_sense(timing, where)
     tables = _checked_tables(timing, units, where)
-    states = _group_states(function, cell.inputs, related, positive, where)
+    states = group_states(function, cell.inputs, related, positive, where)
     arcs = []
     for side in states:
         state = state_name(side)

@@ -27,6 +27,7 @@ from hilo_corner.verify.compare import (
 from hilo_corner.spice.runner import RunSettings, RunStats
 from hilo_corner.verify.bench import BenchResult, bench_liberty
 from hilo_corner.verify.path import PathCase, PathResult, check_paths
+from hilo_corner.verify.verilog_check import VerilogCheck, check_verilog
 from hilo_corner.verify.written import WrittenLibrary, as_array, read_written
 
 CASES = Path(__file__).resolve().parent.parent.parent / "tests" / "cases"
@@ -97,6 +98,9 @@ class Build:
     def merged_liberty(self, corner: Condition) -> Path:
         return self.paths.root / "lib" / f"{corner.name}.lib"
 
+    def verilog(self, corner: Condition) -> Path:
+        return self.paths.root / "verilog" / f"{corner.name}.v"
+
     def nominal(self, label: str, condition: Condition, kind: str) -> float:
         """The measured delay at the nominal entry, where g is taken."""
         return float(self.runs[label, condition].tables[kind][NOMINAL_ENTRY])
@@ -112,6 +116,11 @@ class Build:
         """A written file measured back by the independent bench (every entry, or `entries`)."""
         kit = find_kit(self.sample.kit)
         return bench_liberty(path, kit, self.sample.process, self.settings(workers), RunStats(), entries, library=self.sample.library)
+
+    def check_verilog(self, path: Path, workers: int) -> VerilogCheck:
+        """A written Verilog's specify paths run by the bench at the points its lines state."""
+        kit = find_kit(self.sample.kit)
+        return check_verilog(path, kit, self.sample.process, self.settings(workers), RunStats(), library=self.sample.library)
 
 
 @dataclass(frozen=True)

@@ -17,6 +17,8 @@ from hilo_corner.sample import Condition
 
 TRANSITION_KINDS = ("rise_transition", "fall_transition")
 EXTRAPOLATION_NOTE = "EXTRAPOLATION: this corner lies outside the fitted range"
+# The kit cells' supply pins, in the order the Liberty's voltage_map lists them: True at the supply, False at 0 V.
+SUPPLY_PINS = (("VPWR", True), ("VPB", True), ("VGND", False), ("VNB", False))
 
 
 class UnwritableValueError(ValueError):

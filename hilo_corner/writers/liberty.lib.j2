@@ -22,10 +22,9 @@ library ("{{ library_name }}") {
     nom_process : 1.0;
     nom_temperature : {{ corner.temperature }};
     nom_voltage : {{ corner.vdd }};
-    voltage_map ("VPWR", {{ corner.vdd }});
-    voltage_map ("VPB", {{ corner.vdd }});
-    voltage_map ("VGND", 0.0);
-    voltage_map ("VNB", 0.0);
+{%- for pin, level in voltage_map %}
+    voltage_map ("{{ pin }}", {{ level }});
+{%- endfor %}
     operating_conditions ("{{ corner.name }}") {
 {%- if extrapolation_note %}
         /* {{ extrapolation_note }}. */

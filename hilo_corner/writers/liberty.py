@@ -17,6 +17,7 @@ from hilo_corner.sample import Condition, LeftOut
 from hilo_corner.fit.tables import resample
 from hilo_corner.writers import (
     EXTRAPOLATION_NOTE,
+    SUPPLY_PINS,
     TRANSITION_KINDS,
     WrittenTable,
     checked_capacitance,
@@ -215,6 +216,7 @@ def render_liberty(
         header=header_view,
         default_max_transition=f"{grids.default_max_transition / units.time:.7g}",
         corner=corner,
+        voltage_map=[(pin, corner.vdd if powered else 0.0) for pin, powered in SUPPLY_PINS],
         templates=table_templates(left_out),
         cells=cell_views,
     ) + "\n"

@@ -1,17 +1,23 @@
 """Verilog timing models of the cells: the Liberty function plus specify path delays at one corner.
 
-A specify block holds one number per edge, so each arc is reduced to its table value at a stated
-nominal point: the middle entry of both indices, index_1[3] and index_2[3] (0.12 ns input transition;
-9.5 fF load for inv_1 and 9.1 fF for nand2_1, roughly a fan-out of four inv_1 inputs). No interpolation: the value is an
-entry the Liberty file carries too, so the two can be compared by eye. For timing that follows the
-real loads and transitions use the SDF writer, which overrides these numbers.
+A specify block holds one number per edge, so each arc is reduced to its table value at a stated nominal point: the
+middle entry of both indices of the corner's written grid (index_1 and index_2 are the corner's own, so the point
+differs per arc and corner). No interpolation: the value is an entry the corner's Liberty carries too. For timing
+that follows the real loads and transitions use the SDF writer, which overrides these numbers.
+
+The file states what a reader needs to run each number again (hilo_corner/verify/verilog_check.py does, in ngspice):
+its header gives the corner's supply and temperature exactly (Liberty's nom_voltage and nom_temperature), the level of
+each supply pin (voltage_map) and the delay and slew thresholds and slew derate of the corner's Liberty, under their
+Liberty names; each specify line ends with the input transition and load it was taken at, in seconds and farads at
+full precision, named as Liberty's table variables.
 """
 from __future__ import annotations
 
+from hilo_corner.kit import THRESHOLD_ATTRIBUTES, LibertyHeader
 from hilo_corner.logic import parse_function
 from hilo_corner.model import LibraryModel
 from hilo_corner.sample import Condition
-from hilo_corner.writers import EXTRAPOLATION_NOTE, checked_table
+from hilo_corner.writers import EXTRAPOLATION_NOTE, SUPPLY_PINS, checked_table
 
 NANOSECOND = 1e-9
 # Verilog polarity of each Liberty timing sense: -=> inverting, +=> following, => either.
@@ -22,13 +28,28 @@ def nominal_index(size: int) -> int:
     return size // 2
 
 
+def _header(header: LibertyHeader, corner: Condition) -> list[str]:
+    """The stated corner, supply levels, thresholds (percent of the supply) and derate, one `// name = value` each."""
+    levels = [(pin, corner.vdd if powered else 0.0) for pin, powered in SUPPLY_PINS]
+    return [
+        f"// nom_voltage = {corner.vdd!r}",
+        f"// nom_temperature = {corner.temperature!r}",
+        *(f"// voltage_map {pin} = {level!r}" for pin, level in levels),
+        *(f"// {name} = {header.thresholds[name]!r}" for name in THRESHOLD_ATTRIBUTES),
+        f"// slew_derate_from_library = {header.slew_derate_from_library!r}",
+    ]
+
+
 def render_verilog(
-    model: LibraryModel, corner: Condition, cells: list[str] | None = None, extrapolated: bool = False
+    model: LibraryModel, header: LibertyHeader, corner: Condition, cells: list[str] | None = None, extrapolated: bool = False
 ) -> str:
+    """`header` is the shipped Liberty header the corner's Liberty is written with: its thresholds and derate."""
     lines = [
         f"// hilo-corner: cell timing models at {corner.vdd} V, {corner.temperature} C (corner {corner.name}).",
-        "// Path delays are table entries at the middle input transition and middle load of each arc.",
+        "// Each path delay is its arc's table entry at the middle input transition and middle load of the corner's",
+        "// written grid, which its line states in seconds and farads. Thresholds are in percent of the supply.",
         *([f"// {EXTRAPOLATION_NOTE}."] if extrapolated else []),
+        *_header(header, corner),
         "`timescale 1ns / 1ps",
         "",
     ]
@@ -52,7 +73,8 @@ def render_verilog(
             lines.append(
                 f"    ({arc.related_pin} {_POLARITY[arc.timing_sense]} {arc.output_pin}) = "
                 f"({rise / NANOSECOND:.4f}, {fall / NANOSECOND:.4f});"
-                f"  // at {rise_table.index_1[i] / NANOSECOND:.4g} ns, {rise_table.index_2[j] * 1e15:.4g} fF"
+                f"  // input_net_transition = {float(rise_table.index_1[i])!r} s,"
+                f" total_output_net_capacitance = {float(rise_table.index_2[j])!r} F"
             )
         lines += ["  endspecify", "endmodule", "`endcelldefine", ""]
     return "\n".join(lines)

@@ -69,7 +69,7 @@ last measured wall time is in `reports/regions.md` section 9).
 | `model.json` | device thresholds, per-arc fits, pin capacitances (SI units), extrapolation margins |
 | `lib/<corner>/<cell>.lib` | one Liberty per corner and cell (`hilo-corner liberty`) |
 | `lib/<corner>.lib` | the corner's cells merged by make (`hilo-corner merge`) |
-| `verilog/<corner>.v` | Verilog cell models with `specify` path delays |
+| `verilog/<corner>.v` | Verilog cell models with `specify` path delays, each its arc's middle table entry; the file states the corner, supply pins, thresholds and derate in its header and each path's input transition and load on its line |
 | `decoder/<corner>.v`, `.sdf` | `tests/cases/decoder2to4.v` mapped by Yosys `abc -liberty`, and its SDF |
 | `cache/` | measurements keyed by SHA-256 of the rendered deck with every file it includes (netlists; the model library's section and its includes) by content instead of path, the spinit file, the library's own ngspice version and the solver options: a build folder copied elsewhere keeps its cache |
 
@@ -105,7 +105,7 @@ the target and renamed into place, so nothing is left half-written.
 | `hilo_corner/extract/` | Magic extraction of the layout with parasitics |
 | `hilo_corner/fit/`, `model.py` | unified logical-effort fits (`logical_effort.py`), the tables they carry (`tables.py`), inversion-region boundaries in supply per device and temperature (`regions.py`), the model |
 | `hilo_corner/writers/` | Liberty, Verilog, SDF |
-| `hilo_corner/verify/`, `tcl/` | lint, OpenSTA and Yosys runners, comparisons, figures, the temperature-inversion supply per arc edge (`inversion.py`, `hilo-corner inversion`), the extrapolation margins per side (`margins.py`, `hilo-corner margins`) |
+| `hilo_corner/verify/`, `tcl/` | lint, OpenSTA and Yosys runners, comparisons, figures, the written Verilog run in ngspice (`verilog_check.py`), the temperature-inversion supply per arc edge (`inversion.py`, `hilo-corner inversion`), the extrapolation margins per side (`margins.py`, `hilo-corner margins`) |
 | `benchmarks/` | `deck_layout.py`: CPU seconds per table entry of the arc runs, one shared deck against a deck per cell, on the sample's arcs or the mission's 75 sensitising states, and how far each moves from a finer step |
 
 ## Choices
@@ -256,6 +256,20 @@ from the build's measurements (`tests/fault_refit.py`, no new runs). The indepen
 mutation by value on the arc or pin it hurts, every other arc and pin holding; a mission fault moves no written
 entry inside the fitted range (there an entry does not depend on the region forms), so the model check must catch
 it by value on the arc edge and region it hurts.
+
+The written Verilog is checked by value in ngspice (`hilo_corner/verify/verilog_check.py`,
+`tests/test_verilog_check.py`), since neither OpenSTA nor Yosys times a specify block. The check reads only the
+Verilog file, strictly: the corner, the supply pins' levels, the delay and slew thresholds and the slew derate its
+header states, each module's ports and `assign`, and each specify line's pins, polarity, (rise, fall) pair and the
+input transition and load the line states. It runs each path at that point with the verification bench's deck and
+runner against the kit netlist (side inputs at each state the `assign` gives for the polarity, the slowest judged, as
+the characterisation writes it) and holds each number to the run of its own output edge (Verilog's pair is output
+rise, output fall) within the unseen-entry allowance, at every unseen corner outside the left-out boxes; one number
+outside fails. A line or stated value it cannot read or lacks, or a path the `assign` needs that the file lacks, is an
+error. The planted Verilog fault (`tests/faults/`: rise and fall swapped in the writer, applied to a copy and written
+from the build's measurements) must fail by value on every path whose rise and fall differ by more than their
+allowance, and a factor of 2 on one delay or a flipped polarity on that path alone; issue 47's case
+(`shared/cases/c-verilog-specify`) holds the CI corner's pairs to independent batch-ngspice delays.
 
 The model is checked as a model too (`hilo_corner/verify/model_check.py`, `tests/test_model_check.py`): its own
 delay D at the nominal entry, from the region forms alone (`hilo-corner model --vdd V --temp T`), against the
