@@ -8,6 +8,7 @@ from __future__ import annotations
 import math
 import tomllib
 from dataclasses import dataclass
+from decimal import Decimal
 from pathlib import Path
 
 from hilo_corner.kit import TABLE_KINDS
@@ -23,6 +24,9 @@ OPTIONAL_KEYS = ("extracted_cells", "left_out", "checked_nodes", "measure_margin
 LEFT_OUT_KEYS = ("cell", "related_pin", "kind", "vdd", "temperature", "from_index_1", "gap")
 REFERENCE_KEYS = ("vdd", "temperature")
 REGIONS = ("weak", "moderate", "strong")
+# A corner's files are named <corner>.lib and the like, inside one folder: the name must fit one file name (Linux).
+FILE_NAME_LIMIT = 255  # bytes
+CORNER_FILE_SUFFIX = ".lib"
 
 
 class SampleError(ValueError):
@@ -36,10 +40,23 @@ class Condition:
 
     @property
     def name(self) -> str:
-        """Corner name in the shipped style, e.g. tt_025C_1v80, tt_n40C_1v20."""
-        temp = f"n{abs(self.temperature):02.0f}" if self.temperature < 0 else f"{self.temperature:03.0f}"
-        volts = f"{self.vdd:.2f}".replace(".", "v")
-        return f"tt_{temp}C_{volts}"
+        """Corner name, one to one with (V, T): the kit's spelling where the supply has at most two decimals and the
+        temperature is whole (tt_025C_1v80, tt_n40C_1v20), else every decimal of each value, the temperature's after
+        a 'p' (0.434 V, -30.4 C: tt_n30p4C_0v434). Two corners that differ in either value never share a name, so
+        neither their files nor their Liberty library and operating_conditions names can be taken for each other."""
+        whole, fraction = _decimal_digits(self.temperature)
+        temp = ("n" + whole.zfill(2) if self.temperature < 0 else whole.zfill(3)) + (f"p{fraction}" if fraction else "")
+        whole, fraction = _decimal_digits(self.vdd)
+        return f"tt_{temp}C_{whole}v{fraction.ljust(2, '0')}"
+
+
+def _decimal_digits(value: float) -> tuple[str, str]:
+    """|value| in positional decimal, (whole digits, fraction digits without trailing zeros), read from the shortest
+    text that reads back as the same float: two different floats never give the same digits (rounded, 29.6 C and
+    30 C would both read 030C, -0.4 C and -0.3 C both n00C, 0.434 V and 0.43 V both 0v43)."""
+    text = format(abs(Decimal(repr(float(value)))), "f")
+    whole, _, fraction = text.partition(".")
+    return whole, fraction.rstrip("0")
 
 
 @dataclass(frozen=True)
@@ -269,9 +286,16 @@ def _conditions(value, where: str) -> tuple[Condition, ...]:
 
 
 def _check_corner_names(corners: tuple[Condition, ...], where: str) -> None:
-    """Each corner's files are named after it: two corners with one name would overwrite each other."""
+    """Each corner's files are named after it (build/lib/<corner>.lib and the rest): two corners with one name would
+    overwrite each other. Names are one to one with (V, T), so this refuses a corner given twice; and a name too
+    long for one file name (a value of hundreds of decimals, such as 1e-300 C)."""
     seen: dict[str, Condition] = {}
-    for corner in corners:
+    for i, corner in enumerate(corners):
+        if len((corner.name + CORNER_FILE_SUFFIX).encode()) > FILE_NAME_LIMIT:
+            raise SampleError(
+                f"{where}[{i}]: [{corner.vdd}, {corner.temperature}] spelt in full is a corner name of {len(corner.name)} "
+                f"characters, too long for a file name ({FILE_NAME_LIMIT} bytes with {CORNER_FILE_SUFFIX})"
+            )
         other = seen.setdefault(corner.name, corner)
         if other is not corner:
             raise SampleError(

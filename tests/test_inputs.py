@@ -150,7 +150,9 @@ BAD_SAMPLES = {
     "cell twice": (sample_text(replace={"cells": f'["{INV}", "{INV}", "sky130_fd_sc_hd__buf_1"]'}), f"cells: {INV} given more than once"),
     "extracted not sampled": (sample_text(replace={"extracted_cells": f'["{NAND}x"]'}), f"extracted_cells: {NAND}x not in cells"),
     "kit not text": (sample_text(replace={"kit": "130"}), "kit: expected a non-empty string, got int 130"),
-    "corner names collide": (sample_text(replace={"corners": "[[1.8, 25.0], [1.801, 25.2]]"}), "share the name tt_025C_1v80"),
+    # names are one to one with (V, T): only the same corner twice (here once as integers) shares one
+    "corner given twice": (sample_text(replace={"corners": "[[1.8, 25.0], [0.43, -30.0], [1.8, 25]]"}), "corners: [1.8, 25.0] and [1.8, 25.0] share the name tt_025C_1v80"),
+    "corner name too long for a file": (sample_text(replace={"corners": "[[1.8, 25.0], [1.8, 1e-300]]"}), "corners[1]: [1.8, 1e-300] spelt in full is a corner name of 313 characters, too long for a file name (255 bytes with .lib)"),
     "unseen on a training node": (sample_text(replace={"unseen": "[[1.8, 15.0]]"}), "unseen[0]: 1.8 V, 15.0 C is a training node"),
     "checked node off the grid": (sample_text(replace={"checked_nodes": "[[1.7, 0.0]]"}), "checked_nodes[0]: 1.7 V, 0.0 C is not a training node"),
     "unseen point not written": (sample_text(replace={"corners": "[[1.8, 25.0], [1.8, 15.0]]"}), "unseen[0]: 0.43 V, -30.0 C is not among the corners, so nothing is written there to check"),

@@ -73,7 +73,12 @@ last measured wall time is in `reports/regions.md` section 9).
 | `decoder/<corner>.v`, `.sdf` | `tests/cases/decoder2to4.v` mapped by Yosys `abc -liberty`, and its SDF |
 | `cache/` | measurements keyed by SHA-256 of the rendered deck with every file it includes (netlists; the model library's section and its includes) by content instead of path, the spinit file, the library's own ngspice version and the solver options: a build folder copied elsewhere keeps its cache |
 
-Corners are named as the kit names them (`tt_025C_1v80`). A corner outside the fitted range (the
+Corners are named in the kit's style, one name for each (V, T): as the kit spells them where the supply has at
+most two decimals and the temperature is whole (`tt_025C_1v80`, `tt_n40C_1v56`), otherwise with every decimal of
+each value, the temperature's after a `p` (0.434 V and -30.4 °C: `tt_n30p4C_0v434`; 7.5 °C: `007p5C`). Two
+corners that differ in either value get different library, `operating_conditions` and file names, so OpenSTA
+reads any two written corners in one run; a sample that lists one corner twice, or one whose name is too long for
+a file name, is refused. The process part is always `tt`, whatever the sample's `process`. A corner outside the fitted range (the
 sample's training supplies and temperatures) is refused unless `--extrapolate` is given, and past the model's
 margin on that side always. The margins are measured side by side (supplies below and above the grid,
 temperatures below and above it) by `hilo-corner margins`, which `make lib` runs where the sample says
