@@ -13,7 +13,8 @@ FAULTS = TESTS / "faults"
 
 # The fixed list: every patch under tests/faults/ and what judges it. The mission faults: the model check's arc edge
 # and region (tests/test_faults.py); the limits fault: the written limits' check (tests/test_limits.py); the states
-# fault: every state run in full against the arc written from them (tests/test_states.py).
+# fault: every state run in full against the arc written from them (tests/test_states.py); the netlist faults: the
+# independent bench on the written file (tests/test_faults.py).
 MISSION_FAULTS = {
     "vt-slope-sign-flipped.patch": ("inv_1_a", "cell_rise", "strong"),
     "strong-form-below-its-boundary.patch": ("inv_1_a", "cell_fall", "weak"),
@@ -21,6 +22,10 @@ MISSION_FAULTS = {
 LIMIT_FAULTS = ("max-capacitance-largest-crossing.patch",)
 # the states fault: every state of an arc run in full against the joined arc (tests/test_states.py)
 STATE_FAULT = "slowest-state-taken-as-fastest.patch"
+# the netlist faults: one device of one cell run other than the kit has it, where the characterisation prepares a
+# cell's netlist; judged by the independent bench, which reads the kit's netlist on its own, on that cell's arcs after
+# a characterise of tests/cases/length-fault.toml (tests/test_faults.py). Patch -> the cell it hurts.
+NETLIST_FAULTS = {"nand2-pull-down-length-doubled.patch": "sky130_fd_sc_hd__nand2_1"}
 
 
 class FaultPatchError(RuntimeError):

@@ -20,9 +20,10 @@ from hilo_corner.grids import read_shipped_corners
 from hilo_corner.kit import find_kit, read_liberty_header
 from hilo_corner.measure.arcs import TABLE_KINDS, TableEntry, arc_circuit, arc_specs, measure_entries
 from hilo_corner.measure.devices import measure_on_currents
-from hilo_corner.sample import Condition
+from hilo_corner.sample import Condition, load_sample
 from hilo_corner.spice.runner import CircuitRuns, RunSettings, RunStats
 from hilo_corner.verify import bench as bench_module
+from hilo_corner.verify import kit_netlist
 from hilo_corner.verify.bench import (
     BenchError,
     STEPS_PER_TRANSITION,
@@ -35,6 +36,7 @@ from hilo_corner.verify.bench import (
     slowest_tables,
 )
 from hilo_corner.verify.compare import capacitance_errors, entry_errors
+from hilo_corner.verify.kit_netlist import bench_netlist
 from liberty_faults import flip_timing_sense, set_capacitance_unit, set_time_unit, swap_rise_fall
 from hilo_corner.logic import parse_function, sensitising_states, state_name
 from hilo_corner.verify.written import read_written
@@ -420,3 +422,66 @@ def test_a_run_still_short_after_its_retries_names_its_deck(run_bench, tmp_path,
     deck = Path(str(caught.value).split("deck ")[1].split()[0])
     assert deck.is_file() and ".meas tran delay_inv_1_a" in deck.read_text()
 
+
+
+# ---- the bench's own netlist reader ---------------------------------------------------------------------------
+
+def _mission_and_sample_cells() -> tuple[str, ...]:
+    import tomllib
+
+    root = Path(__file__).resolve().parent.parent
+    samples = [load_sample(p) for p in sorted((root / "config").glob("*.toml"))]
+    mission = tomllib.loads((root / "tests" / "cases" / "mission.toml").read_text())["cells"]
+    return tuple(dict.fromkeys([*(c for s in samples for c in s.cells), *mission]))
+
+
+def test_the_bench_takes_nothing_of_the_characterisations_netlist_preparation():
+    """The bench and its reader import neither spice/cells.py nor measure/arcs.py: a fault there cannot reach them."""
+    import ast
+
+    for module in (bench_module, kit_netlist):
+        tree = ast.parse(Path(module.__file__).read_text())
+        imported = {n.module for n in ast.walk(tree) if isinstance(n, ast.ImportFrom)} | {
+            a.name for n in ast.walk(tree) if isinstance(n, ast.Import) for a in n.names}
+        assert not imported & {"hilo_corner.spice.cells", "hilo_corner.measure.arcs"}, module.__name__
+
+
+def test_the_benchs_netlist_is_the_kits_devices_with_parallel_ones_joined():
+    """Every cell a sample or the mission names, as the bench writes it: each device line the kit's, the kit's devices
+    each counted once through m, the ports the kit's; and the same joining spice/cells.py does, line by line."""
+    from hilo_corner.spice.cells import joined_parallel
+    from hilo_corner.spice.cells import subckt_lines as characterisation_lines
+
+    netlist = find_kit("sky130A").cell_netlist()
+    cells = _mission_and_sample_cells()
+    written = bench_netlist(netlist, cells)
+    text = netlist.read_text()
+    for cell in cells:
+        kit_lines = [line.strip() for line in kit_netlist.subckt_lines(netlist, cell)]
+        ours = [line.strip() for line in kit_netlist.subckt_lines(written, cell)]
+        assert kit_netlist.subckt_ports(written, cell) == kit_netlist.subckt_ports(netlist, cell) == tuple(kit_lines[0].split()[2:])
+        counts = {}
+        for line in ours[1:-1]:
+            words = line.split()
+            m = int(words[-1][2:]) if words[-1].startswith("m=") else 1
+            counts[" ".join(words[:-1] if m > 1 else words)] = m
+        assert all(device in kit_lines for device in counts), cell
+        assert sum(counts.values()) == len(kit_lines) - 2, cell
+        assert ours == [line.strip() for line in joined_parallel(characterisation_lines(text, cell))], cell
+
+
+def test_the_benchs_reader_joins_parallel_devices_and_nothing_else(tmp_path):
+    """A made-up cell: a device turned round joins, one of another width or with its own m does not, a subckt
+    instance is left as it is, and a continued line is read whole."""
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join([
+        ".subckt c A Y VGND", "+ VNB", "X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15",
+        "X2 VGND A Y VNB sky130_fd_pr__nfet_01v8 l=0.15 w=1", "X3 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=2 l=0.15",
+        "X4 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2", "X5 A Y VGND VNB d", "X6 Y A VGND VNB", "+ sky130_fd_pr__nfet_01v8 w=2 l=0.15", ".ends", ""]))
+    assert kit_netlist.subckt_ports(netlist, "C") == ("A", "Y", "VGND", "VNB")
+    assert kit_netlist.joined_subckt(kit_netlist.subckt_lines(netlist, "c")) == [
+        ".subckt c A Y VGND VNB", "X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2",
+        "X3 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2", "X4 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2",
+        "X5 A Y VGND VNB d", ".ends"]
+    with pytest.raises(ValueError, match=r"cells.spice: no .subckt d"):
+        kit_netlist.subckt_ports(netlist, "d")

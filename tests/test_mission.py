@@ -10,6 +10,7 @@ import tomllib
 from pathlib import Path
 
 import pytest
+from fault_patches import FAULTS, NETLIST_FAULTS
 from gaps import gap_rows
 from under_test import BUILD_DIR
 
@@ -112,7 +113,9 @@ def verilog_power_pins() -> bool:
 
 
 def length_fault() -> bool:
-    return any("length" in p.name for p in (ROOT / "tests" / "faults").glob("*.patch"))
+    """A netlist fault of the fixed list that doubles a transistor's length, run by tests/test_faults.py."""
+    doubled = [n for n in NETLIST_FAULTS if "length" in n and re.search(r"^\+.*\bl=300000u", (FAULTS / n).read_text(), re.M)]
+    return bool(doubled) and "def test_a_netlist_fault_is_caught_by_value_on_its_cells_arcs" in (ROOT / "tests" / "test_faults.py").read_text()
 
 
 def htree() -> bool:

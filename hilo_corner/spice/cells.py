@@ -76,9 +76,3 @@ def arc_netlists(netlist: Path, cells: tuple[str, ...]) -> dict[str, Path]:
     fingered = _fingered(netlist.read_text(), cells)
     joined = joined_netlist(netlist, fingered) if fingered else netlist
     return {cell: joined if cell in fingered else netlist for cell in cells}
-
-
-def deck_netlist(netlist: Path, cells: tuple[str, ...]) -> Path:
-    """One netlist for a deck of several cells: the kit's own where none has parallel devices, else every one of them
-    from the kit's, fingers joined."""
-    return joined_netlist(netlist, cells) if _fingered(netlist.read_text(), cells) else netlist

@@ -6,11 +6,12 @@ thresholds and slew derate, the units and each table's own index_1 and index_2. 
 of its side inputs under which the function gives the group's sense, and is measured as the slowest of them, entry
 by entry and kind by kind, as the characterisation writes it (measure/states.py); each state's own figures are kept
 beside. The deck
-(decks/verify_arc.sp.j2) is not the characterisation's, and no stimulus comes from measure/arcs.py (only the
-kit netlist's port order and, from logic.py, the Liberty function parser every part shares), so a swapped
-table, a wrong timing_sense or a unit slip in the file shows as a wrong value, not as agreement. The circuit is the
-kit's netlist with each cell's parallel fingers joined (spice/cells.py), which tests/test_models.py holds to the
-kit's own.
+(decks/verify_arc.sp.j2) is not the characterisation's, and no stimulus comes from measure/arcs.py (only, from
+logic.py, the Liberty function parser every part shares), so a swapped table, a wrong timing_sense or a unit slip
+in the file shows as a wrong value, not as agreement. The circuit is read from the kit's cell netlist by
+verify/kit_netlist.py, parallel fingers joined there: nothing of the characterisation's netlist preparation
+(spice/cells.py), so a device the characterisation runs wrong shows as a wrong value too (tests/test_faults.py
+plants one).
 
 Liberty semantics of the slew attributes (Liberty Reference Manual, library-level attributes):
 - slew_lower_threshold_pct_{rise,fall} and slew_upper_threshold_pct_{rise,fall} are the trip points, in percent
@@ -38,12 +39,11 @@ from liberty.parser import parse_liberty
 from hilo_corner.files import write_atomic
 from hilo_corner.kit import STANDARD_CELL_LIBRARY, TABLE_KINDS, Kit, TimingTable, library_units, read_table, unquote
 from hilo_corner.logic import sensitising_states, state_name
-from hilo_corner.measure.arcs import subckt_ports
 from hilo_corner.measure.windows import POINTS_PER_WINDOW, STEP_LIMIT_PER_EDGE, round_significant
-from hilo_corner.spice.cells import deck_netlist
 from hilo_corner.spice.decks import Circuit, Point, render
 from hilo_corner.spice.options import solver_options
 from hilo_corner.spice.runner import RunSettings, RunStats, run_points
+from hilo_corner.verify.kit_netlist import bench_netlist, subckt_ports
 
 TEMPLATE = "verify_arc.sp.j2"
 EDGES = ("rise", "fall")
@@ -308,7 +308,7 @@ def _cell_groups(library, cell, netlist: Path, vdd: float, units, path: Path) ->
     pins = {unquote(p.args[0]): p for p in cell.get_groups("pin")}
     inputs = tuple(p for p, g in pins.items() if unquote(g["direction"]) == "input")
     supply = supply_nodes(library, cell, vdd, path)
-    ports = tuple(subckt_ports(netlist, name))
+    ports = subckt_ports(netlist, name)
     stray = [p for p in ports if p not in pins and p not in supply]
     if stray:
         raise BenchError(f"{path}: cell {name}: subckt ports {', '.join(stray)} are neither pins nor pg_pins in the file")
@@ -380,9 +380,8 @@ def run_params(bench: BenchLibrary, arcs: list[BenchArc], run: Run) -> tuple[dic
 
 
 def bench_circuit(bench: BenchLibrary, arcs: list[BenchArc], kit: Kit, process: str, library: str) -> Circuit:
-    # the kit's cells, parallel fingers joined (spice/cells.py): the same circuit at a third of the devices for a
-    # cell of drive 4 or 8, whose runs would otherwise cost the most (tests/test_models.py runs decks both ways)
-    netlist = deck_netlist(kit.cell_netlist(library), tuple(dict.fromkeys(a.cell for a in arcs)))
+    # the run's cells from the kit's netlist, read and joined by the bench's own reader (module doc)
+    netlist = bench_netlist(kit.cell_netlist(library), tuple(dict.fromkeys(a.cell for a in arcs)))
     context = {
         "source": bench.name, "netlist": str(netlist), "arcs": [a.__dict__ for a in arcs],
         "charge_meter": CHARGE_METER,

@@ -12,10 +12,10 @@ from liberty.parser import parse_liberty
 
 from hilo_corner.kit import STANDARD_CELL_LIBRARY, Kit, unquote
 from hilo_corner.logic import parse_function
-from hilo_corner.measure.arcs import subckt_ports
 from hilo_corner.measure.functions import FunctionCell, VectorCheck, run_vectors, vectors_circuit, wired_cell
 from hilo_corner.spice.runner import RunSettings, RunStats
 from hilo_corner.verify.bench import BenchError, operating_point, supply_nodes
+from hilo_corner.verify.kit_netlist import subckt_ports
 
 
 @dataclass(frozen=True)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from hilo_corner.charter import PATH_SETTLED_FRACTION, path_passes
 from hilo_corner.kit import Kit, LibertyHeader
-from hilo_corner.measure.arcs import SUPPLY_PINS, input_ramp, subckt_ports
+from hilo_corner.measure.arcs import SUPPLY_PINS, input_ramp
 from hilo_corner.measure.devices import OnCurrents
 from hilo_corner.measure.windows import two_edge_window
 from hilo_corner.netlist import Netlist, parse_netlist
@@ -15,6 +15,7 @@ from hilo_corner.sample import Condition
 from hilo_corner.spice.decks import Circuit, Point
 from hilo_corner.spice.options import solver_options
 from hilo_corner.spice.runner import RunSettings, RunStats, run_points
+from hilo_corner.verify.kit_netlist import subckt_ports
 from hilo_corner.verify.sta import TCL_DIR, run_sta
 
 STA_SCRIPT = TCL_DIR / "path_delay.tcl"

@@ -32,7 +32,6 @@ reading tests/ for issue 40; issue 43 writes them). No release while a row holds
 | G23 | mission item `datasheet`: the datasheet with plots (issue 25) | `hilo-corner datasheet` writes plots of 1/g against VDD and T, the inversion supply per arc and the error histograms, each captioned with its run | not built: every figure is a table in reports/regions.md | tests/test_mission.py |
 | G24 | mission item `sdf_triplets`: SDF with (min:typ:max) triplets and INTERCONNECT entries (issue 22) | triplets from the smallest and largest input transitions, INTERCONNECT for every net, checked in Icarus | not built: the SDF carries one delay per edge and no INTERCONNECT | tests/test_mission.py |
 | G25 | mission item `verilog_power_pins`: Verilog models with power pins and a three-state model (issue 22) | a USE_POWER_PINS variant with VPWR, VGND, VPB, VNB in the kit's order; bufif for ebufn_8 | not built: the Verilog models have no power pins and no three-state output | tests/test_mission.py |
-| G26 | mission item `length_fault`: the planted fault 'one transistor's length doubled' | a patch under tests/faults/ applied to a copy, caught by value on the arc it hurts | not built: the planted faults are the Liberty-file mutations and the two model faults (flipped VT slope, strong form below its boundary) | tests/test_mission.py |
 | G27 | mission item `htree`: later release: clock H-tree skew across a thermal gradient | skew against ngspice at near-threshold supply | not built | tests/test_mission.py |
 | G28 | mission item `sequential`: later release: sequential cells | setup, hold and clock-to-output arcs characterised and checked | not built: combinational cells only | tests/test_mission.py |
 | G29 | mission item `hdll`: later release: the sky130_fd_sc_hdll twins | a sample of the hdll cells characterised and checked | not built: no sample reads sky130_fd_sc_hdll | tests/test_mission.py |

@@ -222,7 +222,9 @@ the target and renamed into place, so nothing is left half-written.
   34 devices, four of each), and a run's cost grows with the devices ngspice evaluates. Devices of one model,
   gate, bulk, width and length between the same two nodes are one device with ngspice's instance multiplier `m`,
   the same circuit (tests/test_models.py runs decks both ways); the file is named by its content and written
-  beside the cut model library. Cells with no fingers run on the kit's own netlist.
+  beside the cut model library. Cells with no fingers run on the kit's own netlist. The independent bench reads
+  the kit's netlist and joins fingers with a reader of its own (`verify/kit_netlist.py`), nothing of
+  `spice/cells.py`, so a device the characterisation runs wrong shows there as a wrong value.
 - **buf_1 is in the sample** because Yosys's `abc -liberty` refuses a library of inv_1 and nand2_1
   alone ("Library with only 2 cell classes cannot be used") and aborts without a buffer.
 - **Training supplies close together at the bottom** (`config/spine.toml`): delay moves by a decade per
@@ -249,13 +251,19 @@ it, and its GAPS.md row gives the measured error, with a strict xfail that write
 them.
 
 Planted faults are deliberate test bugs kept in the tests, never in the tool, and run on every build
-(`tests/test_faults.py`): the Liberty-file mutations (`tests/liberty_faults.py`: rise and fall swapped, the
-timing sense flipped, a capacitance x1000, the time and capacitance units restated), and the mission faults, each
-a patch under `tests/faults/` whose first lines say what it breaks, applied to a copy of the package and refitted
-from the build's measurements (`tests/fault_refit.py`, no new runs). The independent bench must catch each Liberty
-mutation by value on the arc or pin it hurts, every other arc and pin holding; a mission fault moves no written
-entry inside the fitted range (there an entry does not depend on the region forms), so the model check must catch
-it by value on the arc edge and region it hurts.
+(`tests/test_faults.py`, a fixed list in `tests/fault_patches.py`): the Liberty-file mutations
+(`tests/liberty_faults.py`: rise and fall swapped, the timing sense flipped, a capacitance x1000, the time and
+capacitance units restated); the mission faults, each a patch under `tests/faults/` whose first lines say what it
+breaks, applied to a copy of the package and refitted from the build's measurements (`tests/fault_refit.py`, no
+new runs); and the netlist fault, one transistor's length doubled (nand2_1's A-input pull-down at twice the kit's
+length where the characterisation prepares the netlist its arcs run on), a patch applied to a copy that
+characterises `tests/cases/length-fault.toml` (tiny's grid with nand2_1, from a copy of the tiny build's cache,
+so only nand2_1's arcs run, once unpatched as the control and once with the fault) and writes its checked node.
+The independent bench must catch each Liberty mutation by value on the arc or pin it hurts, every other arc and
+pin holding; a mission fault moves no written entry inside the fitted range (there an entry does not depend on
+the region forms), so the model check must catch it by value on the arc edge and region it hurts; the netlist
+fault must put every arc of nand2_1 over its allowance against the bench, which reads the kit's netlist on its
+own, with inv_1 holding, and without the patch every cell must hold.
 
 The model is checked as a model too (`hilo_corner/verify/model_check.py`, `tests/test_model_check.py`): its own
 delay D at the nominal entry, from the region forms alone (`hilo-corner model --vdd V --temp T`), against the
