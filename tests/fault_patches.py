@@ -14,7 +14,8 @@ FAULTS = TESTS / "faults"
 # The fixed list: every patch under tests/faults/ and what judges it. The mission faults: the model check's arc edge
 # and region (tests/test_faults.py); the limits fault: the written limits' check (tests/test_limits.py); the states
 # fault: every state run in full against the arc written from them (tests/test_states.py); the Verilog fault: the
-# Verilog check in ngspice (tests/test_verilog_check.py).
+# Verilog check in ngspice (tests/test_verilog_check.py); the netlist faults: the independent bench on the written
+# file (tests/test_faults.py).
 MISSION_FAULTS = {
     "vt-slope-sign-flipped.patch": ("inv_1_a", "cell_rise", "strong"),
     "strong-form-below-its-boundary.patch": ("inv_1_a", "cell_fall", "weak"),
@@ -38,8 +39,12 @@ VERDICT_FAULTS = {
 }
 # the Verilog fault: the written Verilog's specify pairs run in ngspice (tests/test_verilog_check.py)
 VERILOG_FAULT = "verilog-rise-fall-swapped.patch"
+# the netlist faults: one device of one cell run other than the kit has it, where the characterisation prepares a
+# cell's netlist; judged by the independent bench, which reads the kit's netlist on its own, on that cell's arcs after
+# a characterise of tests/cases/length-fault.toml (tests/test_faults.py). Patch -> the cell it hurts.
+NETLIST_FAULTS = {"nand2-pull-down-length-doubled.patch": "sky130_fd_sc_hd__nand2_1"}
 # every patch under tests/faults/, each judged by what its list above names
-EVERY_FAULT = (*MISSION_FAULTS, *LIMIT_FAULTS, STATE_FAULT, *VERDICT_FAULTS, VERILOG_FAULT)
+EVERY_FAULT = (*MISSION_FAULTS, *LIMIT_FAULTS, STATE_FAULT, *VERDICT_FAULTS, VERILOG_FAULT, *NETLIST_FAULTS)
 
 
 class FaultPatchError(RuntimeError):
