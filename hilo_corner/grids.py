@@ -31,7 +31,7 @@ from hilo_corner.sample import Condition
 # ln s = x^3 / (x^2 + STRETCH_SOFTNESS^2), x = ln r: 1 at and above the lowest shipped supply, with its first and
 # second derivatives continuous there, and close to r far below it (0.96 r at r = 1e3). Training and writing
 # share it, so every written input transition is a training one; max(1, r), whose kink at the lowest shipped
-# supply interpolated badly across it (up to 4x the unseen-point allowance at 1.28 V), is not used.
+# supply interpolated badly across it (past the unseen-point allowance there), is not used.
 STRETCH_SOFTNESS = 0.5
 GRID_RULE = (
     "inside the shipped corners' supply range, those of the nearest shipped corner file (nearest in supply, then "
@@ -42,8 +42,8 @@ GRID_RULE = (
     "written loads are carried from the training loads by monotone cubics in load."
 )
 # Geometric over every shipped load of the cell. Written loads come from 16 shipped grids per cell, so they fall
-# between training loads; with seven (3.3 apart for inv_1) the slowest-input, largest-load transition at 1.6 V,
-# 55 C read 1.16x its unseen-point allowance from direct runs at the point itself, with eight 0.86x.
+# between training loads; with seven the slowest-input, largest-load transition at an unseen point read past its
+# allowance from direct runs at the point itself, with eight within it.
 TRAINING_LOADS = 8
 # g is measured at the fastest input and the fourth load of the training grid (index_2 entry 4).
 NOMINAL_ENTRY = (0, 3)
@@ -53,12 +53,12 @@ NOMINAL_ENTRY = (0, 3)
 # JOIN_MARGIN above the highest supply where a corner writes it; beyond, it would cost runs no written entry reads
 # (ss 1v35/1v40's 10 ns family is written only from 1.315 to 1.42 V; up to 1.95 V its slow ramps against fast
 # outputs were the costliest runs of the CI sample). Tried and not taken: each end one training supply past the
-# written supplies. At the top (the 10 ns family to 1.5 V), inv_1's cell_fall at the 3.162 ns input and the
-# lightest load read 1.30x its allowance at 1.4 V/42.5 C (151.6 ps against 142.4 ps): to 1.5 V, where it is 7.9
-# ps, that entry was positive at every node and carried in log, whose spline through a node so near zero swings
-# wide between nodes; to 1.575 V, where it changes sign, it is carried per second of its input and holds. At the
-# bottom (the 1.5 ns family from 1.25 V in the CI sample), buf_1's cell_rise at the 1.5 ns input and the lightest
-# load read 1.02x at 1.831 V/7.5 C (49.4 ps against 52.1 ps), within it from 1.1 V.
+# written supplies. At the top, inv_1's cell_fall at a slow input and the lightest load missed its allowance at an
+# unseen point: trained only one supply past the written ones, that entry was barely positive at every node and
+# carried in log, whose spline through a node so near zero swings wide between nodes; trained on to where it
+# changes sign, it is carried per second of its input and holds. At the bottom (the 1.5 ns family from one training
+# supply below in the CI sample), buf_1's cell_rise at the 1.5 ns input and the lightest load missed at an unseen
+# point, and held when trained from further down.
 TRAINED_BELOW_SHIPPED = 0.2  # volts
 JOIN_MARGIN = 0.15  # volts
 # The delay ratio is taken at one load for every corner: any fixed load gives the same C*V/I ratio.
@@ -157,7 +157,7 @@ def training_slews(shipped: tuple[ShippedCorner, ...]) -> tuple[float, ...]:
     A corner writes its nearest file's index_1 times the same stretch, so no written entry is resampled along
     input transition: tables change slope sharply there (a delay that is a small difference of two large times
     once the output switches while the input ramp still moves), and read across a bend between training inputs
-    0.63 and 1.77 ns the 1.5 ns entries missed their allowance by up to 2.07x at 1.5..1.9 V."""
+    0.63 and 1.77 ns the 1.5 ns entries missed their allowance."""
     return tuple(sorted({s for c in shipped for g in c.cells.values() for s in g.index_1}))
 
 

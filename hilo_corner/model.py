@@ -198,7 +198,7 @@ class LibraryModel:
         carried relative to at (V, T): inside the grid, the model's delays at those nodes joined in log by their
         splines, as the row's residual is; outside it, the model's own delay relative to the grid's edge.
 
-        The three region forms meet with steps of up to 3.6x at their boundaries (GAPS.md G3), and the model
+        The three region forms meet with steps at their boundaries (GAPS.md G3), and the model
         between two nodes across a step errs by as much; its node values, joined like the residual, do not.
         Inside the grid the product is then the measured log-spline itself; the model still carries every
         corner past the grid's edge.

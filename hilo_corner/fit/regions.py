@@ -10,21 +10,19 @@ boundaries are the textbook limits of moderate inversion: weak/moderate at IC = 
 IC = 10 (r = 0.916 and r = 0.270).
 
 Tying the drain to the gate does two things to d ln I / dV at low V:
-- the weak-inversion drain factor (1 - exp(-VDS/UT)) adds (1/UT) * exp(-V/UT) / (1 - exp(-V/UT)): at 0.10 V
-  and 125 C that is +1.7 /V, 7 % of gm/ID, and a maximum searched from 0.10 V put the 125 C weak/moderate
-  boundary 0.13 V (nfet) and 0.07 V (pfet) lower. So the maximum is searched only from
-  DRAIN_TERM_THERMAL_VOLTAGES * UT up (0.13 V at -40 C, 0.21 V at 125 C), where the term is at most 0.32 %
-  of the maximum; subtracting it there moved no boundary by more than 5 mV;
+- the weak-inversion drain factor (1 - exp(-VDS/UT)) adds (1/UT) * exp(-V/UT) / (1 - exp(-V/UT)): hot and near
+  0.10 V that is a sizeable part of gm/ID, and a maximum searched from 0.10 V put the hot weak/moderate
+  boundary of both devices well lower. So the maximum is searched only from
+  DRAIN_TERM_THERMAL_VOLTAGES * UT up (0.13 V at -40 C, 0.21 V at 125 C), where the term is a small fraction
+  of the maximum; subtracting it there moved no boundary by as much as a step of the sweep;
 - DIBL adds eta/(n*UT) at every V; the normalisation by the maximum divides it out, as it does n.
-Cold, a current floor of about 1e-14 A (both devices, -40 C) flattens ln I below 0.25 V (nfet) and 0.35 V
-(pfet); it lowers gm/ID there, never raises it, and the maximum lies above it (0.32 V and 0.45 V at -40 C,
-where the floor is under 1 % of the current; under 1.3 % at -10 C).
+Cold, a current floor (both devices) flattens ln I at the lowest supplies; it lowers gm/ID there, never raises
+it, and the maximum lies above it, where the floor is a small fraction of the current.
 
-The hvt pfet's gm/ID falls from its maximum to a shoulder before strong inversion (about 20 /V at -40 C
-from 0.75 to 0.90 V, 16 /V at 25 C around 0.75 V): a second conduction component with a higher threshold.
-The criterion is applied to the total current, the one the cells see, so the pfet's weak/moderate
-boundary is where the first component leaves weak inversion (0.55 V at -40 C, where the tied sweep reaches
-the threshold criterion current only at 0.96 V).
+The hvt pfet's gm/ID falls from its maximum to a shoulder before strong inversion: a second conduction component
+with a higher threshold. The criterion is applied to the total current, the one the cells see, so the pfet's
+weak/moderate boundary is where the first component leaves weak inversion, well below the supply where the tied
+sweep reaches the threshold criterion current.
 
 The low-V part the maximum is searched in ends where |ID| reaches the constant-current threshold criterion
 of the threshold sweeps (100 nA x W/L): above it the device is not in weak inversion by any definition.

@@ -11,15 +11,14 @@ Slow-input delays change sign across the grid: those entries cannot take a logar
 per second of their own input transition s_i (known exactly at any (V, T): the index times the stretch), plain.
 A slow ramp's delay is about s_i times how far the gate's switching point lies from the input threshold, a
 fraction that moves smoothly with V and T; the ratio to the same table's fastest-input entry, carried before,
-also took in that entry's decade-per-60-mV swing and erred 1.2-2 times more at 0.43 V, -30 C.
+also took in that entry's decade-per-60-mV swing and erred more at the cold, low unseen point.
 
 A corner's own index_1 is always among the training input transitions (grids.py: both are the shipped files'
 index_1 under one stretch), so along input transition a table is read row by row, never interpolated: tables bend
 sharply there, and read across a bend between training inputs 0.63 and 1.77 ns its 1.5 ns entries missed their
-allowance by up to 2.07x. Written loads (16 shipped grids per cell) fall between training loads, and there the
-table is carried by monotone cubics (PCHIP) in load itself, where delay and transition are close to affine: on
-the unseen points' written grids this beat not-a-knot splines, which overshot between far-apart loads (8.5x the
-allowance at 1.6 V).
+allowance. Written loads (16 shipped grids per cell) fall between training loads, and there the table is carried
+by monotone cubics (PCHIP) in load itself, where delay and transition are close to affine: on the unseen points'
+written grids this beat not-a-knot splines, which overshot between far-apart loads, past the allowance.
 """
 from __future__ import annotations
 

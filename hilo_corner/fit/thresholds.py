@@ -3,8 +3,8 @@
 The strong form 1/g = A(T) (VDD - VT0 + aT)^1.5 / VDD comes from I = K (V - VT)^1.5 (thesis eq. 3.12), so its VT is
 where that law, fitted to the device's strong-inversion current, extrapolates to zero; the constant-current
 threshold (measure/devices.py) is a weak-inversion criterion and lies below it. For the hvt pull-up the two part
-by 80 mV at -40 C (1.00 against 0.92 V) and 180 mV at 125 C; with the constant-current one the strong form erred up
-to 52 % on the pull-up's edges of inv_1 and nand2_1 (18 % mean), with this one 4.5 % (1.6 % mean).
+widely, the more so hot; with the constant-current one the strong form erred on the pull-up's edges of inv_1 and
+nand2_1 many times more than with this one.
 
 Per sweep temperature: least squares of ln|ID| = ln K + 1.5 ln(V - VT) over the tied sweep (|VGS| = |VDS| = V)
 from the device's moderate/strong boundary (IC = 10) up; then VT(T) = VT0 - a*T by least squares over the

@@ -16,7 +16,7 @@ from hilo_corner.spice.runner import RunSettings, RunStats, run_points
 # Device sizes of the sky130_fd_sc_hd inverter, so VT is the one the cells see.
 CRITERION_CURRENT_PER_SQUARE = 100e-9  # amperes x W/L, the usual constant-current criterion
 DRAIN_BIAS = 1.8  # volts |VDS|: saturation, as in a switching gate
-# A sweep takes 50-90 ms against 0.2-0.3 s to load the models: one session serves up to this many.
+# A sweep is short against loading the models: one session serves up to this many.
 SWEEPS_PER_WORKER = 6
 
 

@@ -12,11 +12,9 @@ by width: the same C*V/I as OnCurrents.switching_time, which averages the two ed
 widths). The window is two_edge_window's for the slower edge; a fast fall next to a slow rise is resolved by
 the solver's truncation options (spice/options.py), and tests/test_regions.py halves the step to check it.
 
-Measured in a first pass (tt, 25 C): balanced Wp/Wn 5.29 at 1.8 V (strong), 41.9 at 0.70 V (moderate), 35.7
-at 0.40 V (weak); inv_1's own 1.54 leaves rise/fall at 1.98, 1.90 and 1.85 (reports/regions.md: this build's). Below strong inversion the hvt pfet carries 6 to 36 times less current per micrometre than the
-nfet at the same |VGS| = |VDS| (0.40 and 0.70 V), and per micrometre less the wider it is (at 0.40 V a
-3.9 um pfet carries 1.7 times the current of a 0.455 um one), so widening it buys little: rise/fall falls
-from about 2 at Wp/Wn 1 to 1.6 at 6 and reaches 1 only past 30.
+Below strong inversion the hvt pfet carries several times less current per micrometre than the nfet at the same
+|VGS| = |VDS|, and per micrometre less the wider it is, so widening it buys little: the balanced ratio there lies
+far above the strong-inversion one and above inv_1's own (this build's ratios and rise/fall: reports/regions.md).
 """
 from __future__ import annotations
 
@@ -45,16 +43,16 @@ SLEW_THRESHOLDS = (0.1, 0.9)  # output transition, for the settled check only
 # Wp/Wn swept geometric (factor 1.21 a step), on four significant digits so that the decks stay exact.
 # Not from 0.5: ngspice finds no sky130_fd_pr__pfet_01v8_hvt model for Wp = 0.325 um at L = 0.15 um ("could
 # not find a valid modelname"); the narrowest here is 0.455 um. Up to 64 because a sweep to 6 balanced only
-# strong inversion: at 0.40 V and 0.70 V (25 C) rise/fall was still 1.6 at Wp/Wn = 6 and fell below 1 only
-# between 27 and 60 (decks/pn_ratio.sp.j2 runs at 8..90).
+# strong inversion: in the weak and moderate regions rise/fall was still well above 1 at Wp/Wn = 6 and fell below 1
+# only several times further up (decks/pn_ratio.sp.j2 runs at 8..90).
 SWEPT_RATIOS_SPAN = (0.7, 64.0)
 RATIO_COUNT = 25
 RATIO_DIGITS = 4
 # Gate capacitance per micrometre of gate width (nfet plus pfet), farads: for window sizing only. Our runs
-# measured the four loads' charge per edge over VDD at 0.73..1.34 fF per um (0.40 V to 1.8 V at 25 C, the
-# most at 1.8 V and Wp/Wn 0.7); this is rounded up, and the DUT's own output adds one copy's worth.
+# measured the four loads' charge per edge over VDD across the regions and swept ratios; this is the largest of
+# them rounded up, and the DUT's own output adds one copy's worth.
 GATE_CAPACITANCE_PER_UM = 1.5e-15
-# A bench run is 0.1-2 s against 0.2-0.3 s to load the models: a worker pays off from about this many.
+# A bench run costs about as much as loading the models: a worker pays off from about this many.
 RUNS_PER_WORKER = 3
 
 _SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)

@@ -1,7 +1,7 @@
 """Transient windows sized from a predicted output time, so a run costs about the same at any supply.
 
 Delays span eight decades over 0.40..1.95 V and -40..125 C. A window sized from a pessimistic bound was
-6,500-33,000 times the delay at 0.4 V, and since ngspice's smallest step is 1e-11 of its largest, that step
+thousands of times the delay at 0.4 V, and since ngspice's smallest step is 1e-11 of its largest, that step
 outgrew the input ramp ("timestep too small"). Here the window is the ramp plus a multiple of the predicted
 output time, and the largest step is bounded by the ramp and the output time as well as by the window.
 """
@@ -15,20 +15,20 @@ from decimal import ROUND_CEILING, ROUND_FLOOR, Decimal
 DECK_DIGITS = 3
 POINTS_PER_WINDOW = 4000
 # Output times per settling window: the prediction is C*V/I of the inverter's devices at |VGS| = |VDS| = VDD.
-# Over the default sample's 7,616 runs the slowest edge needed 3.4 of them (nand2_1 A rise, slowest input,
-# 0.4 V, -40 C: delay plus transition within WINDOW_FILL of the window); a deck of inv_1 alone needs 6.7,
+# Over the default sample's runs the slowest edge needed fewer than this (nand2_1 A rise, slowest input,
+# 0.4 V, -40 C: delay plus transition within WINDOW_FILL of the window); a deck of inv_1 alone can need more,
 # and a run that proves short is run again longer (measure/arcs.py). A longer window costs accuracy, not only
-# time: .meas reads between time points, and with twenty, a 230 ps fall in a 626 ns window (0.75 V, 30 C) came
-# out 8 % long, with six within 1 % of a run with a twentieth of the step.
+# time: .meas reads between time points, and with twenty, a fast fall in a long window came out several percent
+# long, with six close to a run with a twentieth of the step.
 SETTLE_MULTIPLE = 6
 # An edge run alone starts from the operating point of its input's first level, so its ramp need not wait long: a
-# hundredth of a ramp, where a tenth took 7 % of a lone run's time points, all at its edge's step. With it (and
-# measure/arcs.py's shorter lone windows) the sample's entries stay within 0.096 of their allowance of a step ten
-# times finer, 0.093 before (benchmarks/deck_layout.py --reference).
+# hundredth of a ramp, where a tenth took a share of a lone run's time points, all at its edge's step. With it (and
+# measure/arcs.py's shorter lone windows) the sample's entries moved no further from a run at a step ten times
+# finer than before (benchmarks/deck_layout.py --reference, which names its run in reports/deck-layout.md).
 EDGE_LEAD_IN = 0.01
 # ngspice's smallest step is 1e-11 of its largest: keeping the largest under 1e6 input ramps and output times
 # keeps the smallest under 1e-5 of either. A tighter bound buys nothing: ngspice already cuts its step at each
-# corner of the input ramp, and bounding the step by the ramp itself cost up to 2 million steps a run where the
+# corner of the input ramp, and bounding the step by the ramp itself cost millions of steps a run where the
 # load is slow to charge and the ramp fast.
 STEP_LIMIT_PER_EDGE = 1e6
 # A measurement setting, not a check's limit: an output edge must be over (delay plus transition measured) within

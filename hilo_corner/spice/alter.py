@@ -1,7 +1,7 @@
 """The commands that turn a loaded circuit into another point of the same template, without ngspice's `reset`.
 
 `alterparam` takes effect only through `reset`, which parses the deck again and expands every transistor's model
-bins: 10 ms a run for inv_1, 23 ms for clkbuf_8, a tenth to a fifth of an arc run. A deck that writes its values
+bins at every run, a sizeable share of an arc run's time. A deck that writes its values
 as numbers (no `.param`) differs from the loaded one only in source waveforms, element values, measures, options
 and the analysis; `alter` changes the first two in place, `meas` reads the rest from the run's own numbers, and
 temperature and options are set before each run. Runs reached this way measure what batch ngspice measures on

@@ -30,8 +30,8 @@ class Circuit:
     context: dict = field(hash=False)
     expected_measures: tuple[str, ...]
     models: ModelCorner
-    # Fewest pending runs worth a worker of its own: a worker spends 0.2-0.3 CPU-seconds loading the models,
-    # so a few short runs (a 50-90 ms device sweep) go faster in one session than spread over many.
+    # Fewest pending runs worth a worker of its own: a worker first spends CPU time loading the models,
+    # so a few short runs (device sweeps) go faster in one session than spread over many.
     runs_per_worker: int = 1
 
 

@@ -1,9 +1,9 @@
 """The process section of the kit's model library as our decks load it: only the device subcircuits the cells use.
 
 The kit's combined library defines every sky130 device in one file of 42,000 lines (continuous/models_fet.spice),
-and ngspice parses all of it whatever a deck instantiates: 4.2 s a load, against 0.3 s with only the two devices
-the hd cells are built of, with the same measures to the last digit ngspice prints (inv_1 and clkbuf_8, 1.8 V).
-Every worker loads the models once per deck, and a run of the tests starts a hundred workers.
+and ngspice parses all of it whatever a deck instantiates: a load takes many times longer than one of only the
+two devices the hd cells are built of, with the same measures to the last digit ngspice prints (tests/test_models.py).
+Every worker loads the models once per deck, and a run of the tests starts many workers.
 
 The section is written again with each file it includes named by its absolute path, but that a file of
 subcircuits alone (no includes of its own) is replaced by a copy holding the subcircuits `devices` names and the

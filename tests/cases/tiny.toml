@@ -1,9 +1,9 @@
 # A sample small enough to characterise inside a test: inv_1 alone, on the smallest grid the three-region fit
 # takes with some room (fit/cells.py: more nodes than coefficients times three temperatures, per region and
 # device). Three temperatures, and at each of them, for both the nfet pull-down and the hvt pfet pull-up:
-# three weak supplies (under 0.49 V, the pfet's weak/moderate boundary at -10 C), four moderate ones (between
-# 0.553 V, the nfet's weak/moderate boundary at -40 C, and 0.919 V, its moderate/strong one at -10 C) and two
-# strong ones (above 1.12 V, the pfet's moderate/strong boundary at -40 C; 1.2 V lies within 0.2 V below the
+# three weak supplies (under the pfet's weak/moderate boundary at -10 C), four moderate ones (between the nfet's
+# weak/moderate boundary at -40 C and its moderate/strong one at -10 C) and two strong ones (above the pfet's
+# moderate/strong boundary at -40 C, as fit/regions.py places them; 1.2 V lies within 0.2 V below the
 # lowest shipped supply, where the input transitions only the shipped supplies write are first trained). Every
 # reference is a grid node: 27 (V, T) points, 2,088 table entries (7 input transitions x 8 loads below 1.08 V,
 # 19 x 8 above; each a first run, and again alone for each edge it timed too coarsely).

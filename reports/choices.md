@@ -6,7 +6,8 @@ checked by a test, and none is a claim about today's code; the README states the
 figures of the same kinds are made by `make report` (reports/regions.md) and `benchmarks/deck_layout.py`
 (reports/deck-layout.md), each of which names its run.
 
-The text below is the README's Choices section as it stood at 72396ea, kept whole.
+The text below, up to the section 'Figures once in code comments', is the README's Choices section as it stood
+at 72396ea, kept whole.
 
 - **libngspice through plain ctypes**, not InSpice: the few calls we need (`ngSpice_Init`,
   `ngSpice_Command`, the print callback) are thin, and InSpice >= 1.6 does not import on Python 3.11.
@@ -130,3 +131,103 @@ The text below is the README's Choices section as it stood at 72396ea, kept whol
 - All named packages (numpy, scipy, lmfit, matplotlib, liberty-parser, jinja2, pytest) are served
   by PyPI here.
 
+
+## Figures once in code comments
+
+These figures stood in code comments, docstrings and sample comments as if they were today's; the comments now say
+what and why without them. Each entry names the commit whose code measured it, per `git blame` of the line that
+stated it (the line's last change; where lines of one entry come from two commits, both are named), on the sample of
+that commit's day. None is remade by today's code and none is checked by a test.
+
+- config/ci.toml (d61d97c): "Supplies 1.1 and 1.65 V keep the temperature-inversion crossings (1.1-1.8 V) within the
+  25 mV of their confirming runs."
+- config/ci.toml (c8e22ec; its second line 7218a45): "Seven temperatures, closest at the ends, where sub-threshold
+  delay moves fastest with T: with -12.5 and 70 C in place of -26.25 and 97.5 C (and seven training loads), 45 entries
+  at 0.43 V/-30 C and 33 at 0.48 V/110 C missed their allowance, against 6 and 0. With five (no 42.5 and 70 C)
+  0.75 V/30 C and 1.6 V/55 C each missed one entry (1.16 and 1.25 times its allowance), with these seven none does
+  (0.68 and 0.84): the arc runs' cost fell to a third (issue 14), and the two temperatures cost 847 of the 2,312 CPU s
+  of arc runs."
+- config/ci.toml (c2b96db): "1.831 V/7.5 C: strong inversion on tt/ff/ss_n40C_1v76's grid family, where the written
+  1.5 ns input missed by up to 2.07x before every written index_1 was a training one (issue 16)."
+- config/ci.toml and config/spine.toml (88cf7f2): "nand2_1's B -> Y fall delay at the slowest input around 0.43 V,
+  -30 C changes sign over the training grid and is a few 1e-4 of its ramp".
+- config/spine.toml (cc1c2f4): "the weak region of the hvt pull-up spans only 0.40..0.55 V at the coldest; 75 mV apart
+  from 1.35 V up, where corners write the slowest shipped inputs: a slow input's delay there is a small difference of
+  two large times, and joined across 150 mV it missed (buf_1 A cell_rise at 1.5 ns, 1.831 V/7.5 C, 1.01x; nand2_1 A
+  cell_fall at 10 ns, 1.4 V/42.5 C, 1.83x), across 75 mV it holds (0.29x, 0.48x)."
+- hilo_corner/fit/regions.py (c4bdc11): "the weak-inversion drain factor (1 - exp(-VDS/UT)) adds (1/UT) * exp(-V/UT) /
+  (1 - exp(-V/UT)): at 0.10 V and 125 C that is +1.7 /V, 7 % of gm/ID, and a maximum searched from 0.10 V put the
+  125 C weak/moderate boundary 0.13 V (nfet) and 0.07 V (pfet) lower. So the maximum is searched only from
+  DRAIN_TERM_THERMAL_VOLTAGES * UT up (0.13 V at -40 C, 0.21 V at 125 C), where the term is at most 0.32 % of the
+  maximum; subtracting it there moved no boundary by more than 5 mV"; "Cold, a current floor of about 1e-14 A (both
+  devices, -40 C) flattens ln I below 0.25 V (nfet) and 0.35 V (pfet); it lowers gm/ID there, never raises it, and
+  the maximum lies above it (0.32 V and 0.45 V at -40 C, where the floor is under 1 % of the current; under 1.3 % at
+  -10 C)."; "The hvt pfet's gm/ID falls from its maximum to a shoulder before strong inversion (about 20 /V at -40 C
+  from 0.75 to 0.90 V, 16 /V at 25 C around 0.75 V)"; "the pfet's weak/moderate boundary is where the first component
+  leaves weak inversion (0.55 V at -40 C, where the tied sweep reaches the threshold criterion current only at
+  0.96 V)."
+- hilo_corner/fit/tables.py (69dd422): "the ratio to the same table's fastest-input entry, carried before, also took in
+  that entry's decade-per-60-mV swing and erred 1.2-2 times more at 0.43 V, -30 C."
+- hilo_corner/fit/tables.py (c2b96db): "read across a bend between training inputs 0.63 and 1.77 ns its 1.5 ns entries
+  missed their allowance by up to 2.07x"; "on the unseen points' written grids this beat not-a-knot splines, which
+  overshot between far-apart loads (8.5x the allowance at 1.6 V)."
+- hilo_corner/fit/thresholds.py (26d34f1): "For the hvt pull-up the two part by 80 mV at -40 C (1.00 against 0.92 V)
+  and 180 mV at 125 C; with the constant-current one the strong form erred up to 52 % on the pull-up's edges of inv_1
+  and nand2_1 (18 % mean), with this one 4.5 % (1.6 % mean)."
+- hilo_corner/grids.py (c2b96db): "max(1, r), whose kink at the lowest shipped supply interpolated badly across it (up
+  to 4x the unseen-point allowance at 1.28 V), is not used."
+- hilo_corner/grids.py (7218a45): "Written loads come from 16 shipped grids per cell, so they fall between training
+  loads; with seven (3.3 apart for inv_1) the slowest-input, largest-load transition at 1.6 V, 55 C read 1.16x its
+  unseen-point allowance from direct runs at the point itself, with eight 0.86x."
+- hilo_corner/grids.py (0370320), over TRAINED_BELOW_SHIPPED: "At the top (the 10 ns family to 1.5 V), inv_1's
+  cell_fall at the 3.162 ns input and the lightest load read 1.30x its allowance at 1.4 V/42.5 C (151.6 ps against
+  142.4 ps): to 1.5 V, where it is 7.9 ps, that entry was positive at every node and carried in log, whose spline
+  through a node so near zero swings wide between nodes; to 1.575 V, where it changes sign, it is carried per second
+  of its input and holds. At the bottom (the 1.5 ns family from 1.25 V in the CI sample), buf_1's cell_rise at the
+  1.5 ns input and the lightest load read 1.02x at 1.831 V/7.5 C (49.4 ps against 52.1 ps), within it from 1.1 V."
+- hilo_corner/grids.py (c2b96db), training_slews: "read across a bend between training inputs 0.63 and 1.77 ns the
+  1.5 ns entries missed their allowance by up to 2.07x at 1.5..1.9 V."
+- hilo_corner/measure/devices.py (d6a9e23): "A sweep takes 50-90 ms against 0.2-0.3 s to load the models".
+- hilo_corner/measure/pn_ratio.py (b75d299; from "Below strong inversion" 38c1135): "Measured in a first pass (tt,
+  25 C): balanced Wp/Wn 5.29 at 1.8 V (strong), 41.9 at 0.70 V (moderate), 35.7 at 0.40 V (weak); inv_1's own 1.54
+  leaves rise/fall at 1.98, 1.90 and 1.85 (reports/regions.md: this build's). Below strong inversion the hvt pfet
+  carries 6 to 36 times less current per micrometre than the nfet at the same |VGS| = |VDS| (0.40 and 0.70 V), and
+  per micrometre less the wider it is (at 0.40 V a 3.9 um pfet carries 1.7 times the current of a 0.455 um one), so
+  widening it buys little: rise/fall falls from about 2 at Wp/Wn 1 to 1.6 at 6 and reaches 1 only past 30."
+- hilo_corner/measure/pn_ratio.py (38c1135): "at 0.40 V and 0.70 V (25 C) rise/fall was still 1.6 at Wp/Wn = 6 and
+  fell below 1 only between 27 and 60"; "Our runs measured the four loads' charge per edge over VDD at 0.73..1.34 fF
+  per um (0.40 V to 1.8 V at 25 C, the most at 1.8 V and Wp/Wn 0.7)".
+- hilo_corner/measure/pn_ratio.py (d6a9e23): "A bench run is 0.1-2 s against 0.2-0.3 s to load the models".
+- hilo_corner/measure/windows.py (1c3ec6f): "A window sized from a pessimistic bound was 6,500-33,000 times the delay
+  at 0.4 V"; "bounding the step by the ramp itself cost up to 2 million steps a run where the load is slow to charge
+  and the ramp fast."
+- hilo_corner/measure/windows.py (d61d97c; from "0.4 V, -40 C" bbbda5b; from "A longer window" ba449bc): "Over the
+  default sample's 7,616 runs the slowest edge needed 3.4 of them (nand2_1 A rise, slowest input, 0.4 V, -40 C: delay
+  plus transition within WINDOW_FILL of the window); a deck of inv_1 alone needs 6.7"; "with twenty, a 230 ps fall in
+  a 626 ns window (0.75 V, 30 C) came out 8 % long, with six within 1 % of a run with a twentieth of the step."
+- hilo_corner/measure/windows.py (e70573a): "a hundredth of a ramp, where a tenth took 7 % of a lone run's time
+  points, all at its edge's step. With it (and measure/arcs.py's shorter lone windows) the sample's entries stay
+  within 0.096 of their allowance of a step ten times finer, 0.093 before (benchmarks/deck_layout.py --reference)."
+- hilo_corner/model.py (bec8a15): "The three region forms meet with steps of up to 3.6x at their boundaries (GAPS.md
+  G3)".
+- hilo_corner/spice/alter.py (03eebbd): "`reset` ... expands every transistor's model bins: 10 ms a run for inv_1,
+  23 ms for clkbuf_8, a tenth to a fifth of an arc run."
+- hilo_corner/spice/decks.py (d6a9e23): "a worker spends 0.2-0.3 CPU-seconds loading the models, so a few short runs
+  (a 50-90 ms device sweep) go faster in one session than spread over many."
+- hilo_corner/spice/models.py (d6a9e23): "ngspice parses all of it whatever a deck instantiates: 4.2 s a load, against
+  0.3 s with only the two devices the hd cells are built of, with the same measures to the last digit ngspice prints
+  (inv_1 and clkbuf_8, 1.8 V). Every worker loads the models once per deck, and a run of the tests starts a hundred
+  workers."
+- hilo_corner/spice/options.py (f38adce): "Below this supply, currents near threshold are nA or less (the hvt pull-up:
+  0.2 nA at 0.6 V, -40 C) and need abstol 1e-16 / chgtol 1e-20. Above it those tolerances buy nothing (1.725 V, 70 C:
+  same delays to 1e-5) and can stop a transient with "timestep too small" on an input source's branch (0.95 V, 80 C,
+  a 1.8 ns window)".
+- hilo_corner/spice/options.py (3f935d4; from ".meas reads" b428fe8): "One run holds edges 50-230x apart in speed at
+  0.4 V, -40 C (the hvt pull-up against the pull-down), and .meas reads between time points: with ngspice's default
+  trap and trtol 7 a 17 ms edge in a 149 s window came out 3-10 % off. Gear with trtol 1, in windows of six predicted
+  output times, reads a 230 ps fall within 1.3 % of a run with a twentieth of the step (0.75 V, 30 C); reltol 1e-4 on
+  top moved it 0.1 % and stopped a run at 1.25 V, 125 C with "timestep too small" at the corner of an input ramp."
+- tests/cases/tiny.toml (f38adce; its third line c2b96db): "three weak supplies (under 0.49 V, the pfet's
+  weak/moderate boundary at -10 C), four moderate ones (between 0.553 V, the nfet's weak/moderate boundary at -40 C,
+  and 0.919 V, its moderate/strong one at -10 C) and two strong ones (above 1.12 V, the pfet's moderate/strong
+  boundary at -40 C".
