@@ -5,14 +5,17 @@ import argparse
 import dataclasses
 import math
 import os
+import signal
 import sys
-from collections.abc import Callable
+from collections.abc import Callable, Iterator
+from contextlib import contextmanager
 from pathlib import Path
 
 from hilo_corner.charter import INVERSION_STEP
 from hilo_corner.files import OutputError, check_output_path, write_atomic
 from hilo_corner.kit import KitError
 from hilo_corner.sample import DEFAULT_SAMPLE, Condition, check_supply, check_temperature, load_sample
+from hilo_corner.spice.pool import Interrupted
 
 DEFAULT_BUILD = Path("build")
 
@@ -318,15 +321,46 @@ def _message(error: Exception) -> str:
     return str(error)
 
 
+STOPPING_SIGNALS = (signal.SIGINT, signal.SIGTERM)
+
+
+@contextmanager
+def _stopping_on_signals() -> Iterator[None]:
+    """SIGINT (Ctrl-C, which a terminal sends to the whole process group) and SIGTERM raise Interrupted in the main
+    thread, whatever it waits on; the workers ignore SIGINT (spice/pool.py), so this process alone decides. Another
+    one while it stops is ignored (`timeout -s INT` signals the process, then its group): the stop kills the workers
+    and releases the build lock, and is not cut short."""
+    previous = {number: signal.getsignal(number) for number in STOPPING_SIGNALS}
+
+    def interrupt(number: int, _frame) -> None:
+        for each in STOPPING_SIGNALS:
+            signal.signal(each, signal.SIG_IGN)
+        raise Interrupted(number)
+
+    for number in STOPPING_SIGNALS:
+        signal.signal(number, interrupt)
+    try:
+        yield
+    finally:
+        for number, handler in previous.items():
+            signal.signal(number, handler)
+
+
 def main(argv: list[str] | None = None) -> int:
     args = build_parser().parse_args(argv)
     try:
-        if getattr(args, "output", None) is not None:
-            check_output_path(args.output)  # before any work: a run is not lost to an unwritable output
-        args.func(args)
+        with _stopping_on_signals():
+            if getattr(args, "output", None) is not None:
+                check_output_path(args.output)  # before any work: a run is not lost to an unwritable output
+            args.func(args)
     except (KitError, OutputError, ValueError, RuntimeError, OSError) as error:
         print(f"hilo-corner: {_message(error)}", file=sys.stderr)
         return 2
+    except Interrupted as stop:
+        # every file is written whole or not at all (files.py), and each run's result was cached as it arrived
+        print(f"hilo-corner: interrupted by {stop}: stopped with its workers; every run that finished is in "
+              f"{args.build / 'cache'}, and the same command resumes from there", file=sys.stderr)
+        return 128 + stop.signal_number
     return 0
 
 

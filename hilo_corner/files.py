@@ -61,7 +61,8 @@ def write_atomic(path: Path, data: str | bytes) -> Path:
 
 @contextmanager
 def exclusive(lock: Path, what: str) -> Iterator[None]:
-    """Hold `lock` alone; a second holder waits, told so. flock ends with its process, even a killed one."""
+    """Hold `lock` alone; a second holder waits, told so. flock ends with its process, even a killed one, so a lock
+    file naming a process that is gone is taken at once; the file is emptied when the holder ends."""
     lock.parent.mkdir(parents=True, exist_ok=True)
     with open(lock, "a+") as handle:
         try:
@@ -73,4 +74,7 @@ def exclusive(lock: Path, what: str) -> Iterator[None]:
         handle.truncate(0)
         handle.write(f"characterise, pid {os.getpid()}")
         handle.flush()
-        yield
+        try:
+            yield
+        finally:
+            handle.truncate(0)  # held by no one (an interrupted run too); a killed run's pid stays, and blocks nothing

@@ -72,9 +72,9 @@ class Progress:
             self.stream.write(f"{self.line()}\n")
         self.stream.flush()
 
-    def close(self) -> None:
-        """The phase's last line, always shown, then a new line on a terminal."""
+    def close(self, stopped: bool = False) -> None:
+        """The phase's last line, always shown, then a new line on a terminal; `stopped` when it ends unfinished."""
         elapsed = time.monotonic() - self._started
-        final = f"{self._counts()} in {duration(elapsed)}"
+        final = f"{self._counts()}, stopped after {duration(elapsed)}" if stopped else f"{self._counts()} in {duration(elapsed)}"
         self.stream.write(f"\r\033[K{final}\n" if self._live else f"{final}\n")
         self.stream.flush()

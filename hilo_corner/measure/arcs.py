@@ -35,7 +35,7 @@ from hilo_corner.measure.windows import SETTLE_MULTIPLE, EdgeWindow, Window, edg
 from hilo_corner.sample import Condition
 from hilo_corner.spice.decks import Circuit, Point
 from hilo_corner.spice.options import solver_options
-from hilo_corner.spice.runner import CircuitRuns, RunSettings, RunStats
+from hilo_corner.spice.runner import CircuitRuns, RunGroup, RunSettings, RunStats
 from hilo_corner.spice.session import SimulationError
 
 SUPPLY_PINS = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
@@ -619,6 +619,7 @@ def run_decks(
     deck_stats = {number: RunStats() for number, _ in pending}  # one per deck: threads never share a counter
     failures: list[str] = []
     at_once, share = deck_schedule(settings.workers, len(jobs))
+    group = RunGroup()
 
     def serve() -> None:
         while True:
@@ -629,15 +630,22 @@ def run_decks(
             specs = list(job.specs)
             phase = f"arcs, {specs[0].subckt} (deck {number + 1} of {len(jobs)})"
             try:
-                with CircuitRuns(settings, arc_circuit(models, header, specs), share) as runs:
+                with group.open(settings, arc_circuit(models, header, specs), share) as runs:
                     measured = measure_entries(runs, header, specs, list(job.entries), on_currents, stretch, deck_stats[number], phase)
                 rows[number] = dict(zip(job.entries, measured))
             except SimulationError as error:
                 failures.append(str(error))
 
     with ThreadPoolExecutor(at_once) as threads:
-        for done in [threads.submit(serve) for _ in range(at_once)]:
-            done.result()
+        served = [threads.submit(serve) for _ in range(at_once)]
+        try:
+            for done in served:
+                done.result()
+        except BaseException:
+            # an interrupt (it reaches this thread alone) or a thread's own error: every deck's workers end now, and
+            # the threads waiting on them with them, before the pool of threads is joined
+            group.stop()
+            raise
     for counted in deck_stats.values():
         stats.add(counted)
     if failures:

@@ -3,14 +3,17 @@
 A worker loads one circuit once (0.2-0.3 s with the devices the cells use, spice/models.py) and serves every run
 of it it is given; a circuit's workers stay up across the passes of one measurement (first runs, then runs again
 with longer windows or finer steps), so a pass that re-runs a few entries does not load the models again.
+Each result is cached as it arrives, so a run stopped part-way (Ctrl-C, SIGTERM, a kill) keeps every finished one.
 """
 from __future__ import annotations
 
 import json
 import math
-import multiprocessing
 import os
 import resource
+import threading
+from concurrent.futures import CancelledError, Future, ProcessPoolExecutor, as_completed
+from concurrent.futures.process import BrokenProcessPool
 from dataclasses import dataclass
 from functools import cached_property
 from pathlib import Path
@@ -18,6 +21,7 @@ from pathlib import Path
 from hilo_corner.files import write_atomic
 from hilo_corner.progress import Progress, say
 from hilo_corner.spice.decks import Circuit, DeckKeys, Point, render
+from hilo_corner.spice.pool import Interrupted, end_pool, start_pool
 from hilo_corner.spice.session import NgspiceSession, SimulationError, library_version
 
 NGSPICE_VERSION = "45"  # checked against the session's own banner in each worker
@@ -121,7 +125,7 @@ def _start_worker(build_dir: Path, spinit: Path, circuit: Circuit, first: Point)
 def _run_one(job: tuple[Path, Path, Circuit, Point, str]) -> tuple[str, dict[str, float] | None, str | None]:
     """(key, measures, None), or (key, None, why) when the run failed; its deck stays for replay."""
     build_dir, spinit, circuit, point, key = job
-    # Started here, not in a Pool initializer: a failing initializer makes Pool respawn forever.
+    # Started here, not in the pool's initializer: a failing initializer breaks the pool, and its error is lost.
     session = _session or _start_worker(build_dir, spinit, circuit, point)
     deck = session.run_dir / f"{key[:16]}.sp"
     deck.write_text(render(circuit, point))  # the exact deck, kept for replay with batch ngspice
@@ -140,25 +144,39 @@ class CircuitRuns:
     """The runs of one circuit, from the cache or in workers that load it once and serve every call until closed.
 
     `workers` bounds this circuit's share of the processes; the pool starts with the first call that has runs to do,
-    with as many workers as those runs are worth (Circuit.runs_per_worker)."""
+    with as many workers as those runs are worth (Circuit.runs_per_worker). Leaving the block on an exception (an
+    interrupt too) kills the workers at once; `stop` does so from another thread, and the thread waiting on them
+    then raises Interrupted."""
 
     def __init__(self, settings: RunSettings, circuit: Circuit, workers: int | None = None):
         self.settings = settings
         self.circuit = circuit
         self.workers = workers or settings.workers
-        self._pool = None
+        self._pool: ProcessPoolExecutor | None = None
+        self._lock = threading.Lock()  # the pool is started by the thread that runs and stopped by another
+        self._stopped = False
 
     def __enter__(self) -> CircuitRuns:
         return self
 
-    def __exit__(self, *_exc) -> None:
-        if self._pool is not None:
-            self._pool.terminate()
-            self._pool.join()
+    def __exit__(self, error_type, *_exc) -> None:
+        self._end(at_once=error_type is not None)
+
+    def stop(self) -> None:
+        """End the workers now and refuse further runs; safe from any thread, at any time."""
+        with self._lock:
+            self._stopped = True
+        self._end(at_once=True)
+
+    def _end(self, at_once: bool) -> None:
+        with self._lock:
+            pool, self._pool = self._pool, None
+        if pool is not None:
+            end_pool(pool, at_once)
 
     def run(self, points: list[Point], stats: RunStats, phase: str = "runs") -> list[dict[str, float]]:
         """Measurements for each point, from the cache where the same deck ran before."""
-        keys = [self.settings.deck_keys.key(render(self.circuit, p), p.options) for p in points]
+        keys = [self._key(p) for p in points]
         results: dict[str, dict[str, float]] = {}
         pending: dict[str, Point] = {}
         for key, point in zip(keys, points):
@@ -173,7 +191,11 @@ class CircuitRuns:
             else:
                 results[key] = values
         progress = Progress(phase, len(results) + len(pending), cached=len(results))
-        failures = self._simulate(pending, results, progress) if pending else []
+        try:
+            failures = self._simulate(pending, results, progress, phase) if pending else []
+        except BaseException:
+            progress.close(stopped=True)  # what finished is cached: the line says how far the phase came
+            raise
         progress.close()
         stats.cached += len(points) - len(pending)
         stats.simulated += progress.done - progress.failed
@@ -184,25 +206,75 @@ class CircuitRuns:
             raise SimulationError(f"{phase}: {failures[0]}{more}{stopped}")
         return [results[k] for k in keys]
 
-    def _simulate(self, pending: dict[str, Point], results: dict, progress: Progress) -> list[str]:
+    def _refuse_if_stopped(self) -> None:
+        if self._stopped:
+            raise Interrupted()
+
+    def _key(self, point: Point) -> str:
+        self._refuse_if_stopped()  # rendering a few thousand decks takes seconds: a stop ends it between two
+        return self.settings.deck_keys.key(render(self.circuit, point), point.options)
+
+    def _submit(self, todo: list[tuple]) -> list[Future]:
+        with self._lock:
+            self._refuse_if_stopped()
+            if self._pool is None:
+                self._pool = start_pool(worker_count(self.workers, self.circuit, len(todo)))
+            return [self._pool.submit(_run_one, job) for job in todo]
+
+    def _simulate(self, pending: dict[str, Point], results: dict, progress: Progress, phase: str) -> list[str]:
         """Run the pending points, caching each result as it arrives; the failures' messages."""
-        if self._pool is None:
-            context = multiprocessing.get_context("spawn")
-            self._pool = context.Pool(worker_count(self.workers, self.circuit, len(pending)))
         # the folder and spinit, not the settings: those carry the run's file digests, 19 kB to pickle per task
         todo = [(self.settings.build_dir, self.settings.spinit, self.circuit, point, key) for key, point in pending.items()]
         failures: list[str] = []
         # one run per task: runs take 20 ms or more, so the queue costs little and progress stays smooth
-        for key, values, failure in self._pool.imap_unordered(_run_one, todo):
-            progress.advance(failed=failure is not None)
-            if failure is not None:
-                failures.append(failure)
-                if len(failures) >= MAX_FAILURES:
-                    break
-                continue
-            write_atomic(_cache_file(self.settings, key), json.dumps(values))
-            results[key] = values
+        futures = self._submit(todo)
+        try:
+            for future in as_completed(futures):
+                key, values, failure = future.result()
+                progress.advance(failed=failure is not None)
+                if failure is not None:
+                    failures.append(failure)
+                    if len(failures) >= MAX_FAILURES:
+                        return failures
+                    continue
+                write_atomic(_cache_file(self.settings, key), json.dumps(values))
+                results[key] = values
+        except (BrokenProcessPool, CancelledError) as error:
+            if self._stopped:
+                raise Interrupted() from None
+            raise SimulationError(
+                f"{phase}: a worker process running {self.circuit.template} ended without answering ({error}); "
+                f"{progress.done - progress.failed} of its runs finished and are cached"
+            ) from error
+        finally:
+            for future in futures:
+                future.cancel()  # those not yet started; a no-op on the rest
         return failures
+
+
+class RunGroup:
+    """The CircuitRuns of several threads, stopped together by the thread that waits on them (an interrupt reaches the
+    main thread alone): once stopped, each open one ends its workers and one opened later refuses to run."""
+
+    def __init__(self):
+        self._lock = threading.Lock()
+        self._opened: list[CircuitRuns] = []
+        self._stopped = False
+
+    def open(self, settings: RunSettings, circuit: Circuit, workers: int | None = None) -> CircuitRuns:
+        runs = CircuitRuns(settings, circuit, workers)
+        with self._lock:
+            self._opened.append(runs)
+            if self._stopped:
+                runs.stop()
+        return runs
+
+    def stop(self) -> None:
+        with self._lock:
+            self._stopped = True
+            opened = list(self._opened)
+        for runs in opened:
+            runs.stop()
 
 
 def run_points(

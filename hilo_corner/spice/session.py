@@ -4,13 +4,12 @@ from __future__ import annotations
 import ctypes
 import re
 import shutil
-from concurrent.futures import ProcessPoolExecutor
 from concurrent.futures.process import BrokenProcessPool
-from multiprocessing import get_context
 from pathlib import Path
 
 from hilo_corner.spice.alter import NotAlterable, alterable, point_commands, without_measures
 from hilo_corner.spice.options import option_text
+from hilo_corner.spice.pool import worker_pool
 
 LIBRARY = "libngspice.so.0"
 THREADS_PER_RUN = 1
@@ -71,7 +70,7 @@ def _child_version(library: str) -> str:
 def library_version(library: str = LIBRARY) -> str:
     """The version libngspice reports of itself, asked in a short-lived child process: the library's state is
     process-global and loading it here would pin it (and its OpenMP threads) to the caller. Memoise per run."""
-    with ProcessPoolExecutor(1, mp_context=get_context("spawn")) as child:
+    with worker_pool(1) as child:
         try:
             return child.submit(_child_version, library).result()
         except BrokenProcessPool as error:

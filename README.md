@@ -42,13 +42,20 @@ Liberty samples under `samples/` (`<corner>__<cell>.lib`), which a test checks a
 
 ### Running
 
-Every command is `.venv/bin/hilo-corner` (or a `make` target). Runs show progress on stderr per phase
-(device sweeps, extraction, arcs, fitting, whole paths): done/total, from cache, failed, rate and time left,
-a live line on a terminal and a line every 5 s in a log. One `characterise` runs per build folder at a time
-(`build/characterise.lock`; a second one waits and says for whom). A run killed part-way resumes with
-every finished point from the cache; a cache entry that does not read back is named, deleted and run again;
-a `model.json` that does not read back is refitted. Every file is written to a temp file beside it and
-renamed into place, and make deletes a target whose recipe failed (`.DELETE_ON_ERROR`).
+Every command is `.venv/bin/hilo-corner` (or a `make` target). Runs show progress on stderr per phase (device
+sweeps, extraction, arcs, fitting, whole paths): done/total, from cache, failed, rate and time left, a live
+line on a terminal and a line every 5 s in a log. One `characterise` runs per build folder at a time
+(`build/characterise.lock`; a second one waits and says for whom). The lock is a `flock`, which ends with its
+holder however it ends: a lock file naming a process that no longer exists is taken over at once, and its
+holder empties it as it ends. Each run's result is cached as it arrives. Ctrl-C (SIGINT to the whole process
+group, as a terminal sends it) or SIGTERM to the `hilo-corner` process stops a command at any moment: the
+worker processes ignore SIGINT and the main process owns it, kills its workers (in every thread's pool), ends
+the progress line of a phase under way with "stopped after", prints `hilo-corner: interrupted by SIGINT` (or
+SIGTERM) and exits with 130 (143); a second such signal while it stops is ignored. A worker that dies under a
+run (killed, out of memory) is an error naming the phase, never a wait. A run interrupted or killed part-way
+resumes with every finished point from the cache; a cache entry that does not read back is named, deleted and
+run again; a `model.json` that does not read back is refitted. Every file is written to a temp file beside it
+and renamed into place, and make deletes a target whose recipe failed (`.DELETE_ON_ERROR`).
 
     .venv/bin/hilo-corner tools
     .venv/bin/hilo-corner --build build characterise --jobs 2
@@ -99,7 +106,7 @@ the target and renamed into place, so nothing is left half-written.
 | `hilo_corner/kit.py` | finds the kit; reads the shipped Liberty header (units, thresholds, derate, grids) |
 | `hilo_corner/tools.py` | the programs and library the flow calls, checked before any work |
 | `hilo_corner/files.py`, `progress.py` | atomic writes and the build lock; progress lines on stderr |
-| `hilo_corner/spice/` | libngspice session (ctypes), deck rendering and hashing, solver options, cached worker pool |
+| `hilo_corner/spice/` | libngspice session (ctypes), deck rendering and hashing, solver options, cached worker pool (`pool.py`: workers deaf to Ctrl-C, killed when the run stops) |
 | `hilo_corner/decks/*.sp.j2` | SPICE deck templates (jinja2) |
 | `hilo_corner/measure/` | device threshold and on-current sweeps, arc tables and pin capacitance, the inverter P/N ratio that balances rise and fall per region (`pn_ratio.py`), the cells' functions and arc senses against DC runs of the netlist (`functions.py`) |
 | `hilo_corner/extract/` | Magic extraction of the layout with parasitics |
