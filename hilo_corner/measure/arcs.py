@@ -48,28 +48,20 @@ WINDOW_RETRIES = 2
 UNMEASURED_RETRIES = 4
 CHARGE_METER = 1e-15  # farads: the input's charge reads as volts on it
 PARASITIC_ALLOWANCE = 10e-15  # farads added to the load for window sizing only
-# An arc run takes 0.02-0.5 s against 0.2-0.3 s to load the models: a worker pays off from about this many.
+# An arc run is short against a model load: a worker pays off from about this many.
 RUNS_PER_WORKER = 12
 # Arcs that share a deck (a cell with more sensitising states than this gets several): a run's device evaluation
-# grows with the circuit even where its extra arcs do not switch, 1.15-1.39 times per arc at 5 arcs and 1.9-2.9
-# at 20 against a deck of one (tran CPU time, 0.5 and 1.8 V), while each deck costs a model load per worker.
+# grows with the circuit even where its extra arcs do not switch, while each deck costs a model load per worker.
 ARCS_PER_DECK = 4
 # The first runs find where each edge lies and how long it takes, and time those they can: a step of a 400th of the
-# window. Finer first runs time more edges themselves but cost more than the lone runs they save: one deck each of
-# clkbuf_8, nand2_1, inv_1 and buf_1 at five (V, T), all 72 entries (alter, lone windows up to the trigger plus
-# three |delay| + transition; every load run first, ten steps per transition), took 189 CPU s with first runs at
-# a 1000th, 161 at a 400th and 165 at a 250th, every edge then within 0.1 of its allowance of the others; at a
-# 400th nearly every edge runs again alone.
+# window. Finer first runs time more edges themselves but cost more than the lone runs they save; at a 400th nearly
+# every edge runs again alone.
 FIRST_POINTS_PER_WINDOW = 400
 # Steps every timed edge gets, against runs at a step ten times finer than the one decks had before they were
-# split (benchmarks/deck_layout.py): per measured transition (a shorter one reads long between time points: inv_1's
-# fall at 0.7 V, -26.25 C, fastest input and lightest load, 1.52 ns, read 11 % long at 1.1 steps per transition,
-# 1.3 % at 4.3, 0.1 % at 17), and per measured |delay| + transition (a slow edge in a long window drifts: inv_1's
-# rise there read 2.9 % early at 32 steps, 0.4 % at 130; ten, and forty, steps per transition left it 0.57 and
-# 0.53 of the entry allowance off, a hundred per |delay| + transition 0.095). Fifteen per transition, not ten: a
-# delay-bound edge is timed at the transition's rule alone, and clkbuf_8's fall at 0.4 V, -40 C, slowest input and
-# heaviest load (309 ms delay, 24.8 ms transition) read its transition 0.115 of the allowance long at 10.5 steps
-# per transition, 0.083 at 12.6 and 0.041 at 15.8, against a run at a sixteenth of that step.
+# split (benchmarks/deck_layout.py): per measured transition (a shorter one reads long between time points), and per
+# measured |delay| + transition (a slow edge in a long window drifts, however many steps its transition has).
+# Fifteen per transition, not ten: a delay-bound edge is timed at the transition's rule alone, and at ten the slowest
+# such edge's transition read too long against a run at a much finer step.
 EDGE_STEPS = 15
 DELAY_STEPS = 100
 # A lone edge's run takes a fifth more steps than the check asks: its edge, read again at the finer step, may come
@@ -78,12 +70,9 @@ LONE_STEP_MARGIN = 1.2
 # A lone edge's window: from its trigger, this many of its measured or predicted |delay| + transition. Its measures
 # end at the output's last threshold, within one of them after the trigger (EdgeWindow.settled), and a run that
 # stops before that crossing runs again longer (a load between the anchors can be slower than its prediction). With
-# three, 71 % of a lone run's steps came after the trigger (nand2_1's deck at 0.45, 1.2 and 1.8 V; 24 % along the
-# ramp up to it): one and a half, with a hundredth of a ramp's lead-in (windows.EDGE_LEAD_IN), took 0.73 of the
-# time points of three and a tenth, re-runs counted (200 against 273 thousand), but 0.85-0.89 of the transient CPU
-# time (paired on one core): a step along a quiet tail costs less than one along the edge. 1.25 and 1.75 took as
-# many time points as 1.5. A finer re-run that still finds too few steps, or its edge not over, goes again, at
-# most this often.
+# three, most of a lone run's steps came after the trigger; one and a half, with a hundredth of a ramp's lead-in
+# (windows.EDGE_LEAD_IN), takes fewer time points, and a step along a quiet tail costs less than one along the edge.
+# A finer re-run that still finds too few steps, or its edge not over, goes again, at most this often.
 EDGE_SETTLE_MULTIPLE = 1.5
 EDGE_RETRIES = 2
 

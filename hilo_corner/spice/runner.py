@@ -1,6 +1,6 @@
 """Job control kept thin: cache look-up, then as few worker processes as the work needs, each with its own run folder.
 
-A worker loads one circuit once (0.2-0.3 s with the devices the cells use, spice/models.py) and serves every run
+A worker loads one circuit once (only the devices the cells use, spice/models.py) and serves every run
 of it it is given; a circuit's workers stay up across the passes of one measurement (first runs, then runs again
 with longer windows or finer steps), so a pass that re-runs a few entries does not load the models again.
 Each result is cached as it arrives, so a run stopped part-way (Ctrl-C, SIGTERM, a kill) keeps every finished one.

@@ -92,7 +92,7 @@ class NgspiceSession:
         # the deck whose point the loaded circuit now holds, where points are reached by alter (spice/alter.py)
         self._current_text = ""
         # One thread per run: circuit setup calls omp_set_num_threads(num_threads), whose default of 2
-        # overrides OMP_NUM_THREADS; with 1 the results were bit-identical at 0.79x the CPU time.
+        # overrides OMP_NUM_THREADS; with 1 the results are the same for less CPU time.
         self.command(f"set num_threads={THREADS_PER_RUN}")
 
     def _collect(self, text: bytes, _ident: int, _user: ctypes.c_void_p) -> int:

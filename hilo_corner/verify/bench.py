@@ -62,15 +62,13 @@ CHARGE_METER = 1e-15  # farads
 SETTLE_MULTIPLE = 5
 EDGE_START = 0.1  # the input edge starts after this many ramps of DC, so every trip point is inside the run
 # The step resolves each arc's own output edge as the file states it, with this many steps to its transition: a run
-# holds every arc of the file, and at a 4000th of a window sized for the slowest (clkbuf_8 at 0.775 V, -33 C)
-# inv_1's 0.6 ns fall transition read 7.6 % long, where a run of inv_1's file alone read it within 0.2 % of the
-# characterisation's own deck.
+# holds every arc of the file, and a step sized for the slowest arc's window read a fast arc's transition long.
 STEPS_PER_TRANSITION = 20
 # A run whose .meas found no crossing gets a window ten times longer, at most this many times: three cover a
 # file whose times are a thousand times too small (1 ps for 1 ns), the largest slip the check must survive.
 MAX_RETRIES = 3
 RETRY_FACTOR = 10
-# A bench run takes 0.1-0.5 s against 0.2-0.3 s to load the models: a worker pays off from about this many.
+# A bench run is short against a model load: a worker pays off from about this many.
 RUNS_PER_WORKER = 3
 
 

@@ -23,7 +23,7 @@ STA_SCRIPT = TCL_DIR / "path_delay.tcl"
 # Window sizing: each stage's output time predicted as C*V/I of the inverter's devices at this load; the run
 # checks that the chain's output settled (the charter's PATH_SETTLED_FRACTION).
 STAGE_LOAD = 10e-15  # farads
-# A chain run takes about a second against 0.2-0.3 s to load the models: a worker pays off from the first.
+# A chain run is long against a model load: a worker pays off from the first.
 RUNS_PER_WORKER = 1
 
 @dataclass(frozen=True)

@@ -231,3 +231,13 @@ that commit's day. None is remade by today's code and none is checked by a test.
   weak/moderate boundary at -10 C), four moderate ones (between 0.553 V, the nfet's weak/moderate boundary at -40 C,
   and 0.919 V, its moderate/strong one at -10 C) and two strong ones (above 1.12 V, the pfet's moderate/strong
   boundary at -40 C".
+- hilo_corner/measure/arcs.py (d6a9e23): "An arc run takes 0.02-0.5 s against 0.2-0.3 s to load the models"
+- hilo_corner/measure/arcs.py (3ac14eb): "a run's device evaluation grows ... 1.15-1.39 times per arc at 5 arcs and 1.9-2.9 at 20 against a deck of one (tran CPU time, 0.5 and 1.8 V)"
+- hilo_corner/measure/arcs.py (75d5174): "one deck each of clkbuf_8, nand2_1, inv_1 and buf_1 at five (V, T), all 72 entries (alter, lone windows up to the trigger plus three |delay| + transition; every load run first, ten steps per transition), took 189 CPU s with first runs at a 1000th, 161 at a 400th and 165 at a 250th, every edge then within 0.1 of its allowance of the others"
+- hilo_corner/measure/arcs.py (1b3e7dd): "inv_1's fall at 0.7 V, -26.25 C, fastest input and lightest load, 1.52 ns, read 11 % long at 1.1 steps per transition, 1.3 % at 4.3, 0.1 % at 17 ... inv_1's rise there read 2.9 % early at 32 steps, 0.4 % at 130; ten, and forty, steps per transition left it 0.57 and 0.53 of the entry allowance off, a hundred per |delay| + transition 0.095 ... clkbuf_8's fall at 0.4 V, -40 C, slowest input and heaviest load (309 ms delay, 24.8 ms transition) read its transition 0.115 of the allowance long at 10.5 steps per transition, 0.083 at 12.6 and 0.041 at 15.8, against a run at a sixteenth of that step"
+- hilo_corner/measure/arcs.py (e70573a): "With three, 71 % of a lone run's steps came after the trigger (nand2_1's deck at 0.45, 1.2 and 1.8 V; 24 % along the ramp up to it): one and a half, with a hundredth of a ramp's lead-in (windows.EDGE_LEAD_IN), took 0.73 of the time points of three and a tenth, re-runs counted (200 against 273 thousand), but 0.85-0.89 of the transient CPU time (paired on one core) ... 1.25 and 1.75 took as many time points as 1.5."
+- hilo_corner/verify/bench.py (c9c8466): "at a 4000th of a window sized for the slowest (clkbuf_8 at 0.775 V, -33 C) inv_1's 0.6 ns fall transition read 7.6 % long, where a run of inv_1's file alone read it within 0.2 % of the characterisation's own deck"
+- hilo_corner/verify/bench.py (d6a9e23): "A bench run takes 0.1-0.5 s against 0.2-0.3 s to load the models"
+- hilo_corner/verify/path.py (d6a9e23): "A chain run takes about a second against 0.2-0.3 s to load the models"
+- hilo_corner/spice/runner.py (1bf5d96): "A worker loads one circuit once (0.2-0.3 s with the devices the cells use, spice/models.py)"
+- hilo_corner/spice/session.py (756ab8a): "with 1 the results were bit-identical at 0.79x the CPU time"
