@@ -76,6 +76,8 @@ NOT_A_LIMIT = {
     "tests/test_grids.py: FLOOR": "made-up data: the lowest shipped supply of the test's corners",
     "tests/test_signoff_sta.py: BOUNDARY": "the boundary conditions (input transition, load) SDF and OpenSTA share",
     "tests/test_steps.py: FINE_STEP_MISSES": "entries that miss FINE_STEP_MOVE, each with its GAPS.md row",
+    "tests/test_faults.py: CASE_CHANGE_TOLERANCE": "how near the bench's change by the length fault comes to issue 49's own figures, from another testbench: a sign and a size, no bound of the charter",
+    "tests/test_interrupt.py: DURING_FINER_STEPS": "a pattern: the progress line at which issue 50's case sends its signal",
 }
 
 
