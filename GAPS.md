@@ -46,5 +46,5 @@ tests/test_lookups.py). No release while a row holds.
 | G55 | model check, inside the moderate/strong boundary's blend band: every arc edge | mean 10 %, worst 25 % per arc edge and band | default sample: rises 172-253 %, falls 13-71 %; CI sample: rises 161-261 %, falls 12-74 % (one point each; the same runs as G52); nand4b_4 rises 175-219 %, falls 15-42 % | tests/test_model_check.py test_the_models_own_delay_holds_per_arc_edge_and_region |
 | G56 | the CI sample (config/ci.toml) holds one of issue 18's cells, nand4b_4, o32ai_2 or a2111oi_1, at points of every region, within the CI's hour on 2 cores | at least one of the three in config/ci.toml | none: with nand4b_4 added, `make lib SAMPLE=config/ci.toml JOBS=2` (this issue's code) took 5 min 33 s for its 2,470 runs of both edges against 32 s for nand2_1's on 3 workers, and its 19,760 lone runs went at about 2 a second, over an hour alone; its 34 devices (10 with fingers joined) times four arcs a deck cost 11x nand2_1's deck a run; a2111oi_1 and o32ai_2 cost more (G14). CI checks the slowest-state machinery on a2111oi_1 by tests/test_states.py and tests/test_bench.py alone | tests/test_runs.py test_the_ci_sample_holds_a_cell_of_issue_18 |
 | G57 | left out of the default sample's Liberty (its test runs with config/spine.toml): cold, 0.40..0.45 V x -40..-26.25 C, sky130_fd_sc_hd__nand4b_4's slowest rows: at 0.425..0.45 V C from the 7th written input transition (`from_index_1 = 6`), D from the 6th; at 0.40..0.425 V A_N and B from the 7th, C from the 6th, D from the 4th | max(5 %, 2 ps) per entry | 14 of 1,736 entries over at 0.43 V/-30 C, worst D cell_fall 12.5x its allowance (92.2 us written against 244.5 us); 58 of 1,652 at 0.415 V/-35 C, worst D cell_fall 128.5x (-591.4 us against -79.6 us), B rise_transition 2.0x (`make lib` of the default sample, issue 18's commit, before the cut) | tests/test_figures.py test_left_out_rows_written_whole_would_hold_against_the_bench |
-| G58 | CI's wall time on 2 cores, characterisation included (`.ci/run` on a clean clone) | [ci] minutes = 60 (tests/cases/spec.toml) | 59 min 47 s and 75 min 4 s (issue 46's clean-clone runs of 72396ea, taskset to 2 cores, other cores lightly used and busy); 62 min 44 s (stop 44's run of 72396ea) | tests/ci_time.py, run by .ci/run after the tests |
+| G58 | CI's wall time on 2 cores, characterisation included (`.ci/run` on a clean clone) | [ci] minutes = 60 (tests/cases/spec.toml) | 65 min 48 s (.ci/run on a clean clone of 8ff951b, pinned to 2 cores by itself, other cores partly busy); 59 min 47 s and 75 min 4 s (issue 46's runs of 72396ea) | tests/ci_time.py, run by .ci/run after the tests |
 | G59 | CI's wall time on 2 cores against issue 14's target | [ci] target_minutes = 45 | the runs of G58 | tests/ci_time.py, run by .ci/run after the tests |
