@@ -13,7 +13,7 @@ from pathlib import Path
 
 from hilo_corner.charter import INVERSION_STEP
 from hilo_corner.files import OutputError, check_output_path, write_atomic
-from hilo_corner.kit import KitError
+from hilo_corner.kit import KitError, check_pdk_root
 from hilo_corner.sample import DEFAULT_SAMPLE, Condition, check_supply, check_temperature, load_sample
 from hilo_corner.spice.pool import Interrupted
 
@@ -352,6 +352,8 @@ def main(argv: list[str] | None = None) -> int:
     args = build_parser().parse_args(argv)
     try:
         with _stopping_on_signals():
+            if args.func is not cmd_tools:  # `tools` names a PDK_ROOT fault among every other missing piece
+                check_pdk_root()  # before any work, for every command: the README's PDK_ROOT row
             if getattr(args, "output", None) is not None:
                 check_output_path(args.output)  # before any work: a run is not lost to an unwritable output
             args.func(args)

@@ -75,18 +75,33 @@ def netlist_devices(netlist: Path) -> tuple[str, ...]:
     return tuple(sorted({name.lower() for name in re.findall(r"\b(sky130_fd_pr__\w+)", netlist.read_text())}))
 
 
-def find_kit(name: str, pdk_root: Path | None = None) -> Kit:
-    """Locate a kit by name under pdk_root or $PDK_ROOT (no default: a guessed folder hides a wrong setting)."""
+def pdk_root() -> Path:
+    """$PDK_ROOT, the one place it is read: set, not empty and a folder, else a KitError naming it (no default: a
+    guessed folder hides a wrong setting)."""
+    value = os.environ.get("PDK_ROOT", "")
+    if not value:
+        raise KitError(f"PDK_ROOT is not set: set it to the folder that holds {', '.join(KNOWN_KITS)}")
+    if not Path(value).is_dir():
+        raise KitError(f"PDK_ROOT={value} is not a folder: set it to the folder that holds {', '.join(KNOWN_KITS)}")
+    return Path(value)
+
+
+def find_kit(name: str) -> Kit:
+    """Locate a kit by name under $PDK_ROOT, with its model library, spinit, cell netlist and typical Liberty."""
     if name not in KNOWN_KITS:
         raise KitError(f"unknown kit '{name}': hilo-corner knows {', '.join(KNOWN_KITS)}")
-    if pdk_root is None and not os.environ.get("PDK_ROOT"):
-        raise KitError(f"PDK_ROOT is not set: set it to the folder that holds {name}")
-    root_dir = Path(pdk_root or os.environ["PDK_ROOT"])
-    kit = Kit(name=name, root=root_dir / name)
+    root = pdk_root()
+    kit = Kit(name=name, root=root / name)
     for needed in (kit.model_library, kit.spinit, kit.cell_netlist(), kit.liberty()):
         if not needed.is_file():
-            raise KitError(f"kit '{name}' is incomplete: {needed} is missing")
+            raise KitError(f"kit '{name}' under PDK_ROOT={root} is incomplete: {needed} is missing")
     return kit
+
+
+def check_pdk_root() -> tuple[Kit, ...]:
+    """Every command's first step (cli.main): PDK_ROOT holds each kit hilo-corner knows with the files find_kit
+    checks, or a KitError naming PDK_ROOT stops the command before any work."""
+    return tuple(find_kit(name) for name in KNOWN_KITS)
 
 
 @dataclass(frozen=True)

@@ -1,12 +1,11 @@
 """The programs the flow calls, checked before any work: each one missing is named with what to install."""
 from __future__ import annotations
 
-import os
 import shutil
 import subprocess
 from dataclasses import dataclass
-from pathlib import Path
 
+from hilo_corner.kit import KitError, check_pdk_root
 from hilo_corner.spice.runner import NGSPICE_VERSION
 from hilo_corner.spice.session import LIBRARY, LibraryError, library_version
 
@@ -45,13 +44,12 @@ class Found:
     where: str
 
 
-def pdk_root() -> Found:
-    value = os.environ.get("PDK_ROOT")
-    if not value:
-        raise ToolError("PDK_ROOT is not set: set it to the folder that holds the sky130A kit")
-    if not Path(value).is_dir():
-        raise ToolError(f"PDK_ROOT={value} is not a folder: set it to the folder that holds the sky130A kit")
-    return Found("PDK_ROOT", "", value)
+def kits() -> Found:
+    try:
+        found = check_pdk_root()
+    except KitError as error:
+        raise ToolError(str(error)) from None
+    return Found("PDK_ROOT", " ".join(kit.name for kit in found), str(found[0].root.parent))
 
 
 def ngspice_library() -> Found:
@@ -79,7 +77,7 @@ def program(name: str) -> Found:
 
 def check_tools(programs: tuple[str, ...] = tuple(PROGRAMS), ngspice: bool = True) -> list[Found]:
     """Everything asked for, or one ToolError naming every missing piece."""
-    checks = [pdk_root, *([ngspice_library] if ngspice else []), *(lambda n=n: program(n) for n in programs)]
+    checks = [kits, *([ngspice_library] if ngspice else []), *(lambda n=n: program(n) for n in programs)]
     found, missing = [], []
     for check in checks:
         try:

@@ -1,5 +1,4 @@
 """The cache key: every file a deck reads by content, no path; decks that do not move with a fit's last bit."""
-import os
 import re
 import shutil
 from dataclasses import replace
@@ -10,7 +9,7 @@ import pytest
 
 from hilo_corner.extract.magic import _rewrite, extract_with_parasitics, kit_ports
 from hilo_corner.grids import read_shipped_corners
-from hilo_corner.kit import Kit, find_kit, read_liberty_header
+from hilo_corner.kit import Kit, find_kit, pdk_root, read_liberty_header
 from hilo_corner.measure.arcs import arc_circuit, arc_points, arc_windows, arc_specs, input_ramp
 from hilo_corner.measure.devices import OnCurrents, measure_on_currents, threshold_circuit
 from hilo_corner.measure.windows import round_significant
@@ -234,9 +233,9 @@ def test_rounding_keeps_windows_at_least_as_long():
 
 
 def test_two_extractions_are_byte_identical(tmp_path):
-    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    first = extract_with_parasitics(pdk_root, "sky130A", INV, LIBRARY, tmp_path / "first")
-    second = extract_with_parasitics(pdk_root, "sky130A", INV, LIBRARY, tmp_path / "second")
+    root = pdk_root()
+    first = extract_with_parasitics(root, "sky130A", INV, LIBRARY, tmp_path / "first")
+    second = extract_with_parasitics(root, "sky130A", INV, LIBRARY, tmp_path / "second")
     assert first.netlist.read_bytes() == second.netlist.read_bytes()
     assert (first.device_count, first.parasitic_cap_count) == (2, 15)
     # Magic's cap order varies from run to run: any order of its raw lines gives the same netlist
@@ -245,7 +244,7 @@ def test_two_extractions_are_byte_identical(tmp_path):
     shuffled = [line for line in raw if not line.startswith("C")]
     end = shuffled.index(".ends")
     shuffled[end:end] = reversed(caps)
-    kit_spice = pdk_root / "sky130A/libs.ref" / LIBRARY / "spice" / f"{LIBRARY}.spice"
+    kit_spice = root / "sky130A/libs.ref" / LIBRARY / "spice" / f"{LIBRARY}.spice"
     text, devices, caps_counted = _rewrite("\n".join(shuffled) + "\n", INV, kit_ports(kit_spice, INV))
     assert text == first.netlist.read_text()
     assert (devices, caps_counted) == (2, 15)

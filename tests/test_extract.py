@@ -1,9 +1,9 @@
-import os
 from pathlib import Path
 
 from hilo_corner.extract.magic import extract_with_parasitics, kit_ports
+from hilo_corner.kit import pdk_root
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK_ROOT = pdk_root()
 LIB = "sky130_fd_sc_hd"
 CELL = "sky130_fd_sc_hd__inv_1"
 

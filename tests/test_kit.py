@@ -30,10 +30,12 @@ def test_unknown_kit_raises():
         find_kit("nokit")
 
 
-def test_incomplete_kit_names_the_missing_file(tmp_path):
+def test_incomplete_kit_names_pdk_root_and_the_missing_file(tmp_path, monkeypatch):
     (tmp_path / "sky130A").mkdir()
-    with pytest.raises(KitError, match=rf"kit 'sky130A' is incomplete: {re.escape(str(tmp_path))}/sky130A/libs.tech/combined/sky130.lib.spice is missing"):
-        find_kit("sky130A", tmp_path)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    root = re.escape(str(tmp_path))
+    with pytest.raises(KitError, match=rf"kit 'sky130A' under PDK_ROOT={root} is incomplete: {root}/sky130A/libs.tech/combined/sky130.lib.spice is missing"):
+        find_kit("sky130A")
 
 
 def test_decks_load_the_samples_process_section():

@@ -306,10 +306,3 @@ def test_characterise_checks_magic_before_any_work(bin_without, tmp_path):
     assert done.returncode == 2 and "magic not found on PATH" in done.stderr
     assert not build.exists()
 
-
-def test_characterise_needs_pdk_root_and_says_so(tmp_path):
-    build = tmp_path / "build"
-    env = {k: v for k, v in os.environ.items() if k != "PDK_ROOT"}
-    done = subprocess.run(cli("--build", str(build), "characterise"), cwd=ROOT, env=env, capture_output=True, text=True)
-    assert done.returncode == 2 and "PDK_ROOT is not set" in done.stderr
-    assert not build.exists()

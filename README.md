@@ -30,7 +30,7 @@ Liberty samples under `samples/` (`<corner>__<cell>.lib`), which a test checks a
 
 | what | why | where it comes from |
 |---|---|---|
-| `PDK_ROOT` set, holding `sky130A` with `sky130_fd_sc_hd` | models, cell netlists, layouts, shipped header | the machine image; never guessed: unset, every command stops and says so |
+| `PDK_ROOT` set, holding `sky130A` with `sky130_fd_sc_hd` | models, cell netlists, layouts, shipped header | the machine image; never guessed: unset, empty, or missing one of `sky130A`'s model library, `spinit`, `sky130_fd_sc_hd` netlist and typical Liberty, every command stops before any work and says so, naming `PDK_ROOT` |
 | ngspice 45 built as a shared library (`libngspice.so.0`) | every simulation (one session per worker) | the image (`/usr/local/lib`); Debian's `libngspice0` is 44 and is refused by name |
 | Magic 8.3 | layout extraction with parasitics | the image; no Debian package here |
 | OpenSTA (`sta`) | reading and timing the written Liberty, SDF and netlists | the image; Debian's `opensta` is from 2019 |
