@@ -5,6 +5,7 @@ costs the runs, a KeyError costs the reader the file and the key.
 """
 from __future__ import annotations
 
+import dataclasses
 import hashlib
 import math
 import tomllib
@@ -21,8 +22,9 @@ REQUIRED_KEYS = (
     "kit", "process", "library", "cells", "references", "training_vdd", "training_temperature",
     "unseen", "device_temperature", "corners",
 )
-OPTIONAL_KEYS = ("extracted_cells", "left_out", "checked_nodes", "measure_margins")
+OPTIONAL_KEYS = ("extracted_cells", "left_out", "checked_nodes", "checked_between", "measure_margins")
 LEFT_OUT_KEYS = ("cell", "related_pin", "kind", "vdd", "temperature", "from_index_1", "gap")
+LEFT_OUT_OPTIONAL_KEYS = ("measured_at",)
 REFERENCE_KEYS = ("vdd", "temperature")
 REGIONS = ("weak", "moderate", "strong")
 # A corner's files are named <corner>.lib and the like, inside one folder: the name must fit one file name (Linux).
@@ -73,6 +75,9 @@ class LeftOut:
     temperature: tuple[float, float]  # Celsius, both ends inside
     from_index_1: int
     gap: str
+    # the point inside the box where the miss was measured (benchmarks/interval_scan.py), where the rows are written
+    # anyway and measured again; without it, the unseen points inside the box
+    measured_at: Condition | None = None
 
     def covers(self, cell: str, related_pin: str, corner: Condition) -> bool:
         return (
@@ -99,13 +104,19 @@ class Sample:
     # training nodes where every written entry is checked like the unseen points' (a table there is the measured
     # one, read at the corner's own loads)
     checked_nodes: tuple[Condition, ...] = ()
+    # points inside the fitted range, off every training node, where the accuracy gate writes every cell itself and
+    # checks every written entry like the unseen points', neither characterised nor written as corners: with the
+    # unseen points they put a checked point inside every supply and every temperature interval of the grid
+    checked_between: tuple[Condition, ...] = ()
     measure_margins: bool = False  # `make lib` measures the extrapolation margins side by side (verify/margins.py)
 
     @property
     def fingerprint(self) -> str:
         """A digest of every value the sample holds, not of its comments: a report names the sample it was made from
-        by it, so that a report of another sample is told apart."""
-        return hashlib.sha256(repr(self).encode()).hexdigest()[:16]
+        by it, so that a report of another sample is told apart. A key added to samples later is left out of the
+        digest while at its default (ADDED_LATER), so a sample's digest changes when its values do, not when the
+        format gains a key it does not use."""
+        return hashlib.sha256(_values(self).encode()).hexdigest()[:16]
 
     @property
     def training(self) -> tuple[Condition, ...]:
@@ -117,8 +128,9 @@ class Sample:
 
     @property
     def checked_points(self) -> tuple[Condition, ...]:
-        """Every point whose written Liberty the bench measures entry by entry: the unseen ones, then the nodes."""
-        return self.unseen + self.checked_nodes
+        """Every point whose written Liberty the bench measures entry by entry: the unseen ones, the nodes, then the
+        points between nodes."""
+        return self.unseen + self.checked_nodes + self.checked_between
 
     @property
     def reference(self) -> Condition:
@@ -146,6 +158,26 @@ def check_temperature(temperature: float) -> float:
     return temperature
 
 
+# Keys samples gained after the fingerprint was first written into reports: left out of it while at their default.
+ADDED_LATER = frozenset({"checked_between", "measured_at"})
+
+
+def _values(value) -> str:
+    """repr of a sample's values, a field of ADDED_LATER left out while at its default."""
+    if dataclasses.is_dataclass(value) and not isinstance(value, type):
+        kept = [
+            f"{f.name}={_values(getattr(value, f.name))}"
+            for f in dataclasses.fields(value)
+            if not (f.name in ADDED_LATER and getattr(value, f.name) == f.default)
+        ]
+        return f"{type(value).__name__}({', '.join(kept)})"
+    if isinstance(value, tuple):
+        return "(" + ", ".join(_values(v) for v in value) + ("," if len(value) == 1 else "") + ")"
+    if isinstance(value, dict):
+        return "{" + ", ".join(f"{k!r}: {_values(v)}" for k, v in value.items()) + "}"
+    return repr(value)
+
+
 def load_sample(path: Path = DEFAULT_SAMPLE) -> Sample:
     """The sample at `path`, every key checked; SampleError names the file and the first bad key."""
     raw = _read_toml(path)
@@ -169,6 +201,11 @@ def load_sample(path: Path = DEFAULT_SAMPLE) -> Sample:
                 raise SampleError(f"{at(key)}[{i}]: {point.vdd} V, {point.temperature} C is {'not ' if on_grid else ''}a training node")
             if point not in corners:
                 raise SampleError(f"{at(key)}[{i}]: {point.vdd} V, {point.temperature} C is not among the corners, so nothing is written there to check")
+    checked_between = _conditions(raw.get("checked_between", []), at("checked_between"))
+    for i, point in enumerate(checked_between):
+        inside = training_vdd[0] <= point.vdd <= training_vdd[-1] and training_temperature[0] <= point.temperature <= training_temperature[-1]
+        if (point.vdd, point.temperature) in nodes or not inside:
+            raise SampleError(f"{at('checked_between')}[{i}]: {point.vdd} V, {point.temperature} C is {'a training node' if inside else 'outside the training grid'}")
     return Sample(
         kit=_text(raw["kit"], at("kit")),
         process=_text(raw["process"], at("process")),
@@ -183,6 +220,7 @@ def load_sample(path: Path = DEFAULT_SAMPLE) -> Sample:
         corners=corners,
         left_out=_left_out(raw.get("left_out", []), at("left_out"), cells),
         checked_nodes=checked_nodes,
+        checked_between=checked_between,
         measure_margins=_flag(raw.get("measure_margins", False), at("measure_margins")),
     )
 
@@ -327,7 +365,7 @@ def _left_out(value, where: str, cells: tuple[str, ...]) -> tuple[LeftOut, ...]:
         at = f"{where}[{n}]"
         if not isinstance(item, dict):
             raise SampleError(f"{at}: expected a table with {', '.join(LEFT_OUT_KEYS)}, got {_kind(item)}")
-        _check_keys(item, LEFT_OUT_KEYS, (), at)
+        _check_keys(item, LEFT_OUT_KEYS, LEFT_OUT_OPTIONAL_KEYS, at)
         cell = _text(item["cell"], f"{at}.cell")
         if cell not in cells:
             raise SampleError(f"{at}.cell: {cell} not in cells")
@@ -338,8 +376,9 @@ def _left_out(value, where: str, cells: tuple[str, ...]) -> tuple[LeftOut, ...]:
         if isinstance(first, bool) or not isinstance(first, int) or first < 1:
             raise SampleError(f"{at}.from_index_1: expected a position of 1 or more (index_1[0] is always written), got {_kind(first)}")
         gap = _text(item["gap"], f"{at}.gap")
-        entries.append(LeftOut(
-            cell, _text(item["related_pin"], f"{at}.related_pin"), kind, _box(item["vdd"], f"{at}.vdd", check_supply),
-            _box(item["temperature"], f"{at}.temperature", check_temperature), first, gap,
-        ))
+        vdd, temperature = _box(item["vdd"], f"{at}.vdd", check_supply), _box(item["temperature"], f"{at}.temperature", check_temperature)
+        measured_at = _conditions([item["measured_at"]], f"{at}.measured_at")[0] if "measured_at" in item else None
+        if measured_at is not None and not (vdd[0] <= measured_at.vdd <= vdd[1] and temperature[0] <= measured_at.temperature <= temperature[1]):
+            raise SampleError(f"{at}.measured_at: {measured_at.vdd} V, {measured_at.temperature} C is outside the box")
+        entries.append(LeftOut(cell, _text(item["related_pin"], f"{at}.related_pin"), kind, vdd, temperature, first, gap, measured_at))
     return tuple(entries)

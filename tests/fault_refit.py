@@ -6,10 +6,16 @@ model.json, the arc tables from its measurements.
     python tests/fault_refit.py BUILD SAMPLE liberty VDD TEMPERATURE OUTPUT
     python tests/fault_refit.py BUILD SAMPLE verilog VDD TEMPERATURE OUTPUT
     python tests/fault_refit.py BUILD SAMPLE delays POINTS_JSON OUTPUT   (points: [[vdd, temperature], ...])
+    python tests/fault_refit.py BUILD SAMPLE bands POINTS_JSON FOLDER    (points: [[vdd, temperature, band], ...])
+
+`bands` refits nothing: it reads the build's model.json with the package on the path and writes each point's Liberty
+(every cell, the sample's left-out rows cut) as FOLDER/<k>.lib, with HILO_FAULT_BAND set to the point's band, for
+a fault in how the model is read at a corner (tests/test_gate_coverage.py).
 """
 from __future__ import annotations
 
 import json
+import os
 import sys
 from pathlib import Path
 
@@ -65,6 +71,16 @@ def delays(build: Path, sample_path: Path, points: Path, output: Path) -> None:
     write_atomic(output, json.dumps(rows))
 
 
+def bands(build: Path, sample_path: Path, points: Path, folder: Path) -> None:
+    print(f"package {Path(hilo_corner.__file__).parent}", flush=True)
+    sample, model = load_sample(sample_path), LibraryModel.load(BuildPaths(build).model)
+    plain = read_liberty_header(find_kit(sample.kit).liberty(library=sample.library), ())
+    for k, (vdd, temperature, band) in enumerate(json.loads(points.read_text())):
+        os.environ["HILO_FAULT_BAND"] = band
+        text = render_liberty(model, plain, sample.library, list(model.cells), Condition(vdd, temperature), False, sample.left_out)
+        write_atomic(folder / f"{k}.lib", text)
+
+
 if __name__ == "__main__":
     build, sample_path, what, *rest = sys.argv[1:]
     if what in ("liberty", "verilog"):
@@ -74,5 +90,8 @@ if __name__ == "__main__":
     elif what == "delays":
         points, output = rest
         delays(Path(build), Path(sample_path), Path(points), Path(output))
+    elif what == "bands":
+        points, folder = rest
+        bands(Path(build), Path(sample_path), Path(points), Path(folder))
     else:
-        raise SystemExit(f"fault_refit.py: unknown output {what!r} (liberty, verilog or delays)")
+        raise SystemExit(f"fault_refit.py: unknown output {what!r} (liberty, verilog, delays or bands)")

@@ -64,18 +64,24 @@ def test_unseen_point_tables_within_5_percent_or_2_ps(unseen, build):
     assert failing == [], (len(failing), [(corner, unseen[corner].worst) for corner in CHECKED])
 
 
+def measuring_points(cut) -> list[Condition]:
+    """Where a cut's miss is measured: the point it names, else the unseen points inside its box."""
+    if cut.measured_at is not None:
+        return [cut.measured_at]
+    return [c for c in SAMPLE.unseen if cut.vdd[0] <= c.vdd <= cut.vdd[1] and cut.temperature[0] <= c.temperature <= cut.temperature[1]]
+
+
 def left_out_points():
-    """Each left-out group of the sample with the unseen points inside its box."""
+    """Each left-out group of the sample with the points its miss is measured at."""
     return [
         pytest.param(cut, corner, marks=gap(cut.gap), id=f"{cut.cell.split('__')[-1]}_{cut.related_pin}_{corner.name}")
-        for cut in SAMPLE.left_out for corner in SAMPLE.unseen
-        if cut.vdd[0] <= corner.vdd <= cut.vdd[1] and cut.temperature[0] <= corner.temperature <= cut.temperature[1]
+        for cut in SAMPLE.left_out for corner in measuring_points(cut)
     ]
 
 
 @pytest.mark.parametrize("cut, corner", left_out_points())
 def test_left_out_rows_written_whole_would_hold_against_the_bench(build, cut, corner, tmp_path):
-    """The rows the sample leaves out, written anyway (no cut) at the unseen point inside the box and measured by
+    """The rows the sample leaves out, written anyway (no cut) at the point the miss is measured at and measured by
     the bench: a strict xfail tied to the row of GAPS.md that states their error; once they hold, the cut goes."""
     header = read_liberty_header(find_kit(SAMPLE.kit).liberty(library=SAMPLE.library), ())
     whole = tmp_path / f"{corner.name}.lib"
@@ -207,10 +213,10 @@ def test_every_model_inversion_crossing_is_confirmed(build):
     assert sum(r.crossing is not None for r in rows) >= 8  # nominal and slow-input entries of several arc edges cross
 
 
-def test_every_left_out_group_is_measured_at_an_unseen_point_inside_its_box():
+def test_every_left_out_group_is_measured_at_a_point_inside_its_box():
     """A cut stands on a measured miss: the xfail above has a point to measure for each of the sample's cuts."""
     for cut in SAMPLE.left_out:
-        assert any(cut.vdd[0] <= c.vdd <= cut.vdd[1] and cut.temperature[0] <= c.temperature <= cut.temperature[1] for c in SAMPLE.unseen), cut
+        assert measuring_points(cut), cut
 
 
 # Issue 16's review points: an independent bench of every written entry missed there before every written index_1

@@ -166,6 +166,9 @@ BAD_SAMPLES = {
     "left_out box reversed": (sample_text(replace={"left_out": '[{ cell = "sky130_fd_sc_hd__nand2_1", related_pin = "B", kind = "cell_fall", vdd = [0.45, 0.425], temperature = [-40.0, -26.25], from_index_1 = 6, gap = "G2" }]'}), 'left_out[0].vdd: expected low <= high, got [0.45, 0.425]'),
     "left_out box one end": (sample_text(replace={"left_out": '[{ cell = "sky130_fd_sc_hd__nand2_1", related_pin = "B", kind = "cell_fall", vdd = [0.425, 0.45], temperature = [-40.0], from_index_1 = 6, gap = "G2" }]'}), 'left_out[0].temperature: expected [low, high], got list [-40.0]'),
     "left_out box below absolute zero": (sample_text(replace={"left_out": '[{ cell = "sky130_fd_sc_hd__nand2_1", related_pin = "B", kind = "cell_fall", vdd = [0.425, 0.45], temperature = [-300.0, -26.25], from_index_1 = 6, gap = "G2" }]'}), 'left_out[0].temperature[0]: a temperature must be'),
+    "checked between on a node": (sample_text(add="checked_between = [[1.8, 15.0]]"), "checked_between[0]: 1.8 V, 15.0 C is a training node"),
+    "checked between off the grid": (sample_text(add="checked_between = [[2.1, 25.0]]"), "checked_between[0]: 2.1 V, 25.0 C is outside the training grid"),
+    "left_out measured outside its box": (sample_text(replace={"left_out": '[{ cell = "sky130_fd_sc_hd__nand2_1", related_pin = "B", kind = "cell_fall", vdd = [0.425, 0.45], temperature = [-40.0, -26.25], from_index_1 = 6, gap = "G2", measured_at = [0.5, -30.0] }]'}), "left_out[0].measured_at: 0.5 V, -30.0 C is outside the box"),
     "left_out gap missing": (sample_text(replace={"left_out": '[{ cell = "sky130_fd_sc_hd__nand2_1", related_pin = "B", kind = "cell_fall", vdd = [0.425, 0.45], temperature = [-40.0, -26.25], from_index_1 = 6}]'}), 'left_out[0]: missing key gap'),
 }
 

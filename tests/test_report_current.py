@@ -84,3 +84,19 @@ def test_the_report_current_case():
     assert "wall time on 2 cores" not in text and "ci_minutes" not in (ROOT / "tests" / "test_runs.py").read_text()
     docstring = (ROOT / "hilo_corner" / "writers" / "verilog.py").read_text().split('"""')[1]
     assert "0.12 ns" not in docstring and "9.5 fF" not in docstring and "9.1 fF" not in docstring
+
+
+def test_a_key_added_later_changes_the_fingerprint_only_when_used(tmp_path):
+    """A sample that does not use a key samples gained later (sample.ADDED_LATER) keeps its digest; one that uses it,
+    a checked point between nodes or a left-out entry's measuring point, gets another."""
+    sample_text = (ROOT / DEFAULT).read_text()
+    path = tmp_path / "s.toml"
+    path.write_text(sample_text)
+    plain = load_sample(path).fingerprint
+    assert plain == load_sample(ROOT / DEFAULT).fingerprint
+    path.write_text(sample_text + "checked_between = [[0.52, 55.0]]\n")
+    assert load_sample(path).fingerprint != plain
+    measured = sample_text.replace('from_index_1 = 6, gap = "G2" }', 'from_index_1 = 6, gap = "G2", measured_at = [0.43, -30.0] }', 1)
+    assert measured != sample_text
+    path.write_text(measured)
+    assert load_sample(path).fingerprint != plain

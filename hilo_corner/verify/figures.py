@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from hilo_corner.files import write_atomic
 from hilo_corner.charter import shipped_median_bound, shipped_median_passes
 from hilo_corner.fit.logical_effort import FORMS, REGIONS, RegionFit, single_temperature_errors
 from hilo_corner.fit.tables import resample
@@ -30,6 +31,7 @@ from hilo_corner.verify.bench import BenchResult, bench_liberty
 from hilo_corner.verify.path import PathCase, PathResult, check_paths
 from hilo_corner.verify.verilog_check import VerilogCheck, check_verilog
 from hilo_corner.verify.written import WrittenLibrary, as_array, read_written
+from hilo_corner.writers.liberty import render_liberty
 
 CASES = Path(__file__).resolve().parent.parent.parent / "tests" / "cases"
 # Six stages of inv_1 and nand2_1 (B pins held high by `en`), one fan-out of two; 50 ps in, 10 fF out.
@@ -125,6 +127,15 @@ class Build:
 
     def merged_liberty(self, corner: Condition) -> Path:
         return self.paths.root / "lib" / f"{corner.name}.lib"
+
+    def checked_liberty(self, corner: Condition) -> Path:
+        """The Liberty the gate checks at a point: a corner's merged file as make wrote it, or, at a point between
+        nodes that is no corner, every cell written here by the same writer, the sample's left-out rows cut."""
+        if corner in self.sample.corners:
+            return self.merged_liberty(corner)
+        header = read_liberty_header(find_kit(self.sample.kit).liberty(library=self.sample.library), ())
+        text = render_liberty(self.model, header, self.sample.library, list(self.sample.cells), corner, False, self.sample.left_out)
+        return write_atomic(self.paths.root / "checked" / f"{corner.name}.lib", text)
 
     def verilog(self, corner: Condition) -> Path:
         return self.paths.root / "verilog" / f"{corner.name}.v"
@@ -296,7 +307,7 @@ def boundary_side_figures(build: Build) -> list[BoundarySideFigure]:
 def point_figures(build: Build, workers: int) -> list[PointFigure]:
     figures = []
     for corner in build.sample.checked_points:
-        path = build.merged_liberty(corner)
+        path = build.checked_liberty(corner)
         measured = build.bench(path, workers)
         # the bench runs at the point the file states: a file filed under another corner would pass unseen
         if not np.allclose((measured.vdd, measured.temperature), (corner.vdd, corner.temperature)):

@@ -119,7 +119,7 @@ the target and renamed into place, so nothing is left half-written.
 | `hilo_corner/fit/`, `model.py` | unified logical-effort fits (`logical_effort.py`), the tables they carry (`tables.py`), inversion-region boundaries in supply per device and temperature (`regions.py`), the model |
 | `hilo_corner/writers/` | Liberty, Verilog, SDF |
 | `hilo_corner/verify/`, `tcl/` | lint, OpenSTA and Yosys runners, comparisons, figures, the written Verilog run in ngspice (`verilog_check.py`), the temperature-inversion supply per arc edge (`inversion.py`, `hilo-corner inversion`), the extrapolation margins per side (`margins.py`, `hilo-corner margins`) |
-| `benchmarks/` | `deck_layout.py`: CPU seconds per table entry of the arc runs, one shared deck against a deck per cell, on the sample's arcs or the mission's 75 sensitising states, and how far each moves from a finer step |
+| `benchmarks/` | `interval_scan.py`: every written entry at the centre of each cell of the training grid against the bench, the left-out boxes a sample needs; `deck_layout.py`: CPU seconds per table entry of the arc runs, one shared deck against a deck per cell, on the sample's arcs or the mission's 75 sensitising states, and how far each moves from a finer step |
 
 ## Choices
 
@@ -241,9 +241,13 @@ that is not built yet, with what stands in for it today. `tests/cases/mission.to
 items; `tests/test_mission.py` fails when one is neither built (a probe per item reads the default sample, the
 kit's files for its cells, the build and the reports) nor a row, and when a row names one that is built.
 
-Accuracy gates (every written entry at the unseen points and the sample's `checked_nodes`, at least one in each
-grid family a written corner may copy, pin capacitance, whole paths, the shipped-table
-medians) are plain tests: a miss fails CI. Each gate's verdict over several items is one function the gate test calls
+Accuracy gates (every written entry at the unseen points, the sample's `checked_nodes` and its `checked_between`
+points, at least one in each grid family a written corner may copy, pin capacitance, whole paths, the shipped-table
+medians) are plain tests: a miss fails CI. The checked points put one inside every supply interval and every
+temperature interval of the training grid, the first and last of each axis included (`tests/test_gate_coverage.py`,
+which also plants a table written wrong in each interval in turn, a patch applied to a copy, and requires the gate
+to fail by value there). A `checked_between` point is written by the gate itself (every cell, the left-out rows cut)
+and is neither characterised nor written as a corner. Each gate's verdict over several items is one function the gate test calls
 (`verify/figures.py` `failing_entries` over points, cells, arcs, table kinds and entries, `failing_capacitances`
 over points, pins and edges, `ShippedFigure.passes`; `verify/path.py` `failing_paths` over corners, each holding
 on its rising and its falling input edge), and `tests/test_verdicts.py` tries the same functions on planted inputs:
@@ -252,7 +256,15 @@ point or corner without a result is an error, never a pass. What the model canno
 a sample's `left_out` entry cuts one arc's timing group inside a (V, T) box, its index_1 (and the related pin's
 `max_transition`) stopping short of the rows that miss; the timing group says so in a comment, the report lists
 it, and its GAPS.md row gives the measured error, with a strict xfail that writes the rows anyway and measures
-them.
+them at the point the entry names (`measured_at`), else at the unseen points inside its box. The CI sample's boxes
+come from `benchmarks/interval_scan.py`, which writes every cell with nothing cut at the centre of every cell of the
+training grid (each supply interval times each temperature interval) and at given points, benches every entry,
+and names each timing group over its allowance with the first row that misses (`reports/interval-scan-ci.md`, the
+run the boxes were read from): a box covers each grid cell whose centre, or a scanned point inside it, missed. A
+centre stands for its grid cell because a spline errs most between nodes, but no more than the centre and the
+listed points was run, so a miss elsewhere inside a grid cell that held at its centre is not excluded. The default
+sample's grid has not been scanned: its boxes stand on misses measured at its unseen points and at the points of
+issue 54's case (`shared/cases/c-unseen-points`).
 
 Planted faults are deliberate test bugs kept in the tests, never in the tool, and run on every build
 (`tests/test_faults.py`, a fixed list in `tests/fault_patches.py`): the Liberty-file mutations
