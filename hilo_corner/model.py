@@ -179,7 +179,14 @@ class LibraryModel:
 
     def stretch(self, condition: Condition) -> float:
         """The training grid's stretch at (V, T): its input transitions times this are seconds there."""
-        return slew_stretch(self.on_currents, self.shipped, condition)
+        if condition not in self._stretches:
+            self._stretches[condition] = slew_stretch(self.on_currents, self.shipped, condition)
+        return self._stretches[condition]
+
+    @cached_property
+    def _stretches(self) -> dict[Condition, float]:
+        """Each (V, T)'s stretch once: every table of a corner, and every supply a search reads, asks for it."""
+        return {}
 
     def corner_grid(self, condition: Condition) -> CornerGrid:
         return corner_grid(self.on_currents, self.shipped, condition)

@@ -15,7 +15,7 @@ FAULTS = TESTS / "faults"
 # and region (tests/test_faults.py); the limits fault: the written limits' check (tests/test_limits.py); the states
 # fault: every state run in full against the arc written from them (tests/test_states.py); the Verilog fault: the
 # Verilog check in ngspice (tests/test_verilog_check.py); the netlist faults: the independent bench on the written
-# file (tests/test_faults.py).
+# file (tests/test_faults.py); the inversion fault: the printed inversion rows' check (tests/test_inversion_check.py).
 MISSION_FAULTS = {
     "vt-slope-sign-flipped.patch": ("inv_1_a", "cell_rise", "strong"),
     "strong-form-below-its-boundary.patch": ("inv_1_a", "cell_fall", "weak"),
@@ -43,8 +43,11 @@ VERILOG_FAULT = "verilog-rise-fall-swapped.patch"
 # cell's netlist; judged by the independent bench, which reads the kit's netlist on its own, on that cell's arcs after
 # a characterise of tests/cases/length-fault.toml (tests/test_faults.py). Patch -> the cell it hurts.
 NETLIST_FAULTS = {"nand2-pull-down-length-doubled.patch": "sky130_fd_sc_hd__nand2_1"}
+# the inversion fault, issue 58's break: each printed inversion row under the other edge's name, judged by the printed
+# rows' check against the bench (tests/test_inversion_check.py)
+INVERSION_FAULT = "inversion-edge-names-swapped.patch"
 # every patch under tests/faults/, each judged by what its list above names
-EVERY_FAULT = (*MISSION_FAULTS, *LIMIT_FAULTS, STATE_FAULT, *VERDICT_FAULTS, VERILOG_FAULT, *NETLIST_FAULTS)
+EVERY_FAULT = (*MISSION_FAULTS, *LIMIT_FAULTS, STATE_FAULT, *VERDICT_FAULTS, VERILOG_FAULT, *NETLIST_FAULTS, INVERSION_FAULT)
 
 
 class FaultPatchError(RuntimeError):

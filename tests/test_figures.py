@@ -16,8 +16,6 @@ from hilo_corner.grids import delay_ratio, lowest_supply, nearest_shipped, read_
 from hilo_corner.charter import EXTRAPOLATION_VDD_RUNGS, entry_passes
 from hilo_corner.kit import TABLE_KINDS, find_kit, read_liberty_header
 from hilo_corner.sample import DEFAULT_SAMPLE, Condition, load_sample
-from hilo_corner.spice.runner import RunStats
-from hilo_corner.verify.inversion import inversion_rows
 from hilo_corner.verify.figures import (
     effort_figures,
     failing_capacitances,
@@ -195,16 +193,6 @@ def test_out_of_range_corner_is_written_only_within_the_models_margin(build, tmp
     else:
         assert done.returncode == 2 and not (tmp_path / "x.lib").exists(), done.stderr
         assert f"even with --extrapolate ({build.model.margins.describe('vdd_below')};" in done.stderr, done.stderr
-
-
-def test_every_model_inversion_crossing_is_confirmed(build):
-    """Each supply where the model's delay(125 C)/delay(-40 C) crosses 1 is confirmed by direct runs a step
-    below and above it: the hot delay the larger on one side, the smaller on the other."""
-    settings = build.settings(len(os.sched_getaffinity(0)))
-    rows = inversion_rows(build.model, build.sample, settings, RunStats())
-    refuted = [(r.cell, r.related_pin, r.edge, r.entry, r.crossing) for r in rows if r.crossing is not None and r.confirmed is not True]
-    assert refuted == []
-    assert sum(r.crossing is not None for r in rows) >= 8  # nominal and slow-input entries of several arc edges cross
 
 
 def test_every_left_out_group_is_measured_at_an_unseen_point_inside_its_box():

@@ -1,5 +1,5 @@
 """Temperature-inversion supply: the crossing finder on functions whose crossings are known, and one real arc
-edge of the build's model confirmed by four direct ngspice runs (cached in the build folder)."""
+edge of the build's model confirmed by four direct runs of the verification bench (cached in the build folder)."""
 from __future__ import annotations
 
 import dataclasses
@@ -196,7 +196,8 @@ def model(build_dir) -> LibraryModel:
 def test_real_arc_crossing_confirmed_by_ngspice(model, sample, build_dir):
     """inv_1's falling output at the nominal entry's stimulus (its fastest training input transition in seconds and
     the fourth load at both temperatures): the model's one crossing, below the lowest shipped supply, is confirmed by
-    four direct runs at that stimulus, one confirming step below and above it, on the sides the model puts them;
+    four direct runs of the verification bench at that stimulus, one confirming step below and above it, on the sides
+    the model puts them (every printed row is held to the bench in tests/test_inversion_check.py);
     the normalised entry's crossing, whose input transitions differ at the two temperatures there, lies elsewhere."""
     cell = next(c for c in model.cells if c.endswith("__inv_1"))
     kind = "cell_fall"

@@ -23,6 +23,7 @@ written grids this beat not-a-knot splines, which overshot between far-apart loa
 from __future__ import annotations
 
 from dataclasses import dataclass
+from functools import cached_property, lru_cache
 
 import numpy as np
 from scipy.interpolate import PchipInterpolator, make_interp_spline
@@ -58,11 +59,15 @@ class TrainingGrid:
         return np.einsum("v,...vt,t->...", w_v, np.asarray(nodes), w_t)
 
 
+@lru_cache(maxsize=4096)
 def axis_weights(axis: tuple[float, ...], x: float) -> np.ndarray:
+    """Read-only: remembered per axis and point, since every table of a corner asks for the same few."""
     nodes = np.array(axis)
     degree = min(SPLINE_DEGREE, len(nodes) - 1)
     # the spline through each unit vector: its value at x is that node's weight
-    return make_interp_spline(nodes, np.eye(len(nodes)), k=degree)(np.clip(x, nodes[0], nodes[-1]))
+    weights = make_interp_spline(nodes, np.eye(len(nodes)), k=degree)(np.clip(x, nodes[0], nodes[-1]))
+    weights.flags.writeable = False
+    return weights
 
 
 @dataclass(frozen=True)
@@ -79,15 +84,19 @@ class TableFit:
         """The table at (V, T): `delay` is D there (per index_1 row, or one for all), `transitions` the training
         input transitions there (s). Each row's residual is joined over the supplies it was run at (beyond them it
         holds at its end: no corner writes it there)."""
-        residual = np.array(self.residual)
+        residual, logarithmic = self._arrays
         carried = np.empty(residual.shape[:2])
         for span in set(self.supply_span):
             rows = np.array([s == span for s in self.supply_span])
             first, last = span
             carried[rows] = supplies_between(grid, span).at(residual[rows][:, :, first : last + 1], vdd, temperature)
-        logarithmic = np.array(self.logarithmic)
         delay = np.broadcast_to(np.asarray(delay, dtype=float), (len(self.supply_span),))[:, None]
         return np.where(logarithmic, delay * np.exp(np.where(logarithmic, carried, 0.0)), np.asarray(transitions)[:, None] * carried)
+
+    @cached_property
+    def _arrays(self) -> tuple[np.ndarray, np.ndarray]:
+        """(residual, logarithmic) as arrays, made once: every corner and supply reads them."""
+        return np.array(self.residual), np.array(self.logarithmic)
 
     def trained_everywhere(self, row: int) -> bool:
         """Index_1 row `row` was run at every training supply."""

@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import math
 from dataclasses import dataclass
+from functools import cached_property
 
 import numpy as np
 from scipy.interpolate import make_interp_spline
@@ -113,12 +114,17 @@ class OnCurrents:
         """On ln I (currents span eight decades): linear in V on the 10 mV sweep, a not-a-knot cubic in T through
         the sweep temperatures (linear pieces left kinks at each of them in every stretched index grid, which
         interpolated badly across them), held at the sweep's edges."""
-        table = np.log(np.array(self.current[label]))
+        table = self._log_current[label]
         v = float(np.clip(vdd, self.supplies[0], self.supplies[-1]))
         t = float(np.clip(temperature, self.temperatures[0], self.temperatures[-1]))
         by_temperature = np.array([np.interp(v, self.supplies, row) for row in table])
         degree = min(3, len(self.temperatures) - 1)
         return float(np.exp(make_interp_spline(self.temperatures, by_temperature, k=degree)(t)))
+
+    @cached_property
+    def _log_current(self) -> dict[str, np.ndarray]:
+        """ln I per device label, made once: a stretch reads it at every corner and supply."""
+        return {label: np.log(np.array(current)) for label, current in self.current.items()}
 
     def switching_time(self, vdd: float, temperature: float, capacitance: float) -> float:
         """C*V/I of the inverter's devices: the time scale of a gate's output edge, rise and fall averaged."""

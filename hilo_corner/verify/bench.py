@@ -43,7 +43,7 @@ from hilo_corner.logic import sensitising_states, state_name
 from hilo_corner.measure.windows import POINTS_PER_WINDOW, STEP_LIMIT_PER_EDGE, round_significant
 from hilo_corner.spice.decks import Circuit, Point, render
 from hilo_corner.spice.options import solver_options
-from hilo_corner.spice.runner import RunSettings, RunStats, run_points
+from hilo_corner.spice.runner import CircuitRuns, RunSettings, RunStats
 from hilo_corner.verify.kit_netlist import bench_netlist, subckt_ports
 
 TEMPLATE = "verify_arc.sp.j2"
@@ -156,10 +156,11 @@ class BenchResult:
 @dataclass(frozen=True)
 class Run:
     """One transient: every arc's output moves `edge`-wards at table entry `entry`; the window is stretched
-    RETRY_FACTOR ** retry times over the file's."""
+    RETRY_FACTOR ** retry times over the file's. `case`: which (library, arcs) of run_bench_cases it runs."""
     edge: str
     entry: tuple[int, int]
     retry: int = 0
+    case: int = 0
 
 
 def _other(edge: str) -> str:
@@ -417,19 +418,38 @@ def run_bench(
     settings: RunSettings, stats: RunStats,
 ) -> dict[tuple[str, tuple[int, int]], dict[str, float]]:
     """Measures of every (output edge, entry); a run that missed a crossing is run again with a longer window."""
-    pending = [Run(edge, entry) for edge in EDGES for entry in entries]
-    done = {}
-    while pending:
-        rows = run_points(settings, circuit, [_point(bench, arcs, r) for r in pending], stats, f"verify {bench.path.name}")
-        short = []
-        for run, row in zip(pending, rows):
-            if _complete(row, arcs):
-                done[run.edge, run.entry] = row
-            elif run.retry == MAX_RETRIES:
-                raise _incomplete_error(bench, circuit, arcs, run, row, settings)
-            else:
-                short.append(replace(run, retry=run.retry + 1))
-        pending = short
+    return run_bench_cases([BenchCase(bench, tuple(arcs))], circuit, entries, settings, stats)[0]
+
+
+@dataclass(frozen=True)
+class BenchCase:
+    """A file's arcs run at another operating point or stimulus: the file as read (`bench`, its supply and temperature
+    possibly moved), its arcs' tables (possibly moved to one entry, at_one_entry), and the output edges to run."""
+    bench: BenchLibrary
+    arcs: tuple[BenchArc, ...]
+    edges: tuple[str, ...] = EDGES
+
+
+def run_bench_cases(
+    cases: list[BenchCase], circuit: Circuit, entries: list[tuple[int, int]], settings: RunSettings, stats: RunStats,
+) -> list[dict[tuple[str, tuple[int, int]], dict[str, float]]]:
+    """run_bench for each case, all of one circuit (the same arcs, labels and wiring, as `circuit` holds them; only the
+    runs' parameters differ): one set of workers, which load the circuit once, serves every case and every pass."""
+    pending = [Run(edge, entry, case=k) for k, case in enumerate(cases) for edge in case.edges for entry in entries]
+    done: list[dict] = [{} for _ in cases]
+    with CircuitRuns(settings, circuit) as runs:
+        while pending:
+            points = [_point(cases[r.case].bench, list(cases[r.case].arcs), r) for r in pending]
+            short = []
+            for run, row in zip(pending, runs.run(points, stats, f"verify {cases[0].bench.path.name}")):
+                case = cases[run.case]
+                if _complete(row, list(case.arcs)):
+                    done[run.case][run.edge, run.entry] = row
+                elif run.retry == MAX_RETRIES:
+                    raise _incomplete_error(case.bench, circuit, list(case.arcs), run, row, settings)
+                else:
+                    short.append(replace(run, retry=run.retry + 1))
+            pending = short
     return done
 
 

@@ -18,33 +18,40 @@ trained at every supply at the same load, since the crossing moves with the inpu
 Model search: sign of delay(hot) - delay(cold) (the sign of ratio - 1 where delays are positive, and no false
 crossing where a slow-input delay passes through zero) on a SCAN_STEP grid over the model's supply range (finer
 than the confirming step), each sign change refined by REFINE_ITERATIONS bisections (to SCAN_STEP /
-2**(REFINE_ITERATIONS + 1)). Confirmation: the arc bench of the characterisation (measure/arcs.py) at the stimulus,
+2**(REFINE_ITERATIONS + 1)). Confirmation: the independent verification bench (verify/bench.py: its own deck, its
+own reader of the kit's netlist, nothing of the characterisation's decks or netlist preparation) at the stimulus,
 cold and hot, one `step` (at most INVERSION_STEP) below and above the crossing: the hot delay must be the larger on
 one side and the smaller on the other, on the sides the model puts them (for positive delays: the measured ratio on
 opposite sides of 1). Only a confirmed crossing is reported as one; every model crossing gets a row, so that one
 the runs refute (the hot delay the larger, or the smaller, on both sides) shows where the model invents it.
+
+The CSV states each row's stimulus and supplies to the last digit (repr), so that a check reading it back runs the
+very points the confirmation ran (verify/inversion_check.py).
 """
 from __future__ import annotations
 
 import csv
 import io
 import math
-from dataclasses import dataclass
+import tempfile
+from dataclasses import dataclass, replace
 from functools import lru_cache
+from pathlib import Path
 from typing import Callable
 
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
 from hilo_corner.charter import INVERSION_STEP
-from hilo_corner.kit import find_kit, read_liberty_header
-from hilo_corner.measure.arcs import ArcSpec, TableEntry, arc_circuit, arc_decks, arc_specs, in_states, measure_entries, slowest_of_states
+from hilo_corner.kit import TABLE_KINDS, find_kit, read_liberty_header
 from hilo_corner.grids import NOMINAL_ENTRY
 from hilo_corner.model import ArcModel, LibraryModel
 from hilo_corner.pipeline import short_name
 from hilo_corner.sample import Condition, Sample
-from hilo_corner.spice.cells import arc_netlists
-from hilo_corner.spice.runner import CircuitRuns, RunSettings, RunStats
+from hilo_corner.spice.runner import RunSettings, RunStats
+from hilo_corner.verify.bench import EDGES as BENCH_EDGES
+from hilo_corner.verify.bench import BenchArc, BenchCase, at_one_entry, bench_circuit, read_bench_library, run_bench_cases
+from hilo_corner.writers.liberty import render_liberty
 
 EDGES = ("cell_rise", "cell_fall")
 SCAN_STEP = 0.005  # volts: the model's supply grid the sign changes are looked for on
@@ -192,11 +199,12 @@ def read_at_transition(transitions: np.ndarray, values: np.ndarray, transition: 
 
 def model_delays_at(
     model: LibraryModel, arc: ArcModel, kind: str, index: tuple[int, int],
+    tables: Callable[[float], tuple[np.ndarray, np.ndarray]] | None = None,
 ) -> Callable[[float], tuple[float, float]]:
     """V -> (delay at cold, delay at hot) at the entry's stimulus (its training input transition in seconds, its
     load), read between the training rows trained at V; NaN where the model has no delay."""
     transition, j = arc.input_transitions[index[0]], index[1]
-    tables = model_tables(model, arc, kind)
+    tables = tables or model_tables(model, arc, kind)
     cold, hot = model.temperature_range
 
     spans = arc.tables[kind].supply_span
@@ -265,9 +273,9 @@ def model_crossings(model: LibraryModel, cells: tuple[str, ...] | None = None) -
     for cell in cells or tuple(model.cells):
         for arc in model.cells[cell].arcs:
             for kind in EDGES:
-                tables = model_tables(model, arc, kind)
+                tables = model_tables(model, arc, kind)  # one table pair per supply, read by every entry and search
                 for entry in arc_entries(arc):
-                    search = find_crossings(model_delays_at(model, arc, kind, entry.index), low, high)
+                    search = find_crossings(model_delays_at(model, arc, kind, entry.index, tables), low, high)
                     normalised = find_crossings(model_delays(model, arc, kind, entry.index, tables), low, high)
                     found.append(ModelCrossing(arc, kind, entry, search, normalised))
     return found
@@ -341,76 +349,109 @@ class InversionRow:
         return (not below and above) if self.crossing.rising else (below and not above)
 
 
-def _check_spec(spec: ArcSpec, arc: ArcModel) -> None:
-    """The bench must run the model's own training entries."""
-    for name, ours, theirs in (("index_1", spec.input_transitions, arc.input_transitions), ("index_2", spec.loads, arc.loads)):
-        if len(ours) != len(theirs) or not np.allclose(ours, theirs, rtol=1e-9, atol=0):
-            raise ValueError(f"{arc.label}: the bench's training {name} differs from the model's: {ours} vs {theirs}")
-
-
 @dataclass(frozen=True)
-class _Run:
+class BenchPoint:
+    """One output edge ("rise", "fall") of one timing group at one stimulus, its input transition (a Liberty index_1
+    value, seconds) into its load (farads), at one (V, T)."""
+    cell: str
+    related_pin: str
+    edge: str
+    transition: float
+    load: float
     condition: Condition
-    flat: int  # entry index in arc_points' [index_1][index_2] flattened order
-    deck: str  # the deck it runs in, by its first arc's label
+
+
+def window_estimates(model: LibraryModel, arc: ArcModel, point: BenchPoint) -> dict[str, float]:
+    """Table kind -> seconds, to size a bench run's window (bench.at_one_entry), never a measure: the model's value at
+    the training entry nearest the stimulus, at the point brought inside the model's range."""
+    (v_low, v_high), (t_low, t_high) = model.vdd_range, model.temperature_range
+    corner = Condition(min(max(point.condition.vdd, v_low), v_high), min(max(point.condition.temperature, t_low), t_high))
+    slews = np.array(arc.input_transitions) * model.stretch(corner)
+    i = int(np.argmin(np.abs(np.log(slews / point.transition))))
+    j = int(np.argmin(np.abs(np.array(arc.loads) - point.load)))
+    try:
+        estimates = {kind: float(model.training_table(arc, kind, corner)[2][i, j]) for kind in TABLE_KINDS}
+    except ValueError as error:  # a region's fit with no positive delay there
+        raise ValueError(f"{arc.label} at {point}: the model gives no window estimate ({error})") from None
+    if not all(math.isfinite(v) for v in estimates.values()):
+        raise ValueError(f"{arc.label} at {point}: the model gives no window estimate ({estimates})")
+    return estimates
+
+
+def bench_delays(
+    model: LibraryModel, sample: Sample, points: list[BenchPoint], settings: RunSettings, stats: RunStats,
+) -> dict[BenchPoint, float]:
+    """Point -> seconds: the independent verification bench (verify/bench.py, its own deck and its own reader of the
+    kit's netlist, nothing of the characterisation's decks or netlist preparation) at each point's supply,
+    temperature, stimulus and output edge, each timing group at the slowest of its sensitising states. The points of
+    one timing group share one circuit and its workers; each point runs its own edge alone."""
+    if not points:
+        return {}
+    kit = find_kit(model.kit)
+    cells = list(dict.fromkeys(p.cell for p in points))
+    unknown = [c for c in cells if c not in model.cells]
+    if unknown:
+        raise ValueError(f"cell {', '.join(unknown)} was not characterised (have {', '.join(model.cells)})")
+    header = read_liberty_header(kit.liberty(library=sample.library), ())
+    # the wiring (pins, pg_pins, functions, senses, thresholds, units) from the cells written as the Liberty of the
+    # sample's strong reference: none of its table values enters a run, and each run's supply and temperature are
+    # its point's
+    with tempfile.TemporaryDirectory(prefix="inversion-", dir=settings.build_dir) as folder:
+        path = Path(folder) / "wiring.lib"
+        path.write_text(render_liberty(model, header, sample.library, cells, sample.reference, False))
+        bench = read_bench_library(path, kit.cell_netlist(sample.library))
+    arcs_of = {(a.cell, a.related_pin): a for cell in cells for a in model.cells[cell].arcs}
+    groups: dict[tuple[str, str], list[BenchArc]] = {}
+    for arc in bench.arcs:
+        groups.setdefault(arc.key, []).append(arc)
+    measured = {}
+    for key, group in groups.items():
+        # one case per (V, T) and stimulus, running the edges asked there
+        edges: dict[BenchPoint, list[str]] = {}
+        for p in points:
+            if (p.cell, p.related_pin) == key:
+                edges.setdefault(replace(p, edge=""), []).append(p.edge)
+        if not edges:
+            continue
+        cases = [
+            BenchCase(replace(bench, vdd=p.condition.vdd, temperature=p.condition.temperature),
+                      tuple(at_one_entry(a, p.transition, p.load, window_estimates(model, arcs_of[key], p)) for a in group),
+                      tuple(e for e in BENCH_EDGES if e in wanted))
+            for p, wanted in edges.items()
+        ]
+        circuit = bench_circuit(cases[0].bench, list(cases[0].arcs), kit, sample.process, sample.library)
+        for p, case, rows in zip(edges, cases, run_bench_cases(cases, circuit, [(0, 0)], settings, stats)):
+            for edge in case.edges:
+                measured[replace(p, edge=edge)] = max(rows[edge, (0, 0)][f"delay_{a.label}"] for a in case.arcs)
+    missing = [p for p in points if p not in measured]
+    if missing:
+        raise ValueError(f"{missing[0].cell} {missing[0].related_pin} {missing[0].edge}: no such timing group or edge in the bench's file")
+    return measured
 
 
 def confirm(
     model: LibraryModel, sample: Sample, found: list[ModelCrossing], step: float, settings: RunSettings, stats: RunStats,
 ) -> dict[tuple[int, int], Confirmation]:
-    """(position in `found`, crossing number) -> the direct runs either side of that crossing."""
+    """(position in `found`, crossing number) -> the bench's delays of the arc edge at the entry's stimulus at cold
+    and hot, `step` below and above that crossing (bench_delays)."""
     if not 0 < step <= INVERSION_STEP:
         raise ValueError(f"the confirming step must be above 0 and at most {INVERSION_STEP} V, got {step}")
     wanted = [(n, c) for n, f in enumerate(found) for c in range(len(f.search.crossings))]
     if not wanted:
         return {}
-    cells = tuple(dict.fromkeys(f.arc.cell for f in found))
-    kit = find_kit(model.kit)
-    header = read_liberty_header(kit.liberty(library=sample.library), cells)
-    netlists = arc_netlists(kit.cell_netlist(sample.library), cells)  # the characterisation's own circuits
-    specs = arc_specs(header, cells, {short_name(c, sample.library): (netlists[c], c) for c in cells}, model.shipped, model.grid.vdd)
-    by_label = {s.label: s for s in specs}
-    for f in found:
-        if f.arc.label not in by_label:
-            raise ValueError(f"{f.arc.label} is not an arc of the bench ({', '.join(by_label)})")
-        _check_spec(by_label[f.arc.label], f.arc)
-    # an arc of several sensitising states runs each, and is the slowest of them (measure/states.py)
-    states_of = {spec.label: in_states(spec) for spec in specs}
-    decks = {deck[0].label: deck for deck in arc_decks([state for states in states_of.values() for state in states])}
-    deck_of = {label: {first for first, deck in decks.items() if any(s in states for s in deck)} for label, states in states_of.items()}
-    loads = len(specs[0].loads)
     cold, hot = model.temperature_range
 
-    def runs_for(n: int, c: int) -> list[_Run]:
+    def points_for(n: int, c: int) -> list[BenchPoint]:
         f = found[n]
         supply = f.search.crossings[c].supply
-        flat = f.entry.index[0] * loads + f.entry.index[1]
-        return [_Run(Condition(v, t), flat, deck) for v in (supply - step, supply + step) for t in (cold, hot) for deck in sorted(deck_of[f.arc.label])]
+        stimulus = (f.arc.cell, f.arc.related_pin, f.kind.removeprefix("cell_"), f.arc.input_transitions[f.entry.index[0]],
+                    f.arc.loads[f.entry.index[1]])
+        return [BenchPoint(*stimulus, Condition(v, t)) for v in (supply - step, supply + step) for t in (cold, hot)]
 
-    runs = list(dict.fromkeys(r for n, c in wanted for r in runs_for(n, c)))
-    rows: dict[_Run, dict[str, float]] = {}
-    for first, deck in decks.items():
-        deck_runs = [r for r in runs if r.deck == first]
-        if deck_runs:
-            # the characterisation's own measurement, every edge settled in its window and resolved by its steps, at
-            # each entry's stimulus: its training input transition in seconds (a stretch of 1) at both temperatures
-            with CircuitRuns(settings, arc_circuit(kit.models(model.process), header, deck)) as circuit_runs:
-                measured = measure_entries(
-                    circuit_runs, header, deck, [TableEntry(r.condition, r.flat) for r in deck_runs], model.on_currents,
-                    lambda _: 1.0, stats, f"inversion, {deck[0].subckt}",
-                )
-            rows.update(zip(deck_runs, measured))
-
+    delays = bench_delays(model, sample, [p for n, c in wanted for p in points_for(n, c)], settings, stats)
     confirmed = {}
     for n, c in wanted:
-        f = found[n]
-        spec = by_label[f.arc.label]
-        runs_of = runs_for(n, c)
-        # one row per deck of the arc's states at each (V, T): the slowest state's value over all of them
-        at = {r.condition: {} for r in runs_of}
-        for r in runs_of:
-            at[r.condition].update(rows[r])
-        below_cold, below_hot, above_cold, above_hot = (slowest_of_states(spec, row, f.kind) for row in at.values())
+        below_cold, below_hot, above_cold, above_hot = (delays[p] for p in points_for(n, c))
         confirmed[(n, c)] = Confirmation(step, (below_cold, below_hot), (above_cold, above_hot))
     return confirmed
 
@@ -462,6 +503,11 @@ def _number(value: float | None, digits: int = 6) -> str:
     return "" if value is None else f"{value:.{digits}g}"
 
 
+def _exact(value: float | None) -> str:
+    """A stimulus or supply to the last digit: read back, it is the very float that was run."""
+    return "" if value is None else repr(float(value))
+
+
 def _intervals(intervals: tuple[tuple[float, float], ...]) -> str:
     return " ".join(f"{a:.3f}..{b:.3f}" for a, b in intervals)
 
@@ -475,8 +521,9 @@ def csv_text(rows: list[InversionRow]) -> str:
 
     input_transition_s, load_F: the stimulus, the same at both ends of the model's temperature range. crossing_V: the
     supply where delay(hot)/delay(cold) at that stimulus crosses 1, given only where direct runs confirm it;
-    model_crossing_V: the model's, confirmed or not. ratio_below/above: delay(hot)/delay(cold) of direct ngspice runs
-    at the stimulus at model_crossing_V -/+ step_V. normalised_entry_crossing_V: the model's crossings of the
+    model_crossing_V: the model's, confirmed or not (these, the stimulus and low_V, high_V to the last digit).
+    ratio_below/above: delay(hot)/delay(cold) of the bench's direct ngspice runs at the stimulus at model_crossing_V
+    -/+ step_V. normalised_entry_crossing_V: the model's crossings of the
     same training entry at both temperatures (its input transitions differ in seconds below the lowest shipped
     supply), space-separated. model_ratio_at_*: the model's ratio at the ends of the supply range searched.
     model_undefined_V: supplies (scan points, space-separated first..last) where the model gives no delay;
@@ -493,12 +540,12 @@ def csv_text(rows: list[InversionRow]) -> str:
     for r in rows:
         c = r.confirmation
         writer.writerow([
-            r.cell, r.related_pin, r.output_pin, r.edge, r.entry, r.index[0], r.index[1], _number(r.transition), _number(r.load),
-            _number(r.crossing.supply if r.confirmed else None), _number(r.crossing.supply if r.crossing else None),
+            r.cell, r.related_pin, r.output_pin, r.edge, r.entry, r.index[0], r.index[1], _exact(r.transition), _exact(r.load),
+            _exact(r.crossing.supply if r.confirmed else None), _exact(r.crossing.supply if r.crossing else None),
             _number(r.delay), r.crossings,
             "" if r.crossing is None else ("yes" if r.crossing.rising else "no"),
             _number(c.step if c else None), _number(c.ratio_below if c else None), _number(c.ratio_above if c else None),
-            _verdict(r), " ".join(f"{v:.6g}" for v in r.normalised_crossings), _number(r.supply_range[0]), _number(r.ratio_low), _number(r.supply_range[1]), _number(r.ratio_high),
+            _verdict(r), " ".join(f"{v:.6g}" for v in r.normalised_crossings), _exact(r.supply_range[0]), _number(r.ratio_low), _exact(r.supply_range[1]), _number(r.ratio_high),
             _intervals(r.undefined), _intervals(r.unresolved),
         ])
     return out.getvalue()

@@ -118,7 +118,7 @@ the target and renamed into place, so nothing is left half-written.
 | `hilo_corner/extract/` | Magic extraction of the layout with parasitics |
 | `hilo_corner/fit/`, `model.py` | unified logical-effort fits (`logical_effort.py`), the tables they carry (`tables.py`), inversion-region boundaries in supply per device and temperature (`regions.py`), the model |
 | `hilo_corner/writers/` | Liberty, Verilog, SDF |
-| `hilo_corner/verify/`, `tcl/` | lint, OpenSTA and Yosys runners, comparisons, figures, the written Verilog run in ngspice (`verilog_check.py`), the temperature-inversion supply per arc edge (`inversion.py`, `hilo-corner inversion`), the extrapolation margins per side (`margins.py`, `hilo-corner margins`) |
+| `hilo_corner/verify/`, `tcl/` | lint, OpenSTA and Yosys runners, comparisons, figures, the written Verilog run in ngspice (`verilog_check.py`), the temperature-inversion supply per arc edge (`inversion.py`, `hilo-corner inversion`) and its printed rows' check (`inversion_check.py`), the extrapolation margins per side (`margins.py`, `hilo-corner margins`) |
 | `benchmarks/` | `deck_layout.py`: CPU seconds per table entry of the arc runs, one shared deck against a deck per cell, on the sample's arcs or the mission's 75 sensitising states, and how far each moves from a finer step |
 
 ## Choices
@@ -289,6 +289,20 @@ The model is checked as a model too (`hilo_corner/verify/model_check.py`, `tests
 delay D at the nominal entry, from the region forms alone (`hilo-corner model --vdd V --temp T`), against the
 bench's run of that entry at the points of `tests/cases/model_points.toml`, per arc edge and region or boundary
 band, held to the specification's `[model]` bound; each that holds is a gate, each that misses a row of GAPS.md.
+
+The temperature-inversion rows are checked as printed (`hilo_corner/verify/inversion_check.py`,
+`tests/test_inversion_check.py`). `hilo-corner inversion` finds each crossing in the model and confirms it with the
+verification bench (its own deck and its own reader of the kit's netlist, nothing of the characterisation's) at the
+row's stimulus at -40 and 125 C, one step (25 mV) below and above; the CSV states the stimulus and supplies to the
+last digit. The check reads `inversion --csv` back and runs the bench at what each row states, its own edge and
+entry, with the charter's temperatures: a crossing must hold the hot delay on the side its `hot_slower_above` says
+a step either side of it and its printed ratios within the delays' entry allowances; a "none" row must hold its
+model ratio at each end of the range on the same side of 1, within the same allowances (between the ends nothing is
+run); every model crossing must be confirmed and every arc edge and entry printed once. A crossing stated two steps
+off, a fifth of a step past one step from issue 58's independent crossing, hot and cold exchanged, a ratio doubled,
+a row removed, doubled or garbled each fail; the planted fault (`tests/faults/`: each row printed under the other
+edge's name) must fail by value on every row of inv_1, and issue 58's case (`shared/cases/c-inversion-edge`) holds
+the printed crossings and ratios to independent batch-ngspice sweeps.
 
 The written limits and functions are checked by value too (`verify/limits.py`, `verify/functions.py`): at every
 unseen point each output pin is driven at its inputs' `max_transition` into its `max_capacitance`, where the largest
