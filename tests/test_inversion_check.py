@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 from fault_patches import FAULTS, INVERSION_FAULT, patched_copy
-from gaps import require
+from gaps import gap, require
 from shared_cases import shared_case
 from under_test import SAMPLE_PATH
 
@@ -254,8 +254,6 @@ CASE_MISSES: dict[str, str] = {}
 
 
 def _case_params():
-    from gaps import gap
-
     return [pytest.param(row, id=_case_id(row), marks=[gap(CASE_MISSES[_case_id(row)])] if _case_id(row) in CASE_MISSES else [])
             for row in CASE["row"]]
 
@@ -274,5 +272,5 @@ def test_the_printed_rows_meet_the_issues_independent_sweeps(printed, row):
         stated = [r.crossing for r in mine if r.crossing is not None]
         assert any(abs(v - crossing) <= CASE["tolerance_v"] for v in stated), (stated, crossing)
     if "ratio_at_1v95" in row:
-        assert all(r.high == CASE_HIGH_V for r in mine), [r.high for r in mine]
+        require(all(r.high == CASE_HIGH_V for r in mine), f"the printed rows' ratio is at {[r.high for r in mine]} V, not the case's {CASE_HIGH_V}")
         assert all(abs(r.ratio_high / row["ratio_at_1v95"] - 1) <= CASE_RATIO_RELATIVE for r in mine), [r.ratio_high for r in mine]
