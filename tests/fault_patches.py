@@ -46,8 +46,11 @@ NETLIST_FAULTS = {"nand2-pull-down-length-doubled.patch": "sky130_fd_sc_hd__nand
 # the inversion fault, issue 58's break: each printed inversion row under the other edge's name, judged by the printed
 # rows' check against the bench (tests/test_inversion_check.py)
 INVERSION_FAULT = "inversion-edge-names-swapped.patch"
+# the band fault: tables of corners inside one supply or temperature interval written from its upper node; the
+# accuracy gate must fail by value at a checked point inside each interval (tests/test_gate_coverage.py)
+BAND_FAULT = "band-written-from-its-upper-end.patch"
 # every patch under tests/faults/, each judged by what its list above names
-EVERY_FAULT = (*MISSION_FAULTS, *LIMIT_FAULTS, STATE_FAULT, *VERDICT_FAULTS, VERILOG_FAULT, *NETLIST_FAULTS, INVERSION_FAULT)
+EVERY_FAULT = (*MISSION_FAULTS, BAND_FAULT, *LIMIT_FAULTS, STATE_FAULT, *VERDICT_FAULTS, VERILOG_FAULT, *NETLIST_FAULTS, INVERSION_FAULT)
 
 
 class FaultPatchError(RuntimeError):

@@ -14,17 +14,17 @@ from pathlib import Path
 
 import pytest
 
-from fault_patches import FAULTS, patched_copy
+from fault_patches import BAND_FAULT, FAULTS, patched_copy
 from gaps import gap
 from shared_cases import shared_case
 from under_test import SAMPLE, SAMPLE_PATH
 
+from hilo_corner.charter import entry_score
 from hilo_corner.sample import DEFAULT_SAMPLE, Condition, Sample
 from hilo_corner.verify.compare import entry_errors
 from hilo_corner.verify.written import read_written
 
 TESTS = Path(__file__).resolve().parent
-BAND_FAULT = "band-written-from-its-upper-end.patch"
 # the default sample's checked points do not reach every interval yet (GAPS.md G63); the CI sample's do
 COVERAGE_MARKS = [gap("G63")] if SAMPLE_PATH.resolve() == DEFAULT_SAMPLE.resolve() else []
 
@@ -76,21 +76,37 @@ def faulty_files(build_dir: Path, bands: list[tuple[Condition, str]], folder: Pa
     return [folder / f"{k}.lib" for k in range(len(bands))]
 
 
-def failing_at(build, path: Path) -> list:
-    """The gate's verdict on one written file: every entry past its allowance against the bench."""
-    return [e for e in entry_errors(read_written(path), build.bench(path, len(os.sched_getaffinity(0)))) if not e.passes]
+def failing_at(build, path: Path, entries: list[tuple[int, int]] | None = None) -> list:
+    """The gate's verdict on one written file: every entry past its allowance against the bench (every entry, or
+    `entries` of each table: a subset's failure is the whole gate's)."""
+    return [e for e in entry_errors(read_written(path), build.bench(path, len(os.sched_getaffinity(0)), entries)) if not e.passes]
+
+
+def moved_most(good: Path, faulty: Path) -> tuple[int, int]:
+    """The table position where the fault moved a written entry furthest against that entry's allowance: where the
+    gate is tried on the faulty file (the bench sizes each run from the file's own values, so a file written wrong
+    is run afresh; one entry that fails is the gate's failure)."""
+    right, wrong = read_written(good), read_written(faulty)
+    moves = [
+        (entry_score(float(wrong.arcs[key].tables[kind].values[i][j]), float(table.values[i][j])), (i, j))
+        for key, arc in right.arcs.items() for kind, table in arc.tables.items()
+        for i in range(len(table.values)) for j in range(len(table.values[i]))
+    ]
+    return max(moves)[1]
 
 
 def test_the_cases_band_fault_fails_the_gate_by_value_inside_the_band(build, build_dir, tmp_path):
     """Issue 57's break: every table of a corner with 1.28 <= V < 1.5 written from the model at 1.5 V. At each checked
-    point inside the band the gate fails by value; the same points written by the package as it is hold."""
+    point inside the band the gate fails by value; the same points written by the package as it is hold (the gate's
+    own runs, every entry)."""
     case = shared_case("c-gate-coverage")
     low, high = case["supply_band"]
     points = [p for p in build.sample.checked_points if low <= p.vdd < high]
     assert points, f"no checked point inside {low}..{high} V"
     for point, path in zip(points, faulty_files(build_dir, [(p, f"vdd,{low},{high}") for p in points], tmp_path)):
-        assert failing_at(build, path), f"the band fault passed the gate at {point.name}"
-        assert failing_at(build, build.checked_liberty(point)) == [], point.name
+        good = build.checked_liberty(point)
+        assert failing_at(build, path, [moved_most(good, path)]), f"the band fault passed the gate at {point.name}"
+        assert failing_at(build, good) == [], point.name
 
 
 @pytest.mark.parametrize("checked", [pytest.param(SAMPLE, marks=COVERAGE_MARKS, id=SAMPLE_PATH.stem)])
@@ -100,6 +116,7 @@ def test_a_table_written_wrong_in_any_interval_fails_the_gate_there(build, build
     bands = [(p, f"{axis},{low},{high}") for axis, low, high in intervals(checked) for p in checked_inside(checked, axis, low, high)]
     caught = {}
     for (point, band), path in zip(bands, faulty_files(build_dir, bands, tmp_path)):
-        caught[band] = caught.get(band, False) or bool(failing_at(build, path))
+        if not caught.get(band):
+            caught[band] = bool(failing_at(build, path, [moved_most(build.checked_liberty(point), path)]))
     assert [band for band, hit in caught.items() if not hit] == []
     assert len(caught) == len(intervals(checked))
