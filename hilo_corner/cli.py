@@ -7,6 +7,7 @@ import math
 import os
 import signal
 import sys
+import threading
 from collections.abc import Callable, Iterator
 from contextlib import contextmanager
 from pathlib import Path
@@ -327,11 +328,42 @@ STOPPING_SIGNALS = (signal.SIGINT, signal.SIGTERM)
 
 
 @contextmanager
+def _relayed_to_the_main_thread() -> Iterator[None]:
+    """The first stopping signal sent once more to the main thread alone. The kernel hands a signal sent to the
+    process to any of its threads that does not block it, and Python runs the handler in the main thread only, when
+    it next runs: a signal taken by another thread (one starting a pool's workers, say) while the main thread sleeps
+    in a wait would wake nothing. The signal's C-level handler writes its number to a pipe in whichever thread takes
+    it (signal.set_wakeup_fd); a thread of ours reads it and signals the main thread, which that wakes."""
+    main = threading.get_ident()
+    read_end, write_end = os.pipe()
+    os.set_blocking(write_end, False)
+    previous = signal.set_wakeup_fd(write_end, warn_on_full_buffer=False)
+
+    def relay() -> None:
+        sent = False
+        while numbers := os.read(read_end, 64):
+            stopping = [number for number in numbers if number in STOPPING_SIGNALS]
+            if stopping and not sent:  # once: what the main thread takes itself, it handles (or, stopping, ignores)
+                signal.pthread_kill(main, stopping[0])
+                sent = True
+
+    relaying = threading.Thread(target=relay, name="signal relay", daemon=True)
+    relaying.start()
+    try:
+        yield
+    finally:
+        signal.set_wakeup_fd(previous)
+        os.close(write_end)  # the relay reads what is left, then the end of the pipe, and ends
+        relaying.join()
+        os.close(read_end)  # a system call: a signal the relay sent is taken here, under this run's handlers
+
+
+@contextmanager
 def _stopping_on_signals() -> Iterator[None]:
     """SIGINT (Ctrl-C, which a terminal sends to the whole process group) and SIGTERM raise Interrupted in the main
-    thread, whatever it waits on; the workers ignore SIGINT (spice/pool.py), so this process alone decides. Another
-    one while it stops is ignored (`timeout -s INT` signals the process, then its group): the stop kills the workers
-    and releases the build lock, and is not cut short."""
+    thread, whatever it waits on and whichever thread the signal reaches; the workers ignore SIGINT (spice/pool.py),
+    so this process alone decides. Another one while it stops is ignored (`timeout -s INT` signals the process,
+    then its group): the stop kills the workers and releases the build lock, and is not cut short."""
     previous = {number: signal.getsignal(number) for number in STOPPING_SIGNALS}
 
     def interrupt(number: int, _frame) -> None:
@@ -342,7 +374,8 @@ def _stopping_on_signals() -> Iterator[None]:
     for number in STOPPING_SIGNALS:
         signal.signal(number, interrupt)
     try:
-        yield
+        with _relayed_to_the_main_thread():
+            yield
     finally:
         for number, handler in previous.items():
             signal.signal(number, handler)

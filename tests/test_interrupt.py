@@ -1,6 +1,7 @@
 """Ctrl-C at any moment of a characterise (shared case c-ctrl-c): SIGINT to the whole process group, as a terminal
-sends it, at each moment a worker pool starts or serves. The run and its workers end within the case's bound, exit
-non-zero saying so, leave no lock that holds, and the next run starts at once and resumes from the cache.
+sends it, or SIGTERM to the hilo-corner process alone, at each moment a worker pool starts or serves. The run and its
+workers end within the case's bound, exit non-zero saying so, leave no lock that holds, and the next run starts at
+once and resumes from the cache.
 
 A hang is a failure: every wait here ends at a generous time limit or when the watched run ends."""
 from __future__ import annotations
@@ -15,17 +16,22 @@ import signal
 import subprocess
 import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures.process import BrokenProcessPool
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import pytest
 from shared_cases import shared_case
 
+from hilo_corner.cli import _stopping_on_signals
 from hilo_corner.files import exclusive
 from hilo_corner.kit import find_kit
 from hilo_corner.measure.devices import DRAIN_BIAS, threshold_circuit
 from hilo_corner.pipeline import BuildPaths
 from hilo_corner.spice.decks import Point
 from hilo_corner.spice.options import solver_options
+from hilo_corner.spice.pool import Interrupted, end_pool, start_pool
 from hilo_corner.spice.runner import RunSettings, RunStats, run_points
 from hilo_corner.spice.session import SimulationError
 from tiny import ROOT, characterise_tiny, tiny_build, tiny_runs, tiny_sample
@@ -46,12 +52,25 @@ AFTER_LONGER_WINDOWS = re.compile(r"longer windows: (\d+)/\1 \(")
 DURING_FINER_STEPS = re.compile(r"edges at finer steps: [1-9]\d*/\d+ \(.*runs/s")
 DURING_DEVICE_SWEEPS = re.compile(r"^device sweeps: 0/\d+ ")
 FIRST_PASS_DONE = re.compile(r"^arcs, .*\(deck 1 of 1\): (\d+)/\1 .* in ")
+# The fourth: the lone edges' first line, before any of their runs (their pool starts, or takes its first of them,
+# as it is printed).
+FINER_STEPS_START = re.compile(r"edges at finer steps: 0/\d+ \(0 from cache, 0 failed\)$")
+# A seeded run's longer windows, each from the cache or run by this process (then its pool serves from here on).
+LONGER_WINDOWS = re.compile(r"longer windows: (?P<total>\d+)/(?P=total) \((?P<cached>\d+) from cache")
+# The case's signals, as sent here: the number, and whether to the whole process group.
+SIGNALS = {"SIGINT to the whole process group": (signal.SIGINT, True),
+           "SIGTERM to the hilo-corner process alone": (signal.SIGTERM, False)}
+# Runs of the longer windows a seed leaves out, so that a try's pool starts there and serves the lone edges' first
+# runs from its live workers (the issue's own run did so), rather than starting as their first line is printed.
+LEFT_TO_RUN = 2
 
 
 def test_the_case_names_the_moments_tested_here():
     assert CASE["moments"] == [
         "just after a line 'longer windows: N/N' is printed", "during 'edges at finer steps'", "during device sweeps",
+        "the instant the line 'edges at finer steps: 0/N' is printed (signal sent as soon as the line is read)",
     ]
+    assert list(SIGNALS) == CASE["signals"] and CASE["tries_per_moment"] == 10
     assert CASE["expected"]["exit_status"] == "non-zero" and GONE_WITHIN_S == 10
     assert "--jobs 2" in CASE["command"] and "tests/cases/tiny.toml" in CASE["command"]
 
@@ -154,12 +173,16 @@ def assert_lock_free(build: Path) -> None:
         fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)  # BlockingIOError if still held
 
 
+def signal_run(run: Watched, number: int, group: bool) -> None:
+    (os.killpg if group else os.kill)(run.process.pid, number)
+
+
 def interrupt_at(build: Path, moment: re.Pattern, number: int = signal.SIGINT, group: bool = True) -> Watched:
     """A characterise of tiny signalled (its whole group, as Ctrl-C does) right after its first line matching
     `moment`; asserted to have stopped as the case expects."""
     run = Watched(build)
     run.until(moment)
-    (os.killpg if group else os.kill)(run.process.pid, number)
+    signal_run(run, number, group)
     status = run.finish(GONE_WITHIN_S)
     assert status == 128 + number, run.stderr  # non-zero: the shell's code for a signal
     assert f"hilo-corner: interrupted by {signal.Signals(number).name}" in run.stderr
@@ -181,11 +204,29 @@ def summary(run: Watched) -> tuple[int, int]:
     return int(match[1]), int(match[2])
 
 
-def test_ctrl_c_as_a_pool_starts_and_while_it_serves_stops_and_resumes(tmp_path):
-    """From an empty cache, interrupted right after the longer windows' last run (where the hang was seen); again
-    while the lone edges run; then the same command runs to the end with every finished run from the cache."""
-    build = tmp_path / "build"
-    interrupt_at(build, AFTER_LONGER_WINDOWS)
+@dataclass(frozen=True)
+class FirstPass:
+    """A characterise of tiny from an empty cache, interrupted right after its longer windows' last run."""
+    build: Path
+    cache: Path  # a copy of its cache then: every run before the lone edges, none of theirs
+    last_runs: tuple[Path, ...]  # the last LEFT_TO_RUN entries it cached (of its longer windows), relative to cache
+
+
+@pytest.fixture(scope="module")
+def first_pass(tmp_path_factory) -> FirstPass:
+    root = tmp_path_factory.mktemp("first-pass")
+    run = interrupt_at(root / "build", AFTER_LONGER_WINDOWS)
+    assert "edges at finer steps" not in run.stderr  # the signal came before the lone edges' first line
+    shutil.copytree(root / "build" / "cache", root / "cache")
+    written = sorted((root / "cache").rglob("*.json"), key=lambda entry: entry.stat().st_mtime_ns)
+    return FirstPass(root / "build", root / "cache", tuple(entry.relative_to(root / "cache") for entry in written[-LEFT_TO_RUN:]))
+
+
+def test_ctrl_c_as_a_pool_starts_and_while_it_serves_stops_and_resumes(first_pass):
+    """From an empty cache, interrupted right after the longer windows' last run (where the hang was first seen);
+    again while the lone edges run; then the same command runs to the end with every finished run from the cache
+    (the rest of the work from the shared tiny build's cache: what an interrupted run left is kept and read back)."""
+    build = first_pass.build
     cached = cache_entries(build)
 
     again = Watched(build)
@@ -198,13 +239,56 @@ def test_ctrl_c_as_a_pool_starts_and_while_it_serves_stops_and_resumes(tmp_path)
     assert "interrupted by SIGINT" in again.stderr
     assert_lock_free(build)
     assert cache_entries(build) > cached  # the lone edges that finished before the signal
-    cached = cache_entries(build)
 
+    left = {entry.relative_to(build / "cache") for entry in (build / "cache").rglob("*.json")}
+    for entry in (tiny_build() / "cache").rglob("*.json"):
+        if entry.relative_to(tiny_build() / "cache") not in left:
+            (build / "cache" / entry.relative_to(tiny_build() / "cache")).parent.mkdir(exist_ok=True)
+            shutil.copy2(entry, build / "cache" / entry.relative_to(tiny_build() / "cache"))
     last = Watched(build)
     assert_starts_at_once(last)
     assert last.finish(MOMENT_LIMIT_S) == 0, last.stderr
-    assert summary(last) == (tiny_runs() - cached, cached)
+    assert summary(last) == (0, tiny_runs())
     assert "cache entry" not in last.stderr  # every entry the interrupted runs left reads back whole
+
+
+def seeded(build: Path, first_pass: FirstPass, serving: bool) -> None:
+    """A fresh build folder with the first pass's cache: whole (no run before the lone edges), or without its last
+    runs (run again by a pool that then serves the lone edges)."""
+    shutil.copytree(first_pass.cache, build / "cache")
+    for entry in first_pass.last_runs if serving else ():
+        (build / "cache" / entry).unlink()
+
+
+@pytest.mark.parametrize("sent", CASE["signals"])
+def test_a_signal_the_instant_the_lone_edges_start_stops_every_try(first_pass, tmp_path, sent):
+    """The case's fourth moment, tries_per_moment times: each try a fresh build folder seeded with the first pass's
+    cache, so that the line comes within seconds; every other one without the longer windows' last runs, so that its
+    pool starts there and is serving as the line is printed (else it starts as the line is printed). Each try ends
+    within the case's bound with the signal's status and frees the lock; then the same command starts at once."""
+    number, group = SIGNALS[sent]
+
+    def attempt(n: int) -> str | None:
+        build, serving = tmp_path / f"try-{n}", n % 2 == 1
+        seeded(build, first_pass, serving)
+        try:
+            run = interrupt_at(build, FINER_STEPS_START, number, group)
+        except AssertionError as failed:
+            return f"try {n} ({'pool serving' if serving else 'pool starting'}): {failed}"
+        longer = LONGER_WINDOWS.search(run.stderr)
+        assert longer and (int(longer["cached"]) < int(longer["total"])) == serving, run.stderr
+        return None
+
+    with ThreadPoolExecutor(2) as tries:  # two at a time: a run to the moment is mostly one busy thread
+        failed = [outcome for outcome in tries.map(attempt, range(CASE["tries_per_moment"])) if outcome]
+    assert not failed, f"{len(failed)} of {CASE['tries_per_moment']} tries:\n" + "\n".join(failed)
+
+    again = Watched(tmp_path / f"try-{CASE['tries_per_moment'] - 1}")
+    first = again.until(re.compile(r"."))
+    assert re.match(r"device sweeps: (\d+)/\1 \(\1 from cache", first), again.stderr  # no wait, from the cache
+    signal_run(again, number, group)
+    assert again.finish(GONE_WITHIN_S) == 128 + number, again.stderr
+    assert_lock_free(again.build)
 
 
 def test_ctrl_c_during_device_sweeps_stops_and_the_next_run_starts_at_once(tmp_path):
@@ -265,3 +349,30 @@ def test_a_worker_that_dies_is_an_error_naming_it_not_a_wait(tmp_path):
     assert isinstance(error, SimulationError), error
     assert re.search(r"device sweeps: a worker process running .* ended without answering", str(error)), error
     assert 1 <= cache_entries(tmp_path) < len(points)
+
+
+def test_a_signal_another_thread_takes_stops_the_main_thread_at_once():
+    """The kernel hands a signal sent to the process to any thread that does not block it (one starting a pool's
+    workers, say), and Python runs its handler in the main thread alone: here a thread takes SIGTERM itself while the
+    main thread sleeps in a wait that nothing else ends. The wait ends with Interrupted, not at its limit."""
+    started = time.monotonic()
+    with pytest.raises(Interrupted) as stop, _stopping_on_signals():
+        # a thread of its own, once the main thread is asleep (a thread it starts wakes it as it starts)
+        threading.Timer(0.5, lambda: signal.pthread_kill(threading.get_ident(), signal.SIGTERM)).start()
+        threading.Event().wait(GONE_WITHIN_S)
+    assert stop.value.signal_number == signal.SIGTERM
+    assert time.monotonic() - started < GONE_WITHIN_S
+
+
+def test_a_pool_ended_at_once_breaks_every_run_it_had():
+    """Its worker killed once the pool has handed out a run, more runs queued: each run's future ends as broken, so
+    whoever waits on any of them is told (a future cancelled by the pool's shutdown is never reported to a waiter on
+    several)."""
+    pool = start_pool(1)
+    runs = [pool.submit(time.sleep, MOMENT_LIMIT_S)] + [pool.submit(time.sleep, 0) for _ in range(20)]
+    for _ in range(6000):  # polls 50 ms apart: until the pool has handed out its first run
+        if runs[0].running():
+            break
+        time.sleep(0.05)
+    end_pool(pool, at_once=True)
+    assert [type(run.exception(timeout=0)) for run in runs] == [BrokenProcessPool] * len(runs)

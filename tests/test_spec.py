@@ -78,6 +78,7 @@ NOT_A_LIMIT = {
     "tests/test_steps.py: FINE_STEP_MISSES": "entries that miss FINE_STEP_MOVE, each with its GAPS.md row",
     "tests/test_faults.py: CASE_CHANGE_TOLERANCE": "how near the bench's change by the length fault comes to issue 49's own figures, from another testbench: a sign and a size, no bound of the charter",
     "tests/test_interrupt.py: DURING_FINER_STEPS": "a pattern: the progress line at which issue 50's case sends its signal",
+    "tests/test_interrupt.py: FINER_STEPS_START": "a pattern: the progress line at which issue 55's case sends its signal",
     "tests/test_inversion_check.py: CASE_RATIO_RELATIVE": "issue 58's case's own figure (its ratio at 1.95 V within 1 % of its independent sweeps' ratio), no bound of the charter",
 }
 

@@ -35,12 +35,20 @@ def start_pool(workers: int) -> ProcessPoolExecutor:
 
 def end_pool(pool: ProcessPoolExecutor, at_once: bool) -> None:
     """Every worker ended and reaped, so that its CPU time counts in RUSAGE_CHILDREN: at once (killed, its run in
-    flight lost; every finished run is cached already), or after the runs queued."""
+    flight lost; every finished run is cached already; every future not done breaks), or after the runs queued."""
     if at_once:
         # no public way to end a worker before Python 3.14's ProcessPoolExecutor.kill_workers
-        for process in list((pool._processes or {}).values()):
+        workers = list((pool._processes or {}).values())
+        for process in workers:
             process.kill()
-    pool.shutdown(wait=True, cancel_futures=at_once)
+        manager = pool._executor_manager_thread
+        if workers and manager is not None:
+            # The pool's own thread sees its workers gone and breaks every future not done (BrokenProcessPool), closing
+            # the queue they read. A shutdown asked first may reach it before the workers' end does: it then cancels
+            # the futures not yet started, which no waiter on them is ever told of, and waits on queue writes that no
+            # worker will read.
+            manager.join()
+    pool.shutdown(wait=True)
 
 
 @contextmanager

@@ -10,9 +10,10 @@ from __future__ import annotations
 import json
 import math
 import os
+import queue
 import resource
 import threading
-from concurrent.futures import CancelledError, Future, ProcessPoolExecutor, as_completed
+from concurrent.futures import Future, ProcessPoolExecutor
 from concurrent.futures.process import BrokenProcessPool
 from dataclasses import dataclass
 from functools import cached_property
@@ -145,8 +146,9 @@ class CircuitRuns:
 
     `workers` bounds this circuit's share of the processes; the pool starts with the first call that has runs to do,
     with as many workers as those runs are worth (Circuit.runs_per_worker). Leaving the block on an exception (an
-    interrupt too) kills the workers at once; `stop` does so from another thread, and the thread waiting on them
-    then raises Interrupted."""
+    interrupt too) kills the workers at once; `stop` does so from another thread, and wakes the thread waiting on
+    them, which then raises Interrupted, whatever state the stop finds the pool in (starting, taking its first runs,
+    serving)."""
 
     def __init__(self, settings: RunSettings, circuit: Circuit, workers: int | None = None):
         self.settings = settings
@@ -155,6 +157,7 @@ class CircuitRuns:
         self._pool: ProcessPoolExecutor | None = None
         self._lock = threading.Lock()  # the pool is started by the thread that runs and stopped by another
         self._stopped = False
+        self._arrivals: queue.SimpleQueue[Future | None] | None = None  # the runs' futures as each ends; None: stop
 
     def __enter__(self) -> CircuitRuns:
         return self
@@ -163,9 +166,12 @@ class CircuitRuns:
         self._end(at_once=error_type is not None)
 
     def stop(self) -> None:
-        """End the workers now and refuse further runs; safe from any thread, at any time."""
+        """End the workers now and refuse further runs; safe from any thread, at any time. The thread waiting on the
+        runs is told first, so that it never depends on what the pool does with their futures."""
         with self._lock:
             self._stopped = True
+            if self._arrivals is not None:
+                self._arrivals.put(None)
         self._end(at_once=True)
 
     def _end(self, at_once: bool) -> None:
@@ -214,12 +220,17 @@ class CircuitRuns:
         self._refuse_if_stopped()  # rendering a few thousand decks takes seconds: a stop ends it between two
         return self.settings.deck_keys.key(render(self.circuit, point), point.options)
 
-    def _submit(self, todo: list[tuple]) -> list[Future]:
+    def _submit(self, todo: list[tuple]) -> queue.SimpleQueue[Future | None]:
+        """Where each run's future arrives as it ends, and None if `stop` is called."""
+        arrivals: queue.SimpleQueue[Future | None] = queue.SimpleQueue()
         with self._lock:
             self._refuse_if_stopped()
             if self._pool is None:
                 self._pool = start_pool(worker_count(self.workers, self.circuit, len(todo)))
-            return [self._pool.submit(_run_one, job) for job in todo]
+            for job in todo:
+                self._pool.submit(_run_one, job).add_done_callback(arrivals.put)
+            self._arrivals = arrivals
+        return arrivals
 
     def _simulate(self, pending: dict[str, Point], results: dict, progress: Progress, phase: str) -> list[str]:
         """Run the pending points, caching each result as it arrives; the failures' messages."""
@@ -227,9 +238,12 @@ class CircuitRuns:
         todo = [(self.settings.build_dir, self.settings.spinit, self.circuit, point, key) for key, point in pending.items()]
         failures: list[str] = []
         # one run per task: runs take 20 ms or more, so the queue costs little and progress stays smooth
-        futures = self._submit(todo)
+        arrivals = self._submit(todo)
         try:
-            for future in as_completed(futures):
+            for _ in todo:
+                future = arrivals.get()
+                if future is None:
+                    raise Interrupted()
                 key, values, failure = future.result()
                 progress.advance(failed=failure is not None)
                 if failure is not None:
@@ -239,16 +253,15 @@ class CircuitRuns:
                     continue
                 write_atomic(_cache_file(self.settings, key), json.dumps(values))
                 results[key] = values
-        except (BrokenProcessPool, CancelledError) as error:
+        except BrokenProcessPool as error:
             if self._stopped:
                 raise Interrupted() from None
             raise SimulationError(
                 f"{phase}: a worker process running {self.circuit.template} ended without answering ({error}); "
                 f"{progress.done - progress.failed} of its runs finished and are cached"
             ) from error
-        finally:
-            for future in futures:
-                future.cancel()  # those not yet started; a no-op on the rest
+        # runs still queued on a return or an error end with the pool: every caller leaves its block then, which
+        # kills the workers (cancelling them here instead would race the pool's own end of them)
         return failures
 
 
