@@ -113,7 +113,18 @@ class OnCurrents:
     def at(self, label: str, vdd: float, temperature: float) -> float:
         """On ln I (currents span eight decades): linear in V on the 10 mV sweep, a not-a-knot cubic in T through
         the sweep temperatures (linear pieces left kinks at each of them in every stretched index grid, which
-        interpolated badly across them), held at the sweep's edges."""
+        interpolated badly across them), held at the sweep's edges. Each is worked out once: a deck's windows ask
+        the same few (V, T) for each of its thousands of entries."""
+        known = self._known_currents
+        if (label, vdd, temperature) not in known:
+            known[label, vdd, temperature] = self._interpolated(label, vdd, temperature)
+        return known[label, vdd, temperature]
+
+    @cached_property
+    def _known_currents(self) -> dict[tuple[str, float, float], float]:
+        return {}
+
+    def _interpolated(self, label: str, vdd: float, temperature: float) -> float:
         table = self._log_current[label]
         v = float(np.clip(vdd, self.supplies[0], self.supplies[-1]))
         t = float(np.clip(temperature, self.temperatures[0], self.temperatures[-1]))
