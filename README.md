@@ -263,8 +263,9 @@ and names each timing group over its allowance with the first row that misses (`
 run the boxes were read from): a box covers each grid cell whose centre, or a scanned point inside it, missed. A
 centre stands for its grid cell because a spline errs most between nodes, but no more than the centre and the
 listed points was run, so a miss elsewhere inside a grid cell that held at its centre is not excluded. The default
-sample's grid has not been scanned: its boxes stand on misses measured at its unseen points and at the points of
-issue 54's case (`shared/cases/c-unseen-points`).
+sample's grid has not been scanned: its boxes stand on misses measured at its unseen points, its checked points do
+not reach every interval yet, and the misses issue 54's case found on it (`shared/cases/c-unseen-points`) are not
+left out yet (GAPS.md G63, G64).
 
 Planted faults are deliberate test bugs kept in the tests, never in the tool, and run on every build
 (`tests/test_faults.py`, a fixed list in `tests/fault_patches.py`): the Liberty-file mutations
