@@ -55,7 +55,8 @@ def test_unseen_point_tables_within_5_percent_or_2_ps(unseen, build):
     for corner in CHECKED:
         figure = unseen[corner]
         condition = next(c for c in SAMPLE.checked_points if c.name == corner)
-        cut = [c for c in SAMPLE.left_out if c.vdd[0] <= condition.vdd <= c.vdd[1] and c.temperature[0] <= condition.temperature <= c.temperature[1]]
+        node = condition in SAMPLE.training  # at a training node nothing is cut (writers/liberty.py written_tables)
+        cut = [] if node else [c for c in SAMPLE.left_out if c.vdd[0] <= condition.vdd <= c.vdd[1] and c.temperature[0] <= condition.temperature <= c.temperature[1]]
         assert len(figure.errors) == 4 * 7 * (7 * arcs - sum(7 - c.from_index_1 for c in cut))
     # the verdict the planted cases of tests/test_verdicts.py try, over points, cells, arcs, table kinds and entries
     failing = failing_entries(point_figures_of(unseen), CHECKED)

@@ -87,10 +87,12 @@ def moved_most(good: Path, faulty: Path) -> tuple[int, int]:
     gate is tried on the faulty file (the bench sizes each run from the file's own values, so a file written wrong
     is run afresh; one entry that fails is the gate's failure)."""
     right, wrong = read_written(good), read_written(faulty)
+    # a position every table of the file has (the bench runs it for every arc; a cut group has fewer rows)
+    rows = min(len(table.values) for arc in right.arcs.values() for table in arc.tables.values())
     moves = [
         (entry_score(float(wrong.arcs[key].tables[kind].values[i][j]), float(table.values[i][j])), (i, j))
         for key, arc in right.arcs.items() for kind, table in arc.tables.items()
-        for i in range(len(table.values)) for j in range(len(table.values[i]))
+        for i in range(rows) for j in range(len(table.values[i]))
     ]
     return max(moves)[1]
 

@@ -735,6 +735,8 @@ def test_a_model_with_a_field_missing_is_named(build, tmp_path):
 
 # --- left out: a timing group the model cannot carry stops short, by name ----------------------------------
 
+BETWEEN = Condition(1.5, -17.5)  # inside tiny's grid, between its nodes: where a cut applies
+
 def left_out_at(corner: Condition, first: int, gap: str = "G2", margin: float = 0.0) -> LeftOut:
     """inv_1's A timing group cut from row `first` inside a box around `corner` (shrunk past it by `margin`)."""
     return LeftOut(INV, "A", "cell_fall", (corner.vdd - 0.01 + margin, corner.vdd + 0.01), (corner.temperature - 1.0, corner.temperature + 1.0), first, gap)
@@ -751,8 +753,8 @@ def index_1_values(group: str, kind: str) -> list[float]:
 
 
 def test_a_left_out_group_stops_short_in_every_table_and_says_why(model, header):
-    whole = render_liberty(model, header, LIBRARY, [INV], CORNER, False)
-    cut = render_liberty(model, header, LIBRARY, [INV], CORNER, False, (left_out_at(CORNER, 4, "G77"),))
+    whole = render_liberty(model, header, LIBRARY, [INV], BETWEEN, False)
+    cut = render_liberty(model, header, LIBRARY, [INV], BETWEEN, False, (left_out_at(BETWEEN, 4, "G77"),))
     full_index = index_1_values(timing_group(whole), "cell_rise")
     assert len(full_index) == 7
     for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
@@ -770,15 +772,23 @@ def test_a_left_out_group_stops_short_in_every_table_and_says_why(model, header)
 
 
 def test_a_corner_just_outside_the_box_or_a_cut_past_the_last_row_writes_the_whole_group(model, header):
-    whole = render_liberty(model, header, LIBRARY, [INV], CORNER, False)
-    for left_out in (left_out_at(CORNER, 4, margin=0.0101), left_out_at(CORNER, 7)):
-        text = render_liberty(model, header, LIBRARY, [INV], CORNER, False, (left_out,))
+    whole = render_liberty(model, header, LIBRARY, [INV], BETWEEN, False)
+    for left_out in (left_out_at(BETWEEN, 4, margin=0.0101), left_out_at(BETWEEN, 7)):
+        text = render_liberty(model, header, LIBRARY, [INV], BETWEEN, False, (left_out,))
         assert text[text.index("    cell ("):] == whole[whole.index("    cell ("):]
     # on the box's edge it cuts
-    assert "left out" in render_liberty(model, header, LIBRARY, [INV], CORNER, False, (left_out_at(CORNER, 4, margin=0.01),))
+    assert "left out" in render_liberty(model, header, LIBRARY, [INV], BETWEEN, False, (left_out_at(BETWEEN, 4, margin=0.01),))
 
 
 @pytest.mark.parametrize("order", [(5, 3), (3, 5)])
 def test_of_two_cuts_the_earlier_row_is_written_in_either_order(model, header, order):
-    cut = render_liberty(model, header, LIBRARY, [INV], CORNER, False, tuple(left_out_at(CORNER, first) for first in order))
+    cut = render_liberty(model, header, LIBRARY, [INV], BETWEEN, False, tuple(left_out_at(BETWEEN, first) for first in order))
     assert len(index_1_values(timing_group(cut), "cell_fall")) == 3
+
+
+def test_at_a_training_node_inside_a_box_nothing_is_cut(model, header):
+    """A box leaves out what the model carries between nodes; at a node the table is the measured one."""
+    assert CORNER in TINY.training
+    whole = render_liberty(model, header, LIBRARY, [INV], CORNER, False)
+    text = render_liberty(model, header, LIBRARY, [INV], CORNER, False, (left_out_at(CORNER, 4),))
+    assert text[text.index("    cell ("):] == whole[whole.index("    cell ("):]

@@ -47,11 +47,19 @@ def test_each_case_entry_holds_or_stands_left_out_by_name(build, point, tmp_path
     corner, sample = Condition(vdd, temperature), build.sample
     header = read_liberty_header(find_kit(sample.kit).liberty(library=sample.library), ())
     path = write_atomic(tmp_path / f"{corner.name}.lib", render_liberty(build.model, header, sample.library, [cell], corner, False, sample.left_out))
-    written = read_written(path)
     kept, left_out = [], []
     for entry in ENTRIES[point]:
         cut = next((c for c in sample.left_out if c.covers(cell, entry["related_pin"], corner) and entry["i"] >= c.from_index_1), None)
         (left_out if cut else kept).append((entry, cut))
+    # a left-out row is not in the file as written
+    tables = read_written(path).arcs
+    assert all(entry["i"] >= len(tables[cell, entry["related_pin"]].tables[entry["kind"]].values) for entry, _ in left_out)
+    # the kept entries are benched on the cell written whole (a cut only shortens a group: the kept rows are the same
+    # values), where every group has every row the bench is asked for
+    path = write_atomic(tmp_path / f"{corner.name}_whole.lib", render_liberty(build.model, header, sample.library, [cell], corner, False))
+    written = read_written(path)
+    for entry, _ in kept:
+        assert tables[cell, entry["related_pin"]].tables[entry["kind"]].values[entry["i"]][entry["j"]] == written.arcs[cell, entry["related_pin"]].tables[entry["kind"]].values[entry["i"]][entry["j"]]
     assert all(cut.gap in gap_rows() for _, cut in left_out), [cut.gap for _, cut in left_out]
     if not kept:
         return

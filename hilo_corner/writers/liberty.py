@@ -80,9 +80,11 @@ def written_tables(
     model: LibraryModel, cell: str, arc: ArcModel, corner: Condition, left_out: tuple[LeftOut, ...]
 ) -> tuple[dict[str, WrittenTable], LeftOut | None]:
     """The arc's four tables at the corner, all stopping short of a left-out row (a timing group's tables share
-    one grid), and the cut that applied."""
+    one grid), and the cut that applied. At a training node nothing is cut: a box leaves out what the model carries
+    between nodes, and at a node the table is the measured one."""
     tables = {kind: checked_table(model, cell, arc, kind, corner) for kind in TABLE_KINDS}
-    cut = left_out_from(left_out, arc, corner, len(tables["cell_rise"].index_1))
+    node = corner.vdd in model.grid.vdd and corner.temperature in model.grid.temperature
+    cut = None if node else left_out_from(left_out, arc, corner, len(tables["cell_rise"].index_1))
     if cut is None:
         return tables, None
     keep = cut.from_index_1

@@ -253,8 +253,9 @@ over points, pins and edges, `ShippedFigure.passes`; `verify/path.py` `failing_p
 on its rising and its falling input edge), and `tests/test_verdicts.py` tries the same functions on planted inputs:
 one item just past its limit on either side, the rest just inside, must fail, and all just inside must pass; a
 point or corner without a result is an error, never a pass. What the model cannot carry is left out of what is written, by name:
-a sample's `left_out` entry cuts one arc's timing group inside a (V, T) box, its index_1 (and the related pin's
-`max_transition`) stopping short of the rows that miss; the timing group says so in a comment, the report lists
+a sample's `left_out` entry cuts one arc's timing group inside a (V, T) box (but at a training node inside it,
+where the table is the measured one), its index_1 (and the related pin's `max_transition`) stopping short of the
+rows that miss; the timing group says so in a comment, the report lists
 it, and its GAPS.md row gives the measured error, with a strict xfail that writes the rows anyway and measures
 them at the point the entry names (`measured_at`), else at the unseen points inside its box. The CI sample's boxes
 come from `benchmarks/interval_scan.py`, which writes every cell with nothing cut at the centre of every cell of the
