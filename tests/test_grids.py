@@ -102,3 +102,19 @@ def test_each_input_transition_is_trained_from_below_the_shipped_supplies_to_a_m
 def test_a_sample_whose_supplies_do_not_bracket_where_an_input_transition_is_written_is_refused(vdd, message):
     with pytest.raises(ValueError, match=message):
         trained_supplies(FAMILIES, training_slews(FAMILIES), vdd)
+
+
+def test_switching_times_at_one_point_are_each_loads_switching_time_to_the_last_bit():
+    """arc_windows sizes every entry of a (V, T) from switching_times: C*V/I of each load, the currents read once;
+    the windows, and so the decks and their cache keys, must be the ones each entry's own C*V/I gives. Made-up
+    currents that differ per device: 1e-4 V^3 and half of it."""
+    currents = OnCurrents(SUPPLIES, TEMPERATURES, {DEVICES[0].label: tuple(tuple(1e-4 * v**3 for v in SUPPLIES) for _ in TEMPERATURES),
+                                                   DEVICES[1].label: tuple(tuple(5e-5 * v**3 for v in SUPPLIES) for _ in TEMPERATURES)})
+    loads = (1e-15, 3.3e-15, 7.1e-14)
+    for vdd, temperature in ((0.43, -30.0), (1.0, 60.0), (1.95, 125.0)):
+        together = currents.switching_times(vdd, temperature, loads)
+        assert together == [currents.switching_time(vdd, temperature, load) for load in loads]
+        # in the order of the operations each entry's window was sized with before: the same floats, not close ones
+        assert together == [load * vdd * 0.5 * sum(1.0 / currents.at(d.label, vdd, temperature) for d in DEVICES) for load in loads]
+        # C*V/2 * (1/I_n + 1/I_p) with I_n = 1e-4 V^3 and I_p half of it: 1.5 C / (1e-4 V^2)
+        assert together == pytest.approx([1.5 * load / (1e-4 * vdd**2) for load in loads], rel=1e-6)

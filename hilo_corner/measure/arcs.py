@@ -265,12 +265,12 @@ def arc_windows(
         raise ValueError("arcs in one bench must share index_1")
     loads = len(specs[0].loads)
     multiples = multiples or [SETTLE_MULTIPLE] * (len(slews) * loads)
-    windows = []
-    for index, multiple in enumerate(multiples):
-        worst_load = max(s.loads[index % loads] for s in specs) + PARASITIC_ALLOWANCE
-        output_time = on_currents.switching_time(condition.vdd, condition.temperature, worst_load)
-        windows.append(two_edge_window(entry_ramp(specs, index, stretch, header), output_time, multiple, FIRST_POINTS_PER_WINDOW))
-    return windows
+    worst_loads = [max(s.loads[index % loads] for s in specs) + PARASITIC_ALLOWANCE for index in range(len(multiples))]
+    output_times = on_currents.switching_times(condition.vdd, condition.temperature, worst_loads)
+    return [
+        two_edge_window(entry_ramp(specs, index, stretch, header), output_time, multiple, FIRST_POINTS_PER_WINDOW)
+        for index, (multiple, output_time) in enumerate(zip(multiples, output_times))
+    ]
 
 
 def entry_ramp(specs: list[ArcSpec], index: int, stretch: float, header: LibertyHeader) -> float:

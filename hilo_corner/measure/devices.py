@@ -122,7 +122,12 @@ class OnCurrents:
 
     def switching_time(self, vdd: float, temperature: float, capacitance: float) -> float:
         """C*V/I of the inverter's devices: the time scale of a gate's output edge, rise and fall averaged."""
-        return capacitance * vdd * 0.5 * sum(1.0 / self.at(d.label, vdd, temperature) for d in DEVICES)
+        return self.switching_times(vdd, temperature, (capacitance,))[0]
+
+    def switching_times(self, vdd: float, temperature: float, capacitances) -> list[float]:
+        """switching_time at one (V, T) for each capacitance, the currents interpolated once."""
+        inverse_currents = sum(1.0 / self.at(d.label, vdd, temperature) for d in DEVICES)
+        return [capacitance * vdd * 0.5 * inverse_currents for capacitance in capacitances]
 
 
 def on_current_circuit(models: ModelCorner) -> Circuit:
