@@ -8,7 +8,6 @@ from functools import cache
 from pathlib import Path
 
 import numpy as np
-from liberty.parser import parse_liberty
 
 # An NLDM timing group's four tables, by Liberty's names, in the order every reader and writer here keeps.
 TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -231,6 +230,10 @@ def library_units(library) -> tuple[float, float]:
 
 
 def read_liberty_header(path: Path, cells: tuple[str, ...]) -> LibertyHeader:
+    # imported here, not with the module: the liberty package loads sympy, about a second of every process that
+    # imports it, and every ngspice worker imports this module (spice/decks.py) without reading a Liberty file
+    from liberty.parser import parse_liberty
+
     library = parse_liberty(_slice_library(path.read_text(), cells))
     time_unit, cap_unit = library_units(library)
     return LibertyHeader(
