@@ -17,7 +17,7 @@ from hilo_corner.measure.arcs import SUPPLY_PINS, subckt_ports
 from hilo_corner.sample import Condition
 from hilo_corner.spice.decks import Circuit, Point
 from hilo_corner.spice.options import solver_options
-from hilo_corner.spice.runner import RunSettings, RunStats, run_points
+from hilo_corner.spice.runner import CircuitRuns, RunSettings, RunStats
 
 TEMPLATE = "dc_vectors.sp.j2"
 # A source the analysis sweeps over two points that drives nothing: `.meas dc` reads the first point.
@@ -98,13 +98,11 @@ def vector_point(cell: FunctionCell, bits: tuple[bool, ...], vdd: float, tempera
     return Point(params, temperature, ANALYSIS, solver_options(vdd))
 
 
-def run_vectors(
-    cell: FunctionCell, vdd: float, temperature: float, circuit: Circuit, settings: RunSettings, stats: RunStats,
-    phase: str,
-) -> list[VectorCheck]:
-    """Every output at every input vector; a failed run is a SimulationError naming its deck."""
+def run_vectors(cell: FunctionCell, vdd: float, temperature: float, runs: CircuitRuns, stats: RunStats, phase: str) -> list[VectorCheck]:
+    """Every output at every input vector, run by `runs` (the cell's vectors_circuit); a failed run is a
+    SimulationError naming its deck."""
     vectors = cell.vectors()
-    rows = run_points(settings, circuit, [vector_point(cell, bits, vdd, temperature) for bits in vectors], stats, phase)
+    rows = runs.run([vector_point(cell, bits, vdd, temperature) for bits in vectors], stats, phase)
     checks = []
     for bits, row in zip(vectors, rows):
         vector = dict(zip(cell.inputs, bits))
@@ -159,11 +157,12 @@ def check_cell_functions(
     sense against the runs; the first disagreement is a FunctionError naming it and where."""
     for cell in cells:
         wired = kit_function_cell(cell, shipped[cell], netlist)
-        circuit = vectors_circuit(wired, f"the kit's {cell}", netlist, models)
-        for condition in conditions:
-            where = f"{condition.vdd:g} V, {condition.temperature:g} C"
-            checks = run_vectors(wired, condition.vdd, condition.temperature, circuit, settings, stats, f"functions, {cell}, {where}")
-            wrong = [c for c in checks if not c.matches]
-            if wrong:
-                raise FunctionError(f"{cell} at {where}: the netlist does not do what the function says: {wrong[0].describe()}")
-            check_senses(cell, checks, function_arcs(cell, shipped[cell].functions, wired.inputs))
+        # one worker serves the cell's vectors at every condition: its model load costs more than all of its runs
+        with CircuitRuns(settings, vectors_circuit(wired, f"the kit's {cell}", netlist, models)) as runs:
+            for condition in conditions:
+                where = f"{condition.vdd:g} V, {condition.temperature:g} C"
+                checks = run_vectors(wired, condition.vdd, condition.temperature, runs, stats, f"functions, {cell}, {where}")
+                wrong = [c for c in checks if not c.matches]
+                if wrong:
+                    raise FunctionError(f"{cell} at {where}: the netlist does not do what the function says: {wrong[0].describe()}")
+                check_senses(cell, checks, function_arcs(cell, shipped[cell].functions, wired.inputs))

@@ -13,7 +13,7 @@ from liberty.parser import parse_liberty
 from hilo_corner.kit import STANDARD_CELL_LIBRARY, Kit, unquote
 from hilo_corner.logic import parse_function
 from hilo_corner.measure.functions import FunctionCell, VectorCheck, run_vectors, vectors_circuit, wired_cell
-from hilo_corner.spice.runner import RunSettings, RunStats
+from hilo_corner.spice.runner import CircuitRuns, RunSettings, RunStats
 from hilo_corner.verify.bench import BenchError, operating_point, supply_nodes
 from hilo_corner.verify.kit_netlist import subckt_ports
 
@@ -67,6 +67,6 @@ def check_functions(
     vdd, temperature, cells = read_function_cells(path, kit.cell_netlist(library))
     checks = []
     for cell in cells:
-        circuit = vectors_circuit(cell, path.name, kit.cell_netlist(library), kit.models(process))
-        checks += run_vectors(cell, vdd, temperature, circuit, settings, stats, f"functions {path.name} {cell.name}")
+        with CircuitRuns(settings, vectors_circuit(cell, path.name, kit.cell_netlist(library), kit.models(process))) as runs:
+            checks += run_vectors(cell, vdd, temperature, runs, stats, f"functions {path.name} {cell.name}")
     return FunctionResult(path, vdd, temperature, tuple(checks))
