@@ -15,17 +15,18 @@ from pathlib import Path
 
 import pytest
 
-from hilo_corner.files import exclusive
 from hilo_corner.kit import find_kit
 from hilo_corner.measure.devices import DEVICES, DRAIN_BIAS, threshold_circuit
-from hilo_corner.pipeline import BuildPaths
 from hilo_corner.progress import Progress
 from hilo_corner.spice.decks import Point, render
 from hilo_corner.spice.options import solver_options
 from hilo_corner.spice.runner import RunSettings, RunStats, run_points, worker_count
 from hilo_corner.spice.session import LibraryError, SimulationError, library_version
 from hilo_corner.tools import PROGRAMS
-from tiny import ROOT, characterise_tiny, cli, function_vectors, tiny_first_pass, tiny_runs, tiny_sample
+from tiny import (
+    ROOT, characterise_tiny, cli, concurrent_characterise, function_vectors, tiny_build, tiny_first_pass, tiny_made_from_nothing,
+    tiny_runs, tiny_sample,
+)
 
 TINY_SAMPLE = tiny_sample()
 PROCESS = TINY_SAMPLE.process
@@ -122,32 +123,16 @@ def test_missing_ngspice_library_is_named():
         library_version("libnokit_ngspice.so.0")
 
 
-def until_waiting(run: subprocess.Popen) -> str:
-    """What a run printed on stderr up to its line saying it waits for the build folder; an error if it ends first."""
-    seen = []
-    for line in run.stderr:
-        seen.append(line)
-        if "is in use by" in line:
-            return "".join(seen)
-    raise AssertionError(f"the run ended without waiting for the build folder:\n{''.join(seen)}")
-
-
 @pytest.fixture(scope="module")
 def concurrent(tmp_path_factory):
     """Two characterise runs started together on one new build folder of the tiny sample, while its lock is held
-    here: both must wait for it, however fast either starts or the other runs (started bare, a fast first run could
-    end before the second reached the lock). Released once both say they wait: one runs every point, the other
-    waits again and finds them all in the cache."""
+    (tests/tiny.py concurrent_characterise): one runs every point, the other waits and finds them all in the cache.
+    The tiny build's own pair where this test process made it from no folder; else a pair on a new folder here."""
+    made = tiny_made_from_nothing()
+    if made is not None:
+        return tiny_build(), made
     build = tmp_path_factory.mktemp("concurrent") / "build"
-    with exclusive(BuildPaths(build).lock, f"build folder {build}"):
-        runs = [
-            subprocess.Popen(characterise_tiny(build), cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-            for _ in range(2)
-        ]
-        waited = [until_waiting(run) for run in runs]
-    outputs = [(out, head + err) for (out, err), head in zip((run.communicate() for run in runs), waited)]
-    assert [run.returncode for run in runs] == [0, 0], outputs
-    return build, outputs
+    return build, concurrent_characterise(build)
 
 
 def test_two_concurrent_runs_simulate_each_point_once(concurrent):
@@ -203,17 +188,11 @@ def test_the_last_run_of_a_phase_shows_only_its_closing_line(monkeypatch):
     assert re.fullmatch(rf"arcs: 3/3 \(0 from cache, 0 failed\) in {DURATION}", lines[-1])
 
 
-def test_a_copied_build_folder_hits_its_cache(concurrent, tmp_path):
+def test_a_copied_build_folder_hits_its_cache_and_its_truncated_model_is_refitted_to_the_same_bytes(concurrent, tmp_path):
+    """One characterise of a copy of the build folder elsewhere, its model cut in half: every run from the copy's
+    cache (the cache is keyed by content, not by path), and the model refitted from them to the bytes it had."""
     build, _ = concurrent
     copy = tmp_path / "elsewhere"
-    shutil.copytree(build, copy, ignore=shutil.ignore_patterns("runs"))
-    done = subprocess.run(characterise_tiny(copy), cwd=ROOT, capture_output=True, text=True, check=True)
-    assert counts(done.stdout) == (0, TINY_RUNS)
-
-
-def test_a_truncated_model_is_refitted_to_the_same_bytes(concurrent, tmp_path):
-    build, _ = concurrent
-    copy = tmp_path / "build"
     shutil.copytree(build, copy, ignore=shutil.ignore_patterns("runs"))
     whole = (copy / "model.json").read_bytes()
     (copy / "model.json").write_bytes(whole[: len(whole) // 2])
@@ -259,18 +238,40 @@ def test_make_deletes_a_target_whose_recipe_failed():
     assert re.search(r"^\.DELETE_ON_ERROR:", (ROOT / "Makefile").read_text(), re.M)
 
 
-def test_a_killed_run_resumes_without_rerunning_finished_points(tmp_path):
+# The killed run's cache to start from: the concurrent runs' (every run of tiny, made from nothing in this test
+# process), but every LEFT_OUT-th entry in name order (names are content hashes, so the runs left to do fall in every
+# pass alike), more than the kill waits for.
+LEFT_OUT = 10
+
+
+def cache_but_every_nth(source: Path, target: Path, n: int) -> int:
+    """`source`'s cache entries copied into `target`'s cache, but every `n`-th in name order; how many were copied."""
+    kept = [entry for k, entry in enumerate(cache_entries(source)) if k % n]
+    for entry in kept:
+        copy = target / entry.relative_to(source)
+        copy.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(entry, copy)
+    return len(kept)
+
+
+def test_a_killed_run_resumes_without_rerunning_finished_points(concurrent, tmp_path):
+    """A characterise of tiny killed with its workers once it has cached 40 runs of its own, then run again: the
+    second run simulates only what neither cached, and every entry the killed run left reads back whole. The killed
+    run starts from the concurrent runs' cache less every tenth entry (cache_but_every_nth), so the runs it makes and
+    is killed among are a tenth of tiny's, not all of them, and each one left is one a run from nothing makes."""
     build = tmp_path / "build"
+    copied = cache_but_every_nth(concurrent[0], build, LEFT_OUT)
+    assert copied + 40 < TINY_RUNS
     run = subprocess.Popen(characterise_tiny(build), cwd=ROOT, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL,
                            start_new_session=True)
-    for _ in range(6000):  # polls, 50 ms apart: until part of the arc runs is cached
-        if len(cache_entries(build)) >= 40 or run.poll() is not None:
+    for _ in range(6000):  # polls, 50 ms apart: until part of the runs left is cached
+        if len(cache_entries(build)) >= copied + 40 or run.poll() is not None:
             break
         time.sleep(0.05)
     os.killpg(run.pid, signal.SIGKILL)  # the parent and its workers, mid-run
     run.wait()
     finished = len(cache_entries(build))
-    assert 3 < finished < TINY_RUNS
+    assert copied + 3 < finished < TINY_RUNS
     done = subprocess.run(characterise_tiny(build), cwd=ROOT, capture_output=True, text=True, check=True)
     assert counts(done.stdout) == (TINY_RUNS - finished, finished)
     assert "cache entry" not in done.stderr  # every entry the killed run left reads back whole
