@@ -46,27 +46,30 @@ def run_package(package: Path, code: str, *args: str) -> str:
     return done.stdout
 
 
-def cli(package: Path, build: Path, *args: str) -> str:
-    code = "from hilo_corner.cli import main; sys.exit(main(sys.argv[1:]))"
-    return run_package(package, code, "--build", str(build), "--sample", str(LENGTH_SAMPLE), *args)
+def cli(package: Path, build: Path, *commands: list[str]) -> str:
+    """Each command (the tool's arguments after --build and --sample) run by the package at `package`, in order, in
+    one process (one start and import, not one each); the first that fails stops the rest and fails."""
+    code = ("import json; from hilo_corner.cli import main\n"
+            "for args in json.loads(sys.argv[1]):\n"
+            "    if main(args) != 0: sys.exit(f'hilo-corner {\" \".join(args)} failed')")
+    lead = ["--build", str(build), "--sample", str(LENGTH_SAMPLE)]
+    return run_package(package, code, json.dumps([lead + list(command) for command in commands]))
 
 
 def characterise(package: Path, build: Path, workers: int) -> None:
-    cli(package, build, "characterise", "--jobs", str(workers))
+    cli(package, build, ["characterise", "--jobs", str(workers)])
 
 
 def write_corner(package: Path, build: Path, folder: Path) -> Path:
     """The sample's corner written by the package at `package`: one Liberty per cell, merged."""
     sample = length_sample()
     corner = fault_corner(sample)
-    where = ("--vdd", repr(corner.vdd), "--temp", repr(corner.temperature))
+    where = ["--vdd", repr(corner.vdd), "--temp", repr(corner.temperature)]
     folder.mkdir(parents=True, exist_ok=True)
-    cells = []
-    for cell in sample.cells:
-        cells.append(folder / f"{cell}.lib")
-        cli(package, build, "liberty", *where, "--cell", cell, "-o", str(cells[-1]))
+    cells = [folder / f"{cell}.lib" for cell in sample.cells]
     merged = folder / f"{corner.name}.lib"
-    cli(package, build, "merge", *where, "-o", str(merged), *map(str, cells))
+    cli(package, build, *(["liberty", *where, "--cell", cell, "-o", str(path)] for cell, path in zip(sample.cells, cells)),
+        ["merge", *where, "-o", str(merged), *map(str, cells)])
     return merged
 
 
