@@ -103,7 +103,7 @@ def worker_count(workers: int, circuit: Circuit, runs: int) -> int:
 _session: NgspiceSession | None = None
 
 
-def _start_worker(build_dir: Path, spinit: Path, circuit: Circuit, first: Point) -> NgspiceSession:
+def _start_worker(build_dir: Path, spinit: Path, first_deck: str) -> NgspiceSession:
     global _session
     # libngspice links OpenMP, whose idle threads spin by default: eight spinning workers ran eight
     # times slower than one. Set before the library loads; the thread count itself is set in the session.
@@ -117,21 +117,22 @@ def _start_worker(build_dir: Path, spinit: Path, circuit: Circuit, first: Point)
     if not version.startswith(NGSPICE_VERSION):
         raise SimulationError(f"expected ngspice {NGSPICE_VERSION}, found {version}")
     deck = run_dir / "circuit.sp"
-    deck.write_text(render(circuit, first))
+    deck.write_text(first_deck)
     _session.load(deck)
     return _session
 
 
-def _run_one(job: tuple[Path, Path, Circuit, Point, str]) -> tuple[str, dict[str, float] | None, str | None]:
-    """(key, measures, None), or (key, None, why) when the run failed; its deck stays for replay."""
-    build_dir, spinit, circuit, point, key = job
+def _run_one(job: tuple[Path, Path, str, Point, tuple[str, ...], str]) -> tuple[str, dict[str, float] | None, str | None]:
+    """(key, measures, None), or (key, None, why) when the run failed; its deck stays for replay. The job carries
+    the point's deck as the parent rendered it for its cache key: the deck run is the deck keyed."""
+    build_dir, spinit, text, point, expected, key = job
     # Started here, not in the pool's initializer: a failing initializer breaks the pool, and its error is lost.
-    session = _session or _start_worker(build_dir, spinit, circuit, point)
+    session = _session or _start_worker(build_dir, spinit, text)
     deck = session.run_dir / f"{key[:16]}.sp"
-    deck.write_text(render(circuit, point))  # the exact deck, kept for replay with batch ngspice
+    deck.write_text(text)  # the exact deck, kept for replay with batch ngspice
     try:
         values = session.run(deck, point.params, point.temperature_c, point.analysis, point.options)
-        missing = [m for m in point.expected(circuit) if m not in values]
+        missing = [m for m in expected if m not in values]
         if missing:
             raise SimulationError(f"deck {deck}: .meas {', '.join(missing)} gave no value")
     except SimulationError as error:
@@ -176,10 +177,11 @@ class CircuitRuns:
 
     def run(self, points: list[Point], stats: RunStats, phase: str = "runs") -> list[dict[str, float]]:
         """Measurements for each point, from the cache where the same deck ran before."""
-        keys = [self._key(p) for p in points]
+        decks = [self._deck(p) for p in points]
+        keys = [self._key(deck, p) for deck, p in zip(decks, points)]
         results: dict[str, dict[str, float]] = {}
-        pending: dict[str, Point] = {}
-        for key, point in zip(keys, points):
+        pending: dict[str, tuple[str, Point]] = {}
+        for key, deck, point in zip(keys, decks, points):
             if key in results or key in pending:
                 continue
             path = _cache_file(self.settings, key)
@@ -187,7 +189,7 @@ class CircuitRuns:
             values = read_cache_entry(path, point.expected(self.circuit))
             if values is None:
                 stats.repaired += present
-                pending[key] = point
+                pending[key] = (deck, point)
             else:
                 results[key] = values
         progress = Progress(phase, len(results) + len(pending), cached=len(results))
@@ -210,9 +212,12 @@ class CircuitRuns:
         if self._stopped:
             raise Interrupted()
 
-    def _key(self, point: Point) -> str:
+    def _deck(self, point: Point) -> str:
         self._refuse_if_stopped()  # rendering a few thousand decks takes seconds: a stop ends it between two
-        return self.settings.deck_keys.key(render(self.circuit, point), point.options)
+        return render(self.circuit, point)
+
+    def _key(self, deck: str, point: Point) -> str:
+        return self.settings.deck_keys.key(deck, point.options)
 
     def _submit(self, todo: list[tuple]) -> list[Future]:
         with self._lock:
@@ -221,10 +226,11 @@ class CircuitRuns:
                 self._pool = start_pool(worker_count(self.workers, self.circuit, len(todo)))
             return [self._pool.submit(_run_one, job) for job in todo]
 
-    def _simulate(self, pending: dict[str, Point], results: dict, progress: Progress, phase: str) -> list[str]:
+    def _simulate(self, pending: dict[str, tuple[str, Point]], results: dict, progress: Progress, phase: str) -> list[str]:
         """Run the pending points, caching each result as it arrives; the failures' messages."""
         # the folder and spinit, not the settings: those carry the run's file digests, 19 kB to pickle per task
-        todo = [(self.settings.build_dir, self.settings.spinit, self.circuit, point, key) for key, point in pending.items()]
+        todo = [(self.settings.build_dir, self.settings.spinit, deck, point, point.expected(self.circuit), key)
+                for key, (deck, point) in pending.items()]
         failures: list[str] = []
         # one run per task: runs take 20 ms or more, so the queue costs little and progress stays smooth
         futures = self._submit(todo)
