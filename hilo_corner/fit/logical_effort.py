@@ -14,7 +14,6 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-import lmfit
 import numpy as np
 
 from hilo_corner.measure.devices import ThresholdFit
@@ -102,6 +101,10 @@ class RegionFit:
 
 def fit_region(region: str, tau: float, vdd, temperature, delay, vt: ThresholdFit) -> RegionFit:
     """Least squares on the relative error of 1/g over the region's nodes."""
+    # imported here, not with the module: lmfit loads scipy.stats, about two seconds of every process that imports
+    # the model (each writer and check), and only a fit uses it
+    import lmfit
+
     form = FORMS[region]
     inverse_g = tau / np.asarray(delay)
     names = [f"{p}{k}" for p in form.coefficients for k in range(3)]
