@@ -49,14 +49,16 @@ class Point:
         return self.measures or circuit.expected_measures
 
 
-def render(circuit: Circuit, point: Point) -> str:
+def render(circuit: Circuit, point: Point, model_library: Path | None = None) -> str:
+    """The deck of `point`. `model_library`: loaded_library's file for the circuit's models, passed by a caller
+    that renders many decks at once (each asking stats every file the library includes)."""
     return _environment().get_template(circuit.template).render(
         **circuit.context,
         params=point.params,
         temperature_c=point.temperature_c,
         analysis=point.analysis,
         options=option_text(point.options),
-        model_library=loaded_library(circuit.models),
+        model_library=model_library or loaded_library(circuit.models),
         process=circuit.models.process,
     )
 

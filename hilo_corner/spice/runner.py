@@ -21,6 +21,7 @@ from pathlib import Path
 from hilo_corner.files import write_atomic
 from hilo_corner.progress import Progress, say
 from hilo_corner.spice.decks import Circuit, DeckKeys, Point, render
+from hilo_corner.spice.models import loaded_library
 from hilo_corner.spice.pool import Interrupted, end_pool, start_pool
 from hilo_corner.spice.session import NgspiceSession, SimulationError, library_version
 
@@ -177,7 +178,8 @@ class CircuitRuns:
 
     def run(self, points: list[Point], stats: RunStats, phase: str = "runs") -> list[dict[str, float]]:
         """Measurements for each point, from the cache where the same deck ran before."""
-        decks = [self._deck(p) for p in points]
+        library = loaded_library(self.circuit.models)  # the model library file every deck of this call names
+        decks = [self._deck(p, library) for p in points]
         keys = [self._key(deck, p) for deck, p in zip(decks, points)]
         results: dict[str, dict[str, float]] = {}
         pending: dict[str, tuple[str, Point]] = {}
@@ -212,9 +214,9 @@ class CircuitRuns:
         if self._stopped:
             raise Interrupted()
 
-    def _deck(self, point: Point) -> str:
+    def _deck(self, point: Point, library: Path) -> str:
         self._refuse_if_stopped()  # rendering a few thousand decks takes seconds: a stop ends it between two
-        return render(self.circuit, point)
+        return render(self.circuit, point, library)
 
     def _key(self, deck: str, point: Point) -> str:
         return self.settings.deck_keys.key(deck, point.options)
