@@ -33,7 +33,7 @@ from hilo_corner.spice.runner import RunSettings, RunStats
 from hilo_corner.verify.bench import at_one_entry, bench_circuit, bench_liberty, read_bench_library, run_bench
 from hilo_corner.verify.kit_netlist import subckt_lines
 from hilo_corner.verify.compare import capacitance_errors, entry_errors
-from hilo_corner.verify.model_check import GroupFigure, direct_delays, model_errors
+from hilo_corner.verify.model_check import GroupFigure, model_errors
 from hilo_corner.verify.written import as_array, read_written
 
 TESTS = Path(__file__).resolve().parent
@@ -97,10 +97,9 @@ def test_the_refit_of_an_unpatched_copy_writes_what_the_build_wrote(build, build
 
 
 @pytest.fixture(scope="module")
-def model_check(build):
+def model_check(build, model_check_delays):
     """The direct delays at the model-check points and the unfaulted model's errors there."""
-    direct = direct_delays(build, MODEL_POINTS, workers())
-    return direct, model_errors(build.model, direct)
+    return model_check_delays, model_errors(build.model, model_check_delays)
 
 
 def test_the_refit_of_an_unpatched_copy_gives_the_builds_own_delays(build, build_dir, model_check, tmp_path):

@@ -4,7 +4,6 @@ boundary band, held to the specification's [model] bound. A group that holds is 
 GAPS.md (MISSES). The point set is held to its rule on the build's region boundaries."""
 from __future__ import annotations
 
-import os
 import subprocess
 import sys
 import tomllib
@@ -19,7 +18,7 @@ from hilo_corner.charter import MODEL_MEAN, MODEL_WORST
 from hilo_corner.fit.logical_effort import BLEND_HALF_WIDTH, REGIONS
 from hilo_corner.sample import Condition
 from hilo_corner.verify.model_check import (
-    BANDS, EDGE_KINDS, GroupFigure, direct_delays, group_figures, model_errors, model_passes, predictions, where_in_regions,
+    BANDS, EDGE_KINDS, GroupFigure, group_figures, model_errors, model_passes, predictions, where_in_regions,
 )
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -54,13 +53,9 @@ SAMPLE_MISSES = {
 MISSES = {**MODEL_MISSES, **SAMPLE_MISSES[SAMPLE_PATH.stem]}
 
 
-def workers() -> int:
-    return len(os.sched_getaffinity(0))
-
-
 @pytest.fixture(scope="module")
-def figures(build) -> dict[tuple[str, str, str], GroupFigure]:
-    errors = model_errors(build.model, direct_delays(build, MODEL_POINTS, workers()))
+def figures(build, model_check_delays) -> dict[tuple[str, str, str], GroupFigure]:
+    errors = model_errors(build.model, model_check_delays)
     require(len(errors) == len(MODEL_POINTS) * len(LABELS) * len(EDGE_KINDS), f"{len(errors)} model errors")
     return {(g.label, g.kind, g.where): g for g in group_figures(errors)}
 
