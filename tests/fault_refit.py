@@ -1,11 +1,12 @@
-"""Refit a build's model from its measurements, with whatever hilo_corner is first on the path, and write one corner's
+"""Refit a build's model from its measurements, with whatever hilo_corner is first on the path, and write corners'
 Liberty or Verilog, or the model's own delay D at given points as JSON: tests/test_faults.py runs it with a copy of the package
 carrying a fault patch (tests/faults/). No run is made: the device currents and thresholds come from the build's
-model.json, the arc tables from its measurements.
+model.json, the arc tables from its measurements. The model is refitted once and every output asked for is written
+from it, in order:
 
-    python tests/fault_refit.py BUILD SAMPLE liberty VDD TEMPERATURE OUTPUT
-    python tests/fault_refit.py BUILD SAMPLE verilog VDD TEMPERATURE OUTPUT
-    python tests/fault_refit.py BUILD SAMPLE delays POINTS_JSON OUTPUT   (points: [[vdd, temperature], ...])
+    python tests/fault_refit.py BUILD SAMPLE OUTPUT...
+    OUTPUT: liberty VDD TEMPERATURE FILE | verilog VDD TEMPERATURE FILE | delays POINTS_JSON FILE
+            (points: [[vdd, temperature], ...])
 """
 from __future__ import annotations
 
@@ -20,7 +21,7 @@ from hilo_corner.kit import find_kit, read_liberty_header
 from hilo_corner.measure.arcs import arc_specs
 from hilo_corner.model import LibraryModel
 from hilo_corner.pipeline import BuildPaths, fit_model, load_measurements, short_name
-from hilo_corner.sample import Condition, load_sample
+from hilo_corner.sample import Condition, Sample, load_sample
 from hilo_corner.writers.liberty import render_liberty
 from hilo_corner.writers.verilog import render_verilog
 
@@ -40,22 +41,19 @@ def refit(build: Path, sample_path: Path):
     return sample, model
 
 
-def liberty(build: Path, sample_path: Path, vdd: float, temperature: float, output: Path) -> None:
-    sample, model = refit(build, sample_path)
+def liberty(sample: Sample, model: LibraryModel, vdd: float, temperature: float, output: Path) -> None:
     kit = find_kit(sample.kit)
     plain = read_liberty_header(kit.liberty(library=sample.library), ())
     write_atomic(output, render_liberty(model, plain, sample.library, list(model.cells), Condition(vdd, temperature), False, sample.left_out))
 
 
-def verilog(build: Path, sample_path: Path, vdd: float, temperature: float, output: Path) -> None:
-    sample, model = refit(build, sample_path)
+def verilog(sample: Sample, model: LibraryModel, vdd: float, temperature: float, output: Path) -> None:
     plain = read_liberty_header(find_kit(sample.kit).liberty(library=sample.library), ())
     write_atomic(output, render_verilog(model, plain, Condition(vdd, temperature)))
 
 
-def delays(build: Path, sample_path: Path, points: Path, output: Path) -> None:
+def delays(model: LibraryModel, points: Path, output: Path) -> None:
     """Every arc edge's D at every point: [[vdd, temperature, label, cell_rise or cell_fall, seconds], ...]."""
-    _, model = refit(build, sample_path)
     rows = []
     for vdd, temperature in json.loads(points.read_text()):
         for cell in model.cells.values():
@@ -65,14 +63,26 @@ def delays(build: Path, sample_path: Path, points: Path, output: Path) -> None:
     write_atomic(output, json.dumps(rows))
 
 
+def requests(args: list[str]) -> list[tuple[str, list[str]]]:
+    """The outputs asked for, each (what, its arguments); an error naming the first that is not one."""
+    asked = []
+    while args:
+        what, count = args[0], {"liberty": 3, "verilog": 3, "delays": 2}.get(args[0])
+        if count is None or len(args) < 1 + count:
+            raise SystemExit(f"fault_refit.py: {' '.join(args[:4])!r} is no output (liberty VDD T FILE, verilog VDD T FILE or delays POINTS FILE)")
+        asked.append((what, args[1 : 1 + count]))
+        args = args[1 + count :]
+    return asked
+
+
 if __name__ == "__main__":
-    build, sample_path, what, *rest = sys.argv[1:]
-    if what in ("liberty", "verilog"):
-        vdd, temperature, output = rest
-        writer = liberty if what == "liberty" else verilog
-        writer(Path(build), Path(sample_path), float(vdd), float(temperature), Path(output))
-    elif what == "delays":
-        points, output = rest
-        delays(Path(build), Path(sample_path), Path(points), Path(output))
-    else:
-        raise SystemExit(f"fault_refit.py: unknown output {what!r} (liberty, verilog or delays)")
+    build, sample_path, *rest = sys.argv[1:]
+    asked = requests(rest)
+    if not asked:
+        raise SystemExit("fault_refit.py: no output asked for")
+    sample, model = refit(Path(build), Path(sample_path))
+    for what, args in asked:
+        if what == "delays":
+            delays(model, Path(args[0]), Path(args[1]))
+        else:
+            (liberty if what == "liberty" else verilog)(sample, model, float(args[0]), float(args[1]), Path(args[2]))

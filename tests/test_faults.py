@@ -85,11 +85,24 @@ def test_a_garbled_or_missing_patch_is_an_error_naming_it(tmp_path):
         patched_copy(tmp_path / "missing.patch", tmp_path / "b")
 
 
-def test_the_refit_of_an_unpatched_copy_writes_what_the_build_wrote(build, build_dir, tmp_path):
+@pytest.fixture(scope="module")
+def unpatched_refit(build, build_dir, tmp_path_factory) -> tuple[Path, Path]:
+    """The build refitted once by an unpatched copy of the package, writing (the Liberty of the first unseen corner
+    outside every cut, the model's delays at the model-check points)."""
+    folder = tmp_path_factory.mktemp("unpatched-refit")
+    corner = outside_every_cut(build.sample)
+    points = folder / "points.json"
+    points.write_text(json.dumps([[c.vdd, c.temperature] for c in MODEL_POINTS]))
+    liberty, delays = folder / "right.lib", folder / "delays.json"
+    refit(build_dir, package_copy(folder / "package"), "liberty", repr(corner.vdd), repr(corner.temperature), str(liberty),
+          "delays", str(points), str(delays))
+    return liberty, delays
+
+
+def test_the_refit_of_an_unpatched_copy_writes_what_the_build_wrote(build, unpatched_refit):
     """The refit path itself: with no fault, the copy refits the same model and writes the build's own tables."""
     corner = outside_every_cut(build.sample)
-    refit(build_dir, package_copy(tmp_path), "liberty", repr(corner.vdd), repr(corner.temperature), str(tmp_path / "right.lib"))
-    ours, theirs = read_written(tmp_path / "right.lib"), read_written(build.merged_liberty(corner))
+    ours, theirs = read_written(unpatched_refit[0]), read_written(build.merged_liberty(corner))
     assert sorted(ours.arcs) == sorted(theirs.arcs) and len(ours.arcs) == sum(len(c.arcs) for c in build.model.cells.values())
     for key, arc in ours.arcs.items():
         for kind, table in arc.tables.items():
@@ -102,13 +115,9 @@ def model_check(build, model_check_delays):
     return model_check_delays, model_errors(build.model, model_check_delays)
 
 
-def test_the_refit_of_an_unpatched_copy_gives_the_builds_own_delays(build, build_dir, model_check, tmp_path):
+def test_the_refit_of_an_unpatched_copy_gives_the_builds_own_delays(model_check, unpatched_refit):
     direct, errors = model_check
-    output = tmp_path / "delays.json"
-    points = tmp_path / "points.json"
-    points.write_text(json.dumps([[c.vdd, c.temperature] for c in MODEL_POINTS]))
-    refit(build_dir, package_copy(tmp_path), "delays", str(points), str(output))
-    refitted = {(Condition(v, t), label, kind): d for v, t, label, kind, d in json.loads(output.read_text())}
+    refitted = {(Condition(v, t), label, kind): d for v, t, label, kind, d in json.loads(unpatched_refit[1].read_text())}
     assert len(refitted) == len(errors) == len(direct)
     assert all(refitted[e.prediction.corner, e.prediction.label, e.prediction.kind] == pytest.approx(e.prediction.delay, rel=1e-9, abs=0)
                for e in errors)

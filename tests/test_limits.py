@@ -134,12 +134,15 @@ def test_the_largest_crossing_written_as_the_limit_is_caught(build, build_dir, t
     no pin it left as it was."""
     package = patched_copy(FAULTS / name, tmp_path)
     env = {**os.environ, "PYTHONPATH": str(package)}
+    corners = [c for c in build.sample.unseen if not inside_a_cut(build.sample, c)]
+    written = {corner: tmp_path / f"{corner.name}.lib" for corner in corners}
+    # one refit by the copy, every corner written from it
+    asked = [arg for corner, path in written.items() for arg in ("liberty", repr(corner.vdd), repr(corner.temperature), str(path))]
+    done = subprocess.run([sys.executable, str(TESTS / "fault_refit.py"), str(build_dir), str(SAMPLE_PATH), *asked],
+                          capture_output=True, text=True, env=env)
+    assert done.returncode == 0 and f"package {package / 'hilo_corner'}" in done.stdout, done.stderr[-2000:]
     changes = []
-    for corner in [c for c in build.sample.unseen if not inside_a_cut(build.sample, c)]:
-        faulty = tmp_path / f"{corner.name}.lib"
-        done = subprocess.run([sys.executable, str(TESTS / "fault_refit.py"), str(build_dir), str(SAMPLE_PATH), "liberty",
-                               repr(corner.vdd), repr(corner.temperature), str(faulty)], capture_output=True, text=True, env=env)
-        assert done.returncode == 0 and f"package {package / 'hilo_corner'}" in done.stdout, done.stderr[-2000:]
+    for corner, faulty in written.items():
         right, wrong = written_capacitances(build.merged_liberty(corner)), written_capacitances(faulty)
         assert len(right) == len(wrong) == outputs(build)
         changes += [(float(wrong[key]) / float(right[key]), corner, key, faulty) for key in right]
