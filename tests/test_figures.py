@@ -106,10 +106,14 @@ def shipped(build):
     return shipped_figures(build)
 
 
-def test_plain_netlist_median_error_against_shipped_tables(shipped):
+def test_plain_netlist_median_error_against_shipped_tables(shipped, build):
+    """Every written entry of every arc at the reference corner: 7x7 tables, four to an arc, a group a left-out box
+    covers there compared on the rows it writes."""
     plain, _ = shipped
     arcs = sum(len(SAMPLE_ARCS[c]) for c in SAMPLE.cells)
-    assert len(plain.errors) == 49 * 4 * arcs
+    written = read_written(build.merged_liberty(build.sample.reference)).arcs
+    assert len(written) == arcs
+    assert len(plain.errors) == sum(7 * 4 * len(arc.tables["cell_rise"].values) for arc in written.values())
     assert plain.passes, (plain.median, plain.bound)
 
 

@@ -99,7 +99,8 @@ def measured_at(model: LibraryModel, measurements: list[ArcMeasurement], conditi
 
 
 def shipped_errors(tables: dict[tuple[str, str], dict[str, np.ndarray]], shipped: dict[str, ShippedCell]) -> list[EntryError]:
-    """Our tables (SI) against the shipped ones on the same grid."""
+    """Our tables (SI) against the shipped ones on the same grid; a row ours stops short of (a sample's left-out
+    box) is neither claimed nor compared."""
     errors = []
     for (cell, related), kinds in sorted(tables.items()):
         reference = shipped[cell].arc(related).tables
@@ -107,7 +108,7 @@ def shipped_errors(tables: dict[tuple[str, str], dict[str, np.ndarray]], shipped
             theirs = reference[kind].array()
             errors.extend(
                 EntryError(cell, related, kind, (i, j), float(kinds[kind][i, j]), float(theirs[i, j]))
-                for i in range(theirs.shape[0])
+                for i in range(min(theirs.shape[0], kinds[kind].shape[0]))
                 for j in range(theirs.shape[1])
             )
     return errors
