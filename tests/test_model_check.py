@@ -44,10 +44,10 @@ SAMPLE_MISSES = {
         **{(label, "cell_fall", "strong"): "G53" for label in ("nand4b_4_a_n", *NAND4B_FALLS)},
         **{(label, "cell_fall", BANDS[0]): "G54" for label in NAND4B_FALLS},
     },
+    # the CI grid of issue 54 (0.9, 1.375 V and -12.5 C added) holds inv_1's moderate fall, nand2_1's strong falls
+    # and clkbuf_8's fall in the weak/moderate band
     "ci": {
-        ("inv_1_a", "cell_fall", "moderate"): "G52",
-        **{(label, "cell_fall", "strong"): "G53" for label in ("nand2_1_a", "nand2_1_b")},
-        **{(label, "cell_fall", BANDS[0]): "G54" for label in ("buf_1_a", "clkbuf_8_a")},
+        ("buf_1_a", "cell_fall", BANDS[0]): "G54",
     },
 }
 MISSES = {**MODEL_MISSES, **SAMPLE_MISSES[SAMPLE_PATH.stem]}

@@ -41,9 +41,9 @@ tests/test_lookups.py). No release while a row holds.
 | G49 | left out of the default sample's Liberty (its test runs with config/spine.toml): in the lowest supply interval, cold, 0.40..0.425 V x -40..-26.25 C, sky130_fd_sc_hd__nand2_1 A -> Y from the slowest of the 7 written input transitions (`from_index_1 = 6`) and B -> Y from the fifth (`from_index_1 = 4`) | max(5 %, 2 ps) per entry | 14 of 980 entries over at 0.415 V/-35 C, worst B cell_fall at the slowest input, 3rd load, 17.9x (written 0.110 ms against 1.057 ms); B cell_fall at the fifth input 1.17x; A rise_transition at the slowest 1.96x (the bench of every entry of the written file, default build of bbbda5b's code with this sample's points) | tests/test_figures.py test_left_out_rows_written_whole_would_hold_against_the_bench |
 | G50 | left out of the default sample's Liberty (its test runs with config/spine.toml): in the lowest supply interval, hot, 0.40..0.425 V x 97.5..125 C, sky130_fd_sc_hd__inv_1 A -> Y and sky130_fd_sc_hd__nand2_1 A -> Y from the slowest of the 7 written input transitions (`from_index_1 = 6`) | max(5 %, 2 ps) per entry | 2 of 980 entries over at 0.41 V/120 C: inv_1 A cell_rise at the slowest input and lightest load 1.83x (written 219.6 ns against 241.7 ns), nand2_1 A cell_rise there 1.11x (the same run as G49) | tests/test_figures.py test_left_out_rows_written_whole_would_hold_against_the_bench |
 | G51 | extrapolation past the fitted grid (its test runs with config/spine.toml): each side's margin measured by `hilo-corner margins`, every side 0 today, so every corner past the grid is refused even with --extrapolate | every entry of every cell within max(5 %, 2 ps) of the bench at the narrowest rung past each side (12.5 mV, 6.25 C) | worst entry at the narrowest rung: supply below 572x, above 3.26x, temperature above 302x its allowance; temperature below untimed, nand4b_4 D's rise never crossing its slew threshold at 0.4 V, -46.25 C (`make lib` of the default sample with nand4b_4, issue 18's commit; reports/regions.md section (h)) | tests/test_margins.py test_every_side_of_the_grid_has_a_margin |
-| G52 | model check, moderate region: the model's own D against the bench at tests/cases/model_points.toml, every arc edge's cell_rise (the hvt pull-up) and the cell_fall of nand2_1 A and B, buf_1, clkbuf_8 and nand4b_4 A_N (with the CI sample inv_1 cell_fall too) | mean 10 %, worst 25 % per arc edge and region | default sample: rises mean 206-273 %, worst 736-1065 %; falls mean 12-52 %, worst 16-102 %; CI sample: rises 180-285 % / 696-1171 %, falls 18-60 % / 22-83 % (`make test` builds of the commit that added this row); nand4b_4 (issue 18's default build): rises 223-256 % / 772-899 %, A_N fall 31 % / 57 % | tests/test_model_check.py test_the_models_own_delay_holds_per_arc_edge_and_region |
-| G53 | model check, strong region: buf_1, clkbuf_8 and nand4b_4 cell_fall, two stages or four stacked pull-downs (with the CI sample nand2_1 A and B cell_fall too, through two stacked pull-downs) | mean 10 %, worst 25 % per arc edge and region | default sample: buf_1 mean 38 %, worst 92 %; clkbuf_8 87 % / 225 %; CI sample: buf_1 53 % / 133 %, clkbuf_8 113 % / 297 %, nand2_1 10.1-10.4 % / 15 % (the same runs as G52); nand4b_4 A_N 77 % / 196 %, B-D 16-18 % / 26-31 % | tests/test_model_check.py test_the_models_own_delay_holds_per_arc_edge_and_region |
-| G54 | model check, inside the weak/moderate boundary's blend band: every arc edge's cell_rise and inv_1, nand2_1 A and B, nand4b_4 B, C and D cell_fall (with the CI sample buf_1 and clkbuf_8 cell_fall too) | mean 10 %, worst 25 % per arc edge and band | default sample: rises 42-44 %, falls 21-28 %; CI sample: rises 45-54 %, falls 11-22 % (one point each; the same runs as G52); nand4b_4 rises 43-45 %, falls 23-24 % | tests/test_model_check.py test_the_models_own_delay_holds_per_arc_edge_and_region |
+| G52 | model check, moderate region: the model's own D against the bench at tests/cases/model_points.toml, every arc edge's cell_rise (the hvt pull-up) and the cell_fall of nand2_1 A and B, buf_1, clkbuf_8 and nand4b_4 A_N | mean 10 %, worst 25 % per arc edge and region | default sample: rises mean 206-273 %, worst 736-1065 %; falls mean 12-52 %, worst 16-102 %; CI sample: rises 180-285 % / 696-1171 %, falls 18-60 % / 22-83 % (`make test` builds of the commit that added this row); nand4b_4 (issue 18's default build): rises 223-256 % / 772-899 %, A_N fall 31 % / 57 % | tests/test_model_check.py test_the_models_own_delay_holds_per_arc_edge_and_region |
+| G53 | model check, strong region: buf_1, clkbuf_8 and nand4b_4 cell_fall, two stages or four stacked pull-downs | mean 10 %, worst 25 % per arc edge and region | default sample: buf_1 mean 38 %, worst 92 %; clkbuf_8 87 % / 225 %; CI sample: buf_1 53 % / 133 %, clkbuf_8 113 % / 297 % (the same runs as G52; on issue 54's CI grid nand2_1's strong falls hold); nand4b_4 A_N 77 % / 196 %, B-D 16-18 % / 26-31 % | tests/test_model_check.py test_the_models_own_delay_holds_per_arc_edge_and_region |
+| G54 | model check, inside the weak/moderate boundary's blend band: every arc edge's cell_rise and inv_1, nand2_1 A and B, nand4b_4 B, C and D cell_fall (with the CI sample buf_1 cell_fall too) | mean 10 %, worst 25 % per arc edge and band | default sample: rises 42-44 %, falls 21-28 %; CI sample: rises 45-54 %, falls 11-22 % (one point each; the same runs as G52); nand4b_4 rises 43-45 %, falls 23-24 % | tests/test_model_check.py test_the_models_own_delay_holds_per_arc_edge_and_region |
 | G55 | model check, inside the moderate/strong boundary's blend band: every arc edge | mean 10 %, worst 25 % per arc edge and band | default sample: rises 172-253 %, falls 13-71 %; CI sample: rises 161-261 %, falls 12-74 % (one point each; the same runs as G52); nand4b_4 rises 175-219 %, falls 15-42 % | tests/test_model_check.py test_the_models_own_delay_holds_per_arc_edge_and_region |
 | G56 | the CI sample (config/ci.toml) holds one of issue 18's cells, nand4b_4, o32ai_2 or a2111oi_1, at points of every region, within the CI's hour on 2 cores | at least one of the three in config/ci.toml | none: with nand4b_4 added, `make lib SAMPLE=config/ci.toml JOBS=2` (this issue's code) took 5 min 33 s for its 2,470 runs of both edges against 32 s for nand2_1's on 3 workers, and its 19,760 lone runs went at about 2 a second, over an hour alone; its 34 devices (10 with fingers joined) times four arcs a deck cost 11x nand2_1's deck a run; a2111oi_1 and o32ai_2 cost more (G14). CI checks the slowest-state machinery on a2111oi_1 by tests/test_states.py and tests/test_bench.py alone | tests/test_runs.py test_the_ci_sample_holds_a_cell_of_issue_18 |
 | G57 | left out of the default sample's Liberty (its test runs with config/spine.toml): cold, 0.40..0.45 V x -40..-26.25 C, sky130_fd_sc_hd__nand4b_4's slowest rows: at 0.425..0.45 V C from the 7th written input transition (`from_index_1 = 6`), D from the 6th; at 0.40..0.425 V A_N and B from the 7th, C from the 6th, D from the 4th | max(5 %, 2 ps) per entry | 14 of 1,736 entries over at 0.43 V/-30 C, worst D cell_fall 12.5x its allowance (92.2 us written against 244.5 us); 58 of 1,652 at 0.415 V/-35 C, worst D cell_fall 128.5x (-591.4 us against -79.6 us), B rise_transition 2.0x (`make lib` of the default sample, issue 18's commit, before the cut) | tests/test_figures.py test_left_out_rows_written_whole_would_hold_against_the_bench |
