@@ -117,4 +117,4 @@ def test_switching_times_at_one_point_are_each_loads_switching_time_to_the_last_
         # in the order of the operations each entry's window was sized with before: the same floats, not close ones
         assert together == [load * vdd * 0.5 * sum(1.0 / currents.at(d.label, vdd, temperature) for d in DEVICES) for load in loads]
         # C*V/2 * (1/I_n + 1/I_p) with I_n = 1e-4 V^3 and I_p half of it: 1.5 C / (1e-4 V^2)
-        assert together == pytest.approx([1.5 * load / (1e-4 * vdd**2) for load in loads], rel=1e-6)
+        assert together == pytest.approx([1.5 * load / (1e-4 * vdd**2) for load in loads], rel=1e-6, abs=0)

@@ -69,8 +69,8 @@ def test_each_case_entry_holds_or_stands_left_out_by_name(build, point, tmp_path
         table = written.arcs[cell, entry["related_pin"]].tables[entry["kind"]]
         i, j = entry["i"], entry["j"]
         # the file states the case's stimulus at that position
-        assert table.index_1[i] == pytest.approx(entry["input_transition"], rel=1e-5), (entry["kind"], i)
-        assert table.index_2[j] == pytest.approx(entry["load"], rel=1e-5), (entry["kind"], j)
+        assert table.index_1[i] == pytest.approx(entry["input_transition"], rel=1e-5, abs=0), (entry["kind"], i)
+        assert table.index_2[j] == pytest.approx(entry["load"], rel=1e-5, abs=0), (entry["kind"], j)
         measured = float(bench.tables[cell, entry["related_pin"]][entry["kind"]][i, j])
         assert entry_passes(measured, entry["reference"]), ("bench against the case's reference", entry["kind"], (i, j), measured, entry["reference"])
         if not entry_passes(float(table.values[i][j]), measured):
