@@ -72,8 +72,10 @@ def write_corner(package: Path, build: Path, folder: Path) -> Path:
 
 def linked_copy(source: Path, target: Path) -> Path:
     """A build folder copied, its cache's files hard-linked: the cache writes whole files under new names (a
-    temporary file renamed), so neither folder's runs change the other's cache."""
-    shutil.copytree(source, target, ignore=shutil.ignore_patterns("cache"))
+    temporary file renamed), so neither folder's runs change the other's cache. Another test process may be
+    characterising the source from its cache as it is copied (make test runs two, tests/tiny.py): the temporary
+    files of its writes (files.atomic_output) are left out, as they may be gone before they are copied."""
+    shutil.copytree(source, target, ignore=shutil.ignore_patterns("cache", ".*.tmp"))
     if (source / "cache").is_dir():
         shutil.copytree(source / "cache", target / "cache", copy_function=os.link)
     return target
