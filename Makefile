@@ -22,8 +22,12 @@ lib: tools $(BUILD)/model.json
 tools: $(VENV)/.installed
 	$(HC) tools
 
+# Two pytest processes (pytest-xdist), each given whole test files, so a module's fixtures are built once: while one
+# waits on a single-threaded step (Yosys, OpenSTA, Icarus, a fit, a copy of the package) the other uses the second
+# core. Each ngspice pool still sizes itself by the cores this run may use. TEST_WORKERS=0 runs in one process.
+TEST_WORKERS ?= 2
 test: lib
-	HILO_BUILD=$(BUILD) HILO_SAMPLE=$(SAMPLE) $(BIN)/python -m pytest -q --durations=15
+	HILO_BUILD=$(BUILD) HILO_SAMPLE=$(SAMPLE) $(BIN)/python -m pytest -q --durations=15 -n $(TEST_WORKERS) --dist loadfile
 
 report: lib
 	$(HC) --build $(BUILD) report -o reports/regions.md --model-points tests/cases/model_points.toml

@@ -20,7 +20,8 @@ characterises the default sample (`config/spine.toml`: 22 supplies x 8 temperatu
 edge alone; `reports/regions.md` section 9 gives its runs and CPU time for the commit and sample the report names), measures how far past its grid each side
 may be extrapolated (`hilo-corner margins`, where the sample sets `measure_margins`) and writes every model under `build/`.
 `make test` does the same if needed and runs the
-pytest suite. The CI check (`.ci/run`) first installs missing system packages with `.ci/install-system`,
+pytest suite in two processes (pytest-xdist, each given whole test files; `make test TEST_WORKERS=0` runs it in
+one). The CI check (`.ci/run`) first installs missing system packages with `.ci/install-system`,
 then runs `make test SAMPLE=config/ci.toml BUILD=build-ci` on two of the machine's cores (a smaller grid that still reaches the three
 regions and every check, sized for 2 cores within the hour), judges its own wall time (`tests/ci_time.py`) and prints `GAPS.md`.
 `make report` regenerates `reports/regions.md` from the build, naming the commit that wrote it and the sample it is of (fingerprint and cells: `tests/test_report_current.py` fails while the committed report is of another sample than `config/spine.toml` as it stands) (with the model check at `tests/cases/model_points.toml`); `make samples` refreshes the two committed
@@ -230,7 +231,7 @@ each with the run and commit its text gave, in `reports/choices.md`, which says 
   60-80 mV there, and the hvt pull-up's weak region spans only a few tenths of a volt at the coldest. Higher up
   they are 75 mV apart: there corners write the slowest shipped inputs (up to 10 ns), whose delays are small
   differences of two large times, which a wider spacing joined past their allowance.
-- All named packages (numpy, scipy, lmfit, matplotlib, liberty-parser, jinja2, pytest) are served
+- All named packages (numpy, scipy, lmfit, matplotlib, liberty-parser, jinja2, pytest, pytest-xdist) are served
   by PyPI here.
 
 ## What is not met, and what is checked how
