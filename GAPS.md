@@ -47,7 +47,7 @@ tests/test_lookups.py). No release while a row holds.
 | G55 | model check, inside the moderate/strong boundary's blend band: every arc edge | mean 10 %, worst 25 % per arc edge and band | default sample: rises 172-253 %, falls 13-71 %; CI sample: rises 161-261 %, falls 12-74 % (one point each; the same runs as G52); nand4b_4 rises 175-219 %, falls 15-42 % | tests/test_model_check.py test_the_models_own_delay_holds_per_arc_edge_and_region |
 | G56 | the CI sample (config/ci.toml) holds one of issue 18's cells, nand4b_4, o32ai_2 or a2111oi_1, at points of every region, within the CI's hour on 2 cores | at least one of the three in config/ci.toml | none: with nand4b_4 added, `make lib SAMPLE=config/ci.toml JOBS=2` (this issue's code) took 5 min 33 s for its 2,470 runs of both edges against 32 s for nand2_1's on 3 workers, and its 19,760 lone runs went at about 2 a second, over an hour alone; its 34 devices (10 with fingers joined) times four arcs a deck cost 11x nand2_1's deck a run; a2111oi_1 and o32ai_2 cost more (G14). CI checks the slowest-state machinery on a2111oi_1 by tests/test_states.py and tests/test_bench.py alone | tests/test_runs.py test_the_ci_sample_holds_a_cell_of_issue_18 |
 | G57 | left out of the default sample's Liberty (its test runs with config/spine.toml): cold, 0.40..0.45 V x -40..-26.25 C, sky130_fd_sc_hd__nand4b_4's slowest rows: at 0.425..0.45 V C from the 7th written input transition (`from_index_1 = 6`), D from the 6th; at 0.40..0.425 V A_N and B from the 7th, C from the 6th, D from the 4th | max(5 %, 2 ps) per entry | 14 of 1,736 entries over at 0.43 V/-30 C, worst D cell_fall 12.5x its allowance (92.2 us written against 244.5 us); 58 of 1,652 at 0.415 V/-35 C, worst D cell_fall 128.5x (-591.4 us against -79.6 us), B rise_transition 2.0x (`make lib` of the default sample, issue 18's commit, before the cut) | tests/test_figures.py test_left_out_rows_written_whole_would_hold_against_the_bench |
-| G58 | CI's wall time on 2 cores, characterisation included (`.ci/run` on a clean clone) | [ci] minutes = 60 (tests/cases/spec.toml) | 65 min 48 s (.ci/run on a clean clone of 8ff951b, pinned to 2 cores by itself, other cores partly busy); 59 min 47 s and 75 min 4 s (issue 46's runs of 72396ea) | tests/ci_time.py, run by .ci/run after the tests |
+| G58 | CI's wall time on 2 cores, characterisation included (`.ci/run` on a clean clone) | [ci] minutes = 60 (tests/cases/spec.toml) | met once, without margin: 56 min 50 s (.ci/run on a clean clone of 056adf3, pytest in two processes, pinned to cores 2-3 while another clean clone ran on cores 0-1; 946 passed, 44 xfailed); 61 min 24 s for 4a112b9, the same checks with pytest in one process (cores 0-1, the same hour); the row goes when quiet runs meet it with margin | tests/ci_time.py, run by .ci/run after the tests |
 | G59 | CI's wall time on 2 cores against issue 14's target | [ci] target_minutes = 45 | the runs of G58 | tests/ci_time.py, run by .ci/run after the tests |
 | G63 | the default sample's checked points inside every supply and every temperature interval of its training grid, issue 57 (its test runs with config/spine.toml) | a checked point inside each interval (tests/test_gate_coverage.py) | none inside 0.5..0.55, 0.55..0.6, 0.8..0.9, 1.0..1.1, 1.1..1.2, 1.425..1.5, 1.5..1.575 and 1.725..1.8 V nor -26.25..-12.5 C: the written tables there are not checked by the default sample's gate, and its grid has not been scanned (benchmarks/interval_scan.py); adding points changes the sample, whose committed report (reports/regions.md) must come from a default build, which this round did not run | tests/test_gate_coverage.py (with config/spine.toml) |
 | G64 | issue 54's default-sample entries (shared/cases/c-unseen-points) written within their allowance or left out by name (its test runs with config/spine.toml) | max(5 %, 2 ps) per entry | past their allowance outside every left-out box of config/spine.toml, by the issue's batch-ngspice runs: sky130_fd_sc_hd__nand4b_4 D cell_fall at the slowest input, -40 C, 0.455 to 0.47 V (8.5x at 0.46 V, written -0.972 ms against -0.681 ms), and nand2_1 B cell_fall (6, 0) at 0.415 V/-20 C (4.7x); not left out: the default sample's boxes and report come from a default build, which this round did not run | tests/test_unseen_case.py (with config/spine.toml) |

@@ -23,7 +23,7 @@ may be extrapolated (`hilo-corner margins`, where the sample sets `measure_margi
 pytest suite in two processes (pytest-xdist, each given whole test files; `make test TEST_WORKERS=0` runs it in
 one). The CI check (`.ci/run`) first installs missing system packages with `.ci/install-system`,
 then runs `make test SAMPLE=config/ci.toml BUILD=build-ci` on two of the machine's cores (a smaller grid that still reaches the three
-regions and every check; it does not yet finish within the hour on 2 cores, see below), judges its own wall time (`tests/ci_time.py`) and prints `GAPS.md`.
+regions and every check, sized for 2 cores within the hour, with little to spare: see below), judges its own wall time (`tests/ci_time.py`) and prints `GAPS.md`.
 `make report` regenerates `reports/regions.md` from the build, naming the commit that wrote it and the sample it is of (fingerprint and cells: `tests/test_report_current.py` fails while the committed report is of another sample than `config/spine.toml` as it stands) (with the model check at `tests/cases/model_points.toml`); `make samples` refreshes the two committed
 Liberty samples under `samples/` (`<corner>__<cell>.lib`), which a test checks against direct ngspice runs.
 
@@ -67,10 +67,9 @@ and renamed into place, and make deletes a target whose recipe failed (`.DELETE_
 
 The charter's figures (every check's bound, the temperature range) are in `tests/cases/spec.toml`, each
 with a comment; `hilo_corner/charter.py` holds them in code and `tests/test_spec.py` keeps the two equal.
-The CI check must finish within 60 minutes on 2 cores, characterisation included, and it does not yet: the checks
-it runs (every interval of the CI grid checked, issue 54's and 57's cases, ten tries of each signal at the instant a
-pool starts) take longer than the hour on 2 cores, and that stands in GAPS.md (G58) with its last measured time
-until it is met. `.ci/run` runs on two of the machine's cores and, after the tests, judges its own wall time against
+The CI check must finish within 60 minutes on 2 cores, characterisation included. With pytest in two processes it
+ends within the hour, but with only minutes to spare, so GAPS.md keeps G58 with its measured runs until quiet runs
+meet it with margin. `.ci/run` runs on two of the machine's cores and, after the tests, judges its own wall time against
 `[ci]` (`tests/ci_time.py`): a figure missed that GAPS.md does not list fails it, and a run on other cores than the
 specification's cannot be judged and fails.
 
