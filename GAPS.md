@@ -14,8 +14,8 @@ tests/test_lookups.py). No release while a row holds.
 | id | figure | bound | measured | where |
 |---|---|---|---|---|
 | G2 | left out: sky130_fd_sc_hd__nand2_1 B -> Y from the slowest of the 7 written input transitions (`from_index_1 = 6`) at 0.425..0.45 V x -40..-26.25 C (`left_out` in config/spine.toml and config/ci.toml), its cell_fall missing | max(5 %, 2 ps) per entry | at 0.43 V/-30 C, smallest load: default sample 40.2x the allowance (written -74.8 us against +74.0 us, a delay that changes sign over the training grid; the build of c9c8466's code), CI sample 40.2x (written -74.8 us against +74.2 us; the run of G60) | tests/test_figures.py test_left_out_rows_written_whole_would_hold_against_the_bench |
-| G60 | left out of the CI sample's Liberty (`left_out` in config/ci.toml), in the lowest supply interval 0.40..0.425 V: sky130_fd_sc_hd__nand2_1 A -> Y from the slowest of the 7 written input transitions (`from_index_1 = 6`) at -40..-12.5 C; nand2_1 B -> Y from the 5th (`from_index_1 = 4`) at -40..-26.25 C and from the 6th at -26.25..-12.5 C; inv_1 A -> Y from the 7th at 97.5..125 C | max(5 %, 2 ps) per entry | each written whole at its `measured_at` and benched (`benchmarks/interval_scan.py` on the CI build of this commit's grid, reports/interval-scan-ci.md): nand2_1 A cell_fall (6, 0) at 0.4125 V/-19.375 C 14.9x (written -10.9 us against -6.24 us); nand2_1 B cell_fall (6, 2) at 0.4125 V/-33.125 C 9.3x (0.873 ms against 1.634 ms), 11 of 84 entries over; at 0.40 V/-20 C (6, 1) 6.4x (0.445 ms against 0.338 ms); inv_1 cell_rise (6, 0) at 0.4125 V/111.25 C 1.40x (463.7 ns against 498.6 ns) | tests/test_figures.py test_left_out_rows_written_whole_would_hold_against_the_bench |
-| G61 | left out of the CI sample's Liberty (`left_out` in config/ci.toml), strong inversion between training supplies: sky130_fd_sc_hd__nand2_1 A -> Y from the slowest of the 7 written input transitions at 1.375..1.5 V x 15..70 C; inv_1 A -> Y from the 6th (`from_index_1 = 5`) at 1.65..1.8 V x -40..15 C and at 1.8..1.95 V x -40..42.5 C; buf_1 A -> Y from the 7th at 1.8..1.95 V x -40..42.5 C | max(5 %, 2 ps) per entry | (the run of G60) nand2_1 A cell_fall (6, 0) at 1.4 V/42.5 C 1.06x (written -25.6 ps against -23.5 ps); inv_1 cell_fall (5, 1) at 1.725 V/-19.375 C 1.51x (55.5 ps against 51.6 ps) and at 1.875 V/-19.375 C 2.42x (10.8 ps against 15.6 ps); buf_1 cell_rise (6, 0) at 1.875 V/-19.375 C 3.13x (31.9 ps against 38.2 ps) | tests/test_figures.py test_left_out_rows_written_whole_would_hold_against_the_bench |
+| G60 | left out of the CI sample's Liberty, lowest supply interval 0.40..0.425 V: nand2_1 A and B slow rows cold, inv_1 A slowest row hot (`left_out` in config/ci.toml names each box and row) | max(5 %, 2 ps) per entry | worst 14.9x: nand2_1 A cell_fall (6, 0) at 0.4125 V/-19.375 C (`benchmarks/interval_scan.py`, reports/interval-scan-ci.md, the run of its boxes) | tests/test_figures.py test_left_out_rows_written_whole_would_hold_against_the_bench |
+| G61 | left out of the CI sample's Liberty, strong inversion between training supplies (1.375..1.5, 1.65..1.8, 1.8..1.95 V): slow rows of nand2_1 A, inv_1 A and buf_1 A (`left_out` in config/ci.toml names each box and row) | max(5 %, 2 ps) per entry | worst 3.13x: buf_1 cell_rise (6, 0) at 1.875 V/-19.375 C (the run of G60) | tests/test_figures.py test_left_out_rows_written_whole_would_hold_against_the_bench |
 | G3 | the three-region 1/g fits on their own training nodes, each form giving a delay throughout its region (the model's delay at unseen points: G52-G55) | mean 10 %, worst 25 % per region and arc edge (tests/cases/spec.toml [model]); positive 1/g | default sample: weak 0.9-3.3 % mean (worst 7.6 %); strong 1.6-35 % mean, over on nand2_1, buf_1 and clkbuf_8 falls and clkbuf_8 rise; moderate 34-52 % mean, worst 78-98 % on every edge (reports/regions.md section 3, default build of f8f3dd7) | tests/test_figures.py test_unified_logical_effort_fits_each_arc_region_by_region |
 | G36 | the characterisation's own step at 0.4 V/-40 C: sky130_fd_sc_hd__nand2_1 A -> Y cell_fall at the slowest input trained at every supply and the lightest load, against the same deck at a 40,000th of its window | within 0.1 of the entry allowance ([arc_runs] fine_step_move) | 0.497 (the CI sample's build of c9c8466's code, tests/test_steps.py; the same entry in `benchmarks/deck_layout.py --reference` at 0370320) | tests/test_steps.py test_listed_entries_hold_against_a_ten_times_finer_step; tests/test_runs.py test_every_entry_within_a_tenth_of_its_allowance_of_a_ten_times_finer_step |
 | G38 | the arc runs' CPU per table entry at most half the one-deck layout's (issue 14) | new / old CPU per entry <= 0.5 ([arc_runs] cpu_of_one_deck), `benchmarks/deck_layout.py --arcs sample` | 0.725 on the 19-row training grid: 0.2048 against 0.2825 CPU s an entry (`--jobs 6 --rounds 1 --reference` at 0370320, reports/deck-layout.md) | tests/test_runs.py test_arc_runs_cost_at_most_half_of_one_deck |
