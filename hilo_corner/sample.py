@@ -79,12 +79,12 @@ class LeftOut:
     # anyway and measured again; without it, the unseen points inside the box
     measured_at: Condition | None = None
 
+    def inside(self, corner: Condition) -> bool:
+        """The corner lies in the box, its ends included."""
+        return self.vdd[0] <= corner.vdd <= self.vdd[1] and self.temperature[0] <= corner.temperature <= self.temperature[1]
+
     def covers(self, cell: str, related_pin: str, corner: Condition) -> bool:
-        return (
-            (cell, related_pin) == (self.cell, self.related_pin)
-            and self.vdd[0] <= corner.vdd <= self.vdd[1]
-            and self.temperature[0] <= corner.temperature <= self.temperature[1]
-        )
+        return (cell, related_pin) == (self.cell, self.related_pin) and self.inside(corner)
 
 
 @dataclass(frozen=True)
@@ -378,7 +378,8 @@ def _left_out(value, where: str, cells: tuple[str, ...]) -> tuple[LeftOut, ...]:
         gap = _text(item["gap"], f"{at}.gap")
         vdd, temperature = _box(item["vdd"], f"{at}.vdd", check_supply), _box(item["temperature"], f"{at}.temperature", check_temperature)
         measured_at = _conditions([item["measured_at"]], f"{at}.measured_at")[0] if "measured_at" in item else None
-        if measured_at is not None and not (vdd[0] <= measured_at.vdd <= vdd[1] and temperature[0] <= measured_at.temperature <= temperature[1]):
+        entry = LeftOut(cell, _text(item["related_pin"], f"{at}.related_pin"), kind, vdd, temperature, first, gap, measured_at)
+        if measured_at is not None and not entry.inside(measured_at):
             raise SampleError(f"{at}.measured_at: {measured_at.vdd} V, {measured_at.temperature} C is outside the box")
-        entries.append(LeftOut(cell, _text(item["related_pin"], f"{at}.related_pin"), kind, vdd, temperature, first, gap, measured_at))
+        entries.append(entry)
     return tuple(entries)

@@ -56,7 +56,7 @@ def test_unseen_point_tables_within_5_percent_or_2_ps(unseen, build):
         figure = unseen[corner]
         condition = next(c for c in SAMPLE.checked_points if c.name == corner)
         node = condition in SAMPLE.training  # at a training node nothing is cut (writers/liberty.py written_tables)
-        cut = [] if node else [c for c in SAMPLE.left_out if c.vdd[0] <= condition.vdd <= c.vdd[1] and c.temperature[0] <= condition.temperature <= c.temperature[1]]
+        cut = [] if node else [c for c in SAMPLE.left_out if c.inside(condition)]
         assert len(figure.errors) == 4 * 7 * (7 * arcs - sum(7 - c.from_index_1 for c in cut))
     # the verdict the planted cases of tests/test_verdicts.py try, over points, cells, arcs, table kinds and entries
     failing = failing_entries(point_figures_of(unseen), CHECKED)
@@ -67,7 +67,7 @@ def measuring_points(cut) -> list[Condition]:
     """Where a cut's miss is measured: the point it names, else the unseen points inside its box."""
     if cut.measured_at is not None:
         return [cut.measured_at]
-    return [c for c in SAMPLE.unseen if cut.vdd[0] <= c.vdd <= cut.vdd[1] and cut.temperature[0] <= c.temperature <= cut.temperature[1]]
+    return [c for c in SAMPLE.unseen if cut.inside(c)]
 
 
 def left_out_points():

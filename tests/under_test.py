@@ -20,8 +20,7 @@ SAMPLE_ARCS = {
 
 def inside_a_cut(sample: Sample, corner: Condition) -> bool:
     """The corner lies in a left-out box of the sample: some timing group is cut there."""
-    return any(cut.vdd[0] <= corner.vdd <= cut.vdd[1] and cut.temperature[0] <= corner.temperature <= cut.temperature[1]
-               for cut in sample.left_out)
+    return any(cut.inside(corner) for cut in sample.left_out)
 
 
 def outside_every_cut(sample: Sample) -> Condition:

@@ -124,18 +124,22 @@ class Build:
         self.model = LibraryModel.load(self.paths.model)
         self.measurements = load_measurements(self.paths.measurements)
         self.runs = {(m.label, m.condition): m for m in self.measurements}
+        self._checked: dict[Condition, Path] = {}  # points between nodes written for the gate (checked_liberty)
 
     def merged_liberty(self, corner: Condition) -> Path:
         return self.paths.root / "lib" / f"{corner.name}.lib"
 
     def checked_liberty(self, corner: Condition) -> Path:
         """The Liberty the gate checks at a point: a corner's merged file as make wrote it, or, at a point between
-        nodes that is no corner, every cell written here by the same writer, the sample's left-out rows cut."""
+        nodes that is no corner, every cell written here by the same writer, the sample's left-out rows cut (once
+        per point: the gate and the fault tests that compare against it read the same file)."""
         if corner in self.sample.corners:
             return self.merged_liberty(corner)
-        header = read_liberty_header(find_kit(self.sample.kit).liberty(library=self.sample.library), ())
-        text = render_liberty(self.model, header, self.sample.library, list(self.sample.cells), corner, False, self.sample.left_out)
-        return write_atomic(self.paths.root / "checked" / f"{corner.name}.lib", text)
+        if corner not in self._checked:
+            header = read_liberty_header(find_kit(self.sample.kit).liberty(library=self.sample.library), ())
+            text = render_liberty(self.model, header, self.sample.library, list(self.sample.cells), corner, False, self.sample.left_out)
+            self._checked[corner] = write_atomic(self.paths.root / "checked" / f"{corner.name}.lib", text)
+        return self._checked[corner]
 
     def verilog(self, corner: Condition) -> Path:
         return self.paths.root / "verilog" / f"{corner.name}.v"
